@@ -1,0 +1,101 @@
+==============================================
+kinphase design review findings
+==============================================
+
+1. Findings
+===========
+
+The plan was reviewed twice before design work, by reading and arithmetic.
+The first review produced findings 1 to 10 and the second produced findings
+11 to 15. Each row names the failing case, its severity, the fix taken (or
+the reason for none) and the test or run that covers it. "Planned" marks a
+covering run whose part is not built yet; such parts stand in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 33 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ff at 2.5 GHz in band 3: ideal band capacitors shrink with the fast
+       transistors, so the longest span falls short of 200 ps; ss at
+       4.0 GHz misses 125 ps in band 0.
+     - high
+     - Range budgeted with both spreads: about 90 to 300 ps at typical,
+       every band at least 1.5:1.
+     - Planned: range_low, range_high and band_overlap at ss and ff, and
+       the crossing runs.
+   * - 2
+     - A free-running detector started between the line edge and in_n
+       pairs in_n with the following line edge and drives vctrl to
+       minimum delay.
+     - high
+     - Detector held idle through preset and armed by a flop clocked on
+       in_n, so that its first edge is line_out.
+     - The loop bench starts through the arming flop (start_error_ps,
+       lock_error_ps). ``make start-flip`` repeats the start with ck_p and
+       ck_n swapped. Planned: model cold starts in both arming phases,
+       logic bench cases.
+   * - 3
+     - At 3.6 GHz band 0 settles 65 mV past the window's slow end, where
+       pump match and beta are not held.
+     - high
+     - dll_window compares vctrl with 0.2 and 0.8 of vdd. Band search and
+       lock acceptance read it.
+     - Planned: model sweep counting a lock outside the window as a
+       failure, logic bench case past a band's slow end.
+   * - 4
+     - ss at 4.0 GHz: flops clocked by raw in_p have no setup margin on
+       taps 3 and 7.
+     - high
+     - Sampler clocked through a replica tap buffer with the trunk load,
+       deciding on taps 2 and 6.
+     - Planned: harmonic at 4.0 GHz at every corner.
+   * - 5
+     - ss at 3.2 GHz: unequal loads on in_p and in_n and on line_out and its
+       complement, and an unloaded stage 4, put the wrap spacing near 6 ps.
+     - high
+     - Dummy stage after stage 4. A dummy detector, sampler and divider on
+       the opposite sides balance in_p against in_n and line_out against
+       its complement.
+     - The dll level as simulated by the loop bench. Planned: line_mc,
+       static_phase_error at every corner, rotator_inl.
+   * - 6
+     - ss, band 0: beta falls to about 0.02, so 150 cycles leave settling in
+       the judged window.
+     - medium
+     - Pump current set per band by two bits, beta held between 0.05 and
+       0.5, lock run judged after 5/beta_min cycles.
+     - The loop bench prints the measured per-cycle beta. Planned: line and
+       pump benches printing beta at every corner.
+   * - 7
+     - Steps of two codes: with one load a frame the 0 to 90 degree
+       interval stays 1.5 codes long for seven cycles.
+     - medium
+     - Transitional and final codes loaded in cycles 4 and 5 of the frame.
+     - lane_codereg holds both loads. Planned: logic bench interval
+       checks, dj_tracking in the model.
+   * - 8
+     - One extra inverter on sbar puts both outputs of a pair at 51.3 to
+       51.9 %, which trim cannot move.
+     - medium
+     - s and sbar paths and the multiplexer's rise and fall matched by
+       construction.
+     - The loop bench prints each pair's duty sum. Planned: duty_low and
+       duty_high with lane_mc.
+   * - 9
+     - The plan's CPU budget does not close in 30 minutes on 8 cores.
+     - medium
+     - The cost per transistor and time point is measured on the loop
+       bench and every budget follows from it.
+     - The loop bench prints its time points and CPU time. See section 2.
+   * - 10
+     - Power table with the DLL core at 0.35 mW where about 1 mW is needed.
+     - low
+     - Table redistributed.
+     - power at typical from the loop bench.

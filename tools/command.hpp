@@ -1,0 +1,16 @@
+// ---------------------------------------------------------------------------
+// command.hpp          kpmeas command line
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <ostream>
+#include <string>
+#include <vector>
+
+namespace kpmeas {
+
+enum Status { status_ok = 0, status_fault = 1, status_usage = 2 };
+
+int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err);
+
+}  // namespace kpmeas

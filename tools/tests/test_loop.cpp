@@ -1,0 +1,251 @@
+// ---------------------------------------------------------------------------
+// test_loop.cpp        DLL loop measurement cases
+// ---------------------------------------------------------------------------
+#include "harness.hpp"
+
+#include <cmath>
+#include <numeric>
+
+using namespace kptest;
+
+namespace {
+
+constexpr double period     = 312.5 * ps;
+constexpr double first_edge = 100 * ps;
+constexpr double arm        = 1.2e-9;
+constexpr int    idle       = 4;
+
+// ---------------------------------------------------------------------------
+// Synthetic loop
+// ---------------------------------------------------------------------------
+
+// in_n rises half a period plus skew after in_p, and line_out rises errors[k]
+// after in_n. The four cycles before arm are 60 ps early, and a measurement
+// that ignores arm reads a start error of 60 ps.
+std::string write_loop(const std::string& file, const std::vector<double>& errors, double skew = 0.0)
+{
+    const int cycles = idle + static_cast<int>(errors.size()) + 1;
+    std::vector<double> start_rises, start_falls, ref_rises, ref_falls, line_rises, line_falls;
+    for (int n = 0; n < cycles; ++n) {
+        const double start = first_edge + n * period;
+        start_rises.push_back(start);
+        start_falls.push_back(start + period / 2);
+        ref_rises.push_back(start + period / 2 + skew);
+        ref_falls.push_back(start + period + skew);
+        if (n + 1 == cycles)
+            continue;
+        const double error = n < idle ? -60 * ps : errors[n - idle];
+        line_rises.push_back(ref_rises.back() + error);
+        line_falls.push_back(line_rises.back() + period / 2);
+    }
+    check(line_rises[idle - 1] < arm && line_rises[idle] > arm, "arm must fall between cycles 3 and 4");
+
+    const std::string path = scratch(file);
+    write_table(path, {"v(in_p)", "v(in_n)", "v(xdll.line_out)"},
+                {Signal(start_rises, start_falls), Signal(ref_rises, ref_falls), Signal(line_rises, line_falls)},
+                first_edge + (cycles + 1) * period);
+    return path;
+}
+
+Outcome run_loop(const std::string& path, const std::vector<std::string>& extra = {}, double assumed = period)
+{
+    char period_text[32], arm_text[32];
+    std::snprintf(period_text, sizeof period_text, "%.6e", assumed);
+    std::snprintf(arm_text, sizeof arm_text, "%.6e", arm);
+    std::vector<std::string> arguments = {"loop", "--waves", path, "--ref", "IN_N", "--fb", "xdll.line_out",
+                                          "--start", "v(in_p)", "--period", period_text, "--vdd", "0.7",
+                                          "--arm", arm_text, "--judged", "32"};
+    arguments.insert(arguments.end(), extra.begin(), extra.end());
+    return run_kpmeas(arguments);
+}
+
+double mean(const std::vector<double>& values, std::size_t from)
+{
+    return std::accumulate(values.begin() + static_cast<std::ptrdiff_t>(from), values.end(), 0.0) /
+           static_cast<double>(values.size() - from);
+}
+
+std::vector<double> alternating(double first, double after_even, double after_odd, std::size_t count)
+{
+    std::vector<double> errors = {first};
+    while (errors.size() < count)
+        errors.push_back(errors.back() * (errors.size() % 2 ? after_even : after_odd));
+    return errors;
+}
+
+void expect_lock(const std::vector<double>& errors, double expected_lock)
+{
+    const auto result = run_loop(write_loop("lock.txt", errors));
+    check(result.status == 0, "loop failed: " + result.err);
+    check_near(result.figure("lock_error_ps"), expected_lock / ps, 2e-4, "lock_error_ps");
+    check_near(result.figure("mean_error_ps"), mean(errors, errors.size() - 32) / ps, 2e-4, "mean_error_ps");
+    check_near(result.figure("start_error_ps"), 20.0, 2e-4, "start_error_ps");
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// Settling and beta
+// ---------------------------------------------------------------------------
+
+TEST_CASE(loop_settling)
+{
+    std::vector<double> errors;
+    for (int k = 0; k < 50; ++k)
+        errors.push_back(-30 * ps * std::pow(0.8, k));
+    const auto result = run_loop(write_loop("settling.txt", errors));
+    check(result.status == 0, "loop failed: " + result.err);
+
+    const double judged_mean = mean(errors, 18);
+    check_near(result.figure("start_error_ps"), 30.0, 2e-4, "start_error_ps");
+    check_near(result.figure("compared_edges"), 50, 0, "compared_edges");
+    check_near(result.figure("lock_error_ps"), 30.0 * std::pow(0.8, 18), 2e-4, "lock_error_ps");
+    check(result.figure("mean_error_ps") < 0, "a line that is early must give a negative mean_error_ps");
+    check_near(result.figure("mean_error_ps"), judged_mean / ps, 2e-4, "mean_error_ps");
+    check_near(result.figure("span_ps"), (period / 2 + judged_mean) / ps, 2e-4, "span_ps");
+    check_near(result.figure("static_error_ps"), -judged_mean / ps, 2e-4, "static_error_ps");
+
+    // |e| >= 4 ps up to k = 9
+    check_near(result.figure("beta_count"), 10, 0, "beta_count");
+    check_near(result.figure("beta_min"), 0.2, 1e-3, "beta_min");
+    check_near(result.figure("beta_max"), 0.2, 1e-3, "beta_max");
+    check_near(result.figure("beta_median"), 0.2, 1e-3, "beta_median");
+
+    // 30 * 0.8^10 = 3.22 ps is still above 3 ps, 30 * 0.8^11 = 2.58 ps is not
+    check_near(result.figure("settle_cycles"), 11, 0, "settle_cycles");
+}
+
+TEST_CASE(loop_beta_rising)
+{
+    // beta 0.2, 0.4, 0.2, 0.4, 0.2 while |e| >= 6 ps
+    const auto errors = alternating(-30 * ps, 0.8, 0.6, 50);
+    const auto result = run_loop(write_loop("beta.txt", errors), {"--beta-floor", "6"});
+    check(result.status == 0, "loop failed: " + result.err);
+    check_near(result.figure("beta_count"), 5, 0, "beta_count");
+    check_near(result.figure("beta_min"), 0.2, 1e-3, "beta_min");
+    check_near(result.figure("beta_max"), 0.4, 1e-3, "beta_max");
+    check_near(result.figure("beta_median"), 0.2, 1e-3, "beta_median");
+}
+
+TEST_CASE(loop_beta_falling)
+{
+    // beta 0.4, 0.2, 0.4, 0.2 while |e| >= 7 ps
+    const auto errors = alternating(-30 * ps, 0.6, 0.8, 50);
+    const auto result = run_loop(write_loop("beta.txt", errors), {"--beta-floor", "7"});
+    check(result.status == 0, "loop failed: " + result.err);
+    check_near(result.figure("beta_count"), 4, 0, "beta_count");
+    check_near(result.figure("beta_min"), 0.2, 1e-3, "beta_min");
+    check_near(result.figure("beta_max"), 0.4, 1e-3, "beta_max");
+    check_near(result.figure("beta_median"), 0.3, 1e-3, "beta_median");
+}
+
+// A 5 ps start puts the settling limit on its 1 ps floor. Edge 7 is above the
+// beta floor, but its successor lies in the judged window.
+TEST_CASE(loop_settle_floor)
+{
+    std::vector<double> errors(40, 0.3 * ps);
+    errors[0] = -5 * ps;
+    errors[1] = -2 * ps;
+    errors[7] = 4.5 * ps;
+    errors[8] = 0.6 * ps;
+    const auto result = run_loop(write_loop("floor.txt", errors));
+    check(result.status == 0, "loop failed: " + result.err);
+    check_near(result.figure("settle_cycles"), 8, 0, "settle_cycles");
+    check_near(result.figure("beta_count"), 1, 0, "beta_count");
+    check_near(result.figure("start_error_ps"), 5.0, 2e-4, "start_error_ps");
+}
+
+// ---------------------------------------------------------------------------
+// Static error and span
+// ---------------------------------------------------------------------------
+
+// in_n lags by 0.6 ps, and the span differs from the phase error by as much.
+TEST_CASE(loop_static_late)
+{
+    std::vector<double> errors(40, 1.1 * ps);
+    errors[0] = -20 * ps;
+    const auto result = run_loop(write_loop("late.txt", errors, 0.6 * ps));
+    check(result.status == 0, "loop failed: " + result.err);
+    check_near(result.figure("span_ps"), 156.25 + 1.7, 2e-4, "span_ps");
+    check_near(result.figure("static_error_ps"), 1.7, 2e-4, "static_error_ps");
+    check_near(result.figure("mean_error_ps"), 1.1, 2e-4, "mean_error_ps");
+    check_near(result.figure("lock_error_ps"), 1.1, 2e-4, "lock_error_ps");
+    check_near(result.figure("start_error_ps"), 20.0, 2e-4, "start_error_ps");
+    check_near(result.figure("beta_count"), 1, 0, "beta_count");
+    check(!result.figures.count("beta_min"), "beta_min must not be printed for one cycle");
+    check_near(result.figure("settle_cycles"), 1, 0, "settle_cycles");
+}
+
+TEST_CASE(loop_static_early)
+{
+    std::vector<double> errors(40, -2.3 * ps);
+    errors[0] = 20 * ps;
+    const auto result = run_loop(write_loop("early.txt", errors, 0.6 * ps));
+    check(result.status == 0, "loop failed: " + result.err);
+    check_near(result.figure("span_ps"), 156.25 - 1.7, 2e-4, "span_ps");
+    check_near(result.figure("static_error_ps"), 1.7, 2e-4, "static_error_ps");
+    check_near(result.figure("mean_error_ps"), -2.3, 2e-4, "mean_error_ps");
+    check_near(result.figure("lock_error_ps"), 2.3, 2e-4, "lock_error_ps");
+
+    // 2.3 ps stays above 10 % of 20 ps
+    check_near(result.figure("settle_cycles"), 40, 0, "settle_cycles");
+}
+
+// ---------------------------------------------------------------------------
+// Lock error picks the worst of the judged window
+// ---------------------------------------------------------------------------
+
+// The judged window of 40 compared edges starts at k = 8. Edge 7 carries a
+// larger error to catch a window that starts one edge early.
+TEST_CASE(loop_lock_late_worst)
+{
+    std::vector<double> errors(40, 0.3 * ps);
+    errors[0]  = -20 * ps;
+    errors[7]  = 6 * ps;
+    errors[8]  = 2.5 * ps;
+    errors[39] = -1.9 * ps;
+    expect_lock(errors, 2.5 * ps);
+}
+
+TEST_CASE(loop_lock_early_worst)
+{
+    std::vector<double> errors(40, 0.3 * ps);
+    errors[0]  = -20 * ps;
+    errors[7]  = -6 * ps;
+    errors[8]  = 1.9 * ps;
+    errors[39] = -2.5 * ps;
+    expect_lock(errors, 2.5 * ps);
+}
+
+// ---------------------------------------------------------------------------
+// Loop faults
+// ---------------------------------------------------------------------------
+
+TEST_CASE(fault_few_compared)
+{
+    const auto enough = run_loop(write_loop("enough.txt", std::vector<double>(33, 1 * ps)));
+    check(enough.status == 0, "33 compared edges must be enough for 32 judged: " + enough.err);
+
+    const auto result = run_loop(write_loop("few.txt", std::vector<double>(32, 1 * ps)));
+    expect_fault(result, 1, "too few fb edges after arm (32, need 33)");
+    check_contains(result.err, "few.txt", "stderr");
+}
+
+TEST_CASE(fault_ref_period)
+{
+    const std::string path = write_loop("period.txt", std::vector<double>(40, 1 * ps));
+    const auto near = run_loop(path, {}, 315 * ps);
+    check(near.status == 0, "a period 0.8 % off must pass: " + near.err);
+
+    expect_fault(run_loop(path, {}, 320 * ps), 1, "more than 1 %");
+    expect_fault(run_loop(path, {}, 156.25 * ps), 1, "more than 1 %");
+}
+
+TEST_CASE(fault_absent_column)
+{
+    const std::string path = write_loop("absent.txt", std::vector<double>(40, 1 * ps));
+    auto arguments = std::vector<std::string>{"loop", "--waves", path, "--ref", "in_n", "--fb", "line_out",
+                                              "--start", "in_p", "--period", "312.5e-12", "--vdd", "0.7",
+                                              "--arm", "1.2e-9", "--judged", "32"};
+    expect_fault(run_kpmeas(arguments), 1, "absent.txt:1: no column 'line_out'");
+}
