@@ -4,6 +4,14 @@
 # ---------------------------------------------------------------------------
 # Reads SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR as signoff sets them
 # (bench/run.sh sets the same for hand runs) and prints the loop figures.
+#
+# Two runs. The lock run starts the DLL away from lock and judges 32 cycles
+# after the settling allowance. Its taps carry the 32 selectors of four
+# lanes, which is exactly the trunk load of the whole macro, but lane 0's
+# interpolators, registers, interleaver and divider are left out to halve
+# the CPU time. The hold run then starts the whole deck (DLL, lane 0
+# complete, lanes 1 to 3 as selectors) at the lock run's final vctrl, arms
+# the detector and judges ten more cycles, with power and lane figures.
 set -euo pipefail
 
 root=$(pwd)
@@ -14,28 +22,30 @@ kpmeas=$root/build/tools/kpmeas
 # ---------------------------------------------------------------------------
 # Run plan
 # ---------------------------------------------------------------------------
-# 3.2 GHz. Preset holds vctrl at vdd (minimum delay) for four cycles, arm
-# rises in the middle of cycle 6 and the arming flop picks it up on the
-# next in_n edge. The settling allowance is 5/beta_min cycles with the
-# smallest beta that the design allows (0.1), and 32 cycles are judged.
+# 3.2 GHz. The band holds T/2 inside the control window at each corner, the
+# pump setting gives a beta near 0.2 there, and vctrl starts at the window's
+# fast end with the detector idle. arm rises in the middle of cycle 6 and the
+# arming flop picks it up on the next in_n edge. The settling allowance is
+# 5/beta_min cycles with beta_min = 0.1, the least beta along the lock path.
 
 period=312.5e-12
-band=${SIGNOFF_BAND:-1}
-pump=${SIGNOFF_PUMP:-1}
+case $SIGNOFF_CORNER in
+    ss) band=0 ;;
+    ff) band=2 ;;
+    *)  band=1 ;;
+esac
+band=${SIGNOFF_BAND:-$band}
+pump=${SIGNOFF_PUMP:-3}
+start=${SIGNOFF_START:-0.8}
 flip=${SIGNOFF_FLIP:-0}
 beta_min=0.1
 judged=32
+held=10
 settle=$(awk -v b=$beta_min 'BEGIN { printf "%d", int(5 / b + 0.999) }')
-cycles=$((6 + settle + judged + 2))
-t_arm=$(awk -v t=$period 'BEGIN { printf "%.6e", 5.5 * t }')
-t_stop=$(awk -v t=$period -v n=$cycles 'BEGIN { printf "%.6e", n * t }')
-t_judge=$(awk -v t=$period -v n=$((cycles - judged - 1)) 'BEGIN { printf "%.6e", n * t }')
-t_lane=$(awk -v t=$period -v n=$((cycles - 8)) 'BEGIN { printf "%.6e", n * t }')
 
-b0=$(( band & 1 ))
-b1=$(( (band >> 1) & 1 ))
-ip0=$(( pump & 1 ))
-ip1=$(( (pump >> 1) & 1 ))
+at() { awk -v t=$period -v n="$1" -v d="${2:-0}" 'BEGIN { printf "%.6e", n * t + d }'; }
+level() { (( $1 )) && echo vdd || echo 0; }
+
 ck_p=ck_p
 ck_n=ck_n
 if [ "$flip" = 1 ]; then
@@ -43,28 +53,38 @@ if [ "$flip" = 1 ]; then
     ck_n=ck_p
 fi
 
-# lane codes 8, 40, 72, 104: quarter-period spacing, interpolator mid-way
-code_bits() {
-    local code=$1 bit out=""
-    for bit in 0 1 2 3 4 5 6; do
-        if (( (code >> bit) & 1 )); then out+=" vdd"; else out+=" vss"; fi
-    done
-    echo "$out"
-}
+# lane 0 codes 8, 40, 72, 104: quarter-period spacing, interpolator mid-way
 lane_codes=""
 for code in 8 40 72 104; do
-    bits=$(code_bits $code)
+    bits=""
+    for bit in 0 1 2 3 4 5 6; do
+        bits+=" $(level $(( (code >> bit) & 1 )))"
+    done
     lane_codes+="+$bits$bits"$'\n'
 done
 
-level() { (( $1 )) && echo vdd || echo vss; }
+# selectors on the trunk, one instance for each selected tap
+selectors() {
+    local mult=$1 c i sel
+    for c in 0 1 2 3 4 5 6 7; do
+        sel=""
+        for i in 0 1 2 3 4 5 6 7; do
+            if [ $i = $c ]; then sel+=" vddl"; else sel+=" 0"; fi
+        done
+        echo "Xload$c tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7$sel load_out$c vddl 0 lane_sel8 mult=$mult"
+        echo "Cload$c load_out$c 0 {$mult*2f*wire*cscale}"
+    done
+}
 
 # ---------------------------------------------------------------------------
 # Deck
 # ---------------------------------------------------------------------------
+# deck NAME VCTRL ARM_CYCLE STOP_CYCLE JUDGE_CYCLE WITH_LANE
 
-cat > "$dir/loop.sp" <<DECK
-* kinphase closed loop with one lane, 3.2 GHz
+deck() {
+    local name=$1 vctrl=$2 arm=$3 stop=$4 judge=$5 lane=$6
+    cat > "$dir/$name.sp" <<DECK
+* kinphase closed loop, $name run, 3.2 GHz
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $root/spice/dll.spice
@@ -80,79 +100,111 @@ Vck_n  ck_n_src 0 pulse({vdd} 0 0 25p 25p {$period/2-25p} $period)
 Rck_p  ck_p_src $ck_p 100
 Rck_n  ck_n_src $ck_n 100
 
-* sequencer stand-in: preset, reset release, arm
-Vpreset preset 0 pwl(0 {vdd} $(awk -v t=$period 'BEGIN { printf "%.6e {vdd} %.6e 0", 4 * t, 4 * t + 20e-12 }'))
-Vrst    rst_n  0 pwl(0 0 $(awk -v t=$period 'BEGIN { printf "%.6e 0 %.6e {vdd}", 2 * t, 2 * t + 20e-12 }'))
-Varm    arm    0 pwl(0 0 $t_arm 0 $(awk -v t=$t_arm 'BEGIN { printf "%.6e", t + 20e-12 }') {vdd})
+* sequencer stand-in: reset release, arm
+Vpreset preset 0 0
+Vrst    rst_n  0 pwl(0 0 $(at 2) 0 $(at 2 20e-12) {vdd})
+Varm    arm    0 pwl(0 0 $(at $arm) 0 $(at $arm 20e-12) {vdd})
 
 * DLL
 Xdll ck_p ck_n tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
-+ $(level $b0) $(level $b1) $(level $ip0) $(level $ip1) vdd preset arm rst_n
++ $(level $(( band & 1 ))) $(level $(( band >> 1 & 1 ))) $(level $(( pump & 1 ))) $(level $(( pump >> 1 & 1 ))) vdd preset arm rst_n
 + q2 q6 early low high div0 div1 div2 vdd 0 dll
+$(for net in q2 q6 early low high div0 div1 div2; do echo "C$net $net 0 {0.5f*wire*cscale}"; done)
 
-* lane 0
-Xlane tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
-$lane_codes+ vdd rst_n out0 out1 out2 out3 vdd 0 lane
-
-* lanes 1 to 3 as their 24 selectors each tap sees, three on each code
-$(for c in 0 1 2 3 4 5 6 7; do
-    sel=""
-    for i in 0 1 2 3 4 5 6 7; do if [ $i = $c ]; then sel+=" vddl"; else sel+=" 0"; fi; done
-    echo "Xload$c tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7$sel load_out$c vddl 0 lane_sel8 mult=3"
-    echo "Cload$c load_out$c 0 {3*2f*wire*cscale}"
-done)
+$(if [ "$lane" = 1 ]; then
+    echo "* lane 0"
+    echo "Xlane tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7"
+    printf '%s' "$lane_codes"
+    echo "+ vdd rst_n out0 out1 out2 out3 vdd 0 lane"
+    echo
+    echo "* lanes 1 to 3: the 24 selectors a tap reaches, three on each code"
+    selectors 3
+else
+    echo "* lanes 0 to 3: the 32 selectors a tap reaches, four on each code"
+    selectors 4
+fi)
 
 * trunk wire, 24 fF plus 0.15 fF a lane
 $(for i in 0 1 2 3 4 5 6 7; do echo "Ctrunk$i tap$i 0 {24.6f*wire*cscale}"; done)
 
-* DLL controller outputs
-$(for net in q2 q6 early low high div0 div1 div2; do echo "C$net $net 0 {0.5f*wire*cscale}"; done)
-$(for net in out0 out1 out2 out3; do echo "C$net $net 0 {2.5f*wire*cscale}"; done)
-
-.ic v(xdll.vctrl)={vdd}
-.tran 0.5p $t_stop 0 2p
-.meas tran supply avg i(Vdd) from=$t_judge to=$t_stop
-.meas tran vctrl_end find v(xdll.vctrl) at=$t_stop
+.ic v(xdll.vctrl)=$vctrl
+.tran 0.5p $(at $stop) 0 2p uic
+.meas tran supply avg i(Vdd) from=$(at $judge) to=$(at $stop)
+.meas tran vctrl_end avg v(xdll.vctrl) from=$(at $((stop - 1))) to=$(at $stop)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata waves.txt v(xdll.in_p) v(xdll.in_n) v(xdll.line_out) v(xdll.vctrl) v(out0) v(out1) v(out2) v(out3) v(xdll.up) v(xdll.dn)
+wrdata $name.txt v(xdll.in_p) v(xdll.in_n) v(xdll.line_out) v(xdll.vctrl) $([ "$lane" = 1 ] && echo "v(out0) v(out1) v(out2) v(out3)")
 rusage all
 .endc
 .end
 DECK
+}
+
+# simulate NAME: runs the deck, fails on any fault in its log
+simulate() {
+    local name=$1
+    ( cd "$dir" && TIMEFORMAT=%U && { time ngspice -b "$name.sp" > "$name.log" 2>&1 ; } 2> "$name.cpu" ) ||
+        { echo "loop.sh: ngspice failed in the $name run, see $dir/$name.log" >&2; exit 1; }
+    if grep -qiE '^error|simulation\(s\) aborted|timestep too small|failed!' "$dir/$name.log"; then
+        echo "loop.sh: ngspice reported a fault in the $name run, see $dir/$name.log" >&2
+        exit 1
+    fi
+    [ -s "$dir/$name.txt" ] || { echo "loop.sh: the $name run wrote no waveform" >&2; exit 1; }
+}
+
+measure() { awk -v name="$2" '$1 == name && $2 == "=" { print $3 }' "$dir/$1.log"; }
 
 # ---------------------------------------------------------------------------
-# Simulation
+# Lock run
 # ---------------------------------------------------------------------------
 
-cd "$dir"
-TIMEFORMAT=%U
-{ time ngspice -b loop.sp > loop.log 2>&1 ; } 2> cpu.txt || { echo "loop.sh: ngspice failed, see $dir/loop.log" >&2; exit 1; }
-if grep -qiE '^error|simulation\(s\) aborted|timestep too small|singular matrix' loop.log; then
-    echo "loop.sh: ngspice reported a fault, see $dir/loop.log" >&2
-    exit 1
-fi
-[ -s waves.txt ] || { echo "loop.sh: no waveform written" >&2; exit 1; }
-supply=$(awk '/^supply *=/ { print $3 }' loop.log)
-[ -n "$supply" ] || { echo "loop.sh: supply current measure missing" >&2; exit 1; }
+lock_stop=$((6 + settle + judged + 2))
+deck lock "{$start*vdd}" 5.5 $lock_stop $((lock_stop - judged - 1)) 0
+simulate lock
+vctrl_locked=$(measure lock vctrl_end)
+[ -n "$vctrl_locked" ] || { echo "loop.sh: the lock run's vctrl_end is missing" >&2; exit 1; }
+"$kpmeas" loop --waves "$dir/lock.txt" --ref xdll.in_n --fb xdll.line_out --start xdll.in_p \
+    --period $period --vdd "$SIGNOFF_VDD" --arm "$(at 5.5)" --judged $judged > "$dir/lock_figures.txt"
+
+# ---------------------------------------------------------------------------
+# Hold run
+# ---------------------------------------------------------------------------
+
+hold_stop=$((4 + 4 + held + 1))
+deck hold "$vctrl_locked" 3.5 $hold_stop $((hold_stop - held - 1)) 1
+simulate hold
+supply=$(measure hold supply)
+[ -n "$supply" ] || { echo "loop.sh: the hold run's supply current is missing" >&2; exit 1; }
+"$kpmeas" loop --waves "$dir/hold.txt" --ref xdll.in_n --fb xdll.line_out --start xdll.in_p \
+    --period $period --vdd "$SIGNOFF_VDD" --arm "$(at 3.5)" --judged $held > "$dir/hold_figures.txt"
+"$kpmeas" lane --waves "$dir/hold.txt" --out out0,out1,out2,out3 \
+    --period $period --vdd "$SIGNOFF_VDD" --from "$(at $((hold_stop - held - 1)))" > "$dir/lane_figures.txt"
 
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
+# lock_error and static_error are the worse of the two runs.
 
-"$kpmeas" loop --waves waves.txt --ref xdll.in_n --fb xdll.line_out --start xdll.in_p \
-    --period $period --vdd "$SIGNOFF_VDD" --arm "$t_arm" --judged $judged > loop_figures.txt
-"$kpmeas" lane --waves waves.txt --out out0,out1,out2,out3 \
-    --period $period --vdd "$SIGNOFF_VDD" --from "$t_lane" > lane_figures.txt
-cat loop_figures.txt
-sed 's/^/lane_/' lane_figures.txt
+figure() { awk -v name="$2" '$1 == name { print $3 }' "$dir/$1_figures.txt"; }
+worse() { awk -v a="$1" -v b="$2" 'BEGIN { printf "%.4f", (a > b ? a : b) }'; }
+
+echo "start_error_ps = $(figure lock start_error_ps)"
+echo "lock_error_ps = $(worse "$(figure lock lock_error_ps)" "$(figure hold lock_error_ps)")"
+echo "static_error_ps = $(worse "$(figure lock static_error_ps)" "$(figure hold static_error_ps)")"
+sed 's/^/lock_run_/' "$dir/lock_figures.txt"
+sed 's/^/hold_run_/' "$dir/hold_figures.txt"
+sed 's/^/lane_/' "$dir/lane_figures.txt"
 awk -v i="$supply" -v v="$SIGNOFF_VDD" 'BEGIN { printf "power_mw = %.4f\n", -i * v * 1e3 }'
-awk '/Transient timepoints/ { print "time_points = " $4 } /Transient iterations =/ { print "iterations = " $4 }' loop.log
-echo "cpu_seconds = $(cat cpu.txt)"
+echo "vctrl_locked_v = $vctrl_locked"
 echo "band = $band"
 echo "pump_setting = $pump"
+echo "settle_allowance_cycles = $settle"
+for run in lock hold; do
+    echo "${run}_run_cpu_s = $(cat "$dir/$run.cpu")"
+    echo "${run}_run_time_points = $(awk '/Transient timepoints/ { print $4 }' "$dir/$run.log")"
+done
 echo "run folder: $dir"
 echo "source: schematic, corner $SIGNOFF_CORNER"

@@ -99,3 +99,63 @@ signoff/pending.
      - low
      - Table redistributed.
      - power at typical from the loop bench.
+   * - 11
+     - Mismatch differs from chip to chip, but no lane block senses duty
+       cycle and the lane controller sees only out_0 divided by eight. A
+       chip at 3.2 GHz with out_0 at 53 % and out_2 at 47 % cannot be
+       trimmed, while a bench that trims from simulated edges passes.
+     - high
+     - A transistor duty comparator for each output pair (filtered out_k
+       against out_(k+2)) feeds the lane controller, and lane_mc trims only
+       from the comparator's decisions.
+     - Planned: duty comparator leaf, lane_mc trimming from it. Listed as
+       duty_sensing in signoff/pending.
+   * - 12
+     - ff at 2.5 GHz in band 0: vctrl moves about 105 mV a cycle, a line
+       that stops at the slow rail drops an edge, the detector pairs each
+       in_n with the following line edge and vctrl sticks at the fast rail
+       while the search only watches the slow end.
+     - high
+     - dll_replica carries a floor current, so the line keeps toggling with
+       vctrl at 0 V. The controller presets and re-arms at every band step
+       and restarts when vctrl reads past the fast end for a whole window.
+     - The floor current is in dll_replica (band 3 span with vctrl at 0 V
+       from the line bench). Planned: controller rules in the logic, model
+       start at ff and 2.5 GHz. Listed as band_search_restart.
+   * - 13
+     - The divided lane clock q[2] rises as the count goes from 3 to 4, so
+       the controller's outputs change while shifters 0 and 1 load in
+       cycle 4. A step from code 63 to 64 changes all seven bits.
+     - high
+     - The lane logic's active edge is the count's 7 to 0 change (falling
+       q[2]). clk_div8 settles its count within a quarter period at
+       4.0 GHz (44.7 ps at ss against 62 ps).
+     - Planned: one framed update on the transistor lane with the logic's
+       real output delays. Listed as lane_frame_edge.
+   * - 14
+     - An input whose locked vctrl sits at the window's slow threshold
+       gives mixed readings in every window, so the search never steps up,
+       and lock is refused or dropped as temperature drifts.
+     - medium
+     - Step up when any reading of a settled window is past the slow end.
+       Accept lock in a narrower window than the loss window, with a gap
+       that covers temperature drift, and count coverage inside the
+       narrower one.
+     - Planned: logic bench case at the threshold, model sweep with the
+       narrower window. Listed as band_search_threshold.
+   * - 15
+     - A code load must pass register, decoder, selector and interpolator
+       in half a period (125 ps at 4.0 GHz), and in framed mode shifter 0
+       samples the count a quarter period after out_0. The rotator bench at
+       3.2 GHz loading every cycle shows neither.
+     - medium
+     - extra_edges runs at 3.2 and 4.0 GHz at every corner and reports the
+       worse, with framed transitional and final loads, and both paths get
+       a budget.
+     - Planned: rotator bench at both frequencies with framed loads. Listed
+       as code_load_timing.
+
+2. CPU cost
+===========
+
+CPU_SECTION

@@ -38,10 +38,11 @@ LoopResult measure_loop(const std::vector<double>& ref, const std::vector<double
     if (settings.judged == 0)
         throw Fault("the judged window is empty");
 
-    // input period
-    if (ref.size() < 2)
-        throw Fault("ref has " + std::to_string(ref.size()) + " rising edges, need 2");
-    result.ref_period = (ref.back() - ref.front()) / static_cast<double>(ref.size() - 1);
+    // input period, after arming, since the start-up transient precedes it
+    const std::vector<double> armed_ref = after(ref, settings.arm);
+    if (armed_ref.size() < 2)
+        throw Fault("ref has " + std::to_string(armed_ref.size()) + " rising edges after arm, need 2");
+    result.ref_period = (armed_ref.back() - armed_ref.front()) / static_cast<double>(armed_ref.size() - 1);
     if (std::abs(result.ref_period - settings.period) > 0.01 * settings.period)
         throw Fault("ref period " + picoseconds(result.ref_period) + " is more than 1 % from " +
                     picoseconds(settings.period));

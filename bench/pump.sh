@@ -1,0 +1,254 @@
+#!/usr/bin/env bash
+# ---------------------------------------------------------------------------
+# pump.sh              pump current, match, pulse drift and preset
+# ---------------------------------------------------------------------------
+set -euo pipefail
+
+dir=$SIGNOFF_DIR
+vdd=$SIGNOFF_VDD
+
+# ---------------------------------------------------------------------------
+# Run plan
+# ---------------------------------------------------------------------------
+# DC: vctrl held by a source and swept from 0.1 to 0.9 of vdd in 0.01 vdd
+# steps, up alone and dn alone, for each of the four settings. Pulses:
+# up and dn together, 20 ps flat tops with 15 ps edges at 3.2 GHz, into
+# 140 fF starting from 0.3, 0.5 and 0.7 of vdd. Cycles 4 to 16 are judged,
+# after the dummy node and the bias have settled. Preset: vctrl from 0
+# with 170 fF.
+
+period=312.5e-12
+pulse_start=100e-12
+judge_from=4
+judge_to=16
+t_pulse_stop=$(awk -v t=$period -v s=$pulse_start -v n=$judge_to 'BEGIN { printf "%.6e", s + n * t + 20e-12 }')
+t_preset=200e-12
+t_preset_stop=8e-9
+sweep=$(awk -v v=$vdd 'BEGIN { printf "%.6f %.6f %.6f", 0.1 * v, 0.9 * v + 0.001 * v, 0.01 * v }')
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+
+cat > "$dir/pump_dc.sp" <<DECK
+* dll_bias and dll_cp, steady up and dn currents against vctrl
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+
+Vdd    vdd    0 {vdd}
+Ven    en     0 {vdd}
+Vip0   ip0    0 0
+Vip1   ip1    0 0
+Vup    up     0 0
+Vdn    dn     0 0
+Vpre   preset 0 0
+Vctrl  vctrl  0 {0.5*vdd}
+
+Xbias  en ip0 ip1 ibias vdd 0 dll_bias
+Xcp    up dn vctrl ibias preset vdd 0 dll_cp
+Cw_ibias ibias 0 {0.5f*wire*cscale}
+
+.control
+set wr_singlescale
+set wr_vecnames
+foreach setting 0 1 2 3
+  if \$setting = 1 or \$setting = 3
+    alter Vip0 dc=$vdd
+  else
+    alter Vip0 dc=0
+  end
+  if \$setting > 1
+    alter Vip1 dc=$vdd
+  else
+    alter Vip1 dc=0
+  end
+  alter Vup dc=$vdd
+  alter Vdn dc=0
+  dc Vctrl $sweep
+  wrdata pump_up_s{\$setting}.txt i(Vctrl)
+  alter Vup dc=0
+  alter Vdn dc=$vdd
+  dc Vctrl $sweep
+  wrdata pump_dn_s{\$setting}.txt i(Vctrl)
+end
+.endc
+.end
+DECK
+
+for setting in 0 1 2 3; do
+for level in 30 50 70; do
+    ip0=$(( setting & 1 ? 1 : 0 ))
+    ip1=$(( setting >> 1 ))
+    cat > "$dir/pump_pulse_s${setting}_v$level.sp" <<DECK
+* dll_bias and dll_cp, up and dn pulsing together, setting $setting, vctrl $level % of vdd
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+
+Vdd    vdd    0 {vdd}
+Ven    en     0 {vdd}
+Vip0   ip0    0 {$ip0*vdd}
+Vip1   ip1    0 {$ip1*vdd}
+Vpre   preset 0 0
+
+* pulses through a copy of the detector's output stage, so the switch
+* drivers see the edges that they see in the loop
+Vup_src up_src 0 pulse({vdd} 0 $pulse_start 15p 15p 20p $period)
+Vdn_src dn_src 0 pulse({vdd} 0 $pulse_start 15p 15p 20p $period)
+Rup    up_src up_in {100*rscale}
+Rdn    dn_src dn_in {100*rscale}
+Vdrive drive  0 {vdd}
+Nup_p  up up_in drive drive pmos_lvt l=20n nfin=7
+Nup_n  up up_in 0     0     nmos_lvt l=20n nfin=8
+Ndn_p  dn dn_in drive drive pmos_lvt l=20n nfin=8
+Ndn_n  dn dn_in 0     0     nmos_lvt l=20n nfin=8
+Cw_up  up     0 {0.5f*wire*cscale}
+Cw_dn  dn     0 {0.5f*wire*cscale}
+
+Xbias  en ip0 ip1 ibias vdd 0 dll_bias
+Xcp    up dn vctrl ibias preset vdd 0 dll_cp
+Cw_ibias ibias 0 {0.5f*wire*cscale}
+Cloop  vctrl  0 {140f*cscale}
+Cw_vctrl vctrl 0 {2f*wire*cscale}
+
+.ic v(vctrl)={0.$level*vdd}
+.tran 1p $t_pulse_stop 0 1p
+.meas tran v_first find v(vctrl) at={$pulse_start+$judge_from*$period-5p}
+.meas tran v_last  find v(vctrl) at={$pulse_start+$judge_to*$period-5p}
+.meas tran v_start find v(vctrl) at=1p
+.meas tran supply  avg i(Vdd) from={$pulse_start+$judge_from*$period} to={$pulse_start+$judge_to*$period}
+.end
+DECK
+done
+done
+
+cat > "$dir/pump_preset.sp" <<DECK
+* dll_cp preset from an empty 170 fF vctrl
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+
+Vdd    vdd    0 {vdd}
+Ven    en     0 {vdd}
+Vpre   preset_src 0 pwl(0 0 $t_preset 0 {$t_preset+20p} {vdd})
+Rpre   preset_src preset {100*rscale}
+
+Xbias  en 0 0 ibias vdd 0 dll_bias
+Xcp    0 0 vctrl ibias preset vdd 0 dll_cp
+Cw_ibias ibias 0 {0.5f*wire*cscale}
+Cload  vctrl  0 {170f*cscale}
+
+.ic v(vctrl)=0
+.tran 1p $t_preset_stop 0 5p
+.meas tran t_80 when v(vctrl)={0.8*vdd} rise=1
+.meas tran t_95 when v(vctrl)={0.95*vdd} rise=1
+.meas tran v_5ns find v(vctrl) at={$t_preset+5n}
+.meas tran v_end find v(vctrl) at=$t_preset_stop
+.end
+DECK
+
+# ---------------------------------------------------------------------------
+# Simulation
+# ---------------------------------------------------------------------------
+
+cd "$dir"
+for deck in pump_dc pump_pulse_s{0,1,2,3}_v{30,50,70} pump_preset; do
+    ngspice -b $deck.sp > $deck.log 2>&1 || { echo "pump.sh: ngspice failed, see $dir/$deck.log" >&2; exit 1; }
+    if grep -qiE 'error|abort|too small' $deck.log; then
+        echo "pump.sh: ngspice reported a fault, see $dir/$deck.log" >&2
+        exit 1
+    fi
+done
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+python3 - "$vdd" "$period" "$judge_from" "$judge_to" "$SIGNOFF_CSCALE" "$t_preset" <<'PY'
+import re
+import sys
+
+vdd, period = float(sys.argv[1]), float(sys.argv[2])
+judge_from, judge_to = int(sys.argv[3]), int(sys.argv[4])
+cscale, t_preset = float(sys.argv[5]), float(sys.argv[6])
+cloop = 140e-15 * cscale
+
+
+def fail(message):
+    sys.exit(f"pump.sh: {message}")
+
+
+def sweep(name):
+    with open(name) as f:
+        f.readline()
+        rows = [[float(x) for x in line.split()] for line in f if line.strip()]
+    if len(rows) < 81:
+        fail(f"{name} holds {len(rows)} points, 81 expected")
+    return rows
+
+
+def measures(log):
+    text = open(log).read()
+    found = {}
+    for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", text, re.M):
+        found[name.lower()] = float(value)
+    return text, found
+
+
+def need(found, log, *names):
+    for name in names:
+        if name not in found:
+            fail(f"measure {name} missing in {log}")
+    return [found[name] for name in names]
+
+
+# steady currents, inside the window only
+low, high = 0.2 * vdd, 0.8 * vdd
+mid_current = {}
+for setting in range(4):
+    up = sweep(f"pump_up_s{setting}.txt")
+    dn = sweep(f"pump_dn_s{setting}.txt")
+    window = [(u[0], u[1], -d[1]) for u, d in zip(up, dn) if low - 1e-9 <= u[0] <= high + 1e-9]
+    middle = min(window, key=lambda row: abs(row[0] - vdd / 2))
+    iup, idn = middle[1], middle[2]
+    if iup <= 0 or idn <= 0:
+        fail(f"setting {setting}: pump current has the wrong sign (up {iup:.3e}, dn {idn:.3e})")
+    flat_up = max(abs(row[1] / iup - 1) for row in window) * 100
+    flat_dn = max(abs(row[2] / idn - 1) for row in window) * 100
+    match = max(abs(row[1] - row[2]) / (0.5 * (row[1] + row[2])) for row in window) * 100
+    mid_current[setting] = 0.5 * (iup + idn)
+    print(f"iup_s{setting}_ua = {iup * 1e6:.3f}")
+    print(f"idn_s{setting}_ua = {idn * 1e6:.3f}")
+    print(f"iup_flat_s{setting}_pct = {flat_up:.2f}")
+    print(f"idn_flat_s{setting}_pct = {flat_dn:.2f}")
+    print(f"match_s{setting}_pct = {match:.2f}")
+
+# drift with up and dn pulsing together
+cycles = judge_to - judge_from
+for setting in range(4):
+    offsets = {}
+    for level in (30, 50, 70):
+        log = f"pump_pulse_s{setting}_v{level}.log"
+        _, found = measures(log)
+        v_start, v_first, v_last, supply = need(found, log, "v_start", "v_first", "v_last", "supply")
+        if abs(v_start - level / 100 * vdd) > 0.02 * vdd:
+            fail(f"{log}: vctrl started at {v_start:.4f} V, not {level} % of vdd")
+        drift = (v_last - v_first) / cycles
+        offsets[level] = drift * cloop / mid_current[setting]
+        if level == 50:
+            print(f"drift_s{setting}_mv = {drift * 1e3:.4f}")
+            print(f"offset_current_s{setting}_ua = {drift * cloop / period * 1e6:.4f}")
+            print(f"offset_s{setting}_ps = {offsets[level] * 1e12:.3f}")
+            print(f"supply_s{setting}_ua = {-supply * 1e6:.2f}")
+    worst = max(offsets.values(), key=abs)
+    print(f"offset_worst_s{setting}_ps = {worst * 1e12:.3f}")
+
+# preset
+log = "pump_preset.log"
+_, found = measures(log)
+v_5ns, v_end = need(found, log, "v_5ns", "v_end")
+if "t_95" not in found:
+    fail("preset never took vctrl to 0.95 vdd")
+print(f"preset_t95_ns = {(found['t_95'] - t_preset) * 1e9:.3f}")
+print(f"preset_v5ns_frac = {v_5ns / vdd:.4f}")
+print(f"preset_vend_frac = {v_end / vdd:.4f}")
+PY
+echo "source: schematic, corner $SIGNOFF_CORNER"

@@ -1,0 +1,261 @@
+#!/usr/bin/env bash
+# ---------------------------------------------------------------------------
+# sampler.sh           tap sampler decisions and setup margin
+# ---------------------------------------------------------------------------
+set -euo pipefail
+
+dir=$SIGNOFF_DIR
+
+# ---------------------------------------------------------------------------
+# Run plan
+# ---------------------------------------------------------------------------
+# Four samplers at 4.0 and 3.2 GHz with spans of T/2 and 3T/2. Taps 2 and 6
+# come from delayed copies of in_p through tap buffers loaded like the
+# trunk, and line_out sits 10 ps before or after in_n. A fifth and sixth
+# sampler at 4.0 GHz and span T/2 see taps 2 and 6 move 1 ps a cycle towards
+# the sampling edge, from the setup side and from the hold side.
+
+edge=20e-12
+t_first=100e-12
+cycles=8
+sweep_from=30
+sweep_cycles=80
+
+# frequency, span in half periods, line_out offset from in_n
+cases="4.0e9 1 -10e-12
+4.0e9 3 10e-12
+3.2e9 1 10e-12
+3.2e9 3 -10e-12"
+
+# a stand-in buffer while the trunk buffer has no netlist of its own
+standin=""
+if ! grep -qi '^ *\.subckt  *dll_tapbuf ' "$SIGNOFF_NETLIST"; then
+    standin="* stand-in for dll_tapbuf, two inverters
+.subckt dll_tapbuf in out vdd vss
+N1 mid in  vss vss nmos_lvt l=20n nfin=4  $ a third of the output stage
+N2 mid in  vdd vdd pmos_lvt l=20n nfin=4  $ same as N1
+N3 out mid vss vss nmos_lvt l=20n nfin=12 $ 30 fF of trunk in about 20 ps
+N4 out mid vdd vdd pmos_lvt l=20n nfin=12 $ same as N3
+C1 mid vss {0.15f*wire*cscale}
+.ends dll_tapbuf"
+fi
+
+# ---------------------------------------------------------------------------
+# Stimulus
+# ---------------------------------------------------------------------------
+# clock NAME PERIOD DELAY INVERT: pulse source and 100 ohm into NAME
+
+clock() {
+    local name=$1 period=$2 delay=$3 invert=$4 low=0 high='{vdd}'
+    if [ "$invert" = 1 ]; then low='{vdd}'; high=0; fi
+    echo "V$name ${name}_src 0 pulse($low $high {$t_first+$delay} $edge $edge {$period/2-$edge} $period)"
+    echo "R$name ${name}_src $name {100*rscale}"
+}
+
+# trunk tap: buffer and trunk load behind a source
+trunk() {
+    local name=$1
+    echo "X$name ${name}_in $name vdd 0 dll_tapbuf"
+    echo "C$name $name 0 {24.6f*wire*cscale+5f*cscale}"
+}
+
+decision_deck=""
+k=0
+while read -r freq span offset; do
+    period=$(awk -v f=$freq 'BEGIN { printf "%.6e", 1 / f }')
+    tap2_delay=$(awk -v t=$period -v s=$span 'BEGIN { printf "%.6e", s * t / 4 }')
+    line_delay=$(awk -v t=$period -v o=$offset 'BEGIN { printf "%.6e", t / 2 + o }')
+    decision_deck+="* case $k: $freq Hz, span $span/2 of a period, line_out $offset from in_n
+$(clock in_p$k $period 0 0)
+$(clock in_n$k $period 0 1)
+$(clock tap2_$k\_in $period $tap2_delay 0)
+$(clock tap6_$k\_in $period $tap2_delay 1)
+$(clock line_out$k $period $line_delay 0)
+$(trunk tap2_$k)
+$(trunk tap6_$k)
+Xsampler$k tap2_$k tap6_$k line_out$k in_p$k in_n$k q2_$k q6_$k early$k vdd 0 dll_sampler
+Cq2_$k q2_$k 0 {1.5f*cscale}
+Cq6_$k q6_$k 0 {1.5f*cscale}
+Cearly$k early$k 0 {1.5f*cscale}
+"
+    k=$((k + 1))
+done <<< "$cases"
+t_decision=$(awk -v f=$t_first -v n=$cycles 'BEGIN { printf "%.6e", f + n / 3.2e9 }')
+
+# Sweep: in cycle n the taps lag their nominal place by (from + n) ps for
+# the setup copy and lead it by as much for the hold copy.
+period=250e-12
+sweep_source() {
+    local name=$1 invert=$2 sign=$3
+    python3 - "$period" "$t_first" "$edge" "$sweep_from" "$sweep_cycles" "$invert" "$sign" "$name" <<'PY'
+import sys
+
+period, t_first, edge = (float(x) for x in sys.argv[1:4])
+start, count, invert, sign = (int(x) for x in sys.argv[4:8])
+name = sys.argv[8]
+points = ["0 {0}".format("{vdd}" if invert else 0)]
+for n in range(-1, count + 1):
+    shift = sign * (start + max(n, 0)) * 1e-12
+    rise = t_first + n * period + period / 4 + shift
+    fall = rise + period / 2
+    low, high = ("{vdd}", "0") if invert else ("0", "{vdd}")
+    if rise > 0:
+        points += [f"{rise:.6e} {low}", f"{rise + edge:.6e} {high}",
+                   f"{fall:.6e} {high}", f"{fall + edge:.6e} {low}"]
+print(f"V{name} {name}_src 0 pwl(" + "\n+ ".join(points) + ")")
+print(f"R{name} {name}_src {name} {{100*rscale}}")
+PY
+}
+sweep_deck=""
+for copy in setup hold; do
+    sign=1
+    [ $copy = hold ] && sign=-1
+    sweep_deck+="* $copy side sweep
+$(clock in_p_$copy $period 0 0)
+$(clock in_n_$copy $period 0 1)
+$(sweep_source tap2_$copy\_in 0 $sign)
+$(sweep_source tap6_$copy\_in 1 $sign)
+$(trunk tap2_$copy)
+$(trunk tap6_$copy)
+Xsampler_$copy tap2_$copy tap6_$copy 0 in_p_$copy in_n_$copy q2_$copy q6_$copy early_$copy vdd 0 dll_sampler
+Cq2_$copy q2_$copy 0 {1.5f*cscale}
+Cq6_$copy q6_$copy 0 {1.5f*cscale}
+"
+done
+t_sweep=$(awk -v f=$t_first -v t=$period -v n=$sweep_cycles 'BEGIN { printf "%.6e", f + (n + 1) * t }')
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+
+cat > "$dir/sampler_decisions.sp" <<DECK
+* dll_sampler decisions at two frequencies and two spans
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+$standin
+
+Vdd vdd 0 {vdd}
+$decision_deck
+.tran 1p $t_decision 0 2p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata sampler_decisions.txt $(for k in 0 1 2 3; do echo -n "v(in_p$k) v(in_n$k) v(q2_$k) v(q6_$k) v(early$k) "; done)
+.endc
+.end
+DECK
+
+cat > "$dir/sampler_sweep.sp" <<DECK
+* dll_sampler with taps 2 and 6 moving towards the sampling edge
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+$standin
+
+Vdd vdd 0 {vdd}
+$sweep_deck
+.tran 1p $t_sweep 0 2p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata sampler_sweep.txt v(in_p_setup) v(q2_setup) v(q6_setup) v(q2_hold) v(q6_hold)
+.endc
+.end
+DECK
+
+# ---------------------------------------------------------------------------
+# Simulation
+# ---------------------------------------------------------------------------
+
+cd "$dir"
+for deck in sampler_decisions sampler_sweep; do
+    ngspice -b $deck.sp > $deck.log 2>&1 || { echo "sampler.sh: ngspice failed, see $dir/$deck.log" >&2; exit 1; }
+    if grep -qiE 'error|abort|too small' $deck.log; then
+        echo "sampler.sh: ngspice reported a fault, see $dir/$deck.log" >&2
+        exit 1
+    fi
+    [ -s $deck.txt ] || { echo "sampler.sh: $deck wrote no waveform" >&2; exit 1; }
+done
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+[ -z "$standin" ] || echo "tap_buffer = stand-in"
+python3 - "$SIGNOFF_VDD" "$cycles" "$sweep_from" "$sweep_cycles" "$period" <<'PY'
+import sys
+
+vdd = float(sys.argv[1])
+cycles, sweep_from, sweep_cycles = (int(x) for x in sys.argv[2:5])
+period = float(sys.argv[5])
+half = vdd / 2
+
+
+def load(name):
+    with open(name) as f:
+        names = f.readline().split()
+        rows = [[float(x) for x in line.split()] for line in f if line.strip()]
+    return {name: [row[i] for row in rows] for i, name in enumerate(names)}
+
+
+def rises(time, values):
+    out = []
+    for i in range(1, len(values)):
+        if values[i - 1] < half <= values[i]:
+            a, b = values[i - 1] - half, values[i] - half
+            out.append(time[i - 1] + a / (a - b) * (time[i] - time[i - 1]))
+    return out
+
+
+def level(time, values, t):
+    for i in range(1, len(time)):
+        if time[i] >= t:
+            return 1 if values[i] > half else 0
+    sys.exit("sampler.sh: sample time past the end of the run")
+
+
+# decisions, read just before every sampling edge after the first two
+runs = load("sampler_decisions.txt")
+time = runs["time"]
+expected = {0: (0, 1, 1), 1: (1, 0, 0), 2: (0, 1, 0), 3: (1, 0, 1)}
+misread = 0
+for k, want in expected.items():
+    edges = rises(time, runs[f"v(in_p{k})"])
+    readings = set()
+    for edge in edges[2:]:
+        readings.add(tuple(level(time, runs[f"v({net})"], edge - 5e-12)
+                           for net in (f"q2_{k}", f"q6_{k}", f"early{k}")))
+    if not readings:
+        sys.exit(f"sampler.sh: case {k} has no sampling edges")
+    misread += sum(1 for reading in readings if reading != want)
+    reading = sorted(readings)[0]
+    print(f"case{k}_q2 = {reading[0]}")
+    print(f"case{k}_q6 = {reading[1]}")
+    print(f"case{k}_early = {reading[2]}")
+print(f"sampler_misread = {misread}")
+
+# Margins: the largest shift that still reads right. Edge n sees the setup
+# copy's falling tap 2 shifted by from + n - 1 ps (from at edge 0) and the
+# hold copy's rising tap 2 shifted by from + n ps.
+sweep = load("sampler_sweep.txt")
+time = sweep["time"]
+edges = rises(time, sweep["v(in_p_setup)"])
+if len(edges) < sweep_cycles:
+    sys.exit("sampler.sh: sweep run has too few sampling edges")
+for side in ("setup", "hold"):
+    margin = None
+    for n in range(sweep_cycles):
+        shift = sweep_from + (max(n - 1, 0) if side == "setup" else n)
+        t = edges[n + 1] - 5e-12 if n + 1 < len(edges) else edges[n] + period - 5e-12
+        reading = (level(time, sweep[f"v(q2_{side})"], t), level(time, sweep[f"v(q6_{side})"], t))
+        if reading != (0, 1):
+            break
+        margin = shift
+    else:
+        sys.exit(f"sampler.sh: the {side} sweep never failed")
+    if margin is None:
+        sys.exit(f"sampler.sh: the {side} sweep failed at its first step")
+    print(f"sampler_{side}_margin_ps = {margin}")
+PY
+echo "source: schematic, corner $SIGNOFF_CORNER"
