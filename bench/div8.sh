@@ -74,6 +74,7 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata div8_waves.txt v(clk) $(for copy in a b c d; do echo -n "v(${copy}0) v(${copy}1) v(${copy}2) "; done)
+quit
 .endc
 .end
 DECK

@@ -94,6 +94,7 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata lane_waves.txt v(out0) v(out1) v(out2) v(out3)
+quit
 .endc
 .end
 DECK

@@ -126,6 +126,7 @@ $(for fraction in $points; do
     echo "end"
     echo "let period = $stretch * span"
 done)
+quit
 .endc
 .end
 DECK

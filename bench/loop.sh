@@ -138,6 +138,7 @@ set wr_vecnames
 run
 wrdata $name.txt v(xdll.in_p) v(xdll.in_n) v(xdll.line_out) v(xdll.vctrl) $([ "$lane" = 1 ] && echo "v(out0) v(out1) v(out2) v(out3)")
 rusage all
+quit
 .endc
 .end
 DECK

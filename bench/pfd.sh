@@ -74,6 +74,7 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata $name.txt v(ref) v(fb) v(up) v(dn) v(vctrl)
+quit
 .endc
 .end
 DECK

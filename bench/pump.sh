@@ -71,6 +71,7 @@ foreach setting 0 1 2 3
   dc Vctrl $sweep
   wrdata pump_dn_s{\$setting}.txt i(Vctrl)
 end
+quit
 .endc
 .end
 DECK

@@ -142,6 +142,7 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata sampler_decisions.txt $(for k in 0 1 2 3; do echo -n "v(in_p$k) v(in_n$k) v(q2_$k) v(q6_$k) v(early$k) "; done)
+quit
 .endc
 .end
 DECK
@@ -160,6 +161,7 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata sampler_sweep.txt v(in_p_setup) v(q2_setup) v(q6_setup) v(q2_hold) v(q6_hold)
+quit
 .endc
 .end
 DECK

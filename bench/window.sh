@@ -56,6 +56,7 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata window_sweep.txt v(clk) v(vctrl) v(low) v(high)
+quit
 .endc
 .end
 DECK
@@ -84,6 +85,7 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata window_kick.txt v(clk) v(vctrl0) v(vctrl1) v(vctrl2)
+quit
 .endc
 .end
 DECK
