@@ -196,7 +196,7 @@ echo "start_error_ps = $(figure lock start_error_ps)"
 echo "lock_error_ps = $(worse "$(figure lock lock_error_ps)" "$(figure hold lock_error_ps)")"
 echo "static_error_ps = $(worse "$(figure lock static_error_ps)" "$(figure hold static_error_ps)")"
 sed 's/^/lock_run_/' "$dir/lock_figures.txt"
-sed 's/^/hold_run_/' "$dir/hold_figures.txt"
+grep -E '^(lock_error|static_error|mean_error|span)_ps|^compared_edges' "$dir/hold_figures.txt" | sed 's/^/hold_run_/'
 sed 's/^/lane_/' "$dir/lane_figures.txt"
 awk -v i="$supply" -v v="$SIGNOFF_VDD" 'BEGIN { printf "power_mw = %.4f\n", -i * v * 1e3 }'
 echo "vctrl_locked_v = $vctrl_locked"

@@ -39,8 +39,11 @@ signoff/pending.
        in_n, so that its first edge is line_out.
      - The loop bench starts through the arming flop (start_error_ps,
        lock_error_ps). ``make start-flip`` repeats the start with ck_p and
-       ck_n swapped. Planned: model cold starts in both arming phases,
-       logic bench cases.
+       ck_n swapped, so that in_n's edge comes first. Its recorded result
+       (``bench/run.sh loop tt flip=1``, schematic): start error 33.2 ps,
+       largest error in the judged cycles 4.4 ps, static error 3.6 ps,
+       against 33.2, 4.2 and 3.5 ps for the normal start. Planned: model
+       cold starts in both arming phases, logic bench cases.
    * - 3
      - At 3.6 GHz band 0 settles 65 mV past the window's slow end, where
        pump match and beta are not held.
@@ -158,4 +161,42 @@ signoff/pending.
 2. CPU cost
 ===========
 
-CPU_SECTION
+The cost of ngspice with the kit's OSDI BSIM-CMG model was measured on the
+loop bench's own runs (``bench/run.sh loop CORNER``, schematic, 2 ps maximum
+step). It is about ten times the plan's assumption, and it does not fall for
+devices that hold still, so device count and not fin count sets every budget.
+The table lists the runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Transistors
+     - Cycles
+     - Time points
+     - CPU s (tt / ss / ff)
+     - us per transistor and point (tt)
+   * - loop, lock run (DLL, 32 selectors on the trunk)
+     - 900
+     - 90
+     - 15,143
+     - 565 / 575 / 589
+     - 41
+   * - loop, hold run (whole deck)
+     - 2,726
+     - 19
+     - 3,215
+     - 340 / 328 / 350
+     - 39
+   * - loop as one run of the whole deck (first version, tt)
+     - 2,726
+     - 90
+     - 15,143
+     - 2,028
+     - 49
+
+The whole deck holds the DLL (516 transistors, with its balancing dummies and
+the detector's input buffers), lane 0 (1,826) and the selectors of lanes 1 to 3
+(384, eight selectors with their devices multiplied by three). One loop bench
+run costs about 15 CPU minutes a corner, and sign-off runs it at tt, ss, ff and
+at tt with doubled wire loads, in parallel.

@@ -96,20 +96,20 @@ Cw9   line_out_n          vss {0.5f*wire*cscale}
 Cw10  dummy_p             vss {0.5f*wire*cscale}
 Cw11  dummy_n             vss {0.5f*wire*cscale}
 Cw12  up                  vss {0.5f*wire*cscale}
-Cw23  line_ref            vss {0.5f*wire*cscale}
-Cw24  line_fb             vss {0.5f*wire*cscale}
-Cw25  line_ref_dummy      vss {0.5f*wire*cscale}
-Cw26  line_fb_dummy       vss {0.5f*wire*cscale}
-Cw13  dn                  vss {0.5f*wire*cscale}
-Cw14  ibias               vss {0.5f*wire*cscale}
-Cw15  pfd_dummy_up        vss {0.5f*wire*cscale}
-Cw16  pfd_dummy_dn        vss {0.5f*wire*cscale}
-Cw17  sampler_dummy_q2    vss {0.5f*wire*cscale}
-Cw18  sampler_dummy_q6    vss {0.5f*wire*cscale}
-Cw19  sampler_dummy_early vss {0.5f*wire*cscale}
-Cw20  divider_dummy0      vss {0.5f*wire*cscale}
-Cw21  divider_dummy1      vss {0.5f*wire*cscale}
-Cw22  divider_dummy2      vss {0.5f*wire*cscale}
+Cw13  line_ref            vss {0.5f*wire*cscale}
+Cw14  line_fb             vss {0.5f*wire*cscale}
+Cw15  line_ref_dummy      vss {0.5f*wire*cscale}
+Cw16  line_fb_dummy       vss {0.5f*wire*cscale}
+Cw17  dn                  vss {0.5f*wire*cscale}
+Cw18  ibias               vss {0.5f*wire*cscale}
+Cw19  pfd_dummy_up        vss {0.5f*wire*cscale}
+Cw20  pfd_dummy_dn        vss {0.5f*wire*cscale}
+Cw21  sampler_dummy_q2    vss {0.5f*wire*cscale}
+Cw22  sampler_dummy_q6    vss {0.5f*wire*cscale}
+Cw23  sampler_dummy_early vss {0.5f*wire*cscale}
+Cw24  divider_dummy0      vss {0.5f*wire*cscale}
+Cw25  divider_dummy1      vss {0.5f*wire*cscale}
+Cw26  divider_dummy2      vss {0.5f*wire*cscale}
 Cv0   vctrl               vss {2f*wire*cscale}
 Cv1   vbn                 vss {2f*wire*cscale}
 Cv2   vbp                 vss {2f*wire*cscale}
