@@ -3,6 +3,7 @@
 # div8.sh              divide-by-eight count and clock-to-output
 # ---------------------------------------------------------------------------
 set -euo pipefail
+source "$(dirname "${BASH_SOURCE[0]}")/simulate.sh"
 
 dir=$SIGNOFF_DIR
 
@@ -84,13 +85,8 @@ DECK
 # ---------------------------------------------------------------------------
 
 cd "$dir"
-ngspice -b div8.sp > run.log 2>&1 || { echo "div8.sh: ngspice failed, see $dir/run.log" >&2; exit 1; }
-if grep -qiE 'error|abort|too small' run.log; then
-    echo "div8.sh: ngspice reported a fault, see $dir/run.log" >&2
-    exit 1
-fi
-[ -s div8_waves.txt ] || { echo "div8.sh: no waveform written" >&2; exit 1; }
-supply=$(awk '/^supply *=/ { print $3 }' run.log)
+simulate div8 div8_waves.txt
+supply=$(awk '/^supply *=/ { print $3 }' div8.log)
 [ -n "$supply" ] || { echo "div8.sh: supply measure missing" >&2; exit 1; }
 
 # ---------------------------------------------------------------------------

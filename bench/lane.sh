@@ -3,6 +3,7 @@
 # lane.sh              lane phases, duty, power and interpolator sweep
 # ---------------------------------------------------------------------------
 set -euo pipefail
+source "$(dirname "${BASH_SOURCE[0]}")/simulate.sh"
 
 root=$(pwd)
 dir=$SIGNOFF_DIR
@@ -184,11 +185,7 @@ DECK
 
 cd "$dir"
 for deck in lane sweep tapcap; do
-    ngspice -b $deck.sp > $deck.log 2>&1 || { echo "lane.sh: ngspice failed on $deck, see $dir/$deck.log" >&2; exit 1; }
-    if grep -qiE 'error|abort|too small' $deck.log; then
-        echo "lane.sh: ngspice reported a fault in $deck, see $dir/$deck.log" >&2
-        exit 1
-    fi
+    simulate $deck
 done
 [ -s lane_waves.txt ] || { echo "lane.sh: no waveform written" >&2; exit 1; }
 

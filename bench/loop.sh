@@ -13,6 +13,7 @@
 # complete, lanes 1 to 3 as selectors) at the lock run's final vctrl, arms
 # the detector and judges ten more cycles, with power and lane figures.
 set -euo pipefail
+source "$(dirname "${BASH_SOURCE[0]}")/simulate.sh"
 
 root=$(pwd)
 dir=$SIGNOFF_DIR
@@ -144,18 +145,6 @@ quit
 DECK
 }
 
-# simulate NAME: runs the deck, fails on any fault in its log
-simulate() {
-    local name=$1
-    ( cd "$dir" && TIMEFORMAT=%U && { time ngspice -b "$name.sp" > "$name.log" 2>&1 ; } 2> "$name.cpu" ) ||
-        { echo "loop.sh: ngspice failed in the $name run, see $dir/$name.log" >&2; exit 1; }
-    if grep -qiE '^error|simulation\(s\) aborted|timestep too small|failed!' "$dir/$name.log"; then
-        echo "loop.sh: ngspice reported a fault in the $name run, see $dir/$name.log" >&2
-        exit 1
-    fi
-    [ -s "$dir/$name.txt" ] || { echo "loop.sh: the $name run wrote no waveform" >&2; exit 1; }
-}
-
 measure() { awk -v name="$2" '$1 == name && $2 == "=" { print $3 }' "$dir/$1.log"; }
 
 # ---------------------------------------------------------------------------
@@ -164,7 +153,7 @@ measure() { awk -v name="$2" '$1 == name && $2 == "=" { print $3 }' "$dir/$1.log
 
 lock_stop=$((6 + settle + judged + 2))
 deck lock "{$start*vdd}" 5.5 $lock_stop $((lock_stop - judged - 1)) 0
-simulate lock
+( cd "$dir" && simulate lock lock.txt )
 vctrl_locked=$(measure lock vctrl_end)
 [ -n "$vctrl_locked" ] || { echo "loop.sh: the lock run's vctrl_end is missing" >&2; exit 1; }
 "$kpmeas" loop --waves "$dir/lock.txt" --ref xdll.in_n --fb xdll.line_out --start xdll.in_p \
@@ -176,7 +165,7 @@ vctrl_locked=$(measure lock vctrl_end)
 
 hold_stop=$((4 + 4 + held + 1))
 deck hold "$vctrl_locked" 3.5 $hold_stop $((hold_stop - held - 1)) 1
-simulate hold
+( cd "$dir" && simulate hold hold.txt )
 supply=$(measure hold supply)
 [ -n "$supply" ] || { echo "loop.sh: the hold run's supply current is missing" >&2; exit 1; }
 "$kpmeas" loop --waves "$dir/hold.txt" --ref xdll.in_n --fb xdll.line_out --start xdll.in_p \

@@ -3,6 +3,7 @@
 # pfd.sh               detector and pump, charge against phase, arming
 # ---------------------------------------------------------------------------
 set -euo pipefail
+source "$(dirname "${BASH_SOURCE[0]}")/simulate.sh"
 
 dir=$SIGNOFF_DIR
 vdd=$SIGNOFF_VDD
@@ -96,12 +97,7 @@ deck pfd_arm "$arm_lead" "$t_arm_start" "$t_arm_stop"
 cd "$dir"
 for offset in $offsets arm; do
     [ "$offset" = arm ] && name=pfd_arm || name=pfd_$(tag $offset)
-    ngspice -b $name.sp > $name.log 2>&1 || { echo "pfd.sh: ngspice failed, see $dir/$name.log" >&2; exit 1; }
-    if grep -qiE 'error|abort|too small' $name.log; then
-        echo "pfd.sh: ngspice reported a fault, see $dir/$name.log" >&2
-        exit 1
-    fi
-    [ -s $name.txt ] || { echo "pfd.sh: $name wrote no waveform" >&2; exit 1; }
+    simulate $name $name.txt
 done
 
 # ---------------------------------------------------------------------------

@@ -3,6 +3,7 @@
 # pump.sh              pump current, match, pulse drift and preset
 # ---------------------------------------------------------------------------
 set -euo pipefail
+source "$(dirname "${BASH_SOURCE[0]}")/simulate.sh"
 
 dir=$SIGNOFF_DIR
 vdd=$SIGNOFF_VDD
@@ -152,11 +153,7 @@ DECK
 
 cd "$dir"
 for deck in pump_dc pump_pulse_s{0,1,2,3}_v{30,50,70} pump_preset; do
-    ngspice -b $deck.sp > $deck.log 2>&1 || { echo "pump.sh: ngspice failed, see $dir/$deck.log" >&2; exit 1; }
-    if grep -qiE 'error|abort|too small' $deck.log; then
-        echo "pump.sh: ngspice reported a fault, see $dir/$deck.log" >&2
-        exit 1
-    fi
+    simulate $deck
 done
 
 # ---------------------------------------------------------------------------

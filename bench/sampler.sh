@@ -3,6 +3,7 @@
 # sampler.sh           tap sampler decisions and setup margin
 # ---------------------------------------------------------------------------
 set -euo pipefail
+source "$(dirname "${BASH_SOURCE[0]}")/simulate.sh"
 
 dir=$SIGNOFF_DIR
 
@@ -172,12 +173,7 @@ DECK
 
 cd "$dir"
 for deck in sampler_decisions sampler_sweep; do
-    ngspice -b $deck.sp > $deck.log 2>&1 || { echo "sampler.sh: ngspice failed, see $dir/$deck.log" >&2; exit 1; }
-    if grep -qiE 'error|abort|too small' $deck.log; then
-        echo "sampler.sh: ngspice reported a fault, see $dir/$deck.log" >&2
-        exit 1
-    fi
-    [ -s $deck.txt ] || { echo "sampler.sh: $deck wrote no waveform" >&2; exit 1; }
+    simulate $deck $deck.txt
 done
 
 # ---------------------------------------------------------------------------

@@ -3,6 +3,7 @@
 # window.sh            window comparator trip points, kick and decision
 # ---------------------------------------------------------------------------
 set -euo pipefail
+source "$(dirname "${BASH_SOURCE[0]}")/simulate.sh"
 
 dir=$SIGNOFF_DIR
 
@@ -96,12 +97,7 @@ DECK
 
 cd "$dir"
 for deck in window_sweep window_kick; do
-    ngspice -b $deck.sp > $deck.log 2>&1 || { echo "window.sh: ngspice failed, see $dir/$deck.log" >&2; exit 1; }
-    if grep -qiE 'error|abort|too small' $deck.log; then
-        echo "window.sh: ngspice reported a fault, see $dir/$deck.log" >&2
-        exit 1
-    fi
-    [ -s $deck.txt ] || { echo "window.sh: $deck wrote no waveform" >&2; exit 1; }
+    simulate $deck $deck.txt
 done
 supply=$(awk '/^supply *=/ { print $3 }' window_kick.log)
 [ -n "$supply" ] || { echo "window.sh: supply measure missing" >&2; exit 1; }
