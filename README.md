@@ -68,6 +68,6 @@ Other targets: `make start-flip` repeats the loop start with ck_p and ck_n swapp
 | tools/ | C++ measurement code (kpmeas) with its unit tests |
 | signoff/ | the sign-off configuration, the copied specification limits and the pending list |
 | doc/ | design review table and design notes |
-| tests/ | cases/ written here, fixtures/ from elsewhere, faults/ patches |
+| tests/ | cases/: test inputs written here (fixtures/ from elsewhere and faults/ patches come with the parts that need them) |
 
 The logic, the model and the flow are not built yet. signoff/pending lists them with every other open item.
