@@ -33,10 +33,9 @@ test: tools
 bench: tools
 	bench/run.sh $(BENCH) $(CORNER) $(AT)
 
-# Closed loop on transistors, through signoff's own netlist and header
+# Closed loop on transistors at one corner, the sign-off bench run by hand
 loop: tools
-	@echo "run: loop at $(CORNER), source: schematic"
-	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+	bench/run.sh loop $(CORNER)
 
 # Second start run with the input phase flipped, so that in_n's edge comes first
 start-flip: tools

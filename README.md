@@ -54,8 +54,10 @@ Two commands do all the set-up on a fresh clone beside `../shared`:
 
 | Command | What it does |
 |---|---|
-| `make loop` | Builds the measurement code and runs the closed loop with one lane at typical through `signoff sim`, printing its figures, its run folder and its source (schematic). |
+| `make loop` | Builds the measurement code and runs the loop bench at typical (about 15 CPU minutes), printing its figures, its run folder and its source (schematic). |
 | `make check` | Builds, runs the unit tests of the measurement code and runs `signoff run` on `signoff/kinphase.toml`. This is the test command of CI. |
+
+`signoff sim signoff/kinphase.toml loop --corner tt` runs the same bench through signoff's own netlist and header, and also at doubled wire loads for the stretch rows. It exits non-zero while a row that it judges, such as model_agreement, has no figure yet.
 
 Other targets: `make start-flip` repeats the loop start with ck_p and ck_n swapped, so that in_n's edge comes first. `make bench BENCH=name CORNER=tt` runs a block bench (pump, pfd, line, lane, window, sampler, div8) by hand, with the leaf files of `spice/` in place of signoff's netlist. Every bench prints its run folder and its source.
 
