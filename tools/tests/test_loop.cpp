@@ -21,13 +21,16 @@ constexpr int    idle       = 4;
 
 // in_n rises half a period plus skew after in_p, and line_out rises errors[k]
 // after in_n. The four cycles before arm are 60 ps early, and a measurement
-// that ignores arm reads a start error of 60 ps.
-std::string write_loop(const std::string& file, const std::vector<double>& errors, double skew = 0.0)
+// that ignores arm reads a start error of 60 ps. Those four cycles can also
+// be given another period, as a start-up transient would.
+std::string write_loop(const std::string& file, const std::vector<double>& errors, double skew = 0.0,
+                       double idle_period = period)
 {
     const int cycles = idle + static_cast<int>(errors.size()) + 1;
     std::vector<double> start_rises, start_falls, ref_rises, ref_falls, line_rises, line_falls;
     for (int n = 0; n < cycles; ++n) {
-        const double start = first_edge + n * period;
+        const double start = n < idle ? first_edge + idle * period - (idle - n) * idle_period
+                                      : first_edge + n * period;
         start_rises.push_back(start);
         start_falls.push_back(start + period / 2);
         ref_rises.push_back(start + period / 2 + skew);
@@ -239,6 +242,15 @@ TEST_CASE(fault_ref_period)
 
     expect_fault(run_loop(path, {}, 320 * ps), 1, "more than 1 %");
     expect_fault(run_loop(path, {}, 156.25 * ps), 1, "more than 1 %");
+}
+
+TEST_CASE(loop_period_after_arm)
+{
+    // Four idle cycles of 250 ps put the mean over every ref edge 1.8 % short,
+    // and only the edges after arm hold the input period.
+    const auto result = run_loop(write_loop("idle.txt", std::vector<double>(40, 1 * ps), 0.0, 250 * ps));
+    check(result.status == 0, "edges before arm must not set the period: " + result.err);
+    check_near(result.figure("start_error_ps"), 1.0, 2e-4, "start_error_ps");
 }
 
 TEST_CASE(fault_absent_column)
