@@ -145,7 +145,14 @@ quit
 DECK
 }
 
-measure() { awk -v name="$2" '$1 == name && $2 == "=" { print $3 }' "$dir/$1.log"; }
+# value FILE NAME: the number of a 'NAME = number' line
+value() { awk -v name="$2" '$1 == name && $2 == "=" { print $3 }' "$1"; }
+
+# judge RUN ARM_CYCLE COUNT: loop figures of a run over its last COUNT cycles
+judge() {
+    "$kpmeas" loop --waves "$dir/$1.txt" --ref xdll.in_n --fb xdll.line_out --start xdll.in_p \
+        --period $period --vdd "$SIGNOFF_VDD" --arm "$(at $2)" --judged $3 > "$dir/$1_figures.txt"
+}
 
 # ---------------------------------------------------------------------------
 # Lock run
@@ -154,10 +161,9 @@ measure() { awk -v name="$2" '$1 == name && $2 == "=" { print $3 }' "$dir/$1.log
 lock_stop=$((6 + settle + judged + 2))
 deck lock "{$start*vdd}" 5.5 $lock_stop $((lock_stop - judged - 1)) 0
 ( cd "$dir" && simulate lock lock.txt )
-vctrl_locked=$(measure lock vctrl_end)
+vctrl_locked=$(value "$dir/lock.log" vctrl_end)
 [ -n "$vctrl_locked" ] || { echo "loop.sh: the lock run's vctrl_end is missing" >&2; exit 1; }
-"$kpmeas" loop --waves "$dir/lock.txt" --ref xdll.in_n --fb xdll.line_out --start xdll.in_p \
-    --period $period --vdd "$SIGNOFF_VDD" --arm "$(at 5.5)" --judged $judged > "$dir/lock_figures.txt"
+judge lock 5.5 $judged
 
 # ---------------------------------------------------------------------------
 # Hold run
@@ -166,10 +172,9 @@ vctrl_locked=$(measure lock vctrl_end)
 hold_stop=$((4 + 4 + held + 1))
 deck hold "$vctrl_locked" 3.5 $hold_stop $((hold_stop - held - 1)) 1
 ( cd "$dir" && simulate hold hold.txt )
-supply=$(measure hold supply)
+supply=$(value "$dir/hold.log" supply)
 [ -n "$supply" ] || { echo "loop.sh: the hold run's supply current is missing" >&2; exit 1; }
-"$kpmeas" loop --waves "$dir/hold.txt" --ref xdll.in_n --fb xdll.line_out --start xdll.in_p \
-    --period $period --vdd "$SIGNOFF_VDD" --arm "$(at 3.5)" --judged $held > "$dir/hold_figures.txt"
+judge hold 3.5 $held
 "$kpmeas" lane --waves "$dir/hold.txt" --out out0,out1,out2,out3 \
     --period $period --vdd "$SIGNOFF_VDD" --from "$(at $((hold_stop - held - 1)))" > "$dir/lane_figures.txt"
 
@@ -178,7 +183,7 @@ supply=$(measure hold supply)
 # ---------------------------------------------------------------------------
 # lock_error and static_error are the worse of the two runs.
 
-figure() { awk -v name="$2" '$1 == name { print $3 }' "$dir/$1_figures.txt"; }
+figure() { value "$dir/$1_figures.txt" "$2"; }
 worse() { awk -v a="$1" -v b="$2" 'BEGIN { printf "%.4f", (a > b ? a : b) }'; }
 
 echo "start_error_ps = $(figure lock start_error_ps)"
