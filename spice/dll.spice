@@ -56,7 +56,7 @@ Xref_buf in_n line_ref vdd vss dll_tapbuf
 Xfb_buf  line_out line_fb vdd vss dll_tapbuf
 Xpfd     line_ref line_fb arm up dn vdd vss dll_pfd
 Xcp      up dn vctrl ibias preset vdd vss dll_cp
-Cloop    vctrl vss {100f*cscale} $ beta near 0.25 mid-band with the pump at 80 uA
+Cloop    vctrl vss {100f*cscale} $ beta about 0.25 at mid-band of tt with the 80 uA pump setting
 
 * ---------------------------------------------------------------------------
 * Sampler, divider, window
