@@ -109,8 +109,8 @@ Varm    arm    0 pwl(0 0 $(at $arm) 0 $(at $arm 20e-12) {vdd})
 * DLL
 Xdll ck_p ck_n tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + $(level $(( band & 1 ))) $(level $(( band >> 1 & 1 ))) $(level $(( pump & 1 ))) $(level $(( pump >> 1 & 1 ))) vdd preset arm rst_n
-+ q2 q6 early low high div0 div1 div2 vdd 0 dll
-$(for net in q2 q6 early low high div0 div1 div2; do echo "C$net $net 0 {0.5f*wire*cscale}"; done)
++ q2 q6 early low high lock_low lock_high div0 div1 div2 vctrl vdd 0 dll
+$(for net in q2 q6 early low high lock_low lock_high div0 div1 div2; do echo "C$net $net 0 {0.5f*wire*cscale}"; done)
 
 $(if [ "$lane" = 1 ]; then
     echo "* lane 0"
@@ -128,16 +128,16 @@ fi)
 * trunk wire, 24 fF plus 0.15 fF a lane
 $(for i in 0 1 2 3 4 5 6 7; do echo "Ctrunk$i tap$i 0 {24.6f*wire*cscale}"; done)
 
-.ic v(xdll.vctrl)=$vctrl
+.ic v(vctrl)=$vctrl
 .tran 0.5p $(at $stop) 0 2p uic
 .meas tran supply avg i(Vdd) from=$(at $judge) to=$(at $stop)
-.meas tran vctrl_end avg v(xdll.vctrl) from=$(at $((stop - 1))) to=$(at $stop)
+.meas tran vctrl_end avg v(vctrl) from=$(at $((stop - 1))) to=$(at $stop)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata $name.txt v(xdll.in_p) v(xdll.in_n) v(xdll.line_out) v(xdll.vctrl) $([ "$lane" = 1 ] && echo "v(out0) v(out1) v(out2) v(out3)")
+wrdata $name.txt v(xdll.in_p) v(xdll.in_n) v(xdll.line_out) v(vctrl) $([ "$lane" = 1 ] && echo "v(out0) v(out1) v(out2) v(out3)")
 rusage all
 quit
 .endc

@@ -47,7 +47,9 @@ Vramp ramp 0 pwl(0 {0.2*vdd-$span/2*$step} $t_low {0.2*vdd-$span/2*$step}
 Rramp ramp vctrl {1k*rscale}
 Cloop vctrl 0 {140f*cscale}
 
-Xwindow vctrl clk low high vdd 0 dll_window
+Xwindow vctrl clk low high lock_low lock_high vdd 0 dll_window
+Clock_low  lock_low  0 {1.5f*cscale}
+Clock_high lock_high 0 {1.5f*cscale}
 Clow  low  0 {1.5f*cscale}
 Chigh high 0 {1.5f*cscale}
 
@@ -72,7 +74,9 @@ Vclk clk_src 0 pulse(0 {vdd} $t_first $edge $edge {$period/2-$edge} $period)
 Rclk clk_src clk {100*rscale}
 
 $(for k in 0 1 2; do
-    echo "Xwindow$k vctrl$k clk low$k high$k vdd 0 dll_window"
+    echo "Xwindow$k vctrl$k clk low$k high$k lock_low$k lock_high$k vdd 0 dll_window"
+    echo "Clock_low$k lock_low$k 0 {1.5f*cscale}"
+    echo "Clock_high$k lock_high$k 0 {1.5f*cscale}"
     echo "Cloop$k vctrl$k 0 {140f*cscale}"
     echo "Clow$k low$k 0 {1.5f*cscale}"
     echo "Chigh$k high$k 0 {1.5f*cscale}"

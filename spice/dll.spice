@@ -15,7 +15,7 @@
 
 .subckt dll ck_p ck_n tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + b0 b1 ip0 ip1 en preset arm rst_n
-+ q2 q6 early low high div0 div1 div2 vdd vss
++ q2 q6 early low high lock_low lock_high div0 div1 div2 vctrl vdd vss
 
 * ---------------------------------------------------------------------------
 * Input buffer and line
@@ -64,7 +64,7 @@ Cloop    vctrl vss {100f*cscale} $ beta about 0.25 at mid-band of tt with the 80
 
 Xsampler tap2 tap6 line_out in_p in_n q2 q6 early vdd vss dll_sampler
 Xdivider in_p rst_n div0 div1 div2 vdd vss clk_div8
-Xwindow  vctrl div2 low high vdd vss dll_window
+Xwindow  vctrl div2 low high lock_low lock_high vdd vss dll_window
 
 * ---------------------------------------------------------------------------
 * Balancing dummies

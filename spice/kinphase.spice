@@ -7,7 +7,7 @@
 
 .subckt kinphase ck_p ck_n
 + b0 b1 ip0 ip1 en preset arm rst_n
-+ q2 q6 early low high div0 div1 div2
++ q2 q6 early low high lock_low lock_high div0 div1 div2
 + l0c0t0 l0c0t1 l0c0t2 l0c0t3 l0c0t4 l0c0t5 l0c0t6 l0c0f0 l0c0f1 l0c0f2 l0c0f3 l0c0f4 l0c0f5 l0c0f6
 + l0c1t0 l0c1t1 l0c1t2 l0c1t3 l0c1t4 l0c1t5 l0c1t6 l0c1f0 l0c1f1 l0c1f2 l0c1f3 l0c1f4 l0c1f5 l0c1f6
 + l0c2t0 l0c2t1 l0c2t2 l0c2t3 l0c2t4 l0c2t5 l0c2t6 l0c2f0 l0c2f1 l0c2f2 l0c2f3 l0c2f4 l0c2f5 l0c2f6
@@ -32,7 +32,7 @@
 
 Xdll ck_p ck_n tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + b0 b1 ip0 ip1 en preset arm rst_n
-+ q2 q6 early low high div0 div1 div2 vdd vss dll
++ q2 q6 early low high lock_low lock_high div0 div1 div2 vctrl vdd vss dll
 
 Xlane0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + l0c0t0 l0c0t1 l0c0t2 l0c0t3 l0c0t4 l0c0t5 l0c0t6 l0c0f0 l0c0f1 l0c0f2 l0c0f3 l0c0f4 l0c0f5 l0c0f6
