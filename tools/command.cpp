@@ -3,14 +3,18 @@
 // ---------------------------------------------------------------------------
 #include "command.hpp"
 
+#include "bands.hpp"
 #include "edges.hpp"
 #include "lane.hpp"
+#include "line.hpp"
 #include "loop.hpp"
+#include "table.hpp"
 #include "waves.hpp"
 
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <limits>
 #include <map>
 #include <set>
 #include <sstream>
@@ -20,29 +24,66 @@ namespace kpmeas {
 namespace {
 
 const char* const usage_text =
-    "usage: kpmeas loop  --waves FILE --ref COLUMN --fb COLUMN --start COLUMN\n"
-    "                    --period S --vdd V --arm S --judged N [--beta-floor PS]\n"
-    "       kpmeas lane  --waves FILE --out COLUMN,COLUMN,COLUMN,COLUMN\n"
-    "                    --period S --vdd V --from S\n"
-    "       kpmeas edges --waves FILE --signal COLUMN --vdd V [--fall]\n"
+    "usage: kpmeas loop   --waves FILE --ref COLUMN --fb COLUMN --start COLUMN\n"
+    "                     --period S --vdd V --arm S --judged N [--beta-floor PS]\n"
+    "       kpmeas lane   --waves FILE --out COLUMN,COLUMN,COLUMN,COLUMN\n"
+    "                     --period S --vdd V --from S\n"
+    "       kpmeas span   --waves FILE --in COLUMN --out COLUMN --vdd V --from S\n"
+    "       kpmeas taps   --waves FILE --taps COLUMN,...,COLUMN --period S --vdd V\n"
+    "                     --from S\n"
+    "       kpmeas bands  --table FILE --lock-low V --lock-high V\n"
+    "       kpmeas gain   --table FILE --pump FILE --cloop F\n"
+    "                     [--lock-low V --lock-high V]\n"
+    "       kpmeas spread --table FILE\n"
+    "       kpmeas edges  --waves FILE --signal COLUMN --vdd V [--fall]\n"
     "\n"
-    "FILE is an ngspice wrdata table written with wr_singlescale and wr_vecnames.\n"
-    "A COLUMN is named with or without its v( ), in any case. Edges are the\n"
-    "crossings of vdd/2, interpolated linearly between time points. Times and\n"
-    "the period are in seconds, and printed figures in ps unless named otherwise.\n"
+    "A --waves FILE is an ngspice wrdata table written with wr_singlescale and\n"
+    "wr_vecnames. A COLUMN is named with or without its v( ), in any case. Edges\n"
+    "are the crossings of vdd/2, interpolated linearly between time points. A\n"
+    "--table or --pump FILE is a whitespace table under a header line of column\n"
+    "names, and '#' starts a comment. Times and the period are in seconds, vctrl\n"
+    "in volts, currents in amperes and --cloop in farads. Printed figures are in\n"
+    "ps unless named otherwise.\n"
     "\n"
     "loop   Rising fb edges after --arm are compared with the nearest rising ref\n"
     "       edge (e = fb - ref, negative when the line is early). A span runs from\n"
     "       the latest rising start edge to the fb edge. The last --judged compared\n"
-    "       edges are judged, and at least one more is needed. Earlier cycles with\n"
-    "       |e| of at least --beta-floor (default 4 ps) give beta = 1 - e(k+1)/e(k),\n"
-    "       printed from two cycles up. settle_cycles counts compared edges until\n"
-    "       |e| stays below 10 % of the start error or 1 ps, whichever is larger,\n"
-    "       and equals compared_edges when it never does. The ref period must be\n"
-    "       within 1 % of --period.\n"
+    "       edges are judged, and at least one more is needed. Their mean error is\n"
+    "       the settled error e_inf, and beta is measured about it. Earlier cycles\n"
+    "       with |e(k) - e_inf| of at least --beta-floor (default 4 ps) give\n"
+    "       beta = 1 - (e(k+1) - e_inf)/(e(k) - e_inf), printed from two cycles up.\n"
+    "       drift_ps is the least-squares slope of e over the judged edges, per\n"
+    "       edge, times their count less one, printed from two judged edges up.\n"
+    "       settle_cycles counts compared edges until |e| stays below 10 % of the\n"
+    "       start error or 1 ps, whichever is larger, and equals compared_edges\n"
+    "       when it never does. The ref period must be within 1 % of --period.\n"
     "lane   Four outputs that rise in order a quarter period apart. Only whole\n"
     "       cycles after --from are used, each anchored on a rise of the first\n"
     "       output, and at least two are needed.\n"
+    "span   The delay from each rising in edge after --from to the next rising\n"
+    "       out edge, as its mean (span_ps), its spread from least to most\n"
+    "       (span_spread_ps) and the count of edges used, at least two.\n"
+    "taps   Eight taps, tap k lagging tap 0 by k/8 of the period. A cycle runs\n"
+    "       from a rise of tap 0 after --from to its next rise, and only whole\n"
+    "       cycles count, at least two. spacing_error_K_ps is the mean time from\n"
+    "       tap K to tap K+1 less T/8, where pair 7 ends on the next rise of\n"
+    "       tap 0. The period of tap 0 must be within 1 % of --period.\n"
+    "bands  Columns band, vctrl_v and span_s, bands numbered from 0, with each\n"
+    "       band's span falling as vctrl rises. The span at each threshold is\n"
+    "       interpolated linearly, and must lie in the sampled range. A band\n"
+    "       covers f = 1/(2 span) from its span at --lock-low to its span at\n"
+    "       --lock-high. overlap_pct is the least overlap of neighbouring bands'\n"
+    "       ranges, as a share of the narrower one, and negative for a gap.\n"
+    "gain   beta = Icp |dspan/dvctrl| / Cloop for every band and pump setting, at\n"
+    "       each vctrl point of the span table inside the lock window (every\n"
+    "       point without one). The pump table has columns setting, vctrl_v,\n"
+    "       i_up_a and i_dn_a. Icp is the mean of the up and down magnitudes,\n"
+    "       interpolated linearly, and the span slope runs between the point's\n"
+    "       neighbours, or to its one neighbour at the end of a curve.\n"
+    "spread Columns seed and e0 to e7, the eight spacing errors of one seed a row\n"
+    "       in seconds. spacing_3sigma_ps is the largest |mean| + 3 sigma of the\n"
+    "       eight (sigma with n - 1), and spacing_3sigma_pair names its pair. At\n"
+    "       least two seeds, each in one row.\n"
     "edges  Lists the rising crossings of one column, or the falling ones.\n"
     "\n"
     "Exit status is 0 when the figures are printed, 1 on a fault in the table or\n"
@@ -117,9 +158,30 @@ void figure(std::ostream& out, const char* name, double value, int digits = 4)
     out << text;
 }
 
-void count(std::ostream& out, const char* name, std::size_t value)
+void figure(std::ostream& out, const std::string& name, double value, int digits = 4)
+{
+    figure(out, name.c_str(), value, digits);
+}
+
+void count(std::ostream& out, const std::string& name, std::size_t value)
 {
     out << name << " = " << value << "\n";
+}
+
+std::vector<std::string> column_list(const Options& options, const std::string& key, std::size_t wanted,
+                                     const char* spelled)
+{
+    const std::string& text = options.text(key);
+    std::vector<std::string> names;
+    std::stringstream list(text);
+    for (std::string name; std::getline(list, name, ',');)
+        names.push_back(name);
+    if (names.size() != wanted || text.back() == ',')
+        throw Usage("--" + key + " takes " + spelled + " columns separated by commas");
+    for (const auto& name : names)
+        if (name.empty())
+            throw Usage("--" + key + " has an empty column name");
+    return names;
 }
 
 std::vector<double> edges_of(const Waves& waves, const std::string& name, double threshold, Slope slope)
@@ -136,12 +198,12 @@ std::vector<double> edges_of(const Waves& waves, const std::string& name, double
 
 // Measurement faults carry no file name of their own.
 template <typename Measure>
-auto in_file(const Waves& waves, Measure measure)
+auto in_file(const std::string& path, Measure measure)
 {
     try {
         return measure();
     } catch (const Fault& fault) {
-        throw Fault(waves.path + ": " + fault.what());
+        throw Fault(path + ": " + fault.what());
     }
 }
 
@@ -166,13 +228,15 @@ void loop(const Options& options, std::ostream& out)
     const auto ref   = edges_of(waves, options.text("ref"), threshold, Slope::rising);
     const auto fb    = edges_of(waves, options.text("fb"), threshold, Slope::rising);
     const auto start = edges_of(waves, options.text("start"), threshold, Slope::rising);
-    const LoopResult result = in_file(waves, [&] { return measure_loop(ref, fb, start, settings); });
+    const LoopResult result = in_file(waves.path, [&] { return measure_loop(ref, fb, start, settings); });
 
     figure(out, "start_error_ps", result.start_error * 1e12);
     figure(out, "lock_error_ps", result.lock_error * 1e12);
     figure(out, "static_error_ps", result.static_error * 1e12);
     figure(out, "mean_error_ps", result.mean_error * 1e12);
     figure(out, "span_ps", result.span * 1e12);
+    if (settings.judged >= 2)
+        figure(out, "drift_ps", result.drift * 1e12);
     count(out, "compared_edges", result.errors.size());
     count(out, "beta_count", result.betas.size());
     if (result.betas.size() >= 2) {
@@ -185,15 +249,7 @@ void loop(const Options& options, std::ostream& out)
 
 void lane(const Options& options, std::ostream& out)
 {
-    std::vector<std::string> names;
-    std::stringstream list(options.text("out"));
-    for (std::string name; std::getline(list, name, ',');)
-        names.push_back(name);
-    if (names.size() != 4 || options.text("out").back() == ',')
-        throw Usage("--out takes four columns separated by commas");
-    for (const auto& name : names)
-        if (name.empty())
-            throw Usage("--out has an empty column name");
+    const auto names = column_list(options, "out", 4, "four");
     const double period    = options.positive("period");
     const double from      = options.number("from");
     const double threshold = options.positive("vdd") / 2;
@@ -204,7 +260,7 @@ void lane(const Options& options, std::ostream& out)
         outputs[k].rises = edges_of(waves, names[k], threshold, Slope::rising);
         outputs[k].falls = edges_of(waves, names[k], threshold, Slope::falling);
     }
-    const LaneResult result = in_file(waves, [&] { return measure_lane(outputs, period, from); });
+    const LaneResult result = in_file(waves.path, [&] { return measure_lane(outputs, period, from); });
 
     const char* const spacing_names[] = {"spacing01_ps", "spacing12_ps", "spacing23_ps", "spacing30_ps"};
     const char* const duty_names[]    = {"duty0_pct", "duty1_pct", "duty2_pct", "duty3_pct"};
@@ -219,6 +275,147 @@ void lane(const Options& options, std::ostream& out)
     figure(out, "pair13_sum_pct", result.pair13_sum * 100);
     count(out, "order_errors", result.order_errors);
     count(out, "cycles", result.cycles);
+}
+
+void span(const Options& options, std::ostream& out)
+{
+    const double from      = options.number("from");
+    const double threshold = options.positive("vdd") / 2;
+
+    const Waves waves = read_waves(options.text("waves"));
+    const auto input  = edges_of(waves, options.text("in"), threshold, Slope::rising);
+    const auto output = edges_of(waves, options.text("out"), threshold, Slope::rising);
+    const SpanResult result = in_file(waves.path, [&] { return measure_span(input, output, from); });
+
+    figure(out, "span_ps", result.mean * 1e12);
+    figure(out, "span_spread_ps", result.spread * 1e12);
+    count(out, "edges", result.edges);
+}
+
+void taps(const Options& options, std::ostream& out)
+{
+    const auto names       = column_list(options, "taps", 8, "eight");
+    const double period    = options.positive("period");
+    const double from      = options.number("from");
+    const double threshold = options.positive("vdd") / 2;
+
+    const Waves waves = read_waves(options.text("waves"));
+    std::array<std::vector<double>, 8> rises;
+    for (std::size_t k = 0; k < 8; ++k)
+        rises[k] = edges_of(waves, names[k], threshold, Slope::rising);
+    const TapsResult result = in_file(waves.path, [&] { return measure_taps(rises, period, from); });
+
+    for (std::size_t k = 0; k < 8; ++k)
+        figure(out, "spacing_error_" + std::to_string(k) + "_ps", result.spacing_error[k] * 1e12);
+    figure(out, "spacing_worst_ps", result.worst * 1e12);
+    figure(out, "period_ps", result.period * 1e12);
+    count(out, "cycles", result.cycles);
+}
+
+// ---------------------------------------------------------------------------
+// Table commands
+// ---------------------------------------------------------------------------
+
+struct Window {
+    double low  = -std::numeric_limits<double>::infinity();
+    double high = std::numeric_limits<double>::infinity();
+};
+
+Window lock_window(const Options& options, bool required)
+{
+    const bool low = options.values.count("lock-low"), high = options.values.count("lock-high");
+    if (!required && !low && !high)
+        return {};
+    if (!low || !high)
+        throw Usage("--lock-low and --lock-high go together");
+    Window window{options.number("lock-low"), options.number("lock-high")};
+    if (!(window.low < window.high))
+        throw Usage("--lock-low must be below --lock-high");
+    return window;
+}
+
+Curves span_curves(const std::string& path)
+{
+    const Table table = read_table(path);
+    Curves spans = group_curves(table, "band", table.column("span_s"));
+    check_spans(spans, path);
+    return spans;
+}
+
+void bands(const Options& options, std::ostream& out)
+{
+    const Window window = lock_window(options, true);
+    const std::string path = options.text("table");
+    const Curves spans = span_curves(path);
+    const BandsResult result = in_file(path, [&] { return measure_bands(spans, window.low, window.high); });
+
+    figure(out, "f_min_ghz", result.f_min * 1e-9);
+    figure(out, "f_max_ghz", result.f_max * 1e-9);
+    figure(out, "overlap_pct", result.overlap);
+    for (const auto& [band, range] : result.bands) {
+        const std::string name = "band_" + std::to_string(band);
+        figure(out, name + "_f_low_ghz", range.f_low * 1e-9);
+        figure(out, name + "_f_high_ghz", range.f_high * 1e-9);
+        figure(out, name + "_ratio", range.ratio);
+    }
+}
+
+void gain(const Options& options, std::ostream& out)
+{
+    const Window window = lock_window(options, false);
+    const double cloop  = options.positive("cloop");
+    const std::string path = options.text("table");
+    const Curves spans = span_curves(path);
+
+    const Table pump = read_table(options.text("pump"));
+    const auto& up   = pump.column("i_up_a");
+    const auto& down = pump.column("i_dn_a");
+    std::vector<double> current(pump.rows());
+    for (std::size_t row = 0; row < pump.rows(); ++row)
+        current[row] = (std::abs(up[row]) + std::abs(down[row])) / 2;
+    const Curves currents = group_curves(pump, "setting", current);
+
+    const GainResult result = in_file(path + " and " + pump.path,
+                                      [&] { return measure_gain(spans, currents, cloop, window.low, window.high); });
+
+    figure(out, "beta_min", result.beta_min);
+    figure(out, "beta_max", result.beta_max);
+    for (const auto& [key, range] : result.ranges) {
+        const std::string name = "beta_band_" + std::to_string(key.first) + "_setting_" + std::to_string(key.second);
+        figure(out, name + "_min", range.min);
+        figure(out, name + "_max", range.max);
+    }
+}
+
+void spread(const Options& options, std::ostream& out)
+{
+    const Table table = read_table(options.text("table"));
+    const auto& seeds = table.column("seed");
+    std::array<const std::vector<double>*, 8> columns;
+    for (std::size_t k = 0; k < 8; ++k)
+        columns[k] = &table.column("e" + std::to_string(k));
+
+    std::set<double> seen;
+    std::vector<std::array<double, 8>> errors(table.rows());
+    for (std::size_t row = 0; row < table.rows(); ++row) {
+        if (seeds[row] != std::floor(seeds[row]))
+            throw Fault(table.where(row) + "seed is not a whole number");
+        if (!seen.insert(seeds[row]).second)
+            throw Fault(table.where(row) + "seed " + std::to_string(static_cast<long long>(seeds[row])) +
+                        " appears twice");
+        for (std::size_t k = 0; k < 8; ++k)
+            errors[row][k] = (*columns[k])[row];
+    }
+    const SpreadResult result = in_file(table.path, [&] { return measure_spread(errors); });
+
+    for (std::size_t k = 0; k < 8; ++k) {
+        const std::string name = "spacing_" + std::to_string(k);
+        figure(out, name + "_mean_ps", result.mean[k] * 1e12);
+        figure(out, name + "_sigma_ps", result.sigma[k] * 1e12);
+    }
+    figure(out, "spacing_3sigma_ps", result.three_sigma * 1e12);
+    count(out, "spacing_3sigma_pair", result.worst_pair);
+    count(out, "seeds", result.seeds);
 }
 
 void edges(const Options& options, std::ostream& out)
@@ -259,6 +456,16 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
                        {"beta-floor"}, false), figures);
         else if (command == "lane")
             lane(parse(arguments, {"waves", "out", "period", "vdd", "from"}, {}, false), figures);
+        else if (command == "span")
+            span(parse(arguments, {"waves", "in", "out", "vdd", "from"}, {}, false), figures);
+        else if (command == "taps")
+            taps(parse(arguments, {"waves", "taps", "period", "vdd", "from"}, {}, false), figures);
+        else if (command == "bands")
+            bands(parse(arguments, {"table", "lock-low", "lock-high"}, {}, false), figures);
+        else if (command == "gain")
+            gain(parse(arguments, {"table", "pump", "cloop"}, {"lock-low", "lock-high"}, false), figures);
+        else if (command == "spread")
+            spread(parse(arguments, {"table"}, {}, false), figures);
         else if (command == "edges")
             edges(parse(arguments, {"waves", "signal", "vdd"}, {}, true), figures);
         else

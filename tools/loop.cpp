@@ -75,10 +75,23 @@ LoopResult measure_loop(const std::vector<double>& ref, const std::vector<double
     result.static_error = std::abs(result.span - settings.period / 2);
     result.start_error  = std::abs(errors.front());
 
-    // settling ratio
-    for (std::size_t k = 0; k + 1 < window; ++k)
-        if (errors[k] != 0.0 && std::abs(errors[k]) >= settings.beta_floor)
-            result.betas.push_back(1.0 - errors[k + 1] / errors[k]);
+    // drift over the judged window
+    if (settings.judged >= 2) {
+        const double middle = (judged - 1) / 2;
+        double moment = 0.0;
+        for (std::size_t k = window; k < count; ++k)
+            moment += (static_cast<double>(k - window) - middle) * (errors[k] - result.mean_error);
+        const double spread = judged * (judged * judged - 1) / 12;
+        result.drift = moment / spread * (judged - 1);
+    }
+
+    // settling ratio about the settled error
+    const double settled = result.mean_error;
+    for (std::size_t k = 0; k + 1 < window; ++k) {
+        const double distance = errors[k] - settled;
+        if (distance != 0.0 && std::abs(distance) >= settings.beta_floor)
+            result.betas.push_back(1.0 - (errors[k + 1] - settled) / distance);
+    }
     if (!result.betas.empty()) {
         const auto [low, high] = std::minmax_element(result.betas.begin(), result.betas.end());
         result.beta_min    = *low;

@@ -24,6 +24,7 @@ struct LoopResult {
     double              static_error  = 0.0;
     double              mean_error    = 0.0;
     double              span          = 0.0;
+    double              drift         = 0.0;
     double              beta_min      = 0.0;
     double              beta_max      = 0.0;
     double              beta_median   = 0.0;

@@ -3,40 +3,14 @@
 // ---------------------------------------------------------------------------
 #include "waves.hpp"
 
+#include "table.hpp"
+
 #include <cctype>
-#include <cmath>
-#include <cstdlib>
 #include <fstream>
-#include <string_view>
 
 namespace kpmeas {
 
 namespace {
-
-void split(const std::string& line, std::vector<std::string_view>& tokens)
-{
-    tokens.clear();
-    std::size_t position = 0;
-    while (position < line.size()) {
-        while (position < line.size() && std::isspace(static_cast<unsigned char>(line[position])))
-            ++position;
-        std::size_t end = position;
-        while (end < line.size() && !std::isspace(static_cast<unsigned char>(line[end])))
-            ++end;
-        if (end > position)
-            tokens.emplace_back(line.data() + position, end - position);
-        position = end;
-    }
-}
-
-// Tokens end at whitespace or at the string's end, where strtod stops. A value
-// that does not use the whole token is garbled.
-bool parse_number(std::string_view token, double& value)
-{
-    char* end = nullptr;
-    value = std::strtod(token.data(), &end);
-    return end == token.data() + token.size() && std::isfinite(value);
-}
 
 std::string where(const std::string& path, std::size_t line)
 {

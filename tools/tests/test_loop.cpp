@@ -76,6 +76,39 @@ std::vector<double> alternating(double first, double after_even, double after_od
     return errors;
 }
 
+// Geometric settling from a start error towards a settled offset
+std::vector<double> settling(double start, double offset, double beta, std::size_t count)
+{
+    std::vector<double> errors;
+    for (std::size_t k = 0; k < count; ++k)
+        errors.push_back(offset + (start - offset) * std::pow(1 - beta, static_cast<double>(k)));
+    return errors;
+}
+
+void expect_beta(const std::vector<double>& errors, double beta, std::size_t count, const std::string& file)
+{
+    const auto result = run_loop(write_loop(file, errors));
+    check(result.status == 0, "loop failed: " + result.err);
+    check_near(result.figure("beta_count"), static_cast<double>(count), 0, file + " beta_count");
+    check_near(result.figure("beta_min"), beta, 0.01, file + " beta_min");
+    check_near(result.figure("beta_max"), beta, 0.01, file + " beta_max");
+    check_near(result.figure("beta_median"), beta, 0.01, file + " beta_median");
+    check_near(result.figure("mean_error_ps"), errors.back() / ps, 0.01, file + " mean_error_ps");
+}
+
+// A ramp over the judged window, after eight cycles that fall the other way
+Outcome run_ramp(double first, double step, const std::string& file)
+{
+    std::vector<double> errors;
+    for (int k = 0; k < 8; ++k)
+        errors.push_back(-20 * ps + step * (8 - k) * 5);
+    for (int j = 0; j < 32; ++j)
+        errors.push_back(first + step * j);
+    const auto result = run_loop(write_loop(file, errors));
+    check(result.status == 0, "loop failed: " + result.err);
+    return result;
+}
+
 void expect_lock(const std::vector<double>& errors, double expected_lock)
 {
     const auto result = run_loop(write_loop("lock.txt", errors));
@@ -94,21 +127,21 @@ void expect_lock(const std::vector<double>& errors, double expected_lock)
 TEST_CASE(loop_settling)
 {
     std::vector<double> errors;
-    for (int k = 0; k < 50; ++k)
+    for (int k = 0; k < 70; ++k)
         errors.push_back(-30 * ps * std::pow(0.8, k));
     const auto result = run_loop(write_loop("settling.txt", errors));
     check(result.status == 0, "loop failed: " + result.err);
 
-    const double judged_mean = mean(errors, 18);
+    const double judged_mean = mean(errors, 38);
     check_near(result.figure("start_error_ps"), 30.0, 2e-4, "start_error_ps");
-    check_near(result.figure("compared_edges"), 50, 0, "compared_edges");
-    check_near(result.figure("lock_error_ps"), 30.0 * std::pow(0.8, 18), 2e-4, "lock_error_ps");
+    check_near(result.figure("compared_edges"), 70, 0, "compared_edges");
+    check_near(result.figure("lock_error_ps"), 30.0 * std::pow(0.8, 38), 2e-4, "lock_error_ps");
     check(result.figure("mean_error_ps") < 0, "a line that is early must give a negative mean_error_ps");
     check_near(result.figure("mean_error_ps"), judged_mean / ps, 2e-4, "mean_error_ps");
     check_near(result.figure("span_ps"), (period / 2 + judged_mean) / ps, 2e-4, "span_ps");
     check_near(result.figure("static_error_ps"), -judged_mean / ps, 2e-4, "static_error_ps");
 
-    // |e| >= 4 ps up to k = 9
+    // |e - e_inf| >= 4 ps up to k = 9, with e_inf near -0.001 ps
     check_near(result.figure("beta_count"), 10, 0, "beta_count");
     check_near(result.figure("beta_min"), 0.2, 1e-3, "beta_min");
     check_near(result.figure("beta_max"), 0.2, 1e-3, "beta_max");
@@ -140,6 +173,43 @@ TEST_CASE(loop_beta_falling)
     check_near(result.figure("beta_min"), 0.2, 1e-3, "beta_min");
     check_near(result.figure("beta_max"), 0.4, 1e-3, "beta_max");
     check_near(result.figure("beta_median"), 0.3, 1e-3, "beta_median");
+}
+
+// About the settled error, 0.3 towards a 2 ps offset reads 0.3, where a ratio
+// of raw errors reads about 0.24. The beta floor applies to e - e_inf, so the
+// counts differ from those of a floor on e.
+TEST_CASE(loop_beta_offset_late)
+{
+    expect_beta(settling(-20 * ps, 2 * ps, 0.3, 60), 0.3, 5, "late_fast.txt");
+    expect_beta(settling(-20 * ps, 2 * ps, 0.1, 100), 0.1, 17, "late_slow.txt");
+}
+
+TEST_CASE(loop_beta_offset_early)
+{
+    expect_beta(settling(-20 * ps, -2 * ps, 0.3, 60), 0.3, 5, "early_fast.txt");
+    expect_beta(settling(-20 * ps, -2 * ps, 0.1, 100), 0.1, 15, "early_slow.txt");
+
+    const auto help = run_kpmeas({"help"});
+    check_contains(help.out, "beta = 1 - (e(k+1) - e_inf)/(e(k) - e_inf)", "help text");
+    check_contains(help.out, "the settled error e_inf", "help text");
+}
+
+// ---------------------------------------------------------------------------
+// Drift over the judged window
+// ---------------------------------------------------------------------------
+
+// 0.1 ps a cycle over 32 judged cycles moves the error by 3.1 ps.
+TEST_CASE(loop_drift_rising)
+{
+    const auto result = run_ramp(-3 * ps, 0.1 * ps, "rising.txt");
+    check_near(result.figure("drift_ps"), 3.1, 2e-4, "drift_ps");
+    check_near(result.figure("mean_error_ps"), -3 + 0.1 * 15.5, 2e-4, "mean_error_ps");
+}
+
+TEST_CASE(loop_drift_falling)
+{
+    const auto result = run_ramp(2 * ps, -0.05 * ps, "falling.txt");
+    check_near(result.figure("drift_ps"), -1.55, 2e-4, "drift_ps");
 }
 
 // A 5 ps start puts the settling limit on its 1 ps floor. Edge 7 is above the
@@ -176,6 +246,7 @@ TEST_CASE(loop_static_late)
     check_near(result.figure("start_error_ps"), 20.0, 2e-4, "start_error_ps");
     check_near(result.figure("beta_count"), 1, 0, "beta_count");
     check(!result.figures.count("beta_min"), "beta_min must not be printed for one cycle");
+    check_near(result.figure("drift_ps"), 0.0, 2e-4, "drift_ps of a flat error");
     check_near(result.figure("settle_cycles"), 1, 0, "settle_cycles");
 }
 

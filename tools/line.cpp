@@ -1,0 +1,133 @@
+// ---------------------------------------------------------------------------
+// line.cpp             delay line span, tap spacing and seed spread
+// ---------------------------------------------------------------------------
+#include "line.hpp"
+
+#include "edges.hpp"
+#include "waves.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <string>
+
+namespace kpmeas {
+
+namespace {
+
+std::string picoseconds(double seconds)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.3f ps", seconds * 1e12);
+    return text;
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// Span
+// ---------------------------------------------------------------------------
+
+SpanResult measure_span(const std::vector<double>& input, const std::vector<double>& output, double from)
+{
+    SpanResult result;
+    double sum = 0.0, shortest = 0.0, longest = 0.0;
+    for (double edge : after(input, from)) {
+        const std::size_t next = first_after(output, edge);
+        if (next == output.size())
+            break;
+        const double delay = output[next] - edge;
+        shortest = result.edges == 0 ? delay : std::min(shortest, delay);
+        longest  = result.edges == 0 ? delay : std::max(longest, delay);
+        sum += delay;
+        ++result.edges;
+    }
+    if (result.edges < 2)
+        throw Fault("too few line edges after the start (" + std::to_string(result.edges) + ", need 2)");
+
+    result.mean   = sum / static_cast<double>(result.edges);
+    result.spread = longest - shortest;
+    return result;
+}
+
+// ---------------------------------------------------------------------------
+// Tap spacing
+// ---------------------------------------------------------------------------
+
+TapsResult measure_taps(const std::array<std::vector<double>, 8>& rises, double period, double from)
+{
+    const std::vector<double> anchors = after(rises[0], from);
+
+    // whole cycles, each anchored on a rise of tap 0
+    TapsResult result;
+    std::array<double, 8> spacing_sum {};
+    double period_sum = 0.0;
+    for (std::size_t cycle = 0; cycle + 1 < anchors.size(); ++cycle) {
+        std::array<double, 9> rise {};
+        rise[0] = anchors[cycle];
+        rise[8] = anchors[cycle + 1];
+        bool whole = true;
+        for (std::size_t k = 1; k < 8 && whole; ++k) {
+            const std::size_t index = first_after(rises[k], rise[0]);
+            whole = index < rises[k].size();
+            if (whole)
+                rise[k] = rises[k][index];
+        }
+        if (!whole)
+            continue;
+
+        for (std::size_t k = 0; k < 8; ++k)
+            spacing_sum[k] += rise[k + 1] - rise[k];
+        period_sum += rise[8] - rise[0];
+        ++result.cycles;
+    }
+    if (result.cycles < 2)
+        throw Fault("too few whole tap cycles after the start (" + std::to_string(result.cycles) +
+                    ", need 2)");
+
+    // figures
+    const double cycles = static_cast<double>(result.cycles);
+    result.period = period_sum / cycles;
+    if (std::abs(result.period - period) > 0.01 * period)
+        throw Fault("tap 0 period " + picoseconds(result.period) + " is more than 1 % from " +
+                    picoseconds(period));
+    for (std::size_t k = 0; k < 8; ++k) {
+        result.spacing_error[k] = spacing_sum[k] / cycles - period / 8;
+        result.worst = std::max(result.worst, std::abs(result.spacing_error[k]));
+    }
+    return result;
+}
+
+// ---------------------------------------------------------------------------
+// Spread over seeds
+// ---------------------------------------------------------------------------
+
+SpreadResult measure_spread(const std::vector<std::array<double, 8>>& errors)
+{
+    SpreadResult result;
+    result.seeds = errors.size();
+    if (result.seeds < 2)
+        throw Fault("too few seeds (" + std::to_string(result.seeds) + ", need 2)");
+
+    const double seeds = static_cast<double>(result.seeds);
+    for (std::size_t k = 0; k < 8; ++k) {
+        double sum = 0.0;
+        for (const auto& row : errors)
+            sum += row[k];
+        result.mean[k] = sum / seeds;
+
+        double squares = 0.0;
+        for (const auto& row : errors)
+            squares += (row[k] - result.mean[k]) * (row[k] - result.mean[k]);
+        result.sigma[k] = std::sqrt(squares / (seeds - 1));
+
+        const double bound = std::abs(result.mean[k]) + 3 * result.sigma[k];
+        if (k == 0 || bound > result.three_sigma) {
+            result.three_sigma = bound;
+            result.worst_pair  = k;
+        }
+    }
+    return result;
+}
+
+}  // namespace kpmeas

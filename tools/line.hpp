@@ -1,0 +1,42 @@
+// ---------------------------------------------------------------------------
+// line.hpp             delay line span, tap spacing and seed spread
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <array>
+#include <cstddef>
+#include <vector>
+
+namespace kpmeas {
+
+struct SpanResult {
+    double      mean   = 0.0;
+    double      spread = 0.0;
+    std::size_t edges  = 0;
+};
+
+// Rising edges only, in seconds.
+SpanResult measure_span(const std::vector<double>& input, const std::vector<double>& output, double from);
+
+// Pair k runs from tap k to tap k+1, and pair 7 ends on the next tap 0 rise.
+struct TapsResult {
+    std::array<double, 8> spacing_error {};
+    double                worst         = 0.0;
+    double                period        = 0.0;
+    std::size_t           cycles        = 0;
+};
+
+TapsResult measure_taps(const std::array<std::vector<double>, 8>& rises, double period, double from);
+
+struct SpreadResult {
+    std::array<double, 8> mean       {};
+    std::array<double, 8> sigma      {};
+    double                three_sigma = 0.0;
+    std::size_t           worst_pair  = 0;
+    std::size_t           seeds       = 0;
+};
+
+// One row of eight spacing errors for each seed.
+SpreadResult measure_spread(const std::vector<std::array<double, 8>>& errors);
+
+}  // namespace kpmeas
