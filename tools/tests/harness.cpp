@@ -149,6 +149,13 @@ void write_table(const std::string& path, const std::vector<std::string>& names,
     check(static_cast<bool>(file), "cannot write " + path);
 }
 
+void write_text(const std::string& path, const std::string& text)
+{
+    std::ofstream file(path);
+    file << text;
+    check(static_cast<bool>(file), "cannot write " + path);
+}
+
 // ---------------------------------------------------------------------------
 // Front end
 // ---------------------------------------------------------------------------

@@ -55,6 +55,7 @@ private:
 
 void write_table(const std::string& path, const std::vector<std::string>& names,
                  const std::vector<Signal>& signals, double stop);
+void write_text(const std::string& path, const std::string& text);
 
 // ---------------------------------------------------------------------------
 // Front end
