@@ -175,9 +175,10 @@ TEST_CASE(loop_beta_falling)
     check_near(result.figure("beta_median"), 0.3, 1e-3, "beta_median");
 }
 
-// About the settled error, 0.3 towards a 2 ps offset reads 0.3, where a ratio
-// of raw errors reads about 0.24. The beta floor applies to e - e_inf, so the
-// counts differ from those of a floor on e.
+// From -20 ps at 0.3, ratios of raw errors read 0.33 to 0.41 towards +2 ps
+// and 0.15 to 0.27 towards -2 ps, while beta about the settled error reads
+// 0.3 in both. The beta floor applies to e - e_inf, so the counts differ from
+// those of a floor on e.
 TEST_CASE(loop_beta_offset_late)
 {
     expect_beta(settling(-20 * ps, 2 * ps, 0.3, 60), 0.3, 5, "late_fast.txt");
