@@ -335,6 +335,13 @@ TEST_CASE(spread_worst_last)
     check_near(result.figure("spacing_7_mean_ps"), -4.0, 2e-4, "spacing_7_mean_ps");
 }
 
+// Equal figures name the lower pair.
+TEST_CASE(spread_tie)
+{
+    const auto result = run_kpmeas({"spread", "--table", write_seeds("tie.txt", {{2, {3, 4, 5}}, {5, {-3, -4, -5}}})});
+    expect_spread(result, 7.0, 2);
+}
+
 TEST_CASE(fault_spread)
 {
     auto spread = [](const std::string& path) { return run_kpmeas({"spread", "--table", path}); };
