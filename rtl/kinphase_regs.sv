@@ -1,0 +1,259 @@
+// ---------------------------------------------------------------------------
+// kinphase_regs.sv     APB register block and clock crossings
+// ---------------------------------------------------------------------------
+module kinphase_regs
+  import kinphase_pkg::*;
+(
+  // bus
+  input  logic                                 pclk,
+  input  logic                                 presetn,
+  input  logic                                 psel,
+  input  logic                                 penable,
+  input  logic                                 pwrite,
+  input  logic [ADDR_WIDTH-1:0]                paddr,
+  input  logic [DATA_WIDTH-1:0]                pwdata,
+  output logic [DATA_WIDTH-1:0]                prdata,
+  output logic                                 pready,
+  output logic                                 pslverr,
+
+  // DLL domain
+  input  logic                                 dll_clk,
+  input  logic                                 dll_rst_n,
+  output logic                                 dll_enable,
+  output logic                                 dll_override_en,
+  output logic [BAND_WIDTH-1:0]                dll_override_band,
+  output logic [BAND_COUNT*PUMP_WIDTH-1:0]     dll_pump_by_band,
+  output logic [WINDOW_LOG2_WIDTH-1:0]         dll_window_log2,
+  input  logic [BAND_WIDTH-1:0]                dll_band,
+  input  logic [PUMP_WIDTH-1:0]                dll_pump,
+  input  logic                                 dll_bias_en,
+  input  logic                                 dll_preset,
+  input  logic                                 dll_arm,
+  input  logic                                 dll_locked,
+  input  logic                                 dll_loss,
+  input  logic                                 dll_cal_fail,
+  input  logic [RESTART_WIDTH-1:0]             dll_restarts,
+
+  // lane domains, lane L in slice L
+  input  logic [LANE_COUNT-1:0]                lane_clk,
+  input  logic [LANE_COUNT-1:0]                lane_rst_n,
+  output logic [LANE_COUNT-1:0]                lane_enable,
+  output logic [LANE_COUNT-1:0]                lane_trim_en,
+  output logic [LANE_COUNT-1:0]                lane_every,
+  output logic [LANE_COUNT*CODE_WIDTH-1:0]     lane_phase,
+  output logic [LANE_COUNT*FREQ_WIDTH-1:0]     lane_freq_word,
+  input  logic [LANE_COUNT*TRIM_WIDTH-1:0]     lane_trim02,
+  input  logic [LANE_COUNT*TRIM_WIDTH-1:0]     lane_trim13,
+  input  logic [LANE_COUNT*LANE_CODES_WIDTH-1:0] lane_code_f
+);
+
+  // -------------------------------------------------------------------------
+  // Address decode
+  // -------------------------------------------------------------------------
+  localparam int LANE_INDEX_WIDTH = $clog2(LANE_COUNT);
+
+  logic                        aligned;
+  logic                        lane_hit;
+  logic [LANE_INDEX_WIDTH-1:0] lane_index;
+  logic [3:0]                  lane_offset;
+  logic [5:0]                  lane_address;
+
+  assign aligned      = (paddr[1:0] == 2'b00);
+  assign lane_address = 6'(paddr - ADDR_LANE_BASE);
+  assign lane_hit     = (paddr >= ADDR_LANE_BASE)
+                     && (paddr < ADDR_LANE_BASE + ADDR_WIDTH'(LANE_COUNT) * LANE_STRIDE);
+  assign lane_index   = lane_address[4 +: LANE_INDEX_WIDTH];
+  assign lane_offset  = lane_address[3:0];
+
+  // -------------------------------------------------------------------------
+  // Configuration registers
+  // -------------------------------------------------------------------------
+  logic [DATA_WIDTH-1:0] dll_ctrl_reg;
+  logic [DATA_WIDTH-1:0] dll_pump_reg;
+  logic [DATA_WIDTH-1:0] lane_ctrl_reg [LANE_COUNT];
+  logic [DATA_WIDTH-1:0] lane_freq_reg [LANE_COUNT];
+  logic                  write;
+
+  assign write = psel && penable && pwrite && !pslverr;
+
+  always_ff @(posedge pclk or negedge presetn) begin
+    if (!presetn) begin
+      dll_ctrl_reg <= DLL_CTRL_RESET;
+      dll_pump_reg <= DLL_PUMP_RESET;
+      for (int lane = 0; lane < LANE_COUNT; lane++) begin
+        lane_ctrl_reg[lane] <= LANE_CTRL_RESET;
+        lane_freq_reg[lane] <= LANE_FREQ_RESET;
+      end
+    end else if (write) begin
+      if (paddr == ADDR_DLL_CTRL) dll_ctrl_reg <= pwdata & DLL_CTRL_MASK;
+      if (paddr == ADDR_DLL_PUMP) dll_pump_reg <= pwdata & DLL_PUMP_MASK;
+      if (lane_hit && lane_offset == OFFSET_LANE_CTRL) lane_ctrl_reg[lane_index] <= pwdata & LANE_CTRL_MASK;
+      if (lane_hit && lane_offset == OFFSET_LANE_FREQ) lane_freq_reg[lane_index] <= pwdata & LANE_FREQ_MASK;
+    end
+  end
+
+  // -------------------------------------------------------------------------
+  // DLL crossings
+  // -------------------------------------------------------------------------
+  localparam int DLL_CONFIG_WIDTH = 16;
+  localparam int DLL_STATUS_WIDTH = 18;
+
+  logic [DLL_CONFIG_WIDTH-1:0] dll_config;
+  logic [DLL_STATUS_WIDTH-1:0] dll_status_source;
+  logic [DLL_STATUS_WIDTH-1:0] dll_status;
+
+  kinphase_xfer #(
+    .WIDTH (DLL_CONFIG_WIDTH),
+    .RESET (DLL_CONFIG_WIDTH'({DLL_PUMP_RESET[7:0], DLL_CTRL_RESET[7:0]}))
+  ) dll_config_xfer (
+    .src_clk   (pclk),
+    .src_rst_n (presetn),
+    .src_data  ({dll_pump_reg[7:0], dll_ctrl_reg[7:0]}),
+    .dst_clk   (dll_clk),
+    .dst_rst_n (dll_rst_n),
+    .dst_data  (dll_config)
+  );
+
+  assign dll_enable        = dll_config[DLL_ENABLE_BIT];
+  assign dll_override_en   = dll_config[DLL_OVERRIDE_EN_BIT];
+  assign dll_override_band = dll_config[DLL_OVERRIDE_BAND_LSB +: BAND_WIDTH];
+  assign dll_window_log2   = dll_config[DLL_WINDOW_LOG2_LSB +: WINDOW_LOG2_WIDTH];
+  assign dll_pump_by_band  = dll_config[8 +: BAND_COUNT*PUMP_WIDTH];
+
+  assign dll_status_source = {dll_restarts, dll_pump, dll_band, dll_bias_en, dll_arm,
+                              dll_preset, dll_cal_fail, dll_loss, dll_locked};
+
+  // idle DLL: preset asserted, everything else low
+  kinphase_xfer #(
+    .WIDTH (DLL_STATUS_WIDTH),
+    .RESET (DLL_STATUS_WIDTH'(1) << 3)
+  ) dll_status_xfer (
+    .src_clk   (dll_clk),
+    .src_rst_n (dll_rst_n),
+    .src_data  (dll_status_source),
+    .dst_clk   (pclk),
+    .dst_rst_n (presetn),
+    .dst_data  (dll_status)
+  );
+
+  logic [DATA_WIDTH-1:0] dll_status_word;
+
+  assign dll_status_word = (DATA_WIDTH'(dll_status[0])                  << STATUS_LOCKED_BIT)
+                         | (DATA_WIDTH'(dll_status[1])                  << STATUS_LOSS_BIT)
+                         | (DATA_WIDTH'(dll_status[2])                  << STATUS_CAL_FAIL_BIT)
+                         | (DATA_WIDTH'(dll_status[3])                  << STATUS_PRESET_BIT)
+                         | (DATA_WIDTH'(dll_status[4])                  << STATUS_ARM_BIT)
+                         | (DATA_WIDTH'(dll_status[5])                  << STATUS_BIAS_EN_BIT)
+                         | (DATA_WIDTH'(dll_status[6 +: BAND_WIDTH])    << STATUS_BAND_LSB)
+                         | (DATA_WIDTH'(dll_status[8 +: PUMP_WIDTH])    << STATUS_PUMP_LSB)
+                         | (DATA_WIDTH'(dll_status[10 +: RESTART_WIDTH]) << STATUS_RESTARTS_LSB);
+
+  // -------------------------------------------------------------------------
+  // Lane crossings
+  // -------------------------------------------------------------------------
+  // Lane-side flops here use the rising edge of the lane clock, half a cycle
+  // away from the lane controller's falling edge, which leaves half a frame
+  // cycle for each path between them.
+  localparam int LANE_CONFIG_WIDTH = 3 + CODE_WIDTH + FREQ_WIDTH;
+  localparam int LANE_STATUS_WIDTH = 2 * TRIM_WIDTH + LANE_CODES_WIDTH;
+
+  logic [DATA_WIDTH-1:0] lane_status_word [LANE_COUNT];
+  logic [DATA_WIDTH-1:0] lane_code_word   [LANE_COUNT];
+
+  for (genvar lane = 0; lane < LANE_COUNT; lane++) begin : lane_domain
+    logic [LANE_CONFIG_WIDTH-1:0] config_word;
+    logic [LANE_STATUS_WIDTH-1:0] status;
+    logic [LANE_CODES_WIDTH-1:0]  codes;
+
+    kinphase_xfer #(
+      .WIDTH (LANE_CONFIG_WIDTH),
+      .RESET ('0)
+    ) config_xfer (
+      .src_clk   (pclk),
+      .src_rst_n (presetn),
+      .src_data  ({lane_freq_reg[lane][LANE_FREQ_LSB +: FREQ_WIDTH],
+                   lane_ctrl_reg[lane][LANE_PHASE_LSB +: CODE_WIDTH],
+                   lane_ctrl_reg[lane][LANE_EVERY_BIT],
+                   lane_ctrl_reg[lane][LANE_TRIM_EN_BIT],
+                   lane_ctrl_reg[lane][LANE_ENABLE_BIT]}),
+      .dst_clk   (lane_clk[lane]),
+      .dst_rst_n (lane_rst_n[lane]),
+      .dst_data  (config_word)
+    );
+
+    assign lane_enable[lane]                           = config_word[0];
+    assign lane_trim_en[lane]                          = config_word[1];
+    assign lane_every[lane]                            = config_word[2];
+    assign lane_phase[lane*CODE_WIDTH +: CODE_WIDTH]   = config_word[3 +: CODE_WIDTH];
+    assign lane_freq_word[lane*FREQ_WIDTH +: FREQ_WIDTH] = config_word[3 + CODE_WIDTH +: FREQ_WIDTH];
+
+    kinphase_xfer #(
+      .WIDTH (LANE_STATUS_WIDTH),
+      .RESET ({LANE_NOMINAL_CODES, {(2 * TRIM_WIDTH){1'b0}}})
+    ) status_xfer (
+      .src_clk   (lane_clk[lane]),
+      .src_rst_n (lane_rst_n[lane]),
+      .src_data  ({lane_code_f[lane*LANE_CODES_WIDTH +: LANE_CODES_WIDTH],
+                   lane_trim13[lane*TRIM_WIDTH +: TRIM_WIDTH],
+                   lane_trim02[lane*TRIM_WIDTH +: TRIM_WIDTH]}),
+      .dst_clk   (pclk),
+      .dst_rst_n (presetn),
+      .dst_data  (status)
+    );
+
+    assign codes = status[2*TRIM_WIDTH +: LANE_CODES_WIDTH];
+
+    assign lane_status_word[lane] = (DATA_WIDTH'(status[0 +: TRIM_WIDTH])          << LANE_TRIM02_LSB)
+                                  | (DATA_WIDTH'(status[TRIM_WIDTH +: TRIM_WIDTH]) << LANE_TRIM13_LSB);
+
+    assign lane_code_word[lane] = (DATA_WIDTH'(codes[0              +: CODE_WIDTH]) << 0)
+                                | (DATA_WIDTH'(codes[CODE_WIDTH     +: CODE_WIDTH]) << LANE_CODE_STRIDE)
+                                | (DATA_WIDTH'(codes[2 * CODE_WIDTH +: CODE_WIDTH]) << (2 * LANE_CODE_STRIDE))
+                                | (DATA_WIDTH'(codes[3 * CODE_WIDTH +: CODE_WIDTH]) << (3 * LANE_CODE_STRIDE));
+  end
+
+  // -------------------------------------------------------------------------
+  // Read data and errors
+  // -------------------------------------------------------------------------
+  // Unmapped or misaligned addresses, and writes to read-only registers,
+  // answer with pslverr and leave every register unchanged.
+  always_comb begin
+    prdata  = '0;
+    pslverr = 1'b0;
+
+    if (!aligned) begin
+      pslverr = 1'b1;
+    end else if (paddr == ADDR_ID) begin
+      prdata  = ID_VALUE;
+      pslverr = pwrite;
+    end else if (paddr == ADDR_DLL_CTRL) begin
+      prdata  = dll_ctrl_reg;
+    end else if (paddr == ADDR_DLL_PUMP) begin
+      prdata  = dll_pump_reg;
+    end else if (paddr == ADDR_DLL_STATUS) begin
+      prdata  = dll_status_word;
+      pslverr = pwrite;
+    end else if (lane_hit) begin
+      case (lane_offset)
+        OFFSET_LANE_CTRL:   prdata = lane_ctrl_reg[lane_index];
+        OFFSET_LANE_FREQ:   prdata = lane_freq_reg[lane_index];
+        OFFSET_LANE_STATUS: begin
+          prdata  = lane_status_word[lane_index];
+          pslverr = pwrite;
+        end
+        OFFSET_LANE_CODE: begin
+          prdata  = lane_code_word[lane_index];
+          pslverr = pwrite;
+        end
+        default: pslverr = 1'b1;
+      endcase
+    end else begin
+      pslverr = 1'b1;
+    end
+
+    if (!psel) pslverr = 1'b0;
+  end
+
+  assign pready = 1'b1;
+
+endmodule

@@ -1,0 +1,228 @@
+// ---------------------------------------------------------------------------
+// lane_ctrl.sv         lane phase accumulator, step limiter and duty trim
+// ---------------------------------------------------------------------------
+module lane_ctrl
+  import kinphase_pkg::*;
+(
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               enable,
+  input  logic signed [15:0] freq_word,
+  input  logic        [6:0]  phase,
+  input  logic               trim_en,
+  input  logic               dec02,
+  input  logic               dec13,
+  input  logic               every_in,
+  output logic        [27:0] code_t,
+  output logic        [27:0] code_f,
+  output logic               every,
+  output logic signed [5:0]  trim02,
+  output logic signed [5:0]  trim13
+);
+
+  // Every flop here is clocked on the falling edge, the count's 7-to-0
+  // change, so that the codes settle long before the registers load in
+  // cycle 4 of the frame.
+
+  localparam int QUARTER_WIDTH = 5;
+  localparam int VOTE_WIDTH    = TRIM_PERIOD_LOG2 + 1;
+  localparam int SUM_WIDTH     = PENDING_WIDTH + 2;
+
+  localparam logic signed [PENDING_WIDTH-1:0] PENDING_MAX = {1'b0, {(PENDING_WIDTH - 1){1'b1}}};
+  localparam logic signed [PENDING_WIDTH-1:0] PENDING_MIN = {1'b1, {(PENDING_WIDTH - 1){1'b0}}};
+  localparam logic signed [TRIM_WIDTH-1:0]    TRIM_MAX    = {1'b0, {(TRIM_WIDTH - 1){1'b1}}};
+  localparam logic signed [TRIM_WIDTH-1:0]    TRIM_MIN    = {1'b1, {(TRIM_WIDTH - 1){1'b0}}};
+
+  logic [CODE_WIDTH-1:0] code          [SHIFTER_COUNT];
+  logic [CODE_WIDTH-1:0] phase_applied;
+
+  always_comb begin
+    for (int k = 0; k < SHIFTER_COUNT; k++) code[k] = code_f[CODE_WIDTH*k +: CODE_WIDTH];
+  end
+
+  // -------------------------------------------------------------------------
+  // Duty decisions
+  // -------------------------------------------------------------------------
+  logic dec02_meta, dec13_meta;
+  logic dec02_synced, dec13_synced;
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      dec02_meta   <= 1'b0;
+      dec13_meta   <= 1'b0;
+      dec02_synced <= 1'b0;
+      dec13_synced <= 1'b0;
+      every        <= 1'b0;
+    end else begin
+      dec02_meta   <= dec02;
+      dec13_meta   <= dec13;
+      dec02_synced <= dec02_meta;
+      dec13_synced <= dec13_meta;
+      every        <= every_in;
+    end
+  end
+
+  // -------------------------------------------------------------------------
+  // Phase accumulator and step limiter
+  // -------------------------------------------------------------------------
+  // A static phase change enters the accumulator as whole codes, so it is
+  // walked in at the step limit like a frequency offset.
+  logic signed [PENDING_WIDTH-1:0] pending;
+  logic signed [CODE_WIDTH-1:0]    phase_change;
+  logic signed [SUM_WIDTH-1:0]     pending_sum;
+  logic signed [SUM_WIDTH-1:0]     pending_whole;
+  logic signed [2:0]               step;
+  logic signed [SUM_WIDTH-1:0]     pending_left;
+  logic signed [PENDING_WIDTH-1:0] pending_next;
+
+  assign phase_change = $signed(phase - phase_applied);
+
+  assign pending_sum = SUM_WIDTH'(pending)
+                     + SUM_WIDTH'(freq_word)
+                     + (SUM_WIDTH'(phase_change) <<< FRACTION_BITS);
+
+  assign pending_whole = pending_sum >>> FRACTION_BITS;
+
+  assign step = (pending_whole >  SUM_WIDTH'(STEP_LIMIT)) ?  3'(STEP_LIMIT)
+              : (pending_whole < -SUM_WIDTH'(STEP_LIMIT)) ? -3'(STEP_LIMIT)
+              : pending_whole[2:0];
+
+  assign pending_left = pending_sum - (SUM_WIDTH'(step) <<< FRACTION_BITS);
+
+  assign pending_next = (pending_left > SUM_WIDTH'(PENDING_MAX)) ? PENDING_MAX
+                      : (pending_left < SUM_WIDTH'(PENDING_MIN)) ? PENDING_MIN
+                      : pending_left[PENDING_WIDTH-1:0];
+
+  // -------------------------------------------------------------------------
+  // Quarter split of the transitional load
+  // -------------------------------------------------------------------------
+  // Shifter k moves by k*step/4 in the transitional load, rounded half up
+  // in quarter codes, and keeps the rest for the next update.
+  logic signed [QUARTER_WIDTH-1:0] remainder      [1:SHIFTER_COUNT-1];
+  logic signed [QUARTER_WIDTH-1:0] quarter_sum    [1:SHIFTER_COUNT-1];
+  logic signed [QUARTER_WIDTH-1:0] move           [1:SHIFTER_COUNT-1];
+  logic signed [QUARTER_WIDTH-1:0] remainder_next [1:SHIFTER_COUNT-1];
+
+  always_comb begin
+    for (int k = 1; k < SHIFTER_COUNT; k++) begin
+      quarter_sum[k]    = QUARTER_WIDTH'(k) * QUARTER_WIDTH'(step) + remainder[k];
+      move[k]           = (quarter_sum[k] + QUARTER_WIDTH'(2)) >>> 2;
+      remainder_next[k] = quarter_sum[k] - (move[k] <<< 2);
+    end
+  end
+
+  // -------------------------------------------------------------------------
+  // Duty trim
+  // -------------------------------------------------------------------------
+  // Decisions are counted over the second half of each trim period only,
+  // after the comparator filters have followed the last step. A request is
+  // held back while it would take the final step past the step limit.
+  logic [TRIM_PERIOD_LOG2-1:0]        trim_timer;
+  logic signed [VOTE_WIDTH-1:0]       vote02, vote13;
+  logic signed [1:0]                  request02, request13;
+  logic                               apply02, apply13;
+  logic                               trim_period_end;
+  logic                               voting;
+
+  logic signed [VOTE_WIDTH-1:0]       ballot02, ballot13;
+
+  assign trim_period_end = (trim_timer == '1);
+  assign voting          = trim_timer[TRIM_PERIOD_LOG2-1];
+  assign ballot02        = dec02_synced ? VOTE_WIDTH'(1) : -VOTE_WIDTH'(1);
+  assign ballot13        = dec13_synced ? VOTE_WIDTH'(1) : -VOTE_WIDTH'(1);
+
+  assign apply02 = (request02 != 2'sd0)
+                && !(step == 3'sd2 && request02 == 2'sd1)
+                && !(step == -3'sd2 && request02 == -2'sd1);
+  assign apply13 = (request13 != 2'sd0)
+                && !(step == 3'sd2 && request13 == 2'sd1)
+                && !(step == -3'sd2 && request13 == -2'sd1);
+
+  function automatic logic signed [1:0] trim_request(
+    input logic signed [VOTE_WIDTH-1:0] vote,
+    input logic signed [TRIM_WIDTH-1:0] trim
+  );
+    // a majority for "out_k's duty is higher" moves shifter k+2 earlier
+    if (vote > 0 && trim != TRIM_MIN) return -2'sd1;
+    if (vote < 0 && trim != TRIM_MAX) return 2'sd1;
+    return 2'sd0;
+  endfunction
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      trim_timer <= '0;
+      vote02     <= '0;
+      vote13     <= '0;
+      request02  <= '0;
+      request13  <= '0;
+    end else if (!enable || !trim_en) begin
+      trim_timer <= '0;
+      vote02     <= '0;
+      vote13     <= '0;
+      request02  <= '0;
+      request13  <= '0;
+    end else begin
+      trim_timer <= trim_timer + 1'b1;
+
+      if (trim_period_end) begin
+        request02 <= trim_request(vote02 + ballot02, trim02);
+        request13 <= trim_request(vote13 + ballot13, trim13);
+        vote02    <= '0;
+        vote13    <= '0;
+      end else begin
+        if (apply02) request02 <= '0;
+        if (apply13) request13 <= '0;
+        if (voting) begin
+          vote02 <= vote02 + ballot02;
+          vote13 <= vote13 + ballot13;
+        end
+      end
+    end
+  end
+
+  // -------------------------------------------------------------------------
+  // Code registers
+  // -------------------------------------------------------------------------
+  logic [CODE_WIDTH-1:0] code_transitional [SHIFTER_COUNT];
+  logic [CODE_WIDTH-1:0] code_final        [SHIFTER_COUNT];
+  logic [CODE_WIDTH-1:0] trim_delta        [SHIFTER_COUNT];
+
+  always_comb begin
+    trim_delta[0] = '0;
+    trim_delta[1] = '0;
+    trim_delta[2] = apply02 ? CODE_WIDTH'(request02) : '0;
+    trim_delta[3] = apply13 ? CODE_WIDTH'(request13) : '0;
+
+    code_transitional[0] = code[0];
+    for (int k = 1; k < SHIFTER_COUNT; k++) begin
+      code_transitional[k] = code[k] + CODE_WIDTH'(move[k]);
+    end
+
+    for (int k = 0; k < SHIFTER_COUNT; k++) begin
+      code_final[k] = code[k] + CODE_WIDTH'(step) + trim_delta[k];
+    end
+  end
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      pending       <= '0;
+      phase_applied <= '0;
+      trim02        <= '0;
+      trim13        <= '0;
+      for (int k = 1; k < SHIFTER_COUNT; k++) remainder[k] <= '0;
+      code_t        <= LANE_NOMINAL_CODES;
+      code_f        <= LANE_NOMINAL_CODES;
+    end else if (enable) begin
+      pending       <= pending_next;
+      phase_applied <= phase;
+      if (apply02) trim02 <= trim02 + TRIM_WIDTH'(request02);
+      if (apply13) trim13 <= trim13 + TRIM_WIDTH'(request13);
+      for (int k = 1; k < SHIFTER_COUNT; k++) remainder[k] <= remainder_next[k];
+      for (int k = 0; k < SHIFTER_COUNT; k++) begin
+        code_t[CODE_WIDTH*k +: CODE_WIDTH] <= code_transitional[k];
+        code_f[CODE_WIDTH*k +: CODE_WIDTH] <= code_final[k];
+      end
+    end
+  end
+
+endmodule
