@@ -115,28 +115,19 @@ module lane_ctrl
   // Duty trim
   // -------------------------------------------------------------------------
   // Decisions are counted over the second half of each trim period only,
-  // after the comparator filters have followed the last step. A request is
-  // held back while it would take the final step past the step limit.
-  logic [TRIM_PERIOD_LOG2-1:0]        trim_timer;
-  logic signed [VOTE_WIDTH-1:0]       vote02, vote13;
-  logic signed [1:0]                  request02, request13;
-  logic                               apply02, apply13;
-  logic                               trim_period_end;
-  logic                               voting;
+  // after the comparator filters have followed the last step, and the
+  // majority moves the trim at the period's last update.
+  logic [TRIM_PERIOD_LOG2-1:0]  trim_timer;
+  logic signed [VOTE_WIDTH-1:0] vote02, vote13;
+  logic signed [VOTE_WIDTH-1:0] ballot02, ballot13;
+  logic signed [1:0]            trim_step02, trim_step13;
+  logic                         trim_period_end;
+  logic                         voting;
 
-  logic signed [VOTE_WIDTH-1:0]       ballot02, ballot13;
-
-  assign trim_period_end = (trim_timer == '1);
+  assign trim_period_end = enable && trim_en && (trim_timer == '1);
   assign voting          = trim_timer[TRIM_PERIOD_LOG2-1];
   assign ballot02        = dec02_synced ? VOTE_WIDTH'(1) : -VOTE_WIDTH'(1);
   assign ballot13        = dec13_synced ? VOTE_WIDTH'(1) : -VOTE_WIDTH'(1);
-
-  assign apply02 = (request02 != 2'sd0)
-                && !(step == 3'sd2 && request02 == 2'sd1)
-                && !(step == -3'sd2 && request02 == -2'sd1);
-  assign apply13 = (request13 != 2'sd0)
-                && !(step == 3'sd2 && request13 == 2'sd1)
-                && !(step == -3'sd2 && request13 == -2'sd1);
 
   function automatic logic signed [1:0] trim_request(
     input logic signed [VOTE_WIDTH-1:0] vote,
@@ -148,34 +139,27 @@ module lane_ctrl
     return 2'sd0;
   endfunction
 
+  assign trim_step02 = trim_period_end ? trim_request(vote02 + ballot02, trim02) : 2'sd0;
+  assign trim_step13 = trim_period_end ? trim_request(vote13 + ballot13, trim13) : 2'sd0;
+
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       trim_timer <= '0;
       vote02     <= '0;
       vote13     <= '0;
-      request02  <= '0;
-      request13  <= '0;
     end else if (!enable || !trim_en) begin
       trim_timer <= '0;
       vote02     <= '0;
       vote13     <= '0;
-      request02  <= '0;
-      request13  <= '0;
     end else begin
       trim_timer <= trim_timer + 1'b1;
 
       if (trim_period_end) begin
-        request02 <= trim_request(vote02 + ballot02, trim02);
-        request13 <= trim_request(vote13 + ballot13, trim13);
-        vote02    <= '0;
-        vote13    <= '0;
-      end else begin
-        if (apply02) request02 <= '0;
-        if (apply13) request13 <= '0;
-        if (voting) begin
-          vote02 <= vote02 + ballot02;
-          vote13 <= vote13 + ballot13;
-        end
+        vote02 <= '0;
+        vote13 <= '0;
+      end else if (voting) begin
+        vote02 <= vote02 + ballot02;
+        vote13 <= vote13 + ballot13;
       end
     end
   end
@@ -190,8 +174,8 @@ module lane_ctrl
   always_comb begin
     trim_delta[0] = '0;
     trim_delta[1] = '0;
-    trim_delta[2] = apply02 ? CODE_WIDTH'(request02) : '0;
-    trim_delta[3] = apply13 ? CODE_WIDTH'(request13) : '0;
+    trim_delta[2] = CODE_WIDTH'(trim_step02);
+    trim_delta[3] = CODE_WIDTH'(trim_step13);
 
     code_transitional[0] = code[0];
     for (int k = 1; k < SHIFTER_COUNT; k++) begin
@@ -215,8 +199,8 @@ module lane_ctrl
     end else if (enable) begin
       pending       <= pending_next;
       phase_applied <= phase;
-      if (apply02) trim02 <= trim02 + TRIM_WIDTH'(request02);
-      if (apply13) trim13 <= trim13 + TRIM_WIDTH'(request13);
+      trim02        <= trim02 + TRIM_WIDTH'(trim_step02);
+      trim13        <= trim13 + TRIM_WIDTH'(trim_step13);
       for (int k = 1; k < SHIFTER_COUNT; k++) remainder[k] <= remainder_next[k];
       for (int k = 0; k < SHIFTER_COUNT; k++) begin
         code_t[CODE_WIDTH*k +: CODE_WIDTH] <= code_transitional[k];
