@@ -1,0 +1,302 @@
+==============================================
+kinphase logic
+==============================================
+
+1. Design
+=========
+
+The logic is synthesisable SystemVerilog for ASAP7 standard cells, with its
+constants and register map held once in the package ``kinphase_pkg``. The top,
+``kinphase_logic``, holds one DLL controller (``dll_ctrl``), four lane
+controllers (``lane_ctrl``) and the register block (``kinphase_regs``). Every
+flop has an asynchronous active-low reset, and each reset input must be
+released synchronously to its own clock.
+
+The logic runs in six clock domains, one for the DLL, one for each lane and
+one for the bus, as the table below shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 52
+
+   * - Clock
+     - Source
+     - Active edge and contents
+   * - ``dll_clk``
+     - line input divided by eight
+     - rising; DLL controller and its side of the crossings
+   * - ``lane_clk[L]``
+     - out_0 of lane L divided by eight
+     - falling (the count's 7-to-0 change) in the lane controller, rising in
+       the lane's side of the crossings
+   * - ``pclk``
+     - register bus
+     - rising; registers and their side of the crossings
+
+The lane controller changes its codes on the falling edge, so they settle long
+before the code registers load in cycles 4 and 5 of the frame. The crossing
+flops of a lane use the rising edge, which leaves half a frame cycle for every
+path between them and the controller.
+
+2. DLL controller
+=================
+
+2.1 Readings
+------------
+
+The controller reads the four window comparators (``low``, ``high``,
+``lock_low``, ``lock_high``) and the tap sampler (``q2``, ``q6``) once a
+cycle, through two synchronising flops, so a reading acts two cycles after it
+is presented. A reading is inside the lock window when neither ``lock_low`` nor
+``lock_high`` is set. The sampler reads right when ``q2`` is 0 and ``q6`` is 1,
+and any other pair is wrong. A window is 2\ :sup:`window_log2` consecutive
+readings (64 by default).
+
+2.2 Sequencer
+-------------
+
+Calibration starts when ``enable`` rises, at band 0 or at the override band.
+The states and their outputs are given in the table below. Every output is a
+flop, so ``preset`` and ``arm`` never glitch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 8 10 60
+
+   * - State
+     - preset
+     - arm
+     - bias_en
+     - Action
+   * - IDLE
+     - 1
+     - 0
+     - 0
+     - Waits for ``enable``. Dropping ``enable`` returns here from any state.
+   * - PRESET
+     - 1
+     - 0
+     - 1
+     - Holds vctrl at the fast end for 8 cycles with the new band applied.
+   * - RELEASE
+     - 0
+     - 0
+     - 1
+     - Releases the preset for 2 cycles before the detector is armed.
+   * - SETTLE
+     - 0
+     - 1
+     - 1
+     - Lets the loop settle for one window. Readings are not judged.
+   * - JUDGE
+     - 0
+     - 1
+     - 1
+     - Judges readings and windows (section 2.3).
+   * - LOCK
+     - 0
+     - 1
+     - 1
+     - Asserts ``locked`` and watches for loss of lock.
+   * - FAIL
+     - 1
+     - 0
+     - 1
+     - Asserts ``cal_fail`` and stops until ``enable`` is cleared and set again.
+
+2.3 Decisions
+-------------
+
+In JUDGE the rules below are applied in order. A step or restart goes through
+PRESET and RELEASE again, so the detector is re-armed every time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Condition
+     - Action
+   * - Any reading with ``lock_low`` in band 0 to 2
+     - Step up one band.
+   * - Any reading with ``lock_low`` in band 3
+     - FAIL.
+   * - A window with ``high`` on every reading
+     - Restart at band 0. The second such window in band 0 since the start
+       goes to FAIL instead.
+   * - A window with the sampler wrong on every reading
+     - Restart at band 0 (harmonic lock).
+   * - A window with every reading inside the lock window and the sampler
+       right
+     - LOCK.
+   * - Any other window
+     - Judge another window. The sixteenth undecided window in a row goes
+       to FAIL.
+
+The last rule gives an exit to a loop that settles between the lock window's
+fast threshold and the fast end of the loss window, which neither steps nor
+locks. In band 0 this is an input above the band's lock window, and in a
+higher band it cannot occur while the bands overlap inside the lock window.
+
+In LOCK, a reading with ``low`` or ``high``, or a window with the sampler wrong
+on every reading, clears ``locked``, sets ``loss`` and restarts at band 0.
+``loss`` and ``cal_fail`` are cleared only by the next start. ``restarts``
+counts restarts since reset, band steps not included, and stops at 255. The
+pump setting is taken from ``pump_by_band`` for the band in use.
+
+2.4 Lock time
+-------------
+
+With the defaults, a band that is left at its first judged reading costs
+8 + 2 + 64 + 1 = 75 cycles, and the band that locks costs 8 + 2 + 64 + 64 =
+138 cycles. A search from band 0 to band 3 therefore takes about 360 cycles,
+1.2 µs at 2.5 GHz, after ``enable`` has crossed into the DLL domain. This assumes that vctrl
+leaves the lock window within the settling window whenever a band cannot
+reach the input, which the model must show.
+
+3. Lane controller
+==================
+
+Shifter k is nominally at ``phase`` + 32k codes. Each falling edge of
+``lane_clk`` is one update. The signed frequency word is added to an
+accumulator in 1/1024 code, and the whole-code part of the accumulator, limited
+to ±2, is the step dP of the update. A change of ``phase`` is added to the
+accumulator as whole codes, so the codes walk to a new phase at the step
+limit, the short way round the 128 codes. While ``enable`` is low the codes
+hold.
+
+Every update carries a transitional and a final code for each shifter, given
+in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Shifter
+     - Transitional code (``code_t``)
+     - Final code (``code_f``)
+   * - 0
+     - unchanged
+     - moved by dP
+   * - 1, 2, 3
+     - moved by k·dP/4, rounded half up, remainder carried
+     - moved by dP, plus the trim step on shifters 2 and 3
+
+Duty trim is enabled by ``trim_en``. A trim period is 64 updates, and the
+decisions of its second half are counted, after the comparator filter has
+followed the previous step. At the end of the period a majority of ``dec02``
+set moves shifter 2 one code earlier, a majority clear moves it one code later,
+and a tie leaves it. ``dec13`` moves shifter 3 in the same way. The present
+trims are ``trim02`` and ``trim13``, from −32 to +31 codes. The duty
+decisions and ``every_in`` pass two synchronising flops.
+
+4. Register map
+===============
+
+The registers are 32 bits wide on an APB bus with byte addresses. ``pready``
+is always set. An unaligned or unmapped address, or a write to a read-only
+register, answers with ``pslverr`` and changes nothing. Field bits not listed
+read as 0. The registers are listed in the table below, where L is the lane
+number (0 to 3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 8 14 48
+
+   * - Register
+     - Address
+     - Access
+     - Reset
+     - Fields
+   * - ID
+     - 0x00
+     - R
+     - 0x4B500001
+     - identification
+   * - DLL_CTRL
+     - 0x04
+     - RW
+     - 0x00000060
+     - [0] enable, [1] override_en, [3:2] override_band, [7:4] window_log2
+   * - DLL_PUMP
+     - 0x08
+     - RW
+     - 0x0000001B
+     - [7:0] pump_by_band, band b in [2b+1:2b]
+   * - DLL_STATUS
+     - 0x0C
+     - R
+     - 0x00000008
+     - [0] locked, [1] loss, [2] cal_fail, [3] preset, [4] arm, [5] bias_en,
+       [9:8] band, [13:12] pump, [23:16] restarts
+   * - LANE_CTRL
+     - 0x10 + 0x10·L
+     - RW
+     - 0x00000000
+     - [0] enable, [1] trim_en, [2] every, [14:8] phase
+   * - LANE_FREQ
+     - 0x14 + 0x10·L
+     - RW
+     - 0x00000000
+     - [15:0] freq_word, signed, 1/1024 code an update
+   * - LANE_STATUS
+     - 0x18 + 0x10·L
+     - R
+     - 0x00000000
+     - [5:0] trim02, [13:8] trim13, both signed
+   * - LANE_CODE
+     - 0x1C + 0x10·L
+     - R
+     - 0x60402000
+     - [8k+6:8k] final code of shifter k
+
+The reset value of DLL_PUMP gives band 0 the highest pump setting and band 3
+the lowest. It is a starting point only, and software must write the settings
+that hold β in range at the corner.
+
+5. Clock crossings
+==================
+
+Configuration reaches the DLL and each lane as one word through a
+toggle-qualified transfer. The word is copied to a holding register, a request
+bit toggles and passes two flops into the destination, which then captures the
+whole word and returns the toggle through two flops as the acknowledge. A new
+word is sent only after the acknowledge, so the holding register is stable
+whenever it is captured, and writes made during a transfer are sent together
+once it ends. Status comes back by the same transfer in the other direction,
+repeated whenever the status word changes. A transfer takes about three
+destination cycles, and a round trip about three cycles of each clock.
+
+For static timing, the paths from each holding register to its destination
+word and into the first flop of each synchroniser are asynchronous and must be
+constrained by a maximum delay of one destination cycle instead of being
+timed between the clocks.
+
+6. Verification
+===============
+
+The scripts in bench/logic run the checks listed below. Each exits non-zero
+when a tool is missing or a run fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Script
+     - Check
+     - Result
+   * - lint.sh
+     - Verilator 5 ``--lint-only -Wall``, Icarus 13 ``-g2012 -Wall`` and
+       Yosys ``read_slang`` with ``synth`` of the top
+     - clean; the one accepted Yosys message is named in the script
+   * - reset.sh
+     - Icarus reset test of the top with every input known, counting output
+       bits that are x or z in reset and after release
+     - unknown_outputs = 0
+   * - units.sh
+     - directed benches of the DLL controller (23 cases) and the lane
+       controller (12 cases)
+     - failures = 0, cases = 35
+
+The reset test was run once by hand against a copy of the RTL with one reset
+assignment deleted. With ``preset`` left without reset it counted 1 unknown
+output, and with the lane's final codes left without reset it counted 112.
