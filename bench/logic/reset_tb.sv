@@ -100,7 +100,8 @@ module reset_tb;
   // -------------------------------------------------------------------------
   // Every input is at a known level before reset is asserted. Each reset is
   // released just after its own active edge, as the macro's reset
-  // synchronisers would, and each domain then runs about twenty cycles.
+  // synchronisers would, each domain then runs about twenty cycles, and
+  // every register is read once.
   initial begin
     {psel, penable, pwrite} = '0;
     paddr                   = ADDR_ID;
@@ -127,6 +128,22 @@ module reset_tb;
 
     repeat (20) @(posedge pclk);
     check_outputs();
+
+    // read every register, so that a register without reset shows on prdata
+    for (int address = 0; address < 'h50; address += 4) begin
+      @(negedge pclk);
+      psel    = 1'b1;
+      penable = 1'b0;
+      paddr   = ADDR_WIDTH'(address);
+      @(negedge pclk);
+      penable = 1'b1;
+      #100;
+      check_outputs();
+      @(negedge pclk);
+      psel    = 1'b0;
+      penable = 1'b0;
+    end
+    paddr = ADDR_ID;
 
     report();
     $finish(0);
