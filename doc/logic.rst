@@ -225,7 +225,7 @@ number (0 to 3).
    * - DLL_STATUS
      - 0x0C
      - R
-     - 0x00000008
+     - 0x00003008
      - [0] locked, [1] loss, [2] cal_fail, [3] preset, [4] arm, [5] bias_en,
        [9:8] band, [13:12] pump, [23:16] restarts
    * - LANE_CTRL
@@ -293,9 +293,10 @@ when a tool is missing or a run fails.
        bits that are x or z in reset and after release
      - unknown_outputs = 0
    * - units.sh
-     - directed benches of the DLL controller (23 cases) and the lane
-       controller (12 cases)
-     - failures = 0, cases = 35
+     - directed benches of the DLL controller (23 cases), the lane
+       controller (12 cases), and the registers and crossings of the top
+       (8 cases)
+     - failures = 0, cases = 43
 
 The reset test was run once by hand against a copy of the RTL with one reset
 assignment deleted. With ``preset`` left without reset it counted 1 unknown

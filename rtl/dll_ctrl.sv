@@ -260,7 +260,7 @@ module dll_ctrl
       locked   <= 1'b0;
       loss     <= 1'b0;
       cal_fail <= 1'b0;
-      pump     <= '0;
+      pump     <= DLL_PUMP_RESET[PUMP_WIDTH-1:0];
     end else begin
       bias_en  <= (state_next != IDLE);
       preset   <= (state_next == IDLE) || (state_next == PRESET) || (state_next == FAIL);

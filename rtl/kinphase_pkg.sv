@@ -86,6 +86,8 @@ package kinphase_pkg;
   localparam int          STATUS_BAND_LSB       = 8;
   localparam int          STATUS_PUMP_LSB       = 12;
   localparam int          STATUS_RESTARTS_LSB   = 16;
+  localparam logic [31:0] DLL_STATUS_RESET      = (32'(DLL_PUMP_RESET[1:0]) << STATUS_PUMP_LSB)
+                                                | (32'd1 << STATUS_PRESET_BIT);
 
   // LANE_CTRL fields
   localparam int          LANE_ENABLE_BIT       = 0;
@@ -103,8 +105,11 @@ package kinphase_pkg;
   // LANE_STATUS fields
   localparam int          LANE_TRIM02_LSB       = 0;
   localparam int          LANE_TRIM13_LSB       = 8;
+  localparam logic [31:0] LANE_STATUS_RESET     = 32'h0000_0000;
 
   // LANE_CODE fields: shifter k's final code in bits [8k+6:8k]
   localparam int          LANE_CODE_STRIDE      = 8;
+  localparam logic [31:0] LANE_CODE_RESET       = {1'b0, LANE_NOMINAL_CODES[27:21], 1'b0, LANE_NOMINAL_CODES[20:14],
+                                                   1'b0, LANE_NOMINAL_CODES[13:7],  1'b0, LANE_NOMINAL_CODES[6:0]};
 
 endpackage

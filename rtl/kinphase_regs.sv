@@ -95,16 +95,17 @@ module kinphase_regs
   // -------------------------------------------------------------------------
   // DLL crossings
   // -------------------------------------------------------------------------
+  // Status words are assembled in register layout in their own domain, so
+  // that the transfer's reset is the register's reset.
   localparam int DLL_CONFIG_WIDTH = 16;
-  localparam int DLL_STATUS_WIDTH = 18;
 
   logic [DLL_CONFIG_WIDTH-1:0] dll_config;
-  logic [DLL_STATUS_WIDTH-1:0] dll_status_source;
-  logic [DLL_STATUS_WIDTH-1:0] dll_status;
+  logic [DATA_WIDTH-1:0]       dll_status_source;
+  logic [DATA_WIDTH-1:0]       dll_status_word;
 
   kinphase_xfer #(
     .WIDTH (DLL_CONFIG_WIDTH),
-    .RESET (DLL_CONFIG_WIDTH'({DLL_PUMP_RESET[7:0], DLL_CTRL_RESET[7:0]}))
+    .RESET ({DLL_PUMP_RESET[7:0], DLL_CTRL_RESET[7:0]})
   ) dll_config_xfer (
     .src_clk   (pclk),
     .src_rst_n (presetn),
@@ -120,33 +121,27 @@ module kinphase_regs
   assign dll_window_log2   = dll_config[DLL_WINDOW_LOG2_LSB +: WINDOW_LOG2_WIDTH];
   assign dll_pump_by_band  = dll_config[8 +: BAND_COUNT*PUMP_WIDTH];
 
-  assign dll_status_source = {dll_restarts, dll_pump, dll_band, dll_bias_en, dll_arm,
-                              dll_preset, dll_cal_fail, dll_loss, dll_locked};
+  assign dll_status_source = (DATA_WIDTH'(dll_locked)   << STATUS_LOCKED_BIT)
+                           | (DATA_WIDTH'(dll_loss)     << STATUS_LOSS_BIT)
+                           | (DATA_WIDTH'(dll_cal_fail) << STATUS_CAL_FAIL_BIT)
+                           | (DATA_WIDTH'(dll_preset)   << STATUS_PRESET_BIT)
+                           | (DATA_WIDTH'(dll_arm)      << STATUS_ARM_BIT)
+                           | (DATA_WIDTH'(dll_bias_en)  << STATUS_BIAS_EN_BIT)
+                           | (DATA_WIDTH'(dll_band)     << STATUS_BAND_LSB)
+                           | (DATA_WIDTH'(dll_pump)     << STATUS_PUMP_LSB)
+                           | (DATA_WIDTH'(dll_restarts) << STATUS_RESTARTS_LSB);
 
-  // idle DLL: preset asserted, everything else low
   kinphase_xfer #(
-    .WIDTH (DLL_STATUS_WIDTH),
-    .RESET (DLL_STATUS_WIDTH'(1) << 3)
+    .WIDTH (DATA_WIDTH),
+    .RESET (DLL_STATUS_RESET)
   ) dll_status_xfer (
     .src_clk   (dll_clk),
     .src_rst_n (dll_rst_n),
     .src_data  (dll_status_source),
     .dst_clk   (pclk),
     .dst_rst_n (presetn),
-    .dst_data  (dll_status)
+    .dst_data  (dll_status_word)
   );
-
-  logic [DATA_WIDTH-1:0] dll_status_word;
-
-  assign dll_status_word = (DATA_WIDTH'(dll_status[0])                  << STATUS_LOCKED_BIT)
-                         | (DATA_WIDTH'(dll_status[1])                  << STATUS_LOSS_BIT)
-                         | (DATA_WIDTH'(dll_status[2])                  << STATUS_CAL_FAIL_BIT)
-                         | (DATA_WIDTH'(dll_status[3])                  << STATUS_PRESET_BIT)
-                         | (DATA_WIDTH'(dll_status[4])                  << STATUS_ARM_BIT)
-                         | (DATA_WIDTH'(dll_status[5])                  << STATUS_BIAS_EN_BIT)
-                         | (DATA_WIDTH'(dll_status[6 +: BAND_WIDTH])    << STATUS_BAND_LSB)
-                         | (DATA_WIDTH'(dll_status[8 +: PUMP_WIDTH])    << STATUS_PUMP_LSB)
-                         | (DATA_WIDTH'(dll_status[10 +: RESTART_WIDTH]) << STATUS_RESTARTS_LSB);
 
   // -------------------------------------------------------------------------
   // Lane crossings
@@ -155,19 +150,23 @@ module kinphase_regs
   // away from the lane controller's falling edge, which leaves half a frame
   // cycle for each path between them.
   localparam int LANE_CONFIG_WIDTH = 3 + CODE_WIDTH + FREQ_WIDTH;
-  localparam int LANE_STATUS_WIDTH = 2 * TRIM_WIDTH + LANE_CODES_WIDTH;
 
   logic [DATA_WIDTH-1:0] lane_status_word [LANE_COUNT];
   logic [DATA_WIDTH-1:0] lane_code_word   [LANE_COUNT];
 
   for (genvar lane = 0; lane < LANE_COUNT; lane++) begin : lane_domain
     logic [LANE_CONFIG_WIDTH-1:0] config_word;
-    logic [LANE_STATUS_WIDTH-1:0] status;
     logic [LANE_CODES_WIDTH-1:0]  codes;
+    logic [DATA_WIDTH-1:0]        status_source;
+    logic [DATA_WIDTH-1:0]        code_source;
 
     kinphase_xfer #(
       .WIDTH (LANE_CONFIG_WIDTH),
-      .RESET ('0)
+      .RESET ({LANE_FREQ_RESET[LANE_FREQ_LSB +: FREQ_WIDTH],
+               LANE_CTRL_RESET[LANE_PHASE_LSB +: CODE_WIDTH],
+               LANE_CTRL_RESET[LANE_EVERY_BIT],
+               LANE_CTRL_RESET[LANE_TRIM_EN_BIT],
+               LANE_CTRL_RESET[LANE_ENABLE_BIT]})
     ) config_xfer (
       .src_clk   (pclk),
       .src_rst_n (presetn),
@@ -181,35 +180,33 @@ module kinphase_regs
       .dst_data  (config_word)
     );
 
-    assign lane_enable[lane]                           = config_word[0];
-    assign lane_trim_en[lane]                          = config_word[1];
-    assign lane_every[lane]                            = config_word[2];
-    assign lane_phase[lane*CODE_WIDTH +: CODE_WIDTH]   = config_word[3 +: CODE_WIDTH];
+    assign lane_enable[lane]                             = config_word[0];
+    assign lane_trim_en[lane]                            = config_word[1];
+    assign lane_every[lane]                              = config_word[2];
+    assign lane_phase[lane*CODE_WIDTH +: CODE_WIDTH]     = config_word[3 +: CODE_WIDTH];
     assign lane_freq_word[lane*FREQ_WIDTH +: FREQ_WIDTH] = config_word[3 + CODE_WIDTH +: FREQ_WIDTH];
 
+    assign codes = lane_code_f[lane*LANE_CODES_WIDTH +: LANE_CODES_WIDTH];
+
+    assign status_source = (DATA_WIDTH'(lane_trim02[lane*TRIM_WIDTH +: TRIM_WIDTH]) << LANE_TRIM02_LSB)
+                         | (DATA_WIDTH'(lane_trim13[lane*TRIM_WIDTH +: TRIM_WIDTH]) << LANE_TRIM13_LSB);
+
+    assign code_source = (DATA_WIDTH'(codes[0              +: CODE_WIDTH]) << 0)
+                       | (DATA_WIDTH'(codes[CODE_WIDTH     +: CODE_WIDTH]) << LANE_CODE_STRIDE)
+                       | (DATA_WIDTH'(codes[2 * CODE_WIDTH +: CODE_WIDTH]) << (2 * LANE_CODE_STRIDE))
+                       | (DATA_WIDTH'(codes[3 * CODE_WIDTH +: CODE_WIDTH]) << (3 * LANE_CODE_STRIDE));
+
     kinphase_xfer #(
-      .WIDTH (LANE_STATUS_WIDTH),
-      .RESET ({LANE_NOMINAL_CODES, {(2 * TRIM_WIDTH){1'b0}}})
+      .WIDTH (2 * DATA_WIDTH),
+      .RESET ({LANE_CODE_RESET, LANE_STATUS_RESET})
     ) status_xfer (
       .src_clk   (lane_clk[lane]),
       .src_rst_n (lane_rst_n[lane]),
-      .src_data  ({lane_code_f[lane*LANE_CODES_WIDTH +: LANE_CODES_WIDTH],
-                   lane_trim13[lane*TRIM_WIDTH +: TRIM_WIDTH],
-                   lane_trim02[lane*TRIM_WIDTH +: TRIM_WIDTH]}),
+      .src_data  ({code_source, status_source}),
       .dst_clk   (pclk),
       .dst_rst_n (presetn),
-      .dst_data  (status)
+      .dst_data  ({lane_code_word[lane], lane_status_word[lane]})
     );
-
-    assign codes = status[2*TRIM_WIDTH +: LANE_CODES_WIDTH];
-
-    assign lane_status_word[lane] = (DATA_WIDTH'(status[0 +: TRIM_WIDTH])          << LANE_TRIM02_LSB)
-                                  | (DATA_WIDTH'(status[TRIM_WIDTH +: TRIM_WIDTH]) << LANE_TRIM13_LSB);
-
-    assign lane_code_word[lane] = (DATA_WIDTH'(codes[0              +: CODE_WIDTH]) << 0)
-                                | (DATA_WIDTH'(codes[CODE_WIDTH     +: CODE_WIDTH]) << LANE_CODE_STRIDE)
-                                | (DATA_WIDTH'(codes[2 * CODE_WIDTH +: CODE_WIDTH]) << (2 * LANE_CODE_STRIDE))
-                                | (DATA_WIDTH'(codes[3 * CODE_WIDTH +: CODE_WIDTH]) << (3 * LANE_CODE_STRIDE));
   end
 
   // -------------------------------------------------------------------------

@@ -1,9 +1,10 @@
 #!/usr/bin/env bash
 # ---------------------------------------------------------------------------
-# units.sh             directed Icarus benches of the two controllers
+# units.sh             directed Icarus benches of the logic
 # ---------------------------------------------------------------------------
-# Runs ctrl_tb (DLL controller) and lane_tb (lane controller), prints their
-# cases, then the summed failures and cases. It exits non-zero if a bench
+# Runs ctrl_tb (DLL controller), lane_tb (lane controller) and top_tb
+# (registers and crossings of the top), prints their cases, then the summed
+# failures and cases. It exits non-zero if a bench
 # cannot be built or run, prints no counts, or counts a failure.
 set -euo pipefail
 
@@ -37,6 +38,8 @@ run_bench() {
 
 run_bench ctrl_tb "$rtl/kinphase_pkg.sv" "$rtl/kinphase_sync.sv" "$rtl/dll_ctrl.sv"
 run_bench lane_tb "$rtl/kinphase_pkg.sv" "$rtl/lane_ctrl.sv"
+run_bench top_tb "$rtl/kinphase_pkg.sv" "$rtl/kinphase_sync.sv" "$rtl/kinphase_xfer.sv" \
+    "$rtl/dll_ctrl.sv" "$rtl/lane_ctrl.sv" "$rtl/kinphase_regs.sv" "$rtl/kinphase_logic.sv"
 
 echo "failures = $total_failures"
 echo "cases = $total_cases"

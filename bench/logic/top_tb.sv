@@ -1,0 +1,243 @@
+// ---------------------------------------------------------------------------
+// top_tb.sv            register and crossing testbench of kinphase_logic
+// ---------------------------------------------------------------------------
+`timescale 1ps / 1ps
+
+module top_tb;
+
+  import kinphase_pkg::*;
+
+  // -------------------------------------------------------------------------
+  // Clocks and ports
+  // -------------------------------------------------------------------------
+  logic                                   dll_clk = 1'b0;
+  logic                                   dll_rst_n;
+  logic [LANE_COUNT-1:0]                  lane_clk = '0;
+  logic [LANE_COUNT-1:0]                  lane_rst_n;
+  logic                                   pclk = 1'b0;
+  logic                                   presetn;
+  logic                                   psel, penable, pwrite;
+  logic [ADDR_WIDTH-1:0]                  paddr;
+  logic [DATA_WIDTH-1:0]                  pwdata;
+  logic [DATA_WIDTH-1:0]                  prdata;
+  logic                                   pready, pslverr;
+  logic                                   low, high, lock_low, lock_high, q2, q6;
+  logic [BAND_WIDTH-1:0]                  band;
+  logic [PUMP_WIDTH-1:0]                  pump;
+  logic                                   bias_en, preset, arm, locked, loss, cal_fail;
+  logic [LANE_COUNT-1:0]                  dec02, dec13;
+  logic [LANE_COUNT*LANE_CODES_WIDTH-1:0] code_t, code_f;
+  logic [LANE_COUNT-1:0]                  every;
+
+  // lanes at slightly different rates, bus slower than the logic clocks
+  always #1250 dll_clk = ~dll_clk;
+  always #1250 lane_clk[0] = ~lane_clk[0];
+  always #1230 lane_clk[1] = ~lane_clk[1];
+  always #1270 lane_clk[2] = ~lane_clk[2];
+  always #1210 lane_clk[3] = ~lane_clk[3];
+  always #3700 pclk = ~pclk;
+
+  kinphase_logic dut (.*);
+
+  // -------------------------------------------------------------------------
+  // Bookkeeping
+  // -------------------------------------------------------------------------
+  int    failures = 0;
+  int    cases    = 0;
+  int    case_failures;
+  string case_name;
+
+  task automatic begin_case(input string name);
+    case_name     = name;
+    case_failures = 0;
+    cases++;
+  endtask
+
+  task automatic end_case();
+    if (case_failures == 0) $display("case %s: pass", case_name);
+    else                    $display("case %s: FAIL", case_name);
+    if (case_failures != 0) failures++;
+  endtask
+
+  task automatic expect_true(input bit condition, input string what);
+    if (!condition) begin
+      case_failures++;
+      $display("  failure in %s at %0t: %s", case_name, $time, what);
+    end
+  endtask
+
+  // -------------------------------------------------------------------------
+  // Bus
+  // -------------------------------------------------------------------------
+  logic [DATA_WIDTH-1:0] read_data;
+  logic                  bus_error;
+
+  task automatic bus(input bit write, input int address, input logic [DATA_WIDTH-1:0] data);
+    @(negedge pclk);
+    psel    = 1'b1;
+    penable = 1'b0;
+    pwrite  = write;
+    paddr   = ADDR_WIDTH'(address);
+    pwdata  = data;
+    @(negedge pclk);
+    penable = 1'b1;
+    @(posedge pclk);
+    #1;
+    read_data = prdata;
+    bus_error = pslverr;
+    @(negedge pclk);
+    psel    = 1'b0;
+    penable = 1'b0;
+    pwrite  = 1'b0;
+  endtask
+
+  task automatic write_reg(input int address, input logic [DATA_WIDTH-1:0] data);
+    bus(1'b1, address, data);
+    expect_true(!bus_error, $sformatf("error on write to 0x%02x", address));
+  endtask
+
+  task automatic read_reg(input int address);
+    bus(1'b0, address, '0);
+    expect_true(!bus_error, $sformatf("error on read of 0x%02x", address));
+  endtask
+
+  task automatic expect_read(input int address, input logic [DATA_WIDTH-1:0] value, input string what);
+    read_reg(address);
+    expect_true(read_data === value, $sformatf("%s: 0x%08x, expected 0x%08x", what, read_data, value));
+  endtask
+
+  function automatic int lane_address(input int lane, input logic [3:0] offset);
+    return int'(ADDR_LANE_BASE) + lane * int'(LANE_STRIDE) + int'(offset);
+  endfunction
+
+  function automatic int code_of(input int lane, input int k);
+    return int'(code_f[LANE_CODES_WIDTH*lane + CODE_WIDTH*k +: CODE_WIDTH]);
+  endfunction
+
+  task automatic wait_pclk(input int count);
+    repeat (count) @(posedge pclk);
+  endtask
+
+  // -------------------------------------------------------------------------
+  // Cases
+  // -------------------------------------------------------------------------
+  logic [DATA_WIDTH-1:0] status;
+
+  initial begin
+    {psel, penable, pwrite} = '0;
+    paddr     = '0;
+    pwdata    = '0;
+    {low, high, lock_low, lock_high} = '0;
+    q2        = 1'b0;
+    q6        = 1'b1;
+    dec02     = '0;
+    dec13     = '0;
+    dll_rst_n = 1'b0;
+    lane_rst_n = '0;
+    presetn   = 1'b0;
+    #30000;
+    presetn    = 1'b1;
+    dll_rst_n  = 1'b1;
+    lane_rst_n = '1;
+    wait_pclk(4);
+
+    begin_case("reset_values");
+    expect_read(ADDR_ID,         ID_VALUE,       "ID");
+    expect_read(ADDR_DLL_CTRL,   DLL_CTRL_RESET, "DLL_CTRL");
+    expect_read(ADDR_DLL_PUMP,   DLL_PUMP_RESET, "DLL_PUMP");
+    expect_read(ADDR_DLL_STATUS, 32'h0000_3008,  "DLL_STATUS");
+    for (int lane = 0; lane < LANE_COUNT; lane++) begin
+      expect_read(lane_address(lane, OFFSET_LANE_CTRL),   LANE_CTRL_RESET,       "LANE_CTRL");
+      expect_read(lane_address(lane, OFFSET_LANE_FREQ),   LANE_FREQ_RESET,       "LANE_FREQ");
+      expect_read(lane_address(lane, OFFSET_LANE_STATUS), 32'h0000_0000,         "LANE_STATUS");
+      expect_read(lane_address(lane, OFFSET_LANE_CODE),   32'h6040_2000,         "LANE_CODE");
+    end
+    expect_true(pready, "pready");
+    end_case();
+
+    begin_case("read_back");
+    write_reg(ADDR_DLL_PUMP, 32'hFFFF_FF4E);
+    expect_read(ADDR_DLL_PUMP, 32'h0000_004E, "DLL_PUMP masked");
+    write_reg(lane_address(2, OFFSET_LANE_FREQ), 32'hABCD_8123);
+    expect_read(lane_address(2, OFFSET_LANE_FREQ), 32'h0000_8123, "LANE_FREQ masked");
+    write_reg(lane_address(2, OFFSET_LANE_FREQ), 32'h0);
+    write_reg(lane_address(1, OFFSET_LANE_CTRL), 32'hFFFF_FFFA);
+    expect_read(lane_address(1, OFFSET_LANE_CTRL), 32'h0000_7F02, "LANE_CTRL masked");
+    write_reg(lane_address(1, OFFSET_LANE_CTRL), 32'h0);
+    end_case();
+
+    begin_case("bus_errors");
+    bus(1'b1, ADDR_ID, 32'h0);
+    expect_true(bus_error, "write to ID");
+    bus(1'b1, ADDR_DLL_STATUS, 32'hFFFF_FFFF);
+    expect_true(bus_error, "write to DLL_STATUS");
+    bus(1'b1, lane_address(3, OFFSET_LANE_CODE), 32'h0);
+    expect_true(bus_error, "write to LANE_CODE");
+    bus(1'b0, 'h50, 32'h0);
+    expect_true(bus_error, "read past the lanes");
+    bus(1'b1, ADDR_DLL_CTRL + 1, 32'hFF);
+    expect_true(bus_error, "unaligned write");
+    expect_read(ADDR_DLL_CTRL, DLL_CTRL_RESET, "DLL_CTRL after the unaligned write");
+    end_case();
+
+    begin_case("dll_start");
+    write_reg(ADDR_DLL_PUMP, 32'h0000_00E4);
+    write_reg(ADDR_DLL_CTRL, 32'h0000_0041 | (32'd2 << DLL_OVERRIDE_BAND_LSB) | (32'd1 << DLL_OVERRIDE_EN_BIT));
+    wait_pclk(6);
+    expect_true(bias_en && band == 2'd2 && pump == 2'd2, "started at the override band with its pump setting");
+    read_reg(ADDR_DLL_STATUS);
+    expect_true(read_data[STATUS_BIAS_EN_BIT] && read_data[STATUS_BAND_LSB +: 2] == 2'd2
+                && read_data[STATUS_PUMP_LSB +: 2] == 2'd2, $sformatf("status 0x%08x", read_data));
+    end_case();
+
+    begin_case("dll_lock");
+    wait (locked);
+    wait_pclk(8);
+    read_reg(ADDR_DLL_STATUS);
+    expect_true(read_data[STATUS_LOCKED_BIT] && read_data[STATUS_ARM_BIT] && !read_data[STATUS_PRESET_BIT],
+                $sformatf("status at lock 0x%08x", read_data));
+    @(negedge dll_clk);
+    low = 1'b1;
+    @(negedge dll_clk);
+    low = 1'b0;
+    wait_pclk(8);
+    read_reg(ADDR_DLL_STATUS);
+    expect_true(read_data[STATUS_LOSS_BIT] && read_data[STATUS_RESTARTS_LSB +: 8] == 8'd1
+                && read_data[STATUS_BAND_LSB +: 2] == 2'd0, $sformatf("status after loss 0x%08x", read_data));
+    write_reg(ADDR_DLL_CTRL, DLL_CTRL_RESET);
+    wait_pclk(6);
+    expect_true(!bias_en && preset && !locked, "idle after enable is cleared");
+    end_case();
+
+    begin_case("lane_phase");
+    write_reg(lane_address(2, OFFSET_LANE_CTRL), (32'd40 << LANE_PHASE_LSB) | 32'd1);
+    wait_pclk(40);
+    for (int lane = 0; lane < LANE_COUNT; lane++) begin
+      for (int k = 0; k < SHIFTER_COUNT; k++) begin
+        expect_true(code_of(lane, k) == ((lane == 2 ? 40 : 0) + 32 * k) % 128,
+                    $sformatf("lane %0d shifter %0d code %0d", lane, k, code_of(lane, k)));
+      end
+    end
+    expect_read(lane_address(2, OFFSET_LANE_CODE), 32'h0868_4828, "LANE_CODE of lane 2");
+    expect_read(lane_address(0, OFFSET_LANE_CODE), 32'h6040_2000, "LANE_CODE of lane 0");
+    end_case();
+
+    begin_case("lane_trim");
+    dec02[3] = 1'b1;
+    write_reg(lane_address(3, OFFSET_LANE_CTRL), 32'h0000_0003);
+    wait_pclk(30);
+    expect_read(lane_address(3, OFFSET_LANE_STATUS), 32'h0000_013F, "one trim step on each pair of lane 3");
+    end_case();
+
+    begin_case("lane_every");
+    write_reg(lane_address(1, OFFSET_LANE_CTRL), 32'h0000_0004);
+    wait_pclk(4);
+    expect_true(every == 4'b0010, $sformatf("every %b", every));
+    end_case();
+
+    $display("failures = %0d", failures);
+    $display("cases = %0d", cases);
+    $finish(0);
+  end
+
+endmodule
