@@ -12,26 +12,85 @@ controllers (``lane_ctrl``) and the register block (``kinphase_regs``). Every
 flop has an asynchronous active-low reset, and each reset input must be
 released synchronously to its own clock.
 
+The ports of ``kinphase_logic`` are listed in the table below. Lane L of a
+per-lane vector is its L-th slice, so lane L's codes are
+``code_t[28L+27:28L]``, with shifter k of the lane in bits [7k+6:7k] of that
+slice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 64
+
+   * - Port
+     - Dir
+     - Function
+   * - ``dll_clk``, ``dll_rst_n``
+     - in
+     - DLL clock and reset
+   * - ``lane_clk[3:0]``, ``lane_rst_n[3:0]``
+     - in
+     - lane clocks and resets
+   * - ``pclk``, ``presetn``
+     - in
+     - bus clock and reset
+   * - ``psel``, ``penable``, ``pwrite``, ``paddr[7:0]``, ``pwdata[31:0]``
+     - in
+     - APB request
+   * - ``prdata[31:0]``, ``pready``, ``pslverr``
+     - out
+     - APB response
+   * - ``low``, ``high``, ``lock_low``, ``lock_high``
+     - in
+     - window comparators of vctrl
+   * - ``q2``, ``q6``
+     - in
+     - tap sampler
+   * - ``band[1:0]``, ``pump[1:0]``
+     - out
+     - line band and pump setting
+   * - ``bias_en``, ``preset``, ``arm``
+     - out
+     - bias enable, vctrl preset to the fast end, detector arm
+   * - ``locked``, ``loss``, ``cal_fail``
+     - out
+     - DLL flags
+   * - ``dec02[3:0]``, ``dec13[3:0]``
+     - in
+     - duty comparator decisions of each lane
+   * - ``code_t[111:0]``, ``code_f[111:0]``
+     - out
+     - transitional and final codes of each lane
+   * - ``every[3:0]``
+     - out
+     - load-every-cycle test mode of each lane
+
 The logic runs in six clock domains, one for the DLL, one for each lane and
 one for the bus, as the table below shows.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 30 52
+   :widths: 16 34 12 38
 
    * - Clock
      - Source
-     - Active edge and contents
+     - Edge
+     - Flops
    * - ``dll_clk``
      - line input divided by eight
-     - rising; DLL controller and its side of the crossings
+     - rising
+     - DLL controller, DLL side of the crossings
    * - ``lane_clk[L]``
      - out_0 of lane L divided by eight
-     - falling (the count's 7-to-0 change) in the lane controller, rising in
-       the lane's side of the crossings
+     - falling
+     - lane controller (the count's 7-to-0 change)
+   * - ``lane_clk[L]``
+     - out_0 of lane L divided by eight
+     - rising
+     - lane side of the crossings
    * - ``pclk``
      - register bus
-     - rising; registers and their side of the crossings
+     - rising
+     - registers, bus side of the crossings
 
 The lane controller changes its codes on the falling edge, so they settle long
 before the code registers load in cycles 4 and 5 of the frame. The crossing
@@ -149,9 +208,9 @@ pump setting is taken from ``pump_by_band`` for the band in use.
 With the defaults, a band that is left at its first judged reading costs
 8 + 2 + 64 + 1 = 75 cycles, and the band that locks costs 8 + 2 + 64 + 64 =
 138 cycles. A search from band 0 to band 3 therefore takes about 360 cycles,
-1.2 µs at 2.5 GHz, after ``enable`` has crossed into the DLL domain. This assumes that vctrl
-leaves the lock window within the settling window whenever a band cannot
-reach the input, which the model must show.
+1.2 µs at 2.5 GHz, after ``enable`` has crossed into the DLL domain. This
+assumes that vctrl leaves the lock window within the settling window whenever
+a band cannot reach the input, which the model must show.
 
 3. Lane controller
 ==================
@@ -187,7 +246,8 @@ followed the previous step. At the end of the period a majority of ``dec02``
 set moves shifter 2 one code earlier, a majority clear moves it one code later,
 and a tie leaves it. ``dec13`` moves shifter 3 in the same way. The present
 trims are ``trim02`` and ``trim13``, from −32 to +31 codes. The duty
-decisions and ``every_in`` pass two synchronising flops.
+decisions pass two synchronising flops, and ``every_in`` is retimed by one
+flop on the way to ``every``.
 
 4. Register map
 ===============
@@ -275,7 +335,7 @@ timed between the clocks.
 ===============
 
 The scripts in bench/logic run the checks listed below. Each exits non-zero
-when a tool is missing or a run fails.
+when a tool is missing, a run fails, or a check finds a fault.
 
 .. list-table::
    :header-rows: 1
@@ -287,10 +347,12 @@ when a tool is missing or a run fails.
    * - lint.sh
      - Verilator 5 ``--lint-only -Wall``, Icarus 13 ``-g2012 -Wall`` and
        Yosys ``read_slang`` with ``synth`` of the top
-     - clean; the one accepted Yosys message is named in the script
+     - clean, apart from one Yosys message that the script accepts and
+       explains
    * - reset.sh
      - Icarus reset test of the top with every input known, counting output
-       bits that are x or z in reset and after release
+       bits that are x or z in reset, after release, and while every
+       register is read
      - unknown_outputs = 0
    * - units.sh
      - directed benches of the DLL controller (23 cases), the lane

@@ -4,7 +4,7 @@
 # ---------------------------------------------------------------------------
 # reset.sh [RTL_DIR]: builds reset_tb.sv against the RTL in RTL_DIR (rtl/ by
 # default) and prints unknown_outputs. It exits non-zero if the test cannot
-# be built or run, or if it prints no count.
+# be built or run, prints no count, or counts an unknown output.
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
@@ -29,5 +29,6 @@ vvp -n "$work/reset.vvp" > "$work/reset.log" ||
     { cat "$work/reset.log"; echo "reset: run failed" >&2; exit 1; }
 
 cat "$work/reset.log"
-grep -qE '^unknown_outputs = [0-9]+$' "$work/reset.log" ||
-    { echo "reset: no unknown_outputs line" >&2; exit 1; }
+unknown=$(sed -n 's/^unknown_outputs = \([0-9][0-9]*\)$/\1/p' "$work/reset.log")
+[ -n "$unknown" ] || { echo "reset: no unknown_outputs line" >&2; exit 1; }
+[ "$unknown" -eq 0 ]
