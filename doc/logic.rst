@@ -9,8 +9,9 @@ The logic is synthesisable SystemVerilog for ASAP7 standard cells, with its
 constants and register map held once in the package ``kinphase_pkg``. The top,
 ``kinphase_logic``, holds one DLL controller (``dll_ctrl``), four lane
 controllers (``lane_ctrl``) and the register block (``kinphase_regs``). Every
-flop has an asynchronous active-low reset, and each reset input must be
-released synchronously to its own clock.
+flop has an asynchronous active-low reset. Each reset input must be released
+just after a rising edge of its own clock, which leaves the lane controllers
+half a cycle of recovery time before their falling edge.
 
 The ports of ``kinphase_logic`` are listed in the table below. Lane L of a
 per-lane vector is its L-th slice, so lane L's codes are

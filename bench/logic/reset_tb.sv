@@ -123,7 +123,7 @@ module reset_tb;
     @(posedge pclk)    #100 presetn   = 1'b1;
     @(posedge dll_clk) #100 dll_rst_n = 1'b1;
     for (int lane = 0; lane < LANE_COUNT; lane++) begin
-      @(negedge lane_clk[lane]) #100 lane_rst_n[lane] = 1'b1;
+      @(posedge lane_clk[lane]) #100 lane_rst_n[lane] = 1'b1;
     end
 
     repeat (20) @(posedge pclk);
