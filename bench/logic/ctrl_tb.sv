@@ -97,6 +97,13 @@ module ctrl_tb;
 
   int window;
 
+  // fixed seed, so every run draws the same readings
+  int seed = 20;
+
+  function automatic int draw(input int count);
+    return int'({1'b0, $random(seed)} % count);
+  endfunction
+
   task automatic restart_controller(input int log2, input bit use_override, input logic [1:0] start_band);
     @(negedge clk);
     enable        = 1'b0;
@@ -122,6 +129,48 @@ module ctrl_tb;
   task automatic wait_armed(input string what);
     `WAIT_UNTIL(arm, PRESET_CYCLES + RELEASE_CYCLES + 8, what)
   endtask
+
+  // -------------------------------------------------------------------------
+  // Output rules, checked on every cycle of every case
+  // -------------------------------------------------------------------------
+  // The detector is never armed during a preset, arming waits for the release
+  // cycles, a band changes only with preset asserted, locked implies armed,
+  // and cal_fail holds the search stopped.
+  int         rule_breaks     = 0;
+  int         released_for    = 0;
+  logic       previous_preset = 1'b1;
+  logic       previous_locked = 1'b0;
+  logic       previous_fail   = 1'b0;
+  logic [1:0] previous_band   = '0;
+  int         locks_seen      = 0;
+  int         steps_seen      = 0;
+  int         fails_seen      = 0;
+
+  task automatic rule(input bit condition, input string what);
+    if (!condition) begin
+      rule_breaks++;
+      if (rule_breaks <= 5) $display("  rule broken at %0t: %s", $time, what);
+    end
+  endtask
+
+  always @(posedge clk) begin
+    #100;
+    if (rst_n) begin
+      rule(!(preset && arm), "arm with preset");
+      rule(!locked || arm, "locked without arm");
+      rule(!cal_fail || !enable || (preset && !arm && !locked), "search running with cal_fail");
+      rule(band == previous_band || preset, "band changed without preset");
+      if (arm && released_for < RELEASE_CYCLES) rule(1'b0, "armed before the release cycles");
+      if (locked && !previous_locked)        locks_seen++;
+      if (cal_fail && !previous_fail)        fails_seen++;
+      if (band == previous_band + 2'd1)      steps_seen++;
+      released_for    = preset ? 0 : released_for + 1;
+      previous_preset = preset;
+      previous_locked = locked;
+      previous_fail   = cal_fail;
+      previous_band   = band;
+    end
+  end
 
   // -------------------------------------------------------------------------
   // Cases
@@ -398,6 +447,36 @@ module ctrl_tb;
     enable = 1'b0;
     `WAIT_UNTIL(!bias_en, 3, "idle after disable")
     expect_true(preset && !arm && !locked && !loss, "idle outputs after disable");
+    end_case();
+
+    // random readings, judged by the output rules below
+    begin_case("random_readings");
+    reset_controller();
+    restart_controller(2, 0, 2'd0);
+    locks_seen     = 0;
+    steps_seen     = 0;
+    fails_seen     = 0;
+    start_restarts = restarts;
+    for (int i = 0; i < 20000; i++) begin
+      int pick;
+      pick = draw(100);
+      if (i % 997 == 0) restart_controller(draw(4), 1'(draw(2)), 2'(draw(4)));
+      if      (pick < 55) read_inside();
+      else if (pick < 65) read_fast_lock();
+      else if (pick < 72) read_fast_end();
+      else if (pick < 78) read_slow_step();
+      else if (pick < 86) read_harmonic();
+      else                read_as(1'(draw(2)), 1'(draw(2)), 1'(draw(2)), 1'(draw(2)), 1'(draw(2)), 1'(draw(2)));
+    end
+    expect_true(rule_breaks == 0, $sformatf("%0d output rule breaks", rule_breaks));
+    $display("  random run: %0d locks, %0d steps, %0d failures, %0d restarts",
+             locks_seen, steps_seen, fails_seen, restarts - start_restarts);
+    expect_true(locks_seen > 0 && steps_seen > 0 && fails_seen > 0 && restarts != start_restarts,
+                "random run reached every kind of decision");
+    end_case();
+
+    begin_case("output_rules");
+    expect_true(rule_breaks == 0, $sformatf("%0d output rule breaks over the whole run", rule_breaks));
     end_case();
 
     $display("failures = %0d", failures);

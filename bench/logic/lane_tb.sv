@@ -112,6 +112,13 @@ module lane_tb;
     end
   endtask
 
+  // fixed seed, so every run draws the same stimulus
+  int seed = 7;
+
+  function automatic int draw(input int count);
+    return int'({1'b0, $random(seed)} % count);
+  endfunction
+
   task automatic run(input int count);
     repeat (count) update();
   endtask
@@ -235,6 +242,20 @@ module lane_tb;
     run(40 << TRIM_PERIOD_LOG2);
     expect_true(trim02 == -32 && trim13 == 31, $sformatf("trims %0d and %0d at their limits", trim02, trim13));
     trim_en = 1'b0;
+    end_case();
+
+    begin_case("random");
+    trim_en = 1'b1;
+    start_tracking();
+    for (int i = 0; i < 8000; i++) begin
+      if (i % 500 == 0)  freq_word = 16'(draw(6001) - 3000);
+      if (i % 1300 == 0) phase     = 7'(draw(128));
+      dec02 = 1'(draw(2));
+      dec13 = 1'(draw(3) == 0);
+      update();
+    end
+    trim_en   = 1'b0;
+    freq_word = '0;
     end_case();
 
     begin_case("every");
