@@ -38,13 +38,15 @@ module dll_ctrl
     FAIL
   } state_t;
 
-  state_t                          state;
-  state_t                          state_next;
-  logic [WINDOW_COUNT_WIDTH-1:0]   timer;
-  logic [WINDOW_COUNT_WIDTH-1:0]   window_last;
-  logic [BAND_WIDTH-1:0]           band_next;
-  logic [1:0]                      fast_end_count;
-  logic [$clog2(STALL_WINDOW_LIMIT)-1:0] stall_windows;
+  localparam int STALL_WIDTH = $clog2(STALL_WINDOW_LIMIT);
+
+  state_t                        state;
+  state_t                        state_next;
+  logic [WINDOW_COUNT_WIDTH-1:0] timer;
+  logic [WINDOW_COUNT_WIDTH-1:0] window_last;
+  logic [BAND_WIDTH-1:0]         band_next;
+  logic [1:0]                    fast_end_count;
+  logic [STALL_WIDTH-1:0]        stall_windows;
 
   // -------------------------------------------------------------------------
   // Comparator and sampler readings
@@ -170,12 +172,12 @@ module dll_ctrl
           end else if (all_inside && all_right) begin
             state_next = LOCK;
           end else begin
-            stalled = (stall_windows == ($clog2(STALL_WINDOW_LIMIT))'(STALL_WINDOW_LIMIT - 1));
+            stalled = (stall_windows == STALL_WIDTH'(STALL_WINDOW_LIMIT - 1));
           end
         end
       end
 
-      // loss on any reading outside the loss window
+      // loss of lock
       LOCK: begin
         if (read_low || read_high || (window_end && all_wrong)) restart = 1'b1;
       end
