@@ -358,9 +358,9 @@ when a tool is missing, a run fails, or a check finds a fault.
    * - units.sh
      - directed benches of the DLL controller (25 cases), the lane
        controller (13 cases), and the registers and crossings of the top
-       (8 cases). Each controller bench ends with a seeded random run
-       checked against the output rules.
-     - failures = 0, cases = 46
+       (10 cases, with a reset of one domain alone). Each controller bench
+       ends with a seeded random run checked against the output rules.
+     - failures = 0, cases = 48
 
 The reset test was run once by hand against a copy of the RTL with one reset
 assignment deleted. With ``preset`` left without reset it counted 1 unknown

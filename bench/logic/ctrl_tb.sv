@@ -469,7 +469,7 @@ module ctrl_tb;
       else                read_as(1'(draw(2)), 1'(draw(2)), 1'(draw(2)), 1'(draw(2)), 1'(draw(2)), 1'(draw(2)));
     end
     expect_true(rule_breaks == 0, $sformatf("%0d output rule breaks", rule_breaks));
-    $display("  random run: %0d locks, %0d steps, %0d failures, %0d restarts",
+    $display("  random run: %0d locks, %0d steps, %0d cal_fail, %0d restarts",
              locks_seen, steps_seen, fails_seen, restarts - start_restarts);
     expect_true(locks_seen > 0 && steps_seen > 0 && fails_seen > 0 && restarts != start_restarts,
                 "random run reached every kind of decision");

@@ -235,6 +235,44 @@ module top_tb;
     expect_true(every == 4'b0010, $sformatf("every %b", every));
     end_case();
 
+    // a bus reset alone must still reach the DLL, after an odd and an even
+    // number of transfers
+    begin_case("bus_reset_alone");
+    for (int transfers = 1; transfers <= 2; transfers++) begin
+      write_reg(ADDR_DLL_CTRL, DLL_CTRL_RESET | 32'd1);
+      wait_pclk(6);
+      if (transfers == 2) begin
+        write_reg(ADDR_DLL_PUMP, 32'h0000_00FF);
+        wait_pclk(6);
+      end
+      expect_true(bias_en, "DLL started");
+      @(negedge pclk);
+      presetn = 1'b0;
+      @(negedge pclk);
+      presetn = 1'b1;
+      wait_pclk(10);
+      expect_true(!bias_en && preset, $sformatf("DLL idle after a bus reset (%0d transfers)", transfers));
+      expect_read(ADDR_DLL_CTRL, DLL_CTRL_RESET, "DLL_CTRL after a bus reset");
+    end
+    end_case();
+
+    // a DLL reset alone must refresh the status
+    begin_case("dll_reset_alone");
+    write_reg(ADDR_DLL_CTRL, DLL_CTRL_RESET | 32'd1);
+    wait_pclk(6);
+    read_reg(ADDR_DLL_STATUS);
+    expect_true(read_data[STATUS_BIAS_EN_BIT], "status shows the DLL running");
+    write_reg(ADDR_DLL_CTRL, DLL_CTRL_RESET);
+    @(negedge dll_clk);
+    dll_rst_n = 1'b0;
+    wait_pclk(3);
+    @(posedge dll_clk);
+    #100;
+    dll_rst_n = 1'b1;
+    wait_pclk(10);
+    expect_read(ADDR_DLL_STATUS, 32'h0000_3008, "DLL_STATUS after a DLL reset");
+    end_case();
+
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);
     $finish(0);
