@@ -1,0 +1,58 @@
+#!/usr/bin/env bash
+# ---------------------------------------------------------------------------
+# logic.sh             self-checking logic bench around the model
+# ---------------------------------------------------------------------------
+set -euo pipefail
+
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+cd "$root"
+export TMPDIR=${TMPDIR:-/tmp}
+
+build=build/model
+logs=build/logic
+tables=tests/cases/model
+mkdir -p "$logs"
+
+for tool in cmake g++ verilator; do
+    command -v "$tool" > /dev/null || { echo "logic: $tool not found" >&2; exit 1; }
+done
+
+# ---------------------------------------------------------------------------
+# Build
+# ---------------------------------------------------------------------------
+# One compile job, so that the bench never takes more than its core.
+
+if ! cmake -S model -B "$build" -DCMAKE_BUILD_TYPE=Release > "$logs/configure.log" 2>&1 ||
+   ! cmake --build "$build" -j 1 > "$logs/build.log" 2>&1; then
+    tail -n 30 "$logs/configure.log" "$logs/build.log" 2> /dev/null
+    echo "logic: the model or the Verilated logic did not build, see $logs" >&2
+    exit 1
+fi
+
+# ---------------------------------------------------------------------------
+# Cases
+# ---------------------------------------------------------------------------
+
+if ! "$build/kpmodel" bench --tables "$tables" > "$logs/cases.log" 2>&1; then
+    cat "$logs/cases.log"
+    echo "logic: a case could not run" >&2
+    exit 1
+fi
+cat "$logs/cases.log"
+for name in failures cases; do
+    grep -qE "^$name = [0-9]+$" "$logs/cases.log" || { echo "logic: no $name line" >&2; exit 1; }
+done
+
+# ---------------------------------------------------------------------------
+# Reset test in Icarus
+# ---------------------------------------------------------------------------
+# Only its figure is passed on. The whole log stays in the build folder.
+
+if ! bash bench/logic/reset.sh > "$logs/reset.log" 2>&1; then
+    cat "$logs/reset.log"
+    echo "logic: the Icarus reset test could not run" >&2
+    exit 1
+fi
+grep -E '^unknown_outputs = [0-9]+$' "$logs/reset.log" || { echo "logic: no unknown_outputs line" >&2; exit 1; }
+
+echo "source: model, Verilated logic at zero delay, tables from $tables (generated from recorded hand-bench figures)"

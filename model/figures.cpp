@@ -1,0 +1,228 @@
+// ---------------------------------------------------------------------------
+// figures.cpp          lock, sweep, jitter and step figures
+// ---------------------------------------------------------------------------
+#include "figures.hpp"
+
+#include "Vkinphase_logic_kinphase_pkg.h"
+
+#include <algorithm>
+#include <cmath>
+#include <set>
+#include <stdexcept>
+
+namespace kpmodel {
+
+using Map = Vkinphase_logic_kinphase_pkg;
+
+double arm_share(int phase)
+{
+    if (phase != 0 && phase != 1)
+        throw std::runtime_error("arming phase must be 0 or 1");
+    return phase == 0 ? 0.1 : 0.7;
+}
+
+void enable_dll(System& system)
+{
+    uint32_t control = (Map::WINDOW_LOG2_DEFAULT << Map::DLL_WINDOW_LOG2_LSB) | (1u << Map::DLL_ENABLE_BIT);
+    if (!system.write(Map::ADDR_DLL_CTRL, control))
+        throw std::runtime_error("the DLL control register refused a write");
+}
+
+std::string LockResult::reason() const
+{
+    if (cal_fail)
+        return "calibration failed";
+    if (!locked)
+        return "no lock";
+    if (harmonic)
+        return "harmonic lock";
+    if (!inside)
+        return "lock outside the lock window";
+    if (!held)
+        return "lock not held";
+    return "locked";
+}
+
+// ---------------------------------------------------------------------------
+// Lock from reset
+// ---------------------------------------------------------------------------
+// Lock must hold for two more decision windows to count.
+
+LockResult lock_from_reset(const Tables& tables, double frequency, int phase, double limit)
+{
+    Options options;
+    options.period    = 1 / frequency;
+    options.arm_phase = arm_share(phase);
+    System system(tables, options);
+    enable_dll(system);
+
+    LockResult result;
+    long cycles = static_cast<long>(limit * frequency);
+    system.run_until([&] { return system.locked() || system.cal_fail(); }, cycles);
+    result.cal_fail = system.cal_fail();
+    result.locked   = system.locked();
+    result.time     = system.time() - system.reset_release();
+    result.band     = system.band();
+    result.vctrl    = system.dll().vctrl();
+    result.error    = system.dll().error();
+
+    const Window& window = tables.window;
+    result.inside   = result.vctrl >= window.lock_low * tables.vdd && result.vctrl <= window.lock_high * tables.vdd;
+    result.harmonic = std::abs(result.error) > options.period / 4;
+
+    if (result.locked) {
+        long window_cycles = 8L << Map::WINDOW_LOG2_DEFAULT;
+        bool dropped = false;
+        for (long i = 0; i < 2 * window_cycles && !dropped; ++i) {
+            system.run(1);
+            dropped = !system.locked();
+        }
+        result.held = !dropped;
+    }
+    result.restarts          = (system.read(Map::ADDR_DLL_STATUS) >> Map::STATUS_RESTARTS_LSB) & 0xFF;
+    result.armings           = system.armings();
+    result.wrong_first_edges = system.wrong_first_edges();
+    return result;
+}
+
+// ---------------------------------------------------------------------------
+// Sweep inputs
+// ---------------------------------------------------------------------------
+
+std::vector<double> sweep_inputs(const Tables& tables, double low, double high, int grid)
+{
+    std::set<double> inputs;
+    for (int i = 0; i < grid; ++i)
+        inputs.insert(low + (high - low) * i / (grid - 1));
+
+    const Window& window = tables.window;
+    for (int band = 0; band < 4; ++band)
+        for (double share : {window.low, window.lock_low, window.lock_high, window.high}) {
+            double edge = 1 / (2 * tables.span_at(band, share * tables.vdd));
+            for (double factor : {0.997, 1.0, 1.003}) {
+                double input = edge * factor;
+                if (input >= low && input <= high)
+                    inputs.insert(input);
+            }
+        }
+    return {inputs.begin(), inputs.end()};
+}
+
+// ---------------------------------------------------------------------------
+// Interval check
+// ---------------------------------------------------------------------------
+// A period that ends at a moved shifter-0 edge must change every interval by
+// dP/4 against the last still period, within the rounding to whole codes
+// (under one code). A still period must repeat the last still period.
+
+PeriodCheck check_intervals(const std::vector<ShifterEdge>& edges)
+{
+    PeriodCheck check;
+    size_t first = 0;
+    while (first < edges.size() && edges[first].shifter != 0)
+        ++first;
+
+    std::array<long, 4> still{};
+    bool                have_still = false;
+    for (size_t at = first; at + 4 < edges.size(); at += 4) {
+        for (int k = 0; k < 4; ++k)
+            if (edges[at + k].shifter != k)
+                throw std::runtime_error("shifter edges out of order");
+        std::array<long, 4> intervals{};
+        for (int k = 0; k < 3; ++k)
+            intervals[k] = edges[at + k + 1].unwrapped - edges[at + k].unwrapped;
+        intervals[3] = edges[at + 4].unwrapped + 128 - edges[at + 3].unwrapped;
+        long moved = edges[at + 4].unwrapped - edges[at].unwrapped;
+
+        if (moved == 0) {
+            if (have_still && intervals != still)
+                ++check.misses;
+            still      = intervals;
+            have_still = true;
+            continue;
+        }
+        ++check.updates;
+        check.largest = std::max(check.largest, static_cast<int>(std::abs(moved)));
+        if (!have_still)
+            continue;
+        for (int k = 0; k < 4; ++k) {
+            double change = static_cast<double>(intervals[k] - still[k]);
+            if (std::abs(change - moved / 4.0) >= 1)
+                ++check.misses;
+        }
+    }
+    return check;
+}
+
+// ---------------------------------------------------------------------------
+// Frequency tracking
+// ---------------------------------------------------------------------------
+// 500 ppm at any input is 500e-6 of 128 codes a period, eight periods an
+// update, in 1/1024 code.
+
+long freq_word(double ppm)
+{
+    return std::lround(ppm * 1e-6 * 128 * 8 * 1024);
+}
+
+Tracking track_offset(const Tables& tables, double frequency, double ppm, long cycles)
+{
+    Options options;
+    options.period = 1 / frequency;
+    System system(tables, options);
+    enable_dll(system);
+    if (!system.run_until([&] { return system.locked() || system.cal_fail(); }, static_cast<long>(10e-6 * frequency)) ||
+        !system.locked())
+        throw std::runtime_error("the DLL did not lock before tracking");
+
+    uint32_t lane_base = Map::ADDR_LANE_BASE;
+    system.start_lane(0);
+    system.write(lane_base + Map::OFFSET_LANE_FREQ, static_cast<uint32_t>(freq_word(ppm)) & 0xFFFF);
+    system.write(lane_base + Map::OFFSET_LANE_CTRL, 1u << Map::LANE_ENABLE_BIT);
+    system.run(4096);
+
+    LaneState& lane = system.lane(0);
+    lane.record = true;
+    system.run(cycles);
+    lane.record = false;
+
+    // residual of out_0's edges about their straight-line fit
+    std::vector<double> times;
+    std::vector<long>   codes;
+    for (const auto& edge : lane.edges)
+        if (edge.shifter == 0) {
+            times.push_back(edge.time);
+            codes.push_back(edge.unwrapped);
+        }
+    if (times.size() < 64)
+        throw std::runtime_error("too few out_0 edges for the jitter figure");
+
+    double count = static_cast<double>(times.size());
+    double sum_x = 0, sum_y = 0, sum_xx = 0, sum_xy = 0;
+    for (size_t i = 0; i < times.size(); ++i) {
+        double x = static_cast<double>(i);
+        sum_x += x;
+        sum_y += times[i];
+        sum_xx += x * x;
+        sum_xy += x * times[i];
+    }
+    double slope     = (count * sum_xy - sum_x * sum_y) / (count * sum_xx - sum_x * sum_x);
+    double intercept = (sum_y - slope * sum_x) / count;
+    double lowest = 1, highest = -1;
+    for (size_t i = 0; i < times.size(); ++i) {
+        double residual = times[i] - (intercept + slope * static_cast<double>(i));
+        lowest  = std::min(lowest, residual);
+        highest = std::max(highest, residual);
+    }
+
+    Tracking tracking;
+    tracking.dj_pp = highest - lowest;
+    auto check = check_intervals(lane.edges);
+    tracking.updates         = check.updates;
+    tracking.largest_step    = check.largest;
+    tracking.interval_misses = check.misses;
+    tracking.advance         = static_cast<double>(codes.back() - codes.front()) / (count / 8);
+    return tracking;
+}
+
+}  // namespace kpmodel

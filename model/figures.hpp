@@ -1,0 +1,66 @@
+// ---------------------------------------------------------------------------
+// figures.hpp          lock, sweep, jitter and step figures
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include "system.hpp"
+#include "tables.hpp"
+
+#include <string>
+#include <vector>
+
+namespace kpmodel {
+
+// Arming phases: arm reaches the detector's flop before in_n, or after it
+double arm_share(int phase);
+
+void enable_dll(System& system);
+
+struct LockResult {
+    bool   locked   = false;
+    bool   held     = false;
+    bool   inside   = false;
+    bool   harmonic = false;
+    bool   cal_fail = false;
+    double time     = 0;
+    int    band     = 0;
+    double vctrl    = 0;
+    double error    = 0;
+    long   restarts = 0;
+    long   armings  = 0;
+    long   wrong_first_edges = 0;
+
+    bool failed() const { return !locked || !held || !inside || harmonic; }
+    std::string reason() const;
+};
+
+LockResult lock_from_reset(const Tables& tables, double frequency, int phase, double limit = 10e-6);
+
+// Inputs of the sweep: both ends, every band edge inside the range, and an
+// even grid of at least sixteen
+std::vector<double> sweep_inputs(const Tables& tables, double low, double high, int grid);
+
+// Deterministic jitter of lane 0's out_0 while tracking a frequency offset
+struct Tracking {
+    double dj_pp           = 0;
+    double advance         = 0;    // codes an update, measured
+    int    largest_step    = 0;
+    long   updates         = 0;
+    long   interval_misses = 0;
+};
+
+Tracking track_offset(const Tables& tables, double frequency, double ppm, long cycles);
+
+long freq_word(double ppm);
+
+// Unwrapped code intervals of one period, shifter k to k+1, from four
+// consecutive edges and the next shifter-0 edge
+struct PeriodCheck {
+    long updates = 0;
+    long misses  = 0;
+    int  largest = 0;
+};
+
+PeriodCheck check_intervals(const std::vector<ShifterEdge>& edges);
+
+}  // namespace kpmodel

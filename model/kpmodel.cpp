@@ -1,0 +1,215 @@
+// ---------------------------------------------------------------------------
+// kpmodel.cpp          command line of the event-driven model
+// ---------------------------------------------------------------------------
+#include "bench.hpp"
+#include "dll.hpp"
+#include "figures.hpp"
+#include "tables.hpp"
+
+#include <algorithm>
+#include <cstdio>
+#include <cstdlib>
+#include <iostream>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+using namespace kpmodel;
+
+namespace {
+
+const char* usage =
+    "usage: kpmodel COMMAND --tables DIR [options]\n"
+    "  lock   --freq GHZ --phase 0|1     lock from reset at one input\n"
+    "  sweep  [--low GHZ --high GHZ]     lock over the range, both arming phases\n"
+    "  dj     [--freq GHZ --ppm PPM]     deterministic jitter of out_0 while tracking\n"
+    "  step   --freq GHZ --band B --pump P --vctrl V [--phase 0|1 --cycles N]\n"
+    "                                    per-cycle phase error from a preset state\n"
+    "  bench  (--tables is the folder that holds tt, ss and ff)\n";
+
+struct Arguments {
+    std::string                        command;
+    std::map<std::string, std::string> values;
+
+    std::string text(const std::string& name) const
+    {
+        auto found = values.find(name);
+        if (found == values.end())
+            throw std::runtime_error("--" + name + " is required");
+        return found->second;
+    }
+
+    double number(const std::string& name) const
+    {
+        std::string value = text(name);
+        char*       end   = nullptr;
+        double      result = std::strtod(value.c_str(), &end);
+        if (value.empty() || *end != '\0')
+            throw std::runtime_error("--" + name + " takes a number, not '" + value + "'");
+        return result;
+    }
+
+    double number(const std::string& name, double fallback) const
+    {
+        return values.count(name) ? number(name) : fallback;
+    }
+};
+
+Arguments parse(int argc, char** argv)
+{
+    if (argc < 2)
+        throw std::runtime_error("no command");
+    Arguments arguments;
+    arguments.command = argv[1];
+    for (int i = 2; i < argc; i += 2) {
+        std::string name = argv[i];
+        if (name.rfind("--", 0) != 0 || i + 1 >= argc)
+            throw std::runtime_error("options come as --name value, not '" + name + "'");
+        arguments.values[name.substr(2)] = argv[i + 1];
+    }
+    return arguments;
+}
+
+void print(const std::string& name, double value)
+{
+    std::printf("%s = %.6g\n", name.c_str(), value);
+}
+
+// ---------------------------------------------------------------------------
+// Commands
+// ---------------------------------------------------------------------------
+
+int lock(const Arguments& arguments)
+{
+    Tables tables = load_tables(arguments.text("tables"));
+    double frequency = arguments.number("freq") * 1e9;
+    int    phase = static_cast<int>(arguments.number("phase", 0));
+    auto   result = lock_from_reset(tables, frequency, phase);
+
+    print("locked", result.locked);
+    if (result.locked)
+        print("lock_time_us", result.time * 1e6);
+    print("band", result.band);
+    print("vctrl_v", result.vctrl);
+    print("inside_lock_window", result.inside);
+    print("harmonic", result.harmonic);
+    print("held", result.held);
+    print("cal_fail", result.cal_fail);
+    print("phase_error_ps", result.error * 1e12);
+    print("restarts", static_cast<double>(result.restarts));
+    print("wrong_first_edges", static_cast<double>(result.wrong_first_edges));
+    std::printf("result: %s\n", result.reason().c_str());
+    return 0;
+}
+
+int sweep(const Arguments& arguments)
+{
+    Tables tables = load_tables(arguments.text("tables"));
+    double low    = arguments.number("low", 2.5) * 1e9;
+    double high   = arguments.number("high", 4.0) * 1e9;
+    auto   inputs = sweep_inputs(tables, low, high, 16);
+
+    double worst = -1;
+    long   failures = 0, wrong = 0;
+    for (double input : inputs)
+        for (int phase : {0, 1}) {
+            auto result = lock_from_reset(tables, input, phase);
+            wrong += result.wrong_first_edges;
+            if (result.failed()) {
+                ++failures;
+                std::printf("miss: %.4f GHz, arming phase %d: %s, band %d, vctrl %.3f V\n", input * 1e-9, phase,
+                            result.reason().c_str(), result.band, result.vctrl);
+            }
+            if (result.locked)
+                worst = std::max(worst, result.time);
+        }
+    if (worst < 0)
+        throw std::runtime_error("no input locked, so there is no lock time");
+    print("sweep_inputs", static_cast<double>(inputs.size()));
+    print("sweep_runs", static_cast<double>(2 * inputs.size()));
+    print("sweep_wrong_first_edges", static_cast<double>(wrong));
+    print("lock_time_us", worst * 1e6);
+    print("lock_failures", static_cast<double>(failures));
+    return 0;
+}
+
+int jitter(const Arguments& arguments)
+{
+    Tables tables = load_tables(arguments.text("tables"));
+    double frequency = arguments.number("freq", 3.2) * 1e9;
+    double ppm = arguments.number("ppm", 500);
+    auto   tracking = track_offset(tables, frequency, ppm, 32768);
+    print("tracking_freq_word", static_cast<double>(freq_word(ppm)));
+    print("tracking_advance_codes", tracking.advance);
+    print("tracking_largest_step", tracking.largest_step);
+    print("tracking_interval_misses", static_cast<double>(tracking.interval_misses));
+    print("dj_pp_ps", tracking.dj_pp * 1e12);
+    return 0;
+}
+
+// The loop alone, as the transistor lock run starts it: band, pump setting
+// and vctrl preset, arm rising in cycle 5 at the start phase
+int step(const Arguments& arguments)
+{
+    Tables tables = load_tables(arguments.text("tables"));
+    double period = 1 / (arguments.number("freq") * 1e9);
+    int    cycles = static_cast<int>(arguments.number("cycles", 120));
+    Dll    dll(tables, period, arguments.number("vctrl"));
+
+    Controls controls;
+    controls.band   = static_cast<int>(arguments.number("band"));
+    controls.pump   = static_cast<int>(arguments.number("pump"));
+    controls.arm_at = arm_share(static_cast<int>(arguments.number("phase", 0)));
+    if (controls.band < 0 || controls.band > 3 || controls.pump < 0 || controls.pump > 3)
+        throw std::runtime_error("band and pump setting must be 0 to 3");
+
+    std::vector<double> errors;
+    for (int k = 0; k < cycles; ++k) {
+        controls.arm = k >= 5;
+        dll.cycle(controls);
+        errors.push_back(dll.error());
+    }
+    for (int k = 0; k < cycles; ++k) {
+        char name[32];
+        std::snprintf(name, sizeof name, "error_ps_%03d", k);
+        print(name, errors[k] * 1e12);
+    }
+    double settled = errors.back();
+    std::vector<double> betas;
+    for (int k = 6; k + 1 < cycles; ++k) {
+        double distance = errors[k] - settled;
+        if (std::abs(distance) > 1e-12)
+            betas.push_back(1 - (errors[k + 1] - settled) / distance);
+    }
+    if (betas.empty())
+        throw std::runtime_error("the run never left its settled error, so beta is undefined");
+    std::sort(betas.begin(), betas.end());
+    print("settled_error_ps", settled * 1e12);
+    print("beta_median", betas[betas.size() / 2]);
+    print("vctrl_end_v", dll.vctrl());
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    try {
+        Arguments arguments = parse(argc, argv);
+        if (arguments.command == "lock")
+            return lock(arguments);
+        if (arguments.command == "sweep")
+            return sweep(arguments);
+        if (arguments.command == "dj")
+            return jitter(arguments);
+        if (arguments.command == "step")
+            return step(arguments);
+        if (arguments.command == "bench")
+            return run_bench(arguments.text("tables"), std::cout);
+        throw std::runtime_error("unknown command '" + arguments.command + "'");
+    } catch (const std::exception& error) {
+        std::cerr << "kpmodel: " << error.what() << "\n" << usage;
+        return 2;
+    }
+}

@@ -1,0 +1,178 @@
+// ---------------------------------------------------------------------------
+// test_loop.cpp        loop gain, detector arming, sampler and taps
+// ---------------------------------------------------------------------------
+#include "harness.hpp"
+
+#include "dll.hpp"
+#include "lane.hpp"
+
+#include <algorithm>
+#include <vector>
+
+using namespace kptest;
+using namespace kpmodel;
+
+namespace {
+
+const double period = 312.5e-12;
+
+// Band 0 of the linear tables: 250 ps less 200 ps/V
+double vctrl_for(double span)
+{
+    return (250e-12 - span) / 200e-12;
+}
+
+struct Settling {
+    double beta;
+    double settled;
+};
+
+// Median per-cycle beta about the settled error, from a start 20 ps early
+Settling settle(const Tables& tables, int setting)
+{
+    Dll      dll(tables, period, vctrl_for(period / 2 - 20e-12));
+    Controls controls;
+    controls.pump = setting;
+    dll.cycle(controls);
+    controls.arm = true;
+
+    std::vector<double> errors;
+    for (int k = 0; k < 300; ++k) {
+        dll.cycle(controls);
+        errors.push_back(dll.error());
+    }
+    double settled = errors.back();
+
+    std::vector<double> betas;
+    for (int k = 2; k < 12; ++k)
+        betas.push_back(1 - (errors[k + 1] - settled) / (errors[k] - settled));
+    std::sort(betas.begin(), betas.end());
+    return {betas[betas.size() / 2], settled};
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// Loop gain
+// ---------------------------------------------------------------------------
+// beta = Icp |dspan/dvctrl| / Cloop: 50 uA x 200 ps/V / 100 fF = 0.1, and
+// twice that at setting 3
+
+KP_CASE(beta_linear_setting1)
+{
+    auto tables = load_tables(cases_folder() + "/linear");
+    auto result = settle(tables, 1);
+    check_near(result.beta, 0.1, 0.002, "beta at 50 uA");
+    check_near(result.settled, 0, 0.01e-12, "settled error");
+}
+
+KP_CASE(beta_linear_setting3)
+{
+    auto tables = load_tables(cases_folder() + "/linear");
+    auto result = settle(tables, 3);
+    check_near(result.beta, 0.2, 0.004, "beta at 100 uA");
+}
+
+KP_CASE(beta_about_settled_offset)
+{
+    auto tables = load_tables(overlay("offset", "detector.tsv"));
+    auto result = settle(tables, 1);
+    check_near(result.settled, 3e-12, 0.01e-12, "settled error with a 3 ps detector offset");
+    check_near(result.beta, 0.1, 0.002, "beta about the settled error");
+}
+
+// ---------------------------------------------------------------------------
+// Detector arming
+// ---------------------------------------------------------------------------
+// With the span preset 56 ps short of T/2, arm reaches the flop before in_n
+// in one case and after it in the other. Either way the first edge that the
+// cells see is line_out, and vctrl falls (more delay).
+
+void arming(double arm_at)
+{
+    auto     tables = load_tables(cases_folder() + "/linear");
+    double   start = vctrl_for(100e-12);
+    Dll      dll(tables, period, start);
+    Controls controls;
+    controls.pump = 1;
+    for (int k = 0; k < 3; ++k)
+        dll.cycle(controls);
+    check(dll.detector().first_edge() == Edge::none, "the detector saw an edge before arming");
+
+    controls.arm    = true;
+    controls.arm_at = arm_at;
+    for (int k = 0; k < 3; ++k)
+        dll.cycle(controls);
+    check(dll.detector().armed(), "the detector did not arm");
+    check(dll.detector().first_edge() == Edge::fb, "the first edge after arming was not line_out");
+    check(dll.vctrl() < start, "vctrl did not fall after arming");
+}
+
+KP_CASE(arming_before_ref)
+{
+    arming(0.1);
+}
+
+KP_CASE(arming_after_ref)
+{
+    arming(0.7);
+}
+
+KP_CASE(detector_pulse_widths)
+{
+    Detector detector(20e-12);
+    detector.set_arm(true);
+    check(!detector.ref_edge(0), "the arming edge gave a pulse");
+    check(!detector.ref_edge(100e-12), "the first ref edge gave a pulse");
+    auto late = detector.fb_edge(130e-12);
+    check(late.has_value(), "no pulse for ref then fb");
+    check_near(late->up, 50e-12, 1e-18, "up width, line late by 30 ps");
+    check_near(late->down, 20e-12, 1e-18, "dn width, line late by 30 ps");
+    check(!detector.fb_edge(400e-12), "fb first gave a pulse before ref");
+    auto early = detector.ref_edge(410e-12);
+    check(early.has_value(), "no pulse for fb then ref");
+    check_near(early->up, 20e-12, 1e-18, "up width, line early by 10 ps");
+    check_near(early->down, 30e-12, 1e-18, "dn width, line early by 10 ps");
+}
+
+// ---------------------------------------------------------------------------
+// Sampler and taps
+// ---------------------------------------------------------------------------
+
+// The span is 180 ps and the period is chosen around it
+KP_CASE(sampler_readings)
+{
+    auto tables = load_tables(cases_folder() + "/linear");
+    struct Row {
+        double share;
+        bool   q2;
+        bool   q6;
+    };
+    for (Row row : {Row{0.5, false, true}, Row{0.9, false, true}, Row{0.2, false, true}, Row{1.5, true, false}}) {
+        Dll      dll(tables, 180e-12 / row.share, vctrl_for(180e-12));
+        Controls controls;
+        dll.cycle(controls);
+        auto reading = dll.readings();
+        std::string label = "span of " + std::to_string(row.share) + " T";
+        check_near(dll.span(), 180e-12, 1e-16, label);
+        check(reading.q2 == row.q2, label + ": q2 wrong");
+        check(reading.q6 == row.q6, label + ": q6 wrong");
+    }
+}
+
+KP_CASE(taps_and_shifter)
+{
+    auto tables = load_tables(cases_folder() + "/linear");
+    auto taps = tap_delays(period / 2, period);
+    for (int k = 0; k < 8; ++k)
+        check_near(taps[k], k * period / 8, 1e-16, "tap " + std::to_string(k));
+
+    check_near(shifter_edge(tables, taps, period, 8), period / 16, 1e-16, "code 8");
+    check_near(shifter_edge(tables, taps, period, 127), 127 * period / 128, 1e-16, "code 127");
+
+    // a span 4 ps long moves tap 0 by 4 ps and tap 1 by 1 ps
+    auto long_taps = tap_delays(period / 2 + 4e-12, period);
+    check_near(long_taps[0], 4e-12, 1e-16, "tap 0 of a long span");
+    check_near(long_taps[1], period / 8 + 1e-12, 1e-16, "tap 1 of a long span");
+    check_near(long_taps[5], period / 8 + period / 2 + 1e-12, 1e-16, "tap 5 of a long span");
+}
