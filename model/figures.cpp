@@ -7,6 +7,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <set>
 #include <stdexcept>
 
@@ -155,6 +156,38 @@ PeriodCheck check_intervals(const std::vector<ShifterEdge>& edges)
 }
 
 // ---------------------------------------------------------------------------
+// Edge spread
+// ---------------------------------------------------------------------------
+// Peak-to-peak residual of edge times about their least-squares line
+
+double spread_about_line(const std::vector<double>& times)
+{
+    if (times.size() < 64)
+        throw std::runtime_error("too few edges for a jitter figure (" + std::to_string(times.size()) + ")");
+    double count = static_cast<double>(times.size());
+    double sum_x = 0, sum_y = 0, sum_xx = 0, sum_xy = 0;
+    for (size_t i = 0; i < times.size(); ++i) {
+        double x = static_cast<double>(i);
+        sum_x += x;
+        sum_y += times[i];
+        sum_xx += x * x;
+        sum_xy += x * times[i];
+    }
+    double slope     = (count * sum_xy - sum_x * sum_y) / (count * sum_xx - sum_x * sum_x);
+    double intercept = (sum_y - slope * sum_x) / count;
+    double lowest = std::numeric_limits<double>::infinity();
+    double highest = -lowest;
+    for (size_t i = 0; i < times.size(); ++i) {
+        if (!std::isfinite(times[i]))
+            throw std::runtime_error("an edge time is not a number");
+        double residual = times[i] - (intercept + slope * static_cast<double>(i));
+        lowest  = std::min(lowest, residual);
+        highest = std::max(highest, residual);
+    }
+    return highest - lowest;
+}
+
+// ---------------------------------------------------------------------------
 // Frequency tracking
 // ---------------------------------------------------------------------------
 // 500 ppm at any input is 500e-6 of 128 codes a period, eight periods an
@@ -186,7 +219,6 @@ Tracking track_offset(const Tables& tables, double frequency, double ppm, long c
     system.run(cycles);
     lane.record = false;
 
-    // residual of out_0's edges about their straight-line fit
     std::vector<double> times;
     std::vector<long>   codes;
     for (const auto& edge : lane.edges)
@@ -194,34 +226,14 @@ Tracking track_offset(const Tables& tables, double frequency, double ppm, long c
             times.push_back(edge.time);
             codes.push_back(edge.unwrapped);
         }
-    if (times.size() < 64)
-        throw std::runtime_error("too few out_0 edges for the jitter figure");
-
-    double count = static_cast<double>(times.size());
-    double sum_x = 0, sum_y = 0, sum_xx = 0, sum_xy = 0;
-    for (size_t i = 0; i < times.size(); ++i) {
-        double x = static_cast<double>(i);
-        sum_x += x;
-        sum_y += times[i];
-        sum_xx += x * x;
-        sum_xy += x * times[i];
-    }
-    double slope     = (count * sum_xy - sum_x * sum_y) / (count * sum_xx - sum_x * sum_x);
-    double intercept = (sum_y - slope * sum_x) / count;
-    double lowest = 1, highest = -1;
-    for (size_t i = 0; i < times.size(); ++i) {
-        double residual = times[i] - (intercept + slope * static_cast<double>(i));
-        lowest  = std::min(lowest, residual);
-        highest = std::max(highest, residual);
-    }
 
     Tracking tracking;
-    tracking.dj_pp = highest - lowest;
+    tracking.dj_pp = spread_about_line(times);
     auto check = check_intervals(lane.edges);
     tracking.updates         = check.updates;
     tracking.largest_step    = check.largest;
     tracking.interval_misses = check.misses;
-    tracking.advance         = static_cast<double>(codes.back() - codes.front()) / (count / 8);
+    tracking.advance         = static_cast<double>(codes.back() - codes.front()) / (times.size() / 8.0);
     return tracking;
 }
 

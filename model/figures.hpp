@@ -53,6 +53,8 @@ Tracking track_offset(const Tables& tables, double frequency, double ppm, long c
 
 long freq_word(double ppm);
 
+double spread_about_line(const std::vector<double>& times);
+
 // Unwrapped code intervals of one period, shifter k to k+1, from four
 // consecutive edges and the next shifter-0 edge
 struct PeriodCheck {
