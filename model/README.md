@@ -1,0 +1,72 @@
+# kpmodel
+
+## 1. Design
+
+kpmodel is the event-driven model of the kinphase DLL and lanes, wrapped around the Verilated logic (kinphase_logic). It steps the input clock one period at a time. Each line input edge launches a line_out edge after span(band, vctrl), and in_n follows half a period after the line input. The detector is a reset-type three-state machine behind an arming flop clocked by in_n, so the in_n edge that arms it is never compared. Its offset shifts the line_out edge, and its reset pulse is added to both outputs, so a cycle moves vctrl by (Icp_up·t_up − Icp_dn·t_dn)/Cloop. While preset is high, vctrl is held at vdd and the pump is ignored.
+
+The logic sees the model through its own ports. The DLL controller is clocked at the input divided by eight and reads the window comparators one logic cycle late, because they decide on the same clock. The sampler reading of taps 2 and 6 comes from the span against the period (0 and 1 for any span below T, 1 and 0 at 3T/2). Each running lane counts its out_0 edges, and q[2] of the count is the lane clock. Shifter k loads the transitional code at out_(k+1) in frame cycle 4 and the final code in cycle 5. Shifter edges come from the taps (tap k at k·span/4, taps 5 to 7 and 0 half a period later) and the interpolator table. The register bus runs on a 100 MHz pclk, and the register map is read from the package through Verilator's public parameters.
+
+## 2. Tables
+
+Each corner is a folder of six whitespace tables. The first line of a table holds its column names and may carry a note after `#`. A missing file, a wrong header, a short row, a garbled number, an index out of range or a vctrl column that does not rise stops the model with the file and line. The table below lists the files.
+
+| File | Columns | Contents |
+|---|---|---|
+| span.tsv | band vctrl_v span_s | line span, stage 0 to stage 4, interpolated in vctrl |
+| pump.tsv | setting vctrl_v i_up_a i_dn_a | pump currents for each of the four settings |
+| detector.tsv | offset_s reset_s | detector and pump zero-charge phase, reset pulse |
+| window.tsv | low high lock_low lock_high | comparator thresholds as fractions of vdd |
+| interp.tsv | code delay_s | interpolator edge for codes 0 to 16 of one tap spacing |
+| loop.tsv | cloop_f vdd_v | loop capacitor and supply |
+
+The tables in tests/cases/model/{tt,ss,ff} are written by `python3 model/make_tables.py tests/cases/model` from hand-bench figures that the project records: the line's range and overlap, the detector's zero-charge phase, the pump reference and match, the interpolator's INL over one tap spacing, and the loop capacitor. The span's shape in vctrl (exponential, geometric bands) is the generator's assumption. The tables stand in until the model bench characterises the blocks at each corner.
+
+## 3. Commands
+
+The model is built by CMake into build/model (`cmake -S model -B build/model && cmake --build build/model -j 1`), and `ctest --test-dir build/model` runs its unit tests. Every figure is printed as `name = number`. The table below lists the commands.
+
+| Command | Figures |
+|---|---|
+| `kpmodel lock --tables DIR --freq GHZ --phase 0\|1` | locked, lock_time_us, band, vctrl_v, inside_lock_window, harmonic, held, cal_fail |
+| `kpmodel sweep --tables DIR` | lock_time_us (worst), lock_failures, over 2.5 to 4.0 GHz in both arming phases |
+| `kpmodel dj --tables DIR [--freq GHZ --ppm PPM]` | dj_pp_ps of out_0 while tracking (500 ppm at 3.2 GHz by default) |
+| `kpmodel step --tables DIR --freq GHZ --band B --pump P --vctrl V` | error_ps for each cycle from a preset state, settled_error_ps, beta_median |
+| `kpmodel bench --tables DIR` | the logic bench cases, failures, cases |
+
+Arming phase 0 lets arm reach the detector's flop a tenth of a period after the line input, before in_n, and phase 1 seven tenths after it. The sweep takes both ends, an even grid of sixteen inputs, and every band edge inside the range (the inputs at which a band's span is T/2 at one of the four thresholds, and 0.3 % either side). A run counts as a failure when it does not lock within 10 us, locks on a harmonic, locks outside the lock window, or drops lock within the two windows after it. The step command runs the loop alone with arm rising in cycle 5, as the transistor lock run starts.
+
+## 4. Logic bench
+
+`bash bench/logic.sh` builds the model and the Verilated logic from source with one compile job, runs the cases on the tables in tests/cases/model, and then runs the Icarus reset test (bench/logic/reset.sh), passing on its unknown_outputs. It exits non-zero if anything cannot be built or run. The table below lists the cases, all at 3.2 GHz and tt unless stated.
+
+| Case | Passes when |
+|---|---|
+| cold_start_arm_before_ref, cold_start_arm_after_ref | lock is held inside the lock window within 2 us, and every arming saw line_out first |
+| lock_past_slow_threshold | an input 1 % below band 0's slow-threshold lock is stepped up and locks in band 1 |
+| ff_2g5_from_band0 | ff at 2.5 GHz locks from band 0 without cal_fail |
+| harmonic_forces_restart | a window of wrong sampler readings drops lock, sets loss, counts one restart, and lock returns |
+| cal_fail_below_every_band | tt at 1.2 GHz sets cal_fail, never locks, and holds band and preset for four windows |
+| cal_fail_above_every_band | the same at ss and 5.0 GHz |
+| loss_of_lock | a step to 2.5 GHz drops lock, sets loss, and the search locks again in a higher band with loss still set |
+| override_band | the override starts ff at band 2 and it locks there |
+| phase_step_0, phase_step_1, phase_step_2 | a static phase change moves out_0 by 0, 1 or 2 codes in one update, with every interval of the transitional period within one code of dP/4 |
+| tracking_plus_500ppm, tracking_minus_500ppm | the phase advances 524/1024 codes an update, steps stay within 2 codes, and every update passes the interval check |
+| duty_trim | with shifter 2 late by 5 ps and shifter 3 early by 4 ps, trim moves them back and leaves each pair within one code of half a period |
+| register_access | identity, reset values, write and read back, refused writes and addresses, and status after enable |
+
+## 5. Results
+
+The table below gives the model's figures with the generated tables. They are model figures, and their tables are not yet the model bench's own characterisation.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock_time_us, worst of the sweep | 0.967 | 0.727 | 1.207 |
+| lock_failures, of 70, 56 and 68 runs | 0 | 8 | 0 |
+| dj_pp_ps, 500 ppm at 3.2 GHz | 5.05 | no lock at 3.2 GHz (5.17 at 3.3 GHz) | 9.35 |
+| beta_median from the loop bench's preset state (band 1, 0, 2 at setting 3) | 0.157 | 0.089 | 0.271 |
+
+The ss failures are the inputs from 3.10 to 3.20 GHz, which no band holds inside the lock window (design note "No band holds 3.1 to 3.3 GHz inside the lock window at ss"). The logic bench passes 14 of its 16 cases. The two tracking cases fail on the transitional intervals (design note "Transitional intervals move against the step while tracking"), and the tracking jitter is covered by the design note "Tracking jitter above 4 ps".
+
+## 6. Limits
+
+The model has no edge jitter, no supply or temperature drift inside a run, and no delay in the logic. The window comparators decide exactly at their thresholds, without offset or metastability. The pump acts at the end of each detector pulse with the currents at the vctrl of that moment, and the span of a line edge is set by vctrl at its launch.
