@@ -176,3 +176,26 @@ KP_CASE(taps_and_shifter)
     check_near(long_taps[1], period / 8 + 1e-12, 1e-16, "tap 1 of a long span");
     check_near(long_taps[5], period / 8 + period / 2 + 1e-12, 1e-16, "tap 5 of a long span");
 }
+
+// ---------------------------------------------------------------------------
+// Harmonic pairing
+// ---------------------------------------------------------------------------
+// At 5 GHz band 3 of the linear tables spans 260 to 400 ps, so T/2 is out of
+// reach and a start at 1.3 T pairs each in_n with the line edge launched
+// before it. The loop then adds delay until the span is 3T/2 (300 ps at
+// 0.5 V), where the sampler reads q2 = 1 and q6 = 0.
+
+KP_CASE(harmonic_pairing)
+{
+    auto     tables = load_tables(cases_folder() + "/linear");
+    double   period = 200e-12;
+    Dll      dll(tables, period, 0.7);
+    Controls controls;
+    controls.band = 3;
+    controls.pump = 1;
+    controls.arm  = true;
+    for (int k = 0; k < 400; ++k)
+        dll.cycle(controls);
+    check_near(dll.span(), 1.5 * period, 0.05e-12, "span after settling");
+    check(dll.readings().q2 && !dll.readings().q6, "the sampler did not flag the harmonic");
+}
