@@ -12,7 +12,7 @@
 #include <cstdio>
 #include <functional>
 #include <map>
-#include <sstream>
+#include <memory>
 #include <stdexcept>
 #include <vector>
 
@@ -26,8 +26,6 @@ struct Outcome {
     bool        pass;
     std::string detail;
 };
-
-using Case = std::function<Outcome(const std::map<std::string, Tables>&)>;
 
 const double typical_input = 3.2e9;
 
