@@ -25,8 +25,8 @@ COMMAND = "python3 model/make_tables.py"
 # too long" (tt). Pump match: design note "Up and down mismatch over the
 # window" (tt range, ss by setting). Interpolator INL over codes 0 to 16:
 # design note "Interpolator nonlinear at ff". Corners, loop capacitor and
-# pump reference: the corner list of the limits file and the dll, dll_bias
-# netlists.
+# pump reference: the specification's corner list and the dll and dll_bias
+# subcircuits.
 
 CORNERS = {
     #        vdd    scale  f_min  f_max  overlap  offset   inl      match by setting
