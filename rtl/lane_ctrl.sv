@@ -96,18 +96,17 @@ module lane_ctrl
   // -------------------------------------------------------------------------
   // Quarter split of the transitional load
   // -------------------------------------------------------------------------
-  // Shifter k moves by k*step/4 in the transitional load, rounded half up
-  // in quarter codes, and keeps the rest for the next update.
-  logic signed [QUARTER_WIDTH-1:0] remainder      [1:SHIFTER_COUNT-1];
-  logic signed [QUARTER_WIDTH-1:0] quarter_sum    [1:SHIFTER_COUNT-1];
-  logic signed [QUARTER_WIDTH-1:0] move           [1:SHIFTER_COUNT-1];
-  logic signed [QUARTER_WIDTH-1:0] remainder_next [1:SHIFTER_COUNT-1];
+  // Shifter k moves by k*step/4 rounded half up, which carries the rounding
+  // remainder from one shifter to the next, so every interval of the
+  // transitional period changes by 0 or by one code with the step. Nothing is
+  // carried into the next update, because the final load has already put
+  // every shifter on its code and an old remainder would move an interval
+  // against the step.
+  logic signed [QUARTER_WIDTH-1:0] move [1:SHIFTER_COUNT-1];
 
   always_comb begin
     for (int k = 1; k < SHIFTER_COUNT; k++) begin
-      quarter_sum[k]    = QUARTER_WIDTH'(k) * QUARTER_WIDTH'(step) + remainder[k];
-      move[k]           = (quarter_sum[k] + QUARTER_WIDTH'(2)) >>> 2;
-      remainder_next[k] = quarter_sum[k] - (move[k] <<< 2);
+      move[k] = (QUARTER_WIDTH'(k) * QUARTER_WIDTH'(step) + QUARTER_WIDTH'(2)) >>> 2;
     end
   end
 
@@ -193,7 +192,6 @@ module lane_ctrl
       phase_applied <= '0;
       trim02        <= '0;
       trim13        <= '0;
-      for (int k = 1; k < SHIFTER_COUNT; k++) remainder[k] <= '0;
       code_t        <= LANE_NOMINAL_CODES;
       code_f        <= LANE_NOMINAL_CODES;
     end else if (enable) begin
@@ -201,7 +199,6 @@ module lane_ctrl
       phase_applied <= phase;
       trim02        <= trim02 + TRIM_WIDTH'(trim_step02);
       trim13        <= trim13 + TRIM_WIDTH'(trim_step13);
-      for (int k = 1; k < SHIFTER_COUNT; k++) remainder[k] <= remainder_next[k];
       for (int k = 0; k < SHIFTER_COUNT; k++) begin
         code_t[CODE_WIDTH*k +: CODE_WIDTH] <= code_transitional[k];
         code_f[CODE_WIDTH*k +: CODE_WIDTH] <= code_final[k];

@@ -69,48 +69,64 @@ module lane_tb;
   // -------------------------------------------------------------------------
   // Each falling edge is one update. The final codes of every shifter move
   // together by dP (plus a trim step on shifters 2 and 3), |dP| is at most
-  // the step limit, shifter 0 keeps its code in the transitional load, and
-  // the transitional moves of shifter k add up to k/4 of the rotation to
-  // within one code.
+  // the step limit, and shifter 0 keeps its code in the transitional load.
+  // Shifter k moves by k*dP/4 rounded half up in the transitional load,
+  // measured from its last final code, so no interval of the transitional
+  // period moves against the step or by more than one code.
   int rotation;
-  int transitional_sum [SHIFTER_COUNT];
   int trim_steps [SHIFTER_COUNT];
   int updates;
   int previous [SHIFTER_COUNT];
+  int last_step;
+  int last_move [SHIFTER_COUNT];
 
   task automatic start_tracking();
     rotation = 0;
     updates  = 0;
     for (int k = 0; k < SHIFTER_COUNT; k++) begin
-      transitional_sum[k] = 0;
-      trim_steps[k]       = 0;
-      previous[k]         = code_of(code_f, k);
+      trim_steps[k] = 0;
+      previous[k]   = code_of(code_f, k);
     end
   endtask
 
   task automatic update();
     int step;
     int moved;
+    int change;
     @(negedge clk);
     #100;
     step = circle(code_of(code_f, 0), previous[0]);
     expect_true(step >= -STEP_LIMIT && step <= STEP_LIMIT, $sformatf("0 degree step %0d", step));
     expect_true(code_of(code_t, 0) == previous[0], "shifter 0 moved in the transitional load");
+    last_step    = step;
+    last_move[0] = 0;
     for (int k = 1; k < SHIFTER_COUNT; k++) begin
       moved = circle(code_of(code_f, k), previous[k]) - step;
       if (k == 1) expect_true(moved == 0, "shifter 1 final differs from dP");
       else        expect_true(moved >= -1 && moved <= 1, $sformatf("shifter %0d trim step %0d", k, moved));
       trim_steps[k] += moved;
-      transitional_sum[k] += circle(code_of(code_t, k), previous[k]);
+      last_move[k] = circle(code_of(code_t, k), previous[k]);
+      expect_true(4 * last_move[k] - k * step > -2 && 4 * last_move[k] - k * step <= 2,
+                  $sformatf("shifter %0d transitional move %0d for dP %0d", k, last_move[k], step));
+    end
+    for (int k = 0; k < SHIFTER_COUNT; k++) begin
+      change = (k == SHIFTER_COUNT - 1) ? step - last_move[k] : last_move[k + 1] - last_move[k];
+      expect_true(step >= 0 ? change >= 0 && change <= 1 : change <= 0 && change >= -1,
+                  $sformatf("interval %0d changed by %0d for dP %0d", k, change, step));
     end
     rotation += step;
     updates++;
     for (int k = 0; k < SHIFTER_COUNT; k++) previous[k] = code_of(code_f, k);
-    for (int k = 1; k < SHIFTER_COUNT; k++) begin
-      expect_true(4 * transitional_sum[k] - k * rotation >= -4 && 4 * transitional_sum[k] - k * rotation <= 4,
-                  $sformatf("shifter %0d transitional sum %0d for rotation %0d", k, transitional_sum[k], rotation));
-    end
   endtask
+
+  // transitional moves of shifters 0 to 3 for dP from -2 to 2
+  int split_move [5][SHIFTER_COUNT] = '{'{0,  0, -1, -1},
+                                        '{0,  0,  0, -1},
+                                        '{0,  0,  0,  0},
+                                        '{0,  0,  1,  1},
+                                        '{0,  1,  1,  2}};
+  int split_words [6] = '{512, 1536, 2048, -512, -1536, -2048};
+  int seen [5];
 
   // fixed seed, so every run draws the same stimulus
   int seed = 7;
@@ -202,6 +218,32 @@ module lane_tb;
     start_tracking();
     run(16);
     expect_true(rotation == 0, "rotation after the backlog is spent");
+    end_case();
+
+    // Steps of one code in a row, or with a still update between, must each
+    // split afresh. A remainder carried from the update before would give
+    // 1, 0, 1 for a step of 1, whose middle interval shrinks.
+    begin_case("transitional_split");
+    for (int step = -2; step <= 2; step++) seen[step + 2] = 0;
+    foreach (split_words[w]) begin
+      freq_word = 16'(split_words[w]);
+      run(2);
+      start_tracking();
+      repeat (16) begin
+        update();
+        seen[last_step + 2]++;
+        for (int k = 0; k < SHIFTER_COUNT; k++) begin
+          expect_true(last_move[k] == split_move[last_step + 2][k],
+                      $sformatf("shifter %0d moved %0d in the transitional load of a step of %0d",
+                                k, last_move[k], last_step));
+        end
+      end
+    end
+    for (int step = -2; step <= 2; step++) begin
+      expect_true(seen[step + 2] >= 8, $sformatf("only %0d updates with a step of %0d", seen[step + 2], step));
+    end
+    freq_word = '0;
+    run(2);
     end_case();
 
     begin_case("trim");
