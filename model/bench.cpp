@@ -243,7 +243,7 @@ Outcome phase_step(const Tables& tables, int codes)
             }
 
     bool pass = check.misses == 0 && moved == codes && check.updates == (codes ? 1 : 0);
-    return {pass, format("moved %.0f codes in %.0f updates, %.0f interval misses, worst interval error %.2f ps",
+    return {pass, format("moved %.0f codes in %.0f updates, %.0f missed periods, worst interval error %.2f ps",
                          static_cast<double>(moved), static_cast<double>(check.updates),
                          static_cast<double>(check.misses), worst * 1e12)};
 }
@@ -254,7 +254,7 @@ Outcome tracking(const Tables& tables, double ppm)
     double expected = freq_word(ppm) / 1024.0;
     bool   pass = result.interval_misses == 0 && result.largest_step <= 2 &&
                 std::abs(result.advance - expected) < 0.02;
-    return {pass, format("advance %.4f codes an update against %.4f, largest step %.0f, %.0f interval misses", result.advance,
+    return {pass, format("advance %.4f codes an update against %.4f, largest step %.0f, %.0f missed periods", result.advance,
                          expected, result.largest_step, static_cast<double>(result.interval_misses)) +
                       format(", dj %.2f ps", result.dj_pp * 1e12)};
 }

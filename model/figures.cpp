@@ -114,7 +114,11 @@ std::vector<double> sweep_inputs(const Tables& tables, double low, double high, 
 // ---------------------------------------------------------------------------
 // A period that ends at a moved shifter-0 edge must change every interval by
 // dP/4 against the last still period, within the rounding to whole codes
-// (under one code). A still period must repeat the last still period.
+// (under one code). Shifter k must also sit within half a code of k*dP/4 from
+// its still place, because the rounding remainder is carried from shifter to
+// shifter. The interval test alone passes 1, 1, 0, 0 for a step of 2, which
+// leaves shifter 2 a whole code early. A still period must repeat the last
+// still period. A period off the rule counts as one miss.
 
 PeriodCheck check_intervals(const std::vector<ShifterEdge>& edges)
 {
@@ -146,11 +150,17 @@ PeriodCheck check_intervals(const std::vector<ShifterEdge>& edges)
         check.largest = std::max(check.largest, static_cast<int>(std::abs(moved)));
         if (!have_still)
             continue;
+        bool missed = false;
+        long offset = 0;
         for (int k = 0; k < 4; ++k) {
-            double change = static_cast<double>(intervals[k] - still[k]);
-            if (std::abs(change - moved / 4.0) >= 1)
-                ++check.misses;
+            long change = intervals[k] - still[k];
+            missed = missed || std::abs(change - moved / 4.0) >= 1;
+            offset += change;
+            if (k < 3)
+                missed = missed || std::abs(offset - (k + 1) * moved / 4.0) > 0.5;
         }
+        if (missed)
+            ++check.misses;
     }
     return check;
 }

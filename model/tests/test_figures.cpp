@@ -62,6 +62,20 @@ KP_CASE(intervals_reversed)
     check(falling.misses == 0 && falling.updates == 1, "a clean step of -1 was judged wrong");
 }
 
+// Intervals of 1, 1, 0, 0 for a step of 2 each pass, but leave shifter 2 a
+// whole code from dP/2. A tie rounded either way passes.
+KP_CASE(intervals_shifter_offset)
+{
+    for (int sign : {1, -1}) {
+        auto early = check_intervals(stream(2 * sign, {sign, 2 * sign, 2 * sign}));
+        check(early.misses == 1, "misses " + std::to_string(early.misses) + " with shifter 2 a code off, sign " +
+                                     std::to_string(sign));
+        auto tie = check_intervals(stream(2 * sign, {0, sign, sign}));
+        check(tie.misses == 0 && tie.updates == 1, "a tie rounded toward zero was judged wrong, sign " +
+                                                        std::to_string(sign));
+    }
+}
+
 KP_CASE(intervals_out_of_order)
 {
     auto edges = stream(1, {0, 1, 1});
