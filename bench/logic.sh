@@ -9,7 +9,7 @@ cd "$root"
 export TMPDIR=${TMPDIR:-/tmp}
 
 build=build/model
-logs=build/logic
+logs=${SIGNOFF_DIR:-build/logic}
 tables=tests/cases/model
 mkdir -p "$logs"
 
