@@ -238,8 +238,41 @@ in the table below.
      - unchanged
      - moved by dP
    * - 1, 2, 3
-     - moved by k·dP/4, rounded half up, remainder carried
+     - moved by k·dP/4, rounded half up
      - moved by dP, plus the trim step on shifters 2 and 3
+
+The transitional moves are rounded afresh in every update and measured from
+the final codes of the update before. Rounding k·dP/4 for each shifter carries
+the remainder from one shifter to the next, so every interval of the
+transitional period changes by 0 or by one code in the direction of dP.
+Nothing is carried into the next update, because the final load has already
+put every shifter on its code and an old remainder would move an interval
+against the step. The moves for each step are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - dP
+     - Shifter 1
+     - Shifter 2
+     - Shifter 3
+   * - −2
+     - 0
+     - −1
+     - −1
+   * - −1
+     - 0
+     - 0
+     - −1
+   * - +1
+     - 0
+     - +1
+     - +1
+   * - +2
+     - +1
+     - +1
+     - +2
 
 Duty trim is enabled by ``trim_en``. A trim period is 64 updates, and the
 decisions of its second half are counted, after the comparator filter has
@@ -357,10 +390,10 @@ when a tool is missing, a run fails, or a check finds a fault.
      - unknown_outputs = 0
    * - units.sh
      - directed benches of the DLL controller (25 cases), the lane
-       controller (13 cases), and the registers and crossings of the top
+       controller (14 cases), and the registers and crossings of the top
        (10 cases, with a reset of one domain alone). Each controller bench
        ends with a seeded random run checked against the output rules.
-     - failures = 0, cases = 48
+     - failures = 0, cases = 49
 
 The reset test was run once by hand against a copy of the RTL with one reset
 assignment deleted. With ``preset`` left without reset it counted 1 unknown

@@ -37,7 +37,7 @@ Arming phase 0 lets arm reach the detector's flop a tenth of a period after the 
 
 ## 4. Logic bench
 
-`bash bench/logic.sh` builds the model and the Verilated logic from source with one compile job, runs the cases on the tables in tests/cases/model, and then runs the Icarus reset test (bench/logic/reset.sh), passing on its unknown_outputs. It exits non-zero if anything cannot be built or run. The table below lists the cases, all at 3.2 GHz and tt unless stated.
+`bash bench/logic.sh` builds the model and the Verilated logic from source with one compile job, runs the cases on the tables in tests/cases/model, and then runs the Icarus reset test (bench/logic/reset.sh), passing on its unknown_outputs. It exits non-zero if anything cannot be built or run. Its logs are written to build/logic, or to $SIGNOFF_DIR when that is set. The table below lists the cases, all at 3.2 GHz and tt unless stated.
 
 | Case | Passes when |
 |---|---|
@@ -49,7 +49,7 @@ Arming phase 0 lets arm reach the detector's flop a tenth of a period after the 
 | cal_fail_above_every_band | the same at ss and 5.0 GHz |
 | loss_of_lock | a step to 2.5 GHz drops lock, sets loss, and the search locks again in a higher band with loss still set |
 | override_band | the override starts ff at band 2 and it locks there |
-| phase_step_0, phase_step_1, phase_step_2 | a static phase change moves out_0 by 0, 1 or 2 codes in one update, with every interval of the transitional period within one code of dP/4 |
+| phase_step_0, phase_step_1, phase_step_2 | a static phase change moves out_0 by 0, 1 or 2 codes in one update, with every interval of the transitional period less than one code from dP/4 and every shifter k within half a code of k·dP/4 |
 | tracking_plus_500ppm, tracking_minus_500ppm | the phase advances 524/1024 codes an update, steps stay within 2 codes, and every update passes the interval check |
 | duty_trim | with shifter 2 late by 5 ps and shifter 3 early by 4 ps, trim moves them back and leaves each pair within one code of half a period |
 | register_access | identity, reset values, write and read back, refused writes and addresses, and status after enable |
@@ -65,7 +65,7 @@ The table below gives the model's figures with the generated tables. They are mo
 | dj_pp_ps, 500 ppm at 3.2 GHz | 5.05 | no lock at 3.2 GHz (5.17 at 3.3 GHz) | 9.35 |
 | beta_median from the loop bench's preset state (band 1, 0, 2 at setting 3) | 0.157 | 0.089 | 0.271 |
 
-The ss failures are the inputs from 3.10 to 3.20 GHz, which no band holds inside the lock window (design note "No band holds 3.1 to 3.3 GHz inside the lock window at ss"). The logic bench passes 14 of its 16 cases. The two tracking cases fail on the transitional intervals (design note "Transitional intervals move against the step while tracking"), and the tracking jitter is covered by the design note "Tracking jitter above 4 ps".
+The ss failures are the inputs from 3.10 to 3.20 GHz, which no band holds inside the lock window (design note "No band holds 3.1 to 3.3 GHz inside the lock window at ss"). The logic bench passes all 16 cases. The tracking jitter is covered by the design note "Tracking jitter above 4 ps".
 
 ## 6. Limits
 
