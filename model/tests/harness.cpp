@@ -75,6 +75,14 @@ std::string overlay(const std::string& source, const std::string& file)
 int main(int argc, char** argv)
 {
     auto& cases = kptest::registry();
+
+    // A case that is registered here but missing from the CMake list would
+    // never run, so ctest compares the two counts.
+    if (argc == 3 && std::string(argv[1]) == "--count") {
+        std::cout << "registered = " << cases.size() << ", listed = " << argv[2] << "\n";
+        return std::to_string(cases.size()) == argv[2] ? 0 : 1;
+    }
+
     if (argc != 2 || !cases.count(argv[1])) {
         std::cerr << "usage: kpmodel_tests CASE; the cases are:\n";
         for (const auto& entry : cases)
