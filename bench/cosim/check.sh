@@ -135,107 +135,44 @@ simulate check check_waves.txt
 # Sequence and checks
 # ---------------------------------------------------------------------------
 
-python3 - "$period" "$preset_cycles" "$release_cycles" "$window" "$(cat check.cpu)" <<'PY'
-import re
+PYTHONPATH=$here python3 - "$period" "$preset_cycles" "$release_cycles" "$window" "$(cat check.cpu)" <<'PY'
 import sys
+
+from sequence import SequenceError, read, rises, sequence, table
 
 period = float(sys.argv[1])
 preset_cycles, release_cycles, window = (int(x) for x in sys.argv[2:5])
 cpu = float(sys.argv[5])
 
-names, changes, now = {}, [], 0.0
-with open("check.vcd") as f:
-    for line in f:
-        line = line.strip()
-        match = re.match(r"\$var\s+\S+\s+1\s+(\S+)\s+(\S+)\s+\$end", line)
-        if match:
-            names[match.group(1)] = match.group(2).removeprefix("ctrl_")
-        elif line.startswith("#"):
-            now = int(line[1:]) * 1e-15
-        elif line and line[0] in "01xzXZ" and line[1:] in names:
-            changes.append((now, names[line[1:]], line[0].lower()))
-if not changes:
-    sys.exit("check.sh: check.vcd holds no changes")
-if re.search(r"\$timescale\s+1\s*fs", open("check.vcd").read()) is None:
-    sys.exit("check.sh: check.vcd is not in femtoseconds")
+try:
+    changes = read("check.vcd")
+    edges, rows = sequence(changes, period)
+except SequenceError as error:
+    sys.exit(f"check.sh: {error}")
+print(table(rows))
 
 failures = []
 unknown = [(t, name) for t, name, value in changes if value not in "01" and t > 0]
 if unknown:
     failures.append(f"{len(unknown)} unknown values, first {unknown[0][1]} at {unknown[0][0] * 1e9:.3f} ns")
 
-# controller clock edges after reset
-release = next((t for t, name, value in changes if name == "rst_n" and value == "1"), None)
-if release is None:
-    sys.exit("check.sh: rst_n never rose at the controller")
-edges = [t for t, name, value in changes if name == "clk" and value == "1" and t > release]
-if len(edges) < 10:
-    sys.exit("check.sh: fewer than ten controller clock edges")
+# controller clock, eight input cycles
 intervals = [b - a for a, b in zip(edges, edges[1:])]
 clock = sum(intervals) / len(intervals)
-for interval in intervals:
-    if abs(interval - 8 * period) > 0.05 * period:
-        failures.append(f"controller clock interval {interval * 1e9:.4f} ns, expected {8 * period * 1e9:.4f}")
-        break
+if any(abs(interval - 8 * period) > 0.05 * period for interval in intervals):
+    failures.append(f"controller clock intervals from {min(intervals) * 1e9:.4f} to {max(intervals) * 1e9:.4f} ns, "
+                    f"expected {8 * period * 1e9:.4f}")
 
+# start-up sequencer
+preset_rises = [index for index, t in rises(rows, 2)]
+arm_rises = [index for index, t in rises(rows, 3)]
+preset_falls = [index for (_, _, old), (index, t, new) in zip(rows, rows[1:]) if old[2] == 1 and new[2] == 0]
+arm_falls = [index for (_, _, old), (index, t, new) in zip(rows, rows[1:]) if old[3] == 1 and new[3] == 0]
+steps = [index for (_, _, old), (index, t, new) in zip(rows, rows[1:]) if old[0] != new[0]]
+bands = [row[0] for index, t, row in rows]
+locks = rises(rows, 4)
 
-def cycle(t):
-    return sum(1 for e in edges if e <= t) - 1
-
-
-# one row for each controller cycle with a change, from the state at release
-outputs = ("band0", "band1", "pump0", "pump1", "preset", "arm", "locked", "loss", "cal_fail")
-level = {}
-groups = {}
-for t, name, value in changes:
-    if name not in outputs:
-        continue
-    if t <= release:
-        level[name] = value
-    else:
-        groups.setdefault(cycle(t), []).append((t, name, value))
-
-
-def bit(name):
-    return int(level[name]) if level.get(name) in ("0", "1") else None
-
-
-def number(low, high):
-    a, b = bit(low), bit(high)
-    return None if a is None or b is None else a + 2 * b
-
-
-columns = ("band", "pump", "preset", "arm", "locked", "loss", "cal_fail")
-print(f"{'time ns':>9} {'cycle':>5}  " + " ".join(columns))
-events = []
-for index in sorted(groups):
-    for t, name, value in groups[index]:
-        level[name] = value
-    row = (number("band0", "band1"), number("pump0", "pump1"),
-           *(bit(name) for name in ("preset", "arm", "locked", "loss", "cal_fail")))
-    if events and row == events[-1][2]:
-        continue
-    events.append((index, groups[index][0][0], row))
-    print(f"{groups[index][0][0] * 1e9:9.3f} {index:5d}  "
-          + " ".join(f"{'x' if v is None else v:>{len(c)}}" for v, c in zip(row, columns)))
-if not events:
-    sys.exit("check.sh: the controller's outputs never changed after reset")
-
-
-def changed(column, before, after):
-    return [n for (m, s, old), (n, t, new) in zip(events, events[1:])
-            if old[column] == before and new[column] == after]
-
-
-preset_falls = changed(2, 1, 0)
-preset_rises = changed(2, 0, 1)
-arm_rises = changed(3, 0, 1)
-arm_falls = changed(3, 1, 0)
-locks = [(n, t) for (m, s, old), (n, t, new) in zip(events, events[1:]) if old[4] == 0 and new[4] == 1]
-bands = [row[0] for n, t, row in events]
-steps = [n for (m, s, old), (n, t, new) in zip(events, events[1:]) if old[0] != new[0]]
-
-if events[0][0] != 0 or events[0][2][2] != 1 or events[0][2][1] is None:
+if not rows or rows[0][0] != 0 or rows[0][2][2] != 1 or rows[0][2][1] is None:
     failures.append("the pump setting did not start with preset asserted at the first edge")
 if len(preset_falls) != 2:
     failures.append(f"preset fell {len(preset_falls)} times, expected 2")
@@ -245,7 +182,7 @@ if len(arm_rises) != 2:
     failures.append(f"arm rose {len(arm_rises)} times, expected 2")
 elif len(preset_falls) == 2 and [a - p for a, p in zip(arm_rises, preset_falls)] != [release_cycles] * 2:
     failures.append(f"arm rose at cycles {arm_rises}, expected {release_cycles} after preset fell at {preset_falls}")
-if bands[0] != 0 or bands[-1] != 1 or len(steps) != 1:
+if not bands or bands[0] != 0 or bands[-1] != 1 or len(steps) != 1:
     failures.append(f"band went {bands}, expected one step from 0 to 1")
 elif preset_rises != steps or arm_falls != steps:
     failures.append("preset and arm did not both follow the band step")
@@ -255,7 +192,7 @@ if not locks:
     failures.append("locked never rose")
 elif len(arm_rises) == 2 and locks[0][0] < arm_rises[1] + 2 * window:
     failures.append(f"locked rose at cycle {locks[0][0]}, before a settle and a judged window in band 1")
-if any(row[5] != 0 or row[6] != 0 for n, t, row in events):
+if any(row[5] != 0 or row[6] != 0 for index, t, row in rows):
     failures.append("loss or cal_fail rose")
 
 print(f"controller_clock_ns = {clock * 1e9:.4f}")
