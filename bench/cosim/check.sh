@@ -114,7 +114,7 @@ $("$here/deck.sh" "$dir/cosim" "$SIGNOFF_VDD")
 set wr_singlescale
 set wr_vecnames
 run
-eprvcd ctrl_clk ctrl_rst_n ctrl_band0 ctrl_band1 ctrl_pump0 ctrl_pump1 ctrl_preset ctrl_arm ctrl_locked ctrl_loss ctrl_cal_fail > check.vcd
+eprvcd ctrl_clk ctrl_rst_n ctrl_band0 ctrl_band1 ctrl_pump0 ctrl_pump1 ctrl_bias_en ctrl_preset ctrl_arm ctrl_locked ctrl_loss ctrl_cal_fail > check.vcd
 wrdata check_waves.txt v(div2) v(preset) v(arm) v(b0) v(b1) v(locked)
 rusage all
 quit
@@ -138,7 +138,7 @@ simulate check check_waves.txt
 PYTHONPATH=$here python3 - "$period" "$preset_cycles" "$release_cycles" "$window" "$(cat check.cpu)" <<'PY'
 import sys
 
-from sequence import SequenceError, read, rises, sequence, table
+from sequence import COLUMN, SequenceError, changes_of, read, sequence, table
 
 period = float(sys.argv[1])
 preset_cycles, release_cycles, window = (int(x) for x in sys.argv[2:5])
@@ -146,7 +146,7 @@ cpu = float(sys.argv[5])
 
 try:
     changes = read("check.vcd")
-    edges, rows = sequence(changes, period)
+    edges, rows = sequence(changes)
 except SequenceError as error:
     sys.exit(f"check.sh: {error}")
 print(table(rows))
@@ -164,16 +164,21 @@ if any(abs(interval - 8 * period) > 0.05 * period for interval in intervals):
                     f"expected {8 * period * 1e9:.4f}")
 
 # start-up sequencer
-preset_rises = [index for index, t in rises(rows, 2)]
-arm_rises = [index for index, t in rises(rows, 3)]
-preset_falls = [index for (_, _, old), (index, t, new) in zip(rows, rows[1:]) if old[2] == 1 and new[2] == 0]
-arm_falls = [index for (_, _, old), (index, t, new) in zip(rows, rows[1:]) if old[3] == 1 and new[3] == 0]
-steps = [index for (_, _, old), (index, t, new) in zip(rows, rows[1:]) if old[0] != new[0]]
-bands = [row[0] for index, t, row in rows]
-locks = rises(rows, 4)
+def cycles(name, before, after):
+    return [index for index, t in changes_of(rows, name, before, after)]
 
-if not rows or rows[0][0] != 0 or rows[0][2][2] != 1 or rows[0][2][1] is None:
-    failures.append("the pump setting did not start with preset asserted at the first edge")
+
+preset_rises = cycles("preset", 0, 1)
+preset_falls = cycles("preset", 1, 0)
+arm_rises = cycles("arm", 0, 1)
+arm_falls = cycles("arm", 1, 0)
+locks = changes_of(rows, "locked", 0, 1)
+bands = [row[COLUMN["band"]] for index, t, row in rows]
+steps = [index for (_, _, old), (index, t, new) in zip(rows, rows[1:]) if old[COLUMN["band"]] != new[COLUMN["band"]]]
+first = rows[0][2] if rows else None
+
+if rows[0][0] != 0 or first[COLUMN["bias_en"]] != 1 or first[COLUMN["preset"]] != 1 or first[COLUMN["pump"]] is None:
+    failures.append("bias and pump did not start with preset asserted at the first edge")
 if len(preset_falls) != 2:
     failures.append(f"preset fell {len(preset_falls)} times, expected 2")
 elif preset_falls[0] != preset_cycles:
@@ -192,7 +197,7 @@ if not locks:
     failures.append("locked never rose")
 elif len(arm_rises) == 2 and locks[0][0] < arm_rises[1] + 2 * window:
     failures.append(f"locked rose at cycle {locks[0][0]}, before a settle and a judged window in band 1")
-if any(row[5] != 0 or row[6] != 0 for index, t, row in rows):
+if any(row[COLUMN["loss"]] != 0 or row[COLUMN["cal_fail"]] != 0 for index, t, row in rows):
     failures.append("loss or cal_fail rose")
 
 print(f"controller_clock_ns = {clock * 1e9:.4f}")

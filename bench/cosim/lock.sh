@@ -85,7 +85,7 @@ $("$here/deck.sh" "$dir/cosim" "$SIGNOFF_VDD")
 set wr_singlescale
 set wr_vecnames
 run
-eprvcd ctrl_clk ctrl_rst_n ctrl_band0 ctrl_band1 ctrl_pump0 ctrl_pump1 ctrl_preset ctrl_arm ctrl_locked ctrl_loss ctrl_cal_fail > lock.vcd
+eprvcd ctrl_clk ctrl_rst_n ctrl_band0 ctrl_band1 ctrl_pump0 ctrl_pump1 ctrl_bias_en ctrl_preset ctrl_arm ctrl_locked ctrl_loss ctrl_cal_fail > lock.vcd
 wrdata lock.txt v(xdll.in_p) v(xdll.in_n) v(xdll.line_out) v(vctrl) v(low) v(high) v(lock_low) v(lock_high)
 rusage all
 quit
@@ -111,7 +111,7 @@ done
 # Figures
 # ---------------------------------------------------------------------------
 
-python3 "$here/sequence.py" lock.vcd $period
+python3 "$here/sequence.py" lock.vcd
 "$kpmeas" loop --waves lock.txt --ref xdll.in_n --fb xdll.line_out --start xdll.in_p \
     --period $period --vdd "$SIGNOFF_VDD" --arm "$(value arm_time)" --judged $judged | sed 's/^/loop_/'
 awk -v a="$(value arm_time)" -v l="$(value lock_time)" -v t=$period 'BEGIN {

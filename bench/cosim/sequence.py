@@ -5,13 +5,14 @@
 """Reads the eprvcd dump of a deck written with bench/cosim/deck.sh and prints
 the controller's outputs at every controller cycle in which one changed.
 
-usage: sequence.py VCD PERIOD [PREFIX]"""
+usage: sequence.py VCD [PREFIX]"""
 
 import re
 import sys
 
-OUTPUTS = ("band0", "band1", "pump0", "pump1", "preset", "arm", "locked", "loss", "cal_fail")
-COLUMNS = ("band", "pump", "preset", "arm", "locked", "loss", "cal_fail")
+OUTPUTS = ("band0", "band1", "pump0", "pump1", "bias_en", "preset", "arm", "locked", "loss", "cal_fail")
+COLUMNS = ("band", "pump", "bias_en", "preset", "arm", "locked", "loss", "cal_fail")
+COLUMN = {name: index for index, name in enumerate(COLUMNS)}
 
 
 class SequenceError(Exception):
@@ -45,7 +46,7 @@ def read(path, prefix="ctrl"):
     return changes
 
 
-def sequence(changes, period):
+def sequence(changes):
     """Controller clock edges after reset, and one row (cycle, time, values)
     for each cycle in which an output changed. Cycle 0 is the first edge."""
     release = next((t for t, name, value in changes if name == "rst_n" and value == "1"), None)
@@ -79,7 +80,7 @@ def sequence(changes, period):
         for t, name, value in groups[index]:
             level[name] = value
         row = (number("band0", "band1"), number("pump0", "pump1"),
-               *(bit(name) for name in ("preset", "arm", "locked", "loss", "cal_fail")))
+               *(bit(name) for name in COLUMNS[2:]))
         if not rows or row != rows[-1][2]:
             rows.append((index, groups[index][0][0], row))
     return edges, rows
@@ -93,25 +94,26 @@ def table(rows):
     return "\n".join(lines)
 
 
-def rises(rows, column):
+def changes_of(rows, name, before, after):
+    """(cycle, time) of each change of one column from before to after"""
+    column = COLUMN[name]
     return [(index, t) for (_, _, old), (index, t, new) in zip(rows, rows[1:])
-            if old[column] == 0 and new[column] == 1]
+            if old[column] == before and new[column] == after]
 
 
 def main():
-    if len(sys.argv) not in (3, 4):
+    if len(sys.argv) not in (2, 3):
         sys.exit(__doc__.splitlines()[-1])
     try:
-        period = float(sys.argv[2])
-        changes = read(sys.argv[1], *sys.argv[3:])
-        edges, rows = sequence(changes, period)
-    except (SequenceError, ValueError) as error:
+        changes = read(*sys.argv[1:])
+        edges, rows = sequence(changes)
+    except SequenceError as error:
         sys.exit(f"sequence.py: {error}")
     print(table(rows))
     intervals = [b - a for a, b in zip(edges, edges[1:])]
     print(f"controller_clock_ns = {sum(intervals) / len(intervals) * 1e9:.4f}")
     print(f"controller_edges = {len(edges)}")
-    locks = rises(rows, 4)
+    locks = changes_of(rows, "locked", 0, 1)
     if locks:
         print(f"lock_cycle = {locks[0][0]}")
         print(f"lock_time_ns = {locks[0][1] * 1e9:.3f}")
