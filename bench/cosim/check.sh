@@ -100,9 +100,9 @@ Cdiv1 div1 0 {0.5f*wire*cscale}
 Cdiv2 div2 0 {0.5f*wire*cscale}
 
 * comparator and sampler readings
-$(source_line high      1 $((release_0 + 1)) 0 $((step)) 1 $((release_1)) 0)
-$(source_line lock_high 1 $((release_0 + 1)) 0 $((step)) 1 $((release_1 + 1)) 0)
-$(source_line lock_low  0 $((release_0 + 2)) 1 $((step)) 0)
+$(source_line high      1 $((release_0 + 1)) 0 $step 1 $release_1 0)
+$(source_line lock_high 1 $((release_0 + 1)) 0 $step 1 $((release_1 + 1)) 0)
+$(source_line lock_low  0 $((release_0 + 2)) 1 $step 0)
 Vlow low 0 0
 Vq2  q2  0 0
 Vq6  q6  0 {vdd}
@@ -125,7 +125,8 @@ DECK
 # ---------------------------------------------------------------------------
 # Simulation
 # ---------------------------------------------------------------------------
-# about 50 transistors, 100 ns at a 2 ps step or finer: 3 to 4 CPU minutes
+# 52 transistors and about 50,000 points at a 2 ps step: 2 CPU minutes or
+# less at 40 us a transistor and point
 
 cd "$dir"
 simulate check check_waves.txt
@@ -149,6 +150,8 @@ try:
     edges, rows = sequence(changes)
 except SequenceError as error:
     sys.exit(f"check.sh: {error}")
+if not rows:
+    sys.exit("check.sh: the controller's outputs never changed after reset")
 print(table(rows))
 
 failures = []
@@ -175,7 +178,7 @@ arm_falls = cycles("arm", 1, 0)
 locks = changes_of(rows, "locked", 0, 1)
 bands = [row[COLUMN["band"]] for index, t, row in rows]
 steps = [index for (_, _, old), (index, t, new) in zip(rows, rows[1:]) if old[COLUMN["band"]] != new[COLUMN["band"]]]
-first = rows[0][2] if rows else None
+first = rows[0][2]
 
 if rows[0][0] != 0 or first[COLUMN["bias_en"]] != 1 or first[COLUMN["preset"]] != 1 or first[COLUMN["pump"]] is None:
     failures.append("bias and pump did not start with preset asserted at the first edge")
