@@ -15,8 +15,10 @@ dir=$SIGNOFF_DIR
 # trunk, and line_out sits 10 ps before or after in_n. A fifth and sixth
 # sampler at 4.0 GHz and span T/2 see taps 2 and 6 move 1 ps a cycle towards
 # the sampling edge, from the setup side and from the hold side.
+# Every sampler input is a line stage output in the DLL, so every source has
+# a starved stage's 60 ps edge rather than the input clock's sharp one.
 
-edge=20e-12
+edge=60e-12
 t_first=100e-12
 cycles=8
 sweep_from=30
@@ -53,11 +55,18 @@ clock() {
     echo "R$name ${name}_src $name {100*rscale}"
 }
 
-# trunk tap: buffer and trunk load behind a source
+# trunk tap: buffer, trunk wire and the tap branches of 32 idle selectors,
+# drawn as in the sampler's replica
 trunk() {
     local name=$1
     echo "X$name ${name}_in $name vdd 0 dll_tapbuf"
-    echo "C$name $name 0 {24.6f*wire*cscale+5f*cscale}"
+    echo "C$name $name 0 {24.6f*wire*cscale}"
+    echo "N${name}_tp ${name}_up $name vdd vdd pmos_lvt l=20n nfin=4 m=32"
+    echo "N${name}_sp 0 vdd ${name}_up vdd pmos_lvt l=20n nfin=4 m=32"
+    echo "N${name}_sn 0 0 ${name}_dn 0 nmos_lvt l=20n nfin=4 m=32"
+    echo "N${name}_tn ${name}_dn $name 0 0 nmos_lvt l=20n nfin=4 m=32"
+    echo "C${name}_up ${name}_up 0 {0.15f*wire*cscale} m=32"
+    echo "C${name}_dn ${name}_dn 0 {0.15f*wire*cscale} m=32"
 }
 
 decision_deck=""

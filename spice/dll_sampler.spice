@@ -11,7 +11,15 @@
 * gives the tap flops the same buffer delay as their data.
 
 Xreplica in_p sample_clock vdd vss dll_tapbuf
-C1  sample_clock vss  {24.6f*wire*cscale+5f*cscale}
+C1  sample_clock vss  {24.6f*wire*cscale}
+
+* selector tap branches, four lanes of eight, all idle
+* The switches' far ends go to vss in place of 32 selector outputs, which
+* move at other taps' times and reach the tap only through two off devices.
+N46 load_up sample_clock vdd     vdd pmos_lvt l=20n nfin=4 m=32 $ selector tap device
+N47 vss     vdd          load_up vdd pmos_lvt l=20n nfin=4 m=32 $ selector switch, held off
+N48 vss     vss          load_dn vss nmos_lvt l=20n nfin=4 m=32 $ selector switch, held off
+N49 load_dn sample_clock vss     vss nmos_lvt l=20n nfin=4 m=32 $ selector tap device
 
 R1  vdd          vref {200k*rscale}
 R2  vref         vss  {200k*rscale}
@@ -90,7 +98,7 @@ N45 early   early_n      vss     vss nmos_lvt l=20n nfin=1 $ weak keeper
 * Wire loads
 * ---------------------------------------------------------------------------
 
-C3  sample_clock vss  {0.15f*wire*cscale}
+C3  load_up      vss  {0.15f*wire*cscale} m=32
 C4  vref         vss  {0.15f*wire*cscale}
 C5  tap2_t       vss  {0.15f*wire*cscale}
 C6  tap2_x       vss  {0.15f*wire*cscale}
@@ -110,5 +118,6 @@ C19 early_y      vss  {0.15f*wire*cscale}
 C20 early_a      vss  {0.15f*wire*cscale}
 C21 early_b      vss  {0.15f*wire*cscale}
 C22 early_n      vss  {0.15f*wire*cscale}
+C23 load_dn      vss  {0.15f*wire*cscale} m=32
 
 .ends dll_sampler
