@@ -7,7 +7,6 @@
 + code_f0 code_f1 code_f2 code_f3 code_f4 code_f5 code_f6
 + clk frame0 frame1 frame2 every
 + sel_a0 sel_a1 sel_a2 sel_a3 sel_a4 sel_a5 sel_a6 sel_a7
-+ sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7
 + w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15
 + vdd vss
 
@@ -148,8 +147,7 @@ Nkp6        x6     xb6    vdd     vdd pmos_rvt l=40n nfin=1 $ weak keeper
 * ---------------------------------------------------------------------------
 
 * A p-channel tree on bits 6 to 4 pulls the chosen line high, and three
-* parallel n-channel devices pull each other line low. Selector B takes the
-* same lines one place on, through the route to its own inputs.
+* parallel n-channel devices pull each other line low.
 
 * tree
 Ntr0        tr0    x6     vdd     vdd pmos_lvt l=20n nfin=4 $ first of three in series
@@ -192,16 +190,6 @@ Nsan6_4     sel_a6 x4     vss     vss nmos_lvt l=20n nfin=2 $ drives two selecto
 Nsan7_6     sel_a7 xb6    vss     vss nmos_lvt l=20n nfin=2 $ drives two selectors and 2 fF of bus
 Nsan7_5     sel_a7 xb5    vss     vss nmos_lvt l=20n nfin=2 $ drives two selectors and 2 fF of bus
 Nsan7_4     sel_a7 xb4    vss     vss nmos_lvt l=20n nfin=2 $ drives two selectors and 2 fF of bus
-
-* route to selector B
-Rsb0 sel_a0 sel_b1 {20*rscale}
-Rsb1 sel_a1 sel_b2 {20*rscale}
-Rsb2 sel_a2 sel_b3 {20*rscale}
-Rsb3 sel_a3 sel_b4 {20*rscale}
-Rsb4 sel_a4 sel_b5 {20*rscale}
-Rsb5 sel_a5 sel_b6 {20*rscale}
-Rsb6 sel_a6 sel_b7 {20*rscale}
-Rsb7 sel_a7 sel_b0 {20*rscale}
 
 * ---------------------------------------------------------------------------
 * Weight decoder

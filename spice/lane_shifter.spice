@@ -16,14 +16,15 @@ Xreg code_t0 code_t1 code_t2 code_t3 code_t4 code_t5 code_t6
 + code_f0 code_f1 code_f2 code_f3 code_f4 code_f5 code_f6
 + clk frame0 frame1 frame2 every
 + sel_a0 sel_a1 sel_a2 sel_a3 sel_a4 sel_a5 sel_a6 sel_a7
-+ sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7
 + w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 vdd vss lane_codereg
 
-* selector A takes tap c, selector B tap c+1
+* selectors
+* Selector B's select i is selector A's select i-1, so that B takes tap c+1
+* whenever A takes tap c.
 Xsela tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + sel_a0 sel_a1 sel_a2 sel_a3 sel_a4 sel_a5 sel_a6 sel_a7 a vdd vss lane_sel8
 Xselb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
-+ sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 b vdd vss lane_sel8
++ sel_a7 sel_a0 sel_a1 sel_a2 sel_a3 sel_a4 sel_a5 sel_a6 b vdd vss lane_sel8
 
 * interpolator
 Xint a b w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 s sbar vdd vss lane_interp
@@ -33,22 +34,15 @@ Ca     a      vss {0.5f*wire*cscale}
 Cb     b      vss {0.5f*wire*cscale}
 
 * select and weight buses
-Csela0 sel_a0 vss {1f*wire*cscale}
-Csela1 sel_a1 vss {1f*wire*cscale}
-Csela2 sel_a2 vss {1f*wire*cscale}
-Csela3 sel_a3 vss {1f*wire*cscale}
-Csela4 sel_a4 vss {1f*wire*cscale}
-Csela5 sel_a5 vss {1f*wire*cscale}
-Csela6 sel_a6 vss {1f*wire*cscale}
-Csela7 sel_a7 vss {1f*wire*cscale}
-Cselb0 sel_b0 vss {1f*wire*cscale}
-Cselb1 sel_b1 vss {1f*wire*cscale}
-Cselb2 sel_b2 vss {1f*wire*cscale}
-Cselb3 sel_b3 vss {1f*wire*cscale}
-Cselb4 sel_b4 vss {1f*wire*cscale}
-Cselb5 sel_b5 vss {1f*wire*cscale}
-Cselb6 sel_b6 vss {1f*wire*cscale}
-Cselb7 sel_b7 vss {1f*wire*cscale}
+* Each select line runs to both selectors, so it carries two bus routes.
+Csel0  sel_a0 vss {2f*wire*cscale}
+Csel1  sel_a1 vss {2f*wire*cscale}
+Csel2  sel_a2 vss {2f*wire*cscale}
+Csel3  sel_a3 vss {2f*wire*cscale}
+Csel4  sel_a4 vss {2f*wire*cscale}
+Csel5  sel_a5 vss {2f*wire*cscale}
+Csel6  sel_a6 vss {2f*wire*cscale}
+Csel7  sel_a7 vss {2f*wire*cscale}
 Cw0    w0     vss {1f*wire*cscale}
 Cw1    w1     vss {1f*wire*cscale}
 Cw2    w2     vss {1f*wire*cscale}
