@@ -251,6 +251,13 @@ print(f"lane_power_mw = {-supply * vdd * 1e3:.3f}")
 # interpolator sweep, edges relative to the first code
 sweep = measures("sweep.log")
 edges = [need(sweep, f"edge_{step}", "sweep.log") for step in range(steps)]
+
+# Interpolator table for the model. Every code is timed from tap 0, so the
+# last row (code 16, tap 1 through selector A) sits one tap spacing on.
+with open("interp.tsv", "w") as table:
+    table.write("code\tdelay_s\n")
+    for step, t in enumerate(edges):
+        table.write(f"{first + step}\t{t:.6e}\n")
 for step, t in enumerate(edges):
     print(f"sweep_p{first + step:02d}_ps = {(t - edges[0]) * 1e12:.2f}")
 gain = (edges[-1] - edges[0]) / (steps - 1)
@@ -265,4 +272,5 @@ for case in ("on", "idle"):
     charge = need(tapcap, f"q_{case}", "tapcap.log")
     print(f"tap_cap_{case}_ff = {-charge / vdd * 1e15:.3f}")
 PY
+echo "interpolator table: $dir/interp.tsv"
 echo "source: schematic, corner $SIGNOFF_CORNER"
