@@ -61,10 +61,10 @@ trunk() {
     local name=$1
     echo "X$name ${name}_in $name vdd 0 dll_tapbuf"
     echo "C$name $name 0 {24.6f*wire*cscale}"
-    echo "N${name}_tp ${name}_up $name vdd vdd pmos_lvt l=20n nfin=4 m=32"
-    echo "N${name}_sp 0 vdd ${name}_up vdd pmos_lvt l=20n nfin=4 m=32"
-    echo "N${name}_sn 0 0 ${name}_dn 0 nmos_lvt l=20n nfin=4 m=32"
-    echo "N${name}_tn ${name}_dn $name 0 0 nmos_lvt l=20n nfin=4 m=32"
+    echo "N${name}_tp ${name}_up $name vdd vdd pmos_lvt l=20n nfin=4 m=32 \$ as in the replica load"
+    echo "N${name}_sp 0 vdd ${name}_up vdd pmos_lvt l=20n nfin=4 m=32 \$ as in the replica load"
+    echo "N${name}_sn 0 0 ${name}_dn 0 nmos_lvt l=20n nfin=4 m=32 \$ as in the replica load"
+    echo "N${name}_tn ${name}_dn $name 0 0 nmos_lvt l=20n nfin=4 m=32 \$ as in the replica load"
     echo "C${name}_up ${name}_up 0 {0.15f*wire*cscale} m=32"
     echo "C${name}_dn ${name}_dn 0 {0.15f*wire*cscale} m=32"
 }
