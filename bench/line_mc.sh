@@ -15,14 +15,23 @@ mismatch=$root/bench/mismatch.py
 # ---------------------------------------------------------------------------
 # Run plan
 # ---------------------------------------------------------------------------
-# 3.2 GHz, band and pump setting as in the loop bench. A nominal run without
-# mismatch settles from the window's fast end, and every seed starts at its
-# final vctrl with the detector armed in cycle 2. SIGNOFF_VCTRL (volts)
-# gives that start and skips the nominal run.
+# 3.2 GHz, band and pump setting as in the loop bench. A seed moves the
+# locked vctrl by up to about 50 mV at ss, more than the loop takes out in
+# the cycles that the CPU budget leaves, so every seed runs twice:
 #
-# A seed moves the locked vctrl by up to about 30 mV at ss, and 12 cycles at
-# a beta of 0.25 leave about 1 mV of it when judging starts. The drift over
-# the judged cycles is printed for every seed so that a slower loop shows.
+#   nominal  no mismatch, from the window's fast end, gives a common start
+#   pull     the seed from that start, and its vctrl extrapolated to lock
+#   run      the seed from the extrapolated vctrl, settled and judged
+#
+# The nominal and pull runs leave out the selectors, because the tap
+# buffers keep the trunk load off the line and the loop. SIGNOFF_VCTRL
+# (volts) replaces the nominal run.
+#
+# Every run starts from a DC solution with vctrl held by .ic. For three
+# cycles after that the bias settles under the switching load and the line
+# runs up to 7 ps early, so the detector is armed on the in_n edge of cycle
+# 3 to keep that out of vctrl. Runs take a 3 ps maximum step, which moves
+# the settled span by about 0.05 ps, and are repeated at 2 ps if one aborts.
 
 period=312.5e-12
 case $SIGNOFF_CORNER in
@@ -37,10 +46,12 @@ jobs=${SIGNOFF_MC_JOBS:-4}
 sigma=${SIGNOFF_MC_SIGMA:-0.015}
 start=${SIGNOFF_START:-0.8}
 vctrl_given=${SIGNOFF_VCTRL:-}
-step=2p
-arm=1.5
-nominal_cycles=32
-settle=${SIGNOFF_MC_SETTLE:-12}
+coarse_step=3p
+fine_step=2p
+arm=3.25
+nominal_cycles=22
+pull_cycles=15
+settle=${SIGNOFF_MC_SETTLE:-6}
 judged=8
 
 (( seeds >= 2 )) || { echo "line_mc.sh: at least two seeds are needed" >&2; exit 1; }
@@ -55,17 +66,24 @@ levels=(--level "$root/spice/dll.spice")
 # ---------------------------------------------------------------------------
 # Circuit
 # ---------------------------------------------------------------------------
+
+cat > "$dir/dll_only.spice" <<CIRCUIT
+Xdll ck_p ck_n tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
++ $(level $(( band & 1 ))) $(level $(( band >> 1 & 1 ))) $(level $(( pump & 1 ))) $(level $(( pump >> 1 & 1 ))) vdd preset arm rst_n
++ q2 q6 early low high lock_low lock_high div0 div1 div2 vctrl vdd 0 dll
+$(for net in q2 q6 early low high lock_low lock_high div0 div1 div2; do echo "C$net $net 0 {0.5f*wire*cscale}"; done)
+$(for k in 0 1 2 3 4 5 6 7; do echo "Ctrunk$k tap$k 0 {24.6f*wire*cscale}"; done)
+CIRCUIT
+
 # Each tap carries the tap-side branches of the 32 selectors of four lanes.
 # Four of them select the tap and drive their output node, and the other 28
 # are idle, with their switch devices off. Their drain nodes then stay at
 # the rails, so the idle switch devices are left out.
 
-cat > "$dir/circuit.spice" <<CIRCUIT
-Xdll ck_p ck_n tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
-+ $(level $(( band & 1 ))) $(level $(( band >> 1 & 1 ))) $(level $(( pump & 1 ))) $(level $(( pump >> 1 & 1 ))) vdd preset arm rst_n
-+ q2 q6 early low high lock_low lock_high div0 div1 div2 vctrl vdd 0 dll
-$(for net in q2 q6 early low high lock_low lock_high div0 div1 div2; do echo "C$net $net 0 {0.5f*wire*cscale}"; done)
-$(for k in 0 1 2 3 4 5 6 7; do cat <<TAP
+{
+    cat "$dir/dll_only.spice"
+    for k in 0 1 2 3 4 5 6 7; do
+        cat <<TAP
 
 Ntapp_on$k    up_on$k    tap$k   vddl    vddl pmos_lvt l=20n nfin=4 m=4  \$ selector tap device, four selecting lanes
 Nswp_on$k     sel_out$k  0       up_on$k vddl pmos_lvt l=20n nfin=4 m=4  \$ selector switch, on
@@ -78,22 +96,21 @@ Cdn_on$k      dn_on$k    0 {4*0.15f*wire*cscale}
 Cup_idle$k    up_idle$k  0 {28*0.15f*wire*cscale}
 Cdn_idle$k    dn_idle$k  0 {28*0.15f*wire*cscale}
 Csel_out$k    sel_out$k  0 {4*2f*wire*cscale}
-Ctrunk$k      tap$k      0 {24.6f*wire*cscale}
 TAP
-done)
-CIRCUIT
+    done
+} > "$dir/loaded.spice"
 
 # ---------------------------------------------------------------------------
 # Deck
 # ---------------------------------------------------------------------------
-# deck FOLDER NAME VCTRL STOP_CYCLE JUDGE_CYCLE
+# deck FOLDER NAME VCTRL STOP_CYCLE MEASURES WAVES STEP
 
 deck() {
-    local folder=$1 name=$2 vctrl=$3 stop=$4 judge=$5
+    local folder=$1 name=$2 vctrl=$3 stop=$4 measures=$5 waves=$6 step=$7
     cat > "$folder/$name.sp" <<DECK
 * kinphase line mismatch, $name run, 3.2 GHz
 .include $SIGNOFF_HEADER
-.include $folder/mismatch.spice
+.include $folder/$name.spice
 
 * supplies
 Vdd      vdd  0 {vdd}
@@ -112,14 +129,13 @@ Varm    arm    0 pwl(0 0 $(at $arm) 0 $(at $arm 20e-12) {vdd})
 
 .ic v(vctrl)=$vctrl
 .tran 0.5p $(at $stop) 0 $step
-.meas tran vctrl_first avg v(vctrl) from=$(at $judge) to=$(at $((judge + 1)))
-.meas tran vctrl_end   avg v(vctrl) from=$(at $((stop - 1))) to=$(at $stop)
+$measures
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata $name.txt v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(vctrl)
+wrdata $name.txt $waves
 rusage all
 quit
 .endc
@@ -127,51 +143,86 @@ quit
 DECK
 }
 
-# prepare FOLDER SEED SIGMA: the seed's own copy of the netlist and levels
+# average NAME CYCLE: vctrl over one cycle
+average() { echo ".meas tran $1 avg v(vctrl) from=$(at $2) to=$(at $(( $2 + 1 )))"; }
+
+# prepare FOLDER NAME SEED SIGMA TOP: the seed's own copy of the netlist and levels
 prepare() {
-    python3 "$mismatch" --seed "$2" --sigma "$3" --netlist "$SIGNOFF_NETLIST" "${levels[@]}" \
-        --header "$SIGNOFF_HEADER" --top "$dir/circuit.spice" --out "$1/mismatch.spice" --draws "$1/draws.txt"
+    python3 "$mismatch" --seed "$3" --sigma "$4" --netlist "$SIGNOFF_NETLIST" "${levels[@]}" \
+        --header "$SIGNOFF_HEADER" --top "$5" --out "$1/$2.spice" --draws "$1/$2_draws.txt"
 }
 
-taps() {
-    "$kpmeas" taps --waves "$1" --taps tap0,tap1,tap2,tap3,tap4,tap5,tap6,tap7 \
-        --period $period --vdd "$SIGNOFF_VDD" --from "$2"
+# measured FOLDER NAME MEASURE: one .meas result of a run, or the end of the bench
+measured() {
+    local number
+    number=$(value "$1/$2.log" "$3")
+    [ -n "$number" ] || { echo "line_mc.sh: $3 is missing from $1/$2.log" >&2; exit 1; }
+    echo "$number"
+}
+
+# solve FOLDER NAME VCTRL STOP_CYCLE MEASURES WAVES: deck and run, at the
+# coarse step and at the fine one if that aborts
+solve() {
+    local folder=$1 name=$2
+    deck "$@" $coarse_step
+    echo ${coarse_step%p} > "$folder/$name.step"
+    ( cd "$folder" && simulate "$name" "$name.txt" ) && return
+    echo "line_mc.sh: repeating $folder/$name at $fine_step" >&2
+    deck "$@" $fine_step
+    echo ${fine_step%p} > "$folder/$name.step"
+    ( cd "$folder" && simulate "$name" "$name.txt" )
 }
 
 # ---------------------------------------------------------------------------
-# Nominal lock run
+# Nominal run
 # ---------------------------------------------------------------------------
 
 if [ -n "$vctrl_given" ]; then
-    vctrl_start=$vctrl_given
+    vctrl_nominal=$vctrl_given
 else
     nominal=$dir/nominal
     mkdir -p "$nominal"
-    prepare "$nominal" 0 0
-    deck "$nominal" lock "{$start*vdd}" $nominal_cycles $(( nominal_cycles - judged - 1 ))
-    ( cd "$nominal" && simulate lock lock.txt )
-    vctrl_start=$(value "$nominal/lock.log" vctrl_end)
-    [ -n "$vctrl_start" ] || { echo "line_mc.sh: the nominal run's vctrl_end is missing" >&2; exit 1; }
-    taps "$nominal/lock.txt" "$(at $(( nominal_cycles - judged - 1 )))" > "$nominal/taps.txt"
+    prepare "$nominal" nominal 0 0 "$dir/dll_only.spice"
+    solve "$nominal" nominal "{$start*vdd}" $nominal_cycles "$(average vctrl_end $(( nominal_cycles - 1 )))" "v(vctrl)"
+    vctrl_nominal=$(measured "$nominal" nominal vctrl_end)
 fi
 
 # ---------------------------------------------------------------------------
 # Seed runs
 # ---------------------------------------------------------------------------
-# Seeds 1 to N, at most $jobs ngspice at once, one thread each.
+# From cycle 8 on, the pull run's vctrl approaches lock geometrically, so
+# its limit follows from the averages of cycles 8, 11 and 14. A ratio
+# outside 0 to 0.9 means no clean decay, and then the last average is used,
+# which leaves a larger drift in the judged cycles.
 
-seed_stop=$(( 2 + settle + judged + 1 ))
-seed_judge=$(( seed_stop - judged - 1 ))
+run_stop=$(( 4 + settle + judged + 1 ))
+run_judge=$(( run_stop - judged - 1 ))
 
 run_seed() {
-    local seed=$1 folder=$dir/seed_$1
+    local seed=$1 folder=$dir/seed_$1 first middle last vctrl
     mkdir -p "$folder"
-    prepare "$folder" "$seed" "$sigma"
-    deck "$folder" run "$vctrl_start" $seed_stop $seed_judge
-    ( cd "$folder" && simulate run run.txt )
-    taps "$folder/run.txt" "$(at $seed_judge)" > "$folder/taps.txt"
+
+    prepare "$folder" pull "$seed" "$sigma" "$dir/dll_only.spice"
+    solve "$folder" pull "$vctrl_nominal" $pull_cycles \
+        "$(average first 8; average middle 11; average last 14)" "v(vctrl)"
+    first=$(measured "$folder" pull first)
+    middle=$(measured "$folder" pull middle)
+    last=$(measured "$folder" pull last)
+    vctrl=$(awk -v a="$first" -v b="$middle" -v c="$last" 'BEGIN {
+        ratio = (b != a) ? (c - b) / (b - a) : -1
+        if (ratio > 0 && ratio <= 0.9) c += (c - b) * ratio / (1 - ratio)
+        printf "%.6e", c }')
+
+    prepare "$folder" run "$seed" "$sigma" "$dir/loaded.spice"
+    solve "$folder" run "$vctrl" $run_stop \
+        "$(average vctrl_first $run_judge; average vctrl_end $(( run_stop - 1 )))" \
+        "v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(vctrl)"
+    "$kpmeas" taps --waves "$folder/run.txt" --taps tap0,tap1,tap2,tap3,tap4,tap5,tap6,tap7 \
+        --period $period --vdd "$SIGNOFF_VDD" --from "$(at $run_judge)" > "$folder/taps.txt"
+    echo "$vctrl" > "$folder/vctrl_start"
 }
 
+# At most $jobs seeds at once, one ngspice each.
 declare -A running=()
 failed=()
 reap() {
@@ -213,26 +264,29 @@ fi
     done
 } > "$dir/spacings.txt"
 "$kpmeas" spread --table "$dir/spacings.txt" > "$dir/spread.txt"
-
 cat "$dir/spread.txt"
-if [ -z "$vctrl_given" ]; then
-    sed 's/^/nominal_/' "$nominal/taps.txt"
-    echo "nominal_run_cpu_s = $(cat "$nominal/lock.cpu")"
-    echo "nominal_run_time_points = $(awk '/Transient timepoints/ { print $4 }' "$nominal/lock.log")"
-fi
-echo "vctrl_start_v = $vctrl_start"
+
+# The drift of vctrl over the judged cycles shows how far a seed was from lock.
 worst=0
 for seed in $(seq 1 "$seeds"); do
-    log=$dir/seed_$seed/run.log
-    drift=$(awk -v a="$(value "$log" vctrl_first)" -v b="$(value "$log" vctrl_end)" \
-        'BEGIN { if (a == "" || b == "") exit 1; printf "%.3f", (b - a) * 1e3 }') ||
-        { echo "line_mc.sh: seed $seed has no vctrl measures" >&2; exit 1; }
+    folder=$dir/seed_$seed
+    first=$(measured "$folder" run vctrl_first)
+    last=$(measured "$folder" run vctrl_end)
+    drift=$(awk -v a="$first" -v b="$last" 'BEGIN { printf "%.3f", (b - a) * 1e3 }')
     worst=$(awk -v a="$worst" -v b="$drift" 'BEGIN { b = b < 0 ? -b : b; print (b > a ? b : a) }')
+    echo "seed_${seed}_vctrl_start_v = $(cat "$folder/vctrl_start")"
     echo "seed_${seed}_vctrl_drift_mv = $drift"
-    echo "seed_${seed}_cpu_s = $(cat "$dir/seed_$seed/run.cpu")"
-    echo "seed_${seed}_time_points = $(awk '/Transient timepoints/ { print $4 }' "$log")"
+    echo "seed_${seed}_pull_cpu_s = $(cat "$folder/pull.cpu")"
+    echo "seed_${seed}_run_cpu_s = $(cat "$folder/run.cpu")"
+    echo "seed_${seed}_run_step_ps = $(cat "$folder/run.step")"
+    echo "seed_${seed}_run_time_points = $(awk '/Transient timepoints/ { print $4 }' "$folder/run.log")"
 done
 echo "vctrl_drift_worst_mv = $worst"
+echo "vctrl_nominal_v = $vctrl_nominal"
+if [ -z "$vctrl_given" ]; then
+    echo "nominal_run_cpu_s = $(cat "$nominal/nominal.cpu")"
+    echo "nominal_run_step_ps = $(cat "$nominal/nominal.step")"
+fi
 echo "band = $band"
 echo "pump_setting = $pump"
 echo "settle_cycles = $settle"
