@@ -30,8 +30,9 @@ mismatch=$root/bench/mismatch.py
 # Every run starts from a DC solution with vctrl held by .ic. For three
 # cycles after that the bias settles under the switching load and the line
 # runs up to 7 ps early, so the detector is armed on the in_n edge of cycle
-# 3 to keep that out of vctrl. Runs take a 3 ps maximum step, which moves
-# the settled span by about 0.05 ps, and are repeated at 2 ps if one aborts.
+# 3 to keep that out of vctrl. Runs take a 3 ps maximum step, which moved
+# no spacing by more than 0.16 ps against 2 ps, and are repeated at 2 ps
+# if one aborts.
 
 period=312.5e-12
 case $SIGNOFF_CORNER in
@@ -44,6 +45,7 @@ pump=${SIGNOFF_PUMP:-3}
 seeds=${SIGNOFF_MC_SEEDS:-16}
 jobs=${SIGNOFF_MC_JOBS:-4}
 sigma=${SIGNOFF_MC_SIGMA:-0.015}
+only=${SIGNOFF_MC_ONLY:-}
 start=${SIGNOFF_START:-0.8}
 vctrl_given=${SIGNOFF_VCTRL:-}
 coarse_step=3p
@@ -147,9 +149,12 @@ DECK
 average() { echo ".meas tran $1 avg v(vctrl) from=$(at $2) to=$(at $(( $2 + 1 )))"; }
 
 # prepare FOLDER NAME SEED SIGMA TOP: the seed's own copy of the netlist and levels
+# SIGNOFF_MC_ONLY (a regular expression of device paths) limits the mismatch
+# to part of the deck, to find which block sets the spread.
 prepare() {
     python3 "$mismatch" --seed "$3" --sigma "$4" --netlist "$SIGNOFF_NETLIST" "${levels[@]}" \
-        --header "$SIGNOFF_HEADER" --top "$5" --out "$1/$2.spice" --draws "$1/$2_draws.txt"
+        --header "$SIGNOFF_HEADER" --top "$5" --out "$1/$2.spice" --draws "$1/$2_draws.txt" \
+        ${only:+--only "$only"}
 }
 
 # measured FOLDER NAME MEASURE: one .meas result of a run, or the end of the bench
@@ -292,4 +297,4 @@ echo "pump_setting = $pump"
 echo "settle_cycles = $settle"
 echo "judged_cycles = $judged"
 echo "run folder: $dir"
-echo "source: schematic, corner $SIGNOFF_CORNER, $seeds seeds"
+echo "source: schematic, corner $SIGNOFF_CORNER, $seeds seeds${only:+, mismatch only on $only}"

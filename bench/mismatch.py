@@ -3,7 +3,7 @@
 # mismatch.py          seeded threshold mismatch on a netlist copy
 # ---------------------------------------------------------------------------
 """usage: mismatch.py --seed N --netlist FILE [--level FILE ...] --top FILE
-                   --out FILE [--draws FILE] [--sigma V]
+                   --out FILE [--draws FILE] [--sigma V] [--only REGEX]
 
 Writes one flat file of subcircuits and top elements in which every
 subcircuit instance has its own copy of its definition, and every
@@ -11,7 +11,8 @@ transistor carries delvtrand = sigma / sqrt(nfin * nf * m) times a normal
 draw. The draw of a device depends only on the seed and the device's
 instance path, so a seed repeats exactly and unrelated edits do not move
 it. --sigma is the threshold sigma of one fin in volts (0.015), and 0
-writes the copy without draws. Definitions in --netlist come before those
+writes the copy without draws. --only limits the draws to the devices
+whose instance path (xdll.xstage1.n7) it matches. Definitions in --netlist come before those
 of a level file or its includes, so the netlist under test is the one used.
 """
 
@@ -207,10 +208,11 @@ class Netlist:
 # ---------------------------------------------------------------------------
 
 class Writer:
-    def __init__(self, netlist, seed, sigma):
+    def __init__(self, netlist, seed, sigma, only):
         self.netlist = netlist
         self.seed = seed
         self.sigma = sigma
+        self.only = only
         self.copies = []
         self.draws = []
         self.count = 0
@@ -234,7 +236,7 @@ class Writer:
         if min(nfin, fingers, parallel) <= 0:
             raise NetlistError(f"{line.where}: nfin, nf and m must be positive")
         path = prefix + tokens[0].lower()
-        if self.sigma == 0:
+        if self.sigma == 0 or (self.only and not self.only.search(path)):
             return line.text
         sigma = self.sigma / math.sqrt(nfin * fingers * parallel)
         shift = sigma * self.draw(path)
@@ -305,6 +307,7 @@ def main():
     parser.add_argument("--top", required=True)
     parser.add_argument("--out", required=True)
     parser.add_argument("--draws")
+    parser.add_argument("--only", type=re.compile)
     args = parser.parse_args()
     if args.sigma < 0:
         parser.error("--sigma must not be negative")
@@ -317,7 +320,7 @@ def main():
         params = global_params(logical_lines(args.header), args.header) if args.header else {}
         params |= global_params(netlist.globals, args.netlist)
 
-        writer = Writer(netlist, args.seed, args.sigma)
+        writer = Writer(netlist, args.seed, args.sigma, args.only)
         top = []
         for line in logical_lines(args.top):
             if line.text.startswith("."):
