@@ -12,8 +12,9 @@ draw. The draw of a device depends only on the seed and the device's
 instance path, so a seed repeats exactly and unrelated edits do not move
 it. --sigma is the threshold sigma of one fin in volts (0.015), and 0
 writes the copy without draws. --only limits the draws to the devices
-whose instance path (xdll.xstage1.n7) it matches. Definitions in --netlist come before those
-of a level file or its includes, so the netlist under test is the one used.
+whose instance path (xdll.xstage1.n7) it matches. Definitions in
+--netlist come before those of a level file or its includes, so the
+netlist under test is the one used.
 """
 
 import argparse
