@@ -26,7 +26,7 @@ kpmeas=$root/build/tools/kpmeas
 # 3.2 GHz. The band holds T/2 inside the control window at each corner, the
 # pump setting gives a beta near 0.2 there, and vctrl starts at the window's
 # fast end with the detector idle. arm rises in the middle of cycle 6 and the
-# arming flop picks it up on the next in_n edge. The settling allowance is
+# arming flop picks it up on the next reference edge. The settling allowance is
 # 5/beta_min cycles with beta_min = 0.1, the least beta along the lock path.
 
 period=312.5e-12
@@ -137,7 +137,7 @@ $(for i in 0 1 2 3 4 5 6 7; do echo "Ctrunk$i tap$i 0 {24.6f*wire*cscale}"; done
 set wr_singlescale
 set wr_vecnames
 run
-wrdata $name.txt v(xdll.in_p) v(xdll.in_n) v(xdll.line_out) v(vctrl) $([ "$lane" = 1 ] && echo "v(out0) v(out1) v(out2) v(out3)")
+wrdata $name.txt v(xdll.line_in) v(xdll.line_in_n) v(xdll.line_out) v(vctrl) $([ "$lane" = 1 ] && echo "v(out0) v(out1) v(out2) v(out3)")
 rusage all
 quit
 .endc
@@ -150,7 +150,7 @@ value() { awk -v name="$2" '$1 == name && $2 == "=" { print $3 }' "$1"; }
 
 # judge RUN ARM_CYCLE COUNT: loop figures of a run over its last COUNT cycles
 judge() {
-    "$kpmeas" loop --waves "$dir/$1.txt" --ref xdll.in_n --fb xdll.line_out --start xdll.in_p \
+    "$kpmeas" loop --waves "$dir/$1.txt" --ref xdll.line_in_n --fb xdll.line_out --start xdll.line_in \
         --period $period --vdd "$SIGNOFF_VDD" --arm "$(at $2)" --judged $3 > "$dir/$1_figures.txt"
 }
 

@@ -8,7 +8,7 @@
 * vctrl drives one gate and nothing else. The input current rises faster
 * than linearly over the window, which offsets the 1/I law of the stage
 * delay and keeps the line gain within about 2.5:1 across a band.
-N1  in_d  vctrl tail  vss nmos_slvt l=20n  nfin=1  $ 0 to 25 uA over the window
+N1  in_d  vctrl tail  vss nmos_slvt l=20n  nfin=2  $ 0 to 55 uA over the window, about 1.9:1 band tuning inside the lock window
 N2  tail  en    vss   vss nmos_lvt  l=20n  nfin=8  $ 5 mV drop at full input current
 
 * Floor current

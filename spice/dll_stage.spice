@@ -27,19 +27,13 @@ N8  out_p  out_n vdd  vdd pmos_lvt  l=20n  nfin=1  $ under a third of the floor 
 N9  out_n  out_p vss  vss nmos_lvt  l=20n  nfin=1  $ as N7
 N10 out_n  out_p vdd  vdd pmos_lvt  l=20n  nfin=1  $ as N8
 
-* Base load
-* Gate capacitance between the outputs trims the band 0 delay and tracks the
-* transistors rather than the passive spread.
-N11 out_n  out_p out_n vss nmos_lvt l=200n nfin=6  $ about 2.5 fF of gate between the outputs
-N12 out_p  out_n out_p vss nmos_lvt l=200n nfin=6  $ as N11
-
 * Band capacitors
 * The switches sit at the ground end, where they conduct both ways, so the
 * band load is the same for rising and falling edges.
-N13 cap0_p b0    vss  vss nmos_lvt  l=20n  nfin=8  $ about 1.5 kohm, 10 ps with the 6 fF unit
-N14 cap0_n b0    vss  vss nmos_lvt  l=20n  nfin=8  $ as N13
-N15 cap1_p b1    vss  vss nmos_lvt  l=20n  nfin=16 $ twice N13 for twice the capacitor
-N16 cap1_n b1    vss  vss nmos_lvt  l=20n  nfin=16 $ as N15
+N11 cap0_p b0    vss  vss nmos_lvt  l=20n  nfin=8  $ about 1.5 kohm, 10 ps with the 6 fF unit
+N12 cap0_n b0    vss  vss nmos_lvt  l=20n  nfin=8  $ as N11
+N13 cap1_p b1    vss  vss nmos_lvt  l=20n  nfin=16 $ twice N11 for twice the capacitor
+N14 cap1_n b1    vss  vss nmos_lvt  l=20n  nfin=16 $ as N13
 C1  out_p  cap0_p {6f*cscale}
 C2  out_n  cap0_n {6f*cscale}
 C3  out_p  cap1_p {12f*cscale}
