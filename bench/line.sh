@@ -1,260 +1,405 @@
 #!/usr/bin/env bash
 # ---------------------------------------------------------------------------
-# line.sh              delay line span, gain, taps and power
+# line.sh              delay line spans, bands and taps at lock
 # ---------------------------------------------------------------------------
 set -euo pipefail
+source "$(dirname "${BASH_SOURCE[0]}")/simulate.sh"
 
+root=$(pwd)
 dir=$SIGNOFF_DIR
 vdd=$SIGNOFF_VDD
 
 # ---------------------------------------------------------------------------
 # Run plan
 # ---------------------------------------------------------------------------
-# The line runs open, with vctrl held by a source. Each band is swept over
-# the control window from 0.8 down to 0.2 of vdd. Every point is clocked
-# with a period of 2.4 spans of the point before it (a probe run first sets
-# the period of the fast end), because a span beyond T/2 makes the stage
-# edges overlap and is never a lock condition, while one clock for all
-# bands would make the slow bands' runs long. The bias needs about 3 ns from
-# the uic start, and three cycles after it are judged. Band 3 also runs at
-# vctrl = 0, which shows that the floor current keeps the slowest line
-# toggling. A last run at 3.2 GHz holds the span near T/2 in the band that
-# holds it mid-window and gives the tap spacings and the power.
+# The line runs open with vctrl from a source, on the dll level's own line
+# (dll_line), so stage 0 and every stage load are those of the macro. Each
+# band is one transient: vctrl sits at the slow end while the bias settles
+# from the uic start, then ramps up across the window, and every line input
+# edge gives one span. The span depends on the clock period by several
+# percent (bias ripple), so the clock is chirped with the ramp and keeps its
+# period near 2.25 spans, close to the lock condition of two. A band whose
+# span passes 0.45 of its period is run again with a slower clock.
+#
+# The replica lags the ramp, so a ramped span belongs to a slightly lower
+# vctrl than the one at its edges. A run at 3.2 GHz with vctrl held, in the
+# band nearest T/2 mid-window, measures that lag, and every band's table is
+# shifted by it in proportion to its ramp rate before any figure is taken.
+# The same run gives the taps at lock and the power. Lock means what the
+# loop holds, line_fb and line_ref rising together, so the run is repeated
+# once at a corrected vctrl when they miss by more than 0.5 ps.
 
-fractions="probe 0.8 0.7 0.6 0.5 0.4 0.3 0.2"
-probe_period=800e-12
-stretch=2.4
 lock_period=312.5e-12
-settle=3.2e-9
+settle=2.5e-9
+ramp_cycles=20
+bottom=0.18
+top=0.84
 judged=3
 
-# ---------------------------------------------------------------------------
-# Deck
-# ---------------------------------------------------------------------------
-# deck NAME PERIOD B1 B0 "FRACTION ..." writes NAME.sp for one band
+# spans at the ends of the ramp at tt, seconds
+slow_spans=(175e-12 240e-12 290e-12 340e-12)
+fast_spans=(77e-12  104e-12 125e-12 145e-12)
+case ${SIGNOFF_PROCESS:-tt} in
+    ss) scale=1.3 ;;
+    ff) scale=0.8 ;;
+    *)  scale=1.0 ;;
+esac
+forced_band=${SIGNOFF_BAND:-}
 
-deck() {
-    local name=$1 period=$2 b1=$3 b0=$4 points=$5
-    local half
-    half=$(awk -v v=$vdd 'BEGIN { print v / 2 }')
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+# common NAME TITLE B1 B0 VCTRL CK_P CK_N writes the deck up to its control
+# part
 
+common() {
+    local name=$1 title=$2 b1=$3 b0=$4 vctrl=$5 ck_p=$6 ck_n=$7
     cat > "$dir/$name.sp" <<DECK
-* kinphase delay line, band b1 b0 = $b1 $b0, clock period $period
+* kinphase delay line, $title
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.include $root/spice/dll.spice
 
-* supplies: line (input buffer, stages, dummy, replica) and tap buffers
-Vline  vdd_line 0 {vdd}
-Vtap   vdd_tap  0 {vdd}
+* supplies
+Vdd    vdd  0 {vdd}
+Vload  vddl 0 {vdd}
 
 * input clock through the source resistance, 25 ps edges
-Vck_p  ck_p_src 0 pulse(0 {vdd} 100p 25p 25p {$period/2-25p} $period)
-Vck_n  ck_n_src 0 pulse({vdd} 0 100p 25p 25p {$period/2-25p} $period)
+Vck_p  ck_p_src 0 $ck_p
+Vck_n  ck_n_src 0 $ck_n
 Rck_p  ck_p_src ck_p {50*rscale}
 Rck_n  ck_n_src ck_n {50*rscale}
 
-* static controls from the pump and the logic
-Vctrl  vctrl 0 {0.5*vdd}
+* pump and logic stand-ins
+Vctrl  vctrl 0 $vctrl
 Ven    en    0 {vdd}
 Vb0    b0    0 {$b0*vdd}
 Vb1    b1    0 {$b1*vdd}
 
 * line
-Xinbuf   ck_p ck_n in_p in_n vdd_line 0 dll_inbuf
-Xreplica vctrl vbn vbp en vdd_line 0 dll_replica
-Xstage1  in_p    in_n    line1_p line1_n vbn vbp b0 b1 vdd_line 0 dll_stage
-Xstage2  line1_p line1_n line2_p line2_n vbn vbp b0 b1 vdd_line 0 dll_stage
-Xstage3  line2_p line2_n line3_p line3_n vbn vbp b0 b1 vdd_line 0 dll_stage
-Xstage4  line3_p line3_n line4_p line4_n vbn vbp b0 b1 vdd_line 0 dll_stage
-Xdummy   line4_p line4_n dummy_p dummy_n vbn vbp b0 b1 vdd_line 0 dll_stage
+Xline ck_p ck_n vctrl en b0 b1 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
++ line_in line_in_n line_out line_ref line_fb line_clk vdd 0 dll_line
 
-* tap buffers and trunks
-Xtap1  line1_p tap1 vdd_tap 0 dll_tapbuf
-Xtap2  line2_p tap2 vdd_tap 0 dll_tapbuf
-Xtap3  line3_p tap3 vdd_tap 0 dll_tapbuf
-Xtap4  line4_p tap4 vdd_tap 0 dll_tapbuf
-Xtap5  line1_n tap5 vdd_tap 0 dll_tapbuf
-Xtap6  line2_n tap6 vdd_tap 0 dll_tapbuf
-Xtap7  line3_n tap7 vdd_tap 0 dll_tapbuf
-Xtap0  line4_n tap0 vdd_tap 0 dll_tapbuf
+* sampler inputs
+Xsample_buf        line_in sample_clock vdd 0 dll_tapbuf
+Csample            sample_clock 0 {24.6f*wire*cscale+5f*cscale}
+Nearly_clock_nmos  0   line_in_n 0   0   nmos_lvt l=20n nfin=6 \$ clock nmos gates of the sampler's early flop
+Nearly_clock_pmos  vdd line_in_n vdd vdd pmos_lvt l=20n nfin=4 \$ clock pmos gates of the early flop
+Nearly_data_nmos   0   line_out  0   0   nmos_lvt l=20n nfin=2 \$ data gate of the early flop
+
+* trunk: wire and the tap devices of 32 selectors a tap
 $(for k in 0 1 2 3 4 5 6 7; do
-    echo "Ctrunk$k tap$k 0 {24.6f*wire*cscale}"
-    echo "Csel$k   tap$k 0 {32*0.15f*cscale}"
+    echo "Ctrunk$k   tap$k 0 {24.6f*wire*cscale}"
+    echo "Nselect${k}_p vddl tap$k vddl vddl pmos_lvt l=20n nfin=4 m=32 \$ pmos tap devices of four lanes' selectors"
+    echo "Nselect${k}_n 0    tap$k 0    0    nmos_lvt l=20n nfin=4 m=32 \$ nmos tap devices of four lanes' selectors"
 done)
 
-* loads of the dll level: clock, detector and sampler inputs, wires
-Cclk_p   in_p    0 {3f*cscale}
-Cclk_n   in_n    0 {3f*cscale}
-Cdet_p   line4_p 0 {1f*cscale}
-Cdet_n   line4_n 0 {1f*cscale}
-$(k=0; for net in in_p in_n line1_p line1_n line2_p line2_n line3_p line3_n line4_p line4_n dummy_p dummy_n; do
-    echo "Cw$k $net 0 {0.5f*wire*cscale}"
-    k=$((k + 1))
-done)
+* wire loads
 Cw_vctrl vctrl 0 {2f*wire*cscale}
-Cw_vbn   vbn   0 {2f*wire*cscale}
-Cw_vbp   vbp   0 {2f*wire*cscale}
+DECK
+}
+
+# chirp SLOW FAST: the clock's rising edge times, one a line, with the
+# period held at SLOW through the settling time and then stepped
+# geometrically to FAST over the ramp; the last line is the ramp's end
+
+chirp() {
+    awk -v slow=$1 -v fast=$2 -v settle=$settle -v cycles=$ramp_cycles 'BEGIN {
+        t = 100e-12
+        while (t < settle) { printf "%.6e\n", t; t += slow }
+        start = t
+        for (i = 0; i < cycles; i++) { printf "%.6e\n", t; t += slow * (fast / slow) ^ (i / (cycles - 1)) }
+        printf "%.6e\n", t
+        printf "%.6e %.6e\n", start, t > "/dev/stderr"
+    }'
+}
+
+# pwl_clock RISE_FILE HIGH LOW: one PWL clock with 25 ps edges from the rise
+# times; the last rise only closes the final period
+
+pwl_clock() {
+    awk -v high=$2 -v low=$3 '
+        { rise[++n] = $1 }
+        END {
+            printf "pwl(0 %s", low
+            for (i = 1; i < n; i++) {
+                fall = (rise[i] + rise[i + 1]) / 2
+                printf "\n+ %.6e %s %.6e %s %.6e %s %.6e %s", rise[i], low, rise[i] + 25e-12, high, fall, high, fall + 25e-12, low
+            }
+            printf ")"
+        }' "$1"
+}
+
+# band_deck BAND SCALE STEP writes bandN.sp, one vctrl ramp, and bandN.ramp
+# with the ramp's start and end
+
+band_deck() {
+    local band=$1 factor=$2 step=$3 slow fast start stop
+    slow=$(awk -v s=${slow_spans[$band]} -v f=$factor 'BEGIN { printf "%.4e", 2.25 * s * f }')
+    fast=$(awk -v s=${fast_spans[$band]} -v f=$factor 'BEGIN { printf "%.4e", 2.25 * s * f }')
+    chirp $slow $fast > "$dir/band$band.rise" 2> "$dir/band$band.ramp"
+    read -r start stop < "$dir/band$band.ramp"
+    common band$band "band $band, vctrl ramp, clock period $slow to $fast" $((band >> 1)) $((band & 1)) \
+        "pwl(0 {$bottom*vdd} $start {$bottom*vdd} $stop {$top*vdd})" \
+        "$(pwl_clock "$dir/band$band.rise" $vdd 0)" "$(pwl_clock "$dir/band$band.rise" 0 $vdd)"
+    cat >> "$dir/band$band.sp" <<DECK
 
 .control
-set noaskquit
-let period = $period
-$(for fraction in $points; do
-    tag=$fraction
-    [ "$fraction" = probe ] && { fraction=$(echo $points | awk '{ print $2 }'); tag=probe; }
-    echo "alter Vctrl dc = $(awk -v f=$fraction -v v=$vdd 'BEGIN { print f * v }')"
-    echo "let width = period / 2 - 25p"
-    echo "alter @Vck_p[pulse] = [ 0 $vdd 100p 25p 25p \$&width \$&period ]"
-    echo "alter @Vck_n[pulse] = [ $vdd 0 100p 25p 25p \$&width \$&period ]"
-    echo "let t_stop = $settle + $((judged + 1)).5 * period"
-    echo "tran 1p \$&t_stop uic"
-    echo "let span = 0"
-    for n in $(seq 1 $judged); do
-        echo "let rin$n = -1"
-        echo "let rout$n = -1"
-        echo "let fin$n = -1"
-        echo "let fout$n = -1"
-        echo "meas tran rin$n when v(in_p)=$half rise=$n td=$settle"
-        echo "meas tran fin$n when v(in_p)=$half fall=$n td=$settle"
-        echo "meas tran rout$n when v(line4_p)=$half rise=1 td=\$&rin$n"
-        echo "meas tran fout$n when v(line4_p)=$half fall=1 td=\$&fin$n"
-        echo "echo \"EDGE $tag $n \$&rin$n \$&rout$n \$&fin$n \$&fout$n \$&period\""
-        echo "let span = span + (rout$n - rin$n) / $judged"
-    done
-    # the next point is slower, so its clock follows this span
-    echo "if span < 10p"
-    echo "  let span = 400p"
-    echo "end"
-    echo "let period = $stretch * span"
-done)
+set wr_singlescale
+set wr_vecnames
+tran $step $stop 0 $step uic
+wrdata band$band.txt v(line_in) v(line_out)
+rusage all
 quit
 .endc
 .end
 DECK
 }
 
-# lock_deck B1 B0 FRACTION writes lock.sp: 3.2 GHz, taps and supplies
+# lock_deck BAND VCTRL writes lock.sp: 3.2 GHz at a fixed vctrl
 
 lock_deck() {
-    local b1=$1 b0=$2 fraction=$3
-    local half low high t_to
-    half=$(awk -v v=$vdd 'BEGIN { print v / 2 }')
-    low=$(awk -v v=$vdd 'BEGIN { print 0.2 * v }')
-    high=$(awk -v v=$vdd 'BEGIN { print 0.8 * v }')
-    t_to=$(awk -v s=$settle -v t=$lock_period -v n=$judged 'BEGIN { printf "%.6e", s + n * t }')
-    deck lock $lock_period $b1 $b0 "$fraction"
-    sed -i '/^\.endc$/,$d' "$dir/lock.sp"
+    local band=$1 vctrl=$2 stop from
+    stop=$(awk -v s=$settle -v t=$lock_period -v n=$judged 'BEGIN { printf "%.6e", s + (n + 1.5) * t }')
+    from=$(awk -v s=$settle 'BEGIN { printf "%.6e", s }')
+    common lock "band $band at 3.2 GHz, vctrl $vctrl" $((band >> 1)) $((band & 1)) "$vctrl" \
+        "pulse(0 {vdd} 100p 25p 25p {$lock_period/2-25p} $lock_period)" \
+        "pulse({vdd} 0 100p 25p 25p {$lock_period/2-25p} $lock_period)"
+    cat >> "$dir/lock.sp" <<DECK
 
-    # tap k is looked for from half a spacing before k T/8 plus the buffer
-    # delay; measure names must differ from node names, or v(tap0) reads them
-    {
-        echo "let buffer = -1"
-        echo "meas tran buffer when v(tap4)=$half rise=1 td=\$&rout1"
-        echo "let buffer = buffer - rout1"
-        for k in 0 1 2 3 4 5 6 7; do
-            echo "let from$k = rin1 + buffer + $(awk -v k=$k -v t=$lock_period 'BEGIN { printf "%.6e", (k - 0.5) * t / 8 }')"
-            echo "let cross$k = -1"
-            echo "let edge$k = -1"
-            echo "meas tran cross$k when v(tap$k)=$half rise=1 td=\$&from$k"
-            echo "let before$k = cross$k - $(awk -v t=$lock_period 'BEGIN { printf "%.6e", t / 8 }')"
-            echo "meas tran edge$k trig v(tap$k) val=$low rise=1 td=\$&before$k targ v(tap$k) val=$high rise=1 td=\$&before$k"
-            echo "echo \"TAP $k \$&cross$k \$&edge$k\""
-        done
-        echo "let line_i = 0"
-        echo "let tap_i = 0"
-        echo "meas tran line_i avg i(Vline) from=$settle to=$t_to"
-        echo "meas tran tap_i avg i(Vtap) from=$settle to=$t_to"
-        echo "echo \"SUPPLY \$&line_i \$&tap_i\""
-        echo ".endc"
-        echo ".end"
-    } >> "$dir/lock.sp"
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p $stop 0 1p uic
+meas tran supply avg i(Vdd) from=$from to=$stop
+wrdata taps.txt v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(line_in) v(line_out) v(line_ref) v(line_fb)
+rusage all
+quit
+.endc
+.end
+DECK
 }
 
-# run NAME: ngspice on NAME.sp, log checked for errors
-run() {
-    local name=$1
-    (cd "$dir" && ngspice -b "$name.sp" > "$name.log" 2>&1) || true
-    if grep -qi 'error\|abort\|too small' "$dir/$name.log"; then
-        echo "line.sh: ngspice failed on $name, see $dir/$name.log" >&2
-        return 1
-    fi
+# ---------------------------------------------------------------------------
+# Edge handling
+# ---------------------------------------------------------------------------
+# spans BAND: rows "band vctrl span" from bandN.txt at the vctrl of each
+# span's mid-time, or exit 2 when a span passes 0.45 of its clock period
+
+spans() {
+    local band=$1 start stop
+    read -r start stop < "$dir/band$band.ramp"
+    awk -v band=$band -v vdd=$vdd -v start=$start -v stop=$stop -v top=$top -v bottom=$bottom '
+        function crossing(t0, v0, t1, v1) { return t0 + (t1 - t0) * (vdd / 2 - v0) / (v1 - v0) }
+        NR == 1 { next }
+        NR > 2 {
+            if (last_in < vdd / 2 && $2 >= vdd / 2) rise_in[++ins] = crossing(last_t, last_in, $1, $2)
+            if (last_out < vdd / 2 && $3 >= vdd / 2) rise_out[++outs] = crossing(last_t, last_out, $1, $3)
+        }
+        { last_t = $1; last_in = $2; last_out = $3 }
+        END {
+            j = 1
+            for (i = 1; i < ins; i++) {
+                while (j <= outs && rise_out[j] <= rise_in[i]) j++
+                if (j > outs) break
+                middle = (rise_in[i] + rise_out[j]) / 2
+                if (middle < start) continue
+                if (middle > stop) break
+                span = rise_out[j] - rise_in[i]
+                if (span > 0.45 * (rise_in[i + 1] - rise_in[i])) long = 1
+                vctrl = vdd * (bottom + (top - bottom) * (middle - start) / (stop - start))
+                printf "%d\t%.5f\t%.5e\n", band, vctrl, span
+                rows++
+            }
+            if (rows < 10) { printf "line.sh: only %d spans in band %d\n", rows, band > "/dev/stderr"; exit 1 }
+            if (long) exit 2
+        }' "$dir/band$band.txt"
 }
 
 # ---------------------------------------------------------------------------
 # Band sweeps
 # ---------------------------------------------------------------------------
-# Two ngspice processes at a time.
+# One ngspice at a time, so that corners can run side by side. A sweep that
+# aborts with a time step too small is run again at half the maximum step.
 
-for band in 0 1 2; do
-    deck band$band $probe_period $((band >> 1)) $((band & 1)) "$fractions"
-done
-deck band3 $probe_period 1 1 "$fractions 0.0"
-run band0 & first=$!
-run band1 & second=$!
-wait $first
-wait $second
-run band2 & first=$!
-run band3 & second=$!
-wait $first
-wait $second
+printf 'band\tvctrl_v\tspan_s\n' > "$dir/ramp.tsv"
+: > "$dir/cpu.txt"
 for band in 0 1 2 3; do
-    grep -q '^EDGE' "$dir/band$band.log" || { echo "line.sh: no edges in band$band.log" >&2; exit 1; }
+    factor=$scale
+    for attempt in 1 2 3; do
+        band_deck $band $factor 1p
+        if ! ( cd "$dir" && simulate band$band band$band.txt ) 2> "$dir/band$band.fault"; then
+            grep -q 'reported a fault' "$dir/band$band.fault" || { cat "$dir/band$band.fault" >&2; exit 1; }
+            mv "$dir/band$band.log" "$dir/band$band.aborted.log"
+            band_deck $band $factor 0.5p
+            ( cd "$dir" && simulate band$band band$band.txt )
+        fi
+        echo "band${band}_run$attempt $(cat "$dir/band$band.cpu") $(awk '/Transient timepoints/ { print $4 }' "$dir/band$band.log")" >> "$dir/cpu.txt"
+        status=0
+        spans $band > "$dir/band$band.tsv" || status=$?
+        [ $status = 2 ] || break
+        factor=$(awk -v f=$factor 'BEGIN { printf "%.4f", 1.3 * f }')
+    done
+    [ $status = 0 ] || { echo "line.sh: band $band has no clean sweep" >&2; exit 1; }
+    cat "$dir/band$band.tsv" >> "$dir/ramp.tsv"
 done
 
 # ---------------------------------------------------------------------------
-# Spans, gains and coverage
+# Lag of the ramps
+# ---------------------------------------------------------------------------
+# vctrl_at TABLE BAND SPAN: the vctrl of that span in the band's rows, and
+# the local slope
+
+vctrl_at() {
+    awk -v band=$2 -v target=$3 '
+        NR > 1 && $1 == band { n++; volt[n] = $2; span[n] = $3 }
+        END {
+            for (i = 1; i < n; i++)
+                if ((span[i] - target) * (span[i + 1] - target) <= 0 && span[i] != span[i + 1]) {
+                    slope = (span[i + 1] - span[i]) / (volt[i + 1] - volt[i])
+                    printf "%.5f %.5e\n", volt[i] + (target - span[i]) / slope, slope
+                    exit
+                }
+            exit 1
+        }' "$1"
+}
+
+# rate BAND: the band's ramp rate, volts a second
+rate() { awk -v b=$bottom -v t=$top -v v=$vdd '{ printf "%.6e", (t - b) * v / ($2 - $1) }' "$dir/band$1.ramp"; }
+
+half=$(awk -v t=$lock_period 'BEGIN { print t / 2 }')
+if [ -n "$forced_band" ]; then
+    lock_band=$forced_band
+else
+    lock_band=$(awk -v half=$half -v middle=$(awk -v v=$vdd 'BEGIN { print v / 2 }') '
+        NR > 1 {
+            d = $2 - middle; if (d < 0) d = -d
+            if (!($1 in best) || d < best[$1]) { best[$1] = d; mid[$1] = $3 }
+        }
+        END {
+            for (band in mid) {
+                distance = mid[band] - half; if (distance < 0) distance = -distance
+                if (chosen == "" || distance < nearest) { nearest = distance; chosen = band }
+            }
+            print chosen
+        }' "$dir/ramp.tsv")
+fi
+read -r lock_vctrl slope < <(vctrl_at "$dir/ramp.tsv" $lock_band $half) ||
+    { echo "line.sh: band $lock_band never holds T/2" >&2; exit 1; }
+
+# ---------------------------------------------------------------------------
+# Taps at lock, 3.2 GHz
 # ---------------------------------------------------------------------------
 
-for band in 0 1 2 3; do
-    grep '^EDGE' "$dir/band$band.log" | grep -v '^EDGE probe' | sed "s/^EDGE/$band/"
-done > "$dir/edges.txt"
+# taps: tap k rises about k T/8 after tap 1's place, each found from half a
+# spacing before it; the detector error is line_fb less line_ref
+tap_figures() {
+    awk -v vdd=$vdd -v period=$lock_period -v settle=$settle -v judged=$judged '
+        function crossing(t0, v0, t1, v1) { return t0 + (t1 - t0) * (vdd / 2 - v0) / (v1 - v0) }
+        function after(c, t,    i) {
+            for (i = 1; i <= count[c]; i++) if (rises[c, i] > t) return rises[c, i]
+            missing = 1; return 0
+        }
+        NR == 1 { next }
+        NR > 2 {
+            for (c = 2; c <= 13; c++)
+                if (last[c] < vdd / 2 && $c >= vdd / 2) rises[c, ++count[c]] = crossing(last_t, last[c], $1, $c)
+        }
+        { last_t = $1; for (c = 2; c <= 13; c++) last[c] = $c }
+        END {
+            start = settle
+            for (n = 1; n <= judged; n++) {
+                edge = after(10, start); start = edge + period / 2
+                span += (after(11, edge) - edge) / judged
+                reference = after(12, edge + period / 4)
+                detector += (after(13, reference - period / 4) - reference) / judged
+                first = after(3, edge)
+                for (k = 1; k <= 8; k++) time[k] = after(k % 8 + 2, first + (k - 1.5) * period / 8)
+                time[9] = after(3, time[8] + period / 16)
+                for (k = 1; k <= 8; k++) spacing[k % 8] += (time[k + 1] - time[k]) / judged
+                delay += (first - edge) / judged
+            }
+            if (missing) { print "line.sh: a tap or line edge is missing in taps.txt" > "/dev/stderr"; exit 1 }
+            printf "detector_error = %.4e\n", detector
+            printf "lock_span = %.4e\n", span
+            printf "lock_span_error = %.4e\n", span - period / 2
+            worst = 0
+            for (k = 1; k <= 8; k++) {
+                tap = k % 8; next_tap = (k + 1) % 8
+                printf "spacing_%d%d = %.4e\n", tap, next_tap, spacing[tap]
+                error = spacing[tap] - period / 8; if (error < 0) error = -error
+                if (error > worst) worst = error
+            }
+            printf "spacing_error_max = %.4e\n", worst
+            printf "tap1_from_line_in = %.4e\n", delay
+        }' "$dir/taps.txt"
+}
 
-awk -v vdd=$vdd -v judged=$judged '
-    {
-        band = $1; fraction = $2
-        if ($4 < 0 || $5 < 0 || $6 < 0 || $7 < 0) {
-            printf "line.sh: measure missing, band %d at %s vdd\n", band, fraction > "/dev/stderr"
-            failed = 1
+# lock_run N: lock.sp at lock_vctrl, its tap figures and detector error
+lock_run() {
+    lock_deck $lock_band "$(awk -v v=$lock_vctrl 'BEGIN { printf "%.5f", v }')"
+    ( cd "$dir" && simulate lock taps.txt )
+    echo "lock$1 $(cat "$dir/lock.cpu") $(awk '/Transient timepoints/ { print $4 }' "$dir/lock.log")" >> "$dir/cpu.txt"
+    tap_figures > "$dir/taps_figures.txt"
+    error=$(awk '$1 == "detector_error" { print $3 }' "$dir/taps_figures.txt")
+}
+
+lock_run 1
+
+# lag: the held span against the ramp's, as a vctrl offset of the lock band,
+# then every band shifted by its own rate
+shift=$(awk -v s=$(awk '$1 == "lock_span" { print $3 }' "$dir/taps_figures.txt") -v h=$half -v k=$slope \
+    'BEGIN { printf "%.6e", (s - h) / k }')
+lock_rate=$(rate $lock_band)
+lag=$(awk -v d=$shift -v r=$lock_rate 'BEGIN { printf "%.4e", d / r }')
+printf 'band\tvctrl_v\tspan_s\n' > "$dir/span.tsv"
+for band in 0 1 2 3; do
+    awk -v lag=$lag -v r=$(rate $band) -F '\t' '{ printf "%d\t%.5f\t%s\n", $1, $2 - lag * r, $3 }' "$dir/band$band.tsv"
+done >> "$dir/span.tsv"
+
+# ---------------------------------------------------------------------------
+# Bands inside the lock window
+# ---------------------------------------------------------------------------
+# Spans at the lock thresholds (0.3 and 0.7 of vdd), read linearly between
+# the two rows around each.
+
+awk -v vdd=$vdd '
+    function at(band, v,    i, a, b) {
+        for (i = 1; i < count[band]; i++) {
+            a = volt[band, i]; b = volt[band, i + 1]
+            if ((a - v) * (b - v) <= 0 && a != b)
+                return span[band, i] + (span[band, i + 1] - span[band, i]) * (v - a) / (b - a)
         }
-        rise[band, fraction] += ($5 - $4) / judged
-        fall[band, fraction] += ($7 - $6) / judged
-        seen[band, fraction] = 1
-        if ($5 - $4 > $8 / 2) {
-            printf "line.sh: span beyond half the clock period, band %d at %s vdd\n", band, fraction > "/dev/stderr"
-            failed = 1
-        }
+        printf "line.sh: band %d does not reach %.3f V\n", band, v > "/dev/stderr"
+        failed = 1
+        return 1
     }
+    NR > 1 { n = ++count[$1]; volt[$1, n] = $2; span[$1, n] = $3 }
     END {
-        if (failed) exit 1
-        count = split("0.2 0.3 0.4 0.5 0.6 0.7 0.8", fractions, " ")
         slowest = 0; fastest = 1
         for (band = 0; band <= 3; band++) {
-            low[band] = 1; high[band] = 0
-            for (i = 1; i <= count; i++) {
-                f = fractions[i]
-                if (!((band, f) in seen)) { printf "line.sh: no point, band %d at %s vdd\n", band, f > "/dev/stderr"; exit 1 }
-                span = rise[band, f]
-                tag = sprintf("b%d_v%03d", band, f * 100)
-                printf "span_%s = %.4e\n", tag, span
-                printf "span_fall_%s = %.4e\n", tag, fall[band, f]
-                if (span > high[band]) high[band] = span
-                if (span < low[band]) low[band] = span
-            }
-            volts = 0.1 * vdd
-            printf "gain_b%d_slow = %.4e\n", band, (rise[band, "0.2"] - rise[band, "0.3"]) / volts
-            printf "gain_b%d_mid = %.4e\n", band, (rise[band, "0.4"] - rise[band, "0.6"]) / (2 * volts)
-            printf "gain_b%d_fast = %.4e\n", band, (rise[band, "0.7"] - rise[band, "0.8"]) / volts
-            printf "tuning_b%d = %.4f\n", band, high[band] / low[band]
-            if (high[band] > slowest) slowest = high[band]
-            if (low[band] < fastest) fastest = low[band]
+            slow[band] = at(band, 0.3 * vdd)
+            fast[band] = at(band, 0.7 * vdd)
+            middle = at(band, 0.5 * vdd)
+            if (failed) exit 1
+            printf "span_b%d_lock_slow = %.4e\n", band, slow[band]
+            printf "span_b%d_mid = %.4e\n", band, middle
+            printf "span_b%d_lock_fast = %.4e\n", band, fast[band]
+            printf "gain_b%d_lock_slow = %.4e\n", band, (slow[band] - at(band, 0.35 * vdd)) / (0.05 * vdd)
+            printf "gain_b%d_mid = %.4e\n", band, (at(band, 0.4 * vdd) - at(band, 0.6 * vdd)) / (0.2 * vdd)
+            printf "gain_b%d_lock_fast = %.4e\n", band, (at(band, 0.65 * vdd) - fast[band]) / (0.05 * vdd)
+            printf "tuning_b%d = %.4f\n", band, slow[band] / fast[band]
+            printf "f_low_b%d_ghz = %.4f\n", band, 1e-9 / (2 * slow[band])
+            printf "f_high_b%d_ghz = %.4f\n", band, 1e-9 / (2 * fast[band])
+            if (slow[band] > slowest) slowest = slow[band]
+            if (fast[band] < fastest) fastest = fast[band]
         }
-        if (!((3, "0.0") in seen)) { print "line.sh: no point at vctrl = 0" > "/dev/stderr"; exit 1 }
-        printf "span_b3_v000 = %.4e\n", rise[3, "0.0"]
         printf "f_min_ghz = %.4f\n", 1e-9 / (2 * slowest)
         printf "f_max_ghz = %.4f\n", 1e-9 / (2 * fastest)
         least = 1e9
         for (band = 0; band < 3; band++) {
-            lo1 = 1 / (2 * high[band]);     hi1 = 1 / (2 * low[band])
-            lo2 = 1 / (2 * high[band + 1]); hi2 = 1 / (2 * low[band + 1])
+            lo1 = 1 / (2 * slow[band]);     hi1 = 1 / (2 * fast[band])
+            lo2 = 1 / (2 * slow[band + 1]); hi2 = 1 / (2 * fast[band + 1])
             overlap = (hi1 < hi2 ? hi1 : hi2) - (lo1 > lo2 ? lo1 : lo2)
             narrow = (hi1 - lo1 < hi2 - lo2) ? hi1 - lo1 : hi2 - lo2
             share = 100 * overlap / narrow
@@ -262,59 +407,29 @@ awk -v vdd=$vdd -v judged=$judged '
             if (share < least) least = share
         }
         printf "overlap_pct = %.2f\n", least
-    }' "$dir/edges.txt" > "$dir/figures.txt"
+    }' "$dir/span.tsv" > "$dir/figures.txt"
+
+# The loop nulls the detector error, not the span error, so a second run
+# corrects vctrl by the detector error.
+if awk -v e=$error 'BEGIN { exit !(e > 0.5e-12 || e < -0.5e-12) }'; then
+    lock_vctrl=$(awk -v v=$lock_vctrl -v e=$error -v s=$slope 'BEGIN { printf "%.5f", v - e / s }')
+    lock_run 2
+fi
+
+supply=$(awk '$1 == "supply" && $2 == "=" { print $3 }' "$dir/lock.log")
+[ -n "$supply" ] || { echo "line.sh: supply measure missing in lock.log" >&2; exit 1; }
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
 cat "$dir/figures.txt"
-
-# ---------------------------------------------------------------------------
-# Taps and power at 3.2 GHz
-# ---------------------------------------------------------------------------
-# The band whose mid-window span is nearest T/2, at the vctrl that the
-# sweep puts at T/2 (linear between the two points around it).
-
-read -r lock_band lock_fraction < <(awk -v half=$(awk -v t=$lock_period 'BEGIN { print t / 2 }') '
-    /^span_b[0-3]_v/ {
-        split($1, part, "_"); band = substr(part[2], 2); fraction = substr(part[3], 2) / 100
-        span[band, fraction] = $3
-    }
-    END {
-        best = 1e9
-        for (band = 0; band <= 3; band++) {
-            distance = span[band, 0.5] - half; if (distance < 0) distance = -distance
-            if (distance < best) { best = distance; chosen = band }
-        }
-        fraction = 0.5
-        for (f = 0.2; f < 0.75; f += 0.1) {
-            a = sprintf("%.1f", f); b = sprintf("%.1f", f + 0.1)
-            s1 = span[chosen, a + 0]; s2 = span[chosen, b + 0]
-            if ((s1 - half) * (s2 - half) <= 0 && s1 != s2) fraction = a + 0.1 * (s1 - half) / (s1 - s2)
-        }
-        printf "%d %.4f\n", chosen, fraction
-    }' "$dir/figures.txt")
-
-lock_deck $((lock_band >> 1)) $((lock_band & 1)) "$lock_fraction"
-run lock
-
-awk -v vdd=$vdd -v band=$lock_band -v fraction=$lock_fraction -v period=$lock_period '
-    $1 == "EDGE" && $3 == 1 { span = $5 - $4; if ($4 < 0 || $5 < 0) missing = 1 }
-    $1 == "TAP" { tap[$2] = $3; edge[$2] = $4; if ($3 < 0 || $4 < 0) missing = 1 }
-    $1 == "SUPPLY" { line_i = -$2; tap_i = -$3 }
-    END {
-        if (missing || line_i <= 0) { print "line.sh: tap or supply measure missing in lock.log" > "/dev/stderr"; exit 1 }
-        printf "lock_band = %d\n", band
-        printf "lock_vctrl = %.4f\n", fraction * vdd
-        printf "lock_span = %.4e\n", span
-        worst = 0; slowest = 0
-        for (k = 0; k < 8; k++) {
-            next_tap = (k + 1) % 8
-            spacing = tap[next_tap] - tap[k] + (next_tap == 0 ? period : 0)
-            printf "spacing_%d%d = %.4e\n", k, next_tap, spacing
-            error = spacing - period / 8
-            if (error < 0) error = -error
-            if (error > worst) worst = error
-            if (edge[k] > slowest) slowest = edge[k]
-        }
-        printf "spacing_error_max = %.4e\n", worst
-        printf "tap_edge_max = %.4e\n", slowest
-        printf "power_line_mw = %.4f\n", 1e3 * line_i * vdd
-        printf "power_taps_mw = %.4f\n", 1e3 * tap_i * vdd
-    }' "$dir/lock.log"
+echo "lock_band = $lock_band"
+echo "lock_vctrl = $lock_vctrl"
+echo "ramp_lag_s = $lag"
+cat "$dir/taps_figures.txt"
+awk -v i=$supply -v v=$vdd 'BEGIN { printf "power_line_mw = %.4f\n", -i * v * 1e3 }'
+awk '{ cpu += $2; points += $3; printf "cpu_%s_s = %s\n", $1, $2; printf "time_points_%s = %s\n", $1, $3 }
+     END { printf "cpu_total_s = %.1f\n", cpu; printf "time_points_total = %d\n", points }' "$dir/cpu.txt"
+echo "run folder: $dir"
+echo "source: schematic, corner $SIGNOFF_CORNER"
