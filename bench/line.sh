@@ -18,7 +18,7 @@ vdd=$SIGNOFF_VDD
 # from the uic start, then ramps up across the window, and every line input
 # edge gives one span. The span depends on the clock period by several
 # percent (bias ripple), so the clock is chirped with the ramp and keeps its
-# period near 2.25 spans, close to the lock condition of two. A band whose
+# period near 2.4 spans, close to the lock condition of two. A band whose
 # span passes 0.45 of its period is run again with a slower clock.
 #
 # The replica lags the ramp, so a ramped span belongs to a slightly lower
@@ -37,8 +37,8 @@ top=0.84
 judged=3
 
 # spans at the ends of the ramp at tt, seconds
-slow_spans=(175e-12 240e-12 290e-12 340e-12)
-fast_spans=(77e-12  104e-12 125e-12 145e-12)
+slow_spans=(180e-12 235e-12 305e-12 375e-12)
+fast_spans=(85e-12  112e-12 142e-12 170e-12)
 case ${SIGNOFF_PROCESS:-tt} in
     ss) scale=1.3 ;;
     ff) scale=0.8 ;;
@@ -135,8 +135,8 @@ pwl_clock() {
 
 band_deck() {
     local band=$1 factor=$2 step=$3 slow fast start stop
-    slow=$(awk -v s=${slow_spans[$band]} -v f=$factor 'BEGIN { printf "%.4e", 2.25 * s * f }')
-    fast=$(awk -v s=${fast_spans[$band]} -v f=$factor 'BEGIN { printf "%.4e", 2.25 * s * f }')
+    slow=$(awk -v s=${slow_spans[$band]} -v f=$factor 'BEGIN { printf "%.4e", 2.4 * s * f }')
+    fast=$(awk -v s=${fast_spans[$band]} -v f=$factor 'BEGIN { printf "%.4e", 2.4 * s * f }')
     chirp $slow $fast > "$dir/band$band.rise" 2> "$dir/band$band.ramp"
     read -r start stop < "$dir/band$band.ramp"
     common band$band "band $band, vctrl ramp, clock period $slow to $fast" $((band >> 1)) $((band & 1)) \
@@ -409,12 +409,19 @@ awk -v vdd=$vdd '
         printf "overlap_pct = %.2f\n", least
     }' "$dir/span.tsv" > "$dir/figures.txt"
 
-# The loop nulls the detector error, not the span error, so a second run
-# corrects vctrl by the detector error.
-if awk -v e=$error 'BEGIN { exit !(e > 0.5e-12 || e < -0.5e-12) }'; then
+# The loop nulls the detector error, not the span error, so vctrl is
+# corrected by the detector error, first with the ramp's slope and then with
+# the slope between the two held runs, until it is under 0.5 ps.
+for attempt in 2 3; do
+    awk -v e=$error 'BEGIN { exit !(e > 0.5e-12 || e < -0.5e-12) }' || break
+    previous_vctrl=$lock_vctrl
     lock_vctrl=$(awk -v v=$lock_vctrl -v e=$error -v s=$slope 'BEGIN { printf "%.5f", v - e / s }')
-    lock_run 2
-fi
+    previous_error=$error
+    lock_run $attempt
+    slope=$(awk -v v0=$previous_vctrl -v v1=$lock_vctrl -v e0=$previous_error -v e1=$error \
+        'BEGIN { printf "%.5e", (v1 == v0 || e1 == e0) ? 0 : (e1 - e0) / (v1 - v0) }')
+    awk -v s=$slope 'BEGIN { exit !(s < 0) }' || break
+done
 
 supply=$(awk '$1 == "supply" && $2 == "=" { print $3 }' "$dir/lock.log")
 [ -n "$supply" ] || { echo "line.sh: supply measure missing in lock.log" >&2; exit 1; }

@@ -6,10 +6,11 @@
 
 * Control input
 * vctrl drives one gate and nothing else. The input current rises faster
-* than linearly over the window, which offsets the 1/I law of the stage
-* delay and keeps the line gain within about 2.5:1 across a band.
-N1  in_d  vctrl tail  vss nmos_slvt l=20n  nfin=2  $ 0 to 55 uA over the window, about 1.9:1 band tuning inside the lock window
-N2  tail  en    vss   vss nmos_lvt  l=20n  nfin=8  $ 5 mV drop at full input current
+* than linearly over the window, which offsets part of the 1/I law of the
+* stage delay. The line gain still falls about 3.5:1 from the slow lock
+* threshold to the fast one at tt.
+N1  in_d  vctrl tail  vss nmos_slvt l=20n  nfin=2  $ 0 to about 45 uA over the window, 1.85:1 band tuning inside the lock window
+N2  tail  en    vss   vss nmos_lvt  l=20n  nfin=8  $ 35 mV drop at the fast end of the window, part of the input curve
 
 * Floor current
 * Keeps the line toggling with vctrl at the slow rail, so that the line never
