@@ -39,10 +39,11 @@ judged=3
 # spans at the ends of the ramp at tt, seconds
 slow_spans=(180e-12 235e-12 305e-12 375e-12)
 fast_spans=(85e-12  112e-12 142e-12 170e-12)
+# corner factors on the slow and the fast end
 case ${SIGNOFF_PROCESS:-tt} in
-    ss) scale=1.3 ;;
-    ff) scale=0.8 ;;
-    *)  scale=1.0 ;;
+    ss) slow_scale=1.3; fast_scale=1.5 ;;
+    ff) slow_scale=0.8; fast_scale=0.8 ;;
+    *)  slow_scale=1.0; fast_scale=1.0 ;;
 esac
 forced_band=${SIGNOFF_BAND:-}
 
@@ -130,13 +131,13 @@ pwl_clock() {
         }' "$1"
 }
 
-# band_deck BAND SCALE STEP writes bandN.sp, one vctrl ramp, and bandN.ramp
+# band_deck BAND FACTOR STEP writes bandN.sp, one vctrl ramp, and bandN.ramp
 # with the ramp's start and end
 
 band_deck() {
     local band=$1 factor=$2 step=$3 slow fast start stop
-    slow=$(awk -v s=${slow_spans[$band]} -v f=$factor 'BEGIN { printf "%.4e", 2.4 * s * f }')
-    fast=$(awk -v s=${fast_spans[$band]} -v f=$factor 'BEGIN { printf "%.4e", 2.4 * s * f }')
+    slow=$(awk -v s=${slow_spans[$band]} -v f=$factor -v c=$slow_scale 'BEGIN { printf "%.4e", 2.4 * s * f * c }')
+    fast=$(awk -v s=${fast_spans[$band]} -v f=$factor -v c=$fast_scale 'BEGIN { printf "%.4e", 2.4 * s * f * c }')
     chirp $slow $fast > "$dir/band$band.rise" 2> "$dir/band$band.ramp"
     read -r start stop < "$dir/band$band.ramp"
     common band$band "band $band, vctrl ramp, clock period $slow to $fast" $((band >> 1)) $((band & 1)) \
@@ -225,7 +226,7 @@ spans() {
 printf 'band\tvctrl_v\tspan_s\n' > "$dir/ramp.tsv"
 : > "$dir/cpu.txt"
 for band in 0 1 2 3; do
-    factor=$scale
+    factor=1
     for attempt in 1 2 3; do
         band_deck $band $factor 1p
         if ! ( cd "$dir" && simulate band$band band$band.txt ) 2> "$dir/band$band.fault"; then
