@@ -6,4 +6,12 @@ The first line bench run with stage 0 and the equal stage loads (tt, spans count
 
 ## Fix
 
-The replica's vctrl input device has two fins instead of one, and the stage's base load (two 6-fin gate capacitors between the outputs) is removed. A first attempt that also cut the floor current (floor device at l = 200n) gave band 0 a tuning of 2.65, with the line gain at the slow threshold about five times that at the fast one, and was dropped. With the floor as before, the four bands tune 1.83 to 1.85 at ff and about 1.85 at tt, and band 0's fast threshold is 83 ps at tt and 107 ps at ss. The line gain across a band now changes by about 5:1 between the two lock thresholds, against 2.5:1 over the old control window, so the pump setting must be chosen with the lock point in view.
+The replica's vctrl input device has two fins instead of one, and the stage's base load (two 6-fin gate capacitors between the outputs) is removed. A first attempt that also cut the floor current (floor device at l = 200n) gave band 0 a tuning of 2.65, with the line gain at the slow threshold about five times that at the fast one, and was dropped. With the floor as before, the line bench gives the figures below inside the lock window.
+
+| Corner | Band tuning | Band 0 at the fast threshold, ps | Overlap, lowest, % | Gain ratio across band 0 |
+|---|---|---|---|---|
+| tt | 1.84 to 1.85 | 86.7 | 57.5 | 3.7 |
+| ss | 1.69 to 1.71 | 112.6 | 34.2 | 3.5 |
+| ff | 1.88 to 1.91 | 70.3 | 72.2 | 2.7 |
+
+The line gain falls 3 to 4 times from the slow lock threshold to the fast one, against about 2.5 times over the old control window, so the loop's beta now spreads further across a band.
