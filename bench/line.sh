@@ -17,7 +17,7 @@ vdd=$SIGNOFF_VDD
 # band is one transient: vctrl sits at the slow end while the bias settles
 # from the uic start, then ramps up across the window, and every line input
 # edge gives one span. The span depends on the clock period by several
-# percent (bias ripple), so the clock is chirped with the ramp and keeps its
+# percent, so the clock is chirped with the ramp and keeps its
 # period near 2.4 spans, close to the lock condition of two. A band whose
 # span passes 0.45 of its period is run again with a slower clock.
 #
@@ -27,7 +27,7 @@ vdd=$SIGNOFF_VDD
 # shifted by it in proportion to its ramp rate before any figure is taken.
 # The same run gives the taps at lock and the power. Lock means what the
 # loop holds, line_fb and line_ref rising together, so the run is repeated
-# once at a corrected vctrl when they miss by more than 0.5 ps.
+# up to twice at a corrected vctrl while they miss by more than 0.5 ps.
 
 lock_period=312.5e-12
 settle=2.5e-9
@@ -39,12 +39,16 @@ judged=3
 # spans at the ends of the ramp at tt, seconds
 slow_spans=(180e-12 235e-12 305e-12 375e-12)
 fast_spans=(85e-12  112e-12 142e-12 170e-12)
+
 # corner factors on the slow and the fast end
 case ${SIGNOFF_PROCESS:-tt} in
     ss) slow_scale=1.3; fast_scale=1.5 ;;
     ff) slow_scale=0.8; fast_scale=0.8 ;;
     *)  slow_scale=1.0; fast_scale=1.0 ;;
 esac
+
+# band=N among the run's settings holds the lock run in band N, for the
+# drift runs at 0 and 100 C
 forced_band=${SIGNOFF_BAND:-}
 
 # ---------------------------------------------------------------------------
