@@ -2,7 +2,7 @@
 
 ## Cause
 
-With stage 0 and equal stage loads, the line bench at tt (band 1, 3.2 GHz, corrected to the vctrl where line_fb and line_ref rise together) gives stage delays of 40.2, 41.1 and 39.2 ps for stages 2 to 4 and 35.9 ps for stage 1. The two wrap spacings (tap 4 to 5 and tap 0 to 1) carry stage 1's delay and sit 3.2 ps short of T/8 (39.1 ps), and stage 3's spacing is 2.0 ps long. Before stage 0 was added the largest error was 4.7 ps at tt and 10.2 ps at ss. The wrap spacings now sit 2.5 ps short at ss (band 0) and 3.4 ps short at ff (band 3). The budget for the systematic part is 0.5 ps.
+With stage 0 and equal stage loads, the line bench at tt (band 1, 3.2 GHz, corrected to the vctrl where line_fb and line_ref rise together) gives stage delays of 40.2, 41.3 and 39.1 ps for stages 2 to 4 and 35.7 ps for stage 1. The two wrap spacings (tap 4 to 5 and tap 0 to 1) carry stage 1's delay and sit 3.3 ps short of T/8 (39.1 ps), and stage 3's spacing is 2.3 ps long. Before stage 0 was added the largest error was 4.7 ps at tt and 10.2 ps at ss. The wrap spacings now sit 2.5 ps short at ss (band 0) and 3.4 ps short at ff (band 3). The budget for the systematic part is 0.5 ps.
 
 Stage 1's input is stage 0's output, which has the same load as every other stage output, so the shortfall is not a load imbalance. Six variants of the dll level were run on the held 3.2 GHz deck, at the same vctrl, four at ff in band 3 and two at tt in band 1:
 
