@@ -24,6 +24,10 @@ $(KPMEAS): $(wildcard tools/*.cpp tools/*.hpp tools/tests/*.cpp tools/tests/*.hp
 
 test: tools
 	ctest --test-dir build/tools --output-on-failure
+	@mkdir -p build
+	@! bench/run.sh loop nokit 2> build/refused-corner.txt
+	@grep -qx 'corner.py: no corner nokit; the corners are .*' build/refused-corner.txt
+	@echo "bench/run.sh refuses an unknown corner"
 
 # ---------------------------------------------------------------------------
 # Benches

@@ -7,15 +7,29 @@
 # unchanged by hand, on the leaf files of spice/ in place of signoff's netlist.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
+
+fail() { echo "run.sh: $*" >&2; exit 1; }
+
+[ $# -ge 2 ] || fail "usage: bench/run.sh BENCH CORNER [name=value ...]"
 bench=$1
 corner=$2
 shift 2
-tag=$bench-$corner$(printf -- '-%s' "$@" | tr '=' '_')
-[ $# -gt 0 ] || tag=$bench-$corner
+[ -f "$root/bench/$bench.sh" ] || fail "no bench $bench in bench/"
+for setting in "$@"; do
+    [[ $setting =~ ^[a-z_]+=[^[:space:]]+$ ]] || fail "'$setting' is not a name=value setting"
+done
+
+tag=$bench-$corner
+[ $# -eq 0 ] || tag+=$(printf -- '-%s' "$@" | tr '=/' '__')
 dir=$root/build/run/$tag
 rm -rf "$dir"
 mkdir -p "$dir"
-eval "$(python3 "$root/bench/corner.py" "$corner" "$dir" "$@")"
+
+# corner header and environment
+# The exports are captured before eval, because a failing command inside
+# eval's argument would not stop the script.
+exports=$(python3 "$root/bench/corner.py" "$corner" "$dir" "$@") || { rm -rf "$dir"; exit 1; }
+eval "$exports"
 
 # leaf netlist
 levels=" dll lane_shifter lane kinphase "
