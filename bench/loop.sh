@@ -2,16 +2,6 @@
 # ---------------------------------------------------------------------------
 # loop.sh              closed DLL and one lane on transistors
 # ---------------------------------------------------------------------------
-# Reads SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR as signoff sets them
-# (bench/run.sh sets the same for hand runs) and prints the loop figures.
-#
-# Two runs. The lock run starts the DLL away from lock and judges 32 cycles
-# after the settling allowance. Its taps carry the 32 selectors of four
-# lanes, which is exactly the trunk load of the whole macro, but lane 0's
-# interpolators, registers, interleaver and divider are left out to halve
-# the CPU time. The hold run then starts the whole deck (DLL, lane 0
-# complete, lanes 1 to 3 as selectors) at the lock run's final vctrl, arms
-# the detector and judges ten more cycles, with power and lane figures.
 set -euo pipefail
 source "$(dirname "${BASH_SOURCE[0]}")/simulate.sh"
 
@@ -28,6 +18,7 @@ kpmeas=$root/build/tools/kpmeas
 # fast end with the detector idle. arm rises in the middle of cycle 6 and the
 # arming flop picks it up on the next in_n edge. The settling allowance is
 # 5/beta_min cycles with beta_min = 0.1, the least beta along the lock path.
+# The maximum time step is in ps (see the note on the loop bench's time step).
 
 period=312.5e-12
 case $SIGNOFF_CORNER in
@@ -39,6 +30,8 @@ band=${SIGNOFF_BAND:-$band}
 pump=${SIGNOFF_PUMP:-3}
 start=${SIGNOFF_START:-0.8}
 flip=${SIGNOFF_FLIP:-0}
+step=${SIGNOFF_STEP:-2}
+from=${SIGNOFF_FROM:-}
 beta_min=0.1
 judged=32
 held=10
@@ -80,10 +73,12 @@ selectors() {
 # ---------------------------------------------------------------------------
 # Deck
 # ---------------------------------------------------------------------------
-# deck NAME VCTRL ARM_CYCLE STOP_CYCLE JUDGE_CYCLE WITH_LANE
+# deck NAME INITIAL ARM_CYCLE STOP_CYCLE JUDGE_CYCLE WITH_LANE
+# INITIAL is the deck's initial-condition line, and an ARM_CYCLE of 0 holds
+# the detector armed from the start.
 
 deck() {
-    local name=$1 vctrl=$2 arm=$3 stop=$4 judge=$5 lane=$6
+    local name=$1 initial=$2 arm=$3 stop=$4 judge=$5 lane=$6
     cat > "$dir/$name.sp" <<DECK
 * kinphase closed loop, $name run, 3.2 GHz
 .include $SIGNOFF_HEADER
@@ -104,7 +99,11 @@ Rck_n  ck_n_src $ck_n 100
 * sequencer stand-in: reset release, arm
 Vpreset preset 0 0
 Vrst    rst_n  0 pwl(0 0 $(at 2) 0 $(at 2 20e-12) {vdd})
-Varm    arm    0 pwl(0 0 $(at $arm) 0 $(at $arm 20e-12) {vdd})
+$(if [ "$arm" = 0 ]; then
+    echo "Varm    arm    0 {vdd}"
+else
+    echo "Varm    arm    0 pwl(0 0 $(at $arm) 0 $(at $arm 20e-12) {vdd})"
+fi)
 
 * DLL
 Xdll ck_p ck_n tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
@@ -128,8 +127,8 @@ fi)
 * trunk wire, 24 fF plus 0.15 fF a lane
 $(for i in 0 1 2 3 4 5 6 7; do echo "Ctrunk$i tap$i 0 {24.6f*wire*cscale}"; done)
 
-.ic v(vctrl)=$vctrl
-.tran 0.5p $(at $stop) 0 2p uic
+$initial
+.tran 0.5p $(at $stop) 0 ${step}p uic
 .meas tran supply avg i(Vdd) from=$(at $judge) to=$(at $stop)
 .meas tran vctrl_end avg v(vctrl) from=$(at $((stop - 1))) to=$(at $stop)
 
@@ -137,6 +136,7 @@ $(for i in 0 1 2 3 4 5 6 7; do echo "Ctrunk$i tap$i 0 {24.6f*wire*cscale}"; done
 set wr_singlescale
 set wr_vecnames
 run
+wrnodev $name.ic
 wrdata $name.txt v(xdll.in_p) v(xdll.in_n) v(xdll.line_out) v(vctrl) $([ "$lane" = 1 ] && echo "v(out0) v(out1) v(out2) v(out3)")
 rusage all
 quit
@@ -157,47 +157,80 @@ judge() {
 # ---------------------------------------------------------------------------
 # Lock run
 # ---------------------------------------------------------------------------
+# Lane 0's interpolators, registers, interleaver and divider are left out to
+# halve the CPU time. The 32 selectors on the taps are the whole macro's
+# trunk load. The run stops on a whole cycle, so that its node voltages
+# (lock.ic) line up with the input clock's phase at the hold run's start.
 
-lock_stop=$((6 + settle + judged + 2))
-deck lock "{$start*vdd}" 5.5 $lock_stop $((lock_stop - judged - 1)) 0
-( cd "$dir" && simulate lock lock.txt )
-vctrl_locked=$(value "$dir/lock.log" vctrl_end)
-[ -n "$vctrl_locked" ] || { echo "loop.sh: the lock run's vctrl_end is missing" >&2; exit 1; }
-judge lock 5.5 $judged
+if [ -z "$from" ]; then
+    lock_stop=$((6 + settle + judged + 2))
+    deck lock ".ic v(vctrl)={$start*vdd}" 5.5 $lock_stop $((lock_stop - judged - 1)) 0
+    ( cd "$dir" && simulate lock lock.txt )
+    judge lock 5.5 $judged
+    state=$dir/lock.ic
+else
+    state=$(cd "$from" && pwd)/lock.ic
+fi
+[ -s "$state" ] || { echo "loop.sh: no lock run state in $state" >&2; exit 1; }
 
 # ---------------------------------------------------------------------------
 # Hold run
 # ---------------------------------------------------------------------------
+# The whole deck starts from the lock run's last node voltages with the
+# detector armed, so that the loop carries on where the lock run stopped.
+# Only lane 0's nodes start from zero. Its reset is released in cycle 2 and
+# the lane figures are taken from cycle 8.
 
-hold_stop=$((4 + 4 + held + 1))
-deck hold "$vctrl_locked" 3.5 $hold_stop $((hold_stop - held - 1)) 1
+hold_stop=$((8 + held + 1))
+deck hold ".include $state" 0 $hold_stop $((hold_stop - held - 1)) 1
 ( cd "$dir" && simulate hold hold.txt )
 supply=$(value "$dir/hold.log" supply)
 [ -n "$supply" ] || { echo "loop.sh: the hold run's supply current is missing" >&2; exit 1; }
-judge hold 3.5 $held
+judge hold 0 $held
 "$kpmeas" lane --waves "$dir/hold.txt" --out out0,out1,out2,out3 \
     --period $period --vdd "$SIGNOFF_VDD" --from "$(at $((hold_stop - held - 1)))" > "$dir/lane_figures.txt"
 
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
-# lock_error and static_error are the worse of the two runs.
+# Lock and static error come from the lock run alone. The hold run gives
+# power and the lane figures, and its drift shows whether its loop had
+# settled over the cycles that they are taken from.
 
-figure() { value "$dir/$1_figures.txt" "$2"; }
-worse() { awk -v a="$1" -v b="$2" 'BEGIN { printf "%.4f", (a > b ? a : b) }'; }
+figure() {
+    local number
+    number=$(value "$dir/$1_figures.txt" "$2")
+    [ -n "$number" ] || { echo "loop.sh: $2 is missing from the $1 run's figures" >&2; exit 1; }
+    echo "$number"
+}
 
-echo "start_error_ps = $(figure lock start_error_ps)"
-echo "lock_error_ps = $(worse "$(figure lock lock_error_ps)" "$(figure hold lock_error_ps)")"
-echo "static_error_ps = $(worse "$(figure lock static_error_ps)" "$(figure hold static_error_ps)")"
-sed 's/^/lock_run_/' "$dir/lock_figures.txt"
-grep -E '^(lock_error|static_error|mean_error|span)_ps|^compared_edges' "$dir/hold_figures.txt" | sed 's/^/hold_run_/'
+if [ -z "$from" ]; then
+    start_error=$(figure lock start_error_ps)
+    lock_error=$(figure lock lock_error_ps)
+    static_error=$(figure lock static_error_ps)
+    vctrl_locked=$(value "$dir/lock.log" vctrl_end)
+    echo "start_error_ps = $start_error"
+    echo "lock_error_ps = $lock_error"
+    echo "static_error_ps = $static_error"
+    sed 's/^/lock_run_/' "$dir/lock_figures.txt"
+    echo "vctrl_locked_v = $vctrl_locked"
+else
+    echo "hold run started from $state"
+fi
+drift=$(figure hold drift_ps)
+echo "hold_run_drift_ps = $drift"
+grep -E '^(start_error|lock_error|static_error|mean_error|span)_ps|^compared_edges' "$dir/hold_figures.txt" |
+    sed 's/^/hold_run_/'
+echo "hold_run_vctrl_v = $(value "$dir/hold.log" vctrl_end)"
 sed 's/^/lane_/' "$dir/lane_figures.txt"
 awk -v i="$supply" -v v="$SIGNOFF_VDD" 'BEGIN { printf "power_mw = %.4f\n", -i * v * 1e3 }'
-echo "vctrl_locked_v = $vctrl_locked"
 echo "band = $band"
 echo "pump_setting = $pump"
 echo "settle_allowance_cycles = $settle"
-for run in lock hold; do
+echo "max_step_ps = $step"
+runs=hold
+[ -n "$from" ] || runs="lock hold"
+for run in $runs; do
     echo "${run}_run_cpu_s = $(cat "$dir/$run.cpu")"
     echo "${run}_run_time_points = $(awk '/Transient timepoints/ { print $4 }' "$dir/$run.log")"
 done
