@@ -24,6 +24,15 @@ temp = float(overrides.pop("temp", corner["temp"]))
 params = {key: str(value) for key, value in corner["params"].items()} | overrides
 pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
 
+
+def number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
 folder.mkdir(parents=True, exist_ok=True)
 header = folder / "header.spice"
 header.write_text("\n".join([
@@ -32,7 +41,7 @@ header.write_text("\n".join([
     ".option seed=1",
     f".temp {temp:g}",
     f".param vdd={vdd:g}",
-    *(f".param {key}={value}" for key, value in params.items()),
+    *(f".param {key}={value}" for key, value in params.items() if number(value)),
 ]) + "\n")
 (folder / ".spiceinit").write_text("\n".join([
     "set num_threads=1",
