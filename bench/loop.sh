@@ -18,7 +18,9 @@ kpmeas=$root/build/tools/kpmeas
 # fast end with the detector idle. arm rises in the middle of cycle 6 and the
 # arming flop picks it up on the next in_n edge. The settling allowance is
 # 5/beta_min cycles with beta_min = 0.1, the least beta along the lock path.
-# The maximum time step is in ps (see the note on the loop bench's time step).
+# step is the maximum time step in ps. Against 1 ps, 2 ps moves the loop
+# figures by under 0.03 ps, and 4 ps aborts on a clock edge. from names an
+# earlier run's folder, whose lock run state then starts a hold run alone.
 
 period=312.5e-12
 case $SIGNOFF_CORNER in
@@ -136,7 +138,7 @@ $initial
 set wr_singlescale
 set wr_vecnames
 run
-wrnodev $name.ic
+$([ "$name" = lock ] && echo "wrnodev lock.ic")
 wrdata $name.txt v(xdll.in_p) v(xdll.in_n) v(xdll.line_out) v(vctrl) $([ "$lane" = 1 ] && echo "v(out0) v(out1) v(out2) v(out3)")
 rusage all
 quit
@@ -176,17 +178,35 @@ fi
 # ---------------------------------------------------------------------------
 # Hold run
 # ---------------------------------------------------------------------------
-# The whole deck starts from the lock run's last node voltages with the
-# detector armed, so that the loop carries on where the lock run stopped.
-# Only lane 0's nodes start from zero. Its reset is released in cycle 2 and
-# the lane figures are taken from cycle 8.
+# The whole deck starts from the lock run's last node voltages. uic starts
+# the models' internal nodes at zero, which ngspice will not set, so the
+# line's first edges come 20 to 75 ps late and take about five cycles to
+# recover. The detector is therefore armed in cycle 5.5. vctrl moves before
+# arming, through the first time point and a pump pulse as the line
+# recovers. A probe run up to the arming time measures that shift, and the
+# hold run starts vctrl back by it, so that the detector is armed at the lock
+# run's vctrl. Lane 0 starts from zero, its reset is released in cycle 2 and
+# its figures are taken from cycle 8.
 
+hold_arm=5.5
 hold_stop=$((8 + held + 1))
-deck hold ".include $state" 0 $hold_stop $((hold_stop - held - 1)) 1
+vctrl_state=$(awk '$1 == ".ic" && $2 == "v(vctrl)" { print $4 }' "$state")
+[ -n "$vctrl_state" ] || { echo "loop.sh: $state holds no vctrl" >&2; exit 1; }
+deck hold ".include $dir/hold_start.ic" $hold_arm $hold_stop $((hold_stop - held - 1)) 1
+
+# vctrl shift before arming
+cp "$state" "$dir/hold_start.ic"
+sed -e "s/^\.tran .*/.tran 0.5p $(at $hold_arm) 0 ${step}p uic/" -e '/^\.meas/d' \
+    -e 's/^wrdata .*/wrdata hold_probe.txt v(vctrl)/' "$dir/hold.sp" > "$dir/hold_probe.sp"
+( cd "$dir" && simulate hold_probe hold_probe.txt )
+vctrl_shift=$(awk 'NR > 1 { v = $2 } END { print v - start }' start="$vctrl_state" "$dir/hold_probe.txt")
+awk -v shift="$vctrl_shift" '$1 == ".ic" && $2 == "v(vctrl)" { $4 = sprintf("%.6f", $4 - shift) } { print }' \
+    "$state" > "$dir/hold_start.ic"
+
 ( cd "$dir" && simulate hold hold.txt )
 supply=$(value "$dir/hold.log" supply)
 [ -n "$supply" ] || { echo "loop.sh: the hold run's supply current is missing" >&2; exit 1; }
-judge hold 0 $held
+judge hold $hold_arm $held
 "$kpmeas" lane --waves "$dir/hold.txt" --out out0,out1,out2,out3 \
     --period $period --vdd "$SIGNOFF_VDD" --from "$(at $((hold_stop - held - 1)))" > "$dir/lane_figures.txt"
 
@@ -222,6 +242,7 @@ echo "hold_run_drift_ps = $drift"
 grep -E '^(start_error|lock_error|static_error|mean_error|span)_ps|^compared_edges' "$dir/hold_figures.txt" |
     sed 's/^/hold_run_/'
 echo "hold_run_vctrl_v = $(value "$dir/hold.log" vctrl_end)"
+awk -v shift="$vctrl_shift" 'BEGIN { printf "hold_run_start_shift_mv = %.3f\n", shift * 1e3 }'
 sed 's/^/lane_/' "$dir/lane_figures.txt"
 awk -v i="$supply" -v v="$SIGNOFF_VDD" 'BEGIN { printf "power_mw = %.4f\n", -i * v * 1e3 }'
 echo "band = $band"
