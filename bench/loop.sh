@@ -249,8 +249,8 @@ echo "band = $band"
 echo "pump_setting = $pump"
 echo "settle_allowance_cycles = $settle"
 echo "max_step_ps = $step"
-runs=hold
-[ -n "$from" ] || runs="lock hold"
+runs="hold_probe hold"
+[ -n "$from" ] || runs="lock $runs"
 for run in $runs; do
     echo "${run}_run_cpu_s = $(cat "$dir/$run.cpu")"
     echo "${run}_run_time_points = $(awk '/Transient timepoints/ { print $4 }' "$dir/$run.log")"
