@@ -12,6 +12,10 @@ The table lists the runs.
 | 2 ps | 3,211 | 373 | 3.143 ps | 72.764 ps | 83.448 ps | 72.766 ps | 83.513 ps | 0.18 ps |
 | 4 ps | aborted | 42 | | | | | | |
 
-Against 1 ps, the 2 ps run moved the static error by 0.003 ps and the spacings by 0.012 to 0.021 ps. The 4 ps run aborted 43 ps into the run with "timestep too small" on ck_p, the same failure that a 3 ps step met once on a clock edge at ck_p in the earlier deck. In that earlier study a 4 ps step also moved the settled span by 0.25 ps against 2 ps.
+Against 1 ps, the 2 ps run moved the static error by 0.003 ps and the spacings by 0.012 to 0.021 ps. The 4 ps run aborted 43 ps into the run with "timestep too small" on ck_p, the same failure that a 3 ps step met once on a clock edge at ck_p in an earlier deck.
+
+The whole bench was then run at tt with a 4 ps step. Its lock run completed in 8,124 time points and 284 CPU seconds (15,143 points and 471 seconds at 2 ps), but its static error was 3.291 ps against 3.104 ps at 2 ps, a move of 0.19 ps. Its hold run aborted on ck_p in the same way, 199 ps into the probe run before arming.
+
+The first 1 ps run failed while the deck was read, because corner.py wrote the folder setting of the study as a deck parameter. corner.py now writes only numeric settings as parameters.
 
 Fix: the loop bench keeps a 2 ps maximum step, which is the default of its step setting (`bench/run.sh loop tt step=1` runs it at 1 ps). The lock run itself was not run at 1 ps, so the 0.1 ps margin rests on the hold run, which holds the same line, detector and trunk load.
