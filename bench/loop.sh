@@ -16,7 +16,7 @@ kpmeas=$root/build/tools/kpmeas
 # 3.2 GHz. The band holds T/2 inside the control window at each corner, the
 # pump setting gives a beta near 0.2 there, and vctrl starts at the window's
 # fast end with the detector idle. arm rises in the middle of cycle 6 and the
-# arming flop picks it up on the next in_n edge. The settling allowance is
+# arming flop picks it up on the next reference edge. The settling allowance is
 # 5/beta_min cycles with beta_min = 0.1, the least beta along the lock path.
 # step is the maximum time step in ps. Against 1 ps, 2 ps moves the loop
 # figures by under 0.03 ps, and 4 ps aborts on a clock edge. from names an
