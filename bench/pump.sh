@@ -12,7 +12,9 @@ vdd=$SIGNOFF_VDD
 # Run plan
 # ---------------------------------------------------------------------------
 # DC: vctrl held by a source and swept from 0.1 to 0.9 of vdd in 0.01 vdd
-# steps, up alone and dn alone, for each of the four settings. Pulses:
+# steps, up alone and dn alone, for each of the four settings. Match is the
+# worst over the lock window (0.3 to 0.7 of vdd) and over the control window
+# (0.2 to 0.8), and the control window's points go to pump.tsv. Pulses:
 # up and dn together, 20 ps flat tops with 15 ps edges at 3.2 GHz, into
 # 140 fF starting from 0.3, 0.5 and 0.7 of vdd. Cycles 4 to 16 are judged,
 # after the dummy node and the bias have settled. Preset: vctrl from 0
@@ -198,26 +200,47 @@ def need(found, log, *names):
     return [found[name] for name in names]
 
 
-# steady currents, inside the window only
-low, high = 0.2 * vdd, 0.8 * vdd
+# steady currents over the control window, and the model's table
+windows = {"lock": (0.3, 0.7), "control": (0.2, 0.8)}
 mid_current = {}
+table = []
 for setting in range(4):
     up = sweep(f"pump_up_s{setting}.txt")
     dn = sweep(f"pump_dn_s{setting}.txt")
-    window = [(u[0], u[1], -d[1]) for u, d in zip(up, dn) if low - 1e-9 <= u[0] <= high + 1e-9]
-    middle = min(window, key=lambda row: abs(row[0] - vdd / 2))
+    rows = [(u[0], u[1], -d[1]) for u, d in zip(up, dn)]
+    if any(abs(u[0] - d[0]) > 1e-9 for u, d in zip(up, dn)):
+        fail(f"setting {setting}: up and dn sweeps are on different vctrl points")
+
+    def inside(window):
+        low, high = (fraction * vdd for fraction in windows[window])
+        chosen = [row for row in rows if low - 1e-6 <= row[0] <= high + 1e-6]
+        if len(chosen) < 2:
+            fail(f"setting {setting}: fewer than two points in the {window} window")
+        return chosen
+
+    middle = min(rows, key=lambda row: abs(row[0] - vdd / 2))
     iup, idn = middle[1], middle[2]
     if iup <= 0 or idn <= 0:
         fail(f"setting {setting}: pump current has the wrong sign (up {iup:.3e}, dn {idn:.3e})")
-    flat_up = max(abs(row[1] / iup - 1) for row in window) * 100
-    flat_dn = max(abs(row[2] / idn - 1) for row in window) * 100
-    match = max(abs(row[1] - row[2]) / (0.5 * (row[1] + row[2])) for row in window) * 100
+    control = inside("control")
+    flat_up = max(abs(row[1] / iup - 1) for row in control) * 100
+    flat_dn = max(abs(row[2] / idn - 1) for row in control) * 100
     mid_current[setting] = 0.5 * (iup + idn)
     print(f"iup_s{setting}_ua = {iup * 1e6:.3f}")
     print(f"idn_s{setting}_ua = {idn * 1e6:.3f}")
     print(f"iup_flat_s{setting}_pct = {flat_up:.2f}")
     print(f"idn_flat_s{setting}_pct = {flat_dn:.2f}")
-    print(f"match_s{setting}_pct = {match:.2f}")
+    for window in windows:
+        worst = max(inside(window), key=lambda row: abs(row[1] - row[2]) / (row[1] + row[2]))
+        match = (worst[1] - worst[2]) / (0.5 * (worst[1] + worst[2])) * 100
+        print(f"match_{window}_s{setting}_pct = {abs(match):.2f}")
+        print(f"match_{window}_s{setting}_at_v = {worst[0]:.4f}")
+    table += [(setting, *row) for row in control]
+
+with open("pump.tsv", "w") as f:
+    f.write("setting\tvctrl_v\ti_up_a\ti_dn_a\n")
+    for setting, vctrl, iup, idn in table:
+        f.write(f"{setting}\t{vctrl:.5f}\t{iup:.6e}\t{idn:.6e}\n")
 
 # drift with up and dn pulsing together
 cycles = judge_to - judge_from
