@@ -60,14 +60,49 @@ Cdummy      dummy vss {40f*cscale}
 * ---------------------------------------------------------------------------
 * Up-source bias
 * ---------------------------------------------------------------------------
-* A quarter-size copy of the sink feeds a quarter-size stacked pmos diode, so
-* the pmos source sees the same Vds as in the pump and up tracks dn.
+* A copy of the sink at three quarters of a quarter feeds a quarter-size
+* stacked pmos diode. The match servo below sinks the last quarter from the
+* diode's middle node, and moves it to put up equal to dn at any vctrl.
 
-Nbias_n     bias_n ibias vss  vss nmos_rvt  l=40n nfin=48  $ quarter of Nsrc_n
-Nbias_nc    vbp   ibias bias_n vss nmos_slvt l=40n nfin=48 $ quarter of Ncas_n
-Nbias_p     bias_p vbp  vdd   vdd pmos_rvt  l=40n nfin=96  $ quarter of Nsrc_p
-Nbias_pc    vbp   vbp   bias_p vdd pmos_slvt l=40n nfin=96 $ quarter of Ncas_p
-Cvbp        vbp   vss {20f*cscale}
+Nbias_n     bias_n ibias  vss    vss nmos_rvt  l=40n nfin=36  $ 3/4 of a quarter of Nsrc_n, the servo adds the rest
+Nbias_nc    vbp    ibias  bias_n vss nmos_slvt l=40n nfin=36  $ as Nbias_n
+Nbias_p     bias_p vbp    vdd    vdd pmos_rvt  l=40n nfin=96  $ quarter of Nsrc_p
+Nbias_pc    vbp    vbp    bias_p vdd pmos_slvt l=40n nfin=96  $ quarter of Ncas_p
+Cvbp        vbp    vss    {20f*cscale}
+
+* ---------------------------------------------------------------------------
+* Match servo
+* ---------------------------------------------------------------------------
+* At ss the sink and the source leave saturation at opposite ends of the
+* window, so no fixed copy holds up and dn together there. The replica is
+* a quarter-size pump path with both switches on, and Rsense ties its node
+* to vctrl. Any up/dn difference in the replica moves that node off vctrl,
+* and the pair steers part of its tail into or away from the pmos diode
+* until the difference is gone. The steering range is bounded by the tail
+* (a quarter of the diode current either way), so a start from zero or a
+* preset cannot run the bias far off, and the servo settles in about 10 ns.
+*
+* The replica's gates see vbp through Rfilt. Unfiltered, the kicks that the
+* pump's switching puts on vbp reached vctrl through the replica and added
+* about 0.04 fC of up charge a cycle at setting 3.
+
+Rfilt       vbp        vbp_rep {50k*rscale}
+Cfilt       vbp_rep    vss     {20f*cscale}
+Nrep_src_p  rep_src_p  vbp_rep vdd        vdd pmos_rvt  l=40n nfin=96 $ quarter of Nsrc_p
+Nrep_cas_p  rep_node_p vbp_rep rep_src_p  vdd pmos_slvt l=40n nfin=96 $ quarter of Ncas_p
+Nrep_sw_p   rep        vss     rep_node_p vdd pmos_slvt l=20n nfin=6  $ quarter of Nsw_up, held on
+Nrep_sw_n   rep        vdd     rep_node_n vss nmos_slvt l=20n nfin=5  $ quarter of Nsw_dn, held on
+Nrep_cas_n  rep_node_n ibias   rep_src_n  vss nmos_slvt l=40n nfin=48 $ quarter of Ncas_n
+Nrep_src_n  rep_src_n  ibias   vss        vss nmos_rvt  l=40n nfin=48 $ quarter of Nsrc_n
+Rsense      rep        vctrl   {1e6*rscale}
+
+* The pair sinks from bias_p, which sits near vdd, so it keeps its drain
+* voltage with vctrl at 0.8 of vdd. Its wide short slvt devices need little
+* Vgs, which leaves the tail 40 to 80 mV with vctrl at 0.2 of vdd.
+
+Nstr_a      bias_p     vctrl   str_t      vss nmos_slvt l=20n nfin=96 $ weak inversion, low Vgs for the low end of the window
+Nstr_b      vdd        rep     str_t      vss nmos_slvt l=20n nfin=96 $ matches Nstr_a
+Nstr_tail   str_t      ibias   vss        vss nmos_rvt  l=40n nfin=24 $ half of a quarter of the pump current
 
 * ---------------------------------------------------------------------------
 * Preset to minimum delay
@@ -81,20 +116,27 @@ Npre        vctrl preset_n vdd vdd  pmos_lvt  l=20n nfin=4 $ 170 fF from 0 to vd
 * Wire loads
 * ---------------------------------------------------------------------------
 
-Cw_up_n     up_n     vss {0.15f*wire*cscale}
-Cw_up_d     up_d     vss {0.15f*wire*cscale}
-Cw_dn_n     dn_n     vss {0.15f*wire*cscale}
-Cw_dn_d     dn_d     vss {0.15f*wire*cscale}
-Cw_src_p    src_p    vss {0.15f*wire*cscale}
-Cw_node_p   node_p   vss {0.15f*wire*cscale}
-Cw_src_n    src_n    vss {0.15f*wire*cscale}
-Cw_node_n   node_n   vss {0.15f*wire*cscale}
-Cw_dummy    dummy    vss {0.15f*wire*cscale}
-Cw_mirror   mirror   vss {0.15f*wire*cscale}
-Cw_tail     tail     vss {0.15f*wire*cscale}
-Cw_bias_n   bias_n   vss {0.15f*wire*cscale}
-Cw_bias_p   bias_p   vss {0.15f*wire*cscale}
-Cw_vbp      vbp      vss {0.15f*wire*cscale}
-Cw_preset_n preset_n vss {0.15f*wire*cscale}
+Cw_up_n       up_n        vss {0.15f*wire*cscale}
+Cw_up_d       up_d        vss {0.15f*wire*cscale}
+Cw_dn_n       dn_n        vss {0.15f*wire*cscale}
+Cw_dn_d       dn_d        vss {0.15f*wire*cscale}
+Cw_src_p      src_p       vss {0.15f*wire*cscale}
+Cw_node_p     node_p      vss {0.15f*wire*cscale}
+Cw_src_n      src_n       vss {0.15f*wire*cscale}
+Cw_node_n     node_n      vss {0.15f*wire*cscale}
+Cw_dummy      dummy       vss {0.15f*wire*cscale}
+Cw_mirror     mirror      vss {0.15f*wire*cscale}
+Cw_tail       tail        vss {0.15f*wire*cscale}
+Cw_bias_n     bias_n      vss {0.15f*wire*cscale}
+Cw_bias_p     bias_p      vss {0.15f*wire*cscale}
+Cw_vbp        vbp         vss {0.15f*wire*cscale}
+Cw_vbp_rep    vbp_rep     vss {0.15f*wire*cscale}
+Cw_rep_src_p  rep_src_p   vss {0.15f*wire*cscale}
+Cw_rep_node_p rep_node_p  vss {0.15f*wire*cscale}
+Cw_rep        rep         vss {0.15f*wire*cscale}
+Cw_rep_node_n rep_node_n  vss {0.15f*wire*cscale}
+Cw_rep_src_n  rep_src_n   vss {0.15f*wire*cscale}
+Cw_str_t      str_t       vss {0.15f*wire*cscale}
+Cw_preset_n   preset_n    vss {0.15f*wire*cscale}
 
 .ends dll_cp
