@@ -80,7 +80,7 @@ Cvbp        vbp    vss    {20f*cscale}
 * and the pair steers part of its tail into or away from the pmos diode
 * until the difference is gone. The steering range is bounded by the tail
 * (a quarter of the diode current either way), so a start from zero or a
-* preset cannot run the bias far off, and the servo settles in about 10 ns.
+* preset cannot run the bias far off, and the servo settles within 20 ns.
 *
 * The replica's gates see vbp through Rfilt. Unfiltered, the kicks that the
 * pump's switching puts on vbp reached vctrl through the replica and added
