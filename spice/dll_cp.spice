@@ -80,16 +80,10 @@ Cvbp        vbp    vss    {20f*cscale}
 * and the pair steers part of its tail into or away from the pmos diode
 * until the difference is gone. The steering range is bounded by the tail
 * (a quarter of the diode current either way), so a start from zero or a
-* preset cannot run the bias far off, and the servo settles within 20 ns.
-*
-* The replica's gates see vbp through Rfilt. Unfiltered, the kicks that the
-* pump's switching puts on vbp reached vctrl through the replica and added
-* about 0.04 fC of up charge a cycle at setting 3.
+* preset cannot run the bias far off, and the servo settles within 5 ns.
 
-Rfilt       vbp        vbp_rep {50k*rscale}
-Cfilt       vbp_rep    vss     {20f*cscale}
-Nrep_src_p  rep_src_p  vbp_rep vdd        vdd pmos_rvt  l=40n nfin=96 $ quarter of Nsrc_p
-Nrep_cas_p  rep_node_p vbp_rep rep_src_p  vdd pmos_slvt l=40n nfin=96 $ quarter of Ncas_p
+Nrep_src_p  rep_src_p  vbp     vdd        vdd pmos_rvt  l=40n nfin=96 $ quarter of Nsrc_p
+Nrep_cas_p  rep_node_p vbp     rep_src_p  vdd pmos_slvt l=40n nfin=96 $ quarter of Ncas_p
 Nrep_sw_p   rep        vss     rep_node_p vdd pmos_slvt l=20n nfin=6  $ quarter of Nsw_up, held on
 Nrep_sw_n   rep        vdd     rep_node_n vss nmos_slvt l=20n nfin=5  $ quarter of Nsw_dn, held on
 Nrep_cas_n  rep_node_n ibias   rep_src_n  vss nmos_slvt l=40n nfin=48 $ quarter of Ncas_n
@@ -130,7 +124,6 @@ Cw_tail       tail        vss {0.15f*wire*cscale}
 Cw_bias_n     bias_n      vss {0.15f*wire*cscale}
 Cw_bias_p     bias_p      vss {0.15f*wire*cscale}
 Cw_vbp        vbp         vss {0.15f*wire*cscale}
-Cw_vbp_rep    vbp_rep     vss {0.15f*wire*cscale}
 Cw_rep_src_p  rep_src_p   vss {0.15f*wire*cscale}
 Cw_rep_node_p rep_node_p  vss {0.15f*wire*cscale}
 Cw_rep        rep         vss {0.15f*wire*cscale}
