@@ -21,7 +21,9 @@ Larger devices lower the stack's saturation voltage only a little, and they load
 
 ## Fix
 
-A quarter-size replica of the pump path (source, cascode, both switches held on, cascode, sink) is tied to vctrl through 1 MΩ. The up-source copy now carries three quarters of its current, and an nmos pair sinks the rest from the middle node of the pmos diode. The pair compares the replica node with vctrl and steers its tail, which is half of a quarter of the pump current, so the bias can move at most a quarter either way and settles within about 20 ns after a start from zero or a preset (hand runs at tt, ss and ff, settings 0 and 3). The replica's gates see vbp through 50 kΩ and 20 fF. Without that filter, the kicks that the pump's switching puts on vbp reached vctrl through the replica and added about 0.04 fC of up charge a cycle at setting 3.
+A quarter-size replica of the pump path (source, cascode, both switches held on, cascode, sink) is tied to vctrl through 1 MΩ. The up-source copy now carries three quarters of its current, and an nmos pair sinks the rest from the middle node of the pmos diode. The pair compares the replica node with vctrl and steers its tail, which is half of a quarter of the pump current, so the bias can move at most a quarter either way. Hand runs at tt, ss and ff (settings 0 and 3) show the servo settling within about 5 ns after a vctrl step, a start from zero or a preset.
+
+A first version drove the replica's gates through a 50 kΩ and 20 fF filter, which had been needed with the amplifier servo to keep the pump's switching kicks on vbp out of vctrl. With the steering pair the filter made no difference to the pulsed drift (0.05 fC a cycle at setting 3 with it, 0.04 fC without), and it slowed the start from zero to about 15 ns, so it was removed.
 
 The table gives the pump bench at ss with the old and the new bias.
 
@@ -29,9 +31,11 @@ The table gives the pump bench at ss with the old and the new bias.
 |---|---|---|---|---|
 | 0 | 4.60 % | 0.84 % | 0.19 % | 3.5 %, 3.8 % |
 | 1 | 5.58 % | 1.18 % | 0.09 % | 4.4 %, 4.8 % |
-| 2 | 6.83 % | 1.90 % | 0.06 % | 5.3 %, 6.0 % |
-| 3 | 8.23 % | 2.97 % | 0.10 % | 6.3 %, 7.4 % |
+| 2 | 6.83 % | 1.90 % | 0.05 % | 5.3 %, 6.1 % |
+| 3 | 8.23 % | 2.98 % | 0.10 % | 6.3 %, 7.4 % |
 
 Near 0.8 of vdd at ss the pair runs short of gain, and the replica node sits up to 17 mV from vctrl, which is most of what remains at setting 3. The current through the 1 MΩ is then 17 nA, about 0.1 ps of static error at setting 3. The pump has 37 transistors, against the 30 that it was given. In the loop's lock run of about 900 transistors that costs about 1 % more CPU.
 
-The pulse offset at setting 0 is unchanged by this fix (−2.6 ps at tt, −1.2 ps at ss and −3.1 ps at ff in the middle of the window). Its cause is the switches' fixed charge, as in the design note "Pulse drift from the steering switches".
+Note that a start from zero (the loop bench's uic start) now lifts vctrl by about 16 mV at ss and 31 mV at tt in the first nanosecond, against 8 and 14 mV with the old bias, through the gate of the wide input device on vctrl.
+
+The pulse offset at setting 0 is unchanged by this fix (−2.4 ps at tt, −1.1 ps at ss and −2.8 ps at ff in the middle of the window). Its cause is the switches' fixed charge, as in the design note "Pulse drift from the steering switches".
