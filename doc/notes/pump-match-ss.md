@@ -36,6 +36,6 @@ The table gives the pump bench at ss with the old and the new bias.
 
 Near 0.8 of vdd at ss the pair runs short of gain, and the replica node sits up to 17 mV from vctrl, which is most of what remains at setting 3. The current through the 1 MΩ is then 17 nA, about 0.1 ps of static error at setting 3. The pump has 37 transistors, against the 30 that it was given. In the loop's lock run of about 900 transistors that costs about 1 % more CPU.
 
-Note that a start from zero (the loop bench's uic start) now lifts vctrl by about 16 mV at ss and 31 mV at tt in the first nanosecond, against 8 and 14 mV with the old bias, through the gate of the wide input device on vctrl.
+Note that a start from zero (the loop bench's uic start) now lifts vctrl by about 16 mV at ss and 31 mV at tt in the first nanosecond, against 8 and 14 mV with the old bias. Its path was not traced. The wide pair device whose gate is on vctrl is the likely one.
 
 The pulse offset at setting 0 is unchanged by this fix (−2.4 ps at tt, −1.1 ps at ss and −2.8 ps at ff in the middle of the window). Its cause is the switches' fixed charge, as in the design note "Pulse drift from the steering switches".
