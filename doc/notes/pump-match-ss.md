@@ -36,6 +36,13 @@ The table gives the pump bench at ss with the old and the new bias.
 
 Near 0.8 of vdd at ss the pair runs short of gain, and the replica node sits up to 17 mV from vctrl, which is most of what remains at setting 3. The current through the 1 MΩ is then 17 nA, about 0.1 ps of static error at setting 3. The pump has 37 transistors, against the 30 that it was given. In the loop's lock run of about 900 transistors that costs about 1 % more CPU.
 
-Note that a start from zero (the loop bench's uic start) now lifts vctrl by about 16 mV at ss and 31 mV at tt in the first nanosecond, against 8 and 14 mV with the old bias. Its path was not traced. The wide pair device whose gate is on vctrl is the likely one.
+Note that a start from zero (the loop bench's uic start) now lifts vctrl by about 16 mV at ss and 31 mV at tt in the first nanosecond, against 8 and 14 mV with the old bias. Its path was not traced. The wide pair device whose gate is on vctrl is the likely one. The loop bench's hold run starts from zero at the lock run's vctrl and judges only ten cycles, so it carries that step. With this pump the loop bench (`bench/run.sh loop`, schematic) gave the figures below.
+
+| Corner | Lock run static error | Lock run mean error | Hold run static error | Hold run largest error |
+|---|---|---|---|---|
+| tt | 3.18 ps | −3.07 ps | 4.11 ps | 5.73 ps |
+| ss | 5.44 ps | −5.31 ps | 6.91 ps | 8.25 ps |
+
+The lock runs settle where they did with the old bias (about −5.3 ps at ss), while the hold runs now read worse than the 3.46 and 6.30 ps that the old bias gave as the worse of the two runs.
 
 The pulse offset at setting 0 is unchanged by this fix (−2.4 ps at tt, −1.1 ps at ss and −2.8 ps at ff in the middle of the window). Its cause is the switches' fixed charge, as in the design note "Pulse drift from the steering switches".
