@@ -198,4 +198,58 @@ GainResult measure_gain(const Curves& spans, const Curves& currents, double cloo
     return result;
 }
 
+// ---------------------------------------------------------------------------
+// Held vctrl
+// ---------------------------------------------------------------------------
+
+double vctrl_for(const Curve& curve, double span, bool extend)
+{
+    const auto& x = curve.vctrl;
+    const auto& y = curve.value;
+    const std::size_t last = x.size() - 1;
+    for (std::size_t i = 0; i < last; ++i) {
+        const double low  = extend && i == 0 ? 2 * x[0] - x[1] : x[i];
+        const double high = extend && i + 1 == last ? 2 * x[last] - x[last - 1] : x[i + 1];
+        if (y[i] == y[i + 1])
+            continue;
+        const double vctrl = x[i] + (span - y[i]) * (x[i + 1] - x[i]) / (y[i + 1] - y[i]);
+        if (vctrl >= low && vctrl <= high)
+            return vctrl;
+    }
+    char text[96];
+    std::snprintf(text, sizeof text, "span %.3f ps is not reached from %g V to %g V", span * 1e12,
+                  extend ? 2 * x[0] - x[1] : x[0], extend ? 2 * x[last] - x[last - 1] : x[last]);
+    throw Fault(text);
+}
+
+HoldResult measure_hold(const Curves& spans, double span, long band, double mid)
+{
+    HoldResult result;
+    if (band >= 0) {
+        if (!spans.count(band))
+            throw Fault("no band " + std::to_string(band));
+        result.band = band;
+    } else {
+        double nearest = std::numeric_limits<double>::infinity();
+        for (const auto& [name, curve] : spans) {
+            if (mid < curve.vctrl.front() || mid > curve.vctrl.back())
+                continue;
+            const double distance = std::abs(interpolate(curve, mid) - span);
+            if (distance < nearest) {
+                nearest     = distance;
+                result.band = name;
+            }
+        }
+        if (!std::isfinite(nearest))
+            throw Fault("no band is sampled at " + volts(mid));
+    }
+
+    try {
+        result.vctrl = vctrl_for(spans.at(result.band), span, false);
+    } catch (const Fault& fault) {
+        throw Fault("band " + std::to_string(result.band) + ": " + fault.what());
+    }
+    return result;
+}
+
 }  // namespace kpmeas

@@ -64,4 +64,17 @@ struct GainResult {
 GainResult measure_gain(const Curves& spans, const Curves& currents, double cloop, double lock_low,
                         double lock_high);
 
+// The vctrl at which a curve reaches a span, linear between its two
+// neighbouring points. With extend, the end segments also reach one segment
+// length past the sampled range.
+double vctrl_for(const Curve& curve, double span, bool extend);
+
+struct HoldResult {
+    long   band  = 0;
+    double vctrl = 0.0;
+};
+
+// A band below 0 picks the band whose span at mid is nearest the target.
+HoldResult measure_hold(const Curves& spans, double span, long band, double mid);
+
 }  // namespace kpmeas

@@ -29,6 +29,13 @@ const char* const usage_text =
     "       kpmeas lane   --waves FILE --out COLUMN,COLUMN,COLUMN,COLUMN\n"
     "                     --period S --vdd V --from S\n"
     "       kpmeas span   --waves FILE --in COLUMN --out COLUMN --vdd V --from S\n"
+    "                     [--to S]\n"
+    "       kpmeas ramp   --waves FILE --in COLUMN --out COLUMN --vctrl COLUMN\n"
+    "                     --vdd V --from S --to S --band N [--lag PS] [--share X]\n"
+    "       kpmeas lag    --waves FILE --in COLUMN --out COLUMN --vctrl COLUMN\n"
+    "                     --vdd V --from S --to S --held-vctrl V --held-span PS\n"
+    "       kpmeas hold   --table FILE --span PS [--error PS] (--band N | --mid V)\n"
+    "       kpmeas drift  --cold FILE --hot FILE --span PS"
     "       kpmeas taps   --waves FILE --taps COLUMN,...,COLUMN --period S --vdd V\n"
     "                     --from S\n"
     "       kpmeas bands  --table FILE --lock-low V --lock-high V\n"
@@ -60,9 +67,26 @@ const char* const usage_text =
     "lane   Four outputs that rise in order a quarter period apart. Only whole\n"
     "       cycles after --from are used, each anchored on a rise of the first\n"
     "       output, and at least two are needed.\n"
-    "span   The delay from each rising in edge after --from to the next rising\n"
-    "       out edge, as its mean (span_ps), its spread from least to most\n"
-    "       (span_spread_ps) and the count of edges used, at least two.\n"
+    "span   The delay from each rising in edge after --from (and up to --to) to\n"
+    "       the next rising out edge, as its mean (span_ps), its spread from least\n"
+    "       to most (span_spread_ps) and the count of edges used, at least two.\n"
+    "ramp   Prints the table band, vctrl_v, span_s of a line whose vctrl is\n"
+    "       ramped. Each rising in edge that has a later one gives the delay to\n"
+    "       the next rising out edge, kept when its middle lies from --from to\n"
+    "       --to, with vctrl read at that middle less --lag (default 0). A span\n"
+    "       above --share (default 0.45) of its in period ends with status 3.\n"
+    "       At least two spans.\n"
+    "lag    The ramp's spans with no lag, interpolated linearly in time to the\n"
+    "       span that a run held at --held-vctrl gave. lag_ps is that time less\n"
+    "       the first rise of vctrl through --held-vctrl after --from.\n"
+    "hold   The vctrl at which a band of a span table reaches --span less\n"
+    "       --error (default 0), linear between its neighbouring points. With\n"
+    "       --mid the band is the one whose span at that vctrl is nearest the\n"
+    "       target. Prints hold_band and hold_vctrl_v.\n"
+    "drift  Two tables with columns vctrl_v and span_s, taken at a cold and a\n"
+    "       hot temperature, span falling as vctrl rises. The vctrl that gives\n"
+    "       --span in each is found linearly, and may lie up to one segment\n"
+    "       past either end. vctrl_drift_mv is hot less cold.\n"
     "taps   Eight taps, tap k lagging tap 0 by k/8 of the period. A cycle runs\n"
     "       from a rise of tap 0 after --from to its next rise, and only whole\n"
     "       cycles count, at least two. spacing_error_K_ps is the mean time from\n"
@@ -87,7 +111,8 @@ const char* const usage_text =
     "edges  Lists the rising crossings of one column, or the falling ones.\n"
     "\n"
     "Exit status is 0 when the figures are printed, 1 on a fault in the table or\n"
-    "the measurement, and 2 on a bad call. No figure is printed after a fault.\n";
+    "the measurement, 2 on a bad call and 3 on a long ramp span. No figure is\n"
+    "printed after a fault.\n";
 
 class Usage : public std::runtime_error {
 public:
@@ -280,12 +305,15 @@ void lane(const Options& options, std::ostream& out)
 void span(const Options& options, std::ostream& out)
 {
     const double from      = options.number("from");
+    const double to        = options.values.count("to") ? options.number("to") : std::numeric_limits<double>::infinity();
     const double threshold = options.positive("vdd") / 2;
+    if (!(to > from))
+        throw Usage("--to must be after --from");
 
     const Waves waves = read_waves(options.text("waves"));
     const auto input  = edges_of(waves, options.text("in"), threshold, Slope::rising);
     const auto output = edges_of(waves, options.text("out"), threshold, Slope::rising);
-    const SpanResult result = in_file(waves.path, [&] { return measure_span(input, output, from); });
+    const SpanResult result = in_file(waves.path, [&] { return measure_span(input, output, from, to); });
 
     figure(out, "span_ps", result.mean * 1e12);
     figure(out, "span_spread_ps", result.spread * 1e12);
@@ -387,6 +415,120 @@ void gain(const Options& options, std::ostream& out)
     }
 }
 
+// ---------------------------------------------------------------------------
+// Ramp, lag and held vctrl
+// ---------------------------------------------------------------------------
+
+class LongSpan : public Fault {
+public:
+    using Fault::Fault;
+};
+
+std::vector<RampSpan> ramp_spans(const Options& options, const Waves& waves, double lag)
+{
+    const double from      = options.number("from");
+    const double to        = options.number("to");
+    const double threshold = options.positive("vdd") / 2;
+    if (!(to > from))
+        throw Usage("--to must be after --from");
+
+    const auto input  = edges_of(waves, options.text("in"), threshold, Slope::rising);
+    const auto output = edges_of(waves, options.text("out"), threshold, Slope::rising);
+    const auto& vctrl = waves.column(options.text("vctrl"));
+    return in_file(waves.path, [&] { return measure_ramp(input, output, waves.time(), vctrl, from, to, lag); });
+}
+
+long whole(const Options& options, const std::string& key)
+{
+    const double value = options.number(key);
+    if (value != std::floor(value) || value < 0 || value > 1e6)
+        throw Usage("--" + key + " takes a whole number from 0");
+    return static_cast<long>(value);
+}
+
+void ramp(const Options& options, std::ostream& out)
+{
+    const long band    = whole(options, "band");
+    const double lag   = options.values.count("lag") ? options.number("lag") * 1e-12 : 0.0;
+    const double share = options.values.count("share") ? options.positive("share") : 0.45;
+
+    const Waves waves = read_waves(options.text("waves"));
+    const auto spans = ramp_spans(options, waves, lag);
+
+    out << "band\tvctrl_v\tspan_s\n";
+    for (const auto& point : spans) {
+        if (point.span > share * point.period) {
+            char text[160];
+            std::snprintf(text, sizeof text, ": span %.3f ps at %.5f V passes %g of its clock period %.3f ps",
+                          point.span * 1e12, point.vctrl, share, point.period * 1e12);
+            throw LongSpan(waves.path + text);
+        }
+        char text[64];
+        std::snprintf(text, sizeof text, "%ld\t%.6f\t%.6e\n", band, point.vctrl, point.span);
+        out << text;
+    }
+}
+
+void lag(const Options& options, std::ostream& out)
+{
+    const double held_vctrl = options.number("held-vctrl");
+    const double held_span  = options.positive("held-span") * 1e-12;
+
+    const Waves waves = read_waves(options.text("waves"));
+    const auto spans = ramp_spans(options, waves, 0.0);
+    const auto& vctrl = waves.column(options.text("vctrl"));
+    const double result = in_file(waves.path, [&] {
+        return measure_lag(spans, waves.time(), vctrl, held_vctrl, held_span, options.number("from"));
+    });
+    figure(out, "lag_ps", result * 1e12, 3);
+}
+
+void hold(const Options& options, std::ostream& out)
+{
+    const bool banded = options.values.count("band"), mid = options.values.count("mid");
+    if (banded == mid)
+        throw Usage("hold takes either --band or --mid");
+    const long band    = banded ? whole(options, "band") : -1;
+    const double error = options.values.count("error") ? options.number("error") : 0.0;
+    const double span  = (options.positive("span") - error) * 1e-12;
+    if (!(span > 0))
+        throw Usage("--span less --error must be positive");
+
+    const std::string path = options.text("table");
+    const Curves spans = span_curves(path);
+    const HoldResult result =
+        in_file(path, [&] { return measure_hold(spans, span, band, mid ? options.number("mid") : 0.0); });
+
+    count(out, "hold_band", static_cast<std::size_t>(result.band));
+    figure(out, "hold_vctrl_v", result.vctrl, 5);
+}
+
+Curve held_curve(const std::string& path)
+{
+    const Table table = read_table(path);
+    const std::vector<double> key(table.rows(), 0.0);
+    Table keyed = table;
+    keyed.names.push_back("held");
+    keyed.columns.push_back(key);
+    Curves curves = group_curves(keyed, "held", table.column("span_s"));
+    check_spans(curves, path);
+    return curves.at(0);
+}
+
+void drift(const Options& options, std::ostream& out)
+{
+    const double span = options.positive("span") * 1e-12;
+    const std::string cold_path = options.text("cold"), hot_path = options.text("hot");
+    const Curve cold_curve = held_curve(cold_path);
+    const Curve hot_curve  = held_curve(hot_path);
+    const double cold = in_file(cold_path, [&] { return vctrl_for(cold_curve, span, true); });
+    const double hot  = in_file(hot_path, [&] { return vctrl_for(hot_curve, span, true); });
+
+    figure(out, "vctrl_cold_v", cold, 5);
+    figure(out, "vctrl_hot_v", hot, 5);
+    figure(out, "vctrl_drift_mv", (hot - cold) * 1e3, 2);
+}
+
 void spread(const Options& options, std::ostream& out)
 {
     const Table table = read_table(options.text("table"));
@@ -457,7 +599,17 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
         else if (command == "lane")
             lane(parse(arguments, {"waves", "out", "period", "vdd", "from"}, {}, false), figures);
         else if (command == "span")
-            span(parse(arguments, {"waves", "in", "out", "vdd", "from"}, {}, false), figures);
+            span(parse(arguments, {"waves", "in", "out", "vdd", "from"}, {"to"}, false), figures);
+        else if (command == "ramp")
+            ramp(parse(arguments, {"waves", "in", "out", "vctrl", "vdd", "from", "to", "band"}, {"lag", "share"},
+                       false), figures);
+        else if (command == "lag")
+            lag(parse(arguments, {"waves", "in", "out", "vctrl", "vdd", "from", "to", "held-vctrl", "held-span"}, {},
+                      false), figures);
+        else if (command == "hold")
+            hold(parse(arguments, {"table", "span"}, {"error", "band", "mid"}, false), figures);
+        else if (command == "drift")
+            drift(parse(arguments, {"cold", "hot", "span"}, {}, false), figures);
         else if (command == "taps")
             taps(parse(arguments, {"waves", "taps", "period", "vdd", "from"}, {}, false), figures);
         else if (command == "bands")
@@ -473,6 +625,9 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
     } catch (const Usage& usage) {
         err << "kpmeas: " << usage.what() << "\n\n" << usage_text;
         return status_usage;
+    } catch (const LongSpan& fault) {
+        err << "kpmeas: " << fault.what() << "\n";
+        return status_long_span;
     } catch (const Fault& fault) {
         err << "kpmeas: " << fault.what() << "\n";
         return status_fault;

@@ -28,11 +28,14 @@ std::string picoseconds(double seconds)
 // Span
 // ---------------------------------------------------------------------------
 
-SpanResult measure_span(const std::vector<double>& input, const std::vector<double>& output, double from)
+SpanResult measure_span(const std::vector<double>& input, const std::vector<double>& output, double from,
+                        double to)
 {
     SpanResult result;
     double sum = 0.0, shortest = 0.0, longest = 0.0;
     for (double edge : after(input, from)) {
+        if (edge > to)
+            break;
         const std::size_t next = first_after(output, edge);
         if (next == output.size())
             break;
@@ -48,6 +51,76 @@ SpanResult measure_span(const std::vector<double>& input, const std::vector<doub
     result.mean   = sum / static_cast<double>(result.edges);
     result.spread = longest - shortest;
     return result;
+}
+
+// ---------------------------------------------------------------------------
+// Ramped line
+// ---------------------------------------------------------------------------
+
+namespace {
+
+double value_at(const std::vector<double>& time, const std::vector<double>& value, double when)
+{
+    if (time.empty() || when < time.front() || when > time.back())
+        throw Fault("vctrl is not sampled at " + picoseconds(when));
+    const std::size_t high = static_cast<std::size_t>(std::lower_bound(time.begin(), time.end(), when) -
+                                                      time.begin());
+    if (time[high] == when || high == 0)
+        return value[high];
+    const std::size_t low = high - 1;
+    return value[low] + (value[high] - value[low]) * (when - time[low]) / (time[high] - time[low]);
+}
+
+}  // namespace
+
+std::vector<RampSpan> measure_ramp(const std::vector<double>& input, const std::vector<double>& output,
+                                   const std::vector<double>& time, const std::vector<double>& vctrl,
+                                   double from, double to, double lag)
+{
+    std::vector<RampSpan> spans;
+    for (std::size_t i = 0; i + 1 < input.size(); ++i) {
+        const std::size_t next = first_after(output, input[i]);
+        if (next == output.size())
+            break;
+        RampSpan point;
+        point.span   = output[next] - input[i];
+        point.middle = input[i] + point.span / 2;
+        point.period = input[i + 1] - input[i];
+        if (point.middle < from)
+            continue;
+        if (point.middle > to)
+            break;
+        point.vctrl = value_at(time, vctrl, point.middle - lag);
+        spans.push_back(point);
+    }
+    if (spans.size() < 2)
+        throw Fault("too few ramp spans between the start and the end (" + std::to_string(spans.size()) +
+                    ", need 2)");
+    return spans;
+}
+
+double measure_lag(const std::vector<RampSpan>& spans, const std::vector<double>& time,
+                   const std::vector<double>& vctrl, double held_vctrl, double held_span, double from)
+{
+    double ramped = -1.0;
+    for (std::size_t i = 0; i + 1 < spans.size() && ramped < 0; ++i) {
+        const RampSpan& a = spans[i];
+        const RampSpan& b = spans[i + 1];
+        if ((a.span - held_span) * (b.span - held_span) > 0 || a.span == b.span)
+            continue;
+        ramped = a.middle + (b.middle - a.middle) * (held_span - a.span) / (b.span - a.span);
+    }
+    if (ramped < 0)
+        throw Fault("held span " + picoseconds(held_span) + " is outside the ramp's spans (" +
+                    picoseconds(spans.back().span) + " to " + picoseconds(spans.front().span) + ")");
+
+    const auto level = after(crossings(time, vctrl, held_vctrl, Slope::rising), from);
+    if (level.empty()) {
+        char text[48];
+        std::snprintf(text, sizeof text, "vctrl never rises through %g V", held_vctrl);
+        throw Fault(text);
+    }
+    return ramped - level.front();
 }
 
 // ---------------------------------------------------------------------------

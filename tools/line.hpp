@@ -15,8 +15,32 @@ struct SpanResult {
     std::size_t edges  = 0;
 };
 
-// Rising edges only, in seconds.
-SpanResult measure_span(const std::vector<double>& input, const std::vector<double>& output, double from);
+// Rising edges only, in seconds. Input edges from --from up to --to count.
+SpanResult measure_span(const std::vector<double>& input, const std::vector<double>& output, double from,
+                        double to);
+
+// ---------------------------------------------------------------------------
+// Ramped line
+// ---------------------------------------------------------------------------
+
+struct RampSpan {
+    double middle = 0.0;
+    double vctrl  = 0.0;
+    double span   = 0.0;
+    double period = 0.0;
+};
+
+// One span for each input rise with a later input rise and an output rise
+// after it, kept when its middle lies from `from` to `to`. vctrl is read at
+// the middle less the lag, because the replica trails the ramp.
+std::vector<RampSpan> measure_ramp(const std::vector<double>& input, const std::vector<double>& output,
+                                   const std::vector<double>& time, const std::vector<double>& vctrl,
+                                   double from, double to, double lag);
+
+// Time by which the line trails the ramp: when the ramped span equals the
+// held span, less when vctrl rises through the held level.
+double measure_lag(const std::vector<RampSpan>& spans, const std::vector<double>& time,
+                   const std::vector<double>& vctrl, double held_vctrl, double held_span, double from);
 
 // Pair k runs from tap k to tap k+1, and pair 7 ends on the next tap 0 rise.
 struct TapsResult {
