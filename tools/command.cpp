@@ -40,7 +40,7 @@ const char* const usage_text =
     "                     --from S\n"
     "       kpmeas bands  --table FILE --lock-low V --lock-high V\n"
     "       kpmeas gain   --table FILE --pump FILE --cloop F\n"
-    "                     [--lock-low V --lock-high V]\n"
+    "                     [--lock-low V --lock-high V] [--beta-low X --beta-high X]\n"
     "       kpmeas spread --table FILE\n"
     "       kpmeas edges  --waves FILE --signal COLUMN --vdd V [--fall]\n"
     "\n"
@@ -103,7 +103,11 @@ const char* const usage_text =
     "       point without one). The pump table has columns setting, vctrl_v,\n"
     "       i_up_a and i_dn_a. Icp is the mean of the up and down magnitudes,\n"
     "       interpolated linearly, and the span slope runs between the point's\n"
-    "       neighbours, or to its one neighbour at the end of a curve.\n"
+    "       neighbours, or to its one neighbour at the end of a curve. With\n"
+    "       --beta-low and --beta-high, a setting whose beta stays inside them\n"
+    "       across a band prints 1 under beta_band_N_setting_S_inside, else 0,\n"
+    "       each band counts its own (beta_band_N_settings_inside), and\n"
+    "       beta_bands_without_setting counts the bands with none.\n"
     "spread Columns seed and e0 to e7, the eight spacing errors of one seed a row\n"
     "       in seconds. spacing_3sigma_ps is the largest |mean| + 3 sigma of the\n"
     "       eight (sigma with n - 1), and spacing_3sigma_pair names its pair. At\n"
@@ -403,15 +407,37 @@ void gain(const Options& options, std::ostream& out)
         current[row] = (std::abs(up[row]) + std::abs(down[row])) / 2;
     const Curves currents = group_curves(pump, "setting", current);
 
+    const bool low = options.values.count("beta-low"), high = options.values.count("beta-high");
+    if (low != high)
+        throw Usage("--beta-low and --beta-high go together");
+    const double beta_low  = low ? options.positive("beta-low") : 0.0;
+    const double beta_high = high ? options.positive("beta-high") : 0.0;
+    if (low && !(beta_low < beta_high))
+        throw Usage("--beta-low must be below --beta-high");
+
     const GainResult result = in_file(path + " and " + pump.path,
                                       [&] { return measure_gain(spans, currents, cloop, window.low, window.high); });
 
     figure(out, "beta_min", result.beta_min);
     figure(out, "beta_max", result.beta_max);
+    std::map<long, std::size_t> inside;
     for (const auto& [key, range] : result.ranges) {
         const std::string name = "beta_band_" + std::to_string(key.first) + "_setting_" + std::to_string(key.second);
         figure(out, name + "_min", range.min);
         figure(out, name + "_max", range.max);
+        if (!low)
+            continue;
+        const bool held = range.min >= beta_low && range.max <= beta_high;
+        count(out, name + "_inside", held ? 1 : 0);
+        inside[key.first] += held ? 1 : 0;
+    }
+    if (low) {
+        std::size_t without = 0;
+        for (const auto& [band, settings] : inside) {
+            count(out, "beta_band_" + std::to_string(band) + "_settings_inside", settings);
+            without += settings == 0 ? 1 : 0;
+        }
+        count(out, "beta_bands_without_setting", without);
     }
 }
 
@@ -615,7 +641,8 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
         else if (command == "bands")
             bands(parse(arguments, {"table", "lock-low", "lock-high"}, {}, false), figures);
         else if (command == "gain")
-            gain(parse(arguments, {"table", "pump", "cloop"}, {"lock-low", "lock-high"}, false), figures);
+            gain(parse(arguments, {"table", "pump", "cloop"}, {"lock-low", "lock-high", "beta-low", "beta-high"}, false),
+                 figures);
         else if (command == "spread")
             spread(parse(arguments, {"table"}, {}, false), figures);
         else if (command == "edges")

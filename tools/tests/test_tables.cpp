@@ -294,6 +294,52 @@ TEST_CASE(gain_whole_curve)
     check_near(result.figure("beta_band_0_setting_3_max"), 25.6 * 219e-4, 1e-4, "beta_band_0_setting_3_max");
 }
 
+// Between 0.05 and 0.5 both settings hold the curved band and only setting 1
+// the straight one, whose setting 3 reaches 0.57.
+TEST_CASE(gain_inside)
+{
+    const std::string spans = write_spans("spans.txt", {curved, straight}), pump = write_pump("pump.txt");
+    auto inside = [&](const std::string& spans_path, const char* low, const char* high) {
+        const auto result = run_kpmeas({"gain", "--table", spans_path, "--pump", pump, "--cloop", "10e-15",
+                                        "--lock-low", "0.21", "--lock-high", "0.49", "--beta-low", low,
+                                        "--beta-high", high});
+        check(result.status == 0, "gain failed: " + result.err);
+        return result;
+    };
+
+    const auto wide = inside(spans, "0.05", "0.5");
+    check_near(wide.figure("beta_band_0_setting_1_inside"), 1, 0, "band 0 setting 1");
+    check_near(wide.figure("beta_band_0_setting_3_inside"), 1, 0, "band 0 setting 3");
+    check_near(wide.figure("beta_band_1_setting_1_inside"), 1, 0, "band 1 setting 1");
+    check_near(wide.figure("beta_band_1_setting_3_inside"), 0, 0, "band 1 setting 3");
+    check_near(wide.figure("beta_band_0_settings_inside"), 2, 0, "band 0 settings");
+    check_near(wide.figure("beta_band_1_settings_inside"), 1, 0, "band 1 settings");
+    check_near(wide.figure("beta_bands_without_setting"), 0, 0, "bands without a setting");
+
+    const auto swapped = inside(write_spans("swapped.txt", {straight, curved}), "0.05", "0.5");
+    check_near(swapped.figure("beta_band_0_setting_3_inside"), 0, 0, "swapped band 0 setting 3");
+    check_near(swapped.figure("beta_band_1_settings_inside"), 2, 0, "swapped band 1 settings");
+
+    // a floor of 0.2 drops the curved band's setting 1 (0.122)
+    const auto floor = inside(spans, "0.2", "0.5");
+    check_near(floor.figure("beta_band_0_setting_1_inside"), 0, 0, "floor band 0 setting 1");
+    check_near(floor.figure("beta_band_0_settings_inside"), 1, 0, "floor band 0 settings");
+
+    // at 0.25 no setting holds either band
+    const auto none = inside(spans, "0.25", "0.5");
+    check_near(none.figure("beta_band_0_settings_inside"), 0, 0, "band 0 settings");
+    check_near(none.figure("beta_band_1_settings_inside"), 0, 0, "band 1 settings");
+    check_near(none.figure("beta_bands_without_setting"), 2, 0, "bands without a setting");
+
+    expect_fault(run_kpmeas({"gain", "--table", spans, "--pump", pump, "--cloop", "10e-15", "--beta-low", "0.05"}),
+                 2, "--beta-low and --beta-high go together");
+    expect_fault(run_kpmeas({"gain", "--table", spans, "--pump", pump, "--cloop", "10e-15", "--beta-low", "0.5",
+                             "--beta-high", "0.05"}),
+                 2, "--beta-low must be below --beta-high");
+    check(!wide.figures.empty() && !run_gain(spans, pump).figures.count("beta_bands_without_setting"),
+          "without --beta-low no setting is judged");
+}
+
 TEST_CASE(fault_gain)
 {
     const std::string spans = write_spans("spans.txt", {curved, straight});
