@@ -35,7 +35,7 @@ const char* const usage_text =
     "       kpmeas lag    --waves FILE --in COLUMN --out COLUMN --vctrl COLUMN\n"
     "                     --vdd V --from S --to S --held-vctrl V --held-span PS\n"
     "       kpmeas hold   --table FILE --span PS [--error PS] (--band N | --mid V)\n"
-    "       kpmeas drift  --cold FILE --hot FILE --span PS"
+    "       kpmeas drift  --cold FILE --hot FILE --span PS [--gap V]"
     "       kpmeas taps   --waves FILE --taps COLUMN,...,COLUMN --period S --vdd V\n"
     "                     --from S\n"
     "       kpmeas bands  --table FILE --lock-low V --lock-high V\n"
@@ -83,10 +83,12 @@ const char* const usage_text =
     "       --error (default 0), linear between its neighbouring points. With\n"
     "       --mid the band is the one whose span at that vctrl is nearest the\n"
     "       target. Prints hold_band and hold_vctrl_v.\n"
-    "drift  Two tables with columns vctrl_v and span_s, taken at a cold and a\n"
+    "drift  Two tables with columns vctrl_v and span_ps, taken at a cold and a\n"
     "       hot temperature, span falling as vctrl rises. The vctrl that gives\n"
     "       --span in each is found linearly, and may lie up to one segment\n"
-    "       past either end. vctrl_drift_mv is hot less cold.\n"
+    "       past either end. vctrl_drift_mv is hot less cold. With --gap, the\n"
+    "       gap between the lock and loss windows, window_gap_mv repeats it\n"
+    "       and gap_margin_mv is the gap less the drift's magnitude.\n"
     "taps   Eight taps, tap k lagging tap 0 by k/8 of the period. A cycle runs\n"
     "       from a rise of tap 0 after --from to its next rise, and only whole\n"
     "       cycles count, at least two. spacing_error_K_ps is the mean time from\n"
@@ -536,7 +538,10 @@ Curve held_curve(const std::string& path)
     Table keyed = table;
     keyed.names.push_back("held");
     keyed.columns.push_back(key);
-    Curves curves = group_curves(keyed, "held", table.column("span_s"));
+    std::vector<double> spans = table.column("span_ps");
+    for (double& span : spans)
+        span *= 1e-12;
+    Curves curves = group_curves(keyed, "held", spans);
     check_spans(curves, path);
     return curves.at(0);
 }
@@ -553,6 +558,11 @@ void drift(const Options& options, std::ostream& out)
     figure(out, "vctrl_cold_v", cold, 5);
     figure(out, "vctrl_hot_v", hot, 5);
     figure(out, "vctrl_drift_mv", (hot - cold) * 1e3, 2);
+    if (options.values.count("gap")) {
+        const double gap = options.positive("gap");
+        figure(out, "window_gap_mv", gap * 1e3, 2);
+        figure(out, "gap_margin_mv", (gap - std::abs(hot - cold)) * 1e3, 2);
+    }
 }
 
 void spread(const Options& options, std::ostream& out)
@@ -635,7 +645,7 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
         else if (command == "hold")
             hold(parse(arguments, {"table", "span"}, {"error", "band", "mid"}, false), figures);
         else if (command == "drift")
-            drift(parse(arguments, {"cold", "hot", "span"}, {}, false), figures);
+            drift(parse(arguments, {"cold", "hot", "span"}, {"gap"}, false), figures);
         else if (command == "taps")
             taps(parse(arguments, {"waves", "taps", "period", "vdd", "from"}, {}, false), figures);
         else if (command == "bands")

@@ -136,14 +136,18 @@ void expect_hold(const Outcome& outcome, long band, double vctrl)
 std::pair<std::string, std::string> write_drift()
 {
     const std::string cold = scratch("cold.txt"), hot = scratch("hot.txt");
-    write_text(cold, "vctrl_v span_s\n0.34 150e-12\n0.30 170e-12\n");
-    write_text(hot, "vctrl_v span_s\n0.33 175e-12\n0.37 155e-12\n");
+    write_text(cold, "vctrl_v span_ps\n0.34 150\n0.30 170\n");
+    write_text(hot, "vctrl_v span_ps\n0.33 175\n0.37 155\n");
     return {cold, hot};
 }
 
-Outcome run_drift(const std::string& cold, const std::string& hot, const std::string& span)
+Outcome run_drift(const std::string& cold, const std::string& hot, const std::string& span,
+                  const std::string& gap = "")
 {
-    return run_kpmeas({"drift", "--cold", cold, "--hot", hot, "--span", span});
+    std::vector<std::string> arguments = {"drift", "--cold", cold, "--hot", hot, "--span", span};
+    if (!gap.empty())
+        arguments.insert(arguments.end(), {"--gap", gap});
+    return run_kpmeas(arguments);
 }
 
 }  // namespace
@@ -326,9 +330,16 @@ TEST_CASE(drift_known)
     check_near(result.figure("vctrl_hot_v"), 0.36, 2e-5, "vctrl_hot_v");
     check_near(result.figure("vctrl_drift_mv"), 40, 0.01, "vctrl_drift_mv");
 
-    const auto swapped = run_drift(hot, cold, "160");
+    check(!result.figures.count("window_gap_mv"), "no gap without --gap");
+
+    // a 70 mV gap leaves 30 mV in either order
+    const auto swapped = run_drift(hot, cold, "160", "0.07");
     check(swapped.status == 0, "swapped drift failed: " + swapped.err);
     check_near(swapped.figure("vctrl_drift_mv"), -40, 0.01, "swapped vctrl_drift_mv");
+    check_near(swapped.figure("window_gap_mv"), 70, 0.01, "window_gap_mv");
+    check_near(swapped.figure("gap_margin_mv"), 30, 0.01, "gap_margin_mv");
+    check_near(run_drift(cold, hot, "160", "0.07").figure("gap_margin_mv"), 30, 0.01, "gap_margin_mv");
+    check_near(run_drift(cold, hot, "160", "0.03").figure("gap_margin_mv"), -10, 0.01, "short gap_margin_mv");
 }
 
 // 140 ps lies 20 mV past the cold points and 180 ps 10 mV before the hot
@@ -352,17 +363,19 @@ TEST_CASE(fault_drift)
     expect_fault(run_drift(cold, hot, "125"), 1, "cold.txt: span 125.000 ps is not reached from 0.26 V to 0.38 V");
 
     const std::string rising = scratch("rising.txt");
-    write_text(rising, "vctrl_v span_s\n0.30 150e-12\n0.34 170e-12\n");
+    write_text(rising, "vctrl_v span_ps\n0.30 150\n0.34 170\n");
     expect_fault(run_drift(cold, rising, "160"), 1, "does not fall");
 
     const std::string lone = scratch("lone.txt");
-    write_text(lone, "vctrl_v span_s\n0.30 150e-12\n");
+    write_text(lone, "vctrl_v span_ps\n0.30 150\n");
     expect_fault(run_drift(lone, hot, "160"), 1, "has only one vctrl point");
 
     const std::string garbled = scratch("garbled.txt");
-    write_text(garbled, "vctrl_v span_s\n0.30 15O-12\n0.34 140e-12\n");
+    write_text(garbled, "vctrl_v span_ps\n0.30 15O\n0.34 140\n");
     expect_fault(run_drift(cold, garbled, "160"), 1, "is not a number");
 
     expect_fault(run_drift(cold, case_file("no-such-file.txt"), "160"), 1, "cannot open");
+    expect_fault(run_drift(cold, write_held("seconds.txt"), "160"), 1, "no column 'span_ps'");
+    expect_fault(run_drift(cold, hot, "160", "0"), 2, "--gap must be positive");
     expect_fault(run_kpmeas({"drift", "--cold", cold, "--span", "160"}), 2, "--hot is missing");
 }
