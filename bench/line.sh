@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ---------------------------------------------------------------------------
-# line.sh              delay line spans, bands and taps at lock
+# line.sh              delay line bands, loop gain, taps and drift
 # ---------------------------------------------------------------------------
 set -euo pipefail
 source "$(dirname "${BASH_SOURCE[0]}")/simulate.sh"
@@ -15,28 +15,47 @@ vdd=$SIGNOFF_VDD
 # The line runs open with vctrl from a source, on the dll level's own line
 # (dll_line), so stage 0 and every stage load are those of the macro. Each
 # band is one transient: vctrl sits at the slow end while the bias settles
-# from the uic start, then ramps up across the window, and every line input
-# edge gives one span. The span depends on the clock period by several
-# percent, so the clock is chirped with the ramp and keeps its
-# period near 2.4 spans, close to the lock condition of two. A band whose
-# span passes 0.45 of its period is run again with a slower clock.
+# from the uic start, then ramps up across the lock window, and every line
+# input edge gives one span. The span depends on the clock period by several
+# percent, so the clock is chirped with the ramp and keeps its period near
+# 2.4 spans, close to the lock condition of two. A band whose span passes
+# 0.45 of its period is run again with a slower clock.
 #
-# The replica lags the ramp, so a ramped span belongs to a slightly lower
-# vctrl than the one at its edges. A run at 3.2 GHz with vctrl held, in the
-# band nearest T/2 mid-window, measures that lag, and every band's table is
-# shifted by it in proportion to its ramp rate before any figure is taken.
-# The same run gives the taps at lock and the power. Lock means what the
-# loop holds, line_fb and line_ref rising together, so the run is repeated
-# up to twice at a corrected vctrl while they miss by more than 0.5 ps.
+# The replica lags the ramp, so a ramped span belongs to a lower vctrl than
+# the one at its middle. A run at 3.2 GHz with vctrl held, in the band
+# nearest T/2 mid-window, measures that lag in time, and every band's spans
+# are read again at their middle less the lag before any figure is taken.
+# The lag moves the spans down by about 0.03 of vdd and the last span can
+# fall one sample short of the ramp's end, so the ramp runs to 0.79 of vdd.
+# The held run also gives the taps at lock and the power. Lock means what
+# the loop holds, line_fb and line_ref rising together, so the run is
+# repeated once, where the lag-corrected table puts a null detector error,
+# when it misses by more than 0.5 ps.
+#
+# Drift: two held runs at 3.2 GHz in the lock band, at 0 and 100 C, with
+# vctrl 0.04 of vdd below the lock vctrl and then as far above it. The
+# second level is judged 1.2 ns after the step, about four of the
+# replica's lag times. The vctrl that holds T/2 is read between the two
+# spans of each run.
+#
+# CPU at tt, about 4.5 ms a time point at a 1 ps step: four sweeps of 7 to
+# 13 thousand points, two lock runs of 4 thousand, two drift runs of 6
+# thousand and the pump's DC sweeps, about 4.5 CPU minutes in all.
+
+kpmeas=$root/build/tools/kpmeas
+[ -x "$kpmeas" ] || { echo "line.sh: $kpmeas is not built, run make tools" >&2; exit 1; }
 
 lock_period=312.5e-12
+half_ps=156.25
 settle=2.5e-9
-ramp_cycles=20
-bottom=0.18
-top=0.84
+ramp_cycles=16
+bottom=0.25
+top=0.79
 judged=3
+drift_step=0.04
+drift_wait=1.2e-9
 
-# spans at the ends of the ramp at tt, seconds
+# spans near the ends of the ramp at tt, seconds
 slow_spans=(180e-12 235e-12 305e-12 375e-12)
 fast_spans=(85e-12  112e-12 142e-12 170e-12)
 
@@ -47,21 +66,36 @@ case ${SIGNOFF_PROCESS:-tt} in
     *)  slow_scale=1.0; fast_scale=1.0 ;;
 esac
 
-# band=N among the run's settings holds the lock run in band N, for the
-# drift runs at 0 and 100 C
-forced_band=${SIGNOFF_BAND:-}
+window=(--lock-low "$(awk -v v=$vdd 'BEGIN { print 0.3 * v }')" --lock-high "$(awk -v v=$vdd 'BEGIN { print 0.7 * v }')")
+mid=$(awk -v v=$vdd 'BEGIN { print 0.5 * v }')
+cloop=$(awk -v c=$SIGNOFF_CSCALE 'BEGIN { printf "%.4e", 100e-15 * c }')
+
+# figure FILE NAME: one figure of a kpmeas output, or the bench ends
+figure() {
+    local value
+    value=$(awk -v name=$2 '$1 == name && $2 == "=" { print $3 }' "$1")
+    [ -n "$value" ] || { echo "line.sh: $2 missing in $1" >&2; exit 1; }
+    echo "$value"
+}
+
+# measure OUTPUT ARGUMENTS...: kpmeas into OUTPUT, ending the bench on a fault
+measure() {
+    local output=$1
+    shift
+    "$kpmeas" "$@" > "$output" || { echo "line.sh: kpmeas $1 failed on $output" >&2; exit 1; }
+}
 
 # ---------------------------------------------------------------------------
 # Decks
 # ---------------------------------------------------------------------------
-# common NAME TITLE B1 B0 VCTRL CK_P CK_N writes the deck up to its control
-# part
+# common NAME TITLE HEADER B1 B0 VCTRL CK_P CK_N writes the deck up to its
+# control part
 
 common() {
-    local name=$1 title=$2 b1=$3 b0=$4 vctrl=$5 ck_p=$6 ck_n=$7
+    local name=$1 title=$2 header=$3 b1=$4 b0=$5 vctrl=$6 ck_p=$7 ck_n=$8
     cat > "$dir/$name.sp" <<DECK
 * kinphase delay line, $title
-.include $SIGNOFF_HEADER
+.include $header
 .include $SIGNOFF_NETLIST
 .include $root/spice/dll.spice
 
@@ -144,7 +178,7 @@ band_deck() {
     fast=$(awk -v s=${fast_spans[$band]} -v f=$factor -v c=$fast_scale 'BEGIN { printf "%.4e", 2.4 * s * f * c }')
     chirp $slow $fast > "$dir/band$band.rise" 2> "$dir/band$band.ramp"
     read -r start stop < "$dir/band$band.ramp"
-    common band$band "band $band, vctrl ramp, clock period $slow to $fast" $((band >> 1)) $((band & 1)) \
+    common band$band "band $band, vctrl ramp, clock period $slow to $fast" "$SIGNOFF_HEADER" $((band >> 1)) $((band & 1)) \
         "pwl(0 {$bottom*vdd} $start {$bottom*vdd} $stop {$top*vdd})" \
         "$(pwl_clock "$dir/band$band.rise" $vdd 0)" "$(pwl_clock "$dir/band$band.rise" 0 $vdd)"
     cat >> "$dir/band$band.sp" <<DECK
@@ -153,7 +187,7 @@ band_deck() {
 set wr_singlescale
 set wr_vecnames
 tran $step $stop 0 $step uic
-wrdata band$band.txt v(line_in) v(line_out)
+wrdata band$band.txt v(line_in) v(line_out) v(vctrl)
 rusage all
 quit
 .endc
@@ -161,22 +195,29 @@ quit
 DECK
 }
 
-# lock_deck BAND VCTRL writes lock.sp: 3.2 GHz at a fixed vctrl
+# held_deck NAME HEADER BAND VCTRL STOP writes NAME.sp: 3.2 GHz with vctrl
+# from VCTRL, to STOP
 
-lock_deck() {
-    local band=$1 vctrl=$2 stop from
-    stop=$(awk -v s=$settle -v t=$lock_period -v n=$judged 'BEGIN { printf "%.6e", s + (n + 1.5) * t }')
-    from=$(awk -v s=$settle 'BEGIN { printf "%.6e", s }')
-    common lock "band $band at 3.2 GHz, vctrl $vctrl" $((band >> 1)) $((band & 1)) "$vctrl" \
+held_deck() {
+    local name=$1 header=$2 band=$3 vctrl=$4 stop=$5
+    common $name "band $band at 3.2 GHz, vctrl held" "$header" $((band >> 1)) $((band & 1)) "$vctrl" \
         "pulse(0 {vdd} 100p 25p 25p {$lock_period/2-25p} $lock_period)" \
         "pulse({vdd} 0 100p 25p 25p {$lock_period/2-25p} $lock_period)"
+}
+
+# lock_deck BAND VCTRL writes lock.sp, judged from the end of the settling
+lock_stop=$(awk -v s=$settle -v t=$lock_period -v n=$judged 'BEGIN { printf "%.6e", s + (n + 1.5) * t }')
+
+lock_deck() {
+    held_deck lock "$SIGNOFF_HEADER" $1 $2 $lock_stop
     cat >> "$dir/lock.sp" <<DECK
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p $stop 0 1p uic
-meas tran supply avg i(Vdd) from=$from to=$stop
+tran 1p $lock_stop 0 1p uic
+let line_power = -v(vdd)*i(Vdd)
+meas tran power_line_w avg line_power from=$settle to=$lock_stop
 wrdata taps.txt v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(line_in) v(line_out) v(line_ref) v(line_fb)
 rusage all
 quit
@@ -185,40 +226,92 @@ quit
 DECK
 }
 
-# ---------------------------------------------------------------------------
-# Edge handling
-# ---------------------------------------------------------------------------
-# spans BAND: rows "band vctrl span" from bandN.txt at the vctrl of each
-# span's mid-time, or exit 2 when a span passes 0.45 of its clock period
+# drift_deck TEMP BAND LOW HIGH writes driftTEMP.sp: vctrl at LOW, then
+# stepped to HIGH, with the judged spans of each from drift_from and
+# drift_step_end
 
-spans() {
-    local band=$1 start stop
-    read -r start stop < "$dir/band$band.ramp"
-    awk -v band=$band -v vdd=$vdd -v start=$start -v stop=$stop -v top=$top -v bottom=$bottom '
-        function crossing(t0, v0, t1, v1) { return t0 + (t1 - t0) * (vdd / 2 - v0) / (v1 - v0) }
-        NR == 1 { next }
-        NR > 2 {
-            if (last_in < vdd / 2 && $2 >= vdd / 2) rise_in[++ins] = crossing(last_t, last_in, $1, $2)
-            if (last_out < vdd / 2 && $3 >= vdd / 2) rise_out[++outs] = crossing(last_t, last_out, $1, $3)
-        }
-        { last_t = $1; last_in = $2; last_out = $3 }
-        END {
-            j = 1
-            for (i = 1; i < ins; i++) {
-                while (j <= outs && rise_out[j] <= rise_in[i]) j++
-                if (j > outs) break
-                middle = (rise_in[i] + rise_out[j]) / 2
-                if (middle < start) continue
-                if (middle > stop) break
-                span = rise_out[j] - rise_in[i]
-                if (span > 0.45 * (rise_in[i + 1] - rise_in[i])) long = 1
-                vctrl = vdd * (bottom + (top - bottom) * (middle - start) / (stop - start))
-                printf "%d\t%.5f\t%.5e\n", band, vctrl, span
-                rows++
-            }
-            if (rows < 10) { printf "line.sh: only %d spans in band %d\n", rows, band > "/dev/stderr"; exit 1 }
-            if (long) exit 2
-        }' "$dir/band$band.txt"
+drift_first_end=$(awk -v s=$settle -v t=$lock_period -v n=$judged 'BEGIN { printf "%.6e", s + n * t }')
+drift_step_at=$(awk -v s=$settle -v t=$lock_period -v n=$judged 'BEGIN { printf "%.6e", s + (n + 0.5) * t }')
+drift_second=$(awk -v a=$drift_step_at -v w=$drift_wait 'BEGIN { printf "%.6e", a + w }')
+drift_second_end=$(awk -v s=$drift_second -v t=$lock_period -v n=$judged 'BEGIN { printf "%.6e", s + n * t }')
+drift_stop=$(awk -v s=$drift_second -v t=$lock_period -v n=$judged 'BEGIN { printf "%.6e", s + (n + 1.5) * t }')
+
+drift_deck() {
+    local temp=$1 band=$2 low=$3 high=$4
+    sed "s/^\.temp .*/.temp $temp/" "$SIGNOFF_HEADER" > "$dir/header_$temp.spice"
+    held_deck drift$temp "$dir/header_$temp.spice" $band \
+        "pwl(0 $low $drift_step_at $low $(awk -v a=$drift_step_at 'BEGIN { printf "%.6e", a + 20e-12 }') $high)" $drift_stop
+    cat >> "$dir/drift$temp.sp" <<DECK
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p $drift_stop 0 1p uic
+wrdata drift$temp.txt v(line_in) v(line_out)
+rusage all
+quit
+.endc
+.end
+DECK
+}
+
+# pump_deck writes pump.sp: dll_bias and dll_cp, steady up and dn currents
+# against vctrl over the control window, for the four settings
+
+pump_deck() {
+    local sweep
+    sweep=$(awk -v v=$vdd 'BEGIN { printf "%.6f %.6f %.6f", 0.2 * v, 0.8 * v + 0.001 * v, 0.01 * v }')
+    cat > "$dir/pump.sp" <<DECK
+* kinphase pump, up and dn currents against vctrl
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+
+Vdd    vdd    0 {vdd}
+Ven    en     0 {vdd}
+Vip0   ip0    0 0
+Vip1   ip1    0 0
+Vup    up     0 0
+Vdn    dn     0 0
+Vpre   preset 0 0
+Vctrl  vctrl  0 {0.5*vdd}
+
+Xbias  en ip0 ip1 ibias vdd 0 dll_bias
+Xcp    up dn vctrl ibias preset vdd 0 dll_cp
+Cw_ibias ibias 0 {0.5f*wire*cscale}
+
+.control
+set wr_singlescale
+set wr_vecnames
+foreach setting 0 1 2 3
+  if \$setting = 1 or \$setting = 3
+    alter Vip0 dc=$vdd
+  else
+    alter Vip0 dc=0
+  end
+  if \$setting > 1
+    alter Vip1 dc=$vdd
+  else
+    alter Vip1 dc=0
+  end
+  alter Vup dc=$vdd
+  alter Vdn dc=0
+  dc Vctrl $sweep
+  wrdata pump_up_s{\$setting}.txt i(Vctrl)
+  alter Vup dc=0
+  alter Vdn dc=$vdd
+  dc Vctrl $sweep
+  wrdata pump_dn_s{\$setting}.txt i(Vctrl)
+end
+rusage all
+quit
+.endc
+.end
+DECK
+}
+
+# cpu NAME: the CPU seconds and time points of NAME.log into cpu.txt
+cpu() {
+    echo "$1 $(cat "$dir/$1.cpu") $(awk '/Transient timepoints/ { print $4 }' "$dir/$1.log")" >> "$dir/cpu.txt"
 }
 
 # ---------------------------------------------------------------------------
@@ -227,8 +320,16 @@ spans() {
 # One ngspice at a time, so that corners can run side by side. A sweep that
 # aborts with a time step too small is run again at half the maximum step.
 
-printf 'band\tvctrl_v\tspan_s\n' > "$dir/ramp.tsv"
+# ramp_table BAND LAG_PS: the band's spans, status 3 on a long span
+ramp_table() {
+    local start stop
+    read -r start stop < "$dir/band$1.ramp"
+    "$kpmeas" ramp --waves "$dir/band$1.txt" --in line_in --out line_out --vctrl vctrl --vdd $vdd \
+        --from $start --to $stop --band $1 --lag $2
+}
+
 : > "$dir/cpu.txt"
+cat /dev/null > "$dir/ramp.tsv"
 for band in 0 1 2 3; do
     factor=1
     for attempt in 1 2 3; do
@@ -239,209 +340,127 @@ for band in 0 1 2 3; do
             band_deck $band $factor 0.5p
             ( cd "$dir" && simulate band$band band$band.txt )
         fi
-        echo "band${band}_run$attempt $(cat "$dir/band$band.cpu") $(awk '/Transient timepoints/ { print $4 }' "$dir/band$band.log")" >> "$dir/cpu.txt"
+        cp "$dir/band$band.log" "$dir/band${band}_run$attempt.log"
+        cp "$dir/band$band.cpu" "$dir/band${band}_run$attempt.cpu"
+        cpu band${band}_run$attempt
         status=0
-        spans $band > "$dir/band$band.tsv" || status=$?
-        [ $status = 2 ] || break
+        ramp_table $band 0 > "$dir/band$band.tsv" 2> "$dir/band$band.err" || status=$?
+        [ $status = 3 ] || break
         factor=$(awk -v f=$factor 'BEGIN { printf "%.4f", 1.3 * f }')
     done
-    [ $status = 0 ] || { echo "line.sh: band $band has no clean sweep" >&2; exit 1; }
-    cat "$dir/band$band.tsv" >> "$dir/ramp.tsv"
+    [ $status = 0 ] || { cat "$dir/band$band.err" >&2; echo "line.sh: band $band has no clean sweep" >&2; exit 1; }
+    if [ $band = 0 ]; then cat "$dir/band$band.tsv"; else tail -n +2 "$dir/band$band.tsv"; fi >> "$dir/ramp.tsv"
 done
 
 # ---------------------------------------------------------------------------
-# Lag of the ramps
-# ---------------------------------------------------------------------------
-# vctrl_at TABLE BAND SPAN: the vctrl of that span in the band's rows, and
-# the local slope
-
-vctrl_at() {
-    awk -v band=$2 -v target=$3 '
-        NR > 1 && $1 == band { n++; volt[n] = $2; span[n] = $3 }
-        END {
-            for (i = 1; i < n; i++)
-                if ((span[i] - target) * (span[i + 1] - target) <= 0 && span[i] != span[i + 1]) {
-                    slope = (span[i + 1] - span[i]) / (volt[i + 1] - volt[i])
-                    printf "%.5f %.5e\n", volt[i] + (target - span[i]) / slope, slope
-                    exit
-                }
-            exit 1
-        }' "$1"
-}
-
-# rate BAND: the band's ramp rate, volts a second
-rate() { awk -v b=$bottom -v t=$top -v v=$vdd '{ printf "%.6e", (t - b) * v / ($2 - $1) }' "$dir/band$1.ramp"; }
-
-half=$(awk -v t=$lock_period 'BEGIN { print t / 2 }')
-if [ -n "$forced_band" ]; then
-    lock_band=$forced_band
-else
-    lock_band=$(awk -v half=$half -v middle=$(awk -v v=$vdd 'BEGIN { print v / 2 }') '
-        NR > 1 {
-            d = $2 - middle; if (d < 0) d = -d
-            if (!($1 in best) || d < best[$1]) { best[$1] = d; mid[$1] = $3 }
-        }
-        END {
-            for (band in mid) {
-                distance = mid[band] - half; if (distance < 0) distance = -distance
-                if (chosen == "" || distance < nearest) { nearest = distance; chosen = band }
-            }
-            print chosen
-        }' "$dir/ramp.tsv")
-fi
-read -r lock_vctrl slope < <(vctrl_at "$dir/ramp.tsv" $lock_band $half) ||
-    { echo "line.sh: band $lock_band never holds T/2" >&2; exit 1; }
-
-# ---------------------------------------------------------------------------
-# Taps at lock, 3.2 GHz
+# Lock run and lag of the ramps
 # ---------------------------------------------------------------------------
 
-# taps: tap k rises about k T/8 after tap 1's place, each found from half a
-# spacing before it; the detector error is line_fb less line_ref
-tap_figures() {
-    awk -v vdd=$vdd -v period=$lock_period -v settle=$settle -v judged=$judged '
-        function crossing(t0, v0, t1, v1) { return t0 + (t1 - t0) * (vdd / 2 - v0) / (v1 - v0) }
-        function after(c, t,    i) {
-            for (i = 1; i <= count[c]; i++) if (rises[c, i] > t) return rises[c, i]
-            missing = 1; return 0
-        }
-        NR == 1 { next }
-        NR > 2 {
-            for (c = 2; c <= 13; c++)
-                if (last[c] < vdd / 2 && $c >= vdd / 2) rises[c, ++count[c]] = crossing(last_t, last[c], $1, $c)
-        }
-        { last_t = $1; for (c = 2; c <= 13; c++) last[c] = $c }
-        END {
-            start = settle
-            for (n = 1; n <= judged; n++) {
-                edge = after(10, start); start = edge + period / 2
-                span += (after(11, edge) - edge) / judged
-                reference = after(12, edge + period / 4)
-                detector += (after(13, reference - period / 4) - reference) / judged
-                first = after(3, edge)
-                for (k = 1; k <= 8; k++) time[k] = after(k % 8 + 2, first + (k - 1.5) * period / 8)
-                time[9] = after(3, time[8] + period / 16)
-                for (k = 1; k <= 8; k++) spacing[k % 8] += (time[k + 1] - time[k]) / judged
-                delay += (first - edge) / judged
-            }
-            if (missing) { print "line.sh: a tap or line edge is missing in taps.txt" > "/dev/stderr"; exit 1 }
-            printf "detector_error = %.4e\n", detector
-            printf "lock_span = %.4e\n", span
-            printf "lock_span_error = %.4e\n", span - period / 2
-            worst = 0
-            for (k = 1; k <= 8; k++) {
-                tap = k % 8; next_tap = (k + 1) % 8
-                printf "spacing_%d%d = %.4e\n", tap, next_tap, spacing[tap]
-                error = spacing[tap] - period / 8; if (error < 0) error = -error
-                if (error > worst) worst = error
-            }
-            printf "spacing_error_max = %.4e\n", worst
-            printf "tap1_from_line_in = %.4e\n", delay
-        }' "$dir/taps.txt"
-}
+measure "$dir/hold_ramp.txt" hold --table "$dir/ramp.tsv" --span $half_ps --mid $mid
+lock_band=$(figure "$dir/hold_ramp.txt" hold_band)
+lock_vctrl=$(figure "$dir/hold_ramp.txt" hold_vctrl_v)
 
-# lock_run N: lock.sp at lock_vctrl, its tap figures and detector error
+# lock_run N: lock.sp at lock_vctrl, its span and detector error
 lock_run() {
-    lock_deck $lock_band "$(awk -v v=$lock_vctrl 'BEGIN { printf "%.5f", v }')"
+    lock_deck $lock_band $lock_vctrl
     ( cd "$dir" && simulate lock taps.txt )
-    echo "lock$1 $(cat "$dir/lock.cpu") $(awk '/Transient timepoints/ { print $4 }' "$dir/lock.log")" >> "$dir/cpu.txt"
-    tap_figures > "$dir/taps_figures.txt"
-    error=$(awk '$1 == "detector_error" { print $3 }' "$dir/taps_figures.txt")
+    cp "$dir/lock.log" "$dir/lock$1.log"
+    cp "$dir/lock.cpu" "$dir/lock$1.cpu"
+    cpu lock$1
+    measure "$dir/lock_span.txt" span --waves "$dir/taps.txt" --in line_in --out line_out --vdd $vdd --from $settle
+    measure "$dir/lock_detector.txt" loop --waves "$dir/taps.txt" --ref line_ref --fb line_fb --start line_in \
+        --period $lock_period --vdd $vdd --arm $settle --judged $judged
+    lock_span=$(figure "$dir/lock_span.txt" span_ps)
+    error=$(figure "$dir/lock_detector.txt" mean_error_ps)
 }
 
 lock_run 1
 
-# lag: the held span against the ramp's, as a vctrl offset of the lock band,
-# then every band shifted by its own rate
-shift=$(awk -v s=$(awk '$1 == "lock_span" { print $3 }' "$dir/taps_figures.txt") -v h=$half -v k=$slope \
-    'BEGIN { printf "%.6e", (s - h) / k }')
-lock_rate=$(rate $lock_band)
-lag=$(awk -v d=$shift -v r=$lock_rate 'BEGIN { printf "%.4e", d / r }')
-printf 'band\tvctrl_v\tspan_s\n' > "$dir/span.tsv"
+read -r start stop < "$dir/band$lock_band.ramp"
+measure "$dir/lag.txt" lag --waves "$dir/band$lock_band.txt" --in line_in --out line_out --vctrl vctrl --vdd $vdd \
+    --from $start --to $stop --held-vctrl $lock_vctrl --held-span $lock_span
+lag=$(figure "$dir/lag.txt" lag_ps)
+
+cat /dev/null > "$dir/span.tsv"
 for band in 0 1 2 3; do
-    awk -v lag=$lag -v r=$(rate $band) -F '\t' '{ printf "%d\t%.5f\t%s\n", $1, $2 - lag * r, $3 }' "$dir/band$band.tsv"
+    ramp_table $band $lag > "$dir/band${band}_lag.tsv" ||
+        { echo "line.sh: band $band fails with the lag applied" >&2; exit 1; }
+    if [ $band = 0 ]; then cat "$dir/band${band}_lag.tsv"; else tail -n +2 "$dir/band${band}_lag.tsv"; fi
 done >> "$dir/span.tsv"
 
-# ---------------------------------------------------------------------------
-# Bands inside the lock window
-# ---------------------------------------------------------------------------
-# Spans at the lock thresholds (0.3 and 0.7 of vdd), read linearly between
-# the two rows around each.
+# The loop nulls the detector error, not the span error, so the run is
+# repeated where the corrected table gives the held span less that error.
+if awk -v e=$error 'BEGIN { exit !(e > 0.5 || e < -0.5) }'; then
+    measure "$dir/hold_lock.txt" hold --table "$dir/span.tsv" --band $lock_band --span $lock_span --error "$error"
+    lock_vctrl=$(figure "$dir/hold_lock.txt" hold_vctrl_v)
+    lock_run 2
+fi
 
-awk -v vdd=$vdd '
-    function at(band, v,    i, a, b) {
-        for (i = 1; i < count[band]; i++) {
-            a = volt[band, i]; b = volt[band, i + 1]
-            if ((a - v) * (b - v) <= 0 && a != b)
-                return span[band, i] + (span[band, i + 1] - span[band, i]) * (v - a) / (b - a)
-        }
-        printf "line.sh: band %d does not reach %.3f V\n", band, v > "/dev/stderr"
-        failed = 1
-        return 1
-    }
-    NR > 1 { n = ++count[$1]; volt[$1, n] = $2; span[$1, n] = $3 }
-    END {
-        slowest = 0; fastest = 1
-        for (band = 0; band <= 3; band++) {
-            slow[band] = at(band, 0.3 * vdd)
-            fast[band] = at(band, 0.7 * vdd)
-            middle = at(band, 0.5 * vdd)
-            if (failed) exit 1
-            printf "span_b%d_lock_slow = %.4e\n", band, slow[band]
-            printf "span_b%d_mid = %.4e\n", band, middle
-            printf "span_b%d_lock_fast = %.4e\n", band, fast[band]
-            printf "gain_b%d_lock_slow = %.4e\n", band, (slow[band] - at(band, 0.35 * vdd)) / (0.05 * vdd)
-            printf "gain_b%d_mid = %.4e\n", band, (at(band, 0.4 * vdd) - at(band, 0.6 * vdd)) / (0.2 * vdd)
-            printf "gain_b%d_lock_fast = %.4e\n", band, (at(band, 0.65 * vdd) - fast[band]) / (0.05 * vdd)
-            printf "tuning_b%d = %.4f\n", band, slow[band] / fast[band]
-            printf "f_low_b%d_ghz = %.4f\n", band, 1e-9 / (2 * slow[band])
-            printf "f_high_b%d_ghz = %.4f\n", band, 1e-9 / (2 * fast[band])
-            if (slow[band] > slowest) slowest = slow[band]
-            if (fast[band] < fastest) fastest = fast[band]
-        }
-        printf "f_min_ghz = %.4f\n", 1e-9 / (2 * slowest)
-        printf "f_max_ghz = %.4f\n", 1e-9 / (2 * fastest)
-        least = 1e9
-        for (band = 0; band < 3; band++) {
-            lo1 = 1 / (2 * slow[band]);     hi1 = 1 / (2 * fast[band])
-            lo2 = 1 / (2 * slow[band + 1]); hi2 = 1 / (2 * fast[band + 1])
-            overlap = (hi1 < hi2 ? hi1 : hi2) - (lo1 > lo2 ? lo1 : lo2)
-            narrow = (hi1 - lo1 < hi2 - lo2) ? hi1 - lo1 : hi2 - lo2
-            share = 100 * overlap / narrow
-            printf "overlap_b%d_b%d_pct = %.2f\n", band, band + 1, share
-            if (share < least) least = share
-        }
-        printf "overlap_pct = %.2f\n", least
-    }' "$dir/span.tsv" > "$dir/figures.txt"
+grep -q '^power_line_w *=' "$dir/lock.log" || { echo "line.sh: power_line_w missing in lock.log" >&2; exit 1; }
+measure "$dir/taps_figures.txt" taps --waves "$dir/taps.txt" --taps tap0,tap1,tap2,tap3,tap4,tap5,tap6,tap7 \
+    --period $lock_period --vdd $vdd --from $settle
 
-# The loop nulls the detector error, not the span error, so vctrl is
-# corrected by the detector error, first with the ramp's slope and then with
-# the slope between the two held runs, until it is under 0.5 ps.
-for attempt in 2 3; do
-    awk -v e=$error 'BEGIN { exit !(e > 0.5e-12 || e < -0.5e-12) }' || break
-    previous_vctrl=$lock_vctrl
-    lock_vctrl=$(awk -v v=$lock_vctrl -v e=$error -v s=$slope 'BEGIN { printf "%.5f", v - e / s }')
-    previous_error=$error
-    lock_run $attempt
-    slope=$(awk -v v0=$previous_vctrl -v v1=$lock_vctrl -v e0=$previous_error -v e1=$error \
-        'BEGIN { printf "%.5e", (v1 == v0 || e1 == e0) ? 0 : (e1 - e0) / (v1 - v0) }')
-    awk -v s=$slope 'BEGIN { exit !(s < 0) }' || break
+# ---------------------------------------------------------------------------
+# Bands and loop gain
+# ---------------------------------------------------------------------------
+
+measure "$dir/bands.txt" bands --table "$dir/span.tsv" "${window[@]}"
+
+pump_deck
+( cd "$dir" && simulate pump )
+cpu pump
+{
+    printf 'setting\tvctrl_v\ti_up_a\ti_dn_a\n'
+    for setting in 0 1 2 3; do
+        paste "$dir/pump_up_s$setting.txt" "$dir/pump_dn_s$setting.txt" | awk -v s=$setting '
+            NR == 1 { next }
+            NF != 4 || $1 != $3 { print "line.sh: pump sweeps of setting " s " do not line up" > "/dev/stderr"; exit 1 }
+            { printf "%d\t%s\t%s\t%s\n", s, $1, $2, $4 }'
+    done
+} > "$dir/pump.tsv"
+measure "$dir/gain.txt" gain --table "$dir/span.tsv" --pump "$dir/pump.tsv" --cloop $cloop "${window[@]}" \
+    --beta-low 0.05 --beta-high 0.5
+
+# ---------------------------------------------------------------------------
+# vctrl drift, 0 and 100 C
+# ---------------------------------------------------------------------------
+
+drift_low=$(awk -v v=$lock_vctrl -v d=$drift_step -v s=$vdd 'BEGIN { printf "%.5f", v - d * s }')
+drift_high=$(awk -v v=$lock_vctrl -v d=$drift_step -v s=$vdd 'BEGIN { printf "%.5f", v + d * s }')
+for temp in 0 100; do
+    drift_deck $temp $lock_band $drift_low $drift_high
+    ( cd "$dir" && simulate drift$temp drift$temp.txt )
+    cpu drift$temp
+    measure "$dir/drift${temp}_low.txt" span --waves "$dir/drift$temp.txt" --in line_in --out line_out --vdd $vdd \
+        --from $settle --to $drift_first_end
+    measure "$dir/drift${temp}_high.txt" span --waves "$dir/drift$temp.txt" --in line_in --out line_out --vdd $vdd \
+        --from $drift_second --to $drift_second_end
+    {
+        printf 'vctrl_v\tspan_ps\n'
+        printf '%s\t%s\n' $drift_low "$(figure "$dir/drift${temp}_low.txt" span_ps)"
+        printf '%s\t%s\n' $drift_high "$(figure "$dir/drift${temp}_high.txt" span_ps)"
+    } > "$dir/drift$temp.tsv"
 done
-
-supply=$(awk '$1 == "supply" && $2 == "=" { print $3 }' "$dir/lock.log")
-[ -n "$supply" ] || { echo "line.sh: supply measure missing in lock.log" >&2; exit 1; }
+measure "$dir/drift.txt" drift --cold "$dir/drift0.tsv" --hot "$dir/drift100.tsv" --span $half_ps \
+    --gap "$(awk -v v=$vdd 'BEGIN { print 0.1 * v }')"
 
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
+# Only f_min_ghz, f_max_ghz and overlap_pct are judged. The others carry
+# names that no row reads.
 
-cat "$dir/figures.txt"
+awk '$2 == "=" { print }' "$dir/bands.txt"
+awk '$2 == "=" { print }' "$dir/gain.txt"
 echo "lock_band = $lock_band"
-echo "lock_vctrl = $lock_vctrl"
-echo "ramp_lag_s = $lag"
-cat "$dir/taps_figures.txt"
-awk -v i=$supply -v v=$vdd 'BEGIN { printf "power_line_mw = %.4f\n", -i * v * 1e3 }'
-awk '{ cpu += $2; points += $3; printf "cpu_%s_s = %s\n", $1, $2; printf "time_points_%s = %s\n", $1, $3 }
-     END { printf "cpu_total_s = %.1f\n", cpu; printf "time_points_total = %d\n", points }' "$dir/cpu.txt"
+echo "lock_vctrl_v = $lock_vctrl"
+echo "lock_span_ps = $lock_span"
+echo "lock_detector_error_ps = $error"
+echo "ramp_lag_ps = $lag"
+awk '$2 == "=" { print "lock_" $0 }' "$dir/taps_figures.txt"
+grep '^power_line_w *=' "$dir/lock.log" | awk '{ print $1 " = " $3 }'
+awk '$2 == "=" { print }' "$dir/drift.txt"
+awk '{ cpu += $2; points += $3; printf "cpu: %s %s s, %s time points\n", $1, $2, $3 }
+     END { printf "cpu: total %.1f s, %d time points\n", cpu, points }' "$dir/cpu.txt"
 echo "run folder: $dir"
 echo "source: schematic, corner $SIGNOFF_CORNER"
