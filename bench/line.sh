@@ -38,9 +38,11 @@ vdd=$SIGNOFF_VDD
 # replica's lag times. The vctrl that holds T/2 is read between the two
 # spans of each run.
 #
-# CPU at tt, about 4.5 ms a time point at a 1 ps step: four sweeps of 7 to
-# 13 thousand points, two lock runs of 4 thousand, two drift runs of 6
-# thousand and the pump's DC sweeps, about 4.5 CPU minutes in all.
+# CPU at tt, about 5 ms a time point: four sweeps of 5 to 7.5 thousand
+# points at a 2 ps step, two lock runs of 4 thousand and two drift runs of
+# 6.5 thousand at 1 ps, and the pump's DC sweeps, about 230 s in all. The
+# sweeps at 1 ps give spans within 0.1 ps of these but take 300 s at tt and
+# 380 s at ss.
 
 kpmeas=$root/build/tools/kpmeas
 [ -x "$kpmeas" ] || { echo "line.sh: $kpmeas is not built, run make tools" >&2; exit 1; }
@@ -52,7 +54,9 @@ ramp_cycles=16
 bottom=0.25
 top=0.79
 judged=3
-drift_step=0.04
+sweep_step=2p
+held_step=1p
+drift_offset=0.04
 drift_wait=1.2e-9
 
 # spans near the ends of the ramp at tt, seconds
@@ -215,7 +219,7 @@ lock_deck() {
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p $lock_stop 0 1p uic
+tran $held_step $lock_stop 0 $held_step uic
 let line_power = -v(vdd)*i(Vdd)
 meas tran power_line_w avg line_power from=$settle to=$lock_stop
 wrdata taps.txt v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(line_in) v(line_out) v(line_ref) v(line_fb)
@@ -227,8 +231,9 @@ DECK
 }
 
 # drift_deck TEMP BAND LOW HIGH writes driftTEMP.sp: vctrl at LOW, then
-# stepped to HIGH, with the judged spans of each from drift_from and
-# drift_step_end
+# stepped to HIGH; the spans at LOW are judged from the end of the settling
+# to drift_first_end, and those at HIGH from drift_second to
+# drift_second_end
 
 drift_first_end=$(awk -v s=$settle -v t=$lock_period -v n=$judged 'BEGIN { printf "%.6e", s + n * t }')
 drift_step_at=$(awk -v s=$settle -v t=$lock_period -v n=$judged 'BEGIN { printf "%.6e", s + (n + 0.5) * t }')
@@ -246,7 +251,7 @@ drift_deck() {
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p $drift_stop 0 1p uic
+tran $held_step $drift_stop 0 $held_step uic
 wrdata drift$temp.txt v(line_in) v(line_out)
 rusage all
 quit
@@ -318,7 +323,7 @@ cpu() {
 # Band sweeps
 # ---------------------------------------------------------------------------
 # One ngspice at a time, so that corners can run side by side. A sweep that
-# aborts with a time step too small is run again at half the maximum step.
+# aborts with a time step too small is run again at 1 ps.
 
 # ramp_table BAND LAG_PS: the band's spans, status 3 on a long span
 ramp_table() {
@@ -333,11 +338,11 @@ cat /dev/null > "$dir/ramp.tsv"
 for band in 0 1 2 3; do
     factor=1
     for attempt in 1 2 3; do
-        band_deck $band $factor 1p
+        band_deck $band $factor $sweep_step
         if ! ( cd "$dir" && simulate band$band band$band.txt ) 2> "$dir/band$band.fault"; then
             grep -q 'reported a fault' "$dir/band$band.fault" || { cat "$dir/band$band.fault" >&2; exit 1; }
             mv "$dir/band$band.log" "$dir/band$band.aborted.log"
-            band_deck $band $factor 0.5p
+            band_deck $band $factor 1p
             ( cd "$dir" && simulate band$band band$band.txt )
         fi
         cp "$dir/band$band.log" "$dir/band${band}_run$attempt.log"
@@ -425,8 +430,8 @@ measure "$dir/gain.txt" gain --table "$dir/span.tsv" --pump "$dir/pump.tsv" --cl
 # vctrl drift, 0 and 100 C
 # ---------------------------------------------------------------------------
 
-drift_low=$(awk -v v=$lock_vctrl -v d=$drift_step -v s=$vdd 'BEGIN { printf "%.5f", v - d * s }')
-drift_high=$(awk -v v=$lock_vctrl -v d=$drift_step -v s=$vdd 'BEGIN { printf "%.5f", v + d * s }')
+drift_low=$(awk -v v=$lock_vctrl -v d=$drift_offset -v s=$vdd 'BEGIN { printf "%.5f", v - d * s }')
+drift_high=$(awk -v v=$lock_vctrl -v d=$drift_offset -v s=$vdd 'BEGIN { printf "%.5f", v + d * s }')
 for temp in 0 100; do
     drift_deck $temp $lock_band $drift_low $drift_high
     ( cd "$dir" && simulate drift$temp drift$temp.txt )
