@@ -241,6 +241,12 @@ drift_second=$(awk -v a=$drift_step_at -v w=$drift_wait 'BEGIN { printf "%.6e", 
 drift_second_end=$(awk -v s=$drift_second -v t=$lock_period -v n=$judged 'BEGIN { printf "%.6e", s + n * t }')
 drift_stop=$(awk -v s=$drift_second -v t=$lock_period -v n=$judged 'BEGIN { printf "%.6e", s + (n + 1.5) * t }')
 
+# The corner header sets the temperature on one .temp line, which the drift
+# decks replace. A header that sets it any other way would leave both runs
+# at the corner's own temperature, so it ends the bench.
+[ "$(grep -ci 'temp' "$SIGNOFF_HEADER")" = 1 ] && grep -q '^\.temp ' "$SIGNOFF_HEADER" ||
+    { echo "line.sh: $SIGNOFF_HEADER does not set the temperature on exactly one .temp line" >&2; exit 1; }
+
 drift_deck() {
     local temp=$1 band=$2 low=$3 high=$4
     sed "s/^\.temp .*/.temp $temp/" "$SIGNOFF_HEADER" > "$dir/header_$temp.spice"
