@@ -7,10 +7,11 @@ JOBS    ?= $(shell nproc)
 SIGNOFF ?= signoff
 CONFIG  := signoff/kinphase.toml
 KPMEAS  := build/tools/kpmeas
+KPMODEL := build/model/kpmodel
 
-.PHONY: all tools test bench loop start-flip signoff check clean
+.PHONY: all tools model test lint logic bench loop start-flip mc200 signoff check clean
 
-all: tools
+all: tools model
 
 # ---------------------------------------------------------------------------
 # Measurement code
@@ -22,12 +23,36 @@ $(KPMEAS): $(wildcard tools/*.cpp tools/*.hpp tools/tests/*.cpp tools/tests/*.hp
 	cmake -S tools -B build/tools -DCMAKE_BUILD_TYPE=Release >/dev/null
 	cmake --build build/tools -j $(JOBS)
 
-test: tools
+# ---------------------------------------------------------------------------
+# Model around the Verilated logic
+# ---------------------------------------------------------------------------
+
+model: $(KPMODEL)
+
+$(KPMODEL): $(wildcard model/*.cpp model/*.hpp model/tests/*.cpp rtl/*.sv) model/CMakeLists.txt
+	cmake -S model -B build/model -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake --build build/model -j $(JOBS)
+
+# ---------------------------------------------------------------------------
+# Unit tests and logic checks
+# ---------------------------------------------------------------------------
+
+test: tools model
 	ctest --test-dir build/tools --output-on-failure
+	ctest --test-dir build/model --output-on-failure
 	@mkdir -p build
 	@! bench/run.sh loop nokit 2> build/refused-corner.txt
 	@grep -qx 'corner.py: no corner nokit; the corners are .*' build/refused-corner.txt
 	@echo "bench/run.sh refuses an unknown corner"
+
+# Lint of the RTL (Verilator, Icarus, Yosys) and its directed testbenches
+lint:
+	bench/logic/lint.sh
+	bench/logic/units.sh
+
+# Self-checking logic bench around the model, and the reset test
+logic:
+	bash bench/logic.sh
 
 # ---------------------------------------------------------------------------
 # Benches
@@ -45,6 +70,10 @@ loop: tools
 start-flip: tools
 	@echo "run: loop at $(CORNER) with ck_p and ck_n swapped, source: schematic"
 	bench/run.sh loop $(CORNER) flip=1
+
+# Tap spacing with 200 mismatch seeds at ss, the recorded run of line_mc
+mc200: tools
+	bench/run.sh line_mc ss mc_seeds=200
 
 signoff: tools
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
