@@ -7,7 +7,9 @@ kinphase design review findings
 
 The plan was reviewed twice before design work, by reading and arithmetic.
 The first review produced findings 1 to 10 and the second produced findings
-11 to 15. Each row names the failing case, its severity, the fix taken (or
+11 to 15. The first closed loop was then read as netlists and waveforms
+(findings 16 to 22), and the plan revised after it was read once more by
+reading and arithmetic (findings 23 to 27). Each row names the failing case, its severity, the fix taken (or
 the reason for none) and the test or run that covers it. "Planned" marks a
 covering run whose part is not built yet; such parts stand in
 signoff/pending.
@@ -28,8 +30,8 @@ signoff/pending.
      - high
      - Range budgeted with both spreads: about 90 to 300 ps at typical,
        every band at least 1.5:1.
-     - Planned: range_low, range_high and band_overlap at ss and ff, and
-       the crossing runs.
+     - range_low, range_high and band_overlap from the line bench at tt, ss
+       and ff. Planned: the crossing runs.
    * - 2
      - A free-running detector started between the line edge and in_n
        pairs in_n with the following line edge and drives vctrl to
@@ -42,16 +44,17 @@ signoff/pending.
        ck_n swapped, so that in_n's edge comes first. Its recorded result
        (``bench/run.sh loop tt flip=1``, schematic): start error 33.2 ps,
        largest error in the judged cycles 4.4 ps, static error 3.6 ps,
-       against 33.2, 4.2 and 3.5 ps for the normal start. Planned: model
-       cold starts in both arming phases, logic bench cases.
+       against 33.2, 4.2 and 3.5 ps for the normal start. The logic bench's
+       cases cold_start_arm_before_ref and cold_start_arm_after_ref start
+       the model in both arming phases.
    * - 3
      - At 3.6 GHz band 0 settles 65 mV past the window's slow end, where
        pump match and beta are not held.
      - high
      - dll_window compares vctrl with 0.2 and 0.8 of vdd. Band search and
        lock acceptance read it.
-     - Planned: model sweep counting a lock outside the window as a
-       failure, logic bench case past a band's slow end.
+     - Logic bench case lock_past_slow_threshold. The model sweep counts a
+       lock outside the lock window as a failure (lock_failures).
    * - 4
      - ss at 4.0 GHz: flops clocked by raw in_p have no setup margin on
        taps 3 and 7.
@@ -63,26 +66,29 @@ signoff/pending.
      - ss at 3.2 GHz: unequal loads on in_p and in_n and on line_out and its
        complement, and an unloaded stage 4, put the wrap spacing near 6 ps.
      - high
-     - Dummy stage after stage 4. A dummy detector, sampler and divider on
-       the opposite sides balance in_p against in_n and line_out against
-       its complement.
-     - The dll level as simulated by the loop bench. Planned: line_mc,
-       static_phase_error at every corner, rotator_inl.
+     - Dummy stage after stage 4. Since finding 16 every stage output,
+       both sides, carries the next stage, a tap-slot buffer, a
+       detector-slot buffer and the sampler's input devices, real or
+       copied.
+     - static_phase_error at every corner from the loop bench, and line_mc
+       (tap_spacing). Planned: rotator_inl.
    * - 6
      - ss, band 0: beta falls to about 0.02, so 150 cycles leave settling in
        the judged window.
      - medium
      - Pump current set per band by two bits, beta held between 0.05 and
        0.5, lock run judged after 5/beta_min cycles.
-     - The loop bench prints the measured per-cycle beta. Planned: line and
-       pump benches printing beta at every corner.
+     - The loop bench prints the measured per-cycle beta, and the line
+       bench prints beta for every band and pump setting from its span
+       table and the pump's currents.
    * - 7
      - Steps of two codes: with one load a frame the 0 to 90 degree
        interval stays 1.5 codes long for seven cycles.
      - medium
      - Transitional and final codes loaded in cycles 4 and 5 of the frame.
-     - lane_codereg holds both loads. Planned: logic bench interval
-       checks, dj_tracking in the model.
+     - lane_codereg holds both loads. Logic bench cases phase_step_0, 1
+       and 2 and the two tracking cases check every interval, and the
+       model bench prints dj_pp_ps (dj_tracking).
    * - 8
      - One extra inverter on sbar puts both outputs of a pair at 51.3 to
        51.9 %, which trim cannot move.
@@ -123,8 +129,9 @@ signoff/pending.
        vctrl at 0 V. The controller presets and re-arms at every band step
        and restarts when vctrl reads past the fast end for a whole window.
      - The floor current is in dll_replica (band 3 span with vctrl at 0 V
-       from the line bench). Planned: controller rules in the logic, model
-       start at ff and 2.5 GHz. Listed as band_search_restart.
+       from the line bench). The DLL controller's rules are checked by its
+       directed testbench, and the logic bench's case ff_2g5_from_band0
+       starts the model at ff and 2.5 GHz in band 0.
    * - 13
      - The divided lane clock q[2] rises as the count goes from 3 to 4, so
        the controller's outputs change while shifters 0 and 1 load in
@@ -144,8 +151,8 @@ signoff/pending.
        Accept lock in a narrower window than the loss window, with a gap
        that covers temperature drift, and count coverage inside the
        narrower one.
-     - Planned: logic bench case at the threshold, model sweep with the
-       narrower window. Listed as band_search_threshold.
+     - Logic bench case lock_past_slow_threshold, and the line bench's
+       coverage counted inside the lock window (0.3 to 0.7 of vdd).
    * - 15
      - A code load must pass register, decoder, selector and interpolator
        in half a period (125 ps at 4.0 GHz), and in framed mode shifter 0
@@ -157,6 +164,131 @@ signoff/pending.
        a budget.
      - Planned: rotator bench at both frequencies with framed loads. Listed
        as code_load_timing.
+   * - 16
+     - ss at 3.2 GHz, closed loop: the line settles 5.3 ps early (6.30 ps in
+       the sign-off figure), the open line shows 4.7 ps (tt) and 10.2 ps (ss)
+       of systematic tap spacing error, and lane outputs alternate 72.9 and
+       83.4 ps at tt. Stage 1 is driven by the input buffer's sharp edge, the
+       detector compares that edge with the starved line_out through slope-
+       dependent buffers, and only line_out carries detector and sampler
+       loads.
+     - high
+     - Stage 0, a starved stage ahead of stage 1, gives the line input and
+       the detector reference (its complement). The detector compares two
+       starved edges through identical buffers, and every stage output
+       carries the same load.
+     - Loop bench (bench/run.sh loop CORNER, schematic, 3.2 GHz): static
+       error 0.68 ps tt, 1.93 ps ss, 0.20 ps ff, and lane spacings within
+       0.65, 1.21 and 0.66 ps of a quarter period. Line bench at lock without
+       mismatch: worst tap spacing error 2.44, 1.85 and 3.48 ps, still over
+       the 0.5 ps of finding 24.
+   * - 17
+     - A loop settling with beta = 0.3 towards a 2 ps offset reads 0.24, and
+       the ss loop, settling at -5.3 ps, reads 0.036 against 0.11 about its
+       settled error.
+     - medium
+     - kpmeas loop measures beta about the mean error of the judged window,
+       with unit tests at offsets of both signs.
+     - kpmeas unit tests with offsets of both signs. The loop bench's lock
+       run reads a median beta of 0.165 tt, 0.118 ss and 0.29 ff.
+   * - 18
+     - ss, pump settings 1 to 3: up/dn mismatch of 5.6 to 8.2 % against 5 %,
+       and 2.4 ps of pulse offset at setting 0.
+     - medium
+     - Pump repaired at its cause (see the pump notes); the pump bench prints
+       the worst match over the lock and control windows at every corner and
+       setting.
+     - Pump bench (bench/run.sh pump CORNER): worst up/dn match over the
+       control window 0.90 % tt, 2.98 % ss and 1.19 % ff, and 0.19 % or
+       better over the lock window. The pulse offset at setting 0 (-2.4 ps at
+       tt) is not fixed.
+   * - 19
+     - The sampler's replica tap buffer carries the selectors as an ideal 5
+       fF, so its delay does not follow the trunk's bias-dependent gate load
+       over corners.
+     - low
+     - The replica carries the tap-side input devices of the 32 selectors and
+       the trunk wire.
+     - Sampler bench at 4.0 GHz: no misread at tt, ss and ff, setup margin 67
+       to 77 ps and hold margin 46 to 55 ps.
+   * - 20
+     - lane_codereg joins sel_b to sel_a through 20 ohm because two ports
+       cannot share a net.
+     - low
+     - The sel_b port is dropped. Selector B's selects are selector A's
+       rotated by one, wired in the lane_shifter level.
+     - Lane bench at tt: the 17 code edges agree within 1.2 fs with the
+       resistor-joined version. A held code 120 (selector A on tap 7, B on
+       tap 0) was run once by hand to check the wrap.
+   * - 21
+     - The ss hold run's error moves from -7.0 to -5.5 ps over its ten judged
+       cycles, and its mean is what static_phase_error reported.
+     - high
+     - Lock and static error come from the lock run's 32 settled cycles. The
+       hold run gives power and lane figures and prints its drift.
+     - Loop bench: the hold run starts from the lock run's node voltages and
+       prints its drift, -0.06 ps tt, -0.01 ps ss and +0.06 ps ff over its
+       judged cycles.
+   * - 22
+     - The hold run's median time step is 2.00 ps, its maximum, so the step
+       sets the CPU of every bench.
+     - medium
+     - Loop figures measured at 1, 2 and 4 ps maximum step; the largest step
+       that moves them under 0.1 ps is used (design note "Time step of the
+       loop bench").
+     - Design note "Time step of the loop bench": against 1 ps, a 2 ps
+       maximum step moves every figure by 0.003 to 0.021 ps, and 4 ps aborts
+       on a clock edge, so 2 ps is kept.
+   * - 23
+     - ss, a comparator offset of 45 mV (3 sigma of a 2-fin pair): straight
+       and swapped decisions disagree for any difference under 45 mV, so trim
+       dithers 3.2 % of duty from its target.
+     - high
+     - Duty comparator offset held to 7 mV at 3 sigma by size or start-up
+       trim, filter ripple under 3 mV at the sampling instant.
+     - Planned: lane_duty leaf and its bench, lane_mc (duty_low, duty_high).
+       Listed as duty_sensing.
+   * - 24
+     - ss, tap 0 to 1 spacing: it collects three quarters of the static
+       error, two tap buffers, the detector's buffer pair, every stage's
+       true-to-complement skew and 7/4 of stage 0's skew, about 5 ps with the
+       measured pump match.
+     - high
+     - Budget 3/4 abs(e) + systematic + 3 sigma_wrap <= 4 ps with abs(e) <= 1
+       ps, systematic <= 0.5 ps and sigma_wrap <= 0.8 ps.
+     - line_mc at ss (tap_spacing), listed as pending with its figure. The
+       line bench prints the spacing errors without mismatch.
+   * - 25
+     - At 40 us per transistor and time point the planned benches sum to over
+       600 CPU-minutes against 360.
+     - high
+     - Every bench sized before it is built, no run over 15 minutes, the sum
+       kept under 280 CPU-minutes (section 2).
+     - The CPU table of section 2, kept for every bench at each corner.
+   * - 26
+     - ss: overlap of 24.5 % inside 0.2 to 0.8 of vdd falls to 10 % when each
+       band keeps 86 to 88 % of its tuning, so the gap between lock and loss
+       windows can take only about 26 mV a side, and no run measured drift at
+       one process.
+     - medium
+     - Bands sized 1.5:1 with 10 % overlap inside the lock window (0.3 to 0.7
+       of vdd), and the gap checked against the vctrl drift measured between
+       0 and 100 C at one process.
+     - Line bench at tt, ss and ff: bands 1.68 to 1.88:1 inside the lock
+       window, least overlap 32.8 % (ss), and a vctrl drift of 27 to 33 mV
+       between 0 and 100 C against a gap of 66.5 to 73.5 mV.
+   * - 27
+     - ss, a 5.0 GHz input past band 0's fast end restarts every window
+       forever, and the failure flag never rises; an input locking between
+       the lock window's slow threshold and 0.2 of vdd is neither stepped nor
+       accepted.
+     - medium
+     - Step up on the lock window's slow threshold. The failure flag rises
+       when band 3 reads past its slow end or band 0 restarts past its fast
+       end a second time.
+     - Logic bench cases cal_fail_above_every_band (ss, 5.0 GHz),
+       cal_fail_below_every_band and lock_past_slow_threshold, and the DLL
+       controller's directed testbench.
 
 2. CPU cost
 ===========
