@@ -4,6 +4,7 @@
 #include "command.hpp"
 
 #include "bands.hpp"
+#include "compare.hpp"
 #include "edges.hpp"
 #include "lane.hpp"
 #include "line.hpp"
@@ -36,6 +37,8 @@ const char* const usage_text =
     "                     [--lock-low V --lock-high V]\n"
     "       kpmeas spread --table FILE\n"
     "       kpmeas edges  --waves FILE --signal COLUMN --vdd V [--fall]\n"
+    "       kpmeas compare --waves FILE --ref COLUMN --fb COLUMN --vdd V --from S\n"
+    "                     --model FILE\n"
     "\n"
     "A --waves FILE is an ngspice wrdata table written with wr_singlescale and\n"
     "wr_vecnames. A COLUMN is named with or without its v( ), in any case. Edges\n"
@@ -85,6 +88,14 @@ const char* const usage_text =
     "       eight (sigma with n - 1), and spacing_3sigma_pair names its pair. At\n"
     "       least two seeds, each in one row.\n"
     "edges  Lists the rising crossings of one column, or the falling ones.\n"
+    "compare\n"
+    "       Rising fb edges after --from are the transistor's compared edges,\n"
+    "       each with e = fb - nearest rising ref edge, at least two. The --model\n"
+    "       FILE has columns edge and error_s, edges numbered 0, 1, 2 and so on\n"
+    "       from the model's first compared edge, and at least as many as the\n"
+    "       transistor's. model_error_pct is the largest |e_model - e| over the\n"
+    "       transistor's edges, as a share of |e| at its first edge, which must\n"
+    "       be at least 1 ps. gap_edge numbers the edge of that gap.\n"
     "\n"
     "Exit status is 0 when the figures are printed, 1 on a fault in the table or\n"
     "the measurement, and 2 on a bad call. No figure is printed after a fault.\n";
@@ -433,6 +444,33 @@ void edges(const Options& options, std::ostream& out)
     }
 }
 
+void compare(const Options& options, std::ostream& out)
+{
+    const double from      = options.number("from");
+    const double threshold = options.positive("vdd") / 2;
+
+    const Waves waves = read_waves(options.text("waves"));
+    const auto ref = edges_of(waves, options.text("ref"), threshold, Slope::rising);
+    const auto fb  = edges_of(waves, options.text("fb"), threshold, Slope::rising);
+    std::vector<double> transistor;
+    for (double edge : after(fb, from))
+        transistor.push_back(edge - nearest(ref, edge));
+
+    const Table table = read_table(options.text("model"));
+    const auto& numbers = table.column("edge");
+    const auto& errors  = table.column("error_s");
+    for (std::size_t row = 0; row < table.rows(); ++row)
+        if (numbers[row] != static_cast<double>(row))
+            throw Fault(table.where(row) + "edge " + std::to_string(row) + " expected");
+
+    const CompareResult result = compare_errors(transistor, errors);
+    figure(out, "model_error_pct", result.gap_pct, 3);
+    figure(out, "gap_ps", result.gap * 1e12);
+    count(out, "gap_edge", result.gap_edge);
+    figure(out, "start_error_ps", result.start_error * 1e12);
+    count(out, "compared_edges", result.edges);
+}
+
 }  // namespace
 
 // ---------------------------------------------------------------------------
@@ -466,6 +504,8 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
             gain(parse(arguments, {"table", "pump", "cloop"}, {"lock-low", "lock-high"}, false), figures);
         else if (command == "spread")
             spread(parse(arguments, {"table"}, {}, false), figures);
+        else if (command == "compare")
+            compare(parse(arguments, {"waves", "ref", "fb", "vdd", "from", "model"}, {}, false), figures);
         else if (command == "edges")
             edges(parse(arguments, {"waves", "signal", "vdd"}, {}, true), figures);
         else
