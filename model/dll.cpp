@@ -17,8 +17,9 @@ std::optional<Pulse> Detector::ref_edge(double time)
 {
     if (!armed_) {
         if (arm_) {
-            armed_ = true;
-            state_ = State::waiting;
+            armed_    = true;
+            armed_at_ = time;
+            state_    = State::waiting;
             first_ = Edge::none;
         }
         return std::nullopt;
@@ -133,7 +134,8 @@ void Dll::cycle(const Controls& controls)
     double arm_time = start + controls.arm_at * period_;
     bool   ref_seen = false;
     bool   arm_seen = false;
-    feedback_.insert(start + span_ - tables_.offset);
+    line_edge_ = start + span_;
+    feedback_.insert(line_edge_ - tables_.offset);
 
     for (;;) {
         double fb = feedback_.empty() ? std::numeric_limits<double>::infinity() : *feedback_.begin();

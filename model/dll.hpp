@@ -33,8 +33,9 @@ public:
     std::optional<Pulse> ref_edge(double time);
     std::optional<Pulse> fb_edge(double time);
 
-    bool armed() const { return armed_; }
-    Edge first_edge() const { return first_; }
+    bool   armed() const { return armed_; }
+    double armed_at() const { return armed_at_; }
+    Edge   first_edge() const { return first_; }
 
 private:
     enum class State { idle, waiting, up, down };
@@ -47,6 +48,7 @@ private:
     State  state_ = State::idle;
     double start_ = 0;
     double blocked_until_ = -1;
+    double armed_at_ = -1;
     Edge   first_ = Edge::none;
 };
 
@@ -85,6 +87,7 @@ public:
     double   span() const { return span_; }
     double   period() const { return period_; }
     double   time() const { return time_; }
+    double   line_edge() const { return line_edge_; }
     long     cycles() const { return cycles_; }
     Readings readings() const;
 
@@ -105,6 +108,7 @@ private:
     double                period_;
     double                vctrl_;
     double                span_   = 0;
+    double                line_edge_ = 0;
     long                  cycles_ = 0;
     double                time_   = 0;
     Detector              detector_;

@@ -87,6 +87,48 @@ LockResult lock_from_reset(const Tables& tables, double frequency, int phase, do
 }
 
 // ---------------------------------------------------------------------------
+// Step from a preset state
+// ---------------------------------------------------------------------------
+
+StepRun step_from_preset(const Tables& tables, const Preset& preset, int cycles)
+{
+    if (preset.band < 0 || preset.band > 3 || preset.pump < 0 || preset.pump > 3)
+        throw std::runtime_error("band and pump setting must be 0 to 3");
+    if (preset.arm_cycle < 0 || preset.arm_cycle >= cycles)
+        throw std::runtime_error("the arming cycle must lie inside the run");
+
+    Dll      dll(tables, preset.period, preset.vctrl);
+    Controls controls;
+    controls.band   = preset.band;
+    controls.pump   = preset.pump;
+    controls.arm_at = arm_share(preset.phase);
+
+    StepRun run;
+    for (int k = 0; k < cycles; ++k) {
+        controls.arm = k >= preset.arm_cycle;
+        dll.cycle(controls);
+        run.errors.push_back(dll.error());
+        run.edges.push_back(dll.line_edge());
+    }
+    run.vctrl_end = dll.vctrl();
+    if (!dll.detector().armed())
+        return run;
+
+    run.armed_at = dll.detector().armed_at();
+    for (int k = 0; k < cycles && run.first_compared < 0; ++k)
+        if (run.edges[k] > run.armed_at)
+            run.first_compared = k;
+    return run;
+}
+
+std::vector<double> StepRun::compared() const
+{
+    if (first_compared < 0)
+        throw std::runtime_error("the detector compared no edge in the run");
+    return {errors.begin() + first_compared, errors.end()};
+}
+
+// ---------------------------------------------------------------------------
 // Sweep inputs
 // ---------------------------------------------------------------------------
 

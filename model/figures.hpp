@@ -36,6 +36,30 @@ struct LockResult {
 
 LockResult lock_from_reset(const Tables& tables, double frequency, int phase, double limit = 10e-6);
 
+// The loop alone from a preset band, pump setting and vctrl, with arm rising
+// in cycle arm_cycle at the arming phase. The first compared edge is the
+// first line edge after the ref edge that arms the detector.
+struct Preset {
+    double period    = 312.5e-12;
+    int    band      = 0;
+    int    pump      = 0;
+    double vctrl     = 0;
+    int    arm_cycle = 5;
+    int    phase     = 0;
+};
+
+struct StepRun {
+    std::vector<double> errors;
+    std::vector<double> edges;
+    double              armed_at       = -1;
+    long                first_compared = -1;
+    double              vctrl_end      = 0;
+
+    std::vector<double> compared() const;
+};
+
+StepRun step_from_preset(const Tables& tables, const Preset& preset, int cycles);
+
 // Inputs of the sweep: both ends, every band edge inside the range, and an
 // even grid of at least sixteen
 std::vector<double> sweep_inputs(const Tables& tables, double low, double high, int grid);

@@ -24,7 +24,8 @@ const char* usage =
     "  lock   --freq GHZ --phase 0|1     lock from reset at one input\n"
     "  sweep  [--low GHZ --high GHZ]     lock over the range, both arming phases\n"
     "  dj     [--freq GHZ --ppm PPM]     deterministic jitter of out_0 while tracking\n"
-    "  step   --freq GHZ --band B --pump P --vctrl V [--phase 0|1 --cycles N]\n"
+    "  step   --freq GHZ --band B --pump P --vctrl V [--phase 0|1 --cycles N\n"
+    "          --arm-cycle N --errors FILE]\n"
     "                                    per-cycle phase error from a preset state\n"
     "  bench  (--tables is the folder that holds tt, ss and ff)\n";
 
@@ -149,27 +150,36 @@ int jitter(const Arguments& arguments)
 }
 
 // The loop alone, as the transistor lock run starts it: band, pump setting
-// and vctrl preset, arm rising in cycle 5 at the start phase
+// and vctrl preset, arm rising in the arming cycle at the arming phase
 int step(const Arguments& arguments)
 {
     Tables tables = load_tables(arguments.text("tables"));
-    double period = 1 / (arguments.number("freq") * 1e9);
-    int    cycles = static_cast<int>(arguments.number("cycles", 120));
-    Dll    dll(tables, period, arguments.number("vctrl"));
+    Preset preset;
+    preset.period    = 1 / (arguments.number("freq") * 1e9);
+    preset.band      = static_cast<int>(arguments.number("band"));
+    preset.pump      = static_cast<int>(arguments.number("pump"));
+    preset.vctrl     = arguments.number("vctrl");
+    preset.arm_cycle = static_cast<int>(arguments.number("arm-cycle", 5));
+    preset.phase     = static_cast<int>(arguments.number("phase", 0));
+    int cycles = static_cast<int>(arguments.number("cycles", 120));
+    auto run = step_from_preset(tables, preset, cycles);
+    auto compared = run.compared();
 
-    Controls controls;
-    controls.band   = static_cast<int>(arguments.number("band"));
-    controls.pump   = static_cast<int>(arguments.number("pump"));
-    controls.arm_at = arm_share(static_cast<int>(arguments.number("phase", 0)));
-    if (controls.band < 0 || controls.band > 3 || controls.pump < 0 || controls.pump > 3)
-        throw std::runtime_error("band and pump setting must be 0 to 3");
-
-    std::vector<double> errors;
-    for (int k = 0; k < cycles; ++k) {
-        controls.arm = k >= 5;
-        dll.cycle(controls);
-        errors.push_back(dll.error());
+    // compared edges for kpmeas compare
+    if (arguments.values.count("errors")) {
+        std::string path = arguments.text("errors");
+        std::FILE* file = std::fopen(path.c_str(), "w");
+        if (!file)
+            throw std::runtime_error(path + ": cannot be written");
+        std::fprintf(file, "edge error_s # kpmodel step, from the first compared edge (cycle %ld)\n",
+                     run.first_compared);
+        for (size_t k = 0; k < compared.size(); ++k)
+            std::fprintf(file, "%zu %.6e\n", k, compared[k]);
+        if (std::fclose(file) != 0)
+            throw std::runtime_error(path + ": write failed");
     }
+
+    const auto& errors = run.errors;
     for (int k = 0; k < cycles; ++k) {
         char name[32];
         std::snprintf(name, sizeof name, "error_ps_%03d", k);
@@ -177,7 +187,7 @@ int step(const Arguments& arguments)
     }
     double settled = errors.back();
     std::vector<double> betas;
-    for (int k = 6; k + 1 < cycles; ++k) {
+    for (size_t k = run.first_compared; k + 1 < errors.size(); ++k) {
         double distance = errors[k] - settled;
         if (std::abs(distance) > 1e-12)
             betas.push_back(1 - (errors[k + 1] - settled) / distance);
@@ -185,9 +195,10 @@ int step(const Arguments& arguments)
     if (betas.empty())
         throw std::runtime_error("the run never left its settled error, so beta is undefined");
     std::sort(betas.begin(), betas.end());
+    print("first_compared_cycle", static_cast<double>(run.first_compared));
     print("settled_error_ps", settled * 1e12);
     print("beta_median", betas[betas.size() / 2]);
-    print("vctrl_end_v", dll.vctrl());
+    print("vctrl_end_v", run.vctrl_end);
     return 0;
 }
 

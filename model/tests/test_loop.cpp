@@ -4,6 +4,7 @@
 #include "harness.hpp"
 
 #include "dll.hpp"
+#include "figures.hpp"
 #include "lane.hpp"
 
 #include <algorithm>
@@ -198,4 +199,72 @@ KP_CASE(harmonic_pairing)
         dll.cycle(controls);
     check_near(dll.span(), 1.5 * period, 0.05e-12, "span after settling");
     check(dll.readings().q2 && !dll.readings().q6, "the sampler did not flag the harmonic");
+}
+
+// ---------------------------------------------------------------------------
+// Step from a preset state
+// ---------------------------------------------------------------------------
+// Linear tables at setting 1 (beta 0.1). A line 20 ps early is armed on
+// in_n of the arming cycle and first compares the next cycle's edge, and
+// each compared edge then takes a tenth of the error away. Arm that reaches
+// the flop after in_n waits for the next in_n. A line 20 ps late compares
+// the arming cycle's own edge, which the detector pairs with the next in_n,
+// so the span grows.
+
+StepRun step_run(double start_error, int phase)
+{
+    auto   tables = load_tables(cases_folder() + "/linear");
+    Preset preset;
+    preset.period    = period;
+    preset.pump      = 1;
+    preset.vctrl     = vctrl_for(period / 2 + start_error);
+    preset.arm_cycle = 5;
+    preset.phase     = phase;
+    return step_from_preset(tables, preset, 40);
+}
+
+void expect_step(double start_error, int phase, long first_compared)
+{
+    auto run = step_run(start_error, phase);
+    std::string label = "start " + std::to_string(start_error * 1e12) + " ps, phase " + std::to_string(phase);
+    check(run.first_compared == first_compared,
+          label + ": first compared cycle " + std::to_string(run.first_compared) + ", expected " +
+              std::to_string(first_compared));
+    auto compared = run.compared();
+    check(compared.size() == static_cast<size_t>(40 - first_compared), label + ": compared edge count");
+    check_near(compared[0], start_error, 1e-15, label + ": first compared error");
+    check_near(compared[1], 0.9 * start_error, 0.01e-12, label + ": second compared error");
+    check_near(compared[2], 0.81 * start_error, 0.01e-12, label + ": third compared error");
+}
+
+KP_CASE(step_early_start)
+{
+    expect_step(-20e-12, 0, 6);
+}
+
+KP_CASE(step_late_start)
+{
+    auto run = step_run(20e-12, 0);
+    check(run.first_compared == 5, "first compared cycle " + std::to_string(run.first_compared) + ", expected 5");
+    auto compared = run.compared();
+    check_near(compared[0], 20e-12, 1e-15, "first compared error");
+    check_near(compared[1], 20e-12, 1e-15, "second compared error, before the first pulse ends");
+    check(compared[2] > compared[0] + 10e-12, "the late edge was not paired with the next in_n");
+}
+
+KP_CASE(step_arm_after_ref)
+{
+    expect_step(-20e-12, 1, 7);
+}
+
+KP_CASE(step_never_armed)
+{
+    auto   tables = load_tables(cases_folder() + "/linear");
+    Preset preset;
+    preset.arm_cycle = 12;
+    check_throws([&] { step_from_preset(tables, preset, 12); }, "arming cycle must lie inside", "arm past the end");
+    preset.arm_cycle = 11;
+    preset.phase     = 1;
+    auto run = step_from_preset(tables, preset, 12);
+    check_throws([&] { run.compared(); }, "compared no edge", "arm in the last cycle, after in_n");
 }
