@@ -6,6 +6,7 @@
 #include "bands.hpp"
 #include "compare.hpp"
 #include "edges.hpp"
+#include "interp.hpp"
 #include "lane.hpp"
 #include "line.hpp"
 #include "loop.hpp"
@@ -39,6 +40,8 @@ const char* const usage_text =
     "       kpmeas edges  --waves FILE --signal COLUMN --vdd V [--fall]\n"
     "       kpmeas compare --waves FILE --ref COLUMN --fb COLUMN --vdd V --from S\n"
     "                     --model FILE\n"
+    "       kpmeas interp --waves FILE --tap COLUMN --out COLUMN --vdd V --from S\n"
+    "                     --codes N --hold N\n"
     "\n"
     "A --waves FILE is an ngspice wrdata table written with wr_singlescale and\n"
     "wr_vecnames. A COLUMN is named with or without its v( ), in any case. Edges\n"
@@ -96,6 +99,11 @@ const char* const usage_text =
     "       transistor's. model_error_pct is the largest |e_model - e| over the\n"
     "       transistor's edges, as a share of |e| at its first edge, which must\n"
     "       be at least 1 ps. gap_edge numbers the edge of that gap.\n"
+    "interp Code j is held for --hold rising tap edges after --from, and the\n"
+    "       last of them is measured to the next rising out edge, which must come\n"
+    "       before the following tap edge. code_JJ_ps is that delay less code 0's.\n"
+    "       inl_ps is the largest distance from the line through the first and\n"
+    "       last codes, and step_min_ps and step_max_ps the adjacent steps.\n"
     "\n"
     "Exit status is 0 when the figures are printed, 1 on a fault in the table or\n"
     "the measurement, and 2 on a bad call. No figure is printed after a fault.\n";
@@ -471,6 +479,39 @@ void compare(const Options& options, std::ostream& out)
     count(out, "compared_edges", result.edges);
 }
 
+std::size_t whole(const Options& options, const std::string& key)
+{
+    const double value = options.positive(key);
+    if (value != std::floor(value))
+        throw Usage("--" + key + " takes a whole number");
+    return static_cast<std::size_t>(value);
+}
+
+void interp(const Options& options, std::ostream& out)
+{
+    const double from      = options.number("from");
+    const double threshold = options.positive("vdd") / 2;
+    const std::size_t codes = whole(options, "codes");
+    const std::size_t hold  = whole(options, "hold");
+    if (codes < 2)
+        throw Usage("--codes must be at least 2");
+
+    const Waves waves = read_waves(options.text("waves"));
+    const auto tap    = edges_of(waves, options.text("tap"), threshold, Slope::rising);
+    const auto output = edges_of(waves, options.text("out"), threshold, Slope::rising);
+    const InterpResult result = in_file(waves.path, [&] { return measure_interp(tap, output, from, codes, hold); });
+
+    for (std::size_t code = 0; code < codes; ++code) {
+        char name[32];
+        std::snprintf(name, sizeof name, "code_%02zu_ps", code);
+        figure(out, name, result.delays[code] * 1e12);
+    }
+    figure(out, "inl_ps", result.inl * 1e12);
+    figure(out, "step_min_ps", result.step_min * 1e12);
+    figure(out, "step_max_ps", result.step_max * 1e12);
+    count(out, "codes", codes);
+}
+
 }  // namespace
 
 // ---------------------------------------------------------------------------
@@ -506,6 +547,8 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
             spread(parse(arguments, {"table"}, {}, false), figures);
         else if (command == "compare")
             compare(parse(arguments, {"waves", "ref", "fb", "vdd", "from", "model"}, {}, false), figures);
+        else if (command == "interp")
+            interp(parse(arguments, {"waves", "tap", "out", "vdd", "from", "codes", "hold"}, {}, false), figures);
         else if (command == "edges")
             edges(parse(arguments, {"waves", "signal", "vdd"}, {}, true), figures);
         else

@@ -1,0 +1,24 @@
+// ---------------------------------------------------------------------------
+// interp.hpp           interpolator edge against its code
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <cstddef>
+#include <vector>
+
+namespace kpmeas {
+
+struct InterpResult {
+    std::vector<double> delays;
+    double              step_min = 0.0;
+    double              step_max = 0.0;
+    double              inl      = 0.0;
+};
+
+// Code j is held for `hold` tap edges after `from`, and its last one is
+// measured. Delays are from each measured tap edge to the next out edge,
+// less that of code 0. Rising edges only, in seconds.
+InterpResult measure_interp(const std::vector<double>& tap, const std::vector<double>& out, double from,
+                            std::size_t codes, std::size_t hold);
+
+}  // namespace kpmeas

@@ -1,0 +1,137 @@
+// ---------------------------------------------------------------------------
+// test_interp.cpp      interpolator sweep cases
+// ---------------------------------------------------------------------------
+#include "harness.hpp"
+
+#include <cstdio>
+
+using namespace kptest;
+
+namespace {
+
+constexpr double period     = 312.5 * ps;
+constexpr double first_edge = 100 * ps;
+constexpr double base       = 40 * ps;
+constexpr int    lead       = 3;
+constexpr int    hold       = 2;
+
+// ---------------------------------------------------------------------------
+// Synthetic sweep
+// ---------------------------------------------------------------------------
+
+// tap rises every period and s rises 40 ps plus the code's delay after it.
+// The first edge of each held code, and the lead cycles, carry 3 ps more
+// than the code before, so a measurement of the wrong edge shows. The
+// skipped cycle has no s pulse.
+std::string write_sweep(const std::string& file, const std::vector<double>& delays, int skipped = -1)
+{
+    std::vector<double> tap_rises, tap_falls, out_rises, out_falls;
+    const int cycles = lead + static_cast<int>(delays.size()) * hold + 1;
+    for (int n = 0; n < cycles; ++n) {
+        tap_rises.push_back(first_edge + n * period);
+        tap_falls.push_back(tap_rises.back() + period / 2);
+        const int held = n - lead;
+        double delay = 3 * ps;
+        if (held >= 0 && held / hold < static_cast<int>(delays.size())) {
+            const int code = held / hold;
+            delay = held % hold == hold - 1 ? delays[code] : (code > 0 ? delays[code - 1] : 0) + 3 * ps;
+        }
+        if (n == skipped)
+            continue;
+        out_rises.push_back(tap_rises.back() + base + delay);
+        out_falls.push_back(out_rises.back() + period / 2);
+    }
+    const std::string path = scratch(file);
+    write_table(path, {"v(tap0)", "v(s)"}, {Signal(tap_rises, tap_falls), Signal(out_rises, out_falls)},
+                first_edge + (cycles + 1) * period);
+    return path;
+}
+
+Outcome run_interp(const std::string& path, std::size_t codes, const std::string& hold_text = "2")
+{
+    char from[32];
+    std::snprintf(from, sizeof from, "%.6e", first_edge + (lead - 0.5) * period);
+    return run_kpmeas({"interp", "--waves", path, "--tap", "tap0", "--out", "s", "--vdd", "0.7", "--from", from,
+                       "--codes", std::to_string(codes), "--hold", hold_text});
+}
+
+void expect_sweep(const std::vector<double>& delays_ps, double inl, double step_min, double step_max)
+{
+    std::vector<double> delays;
+    for (double delay : delays_ps)
+        delays.push_back(delay * ps);
+    const Outcome result = run_interp(write_sweep("sweep.txt", delays), delays.size());
+    check(result.status == 0, "interp failed: " + result.err);
+    for (std::size_t code = 0; code < delays.size(); ++code) {
+        char name[32];
+        std::snprintf(name, sizeof name, "code_%02zu_ps", code);
+        check_near(result.figure(name), delays_ps[code] - delays_ps[0], 1e-3, name);
+    }
+    check_near(result.figure("inl_ps"), inl, 1e-3, "inl_ps");
+    check_near(result.figure("step_min_ps"), step_min, 1e-3, "step_min_ps");
+    check_near(result.figure("step_max_ps"), step_max, 1e-3, "step_max_ps");
+    check_near(result.figure("codes"), static_cast<double>(delays.size()), 0, "codes");
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// Known answers
+// ---------------------------------------------------------------------------
+
+TEST_CASE(interp_known)
+{
+    expect_sweep({0, 2.5, 5, 7.5, 10}, 0, 2.5, 2.5);
+}
+
+// Steps of 1 then 3 ps, and 3 then 1 ps: INL 1.5 ps either way
+TEST_CASE(interp_step_low_first)
+{
+    expect_sweep({0, 1, 4, 7, 10}, 1.5, 1, 3);
+}
+
+TEST_CASE(interp_step_low_last)
+{
+    expect_sweep({0, 3, 6, 9, 10}, 1.5, 1, 3);
+}
+
+// The larger bow late by 2 ps, then early by 2 ps, beside 1 ps the other way
+TEST_CASE(interp_bow_early)
+{
+    expect_sweep({0, 4.5, 5, 6.5, 10}, 2, 0.5, 4.5);
+}
+
+TEST_CASE(interp_bow_late)
+{
+    expect_sweep({0, 3.5, 5, 5.5, 10}, 2, 0.5, 4.5);
+}
+
+// ---------------------------------------------------------------------------
+// Faults
+// ---------------------------------------------------------------------------
+
+TEST_CASE(fault_interp_edges)
+{
+    const std::string path = write_sweep("sweep.txt", {0, 2.5 * ps, 5 * ps});
+    expect_fault(run_interp(path, 5), 1, "too few tap edges after the start (7, need 10)");
+    expect_fault(run_kpmeas({"interp", "--waves", path, "--tap", "tap0", "--out", "tap0_late", "--vdd", "0.7",
+                             "--from", "0", "--codes", "2", "--hold", "1"}),
+                 1, "no column 'tap0_late'");
+}
+
+// s misses the measured cycle of code 1, and then of code 2
+TEST_CASE(fault_interp_late_out)
+{
+    expect_fault(run_interp(write_sweep("sweep.txt", {0, 2.5 * ps, 5 * ps}, lead + 3), 3), 1,
+                 "the out edge of code 1 comes after the next tap edge");
+    expect_fault(run_interp(write_sweep("sweep.txt", {0, 2.5 * ps, 5 * ps}, lead + 5), 3), 1,
+                 "the out edge of code 2 comes after the next tap edge");
+}
+
+TEST_CASE(fault_interp_call)
+{
+    const std::string path = write_sweep("sweep.txt", {0, 2.5 * ps, 5 * ps});
+    expect_fault(run_interp(path, 1), 2, "--codes must be at least 2");
+    expect_fault(run_interp(path, 3, "1.5"), 2, "--hold takes a whole number");
+    expect_fault(run_interp(path, 3, "0"), 2, "--hold must be positive");
+}
