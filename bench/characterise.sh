@@ -124,6 +124,7 @@ reset_up=$(figure pfd reset_up_ps)
 reset_dn=$(figure pfd reset_dn_ps)
 awk -v vdd="$vdd" -v zero="$zero" -v up="$reset_up" -v dn="$reset_dn" \
     -v note="$note bench/pfd.sh, zero-charge phase less the pump table's mismatch term at setting 1 and vdd/2, mean reset pulse" '
+    BEGIN { n = 0 }
     NR > 1 && $1 == 1 { vctrl[n] = $2; iup[n] = $3; idn[n] = $4; n++ }
     END {
         if (n < 2) { print "characterise.sh: pump.tsv has no setting 1 curve" > "/dev/stderr"; exit 1 }

@@ -4,7 +4,7 @@ The interpolator deck of the characterisation was first run at tt with each code
 
 ## Cause
 
-Code 16 is the first code on which both selectors change their tap (A from tap 0 to tap 1, B from tap 1 to tap 2). The first edge after that load still carries part of the old selection on the mixing node, while a change of weights alone settles within the cycle.
+Code 16 is the first code on which both selectors change their tap (A from tap 0 to tap 1, B from tap 1 to tap 2). A change of weights alone settles before the next edge, but the change of selection does not.
 
 ## Fix
 
