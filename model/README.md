@@ -14,12 +14,23 @@ Each corner is a folder of six whitespace tables. The first line of a table hold
 |---|---|---|
 | span.tsv | band vctrl_v span_s | line span, stage 0 to stage 4, interpolated in vctrl |
 | pump.tsv | setting vctrl_v i_up_a i_dn_a | pump currents for each of the four settings |
-| detector.tsv | offset_s reset_s | detector and pump zero-charge phase, reset pulse |
+| detector.tsv | offset_s reset_s | detector offset on line_out, reset pulse |
 | window.tsv | low high lock_low lock_high | comparator thresholds as fractions of vdd |
 | interp.tsv | code delay_s | interpolator edge for codes 0 to 16 of one tap spacing |
 | loop.tsv | cloop_f vdd_v | loop capacitor and supply |
 
-The tables in tests/cases/model/{tt,ss,ff} are written by `python3 model/make_tables.py tests/cases/model` from hand-bench figures that the project records: the line's range and overlap, the detector's zero-charge phase, the pump reference and match, the interpolator's INL over one tap spacing, and the loop capacitor. The span's shape in vctrl (exponential, geometric bands) is the generator's assumption. The tables stand in until the model bench characterises the blocks at each corner.
+`bash bench/characterise.sh` writes the six tables of the corner that it runs at, from block benches on the schematic, each in its own folder under the run folder and at most three ngspice at once. The table below gives the source of each table.
+
+| File | Bench | Conversion |
+|---|---|---|
+| span.tsv | bench/line.sh | copied |
+| pump.tsv | bench/pump.sh | copied |
+| detector.tsv | bench/pfd.sh | zero-charge phase at setting 1, less the pump table's mismatch term at setting 1 and vdd/2 times the reset pulse, and the mean of the up and dn reset pulses |
+| window.tsv | bench/window.sh | the four trip points over vdd |
+| interp.tsv | bench/interp.sh | one shifter at 3.2 GHz, codes 0 to 16, each held two cycles |
+| loop.tsv | none | 100 fF times cscale, and the corner supply |
+
+The model adds the pump's mismatch times the reset pulse to every cycle's charge, so that term is taken out of the detector's measured zero-charge phase to avoid counting it twice. Any sub-bench that fails, or a figure or table that is missing, stops the script. The tables in tests/cases/model/{tt,ss,ff} are written by `make model-tables`, which runs the script at each corner, and each table's header line names that command.
 
 ## 3. Commands
 
@@ -30,10 +41,10 @@ The model is built by CMake into build/model (`cmake -S model -B build/model && 
 | `kpmodel lock --tables DIR --freq GHZ --phase 0\|1` | locked, lock_time_us, band, vctrl_v, inside_lock_window, harmonic, held, cal_fail |
 | `kpmodel sweep --tables DIR` | lock_time_us (worst), lock_failures, over 2.5 to 4.0 GHz in both arming phases |
 | `kpmodel dj --tables DIR [--freq GHZ --ppm PPM]` | dj_pp_ps of out_0 while tracking (500 ppm at 3.2 GHz by default) |
-| `kpmodel step --tables DIR --freq GHZ --band B --pump P --vctrl V` | error_ps for each cycle from a preset state, settled_error_ps, beta_median |
+| `kpmodel step --tables DIR --freq GHZ --band B --pump P --vctrl V [--arm-cycle N --errors FILE]` | error_ps for each cycle from a preset state, first_compared_cycle, settled_error_ps, beta_median |
 | `kpmodel bench --tables DIR` | the logic bench cases, failures, cases |
 
-Arming phase 0 lets arm reach the detector's flop a tenth of a period after the line input, before in_n, and phase 1 seven tenths after it. The sweep takes both ends, an even grid of sixteen inputs, and every band edge inside the range (the inputs at which a band's span is T/2 at one of the four thresholds, and 0.3 % either side). A run counts as a failure when it does not lock within 10 us, locks on a harmonic, locks outside the lock window, or drops lock within the two windows after it. The step command runs the loop alone with arm rising in cycle 5, as the transistor lock run starts.
+Arming phase 0 lets arm reach the detector's flop a tenth of a period after the line input, before in_n, and phase 1 seven tenths after it. The sweep takes both ends, an even grid of sixteen inputs, and every band edge inside the range (the inputs at which a band's span is T/2 at one of the four thresholds, and 0.3 % either side). A run counts as a failure when it does not lock within 10 us, locks on a harmonic, locks outside the lock window, or drops lock within the two windows after it. The step command runs the loop alone with arm rising in cycle 5, or in the arming cycle given, as the transistor lock run starts. Its first compared edge is the first line edge after the in_n edge that arms the detector, and `--errors` writes the errors from that edge on as a table (columns edge and error_s) for `kpmeas compare`.
 
 ## 4. Logic bench
 
