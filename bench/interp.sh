@@ -14,20 +14,22 @@ kpmeas=$root/build/tools/kpmeas
 # Run plan
 # ---------------------------------------------------------------------------
 # One shifter at 3.2 GHz from eight bench taps on their trunk wire. The code
-# steps from 0 to 16 after three lead cycles and each code is held for two
-# cycles. It changes 0.2 of a period into the cycle, in the shifter's idle
-# half, and the clk rise at 0.8 loads it, so only the second edge of a code
-# is measured.
+# steps from 0 to 16 after three lead cycles. It changes 0.2 of a period
+# into the cycle, in the shifter's idle half, and the clk rise at 0.8 loads
+# it for the next edge. Code 16 is held for two cycles and its second edge
+# is measured, because it moves both selectors, whose first edge after the
+# load reads 0.7 ps early at tt.
 
 period=312.5e-12
 edge=18e-12
 t_first=100e-12
 codes=17
-hold=2
+hold=1
+last_hold=2
 lead=3
 
 at() { awk -v t=$period -v f=$t_first -v n="$1" 'BEGIN { printf "%.6e", f + n * t }'; }
-t_stop=$(at $((lead + codes * hold + 1)))
+t_stop=$(at $((lead + (codes - 1) * hold + last_hold + 1)))
 t_clk=$(at 0.8)
 
 # code bit as a PWL level, stepped once a code
@@ -97,7 +99,7 @@ DECK
 
 ( cd "$dir" && simulate interp interp.txt )
 "$kpmeas" interp --waves "$dir/interp.txt" --tap tap0 --out s --vdd "$SIGNOFF_VDD" \
-    --from "$(at $((lead - 1)).5)" --codes $codes --hold $hold > "$dir/interp_figures.txt"
+    --from "$(at $((lead - 1)).5)" --codes $codes --hold $hold --last-hold $last_hold > "$dir/interp_figures.txt"
 
 awk -v codes=$codes '
     $1 ~ /^code_[0-9]+_ps$/ && $2 == "=" { split($1, part, "_"); delay[part[2] + 0] = $3; found++ }

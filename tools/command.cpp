@@ -41,7 +41,7 @@ const char* const usage_text =
     "       kpmeas compare --waves FILE --ref COLUMN --fb COLUMN --vdd V --from S\n"
     "                     --model FILE\n"
     "       kpmeas interp --waves FILE --tap COLUMN --out COLUMN --vdd V --from S\n"
-    "                     --codes N --hold N\n"
+    "                     --codes N --hold N [--last-hold N]\n"
     "\n"
     "A --waves FILE is an ngspice wrdata table written with wr_singlescale and\n"
     "wr_vecnames. A COLUMN is named with or without its v( ), in any case. Edges\n"
@@ -99,9 +99,10 @@ const char* const usage_text =
     "       transistor's. model_error_pct is the largest |e_model - e| over the\n"
     "       transistor's edges, as a share of |e| at its first edge, which must\n"
     "       be at least 1 ps. gap_edge numbers the edge of that gap.\n"
-    "interp Code j is held for --hold rising tap edges after --from, and the\n"
-    "       last of them is measured to the next rising out edge, which must come\n"
-    "       before the following tap edge. code_JJ_ps is that delay less code 0's.\n"
+    "interp Code j is held for --hold rising tap edges after --from, the last\n"
+    "       code for --last-hold (default --hold), and the last of them is\n"
+    "       measured to the next rising out edge, which must come before the\n"
+    "       following tap edge. code_JJ_ps is that delay less code 0's.\n"
     "       inl_ps is the largest distance from the line through the first and\n"
     "       last codes, and step_min_ps and step_max_ps the adjacent steps.\n"
     "\n"
@@ -493,13 +494,14 @@ void interp(const Options& options, std::ostream& out)
     const double threshold = options.positive("vdd") / 2;
     const std::size_t codes = whole(options, "codes");
     const std::size_t hold  = whole(options, "hold");
+    const std::size_t last  = options.values.count("last-hold") ? whole(options, "last-hold") : hold;
     if (codes < 2)
         throw Usage("--codes must be at least 2");
 
     const Waves waves = read_waves(options.text("waves"));
     const auto tap    = edges_of(waves, options.text("tap"), threshold, Slope::rising);
     const auto output = edges_of(waves, options.text("out"), threshold, Slope::rising);
-    const InterpResult result = in_file(waves.path, [&] { return measure_interp(tap, output, from, codes, hold); });
+    const InterpResult result = in_file(waves.path, [&] { return measure_interp(tap, output, from, codes, hold, last); });
 
     for (std::size_t code = 0; code < codes; ++code) {
         char name[32];
@@ -548,7 +550,8 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
         else if (command == "compare")
             compare(parse(arguments, {"waves", "ref", "fb", "vdd", "from", "model"}, {}, false), figures);
         else if (command == "interp")
-            interp(parse(arguments, {"waves", "tap", "out", "vdd", "from", "codes", "hold"}, {}, false), figures);
+            interp(parse(arguments, {"waves", "tap", "out", "vdd", "from", "codes", "hold"}, {"last-hold"}, false),
+                   figures);
         else if (command == "edges")
             edges(parse(arguments, {"waves", "signal", "vdd"}, {}, true), figures);
         else

@@ -13,19 +13,20 @@
 namespace kpmeas {
 
 InterpResult measure_interp(const std::vector<double>& tap, const std::vector<double>& out, double from,
-                            std::size_t codes, std::size_t hold)
+                            std::size_t codes, std::size_t hold, std::size_t last_hold)
 {
-    if (codes < 2 || hold < 1)
+    if (codes < 2 || hold < 1 || last_hold < 1)
         throw Fault("at least two codes and one edge a code are needed");
     const std::vector<double> anchors = after(tap, from);
-    if (anchors.size() < codes * hold)
+    const std::size_t needed = (codes - 1) * hold + last_hold;
+    if (anchors.size() < needed)
         throw Fault("too few tap edges after the start (" + std::to_string(anchors.size()) + ", need " +
-                    std::to_string(codes * hold) + ")");
+                    std::to_string(needed) + ")");
 
     // An out edge past the next tap edge would pair the code with the wrong cycle.
     std::vector<double> delays;
     for (std::size_t code = 0; code < codes; ++code) {
-        const std::size_t at   = code * hold + hold - 1;
+        const std::size_t at   = code * hold + (code + 1 < codes ? hold : last_hold) - 1;
         const std::size_t next = first_after(out, anchors[at]);
         if (next == out.size())
             throw Fault("no out edge after the tap edge of code " + std::to_string(code));

@@ -15,10 +15,11 @@ struct InterpResult {
     double              inl      = 0.0;
 };
 
-// Code j is held for `hold` tap edges after `from`, and its last one is
-// measured. Delays are from each measured tap edge to the next out edge,
-// less that of code 0. Rising edges only, in seconds.
+// Code j is held for `hold` tap edges after `from`, the last code for
+// `last_hold`, and the last edge of each is measured. Delays are from each
+// measured tap edge to the next out edge, less that of code 0. Rising edges
+// only, in seconds.
 InterpResult measure_interp(const std::vector<double>& tap, const std::vector<double>& out, double from,
-                            std::size_t codes, std::size_t hold);
+                            std::size_t codes, std::size_t hold, std::size_t last_hold);
 
 }  // namespace kpmeas

@@ -23,36 +23,42 @@ constexpr int    hold       = 2;
 // The first edge of each held code, and the lead cycles, carry 3 ps more
 // than the code before, so a measurement of the wrong edge shows. The
 // skipped cycle has no s pulse.
-std::string write_sweep(const std::string& file, const std::vector<double>& delays, int skipped = -1)
+std::string write_sweep(const std::string& file, const std::vector<double>& delays, int skipped = -1,
+                        int code_hold = hold, int last_hold = hold)
 {
+    std::vector<double> schedule(lead, 3 * ps);
+    for (std::size_t code = 0; code < delays.size(); ++code) {
+        const int held = code + 1 < delays.size() ? code_hold : last_hold;
+        for (int edge = 0; edge + 1 < held; ++edge)
+            schedule.push_back((code > 0 ? delays[code - 1] : 0) + 3 * ps);
+        schedule.push_back(delays[code]);
+    }
+    schedule.push_back(3 * ps);
+
     std::vector<double> tap_rises, tap_falls, out_rises, out_falls;
-    const int cycles = lead + static_cast<int>(delays.size()) * hold + 1;
-    for (int n = 0; n < cycles; ++n) {
+    for (std::size_t n = 0; n < schedule.size(); ++n) {
         tap_rises.push_back(first_edge + n * period);
         tap_falls.push_back(tap_rises.back() + period / 2);
-        const int held = n - lead;
-        double delay = 3 * ps;
-        if (held >= 0 && held / hold < static_cast<int>(delays.size())) {
-            const int code = held / hold;
-            delay = held % hold == hold - 1 ? delays[code] : (code > 0 ? delays[code - 1] : 0) + 3 * ps;
-        }
-        if (n == skipped)
+        if (static_cast<int>(n) == skipped)
             continue;
-        out_rises.push_back(tap_rises.back() + base + delay);
+        out_rises.push_back(tap_rises.back() + base + schedule[n]);
         out_falls.push_back(out_rises.back() + period / 2);
     }
     const std::string path = scratch(file);
     write_table(path, {"v(tap0)", "v(s)"}, {Signal(tap_rises, tap_falls), Signal(out_rises, out_falls)},
-                first_edge + (cycles + 1) * period);
+                first_edge + (schedule.size() + 1) * period);
     return path;
 }
 
-Outcome run_interp(const std::string& path, std::size_t codes, const std::string& hold_text = "2")
+Outcome run_interp(const std::string& path, std::size_t codes, const std::string& hold_text = "2",
+                   const std::vector<std::string>& extra = {})
 {
     char from[32];
     std::snprintf(from, sizeof from, "%.6e", first_edge + (lead - 0.5) * period);
-    return run_kpmeas({"interp", "--waves", path, "--tap", "tap0", "--out", "s", "--vdd", "0.7", "--from", from,
-                       "--codes", std::to_string(codes), "--hold", hold_text});
+    std::vector<std::string> arguments = {"interp", "--waves", path, "--tap", "tap0", "--out", "s", "--vdd", "0.7",
+                                          "--from", from, "--codes", std::to_string(codes), "--hold", hold_text};
+    arguments.insert(arguments.end(), extra.begin(), extra.end());
+    return run_kpmeas(arguments);
 }
 
 void expect_sweep(const std::vector<double>& delays_ps, double inl, double step_min, double step_max)
@@ -104,6 +110,18 @@ TEST_CASE(interp_bow_early)
 TEST_CASE(interp_bow_late)
 {
     expect_sweep({0, 3.5, 5, 5.5, 10}, 2, 0.5, 4.5);
+}
+
+// One edge a code and two for the last, whose first edge reads 10.5 ps
+TEST_CASE(interp_last_hold)
+{
+    const std::string path = write_sweep("sweep.txt", {0, 2.5 * ps, 5 * ps, 7.5 * ps, 10 * ps}, -1, 1, 2);
+    const Outcome result = run_interp(path, 5, "1", {"--last-hold", "2"});
+    check(result.status == 0, "interp failed: " + result.err);
+    check_near(result.figure("code_01_ps"), 2.5, 1e-3, "code_01_ps");
+    check_near(result.figure("code_04_ps"), 10, 1e-3, "code_04_ps");
+    check_near(result.figure("inl_ps"), 0, 1e-3, "inl_ps");
+    expect_fault(run_interp(path, 5, "1", {"--last-hold", "4"}), 1, "too few tap edges after the start (7, need 8)");
 }
 
 // ---------------------------------------------------------------------------

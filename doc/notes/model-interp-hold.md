@@ -8,4 +8,4 @@ Code 16 is the first code on which both selectors change their tap (A from tap 0
 
 ## Fix
 
-Each code is held for two cycles and only the second edge is measured. The deck costs 160 CPU-seconds at tt.
+Code 16 is held for two cycles and its second edge is measured, while codes 0 to 15 are held for one (kpmeas interp, option --last-hold).
