@@ -133,7 +133,7 @@ double Tables::down_at(int setting, double vctrl) const
 
 double Tables::interp_share(int code) const
 {
-    return interp.at(code) / interp[16];
+    return (interp.at(code) - interp[0]) / (interp[16] - interp[0]);
 }
 
 // ---------------------------------------------------------------------------

@@ -42,7 +42,8 @@ struct Tables {
     double up_at(int setting, double vctrl) const;
     double down_at(int setting, double vctrl) const;
 
-    // Interpolator edge as a share of one tap spacing, 0 at code 0 and 1 at 16
+    // Interpolator edge as a share of one tap spacing, 0 at code 0 and 1 at
+    // 16, whether the table is timed from code 0 or from the tap
     double interp_share(int code) const;
 };
 

@@ -28,6 +28,14 @@ KP_CASE(tables_linear)
     check_near(tables.vdd, 0.7, 1e-12, "supply");
 }
 
+KP_CASE(tables_interp_from_tap)
+{
+    auto tables = load_tables(overlay("tap_delay", "interp.tsv"));
+    check_near(tables.interp_share(0), 0, 1e-12, "interpolator share at code 0");
+    check_near(tables.interp_share(4), 0.25, 1e-6, "interpolator share at code 4");
+    check_near(tables.interp_share(16), 1, 1e-12, "interpolator share at code 16");
+}
+
 KP_CASE(tables_generated)
 {
     for (const char* corner : {"tt", "ss", "ff"}) {
