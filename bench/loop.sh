@@ -139,7 +139,7 @@ set wr_singlescale
 set wr_vecnames
 run
 $([ "$name" = lock ] && echo "wrnodev lock.ic")
-wrdata $name.txt v(xdll.line_in) v(xdll.line_in_n) v(xdll.line_out) v(vctrl) $([ "$lane" = 1 ] && echo "v(out0) v(out1) v(out2) v(out3)")
+wrdata $name.txt v(xdll.line_in) v(xdll.line_in_n) v(xdll.line_out) v(vctrl) $([ "$lane" = 1 ] && echo "v(out0) v(out1) v(out2) v(out3)") $([ "$name" = lock ] && echo "v(xdll.xpfd.armed_n)")
 rusage all
 quit
 .endc
@@ -155,6 +155,49 @@ judge() {
     "$kpmeas" loop --waves "$dir/$1.txt" --ref xdll.line_in_n --fb xdll.line_out --start xdll.line_in \
         --period $period --vdd "$SIGNOFF_VDD" --arm "$(at $2)" --judged $3 > "$dir/$1_figures.txt"
 }
+
+# ---------------------------------------------------------------------------
+# Model beside the lock run
+# ---------------------------------------------------------------------------
+# kpmodel is built and the model's tables are characterised at this corner
+# while the lock run simulates. The characterisation runs two ngspice at a
+# time, so that with the lock or hold run no more than three run at once.
+# A failed bench stops the model's job and every process under it.
+
+model_dir=$dir/model
+model_job=""
+
+# descendants PID: every process below PID, deepest first
+descendants() {
+    local child
+    for child in $(ps -o pid= --ppid "$1"); do
+        descendants "$child"
+        echo "$child"
+    done
+}
+
+stop_model() {
+    [ -n "$model_job" ] || return 0
+    local pid
+    for pid in $(descendants "$model_job") "$model_job"; do
+        kill "$pid" 2> /dev/null || true
+    done
+}
+
+if [ -z "$from" ]; then
+    mkdir -p "$model_dir"
+    if [ -z "${SPICE_USERINIT_DIR:-}" ] && [ -f "$dir/.spiceinit" ]; then
+        export SPICE_USERINIT_DIR=$dir
+    fi
+    (
+        cmake -S "$root/model" -B "$model_dir/kpmodel" -DCMAKE_BUILD_TYPE=Release > "$model_dir/configure.log" 2>&1 &&
+            cmake --build "$model_dir/kpmodel" --target kpmodel -j 1 > "$model_dir/build.log" 2>&1 ||
+            { echo "loop.sh: kpmodel did not build, see $model_dir" >&2; exit 1; }
+        SIGNOFF_DIR=$model_dir CHARACTERISE_JOBS=2 bash "$root/bench/characterise.sh" > "$model_dir/characterise.txt"
+    ) &
+    model_job=$!
+    trap stop_model EXIT
+fi
 
 # ---------------------------------------------------------------------------
 # Lock run
@@ -211,6 +254,30 @@ judge hold $hold_arm $held
     --period $period --vdd "$SIGNOFF_VDD" --from "$(at $((hold_stop - held - 1)))" > "$dir/lane_figures.txt"
 
 # ---------------------------------------------------------------------------
+# Model against the lock run
+# ---------------------------------------------------------------------------
+# The model starts from the lock run's preset state: band, pump setting,
+# vctrl, and the cycle whose reference edge armed the detector (armed_n
+# falling after arm rises). Both sides are compared from their own first
+# compared edge to the end of the lock run.
+
+if [ -z "$from" ]; then
+    wait "$model_job" || { echo "loop.sh: the model's build or characterisation failed, see $model_dir" >&2; exit 1; }
+    model_job=""
+    armed=$("$kpmeas" edges --waves "$dir/lock.txt" --signal xdll.xpfd.armed_n --vdd "$SIGNOFF_VDD" --fall |
+        awk -v after="$(at 5.5)" '$1 == "edge" && $3 > after { print $3; exit }')
+    [ -n "$armed" ] || { echo "loop.sh: the detector never armed in the lock run" >&2; exit 1; }
+    arm_cycle=$("$kpmeas" edges --waves "$dir/lock.txt" --signal xdll.line_in --vdd "$SIGNOFF_VDD" |
+        awk -v armed="$armed" '$1 == "edge" && $3 < armed { count++ } END { print count - 1 }')
+    (( arm_cycle >= 0 )) || { echo "loop.sh: no line input edge before the arming edge" >&2; exit 1; }
+    "$model_dir/kpmodel/kpmodel" step --tables "$model_dir/tables" --freq 3.2 --band $band --pump $pump \
+        --vctrl "$(awk -v s=$start -v v="$SIGNOFF_VDD" 'BEGIN { print s * v }')" --arm-cycle $arm_cycle \
+        --cycles $((lock_stop + 4)) --errors "$dir/model_errors.tsv" > "$dir/model_step.txt"
+    "$kpmeas" compare --waves "$dir/lock.txt" --ref xdll.line_in_n --fb xdll.line_out --vdd "$SIGNOFF_VDD" \
+        --from "$armed" --model "$dir/model_errors.tsv" > "$dir/compare_figures.txt"
+fi
+
+# ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
 # Lock and static error come from the lock run alone. The hold run gives
@@ -234,6 +301,11 @@ if [ -z "$from" ]; then
     echo "static_error_ps = $static_error"
     sed 's/^/lock_run_/' "$dir/lock_figures.txt"
     echo "vctrl_locked_v = $vctrl_locked"
+    echo "model_error_pct = $(figure compare model_error_pct)"
+    grep -v '^model_error_pct' "$dir/compare_figures.txt" | sed 's/^/model_compare_/'
+    grep -E '^(first_compared_cycle|settled_error_ps|beta_median) ' "$dir/model_step.txt" | sed 's/^/model_/'
+    echo "model_arm_cycle = $arm_cycle"
+    grep '^characterise_' "$model_dir/characterise.txt"
 else
     echo "hold run started from $state"
 fi
@@ -256,4 +328,6 @@ for run in $runs; do
     echo "${run}_run_time_points = $(awk '/Transient timepoints/ { print $4 }' "$dir/$run.log")"
 done
 echo "run folder: $dir"
+[ -n "$from" ] || echo "model tables: $model_dir/tables"
 echo "source: schematic, corner $SIGNOFF_CORNER"
+[ -n "$from" ] || echo "source of model_error_pct: model, tables characterised from the schematic at $SIGNOFF_CORNER in this run"
