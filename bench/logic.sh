@@ -55,4 +55,4 @@ if ! bash bench/logic/reset.sh > "$logs/reset.log" 2>&1; then
 fi
 grep -E '^unknown_outputs = [0-9]+$' "$logs/reset.log" || { echo "logic: no unknown_outputs line" >&2; exit 1; }
 
-echo "source: model, Verilated logic at zero delay, tables from $tables (generated from recorded hand-bench figures)"
+echo "source: model, Verilated logic at zero delay, tables from $tables (characterised from the schematic by bench/characterise.sh)"

@@ -46,7 +46,13 @@ The model is built by CMake into build/model (`cmake -S model -B build/model && 
 
 Arming phase 0 lets arm reach the detector's flop a tenth of a period after the line input, before in_n, and phase 1 seven tenths after it. The sweep takes both ends, an even grid of sixteen inputs, and every band edge inside the range (the inputs at which a band's span is T/2 at one of the four thresholds, and 0.3 % either side). A run counts as a failure when it does not lock within 10 us, locks on a harmonic, locks outside the lock window, or drops lock within the two windows after it. The step command runs the loop alone with arm rising in cycle 5, or in the arming cycle given, as the transistor lock run starts. Its first compared edge is the first line edge after the in_n edge that arms the detector, and `--errors` writes the errors from that edge on as a table (columns edge and error_s) for `kpmeas compare`.
 
-## 4. Logic bench
+## 4. Model bench and comparison
+
+`bash bench/model.sh` builds kpmodel in its run folder with one job, characterises the corner it runs at, and runs `kpmodel sweep` and `kpmodel dj` at +500 and -500 ppm on those tables. It prints lock_time_us (the worst of the sweep), lock_failures, dj_pp_ps (the worse of the two offsets), the table folder and its source. Without lock at 3.2 GHz no jitter is printed, so the dj_tracking row fails on its missing figure while the lock rows are still judged. A failed build, sub-bench or sweep stops the bench.
+
+The loop bench (bench/loop.sh) runs the same characterisation beside its lock run, two ngspice at a time, and starts `kpmodel step` from the lock run's preset state: its band, pump setting and starting vctrl, and the cycle whose reference edge armed the detector (armed_n falling). `kpmeas compare` then takes the largest gap between the model's phase error and the lock run's over every compared edge from each side's first one to the end of the lock run, as a share of the lock run's start error, and prints it as model_error_pct.
+
+## 5. Logic bench
 
 `bash bench/logic.sh` builds the model and the Verilated logic from source with one compile job, runs the cases on the tables in tests/cases/model, and then runs the Icarus reset test (bench/logic/reset.sh), passing on its unknown_outputs. It exits non-zero if anything cannot be built or run. Its logs are written to build/logic, or to $SIGNOFF_DIR when that is set. The table below lists the cases, all at 3.2 GHz and tt unless stated.
 
@@ -65,7 +71,7 @@ Arming phase 0 lets arm reach the detector's flop a tenth of a period after the 
 | duty_trim | with shifter 2 late by 5 ps and shifter 3 early by 4 ps, trim moves them back and leaves each pair within one code of half a period |
 | register_access | identity, reset values, write and read back, refused writes and addresses, and status after enable |
 
-## 5. Results
+## 6. Results
 
 The table below gives the model's figures with the generated tables. They are model figures, and their tables are not yet the model bench's own characterisation.
 
@@ -78,6 +84,6 @@ The table below gives the model's figures with the generated tables. They are mo
 
 The ss failures are the inputs from 3.10 to 3.20 GHz, which no band holds inside the lock window (design note "No band holds 3.1 to 3.3 GHz inside the lock window at ss"). The logic bench passes all 16 cases. The tracking jitter is covered by the design note "Tracking jitter above 4 ps".
 
-## 6. Limits
+## 7. Limits
 
 The model has no edge jitter, no supply or temperature drift inside a run, and no delay in the logic. The window comparators decide exactly at their thresholds, without offset or metastability. The pump acts at the end of each detector pulse with the currents at the vctrl of that moment, and the span of a line edge is set by vctrl at its launch.
