@@ -9,3 +9,7 @@ The ss tables come from the line bench's recorded range and overlap (24.5 % insi
 ## Fix
 
 Not made. Either the lock window must widen to the gap that the measured drift needs (about 26 mV a side keeps 10 % overlap at ss), or the bands must gain tuning or overlap. The sweep must be rerun with the model bench's own characterisation once it exists, because the span shape here is an assumption of the table generator.
+
+## Rerun on the characterised tables
+
+The model bench at ss, on tables characterised from the schematic of the repaired DLL, locks all 50 runs of its sweep (25 inputs, both arming phases) with a worst lock time of 0.727 us. Band 0 now holds 2.62 to 4.47 GHz inside the lock window and band 1 holds 1.78 to 3.08 GHz, so the two overlap from 2.62 to 3.08 GHz.
