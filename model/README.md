@@ -73,16 +73,29 @@ The loop bench (bench/loop.sh) runs the same characterisation beside its lock ru
 
 ## 6. Results
 
-The table below gives the model's figures with the generated tables. They are model figures, and their tables are not yet the model bench's own characterisation.
+The table below gives the model bench's figures (`bench/run.sh model CORNER`), each on the tables that it characterised from the schematic of the repaired DLL in the same run. These are the tables now in tests/cases/model.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| lock_time_us, worst of the sweep | 0.967 | 0.727 | 1.207 |
-| lock_failures, of 70, 56 and 68 runs | 0 | 8 | 0 |
-| dj_pp_ps, 500 ppm at 3.2 GHz | 5.05 | no lock at 3.2 GHz (5.17 at 3.3 GHz) | 9.35 |
-| beta_median from the loop bench's preset state (band 1, 0, 2 at setting 3) | 0.157 | 0.089 | 0.271 |
+| lock_time_us, worst of the sweep | 0.727 | 0.727 | 1.207 |
+| lock_failures | 0 of 68 runs | 0 of 50 runs | 0 of 62 runs |
+| dj_pp_ps, worse of +500 and -500 ppm at 3.2 GHz | 4.46 | 5.07 | 6.50 |
+| beta_median from the loop bench's preset state (band 1, 0, 2 at setting 3) | 0.266 | 0.185 | 0.472 |
 
-The ss failures are the inputs from 3.10 to 3.20 GHz, which no band holds inside the lock window (design note "No band holds 3.1 to 3.3 GHz inside the lock window at ss"). The logic bench passes all 16 cases. The tracking jitter is covered by the design note "Tracking jitter above 4 ps".
+The loop bench at tt gives model_error_pct = 18.6 (limit 20). The lock run starts 48.6 ps early at its first compared edge and the model 44.4 ps early, and the largest gap, 9.0 ps, falls on the seventh compared edge, where the model has settled further. About 1.4 ps of the start gap comes from the span table, which ends at 0.78 of vdd while the lock run starts at 0.8 of vdd, so the model holds the span of the last row there. The logic bench passes all 16 cases on these tables. The tracking jitter is covered by the design note "Tracking jitter above 4 ps".
+
+The characterisation costs the CPU below, in seconds of one core, with the model bench's runs at ss and ff and the loop bench's run at tt.
+
+| Sub-bench | tt | ss | ff |
+|---|---|---|---|
+| line | 290.7 | 372.9 | 229.6 |
+| interp | 91.1 | 80.2 | 66.7 |
+| pump | 51.3 | 56.1 | 51.9 |
+| window | 130.5 | 134.4 | 136.4 |
+| pfd | 73.6 | 70.9 | 57.5 |
+| total | 637.2 | 714.5 | 542.1 |
+
+The kpmodel build adds about 50 s, and the sweep and both jitter runs take under a second.
 
 ## 7. Limits
 
