@@ -11,3 +11,7 @@ The lane controller cannot lower the code-step part within the quarter-period ru
 ## Fix
 
 Not made. The row needs a finer code or a code load every period, and at 2.5 GHz the whole-code part alone exceeds 4 ps. The ff figure also needs the interpolator repair of the design note "Interpolator nonlinear at ff".
+
+## Rerun on the characterised tables
+
+The model bench, on tables characterised from the schematic in the same run, gives 4.46 ps at tt, 5.07 ps at ss and 6.50 ps at ff, the worse of +500 and -500 ppm at 3.2 GHz. ss now locks at 3.2 GHz. The row still misses at every corner.
