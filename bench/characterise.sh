@@ -25,7 +25,7 @@ fi
 # name:slots, longest first. A slot is one ngspice at a time, and no more
 # than $jobs slots run at once.
 
-benches="line:1 interp:1 pump:1 window:1 pfd:1"
+benches="line:1 window:1 interp:1 pfd:1 pump:1"
 
 declare -A running=()
 used=0
