@@ -50,16 +50,17 @@ done
 # Tracking needs lock at 3.2 GHz. Without it no jitter is printed, so the
 # row fails on its missing figure while the lock rows are still judged.
 worst=""
+tracked=1
 for ppm in 500 -500; do
     tag=${ppm/-/minus}
     if "$kpmodel" dj --tables "$tables" --ppm "$ppm" > "$dir/dj_$tag.txt" 2> "$dir/dj_$tag.err"; then
         jitter=$(value "$dir/dj_$tag.txt" dj_pp_ps)
         [ -n "$jitter" ] || { echo "model.sh: kpmodel dj printed no dj_pp_ps" >&2; exit 1; }
         echo "dj_${tag}_ppm_ps = $jitter"
-        worst=$(awk -v a="$worst" -v b="$jitter" 'BEGIN { printf "%.4f", (a == "" || b > a) ? b : a }')
+        worst=$(awk -v a="$worst" -v b="$jitter" 'BEGIN { printf "%.4f", (a == "" || b > a + 0) ? b : a }')
     else
         echo "model.sh: no jitter at $ppm ppm: $(head -n 1 "$dir/dj_$tag.err")"
-        worst=none
+        tracked=0
     fi
 done
 
@@ -69,7 +70,7 @@ done
 
 echo "lock_time_us = $(value "$dir/sweep.txt" lock_time_us)"
 echo "lock_failures = $(value "$dir/sweep.txt" lock_failures)"
-[ "$worst" = none ] || echo "dj_pp_ps = $worst"
+[ $tracked = 0 ] || echo "dj_pp_ps = $worst"
 grep '^miss:' "$dir/sweep.txt" || true
 grep -E '^sweep_' "$dir/sweep.txt"
 cat "$dir/characterise.txt"
