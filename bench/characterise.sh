@@ -6,7 +6,7 @@ set -euo pipefail
 
 root=$(pwd)
 dir=$SIGNOFF_DIR/characterise
-tables=${SIGNOFF_TABLES:-$SIGNOFF_DIR/tables}
+tables=$SIGNOFF_DIR/tables
 jobs=${CHARACTERISE_JOBS:-3}
 command=${CHARACTERISE_COMMAND:-bash bench/characterise.sh}
 vdd=$SIGNOFF_VDD
