@@ -30,7 +30,7 @@ Each corner is a folder of six whitespace tables. The first line of a table hold
 | interp.tsv | bench/interp.sh | one shifter at 3.2 GHz, codes 0 to 16, each held two cycles |
 | loop.tsv | none | 100 fF times cscale, and the corner supply |
 
-The model adds the pump's mismatch times the reset pulse to every cycle's charge, so that term is taken out of the detector's measured zero-charge phase to avoid counting it twice. Any sub-bench that fails, or a figure or table that is missing, stops the script. The tables in tests/cases/model/{tt,ss,ff} are written by `make model-tables`, which runs the script at each corner, and each table's header line names that command.
+The model adds the pump's mismatch times the reset pulse to every cycle's charge, so that term is taken out of the detector's measured zero-charge phase to avoid counting it twice. Any sub-bench that fails, or a figure or table that is missing, stops the script. The tables in tests/cases/model/{tt,ss,ff} are written by `make model-tables`, which runs the model bench at each corner and copies the tables of its run, and each table's header line names that command.
 
 ## 3. Commands
 
