@@ -82,7 +82,7 @@ The table below gives the model bench's figures (`bench/run.sh model CORNER`), e
 | dj_pp_ps, worse of +500 and -500 ppm at 3.2 GHz | 4.46 | 5.07 | 6.50 |
 | beta_median from the loop bench's preset state (band 1, 0, 2 at setting 3) | 0.266 | 0.185 | 0.472 |
 
-The loop bench gives model_error_pct = 18.6 at tt and 11.5 at ss (limit 20). At tt the lock run starts 48.6 ps early at its first compared edge and the model 44.4 ps early, and the largest gap, 9.0 ps, falls on the seventh compared edge, where the model has settled further. About 1.4 ps of that start gap comes from the span table, which ends at 0.78 of vdd while the lock run starts at 0.8 of vdd, so the model holds the span of the last row there. At ss the starts are 50.7 and 48.5 ps early and the largest gap is 5.8 ps, on the tenth compared edge. The logic bench passes all 16 cases on these tables. The tracking jitter is covered by the design note "Tracking jitter above 4 ps".
+The loop bench gives model_error_pct = 18.6 at tt, 11.5 at ss and 34.4 at ff (limit 20), and the ff miss is described in the design note "Model settles faster than the transistors at ff". At tt the lock run starts 48.6 ps early at its first compared edge and the model 44.4 ps early, and the largest gap, 9.0 ps, falls on the seventh compared edge, where the model has settled further. About 1.4 ps of that start gap comes from the span table, which ends at 0.78 of vdd while the lock run starts at 0.8 of vdd, so the model holds the span of the last row there. At ss the starts are 50.7 and 48.5 ps early and the largest gap is 5.8 ps, on the tenth compared edge. The logic bench passes all 16 cases on these tables. The tracking jitter is covered by the design note "Tracking jitter above 4 ps".
 
 The characterisation costs the CPU below, in seconds of one core, with the model bench's runs at ss and ff and the loop bench's run at tt.
 
@@ -99,4 +99,4 @@ The kpmodel build adds about 50 s, and the sweep and both jitter runs take under
 
 ## 7. Limits
 
-The model has no edge jitter, no supply or temperature drift inside a run, and no delay in the logic. The window comparators decide exactly at their thresholds, without offset or metastability. The pump acts at the end of each detector pulse with the currents at the vctrl of that moment, and the span of a line edge is set by vctrl at its launch.
+The model has no edge jitter, no supply or temperature drift inside a run, no lag between vctrl and the line's bias, and no delay in the logic. The window comparators decide exactly at their thresholds, without offset or metastability. The pump acts at the end of each detector pulse with the currents at the vctrl of that moment, and the span of a line edge is set by vctrl at its launch.
