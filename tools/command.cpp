@@ -4,7 +4,9 @@
 #include "command.hpp"
 
 #include "bands.hpp"
+#include "compare.hpp"
 #include "edges.hpp"
+#include "interp.hpp"
 #include "lane.hpp"
 #include "line.hpp"
 #include "loop.hpp"
@@ -43,6 +45,10 @@ const char* const usage_text =
     "                     [--lock-low V --lock-high V] [--beta-low X --beta-high X]\n"
     "       kpmeas spread --table FILE\n"
     "       kpmeas edges  --waves FILE --signal COLUMN --vdd V [--fall]\n"
+    "       kpmeas compare --waves FILE --ref COLUMN --fb COLUMN --vdd V --from S\n"
+    "                     --model FILE\n"
+    "       kpmeas interp --waves FILE --tap COLUMN --out COLUMN --vdd V --from S\n"
+    "                     --codes N --hold N [--last-hold N]\n"
     "\n"
     "A --waves FILE is an ngspice wrdata table written with wr_singlescale and\n"
     "wr_vecnames. A COLUMN is named with or without its v( ), in any case. Edges\n"
@@ -115,6 +121,20 @@ const char* const usage_text =
     "       eight (sigma with n - 1), and spacing_3sigma_pair names its pair. At\n"
     "       least two seeds, each in one row.\n"
     "edges  Lists the rising crossings of one column, or the falling ones.\n"
+    "compare\n"
+    "       Rising fb edges after --from are the transistor's compared edges,\n"
+    "       each with e = fb - nearest rising ref edge, at least two. The --model\n"
+    "       FILE has columns edge and error_s, edges numbered 0, 1, 2 and so on\n"
+    "       from the model's first compared edge, and at least as many as the\n"
+    "       transistor's. model_error_pct is the largest |e_model - e| over the\n"
+    "       transistor's edges, as a share of |e| at its first edge, which must\n"
+    "       be at least 1 ps. gap_edge numbers the edge of that gap.\n"
+    "interp Code j is held for --hold rising tap edges after --from, the last\n"
+    "       code for --last-hold (default --hold), and the last of them is\n"
+    "       measured to the next rising out edge, which must come before the\n"
+    "       following tap edge. code_JJ_ps is that delay less code 0's.\n"
+    "       inl_ps is the largest distance from the line through the first and\n"
+    "       last codes, and step_min_ps and step_max_ps the adjacent steps.\n"
     "\n"
     "Exit status is 0 when the figures are printed, 1 on a fault in the table or\n"
     "the measurement, 2 on a bad call and 3 on a long ramp span. No figure is\n"
@@ -611,6 +631,65 @@ void edges(const Options& options, std::ostream& out)
     }
 }
 
+void compare(const Options& options, std::ostream& out)
+{
+    const double from      = options.number("from");
+    const double threshold = options.positive("vdd") / 2;
+
+    const Waves waves = read_waves(options.text("waves"));
+    const auto ref = edges_of(waves, options.text("ref"), threshold, Slope::rising);
+    const auto fb  = edges_of(waves, options.text("fb"), threshold, Slope::rising);
+    std::vector<double> transistor;
+    for (double edge : after(fb, from))
+        transistor.push_back(edge - nearest(ref, edge));
+
+    const Table table = read_table(options.text("model"));
+    const auto& numbers = table.column("edge");
+    const auto& errors  = table.column("error_s");
+    for (std::size_t row = 0; row < table.rows(); ++row)
+        if (numbers[row] != static_cast<double>(row))
+            throw Fault(table.where(row) + "edge " + std::to_string(row) + " expected");
+
+    const CompareResult result = compare_errors(transistor, errors);
+    figure(out, "model_error_pct", result.gap_pct, 3);
+    figure(out, "gap_ps", result.gap * 1e12);
+    count(out, "gap_edge", result.gap_edge);
+    figure(out, "start_error_ps", result.start_error * 1e12);
+    count(out, "compared_edges", result.edges);
+}
+
+std::size_t positive_whole(const Options& options, const std::string& key)
+{
+    options.positive(key);
+    return static_cast<std::size_t>(whole(options, key));
+}
+
+void interp(const Options& options, std::ostream& out)
+{
+    const double from      = options.number("from");
+    const double threshold = options.positive("vdd") / 2;
+    const std::size_t codes = positive_whole(options, "codes");
+    const std::size_t hold  = positive_whole(options, "hold");
+    const std::size_t last  = options.values.count("last-hold") ? positive_whole(options, "last-hold") : hold;
+    if (codes < 2)
+        throw Usage("--codes must be at least 2");
+
+    const Waves waves = read_waves(options.text("waves"));
+    const auto tap    = edges_of(waves, options.text("tap"), threshold, Slope::rising);
+    const auto output = edges_of(waves, options.text("out"), threshold, Slope::rising);
+    const InterpResult result = in_file(waves.path, [&] { return measure_interp(tap, output, from, codes, hold, last); });
+
+    for (std::size_t code = 0; code < codes; ++code) {
+        char name[32];
+        std::snprintf(name, sizeof name, "code_%02zu_ps", code);
+        figure(out, name, result.delays[code] * 1e12);
+    }
+    figure(out, "inl_ps", result.inl * 1e12);
+    figure(out, "step_min_ps", result.step_min * 1e12);
+    figure(out, "step_max_ps", result.step_max * 1e12);
+    count(out, "codes", codes);
+}
+
 }  // namespace
 
 // ---------------------------------------------------------------------------
@@ -655,6 +734,11 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
                  figures);
         else if (command == "spread")
             spread(parse(arguments, {"table"}, {}, false), figures);
+        else if (command == "compare")
+            compare(parse(arguments, {"waves", "ref", "fb", "vdd", "from", "model"}, {}, false), figures);
+        else if (command == "interp")
+            interp(parse(arguments, {"waves", "tap", "out", "vdd", "from", "codes", "hold"}, {"last-hold"}, false),
+                   figures);
         else if (command == "edges")
             edges(parse(arguments, {"waves", "signal", "vdd"}, {}, true), figures);
         else

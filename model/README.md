@@ -14,12 +14,23 @@ Each corner is a folder of six whitespace tables. The first line of a table hold
 |---|---|---|
 | span.tsv | band vctrl_v span_s | line span, stage 0 to stage 4, interpolated in vctrl |
 | pump.tsv | setting vctrl_v i_up_a i_dn_a | pump currents for each of the four settings |
-| detector.tsv | offset_s reset_s | detector and pump zero-charge phase, reset pulse |
+| detector.tsv | offset_s reset_s | detector offset on line_out, reset pulse |
 | window.tsv | low high lock_low lock_high | comparator thresholds as fractions of vdd |
 | interp.tsv | code delay_s | interpolator edge for codes 0 to 16 of one tap spacing |
 | loop.tsv | cloop_f vdd_v | loop capacitor and supply |
 
-The tables in tests/cases/model/{tt,ss,ff} are written by `python3 model/make_tables.py tests/cases/model` from hand-bench figures that the project records: the line's range and overlap, the detector's zero-charge phase, the pump reference and match, the interpolator's INL over one tap spacing, and the loop capacitor. The span's shape in vctrl (exponential, geometric bands) is the generator's assumption. The tables stand in until the model bench characterises the blocks at each corner.
+`bash bench/characterise.sh` writes the six tables of the corner that it runs at, from block benches on the schematic, each in its own folder under the run folder and at most three ngspice at once. The table below gives the source of each table.
+
+| File | Bench | Conversion |
+|---|---|---|
+| span.tsv | bench/line.sh | copied |
+| pump.tsv | bench/pump.sh | copied |
+| detector.tsv | bench/pfd.sh | zero-charge phase at setting 1, less the pump table's mismatch term at setting 1 and vdd/2 times the reset pulse, and the mean of the up and dn reset pulses |
+| window.tsv | bench/window.sh | the four trip points over vdd |
+| interp.tsv | bench/interp.sh | one shifter at 3.2 GHz, codes 0 to 16, each held two cycles |
+| loop.tsv | none | 100 fF times cscale, and the corner supply |
+
+The model adds the pump's mismatch times the reset pulse to every cycle's charge, so that term is taken out of the detector's measured zero-charge phase to avoid counting it twice. Any sub-bench that fails, or a figure or table that is missing, stops the script. The tables in tests/cases/model/{tt,ss,ff} are written by `make model-tables`, which runs the model bench at each corner and copies the tables of its run, and each table's header line names that command.
 
 ## 3. Commands
 
@@ -30,12 +41,18 @@ The model is built by CMake into build/model (`cmake -S model -B build/model && 
 | `kpmodel lock --tables DIR --freq GHZ --phase 0\|1` | locked, lock_time_us, band, vctrl_v, inside_lock_window, harmonic, held, cal_fail |
 | `kpmodel sweep --tables DIR` | lock_time_us (worst), lock_failures, over 2.5 to 4.0 GHz in both arming phases |
 | `kpmodel dj --tables DIR [--freq GHZ --ppm PPM]` | dj_pp_ps of out_0 while tracking (500 ppm at 3.2 GHz by default) |
-| `kpmodel step --tables DIR --freq GHZ --band B --pump P --vctrl V` | error_ps for each cycle from a preset state, settled_error_ps, beta_median |
+| `kpmodel step --tables DIR --freq GHZ --band B --pump P --vctrl V [--arm-cycle N --errors FILE]` | error_ps for each cycle from a preset state, first_compared_cycle, settled_error_ps, beta_median |
 | `kpmodel bench --tables DIR` | the logic bench cases, failures, cases |
 
-Arming phase 0 lets arm reach the detector's flop a tenth of a period after the line input, before in_n, and phase 1 seven tenths after it. The sweep takes both ends, an even grid of sixteen inputs, and every band edge inside the range (the inputs at which a band's span is T/2 at one of the four thresholds, and 0.3 % either side). A run counts as a failure when it does not lock within 10 us, locks on a harmonic, locks outside the lock window, or drops lock within the two windows after it. The step command runs the loop alone with arm rising in cycle 5, as the transistor lock run starts.
+Arming phase 0 lets arm reach the detector's flop a tenth of a period after the line input, before in_n, and phase 1 seven tenths after it. The sweep takes both ends, an even grid of sixteen inputs, and every band edge inside the range (the inputs at which a band's span is T/2 at one of the four thresholds, and 0.3 % either side). A run counts as a failure when it does not lock within 10 us, locks on a harmonic, locks outside the lock window, or drops lock within the two windows after it. The step command runs the loop alone with arm rising in cycle 5, or in the arming cycle given, as the transistor lock run starts. Its first compared edge is the first line edge after the in_n edge that arms the detector, and `--errors` writes the errors from that edge on as a table (columns edge and error_s) for `kpmeas compare`.
 
-## 4. Logic bench
+## 4. Model bench and comparison
+
+`bash bench/model.sh` builds kpmodel in its run folder with one job, characterises the corner it runs at, and runs `kpmodel sweep` and `kpmodel dj` at +500 and -500 ppm on those tables. It prints lock_time_us (the worst of the sweep), lock_failures, dj_pp_ps (the worse of the two offsets), the table folder and its source. Without lock at 3.2 GHz no jitter is printed, so the dj_tracking row fails on its missing figure while the lock rows are still judged. A failed build, sub-bench or sweep stops the bench.
+
+The loop bench (bench/loop.sh) runs the same characterisation beside its lock run, two ngspice at a time, and starts `kpmodel step` from the lock run's preset state: its band, pump setting and starting vctrl, and the cycle whose reference edge armed the detector (armed_n falling). `kpmeas compare` then takes the largest gap between the model's phase error and the lock run's over every compared edge from each side's first one to the end of the lock run, as a share of the lock run's start error, and prints it as model_error_pct.
+
+## 5. Logic bench
 
 `bash bench/logic.sh` builds the model and the Verilated logic from source with one compile job, runs the cases on the tables in tests/cases/model, and then runs the Icarus reset test (bench/logic/reset.sh), passing on its unknown_outputs. It exits non-zero if anything cannot be built or run. Its logs are written to build/logic, or to $SIGNOFF_DIR when that is set. The table below lists the cases, all at 3.2 GHz and tt unless stated.
 
@@ -54,19 +71,32 @@ Arming phase 0 lets arm reach the detector's flop a tenth of a period after the 
 | duty_trim | with shifter 2 late by 5 ps and shifter 3 early by 4 ps, trim moves them back and leaves each pair within one code of half a period |
 | register_access | identity, reset values, write and read back, refused writes and addresses, and status after enable |
 
-## 5. Results
+## 6. Results
 
-The table below gives the model's figures with the generated tables. They are model figures, and their tables are not yet the model bench's own characterisation.
+The table below gives the model bench's figures (`bench/run.sh model CORNER`), each on the tables that it characterised from the schematic of the repaired DLL in the same run. These are the tables now in tests/cases/model.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| lock_time_us, worst of the sweep | 0.967 | 0.727 | 1.207 |
-| lock_failures, of 70, 56 and 68 runs | 0 | 8 | 0 |
-| dj_pp_ps, 500 ppm at 3.2 GHz | 5.05 | no lock at 3.2 GHz (5.17 at 3.3 GHz) | 9.35 |
-| beta_median from the loop bench's preset state (band 1, 0, 2 at setting 3) | 0.157 | 0.089 | 0.271 |
+| lock_time_us, worst of the sweep | 0.727 | 0.727 | 1.207 |
+| lock_failures | 0 of 68 runs | 0 of 50 runs | 0 of 62 runs |
+| dj_pp_ps, worse of +500 and -500 ppm at 3.2 GHz | 4.46 | 5.07 | 6.50 |
+| beta_median from the loop bench's preset state (band 1, 0, 2 at setting 3) | 0.266 | 0.185 | 0.472 |
 
-The ss failures are the inputs from 3.10 to 3.20 GHz, which no band holds inside the lock window (design note "No band holds 3.1 to 3.3 GHz inside the lock window at ss"). The logic bench passes all 16 cases. The tracking jitter is covered by the design note "Tracking jitter above 4 ps".
+The loop bench gives model_error_pct = 18.6 at tt, 11.5 at ss and 34.4 at ff (limit 20), and the ff miss is described in the design note "Model settles faster than the transistors at ff". At tt the lock run starts 48.6 ps early at its first compared edge and the model 44.4 ps early, and the largest gap, 9.0 ps, falls on the seventh compared edge, where the model has settled further. About 1.4 ps of that start gap comes from the span table, which ends at 0.78 of vdd while the lock run starts at 0.8 of vdd, so the model holds the span of the last row there. At ss the starts are 50.7 and 48.5 ps early and the largest gap is 5.8 ps, on the tenth compared edge. The logic bench passes all 16 cases on these tables. The tracking jitter is covered by the design note "Tracking jitter above 4 ps".
 
-## 6. Limits
+The characterisation costs the CPU below, in seconds of one core, with the model bench's runs at ss and ff and the loop bench's run at tt.
 
-The model has no edge jitter, no supply or temperature drift inside a run, and no delay in the logic. The window comparators decide exactly at their thresholds, without offset or metastability. The pump acts at the end of each detector pulse with the currents at the vctrl of that moment, and the span of a line edge is set by vctrl at its launch.
+| Sub-bench | tt | ss | ff |
+|---|---|---|---|
+| line | 290.7 | 372.9 | 229.6 |
+| interp | 91.1 | 80.2 | 66.7 |
+| pump | 51.3 | 56.1 | 51.9 |
+| window | 130.5 | 134.4 | 136.4 |
+| pfd | 73.6 | 70.9 | 57.5 |
+| total | 637.2 | 714.5 | 542.1 |
+
+The kpmodel build adds about 50 s, and the sweep and both jitter runs take under a second.
+
+## 7. Limits
+
+The model has no edge jitter, no supply or temperature drift inside a run, no lag between vctrl and the line's bias, and no delay in the logic. The window comparators decide exactly at their thresholds, without offset or metastability. The pump acts at the end of each detector pulse with the currents at the vctrl of that moment, and the span of a line edge is set by vctrl at its launch.
