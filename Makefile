@@ -9,7 +9,7 @@ CONFIG  := signoff/kinphase.toml
 KPMEAS  := build/tools/kpmeas
 KPMODEL := build/model/kpmodel
 
-.PHONY: all tools model test lint logic bench loop start-flip mc200 signoff check clean
+.PHONY: all tools model test lint logic bench loop start-flip mc200 model-tables signoff check clean
 
 all: tools model
 
@@ -74,6 +74,13 @@ start-flip: tools
 # Tap spacing with 200 mismatch seeds at ss, the recorded run of line_mc
 mc200: tools
 	bench/run.sh line_mc ss mc_seeds=200
+
+# Model tables of every corner, characterised from the schematic by the model bench
+model-tables: tools
+	for corner in tt ss ff; do \
+	    CHARACTERISE_COMMAND="make model-tables" bench/run.sh model $$corner || exit 1; \
+	    cp build/run/model-$$corner/tables/*.tsv tests/cases/model/$$corner/ || exit 1; \
+	done
 
 signoff: tools
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
