@@ -29,20 +29,28 @@
 * devices are the missing ones: its replica tap buffer fills the detector
 * slot of line_in, its clock devices sit on line_in_n and its data device on
 * line_out.
+*
+* Stage 0 and the dummy run from their own replica. They switch together with
+* stage 4 and stage 1 at every half-period boundary, and on the shared bias
+* their kicks made stage 1 about 3.5 ps faster than the others. The dummy
+* outputs carry the gate load of a stage output, because a light dummy
+* switches faster and slows stage 4 through its switches' gate-drain
+* capacitance.
 
 .subckt dll_line ck_p ck_n vctrl en b0 b1 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + line_in line_in_n line_out line_ref line_fb line_clk vdd vss
 
-Xinbuf   ck_p ck_n in_p in_n vdd vss dll_inbuf
-Xreplica vctrl vbn vbp en vdd vss dll_replica
+Xinbuf    ck_p ck_n in_p in_n vdd vss dll_inbuf
+Xreplica  vctrl vbn  vbp  en vdd vss dll_replica
+Xreplica0 vctrl vbn0 vbp0 en vdd vss dll_replica
 
 * stages
-Xstage0 in_p    in_n      line_in  line_in_n  vbn vbp b0 b1 vdd vss dll_stage
-Xstage1 line_in line_in_n line1_p  line1_n    vbn vbp b0 b1 vdd vss dll_stage
-Xstage2 line1_p line1_n   line2_p  line2_n    vbn vbp b0 b1 vdd vss dll_stage
-Xstage3 line2_p line2_n   line3_p  line3_n    vbn vbp b0 b1 vdd vss dll_stage
-Xstage4 line3_p line3_n   line_out line_out_n vbn vbp b0 b1 vdd vss dll_stage
-Xdummy  line_out line_out_n dummy_p dummy_n  vbn vbp b0 b1 vdd vss dll_stage
+Xstage0 in_p     in_n       line_in  line_in_n  vbn0 vbp0 b0 b1 vdd vss dll_stage
+Xstage1 line_in  line_in_n  line1_p  line1_n    vbn  vbp  b0 b1 vdd vss dll_stage
+Xstage2 line1_p  line1_n    line2_p  line2_n    vbn  vbp  b0 b1 vdd vss dll_stage
+Xstage3 line2_p  line2_n    line3_p  line3_n    vbn  vbp  b0 b1 vdd vss dll_stage
+Xstage4 line3_p  line3_n    line_out line_out_n vbn  vbp  b0 b1 vdd vss dll_stage
+Xdummy  line_out line_out_n dummy_p  dummy_n    vbn0 vbp0 b0 b1 vdd vss dll_stage
 
 * tap slot
 Xtap1    line1_p    tap1       vdd vss dll_tapbuf
@@ -93,6 +101,12 @@ Nline_out_pmos    vdd line_out   vdd vdd pmos_lvt l=20n nfin=4 $ as Nline_in_pmo
 Nline_out_n_nmos  vss line_out_n vss vss nmos_lvt l=20n nfin=8 $ as Nline_in_nmos
 Nline_out_n_pmos  vdd line_out_n vdd vdd pmos_lvt l=20n nfin=4 $ as Nline_in_pmos
 
+* dummy output loads
+Ndummy_p_nmos     vss dummy_p    vss vss nmos_lvt l=20n nfin=120 $ next stage's switch, two buffers and the copy, nmos side
+Ndummy_p_pmos     vdd dummy_p    vdd vdd pmos_lvt l=20n nfin=132 $ next stage's switch, two buffers and the copy, pmos side
+Ndummy_n_nmos     vss dummy_n    vss vss nmos_lvt l=20n nfin=120 $ as Ndummy_p_nmos
+Ndummy_n_pmos     vdd dummy_n    vdd vdd pmos_lvt l=20n nfin=132 $ as Ndummy_p_pmos
+
 * wire loads
 Cw0  in_p       vss {0.5f*wire*cscale}
 Cw1  in_n       vss {0.5f*wire*cscale}
@@ -121,6 +135,8 @@ Cw23 spare3_n   vss {0.5f*wire*cscale}
 Cw24 spare4_n   vss {0.5f*wire*cscale}
 Cv1  vbn        vss {2f*wire*cscale}
 Cv2  vbp        vss {2f*wire*cscale}
+Cv3  vbn0       vss {2f*wire*cscale}
+Cv4  vbp0       vss {2f*wire*cscale}
 
 .ends dll_line
 

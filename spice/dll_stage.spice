@@ -9,8 +9,8 @@
 * the pmos and the other falls through the nmos, never two of a kind at once.
 * Long channels keep the overdrive up at a few uA a fin, which lowers gm/I
 * and with it the delay spread from threshold mismatch.
-N1  vp     vbp   vdd  vdd pmos_slvt l=160n nfin=72 $ 3x replica diode, sigma(Vt) 1.8 mV
-N2  vn     vbn   vss  vss nmos_slvt l=160n nfin=52 $ 3.25x replica diode, balances rise and fall
+N1  vp     vbp   vdd  vdd pmos_slvt l=160n nfin=80 $ 3.33x replica diode, rise and fall delays within 1 ps at tt
+N2  vn     vbn   vss  vss nmos_slvt l=160n nfin=52 $ 3.25x replica diode
 
 * Inverter switches
 N3  out_p  in_n  vp   vdd pmos_lvt  l=20n  nfin=64 $ fins set by threshold offset on a 60 ps input edge
