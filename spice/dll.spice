@@ -33,9 +33,11 @@
 * Stage 0 and the dummy run from their own replica. They switch together with
 * stage 4 and stage 1 at every half-period boundary, and on the shared bias
 * their kicks made stage 1 about 3.5 ps faster than the others. The dummy
-* outputs carry the gate load of a stage output, because a light dummy
-* switches faster and slows stage 4 through its switches' gate-drain
-* capacitance.
+* outputs carry about the gate load of a stage output, because a light
+* dummy switches faster and slows stage 4 through its switches' gate-drain
+* capacitance. The load is four tap buffers a side, since gates with their
+* channel tied to a rail made the transient's operating point fail at some
+* mismatch seeds.
 
 .subckt dll_line ck_p ck_n vctrl en b0 b1 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + line_in line_in_n line_out line_ref line_fb line_clk vdd vss
@@ -75,6 +77,16 @@ Xdet3_p  line3_p    spare3_p   vdd vss dll_tapbuf
 Xdet3_n  line3_n    spare3_n   vdd vss dll_tapbuf
 Xdet4_n  line_out_n spare4_n   vdd vss dll_tapbuf
 
+* dummy output loads
+Xdummy1_p dummy_p   spare5_p   vdd vss dll_tapbuf
+Xdummy2_p dummy_p   spare6_p   vdd vss dll_tapbuf
+Xdummy3_p dummy_p   spare7_p   vdd vss dll_tapbuf
+Xdummy4_p dummy_p   spare8_p   vdd vss dll_tapbuf
+Xdummy1_n dummy_n   spare5_n   vdd vss dll_tapbuf
+Xdummy2_n dummy_n   spare6_n   vdd vss dll_tapbuf
+Xdummy3_n dummy_n   spare7_n   vdd vss dll_tapbuf
+Xdummy4_n dummy_n   spare8_n   vdd vss dll_tapbuf
+
 * sampler input copies
 * The sampler's early flop puts 6 nmos and 4 pmos fins of clock gates on
 * line_in_n and 2 nmos fins of data gate on line_out. Each copy below is one
@@ -101,11 +113,6 @@ Nline_out_pmos    vdd line_out   vdd vdd pmos_lvt l=20n nfin=4 $ as Nline_in_pmo
 Nline_out_n_nmos  vss line_out_n vss vss nmos_lvt l=20n nfin=8 $ as Nline_in_nmos
 Nline_out_n_pmos  vdd line_out_n vdd vdd pmos_lvt l=20n nfin=4 $ as Nline_in_pmos
 
-* dummy output loads
-Ndummy_p_nmos     vss dummy_p    vss vss nmos_lvt l=20n nfin=120 $ next stage's switch, two buffers and the copy, nmos side
-Ndummy_p_pmos     vdd dummy_p    vdd vdd pmos_lvt l=20n nfin=132 $ next stage's switch, two buffers and the copy, pmos side
-Ndummy_n_nmos     vss dummy_n    vss vss nmos_lvt l=20n nfin=120 $ as Ndummy_p_nmos
-Ndummy_n_pmos     vdd dummy_n    vdd vdd pmos_lvt l=20n nfin=132 $ as Ndummy_p_pmos
 
 * wire loads
 Cw0  in_p       vss {0.5f*wire*cscale}
@@ -133,6 +140,14 @@ Cw21 spare2_n   vss {0.5f*wire*cscale}
 Cw22 spare3_p   vss {0.5f*wire*cscale}
 Cw23 spare3_n   vss {0.5f*wire*cscale}
 Cw24 spare4_n   vss {0.5f*wire*cscale}
+Cw25 spare5_p   vss {0.5f*wire*cscale}
+Cw26 spare5_n   vss {0.5f*wire*cscale}
+Cw27 spare6_p   vss {0.5f*wire*cscale}
+Cw28 spare6_n   vss {0.5f*wire*cscale}
+Cw29 spare7_p   vss {0.5f*wire*cscale}
+Cw30 spare7_n   vss {0.5f*wire*cscale}
+Cw31 spare8_p   vss {0.5f*wire*cscale}
+Cw32 spare8_n   vss {0.5f*wire*cscale}
 Cv1  vbn        vss {2f*wire*cscale}
 Cv2  vbp        vss {2f*wire*cscale}
 Cv3  vbn0       vss {2f*wire*cscale}
