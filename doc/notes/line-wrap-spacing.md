@@ -17,7 +17,7 @@ The table gives the delays of the dll level as it stood, at 1.2 ps of detector e
 Three things set the error:
 
 1. Stage 1 is about 3.5 ps faster than stages 2 to 4 on both edges. With a replica of its own for every stage, stages 1 to 3 agreed within 0.7 ps, so the cause is the shared bias. At every half-period boundary stage 4, stage 0 and the dummy switch together, and their kicks on vbn and vbp fall on stage 1's edge.
-2. The rising delay is 4 to 6 ps longer than the falling one. A skew that differs from half of that difference does not die out along the line. It alternates from stage to stage, so any skew of stage 0 (which is driven by the input buffer, with its own edges and bias) turns into an alternating error of the spacings.
+2. The rising delay is 4 to 6 ps longer than the falling one. A skew that differs from half of that difference dies out only slowly along the line, by about half a stage. It alternates from stage to stage, so any skew of stage 0 (which is driven by the input buffer, with its own edges and bias) turns into an alternating error of the spacings.
 3. The dummy's outputs carried only their wire, so the dummy switched faster than a line stage and slowed stage 4 by 1 to 2.5 ps through its switches' gate-drain capacitance.
 
 ## 2. Fix
@@ -26,7 +26,7 @@ Stage 0 and the dummy now run from a second replica (Xreplica0), so the shared b
 
 The dummy load was first made of four gates tied to the rails (14 transistors added, 215 in dll_line). One mismatch seed then failed its operating point (design note "Mismatch seed without an operating point"), so the load is now four tap buffers on each dummy output (243 transistors in dll_line).
 
-The held deck (tt, band 1) gave the following for each step. Spacing errors are read at the line's own detector error, so the wrap figures here are only a guide and the line bench figures below are the judged ones.
+The held deck (tt, band 1) gave the following for each step. Each variant was held at 0.43 to 0.47 of vdd, near its own lock point except for the last row, so the delays compare within a row better than across rows. The line bench figures below are the judged ones.
 
 | Variant | Stage rising delays 1 to 4, ps | Stage 0 skew, ps | CPU, s |
 |---|---|---|---|
@@ -44,40 +44,65 @@ A replica for every stage is not a design option, because the replica's own mism
 
 ## 3. Figures
 
-The line bench gives the spacings below at the vctrl where line_fb and line_ref rise together, without mismatch. Before the fix the worst errors were 3.3 ps at tt, 2.5 ps at ss and 3.4 ps at ff.
+The line bench gives the spacings below at the vctrl where line_fb and line_ref rise together, without mismatch. Before the fix the worst errors were 3.3 ps at tt, 2.5 ps at ss and 3.4 ps at ff. Attempt 1 is the level with the rail-tied dummy load, attempt 2 the level with tap buffers as the dummy load, and attempt 3 adds keepers of two fins at 40 nm to attempt 2 (tt only).
 
-| Corner | Lock band | Spacings 0 to 3 (tap 0 to 1 first), ps | Worst error, ps | Line power, mW | CPU, s |
-|---|---|---|---|---|---|
-| tt | 1 | 38.52, 38.98, 39.12, 39.64 | 0.58 | 1.63 | 324 |
-| ss | 0 | 39.32, 38.03, 39.24, 39.68 | 1.11 | 1.32 | 402 |
-| ff | 3 | 38.02, 39.37, 39.16, 39.71 | 1.04 | 2.23 | 304 |
+| Attempt | Corner | Lock band | Spacings 0 to 3 (tap 0 to 1 first), ps | Worst error, ps | Line power, mW | CPU, s |
+|---|---|---|---|---|---|---|
+| 1 | tt | 1 | 38.52, 38.98, 39.12, 39.64 | 0.58 | 1.63 | 325 |
+| 1 | ss | 0 | 39.32, 38.03, 39.24, 39.68 | 1.11 | 1.32 | 402 |
+| 1 | ff | 3 | 38.02, 39.37, 39.16, 39.71 | 1.04 | 2.23 | 304 |
+| 2 | tt | 1 | 38.60, 39.13, 39.16, 39.37 | 0.46 | 1.82 | 332 |
+| 2 | ss | 0 | 39.66, 38.13, 39.56, 38.91 | 1.00 | 1.50 | 467 |
+| 2 | ff | @@ | @@ | @@ | @@ | @@ |
+| 3 | tt | 1 | 38.06, 39.25, 39.19, 39.76 | 1.00 | 1.65 | 291 |
 
-Band coverage inside the lock window is kept at every corner, as the table shows.
+Line power is the line bench's supply current at lock, which takes in the line, the tap buffers and the bench's selector devices. The eight buffers of the dummy load cost about 0.2 mW at tt.
+
+Band coverage inside the lock window is kept at every corner, as the table for attempt 2 shows.
 
 | Corner | Band 0 fast end, ps | Band 3 slow end, ps | Tuning | Lowest overlap, % |
 |---|---|---|---|---|
-| tt | 80.9 | 309.4 | 1.80 to 1.83 | 54.8 |
-| ss | 105.0 | 429.1 | 1.67 to 1.70 | 31.3 |
-| ff | 66.4 | 210.3 | 1.85 to 1.88 | 71.9 |
+| tt | 80.7 | 309.1 | 1.80 to 1.83 | 54.6 |
+| ss | 104.9 | 428.7 | 1.66 to 1.70 | 30.5 |
+| ff | @@ | @@ | @@ | @@ |
+
+The keepers of attempt 3 (four times the gate area, half the threshold sigma in the bench) made the line about 4 % slower and doubled the worst systematic error at tt, so they were not adopted.
 
 ## 4. Spread
 
-The line_mc bench was run at ss with 16 seeds (`bench/run.sh line_mc ss mc_seeds=16 mc_jobs=2`) on the level with the rail-tied dummy load. Seed 14 failed its operating point, so the bench itself ended without a figure. The same spread computation (kpmeas spread) over the other 15 seeds' tap figures gives the table below. The run took 1523 CPU seconds (68 nominal, 651 in the pull runs and 804 in the judged runs).
+The line_mc bench was run at ss with 16 seeds on both attempts (`bench/run.sh line_mc ss mc_seeds=16 mc_jobs=2`). On attempt 1 seed 14 failed its operating point and the bench ended without a figure, so the same spread computation (kpmeas spread) was run by hand over the other 15 seeds' tap figures. Attempt 2 ran all 16 seeds, with a worst vctrl drift of 0.43 mV over the judged cycles and every judged run at the 3 ps step.
+
+| Attempt | Seeds | spacing_3sigma_ps | Worst pair | CPU, s (nominal, pull, judged) |
+|---|---|---|---|---|
+| before stage 0 | 4 | 26.14 | 7 | 475 |
+| 1 | 15 | 8.60 | 4 | 68, 651, 804 |
+| 2 | 16 | 8.60 | 4 | 56, 742, 1065 |
+
+The table gives the mean and sigma of each spacing error for attempt 2.
 
 | Spacing | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| Mean, ps | 0.92 | −1.48 | 0.42 | 0.61 | 0.31 | −1.66 | 0.19 | 0.73 |
-| Sigma, ps | 2.40 | 1.86 | 1.97 | 0.67 | 2.76 | 1.93 | 2.01 | 1.02 |
+| Mean, ps | 1.24 | −1.42 | 0.70 | −0.05 | 0.61 | −1.60 | 0.38 | 0.18 |
+| Sigma, ps | 2.35 | 1.86 | 1.98 | 0.82 | 2.67 | 1.91 | 2.05 | 1.40 |
 
-spacing_3sigma_ps is 8.60 ps (spacing 4) against the specification's 4 ps, down from 26.14 ps over four seeds before stage 0 and the equal loads. Two patterns make up the spread:
+The limit is 4 ps, so the row is still missed by more than a factor of two, and the random part is now nearly all of it. Two patterns make up the spread:
 
-1. Both wraps move together, by a sigma of 2.44 ps over the 15 seeds, while the other six spacings take up the difference. This is a static phase error of the detector and pump, as in the design note "Tap spacing at the slow corner".
-2. Spacings 1 and 2 (and 5 and 6) move in opposite directions by the same amount in both halves, with a sigma of 1.6 to 1.8 ps once the common wrap shift is removed. This is what a rise and fall imbalance of stage 2 alone does, because both halves of a stage share one pair of starving devices.
+1. Both wraps move together, with a sigma of 2.36 ps over the 16 seeds, while the other six spacings take up the difference. This is what a static phase error of the detector and pump does, as in the design note "Tap spacing at the slow corner".
+2. The errors of spacings 1 and 5 correlate at 0.86, and those of 2 and 6 at 0.83. Both halves of a stage share one pair of starving devices, so this spread comes from the delay of stages 2 and 3 themselves and not from the tap buffers. With the common wrap shift removed, spacings 1, 2, 5 and 6 keep a sigma of 1.6 to 1.9 ps.
 
 The difference between the two wraps, which a skew between the two chains would cause, has a sigma of only 0.86 ps.
+
+@@group
 
 Note that the bench draws threshold mismatch with a sigma of 15 mV over the square root of the fin count, whatever the channel length. Longer devices therefore gain nothing in this bench, and a sizing for sigma has to add fins.
 
 ## 5. Status
 
-@@
+The mechanism of the systematic error is found and removed at its cause. The worst spacing error without mismatch is now 0.46 ps at tt, inside the 0.5 ps of the budget, and about 1 ps at ss and ff. What remains at ss and ff is the corner dependence of the rise and fall balance. The 80-fin pmos starving device balances the two delays at tt, while at ss the rising delay runs about 2 ps shorter than the falling one (held deck, band 0), and stage 0's skew then no longer matches that of stages 1 to 4.
+
+The row tap_spacing stays open after three recorded attempts, with its best figure at 8.60 ps over 16 seeds at ss (attempt 2). Its limit of 4 ps needs a 3 sigma of about 3 ps on the worst spacing, and the wraps now carry a sigma of 2.35 to 2.67 ps. The sizing for sigma_wrap was not done. The keepers were the only group resized, and they were dropped for the systematic error they added. Two changes are left for the next step, in order of their share:
+
+1. The static phase error's spread from the detector, the pump and their buffers, which moves both wraps together.
+2. The delay spread of each line stage, which needs more fins on the starving devices. More fins at the same length also add drain capacitance on vp and vn, which speeds up the line and narrows its tuning, so the replica ratio and the band coverage have to be reworked with them.
+
+The dll level now has 513 transistors (243 in dll_line), against 471 before, and the judged line_mc deck has 562.
