@@ -53,7 +53,7 @@ The line bench gives the spacings below at the vctrl where line_fb and line_ref 
 | 1 | ff | 3 | 38.02, 39.37, 39.16, 39.71 | 1.04 | 2.23 | 304 |
 | 2 | tt | 1 | 38.60, 39.13, 39.16, 39.37 | 0.46 | 1.82 | 332 |
 | 2 | ss | 0 | 39.66, 38.13, 39.56, 38.91 | 1.00 | 1.50 | 467 |
-| 2 | ff | @@ | @@ | @@ | @@ | @@ |
+| 2 | ff | 3 | 38.08, 39.48, 39.14, 39.55 | 0.98 | 2.50 | 384 |
 | 3 | tt | 1 | 38.06, 39.25, 39.19, 39.76 | 1.00 | 1.65 | 291 |
 
 Line power is the line bench's supply current at lock, which takes in the line, the tap buffers and the bench's selector devices. The eight buffers of the dummy load cost about 0.2 mW at tt.
@@ -64,7 +64,7 @@ Band coverage inside the lock window is kept at every corner, as the table for a
 |---|---|---|---|---|
 | tt | 80.7 | 309.1 | 1.80 to 1.83 | 54.6 |
 | ss | 104.9 | 428.7 | 1.66 to 1.70 | 30.5 |
-| ff | @@ | @@ | @@ | @@ |
+| ff | 66.2 | 210.1 | 1.85 to 1.87 | 71.8 |
 
 The keepers of attempt 3 (four times the gate area, half the threshold sigma in the bench) made the line about 4 % slower and doubled the worst systematic error at tt, so they were not adopted.
 
@@ -98,7 +98,7 @@ Note that the bench draws threshold mismatch with a sigma of 15 mV over the squa
 
 ## 5. Status
 
-The mechanism of the systematic error is found and removed at its cause. The worst spacing error without mismatch is now 0.46 ps at tt, inside the 0.5 ps of the budget, and about 1 ps at ss and ff. What remains at ss and ff is the corner dependence of the rise and fall balance. The 80-fin pmos starving device balances the two delays at tt, while at ss the rising delay runs about 2 ps shorter than the falling one (held deck, band 0), and stage 0's skew then no longer matches that of stages 1 to 4.
+The mechanism of the systematic error is found and removed at its cause. The worst spacing error without mismatch is now 0.46 ps at tt, inside the 0.5 ps of the budget, and 1.00 ps at ss and 0.98 ps at ff. What remains at ss is the corner dependence of the rise and fall balance. The 80-fin pmos starving device balances the two delays at tt, while at ss the rising delay runs about 2 ps shorter than the falling one (held deck, band 0), and stage 0's skew then no longer matches that of stages 1 to 4. The ff remainder was not split into stage delays.
 
 The row tap_spacing stays open after three recorded attempts, with its best figure at 8.60 ps over 16 seeds at ss (attempt 2). Its limit of 4 ps needs a 3 sigma of about 3 ps on the worst spacing, and the wraps now carry a sigma of 2.35 to 2.67 ps. The sizing for sigma_wrap was not done. The keepers were the only group resized, and they were dropped for the systematic error they added. Two changes are left for the next step, in order of their share:
 
