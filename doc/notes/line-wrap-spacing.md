@@ -92,7 +92,14 @@ The limit is 4 ps, so the row is still missed by more than a factor of two, and 
 
 The difference between the two wraps, which a skew between the two chains would cause, has a sigma of only 0.86 ps.
 
-@@group
+The same bench was run on attempt 2 with mismatch on one group of devices at a time (four seeds each, the nominal vctrl of the 16-seed run given, about 460 CPU seconds each). Four seeds rank the groups but are good only to about ±40 %.
+
+| Mismatch on | Wrap sigma, 0 and 4, ps | Largest other sigma, ps | spacing_3sigma_ps |
+|---|---|---|---|
+| detector, pump, bias, ref and fb buffers | 1.90, 1.97 | 0.89 (spacing 2) | 7.51 |
+| line stages and both replicas | 1.74, 2.16 | 1.62 (spacing 5) | 7.82 |
+
+The two groups set about the same share of the wrap spread, so neither change alone can meet the limit.
 
 Note that the bench draws threshold mismatch with a sigma of 15 mV over the square root of the fin count, whatever the channel length. Longer devices therefore gain nothing in this bench, and a sizing for sigma has to add fins.
 
@@ -100,7 +107,7 @@ Note that the bench draws threshold mismatch with a sigma of 15 mV over the squa
 
 The mechanism of the systematic error is found and removed at its cause. The worst spacing error without mismatch is now 0.46 ps at tt, inside the 0.5 ps of the budget, and 1.00 ps at ss and 0.98 ps at ff. What remains at ss is the corner dependence of the rise and fall balance. The 80-fin pmos starving device balances the two delays at tt, while at ss the rising delay runs about 2 ps shorter than the falling one (held deck, band 0), and stage 0's skew then no longer matches that of stages 1 to 4. The ff remainder was not split into stage delays.
 
-The row tap_spacing stays open after three recorded attempts, with its best figure at 8.60 ps over 16 seeds at ss (attempt 2). Its limit of 4 ps needs a 3 sigma of about 3 ps on the worst spacing, and the wraps now carry a sigma of 2.35 to 2.67 ps. The sizing for sigma_wrap was not done. The keepers were the only group resized, and they were dropped for the systematic error they added. Two changes are left for the next step, in order of their share:
+The row tap_spacing stays open after three recorded attempts, with its best figure at 8.60 ps over 16 seeds at ss (attempt 2). Its limit of 4 ps needs a 3 sigma of about 3 ps on the worst spacing, and the wraps now carry a sigma of 2.35 to 2.67 ps. The sizing for sigma_wrap was not done. The keepers were the only group resized, and they were dropped for the systematic error they added. Two changes are left for the next step, and they carry about equal shares:
 
 1. The static phase error's spread from the detector, the pump and their buffers, which moves both wraps together.
 2. The delay spread of each line stage, which needs more fins on the starving devices. More fins at the same length also add drain capacitance on vp and vn, which speeds up the line and narrows its tuning, so the replica ratio and the band coverage have to be reworked with them.
