@@ -113,7 +113,6 @@ Nline_out_pmos    vdd line_out   vdd vdd pmos_lvt l=20n nfin=4 $ as Nline_in_pmo
 Nline_out_n_nmos  vss line_out_n vss vss nmos_lvt l=20n nfin=8 $ as Nline_in_nmos
 Nline_out_n_pmos  vdd line_out_n vdd vdd pmos_lvt l=20n nfin=4 $ as Nline_in_pmos
 
-
 * wire loads
 Cw0  in_p       vss {0.5f*wire*cscale}
 Cw1  in_n       vss {0.5f*wire*cscale}
