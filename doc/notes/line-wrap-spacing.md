@@ -56,7 +56,7 @@ The line bench gives the spacings below at the vctrl where line_fb and line_ref 
 | 2 | ff | 3 | 38.08, 39.48, 39.14, 39.55 | 0.98 | 2.50 | 384 |
 | 3 | tt | 1 | 38.06, 39.25, 39.19, 39.76 | 1.00 | 1.65 | 291 |
 
-Line power is the line bench's supply current at lock, which takes in the line, the tap buffers and the bench's selector devices. The eight buffers of the dummy load cost about 0.2 mW at tt.
+Line power is the line bench's supply current at lock, which takes in the line and its buffers. The bench's selector devices sit on their own supply. The eight buffers of the dummy load cost about 0.2 mW at tt.
 
 Band coverage inside the lock window is kept at every corner, as the table for attempt 2 shows.
 
@@ -66,7 +66,7 @@ Band coverage inside the lock window is kept at every corner, as the table for a
 | ss | 104.9 | 428.7 | 1.66 to 1.70 | 30.5 |
 | ff | 66.2 | 210.1 | 1.85 to 1.87 | 71.8 |
 
-The keepers of attempt 3 (four times the gate area, half the threshold sigma in the bench) made the line about 4 % slower and doubled the worst systematic error at tt, so they were not adopted.
+The keepers of attempt 3 (twice the fins, so the bench gives them 0.71 of the threshold sigma) made the line about 4 % slower and doubled the worst systematic error at tt, so they were not adopted.
 
 ## 4. Spread
 
