@@ -112,11 +112,11 @@ The row tap_spacing stays open after three recorded attempts, with its best figu
 1. The static phase error's spread from the detector, the pump and their buffers, which moves both wraps together.
 2. The delay spread of each line stage, which needs more fins on the starving devices. More fins at the same length also add drain capacitance on vp and vn, which speeds up the line and narrows its tuning, so the replica ratio and the band coverage have to be reworked with them.
 
-The loop bench's lock run on attempt 2 gave the static error and the DLL's supply current below, against 1.0 ps at tt and 2.0 ps at ss on the lock run before the pump's match fix. The selector loads of that deck sit on their own supply.
+The loop bench was run on attempt 2 at tt and ss. Its figures are given in the table, with static errors of 1.0 ps at tt and 2.0 ps at ss on the lock run before the pump's match fix. Power is the hold run's figure for the DLL and one lane, against the 3 mW allowed at tt.
 
-| Corner | Static error, ps | DLL supply current, mA | CPU, s |
-|---|---|---|---|
-| tt | 0.74 | 2.99 (2.09 mW) | 527 |
-| ss | 1.74 | 2.56 (1.70 mW) | 496 |
+| Corner | Static error, lock run, ps | Static error, hold run, ps | Power, mW | CPU, lock, probe and hold runs, s |
+|---|---|---|---|---|
+| tt | 0.74 | 0.75 | 2.34 | 527, 124, 341 |
+| ss | 1.74 | 1.76 | 1.94 | 496, 100, 300 |
 
 The dll level now has 513 transistors (243 in dll_line), against 471 before, and the judged line_mc deck has 562.
