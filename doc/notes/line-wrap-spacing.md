@@ -112,7 +112,7 @@ The row tap_spacing stays open after three recorded attempts, with its best figu
 1. The static phase error's spread from the detector, the pump and their buffers, which moves both wraps together.
 2. The delay spread of each line stage, which needs more fins on the starving devices. More fins at the same length also add drain capacitance on vp and vn, which speeds up the line and narrows its tuning, so the replica ratio and the band coverage have to be reworked with them.
 
-The loop bench was run on attempt 2 at tt and ss. Its figures are given in the table, with static errors of 1.0 ps at tt and 2.0 ps at ss on the lock run before the pump's match fix. Power is the hold run's figure for the DLL and one lane, against the 3 mW allowed at tt.
+The loop bench was run on attempt 2 at tt and ss, with the figures given in the table. Before the pump's match fix its lock run gave static errors of 1.0 ps at tt and 2.0 ps at ss. Power is the hold run's figure for the DLL and one lane, against the 3 mW allowed at tt.
 
 | Corner | Static error, lock run, ps | Static error, hold run, ps | Power, mW | CPU, lock, probe and hold runs, s |
 |---|---|---|---|---|
