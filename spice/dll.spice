@@ -29,20 +29,30 @@
 * devices are the missing ones: its replica tap buffer fills the detector
 * slot of line_in, its clock devices sit on line_in_n and its data device on
 * line_out.
+*
+* Stage 0 and the dummy run from their own replica. They switch together with
+* stage 4 and stage 1 at every half-period boundary, and on the shared bias
+* their kicks made stage 1 about 3.5 ps faster than the others. The dummy
+* outputs carry about the gate load of a stage output, because a light
+* dummy switches faster and slows stage 4 through its switches' gate-drain
+* capacitance. The load is four tap buffers a side, since gates with their
+* channel tied to a rail made the transient's operating point fail at some
+* mismatch seeds.
 
 .subckt dll_line ck_p ck_n vctrl en b0 b1 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + line_in line_in_n line_out line_ref line_fb line_clk vdd vss
 
-Xinbuf   ck_p ck_n in_p in_n vdd vss dll_inbuf
-Xreplica vctrl vbn vbp en vdd vss dll_replica
+Xinbuf    ck_p ck_n in_p in_n vdd vss dll_inbuf
+Xreplica  vctrl vbn  vbp  en vdd vss dll_replica
+Xreplica0 vctrl vbn0 vbp0 en vdd vss dll_replica
 
 * stages
-Xstage0 in_p    in_n      line_in  line_in_n  vbn vbp b0 b1 vdd vss dll_stage
-Xstage1 line_in line_in_n line1_p  line1_n    vbn vbp b0 b1 vdd vss dll_stage
-Xstage2 line1_p line1_n   line2_p  line2_n    vbn vbp b0 b1 vdd vss dll_stage
-Xstage3 line2_p line2_n   line3_p  line3_n    vbn vbp b0 b1 vdd vss dll_stage
-Xstage4 line3_p line3_n   line_out line_out_n vbn vbp b0 b1 vdd vss dll_stage
-Xdummy  line_out line_out_n dummy_p dummy_n  vbn vbp b0 b1 vdd vss dll_stage
+Xstage0 in_p     in_n       line_in  line_in_n  vbn0 vbp0 b0 b1 vdd vss dll_stage
+Xstage1 line_in  line_in_n  line1_p  line1_n    vbn  vbp  b0 b1 vdd vss dll_stage
+Xstage2 line1_p  line1_n    line2_p  line2_n    vbn  vbp  b0 b1 vdd vss dll_stage
+Xstage3 line2_p  line2_n    line3_p  line3_n    vbn  vbp  b0 b1 vdd vss dll_stage
+Xstage4 line3_p  line3_n    line_out line_out_n vbn  vbp  b0 b1 vdd vss dll_stage
+Xdummy  line_out line_out_n dummy_p  dummy_n    vbn0 vbp0 b0 b1 vdd vss dll_stage
 
 * tap slot
 Xtap1    line1_p    tap1       vdd vss dll_tapbuf
@@ -66,6 +76,16 @@ Xdet2_n  line2_n    spare2_n   vdd vss dll_tapbuf
 Xdet3_p  line3_p    spare3_p   vdd vss dll_tapbuf
 Xdet3_n  line3_n    spare3_n   vdd vss dll_tapbuf
 Xdet4_n  line_out_n spare4_n   vdd vss dll_tapbuf
+
+* dummy output loads
+Xdummy1_p dummy_p   spare5_p   vdd vss dll_tapbuf
+Xdummy2_p dummy_p   spare6_p   vdd vss dll_tapbuf
+Xdummy3_p dummy_p   spare7_p   vdd vss dll_tapbuf
+Xdummy4_p dummy_p   spare8_p   vdd vss dll_tapbuf
+Xdummy1_n dummy_n   spare5_n   vdd vss dll_tapbuf
+Xdummy2_n dummy_n   spare6_n   vdd vss dll_tapbuf
+Xdummy3_n dummy_n   spare7_n   vdd vss dll_tapbuf
+Xdummy4_n dummy_n   spare8_n   vdd vss dll_tapbuf
 
 * sampler input copies
 * The sampler's early flop puts 6 nmos and 4 pmos fins of clock gates on
@@ -119,8 +139,18 @@ Cw21 spare2_n   vss {0.5f*wire*cscale}
 Cw22 spare3_p   vss {0.5f*wire*cscale}
 Cw23 spare3_n   vss {0.5f*wire*cscale}
 Cw24 spare4_n   vss {0.5f*wire*cscale}
+Cw25 spare5_p   vss {0.5f*wire*cscale}
+Cw26 spare5_n   vss {0.5f*wire*cscale}
+Cw27 spare6_p   vss {0.5f*wire*cscale}
+Cw28 spare6_n   vss {0.5f*wire*cscale}
+Cw29 spare7_p   vss {0.5f*wire*cscale}
+Cw30 spare7_n   vss {0.5f*wire*cscale}
+Cw31 spare8_p   vss {0.5f*wire*cscale}
+Cw32 spare8_n   vss {0.5f*wire*cscale}
 Cv1  vbn        vss {2f*wire*cscale}
 Cv2  vbp        vss {2f*wire*cscale}
+Cv3  vbn0       vss {2f*wire*cscale}
+Cv4  vbp0       vss {2f*wire*cscale}
 
 .ends dll_line
 
