@@ -293,42 +293,79 @@ signoff/pending.
 2. CPU cost
 ===========
 
-The cost of ngspice with the kit's OSDI BSIM-CMG model was measured on the
-loop bench's own runs (``bench/run.sh loop CORNER``, schematic, 2 ps maximum
-step). It is about ten times the plan's assumption, and it does not fall for
-devices that hold still, so device count and not fin count sets every budget.
-The table lists the runs.
+ngspice with the kit's OSDI BSIM-CMG model costs about 40 us per transistor
+and accepted time point, and devices that hold still cost as much as
+switching ones, so device count sets every budget (design note "Simulation
+cost per transistor and time point"). Each bench was sized with that figure
+before its first run. Every run uses a 2 ps maximum step (design note "Time
+step of the loop bench") except the line bench's lock and drift runs at 1 ps.
+The table lists each bench's budget and its measured CPU in the sign-off run
+of CI's fresh clone (38 minutes on 8 cores, 228 CPU-minutes in all).
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
+   * - Bench and run
      - Transistors
-     - Cycles
-     - Time points
-     - CPU s (tt / ss / ff)
-     - us per transistor and point (tt)
-   * - loop, lock run (DLL, 32 selectors on the trunk)
-     - 900
-     - 90
-     - 15,143
-     - 565 / 575 / 589
-     - 41
+     - Time points (tt)
+     - Budget, CPU s a point (transistors x points x 40 us, or the aim)
+     - Measured CPU s (tt / ss / ff / tt with doubled wires)
+   * - loop, lock run (DLL and 32 trunk selectors)
+     - 897
+     - 19,096
+     - 685
+     - 534 / 494 / 641 / 522
+   * - loop, hold probe run (whole deck to arming)
+     - 2,723
+     - 1,172
+     - 128
+     - 108 / 104 / 157 / 88
    * - loop, hold run (whole deck)
-     - 2,726
-     - 19
-     - 3,215
-     - 340 / 328 / 350
-     - 39
-   * - loop as one run of the whole deck (first version, tt)
-     - 2,726
-     - 90
-     - 15,143
-     - 2,028
-     - 49
+     - 2,723
+     - 3,938
+     - 429
+     - 402 / 366 / 457 / 348
+   * - loop, characterisation for the model comparison (line, window,
+       interpolator, detector, pump, two at once beside the lock run)
+     - 40 to 560 a deck
+     - 
+     - 600 (aim)
+     - 704 / 743 / 740 / 713
+   * - line (four band ramps, two lock runs, pump table, two drift runs)
+     - 243 (the line level)
+     - 47,324
+     - 460 (upper bound, the pump deck is smaller)
+     - 317 / 348 / 356, and 311 / 337 / 345 with doubled wires
+   * - line_mc at ss (nominal run, then a pull run and a judged run for each
+       of 16 seeds, four at once)
+     - 562
+     - 
+     - 1,524
+     - 1,937 at ss
+   * - model (characterisation, then the model's sweep and tracking runs)
+     - 40 to 560 a deck
+     - 
+     - 600 (aim)
+     - 663 / 777 / 785
+   * - logic (Verilator build, 16 cases, Icarus reset test)
+     - none
+     - 
+     - 60 (aim)
+     - about 50, no corner
 
-The whole deck holds the DLL (516 transistors, with its balancing dummies and
-the detector's input buffers), lane 0 (1,826) and the selectors of lanes 1 to 3
-(384, eight selectors with their devices multiplied by three). One loop bench
-run costs about 15 CPU minutes a corner, and sign-off runs it at tt, ss, ff and
-at tt with doubled wire loads, in parallel.
+The loop bench's three runs sum to about 17 CPU-minutes a point and its
+characterisation to about 12 more. The characterisation runs twice at each
+corner, once in the loop bench and once in the model bench, because benches
+share no results. Together the seven characterisations are 84 of the 228
+CPU-minutes, and the line bench's ramps and the window bench's 1 mV sweep are
+most of each. The rotator, lane_mc, harmonic and jitter benches still have to
+fit in the 52 CPU-minutes left under the 280 planned for the whole
+specification, so the characterisation is the first place to cut: a coarser
+window sweep, the line ramps at fewer vctrl points, and no model comparison in
+the loop's doubled-wire run, where no row reads it.
+
+The first closed loop, before stage 0, measured 41 us per transistor and
+point on its lock run (900 transistors, 15,143 points, 565 CPU s at tt) and
+39 us on its hold run (2,726 transistors, 3,215 points, 340 CPU s). One run of
+the whole deck for the whole lock sequence took 2,028 CPU s, which is why the
+loop bench runs in two parts.

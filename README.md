@@ -2,74 +2,115 @@
 
 kinphase is the receive-clock macro of a four-lane serial receiver on the ASAP7 predictive FinFET kit. A delay-locked loop (DLL) takes the shared differential input clock of 2.5 to 4.0 GHz and makes eight taps spaced an eighth of a period apart. Each lane builds its four quadrature sampling phases from those taps with four 128-step phase shifters (two 8:1 tap selectors and a 16-unit interpolator each) and an edge interleaver, which lets a shifter change its code only while its edge is not in use. The lane technique follows "A 1-to-2GHz 4-Phase On-Chip Clock Generator with Timing-Margin Test Capability" (Kaeriyama, Kajita, Mizuno), section on edge interleaver operations and Figure 9.2.3.
 
-The design is pre-layout, at 0.7 V ±5 % and 0 to 100 °C, with ideal resistors and capacitors that spread ±20 % over corners and a stated wire load on every net.
+The design is pre-layout, at 0.7 V ±5 % and 0 to 100 °C, with ideal resistors and capacitors that spread ±20 % over corners and a stated wire load on every net. The line is five starved pseudo-differential stages. Stage 0 gives the line input, so every line stage and both detector inputs see a starved stage's edge, and every stage output carries the same load.
 
 ```
- ck_p/ck_n ─► inbuf ─► stage1 ─► stage2 ─► stage3 ─► stage4 ─► dummy stage
-               │  in_n    │ │      │ │      │ │      │ │ line_out
-               │          ▼ ▼      ▼ ▼      ▼ ▼      ▼ ▼
-               │      tap buffers (8) ──► tap[0..7] ──► trunk to four lanes
-               │                                   ┌─────┐ up/dn ┌────┐ vctrl ┌─────────┐
-               └──── buffer ──────────────────────►│ pfd ├──────►│ cp ├──┬───►│ replica ├─► vbn/vbp
-                     line_out ── buffer ──────────►└─────┘       └────┘ ═╧═   └─────────┘
-                                               arm ┘                  cloop │
-                                                                    window ◄┘ (vctrl low/high)
+ ck_p/ck_n ─► inbuf ─► stage0 ─► stage1 ─► stage2 ─► stage3 ─► stage4 ─► dummy stage
+                        │ s0_n  │ │      │ │      │ │      │ │ line_out
+                        │       ▼ ▼      ▼ ▼      ▼ ▼      ▼ ▼
+                        │   tap buffers (8) ──► tap[0..7] ──► trunk to four lanes
+                        │                                ┌─────┐ up/dn ┌────┐ vctrl ┌─────────┐
+                        └── ref buffer ─────────────────►│ pfd ├──────►│ cp ├──┬───►│ replica ├─► vbn/vbp
+                            line_out ── fb buffer ──────►└─────┘       └────┘ ═╧═   └─────────┘
+                                                     arm ┘                  cloop │
+                                                            window (four thresholds) ◄┘
    lane k:  tap[0..7] ─► shifter 0..3 (2 x 8:1 select + 16-step interpolator) ─► interleaver ─► out[0..3]
                               ▲ code registers (two loads an update)               │
                               └──── lane controller (logic, out[0]/8) ◄────────────┘
-   sampler: taps 2 and 6 and line_out sampled by flops ─► DLL controller (logic, in_p/8)
+   sampler: taps 2 and 6 sampled on the line input ─► DLL controller (logic, line input/8)
+            ─► band, pump setting, preset, arm, lock and failure flags
 ```
 
 ## 1. Results
 
-The table gives the figures of the loop bench (`bench/loop.sh`, the sign-off bench `loop`) as run by `signoff run` on the schematic netlists at 3.2 GHz with nominal wire loads. Section 2 describes the bench. Limits are the specification's.
+The table gives every specification row that is built, as `signoff run` judged it in CI's fresh clone (`bash .ci/run` on a fresh clone of the commit that added these results' benches, `signoff run signoff/kinphase.toml -j 8`, 38 minutes on 8 cores). Limits are the specification's. Transistor figures come from the schematic netlists at 3.2 GHz with nominal wire loads. Model figures come from the event-driven model with tables characterised from the schematic at the same corner in the same run.
 
-| Figure | Limit | tt | ss | ff | Row |
-|---|---|---|---|---|---|
-| phase error at the first compared edge, ps | at least 20 | 33.2 | 47.1 | 42.1 | lock_start |
-| largest phase error, last judged cycles, ps | at most 10 | 4.22 | 6.97 | 1.92 | lock_typical, lock_corners |
-| static phase error, ps | at most 4 | 3.46 | 6.30 (missed) | 1.63 | static_phase_error |
-| power of the DLL and one lane, trunk loaded by four lanes, mW | at most 3 (tt) | 1.83 | 1.54 | 2.27 | power |
-| measured per-cycle beta, median along the lock path | 0.05 to 0.5 | 0.12 | 0.036 | 0.24 | (design review item 6) |
-| lane rise spacings 0-1, 1-2, 2-3, 3-0, ps (ideal 78.1) | none yet | 72.9, 83.4, 72.9, 83.5 | 71.7, 85.0, 71.0, 84.8 | 72.4, 83.5, 72.8, 83.9 | |
-| lane duty cycles, lowest and highest, % | none yet | 50.01, 50.11 | 49.95, 50.21 | 50.00, 50.09 | |
+| Row | Figure | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|---|
+| range_low | line.f_min_ghz, GHz | at most 2.5 | 1.63 | 1.17 | 2.41 | schematic |
+| range_high | line.f_max_ghz, GHz | at least 4.0 | 6.19 | 4.75 | 7.51 | schematic |
+| band_overlap | line.overlap_pct, % | at least 10 | 54.1 | 29.5 | 71.1 | schematic |
+| static_phase_error | loop.static_error_ps, ps | at most 4 | 0.74 | 1.74 | 0.23 | schematic |
+| tap_spacing | line_mc.spacing_3sigma_ps, ps (16 seeds) | at most 4 (ss) | | 8.60 (missed) | | schematic |
+| power | loop.power_mw, mW | at most 3 (tt) | 2.34 | 1.94 | 3.03 | schematic |
+| lock_typical, lock_corners | loop.lock_error_ps, ps | at most 10 | 0.74 | 1.68 | 0.36 | schematic |
+| lock_start | loop.start_error_ps, ps | at least 20 | 55.7 | 57.5 | 68.7 | schematic |
+| lock_time | model.lock_time_us, us | at most 2 | 0.73 | 0.73 | 1.21 | model |
+| model_lock_failures | model.lock_failures | at most 0 | 0 | 0 | 0 | model |
+| model_agreement | loop.model_error_pct, % | at most 20 | 19.8 | 12.2 | 35.1 (missed) | model against schematic |
+| logic_bench, logic_cases, logic_reset | logic.failures, cases, unknown_outputs | 0, at least 10, 0 | 0, 16, 0 | | | logic and model |
 
-With wire loads doubled, the same bench at tt gives a static phase error of 3.71 ps and 2.30 mW (stretch rows). The measured beta at ss is below the 0.05 that the plan holds, because band 0 at ss has the lowest line gain and the pump is already at its highest setting. The loop still settles within the allowance at ss (35 cycles).
+The stretch rows gate nothing. With wire loads doubled the line reaches 1.60, 1.15 and 2.38 GHz at its low end and 5.90, 4.48 and 7.27 GHz at its high end with at least 35.0 % overlap, and the loop at tt gives a static phase error of 1.13 ps and 2.78 mW (schematic with doubled wire loads). Deterministic jitter while tracking 500 ppm is 4.47, 5.06 and 6.50 ps against 4 ps (model). Whole-code steps once a frame alone give 3.5 ps at 3.2 GHz, and the interpolator's nonlinearity adds the rest.
 
-The static phase error at ss misses its limit and stands in signoff/pending with its figure. Its cause is the detector's input buffers, whose delay depends on the slope of their input edges: line_out is a starved stage's slow edge and in_n a sharp one. The lane spacings alternate by about 10 ps because the taps themselves are unevenly spaced (stage 1 is driven by the input buffer and stage 4 carries the detector and sampler loads); the lane alone, driven by evenly spaced bench taps, spaces its outputs within 0.3 ps of a quarter period (bench/lane.sh, schematic, tt, ss and ff).
+The loop bench also prints figures that no row judges. The table below gives them from the same run.
 
-Every other row of the specification is open: the line, rotator, mismatch, jitter, harmonic, model, logic and flow benches are not built yet. signoff/pending lists each with its reason and, where a hand run exists, its figure.
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| median per-cycle beta along the lock path (0.05 to 0.5 planned) | 0.169 | 0.129 | 0.286 |
+| largest lane rise spacing error from a quarter period, ps | 0.21 | 0.64 | 0.74 |
+| hold run drift over its judged cycles, ps | -0.04 | 0.04 | -0.11 |
+| line bench, worst tap spacing error at lock without mismatch, ps | 0.46 | 0.98 | 1.09 |
+| line bench, vctrl drift from 0 to 100 °C at a fixed input, mV | -37.0 | -38.9 | -31.5 |
 
-## 2. Loop bench
+Two rows miss. tap_spacing misses because the wrap spacings carry both the static error's spread and the line's own mismatch, each about 1.9 ps of sigma at ss, against the 0.8 ps that the budget allows (design note "Delay line: wrap spacing and its spread"). model_agreement misses at ff because the model sets each span from vctrl at launch while the line's bias lags vctrl by about one period, which the fast loop at ff shows as an overshoot (design note "Model settles faster than the transistors at ff"). At tt it is met with little margin. The power row is held at tt only; at ff, with its fast devices at 0.735 V, the same bench reads 3.03 mW.
 
-The loop bench simulates the closed DLL and one lane on transistors in two runs at each corner. The lock run presets the band for the corner (band 1 at tt, 0 at ss, 2 at ff) and vctrl at the fast end of the control window (0.8 of vdd), which puts the line 33 to 47 ps early. The detector stays idle until arm rises and its arming flop catches it on in_n. After a settling allowance of 5/beta_min = 50 cycles, 32 cycles are judged. The taps carry the 32 selectors of four lanes in this run, which is the whole trunk load, but lane 0's interpolators, code registers, interleaver and divider are left out because they do not act on the loop and would double the run time. The hold run then starts the whole deck at the lock run's final vctrl, arms the detector and judges ten cycles, from which come the power and the lane figures. The lock and static errors printed are the worse of the two runs.
+The rows not listed here (rotator, duty, random jitter, harmonic detection and the logic's flow) are not built yet. signoff/pending lists each open row and part with its reason and, where a hand run exists, its figure.
 
-The lane codes are preset to 8, 40, 72 and 104 (quarter-period spacing with the interpolators mid-way) and loaded every cycle. The DLL controller and the lane controller are not built, so the bench drives reset, arm, band and pump setting from sources, and ties the code inputs to the rails.
+## 2. Benches
+
+### 2.1 Loop
+
+The loop bench (`bench/loop.sh`, sign-off bench `loop`) simulates the closed DLL and one lane on transistors in two runs at each corner. The lock run presets the band for the corner (band 1 at tt, 0 at ss, 2 at ff) and vctrl at the fast end of the control window (0.8 of vdd), which puts the line 48 to 63 ps early. The detector stays idle until arm rises and its arming flop catches it on the reference edge. After a settling allowance of 5/beta_min = 50 cycles, 32 cycles are judged, and lock_error_ps and static_error_ps come from those cycles alone. The taps carry the 32 selectors of four lanes in this run, which is the whole trunk load, but lane 0's interpolators, code registers, interleaver and divider are left out because they do not act on the loop and would double the run time.
+
+The hold run then starts the whole deck (DLL, lane 0, lanes 1 to 3 as their selectors) from the lock run's node voltages, arms the detector and judges ten cycles, from which come power_mw and the lane figures. It prints its drift over the judged cycles, which stays near 0.1 ps or less. The maximum time step is 2 ps (design note "Time step of the loop bench").
+
+Beside the lock run, the bench characterises the blocks at its corner (bench/characterise.sh), starts the model from the lock run's preset state and prints model_error_pct, the largest per-cycle gap between the model's phase error and the transistors' as a share of the start error. The lane codes are preset to 8, 40, 72 and 104 and loaded every cycle. The bench drives reset, arm, band and pump setting from sources. The DLL controller runs in ngspice through d_cosim (bench/cosim), but the loop bench does not use it yet.
+
+### 2.2 Line and line_mc
+
+The line bench (`bench/line.sh`) runs the dll level's own line (stage 0 to the dummy stage with their real loads) with one chirped vctrl ramp for each band, and writes the span table from which kpmeas counts the range and the band overlap inside the lock window (0.3 to 0.7 of vdd). It also prints the tap spacings at lock, beta for every band and pump setting, and the vctrl drift between 0 and 100 °C at a fixed 3.2 GHz input beside the gap between the lock and loss windows.
+
+The line_mc bench (`bench/line_mc.sh`) runs the closed DLL with its own pump and detector at ss, every transistor with a seeded threshold offset of 15 mV/√(nfin·m), started near lock, and prints spacing_3sigma_ps over 16 seeds. `make mc200` runs 200 seeds.
+
+### 2.3 Model and logic
+
+The model bench (`bench/model.sh`) characterises the line, pump, detector, window comparators and interpolator at its corner, then runs cold starts from reset over 2.5 to 4.0 GHz in both arming phases (kpmodel sweep) and tracking at ±500 ppm. The logic bench (`bench/logic.sh`) closes the Verilated logic around the model with the tables in tests/cases/model, runs 16 named cases and the four-state reset test in Icarus. model/README.md and doc/logic.rst describe the model and the logic.
 
 ## 3. Set-up and use
 
-The machine needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, CMake and a C++17 compiler, and `signoff`, the project's sign-off tool. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` passes CI with every open item listed in `signoff/pending`.
+The machine needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, CMake and a C++17 compiler, Verilator 5 and Icarus Verilog 13, and `signoff`, the project's sign-off tool. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` passes CI with every open item listed in `signoff/pending`.
 
 Two commands do all the set-up on a fresh clone beside `../shared`:
 
 | Command | What it does |
 |---|---|
-| `make loop` | Builds the measurement code and runs the loop bench at typical (about 15 CPU minutes), printing its figures, its run folder and its source (schematic). |
-| `make check` | Builds, runs the unit tests of the measurement code and runs `signoff run` on `signoff/kinphase.toml`. This is the test command of CI. |
+| `make loop` | Builds the measurement code and the model and runs the loop bench at typical (about 20 CPU minutes), printing its figures, its run folder and its sources (schematic, and model for model_error_pct). |
+| `make check` | Builds, runs the unit tests of the measurement code and the model and runs `signoff run` on `signoff/kinphase.toml`. This is the test command of CI. |
 
-`signoff sim signoff/kinphase.toml loop --corner tt` runs the same bench through signoff's own netlist and header, and also at doubled wire loads for the stretch rows. It exits non-zero while a row that it judges, such as model_agreement, has no figure yet.
+Other targets are listed in the table below. Every bench prints its run folder and its source.
 
-Other targets: `make start-flip` repeats the loop start with ck_p and ck_n swapped, so that in_n's edge comes first. `make bench BENCH=name CORNER=tt` runs a block bench (pump, pfd, line, lane, window, sampler, div8) by hand, with the leaf files of `spice/` in place of signoff's netlist. Every bench prints its run folder and its source.
+| Target | What it runs |
+|---|---|
+| `make bench BENCH=name CORNER=tt` | one bench by hand (line, line_mc, model, pump, pfd, window, lane, sampler, div8, interp), on the leaf files of spice/ |
+| `make start-flip` | the loop start with ck_p and ck_n swapped |
+| `make logic` | the logic bench |
+| `make lint` | Verilator, Icarus and Yosys lint of the RTL, and its directed testbenches |
+| `make mc200` | line_mc with 200 seeds at ss |
+| `make model-tables` | regenerates tests/cases/model from the model bench's characterisation at tt, ss and ff |
+
+`signoff sim signoff/kinphase.toml BENCH --corner tt` runs one bench through signoff's own netlist and header.
 
 ## 4. Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one leaf block a file, and the level files dll, lane_shifter, lane and kinphase that include them |
-| bench/ | command benches (bash scripts that write ngspice decks) and the hand-run helpers |
+| bench/ | command benches (bash scripts that write ngspice decks), the hand-run helpers, the logic's testbenches (bench/logic) and the d_cosim plumbing (bench/cosim) |
+| rtl/ | SystemVerilog logic: package, DLL controller, lane controller, register block and top |
+| model/ | event-driven C++ model around the Verilated logic, with its unit tests |
 | tools/ | C++ measurement code (kpmeas) with its unit tests |
 | signoff/ | the sign-off configuration, the copied specification limits and the pending list |
-| doc/ | design review table and design notes |
-| tests/ | cases/: test inputs written here (fixtures/ from elsewhere and faults/ patches come with the parts that need them) |
+| doc/ | design review table, logic description and design notes |
+| tests/ | cases/: test inputs written here, the model's characterised tables among them |
 
-The logic, the model and the flow are not built yet. signoff/pending lists them with every other open item.
+The logic's OpenROAD flow is not built yet. signoff/pending lists it with every other open item.
