@@ -62,9 +62,9 @@ logic:
 bench: tools
 	bench/run.sh $(BENCH) $(CORNER) $(AT)
 
-# Closed loop on transistors at one corner, the sign-off bench run by hand
+# Closed loop on transistors at one corner, through signoff's own netlist
 loop: tools
-	bench/run.sh loop $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
 # Second start run with the input phase flipped, so that in_n's edge comes first
 start-flip: tools

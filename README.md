@@ -84,7 +84,7 @@ Two commands do all the set-up on a fresh clone beside `../shared`:
 
 | Command | What it does |
 |---|---|
-| `make loop` | Builds the measurement code and the model and runs the loop bench at typical (about 20 CPU minutes), printing its figures, its run folder and its sources (schematic, and model for model_error_pct). |
+| `make loop` | Builds the measurement code and runs the loop bench at typical through `signoff sim`, with nominal and with doubled wire loads (21 minutes on this 8-core machine, about 60 CPU minutes), printing its figures, the rows it feeds and its sources (schematic, and the model for model_error_pct). |
 | `make check` | Builds, runs the unit tests of the measurement code and the model and runs `signoff run` on `signoff/kinphase.toml`. This is the test command of CI. |
 
 Other targets are listed in the table below. Every bench prints its run folder and its source.
