@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 set -euo pipefail
 source "$(dirname "${BASH_SOURCE[0]}")/simulate.sh"
+source "$(dirname "${BASH_SOURCE[0]}")/pump_dc.sh"
 
 root=$(pwd)
 dir=$SIGNOFF_DIR
@@ -266,60 +267,6 @@ quit
 DECK
 }
 
-# pump_deck writes pump.sp: dll_bias and dll_cp, steady up and dn currents
-# against vctrl over the control window, for the four settings
-
-pump_deck() {
-    local sweep
-    sweep=$(awk -v v=$vdd 'BEGIN { printf "%.6f %.6f %.6f", 0.2 * v, 0.8 * v + 0.001 * v, 0.01 * v }')
-    cat > "$dir/pump.sp" <<DECK
-* kinphase pump, up and dn currents against vctrl
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-
-Vdd    vdd    0 {vdd}
-Ven    en     0 {vdd}
-Vip0   ip0    0 0
-Vip1   ip1    0 0
-Vup    up     0 0
-Vdn    dn     0 0
-Vpre   preset 0 0
-Vctrl  vctrl  0 {0.5*vdd}
-
-Xbias  en ip0 ip1 ibias vdd 0 dll_bias
-Xcp    up dn vctrl ibias preset vdd 0 dll_cp
-Cw_ibias ibias 0 {0.5f*wire*cscale}
-
-.control
-set wr_singlescale
-set wr_vecnames
-foreach setting 0 1 2 3
-  if \$setting = 1 or \$setting = 3
-    alter Vip0 dc=$vdd
-  else
-    alter Vip0 dc=0
-  end
-  if \$setting > 1
-    alter Vip1 dc=$vdd
-  else
-    alter Vip1 dc=0
-  end
-  alter Vup dc=$vdd
-  alter Vdn dc=0
-  dc Vctrl $sweep
-  wrdata pump_up_s{\$setting}.txt i(Vctrl)
-  alter Vup dc=0
-  alter Vdn dc=$vdd
-  dc Vctrl $sweep
-  wrdata pump_dn_s{\$setting}.txt i(Vctrl)
-end
-rusage all
-quit
-.endc
-.end
-DECK
-}
-
 # cpu NAME: the CPU seconds and time points of NAME.log into cpu.txt
 cpu() {
     echo "$1 $(cat "$dir/$1.cpu") $(awk '/Transient timepoints/ { print $4 }' "$dir/$1.log")" >> "$dir/cpu.txt"
@@ -417,7 +364,7 @@ measure "$dir/taps_figures.txt" taps --waves "$dir/taps.txt" --taps tap0,tap1,ta
 
 measure "$dir/bands.txt" bands --table "$dir/span.tsv" "${window[@]}"
 
-pump_deck
+pump_dc_deck "$dir/pump.sp" 0.2 0.8
 ( cd "$dir" && simulate pump )
 cpu pump
 {

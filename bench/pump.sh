@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 set -euo pipefail
 source "$(dirname "${BASH_SOURCE[0]}")/simulate.sh"
+source "$(dirname "${BASH_SOURCE[0]}")/pump_dc.sh"
 
 dir=$SIGNOFF_DIR
 vdd=$SIGNOFF_VDD
@@ -27,57 +28,12 @@ judge_to=16
 t_pulse_stop=$(awk -v t=$period -v s=$pulse_start -v n=$judge_to 'BEGIN { printf "%.6e", s + n * t + 20e-12 }')
 t_preset=200e-12
 t_preset_stop=8e-9
-sweep=$(awk -v v=$vdd 'BEGIN { printf "%.6f %.6f %.6f", 0.1 * v, 0.9 * v + 0.001 * v, 0.01 * v }')
 
 # ---------------------------------------------------------------------------
 # Decks
 # ---------------------------------------------------------------------------
 
-cat > "$dir/pump_dc.sp" <<DECK
-* dll_bias and dll_cp, steady up and dn currents against vctrl
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-
-Vdd    vdd    0 {vdd}
-Ven    en     0 {vdd}
-Vip0   ip0    0 0
-Vip1   ip1    0 0
-Vup    up     0 0
-Vdn    dn     0 0
-Vpre   preset 0 0
-Vctrl  vctrl  0 {0.5*vdd}
-
-Xbias  en ip0 ip1 ibias vdd 0 dll_bias
-Xcp    up dn vctrl ibias preset vdd 0 dll_cp
-Cw_ibias ibias 0 {0.5f*wire*cscale}
-
-.control
-set wr_singlescale
-set wr_vecnames
-foreach setting 0 1 2 3
-  if \$setting = 1 or \$setting = 3
-    alter Vip0 dc=$vdd
-  else
-    alter Vip0 dc=0
-  end
-  if \$setting > 1
-    alter Vip1 dc=$vdd
-  else
-    alter Vip1 dc=0
-  end
-  alter Vup dc=$vdd
-  alter Vdn dc=0
-  dc Vctrl $sweep
-  wrdata pump_up_s{\$setting}.txt i(Vctrl)
-  alter Vup dc=0
-  alter Vdn dc=$vdd
-  dc Vctrl $sweep
-  wrdata pump_dn_s{\$setting}.txt i(Vctrl)
-end
-quit
-.endc
-.end
-DECK
+pump_dc_deck "$dir/pump_dc.sp" 0.1 0.9
 
 for setting in 0 1 2 3; do
 for level in 30 50 70; do
