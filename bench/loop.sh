@@ -13,11 +13,14 @@ kpmeas=$root/build/tools/kpmeas
 # ---------------------------------------------------------------------------
 # Run plan
 # ---------------------------------------------------------------------------
-# 3.2 GHz. The band holds T/2 inside the control window at each corner, the
-# pump setting gives a beta near 0.2 there, and vctrl starts at the window's
-# fast end with the detector idle. arm rises in the middle of cycle 6 and the
-# arming flop picks it up on the next reference edge. The settling allowance is
-# 5/beta_min cycles with beta_min = 0.1, the least beta along the lock path.
+# 3.2 GHz. The lock run starts the DLL controller (rtl/dll_ctrl.sv through
+# d_cosim and Icarus) through the band override at the corner's band, with
+# the product's pump table. Its preset takes vctrl to the fast end, and it
+# arms the detector after RELEASE, so the loop starts from the preset state
+# with the detector idle, as in the product. Its decision window is shortened
+# to four readings (window_log2 = 2), so that the lock flag rises inside the
+# run. The settling allowance is 5/beta_min cycles with beta_min = 0.1, the
+# least beta along the lock path, and the 32 cycles after it are judged.
 # step is the maximum time step in ps. Against 1 ps, 2 ps moves the loop
 # figures by under 0.03 ps, and 4 ps aborts on a clock edge. from names an
 # earlier run's folder, whose lock run state then starts a hold run alone.
@@ -29,18 +32,26 @@ case $SIGNOFF_CORNER in
     *)  band=1 ;;
 esac
 band=${SIGNOFF_BAND:-$band}
-pump=${SIGNOFF_PUMP:-3}
-start=${SIGNOFF_START:-0.8}
+pump=${SIGNOFF_PUMP:-}
 flip=${SIGNOFF_FLIP:-0}
 step=${SIGNOFF_STEP:-2}
 from=${SIGNOFF_FROM:-}
+wire=${SIGNOFF_WIRE:-1}
+window_log2=2
 beta_min=0.1
 judged=32
 held=10
 settle=$(awk -v b=$beta_min 'BEGIN { printf "%d", int(5 / b + 0.999) }')
 
+# The controller's first clock edge after reset comes near input cycle 6,
+# and it arms after IDLE, 8 cycles of PRESET and 2 of RELEASE, each 8 input
+# cycles; the arming flop adds up to one more.
+arm_expected=$((6 + 8 * (1 + 8 + 2) + 1))
+lock_stop=$((arm_expected + settle + judged + 2))
+
 at() { awk -v t=$period -v n="$1" -v d="${2:-0}" 'BEGIN { printf "%.6e", n * t + d }'; }
 level() { (( $1 )) && echo vdd || echo 0; }
+half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { printf "%.6g", v / 2 }')
 
 ck_p=ck_p
 ck_n=ck_n
@@ -72,12 +83,44 @@ selectors() {
     done
 }
 
+# The selectors' tap devices alone, as the sampler's replica carries them: the
+# tap sees their gates, and its buffer isolates the line from the rest.
+selector_inputs() {
+    local c
+    for c in 0 1 2 3 4 5 6 7; do
+        echo "Ntrunk_p$c trunk_up$c tap$c vddl vddl pmos_lvt l=20n nfin=4 m=32 \$ 32 selector tap devices"
+        echo "Ntrunk_sp$c 0 vddl trunk_up$c vddl pmos_lvt l=20n nfin=4 m=32 \$ selector switch, held off"
+        echo "Ntrunk_sn$c 0 0 trunk_dn$c 0 nmos_lvt l=20n nfin=4 m=32 \$ selector switch, held off"
+        echo "Ntrunk_n$c trunk_dn$c tap$c 0 0 nmos_lvt l=20n nfin=4 m=32 \$ 32 selector tap devices"
+        echo "Ctrunk_up$c trunk_up$c 0 {32*0.15f*wire*cscale}"
+        echo "Ctrunk_dn$c trunk_dn$c 0 {32*0.15f*wire*cscale}"
+    done
+}
+
+# ---------------------------------------------------------------------------
+# Controller
+# ---------------------------------------------------------------------------
+# pump_by_band holds two bits a band, band 0 lowest. Left unset, the
+# wrapper keeps the product's reset table.
+
+if [ -z "$from" ]; then
+    settings=(override_band=$band window_log2=$window_log2)
+    [ -z "$pump" ] || settings+=(pump_by_band=$((pump * 85)))
+    "$root/bench/cosim/build.sh" "$dir/cosim" "${settings[@]}" > /dev/null
+    controller=$("$root/bench/cosim/deck.sh" "$dir/cosim" "$SIGNOFF_VDD")
+fi
+
 # ---------------------------------------------------------------------------
 # Deck
 # ---------------------------------------------------------------------------
+# ngspice lowers the truncation tolerance trtol from 7 to 1 in any deck that
+# holds an XSPICE device, which doubled the lock run's time points. The lock
+# run sets it back to 7 with xtrtol, so that it steps as every other run.
 # deck NAME INITIAL ARM_CYCLE STOP_CYCLE JUDGE_CYCLE WITH_LANE
-# INITIAL is the deck's initial-condition line, and an ARM_CYCLE of 0 holds
-# the detector armed from the start.
+# INITIAL is the deck's initial-condition line. An ARM_CYCLE of 0 leaves
+# reset, band, pump setting, preset and arm to the controller, and the trunk
+# to the selectors' tap devices. Otherwise the controls are held at the
+# lock run's last levels and the detector is armed in ARM_CYCLE.
 
 deck() {
     local name=$1 initial=$2 arm=$3 stop=$4 judge=$5 lane=$6
@@ -98,18 +141,24 @@ Vck_n  ck_n_src 0 pulse({vdd} 0 0 25p 25p {$period/2-25p} $period)
 Rck_p  ck_p_src $ck_p 100
 Rck_n  ck_n_src $ck_n 100
 
-* sequencer stand-in: reset release, arm
-Vpreset preset 0 0
+* reset
 Vrst    rst_n  0 pwl(0 0 $(at 2) 0 $(at 2 20e-12) {vdd})
 $(if [ "$arm" = 0 ]; then
-    echo "Varm    arm    0 {vdd}"
+    echo "$controller"
 else
+    echo "* controls at the lock run's last levels"
+    echo "Vb0     b0     0 $(level $(( hold_band & 1 )))"
+    echo "Vb1     b1     0 $(level $(( hold_band >> 1 & 1 )))"
+    echo "Vip0    ip0    0 $(level $(( hold_pump & 1 )))"
+    echo "Vip1    ip1    0 $(level $(( hold_pump >> 1 & 1 )))"
+    echo "Ven     en     0 {vdd}"
+    echo "Vpreset preset 0 0"
     echo "Varm    arm    0 pwl(0 0 $(at $arm) 0 $(at $arm 20e-12) {vdd})"
 fi)
 
 * DLL
 Xdll ck_p ck_n tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
-+ $(level $(( band & 1 ))) $(level $(( band >> 1 & 1 ))) $(level $(( pump & 1 ))) $(level $(( pump >> 1 & 1 ))) vdd preset arm rst_n
++ b0 b1 ip0 ip1 en preset arm rst_n
 + q2 q6 early low high lock_low lock_high div0 div1 div2 vctrl vdd 0 dll
 $(for net in q2 q6 early low high lock_low lock_high div0 div1 div2; do echo "C$net $net 0 {0.5f*wire*cscale}"; done)
 
@@ -122,8 +171,8 @@ $(if [ "$lane" = 1 ]; then
     echo "* lanes 1 to 3: the 24 selectors a tap reaches, three on each code"
     selectors 3
 else
-    echo "* lanes 0 to 3: the 32 selectors a tap reaches, four on each code"
-    selectors 4
+    echo "* lanes 0 to 3: the tap devices of the 32 selectors a tap reaches"
+    selector_inputs
 fi)
 
 * trunk wire, 24 fF plus 0.15 fF a lane
@@ -133,13 +182,24 @@ $initial
 .tran 0.5p $(at $stop) 0 ${step}p uic
 .meas tran supply avg i(Vdd) from=$(at $judge) to=$(at $stop)
 .meas tran vctrl_end avg v(vctrl) from=$(at $((stop - 1))) to=$(at $stop)
+$(if [ "$arm" = 0 ]; then
+    echo ".meas tran arm_time     when v(arm)=$half rise=1"
+    echo ".meas tran armed_time   when v(xdll.xpfd.armed_n)=$half fall=last"
+    echo ".meas tran vctrl_armed  find v(vctrl) when v(xdll.xpfd.armed_n)=$half fall=last"
+    echo ".meas tran lock_time    when v(locked)=$half rise=1"
+    for net in b0 b1 ip0 ip1; do echo ".meas tran ${net}_end find v($net) at=$(at $stop)"; done
+fi)
 
 .control
+$([ "$arm" = 0 ] && echo "set xtrtol=7")
 set wr_singlescale
 set wr_vecnames
 run
-$([ "$name" = lock ] && echo "wrnodev lock.ic")
-wrdata $name.txt v(xdll.line_in) v(xdll.line_in_n) v(xdll.line_out) v(vctrl) $([ "$lane" = 1 ] && echo "v(out0) v(out1) v(out2) v(out3)") $([ "$name" = lock ] && echo "v(xdll.xpfd.armed_n)")
+$(if [ "$arm" = 0 ]; then
+    echo "wrnodev lock.ic"
+    echo "eprvcd ctrl_clk ctrl_rst_n ctrl_band0 ctrl_band1 ctrl_pump0 ctrl_pump1 ctrl_bias_en ctrl_preset ctrl_arm ctrl_locked ctrl_loss ctrl_cal_fail > lock.vcd"
+fi)
+wrdata $name.txt v(xdll.line_in) v(xdll.line_in_n) v(xdll.line_out) v(vctrl) $([ "$lane" = 1 ] && echo "v(out0) v(out1) v(out2) v(out3)") $([ "$arm" = 0 ] && echo "v(xdll.xpfd.armed_n) v(arm) v(locked)")
 rusage all
 quit
 .endc
@@ -150,10 +210,19 @@ DECK
 # value FILE NAME: the number of a 'NAME = number' line
 value() { awk -v name="$2" '$1 == name && $2 == "=" { print $3 }' "$1"; }
 
-# judge RUN ARM_CYCLE COUNT: loop figures of a run over its last COUNT cycles
+# measured NAME: a measure of the lock run, which must have found its event
+measured() {
+    local number
+    number=$(value "$dir/lock.log" "$1")
+    [[ $number =~ ^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$ ]] ||
+        { echo "loop.sh: the lock run's measure $1 found no event" >&2; exit 1; }
+    echo "$number"
+}
+
+# judge RUN ARM_TIME COUNT: loop figures of a run over its last COUNT cycles
 judge() {
     "$kpmeas" loop --waves "$dir/$1.txt" --ref xdll.line_in_n --fb xdll.line_out --start xdll.line_in \
-        --period $period --vdd "$SIGNOFF_VDD" --arm "$(at $2)" --judged $3 > "$dir/$1_figures.txt"
+        --period $period --vdd "$SIGNOFF_VDD" --arm "$2" --judged $3 > "$dir/$1_figures.txt"
 }
 
 # ---------------------------------------------------------------------------
@@ -162,10 +231,13 @@ judge() {
 # kpmodel is built and the model's tables are characterised at this corner
 # while the lock run simulates. The characterisation runs two ngspice at a
 # time, so that with the lock or hold run no more than three run at once.
-# A failed bench stops the model's job and every process under it.
+# A failed bench stops the model's job and every process under it. No row
+# reads the comparison with doubled wire loads, so it runs at wire = 1 only.
 
 model_dir=$dir/model
 model_job=""
+compare=0
+[ -n "$from" ] || [ "$wire" != 1 ] || compare=1
 
 # descendants PID: every process below PID, deepest first
 descendants() {
@@ -184,7 +256,7 @@ stop_model() {
     done
 }
 
-if [ -z "$from" ]; then
+if [ $compare = 1 ]; then
     mkdir -p "$model_dir"
     if [ -z "${SPICE_USERINIT_DIR:-}" ] && [ -f "$dir/.spiceinit" ]; then
         export SPICE_USERINIT_DIR=$dir
@@ -202,19 +274,39 @@ fi
 # ---------------------------------------------------------------------------
 # Lock run
 # ---------------------------------------------------------------------------
-# Lane 0's interpolators, registers, interleaver and divider are left out to
-# halve the CPU time. The 32 selectors on the taps are the whole macro's
-# trunk load. The run stops on a whole cycle, so that its node voltages
-# (lock.ic) line up with the input clock's phase at the hold run's start.
+# Lane 0's interpolators, registers, interleaver and divider are left out,
+# and the other selectors' devices with them, to keep the run inside the CPU
+# budget. The run stops on a whole cycle, so that its node voltages (lock.ic)
+# line up with the input clock's phase at the hold run's start.
 
 if [ -z "$from" ]; then
-    lock_stop=$((6 + settle + judged + 2))
-    deck lock ".ic v(vctrl)={$start*vdd}" 5.5 $lock_stop $((lock_stop - judged - 1)) 0
+    deck lock ".ic v(vctrl)={0.5*vdd}" 0 $lock_stop $((lock_stop - judged - 1)) 0
     ( cd "$dir" && simulate lock lock.txt )
-    judge lock 5.5 $judged
+    arm_time=$(measured arm_time)
+    armed_time=$(measured armed_time)
+    vctrl_armed=$(measured vctrl_armed)
+    lock_time=$(measured lock_time)
+    awk -v armed="$armed_time" -v stop="$(at $((lock_stop - judged - settle)))" 'BEGIN { exit !(armed <= stop) }' ||
+        { echo "loop.sh: the detector armed at $armed_time s, too late for the settling allowance" >&2; exit 1; }
+    judge lock "$arm_time" $judged
+    python3 "$root/bench/cosim/sequence.py" "$dir/lock.vcd" > "$dir/sequence.txt"
+    hold_band=0
+    hold_pump=0
+    for net in b0 b1 ip0 ip1; do
+        bit=$(awk -v v="$(measured ${net}_end)" -v h="$half" 'BEGIN { print (v > h) ? 1 : 0 }')
+        case $net in
+            b0)  hold_band=$((hold_band | bit)) ;;
+            b1)  hold_band=$((hold_band | bit << 1)) ;;
+            ip0) hold_pump=$((hold_pump | bit)) ;;
+            ip1) hold_pump=$((hold_pump | bit << 1)) ;;
+        esac
+    done
+    echo "$hold_band $hold_pump" > "$dir/lock.controls"
     state=$dir/lock.ic
 else
     state=$(cd "$from" && pwd)/lock.ic
+    read -r hold_band hold_pump < "$(dirname "$state")/lock.controls" ||
+        { echo "loop.sh: no band and pump setting of the lock run beside $state" >&2; exit 1; }
 fi
 [ -s "$state" ] || { echo "loop.sh: no lock run state in $state" >&2; exit 1; }
 
@@ -229,7 +321,8 @@ fi
 # recovers. A probe run up to the arming time measures that shift, and the
 # hold run starts vctrl back by it, so that the detector is armed at the lock
 # run's vctrl. Lane 0 starts from zero, its reset is released in cycle 2 and
-# its figures are taken from cycle 8.
+# its figures are taken from cycle 8. The lock run's nodes that the hold deck
+# lacks (the selectors' tap devices and the controller's flags) are dropped.
 
 hold_arm=5.5
 hold_stop=$((8 + held + 1))
@@ -238,13 +331,15 @@ vctrl_state=$(awk '$1 == ".ic" && $2 == "v(vctrl)" { print $4 }' "$state")
 deck hold ".include $dir/hold_start.ic" $hold_arm $hold_stop $((hold_stop - held - 1)) 1
 
 # vctrl shift before arming
-cp "$state" "$dir/hold_start.ic"
+awk '$1 == ".ic" && $2 ~ /^v\((trunk_(up|dn)[0-7]|locked|loss|cal_fail)\)$/ { next } { print }' \
+    "$state" > "$dir/hold_state.ic"
+cp "$dir/hold_state.ic" "$dir/hold_start.ic"
 sed -e "s/^\.tran .*/.tran 0.5p $(at $hold_arm) 0 ${step}p uic/" -e '/^\.meas/d' \
     -e 's/^wrdata .*/wrdata hold_probe.txt v(vctrl)/' "$dir/hold.sp" > "$dir/hold_probe.sp"
 ( cd "$dir" && simulate hold_probe hold_probe.txt )
 vctrl_shift=$(awk 'NR > 1 { v = $2 } END { print v - start }' start="$vctrl_state" "$dir/hold_probe.txt")
 awk -v shift="$vctrl_shift" '$1 == ".ic" && $2 == "v(vctrl)" { $4 = sprintf("%.6f", $4 - shift) } { print }' \
-    "$state" > "$dir/hold_start.ic"
+    "$dir/hold_state.ic" > "$dir/hold_start.ic"
 
 ( cd "$dir" && simulate hold hold.txt )
 supply=$(value "$dir/hold.log" supply)
@@ -256,22 +351,22 @@ judge hold $hold_arm $held
 # ---------------------------------------------------------------------------
 # Model against the lock run
 # ---------------------------------------------------------------------------
-# The model starts from the lock run's preset state: band, pump setting,
-# vctrl, and the cycle whose reference edge armed the detector (armed_n
-# falling after arm rises). Both sides are compared from their own first
-# compared edge to the end of the lock run.
+# The model starts from the lock run's preset state: the controller's band
+# and pump setting, vctrl at the arming edge, and the cycle whose reference
+# edge armed the detector (armed_n falling after arm rises). Both sides are
+# compared from their own first compared edge to the end of the lock run.
 
-if [ -z "$from" ]; then
+if [ $compare = 1 ]; then
     wait "$model_job" || { echo "loop.sh: the model's build or characterisation failed, see $model_dir" >&2; exit 1; }
     model_job=""
     armed=$("$kpmeas" edges --waves "$dir/lock.txt" --signal xdll.xpfd.armed_n --vdd "$SIGNOFF_VDD" --fall |
-        awk -v after="$(at 5.5)" '$1 == "edge" && $3 > after { print $3; exit }')
+        awk -v after="$arm_time" '$1 == "edge" && $3 > after { print $3; exit }')
     [ -n "$armed" ] || { echo "loop.sh: the detector never armed in the lock run" >&2; exit 1; }
     arm_cycle=$("$kpmeas" edges --waves "$dir/lock.txt" --signal xdll.line_in --vdd "$SIGNOFF_VDD" |
         awk -v armed="$armed" '$1 == "edge" && $3 < armed { count++ } END { print count - 1 }')
     (( arm_cycle >= 0 )) || { echo "loop.sh: no line input edge before the arming edge" >&2; exit 1; }
-    "$model_dir/kpmodel/kpmodel" step --tables "$model_dir/tables" --freq 3.2 --band $band --pump $pump \
-        --vctrl "$(awk -v s=$start -v v="$SIGNOFF_VDD" 'BEGIN { print s * v }')" --arm-cycle $arm_cycle \
+    "$model_dir/kpmodel/kpmodel" step --tables "$model_dir/tables" --freq 3.2 --band $hold_band --pump $hold_pump \
+        --vctrl "$vctrl_armed" --arm-cycle $arm_cycle \
         --cycles $((lock_stop + 4)) --errors "$dir/model_errors.tsv" > "$dir/model_step.txt"
     "$kpmeas" compare --waves "$dir/lock.txt" --ref xdll.line_in_n --fb xdll.line_out --vdd "$SIGNOFF_VDD" \
         --from "$armed" --model "$dir/model_errors.tsv" > "$dir/compare_figures.txt"
@@ -301,11 +396,21 @@ if [ -z "$from" ]; then
     echo "static_error_ps = $static_error"
     sed 's/^/lock_run_/' "$dir/lock_figures.txt"
     echo "vctrl_locked_v = $vctrl_locked"
-    echo "model_error_pct = $(figure compare model_error_pct)"
-    grep -v '^model_error_pct' "$dir/compare_figures.txt" | sed 's/^/model_compare_/'
-    grep -E '^(first_compared_cycle|settled_error_ps|beta_median) ' "$dir/model_step.txt" | sed 's/^/model_/'
-    echo "model_arm_cycle = $arm_cycle"
-    grep '^characterise_' "$model_dir/characterise.txt"
+    echo "vctrl_armed_v = $vctrl_armed"
+    awk -v a="$arm_time" -v d="$armed_time" -v l="$lock_time" -v s="$(at $lock_stop)" -v t=$period 'BEGIN {
+        printf "arm_cycle = %.1f\narmed_cycle = %.1f\nlock_flag_cycle = %.1f\nlock_flag_after_arm_cycles = %.1f\nlock_flag_before_end_cycles = %.1f\n",
+            a / t, d / t, l / t, (l - a) / t, (s - l) / t }'
+    grep -E '^(controller_clock_ns|controller_edges|lock_cycle) ' "$dir/sequence.txt" | sed 's/^/controller_/'
+    echo "controller_window_log2 = $window_log2"
+    if [ $compare = 1 ]; then
+        echo "model_error_pct = $(figure compare model_error_pct)"
+        grep -v '^model_error_pct' "$dir/compare_figures.txt" | sed 's/^/model_compare_/'
+        grep -E '^(first_compared_cycle|settled_error_ps|beta_median) ' "$dir/model_step.txt" | sed 's/^/model_/'
+        echo "model_arm_cycle = $arm_cycle"
+        grep '^characterise_' "$model_dir/characterise.txt"
+    else
+        echo "model comparison: not run at wire = $wire, where no row reads it"
+    fi
 else
     echo "hold run started from $state"
 fi
@@ -317,8 +422,8 @@ echo "hold_run_vctrl_v = $(value "$dir/hold.log" vctrl_end)"
 awk -v shift="$vctrl_shift" 'BEGIN { printf "hold_run_start_shift_mv = %.3f\n", shift * 1e3 }'
 sed 's/^/lane_/' "$dir/lane_figures.txt"
 awk -v i="$supply" -v v="$SIGNOFF_VDD" 'BEGIN { printf "power_mw = %.4f\n", -i * v * 1e3 }'
-echo "band = $band"
-echo "pump_setting = $pump"
+echo "band = $hold_band"
+echo "pump_setting = $hold_pump"
 echo "settle_allowance_cycles = $settle"
 echo "max_step_ps = $step"
 runs="hold_probe hold"
@@ -328,6 +433,6 @@ for run in $runs; do
     echo "${run}_run_time_points = $(awk '/Transient timepoints/ { print $4 }' "$dir/$run.log")"
 done
 echo "run folder: $dir"
-[ -n "$from" ] || echo "model tables: $model_dir/tables"
-echo "source: schematic, corner $SIGNOFF_CORNER"
-[ -n "$from" ] || echo "source of model_error_pct: model, tables characterised from the schematic at $SIGNOFF_CORNER in this run"
+[ $compare = 0 ] || echo "model tables: $model_dir/tables"
+echo "source: schematic with rtl/dll_ctrl.sv through Icarus in the lock run, corner $SIGNOFF_CORNER"
+[ $compare = 0 ] || echo "source of model_error_pct: model, tables characterised from the schematic at $SIGNOFF_CORNER in this run"

@@ -63,8 +63,14 @@ Xtap5    line1_n    tap5       vdd vss dll_tapbuf
 Xtap6    line2_n    tap6       vdd vss dll_tapbuf
 Xtap7    line3_n    tap7       vdd vss dll_tapbuf
 Xtap0    line_out_n tap0       vdd vss dll_tapbuf
-Xclk_buf line_in    line_clk   vdd vss dll_tapbuf
-Xtap_in  line_in_n  spare_in_n vdd vss dll_tapbuf
+Xtap_in  line_in    spare_in_p vdd vss dll_tapbuf
+Xtap_in_n line_in_n spare_in_n vdd vss dll_tapbuf
+
+* divider clock
+* The divider runs from the input buffer, ahead of stage 0, because stage 0
+* stops with the bias and the controller must be clocked to enable it.
+Xclk_buf   in_p     line_clk   vdd vss dll_tapbuf
+Xclk_buf_n in_n     spare_clk_n vdd vss dll_tapbuf
 
 * detector slot
 Xref_buf line_in_n  line_ref   vdd vss dll_tapbuf
@@ -147,6 +153,8 @@ Cw29 spare7_p   vss {0.5f*wire*cscale}
 Cw30 spare7_n   vss {0.5f*wire*cscale}
 Cw31 spare8_p   vss {0.5f*wire*cscale}
 Cw32 spare8_n   vss {0.5f*wire*cscale}
+Cw33 spare_in_p  vss {0.5f*wire*cscale}
+Cw34 spare_clk_n vss {0.5f*wire*cscale}
 Cv1  vbn        vss {2f*wire*cscale}
 Cv2  vbp        vss {2f*wire*cscale}
 Cv3  vbn0       vss {2f*wire*cscale}
@@ -173,7 +181,7 @@ Cloop    vctrl vss {100f*cscale} $ beta about 0.25 at mid-band of tt with the 80
 
 * sampler, divider, window
 * The sampler is clocked from the line input, and the divider from its own
-* buffer on the line input, which fills that net's tap slot.
+* buffer on the input buffer's output.
 Xsampler tap2 tap6 line_out line_in line_in_n q2 q6 early vdd vss dll_sampler
 Xdivider line_clk rst_n div0 div1 div2 vdd vss clk_div8
 Xwindow  vctrl div2 low high lock_low lock_high vdd vss dll_window
