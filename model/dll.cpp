@@ -84,7 +84,7 @@ std::optional<Pulse> Detector::edge(Edge which, double time)
 // ---------------------------------------------------------------------------
 
 Dll::Dll(const Tables& tables, double period, double vctrl)
-    : tables_(tables), period_(period), vctrl_(vctrl), detector_(tables.reset)
+    : tables_(tables), period_(period), vctrl_(vctrl), bias_(vctrl), detector_(tables.reset)
 {
 }
 
@@ -116,7 +116,32 @@ void Dll::apply(const Pulse& pulse, const Controls& controls)
         return;
     double charge = tables_.up_at(controls.pump, vctrl_) * pulse.up -
                     tables_.down_at(controls.pump, vctrl_) * pulse.down;
-    vctrl_ = std::clamp(vctrl_ + charge / tables_.cloop, 0.0, tables_.vdd);
+    move_vctrl(pulse.end, std::clamp(vctrl_ + charge / tables_.cloop, 0.0, tables_.vdd));
+}
+
+// ---------------------------------------------------------------------------
+// Bias
+// ---------------------------------------------------------------------------
+// The replica and the stage bias follow vctrl through one pole, whose time
+// constant is the lag that the line bench measures on its ramps. vctrl moves
+// in steps, so the bias is carried from one step to the next in closed form:
+//
+//   bias(t) = vctrl + (bias(t0) - vctrl) * exp(-(t - t0) / lag)
+
+double Dll::bias_at(double time) const
+{
+    double lag = tables_.bias_lag;
+    if (lag <= 0)
+        return vctrl_;
+    double elapsed = std::max(0.0, time - bias_time_);
+    return vctrl_ + (bias_ - vctrl_) * std::exp(-elapsed / lag);
+}
+
+void Dll::move_vctrl(double time, double vctrl)
+{
+    bias_      = bias_at(time);
+    bias_time_ = std::max(time, bias_time_);
+    vctrl_     = vctrl;
 }
 
 // The line input rises at the start of the period and in_n half a period
@@ -124,11 +149,21 @@ void Dll::apply(const Pulse& pulse, const Controls& controls)
 // edges as the circuit would.
 void Dll::cycle(const Controls& controls)
 {
+    double start = time_;
     if (controls.preset)
-        vctrl_ = tables_.vdd;
-    span_ = tables_.span_at(controls.band, vctrl_);
+        move_vctrl(start, tables_.vdd);
 
-    double start    = time_;
+    // An edge sees the bias at its middle, where the line bench reads vctrl
+    // on its ramps. The middle depends on the span, so the span is iterated
+    // from the last one, and with no lag the first pass is exact.
+    for (int pass = 0; pass < 100; ++pass) {
+        double span = tables_.span_at(controls.band, bias_at(start + span_ / 2));
+        bool   settled = std::abs(span - span_) < 1e-17;
+        span_ = span;
+        if (settled)
+            break;
+    }
+
     double next     = start + period_;
     double ref      = start + period_ / 2;
     double arm_time = start + controls.arm_at * period_;

@@ -84,6 +84,7 @@ public:
     void cycle(const Controls& controls);
 
     double   vctrl() const { return vctrl_; }
+    double   bias_at(double time) const;
     double   span() const { return span_; }
     double   period() const { return period_; }
     double   time() const { return time_; }
@@ -96,17 +97,19 @@ public:
 
     const Detector& detector() const { return detector_; }
     void            set_period(double period) { period_ = period; }
-    void            set_vctrl(double vctrl) { vctrl_ = vctrl; }
 
     // Sampler reading of taps 2 and 6 on the line input, for any span
     static bool tap_high(double delay, double period);
 
 private:
     void apply(const Pulse& pulse, const Controls& controls);
+    void move_vctrl(double time, double vctrl);
 
     const Tables&         tables_;
     double                period_;
     double                vctrl_;
+    double                bias_;
+    double                bias_time_ = 0;
     double                span_   = 0;
     double                line_edge_ = 0;
     long                  cycles_ = 0;

@@ -97,7 +97,12 @@ StepRun step_from_preset(const Tables& tables, const Preset& preset, int cycles)
     if (preset.arm_cycle < 0 || preset.arm_cycle >= cycles)
         throw std::runtime_error("the arming cycle must lie inside the run");
 
-    Dll      dll(tables, preset.period, preset.vctrl);
+    if (preset.vctrl < -0.05 * tables.vdd || preset.vctrl > 1.05 * tables.vdd)
+        throw std::runtime_error("the start vctrl must lie inside 0 to vdd, give or take 5 % of vdd");
+
+    // A vctrl measured at the preset can sit a few millivolts past vdd, which
+    // the pump never reaches, so the start is clamped to the rails.
+    Dll      dll(tables, preset.period, std::clamp(preset.vctrl, 0.0, tables.vdd));
     Controls controls;
     controls.band   = preset.band;
     controls.pump   = preset.pump;

@@ -199,6 +199,7 @@ int step(const Arguments& arguments)
     print("settled_error_ps", settled * 1e12);
     print("beta_median", betas[betas.size() / 2]);
     print("vctrl_end_v", run.vctrl_end);
+    print("bias_lag_ps", tables.bias_lag * 1e12);
     return 0;
 }
 

@@ -206,6 +206,14 @@ Tables load_tables(const std::string& folder)
     tables.vdd   = rows.values[0][1];
     if (tables.cloop <= 0 || tables.vdd <= 0)
         fail(rows.path, rows.lines[0], "cloop and vdd must be positive");
+
+    // bias lag
+    rows = read(folder, "bias.tsv", {"lag_s"});
+    if (rows.values.size() != 1)
+        fail(rows.path, rows.lines[1], "one row expected");
+    tables.bias_lag = rows.values[0][0];
+    if (tables.bias_lag < 0 || tables.bias_lag > 10e-9)
+        fail(rows.path, rows.lines[0], "lag must lie from 0 to 10 ns");
     return tables;
 }
 

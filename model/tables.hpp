@@ -35,8 +35,9 @@ struct Tables {
     double                                reset  = 0;
     Window                                window{};
     std::array<double, 17>                interp{};
-    double                                cloop = 0;
-    double                                vdd   = 0;
+    double                                cloop    = 0;
+    double                                vdd      = 0;
+    double                                bias_lag = 0;
 
     double span_at(int band, double vctrl) const;
     double up_at(int setting, double vctrl) const;

@@ -8,6 +8,8 @@
 #include "lane.hpp"
 
 #include <algorithm>
+#include <cmath>
+#include <string>
 #include <vector>
 
 using namespace kptest;
@@ -267,4 +269,83 @@ KP_CASE(step_never_armed)
     preset.phase     = 1;
     auto run = step_from_preset(tables, preset, 12);
     check_throws([&] { run.compared(); }, "compared no edge", "arm in the last cycle, after in_n");
+}
+
+// ---------------------------------------------------------------------------
+// Bias lag
+// ---------------------------------------------------------------------------
+// Linear tables, band 0, pump idle. The preset steps vctrl from 0.2 V to vdd
+// (0.7 V) at the start of a cycle, so the bias in the middle of the edge
+// launched k cycles later is 0.7 - 0.5 exp(-(kT + span/2) / lag) and the span
+// approaches 110 ps as 100 ps exp(-(kT + span/2) / lag).
+
+std::vector<double> spans_after_step(const Tables& tables)
+{
+    Dll      dll(tables, period, 0.2);
+    Controls controls;
+    for (int k = 0; k < 3; ++k)
+        dll.cycle(controls);
+    check_near(dll.span(), 210e-12, 1e-16, "span before the step");
+
+    controls.preset = true;
+    std::vector<double> spans;
+    for (int k = 0; k < 6; ++k) {
+        dll.cycle(controls);
+        spans.push_back(dll.span());
+    }
+    return spans;
+}
+
+KP_CASE(bias_lag_step)
+{
+    auto tables = load_tables(overlay("lag", "bias.tsv"));
+    auto spans  = spans_after_step(tables);
+    check(spans[0] > 160e-12 && spans[0] < 200e-12, "the span moved too far or too little in the first cycle");
+    for (size_t k = 0; k < spans.size(); ++k) {
+        double elapsed = k * period + spans[k] / 2;
+        double lag     = -elapsed / std::log((spans[k] - 110e-12) / 100e-12);
+        check_near(lag, 300e-12, 0.5e-12, "time constant of the span's approach, cycle " + std::to_string(k));
+    }
+}
+
+// With no lag every edge takes the span of vctrl at its launch
+KP_CASE(bias_lag_zero)
+{
+    auto tables = load_tables(cases_folder() + "/linear");
+    auto spans  = spans_after_step(tables);
+    for (size_t k = 0; k < spans.size(); ++k)
+        check_near(spans[k], 110e-12, 1e-16, "span after the step, cycle " + std::to_string(k));
+
+    Dll      dll(tables, period, vctrl_for(period / 2 - 20e-12));
+    Controls controls;
+    controls.pump = 1;
+    controls.arm  = true;
+    for (int k = 0; k < 30; ++k) {
+        double vctrl = dll.vctrl();
+        dll.cycle(controls);
+        check_near(dll.span(), tables.span_at(0, vctrl), 1e-16, "span of vctrl at launch, cycle " + std::to_string(k));
+    }
+    check(std::abs(dll.error()) < 2e-12, "the loop did not settle");
+}
+
+// A start from the controller's preset, at vdd or a little past it
+KP_CASE(step_from_vdd)
+{
+    auto   tables = load_tables(overlay("lag", "bias.tsv"));
+    Preset preset;
+    preset.period = period;
+    preset.pump   = 1;
+    preset.vctrl  = 0.7;
+    auto run = step_from_preset(tables, preset, 80);
+    auto compared = run.compared();
+    check_near(compared[0], 110e-12 - period / 2, 1e-15, "first compared error from vdd");
+    check(std::abs(compared.back()) < 0.2 * std::abs(compared[0]), "the loop did not settle from vdd");
+
+    preset.vctrl = 0.714;
+    auto past = step_from_preset(tables, preset, 80).compared();
+    for (size_t k = 0; k < compared.size(); ++k)
+        check_near(past[k], compared[k], 1e-18, "start 14 mV past vdd, edge " + std::to_string(k));
+
+    preset.vctrl = 0.8;
+    check_throws([&] { step_from_preset(tables, preset, 80); }, "start vctrl must lie inside", "a start 0.1 V past vdd");
 }

@@ -26,6 +26,8 @@ KP_CASE(tables_linear)
     check_near(tables.interp_share(4), 0.25, 1e-9, "interpolator share at code 4");
     check_near(tables.cloop, 100e-15, 1e-20, "loop capacitor");
     check_near(tables.vdd, 0.7, 1e-12, "supply");
+    check_near(tables.bias_lag, 0, 1e-18, "no bias lag");
+    check_near(load_tables(overlay("lag", "bias.tsv")).bias_lag, 300e-12, 1e-18, "bias lag of 300 ps");
 }
 
 KP_CASE(tables_interp_from_tap)
@@ -46,6 +48,10 @@ KP_CASE(tables_generated)
         check(tables.span_at(3, 0.5 * tables.vdd) > tables.span_at(0, 0.5 * tables.vdd),
               name + ": band 3 must be slower than band 0");
         check(tables.interp[16] > 35e-12 && tables.interp[16] < 45e-12, name + ": one tap spacing at 3.2 GHz");
+        check(tables.bias_lag > 50e-12 && tables.bias_lag < 1e-9, name + ": bias lag of a few hundred ps");
+        for (int band = 0; band < 4; ++band)
+            check(tables.span[band].back().vctrl > 0.999 * tables.vdd,
+                  name + ": band " + std::to_string(band) + " must reach vdd, the preset vctrl");
     }
 }
 
@@ -62,6 +68,18 @@ KP_CASE(tables_missing_file)
 {
     auto folder = overlay("faults/absent", "detector.tsv");
     check_throws([&] { load_tables(folder); }, "detector.tsv: cannot be read", "a missing detector table");
+}
+
+KP_CASE(tables_missing_lag)
+{
+    auto folder = overlay("faults/absent", "bias.tsv");
+    check_throws([&] { load_tables(folder); }, "bias.tsv: cannot be read", "a missing bias table");
+}
+
+KP_CASE(tables_lag_range)
+{
+    auto folder = overlay("faults/lag_range", "bias.tsv");
+    check_throws([&] { load_tables(folder); }, "bias.tsv:2: lag must lie from 0 to 10 ns", "a negative lag");
 }
 
 KP_CASE(tables_garbled_number)
