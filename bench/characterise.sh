@@ -19,6 +19,9 @@ if [ -z "${SPICE_USERINIT_DIR:-}" ] && [ -f "$SIGNOFF_DIR/.spiceinit" ]; then
     export SPICE_USERINIT_DIR=$SIGNOFF_DIR
 fi
 
+# The line, pump and pfd benches skip whatever no table reads
+export SIGNOFF_TABLES=1
+
 # ---------------------------------------------------------------------------
 # Sub-benches
 # ---------------------------------------------------------------------------
@@ -102,6 +105,7 @@ note="written by $command at $corner from"
 
 table line span.tsv "band vctrl_v span_s" "$note bench/line.sh"
 table pump pump.tsv "setting vctrl_v i_up_a i_dn_a" "$note bench/pump.sh"
+table pump load.tsv "vctrl_v c_f" "$note bench/pump.sh, dn pulses at setting 3, load beyond the loop capacitor"
 table interp interp.tsv "code delay_s" "$note bench/interp.sh, one shifter at 3.2 GHz"
 
 # Window thresholds as fractions of vdd
@@ -141,6 +145,14 @@ awk -v vdd="$vdd" -v zero="$zero" -v up="$reset_up" -v dn="$reset_dn" \
         print "offset_s reset_s # " note
         printf "%.4e  %.4e\n", offset, reset
     }' "$tables/pump.tsv" > "$tables/detector.tsv"
+
+# Time constant of the line's bias behind vctrl
+lag=$(figure line bias_lag_ps)
+awk -v lag="$lag" -v note="$note bench/line.sh, bias_lag_ps from two vctrl steps in the lock band at 3.2 GHz" 'BEGIN {
+    if (lag <= 0) { print "characterise.sh: bench/line.sh measured no positive bias lag" > "/dev/stderr"; exit 1 }
+    print "lag_s # " note
+    printf "%.4e\n", lag * 1e-12
+}' > "$tables/bias.tsv"
 
 # Loop capacitor of the dll level and the corner supply
 awk -v cscale="$SIGNOFF_CSCALE" -v vdd="$vdd" -v note="$note the dll level's 100 fF loop capacitor times cscale and the corner supply" 'BEGIN {

@@ -19,6 +19,9 @@ kpmeas=$root/build/tools/kpmeas
 # it for the next edge. Code 16 is held for two cycles and its second edge
 # is measured, because it moves both selectors, whose first edge after the
 # load reads 0.7 ps early at tt.
+#
+# Tables (SIGNOFF_TABLES=1): a 2 ps time step. At ff it puts every code's
+# edge within 0.1 ps of the 1 ps run for 60 % of the time points.
 
 period=312.5e-12
 edge=18e-12
@@ -27,6 +30,8 @@ codes=17
 hold=1
 last_hold=2
 lead=3
+step=1p
+[ "${SIGNOFF_TABLES:-0}" = 0 ] || step=2p
 
 at() { awk -v t=$period -v f=$t_first -v n="$1" 'BEGIN { printf "%.6e", f + n * t }'; }
 t_stop=$(at $((lead + (codes - 1) * hold + last_hold + 1)))
@@ -81,7 +86,7 @@ Xshift tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 Cs    s    0 {1.5f*cscale}
 Csbar sbar 0 {1.5f*cscale}
 
-.tran 1p $t_stop uic
+.tran $step $t_stop uic
 .control
 set wr_singlescale
 set wr_vecnames

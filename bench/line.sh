@@ -44,6 +44,18 @@ vdd=$SIGNOFF_VDD
 # 6.5 thousand at 1 ps, and the pump's DC sweeps, about 230 s in all. The
 # sweeps at 1 ps give spans within 0.1 ps of these but take 300 s at tt and
 # 380 s at ss.
+#
+# Tables (SIGNOFF_TABLES=1): the model's span table must reach vdd, where the
+# controller's preset starts the loop. Each ramp runs to vdd over the same
+# cycles, and vctrl is then held at vdd for 0.9 ns before the spans of two
+# more periods give the table's last row. A ramp carried on to vdd at the
+# sign-off slope would cost 40 % more. The model also needs the time
+# constant of the bias behind vctrl. The ramp lag cannot stand for it,
+# because it also holds the span's offset between the chirped ramp and the
+# held 3.2 GHz run (at ff it comes out negative), so the lock run goes on
+# with vctrl stepped down by 0.03 of vdd and back, six periods each, and the
+# spans' approach after each step gives the time constant. The second lock
+# run, the pump sweep and the drift runs are left out.
 
 kpmeas=$root/build/tools/kpmeas
 [ -x "$kpmeas" ] || { echo "line.sh: $kpmeas is not built, run make tools" >&2; exit 1; }
@@ -59,6 +71,11 @@ sweep_step=2p
 held_step=1p
 drift_offset=0.04
 drift_wait=1.2e-9
+held_wait=0.9e-9
+step_size=0.03
+step_cycles=6
+tables=${SIGNOFF_TABLES:-0}
+[ "$tables" = 0 ] || top=1.0
 
 # spans near the ends of the ramp at tt, seconds
 slow_spans=(180e-12 235e-12 305e-12 375e-12)
@@ -143,18 +160,21 @@ Cw_vctrl vctrl 0 {2f*wire*cscale}
 DECK
 }
 
-# chirp SLOW FAST: the clock's rising edge times, one a line, with the
-# period held at SLOW through the settling time and then stepped
-# geometrically to FAST over the ramp; the last line is the ramp's end
+# chirp SLOW FAST HOLD: the clock's rising edge times, one a line, with the
+# period held at SLOW through the settling time, stepped geometrically to
+# FAST over the ramp, and held at FAST for HOLD after it. The last line ends
+# the run, and the ramp's start and end and the run's end go to stderr.
 
 chirp() {
-    awk -v slow=$1 -v fast=$2 -v settle=$settle -v cycles=$ramp_cycles 'BEGIN {
+    awk -v slow=$1 -v fast=$2 -v hold=$3 -v settle=$settle -v cycles=$ramp_cycles 'BEGIN {
         t = 100e-12
         while (t < settle) { printf "%.6e\n", t; t += slow }
         start = t
         for (i = 0; i < cycles; i++) { printf "%.6e\n", t; t += slow * (fast / slow) ^ (i / (cycles - 1)) }
+        stop = t
+        while (t < stop + hold) { printf "%.6e\n", t; t += fast }
         printf "%.6e\n", t
-        printf "%.6e %.6e\n", start, t > "/dev/stderr"
+        printf "%.6e %.6e %.6e\n", start, stop, t > "/dev/stderr"
     }'
 }
 
@@ -175,14 +195,15 @@ pwl_clock() {
 }
 
 # band_deck BAND FACTOR STEP writes bandN.sp, one vctrl ramp, and bandN.ramp
-# with the ramp's start and end
+# with the ramp's start and end and the run's end
 
 band_deck() {
-    local band=$1 factor=$2 step=$3 slow fast start stop
+    local band=$1 factor=$2 step=$3 slow fast hold=0 start stop end
     slow=$(awk -v s=${slow_spans[$band]} -v f=$factor -v c=$slow_scale 'BEGIN { printf "%.4e", 2.4 * s * f * c }')
     fast=$(awk -v s=${fast_spans[$band]} -v f=$factor -v c=$fast_scale 'BEGIN { printf "%.4e", 2.4 * s * f * c }')
-    chirp $slow $fast > "$dir/band$band.rise" 2> "$dir/band$band.ramp"
-    read -r start stop < "$dir/band$band.ramp"
+    [ "$tables" = 0 ] || hold=$(awk -v w=$held_wait -v f=$fast 'BEGIN { printf "%.6e", w + 2 * f }')
+    chirp $slow $fast $hold > "$dir/band$band.rise" 2> "$dir/band$band.ramp"
+    read -r start stop end < "$dir/band$band.ramp"
     common band$band "band $band, vctrl ramp, clock period $slow to $fast" "$SIGNOFF_HEADER" $((band >> 1)) $((band & 1)) \
         "pwl(0 {$bottom*vdd} $start {$bottom*vdd} $stop {$top*vdd})" \
         "$(pwl_clock "$dir/band$band.rise" $vdd 0)" "$(pwl_clock "$dir/band$band.rise" 0 $vdd)"
@@ -191,7 +212,7 @@ band_deck() {
 .control
 set wr_singlescale
 set wr_vecnames
-tran $step $stop 0 $step uic
+tran $step $end 0 $step uic
 wrdata band$band.txt v(line_in) v(line_out) v(vctrl)
 rusage all
 quit
@@ -210,17 +231,31 @@ held_deck() {
         "pulse({vdd} 0 100p 25p 25p {$lock_period/2-25p} $lock_period)"
 }
 
-# lock_deck BAND VCTRL writes lock.sp, judged from the end of the settling
+# lock_deck BAND VCTRL writes lock.sp, judged from the end of the settling.
+# With tables the run goes on with the two vctrl steps, the first 30 ps
+# after a clock edge, so that the next line edge's middle falls about a
+# quarter period after it.
 lock_stop=$(awk -v s=$settle -v t=$lock_period -v n=$judged 'BEGIN { printf "%.6e", s + (n + 1.5) * t }')
+step_down=$(awk -v s=$lock_stop -v t=$lock_period 'BEGIN { n = int((s - 100e-12) / t) + 1; printf "%.6e", 100e-12 + n * t + 30e-12 }')
+step_up=$(awk -v a=$step_down -v t=$lock_period -v n=$step_cycles 'BEGIN { printf "%.6e", a + n * t }')
+step_stop=$(awk -v a=$step_up -v t=$lock_period -v n=$step_cycles 'BEGIN { printf "%.6e", a + (n + 0.5) * t }')
 
 lock_deck() {
-    held_deck lock "$SIGNOFF_HEADER" $1 $2 $lock_stop
+    local vctrl=$2 stop=$lock_stop
+    if [ "$tables" = 1 ]; then
+        vctrl=$(awk -v v=$2 -v d=$step_size -v s=$vdd -v a=$step_down -v b=$step_up 'BEGIN {
+            low = v - d * s
+            printf "pwl(0 %s %.6e %s %.6e %.6f %.6e %.6f %.6e %s)", v, a, v, a + 20e-12, low, b, low, b + 20e-12, v
+        }')
+        stop=$step_stop
+    fi
+    held_deck lock "$SIGNOFF_HEADER" $1 "$vctrl" $stop
     cat >> "$dir/lock.sp" <<DECK
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran $held_step $lock_stop 0 $held_step uic
+tran $held_step $stop 0 $held_step uic
 let line_power = -v(vdd)*i(Vdd)
 meas tran power_line_w avg line_power from=$settle to=$lock_stop
 wrdata taps.txt v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(line_in) v(line_out) v(line_ref) v(line_fb)
@@ -278,12 +313,13 @@ cpu() {
 # One ngspice at a time, so that corners can run side by side. A sweep that
 # aborts with a time step too small is run again at 1 ps.
 
-# ramp_table BAND LAG_PS: the band's spans, status 3 on a long span
+# ramp_table BAND LAG_PS [TO]: the band's spans up to the ramp's end or TO,
+# status 3 on a long span
 ramp_table() {
-    local start stop
-    read -r start stop < "$dir/band$1.ramp"
+    local start stop end
+    read -r start stop end < "$dir/band$1.ramp"
     "$kpmeas" ramp --waves "$dir/band$1.txt" --in line_in --out line_out --vctrl vctrl --vdd $vdd \
-        --from $start --to $stop --band $1 --lag $2
+        --from $start --to ${3:-$stop} --band $1 --lag $2
 }
 
 : > "$dir/cpu.txt"
@@ -318,23 +354,27 @@ measure "$dir/hold_ramp.txt" hold --table "$dir/ramp.tsv" --span $half_ps --mid 
 lock_band=$(figure "$dir/hold_ramp.txt" hold_band)
 lock_vctrl=$(figure "$dir/hold_ramp.txt" hold_vctrl_v)
 
-# lock_run N: lock.sp at lock_vctrl, its span and detector error
+# lock_run N: lock.sp at lock_vctrl, its span and detector error. The
+# detector is judged on the run's last edges, so with tables, where the
+# steps follow, it is not judged.
 lock_run() {
     lock_deck $lock_band $lock_vctrl
     ( cd "$dir" && simulate lock taps.txt )
     cp "$dir/lock.log" "$dir/lock$1.log"
     cp "$dir/lock.cpu" "$dir/lock$1.cpu"
     cpu lock$1
-    measure "$dir/lock_span.txt" span --waves "$dir/taps.txt" --in line_in --out line_out --vdd $vdd --from $settle
+    measure "$dir/lock_span.txt" span --waves "$dir/taps.txt" --in line_in --out line_out --vdd $vdd --from $settle \
+        --to $lock_stop
+    lock_span=$(figure "$dir/lock_span.txt" span_ps)
+    [ "$tables" = 0 ] || return 0
     measure "$dir/lock_detector.txt" loop --waves "$dir/taps.txt" --ref line_ref --fb line_fb --start line_in \
         --period $lock_period --vdd $vdd --arm $settle --judged $judged
-    lock_span=$(figure "$dir/lock_span.txt" span_ps)
     error=$(figure "$dir/lock_detector.txt" mean_error_ps)
 }
 
 lock_run 1
 
-read -r start stop < "$dir/band$lock_band.ramp"
+read -r start stop end < "$dir/band$lock_band.ramp"
 measure "$dir/lag.txt" lag --waves "$dir/band$lock_band.txt" --in line_in --out line_out --vctrl vctrl --vdd $vdd \
     --from $start --to $stop --held-vctrl $lock_vctrl --held-span $lock_span
 lag=$(figure "$dir/lag.txt" lag_ps)
@@ -345,6 +385,108 @@ for band in 0 1 2 3; do
         { echo "line.sh: band $band fails with the lag applied" >&2; exit 1; }
     if [ $band = 0 ]; then cat "$dir/band${band}_lag.tsv"; else tail -n +2 "$dir/band${band}_lag.tsv"; fi
 done >> "$dir/span.tsv"
+
+# cost: the runs' CPU and time points
+cost() {
+    awk '{ cpu += $2; points += $3; printf "cpu: %s %s s, %s time points\n", $1, $2, $3 }
+         END { printf "cpu: total %.1f s, %d time points\n", cpu, points }' "$dir/cpu.txt"
+}
+
+# ---------------------------------------------------------------------------
+# Tables to vdd
+# ---------------------------------------------------------------------------
+# The ramp is read on into the hold, up to where the lagging vctrl reaches
+# vdd, and rows within 1 mV of vdd are dropped so that the held row stays
+# the only one at vdd and vctrl keeps rising.
+
+if [ "$tables" = 1 ]; then
+    cat /dev/null > "$dir/span.tsv"
+    for band in 0 1 2 3; do
+        read -r start stop end < "$dir/band$band.ramp"
+        to=$(awk -v r=$stop -v l=$lag 'BEGIN { printf "%.6e", r + l * 1e-12 }')
+        ramp_table $band $lag $to > "$dir/band${band}_vdd.tsv" ||
+            { echo "line.sh: band $band fails on its extended ramp" >&2; exit 1; }
+        measure "$dir/band${band}_held.txt" span --waves "$dir/band$band.txt" --in line_in --out line_out --vdd $vdd \
+            --from "$(awk -v r=$stop -v w=$held_wait 'BEGIN { printf "%.6e", r + w }')" --to $end
+        held=$(figure "$dir/band${band}_held.txt" span_ps)
+        awk -v band=$band -v vdd=$vdd -v held=$held '
+            NR == 1 { if (band == 0) print; next }
+            $2 < vdd - 1e-3 { print }
+            END { printf "%d\t%.6f\t%.6e\n", band, vdd, held * 1e-12 }' "$dir/band${band}_vdd.tsv"
+    done >> "$dir/span.tsv"
+
+    # Bias time constant. An edge takes the bias at its middle, as the model
+    # does, so each edge after a step that has moved between a tenth and nine
+    # tenths of the way gives lag = -(middle - step) / ln(share left). The
+    # spans before a step are those of its last three edges, and those after
+    # it of the last two before the next step or the run's end.
+    python3 - "$dir/taps.txt" $vdd $lock_period $step_down $step_up $step_stop > "$dir/bias_step.txt" <<'PY'
+import math
+import sys
+
+path = sys.argv[1]
+vdd, period, down, up, stop = (float(x) for x in sys.argv[2:7])
+
+
+def fail(message):
+    sys.exit(f"line.sh: {message}")
+
+
+with open(path) as f:
+    names = f.readline().split()
+    rows = [[float(x) for x in line.split()] for line in f if line.strip()]
+for name in ("time", "v(line_in)", "v(line_out)"):
+    if name not in names:
+        fail(f"{path} has no column {name}")
+time = [row[names.index("time")] for row in rows]
+
+
+def rises(name):
+    wave = [row[names.index(name)] - vdd / 2 for row in rows]
+    return [time[i - 1] + (time[i] - time[i - 1]) * wave[i - 1] / (wave[i - 1] - wave[i])
+            for i in range(1, len(wave)) if wave[i - 1] < 0 <= wave[i]]
+
+
+inputs, outputs = rises("v(line_in)"), rises("v(line_out)")
+edges = []
+for rise in inputs:
+    after = [t for t in outputs if t > rise]
+    if after:
+        edges.append((rise + (after[0] - rise) / 2, after[0] - rise))
+
+lags = {}
+for name, step, end in (("down", down + 10e-12, up), ("up", up + 10e-12, stop)):
+    before = [span for middle, span in edges if step - 3 * period <= middle < step]
+    moved = [(middle, span) for middle, span in edges if step <= middle < end]
+    if len(before) < 3 or len(moved) < 4:
+        fail(f"too few line edges around the {name} step ({len(before)} before, {len(moved)} after)")
+    start = sum(before[-3:]) / 3
+    settled = sum(span for _, span in moved[-2:]) / 2
+    if abs(start - settled) < 2e-12:
+        fail(f"the {name} step moved the span by {abs(start - settled) * 1e12:.2f} ps only")
+    found = []
+    for middle, span in moved[:-2]:
+        share = (span - settled) / (start - settled)
+        if 0.1 < share < 0.9:
+            found.append(-(middle - step) / math.log(share))
+    if not found:
+        fail(f"no edge after the {name} step lies between a tenth and nine tenths of its move")
+    lags[name] = sum(found) / len(found)
+    print(f"bias_lag_{name}_ps = {lags[name] * 1e12:.2f}")
+    print(f"bias_step_{name}_span_ps = {(settled - start) * 1e12:.3f}")
+print(f"bias_lag_ps = {(lags['down'] + lags['up']) / 2 * 1e12:.2f}")
+PY
+
+    echo "lock_band = $lock_band"
+    echo "lock_vctrl_v = $lock_vctrl"
+    echo "lock_span_ps = $lock_span"
+    echo "ramp_lag_ps = $lag"
+    cat "$dir/bias_step.txt"
+    cost
+    echo "run folder: $dir"
+    echo "source: schematic, corner $SIGNOFF_CORNER, tables only"
+    exit 0
+fi
 
 # The loop nulls the detector error, not the span error, so the run is
 # repeated where the corrected table gives the held span less that error.
@@ -418,7 +560,6 @@ echo "ramp_lag_ps = $lag"
 awk '$2 == "=" { print "lock_" $0 }' "$dir/taps_figures.txt"
 grep '^power_line_w *=' "$dir/lock.log" | awk '{ print $1 " = " $3 }'
 awk '$2 == "=" { print }' "$dir/drift.txt"
-awk '{ cpu += $2; points += $3; printf "cpu: %s %s s, %s time points\n", $1, $2, $3 }
-     END { printf "cpu: total %.1f s, %d time points\n", cpu, points }' "$dir/cpu.txt"
+cost
 echo "run folder: $dir"
 echo "source: schematic, corner $SIGNOFF_CORNER"

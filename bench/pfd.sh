@@ -17,10 +17,17 @@ vdd=$SIGNOFF_VDD
 # The arming deck starts as the loop does, with the line preset short so
 # that fb leads ref by 61 ps (span 95 ps), and arm rising just after a fb
 # edge, where a detector that was not held idle would pair wrongly.
+#
+# Tables (SIGNOFF_TABLES=1): the model needs the zero-charge phase and the
+# reset pulses alone, so the offsets of +-40 ps and the arming deck are left
+# out. The zero is found between the same neighbours as in a full run as
+# long as it lies within 10 ps.
 
 period=312.5e-12
 first_edge=200e-12
+tables=${SIGNOFF_TABLES:-0}
 offsets="-40 -10 -2 0 2 10 40"
+[ "$tables" = 0 ] || offsets="-10 -2 0 2 10"
 judge_from=6
 judge_to=14
 t_arm=$(awk -v f=$first_edge -v t=$period 'BEGIN { printf "%.6e", f + 2 * t + 0.5 * t }')
@@ -88,14 +95,16 @@ DECK
 for offset in $offsets; do
     deck "pfd_$(tag $offset)" "$offset" "$t_arm" "$t_stop"
 done
-deck pfd_arm "$arm_lead" "$t_arm_start" "$t_arm_stop"
+[ "$tables" = 1 ] || deck pfd_arm "$arm_lead" "$t_arm_start" "$t_arm_stop"
 
 # ---------------------------------------------------------------------------
 # Simulation
 # ---------------------------------------------------------------------------
 
 cd "$dir"
-for offset in $offsets arm; do
+runs="$offsets arm"
+[ "$tables" = 0 ] || runs=$offsets
+for offset in $runs; do
     [ "$offset" = arm ] && name=pfd_arm || name=pfd_$(tag $offset)
     simulate $name $name.txt
 done
@@ -104,14 +113,16 @@ done
 # Figures
 # ---------------------------------------------------------------------------
 
-python3 - "$vdd" "$period" "$first_edge" "$judge_from" "$judge_to" "$SIGNOFF_CSCALE" "$arm_lead" "$t_arm_start" $offsets <<'PY'
+python3 - "$vdd" "$period" "$first_edge" "$judge_from" "$judge_to" "$SIGNOFF_CSCALE" "$arm_lead" "$t_arm_start" "$tables" \
+    $offsets <<'PY'
 import re
 import sys
 
 vdd, period, first_edge = (float(x) for x in sys.argv[1:4])
 judge_from, judge_to = int(sys.argv[4]), int(sys.argv[5])
 cscale, arm_lead, t_arm_start = float(sys.argv[6]), float(sys.argv[7]), float(sys.argv[8])
-offsets = [int(x) for x in sys.argv[9:]]
+tables = sys.argv[9] == "1"
+offsets = [int(x) for x in sys.argv[10:]]
 cloop = 140e-15 * cscale
 half = vdd / 2
 
@@ -189,18 +200,20 @@ for offset in offsets:
     print(f"charge_{tag(offset)}_fc = {charge[offset] * 1e15:.4f}")
     print(f"width_diff_{tag(offset)}_ps = {(pulse[offset][0] - pulse[offset][1]) * 1e12:.3f}")
 
-for needed in (-40, -10, -2, 0, 2, 10, 40):
-    if needed not in charge:
-        fail(f"offset {needed} ps was not run")
+needed = (-10, -2, 0, 2, 10) if tables else (-40, -10, -2, 0, 2, 10, 40)
+for offset in needed:
+    if offset not in charge:
+        fail(f"offset {offset} ps was not run")
 
 # sign, gain, dead zone, offset
-sign_ok = all((charge[o] < 0) == (o < 0) for o in offsets if o != 0)
-print(f"sign_ok = {int(sign_ok)}")
-gain_wide = (charge[10] - charge[-10]) / 20e-12
-gain_near = (charge[2] - charge[-2]) / 4e-12
-print(f"gain_fc_per_ps = {gain_wide * 1e3:.5f}")
-print(f"gain_near_zero_ratio = {gain_near / gain_wide:.3f}")
-print(f"gain_40_ratio = {(charge[40] - charge[-40]) / 80e-12 / gain_wide:.3f}")
+if not tables:
+    sign_ok = all((charge[o] < 0) == (o < 0) for o in offsets if o != 0)
+    print(f"sign_ok = {int(sign_ok)}")
+    gain_wide = (charge[10] - charge[-10]) / 20e-12
+    gain_near = (charge[2] - charge[-2]) / 4e-12
+    print(f"gain_fc_per_ps = {gain_wide * 1e3:.5f}")
+    print(f"gain_near_zero_ratio = {gain_near / gain_wide:.3f}")
+    print(f"gain_40_ratio = {(charge[40] - charge[-40]) / 80e-12 / gain_wide:.3f}")
 ordered = sorted(offsets)
 zero = None
 for a, b in zip(ordered, ordered[1:]):
@@ -218,6 +231,8 @@ for name in ("pfd_supply", "pump_supply"):
     print(f"{name}_ua = {-float(found.group(1)) * 1e6:.2f}")
 print(f"reset_up_ps = {pulse[0][0] * 1e12:.2f}")
 print(f"reset_dn_ps = {pulse[0][1] * 1e12:.2f}")
+if tables:
+    sys.exit(0)
 
 # arming
 waves = load("pfd_arm")

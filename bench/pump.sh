@@ -20,6 +20,17 @@ vdd=$SIGNOFF_VDD
 # 140 fF starting from 0.3, 0.5 and 0.7 of vdd. Cycles 4 to 16 are judged,
 # after the dummy node and the bias have settled. Preset: vctrl from 0
 # with 170 fF.
+#
+# Tables (SIGNOFF_TABLES=1): the DC sweep up to vdd, and pump.tsv runs from
+# 0.2 to 0.99 of vdd, since the model starts the loop from the preset. The up
+# current reads slightly negative at vdd itself, which the model refuses, so
+# that point stays out and the model holds the 0.99 point above it. Two runs
+# of dn pulses alone at setting 3, 20 and 50 ps flat tops from vdd,
+# into the dll level's loop capacitor, wire and both replicas, give the load
+# that the pump's pulses see on vctrl: its DC current times the 30 ps between
+# the widths over the difference of their steps, at the same vctrl. The load
+# beyond the loop capacitor goes to load.tsv. The pulse and preset runs are
+# left out.
 
 period=312.5e-12
 pulse_start=100e-12
@@ -28,12 +39,20 @@ judge_to=16
 t_pulse_stop=$(awk -v t=$period -v s=$pulse_start -v n=$judge_to 'BEGIN { printf "%.6e", s + n * t + 20e-12 }')
 t_preset=200e-12
 t_preset_stop=8e-9
+tables=${SIGNOFF_TABLES:-0}
+load_widths="20 50"
+sweep_top=0.9
+table_top=0.8
+if [ "$tables" = 1 ]; then
+    sweep_top=1.0
+    table_top=0.99
+fi
 
 # ---------------------------------------------------------------------------
 # Decks
 # ---------------------------------------------------------------------------
 
-pump_dc_deck "$dir/pump_dc.sp" 0.1 0.9
+pump_dc_deck "$dir/pump_dc.sp" 0.1 $sweep_top
 
 for setting in 0 1 2 3; do
 for level in 30 50 70; do
@@ -81,6 +100,54 @@ DECK
 done
 done
 
+for width in $load_widths; do
+    cat > "$dir/pump_load_w$width.sp" <<DECK
+* dll_bias and dll_cp, dn pulses of $width ps alone at setting 3 into the dll level's vctrl load
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+
+Vdd    vdd    0 {vdd}
+Ven    en     0 {vdd}
+Vip0   ip0    0 {vdd}
+Vip1   ip1    0 {vdd}
+Vpre   preset 0 0
+
+* pulses through a copy of the detector's output stage
+Vup_src up_src 0 {vdd}
+Vdn_src dn_src 0 pulse({vdd} 0 $pulse_start 15p 15p ${width}p $period)
+Rup    up_src up_in {100*rscale}
+Rdn    dn_src dn_in {100*rscale}
+Vdrive drive  0 {vdd}
+Nup_p  up up_in drive drive pmos_lvt l=20n nfin=7
+Nup_n  up up_in 0     0     nmos_lvt l=20n nfin=8
+Ndn_p  dn dn_in drive drive pmos_lvt l=20n nfin=8
+Ndn_n  dn dn_in 0     0     nmos_lvt l=20n nfin=8
+Cw_up  up     0 {0.5f*wire*cscale}
+Cw_dn  dn     0 {0.5f*wire*cscale}
+
+Xbias  en ip0 ip1 ibias vdd 0 dll_bias
+Xcp    up dn vctrl ibias preset vdd 0 dll_cp
+Cw_ibias ibias 0 {0.5f*wire*cscale}
+
+* the rest of vctrl in the dll level
+Xreplica  vctrl vbn  vbp  en vdd 0 dll_replica
+Xreplica0 vctrl vbn0 vbp0 en vdd 0 dll_replica
+Cloop    vctrl 0 {100f*cscale}
+Cw_vctrl vctrl 0 {2f*wire*cscale}
+Cw_vbn   vbn   0 {2f*wire*cscale}
+Cw_vbp   vbp   0 {2f*wire*cscale}
+Cw_vbn0  vbn0  0 {2f*wire*cscale}
+Cw_vbp0  vbp0  0 {2f*wire*cscale}
+
+.ic v(vctrl)={vdd}
+.tran 1p $t_pulse_stop 0 1p
+$(for n in $(seq 0 $judge_to); do
+    printf '.meas tran v_%02d find v(vctrl) at={%s+%d*%s-5p}\n' $n $pulse_start $n $period
+done)
+.end
+DECK
+done
+
 cat > "$dir/pump_preset.sp" <<DECK
 * dll_cp preset from an empty 170 fF vctrl
 .include $SIGNOFF_HEADER
@@ -110,7 +177,12 @@ DECK
 # ---------------------------------------------------------------------------
 
 cd "$dir"
-for deck in pump_dc pump_pulse_s{0,1,2,3}_v{30,50,70} pump_preset; do
+if [ "$tables" = 1 ]; then
+    decks="pump_dc $(for width in $load_widths; do echo pump_load_w$width; done)"
+else
+    decks=$(echo pump_dc pump_pulse_s{0,1,2,3}_v{30,50,70} pump_preset)
+fi
+for deck in $decks; do
     simulate $deck
 done
 
@@ -118,13 +190,15 @@ done
 # Figures
 # ---------------------------------------------------------------------------
 
-python3 - "$vdd" "$period" "$judge_from" "$judge_to" "$SIGNOFF_CSCALE" "$t_preset" <<'PY'
+python3 - "$vdd" "$period" "$judge_from" "$judge_to" "$SIGNOFF_CSCALE" "$t_preset" "$tables" "$table_top" $load_widths <<'PY'
 import re
 import sys
 
 vdd, period = float(sys.argv[1]), float(sys.argv[2])
 judge_from, judge_to = int(sys.argv[3]), int(sys.argv[4])
 cscale, t_preset = float(sys.argv[5]), float(sys.argv[6])
+tables, table_top = sys.argv[7] == "1", float(sys.argv[8])
+load_widths = [int(x) for x in sys.argv[9:11]]
 cloop = 140e-15 * cscale
 
 
@@ -157,7 +231,7 @@ def need(found, log, *names):
 
 
 # steady currents over the control window, and the model's table
-windows = {"lock": (0.3, 0.7), "control": (0.2, 0.8)}
+windows = {"lock": (0.3, 0.7), "control": (0.2, 0.8), "table": (0.2, table_top)}
 mid_current = {}
 table = []
 for setting in range(4):
@@ -186,17 +260,62 @@ for setting in range(4):
     print(f"idn_s{setting}_ua = {idn * 1e6:.3f}")
     print(f"iup_flat_s{setting}_pct = {flat_up:.2f}")
     print(f"idn_flat_s{setting}_pct = {flat_dn:.2f}")
-    for window in windows:
+    for window in ("lock", "control"):
         worst = max(inside(window), key=lambda row: abs(row[1] - row[2]) / (row[1] + row[2]))
         match = (worst[1] - worst[2]) / (0.5 * (worst[1] + worst[2])) * 100
         print(f"match_{window}_s{setting}_pct = {abs(match):.2f}")
         print(f"match_{window}_s{setting}_at_v = {worst[0]:.4f}")
-    table += [(setting, *row) for row in control]
+    table += [(setting, *row) for row in inside("table")]
 
 with open("pump.tsv", "w") as f:
     f.write("setting\tvctrl_v\ti_up_a\ti_dn_a\n")
     for setting, vctrl, iup, idn in table:
         f.write(f"{setting}\t{vctrl:.5f}\t{iup:.6e}\t{idn:.6e}\n")
+
+if tables:
+    # dn steps of each width against vctrl, with the DC dn current of setting 3
+    dn_current = [(row[0], -row[1]) for row in sweep("pump_dn_s3.txt")]
+
+    def current(vctrl):
+        for (a, ia), (b, ib) in zip(dn_current, dn_current[1:]):
+            if a <= vctrl <= b:
+                return ia + (ib - ia) * (vctrl - a) / (b - a)
+        fail(f"the dn sweep does not cover {vctrl:.4f} V")
+
+    steps = {}
+    for width in load_widths:
+        log = f"pump_load_w{width}.log"
+        _, found = measures(log)
+        levels = need(found, log, *(f"v_{n:02d}" for n in range(judge_to + 1)))
+        if abs(levels[0] - vdd) > 0.02 * vdd:
+            fail(f"{log}: vctrl started at {levels[0]:.4f} V, not vdd")
+        steps[width] = sorted(((a + b) / 2, a - b) for a, b in zip(levels, levels[1:]) if b > 0.1 * vdd)
+
+    def step_at(width, vctrl):
+        for (a, da), (b, db) in zip(steps[width], steps[width][1:]):
+            if a <= vctrl <= b:
+                return da + (db - da) * (vctrl - a) / (b - a)
+        return None
+
+    cloop = 100e-15 * cscale
+    rows = []
+    for percent in range(25, 100, 5):
+        vctrl = percent / 100 * vdd
+        short, long = (step_at(width, vctrl) for width in load_widths)
+        if short is None or long is None:
+            continue
+        capacitance = current(vctrl) * (load_widths[1] - load_widths[0]) * 1e-12 / (long - short)
+        rows.append((vctrl, capacitance - cloop))
+    if len(rows) < 5:
+        fail(f"the dn steps overlap at {len(rows)} vctrl points only")
+    with open("load.tsv", "w") as f:
+        f.write("vctrl_v\tc_f\n")
+        for vctrl, load in rows:
+            f.write(f"{vctrl:.5f}\t{load:.4e}\n")
+    for vctrl, load in rows:
+        if abs(vctrl - vdd / 2) < 0.026 * vdd:
+            print(f"load_mid_ff = {load * 1e15:.2f}")
+    sys.exit(0)
 
 # drift with up and dn pulsing together
 cycles = judge_to - judge_from

@@ -116,7 +116,7 @@ void Dll::apply(const Pulse& pulse, const Controls& controls)
         return;
     double charge = tables_.up_at(controls.pump, vctrl_) * pulse.up -
                     tables_.down_at(controls.pump, vctrl_) * pulse.down;
-    move_vctrl(pulse.end, std::clamp(vctrl_ + charge / tables_.cloop, 0.0, tables_.vdd));
+    move_vctrl(pulse.end, std::clamp(vctrl_ + charge / tables_.capacitance_at(vctrl_), 0.0, tables_.vdd));
 }
 
 // ---------------------------------------------------------------------------

@@ -131,6 +131,11 @@ double Tables::down_at(int setting, double vctrl) const
     return interpolate(pump.at(setting), vctrl, [](const PumpPoint& point) { return point.down; });
 }
 
+double Tables::capacitance_at(double vctrl) const
+{
+    return cloop + interpolate(load, vctrl, [](const Point& point) { return point.value; });
+}
+
 double Tables::interp_share(int code) const
 {
     return (interp.at(code) - interp[0]) / (interp[16] - interp[0]);
@@ -206,6 +211,16 @@ Tables load_tables(const std::string& folder)
     tables.vdd   = rows.values[0][1];
     if (tables.cloop <= 0 || tables.vdd <= 0)
         fail(rows.path, rows.lines[0], "cloop and vdd must be positive");
+
+    // load on vctrl beyond the loop capacitor
+    rows = read(folder, "load.tsv", {"vctrl_v", "c_f"});
+    for (size_t i = 0; i < rows.values.size(); ++i) {
+        const auto& row = rows.values[i];
+        if (tables.cloop + row[1] <= 0)
+            fail(rows.path, rows.lines[i], "the load leaves no capacitance on vctrl");
+        tables.load.push_back({row[0], row[1]});
+    }
+    check_curve(tables.load, rows.path, "the load");
 
     // bias lag
     rows = read(folder, "bias.tsv", {"lag_s"});

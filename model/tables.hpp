@@ -31,6 +31,7 @@ struct Window {
 struct Tables {
     std::array<std::vector<Point>, 4>     span;
     std::array<std::vector<PumpPoint>, 4> pump;
+    std::vector<Point>                    load;
     double                                offset = 0;
     double                                reset  = 0;
     Window                                window{};
@@ -42,6 +43,9 @@ struct Tables {
     double span_at(int band, double vctrl) const;
     double up_at(int setting, double vctrl) const;
     double down_at(int setting, double vctrl) const;
+
+    // Capacitance that the pump's pulses see on vctrl, loop capacitor included
+    double capacitance_at(double vctrl) const;
 
     // Interpolator edge as a share of one tap spacing, 0 at code 0 and 1 at
     // 16, whether the table is timed from code 0 or from the tap

@@ -76,6 +76,14 @@ KP_CASE(beta_linear_setting3)
     check_near(result.beta, 0.2, 0.004, "beta at 100 uA");
 }
 
+// 100 fF of load beside the 100 fF loop capacitor halves beta
+KP_CASE(beta_with_load)
+{
+    auto tables = load_tables(overlay("load", "load.tsv"));
+    auto result = settle(tables, 1);
+    check_near(result.beta, 0.05, 0.001, "beta at 50 uA into 200 fF");
+}
+
 KP_CASE(beta_about_settled_offset)
 {
     auto tables = load_tables(overlay("offset", "detector.tsv"));

@@ -26,6 +26,9 @@ KP_CASE(tables_linear)
     check_near(tables.interp_share(4), 0.25, 1e-9, "interpolator share at code 4");
     check_near(tables.cloop, 100e-15, 1e-20, "loop capacitor");
     check_near(tables.vdd, 0.7, 1e-12, "supply");
+    check_near(tables.capacitance_at(0.35), 100e-15, 1e-20, "capacitance on vctrl, no load");
+    check_near(load_tables(overlay("load", "load.tsv")).capacitance_at(0.35), 200e-15, 1e-20,
+               "capacitance on vctrl with 100 fF of load");
     check_near(tables.bias_lag, 0, 1e-18, "no bias lag");
     check_near(load_tables(overlay("lag", "bias.tsv")).bias_lag, 300e-12, 1e-18, "bias lag of 300 ps");
 }
@@ -49,6 +52,9 @@ KP_CASE(tables_generated)
               name + ": band 3 must be slower than band 0");
         check(tables.interp[16] > 35e-12 && tables.interp[16] < 45e-12, name + ": one tap spacing at 3.2 GHz");
         check(tables.bias_lag > 50e-12 && tables.bias_lag < 1e-9, name + ": bias lag of a few hundred ps");
+        double capacitance = tables.capacitance_at(0.5 * tables.vdd);
+        check(capacitance > tables.cloop && capacitance < 1.3 * tables.cloop,
+              name + ": load on vctrl of up to 30 % of the loop capacitor");
         for (int band = 0; band < 4; ++band)
             check(tables.span[band].back().vctrl > 0.999 * tables.vdd,
                   name + ": band " + std::to_string(band) + " must reach vdd, the preset vctrl");
@@ -74,6 +80,18 @@ KP_CASE(tables_missing_lag)
 {
     auto folder = overlay("faults/absent", "bias.tsv");
     check_throws([&] { load_tables(folder); }, "bias.tsv: cannot be read", "a missing bias table");
+}
+
+KP_CASE(tables_missing_load)
+{
+    auto folder = overlay("faults/absent", "load.tsv");
+    check_throws([&] { load_tables(folder); }, "load.tsv: cannot be read", "a missing load table");
+}
+
+KP_CASE(tables_load_negative)
+{
+    auto folder = overlay("faults/load_negative", "load.tsv");
+    check_throws([&] { load_tables(folder); }, "load.tsv:2: the load leaves no capacitance", "a load that cancels cloop");
 }
 
 KP_CASE(tables_lag_range)

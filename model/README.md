@@ -2,33 +2,39 @@
 
 ## 1. Design
 
-kpmodel is the event-driven model of the kinphase DLL and lanes, wrapped around the Verilated logic (kinphase_logic). It steps the input clock one period at a time. Each line input edge launches a line_out edge after span(band, vctrl), and in_n follows half a period after the line input. The detector is a reset-type three-state machine behind an arming flop clocked by in_n, so the in_n edge that arms it is never compared. Its offset shifts the line_out edge, and its reset pulse is added to both outputs, so a cycle moves vctrl by (Icp_up·t_up − Icp_dn·t_dn)/Cloop. While preset is high, vctrl is held at vdd and the pump is ignored.
+kpmodel is the event-driven model of the kinphase DLL and lanes, wrapped around the Verilated logic (kinphase_logic). It steps the input clock one period at a time. Each line input edge launches a line_out edge after span(band, bias), and in_n follows half a period after the line input. The bias of the replica and the stages follows vctrl through one pole, and an edge takes the bias at its own middle (launch plus half the span), where the line bench reads vctrl. The pole's time constant is measured by the line bench from the spans' approach after two steps of vctrl. The detector is a reset-type three-state machine behind an arming flop clocked by in_n, so the in_n edge that arms it is never compared. Its offset shifts the line_out edge, and its reset pulse is added to both outputs, so a cycle moves vctrl by (Icp_up·t_up − Icp_dn·t_dn)/C(vctrl), where C is the loop capacitor plus the load that the pump's pulses see on vctrl. While preset is high, vctrl is held at vdd and the pump is ignored.
 
 The logic sees the model through its own ports. The DLL controller is clocked at the input divided by eight and reads the window comparators one logic cycle late, because they decide on the same clock. The sampler reading of taps 2 and 6 comes from the span against the period (0 and 1 for any span below T, 1 and 0 at 3T/2). Each running lane counts its out_0 edges, and q[2] of the count is the lane clock. Shifter k loads the transitional code at out_(k+1) in frame cycle 4 and the final code in cycle 5. Shifter edges come from the taps (tap k at k·span/4, taps 5 to 7 and 0 half a period later) and the interpolator table. The register bus runs on a 100 MHz pclk, and the register map is read from the package through Verilator's public parameters.
 
 ## 2. Tables
 
-Each corner is a folder of six whitespace tables. The first line of a table holds its column names and may carry a note after `#`. A missing file, a wrong header, a short row, a garbled number, an index out of range or a vctrl column that does not rise stops the model with the file and line. The table below lists the files.
+Each corner is a folder of eight whitespace tables. The first line of a table holds its column names and may carry a note after `#`. A missing file, a wrong header, a short row, a garbled number, an index out of range or a vctrl column that does not rise stops the model with the file and line. The table below lists the files.
 
 | File | Columns | Contents |
 |---|---|---|
 | span.tsv | band vctrl_v span_s | line span, stage 0 to stage 4, interpolated in vctrl |
 | pump.tsv | setting vctrl_v i_up_a i_dn_a | pump currents for each of the four settings |
+| load.tsv | vctrl_v c_f | load on vctrl beyond the loop capacitor, as the pump's pulses see it |
 | detector.tsv | offset_s reset_s | detector offset on line_out, reset pulse |
 | window.tsv | low high lock_low lock_high | comparator thresholds as fractions of vdd |
 | interp.tsv | code delay_s | interpolator edge for codes 0 to 16 of one tap spacing |
 | loop.tsv | cloop_f vdd_v | loop capacitor and supply |
+| bias.tsv | lag_s | time constant of the bias behind vctrl |
 
-`bash bench/characterise.sh` writes the six tables of the corner that it runs at, from block benches on the schematic, each in its own folder under the run folder and at most three ngspice at once. The table below gives the source of each table.
+`bash bench/characterise.sh` writes the eight tables of the corner that it runs at, from block benches on the schematic, each in its own folder under the run folder and at most three ngspice at once. It runs the line, pump and pfd benches with SIGNOFF_TABLES=1, which leaves out every run that no table reads. The table below gives the source of each table.
 
 | File | Bench | Conversion |
 |---|---|---|
-| span.tsv | bench/line.sh | copied |
-| pump.tsv | bench/pump.sh | copied |
+| span.tsv | bench/line.sh | copied, from 0.2 of vdd up to a row held at vdd |
+| pump.tsv | bench/pump.sh | copied, from 0.2 to 0.99 of vdd |
+| load.tsv | bench/pump.sh | dn pulses of 20 and 50 ps at setting 3 into the dll level's vctrl load: the DC current times 30 ps over the difference of their steps, less the loop capacitor |
 | detector.tsv | bench/pfd.sh | zero-charge phase at setting 1, less the pump table's mismatch term at setting 1 and vdd/2 times the reset pulse, and the mean of the up and dn reset pulses |
 | window.tsv | bench/window.sh | the four trip points over vdd |
 | interp.tsv | bench/interp.sh | one shifter at 3.2 GHz, codes 0 to 16, each held two cycles |
 | loop.tsv | none | 100 fF times cscale, and the corner supply |
+| bias.tsv | bench/line.sh | bias_lag_ps, the mean time constant of a step down and a step up of 0.03 of vdd in the lock band at 3.2 GHz |
+
+In the tables mode each of the line bench's ramps runs from 0.25 of vdd to vdd over the same cycles, and vctrl is then held at vdd until the bias has settled, so that the span table reaches the preset vctrl. Its lock run goes on with the two vctrl steps that give the time constant. The ramp lag is not used for it, because it also holds the offset between the chirped ramp's spans and the held run's (at ff it is negative). The line bench's sign-off figures come from runs without the mode. The pump bench runs its DC sweep up to vdd and the two load runs, and the pfd bench runs the offsets from -10 to 10 ps without the arming deck.
 
 The model adds the pump's mismatch times the reset pulse to every cycle's charge, so that term is taken out of the detector's measured zero-charge phase to avoid counting it twice. Any sub-bench that fails, or a figure or table that is missing, stops the script. The tables in tests/cases/model/{tt,ss,ff} are written by `make model-tables`, which runs the model bench at each corner and copies the tables of its run, and each table's header line names that command.
 
@@ -44,7 +50,7 @@ The model is built by CMake into build/model (`cmake -S model -B build/model && 
 | `kpmodel step --tables DIR --freq GHZ --band B --pump P --vctrl V [--arm-cycle N --errors FILE]` | error_ps for each cycle from a preset state, first_compared_cycle, settled_error_ps, beta_median |
 | `kpmodel bench --tables DIR` | the logic bench cases, failures, cases |
 
-Arming phase 0 lets arm reach the detector's flop a tenth of a period after the line input, before in_n, and phase 1 seven tenths after it. The sweep takes both ends, an even grid of sixteen inputs, and every band edge inside the range (the inputs at which a band's span is T/2 at one of the four thresholds, and 0.3 % either side). A run counts as a failure when it does not lock within 10 us, locks on a harmonic, locks outside the lock window, or drops lock within the two windows after it. The step command runs the loop alone with arm rising in cycle 5, or in the arming cycle given, as the transistor lock run starts. Its first compared edge is the first line edge after the in_n edge that arms the detector, and `--errors` writes the errors from that edge on as a table (columns edge and error_s) for `kpmeas compare`.
+Arming phase 0 lets arm reach the detector's flop a tenth of a period after the line input, before in_n, and phase 1 seven tenths after it. The sweep takes both ends, an even grid of sixteen inputs, and every band edge inside the range (the inputs at which a band's span is T/2 at one of the four thresholds, and 0.3 % either side). A run counts as a failure when it does not lock within 10 us, locks on a harmonic, locks outside the lock window, or drops lock within the two windows after it. The step command runs the loop alone with arm rising in cycle 5, or in the arming cycle given, as the transistor lock run starts. Its vctrl may be the one measured at the controller's preset, so a start up to 5 % of vdd past either rail is clamped to the rail, and one further out is refused. Its first compared edge is the first line edge after the in_n edge that arms the detector, and `--errors` writes the errors from that edge on as a table (columns edge and error_s) for `kpmeas compare`.
 
 ## 4. Model bench and comparison
 
