@@ -79,30 +79,44 @@ The loop bench (bench/loop.sh) runs the same characterisation beside its lock ru
 
 ## 6. Results
 
-The table below gives the model bench's figures (`bench/run.sh model CORNER`), each on the tables that it characterised from the schematic of the repaired DLL in the same run. These are the tables now in tests/cases/model.
+The table below gives the model bench's figures (`bench/run.sh model CORNER`, run by `make model-tables`), each on the tables that it characterised from the current schematic in the same run. These are the tables now in tests/cases/model.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| lock_time_us, worst of the sweep | 0.727 | 0.727 | 1.207 |
-| lock_failures | 0 of 68 runs | 0 of 50 runs | 0 of 62 runs |
-| dj_pp_ps, worse of +500 and -500 ppm at 3.2 GHz | 4.46 | 5.07 | 6.50 |
-| beta_median from the loop bench's preset state (band 1, 0, 2 at setting 3) | 0.266 | 0.185 | 0.472 |
+| lock_time_us, worst of the sweep | 0.967 | 0.727 | 1.207 |
+| lock_failures | 0 of 74 runs | 0 of 62 runs | 0 of 56 runs |
+| dj_pp_ps, worse of +500 and -500 ppm at 3.2 GHz | 4.42 | 5.05 | 6.43 |
+| bias lag, ps | 220.6 | 270.5 | 209.3 |
+| load on vctrl at 0.5 of vdd, fF | 7.8 | 4.4, held from 0.70 of vdd | 8.4 |
+| vctrl range of the load table, of vdd | 0.50 to 0.95 | 0.70 to 0.95 | 0.25 to 0.90 |
+| beta_median from the loop bench's preset state (band 1, 0, 2 at setting 3, 0.8 of vdd) | 0.275 | 0.199 | 0.477 |
 
-The loop bench gives model_error_pct = 18.6 at tt, 11.5 at ss and 34.4 at ff (limit 20), and the ff miss is described in the design note "Model settles faster than the transistors at ff". At tt the lock run starts 48.6 ps early at its first compared edge and the model 44.4 ps early, and the largest gap, 9.0 ps, falls on the seventh compared edge, where the model has settled further. About 1.4 ps of that start gap comes from the span table, which ends at 0.78 of vdd while the lock run starts at 0.8 of vdd, so the model holds the span of the last row there. At ss the starts are 50.7 and 48.5 ps early and the largest gap is 5.8 ps, on the tenth compared edge. The logic bench passes all 16 cases on these tables. The tracking jitter is covered by the design note "Tracking jitter above 4 ps".
+The loop bench's comparison was repeated on these tables against one lock run a corner on the current schematic: the loop bench's own run at ff, and at tt and ss its lock deck run alone with the corner's band (1 and 0) and setting 3. The table below gives model_error_pct (limit 20) for the loop bench's start at 0.8 of vdd and for a start at the vctrl measured at arming (0.601, 0.559 and 0.6545 V), which the lock run reaches within 0.3 ns of its start.
 
-The characterisation costs the CPU below, in seconds of one core, with the model bench's runs at ss and ff and the loop bench's run at tt.
+| Model | tt, 0.8 of vdd | tt, measured | ss, 0.8 of vdd | ss, measured | ff, 0.8 of vdd | ff, measured |
+|---|---|---|---|---|---|---|
+| no lag, no load | 21.45 | 11.88 | 13.43 | 7.39 | 37.34 | 24.11 |
+| lag alone | 21.40 | 12.86 | 13.22 | 7.87 | 37.43 | 27.12 |
+| load alone | 17.65 | 7.62 | 11.11 | 4.88 | 30.54 | 16.37 |
+| lag and load | 16.47 | 7.57 | 10.42 | 5.16 | 29.58 | 16.54 |
+
+The load does most of the work, and the lag brings the first compared edges into line without lowering the largest gap much. The ff miss at 0.8 of vdd and its remaining cause are described in the design note "Model settles faster than the transistors at ff".
+
+The logic bench passes 15 of its 16 cases on these tables. loss_of_lock misses, because band 1 at tt now reaches 2.5 GHz inside the loss window (design note "Loss-of-lock case holds lock on the current tt tables"). The tracking jitter is covered by the design note "Tracking jitter above 4 ps".
+
+The characterisation costs the CPU below, in seconds of one core, from the runs of `make model-tables` on a shared machine. The full line, pump and pfd benches of the loop bench's own run at ff took 404.9, 48.8 and 69.2 s there, and its interpolator 108.5 s, 829.7 s in all.
 
 | Sub-bench | tt | ss | ff |
 |---|---|---|---|
-| line | 290.7 | 372.9 | 229.6 |
-| interp | 91.1 | 80.2 | 66.7 |
-| pump | 51.3 | 56.1 | 51.9 |
-| window | 130.5 | 134.4 | 136.4 |
-| pfd | 73.6 | 70.9 | 57.5 |
-| total | 637.2 | 714.5 | 542.1 |
+| line | 319.1 | 348.4 | 352.6 |
+| window | 186.6 | 195.1 | 205.8 |
+| interp | 65.9 | 56.5 | 53.9 |
+| pfd | 61.3 | 55.8 | 58.6 |
+| pump | 17.5 | 17.7 | 15.6 |
+| total | 650.4 | 673.5 | 686.5 |
 
 The kpmodel build adds about 50 s, and the sweep and both jitter runs take under a second.
 
 ## 7. Limits
 
-The model has no edge jitter, no supply or temperature drift inside a run, no lag between vctrl and the line's bias, and no delay in the logic. The window comparators decide exactly at their thresholds, without offset or metastability. The pump acts at the end of each detector pulse with the currents at the vctrl of that moment, and the span of a line edge is set by vctrl at its launch.
+The model has no edge jitter, no supply or temperature drift inside a run, and no delay in the logic. The window comparators decide exactly at their thresholds, without offset or metastability. The pump acts at the end of each detector pulse with the currents at the vctrl of that moment, and the bias lag is one pole with one time constant a corner, taken in the line bench's lock band. The span table's vctrl scale is set by the ramp lag in that band, so in the other bands the table can read a few ps off the held spans (4.4 ps long in band 2 at ff near its lock point). The load table covers the vctrl that the 20 ps dn pulses pass in 16 cycles, which ends at 0.70 of vdd at ss and 0.50 at tt, and the model holds its last point below that, where the load is larger (20 fF at 0.25 of vdd at ff against 8 fF at mid-window).
