@@ -21,11 +21,11 @@ Each corner is a folder of eight whitespace tables. The first line of a table ho
 | loop.tsv | cloop_f vdd_v | loop capacitor and supply |
 | bias.tsv | lag_s | time constant of the bias behind vctrl |
 
-`bash bench/characterise.sh` writes the eight tables of the corner that it runs at, from block benches on the schematic, each in its own folder under the run folder and at most three ngspice at once. It runs the line, pump and pfd benches with SIGNOFF_TABLES=1, which leaves out every run that no table reads. The table below gives the source of each table.
+`bash bench/characterise.sh` writes the eight tables of the corner that it runs at, from block benches on the schematic, each in its own folder under the run folder and at most three ngspice at once. It runs its sub-benches with SIGNOFF_TABLES=1, under which the line, pump and pfd benches leave out every run that no table reads and the interpolator bench takes a 2 ps time step. The table below gives the source of each table.
 
 | File | Bench | Conversion |
 |---|---|---|
-| span.tsv | bench/line.sh | copied, from 0.2 of vdd up to a row held at vdd |
+| span.tsv | bench/line.sh | copied, from 0.25 of vdd up to a row held at vdd |
 | pump.tsv | bench/pump.sh | copied, from 0.2 to 0.99 of vdd |
 | load.tsv | bench/pump.sh | dn pulses of 20 and 50 ps at setting 3 into the dll level's vctrl load: the DC current times 30 ps over the difference of their steps, less the loop capacitor |
 | detector.tsv | bench/pfd.sh | zero-charge phase at setting 1, less the pump table's mismatch term at setting 1 and vdd/2 times the reset pulse, and the mean of the up and dn reset pulses |
@@ -34,7 +34,7 @@ Each corner is a folder of eight whitespace tables. The first line of a table ho
 | loop.tsv | none | 100 fF times cscale, and the corner supply |
 | bias.tsv | bench/line.sh | bias_lag_ps, the mean time constant of a step down and a step up of 0.03 of vdd in the lock band at 3.2 GHz |
 
-In the tables mode each of the line bench's ramps runs from 0.25 of vdd to vdd over the same cycles, and vctrl is then held at vdd until the bias has settled, so that the span table reaches the preset vctrl. Its lock run goes on with the two vctrl steps that give the time constant. The ramp lag is not used for it, because it also holds the offset between the chirped ramp's spans and the held run's (at ff it is negative). The line bench's sign-off figures come from runs without the mode. The pump bench runs its DC sweep up to vdd and the two load runs, and the pfd bench runs the offsets from -10 to 10 ps without the arming deck.
+In the tables mode each of the line bench's ramps runs from 0.25 of vdd to vdd over the same cycles, and vctrl is then held at vdd until the bias has settled, so that the span table reaches the preset vctrl. Its lock run goes on with the two vctrl steps that give the time constant. The ramp lag is not used for it, because it also holds the offset between the chirped ramp's spans and the held run's (at ff it is negative). The line bench's sign-off figures come from runs without the mode. The pump bench runs its DC sweep up to vdd and the two load runs, and the pfd bench runs the offsets from -10 to 10 ps without the arming deck. The 2 ps step of the interpolator bench moves every code's edge by under 0.1 ps at ff, and dj_pp_ps by 0.07 ps.
 
 The model adds the pump's mismatch times the reset pulse to every cycle's charge, so that term is taken out of the detector's measured zero-charge phase to avoid counting it twice. Any sub-bench that fails, or a figure or table that is missing, stops the script. The tables in tests/cases/model/{tt,ss,ff} are written by `make model-tables`, which runs the model bench at each corner and copies the tables of its run, and each table's header line names that command.
 
@@ -47,7 +47,7 @@ The model is built by CMake into build/model (`cmake -S model -B build/model && 
 | `kpmodel lock --tables DIR --freq GHZ --phase 0\|1` | locked, lock_time_us, band, vctrl_v, inside_lock_window, harmonic, held, cal_fail |
 | `kpmodel sweep --tables DIR` | lock_time_us (worst), lock_failures, over 2.5 to 4.0 GHz in both arming phases |
 | `kpmodel dj --tables DIR [--freq GHZ --ppm PPM]` | dj_pp_ps of out_0 while tracking (500 ppm at 3.2 GHz by default) |
-| `kpmodel step --tables DIR --freq GHZ --band B --pump P --vctrl V [--arm-cycle N --errors FILE]` | error_ps for each cycle from a preset state, first_compared_cycle, settled_error_ps, beta_median |
+| `kpmodel step --tables DIR --freq GHZ --band B --pump P --vctrl V [--arm-cycle N --errors FILE]` | error_ps for each cycle from a preset state, first_compared_cycle, settled_error_ps, beta_median, vctrl_end_v, bias_lag_ps |
 | `kpmodel bench --tables DIR` | the logic bench cases, failures, cases |
 
 Arming phase 0 lets arm reach the detector's flop a tenth of a period after the line input, before in_n, and phase 1 seven tenths after it. The sweep takes both ends, an even grid of sixteen inputs, and every band edge inside the range (the inputs at which a band's span is T/2 at one of the four thresholds, and 0.3 % either side). A run counts as a failure when it does not lock within 10 us, locks on a harmonic, locks outside the lock window, or drops lock within the two windows after it. The step command runs the loop alone with arm rising in cycle 5, or in the arming cycle given, as the transistor lock run starts. Its vctrl may be the one measured at the controller's preset, so a start up to 5 % of vdd past either rail is clamped to the rail, and one further out is refused. Its first compared edge is the first line edge after the in_n edge that arms the detector, and `--errors` writes the errors from that edge on as a table (columns edge and error_s) for `kpmeas compare`.
