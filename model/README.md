@@ -2,33 +2,39 @@
 
 ## 1. Design
 
-kpmodel is the event-driven model of the kinphase DLL and lanes, wrapped around the Verilated logic (kinphase_logic). It steps the input clock one period at a time. Each line input edge launches a line_out edge after span(band, vctrl), and in_n follows half a period after the line input. The detector is a reset-type three-state machine behind an arming flop clocked by in_n, so the in_n edge that arms it is never compared. Its offset shifts the line_out edge, and its reset pulse is added to both outputs, so a cycle moves vctrl by (Icp_up·t_up − Icp_dn·t_dn)/Cloop. While preset is high, vctrl is held at vdd and the pump is ignored.
+kpmodel is the event-driven model of the kinphase DLL and lanes, wrapped around the Verilated logic (kinphase_logic). It steps the input clock one period at a time. Each line input edge launches a line_out edge after span(band, bias), and in_n follows half a period after the line input. The bias of the replica and the stages follows vctrl through one pole, and an edge takes the bias at its own middle (launch plus half the span), where the line bench reads vctrl. The pole's time constant is measured by the line bench from the spans' approach after two steps of vctrl. The detector is a reset-type three-state machine behind an arming flop clocked by in_n, so the in_n edge that arms it is never compared. Its offset shifts the line_out edge, and its reset pulse is added to both outputs, so a cycle moves vctrl by (Icp_up·t_up − Icp_dn·t_dn)/C(vctrl), where C is the loop capacitor plus the load that the pump's pulses see on vctrl. While preset is high, vctrl is held at vdd and the pump is ignored.
 
 The logic sees the model through its own ports. The DLL controller is clocked at the input divided by eight and reads the window comparators one logic cycle late, because they decide on the same clock. The sampler reading of taps 2 and 6 comes from the span against the period (0 and 1 for any span below T, 1 and 0 at 3T/2). Each running lane counts its out_0 edges, and q[2] of the count is the lane clock. Shifter k loads the transitional code at out_(k+1) in frame cycle 4 and the final code in cycle 5. Shifter edges come from the taps (tap k at k·span/4, taps 5 to 7 and 0 half a period later) and the interpolator table. The register bus runs on a 100 MHz pclk, and the register map is read from the package through Verilator's public parameters.
 
 ## 2. Tables
 
-Each corner is a folder of six whitespace tables. The first line of a table holds its column names and may carry a note after `#`. A missing file, a wrong header, a short row, a garbled number, an index out of range or a vctrl column that does not rise stops the model with the file and line. The table below lists the files.
+Each corner is a folder of eight whitespace tables. The first line of a table holds its column names and may carry a note after `#`. A missing file, a wrong header, a short row, a garbled number, an index out of range or a vctrl column that does not rise stops the model with the file and line. The table below lists the files.
 
 | File | Columns | Contents |
 |---|---|---|
 | span.tsv | band vctrl_v span_s | line span, stage 0 to stage 4, interpolated in vctrl |
 | pump.tsv | setting vctrl_v i_up_a i_dn_a | pump currents for each of the four settings |
+| load.tsv | vctrl_v c_f | load on vctrl beyond the loop capacitor, as the pump's pulses see it |
 | detector.tsv | offset_s reset_s | detector offset on line_out, reset pulse |
 | window.tsv | low high lock_low lock_high | comparator thresholds as fractions of vdd |
 | interp.tsv | code delay_s | interpolator edge for codes 0 to 16 of one tap spacing |
 | loop.tsv | cloop_f vdd_v | loop capacitor and supply |
+| bias.tsv | lag_s | time constant of the bias behind vctrl |
 
-`bash bench/characterise.sh` writes the six tables of the corner that it runs at, from block benches on the schematic, each in its own folder under the run folder and at most three ngspice at once. The table below gives the source of each table.
+`bash bench/characterise.sh` writes the eight tables of the corner that it runs at, from block benches on the schematic, each in its own folder under the run folder and at most three ngspice at once. It runs its sub-benches with SIGNOFF_TABLES=1, under which the line, pump and pfd benches leave out every run that no table reads and the interpolator bench takes a 2 ps time step. The table below gives the source of each table.
 
 | File | Bench | Conversion |
 |---|---|---|
-| span.tsv | bench/line.sh | copied |
-| pump.tsv | bench/pump.sh | copied |
+| span.tsv | bench/line.sh | copied, from 0.25 of vdd up to a row held at vdd |
+| pump.tsv | bench/pump.sh | copied, from 0.2 to 0.99 of vdd |
+| load.tsv | bench/pump.sh | dn pulses of 20 and 50 ps at setting 3 into the dll level's vctrl load: the DC current times 30 ps over the difference of their steps, less the loop capacitor |
 | detector.tsv | bench/pfd.sh | zero-charge phase at setting 1, less the pump table's mismatch term at setting 1 and vdd/2 times the reset pulse, and the mean of the up and dn reset pulses |
 | window.tsv | bench/window.sh | the four trip points over vdd |
 | interp.tsv | bench/interp.sh | one shifter at 3.2 GHz, codes 0 to 16, each held two cycles |
 | loop.tsv | none | 100 fF times cscale, and the corner supply |
+| bias.tsv | bench/line.sh | bias_lag_ps, the mean time constant of a step down and a step up of 0.03 of vdd in the lock band at 3.2 GHz |
+
+In the tables mode each of the line bench's ramps runs from 0.25 of vdd to vdd over the same cycles, and vctrl is then held at vdd until the bias has settled, so that the span table reaches the preset vctrl. Its lock run goes on with the two vctrl steps that give the time constant. The ramp lag is not used for it, because it also holds the offset between the chirped ramp's spans and the held run's (at ff it is negative). The line bench's sign-off figures come from runs without the mode. The pump bench runs its DC sweep up to vdd and the two load runs, and the pfd bench runs the offsets from -10 to 10 ps without the arming deck. The 2 ps step of the interpolator bench moves every code's edge by under 0.1 ps at ff, and dj_pp_ps by 0.07 ps.
 
 The model adds the pump's mismatch times the reset pulse to every cycle's charge, so that term is taken out of the detector's measured zero-charge phase to avoid counting it twice. Any sub-bench that fails, or a figure or table that is missing, stops the script. The tables in tests/cases/model/{tt,ss,ff} are written by `make model-tables`, which runs the model bench at each corner and copies the tables of its run, and each table's header line names that command.
 
@@ -41,10 +47,10 @@ The model is built by CMake into build/model (`cmake -S model -B build/model && 
 | `kpmodel lock --tables DIR --freq GHZ --phase 0\|1` | locked, lock_time_us, band, vctrl_v, inside_lock_window, harmonic, held, cal_fail |
 | `kpmodel sweep --tables DIR` | lock_time_us (worst), lock_failures, over 2.5 to 4.0 GHz in both arming phases |
 | `kpmodel dj --tables DIR [--freq GHZ --ppm PPM]` | dj_pp_ps of out_0 while tracking (500 ppm at 3.2 GHz by default) |
-| `kpmodel step --tables DIR --freq GHZ --band B --pump P --vctrl V [--arm-cycle N --errors FILE]` | error_ps for each cycle from a preset state, first_compared_cycle, settled_error_ps, beta_median |
+| `kpmodel step --tables DIR --freq GHZ --band B --pump P --vctrl V [--arm-cycle N --errors FILE]` | error_ps for each cycle from a preset state, first_compared_cycle, settled_error_ps, beta_median, vctrl_end_v, bias_lag_ps |
 | `kpmodel bench --tables DIR` | the logic bench cases, failures, cases |
 
-Arming phase 0 lets arm reach the detector's flop a tenth of a period after the line input, before in_n, and phase 1 seven tenths after it. The sweep takes both ends, an even grid of sixteen inputs, and every band edge inside the range (the inputs at which a band's span is T/2 at one of the four thresholds, and 0.3 % either side). A run counts as a failure when it does not lock within 10 us, locks on a harmonic, locks outside the lock window, or drops lock within the two windows after it. The step command runs the loop alone with arm rising in cycle 5, or in the arming cycle given, as the transistor lock run starts. Its first compared edge is the first line edge after the in_n edge that arms the detector, and `--errors` writes the errors from that edge on as a table (columns edge and error_s) for `kpmeas compare`.
+Arming phase 0 lets arm reach the detector's flop a tenth of a period after the line input, before in_n, and phase 1 seven tenths after it. The sweep takes both ends, an even grid of sixteen inputs, and every band edge inside the range (the inputs at which a band's span is T/2 at one of the four thresholds, and 0.3 % either side). A run counts as a failure when it does not lock within 10 us, locks on a harmonic, locks outside the lock window, or drops lock within the two windows after it. The step command runs the loop alone with arm rising in cycle 5, or in the arming cycle given, as the transistor lock run starts. Its vctrl may be the one measured at the controller's preset, so a start up to 5 % of vdd past either rail is clamped to the rail, and one further out is refused. Its first compared edge is the first line edge after the in_n edge that arms the detector, and `--errors` writes the errors from that edge on as a table (columns edge and error_s) for `kpmeas compare`.
 
 ## 4. Model bench and comparison
 
@@ -73,30 +79,44 @@ The loop bench (bench/loop.sh) runs the same characterisation beside its lock ru
 
 ## 6. Results
 
-The table below gives the model bench's figures (`bench/run.sh model CORNER`), each on the tables that it characterised from the schematic of the repaired DLL in the same run. These are the tables now in tests/cases/model.
+The table below gives the model bench's figures (`bench/run.sh model CORNER`, run by `make model-tables`), each on the tables that it characterised from the current schematic in the same run. These are the tables now in tests/cases/model.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| lock_time_us, worst of the sweep | 0.727 | 0.727 | 1.207 |
-| lock_failures | 0 of 68 runs | 0 of 50 runs | 0 of 62 runs |
-| dj_pp_ps, worse of +500 and -500 ppm at 3.2 GHz | 4.46 | 5.07 | 6.50 |
-| beta_median from the loop bench's preset state (band 1, 0, 2 at setting 3) | 0.266 | 0.185 | 0.472 |
+| lock_time_us, worst of the sweep | 0.967 | 0.727 | 1.207 |
+| lock_failures | 0 of 74 runs | 0 of 62 runs | 0 of 56 runs |
+| dj_pp_ps, worse of +500 and -500 ppm at 3.2 GHz | 4.42 | 5.05 | 6.43 |
+| bias lag, ps | 220.6 | 270.5 | 209.3 |
+| load on vctrl at 0.5 of vdd, fF | 7.8 | 4.4, held from 0.70 of vdd | 8.4 |
+| vctrl range of the load table, of vdd | 0.50 to 0.95 | 0.70 to 0.95 | 0.25 to 0.90 |
+| beta_median from the loop bench's preset state (band 1, 0, 2 at setting 3, 0.8 of vdd) | 0.275 | 0.199 | 0.477 |
 
-The loop bench gives model_error_pct = 18.6 at tt, 11.5 at ss and 34.4 at ff (limit 20), and the ff miss is described in the design note "Model settles faster than the transistors at ff". At tt the lock run starts 48.6 ps early at its first compared edge and the model 44.4 ps early, and the largest gap, 9.0 ps, falls on the seventh compared edge, where the model has settled further. About 1.4 ps of that start gap comes from the span table, which ends at 0.78 of vdd while the lock run starts at 0.8 of vdd, so the model holds the span of the last row there. At ss the starts are 50.7 and 48.5 ps early and the largest gap is 5.8 ps, on the tenth compared edge. The logic bench passes all 16 cases on these tables. The tracking jitter is covered by the design note "Tracking jitter above 4 ps".
+The loop bench's comparison was repeated on these tables against one lock run a corner on the current schematic: the loop bench's own run at ff, and at tt and ss its lock deck run alone with the corner's band (1 and 0) and setting 3. The table below gives model_error_pct (limit 20) for the loop bench's start at 0.8 of vdd and for a start at the vctrl measured at arming (0.601, 0.559 and 0.6545 V), which the lock run reaches within 0.3 ns of its start.
 
-The characterisation costs the CPU below, in seconds of one core, with the model bench's runs at ss and ff and the loop bench's run at tt.
+| Model | tt, 0.8 of vdd | tt, measured | ss, 0.8 of vdd | ss, measured | ff, 0.8 of vdd | ff, measured |
+|---|---|---|---|---|---|---|
+| no lag, no load | 21.45 | 11.88 | 13.43 | 7.39 | 37.34 | 24.11 |
+| lag alone | 21.40 | 12.86 | 13.22 | 7.87 | 37.43 | 27.12 |
+| load alone | 17.65 | 7.62 | 11.11 | 4.88 | 30.54 | 16.37 |
+| lag and load | 16.47 | 7.57 | 10.42 | 5.16 | 29.58 | 16.54 |
+
+The load does most of the work, and the lag brings the first compared edges into line without lowering the largest gap much. The ff miss at 0.8 of vdd and its remaining cause are described in the design note "Model settles faster than the transistors at ff".
+
+The logic bench passes 15 of its 16 cases on these tables. loss_of_lock misses, because band 1 at tt now reaches 2.5 GHz inside the loss window (design note "Loss-of-lock case holds lock on the current tt tables"). The tracking jitter is covered by the design note "Tracking jitter above 4 ps".
+
+The characterisation costs the CPU below, in seconds of one core, from the runs of `make model-tables` on a shared machine. The full line, pump and pfd benches of the loop bench's own run at ff took 404.9, 48.8 and 69.2 s there, and its interpolator 108.5 s, 829.7 s in all.
 
 | Sub-bench | tt | ss | ff |
 |---|---|---|---|
-| line | 290.7 | 372.9 | 229.6 |
-| interp | 91.1 | 80.2 | 66.7 |
-| pump | 51.3 | 56.1 | 51.9 |
-| window | 130.5 | 134.4 | 136.4 |
-| pfd | 73.6 | 70.9 | 57.5 |
-| total | 637.2 | 714.5 | 542.1 |
+| line | 319.1 | 348.4 | 352.6 |
+| window | 186.6 | 195.1 | 205.8 |
+| interp | 65.9 | 56.5 | 53.9 |
+| pfd | 61.3 | 55.8 | 58.6 |
+| pump | 17.5 | 17.7 | 15.6 |
+| total | 650.4 | 673.5 | 686.5 |
 
 The kpmodel build adds about 50 s, and the sweep and both jitter runs take under a second.
 
 ## 7. Limits
 
-The model has no edge jitter, no supply or temperature drift inside a run, no lag between vctrl and the line's bias, and no delay in the logic. The window comparators decide exactly at their thresholds, without offset or metastability. The pump acts at the end of each detector pulse with the currents at the vctrl of that moment, and the span of a line edge is set by vctrl at its launch.
+The model has no edge jitter, no supply or temperature drift inside a run, and no delay in the logic. The window comparators decide exactly at their thresholds, without offset or metastability. The pump acts at the end of each detector pulse with the currents at the vctrl of that moment, and the bias lag is one pole with one time constant a corner, taken in the line bench's lock band. The span table's vctrl scale is set by the ramp lag in that band, so in the other bands the table can read a few ps off the held spans (4.4 ps long in band 2 at ff near its lock point). The load table covers the vctrl that the 20 ps dn pulses pass in 16 cycles, which ends at 0.70 of vdd at ss and 0.50 at tt, and the model holds its last point below that, where the load is larger (20 fF at 0.25 of vdd at ff against 8 fF at mid-window).
