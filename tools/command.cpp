@@ -4,12 +4,14 @@
 #include "command.hpp"
 
 #include "bands.hpp"
+#include "blocks.hpp"
 #include "compare.hpp"
 #include "edges.hpp"
 #include "interp.hpp"
 #include "lane.hpp"
 #include "line.hpp"
 #include "loop.hpp"
+#include "options.hpp"
 #include "table.hpp"
 #include "waves.hpp"
 
@@ -25,7 +27,7 @@ namespace kpmeas {
 
 namespace {
 
-const char* const usage_text =
+const char* const usage_head =
     "usage: kpmeas loop   --waves FILE --ref COLUMN --fb COLUMN --start COLUMN\n"
     "                     --period S --vdd V --arm S --judged N [--beta-floor PS]\n"
     "       kpmeas lane   --waves FILE --out COLUMN,COLUMN,COLUMN,COLUMN\n"
@@ -48,7 +50,9 @@ const char* const usage_text =
     "       kpmeas compare --waves FILE --ref COLUMN --fb COLUMN --vdd V --from S\n"
     "                     --model FILE\n"
     "       kpmeas interp --waves FILE --tap COLUMN --out COLUMN --vdd V --from S\n"
-    "                     --codes N --hold N [--last-hold N]\n"
+    "                     --codes N --hold N [--last-hold N]\n";
+
+const char* const usage_body =
     "\n"
     "A --waves FILE is an ngspice wrdata table written with wr_singlescale and\n"
     "wr_vecnames. A COLUMN is named with or without its v( ), in any case. Edges\n"
@@ -134,128 +138,17 @@ const char* const usage_text =
     "       measured to the next rising out edge, which must come before the\n"
     "       following tap edge. code_JJ_ps is that delay less code 0's.\n"
     "       inl_ps is the largest distance from the line through the first and\n"
-    "       last codes, and step_min_ps and step_max_ps the adjacent steps.\n"
+    "       last codes, and step_min_ps and step_max_ps the adjacent steps.\n";
+
+const char* const usage_tail =
     "\n"
     "Exit status is 0 when the figures are printed, 1 on a fault in the table or\n"
     "the measurement, 2 on a bad call and 3 on a long ramp span. No figure is\n"
     "printed after a fault.\n";
 
-class Usage : public std::runtime_error {
-public:
-    using std::runtime_error::runtime_error;
-};
-
-// ---------------------------------------------------------------------------
-// Options
-// ---------------------------------------------------------------------------
-
-struct Options {
-    std::map<std::string, std::string> values;
-    bool                               fall = false;
-
-    const std::string& text(const std::string& key) const { return values.at(key); }
-
-    double number(const std::string& key) const
-    {
-        const std::string& value = text(key);
-        char* end = nullptr;
-        const double parsed = std::strtod(value.c_str(), &end);
-        if (value.empty() || *end != '\0' || !std::isfinite(parsed))
-            throw Usage("--" + key + " takes a number, not '" + value + "'");
-        return parsed;
-    }
-
-    double positive(const std::string& key) const
-    {
-        const double value = number(key);
-        if (value <= 0.0)
-            throw Usage("--" + key + " must be positive");
-        return value;
-    }
-};
-
-Options parse(const std::vector<std::string>& arguments, const std::set<std::string>& required,
-              const std::set<std::string>& optional, bool fall_allowed)
+std::string usage_text()
 {
-    Options options;
-    for (std::size_t i = 1; i < arguments.size(); ++i) {
-        const std::string& argument = arguments[i];
-        if (argument == "--fall" && fall_allowed) {
-            options.fall = true;
-            continue;
-        }
-        const std::string key = argument.compare(0, 2, "--") == 0 ? argument.substr(2) : "";
-        if (!required.count(key) && !optional.count(key))
-            throw Usage("unknown option '" + argument + "'");
-        if (i + 1 >= arguments.size())
-            throw Usage(argument + " needs a value");
-        if (!options.values.emplace(key, arguments[++i]).second)
-            throw Usage(argument + " is given twice");
-    }
-    for (const auto& key : required)
-        if (!options.values.count(key))
-            throw Usage("--" + key + " is missing");
-    return options;
-}
-
-// ---------------------------------------------------------------------------
-// Figures
-// ---------------------------------------------------------------------------
-
-void figure(std::ostream& out, const char* name, double value, int digits = 4)
-{
-    char text[96];
-    std::snprintf(text, sizeof text, "%s = %.*f\n", name, digits, value);
-    out << text;
-}
-
-void figure(std::ostream& out, const std::string& name, double value, int digits = 4)
-{
-    figure(out, name.c_str(), value, digits);
-}
-
-void count(std::ostream& out, const std::string& name, std::size_t value)
-{
-    out << name << " = " << value << "\n";
-}
-
-std::vector<std::string> column_list(const Options& options, const std::string& key, std::size_t wanted,
-                                     const char* spelled)
-{
-    const std::string& text = options.text(key);
-    std::vector<std::string> names;
-    std::stringstream list(text);
-    for (std::string name; std::getline(list, name, ',');)
-        names.push_back(name);
-    if (names.size() != wanted || text.back() == ',')
-        throw Usage("--" + key + " takes " + spelled + " columns separated by commas");
-    for (const auto& name : names)
-        if (name.empty())
-            throw Usage("--" + key + " has an empty column name");
-    return names;
-}
-
-std::vector<double> edges_of(const Waves& waves, const std::string& name, double threshold, Slope slope)
-{
-    std::vector<double> edges = crossings(waves.time(), waves.column(name), threshold, slope);
-    if (edges.empty()) {
-        char level[32];
-        std::snprintf(level, sizeof level, "%g V", threshold);
-        throw Fault(waves.path + ": '" + name + "' never " +
-                    (slope == Slope::rising ? "rises" : "falls") + " through " + level);
-    }
-    return edges;
-}
-
-// Measurement faults carry no file name of their own.
-template <typename Measure>
-auto in_file(const std::string& path, Measure measure)
-{
-    try {
-        return measure();
-    } catch (const Fault& fault) {
-        throw Fault(path + ": " + fault.what());
-    }
+    return std::string(usage_head) + block_usage + usage_body + block_help + usage_tail;
 }
 
 // ---------------------------------------------------------------------------
@@ -486,14 +379,6 @@ std::vector<RampSpan> ramp_spans(const Options& options, const Waves& waves, dou
     return in_file(waves.path, [&] { return measure_ramp(input, output, waves.time(), vctrl, from, to, lag); });
 }
 
-long whole(const Options& options, const std::string& key)
-{
-    const double value = options.number(key);
-    if (value != std::floor(value) || value < 0 || value > 1e6)
-        throw Usage("--" + key + " takes a whole number from 0");
-    return static_cast<long>(value);
-}
-
 void ramp(const Options& options, std::ostream& out)
 {
     const long band    = whole(options, "band");
@@ -658,12 +543,6 @@ void compare(const Options& options, std::ostream& out)
     count(out, "compared_edges", result.edges);
 }
 
-std::size_t positive_whole(const Options& options, const std::string& key)
-{
-    options.positive(key);
-    return static_cast<std::size_t>(whole(options, key));
-}
-
 void interp(const Options& options, std::ostream& out)
 {
     const double from      = options.number("from");
@@ -700,7 +579,7 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
 {
     const std::string command = arguments.empty() ? "" : arguments.front();
     if (command == "help" || command == "--help" || command == "-h") {
-        out << usage_text;
+        out << usage_text();
         return status_ok;
     }
 
@@ -741,10 +620,10 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
                    figures);
         else if (command == "edges")
             edges(parse(arguments, {"waves", "signal", "vdd"}, {}, true), figures);
-        else
+        else if (!run_block(arguments, figures))
             throw Usage(command.empty() ? "no command" : "unknown command '" + command + "'");
     } catch (const Usage& usage) {
-        err << "kpmeas: " << usage.what() << "\n\n" << usage_text;
+        err << "kpmeas: " << usage.what() << "\n\n" << usage_text();
         return status_usage;
     } catch (const LongSpan& fault) {
         err << "kpmeas: " << fault.what() << "\n";

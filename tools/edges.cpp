@@ -1,10 +1,14 @@
 // ---------------------------------------------------------------------------
-// edges.cpp            threshold crossings and edge lookup
+// edges.cpp            threshold crossings, edge lookup, sampling
 // ---------------------------------------------------------------------------
 #include "edges.hpp"
 
+#include "waves.hpp"
+
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
+#include <string>
 
 namespace kpmeas {
 
@@ -53,6 +57,24 @@ double nearest(const std::vector<double>& edges, double time)
     if (next == 0)
         return edges.front();
     return time - edges[next - 1] <= edges[next] - time ? edges[next - 1] : edges[next];
+}
+
+// ---------------------------------------------------------------------------
+// Sampling
+// ---------------------------------------------------------------------------
+
+double sample_at(const std::vector<double>& time, const std::vector<double>& value, double when)
+{
+    if (time.empty() || value.size() != time.size() || when < time.front() || when > time.back()) {
+        char text[64];
+        std::snprintf(text, sizeof text, "no sample at %.3f ps", when * 1e12);
+        throw Fault(text);
+    }
+    const std::size_t high = count_before(time, when);
+    if (time[high] == when || high == 0)
+        return value[high];
+    const std::size_t low = high - 1;
+    return value[low] + (value[high] - value[low]) * (when - time[low]) / (time[high] - time[low]);
 }
 
 }  // namespace kpmeas
