@@ -3,10 +3,14 @@
 // ---------------------------------------------------------------------------
 #include "blocks.hpp"
 
+#include "bands.hpp"
 #include "edges.hpp"
 #include "measures.hpp"
 #include "options.hpp"
+#include "pfd.hpp"
+#include "pump.hpp"
 #include "sampler.hpp"
+#include "table.hpp"
 #include "waves.hpp"
 #include "window.hpp"
 
@@ -14,6 +18,9 @@
 #include <array>
 #include <cmath>
 #include <cstdio>
+#include <fstream>
+#include <map>
+#include <sstream>
 
 namespace kpmeas {
 
@@ -24,10 +31,18 @@ const char* const block_usage =
     "                     --period S\n"
     "       kpmeas decide --waves FILE --vdd V --clocks COLUMN,... --q2 COLUMN,...\n"
     "                     --q6 COLUMN,... [--early COLUMN,...] --expect BITS,...\n"
-    "                     [--skip N]\n"
+    "                     [--skip N] [--prefix NAME] [--total NAME]\n"
     "       kpmeas margin --waves FILE --vdd V --clock COLUMN --q2 COLUMN\n"
     "                     --q6 COLUMN --expect BITS --first PS --delay N\n"
     "                     --cycles N --period S --side NAME\n"
+    "       kpmeas pfd    --waves FILE,... --offsets PS,... --vdd V --from S --to S\n"
+    "                     --cycles N --cloop F [--start-v V]\n"
+    "       kpmeas arming --waves FILE --vdd V --after S [--start-v V]\n"
+    "       kpmeas pump   --up FILE,... --dn FILE,... --vdd V --lock F,F\n"
+    "                     --control F,F --table FILE\n"
+    "       kpmeas pulsed --waves FILE,... --levels F,... --vdd V --from S --to S\n"
+    "                     --cycles N --cloop F --period S --pump FILE --setting N\n"
+    "       kpmeas preset --waves FILE --vdd V --from S --level F --at S\n"
     "       kpmeas supply --log FILE --measure NAME --name FIGURE --unit UNIT\n"
     "                     [--vdd V] [--share N]\n";
 
@@ -53,12 +68,51 @@ const char* const block_help =
     "       every rising sampling edge after the first --skip (default 2).\n"
     "       caseK_misread counts the wrong readings of case K, sampler_misread\n"
     "       those of every case, and caseK_q2 (q6, early) is the last reading.\n"
+    "       --prefix renames case and --total renames sampler_misread.\n"
     "margin A sweep in which the taps move 1 ps a cycle towards the sampling\n"
     "       edge. Edge n decides with the taps shifted by --first plus\n"
     "       max(n - --delay, 0) ps, and is read 5 ps before edge n + 1. Of\n"
     "       --cycles edges, the first must read --expect and a later one must\n"
     "       not. sampler_NAME_margin_ps is the shift of the last right reading\n"
     "       before the first wrong one.\n"
+    "pfd    Detector and pump runs, one a fb offset in ps (negative is fb\n"
+    "       early), with columns up, dn and vctrl. Up and dn pulses that rise\n"
+    "       from --from up to --to must number --cycles each, and each ends on\n"
+    "       its next fall. charge_TAG_fc is the vctrl step over that window\n"
+    "       times --cloop a cycle and width_diff_TAG_ps the mean up width less\n"
+    "       the mean dn width (TAG m10 for -10 ps, p10 for 10, 0). The offsets\n"
+    "       must include 0, -2, 2, -10, 10, -40 and 40. gain_fc_per_ps is the\n"
+    "       charge slope from -10 to 10 ps, gain_near_zero_ratio and\n"
+    "       gain_40_ratio the slopes from -2 to 2 and -40 to 40 over it, and\n"
+    "       offset_ps the first rise of the charge through zero, linear between\n"
+    "       offsets. sign_ok is 1 when every charge has its offset's sign.\n"
+    "       reset_up_ps and reset_dn_ps are the mean widths at offset 0. With\n"
+    "       --start-v, vctrl must start within 0.02 vdd of it.\n"
+    "arming Columns ref, up and dn. The arming edge is the first ref rise after\n"
+    "       --after. arm_pulses_before counts up and dn rises before it,\n"
+    "       arm_first_dn is 1 when dn rises first after it, and\n"
+    "       arm_first_delay_ps is that first rise less the arming edge.\n"
+    "pump   DC sweeps of one pump setting a file, settings numbered from 0,\n"
+    "       with columns v-sweep and i(vctrl) and the same vctrl points in the\n"
+    "       up and dn sweeps. The dn current is read with its sign turned, and\n"
+    "       both must be positive at the point nearest vdd/2, which gives\n"
+    "       iup_sN_ua and idn_sN_ua. iup_flat_sN_pct is the largest |i/i_mid -\n"
+    "       1| over the --control window (fractions of vdd), and\n"
+    "       match_W_sN_pct the largest |up - dn| over their mean in window W\n"
+    "       (lock, control), found at match_W_sN_at_v. The control window's\n"
+    "       points go to --table under setting, vctrl_v, i_up_a and i_dn_a.\n"
+    "pulsed Runs of one pump setting with up and dn pulsing together, each from\n"
+    "       its own vctrl level (fractions of vdd, which must include 0.5),\n"
+    "       with column vctrl. vctrl must start within 0.02 vdd of its level.\n"
+    "       The drift is the vctrl step a cycle from --from to --to, and the\n"
+    "       offset is drift times --cloop over Icp, the mean of the --pump\n"
+    "       table's up and dn currents at vdd/2. drift_sN_mv,\n"
+    "       offset_current_sN_ua (drift times --cloop over --period) and\n"
+    "       offset_sN_ps are those of level 0.5, and offset_worst_sN_ps is the\n"
+    "       offset of largest magnitude, with its sign.\n"
+    "preset Column vctrl. preset_t95_ns is the time from --from to the first\n"
+    "       rise of vctrl through --level of vdd, preset_v5ns_frac vctrl at\n"
+    "       --at and preset_vend_frac vctrl at the end, both over vdd.\n"
     "supply A .meas result of an ngspice log, which must appear once with a\n"
     "       number. It is a supply current, printed as FIGURE with its sign\n"
     "       turned, as ua (uA), uw or mw (times --vdd over --share, default 1),\n"
@@ -159,6 +213,10 @@ void decide(const Options& options, std::ostream& out)
                               : std::vector<std::string>(cases);
     const auto expect = column_list(options, "expect", cases, "as many as --clocks");
     const std::size_t skip = options.has("skip") ? static_cast<std::size_t>(whole(options, "skip")) : 2;
+    const std::string prefix = options.has("prefix") ? options.text("prefix") : "case";
+    const std::string total  = options.has("total") ? options.text("total") : "sampler_misread";
+    if (prefix.empty() || total.empty())
+        throw Usage("--prefix and --total take a name");
 
     const Waves waves = read_waves(options.text("waves"));
     std::size_t misread = 0;
@@ -172,7 +230,7 @@ void decide(const Options& options, std::ostream& out)
             return measure_decisions(edges, waves.time(), outputs, expected, threshold, skip, read_before);
         });
 
-        const std::string name = "case" + std::to_string(k);
+        const std::string name = prefix + std::to_string(k);
         count(out, name + "_q2", static_cast<std::size_t>(result.last[0]));
         count(out, name + "_q6", static_cast<std::size_t>(result.last[1]));
         if (early)
@@ -181,7 +239,7 @@ void decide(const Options& options, std::ostream& out)
         count(out, name + "_readings", result.readings);
         misread += result.wrong;
     }
-    count(out, "sampler_misread", misread);
+    count(out, total, misread);
 }
 
 void margin(const Options& options, std::ostream& out)
@@ -204,6 +262,219 @@ void margin(const Options& options, std::ostream& out)
                               read_before);
     });
     figure(out, "sampler_" + side + "_margin_ps", result, 0);
+}
+
+// ---------------------------------------------------------------------------
+// Detector and pump
+// ---------------------------------------------------------------------------
+
+void check_start(const Options& options, const Waves& waves, const std::string& name, double vdd)
+{
+    if (!options.has(name))
+        return;
+    const double wanted = options.number(name);
+    const double start  = waves.column("vctrl").front();
+    if (std::abs(start - wanted) > 0.02 * vdd) {
+        char text[96];
+        std::snprintf(text, sizeof text, ": vctrl started at %.4f V, not %.4f V", start, wanted);
+        throw Fault(waves.path + text);
+    }
+}
+
+std::string offset_tag(int offset)
+{
+    return offset < 0 ? "m" + std::to_string(-offset) : offset > 0 ? "p" + std::to_string(offset) : "0";
+}
+
+PulseEdges pulse_edges(const Waves& waves, const std::string& name, double threshold)
+{
+    return {edges_of(waves, name, threshold, Slope::rising), edges_of(waves, name, threshold, Slope::falling)};
+}
+
+void pfd(const Options& options, std::ostream& out)
+{
+    const double vdd   = options.positive("vdd");
+    const double from  = options.number("from");
+    const double to    = options.number("to");
+    const double cloop = options.positive("cloop");
+    const std::size_t cycles = positive_whole(options, "cycles");
+    const auto files   = column_list(options, "waves", 0, "one or more");
+    const auto offsets = number_list(options, "offsets", files.size(), "as many as --waves");
+    if (!(to > from))
+        throw Usage("--to must be after --from");
+
+    std::map<int, double> charge;
+    std::map<int, PulseResult> pulses;
+    for (std::size_t k = 0; k < files.size(); ++k) {
+        const int offset = static_cast<int>(offsets[k]);
+        if (offset != offsets[k] || pulses.count(offset))
+            throw Usage("--offsets takes whole, distinct picoseconds");
+        const Waves waves = read_waves(files[k]);
+        check_start(options, waves, "start-v", vdd);
+        const auto up = pulse_edges(waves, "up", vdd / 2);
+        const auto dn = pulse_edges(waves, "dn", vdd / 2);
+        pulses[offset] = in_file(waves.path, [&] {
+            return measure_pulses(up, dn, waves.time(), waves.column("vctrl"), from, to, cycles, cloop);
+        });
+        charge[offset] = pulses[offset].charge;
+        figure(out, "charge_" + offset_tag(offset) + "_fc", charge[offset] * 1e15, 4);
+        figure(out, "width_diff_" + offset_tag(offset) + "_ps",
+               (pulses[offset].up_width - pulses[offset].dn_width) * 1e12, 3);
+    }
+    if (!pulses.count(0))
+        throw Fault("offset 0 ps was not run");
+    const ChargeResult result = measure_charge(charge);
+
+    count(out, "sign_ok", result.sign_ok ? 1 : 0);
+    figure(out, "gain_fc_per_ps", result.gain * 1e3, 5);
+    figure(out, "gain_near_zero_ratio", result.near_ratio, 3);
+    figure(out, "gain_40_ratio", result.wide_ratio, 3);
+    figure(out, "offset_ps", result.offset, 3);
+    figure(out, "reset_up_ps", pulses[0].up_width * 1e12, 2);
+    figure(out, "reset_dn_ps", pulses[0].dn_width * 1e12, 2);
+}
+
+void arming(const Options& options, std::ostream& out)
+{
+    const double vdd = options.positive("vdd");
+    const Waves waves = read_waves(options.text("waves"));
+    check_start(options, waves, "start-v", vdd);
+    const auto ref = edges_of(waves, "ref", vdd / 2, Slope::rising);
+    const auto up  = edges_of(waves, "up", vdd / 2, Slope::rising);
+    const auto dn  = edges_of(waves, "dn", vdd / 2, Slope::rising);
+    const ArmResult result = in_file(waves.path, [&] { return measure_arming(ref, up, dn, options.number("after")); });
+
+    count(out, "arm_pulses_before", result.pulses_before);
+    count(out, "arm_first_dn", result.dn_first ? 1 : 0);
+    figure(out, "arm_first_delay_ps", result.first_delay * 1e12, 1);
+}
+
+std::pair<double, double> window_of(const Options& options, const std::string& key, double vdd)
+{
+    const auto bounds = number_list(options, key, 2, "two");
+    if (!(bounds[0] < bounds[1]))
+        throw Usage("--" + key + " takes a low and a high fraction of vdd");
+    return {bounds[0] * vdd, bounds[1] * vdd};
+}
+
+void pump(const Options& options, std::ostream& out)
+{
+    const double vdd = options.positive("vdd");
+    const auto ups   = column_list(options, "up", 0, "one or more");
+    const auto dns   = column_list(options, "dn", ups.size(), "as many as --up");
+    const auto lock    = window_of(options, "lock", vdd);
+    const auto control = window_of(options, "control", vdd);
+
+    std::ostringstream rows;
+    for (std::size_t setting = 0; setting < ups.size(); ++setting) {
+        const Table up = read_table(ups[setting]);
+        const Table dn = read_table(dns[setting]);
+        if (up.rows() != dn.rows())
+            throw Fault(up.path + " and " + dn.path + " differ in length");
+        PumpSweep sweep;
+        sweep.vctrl = up.column("v-sweep");
+        sweep.up    = up.column("i(vctrl)");
+        for (std::size_t row = 0; row < dn.rows(); ++row) {
+            if (std::abs(dn.column("v-sweep")[row] - sweep.vctrl[row]) > 1e-9)
+                throw Fault(dn.where(row) + "vctrl point differs from the up sweep's");
+            sweep.dn.push_back(-dn.column("i(vctrl)")[row]);
+        }
+        const PumpResult result = in_file(up.path + " and " + dn.path, [&] {
+            return measure_pump(sweep, vdd, lock.first, lock.second, control.first, control.second);
+        });
+
+        const std::string tag = "_s" + std::to_string(setting);
+        figure(out, "iup" + tag + "_ua", result.up_mid * 1e6, 3);
+        figure(out, "idn" + tag + "_ua", result.dn_mid * 1e6, 3);
+        figure(out, "iup_flat" + tag + "_pct", result.up_flat * 100, 2);
+        figure(out, "idn_flat" + tag + "_pct", result.dn_flat * 100, 2);
+        figure(out, "match_lock" + tag + "_pct", result.lock.mismatch * 100, 2);
+        figure(out, "match_lock" + tag + "_at_v", result.lock.at, 4);
+        figure(out, "match_control" + tag + "_pct", result.control.mismatch * 100, 2);
+        figure(out, "match_control" + tag + "_at_v", result.control.at, 4);
+        for (std::size_t row : result.control_rows) {
+            char text[96];
+            std::snprintf(text, sizeof text, "%zu\t%.5f\t%.6e\t%.6e\n", setting, sweep.vctrl[row], sweep.up[row],
+                          sweep.dn[row]);
+            rows << text;
+        }
+    }
+
+    const std::string path = options.text("table");
+    std::ofstream table(path);
+    table << "setting\tvctrl_v\ti_up_a\ti_dn_a\n" << rows.str();
+    if (!table)
+        throw Fault(path + ": cannot write table");
+}
+
+double pump_current(const std::string& path, long setting, double vctrl)
+{
+    const Table table = read_table(path);
+    const auto& up = table.column("i_up_a");
+    const auto& dn = table.column("i_dn_a");
+    std::vector<double> current(table.rows());
+    for (std::size_t row = 0; row < table.rows(); ++row)
+        current[row] = (std::abs(up[row]) + std::abs(dn[row])) / 2;
+    const Curves curves = group_curves(table, "setting", current);
+    if (!curves.count(setting))
+        throw Fault(path + ": no setting " + std::to_string(setting));
+    return in_file(path, [&] { return interpolate(curves.at(setting), vctrl); });
+}
+
+void pulsed(const Options& options, std::ostream& out)
+{
+    const double vdd    = options.positive("vdd");
+    const double from   = options.number("from");
+    const double to     = options.number("to");
+    const double cloop  = options.positive("cloop");
+    const double period = options.positive("period");
+    const std::size_t cycles = positive_whole(options, "cycles");
+    const long setting  = whole(options, "setting");
+    const auto files    = column_list(options, "waves", 0, "one or more");
+    const auto levels   = number_list(options, "levels", files.size(), "as many as --waves");
+    if (std::find(levels.begin(), levels.end(), 0.5) == levels.end())
+        throw Usage("--levels must include 0.5");
+
+    const double current = pump_current(options.text("pump"), setting, vdd / 2);
+    double worst = 0.0;
+    const std::string tag = "_s" + std::to_string(setting);
+    for (std::size_t k = 0; k < files.size(); ++k) {
+        const Waves waves = read_waves(files[k]);
+        const double start = waves.column("vctrl").front();
+        if (std::abs(start - levels[k] * vdd) > 0.02 * vdd) {
+            char text[96];
+            std::snprintf(text, sizeof text, ": vctrl started at %.4f V, not %g of vdd", start, levels[k]);
+            throw Fault(waves.path + text);
+        }
+        const double drift  = in_file(waves.path, [&] {
+            return measure_drift(waves.time(), waves.column("vctrl"), from, to, cycles);
+        });
+        const double offset = drift * cloop / current;
+        if (k == 0 || std::abs(offset) > std::abs(worst))
+            worst = offset;
+        if (levels[k] != 0.5)
+            continue;
+        figure(out, "drift" + tag + "_mv", drift * 1e3, 4);
+        figure(out, "offset_current" + tag + "_ua", drift * cloop / period * 1e6, 4);
+        figure(out, "offset" + tag + "_ps", offset * 1e12, 3);
+    }
+    figure(out, "offset_worst" + tag + "_ps", worst * 1e12, 3);
+}
+
+void preset(const Options& options, std::ostream& out)
+{
+    const double vdd  = options.positive("vdd");
+    const double from = options.number("from");
+    const double at   = options.number("at");
+    const double level = options.positive("level");
+    const Waves waves = read_waves(options.text("waves"));
+    const PresetResult result = in_file(waves.path, [&] {
+        return measure_preset(waves.time(), waves.column("vctrl"), from, level * vdd, at);
+    });
+
+    figure(out, "preset_t95_ns", result.rise * 1e9, 3);
+    figure(out, "preset_v5ns_frac", result.at / vdd, 4);
+    figure(out, "preset_vend_frac", result.end / vdd, 4);
 }
 
 // ---------------------------------------------------------------------------
@@ -250,12 +521,26 @@ bool run_block(const std::vector<std::string>& arguments, std::ostream& out)
     else if (command == "kick")
         kick(parse(arguments, {"waves", "clock", "nodes", "vdd", "period"}, {}, false), out);
     else if (command == "decide")
-        decide(parse(arguments, {"waves", "vdd", "clocks", "q2", "q6", "expect"}, {"early", "skip"}, false), out);
+        decide(parse(arguments, {"waves", "vdd", "clocks", "q2", "q6", "expect"}, {"early", "skip", "prefix", "total"}, false),
+               out);
     else if (command == "margin")
         margin(parse(arguments, {"waves", "vdd", "clock", "q2", "q6", "expect", "first", "delay", "cycles", "period",
                                  "side"},
                      {}, false),
                out);
+    else if (command == "pfd")
+        pfd(parse(arguments, {"waves", "offsets", "vdd", "from", "to", "cycles", "cloop"}, {"start-v"}, false), out);
+    else if (command == "arming")
+        arming(parse(arguments, {"waves", "vdd", "after"}, {"start-v"}, false), out);
+    else if (command == "pump")
+        pump(parse(arguments, {"up", "dn", "vdd", "lock", "control", "table"}, {}, false), out);
+    else if (command == "pulsed")
+        pulsed(parse(arguments, {"waves", "levels", "vdd", "from", "to", "cycles", "cloop", "period", "pump",
+                                 "setting"},
+                     {}, false),
+               out);
+    else if (command == "preset")
+        preset(parse(arguments, {"waves", "vdd", "from", "level", "at"}, {}, false), out);
     else if (command == "supply")
         supply(parse(arguments, {"log", "measure", "name", "unit"}, {"vdd", "share"}, false), out);
     else

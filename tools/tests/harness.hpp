@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
+#include <functional>
 #include <map>
 #include <string>
 #include <utility>
@@ -56,6 +57,17 @@ private:
 void write_table(const std::string& path, const std::vector<std::string>& names,
                  const std::vector<Signal>& signals, double stop);
 void write_text(const std::string& path, const std::string& text);
+
+// Any wave as a function of time, with the times at which it bends. Tables
+// of columns are sampled every 10 ps and at every bend.
+struct Column {
+    std::string                   name;
+    std::function<double(double)> value;
+    std::vector<double>           breaks;
+};
+
+Column logic(const std::string& name, const Signal& signal);
+void   write_columns(const std::string& path, const std::vector<Column>& columns, double stop);
 
 // ---------------------------------------------------------------------------
 // Front end

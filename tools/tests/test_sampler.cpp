@@ -105,10 +105,13 @@ TEST_CASE(decide_known)
 TEST_CASE(decide_swapped)
 {
     const std::string path = write_decisions("decisions.txt");
-    const auto plain = run_decide(path, "q2_0,q2_1", "q6_0,q6_1", {"--expect", "01,10"});
+    const auto plain = run_decide(path, "q2_0,q2_1", "q6_0,q6_1",
+                                  {"--expect", "01,10", "--prefix", "harmonic", "--total", "harmonic_misread"});
     check(plain.status == 0, "decide failed: " + plain.err);
-    check_near(plain.figure("sampler_misread"), 2, 0, "sampler_misread without early");
-    check(plain.figures.count("case0_early") == 0, "early printed without --early");
+    check_near(plain.figure("harmonic_misread"), 2, 0, "harmonic_misread without early");
+    check_near(plain.figure("harmonic1_misread"), 1, 0, "harmonic1_misread without early");
+    check(plain.figures.count("harmonic0_early") == 0, "early printed without --early");
+    check(plain.figures.count("sampler_misread") == 0, "sampler_misread printed under --total");
 
     const auto swapped = run_decide(path, "q6_0,q6_1", "q2_0,q2_1", {"--expect", "01,10"});
     check_near(swapped.figure("case0_misread"), 8, 0, "case0_misread with q2 and q6 swapped");

@@ -47,52 +47,6 @@ int first_edge_after(double time)
     return static_cast<int>(std::floor((time - first_edge) / period)) + 1;
 }
 
-struct Column {
-    std::string                   name;
-    std::function<double(double)> value;
-    std::vector<double>           breaks;
-};
-
-void write_columns(const std::string& path, const std::vector<Column>& columns, double stop)
-{
-    std::vector<double> times;
-    for (double time = 0.0; time < stop; time += 10 * ps)
-        times.push_back(time);
-    for (const auto& column : columns)
-        for (double time : column.breaks)
-            times.push_back(time);
-    std::sort(times.begin(), times.end());
-
-    std::ofstream file(path);
-    file << " time";
-    for (const auto& column : columns)
-        file << "  " << column.name;
-    file << "\n";
-    double last = -1.0;
-    for (double time : times) {
-        if (time - last < 1e-16)
-            continue;
-        char text[40];
-        std::snprintf(text, sizeof text, " %.15e", time);
-        file << text;
-        for (const auto& column : columns) {
-            std::snprintf(text, sizeof text, "  %.15e", column.value(time));
-            file << text;
-        }
-        file << "\n";
-        last = time;
-    }
-    check(static_cast<bool>(file), "cannot write " + path);
-}
-
-Column logic(const std::string& name, const Signal& signal)
-{
-    std::vector<double> breaks;
-    for (const auto& point : signal.points())
-        breaks.push_back(point.first);
-    return {name, [signal](double time) { return signal.at(time); }, breaks};
-}
-
 std::string write_sweep(const std::string& file, const Sweep& sweep)
 {
     std::array<int, 4> flips {};
