@@ -4,6 +4,7 @@
 #include "blocks.hpp"
 
 #include "bands.hpp"
+#include "divider.hpp"
 #include "edges.hpp"
 #include "measures.hpp"
 #include "options.hpp"
@@ -18,6 +19,7 @@
 #include <array>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <fstream>
 #include <map>
 #include <sstream>
@@ -43,6 +45,8 @@ const char* const block_usage =
     "       kpmeas pulsed --waves FILE,... --levels F,... --vdd V --from S --to S\n"
     "                     --cycles N --cloop F --period S --pump FILE --setting N\n"
     "       kpmeas preset --waves FILE --vdd V --from S --level F --at S\n"
+    "       kpmeas divider --waves FILE --vdd V --period S --clock COLUMN --first S\n"
+    "                     --copies NAME,... --resets MARKS,...\n"
     "       kpmeas supply --log FILE --measure NAME --name FIGURE --unit UNIT\n"
     "                     [--vdd V] [--share N]\n";
 
@@ -113,6 +117,21 @@ const char* const block_help =
     "preset Column vctrl. preset_t95_ns is the time from --from to the first\n"
     "       rise of vctrl through --level of vdd, preset_v5ns_frac vctrl at\n"
     "       --at and preset_vend_frac vctrl at the end, both over vdd.\n"
+    "divider\n"
+    "       Dividers with outputs NAME0 to NAME2 (bit 0 to 2) on one clock.\n"
+    "       Each copy's --resets MARKS are its reset windows as assertion and\n"
+    "       release in periods after --first, separated by colons (0:3.2 for\n"
+    "       the power-up reset alone). States are read 0.1 of a period before\n"
+    "       every rising clock edge. divider_reset_errors counts nonzero\n"
+    "       states from half a period after an assertion to the release, and\n"
+    "       divider_count_errors every state that does not follow the one\n"
+    "       before by one from a period after a release to the next\n"
+    "       assertion, and a first state past 2. divider_extra_edges counts\n"
+    "       crossings beyond one for each changed bit between states, edges\n"
+    "       more than half a period after their clock edge, and edges in a\n"
+    "       reset window other than a fall in its first half period, or in the\n"
+    "       0.3 period after a release other than a rise of bit 0.\n"
+    "       divider_clk_q_ps is the slowest of the remaining edges.\n"
     "supply A .meas result of an ngspice log, which must appear once with a\n"
     "       number. It is a supply current, printed as FIGURE with its sign\n"
     "       turned, as ua (uA), uw or mw (times --vdd over --share, default 1),\n"
@@ -478,6 +497,66 @@ void preset(const Options& options, std::ostream& out)
 }
 
 // ---------------------------------------------------------------------------
+// Divider
+// ---------------------------------------------------------------------------
+
+std::vector<std::pair<double, double>> reset_windows(const std::string& marks, double first, double period)
+{
+    std::vector<double> times;
+    std::stringstream list(marks);
+    for (std::string mark; std::getline(list, mark, ':');) {
+        char* end = nullptr;
+        const double value = std::strtod(mark.c_str(), &end);
+        if (mark.empty() || *end != '\0' || !std::isfinite(value))
+            throw Usage("--resets takes marks in periods, not '" + marks + "'");
+        times.push_back(first + value * period);
+    }
+    if (times.empty() || times.size() % 2 != 0 || marks.back() == ':')
+        throw Usage("--resets takes pairs of assertion and release, not '" + marks + "'");
+    std::vector<std::pair<double, double>> windows;
+    for (std::size_t k = 0; k < times.size(); k += 2) {
+        if (!(times[k + 1] > times[k]) || (!windows.empty() && !(times[k] > windows.back().second)))
+            throw Usage("--resets marks must rise, not '" + marks + "'");
+        windows.emplace_back(times[k], times[k + 1]);
+    }
+    return windows;
+}
+
+void divider(const Options& options, std::ostream& out)
+{
+    const double vdd    = options.positive("vdd");
+    const double period = options.positive("period");
+    const double first  = options.number("first");
+    const auto copies   = column_list(options, "copies", 0, "one or more");
+    const auto marks    = column_list(options, "resets", copies.size(), "as many as --copies");
+
+    const Waves waves = read_waves(options.text("waves"));
+    const auto clock  = edges_of(waves, options.text("clock"), vdd / 2, Slope::rising);
+    DividerResult result;
+    for (std::size_t c = 0; c < copies.size(); ++c) {
+        DividerRun run;
+        run.resets = reset_windows(marks[c], first, period);
+        run.states.assign(clock.size(), 0);
+        for (std::size_t k = 0; k < 3; ++k) {
+            const auto& bit = waves.column(copies[c] + std::to_string(k));
+            run.bits[k].rises = crossings(waves.time(), bit, vdd / 2, Slope::rising);
+            run.bits[k].falls = crossings(waves.time(), bit, vdd / 2, Slope::falling);
+            for (std::size_t n = 0; n < clock.size(); ++n) {
+                const double when = clock[n] - 0.1 * period;
+                const double level = in_file(waves.path, [&] { return sample_at(waves.time(), bit, when); });
+                run.states[n] |= (level > vdd / 2 ? 1 : 0) << k;
+            }
+        }
+        in_file(waves.path, [&] { measure_divider(run, clock, period, waves.time().back(), result); return 0; });
+    }
+
+    figure(out, "divider_clk_q_ps", result.clock_to_output * 1e12, 2);
+    count(out, "divider_count_errors", result.count_errors);
+    count(out, "divider_reset_errors", result.reset_errors);
+    count(out, "divider_extra_edges", result.extra_edges);
+}
+
+// ---------------------------------------------------------------------------
 // Logged measures
 // ---------------------------------------------------------------------------
 
@@ -541,6 +620,8 @@ bool run_block(const std::vector<std::string>& arguments, std::ostream& out)
                out);
     else if (command == "preset")
         preset(parse(arguments, {"waves", "vdd", "from", "level", "at"}, {}, false), out);
+    else if (command == "divider")
+        divider(parse(arguments, {"waves", "vdd", "period", "clock", "first", "copies", "resets"}, {}, false), out);
     else if (command == "supply")
         supply(parse(arguments, {"log", "measure", "name", "unit"}, {"vdd", "share"}, false), out);
     else
