@@ -18,6 +18,7 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <fstream>
 #include <limits>
 #include <map>
 #include <set>
@@ -50,7 +51,7 @@ const char* const usage_head =
     "       kpmeas compare --waves FILE --ref COLUMN --fb COLUMN --vdd V --from S\n"
     "                     --model FILE\n"
     "       kpmeas interp --waves FILE --tap COLUMN --out COLUMN --vdd V --from S\n"
-    "                     --codes N --hold N [--last-hold N]\n";
+    "                     --codes N --hold N [--last-hold N] [--table FILE]\n";
 
 const char* const usage_body =
     "\n"
@@ -138,7 +139,9 @@ const char* const usage_body =
     "       measured to the next rising out edge, which must come before the\n"
     "       following tap edge. code_JJ_ps is that delay less code 0's.\n"
     "       inl_ps is the largest distance from the line through the first and\n"
-    "       last codes, and step_min_ps and step_max_ps the adjacent steps.\n";
+    "       last codes, step_min_ps and step_max_ps the adjacent steps and\n"
+    "       step_mean_ps the mean step from the first code to the last. --table\n"
+    "       writes code and delay_s, each code's delay with code 0's kept.\n";
 
 const char* const usage_tail =
     "\n"
@@ -566,7 +569,21 @@ void interp(const Options& options, std::ostream& out)
     figure(out, "inl_ps", result.inl * 1e12);
     figure(out, "step_min_ps", result.step_min * 1e12);
     figure(out, "step_max_ps", result.step_max * 1e12);
+    figure(out, "step_mean_ps", result.slope * 1e12);
     count(out, "codes", codes);
+
+    if (!options.has("table"))
+        return;
+    const std::string path = options.text("table");
+    std::ofstream table(path);
+    table << "code\tdelay_s\n";
+    for (std::size_t code = 0; code < codes; ++code) {
+        char row[48];
+        std::snprintf(row, sizeof row, "%zu\t%.6e\n", code, result.base + result.delays[code]);
+        table << row;
+    }
+    if (!table)
+        throw Fault(path + ": cannot write table");
 }
 
 }  // namespace
@@ -616,7 +633,7 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
         else if (command == "compare")
             compare(parse(arguments, {"waves", "ref", "fb", "vdd", "from", "model"}, {}, false), figures);
         else if (command == "interp")
-            interp(parse(arguments, {"waves", "tap", "out", "vdd", "from", "codes", "hold"}, {"last-hold"}, false),
+            interp(parse(arguments, {"waves", "tap", "out", "vdd", "from", "codes", "hold"}, {"last-hold", "table"}, false),
                    figures);
         else if (command == "edges")
             edges(parse(arguments, {"waves", "signal", "vdd"}, {}, true), figures);

@@ -50,6 +50,8 @@ InterpResult measure_interp(const std::vector<double>& tap, const std::vector<do
         result.inl = std::max(result.inl, std::abs(delays[code] - slope * static_cast<double>(code)));
     }
     result.delays = delays;
+    result.base   = first;
+    result.slope  = slope;
     return result;
 }
 

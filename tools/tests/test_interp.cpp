@@ -4,6 +4,7 @@
 #include "harness.hpp"
 
 #include <cstdio>
+#include <fstream>
 
 using namespace kptest;
 
@@ -76,6 +77,8 @@ void expect_sweep(const std::vector<double>& delays_ps, double inl, double step_
     check_near(result.figure("inl_ps"), inl, 1e-3, "inl_ps");
     check_near(result.figure("step_min_ps"), step_min, 1e-3, "step_min_ps");
     check_near(result.figure("step_max_ps"), step_max, 1e-3, "step_max_ps");
+    check_near(result.figure("step_mean_ps"), (delays_ps.back() - delays_ps.front()) / (delays_ps.size() - 1), 1e-3,
+               "step_mean_ps");
     check_near(result.figure("codes"), static_cast<double>(delays.size()), 0, "codes");
 }
 
@@ -122,6 +125,31 @@ TEST_CASE(interp_last_hold)
     check_near(result.figure("code_04_ps"), 10, 1e-3, "code_04_ps");
     check_near(result.figure("inl_ps"), 0, 1e-3, "inl_ps");
     expect_fault(run_interp(path, 5, "1", {"--last-hold", "4"}), 1, "too few tap edges after the start (7, need 8)");
+}
+
+// Delays of 2, 3.5 and 9 ps on the 40 ps base
+TEST_CASE(interp_table)
+{
+    const std::string path = write_sweep("sweep.txt", {2 * ps, 3.5 * ps, 9 * ps});
+    const std::string table = scratch("interp.tsv");
+    const Outcome result = run_interp(path, 3, "2", {"--table", table});
+    check(result.status == 0, "interp failed: " + result.err);
+    check_near(result.figure("step_mean_ps"), 3.5, 1e-3, "step_mean_ps");
+
+    std::ifstream file(table);
+    std::string line;
+    std::getline(file, line);
+    check(line == "code\tdelay_s", "table header: " + line);
+    const double expected[] = {42, 43.5, 49};
+    for (int code = 0; code < 3; ++code) {
+        int number = -1;
+        double delay = 0;
+        check(std::getline(file, line) && std::sscanf(line.c_str(), "%d %lf", &number, &delay) == 2,
+              "table row " + std::to_string(code) + ": " + line);
+        check(number == code, "table code: " + line);
+        check_near(delay / ps, expected[code], 1e-3, "table delay of code " + std::to_string(code));
+    }
+    check(!std::getline(file, line), "table has more rows than codes: " + line);
 }
 
 // ---------------------------------------------------------------------------
