@@ -8,6 +8,8 @@ source "$(dirname "${BASH_SOURCE[0]}")/pump_dc.sh"
 
 dir=$SIGNOFF_DIR
 vdd=$SIGNOFF_VDD
+kpmeas=$(pwd)/build/tools/kpmeas
+[ -x "$kpmeas" ] || { echo "pump.sh: $kpmeas is not built, run make tools" >&2; exit 1; }
 
 # ---------------------------------------------------------------------------
 # Run plan
@@ -72,10 +74,14 @@ Cw_vctrl vctrl 0 {2f*wire*cscale}
 
 .ic v(vctrl)={0.$level*vdd}
 .tran 1p $t_pulse_stop 0 1p
-.meas tran v_first find v(vctrl) at={$pulse_start+$judge_from*$period-5p}
-.meas tran v_last  find v(vctrl) at={$pulse_start+$judge_to*$period-5p}
-.meas tran v_start find v(vctrl) at=1p
 .meas tran supply  avg i(Vdd) from={$pulse_start+$judge_from*$period} to={$pulse_start+$judge_to*$period}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata pump_pulse_s${setting}_v$level.txt v(vctrl)
+quit
+.endc
 .end
 DECK
 done
@@ -98,10 +104,13 @@ Cload  vctrl  0 {170f*cscale}
 
 .ic v(vctrl)=0
 .tran 1p $t_preset_stop 0 5p
-.meas tran t_80 when v(vctrl)={0.8*vdd} rise=1
-.meas tran t_95 when v(vctrl)={0.95*vdd} rise=1
-.meas tran v_5ns find v(vctrl) at={$t_preset+5n}
-.meas tran v_end find v(vctrl) at=$t_preset_stop
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata pump_preset.txt v(vctrl)
+quit
+.endc
 .end
 DECK
 
@@ -110,122 +119,32 @@ DECK
 # ---------------------------------------------------------------------------
 
 cd "$dir"
-for deck in pump_dc pump_pulse_s{0,1,2,3}_v{30,50,70} pump_preset; do
-    simulate $deck
+simulate pump_dc
+for deck in pump_pulse_s{0,1,2,3}_v{30,50,70} pump_preset; do
+    simulate $deck $deck.txt
 done
 
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
 
-python3 - "$vdd" "$period" "$judge_from" "$judge_to" "$SIGNOFF_CSCALE" "$t_preset" <<'PY'
-import re
-import sys
+# steady currents and the model's table
+"$kpmeas" pump --up pump_up_s0.txt,pump_up_s1.txt,pump_up_s2.txt,pump_up_s3.txt \
+    --dn pump_dn_s0.txt,pump_dn_s1.txt,pump_dn_s2.txt,pump_dn_s3.txt \
+    --vdd "$vdd" --lock 0.3,0.7 --control 0.2,0.8 --table pump.tsv
 
-vdd, period = float(sys.argv[1]), float(sys.argv[2])
-judge_from, judge_to = int(sys.argv[3]), int(sys.argv[4])
-cscale, t_preset = float(sys.argv[5]), float(sys.argv[6])
-cloop = 140e-15 * cscale
-
-
-def fail(message):
-    sys.exit(f"pump.sh: {message}")
-
-
-def sweep(name):
-    with open(name) as f:
-        f.readline()
-        rows = [[float(x) for x in line.split()] for line in f if line.strip()]
-    if len(rows) < 81:
-        fail(f"{name} holds {len(rows)} points, 81 expected")
-    return rows
-
-
-def measures(log):
-    text = open(log).read()
-    found = {}
-    for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", text, re.M):
-        found[name.lower()] = float(value)
-    return text, found
-
-
-def need(found, log, *names):
-    for name in names:
-        if name not in found:
-            fail(f"measure {name} missing in {log}")
-    return [found[name] for name in names]
-
-
-# steady currents over the control window, and the model's table
-windows = {"lock": (0.3, 0.7), "control": (0.2, 0.8)}
-mid_current = {}
-table = []
-for setting in range(4):
-    up = sweep(f"pump_up_s{setting}.txt")
-    dn = sweep(f"pump_dn_s{setting}.txt")
-    rows = [(u[0], u[1], -d[1]) for u, d in zip(up, dn)]
-    if any(abs(u[0] - d[0]) > 1e-9 for u, d in zip(up, dn)):
-        fail(f"setting {setting}: up and dn sweeps are on different vctrl points")
-
-    def inside(window):
-        low, high = (fraction * vdd for fraction in windows[window])
-        chosen = [row for row in rows if low - 1e-6 <= row[0] <= high + 1e-6]
-        if len(chosen) < 2:
-            fail(f"setting {setting}: fewer than two points in the {window} window")
-        return chosen
-
-    middle = min(rows, key=lambda row: abs(row[0] - vdd / 2))
-    iup, idn = middle[1], middle[2]
-    if iup <= 0 or idn <= 0:
-        fail(f"setting {setting}: pump current has the wrong sign (up {iup:.3e}, dn {idn:.3e})")
-    control = inside("control")
-    flat_up = max(abs(row[1] / iup - 1) for row in control) * 100
-    flat_dn = max(abs(row[2] / idn - 1) for row in control) * 100
-    mid_current[setting] = 0.5 * (iup + idn)
-    print(f"iup_s{setting}_ua = {iup * 1e6:.3f}")
-    print(f"idn_s{setting}_ua = {idn * 1e6:.3f}")
-    print(f"iup_flat_s{setting}_pct = {flat_up:.2f}")
-    print(f"idn_flat_s{setting}_pct = {flat_dn:.2f}")
-    for window in windows:
-        worst = max(inside(window), key=lambda row: abs(row[1] - row[2]) / (row[1] + row[2]))
-        match = (worst[1] - worst[2]) / (0.5 * (worst[1] + worst[2])) * 100
-        print(f"match_{window}_s{setting}_pct = {abs(match):.2f}")
-        print(f"match_{window}_s{setting}_at_v = {worst[0]:.4f}")
-    table += [(setting, *row) for row in control]
-
-with open("pump.tsv", "w") as f:
-    f.write("setting\tvctrl_v\ti_up_a\ti_dn_a\n")
-    for setting, vctrl, iup, idn in table:
-        f.write(f"{setting}\t{vctrl:.5f}\t{iup:.6e}\t{idn:.6e}\n")
-
-# drift with up and dn pulsing together
-cycles = judge_to - judge_from
-for setting in range(4):
-    offsets = {}
-    for level in (30, 50, 70):
-        log = f"pump_pulse_s{setting}_v{level}.log"
-        _, found = measures(log)
-        v_start, v_first, v_last, supply = need(found, log, "v_start", "v_first", "v_last", "supply")
-        if abs(v_start - level / 100 * vdd) > 0.02 * vdd:
-            fail(f"{log}: vctrl started at {v_start:.4f} V, not {level} % of vdd")
-        drift = (v_last - v_first) / cycles
-        offsets[level] = drift * cloop / mid_current[setting]
-        if level == 50:
-            print(f"drift_s{setting}_mv = {drift * 1e3:.4f}")
-            print(f"offset_current_s{setting}_ua = {drift * cloop / period * 1e6:.4f}")
-            print(f"offset_s{setting}_ps = {offsets[level] * 1e12:.3f}")
-            print(f"supply_s{setting}_ua = {-supply * 1e6:.2f}")
-    worst = max(offsets.values(), key=abs)
-    print(f"offset_worst_s{setting}_ps = {worst * 1e12:.3f}")
+# drift with up and dn pulsing together, against Icp at vdd/2
+judge_start=$(awk -v s=$pulse_start -v t=$period -v n=$judge_from 'BEGIN { printf "%.6e", s + n * t - 5e-12 }')
+judge_stop=$(awk -v s=$pulse_start -v t=$period -v n=$judge_to 'BEGIN { printf "%.6e", s + n * t - 5e-12 }')
+cloop=$(awk -v c=$SIGNOFF_CSCALE 'BEGIN { printf "%.4e", 140e-15 * c }')
+for setting in 0 1 2 3; do
+    "$kpmeas" pulsed --waves pump_pulse_s${setting}_v30.txt,pump_pulse_s${setting}_v50.txt,pump_pulse_s${setting}_v70.txt \
+        --levels 0.3,0.5,0.7 --vdd "$vdd" --from "$judge_start" --to "$judge_stop" \
+        --cycles $((judge_to - judge_from)) --cloop "$cloop" --period $period --pump pump.tsv --setting $setting
+    "$kpmeas" supply --log pump_pulse_s${setting}_v50.log --measure supply --name supply_s${setting}_ua --unit ua
+done
 
 # preset
-log = "pump_preset.log"
-_, found = measures(log)
-v_5ns, v_end = need(found, log, "v_5ns", "v_end")
-if "t_95" not in found:
-    fail("preset never took vctrl to 0.95 vdd")
-print(f"preset_t95_ns = {(found['t_95'] - t_preset) * 1e9:.3f}")
-print(f"preset_v5ns_frac = {v_5ns / vdd:.4f}")
-print(f"preset_vend_frac = {v_end / vdd:.4f}")
-PY
+"$kpmeas" preset --waves pump_preset.txt --vdd "$vdd" --from $t_preset --level 0.95 \
+    --at "$(awk -v p=$t_preset 'BEGIN { printf "%.6e", p + 5e-9 }')"
 echo "source: schematic, corner $SIGNOFF_CORNER"

@@ -18,6 +18,9 @@ dir=$SIGNOFF_DIR
 # Every sampler input is a line stage output in the DLL, so every source has
 # a starved stage's 60 ps edge rather than the input clock's sharp one.
 
+kpmeas=$(pwd)/build/tools/kpmeas
+[ -x "$kpmeas" ] || { echo "sampler.sh: $kpmeas is not built, run make tools" >&2; exit 1; }
+
 edge=60e-12
 t_first=100e-12
 cycles=8
@@ -190,79 +193,23 @@ done
 # ---------------------------------------------------------------------------
 
 [ -z "$standin" ] || echo "tap_buffer = stand-in"
-python3 - "$SIGNOFF_VDD" "$cycles" "$sweep_from" "$sweep_cycles" "$period" <<'PY'
-import sys
 
-vdd = float(sys.argv[1])
-cycles, sweep_from, sweep_cycles = (int(x) for x in sys.argv[2:5])
-period = float(sys.argv[5])
-half = vdd / 2
+# decisions, read before every sampling edge after the first two
+"$kpmeas" decide --waves sampler_decisions.txt --vdd "$SIGNOFF_VDD" --clocks in_p0,in_p1,in_p2,in_p3 \
+    --q2 q2_0,q2_1,q2_2,q2_3 --q6 q6_0,q6_1,q6_2,q6_3 --early early0,early1,early2,early3 \
+    --expect 011,100,010,101
 
+# q2 and q6 alone at 4.0 GHz, spans T/2 and 3T/2
+"$kpmeas" decide --waves sampler_decisions.txt --vdd "$SIGNOFF_VDD" --clocks in_p0,in_p1 \
+    --q2 q2_0,q2_1 --q6 q6_0,q6_1 --expect 01,10 --prefix harmonic --total harmonic_misread
 
-def load(name):
-    with open(name) as f:
-        names = f.readline().split()
-        rows = [[float(x) for x in line.split()] for line in f if line.strip()]
-    return {name: [row[i] for row in rows] for i, name in enumerate(names)}
-
-
-def rises(time, values):
-    out = []
-    for i in range(1, len(values)):
-        if values[i - 1] < half <= values[i]:
-            a, b = values[i - 1] - half, values[i] - half
-            out.append(time[i - 1] + a / (a - b) * (time[i] - time[i - 1]))
-    return out
-
-
-def level(time, values, t):
-    for i in range(1, len(time)):
-        if time[i] >= t:
-            return 1 if values[i] > half else 0
-    sys.exit("sampler.sh: sample time past the end of the run")
-
-
-# decisions, read just before every sampling edge after the first two
-runs = load("sampler_decisions.txt")
-time = runs["time"]
-expected = {0: (0, 1, 1), 1: (1, 0, 0), 2: (0, 1, 0), 3: (1, 0, 1)}
-misread = 0
-for k, want in expected.items():
-    edges = rises(time, runs[f"v(in_p{k})"])
-    readings = set()
-    for edge in edges[2:]:
-        readings.add(tuple(level(time, runs[f"v({net})"], edge - 5e-12)
-                           for net in (f"q2_{k}", f"q6_{k}", f"early{k}")))
-    if not readings:
-        sys.exit(f"sampler.sh: case {k} has no sampling edges")
-    misread += sum(1 for reading in readings if reading != want)
-    reading = sorted(readings)[0]
-    print(f"case{k}_q2 = {reading[0]}")
-    print(f"case{k}_q6 = {reading[1]}")
-    print(f"case{k}_early = {reading[2]}")
-print(f"sampler_misread = {misread}")
-
-# Margins: the largest shift that still reads right. Edge n sees the setup
-# copy's falling tap 2 shifted by from + n - 1 ps (from at edge 0) and the
-# hold copy's rising tap 2 shifted by from + n ps.
-sweep = load("sampler_sweep.txt")
-time = sweep["time"]
-edges = rises(time, sweep["v(in_p_setup)"])
-if len(edges) < sweep_cycles:
-    sys.exit("sampler.sh: sweep run has too few sampling edges")
-for side in ("setup", "hold"):
-    margin = None
-    for n in range(sweep_cycles):
-        shift = sweep_from + (max(n - 1, 0) if side == "setup" else n)
-        t = edges[n + 1] - 5e-12 if n + 1 < len(edges) else edges[n] + period - 5e-12
-        reading = (level(time, sweep[f"v(q2_{side})"], t), level(time, sweep[f"v(q6_{side})"], t))
-        if reading != (0, 1):
-            break
-        margin = shift
-    else:
-        sys.exit(f"sampler.sh: the {side} sweep never failed")
-    if margin is None:
-        sys.exit(f"sampler.sh: the {side} sweep failed at its first step")
-    print(f"sampler_{side}_margin_ps = {margin}")
-PY
+# Margins. Edge n sees the setup copy's falling tap 2 shifted by from + n - 1
+# ps (from at edge 0) and the hold copy's rising tap 2 shifted by from + n.
+for side in setup hold; do
+    delay=1
+    [ $side = hold ] && delay=0
+    "$kpmeas" margin --waves sampler_sweep.txt --vdd "$SIGNOFF_VDD" --clock in_p_setup --q2 q2_$side \
+        --q6 q6_$side --expect 01 --first $sweep_from --delay $delay --cycles $sweep_cycles \
+        --period $period --side $side
+done
 echo "source: schematic, corner $SIGNOFF_CORNER"
