@@ -15,6 +15,9 @@ dir=$SIGNOFF_DIR
 # and divider d at count 6 in a low phase, where bits 1 and 2 must be
 # cleared by reset alone. Each is then released in the other phase.
 
+kpmeas=$(pwd)/build/tools/kpmeas
+[ -x "$kpmeas" ] || { echo "div8.sh: $kpmeas is not built, run make tools" >&2; exit 1; }
+
 period=250e-12
 cycles=26
 edge=20e-12
@@ -86,99 +89,17 @@ DECK
 
 cd "$dir"
 simulate div8 div8_waves.txt
-supply=$(awk '/^supply *=/ { print $3 }' div8.log)
-[ -n "$supply" ] || { echo "div8.sh: supply measure missing" >&2; exit 1; }
 
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
 
-python3 - "$SIGNOFF_VDD" "$period" "$t_first" "${windows[a]}" "${windows[b]}" "${windows[c]}" "${windows[d]}" <<'PY'
-import sys
-
-vdd, period, t_first = (float(x) for x in sys.argv[1:4])
-windows = {}
-for copy, text in zip("abcd", sys.argv[4:8]):
-    marks = [t_first + float(x) * period for x in text.split()]
-    windows[copy] = list(zip(marks[0::2], marks[1::2]))
-with open("div8_waves.txt") as f:
-    names = f.readline().split()
-    rows = [[float(x) for x in line.split()] for line in f if line.strip()]
-column = {name: [row[i] for row in rows] for i, name in enumerate(names)}
-time = column["time"]
-half = vdd / 2
-
-
-def crossings(values):
-    out = []
-    for i in range(1, len(values)):
-        a, b = values[i - 1] - half, values[i] - half
-        if (a < 0) != (b < 0):
-            out.append((time[i - 1] + a / (a - b) * (time[i] - time[i - 1]), 1 if b > a else -1))
-    return out
-
-
-def level(values, t):
-    for i in range(1, len(time)):
-        if time[i] >= t:
-            return 1 if values[i] > half else 0
-    sys.exit("div8.sh: sample time past the end of the run")
-
-
-clock_rises = [t for t, sense in crossings(column["v(clk)"]) if sense > 0]
-if len(clock_rises) < 20:
-    sys.exit("div8.sh: clock edges missing")
-
-worst = 0.0
-count_errors = reset_errors = extra_edges = 0
-for copy, resets in windows.items():
-    bits = [column[f"v({copy}{k})"] for k in range(3)]
-    states = [(rise, sum(level(bits[k], rise - 0.1 * period) << k for k in range(3))) for rise in clock_rises]
-
-    # held at 0 from half a period after each assertion to its release
-    for start, end in resets:
-        reset_errors += sum(1 for rise, s in states if start + 0.5 * period < rise < end and s != 0)
-
-    # counts by one from each release to the next assertion
-    for index, (start, end) in enumerate(resets):
-        stop = resets[index + 1][0] if index + 1 < len(resets) else time[-1]
-        run = [s for rise, s in states if end + period < rise < stop]
-        count_errors += sum(1 for a, b in zip(run, run[1:]) if b != (a + 1) % 8)
-        count_errors += 0 if run and run[0] in (0, 1, 2) else 1
-
-        # one crossing for each change of a bit between samples, no more
-        samples = [(rise, s) for rise, s in states if end + period < rise < stop]
-        for (t0, s0), (t1, s1) in zip(samples, samples[1:]):
-            for k in range(3):
-                seen = sum(1 for t, sense in crossings(bits[k]) if t0 - 0.1 * period < t < t1 - 0.1 * period)
-                extra_edges += abs(seen - (((s0 ^ s1) >> k) & 1))
-
-    # Every output edge follows a rising clock edge, except the falls at an
-    # assertion and a rise of q0 at a release in the high phase, whose slave
-    # is transparent then.
-    for k in range(3):
-        for t, sense in crossings(bits[k]):
-            inside = [(start, end) for start, end in resets if start <= t < end]
-            if inside:
-                start, end = inside[0]
-                if t > start + 0.5 * period or sense > 0:
-                    extra_edges += 1
-                continue
-            if any(end <= t < end + 0.3 * period for start, end in resets):
-                if k != 0 or sense < 0:
-                    extra_edges += 1
-                continue
-            earlier = [rise for rise in clock_rises if rise <= t]
-            delay = t - earlier[-1] if earlier else period
-            if delay > period / 2:
-                extra_edges += 1
-                continue
-            worst = max(worst, delay)
-
-print(f"divider_clk_q_ps = {worst * 1e12:.2f}")
-print(f"divider_count_errors = {count_errors}")
-print(f"divider_reset_errors = {reset_errors}")
-print(f"divider_extra_edges = {extra_edges}")
-PY
-awk -v i="$supply" -v v="$SIGNOFF_VDD" 'BEGIN { printf "divider_power_uw = %.2f\n", -i * v / 4 * 1e6 }'
+resets=""
+for copy in a b c d; do
+    marks=${windows[$copy]}
+    resets+="${resets:+,}${marks// /:}"
+done
+"$kpmeas" divider --waves div8_waves.txt --vdd "$SIGNOFF_VDD" --period $period --clock clk --first $t_first \
+    --copies a,b,c,d --resets "$resets"
+"$kpmeas" supply --log div8.log --measure supply --name divider_power_uw --unit uw --vdd "$SIGNOFF_VDD" --share 4
 echo "source: schematic, corner $SIGNOFF_CORNER"
