@@ -7,6 +7,8 @@ source "$(dirname "${BASH_SOURCE[0]}")/simulate.sh"
 
 root=$(pwd)
 dir=$SIGNOFF_DIR
+kpmeas=$root/build/tools/kpmeas
+[ -x "$kpmeas" ] || { echo "lane.sh: $kpmeas is not built, run make tools" >&2; exit 1; }
 
 # ---------------------------------------------------------------------------
 # Run plan
@@ -84,12 +86,6 @@ done)
 
 .tran 1p $t_stop uic
 .meas tran supply avg i(Vdd) from=$t_judge to=$(at $((cycles - 1)))
-$(for k in 0 1 2 3; do
-    for n in $(seq 1 $((judged + 1))); do
-        echo ".meas tran rise${k}_$n when v(out$k)={vdd/2} rise=$n td=$t_judge"
-        echo ".meas tran fall${k}_$n when v(out$k)={vdd/2} fall=$n td=$t_judge"
-    done
-done)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -146,10 +142,13 @@ Cs s 0 {1.5f*cscale}
 Csbar sbar 0 {1.5f*cscale}
 
 .tran 1p $t_sweep_stop uic
-$(for step in $(seq 0 $((sweep_steps - 1))); do
-    n=$((sweep_lead + step * sweep_hold + sweep_hold - 1))
-    echo ".meas tran edge_$step trig v(tap0) val={vdd/2} rise=$((n + 1)) targ v(s) val={vdd/2} rise=1 td=$(at $n)"
-done)
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata sweep.txt v(tap0) v(s)
+quit
+.endc
 .end
 DECK
 
@@ -184,93 +183,30 @@ DECK
 # ---------------------------------------------------------------------------
 
 cd "$dir"
-for deck in lane sweep tapcap; do
-    simulate $deck
-done
-[ -s lane_waves.txt ] || { echo "lane.sh: no waveform written" >&2; exit 1; }
+simulate lane lane_waves.txt
+simulate sweep sweep.txt
+simulate tapcap
 
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
 
-python3 - "$SIGNOFF_VDD" "$period" "$judged" "$sweep_steps" "$sweep_first" <<'PY'
-import re
-import sys
+# lane phases over the whole cycles of the judged window
+"$kpmeas" lane --waves lane_waves.txt --out out0,out1,out2,out3 --period $period --vdd "$SIGNOFF_VDD" \
+    --from "$t_judge"
+"$kpmeas" supply --log lane.log --measure supply --name lane_power_mw --unit mw --vdd "$SIGNOFF_VDD"
 
-vdd, period = float(sys.argv[1]), float(sys.argv[2])
-judged, steps, first = int(sys.argv[3]), int(sys.argv[4]), int(sys.argv[5])
-
-
-def measures(log):
-    found = {}
-    with open(log) as f:
-        for line in f:
-            match = re.match(r"^(\w+)\s*=\s*([-+0-9.eE]+)", line)
-            if match:
-                found[match.group(1)] = float(match.group(2))
-    return found
-
-
-def need(found, name, log):
-    if name not in found:
-        sys.exit(f"lane.sh: measure {name} missing in {log}")
-    return found[name]
-
-
-# lane phases
-lane = measures("lane.log")
-rises = [[need(lane, f"rise{k}_{n}", "lane.log") for n in range(1, judged + 2)] for k in range(4)]
-falls = [[need(lane, f"fall{k}_{n}", "lane.log") for n in range(1, judged + 2)] for k in range(4)]
-for k in range(4):
-    steps_seen = [b - a for a, b in zip(rises[k], rises[k][1:])]
-    if max(abs(s - period) for s in steps_seen) > 0.05 * period:
-        sys.exit(f"lane.sh: out{k} does not run at the input period")
-
-for k in range(4):
-    later = (k + 1) % 4
-    gaps = []
-    for t in rises[k][:judged]:
-        after = [r for r in rises[later] if r > t]
-        if not after:
-            sys.exit(f"lane.sh: no out{later} rise after out{k}")
-        gaps.append(after[0] - t)
-    print(f"spacing{k}{later}_ps = {sum(gaps) / len(gaps) * 1e12:.2f}")
-
-for k in range(4):
-    highs = []
-    for t in rises[k][:judged]:
-        after = [f for f in falls[k] if f > t]
-        if not after:
-            sys.exit(f"lane.sh: no out{k} fall after its rise")
-        highs.append(after[0] - t)
-    print(f"duty{k}_pct = {sum(highs) / len(highs) / period * 100:.2f}")
-
-supply = need(lane, "supply", "lane.log")
-print(f"lane_power_mw = {-supply * vdd * 1e3:.3f}")
-
-# interpolator sweep, edges relative to the first code
-sweep = measures("sweep.log")
-edges = [need(sweep, f"edge_{step}", "sweep.log") for step in range(steps)]
-
-# Interpolator table for the model. Every code is timed from tap 0, so the
-# last row (code 16, tap 1 through selector A) sits one tap spacing on.
-with open("interp.tsv", "w") as table:
-    table.write("code\tdelay_s\n")
-    for step, t in enumerate(edges):
-        table.write(f"{first + step}\t{t:.6e}\n")
-for step, t in enumerate(edges):
-    print(f"sweep_p{first + step:02d}_ps = {(t - edges[0]) * 1e12:.2f}")
-gain = (edges[-1] - edges[0]) / (steps - 1)
-inl = max(abs(t - edges[0] - gain * step) for step, t in enumerate(edges))
-print(f"sweep_min_step_ps = {min(b - a for a, b in zip(edges, edges[1:])) * 1e12:.3f}")
-print(f"sweep_step_ps = {gain * 1e12:.3f}")
-print(f"sweep_inl_ps = {inl * 1e12:.3f}")
+# Interpolator sweep, edges relative to the first code. The table for the
+# model times every code from tap 0, so its last row (code 16, tap 1
+# through selector A) sits one tap spacing on.
+"$kpmeas" interp --waves sweep.txt --tap tap0 --out s --vdd "$SIGNOFF_VDD" \
+    --from "$(at $((sweep_lead - 1)).5)" --codes $sweep_steps --hold $sweep_hold --table interp.tsv |
+    sed -e 's/^code_/sweep_p/' -e 's/^step_min_ps/sweep_min_step_ps/' -e 's/^step_mean_ps/sweep_step_ps/' \
+        -e 's/^\(inl_ps\|step_max_ps\|codes\) /sweep_\1 /'
 
 # selector tap input
-tapcap = measures("tapcap.log")
-for case in ("on", "idle"):
-    charge = need(tapcap, f"q_{case}", "tapcap.log")
-    print(f"tap_cap_{case}_ff = {-charge / vdd * 1e15:.3f}")
-PY
+for case in on idle; do
+    "$kpmeas" supply --log tapcap.log --measure q_$case --name tap_cap_${case}_ff --unit ff --vdd "$SIGNOFF_VDD"
+done
 echo "interpolator table: $dir/interp.tsv"
 echo "source: schematic, corner $SIGNOFF_CORNER"
