@@ -10,18 +10,26 @@ dir=$SIGNOFF_DIR
 # ---------------------------------------------------------------------------
 # Run plan
 # ---------------------------------------------------------------------------
-# 400 MHz clock. The sweep deck ramps vctrl by 1 mV a clock from 12 mV
-# below each threshold to 12 mV above it, in the order 0.2, 0.3, 0.7 and
-# 0.8 of vdd, with one clock to settle after each jump. The first ramp
-# starts after the first clock edge, which sets the latches from their
-# power-up state. The kick deck leaves five 140 fF nodes floating, near each
+# 400 MHz clock. The sweep deck ramps vctrl by 2 mV a clock from 8 mV
+# below each threshold to 8 mV above it, in the order 0.2, 0.3, 0.7 and 0.8
+# of vdd, with one clock to settle after each jump. The first ramp starts
+# after the first clock edge, which sets the latches from their power-up
+# state. The kick deck leaves five 140 fF nodes floating, near each
 # threshold on its inner side and in the middle of the window.
+#
+# A 1 mV ramp over 24 mV found every trip point 0.3 mV below its threshold
+# at tt, so a 2 mV step over 16 mV keeps the trip points to 1 mV at about
+# a third of the sweep's CPU (140 s at tt for the 1 mV ramp, 46 thousand
+# points for this one).
+
+kpmeas=$(pwd)/build/tools/kpmeas
+[ -x "$kpmeas" ] || { echo "window.sh: $kpmeas is not built, run make tools" >&2; exit 1; }
 
 period=2.5e-9
 edge=20e-12
 t_first=0.5e-9
-step=1e-3
-span=24
+step=2e-3
+span=8
 thresholds="0.2 0.3 0.7 0.8"
 t_ramp=$(awk -v t=$period -v n=$span 'BEGIN { printf "%.6e", n * t }')
 t_start=$(awk -v f=$t_first -v t=$period 'BEGIN { printf "%.6e", f + 0.75 * t }')
@@ -68,6 +76,9 @@ Chigh high 0 {1.5f*cscale}
 .control
 set wr_singlescale
 set wr_vecnames
+* At a few clock edges ngspice takes runs of steps under 1e-18 s, which ten
+* digits print as one time, so the sweep is written with fifteen.
+set numdgt=15
 run
 wrdata window_sweep.txt v(clk) v(vctrl) v(low) v(lock_low) v(lock_high) v(high)
 quit
@@ -115,97 +126,19 @@ cd "$dir"
 for deck in window_sweep window_kick; do
     simulate $deck $deck.txt
 done
-supply=$(awk '/^supply *=/ { print $3 }' window_kick.log)
-[ -n "$supply" ] || { echo "window.sh: supply measure missing" >&2; exit 1; }
 
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
 
-python3 - "$SIGNOFF_VDD" "$period" "$step" "$t_start" "$t_segment" <<'PY'
-import sys
-
-vdd, period, step, t_start, t_segment = (float(x) for x in sys.argv[1:6])
-half = vdd / 2
-
-
-def fail(message):
-    sys.exit(f"window.sh: {message}")
-
-
-def load(name):
-    with open(name) as f:
-        names = f.readline().split()
-        rows = [[float(x) for x in line.split()] for line in f if line.strip()]
-    if not rows or any(len(row) != len(names) for row in rows):
-        fail(f"{name} is empty or has a short row")
-    return {name: [row[i] for row in rows] for i, name in enumerate(names)}
-
-
-def crossings(time, values, level):
-    out = []
-    for i in range(1, len(values)):
-        a, b = values[i - 1] - level, values[i] - level
-        if (a < 0) != (b < 0):
-            out.append((time[i - 1] + a / (a - b) * (time[i] - time[i - 1]), 1 if b > a else -1))
-    return out
-
-
-def at(time, values, t):
-    for i in range(1, len(time)):
-        if time[i] >= t:
-            return values[i - 1] + (values[i] - values[i - 1]) * (t - time[i - 1]) / (time[i] - time[i - 1])
-    fail("sample time past the end of the run")
-
-
-# trip points
-# vctrl at the clock edge that flips each output, less half a ramp step,
-# because the output moves on the first edge past its threshold. A trip
-# point is therefore known to half a step either way.
-sweep = load("window_sweep.txt")
-time = sweep["time"]
-rises = [t for t, sense in crossings(time, sweep["v(clk)"], half) if sense > 0]
-comparators = (("low", 0.2, -1), ("lock_low", 0.3, -1), ("lock_high", 0.7, 1), ("high", 0.8, 1))
-results = {}
-for segment, (name, fraction, sense_wanted) in enumerate(comparators):
-    begin = t_start + segment * t_segment
-    end = begin + t_segment
-    flips = [(t, sense) for t, sense in crossings(time, sweep[f"v({name})"], half)
-             if begin < t < end and t > rises[1]]
-    if len(flips) != 1:
-        fail(f"{name} flipped {len(flips)} times in its ramp, expected once")
-    if flips[0][1] != sense_wanted:
-        fail(f"{name} flipped the wrong way in its ramp")
-    flip = flips[0][0]
-    edge = max(t for t in rises if t < flip)
-    trip = at(time, sweep["v(vctrl)"], edge) - step / 2
-    results[name] = (trip, (trip - fraction * vdd) * 1e3, (flip - edge) * 1e12)
-
-# kick
-# largest excursion of a floating node within a clock period after each
-# edge, and its net step over the period
-kick = load("window_kick.txt")
-time = kick["time"]
-rises = [t for t, sense in crossings(time, kick["v(clk)"], half) if sense > 0]
-if len(rises) < 4:
-    fail("kick run has too few clock edges")
-peak = net = 0.0
-for node in (f"v(vctrl{k})" for k in range(5)):
-    for edge in rises[1:-1]:
-        start = at(time, kick[node], edge - 0.05 * period)
-        end = at(time, kick[node], edge + 0.9 * period)
-        inside = [v for t, v in zip(time, kick[node]) if edge - 0.05 * period <= t <= edge + 0.9 * period]
-        peak = max(peak, max(abs(v - start) for v in inside))
-        net = max(net, abs(end - start))
-
-for name, (trip, error, decision) in results.items():
-    print(f"{name}_trip_v = {trip:.5f}")
-    print(f"{name}_trip_error_mv = {error:.2f}")
-    print(f"{name}_decision_ps = {decision:.1f}")
-print(f"window_trip_step_mv = {step * 1e3:.2f}")
-print(f"window_decision_ps = {max(value[2] for value in results.values()):.1f}")
-print(f"window_kick_mv = {peak * 1e3:.4f}")
-print(f"window_kick_net_mv = {net * 1e3:.4f}")
-PY
-awk -v i="$supply" -v v="$SIGNOFF_VDD" 'BEGIN { printf "window_power_uw = %.2f\n", -i * v / 5 * 1e6 }'
+"$kpmeas" window --waves window_sweep.txt --vdd "$SIGNOFF_VDD" --start "$t_start" --segment "$t_segment" \
+    --thresholds "${thresholds// /,}"
+"$kpmeas" kick --waves window_kick.txt --clock clk --nodes vctrl0,vctrl1,vctrl2,vctrl3,vctrl4 \
+    --vdd "$SIGNOFF_VDD" --period "$period"
+"$kpmeas" supply --log window_kick.log --measure supply --name window_power_uw --unit uw \
+    --vdd "$SIGNOFF_VDD" --share 5
+for deck in window_sweep window_kick; do
+    echo "${deck}_cpu_s = $(cat $deck.cpu)"
+    echo "${deck}_points = $(($(wc -l < $deck.txt) - 1))"
+done
 echo "source: schematic, corner $SIGNOFF_CORNER"
