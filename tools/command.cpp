@@ -40,7 +40,7 @@ const char* const usage_head =
     "       kpmeas lag    --waves FILE --in COLUMN --out COLUMN --vctrl COLUMN\n"
     "                     --vdd V --from S --to S --held-vctrl V --held-span PS\n"
     "       kpmeas hold   --table FILE --span PS [--error PS] (--band N | --mid V)\n"
-    "       kpmeas drift  --cold FILE --hot FILE --span PS [--gap V]"
+    "       kpmeas drift  --cold FILE --hot FILE --span PS [--gap V]\n"
     "       kpmeas taps   --waves FILE --taps COLUMN,...,COLUMN --period S --vdd V\n"
     "                     --from S\n"
     "       kpmeas bands  --table FILE --lock-low V --lock-high V\n"
