@@ -4,4 +4,4 @@ The first run of the window bench with its 2 mV ramp at typical failed in kpmeas
 
 Cause: at these edges ngspice took runs of steps under 1e-18 s. With `numdgt=10` from the run's .spiceinit, wrdata prints times to 1e-18 s at 23 ns, so several time points were written with the same time. kpmeas rightly refuses a time that does not increase.
 
-Fix: the sweep deck sets `numdgt=15` in its control section before it writes the waveform, so every time point keeps its own time. With the repeated rows of the failed run dropped, the trip points were 0.3 mV below those of the 1 mV sweep, inside the 1 mV resolution of the 2 mV step.
+Fix: the sweep deck sets `numdgt=15` in its control section before it writes the waveform, so every time point keeps its own time. The rerun at typical wrote 46,746 time points with none repeated, and its trip points were 0.3 mV below those of the 1 mV sweep, inside the 1 mV resolution of the 2 mV step. The runs at ss and ff with the fix gave the same 0.3 mV difference.
