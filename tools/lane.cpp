@@ -8,6 +8,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <string>
 
 namespace kpmeas {
@@ -70,6 +71,15 @@ LaneResult measure_lane(const std::array<LaneEdges, 4>& outputs, double period, 
 
     // figures
     const double cycles = static_cast<double>(result.cycles);
+    for (std::size_t k = 0; k < 4; ++k) {
+        const double mean_period = period_sum[k] / cycles;
+        if (std::abs(mean_period - period) > 0.05 * period) {
+            char text[96];
+            std::snprintf(text, sizeof text, "out%zu runs at a period of %.3f ps, not within 5 %% of %.3f ps", k,
+                          mean_period * 1e12, period * 1e12);
+            throw Fault(text);
+        }
+    }
     for (std::size_t k = 0; k < 4; ++k) {
         result.spacing[k]    = spacing_sum[k] / cycles;
         result.duty[k]       = high_sum[k] / period_sum[k];

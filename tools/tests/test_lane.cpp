@@ -27,7 +27,7 @@ struct Lane {
 
 // Cycles in the swapped set exchange the rises of out1 and out2. The first
 // skipped cycles are swapped too and lie before --from.
-Outcome run_lane(const Lane& lane, const std::string& file)
+Outcome run_lane(const Lane& lane, const std::string& file, double called_period = period)
 {
     check_near((lane.spacing[0] + lane.spacing[1] + lane.spacing[2] + lane.spacing[3]) / ps, period / ps,
                1e-9, "sum of the synthetic spacings");
@@ -53,7 +53,7 @@ Outcome run_lane(const Lane& lane, const std::string& file)
                 first_edge + (total + 1) * period);
 
     char period_text[32], from_text[32];
-    std::snprintf(period_text, sizeof period_text, "%.6e", period);
+    std::snprintf(period_text, sizeof period_text, "%.6e", called_period);
     std::snprintf(from_text, sizeof from_text, "%.6e", first_edge + lane.skipped * period - 20 * ps);
     return run_kpmeas({"lane", "--waves", path, "--out", "out0,out1,out2,out3", "--period", period_text,
                    "--vdd", "0.7", "--from", from_text});
@@ -140,4 +140,14 @@ TEST_CASE(fault_lane_cycles)
 
     lane.cycles = 2;
     expect_fault(run_lane(lane, "one.txt"), 1, "too few whole lane cycles after the start (1, need 2)");
+}
+
+// The outputs run at 312.5 ps, 6 % from the period of the call.
+TEST_CASE(fault_lane_period)
+{
+    const Lane lane;
+    const auto near = run_lane(lane, "near.txt", 1.04 * period);
+    check(near.status == 0, "4 % off the period must pass: " + near.err);
+    expect_fault(run_lane(lane, "far.txt", 1.06 * period), 1,
+                 "out0 runs at a period of 312.500 ps, not within 5 % of 331.250 ps");
 }
