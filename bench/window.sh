@@ -15,7 +15,9 @@ dir=$SIGNOFF_DIR
 # of vdd, with one clock to settle after each jump. The first ramp starts
 # after the first clock edge, which sets the latches from their power-up
 # state. The kick deck leaves five 140 fF nodes floating, near each
-# threshold on its inner side and in the middle of the window.
+# threshold on its inner side and in the middle of the window, for four
+# clocks. Its supply is averaged from the second clock edge, after the
+# first has set the latches from power-up.
 #
 # A 1 mV ramp over 24 mV found every trip point 0.3 mV below its threshold
 # at tt, so a 2 mV step over 16 mV keeps the trip points to 1 mV at about
@@ -45,7 +47,7 @@ ramp=$(awk -v a=$t_start -v s=$t_segment -v r=$t_ramp -v t=$period -v h=$((span 
             printf " %.6e {%s*vdd-%g} %.6e {%s*vdd+%g}", start, level[i], h * d, start + r, level[i], h * d
         }
     }')
-kick_cycles=6
+kick_cycles=4
 t_kick_stop=$(awk -v f=$t_first -v t=$period -v n=$kick_cycles 'BEGIN { printf "%.6e", f + n * t }')
 
 # ---------------------------------------------------------------------------
@@ -107,7 +109,7 @@ done)
 + v(vctrl3)={0.7*vdd-5m} v(vctrl4)={0.8*vdd-5m}
 
 .tran 1p $t_kick_stop 0 2p
-.meas tran supply avg i(Vdd) from=$t_first to=$t_kick_stop
+.meas tran supply avg i(Vdd) from={$t_first+$period} to=$t_kick_stop
 .control
 set wr_singlescale
 set wr_vecnames
