@@ -8,6 +8,8 @@ source "$(dirname "${BASH_SOURCE[0]}")/pump_dc.sh"
 
 dir=$SIGNOFF_DIR
 vdd=$SIGNOFF_VDD
+kpmeas=$(pwd)/build/tools/kpmeas
+[ -x "$kpmeas" ] || { echo "pump.sh: $kpmeas is not built, run make tools" >&2; exit 1; }
 
 # ---------------------------------------------------------------------------
 # Run plan
@@ -91,10 +93,14 @@ Cw_vctrl vctrl 0 {2f*wire*cscale}
 
 .ic v(vctrl)={0.$level*vdd}
 .tran 1p $t_pulse_stop 0 1p
-.meas tran v_first find v(vctrl) at={$pulse_start+$judge_from*$period-5p}
-.meas tran v_last  find v(vctrl) at={$pulse_start+$judge_to*$period-5p}
-.meas tran v_start find v(vctrl) at=1p
 .meas tran supply  avg i(Vdd) from={$pulse_start+$judge_from*$period} to={$pulse_start+$judge_to*$period}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata pump_pulse_s${setting}_v$level.txt v(vctrl)
+quit
+.endc
 .end
 DECK
 done
@@ -165,10 +171,13 @@ Cload  vctrl  0 {170f*cscale}
 
 .ic v(vctrl)=0
 .tran 1p $t_preset_stop 0 5p
-.meas tran t_80 when v(vctrl)={0.8*vdd} rise=1
-.meas tran t_95 when v(vctrl)={0.95*vdd} rise=1
-.meas tran v_5ns find v(vctrl) at={$t_preset+5n}
-.meas tran v_end find v(vctrl) at=$t_preset_stop
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata pump_preset.txt v(vctrl)
+quit
+.endc
 .end
 DECK
 
@@ -177,19 +186,24 @@ DECK
 # ---------------------------------------------------------------------------
 
 cd "$dir"
+simulate pump_dc
 if [ "$tables" = 1 ]; then
-    decks="pump_dc $(for width in $load_widths; do echo pump_load_w$width; done)"
+    for width in $load_widths; do
+        simulate pump_load_w$width
+    done
 else
-    decks=$(echo pump_dc pump_pulse_s{0,1,2,3}_v{30,50,70} pump_preset)
+    for deck in pump_pulse_s{0,1,2,3}_v{30,50,70} pump_preset; do
+        simulate $deck $deck.txt
+    done
 fi
-for deck in $decks; do
-    simulate $deck
-done
 
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
 
+# Tables: the model's pump table up to the top of the control range, and
+# the load on vctrl from dn steps of two widths
+if [ "$tables" = 1 ]; then
 python3 - "$vdd" "$period" "$judge_from" "$judge_to" "$SIGNOFF_CSCALE" "$t_preset" "$tables" "$table_top" $load_widths <<'PY'
 import re
 import sys
@@ -316,35 +330,28 @@ if tables:
         if abs(vctrl - vdd / 2) < 0.026 * vdd:
             print(f"load_mid_ff = {load * 1e15:.2f}")
     sys.exit(0)
+PY
+    echo "source: schematic, corner $SIGNOFF_CORNER"
+    exit 0
+fi
 
-# drift with up and dn pulsing together
-cycles = judge_to - judge_from
-for setting in range(4):
-    offsets = {}
-    for level in (30, 50, 70):
-        log = f"pump_pulse_s{setting}_v{level}.log"
-        _, found = measures(log)
-        v_start, v_first, v_last, supply = need(found, log, "v_start", "v_first", "v_last", "supply")
-        if abs(v_start - level / 100 * vdd) > 0.02 * vdd:
-            fail(f"{log}: vctrl started at {v_start:.4f} V, not {level} % of vdd")
-        drift = (v_last - v_first) / cycles
-        offsets[level] = drift * cloop / mid_current[setting]
-        if level == 50:
-            print(f"drift_s{setting}_mv = {drift * 1e3:.4f}")
-            print(f"offset_current_s{setting}_ua = {drift * cloop / period * 1e6:.4f}")
-            print(f"offset_s{setting}_ps = {offsets[level] * 1e12:.3f}")
-            print(f"supply_s{setting}_ua = {-supply * 1e6:.2f}")
-    worst = max(offsets.values(), key=abs)
-    print(f"offset_worst_s{setting}_ps = {worst * 1e12:.3f}")
+# steady currents and the model's table
+"$kpmeas" pump --up pump_up_s0.txt,pump_up_s1.txt,pump_up_s2.txt,pump_up_s3.txt \
+    --dn pump_dn_s0.txt,pump_dn_s1.txt,pump_dn_s2.txt,pump_dn_s3.txt \
+    --vdd "$vdd" --lock 0.3,0.7 --control 0.2,0.8 --table pump.tsv
+
+# drift with up and dn pulsing together, against Icp at vdd/2
+judge_start=$(awk -v s=$pulse_start -v t=$period -v n=$judge_from 'BEGIN { printf "%.6e", s + n * t - 5e-12 }')
+judge_stop=$(awk -v s=$pulse_start -v t=$period -v n=$judge_to 'BEGIN { printf "%.6e", s + n * t - 5e-12 }')
+cloop=$(awk -v c=$SIGNOFF_CSCALE 'BEGIN { printf "%.4e", 140e-15 * c }')
+for setting in 0 1 2 3; do
+    "$kpmeas" pulsed --waves pump_pulse_s${setting}_v30.txt,pump_pulse_s${setting}_v50.txt,pump_pulse_s${setting}_v70.txt \
+        --levels 0.3,0.5,0.7 --vdd "$vdd" --from "$judge_start" --to "$judge_stop" \
+        --cycles $((judge_to - judge_from)) --cloop "$cloop" --period $period --pump pump.tsv --setting $setting
+    "$kpmeas" supply --log pump_pulse_s${setting}_v50.log --measure supply --name supply_s${setting}_ua --unit ua
+done
 
 # preset
-log = "pump_preset.log"
-_, found = measures(log)
-v_5ns, v_end = need(found, log, "v_5ns", "v_end")
-if "t_95" not in found:
-    fail("preset never took vctrl to 0.95 vdd")
-print(f"preset_t95_ns = {(found['t_95'] - t_preset) * 1e9:.3f}")
-print(f"preset_v5ns_frac = {v_5ns / vdd:.4f}")
-print(f"preset_vend_frac = {v_end / vdd:.4f}")
-PY
+"$kpmeas" preset --waves pump_preset.txt --vdd "$vdd" --from $t_preset --level 0.95 \
+    --at "$(awk -v p=$t_preset 'BEGIN { printf "%.6e", p + 5e-9 }')"
 echo "source: schematic, corner $SIGNOFF_CORNER"
