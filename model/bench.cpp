@@ -178,6 +178,29 @@ Outcome loss_of_lock(const Tables& tables)
                       (system.loss() ? ", loss still set" : ", loss cleared")};
 }
 
+// An input step whose lock in band 1 lies past the loss threshold, with the
+// period taken from the table: T/2 is 5 % longer than band 1's span there
+Outcome loss_of_lock_past_threshold(const Tables& tables)
+{
+    System system(tables, input(typical_input));
+    enable_dll(system);
+    if (!lock(system))
+        return {false, "no lock before the input step"};
+    int first_band = system.band();
+
+    double threshold = tables.window.low * tables.vdd;
+    double period    = 2 * 1.05 * tables.span_at(first_band, threshold);
+    system.set_period(period);
+    bool dropped = system.run_until([&] { return !system.locked(); }, 4 * window_cycles());
+    bool loss = system.loss();
+    bool relocked = lock(system);
+    bool pass = dropped && loss && relocked && system.loss() && system.band() > first_band;
+    return {pass, format("band %.0f, step to %.3f GHz, lock dropped %.0f, loss %.0f", first_band, 1e-9 / period,
+                         dropped, loss) +
+                      format(", locked again in band %.0f", system.band()) +
+                      (system.loss() ? ", loss still set" : ", loss cleared")};
+}
+
 Outcome override_band(const Tables& tables)
 {
     System system(tables, input(typical_input));
@@ -360,6 +383,7 @@ int run_bench(const std::string& folder, std::ostream& out)
         {"cal_fail_below_every_band",   [&] { return calibration_fails(tt, 1.2e9); }},
         {"cal_fail_above_every_band",   [&] { return calibration_fails(ss, 5.0e9); }},
         {"loss_of_lock",                [&] { return loss_of_lock(tt); }},
+        {"loss_of_lock_past_threshold", [&] { return loss_of_lock_past_threshold(tt); }},
         {"override_band",               [&] { return override_band(ff); }},
         {"phase_step_0",                [&] { return phase_step(tt, 0); }},
         {"phase_step_1",                [&] { return phase_step(tt, 1); }},
