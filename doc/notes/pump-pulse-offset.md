@@ -57,7 +57,7 @@ The table lists what was run. Worst is the largest offset over the four settings
 | 2b | nmos dump switch at 14 or 12 fins, main at 20 (pulse decks only) | 2.8 | 3.1 | 2.5 | not run | DC path unchanged |
 | 3 | 1b with dn inverter pull-down 12 fins and dn pass-gate nmos 3 fins | 1.87 | 1.92 | 2.46 | 3.67 % | |
 
-Smaller switches cut the fixed charge in proportion, but the drop across them eats the headroom that the sources need at the ends of the window at ss, as in the design note "Pump match at the slow corner". At 16 pmos fins the match at ss passes 5 %. Attempt 1b is the only row that met every limit, but it is not adopted. It moves points that were inside ±1 ps outside (ss setting 2 at 0.3 of vdd from +1.06 to +1.89 ps, tt setting 2 at 0.5 of vdd from +0.50 to +1.24 ps) and it spends match and flatness margin at ss.
+Smaller switches cut the fixed charge in proportion, but the drop across them eats the headroom that the sources need at the ends of the window at ss, as in the design note "Pump match at the slow corner". At 16 pmos fins the match at ss passes 5 %. Attempt 1b gave the lowest worst case within the match, flatness and preset limits, but it is not adopted. It moves points that were inside ±1 ps outside (ss setting 2 at 0.3 of vdd from +1.06 to +1.89 ps, tt setting 2 at 0.5 of vdd from +0.50 to +1.24 ps) and it spends match and flatness margin at ss.
 
 A dump switch of another size than its main switch leaves the DC currents alone and moves q as the sensitivities above predict. The source node then sits at a different voltage in the two steering states, and the width term at ss and 0.7 of vdd fell by 2.8 ps with the pmos dump at 36 fins, so the worst case got worse.
 
