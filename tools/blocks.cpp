@@ -112,7 +112,8 @@ const char* const block_help =
     "       offset is drift times --cloop over Icp, the mean of the --pump\n"
     "       table's up and dn currents at vdd/2. drift_sN_mv,\n"
     "       offset_current_sN_ua (drift times --cloop over --period) and\n"
-    "       offset_sN_ps are those of level 0.5, and offset_worst_sN_ps is the\n"
+    "       offset_sN_ps are those of level 0.5, offset_sN_vLL_ps that of each\n"
+    "       level in percent of vdd, and offset_worst_sN_ps is the\n"
     "       offset of largest magnitude, with its sign.\n"
     "preset Column vctrl. preset_t95_ns is the time from --from to the first\n"
     "       rise of vctrl through --level of vdd, preset_v5ns_frac vctrl at\n"
@@ -471,6 +472,7 @@ void pulsed(const Options& options, std::ostream& out)
         const double offset = drift * cloop / current;
         if (k == 0 || std::abs(offset) > std::abs(worst))
             worst = offset;
+        figure(out, "offset" + tag + "_v" + std::to_string(std::lround(levels[k] * 100)) + "_ps", offset * 1e12, 3);
         if (levels[k] != 0.5)
             continue;
         figure(out, "drift" + tag + "_mv", drift * 1e3, 4);

@@ -161,6 +161,8 @@ TEST_CASE(pulsed_worst_first)
     check_near(result.figure("offset_current_s1_ua"), 0.2e-3 * cloop / period * 1e6, 1e-4, "offset_current_s1_ua");
     check_near(result.figure("offset_s1_ps"), 0.7, 1e-3, "offset_s1_ps");
     check_near(result.figure("offset_worst_s1_ps"), -1.05, 1e-3, "offset_worst_s1_ps");
+    check_near(result.figure("offset_s1_v30_ps"), -1.05, 1e-3, "offset_s1_v30_ps");
+    check_near(result.figure("offset_s1_v70_ps"), 0.35, 1e-3, "offset_s1_v70_ps");
 }
 
 TEST_CASE(pulsed_worst_last)

@@ -2,7 +2,7 @@
 
 ## 1. Cause
 
-With up and dn pulsing together, the pump bench reads the drift of vctrl as an offset in picoseconds at the mid-window current of each setting. The offset bench (`bench/run.sh offset CORNER`) runs the pump bench and prints that offset at each of the three start levels. The table gives the pump as it stands, in ps.
+With up and dn pulsing together, the pump bench reads the drift of vctrl as an offset in picoseconds at the mid-window current of each setting. The pump bench prints that offset at each of the three start levels (offset_sN_vLL_ps). The table gives the pump as it stands, in ps.
 
 | Corner | Setting | 0.3 vdd | 0.5 vdd | 0.7 vdd |
 |---|---|---|---|---|
