@@ -51,6 +51,7 @@ lock_stop=$((arm_expected + settle + judged + 2))
 
 at() { awk -v t=$period -v n="$1" -v d="${2:-0}" 'BEGIN { printf "%.6e", n * t + d }'; }
 level() { (( $1 )) && echo vdd || echo 0; }
+source_level() { (( $1 )) && echo "{vdd}" || echo 0; }
 half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { printf "%.6g", v / 2 }')
 
 ck_p=ck_p
@@ -147,10 +148,10 @@ $(if [ "$arm" = 0 ]; then
     echo "$controller"
 else
     echo "* controls at the lock run's last levels"
-    echo "Vb0     b0     0 $(level $(( hold_band & 1 )))"
-    echo "Vb1     b1     0 $(level $(( hold_band >> 1 & 1 )))"
-    echo "Vip0    ip0    0 $(level $(( hold_pump & 1 )))"
-    echo "Vip1    ip1    0 $(level $(( hold_pump >> 1 & 1 )))"
+    echo "Vb0     b0     0 $(source_level $(( hold_band & 1 )))"
+    echo "Vb1     b1     0 $(source_level $(( hold_band >> 1 & 1 )))"
+    echo "Vip0    ip0    0 $(source_level $(( hold_pump & 1 )))"
+    echo "Vip1    ip1    0 $(source_level $(( hold_pump >> 1 & 1 )))"
     echo "Ven     en     0 {vdd}"
     echo "Vpreset preset 0 0"
     echo "Varm    arm    0 pwl(0 0 $(at $arm) 0 $(at $arm 20e-12) {vdd})"

@@ -9,7 +9,8 @@ The plan was reviewed twice before design work, by reading and arithmetic.
 The first review produced findings 1 to 10 and the second produced findings
 11 to 15. The first closed loop was then read as netlists and waveforms
 (findings 16 to 22), and the plan revised after it was read once more by
-reading and arithmetic (findings 23 to 27). Each row names the failing case, its severity, the fix taken (or
+reading and arithmetic (findings 23 to 27). Finding 28 came from the first
+loop run with the DLL controller in it. Each row names the failing case, its severity, the fix taken (or
 the reason for none) and the test or run that covers it. "Planned" marks a
 covering run whose part is not built yet; such parts stand in
 signoff/pending.
@@ -289,6 +290,19 @@ signoff/pending.
      - Logic bench cases cal_fail_above_every_band (ss, 5.0 GHz),
        cal_fail_below_every_band and lock_past_slow_threshold, and the DLL
        controller's directed testbench.
+   * - 28
+     - tt, the loop bench's lock run with the DLL controller through
+       d_cosim: the controller's clock never toggles and it never arms. The
+       divider was clocked from stage 0's output, stage 0 runs from a
+       replica that bias_en switches off, and only the clocked controller
+       sets bias_en.
+     - high
+     - The divider's clock buffer sits on the input buffer's output ahead of
+       stage 0, with a matching buffer on the complement and a spare in the
+       tap slot of line_in (design note "Controller clock stopped with the
+       bias").
+     - Loop bench at tt, ss and ff: the controller presets, arms and sets
+       its lock flag inside the lock run.
 
 2. CPU cost
 ===========
