@@ -345,7 +345,7 @@ awk -v shift="$vctrl_shift" '$1 == ".ic" && $2 == "v(vctrl)" { $4 = sprintf("%.6
 ( cd "$dir" && simulate hold hold.txt )
 supply=$(value "$dir/hold.log" supply)
 [ -n "$supply" ] || { echo "loop.sh: the hold run's supply current is missing" >&2; exit 1; }
-judge hold $hold_arm $held
+judge hold "$(at $hold_arm)" $held
 "$kpmeas" lane --waves "$dir/hold.txt" --out out0,out1,out2,out3 \
     --period $period --vdd "$SIGNOFF_VDD" --from "$(at $((hold_stop - held - 1)))" > "$dir/lane_figures.txt"
 

@@ -60,11 +60,11 @@ The rows not listed here (rotator, duty, random jitter, harmonic detection and t
 
 ### 2.1 Loop
 
-The loop bench (`bench/loop.sh`, sign-off bench `loop`) simulates the closed DLL and one lane on transistors in two runs at each corner. The lock run presets the band for the corner (band 1 at tt, 0 at ss, 2 at ff) and vctrl at the fast end of the control window (0.8 of vdd), which puts the line 48 to 63 ps early. The detector stays idle until arm rises and its arming flop catches it on the reference edge. After a settling allowance of 5/beta_min = 50 cycles, 32 cycles are judged, and lock_error_ps and static_error_ps come from those cycles alone. The taps carry the 32 selectors of four lanes in this run, which is the whole trunk load, but lane 0's interpolators, code registers, interleaver and divider are left out because they do not act on the loop and would double the run time.
+The loop bench (`bench/loop.sh`, sign-off bench `loop`) simulates the closed DLL and one lane on transistors in two runs at each corner. In the lock run the DLL controller (rtl/dll_ctrl.sv, compiled by Icarus and run inside ngspice through d_cosim) drives reset, bias enable, band, pump setting, preset and arm. It starts through the band override at the corner's band (band 1 at tt, 0 at ss, 2 at ff) with the product's pump table, presets vctrl to the fast end, releases and arms the detector, and its arming flop catches arm on the next reference edge. The controller's decision window is shortened to four readings through its register, so that the lock flag rises inside the run; the bench prints when it rose. After a settling allowance of 5/beta_min = 50 cycles from arming, 32 cycles are judged, and lock_error_ps and static_error_ps come from those cycles alone. The taps carry the tap devices of the 32 selectors of four lanes, and lane 0 and the rest of the selectors are left out of this run, because they do not act on the loop and would double its time.
 
-The hold run then starts the whole deck (DLL, lane 0, lanes 1 to 3 as their selectors) from the lock run's node voltages, arms the detector and judges ten cycles, from which come power_mw and the lane figures. It prints its drift over the judged cycles, which stays near 0.1 ps or less. The maximum time step is 2 ps (design note "Time step of the loop bench").
+The hold run then starts the whole deck (DLL, lane 0, lanes 1 to 3 as their selectors) from the lock run's node voltages, with the controls held at the controller's last levels, arms the detector and judges ten cycles, from which come power_mw and the lane figures. It prints its drift over the judged cycles. The maximum time step is 2 ps (design note "Time step of the loop bench"), and the lock run keeps ngspice's truncation tolerance at its usual value, which ngspice otherwise lowers in any deck with an XSPICE device (design note "Co-simulated runs stepped twice as often").
 
-Beside the lock run, the bench characterises the blocks at its corner (bench/characterise.sh), starts the model from the lock run's preset state and prints model_error_pct, the largest per-cycle gap between the model's phase error and the transistors' as a share of the start error. The lane codes are preset to 8, 40, 72 and 104 and loaded every cycle. The bench drives reset, arm, band and pump setting from sources. The DLL controller runs in ngspice through d_cosim (bench/cosim), but the loop bench does not use it yet.
+Beside the lock run, the bench characterises the blocks at its corner (bench/characterise.sh in its tables mode), starts the model from the lock run's armed state (the controller's band and pump setting, and vctrl at the arming edge) and prints model_error_pct, the largest per-cycle gap between the model's phase error and the transistors' as a share of the start error. With doubled wire loads no row reads that figure, so the comparison is not run there. The lane codes are preset to 8, 40, 72 and 104 and loaded every cycle.
 
 ### 2.2 Line and line_mc
 
@@ -105,7 +105,7 @@ Other targets are listed in the table below. Every bench prints its run folder a
 | Folder | Contents |
 |---|---|
 | spice/ | one leaf block a file, and the level files dll, lane_shifter, lane and kinphase that include them |
-| bench/ | command benches (bash scripts that write ngspice decks), the hand-run helpers, the logic's testbenches (bench/logic) and the d_cosim plumbing (bench/cosim) |
+| bench/ | command benches (bash scripts that write ngspice decks), the hand-run helpers, the logic's testbenches (bench/logic) and the d_cosim plumbing of the loop bench (bench/cosim) |
 | rtl/ | SystemVerilog logic: package, DLL controller, lane controller, register block and top |
 | model/ | event-driven C++ model around the Verilated logic, with its unit tests |
 | tools/ | C++ measurement code (kpmeas) with its unit tests |
