@@ -22,7 +22,10 @@ kpmeas=$root/build/tools/kpmeas
 # run. The settling allowance is 5/beta_min cycles with beta_min = 0.1, the
 # least beta along the lock path, and the 32 cycles after it are judged.
 # step is the maximum time step in ps. Against 1 ps, 2 ps moves the loop
-# figures by under 0.03 ps, and 4 ps aborts on a clock edge. from names an
+# figures by under 0.03 ps, and 4 ps aborts on a clock edge. The lock run
+# at ff aborts at 2 ps with "timestep too small" near cycle 92, just after
+# arming, so it runs at 1.5 ps there, and a lock run that aborts elsewhere is
+# repeated once at 1.5 ps. from names an
 # earlier run's folder, whose lock run state then starts a hold run alone.
 
 period=312.5e-12
@@ -35,6 +38,9 @@ band=${SIGNOFF_BAND:-$band}
 pump=${SIGNOFF_PUMP:-}
 flip=${SIGNOFF_FLIP:-0}
 step=${SIGNOFF_STEP:-2}
+retry_step=1.5
+lock_step=$step
+[ "$SIGNOFF_CORNER" != ff ] || [ -n "${SIGNOFF_STEP:-}" ] || lock_step=$retry_step
 from=${SIGNOFF_FROM:-}
 wire=${SIGNOFF_WIRE:-1}
 window_log2=2
@@ -180,7 +186,7 @@ fi)
 $(for i in 0 1 2 3 4 5 6 7; do echo "Ctrunk$i tap$i 0 {24.6f*wire*cscale}"; done)
 
 $initial
-.tran 0.5p $(at $stop) 0 ${step}p uic
+.tran 0.5p $(at $stop) 0 $([ "$arm" = 0 ] && echo "$lock_step" || echo "$step")p uic
 .meas tran supply avg i(Vdd) from=$(at $judge) to=$(at $stop)
 .meas tran vctrl_end avg v(vctrl) from=$(at $((stop - 1))) to=$(at $stop)
 $(if [ "$arm" = 0 ]; then
@@ -282,7 +288,14 @@ fi
 
 if [ -z "$from" ]; then
     deck lock ".ic v(vctrl)={0.5*vdd}" 0 $lock_stop $((lock_stop - judged - 1)) 0
-    ( cd "$dir" && simulate lock lock.txt )
+    if ! ( cd "$dir" && simulate lock lock.txt ); then
+        [ "$lock_step" != "$retry_step" ] || exit 1
+        echo "loop.sh: repeating the lock run at a ${retry_step} ps maximum step" >&2
+        mv "$dir/lock.log" "$dir/lock_first.log"
+        lock_step=$retry_step
+        deck lock ".ic v(vctrl)={0.5*vdd}" 0 $lock_stop $((lock_stop - judged - 1)) 0
+        ( cd "$dir" && simulate lock lock.txt )
+    fi
     arm_time=$(measured arm_time)
     armed_time=$(measured armed_time)
     vctrl_armed=$(measured vctrl_armed)
@@ -427,6 +440,7 @@ echo "band = $hold_band"
 echo "pump_setting = $hold_pump"
 echo "settle_allowance_cycles = $settle"
 echo "max_step_ps = $step"
+[ -n "$from" ] || echo "lock_run_max_step_ps = $lock_step"
 runs="hold_probe hold"
 [ -n "$from" ] || runs="lock $runs"
 for run in $runs; do
