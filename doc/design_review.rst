@@ -201,8 +201,11 @@ signoff/pending.
        setting.
      - Pump bench (bench/run.sh pump CORNER): worst up/dn match over the
        control window 0.90 % tt, 2.98 % ss and 1.19 % ff, and 0.19 % or
-       better over the lock window. The pulse offset at setting 0 (-2.4 ps at
-       tt) is not fixed.
+       better over the lock window. The pulse offset at setting 0, which
+       band 3 uses, is still out after three recorded attempts: worst over
+       0.3 to 0.7 of vdd -3.4 ps tt, -3.7 ps ss and -3.3 ps ff (design note
+       "Pump pulse offset over settings and levels"), listed in
+       signoff/pending.
    * - 19
      - The sampler's replica tap buffer carries the selectors as an ideal 5
        fF, so its delay does not follow the trunk's bias-dependent gate load
