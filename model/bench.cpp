@@ -159,8 +159,9 @@ Outcome calibration_fails(const Tables& tables, double frequency)
                          ever_locked)};
 }
 
-// An input step that takes band 1's lock below the loss window
-Outcome loss_of_lock(const Tables& tables)
+// An input step after lock at 3.2 GHz, to PERIOD, which must drop lock and
+// relock in a higher band with loss set
+Outcome step_out_of_band(const Tables& tables, double period)
 {
     System system(tables, input(typical_input));
     enable_dll(system);
@@ -168,28 +169,6 @@ Outcome loss_of_lock(const Tables& tables)
         return {false, "no lock before the input step"};
     int first_band = system.band();
 
-    system.set_period(1 / 2.5e9);
-    bool dropped = system.run_until([&] { return !system.locked(); }, 4 * window_cycles());
-    bool loss = system.loss();
-    bool relocked = lock(system);
-    bool pass = dropped && loss && relocked && system.loss() && system.band() > first_band;
-    return {pass, format("band %.0f, lock dropped %.0f, loss %.0f, locked again in band %.0f", first_band, dropped,
-                         loss, system.band()) +
-                      (system.loss() ? ", loss still set" : ", loss cleared")};
-}
-
-// An input step whose lock in band 1 lies past the loss threshold, with the
-// period taken from the table: T/2 is 5 % longer than band 1's span there
-Outcome loss_of_lock_past_threshold(const Tables& tables)
-{
-    System system(tables, input(typical_input));
-    enable_dll(system);
-    if (!lock(system))
-        return {false, "no lock before the input step"};
-    int first_band = system.band();
-
-    double threshold = tables.window.low * tables.vdd;
-    double period    = 2 * 1.05 * tables.span_at(first_band, threshold);
     system.set_period(period);
     bool dropped = system.run_until([&] { return !system.locked(); }, 4 * window_cycles());
     bool loss = system.loss();
@@ -199,6 +178,19 @@ Outcome loss_of_lock_past_threshold(const Tables& tables)
                          dropped, loss) +
                       format(", locked again in band %.0f", system.band()) +
                       (system.loss() ? ", loss still set" : ", loss cleared")};
+}
+
+// An input step that takes band 1's lock below the loss window
+Outcome loss_of_lock(const Tables& tables)
+{
+    return step_out_of_band(tables, 1 / 2.5e9);
+}
+
+// The same with the period taken from the table: T/2 is 5 % longer than
+// band 1's span at the loss threshold
+Outcome loss_of_lock_past_threshold(const Tables& tables)
+{
+    return step_out_of_band(tables, 2 * 1.05 * tables.span_at(1, tables.window.low * tables.vdd));
 }
 
 Outcome override_band(const Tables& tables)

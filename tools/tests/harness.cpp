@@ -6,6 +6,7 @@
 #include "command.hpp"
 
 #include <algorithm>
+#include <functional>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -112,6 +113,33 @@ double Signal::at(double time) const
     return previous->second + fraction * (next->second - previous->second);
 }
 
+// ngspice's wrdata layout, one row a distinct time
+static void write_rows(const std::string& path, const std::vector<std::string>& names,
+                       const std::vector<double>& times,
+                       const std::vector<std::function<double(double)>>& values)
+{
+    std::ofstream file(path);
+    file << " time";
+    for (const auto& name : names)
+        file << "  " << name;
+    file << "\n";
+    double last = -1.0;
+    for (double time : times) {
+        if (time - last < 1e-16)
+            continue;
+        char text[40];
+        std::snprintf(text, sizeof text, " %.15e", time);
+        file << text;
+        for (const auto& value : values) {
+            std::snprintf(text, sizeof text, "  %.15e", value(time));
+            file << text;
+        }
+        file << "\n";
+        last = time;
+    }
+    check(static_cast<bool>(file), "cannot write " + path);
+}
+
 // Breakpoints of every signal plus an uneven grid, as ngspice's time points
 // are uneven.
 void write_table(const std::string& path, const std::vector<std::string>& names,
@@ -127,26 +155,10 @@ void write_table(const std::string& path, const std::vector<std::string>& names,
             times.push_back(point.first);
     std::sort(times.begin(), times.end());
 
-    std::ofstream file(path);
-    file << " time";
-    for (const auto& name : names)
-        file << "  " << name;
-    file << "\n";
-    double last = -1.0;
-    for (double time : times) {
-        if (time - last < 1e-16)
-            continue;
-        char text[40];
-        std::snprintf(text, sizeof text, " %.15e", time);
-        file << text;
-        for (const auto& signal : signals) {
-            std::snprintf(text, sizeof text, "  %.15e", signal.at(time));
-            file << text;
-        }
-        file << "\n";
-        last = time;
-    }
-    check(static_cast<bool>(file), "cannot write " + path);
+    std::vector<std::function<double(double)>> values;
+    for (const auto& signal : signals)
+        values.push_back([&signal](double time) { return signal.at(time); });
+    write_rows(path, names, times, values);
 }
 
 void write_text(const std::string& path, const std::string& text)
@@ -175,26 +187,13 @@ void write_columns(const std::string& path, const std::vector<Column>& columns, 
                 times.push_back(time);
     std::sort(times.begin(), times.end());
 
-    std::ofstream file(path);
-    file << " time";
-    for (const auto& column : columns)
-        file << "  " << column.name;
-    file << "\n";
-    double last = -1.0;
-    for (double time : times) {
-        if (time - last < 1e-16)
-            continue;
-        char text[40];
-        std::snprintf(text, sizeof text, " %.15e", time);
-        file << text;
-        for (const auto& column : columns) {
-            std::snprintf(text, sizeof text, "  %.15e", column.value(time));
-            file << text;
-        }
-        file << "\n";
-        last = time;
+    std::vector<std::string> names;
+    std::vector<std::function<double(double)>> values;
+    for (const auto& column : columns) {
+        names.push_back(column.name);
+        values.push_back(column.value);
     }
-    check(static_cast<bool>(file), "cannot write " + path);
+    write_rows(path, names, times, values);
 }
 
 // ---------------------------------------------------------------------------
