@@ -50,9 +50,14 @@ held=10
 settle=$(awk -v b=$beta_min 'BEGIN { printf "%d", int(5 / b + 0.999) }')
 
 # The controller's first clock edge after reset comes near input cycle 6,
-# and it arms after IDLE, 8 cycles of PRESET and 2 of RELEASE, each 8 input
+# and it arms after IDLE, PRESET and RELEASE, each controller cycle 8 input
 # cycles; the arming flop adds up to one more.
-arm_expected=$((6 + 8 * (1 + 8 + 2) + 1))
+constant() { sed -n "s/^ *localparam int *$1 *= *\([0-9]*\);.*/\1/p" "$root/rtl/kinphase_pkg.sv"; }
+preset_cycles=$(constant PRESET_CYCLES)
+release_cycles=$(constant RELEASE_CYCLES)
+[ -n "$preset_cycles" ] && [ -n "$release_cycles" ] ||
+    { echo "loop.sh: PRESET_CYCLES or RELEASE_CYCLES missing from rtl/kinphase_pkg.sv" >&2; exit 1; }
+arm_expected=$((6 + 8 * (1 + preset_cycles + release_cycles) + 1))
 lock_stop=$((arm_expected + settle + judged + 2))
 
 at() { awk -v t=$period -v n="$1" -v d="${2:-0}" 'BEGIN { printf "%.6e", n * t + d }'; }

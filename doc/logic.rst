@@ -137,7 +137,7 @@ flop, so ``preset`` and ``arm`` never glitch.
      - 1
      - 0
      - 1
-     - Holds vctrl at the fast end for 8 cycles with the new band applied.
+     - Holds vctrl at the fast end for 4 cycles with the new band applied.
    * - RELEASE
      - 0
      - 0

@@ -13,7 +13,7 @@ package kinphase_pkg;
   localparam int WINDOW_LOG2_DEFAULT = 6;
   localparam int WINDOW_COUNT_WIDTH  = 16;
   localparam int RESTART_WIDTH       = 8;
-  localparam int PRESET_CYCLES       = 8;
+  localparam int PRESET_CYCLES       = 4;
   localparam int RELEASE_CYCLES      = 2;
   localparam int FAST_END_LIMIT      = 2;
   localparam int STALL_WINDOW_LIMIT  = 16;
