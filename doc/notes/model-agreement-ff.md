@@ -34,3 +34,7 @@ With the lag, the load and the measured start, the model's first four compared e
 The model carries the bias as a first-order filter of vctrl whose time constant comes from the line bench's steps, and the pump's charge goes into the loop capacitor plus the load measured with dn pulses. The tables mode of the characterisation extends the span table and the pump table to vdd. On this lock run the row is met (16.5) when the model starts from the vctrl measured at arming, as the loop bench will once its lock run starts from the controller's preset, and stays missed (29.6) with the start at 0.8 of vdd. The ff row must be judged again on that loop bench. The remaining gap is the static error of the span table away from the line bench's lock band.
 
 The same comparison against lock runs at tt (band 1) and ss (band 0) gives 16.47 and 10.42 with the start at 0.8 of vdd, and 7.57 and 5.16 with the start at the vctrl measured at arming (0.601 and 0.559 V). Without the lag and the load the tables of the current schematic give 21.45 at tt and 13.43 at ss from 0.8 of vdd, so the tt row would miss on its own tables without the load.
+
+## Loop bench with the controller
+
+The loop bench's lock run now starts from the DLL controller's preset, and the model from the vctrl measured at the arming edge with the controller's band and pump setting. By hand on the loop bench (controller preset of 8 cycles, band 1 setting 2 at tt, band 0 setting 3 at ss, band 2 setting 1 at ff) model_error_pct is 6.87 at tt, 5.52 at ss and 10.76 at ff, with the largest gaps of 4.1, 3.3 and 7.6 ps against start errors of 59.2, 60.5 and 70.9 ps. The row is met at every corner.
