@@ -199,7 +199,7 @@ $(if [ "$arm" = 0 ]; then
     echo ".meas tran armed_time   when v(xdll.xpfd.armed_n)=$half fall=last"
     echo ".meas tran vctrl_armed  find v(vctrl) when v(xdll.xpfd.armed_n)=$half fall=last"
     echo ".meas tran lock_time    when v(locked)=$half rise=1"
-    for net in b0 b1 ip0 ip1; do echo ".meas tran ${net}_end find v($net) at=$(at $stop)"; done
+    for net in b0 b1 ip0 ip1; do echo ".meas tran ${net}_end find v($net) at=$(at $stop -1e-12)"; done
 fi)
 
 .control
@@ -294,7 +294,7 @@ fi
 if [ -z "$from" ]; then
     deck lock ".ic v(vctrl)={0.5*vdd}" 0 $lock_stop $((lock_stop - judged - 1)) 0
     if ! ( cd "$dir" && simulate lock lock.txt ); then
-        [ "$lock_step" != "$retry_step" ] || exit 1
+        grep -qiE 'too small|abort' "$dir/lock.log" && [ "$lock_step" != "$retry_step" ] || exit 1
         echo "loop.sh: repeating the lock run at a ${retry_step} ps maximum step" >&2
         mv "$dir/lock.log" "$dir/lock_first.log"
         lock_step=$retry_step
