@@ -68,9 +68,10 @@ Xtap_in_n line_in_n spare_in_n vdd vss dll_tapbuf
 
 * divider clock
 * The divider runs from the input buffer, ahead of stage 0, because stage 0
-* stops with the bias and the controller must be clocked to enable it.
+* stops with the bias and the controller must be clocked to enable it. A
+* matching buffer on in_n made the transient abort on ck_p at ff, so in_n
+* carries one tap buffer less than in_p.
 Xclk_buf   in_p     line_clk   vdd vss dll_tapbuf
-Xclk_buf_n in_n     spare_clk_n vdd vss dll_tapbuf
 
 * detector slot
 Xref_buf line_in_n  line_ref   vdd vss dll_tapbuf
@@ -154,7 +155,6 @@ Cw30 spare7_n   vss {0.5f*wire*cscale}
 Cw31 spare8_p   vss {0.5f*wire*cscale}
 Cw32 spare8_n   vss {0.5f*wire*cscale}
 Cw33 spare_in_p  vss {0.5f*wire*cscale}
-Cw34 spare_clk_n vss {0.5f*wire*cscale}
 Cv1  vbn        vss {2f*wire*cscale}
 Cv2  vbp        vss {2f*wire*cscale}
 Cv3  vbn0       vss {2f*wire*cscale}
