@@ -70,11 +70,11 @@ Beside the lock run, the bench characterises the blocks at its corner (bench/cha
 
 The line bench (`bench/line.sh`) runs the dll level's own line (stage 0 to the dummy stage with their real loads) with one chirped vctrl ramp for each band, and writes the span table from which kpmeas counts the range and the band overlap inside the lock window (0.3 to 0.7 of vdd). It also prints the tap spacings at lock, beta for every band and pump setting, and the vctrl drift between 0 and 100 °C at a fixed 3.2 GHz input beside the gap between the lock and loss windows.
 
-The line_mc bench (`bench/line_mc.sh`) runs the closed DLL with its own pump and detector at ss, every transistor with a seeded threshold offset of 15 mV/√(nfin·m), started near lock, and prints spacing_3sigma_ps over 16 seeds. `make mc200` runs 200 seeds.
+The line_mc bench (`bench/line_mc.sh`) runs the closed DLL with its own pump and detector at ss, every transistor with a seeded threshold offset of 15 mV/√(nfin·m), started near lock, and prints spacing_3sigma_ps over 16 seeds. `make mc200` runs 200 seeds. Its recorded run gave 9.86 ps over the 197 seeds that ran, and three seeds stopped at their first time point on the input buffer's start (design note "Tap spacing over 200 seeds").
 
 ### 2.3 Model and logic
 
-The model bench (`bench/model.sh`) characterises the line, pump, detector, window comparators and interpolator at its corner, then runs cold starts from reset over 2.5 to 4.0 GHz in both arming phases (kpmodel sweep) and tracking at ±500 ppm. The logic bench (`bench/logic.sh`) closes the Verilated logic around the model with the tables in tests/cases/model, runs 16 named cases and the four-state reset test in Icarus. model/README.md and doc/logic.rst describe the model and the logic.
+The model bench (`bench/model.sh`) characterises the line, pump, detector, window comparators and interpolator at its corner, then runs cold starts from reset over 2.5 to 4.0 GHz in both arming phases (kpmodel sweep) and tracking at ±500 ppm. The logic bench (`bench/logic.sh`) closes the Verilated logic around the model with the tables in tests/cases/model, runs 17 named cases and the four-state reset test in Icarus. One case, loss_of_lock, misses and stays in as a listed miss: its fixed step from 3.2 to 2.5 GHz no longer leaves band 1's loss window on the tables of the current line, and loss_of_lock_past_threshold, whose step comes from the table, passes (design note "Loss-of-lock case holds lock on the current tt tables"). model/README.md and doc/logic.rst describe the model and the logic.
 
 ## 3. Set-up and use
 
