@@ -301,9 +301,11 @@ signoff/pending.
        sets bias_en.
      - high
      - The divider's clock buffer sits on the input buffer's output ahead of
-       stage 0, with a matching buffer on the complement and a spare in the
-       tap slot of line_in (design note "Controller clock stopped with the
-       bias").
+       stage 0, with a spare in the tap slot of line_in (design note
+       "Controller clock stopped with the bias"). A matching buffer on the
+       complement made the ff transients abort and was left out; the input
+       pair's unequal load then moved line_mc's tap spacing from 8.60 to
+       18.44 ps, which is open.
      - Loop bench at tt, ss and ff: the controller presets, arms and sets
        its lock flag inside the lock run.
 
