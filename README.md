@@ -23,22 +23,24 @@ The design is pre-layout, at 0.7 V ±5 % and 0 to 100 °C, with ideal resistors 
 
 ## 1. Results
 
-The table gives every specification row that is built, as `signoff run` judged it in CI's fresh clone (`bash .ci/run` on a fresh clone of the commit that added these results' benches, `signoff run signoff/kinphase.toml -j 8`, 38 minutes on 8 cores). Limits are the specification's. Transistor figures come from the schematic netlists at 3.2 GHz with nominal wire loads. Model figures come from the event-driven model with tables characterised from the schematic at the same corner in the same run.
+The table gives every specification row that is built, as `signoff run` judged it in CI's fresh clone of the commit that clocks the DLL controller's divider from the input buffer (`bash .ci/run`, `signoff run signoff/kinphase.toml -j 8`, about 45 minutes on 8 cores). Limits are the specification's. Transistor figures come from the schematic netlists at 3.2 GHz with nominal wire loads. Model figures come from the event-driven model with tables characterised from the schematic at the same corner in the same run.
 
 | Row | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
-| range_low | line.f_min_ghz, GHz | at most 2.5 | 1.63 | 1.17 | 2.41 | schematic |
-| range_high | line.f_max_ghz, GHz | at least 4.0 | 6.19 | 4.75 | 7.51 | schematic |
-| band_overlap | line.overlap_pct, % | at least 10 | 54.1 | 29.5 | 71.1 | schematic |
-| static_phase_error | loop.static_error_ps, ps | at most 4 | 0.74 | 1.74 | 0.23 | schematic |
-| tap_spacing | line_mc.spacing_3sigma_ps, ps (16 seeds) | at most 4 (ss) | | 8.60 (missed) | | schematic |
-| power | loop.power_mw, mW | at most 3 (tt) | 2.34 | 1.94 | 3.03 | schematic |
-| lock_typical, lock_corners | loop.lock_error_ps, ps | at most 10 | 0.74 | 1.68 | 0.36 | schematic |
-| lock_start | loop.start_error_ps, ps | at least 20 | 55.7 | 57.5 | 68.7 | schematic |
-| lock_time | model.lock_time_us, us | at most 2 | 0.73 | 0.73 | 1.21 | model |
+| range_low | line.f_min_ghz, GHz | at most 2.5 | 1.62 | 1.17 | 2.40 | schematic |
+| range_high | line.f_max_ghz, GHz | at least 4.0 | 6.16 | 4.70 | 7.50 | schematic |
+| band_overlap | line.overlap_pct, % | at least 10 | 54.2 | 29.3 | 71.2 | schematic |
+| static_phase_error | loop.static_error_ps, ps | at most 4 | 3.98 | 6.67 (missed) | 4.38 (missed) | schematic |
+| tap_spacing | line_mc.spacing_3sigma_ps, ps (16 seeds) | at most 4 (ss) | | 18.44 (missed) | | schematic |
+| power | loop.power_mw, mW | at most 3 (tt) | 2.31 | 1.97 | 2.93 | schematic |
+| lock_typical, lock_corners | loop.lock_error_ps, ps | at most 10 | 0.98 | 1.81 | 0.85 | schematic |
+| lock_start | loop.start_error_ps, ps | at least 20 | 63.5 | 66.2 | 74.0 | schematic |
+| lock_time | model.lock_time_us, us | at most 2 | 0.70 | 0.70 | 1.16 | model |
 | model_lock_failures | model.lock_failures | at most 0 | 0 | 0 | 0 | model |
-| model_agreement | loop.model_error_pct, % | at most 20 | 19.8 | 12.2 | 35.1 (missed) | model against schematic |
-| logic_bench, logic_cases, logic_reset | logic.failures, cases, unknown_outputs | 0, at least 10, 0 | 0, 16, 0 | | | logic and model |
+| model_agreement | loop.model_error_pct, % | at most 20 | 8.0 | 9.6 | 8.6 | model against schematic |
+| logic_bench, logic_cases, logic_reset | logic.failures, cases, unknown_outputs | 0, at least 10, 0 | 1 (missed), 17, 0 | | | logic and model |
+
+The static phase error and the tap spacing rose when the divider's clock buffer moved to in_p without a matching buffer on in_n (design note "Tap spacing after the divider's clock moved"). Hand runs of the same loop bench with the matching buffer gave 0.98, 1.71 and 0.69 ps of static error, but that netlist made the ff transients abort. The logic bench's one failure is the listed miss loss_of_lock (section 2.3). tap_spacing was 8.60 ps over 16 seeds, and 9.86 ps over the 197 seeds of `make mc200`, before the move.
 
 The stretch rows gate nothing. With wire loads doubled the line reaches 1.60, 1.15 and 2.38 GHz at its low end and 5.90, 4.48 and 7.27 GHz at its high end with at least 35.0 % overlap, and the loop at tt gives a static phase error of 1.13 ps and 2.78 mW (schematic with doubled wire loads). Deterministic jitter while tracking 500 ppm is 4.47, 5.06 and 6.50 ps against 4 ps (model). Whole-code steps once a frame alone give 3.5 ps at 3.2 GHz, and the interpolator's nonlinearity adds the rest.
 
