@@ -42,19 +42,17 @@ The table gives every specification row that is built, as `signoff run` judged i
 
 The static phase error and the tap spacing rose when the divider's clock buffer moved to in_p without a matching buffer on in_n (design note "Tap spacing after the divider's clock moved"). Hand runs of the same loop bench with the matching buffer gave 0.98, 1.71 and 0.69 ps of static error, but that netlist made the ff transients abort. The logic bench's one failure is the listed miss loss_of_lock (section 2.3). tap_spacing was 8.60 ps over 16 seeds, and 9.86 ps over the 197 seeds of `make mc200`, before the move.
 
-The stretch rows gate nothing. With wire loads doubled the line reaches 1.60, 1.15 and 2.38 GHz at its low end and 5.90, 4.48 and 7.27 GHz at its high end with at least 35.0 % overlap, and the loop at tt gives a static phase error of 1.13 ps and 2.78 mW (schematic with doubled wire loads). Deterministic jitter while tracking 500 ppm is 4.47, 5.06 and 6.50 ps against 4 ps (model). Whole-code steps once a frame alone give 3.5 ps at 3.2 GHz, and the interpolator's nonlinearity adds the rest.
+The stretch rows gate nothing. In the same run the line with doubled wire loads and the loop at tt with doubled wire loads were judged as stretch rows; the loop at tt gave 2.76 mW with doubled wires in a hand run. Deterministic jitter while tracking 500 ppm is 4.42, 5.05 and 6.43 ps against 4 ps (model). Whole-code steps once a frame alone give 3.5 ps at 3.2 GHz, and the interpolator's nonlinearity adds the rest.
 
-The loop bench also prints figures that no row judges. The table below gives them from the same run.
+The loop and line benches also print figures that no row judges. The table below gives them from the same run.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| median per-cycle beta along the lock path (0.05 to 0.5 planned) | 0.169 | 0.129 | 0.286 |
-| largest lane rise spacing error from a quarter period, ps | 0.21 | 0.64 | 0.74 |
-| hold run drift over its judged cycles, ps | -0.04 | 0.04 | -0.11 |
-| line bench, worst tap spacing error at lock without mismatch, ps | 0.46 | 0.98 | 1.09 |
-| line bench, vctrl drift from 0 to 100 °C at a fixed input, mV | -37.0 | -38.9 | -31.5 |
-
-Two rows miss. tap_spacing misses because the wrap spacings carry both the static error's spread and the line's own mismatch, each about 1.9 ps of sigma at ss, against the 0.8 ps that the budget allows (design note "Delay line: wrap spacing and its spread"). model_agreement misses at ff because the model sets each span from vctrl at launch while the line's bias lags vctrl by about one period, which the fast loop at ff shows as an overshoot (design note "Model settles faster than the transistors at ff"). At tt it is met with little margin. The power row is held at tt only; at ff, with its fast devices at 0.735 V, the same bench reads 3.03 mW.
+| median per-cycle beta along the lock path (0.05 to 0.5 planned) | 0.117 | 0.115 | |
+| largest lane rise spacing error from a quarter period, ps | 2.39 | 4.07 | 3.13 |
+| hold run drift over its judged cycles, ps | -0.04 | 0.03 | |
+| line bench, worst tap spacing error at lock without mismatch, ps | 5.18 | 7.79 | 4.13 |
+| line bench, vctrl drift from 0 to 100 °C at a fixed input, mV | -34.4 | -51.5 | -29.8 |
 
 The rows not listed here (rotator, duty, random jitter, harmonic detection and the logic's flow) are not built yet. signoff/pending lists each open row and part with its reason and, where a hand run exists, its figure.
 
