@@ -48,9 +48,9 @@ The loop and line benches also print figures that no row judges. The table below
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| median per-cycle beta along the lock path (0.05 to 0.5 planned) | 0.117 | 0.115 | |
+| median per-cycle beta along the lock path (0.05 to 0.5 planned) | 0.117 | 0.115 | 0.135 |
 | largest lane rise spacing error from a quarter period, ps | 2.39 | 4.07 | 3.13 |
-| hold run drift over its judged cycles, ps | -0.04 | 0.03 | |
+| hold run drift over its judged cycles, ps | -0.04 | 0.03 | 0.05 |
 | line bench, worst tap spacing error at lock without mismatch, ps | 5.18 | 7.79 | 4.13 |
 | line bench, vctrl drift from 0 to 100 °C at a fixed input, mV | -34.4 | -51.5 | -29.8 |
 
