@@ -23,7 +23,7 @@ The design is pre-layout, at 0.7 V ±5 % and 0 to 100 °C, with ideal resistors 
 
 ## 1. Results
 
-The table gives every specification row that is built, as `signoff run` judged it in CI's fresh clone of the commit that clocks the DLL controller's divider from the input buffer (`bash .ci/run`, `signoff run signoff/kinphase.toml -j 8`, about 45 minutes on 8 cores). Limits are the specification's. Transistor figures come from the schematic netlists at 3.2 GHz with nominal wire loads. Model figures come from the event-driven model with tables characterised from the schematic at the same corner in the same run.
+The table gives every specification row that is built, as `signoff run` judged it in CI's fresh clone of the commit that clocks the DLL controller's divider from the input buffer (`bash .ci/run`, `signoff run signoff/kinphase.toml -j 8`, 37 minutes on 8 cores, ending SIGNOFF FAIL on static_phase_error at ss and ff, which was listed in signoff/pending only afterwards). Limits are the specification's. Transistor figures come from the schematic netlists at 3.2 GHz with nominal wire loads. Model figures come from the event-driven model with tables characterised from the schematic at the same corner in the same run.
 
 | Row | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
