@@ -300,14 +300,16 @@ signoff/pending.
        replica that bias_en switches off, and only the clocked controller
        sets bias_en.
      - high
-     - The divider's clock buffer sits on the input buffer's output ahead of
-       stage 0, with a spare in the tap slot of line_in (design note
-       "Controller clock stopped with the bias"). A matching buffer on the
-       complement made the ff transients abort and was left out; the input
-       pair's unequal load then moved line_mc's tap spacing from 8.60 to
-       18.44 ps, which is open.
+     - The divider takes its clock from its own small receiver on the
+       input pins ck_p and ck_n (dll_clkrx), with a spare in the tap slot of
+       line_in (design note "Controller clock stopped with the bias"). A
+       buffer on in_p alone, tried first, skewed the input pair and moved
+       line_mc's tap spacing from 8.60 to 18.44 ps; a matching buffer on
+       in_n made the ff transients abort (design note "Tap spacing after
+       the divider's clock moved").
      - Loop bench at tt, ss and ff: the controller presets, arms and sets
-       its lock flag inside the lock run.
+       its lock flag inside the lock run. Line bench at tt, ss and ff: tap
+       spacings at lock without mismatch.
 
 2. CPU cost
 ===========

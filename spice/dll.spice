@@ -12,6 +12,7 @@
 .include dll_tapbuf.spice
 .include dll_sampler.spice
 .include clk_div8.spice
+.include dll_clkrx.spice
 
 * Simulator option
 * Decks holding this level abort with "timestep too small" at random edges
@@ -67,11 +68,10 @@ Xtap_in  line_in    spare_in_p vdd vss dll_tapbuf
 Xtap_in_n line_in_n spare_in_n vdd vss dll_tapbuf
 
 * divider clock
-* The divider runs from the input buffer, ahead of stage 0, because stage 0
-* stops with the bias and the controller must be clocked to enable it. A
-* matching buffer on in_n made the transient abort on ck_p at ff, so in_n
-* carries one tap buffer less than in_p.
-Xclk_buf   in_p     line_clk   vdd vss dll_tapbuf
+* The divider runs from its own receiver on the input pins, because stage 0
+* stops with the bias and the controller must be clocked to enable it, and a
+* buffer on the input buffer's pair would skew the pair that drives stage 0.
+Xclk_rx    ck_p     ck_n       line_clk vdd vss dll_clkrx
 
 * detector slot
 Xref_buf line_in_n  line_ref   vdd vss dll_tapbuf
@@ -181,7 +181,7 @@ Cloop    vctrl vss {100f*cscale} $ beta about 0.25 at mid-band of tt with the 80
 
 * sampler, divider, window
 * The sampler is clocked from the line input, and the divider from its own
-* buffer on the input buffer's output.
+* receiver on the input pins.
 Xsampler tap2 tap6 line_out line_in line_in_n q2 q6 early vdd vss dll_sampler
 Xdivider line_clk rst_n div0 div1 div2 vdd vss clk_div8
 Xwindow  vctrl div2 low high lock_low lock_high vdd vss dll_window

@@ -102,7 +102,7 @@ The loop bench's comparison was repeated on these tables against one lock run a 
 
 The load does most of the work, and the lag brings the first compared edges into line without lowering the largest gap much. The ff miss at 0.8 of vdd and its remaining cause are described in the design note "Model settles faster than the transistors at ff". The loop bench now starts the model from the vctrl measured at the controller's arming edge, where the row is met at every corner.
 
-The tables in tests/cases/model were characterised by `make model-tables` before the divider's clock buffer moved from the line input to the input buffer's output, a change that leaves every stage load as it was. The logic bench passes 16 of its 17 cases on these tables. loss_of_lock misses, because band 1 at tt now reaches 2.5 GHz inside the loss window (design note "Loss-of-lock case holds lock on the current tt tables"), and loss_of_lock_past_threshold, which takes its step from band 1's span at the loss threshold, passes. The tracking jitter is covered by the design note "Tracking jitter above 4 ps".
+The tables in tests/cases/model were characterised by `make model-tables` (each corner's model bench run through bench/run.sh, the three corners at once) on the netlist whose divider takes its clock from its own receiver on the input pins. The logic bench passes 16 of its 17 cases on these tables. loss_of_lock misses, because band 1 at tt now reaches 2.5 GHz inside the loss window (design note "Loss-of-lock case holds lock on the current tt tables"), and loss_of_lock_past_threshold, which takes its step from band 1's span at the loss threshold, passes. The tracking jitter is covered by the design note "Tracking jitter above 4 ps".
 
 The characterisation costs the CPU below, in seconds of one core, from the runs of `make model-tables` on a shared machine. The full line, pump and pfd benches of the loop bench's own run at ff took 404.9, 48.8 and 69.2 s there, and its interpolator 108.5 s, 829.7 s in all.
 

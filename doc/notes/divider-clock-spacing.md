@@ -6,4 +6,13 @@ With the divider's clock buffer on in_p and no buffer on in_n, CI's line_mc at s
 
 ## Fix
 
-Not made. A matching buffer on in_n kept the pair balanced but made the ff transients abort on ck_p (design note "Lock run at ff stops on a time step"). Two ways remain to be run: a balanced pair with the aborts held off by the charge tolerance or the step, or a divider clock taken from its own small receiver on ck_p and ck_n, so that in_p and in_n carry the loads that they carried before.
+The divider now takes its clock from its own small receiver (dll_clkrx) on the macro's input pins ck_p and ck_n, with the same gate load on both, so in_p and in_n carry stage 0 alone, as before the first move. Hand runs of bench/run.sh on that netlist (schematic, no mismatch):
+
+| Run | tt | ss | ff |
+|---|---|---|---|
+| line, worst tap spacing error at lock, ps | 0.46 | 0.98 | 1.09 |
+| line, detector error at lock, ps | -0.27 | -0.17 | 0.24 |
+| loop, static phase error, ps | see below | see below | 0.64 |
+| line_mc at ss, spacing_3sigma_ps over 16 seeds | | 8.54 | |
+
+The line bench's band runs at ff and the loop's lock run at ff ran without an abort. The line bench took 278, 284 and 295 CPU s, line_mc 1,354 CPU s, the loop at ff 1,496 CPU s in all. The tap spacing over mismatch is back at its level before the move (8.60 ps) and still misses the limit of 4 ps; that is the pending row tap_spacing, whose attempts are in the design note "Delay line: wrap spacing and its spread".

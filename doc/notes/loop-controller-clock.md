@@ -6,4 +6,4 @@ The first loop bench run with the DLL controller in the lock run (tt, rtl/dll_ct
 
 ## Fix
 
-The divider's buffer now sits on in_p, the input buffer's output ahead of stage 0. A second buffer on in_n, to keep the input pair balanced, made the line bench's band runs and the loop's lock run at ff abort on ck_p with "timestep too small" (the same band deck passed without it), so in_n carries one tap buffer less than in_p. line_in keeps a spare buffer in the tap slot that the divider's buffer filled, so every stage output carries the same load as before. The controller now runs whenever the input clock runs, whatever the bias.
+The divider first took its clock from a buffer on in_p, the input buffer's output ahead of stage 0. A second buffer on in_n, to keep the input pair balanced, made the line bench's band runs and the loop's lock run at ff abort on ck_p with "timestep too small", and without it the unequal pair raised the tap spacing and the static phase error (design note "Tap spacing after the divider's clock moved"). The divider now has its own small receiver, dll_clkrx, on the macro's input pins ck_p and ck_n, with equal gate loads on both, so in_p and in_n carry stage 0 alone as they did before. line_in keeps a spare buffer in the tap slot that the divider's buffer first filled, so every stage output carries the same load as before. The controller runs whenever the input clock runs, whatever the bias.
