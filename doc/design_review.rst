@@ -319,9 +319,12 @@ and accepted time point, and devices that hold still cost as much as
 switching ones, so device count sets every budget (design note "Simulation
 cost per transistor and time point"). Each bench was sized with that figure
 before its first run. Every run uses a 2 ps maximum step (design note "Time
-step of the loop bench") except the line bench's lock and drift runs at 1 ps.
-The table lists each bench's budget and its measured CPU in the sign-off run
-of CI's fresh clone (38 minutes on 8 cores, 228 CPU-minutes in all).
+step of the loop bench") except the line bench's lock and drift runs at 1 ps
+and the loop's lock run at ff at 1.5 ps (design note "Lock run at ff stops on
+a time step"). The table lists each bench's budget and its measured CPU in
+the sign-off run of CI's fresh clone of the commit that clocks the divider
+from its own receiver (37 minutes on 8 cores). Transistor counts are the
+devices of each deck with its subcircuits expanded.
 
 .. list-table::
    :header-rows: 1
@@ -331,59 +334,62 @@ of CI's fresh clone (38 minutes on 8 cores, 228 CPU-minutes in all).
      - Time points (tt)
      - Budget, CPU s a point (transistors x points x 40 us, or the aim)
      - Measured CPU s (tt / ss / ff / tt with doubled wires)
-   * - loop, lock run (DLL and 32 trunk selectors)
-     - 897
-     - 19,096
-     - 685
-     - 534 / 494 / 641 / 522
+   * - loop, lock run (DLL, the 32 trunk selectors' tap devices, the DLL
+       controller through d_cosim)
+     - 553
+     - 32,533
+     - 720
+     - 510 / 467 / 666 (1.5 ps step) / 537
    * - loop, hold probe run (whole deck to arming)
-     - 2,723
-     - 1,172
-     - 128
-     - 108 / 104 / 157 / 88
+     - 2,731
+     - 1,188
+     - 130
+     - 133 / 123 / 126 / 112
    * - loop, hold run (whole deck)
-     - 2,723
-     - 3,938
-     - 429
-     - 402 / 366 / 457 / 348
-   * - loop, characterisation for the model comparison (line, window,
-       interpolator, detector, pump, two at once beside the lock run)
+     - 2,731
+     - 4,060
+     - 443
+     - 397 / 353 / 477 / 406
+   * - loop, characterisation for the model comparison (tables mode: line,
+       window, interpolator, detector, pump, two at once beside the lock run)
      - 40 to 560 a deck
      - 
      - 600 (aim)
-     - 704 / 743 / 740 / 713
+     - 529 / 539 / 576 / not run (no row reads the comparison with
+       doubled wires)
    * - line (four band ramps, two lock runs, pump table, two drift runs)
-     - 243 (the line level)
-     - 47,324
-     - 460 (upper bound, the pump deck is smaller)
-     - 317 / 348 / 356, and 311 / 337 / 345 with doubled wires
+     - 251 (the line level)
+     - 47,873
+     - 480 (upper bound, the pump deck is smaller)
+     - 339 / 359 / 367, and 305 / 333 / 324 with doubled wires
    * - line_mc at ss (nominal run, then a pull run and a judged run for each
        of 16 seeds, four at once)
-     - 562
-     - 
-     - 1,524
-     - 1,937 at ss
-   * - model (characterisation, then the model's sweep and tracking runs)
+     - 569
+     - 3,271 a judged run (mean)
+     - 2,440 (33 runs of 74)
+     - 1,975 at ss
+   * - model (characterisation in tables mode, then the model's sweep and
+       tracking runs)
      - 40 to 560 a deck
      - 
      - 600 (aim)
-     - 663 / 777 / 785
-   * - logic (Verilator build, 16 cases, Icarus reset test)
+     - 491 / 491 / 518 (characterisation)
+   * - logic (Verilator build, 17 cases, Icarus reset test)
      - none
      - 
      - 60 (aim)
      - about 50, no corner
 
 The loop bench's three runs sum to about 17 CPU-minutes a point and its
-characterisation to about 12 more. The characterisation runs twice at each
+characterisation to about 9 more. The characterisation runs twice at each
 corner, once in the loop bench and once in the model bench, because benches
-share no results. Together the seven characterisations are 84 of the 228
-CPU-minutes, and the line bench's ramps and the window bench's 1 mV sweep are
-most of each. The rotator, lane_mc, harmonic and jitter benches still have to
-fit in the 52 CPU-minutes left under the 280 planned for the whole
-specification, so the characterisation is the first place to cut: a coarser
-window sweep, the line ramps at fewer vctrl points, and no model comparison in
-the loop's doubled-wire run, where no row reads it.
+share no results. In this run the benches above sum to about 195
+CPU-minutes (loop at four points 99, line at six points 34, line_mc 33, the
+model bench's characterisation 25, logic 1). The rotator, lane_mc, harmonic
+and jitter benches still have to fit in the 85 CPU-minutes left under the 280
+planned for the whole specification, so the characterisation is the first place to cut: the line
+ramps at fewer vctrl points, and one characterisation a corner shared by the
+loop and model benches if signoff ever lets benches share results.
 
 The first closed loop, before stage 0, measured 41 us per transistor and
 point on its lock run (900 transistors, 15,143 points, 565 CPU s at tt) and

@@ -17,42 +17,43 @@ The design is pre-layout, at 0.7 V ±5 % and 0 to 100 °C, with ideal resistors 
    lane k:  tap[0..7] ─► shifter 0..3 (2 x 8:1 select + 16-step interpolator) ─► interleaver ─► out[0..3]
                               ▲ code registers (two loads an update)               │
                               └──── lane controller (logic, out[0]/8) ◄────────────┘
-   sampler: taps 2 and 6 sampled on the line input ─► DLL controller (logic, line input/8)
+   ck_p/ck_n ─► clock receiver ─► divider by eight ─► DLL controller's clock (runs before the bias)
+   sampler: taps 2 and 6 sampled on the line input ─► DLL controller (logic, input/8)
             ─► band, pump setting, preset, arm, lock and failure flags
 ```
 
 ## 1. Results
 
-The table gives every specification row that is built, as `signoff run` judged it in CI's fresh clone of the commit that clocks the DLL controller's divider from the input buffer (`bash .ci/run`, `signoff run signoff/kinphase.toml -j 8`, 37 minutes on 8 cores, ending SIGNOFF FAIL on static_phase_error at ss and ff, which was listed in signoff/pending only afterwards). Limits are the specification's. Transistor figures come from the schematic netlists at 3.2 GHz with nominal wire loads. Model figures come from the event-driven model with tables characterised from the schematic at the same corner in the same run.
+The table gives every specification row that is built, as `signoff run` judged it in CI's fresh clone of the commit that clocks the DLL controller's divider from its own receiver on the input pins (`bash .ci/run`, `signoff run signoff/kinphase.toml -j 8`, 37 minutes on 8 cores, ending SIGNOFF OPEN). Limits are the specification's. Transistor figures come from the schematic netlists at 3.2 GHz with nominal wire loads. Model figures come from the event-driven model with tables characterised from the schematic at the same corner in the same run.
 
 | Row | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
-| range_low | line.f_min_ghz, GHz | at most 2.5 | 1.62 | 1.17 | 2.40 | schematic |
-| range_high | line.f_max_ghz, GHz | at least 4.0 | 6.16 | 4.70 | 7.50 | schematic |
-| band_overlap | line.overlap_pct, % | at least 10 | 54.2 | 29.3 | 71.2 | schematic |
-| static_phase_error | loop.static_error_ps, ps | at most 4 | 3.98 | 6.67 (missed) | 4.38 (missed) | schematic |
-| tap_spacing | line_mc.spacing_3sigma_ps, ps (16 seeds) | at most 4 (ss) | | 18.44 (missed) | | schematic |
-| power | loop.power_mw, mW | at most 3 (tt) | 2.31 | 1.97 | 2.93 | schematic |
-| lock_typical, lock_corners | loop.lock_error_ps, ps | at most 10 | 0.98 | 1.81 | 0.85 | schematic |
-| lock_start | loop.start_error_ps, ps | at least 20 | 63.5 | 66.2 | 74.0 | schematic |
-| lock_time | model.lock_time_us, us | at most 2 | 0.70 | 0.70 | 1.16 | model |
+| range_low | line.f_min_ghz, GHz | at most 2.5 | 1.63 | 1.17 | 2.41 | schematic |
+| range_high | line.f_max_ghz, GHz | at least 4.0 | 6.19 | 4.75 | 7.51 | schematic |
+| band_overlap | line.overlap_pct, % | at least 10 | 54.1 | 29.5 | 71.1 | schematic |
+| static_phase_error | loop.static_error_ps, ps | at most 4 | 0.89 | 1.74 | 0.64 | schematic |
+| tap_spacing | line_mc.spacing_3sigma_ps, ps (16 seeds) | at most 4 (ss) | | 8.54 (missed, listed) | | schematic |
+| power | loop.power_mw, mW | at most 3 (tt) | 2.30 | 1.94 | 2.90 | schematic |
+| lock_typical, lock_corners | loop.lock_error_ps, ps | at most 10 | 0.91 | 1.68 | 0.66 | schematic |
+| lock_start | loop.start_error_ps, ps | at least 20 | 59.4 | 60.9 | 71.0 | schematic |
+| lock_time | model.lock_time_us, us | at most 2 | 0.93 | 0.70 | 1.16 | model |
 | model_lock_failures | model.lock_failures | at most 0 | 0 | 0 | 0 | model |
-| model_agreement | loop.model_error_pct, % | at most 20 | 8.0 | 9.6 | 8.6 | model against schematic |
-| logic_bench, logic_cases, logic_reset | logic.failures, cases, unknown_outputs | 0, at least 10, 0 | 1 (missed), 17, 0 | | | logic and model |
+| model_agreement | loop.model_error_pct, % | at most 20 | 7.1 | 5.8 | 10.9 | model against schematic |
+| logic_bench, logic_cases, logic_reset | logic.failures, cases, unknown_outputs | 0, at least 10, 0 | 1 (missed, listed), 17, 0 | | | logic and model |
 
-The static phase error and the tap spacing rose when the divider's clock buffer moved to in_p without a matching buffer on in_n (design note "Tap spacing after the divider's clock moved"). Hand runs of the same loop bench with the matching buffer gave 0.98, 1.71 and 0.69 ps of static error, but that netlist made the ff transients abort. The logic bench's one failure is the listed miss loss_of_lock (section 2.3). tap_spacing was 8.60 ps over 16 seeds, and 9.86 ps over the 197 seeds of `make mc200`, before the move.
+tap_spacing misses the limit over mismatch; the systematic spacing error and the wrap spread behind it are in signoff/pending and the design note "Delay line: wrap spacing and its spread". The divider's clock first came from a buffer on in_p alone, which skewed the input pair (18.44 ps of tap spacing and up to 6.67 ps of static error in CI) and now comes from its own receiver on ck_p and ck_n (design note "Tap spacing after the divider's clock moved"). `make mc200` gave 9.86 ps over the 197 seeds that ran, on the netlist whose divider was clocked from line_in, which loaded every stage as now. The logic bench's one failure is the listed miss loss_of_lock (section 2.3).
 
-The stretch rows gate nothing. In the same run the line with doubled wire loads and the loop at tt with doubled wire loads were judged as stretch rows; the loop at tt gave 2.76 mW with doubled wires in a hand run. Deterministic jitter while tracking 500 ppm is 4.42, 5.05 and 6.43 ps against 4 ps (model). Whole-code steps once a frame alone give 3.5 ps at 3.2 GHz, and the interpolator's nonlinearity adds the rest.
+The stretch rows gate nothing. In the same run, with doubled wire loads: range 1.60 to 5.90 GHz at tt, 1.15 to 4.48 at ss, 2.38 to 7.27 at ff, band overlap at least 35.0 %; static phase error 1.58 ps and power 2.74 mW at tt (schematic with doubled wire loads). Deterministic jitter while tracking 500 ppm is 4.42, 5.05 and 6.43 ps against 4 ps (model). Whole-code steps once a frame alone give 3.5 ps at 3.2 GHz, and the interpolator's nonlinearity adds the rest.
 
 The loop and line benches also print figures that no row judges. The table below gives them from the same run.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| median per-cycle beta along the lock path (0.05 to 0.5 planned) | 0.117 | 0.115 | 0.135 |
-| largest lane rise spacing error from a quarter period, ps | 2.39 | 4.07 | 3.13 |
-| hold run drift over its judged cycles, ps | -0.04 | 0.03 | 0.05 |
-| line bench, worst tap spacing error at lock without mismatch, ps | 5.18 | 7.79 | 4.13 |
-| line bench, vctrl drift from 0 to 100 °C at a fixed input, mV | -34.4 | -51.5 | -29.8 |
+| median per-cycle beta along the lock path (0.05 to 0.5 planned) | 0.103 | 0.096 | 0.121 |
+| largest lane rise spacing error from a quarter period, ps | 0.21 | 0.63 | 0.79 |
+| hold run drift over its judged cycles, ps | -0.07 | 0.05 | -0.01 |
+| line bench, worst tap spacing error at lock without mismatch, ps | 0.46 | 0.98 | 1.09 |
+| line bench, vctrl drift from 0 to 100 °C at a fixed input, mV | -37.0 | -38.9 | -31.5 |
 
 The rows not listed here (rotator, duty, random jitter, harmonic detection and the logic's flow) are not built yet. signoff/pending lists each open row and part with its reason and, where a hand run exists, its figure.
 

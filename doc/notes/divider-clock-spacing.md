@@ -12,7 +12,8 @@ The divider now takes its clock from its own small receiver (dll_clkrx) on the m
 |---|---|---|---|
 | line, worst tap spacing error at lock, ps | 0.46 | 0.98 | 1.09 |
 | line, detector error at lock, ps | -0.27 | -0.17 | 0.24 |
-| loop, static phase error, ps | see below | see below | 0.64 |
+| loop, static phase error, ps | 0.89 | 1.74 | 0.64 |
+| loop, lane spacing error, ps | 0.21 | 0.63 | 0.79 |
 | line_mc at ss, spacing_3sigma_ps over 16 seeds | | 8.54 | |
 
-The line bench's band runs at ff and the loop's lock run at ff ran without an abort. The line bench took 278, 284 and 295 CPU s, line_mc 1,354 CPU s, the loop at ff 1,496 CPU s in all. The tap spacing over mismatch is back at its level before the move (8.60 ps) and still misses the limit of 4 ps; that is the pending row tap_spacing, whose attempts are in the design note "Delay line: wrap spacing and its spread".
+The line bench's band runs at ff and the loop's lock run at ff ran without an abort. The line bench took 278, 284 and 295 CPU s, line_mc 1,354 CPU s, and the loop 1,444, 1,329 and 1,496 CPU s in all. CI's fresh clone of the same netlist gave the same figures. The tap spacing over mismatch is back at its level before the move (8.60 ps) and still misses the limit of 4 ps; that is the pending row tap_spacing, whose attempts are in the design note "Delay line: wrap spacing and its spread".
