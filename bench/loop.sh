@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 set -euo pipefail
 source "$(dirname "${BASH_SOURCE[0]}")/simulate.sh"
+source "$(dirname "${BASH_SOURCE[0]}")/package.sh"
 
 root=$(pwd)
 dir=$SIGNOFF_DIR
@@ -52,11 +53,8 @@ settle=$(awk -v b=$beta_min 'BEGIN { printf "%d", int(5 / b + 0.999) }')
 # The controller's first clock edge after reset comes near input cycle 6,
 # and it arms after IDLE, PRESET and RELEASE, each controller cycle 8 input
 # cycles; the arming flop adds up to one more.
-constant() { sed -n "s/^ *localparam int *$1 *= *\([0-9]*\);.*/\1/p" "$root/rtl/kinphase_pkg.sv"; }
-preset_cycles=$(constant PRESET_CYCLES)
-release_cycles=$(constant RELEASE_CYCLES)
-[ -n "$preset_cycles" ] && [ -n "$release_cycles" ] ||
-    { echo "loop.sh: PRESET_CYCLES or RELEASE_CYCLES missing from rtl/kinphase_pkg.sv" >&2; exit 1; }
+preset_cycles=$(package_constant PRESET_CYCLES)
+release_cycles=$(package_constant RELEASE_CYCLES)
 arm_expected=$((6 + 8 * (1 + preset_cycles + release_cycles) + 1))
 lock_stop=$((arm_expected + settle + judged + 2))
 

@@ -6,6 +6,7 @@
 set -euo pipefail
 here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
 source "$here/../simulate.sh"
+source "$here/../package.sh"
 
 root=$(cd "$here/../.." && pwd)
 dir=$SIGNOFF_DIR
@@ -27,13 +28,8 @@ t_first=100e-12
 window_log2=2
 window=$((1 << window_log2))
 
-constant() {
-    sed -n "s/^ *localparam int *$1 *= *\([0-9]*\);.*/\1/p" "$root/rtl/kinphase_pkg.sv"
-}
-preset_cycles=$(constant PRESET_CYCLES)
-release_cycles=$(constant RELEASE_CYCLES)
-[ -n "$preset_cycles" ] && [ -n "$release_cycles" ] ||
-    { echo "check.sh: PRESET_CYCLES or RELEASE_CYCLES missing from kinphase_pkg" >&2; exit 1; }
+preset_cycles=$(package_constant PRESET_CYCLES)
+release_cycles=$(package_constant RELEASE_CYCLES)
 
 # Controller cycles from the first edge after reset. The step follows the
 # first judged reading, which the two-flop synchroniser delays by one cycle.
