@@ -4,6 +4,7 @@
 
 CORNER  ?= tt
 JOBS    ?= $(shell nproc)
+RUNS    ?= $(shell echo $$(( 2 * $$(nproc) )))
 SIGNOFF ?= signoff
 CONFIG  := signoff/kinphase.toml
 KPMEAS  := build/tools/kpmeas
@@ -83,7 +84,7 @@ model-tables: tools
 	done
 
 signoff: tools
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	$(SIGNOFF) run $(CONFIG) -j $(RUNS)
 
 clean:
 	rm -rf build
@@ -92,5 +93,8 @@ clean:
 # Everything CI runs: unit tests, then sign-off (fails only on SIGNOFF FAIL)
 # ---------------------------------------------------------------------------
 
+# Every bench and corner starts at once. The lock, hold and line runs keep
+# the normal priority and the characterisations run niced, so the longest
+# chains, the loop at ff and at doubled wire loads, do not wait for a slot.
 check: test
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	$(SIGNOFF) run $(CONFIG) -j $(RUNS)

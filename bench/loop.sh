@@ -240,7 +240,9 @@ judge() {
 # ---------------------------------------------------------------------------
 # kpmodel is built and the model's tables are characterised at this corner
 # while the lock run simulates. The characterisation runs two ngspice at a
-# time, so that with the lock or hold run no more than three run at once.
+# time, so that with the lock or hold run no more than three run at once,
+# and at a lower priority, because the lock and hold runs are the longest
+# chain of the whole sign-off run and set its time.
 # A failed bench stops the model's job and every process under it. No row
 # reads the comparison with doubled wire loads, so it runs at wire = 1 only.
 
@@ -275,7 +277,7 @@ if [ $compare = 1 ]; then
         cmake -S "$root/model" -B "$model_dir/kpmodel" -DCMAKE_BUILD_TYPE=Release > "$model_dir/configure.log" 2>&1 &&
             cmake --build "$model_dir/kpmodel" --target kpmodel -j 1 > "$model_dir/build.log" 2>&1 ||
             { echo "loop.sh: kpmodel did not build, see $model_dir" >&2; exit 1; }
-        SIGNOFF_DIR=$model_dir CHARACTERISE_JOBS=2 bash "$root/bench/characterise.sh" > "$model_dir/characterise.txt"
+        SIGNOFF_DIR=$model_dir CHARACTERISE_JOBS=2 nice -n 10 bash "$root/bench/characterise.sh" > "$model_dir/characterise.txt"
     ) &
     model_job=$!
     trap stop_model EXIT

@@ -31,7 +31,9 @@ kpmodel=$build/kpmodel
 # Tables of this corner
 # ---------------------------------------------------------------------------
 
-bash "$root/bench/characterise.sh" > "$dir/characterise.txt"
+# At a lower priority than the transistor runs of the line and loop benches,
+# which are the longest chains of the sign-off run.
+nice -n 10 bash "$root/bench/characterise.sh" > "$dir/characterise.txt"
 tables=$dir/tables
 
 # ---------------------------------------------------------------------------
