@@ -10,7 +10,7 @@ CONFIG  := signoff/kinphase.toml
 KPMEAS  := build/tools/kpmeas
 KPMODEL := build/model/kpmodel
 
-.PHONY: all tools model test lint logic bench loop start-flip mc200 model-tables signoff check clean
+.PHONY: all tools model test lint logic bench loop start-flip mc200 model-tables wire2x signoff check clean
 
 all: tools model
 
@@ -75,6 +75,12 @@ start-flip: tools
 # Tap spacing with 200 mismatch seeds at ss, the recorded run of line_mc
 mc200: tools
 	bench/run.sh line_mc ss mc_seeds=200
+
+# Every bench with corners at doubled wire loads, at tt, ss and ff, and the
+# datasheet's table of every binding row at both wire loads (doc/wire2x.rst).
+# It reads the wire = 1 figures of the last make signoff in this tree.
+wire2x: tools
+	bash bench/wire2x.sh
 
 # Model tables of every corner, characterised from the schematic by the model bench
 model-tables: tools
