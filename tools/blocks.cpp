@@ -34,9 +34,15 @@ const char* const block_usage =
     "       kpmeas decide --waves FILE --vdd V --clocks COLUMN,... --q2 COLUMN,...\n"
     "                     --q6 COLUMN,... [--early COLUMN,...] --expect BITS,...\n"
     "                     [--skip N] [--prefix NAME] [--total NAME]\n"
+    "       kpmeas harmonic --waves FILE --vdd V --clocks COLUMN,... --q2 COLUMN,...\n"
+    "                     --q6 COLUMN,... --spans N,... [--skip N] [--prefix NAME]\n"
+    "                     [--total NAME]\n"
     "       kpmeas margin --waves FILE --vdd V --clock COLUMN --q2 COLUMN\n"
-    "                     --q6 COLUMN --expect BITS --first PS --delay N\n"
-    "                     --cycles N --period S --side NAME\n"
+    "                     --q6 COLUMN --expect BITS --first PS --cycles N\n"
+    "                     --period S --side setup|hold\n"
+    "       kpmeas stimulus --copy NAME --period S --first S --edge S --cycles N\n"
+    "                     --span N --resistance OHM --out FILE [--line-offset S]\n"
+    "                     [--side setup|hold --sweep PS]\n"
     "       kpmeas pfd    --waves FILE,... --offsets PS,... --vdd V --from S --to S\n"
     "                     --cycles N --cloop F [--start-v V]\n"
     "       kpmeas arming --waves FILE --vdd V --after S [--start-v V]\n"
@@ -73,12 +79,32 @@ const char* const block_help =
     "       caseK_misread counts the wrong readings of case K, sampler_misread\n"
     "       those of every case, and caseK_q2 (q6, early) is the last reading.\n"
     "       --prefix renames case and --total renames sampler_misread.\n"
+    "harmonic\n"
+    "       Sampler readings as decide reads them, with the expected q2 and q6\n"
+    "       taken from each case's line span in half periods (odd): tap 2 is\n"
+    "       in_p delayed by half the span, so 1 reads q2 0 and q6 1, and 3\n"
+    "       reads 1 and 0. A reading with either bit wrong is one misread.\n"
+    "       misread (or --total) counts those of every case.\n"
     "margin A sweep in which the taps move 1 ps a cycle towards the sampling\n"
     "       edge. Edge n decides with the taps shifted by --first plus\n"
-    "       max(n - --delay, 0) ps, and is read 5 ps before edge n + 1. Of\n"
-    "       --cycles edges, the first must read --expect and a later one must\n"
-    "       not. sampler_NAME_margin_ps is the shift of the last right reading\n"
-    "       before the first wrong one.\n"
+    "       max(n - 1, 0) ps on the setup side, where the tap edge of the cycle\n"
+    "       before comes up to it, and --first plus n ps on the hold side, and\n"
+    "       is read 5 ps before edge n + 1. Of --cycles edges, the first must\n"
+    "       read --expect and a later one must not. sampler_SIDE_margin_ps is\n"
+    "       the shift of the last right reading before the first wrong one.\n"
+    "stimulus\n"
+    "       Sources of one sampler copy, written to --out as pwl voltages\n"
+    "       through {OHM*rscale} into the nodes in_p_NAME, in_n_NAME,\n"
+    "       line_out_NAME, tap2_in_NAME and tap6_in_NAME, with levels 0 and\n"
+    "       {vdd}. in_p crosses vdd/2 rising at --first plus n periods for n\n"
+    "       = 0 to --cycles, and falls half a period later. in_n is its\n"
+    "       complement. tap2_in is in_p delayed by a quarter of --span half\n"
+    "       periods and tap6_in its complement, and line_out is in_p delayed\n"
+    "       by the span and --line-offset. Every crossing is the middle of a\n"
+    "       linear ramp of --edge. With --side the taps are shifted by\n"
+    "       --sweep ps up to cycle 0 and 1 ps more each cycle after it, later\n"
+    "       for setup and earlier for hold, as margin expects. stop_ps is a\n"
+    "       quarter period after the last sampling edge.\n"
     "pfd    Detector and pump runs, one a fb offset in ps (negative is fb\n"
     "       early), with columns up, dn and vctrl. Up and dn pulses that rise\n"
     "       from --from up to --to must number --cycles each, and each ends on\n"
@@ -221,45 +247,171 @@ std::vector<int> bits_of(const std::string& text, std::size_t wanted)
     return bits;
 }
 
-void decide(const Options& options, std::ostream& out)
+struct Readings {
+    std::vector<std::string>      clocks, q2, q6, flags;
+    std::vector<std::vector<int>> expected;
+};
+
+Readings reading_columns(const Options& options)
+{
+    Readings readings;
+    readings.clocks = column_list(options, "clocks", 0, "one or more");
+    const std::size_t cases = readings.clocks.size();
+    readings.q2 = column_list(options, "q2", cases, "as many as --clocks");
+    readings.q6 = column_list(options, "q6", cases, "as many as --clocks");
+    return readings;
+}
+
+// One case a clock column. The cases' misreads add up under --total.
+void judge(const Options& options, const Readings& readings, const std::string& total_name, std::ostream& out)
 {
     const double threshold = options.positive("vdd") / 2;
-    const auto clocks = column_list(options, "clocks", 0, "one or more");
-    const std::size_t cases = clocks.size();
-    const auto q2     = column_list(options, "q2", cases, "as many as --clocks");
-    const auto q6     = column_list(options, "q6", cases, "as many as --clocks");
-    const bool early  = options.has("early");
-    const auto flags  = early ? column_list(options, "early", cases, "as many as --clocks")
-                              : std::vector<std::string>(cases);
-    const auto expect = column_list(options, "expect", cases, "as many as --clocks");
     const std::size_t skip = options.has("skip") ? static_cast<std::size_t>(whole(options, "skip")) : 2;
     const std::string prefix = options.has("prefix") ? options.text("prefix") : "case";
-    const std::string total  = options.has("total") ? options.text("total") : "sampler_misread";
+    const std::string total  = options.has("total") ? options.text("total") : total_name;
     if (prefix.empty() || total.empty())
         throw Usage("--prefix and --total take a name");
 
     const Waves waves = read_waves(options.text("waves"));
+    std::ostringstream figures;
     std::size_t misread = 0;
-    for (std::size_t k = 0; k < cases; ++k) {
-        Levels outputs = {&waves.column(q2[k]), &waves.column(q6[k])};
-        if (early)
-            outputs.push_back(&waves.column(flags[k]));
-        const auto expected = bits_of(expect[k], outputs.size());
-        const auto edges    = edges_of(waves, clocks[k], threshold, Slope::rising);
+    for (std::size_t k = 0; k < readings.clocks.size(); ++k) {
+        Levels outputs = {&waves.column(readings.q2[k]), &waves.column(readings.q6[k])};
+        if (!readings.flags.empty())
+            outputs.push_back(&waves.column(readings.flags[k]));
+        const auto edges = edges_of(waves, readings.clocks[k], threshold, Slope::rising);
         const DecisionResult result = in_file(waves.path, [&] {
-            return measure_decisions(edges, waves.time(), outputs, expected, threshold, skip, read_before);
+            return measure_decisions(edges, waves.time(), outputs, readings.expected[k], threshold, skip,
+                                     read_before);
         });
 
         const std::string name = prefix + std::to_string(k);
-        count(out, name + "_q2", static_cast<std::size_t>(result.last[0]));
-        count(out, name + "_q6", static_cast<std::size_t>(result.last[1]));
-        if (early)
-            count(out, name + "_early", static_cast<std::size_t>(result.last[2]));
-        count(out, name + "_misread", result.wrong);
-        count(out, name + "_readings", result.readings);
+        count(figures, name + "_q2", static_cast<std::size_t>(result.last[0]));
+        count(figures, name + "_q6", static_cast<std::size_t>(result.last[1]));
+        if (!readings.flags.empty())
+            count(figures, name + "_early", static_cast<std::size_t>(result.last[2]));
+        count(figures, name + "_misread", result.wrong);
+        count(figures, name + "_readings", result.readings);
         misread += result.wrong;
     }
-    count(out, total, misread);
+    count(figures, total, misread);
+    out << figures.str();
+}
+
+void decide(const Options& options, std::ostream& out)
+{
+    Readings readings = reading_columns(options);
+    const std::size_t cases = readings.clocks.size();
+    if (options.has("early"))
+        readings.flags = column_list(options, "early", cases, "as many as --clocks");
+    for (const auto& bits : column_list(options, "expect", cases, "as many as --clocks"))
+        readings.expected.push_back(bits_of(bits, readings.flags.empty() ? 2 : 3));
+    judge(options, readings, "sampler_misread", out);
+}
+
+long odd_halves(const std::string& text, const std::string& key)
+{
+    char* end = nullptr;
+    const long halves = std::strtol(text.c_str(), &end, 10);
+    if (text.empty() || *end != '\0' || halves <= 0 || halves % 2 == 0)
+        throw Usage("--" + key + " takes spans in half periods, odd and positive, not '" + text + "'");
+    return halves;
+}
+
+void harmonic(const Options& options, std::ostream& out)
+{
+    Readings readings = reading_columns(options);
+    for (const auto& span : column_list(options, "spans", readings.clocks.size(), "as many as --clocks"))
+        readings.expected.push_back(span_reading(odd_halves(span, "spans")));
+    judge(options, readings, "misread", out);
+}
+
+// ---------------------------------------------------------------------------
+// Sampler stimulus
+// ---------------------------------------------------------------------------
+
+std::string level_text(double fraction)
+{
+    if (fraction == 0.0)
+        return "0";
+    if (fraction == 1.0)
+        return "{vdd}";
+    char text[32];
+    std::snprintf(text, sizeof text, "{%.6f*vdd}", fraction);
+    return text;
+}
+
+void stimulus(const Options& options, std::ostream& out)
+{
+    const std::string copy = options.text("copy");
+    const double period     = options.positive("period");
+    const double first      = options.number("first");
+    const double edge       = options.positive("edge");
+    const double resistance = options.positive("resistance");
+    const std::size_t cycles = positive_whole(options, "cycles");
+    const long halves = odd_halves(options.text("span"), "span");
+    const double offset = options.has("line-offset") ? options.number("line-offset") : 0.0;
+    if (copy.empty() || copy.find_first_of(" \t(){}") != std::string::npos)
+        throw Usage("--copy takes a plain name");
+    if (!(edge < period / 2 - 1e-12))
+        throw Usage("--edge must be shorter than half a period less 1 ps");
+
+    Schedule base;
+    base.period = period;
+    base.first  = first;
+    base.edge   = edge;
+    base.last   = cycles;
+    Schedule taps = base;
+    taps.delay = static_cast<double>(halves) * period / 4;
+    if (options.has("side") != options.has("sweep"))
+        throw Usage("--side and --sweep go together");
+    if (options.has("side")) {
+        const std::string side = options.text("side");
+        if (side != "setup" && side != "hold")
+            throw Usage("--side takes setup or hold, not '" + side + "'");
+        const double sweep = options.number("sweep");
+        if (!(sweep >= 0))
+            throw Usage("--sweep takes a shift of 0 ps or more");
+        const double sign = side == "setup" ? 1.0 : -1.0;
+        taps.shift = sign * sweep * 1e-12;
+        taps.step  = sign * 1e-12;
+    }
+
+    struct Source {
+        const char* signal;
+        Schedule    schedule;
+    };
+    Schedule in_n = base, line_out = base, tap6 = taps;
+    in_n.inverted = true;
+    tap6.inverted = true;
+    line_out.delay = static_cast<double>(halves) * period / 2 + offset;
+    const Source sources[] = {{"in_p", base}, {"in_n", in_n}, {"line_out", line_out}, {"tap2_in", taps},
+                              {"tap6_in", tap6}};
+
+    std::ostringstream text;
+    text << "* sampler copy " << copy << ", span " << halves << "/2 of a period";
+    if (options.has("side"))
+        text << ", " << options.text("side") << " sweep from " << options.text("sweep") << " ps";
+    text << "\n";
+    char number[64];
+    for (const auto& source : sources) {
+        const std::string node = std::string(source.signal) + "_" + copy;
+        const auto points = schedule_points(source.schedule);
+        text << "V" << node << " " << node << "_src 0 pwl(";
+        for (std::size_t k = 0; k < points.size(); ++k) {
+            std::snprintf(number, sizeof number, "%.6e", points[k].first);
+            text << (k == 0 ? "" : k % 4 == 0 ? "\n+ " : " ") << number << " " << level_text(points[k].second);
+        }
+        std::snprintf(number, sizeof number, "%g", resistance);
+        text << ")\nR" << node << " " << node << "_src " << node << " {" << number << "*rscale}\n";
+    }
+
+    const std::string path = options.text("out");
+    std::ofstream file(path);
+    file << text.str();
+    if (!file)
+        throw Fault(path + ": cannot write stimulus");
+    figure(out, "stop_ps", (first + (static_cast<double>(cycles) + 0.25) * period) * 1e12, 3);
 }
 
 void margin(const Options& options, std::ostream& out)
@@ -267,11 +419,14 @@ void margin(const Options& options, std::ostream& out)
     const double threshold = options.positive("vdd") / 2;
     const double period    = options.positive("period");
     const double first     = options.number("first");
-    const std::size_t delay  = static_cast<std::size_t>(whole(options, "delay"));
     const std::size_t cycles = positive_whole(options, "cycles");
     const std::string side   = options.text("side");
-    if (side.empty())
-        throw Usage("--side is empty");
+    if (side != "setup" && side != "hold")
+        throw Usage("--side takes setup or hold, not '" + side + "'");
+
+    // A setup sweep moves the tap edge ahead of the sampling edge, which it
+    // reaches in the cycle before.
+    const std::size_t delay = side == "setup" ? 1 : 0;
 
     const Waves waves = read_waves(options.text("waves"));
     const Levels outputs = {&waves.column(options.text("q2")), &waves.column(options.text("q6"))};
@@ -605,10 +760,16 @@ bool run_block(const std::vector<std::string>& arguments, std::ostream& out)
         decide(parse(arguments, {"waves", "vdd", "clocks", "q2", "q6", "expect"}, {"early", "skip", "prefix", "total"}, false),
                out);
     else if (command == "margin")
-        margin(parse(arguments, {"waves", "vdd", "clock", "q2", "q6", "expect", "first", "delay", "cycles", "period",
-                                 "side"},
+        margin(parse(arguments, {"waves", "vdd", "clock", "q2", "q6", "expect", "first", "cycles", "period", "side"},
                      {}, false),
                out);
+    else if (command == "harmonic")
+        harmonic(parse(arguments, {"waves", "vdd", "clocks", "q2", "q6", "spans"}, {"skip", "prefix", "total"}, false),
+                 out);
+    else if (command == "stimulus")
+        stimulus(parse(arguments, {"copy", "period", "first", "edge", "cycles", "span", "resistance", "out"},
+                       {"line-offset", "side", "sweep"}, false),
+                 out);
     else if (command == "pfd")
         pfd(parse(arguments, {"waves", "offsets", "vdd", "from", "to", "cycles", "cloop"}, {"start-v"}, false), out);
     else if (command == "arming")

@@ -6,6 +6,8 @@
 #include "edges.hpp"
 #include "waves.hpp"
 
+#include <algorithm>
+#include <cmath>
 #include <string>
 
 namespace kpmeas {
@@ -40,6 +42,66 @@ DecisionResult measure_decisions(const std::vector<double>& clock, const std::ve
         ++result.readings;
     }
     return result;
+}
+
+std::vector<int> span_reading(long halves)
+{
+    if (halves <= 0 || halves % 2 == 0)
+        throw Fault("a span of " + std::to_string(halves) + " half periods is not odd");
+
+    // phase of tap 2 at the sampling edge, in periods, and in_p high over
+    // the first half of its period
+    const double phase = std::fmod(-static_cast<double>(halves) / 4, 1.0) + 1.0;
+    const int q2 = std::fmod(phase, 1.0) < 0.5 ? 1 : 0;
+    return {q2, 1 - q2};
+}
+
+// ---------------------------------------------------------------------------
+// Stimulus
+// ---------------------------------------------------------------------------
+
+std::vector<std::pair<double, double>> schedule_points(const Schedule& schedule)
+{
+    const double period = schedule.period;
+    const double half_edge = schedule.edge / 2;
+    if (!(schedule.edge > 0) || !(schedule.edge < period / 2 - std::abs(schedule.step)))
+        throw Fault("an edge must be shorter than half a period less the step");
+
+    // cycles early enough that the first one has ended by time 0
+    const double reach = std::abs(schedule.delay) + std::abs(schedule.shift) + schedule.first + period;
+    const long earliest = -static_cast<long>(std::ceil(reach / period)) - 1;
+    const long last = static_cast<long>(schedule.last);
+    const double high = schedule.inverted ? 0.0 : 1.0;
+    const double low  = 1.0 - high;
+
+    std::vector<std::pair<double, double>> all;
+    for (long n = earliest; n <= last; ++n) {
+        const double shift = schedule.shift + schedule.step * static_cast<double>(std::max(n, 0L));
+        const double rise  = schedule.first + static_cast<double>(n) * period + schedule.delay + shift;
+        const double fall  = rise + period / 2;
+        for (const auto& point : {std::make_pair(rise - half_edge, low), std::make_pair(rise + half_edge, high),
+                                  std::make_pair(fall - half_edge, high), std::make_pair(fall + half_edge, low)}) {
+            if (!all.empty() && !(point.first > all.back().first))
+                throw Fault("the wave's edges overlap");
+            all.push_back(point);
+        }
+    }
+    if (!(all.front().first < 0))
+        throw Fault("the wave's first cycle starts after time 0");
+
+    std::vector<std::pair<double, double>> points;
+    for (std::size_t k = 1; k < all.size(); ++k) {
+        const auto& [before_time, before_level] = all[k - 1];
+        const auto& [time, level] = all[k];
+        if (time <= 0)
+            continue;
+        if (points.empty()) {
+            const double fraction = -before_time / (time - before_time);
+            points.emplace_back(0.0, before_level + fraction * (level - before_level));
+        }
+        points.push_back(all[k]);
+    }
+    return points;
 }
 
 // ---------------------------------------------------------------------------
