@@ -16,22 +16,24 @@ dir=$SIGNOFF_DIR
 # sampler at 4.0 GHz and span T/2 see taps 2 and 6 move 1 ps a cycle towards
 # the sampling edge, from the setup side and from the hold side.
 # Every sampler input is a line stage output in the DLL, so every source has
-# a starved stage's 60 ps edge rather than the input clock's sharp one.
+# a starved stage's edge (about 50 ps from 20 to 80 %, an 85 ps ramp)
+# rather than the input clock's sharp one.
 
 kpmeas=$(pwd)/build/tools/kpmeas
 [ -x "$kpmeas" ] || { echo "sampler.sh: $kpmeas is not built, run make tools" >&2; exit 1; }
 
-edge=60e-12
-t_first=100e-12
-cycles=8
+edge=85e-12
+first=100e-12
+source_ohm=100
 sweep_from=30
 sweep_cycles=80
+sweep_period=250e-12
 
-# frequency, span in half periods, line_out offset from in_n
-cases="4.0e9 1 -10e-12
-4.0e9 3 10e-12
-3.2e9 1 10e-12
-3.2e9 3 -10e-12"
+# copy name, period, cycles, span in half periods, line_out offset from in_n
+cases="c0 250e-12 10 1 -10e-12
+c1 250e-12 10 3 10e-12
+c2 312.5e-12 8 1 10e-12
+c3 312.5e-12 8 3 -10e-12"
 
 # a stand-in buffer while the trunk buffer has no netlist of its own
 standin=""
@@ -49,20 +51,23 @@ fi
 # ---------------------------------------------------------------------------
 # Stimulus
 # ---------------------------------------------------------------------------
-# clock NAME PERIOD DELAY INVERT: pulse source and 100 ohm into NAME
+# stimulus NAME PERIOD ARGUMENTS...: the copy's sources into NAME.inc;
+# prints the run's end in ps
 
-clock() {
-    local name=$1 period=$2 delay=$3 invert=$4 low=0 high='{vdd}'
-    if [ "$invert" = 1 ]; then low='{vdd}'; high=0; fi
-    echo "V$name ${name}_src 0 pulse($low $high {$t_first+$delay} $edge $edge {$period/2-$edge} $period)"
-    echo "R$name ${name}_src $name {100*rscale}"
+stimulus() {
+    local name=$1 period=$2
+    shift 2
+    "$kpmeas" stimulus --copy "$name" --period "$period" --first $first --edge $edge --resistance $source_ohm \
+        --out "$dir/$name.inc" "$@" > "$dir/$name.stop" ||
+        { echo "sampler.sh: kpmeas stimulus failed for $name" >&2; exit 1; }
+    awk '$1 == "stop_ps" && $2 == "=" { print $3 }' "$dir/$name.stop"
 }
 
-# trunk tap: buffer, trunk wire and the tap branches of 32 idle selectors,
-# drawn as in the sampler's replica
+# trunk INPUT TAP: buffer, trunk wire and the tap branches of 32 idle
+# selectors, drawn as in the sampler's replica
 trunk() {
-    local name=$1
-    echo "X$name ${name}_in $name vdd 0 dll_tapbuf"
+    local input=$1 name=$2
+    echo "X$name $input $name vdd 0 dll_tapbuf"
     echo "C$name $name 0 {24.6f*wire*cscale}"
     echo "N${name}_tp ${name}_up $name vdd vdd pmos_lvt l=20n nfin=4 m=32 \$ as in the replica load"
     echo "N${name}_sp 0 vdd ${name}_up vdd pmos_lvt l=20n nfin=4 m=32 \$ as in the replica load"
@@ -72,70 +77,33 @@ trunk() {
     echo "C${name}_dn ${name}_dn 0 {0.15f*wire*cscale} m=32"
 }
 
-decision_deck=""
-k=0
-while read -r freq span offset; do
-    period=$(awk -v f=$freq 'BEGIN { printf "%.6e", 1 / f }')
-    tap2_delay=$(awk -v t=$period -v s=$span 'BEGIN { printf "%.6e", s * t / 4 }')
-    line_delay=$(awk -v t=$period -v o=$offset 'BEGIN { printf "%.6e", t / 2 + o }')
-    decision_deck+="* case $k: $freq Hz, span $span/2 of a period, line_out $offset from in_n
-$(clock in_p$k $period 0 0)
-$(clock in_n$k $period 0 1)
-$(clock tap2_$k\_in $period $tap2_delay 0)
-$(clock tap6_$k\_in $period $tap2_delay 1)
-$(clock line_out$k $period $line_delay 0)
-$(trunk tap2_$k)
-$(trunk tap6_$k)
-Xsampler$k tap2_$k tap6_$k line_out$k in_p$k in_n$k q2_$k q6_$k early$k vdd 0 dll_sampler
-Cq2_$k q2_$k 0 {1.5f*cscale}
-Cq6_$k q6_$k 0 {1.5f*cscale}
-Cearly$k early$k 0 {1.5f*cscale}
-"
-    k=$((k + 1))
-done <<< "$cases"
-t_decision=$(awk -v f=$t_first -v n=$cycles 'BEGIN { printf "%.6e", f + n / 3.2e9 }')
-
-# Sweep: in cycle n the taps lag their nominal place by (from + n) ps for
-# the setup copy and lead it by as much for the hold copy.
-period=250e-12
-sweep_source() {
-    local name=$1 invert=$2 sign=$3
-    python3 - "$period" "$t_first" "$edge" "$sweep_from" "$sweep_cycles" "$invert" "$sign" "$name" <<'PY'
-import sys
-
-period, t_first, edge = (float(x) for x in sys.argv[1:4])
-start, count, invert, sign = (int(x) for x in sys.argv[4:8])
-name = sys.argv[8]
-points = ["0 {0}".format("{vdd}" if invert else 0)]
-for n in range(-1, count + 1):
-    shift = sign * (start + max(n, 0)) * 1e-12
-    rise = t_first + n * period + period / 4 + shift
-    fall = rise + period / 2
-    low, high = ("{vdd}", "0") if invert else ("0", "{vdd}")
-    if rise > 0:
-        points += [f"{rise:.6e} {low}", f"{rise + edge:.6e} {high}",
-                   f"{fall:.6e} {high}", f"{fall + edge:.6e} {low}"]
-print(f"V{name} {name}_src 0 pwl(" + "\n+ ".join(points) + ")")
-print(f"R{name} {name}_src {name} {{100*rscale}}")
-PY
+# sampler NAME: trunk taps, sampler and its output loads
+sampler() {
+    local name=$1
+    echo ".include $dir/$name.inc"
+    trunk tap2_in_$name tap2_$name
+    trunk tap6_in_$name tap6_$name
+    echo "Xsampler_$name tap2_$name tap6_$name line_out_$name in_p_$name in_n_$name q2_$name q6_$name early_$name vdd 0 dll_sampler"
+    echo "Cq2_$name q2_$name 0 {1.5f*cscale}"
+    echo "Cq6_$name q6_$name 0 {1.5f*cscale}"
+    echo "Cearly_$name early_$name 0 {1.5f*cscale}"
 }
+
+decision_deck=""
+t_decision=0
+while read -r name period cycles span offset; do
+    stop=$(stimulus $name $period --cycles $cycles --span $span --line-offset $offset)
+    t_decision=$(awk -v a=$t_decision -v b=$stop 'BEGIN { print (b > a ? b : a) }')
+    decision_deck+="$(sampler $name)
+"
+done <<< "$cases"
+
 sweep_deck=""
-for copy in setup hold; do
-    sign=1
-    [ $copy = hold ] && sign=-1
-    sweep_deck+="* $copy side sweep
-$(clock in_p_$copy $period 0 0)
-$(clock in_n_$copy $period 0 1)
-$(sweep_source tap2_$copy\_in 0 $sign)
-$(sweep_source tap6_$copy\_in 1 $sign)
-$(trunk tap2_$copy)
-$(trunk tap6_$copy)
-Xsampler_$copy tap2_$copy tap6_$copy 0 in_p_$copy in_n_$copy q2_$copy q6_$copy early_$copy vdd 0 dll_sampler
-Cq2_$copy q2_$copy 0 {1.5f*cscale}
-Cq6_$copy q6_$copy 0 {1.5f*cscale}
+for side in setup hold; do
+    t_sweep=$(stimulus $side $sweep_period --cycles $sweep_cycles --span 1 --side $side --sweep $sweep_from)
+    sweep_deck+="$(sampler $side)
 "
 done
-t_sweep=$(awk -v f=$t_first -v t=$period -v n=$sweep_cycles 'BEGIN { printf "%.6e", f + (n + 1) * t }')
 
 # ---------------------------------------------------------------------------
 # Decks
@@ -149,12 +117,12 @@ $standin
 
 Vdd vdd 0 {vdd}
 $decision_deck
-.tran 1p $t_decision 0 2p
+.tran 1p ${t_decision}p 0 2p
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata sampler_decisions.txt $(for k in 0 1 2 3; do echo -n "v(in_p$k) v(in_n$k) v(q2_$k) v(q6_$k) v(early$k) "; done)
+wrdata sampler_decisions.txt $(for k in 0 1 2 3; do echo -n "v(in_p_c$k) v(in_n_c$k) v(q2_c$k) v(q6_c$k) v(early_c$k) "; done)
 quit
 .endc
 .end
@@ -168,12 +136,12 @@ $standin
 
 Vdd vdd 0 {vdd}
 $sweep_deck
-.tran 1p $t_sweep 0 2p
+.tran 1p ${t_sweep}p 0 2p
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata sampler_sweep.txt v(in_p_setup) v(q2_setup) v(q6_setup) v(q2_hold) v(q6_hold)
+wrdata sampler_sweep.txt v(in_p_setup) v(q2_setup) v(q6_setup) v(in_p_hold) v(q2_hold) v(q6_hold)
 quit
 .endc
 .end
@@ -195,21 +163,16 @@ done
 [ -z "$standin" ] || echo "tap_buffer = stand-in"
 
 # decisions, read before every sampling edge after the first two
-"$kpmeas" decide --waves sampler_decisions.txt --vdd "$SIGNOFF_VDD" --clocks in_p0,in_p1,in_p2,in_p3 \
-    --q2 q2_0,q2_1,q2_2,q2_3 --q6 q6_0,q6_1,q6_2,q6_3 --early early0,early1,early2,early3 \
+"$kpmeas" decide --waves sampler_decisions.txt --vdd "$SIGNOFF_VDD" --clocks in_p_c0,in_p_c1,in_p_c2,in_p_c3 \
+    --q2 q2_c0,q2_c1,q2_c2,q2_c3 --q6 q6_c0,q6_c1,q6_c2,q6_c3 --early early_c0,early_c1,early_c2,early_c3 \
     --expect 011,100,010,101
 
 # q2 and q6 alone at 4.0 GHz, spans T/2 and 3T/2
-"$kpmeas" decide --waves sampler_decisions.txt --vdd "$SIGNOFF_VDD" --clocks in_p0,in_p1 \
-    --q2 q2_0,q2_1 --q6 q6_0,q6_1 --expect 01,10 --prefix harmonic --total harmonic_misread
+"$kpmeas" harmonic --waves sampler_decisions.txt --vdd "$SIGNOFF_VDD" --clocks in_p_c0,in_p_c1 \
+    --q2 q2_c0,q2_c1 --q6 q6_c0,q6_c1 --spans 1,3 --prefix harmonic --total harmonic_misread
 
-# Margins. Edge n sees the setup copy's falling tap 2 shifted by from + n - 1
-# ps (from at edge 0) and the hold copy's rising tap 2 shifted by from + n.
 for side in setup hold; do
-    delay=1
-    [ $side = hold ] && delay=0
-    "$kpmeas" margin --waves sampler_sweep.txt --vdd "$SIGNOFF_VDD" --clock in_p_setup --q2 q2_$side \
-        --q6 q6_$side --expect 01 --first $sweep_from --delay $delay --cycles $sweep_cycles \
-        --period $period --side $side
+    "$kpmeas" margin --waves sampler_sweep.txt --vdd "$SIGNOFF_VDD" --clock in_p_$side --q2 q2_$side \
+        --q6 q6_$side --expect 01 --first $sweep_from --cycles $sweep_cycles --period $sweep_period --side $side
 done
 echo "source: schematic, corner $SIGNOFF_CORNER"
