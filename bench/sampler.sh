@@ -60,7 +60,8 @@ stimulus() {
     "$kpmeas" stimulus --copy "$name" --period "$period" --first $first --edge $edge --resistance $source_ohm \
         --out "$dir/$name.inc" "$@" > "$dir/$name.stop" ||
         { echo "sampler.sh: kpmeas stimulus failed for $name" >&2; exit 1; }
-    awk '$1 == "stop_ps" && $2 == "=" { print $3 }' "$dir/$name.stop"
+    awk '$1 == "stop_ps" && $2 == "=" { found = 1; print $3 } END { exit !found }' "$dir/$name.stop" ||
+        { echo "sampler.sh: no stop_ps in $dir/$name.stop" >&2; exit 1; }
 }
 
 # trunk INPUT TAP: buffer, trunk wire and the tap branches of 32 idle
