@@ -13,23 +13,21 @@ dir=$SIGNOFF_DIR
 # ---------------------------------------------------------------------------
 # Only the path that makes q2 and q6 is simulated: the sampler with its
 # replica tap buffer, the tap buffers of taps 2 and 6, and the trunk on both
-# taps. The line, detector and lanes are left out. Each sampler input is a
-# line stage output in the DLL, so each comes from a pwl source through a
-# resistor, with the edge of a starved stage at 4.0 GHz. A hand run of the
-# line level at 4.0 GHz (band 0, vctrl held for a span near T/2) gave stage
-# outputs of 40 to 58 ps from 20 to 80 %, about 50 ps at every corner, which
-# is an 85 ps linear ramp.
+# taps. Every sampler and tap buffer input stands for a line stage output,
+# so it comes from a pwl source through a resistor with a starved stage's
+# edge. The line level run by hand at 4.0 GHz (band 0, span near T/2) gave
+# stage outputs of 40 to 58 ps from 20 to 80 % at tt, ss and ff, so the
+# ramp is 85 ps (about 50 ps from 20 to 80 %).
 #
-# The decisions deck runs one copy at a span of T/2 and one at 3T/2 and
-# judges every reading after the first two. The sweep deck moves taps 2
-# and 6 towards the sampling edge by 1 ps a cycle, one copy from the setup
-# side and one from the hold side, and gives the margins from the nominal
-# quarter period. The sweeps start about 15 ps inside the margins that the
-# sampler bench read at tt, ss and ff, and end about 10 ps beyond them.
+# The decisions deck runs one copy at a span of T/2 and one at 3T/2. The
+# sweep deck moves taps 2 and 6 by 1 ps a cycle towards the sampling edge,
+# one copy from the setup side and one from the hold side. Each sweep starts
+# at least 15 ps inside the margins read so far (66 to 77 ps setup, 46 to
+# 55 ps hold) and ends at least 12 ps beyond them, because a sweep that
+# never reads wrong, or reads wrong at once, fails the bench.
 #
-# CPU at 40 us a transistor and time point: 138 transistors a deck, about
-# 0.6 points a ps at a 2 ps step, so about 9 s for the decisions (2.7 ns)
-# and 34 s for the sweep (10.2 ns).
+# CPU: 138 transistors a deck and about 0.6 time points a ps at a 2 ps
+# step, about 30 s a corner. A 1 ps step (step=1p) gives the same figures.
 
 kpmeas=$root/build/tools/kpmeas
 [ -x "$kpmeas" ] || { echo "harmonic.sh: $kpmeas is not built, run make tools" >&2; exit 1; }
@@ -69,13 +67,13 @@ stimulus() {
 trunk() {
     local tap=$1
     cat <<NET
-C$tap ${tap} 0 {24.6f*wire*cscale}
-N${tap}_p ${tap}_up $tap vdd vdd pmos_lvt l=20n nfin=4 m=32 \$ 32 selector tap devices
-N${tap}_sp 0 vdd ${tap}_up vdd pmos_lvt l=20n nfin=4 m=32 \$ selector switch, held off
-N${tap}_sn 0 0 ${tap}_dn 0 nmos_lvt l=20n nfin=4 m=32 \$ selector switch, held off
-N${tap}_n ${tap}_dn $tap 0 0 nmos_lvt l=20n nfin=4 m=32 \$ 32 selector tap devices
-C${tap}_up ${tap}_up 0 {32*0.15f*wire*cscale}
-C${tap}_dn ${tap}_dn 0 {32*0.15f*wire*cscale}
+C$tap          $tap       0          {24.6f*wire*cscale}
+N${tap}_p      ${tap}_up  $tap       vdd        vdd pmos_lvt l=20n nfin=4 m=32 \$ 32 selector tap devices
+N${tap}_sp     0          vdd        ${tap}_up  vdd pmos_lvt l=20n nfin=4 m=32 \$ selector switch, held off
+N${tap}_sn     0          0          ${tap}_dn  0   nmos_lvt l=20n nfin=4 m=32 \$ selector switch, held off
+N${tap}_n      ${tap}_dn  $tap       0          0   nmos_lvt l=20n nfin=4 m=32 \$ 32 selector tap devices
+C${tap}_up     ${tap}_up  0          {32*0.15f*wire*cscale}
+C${tap}_dn     ${tap}_dn  0          {32*0.15f*wire*cscale}
 NET
 }
 
