@@ -5,6 +5,7 @@
 
 #include "bands.hpp"
 #include "divider.hpp"
+#include "duty.hpp"
 #include "edges.hpp"
 #include "measures.hpp"
 #include "options.hpp"
@@ -22,6 +23,7 @@
 #include <cstdlib>
 #include <fstream>
 #include <map>
+#include <set>
 #include <sstream>
 
 namespace kpmeas {
@@ -48,7 +50,15 @@ const char* const block_usage =
     "       kpmeas divider --waves FILE --vdd V --period S --clock COLUMN --first S\n"
     "                     --copies NAME,... --resets MARKS,...\n"
     "       kpmeas supply --log FILE --measure NAME --name FIGURE --unit UNIT\n"
-    "                     [--vdd V] [--share N]\n";
+    "                     [--vdd V] [--share N]\n"
+    "       kpmeas duty   --waves FILE --vdd V --names NAME,... --clocks COLUMN,...\n"
+    "                     --periods S,... --dec COLUMN,... --plus COLUMN,...\n"
+    "                     --minus COLUMN,... --expect BIT,... [--skip N]\n"
+    "       kpmeas offset --waves FILE --vdd V --clock COLUMN --dec COLUMN\n"
+    "                     --plus COLUMN --minus COLUMN\n"
+    "       kpmeas offsets --table FILE\n"
+    "       kpmeas settle --waves FILE --plus COLUMN --minus COLUMN --at S --step V\n"
+    "                     --by S [--within F]\n";
 
 const char* const block_help =
     "window Trip points of dll_window from columns clk, vctrl, low, lock_low,\n"
@@ -136,7 +146,28 @@ const char* const block_help =
     "supply A .meas result of an ngspice log, which must appear once with a\n"
     "       number. It is a supply current, printed as FIGURE with its sign\n"
     "       turned, as ua (uA), uw or mw (times --vdd over --share, default 1),\n"
-    "       or a charge drawn from a source, printed as ff (over --vdd).\n";
+    "       or a charge drawn from a source, printed as ff (over --vdd).\n"
+    "duty   Decisions of duty comparators, one case for each --names entry with\n"
+    "       its own clock, output period, dec, filtered plus and minus columns\n"
+    "       and expected decision. Rising clock edge n decides, read 5 ps ahead\n"
+    "       of edge n + 1, from edge --skip (default 0) on. NAME_difference_mv\n"
+    "       is the mean of plus less minus over the period before each judged\n"
+    "       edge, NAME_ripple_mv the largest distance of the difference at the\n"
+    "       edge from that mean, and NAME_ripple_peak_mv the largest inside the\n"
+    "       period. wrong_decisions and decisions add the cases, and ripple_mv\n"
+    "       and ripple_peak_mv are their worst.\n"
+    "offset Trip point of a comparator whose plus less minus rises across it.\n"
+    "       dec, read as for duty, must read 0 at the first edge, 1 at the last\n"
+    "       and change once. offset_mv is the mean of the difference at the\n"
+    "       edge that flipped and at the edge before, offset_step_mv their gap.\n"
+    "offsets\n"
+    "       Columns seed and offset_mv, one seed a row, at least two. Prints\n"
+    "       seed_N_offset_mv, offset_mean_mv, offset_sigma_mv (n - 1),\n"
+    "       offset_3sigma_mv as |mean| + 3 sigma and offset_worst_seed.\n"
+    "settle The difference plus less minus steps by --step (volts) at --at.\n"
+    "       settle_ns is the time from --at after which it stays within --within\n"
+    "       (default 0.05) of the step from its final value, and\n"
+    "       settle_residual_pct the share of the step missing at --at + --by.\n";
 
 namespace {
 
@@ -588,6 +619,127 @@ void supply(const Options& options, std::ostream& out)
         figure(out, name, -value / options.positive("vdd") * 1e15, 3);
 }
 
+// ---------------------------------------------------------------------------
+// Duty comparator
+// ---------------------------------------------------------------------------
+
+constexpr double dec_read_before = 5e-12;
+
+Difference difference_of(const Waves& waves, const std::string& plus, const std::string& minus)
+{
+    return {&waves.time(), &waves.column(plus), &waves.column(minus)};
+}
+
+void duty(const Options& options, std::ostream& out)
+{
+    const double threshold = options.positive("vdd") / 2;
+    const auto names   = column_list(options, "names", 0, "one or more");
+    const std::size_t cases = names.size();
+    const auto clocks  = column_list(options, "clocks", cases, "as many as --names");
+    const auto periods = number_list(options, "periods", cases, "as many as --names");
+    const auto dec     = column_list(options, "dec", cases, "as many as --names");
+    const auto plus    = column_list(options, "plus", cases, "as many as --names");
+    const auto minus   = column_list(options, "minus", cases, "as many as --names");
+    const auto expect  = column_list(options, "expect", cases, "as many as --names");
+    const std::size_t skip = options.has("skip") ? static_cast<std::size_t>(whole(options, "skip")) : 0;
+    for (const auto& bit : expect)
+        if (bit != "0" && bit != "1")
+            throw Usage("--expect takes one bit a case, 0 or 1, not '" + bit + "'");
+    for (double period : periods)
+        if (!(period > 0))
+            throw Usage("--periods takes positive periods in seconds");
+
+    const Waves waves = read_waves(options.text("waves"));
+    std::size_t wrong = 0, decisions = 0;
+    double ripple = 0.0, peak = 0.0;
+    for (std::size_t k = 0; k < cases; ++k) {
+        const auto edges = edges_of(waves, clocks[k], threshold, Slope::rising);
+        const Difference difference = difference_of(waves, plus[k], minus[k]);
+        const auto& levels = waves.column(dec[k]);
+        const DutyResult result = in_file(waves.path, [&] {
+            return measure_duty(edges, levels, difference, expect[k] == "1" ? 1 : 0, threshold, skip,
+                                dec_read_before, periods[k]);
+        });
+
+        count(out, names[k] + "_wrong_decisions", result.wrong);
+        count(out, names[k] + "_decisions", result.decisions);
+        count(out, names[k] + "_last_decision", static_cast<std::size_t>(result.last));
+        figure(out, names[k] + "_difference_mv", result.difference * 1e3, 3);
+        figure(out, names[k] + "_ripple_mv", result.ripple * 1e3, 3);
+        figure(out, names[k] + "_ripple_peak_mv", result.ripple_peak * 1e3, 3);
+        wrong     += result.wrong;
+        decisions += result.decisions;
+        ripple = std::max(ripple, result.ripple);
+        peak   = std::max(peak, result.ripple_peak);
+    }
+    count(out, "wrong_decisions", wrong);
+    count(out, "decisions", decisions);
+    figure(out, "ripple_mv", ripple * 1e3, 3);
+    figure(out, "ripple_peak_mv", peak * 1e3, 3);
+}
+
+void offset(const Options& options, std::ostream& out)
+{
+    const double threshold = options.positive("vdd") / 2;
+    const Waves waves = read_waves(options.text("waves"));
+    const auto edges  = edges_of(waves, options.text("clock"), threshold, Slope::rising);
+    const Difference difference = difference_of(waves, options.text("plus"), options.text("minus"));
+    const auto& levels = waves.column(options.text("dec"));
+    const OffsetResult result = in_file(waves.path, [&] {
+        return measure_offset(edges, levels, difference, threshold, dec_read_before);
+    });
+
+    figure(out, "offset_mv", result.offset * 1e3, 4);
+    figure(out, "offset_step_mv", result.step * 1e3, 4);
+    count(out, "offset_edge", result.edge);
+}
+
+void offsets(const Options& options, std::ostream& out)
+{
+    const Table table = read_table(options.text("table"));
+    const auto& seeds  = table.column("seed");
+    const auto& values = table.column("offset_mv");
+
+    std::set<double> seen;
+    std::vector<double> list;
+    for (std::size_t row = 0; row < table.rows(); ++row) {
+        if (!(seeds[row] >= 0) || seeds[row] != std::floor(seeds[row]))
+            throw Fault(table.where(row) + "seed is not a whole number");
+        if (!seen.insert(seeds[row]).second)
+            throw Fault(table.where(row) + "seed " + std::to_string(static_cast<long long>(seeds[row])) +
+                        " appears twice");
+        list.push_back(values[row] * 1e-3);
+    }
+    const OffsetSpread result = in_file(table.path, [&] { return measure_offset_spread(list); });
+
+    for (std::size_t row = 0; row < table.rows(); ++row)
+        figure(out, "seed_" + std::to_string(static_cast<long long>(seeds[row])) + "_offset_mv", values[row], 4);
+    figure(out, "offset_mean_mv", result.mean * 1e3, 4);
+    figure(out, "offset_sigma_mv", result.sigma * 1e3, 4);
+    figure(out, "offset_3sigma_mv", result.three_sigma * 1e3, 4);
+    count(out, "offset_worst_seed", static_cast<std::size_t>(seeds[result.worst]));
+    count(out, "seeds", list.size());
+}
+
+void settle(const Options& options, std::ostream& out)
+{
+    const double at     = options.number("at");
+    const double step   = options.number("step");
+    const double by     = options.positive("by");
+    const double within = options.has("within") ? options.positive("within") : 0.05;
+    if (step == 0)
+        throw Usage("--step must not be zero");
+    if (!(within < 1))
+        throw Usage("--within takes a share of the step below 1");
+
+    const Waves waves = read_waves(options.text("waves"));
+    const Difference difference = difference_of(waves, options.text("plus"), options.text("minus"));
+    const SettleResult result = in_file(waves.path, [&] { return measure_settle(difference, at, step, within, by); });
+
+    figure(out, "settle_ns", result.settle * 1e9, 3);
+    figure(out, "settle_residual_pct", result.residual * 100, 3);
+}
+
 }  // namespace
 
 // ---------------------------------------------------------------------------
@@ -626,6 +778,16 @@ bool run_block(const std::vector<std::string>& arguments, std::ostream& out)
         divider(parse(arguments, {"waves", "vdd", "period", "clock", "first", "copies", "resets"}, {}, false), out);
     else if (command == "supply")
         supply(parse(arguments, {"log", "measure", "name", "unit"}, {"vdd", "share"}, false), out);
+    else if (command == "duty")
+        duty(parse(arguments, {"waves", "vdd", "names", "clocks", "periods", "dec", "plus", "minus", "expect"},
+                   {"skip"}, false),
+             out);
+    else if (command == "offset")
+        offset(parse(arguments, {"waves", "vdd", "clock", "dec", "plus", "minus"}, {}, false), out);
+    else if (command == "offsets")
+        offsets(parse(arguments, {"table"}, {}, false), out);
+    else if (command == "settle")
+        settle(parse(arguments, {"waves", "plus", "minus", "at", "step", "by"}, {"within"}, false), out);
     else
         return false;
     return true;
