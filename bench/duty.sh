@@ -24,8 +24,9 @@ mismatch=$root/bench/mismatch.py
 #           clocked by an eighth of its outputs 40 ps after a rising edge
 #           of a, as the lane's q2 is, for ten decisions
 #   offset  one deck a seed, every transistor with its threshold offset,
-#           DC levels whose difference rises 0.5 mV a clock at a 1 GHz
-#           clock, the filtered difference read at the comparator
+#           DC levels whose difference rises 0.25 mV a clock at a 1 GHz
+#           clock, the filtered difference read at the comparator, and
+#           one more deck without mismatch for the systematic offset
 #   settle  a step of one trim code (vdd/64 of difference) on a, clock
 #           held low, the filtered difference followed for 1.7 times half
 #           a trim period at 4.0 GHz
@@ -33,11 +34,15 @@ mismatch=$root/bench/mismatch.py
 # Sources start in the middle of a's high phase, where the first pole's
 # ripple crosses its mean, so the .ic values are the outputs' mean levels.
 #
-# The clocked decks take a 2 ps maximum step. At 3 ps every ff offset run
-# stopped on "timestep too small" about 25 ps after a clock edge, while the
-# sense amplifier regenerates, and a failed run is repeated at 1 ps. Costs on paper at 17 us a transistor and time point: decide 57
-# transistors and about 14,000 points (14 s), offset 19 and about 23,000
-# points (7 s) a seed, settle 19 and about 2,200 points at 50 ps (1 s).
+# The clocked decks take a 20 ps maximum step, with breakpoints every 5 ps
+# from 2 ps before each rising clock edge to 60 ps after it, where the
+# sense amplifier regenerates. With a plain 3 ps maximum step every ff
+# offset run stopped on "timestep too small" about 25 ps after an edge, and
+# the breakpoints cut the points of an offset run from about 22,000 at a
+# plain 2 ps to about 4,300. A run that still stops is repeated at a plain
+# 2 ps. Costs on paper at 17 us a transistor and time point: decide 57
+# transistors and about 6,000 points (6 s), offset 19 and about 8,000
+# points (3 s) a seed, settle 19 and about 2,200 points at 50 ps (1 s).
 
 period=312.5e-12
 slow_period=400e-12
@@ -51,8 +56,8 @@ seeds=${SIGNOFF_MC_SEEDS:-8}
 sigma=${SIGNOFF_MC_SIGMA:-0.015}
 ramp_clock=1e-9
 ramp_from=-7e-3
-ramp_to=15e-3
-ramp_step=0.5e-3
+ramp_to=11e-3
+ramp_step=0.25e-3
 
 # The lane controller votes in the second half of its trim period, so a
 # trim step must have settled by the first half's end at 4.0 GHz, counted
@@ -62,12 +67,29 @@ settle_at=1e-9
 settle_by=$(awk -v n="$trim_log2" 'BEGIN { printf "%.6e", 2 ^ (n - 1) * 8 / 4.0e9 }')
 settle_stop=$(awk -v a=$settle_at -v b="$settle_by" 'BEGIN { printf "%.6e", a + 1.7 * b }')
 
-coarse_step=2p
-fine_step=1p
+coarse_step=20p
+fine_step=2p
 
 (( seeds >= 2 )) || { echo "duty.sh: at least two seeds are needed" >&2; exit 1; }
 
 calc() { awk "BEGIN { printf \"%.6e\", $1 }"; }
+
+# dense NAME FIRST PERIOD COUNT: breakpoints around COUNT clock edges that
+# begin at FIRST and every PERIOD after it. The source drives nothing but
+# its own resistor and serves the time step alone.
+dense() {
+    echo "Vdense_$1 dense_$1 0 pwl(0 0"
+    awk -v first="$2" -v per="$3" -v count="$4" 'BEGIN {
+        for (k = 0; k < count; k++) {
+            line = "+"
+            for (t = -2e-12; t <= 60.1e-12; t += 5e-12)
+                line = line sprintf(" %.6e 0", first + k * per + t)
+            print line
+        }
+        print "+ )"
+    }'
+    echo "Rdense_$1 dense_$1 0 1k"
+}
 value() { awk -v name="$2" '$1 == name && $2 == "=" { print $3 }' "$1"; }
 
 # ---------------------------------------------------------------------------
@@ -102,11 +124,12 @@ pair_ic() {
 
 # clock SOURCE NET PERIOD: q2-like clock at an eighth of PERIOD, rising
 # 40 ps after the second rise of a whose duty is the high case's
+clock_start() { calc "(2 - $high_duty / 2) * $1 + $clock_delay - $edge / 2"; }
+
 clock() {
-    local per=$3 delay
-    delay=$(calc "(2 - $high_duty / 2) * $per + $clock_delay - $edge / 2")
+    local per=$3
     cat <<CLOCK
-V$1 $1_src 0 pulse(0 {vdd} $delay $edge $edge {4*$per-$edge} {8*$per})
+V$1 $1_src 0 pulse(0 {vdd} $(clock_start $per) $edge $edge {4*$per-$edge} {8*$per})
 R$1 $1_src $2 2k
 C$1 $2 0 {0.5f*wire*cscale}
 CLOCK
@@ -139,7 +162,10 @@ $(pair_ic high $high_duty)
 $(pair_ic low $low_duty)
 $(pair_ic slow $high_duty)
 
-.tran 1p $decide_stop 0 $1
+$([ "$1" = dense ] && dense clk "$(clock_start $period)" "$(calc "8 * $period")" $decisions)
+$([ "$1" = dense ] && dense clks "$(clock_start $slow_period)" "$(calc "8 * $slow_period")" $decisions)
+
+.tran 1p $decide_stop 0 $([ "$1" = dense ] && echo $coarse_step || echo $fine_step)
 .meas tran supply avg i(Vddhigh) from=$decide_from to=$decide_to
 .meas tran filter avg par('(v(ahigh_src)*i(Vahigh)+v(bhigh_src)*i(Vbhigh))/vdd') from=$decide_from to=$decide_to
 
@@ -160,11 +186,12 @@ DECK
 # Offset decks
 # ---------------------------------------------------------------------------
 # The filters lag the source ramp by about 11 ns (14 ns at ss), so the
-# source runs to +15 mV for the filtered difference to pass +7 mV. A seed
+# source runs to +11 mV for the filtered difference to pass +7 mV. A seed
 # whose offset lies outside the ramp stops the bench, and one past 6 mV
 # would alone put the eight seeds' figure past 7 mV.
 
-ramp_stop=$(calc "($ramp_to - $ramp_from) / $ramp_step * $ramp_clock + $ramp_clock / 2")
+ramp_edges=$(awk -v a=$ramp_from -v b=$ramp_to -v d=$ramp_step 'BEGIN { printf "%d", (b - a) / d + 0.5 }')
+ramp_stop=$(calc "$ramp_edges * $ramp_clock + $ramp_clock / 2")
 
 cat > "$dir/offset_top.spice" <<TOP
 Vdd     vdd 0 {vdd}
@@ -191,7 +218,8 @@ offset_deck() {
 .ic v(clk)=0 v(dec)=0
 + v(xduty.a_mid)={vdd/2+$ramp_from/2} v(xduty.a_filt)={vdd/2+$ramp_from/2}
 + v(xduty.b_mid)={vdd/2-$ramp_from/2} v(xduty.b_filt)={vdd/2-$ramp_from/2}
-.tran 1p $ramp_stop 0 $2
+$([ "$2" = dense ] && dense clk "$(calc "$ramp_clock / 2")" $ramp_clock $ramp_edges)
+.tran 1p $ramp_stop 0 $([ "$2" = dense ] && echo $coarse_step || echo $fine_step)
 
 .control
 set wr_singlescale
@@ -244,20 +272,21 @@ DECK
 # ---------------------------------------------------------------------------
 # Simulation
 # ---------------------------------------------------------------------------
-# solve FOLDER DECK WRITER: the deck at the coarse step, and at the fine
-# one if that aborts. NAME.attempts keeps the CPU seconds of every try.
+# solve FOLDER DECK WRITER: the deck with dense breakpoints, and at the
+# plain fine step if that aborts. NAME.attempts keeps the CPU seconds of
+# every try.
 
 solve() {
     local folder=$1 name=$2 writer=$3
-    $writer "$folder" $coarse_step
+    $writer "$folder" dense
     echo ${coarse_step%p} > "$folder/$name.step"
     if ( cd "$folder" && simulate "$name" "$name.txt" ); then
         cat "$folder/$name.cpu" > "$folder/$name.attempts"
         return
     fi
     cat "$folder/$name.cpu" > "$folder/$name.attempts"
-    echo "duty.sh: repeating $folder/$name at $fine_step" >&2
-    $writer "$folder" $fine_step
+    echo "duty.sh: repeating $folder/$name at a plain $fine_step" >&2
+    $writer "$folder" plain
     echo ${fine_step%p} > "$folder/$name.step"
     ( cd "$folder" && simulate "$name" "$name.txt" )
     cat "$folder/$name.cpu" >> "$folder/$name.attempts"
@@ -269,19 +298,20 @@ offset_writer() { offset_deck "$1" "$2"; }
 solve "$dir" decide decide_writer
 ( cd "$dir" && simulate settle settle.txt )
 
+# seed 0 is the netlist without mismatch, kept out of the spread
 echo "seed offset_mv" > "$dir/offsets.txt"
-for seed in $(seq 1 "$seeds"); do
+for seed in $(seq 0 "$seeds"); do
     folder=$dir/seed_$seed
     mkdir -p "$folder"
-    python3 "$mismatch" --seed "$seed" --sigma "$sigma" --netlist "$SIGNOFF_NETLIST" \
-        --header "$SIGNOFF_HEADER" --top "$dir/offset_top.spice" --out "$folder/offset.spice" \
-        --draws "$folder/draws.txt"
+    python3 "$mismatch" --seed "$seed" --sigma "$( (( seed )) && echo "$sigma" || echo 0)" \
+        --netlist "$SIGNOFF_NETLIST" --header "$SIGNOFF_HEADER" --top "$dir/offset_top.spice" \
+        --out "$folder/offset.spice" --draws "$folder/draws.txt"
     solve "$folder" offset offset_writer
     "$kpmeas" offset --waves "$folder/offset.txt" --vdd "$SIGNOFF_VDD" --clock clk --dec dec \
         --plus xduty.a_filt --minus xduty.b_filt > "$folder/offset.out"
     offset=$(value "$folder/offset.out" offset_mv)
     [ -n "$offset" ] || { echo "duty.sh: seed $seed has no offset_mv" >&2; exit 1; }
-    echo "$seed $offset" >> "$dir/offsets.txt"
+    (( seed == 0 )) || echo "$seed $offset" >> "$dir/offsets.txt"
 done
 
 # ---------------------------------------------------------------------------
@@ -293,6 +323,7 @@ done
     --dec dechigh,declow,decslow --plus xhigh.a_filt,xlow.a_filt,xslow.a_filt \
     --minus xhigh.b_filt,xlow.b_filt,xslow.b_filt --expect 1,0,1
 "$kpmeas" offsets --table "$dir/offsets.txt"
+echo "nominal_offset_mv = $(value "$dir/seed_0/offset.out" offset_mv)"
 "$kpmeas" settle --waves "$dir/settle.txt" --plus xduty.a_filt --minus xduty.b_filt \
     --at "$settle_at" --step "$(calc "$SIGNOFF_VDD / 64")" --by "$settle_by"
 "$kpmeas" supply --log "$dir/decide.log" --measure supply --name duty_power_uw --unit uw --vdd "$SIGNOFF_VDD"
@@ -306,7 +337,7 @@ echo "decide_points = $(points "$dir/decide.log")"
 echo "decide_step_ps = $(cat "$dir/decide.step")"
 echo "settle_cpu_s = $(seconds "$dir/settle.cpu")"
 echo "settle_points = $(points "$dir/settle.log")"
-for seed in $(seq 1 "$seeds"); do
+for seed in $(seq 0 "$seeds"); do
     echo "seed_${seed}_cpu_s = $(seconds "$dir/seed_$seed/offset.attempts")"
     echo "seed_${seed}_points = $(points "$dir/seed_$seed/offset.log")"
     echo "seed_${seed}_step_ps = $(cat "$dir/seed_$seed/offset.step")"

@@ -9,17 +9,17 @@
 * ---------------------------------------------------------------------------
 * Two poles, because one pole slow enough for 3 mV of ripple at 2.5 GHz
 * could not follow a trim step within half a trim period at 4.0 GHz. The
-* 100 kohm inputs load each output by about 0.05 fF over an edge.
+* input pair's gate adds roughly 30 fF to C2 and C4.
 
-R1  a           a_mid       {70k*rscale}
-C1  a_mid       vss         {40f*cscale}
-R2  a_mid       a_filt      {70k*rscale}
-C2  a_filt      vss         {20f*cscale}
+R1  a           a_mid       {70k*rscale} $ 5 uA from the output, about 0.1 fF of load over an edge
+C1  a_mid       vss         {40f*cscale} $ first pole, 2.8 ns
+R2  a_mid       a_filt      {70k*rscale} $ same as R1
+C2  a_filt      vss         {20f*cscale} $ second pole with the input pair's gate, settles a trim step in 30 ns
 
-R3  b           b_mid       {70k*rscale}
-C3  b_mid       vss         {40f*cscale}
-R4  b_mid       b_filt      {70k*rscale}
-C4  b_filt      vss         {20f*cscale}
+R3  b           b_mid       {70k*rscale} $ same as R1
+C3  b_mid       vss         {40f*cscale} $ same as C1
+R4  b_mid       b_filt      {70k*rscale} $ same as R1
+C4  b_filt      vss         {20f*cscale} $ same as C2
 
 * clock inverter
 N1  clkb        clk         vss         vss         nmos_lvt l=20n nfin=2 $ drives the sense tail and the two resets
@@ -28,14 +28,16 @@ N2  clkb        clk         vdd         vdd         pmos_lvt l=20n nfin=3 $ same
 * ---------------------------------------------------------------------------
 * Preamplifier
 * ---------------------------------------------------------------------------
-* The input pair sets the offset, and the ideal load resistors add none,
-* so the pair is sized alone from the 7 mV limit at 3 sigma. Its gain of
-* about 7 divides the sense amplifier's offset, and the preamplifier keeps
-* the sense amplifier's kick off the filters.
+* The input pair sets most of the offset, and the ideal load resistors add
+* none. Its gain of 6.5 (5.8 at ss) divides the sense amplifier's offset,
+* and the preamplifier keeps the sense amplifier's kick off the filters.
+* The pair runs in weak inversion, so its source sits only 70 mV above the
+* inputs at ss, and the loads hold the drains at 0.22 to 0.27 V to keep it
+* saturated.
 
-R5  vdd         pre_t       {24k*rscale}
-R6  pre_a       vss         {48k*rscale}
-R7  pre_b       vss         {48k*rscale}
+R5  vdd         pre_t       {24k*rscale} $ tail, 9.3 uA at tt
+R6  pre_a       vss         {48k*rscale} $ load, 0.22 V drop at tt, leaves 0.13 V across the pair at ss
+R7  pre_b       vss         {48k*rscale} $ same as R6
 N3  pre_a       a_filt      pre_t       vdd         pmos_lvt l=20n nfin=8 nf=48 $ 384 fins, 1.1 mV sigma for the pair
 N4  pre_b       b_filt      pre_t       vdd         pmos_lvt l=20n nfin=8 nf=48 $ same as N3
 
@@ -45,12 +47,12 @@ N4  pre_b       b_filt      pre_t       vdd         pmos_lvt l=20n nfin=8 nf=48 
 * pmos, as the preamplifier's outputs sit near 0.3 V
 
 N5  sense_t     clkb        vdd         vdd         pmos_lvt l=20n nfin=16 $ tail, half the input pair
-N6  sense_x     pre_a       sense_t     vdd         pmos_lvt l=20n nfin=32 $ input pair, 3.8 mV sigma, a seventh of it at the input
+N6  sense_x     pre_a       sense_t     vdd         pmos_lvt l=20n nfin=32 $ input pair, 3.8 mV sigma, 0.5 mV at the input
 N7  sense_y     pre_b       sense_t     vdd         pmos_lvt l=20n nfin=32 $ same as N6
-N8  sense_a     sense_b     sense_x     vdd         pmos_lvt l=20n nfin=8 $ cross-coupled pair, sized for its share of the offset
+N8  sense_a     sense_b     sense_x     vdd         pmos_lvt l=20n nfin=8 $ cross-coupled pair, 0.2 mV sigma at the input
 N9  sense_b     sense_a     sense_y     vdd         pmos_lvt l=20n nfin=8 $ same as N8
-N10 sense_a     sense_b     vss         vss         nmos_lvt l=20n nfin=8 $ same as N8
-N11 sense_b     sense_a     vss         vss         nmos_lvt l=20n nfin=8 $ same as N8
+N10 sense_a     sense_b     vss         vss         nmos_lvt l=20n nfin=8 $ cross-coupled pair, 0.3 mV sigma at the input
+N11 sense_b     sense_a     vss         vss         nmos_lvt l=20n nfin=8 $ same as N10
 N12 sense_a     clkb        vss         vss         nmos_lvt l=20n nfin=4 $ discharge within the 1 ns low phase at 4.0 GHz
 N13 sense_b     clkb        vss         vss         nmos_lvt l=20n nfin=4 $ same as N12
 
