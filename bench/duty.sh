@@ -35,14 +35,15 @@ mismatch=$root/bench/mismatch.py
 # ripple crosses its mean, so the .ic values are the outputs' mean levels.
 #
 # The clocked decks take a 20 ps maximum step, with breakpoints every 5 ps
-# from 2 ps before each rising clock edge to 60 ps after it, where the
+# from 2 ps before each rising clock edge to 120 ps after it, where the
 # sense amplifier regenerates. With a plain 3 ps maximum step every ff
 # offset run stopped on "timestep too small" about 25 ps after an edge, and
-# the breakpoints cut the points of an offset run from about 22,000 at a
-# plain 2 ps to about 4,300. A run that still stops is repeated at a plain
-# 2 ps. Costs on paper at 17 us a transistor and time point: decide 57
-# transistors and about 6,000 points (6 s), offset 19 and about 8,000
-# points (3 s) a seed, settle 19 and about 2,200 points at 50 ps (1 s).
+# a window of 60 ps left a decision near the trip point at ss with fast
+# passives to stop 69 ps after its edge. A run that still stops is
+# repeated at a plain 2 ps. Costs on paper at 17 us a transistor and time
+# point: decide 57 transistors and about 8,000 points (8 s), offset 19 and
+# about 12,000 points (4 s) a run, settle 19 and about 2,200 points at
+# 50 ps (1 s).
 
 period=312.5e-12
 slow_period=400e-12
@@ -82,7 +83,7 @@ dense() {
     awk -v first="$2" -v per="$3" -v count="$4" 'BEGIN {
         for (k = 0; k < count; k++) {
             line = "+"
-            for (t = -2e-12; t <= 60.1e-12; t += 5e-12)
+            for (t = -2e-12; t <= 120.1e-12; t += 5e-12)
                 line = line sprintf(" %.6e 0", first + k * per + t)
             print line
         }
@@ -274,7 +275,7 @@ DECK
 # ---------------------------------------------------------------------------
 # solve FOLDER DECK WRITER: the deck with dense breakpoints, and at the
 # plain fine step if that aborts. NAME.attempts keeps the CPU seconds of
-# every try.
+# every try, and NAME.aborted.log the first log.
 
 solve() {
     local folder=$1 name=$2 writer=$3
@@ -285,6 +286,7 @@ solve() {
         return
     fi
     cat "$folder/$name.cpu" > "$folder/$name.attempts"
+    cp "$folder/$name.log" "$folder/$name.aborted.log"
     echo "duty.sh: repeating $folder/$name at a plain $fine_step" >&2
     $writer "$folder" plain
     echo ${fine_step%p} > "$folder/$name.step"

@@ -8,4 +8,4 @@ Every stop falls 25 to 31 ps after a clock edge begins, while the sense amplifie
 
 ## Fix
 
-The clocked decks of the duty bench take a 20 ps maximum step with breakpoints every 5 ps from 2 ps before each rising clock edge to 60 ps after it, from a source that drives only its own resistor. ngspice starts each interval between breakpoints at a tenth of its length, so the regeneration is taken in steps of 0.5 to 5 ps. Breakpoints every 10 ps still stopped, and every 2 ps took more points than a plain 2 ps step (about 220 an edge). Against a plain 2 ps step, ff seed 1's offset moved from 0.978 to 0.979 mV and its run from 9.6 to 1.8 CPU s (5,361 points), and the tt decision deck's differences and ripples moved by at most 0.002 mV. A run that still stops is repeated at a plain 2 ps maximum step, and the bench adds the CPU of both tries. The settle deck holds the clock low and takes 50 ps. Every deck sets dec low by .ic.
+The clocked decks of the duty bench take a 20 ps maximum step with breakpoints every 5 ps from 2 ps before each rising clock edge to 120 ps after it, from a source that drives only its own resistor. ngspice starts each interval between breakpoints at a tenth of its length, so the regeneration is taken in steps of 0.5 to 5 ps. Breakpoints every 10 ps still stopped, and every 2 ps took more points than a plain 2 ps step (about 220 an edge). With a 60 ps window, ff seed 1's offset moved from 0.978 to 0.979 mV against a plain 2 ps step and its run from 9.6 to 1.8 CPU s (5,361 points), and the tt decision deck's differences and ripples moved by at most 0.002 mV. The window then grew to 120 ps because the run without mismatch at ss with fast passives (rscale and cscale 0.8) stopped 69 ps after an edge, where a decision near its trip point regenerates slowly. A run that still stops is repeated at a plain 2 ps maximum step, the bench adds the CPU of both tries, and the first log is kept as offset.aborted.log or decide.aborted.log. The settle deck holds the clock low and takes 50 ps. Every deck sets dec low by .ic.
