@@ -74,6 +74,7 @@ fine_step=2p
 (( seeds >= 2 )) || { echo "duty.sh: at least two seeds are needed" >&2; exit 1; }
 
 calc() { awk "BEGIN { printf \"%.6e\", $1 }"; }
+value() { awk -v name="$2" '$1 == name && $2 == "=" { print $3 }' "$1"; }
 
 # dense NAME FIRST PERIOD COUNT: breakpoints around COUNT clock edges that
 # begin at FIRST and every PERIOD after it. The source drives nothing but
@@ -91,7 +92,6 @@ dense() {
     }'
     echo "Rdense_$1 dense_$1 0 1k"
 }
-value() { awk -v name="$2" '$1 == name && $2 == "=" { print $3 }' "$1"; }
 
 # ---------------------------------------------------------------------------
 # Decision deck
@@ -110,8 +110,8 @@ Va$tag  a${tag}_src 0 pulse({vdd} 0 $delay $edge $edge $width $per)
 Vb$tag  b${tag}_src 0 pulse(0 {vdd} $delay $edge $edge $width $per)
 Ra$tag  a${tag}_src a$tag 1k
 Rb$tag  b${tag}_src b$tag 1k
-Ca$tag  a$tag 0 {2.5f*cscale}
-Cb$tag  b$tag 0 {2.5f*cscale}
+Ca$tag  a$tag 0 {(0.5f*wire+2f)*cscale}
+Cb$tag  b$tag 0 {(0.5f*wire+2f)*cscale}
 X$tag   a$tag b$tag $clock dec$tag vdd$tag 0 lane_duty
 Cdec$tag dec$tag 0 {1.5f*cscale}
 PAIR
@@ -146,7 +146,7 @@ decide_deck() {
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
-* supplies, the 3.2 GHz pair on one
+* supplies, one a comparator
 Vddhigh vddhigh 0 {vdd}
 Vddlow  vddlow  0 {vdd}
 Vddslow vddslow 0 {vdd}
@@ -203,8 +203,8 @@ Va      a_src 0 pwl(0 {vdd/2+$ramp_from/2} $ramp_stop {vdd/2+$ramp_to/2})
 Vb      b_src 0 pwl(0 {vdd/2-$ramp_from/2} $ramp_stop {vdd/2-$ramp_to/2})
 Ra      a_src a 1k
 Rb      b_src b 1k
-Ca      a 0 {2.5f*cscale}
-Cb      b 0 {2.5f*cscale}
+Ca      a 0 {(0.5f*wire+2f)*cscale}
+Cb      b 0 {(0.5f*wire+2f)*cscale}
 Xduty   a b clk dec vdd 0 lane_duty
 Cdec    dec 0 {1.5f*cscale}
 TOP
@@ -212,7 +212,7 @@ TOP
 offset_deck() {
     local folder=$1
     cat > "$folder/offset.sp" <<DECK
-* lane_duty offset, seed $(basename "$folder")
+* lane_duty offset, seed ${folder##*_}
 .include $SIGNOFF_HEADER
 .include $folder/offset.spice
 
@@ -251,8 +251,8 @@ Va      a_src 0 pwl(0 {vdd/2} $settle_at {vdd/2} $(calc "$settle_at + $edge") {v
 Vb      b_src 0 {vdd/2}
 Ra      a_src a 1k
 Rb      b_src b 1k
-Ca      a 0 {2.5f*cscale}
-Cb      b 0 {2.5f*cscale}
+Ca      a 0 {(0.5f*wire+2f)*cscale}
+Cb      b 0 {(0.5f*wire+2f)*cscale}
 Xduty   a b clk dec vdd 0 lane_duty
 Cdec    dec 0 {1.5f*cscale}
 
