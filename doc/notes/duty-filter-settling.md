@@ -10,7 +10,7 @@ The preamplifier's 384-fin input device loads the second capacitor with its gate
 
 The filters became 70 kohm with 40 fF and 20 fF. The table gives the bench's figures after the change.
 
-| Corner | Settling to 5 % (ns) | Step missing at 64 ns (%) | Ripple at 2.5 GHz (mV) |
+| Corner | Settling to 5 % (ns) | Step missing at 64 ns (%) | Ripple at the 2.5 GHz sampling edge (mV) |
 |---|---|---|---|
 | tt | 30.3 | 0.16 | 0.54 |
 | ss | 37.6 | 0.55 | 0.25 |
