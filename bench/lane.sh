@@ -82,7 +82,7 @@ $(for k in 0 1 2 3; do
     bits=$(code_bits ${codes[$k]})
     echo "+$bits$bits"
 done)
-+ every rst_n out0 out1 out2 out3 vdd 0 lane
++ every rst_n out0 out1 out2 out3 dec02 dec13 vdd 0 lane
 
 .tran 1p $t_stop uic
 .meas tran supply avg i(Vdd) from=$t_judge to=$(at $((cycles - 1)))

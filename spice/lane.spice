@@ -1,17 +1,18 @@
 * ---------------------------------------------------------------------------
-* lane.spice           one lane: four shifters, interleaver, divider
+* lane.spice           one lane: shifters, interleaver, divider, duty sensing
 * ---------------------------------------------------------------------------
 
 .include lane_shifter.spice
 .include lane_interleave.spice
 .include clk_div8.spice
+.include lane_duty.spice
 
 .subckt lane tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + c0t0 c0t1 c0t2 c0t3 c0t4 c0t5 c0t6 c0f0 c0f1 c0f2 c0f3 c0f4 c0f5 c0f6
 + c1t0 c1t1 c1t2 c1t3 c1t4 c1t5 c1t6 c1f0 c1f1 c1f2 c1f3 c1f4 c1f5 c1f6
 + c2t0 c2t1 c2t2 c2t3 c2t4 c2t5 c2t6 c2f0 c2f1 c2f2 c2f3 c2f4 c2f5 c2f6
 + c3t0 c3t1 c3t2 c3t3 c3t4 c3t5 c3t6 c3f0 c3f1 c3f2 c3f3 c3f4 c3f5 c3f6
-+ every rst_n out0 out1 out2 out3 vdd vss
++ every rst_n out0 out1 out2 out3 dec02 dec13 vdd vss
 
 * shifters
 * Shifter k loads its code on out_k+1 rising, the start of its idle half period.
@@ -38,6 +39,12 @@ Xilv s0 s1 s2 s3 sbar0 sbar1 sbar2 sbar3 rst_n out0 out1 out2 out3 vdd vss lane_
 * frame count for the code registers
 Xdiv out0 rst_n frame0 frame1 frame2 vdd vss clk_div8
 
+* duty comparators
+* Clocked on frame2 rising, so the filters are read at one phase of the
+* outputs and their ripple is a fixed error. Each output drives one filter.
+Xduty02 out0 out2 frame2 dec02 vdd vss lane_duty
+Xduty13 out1 out3 frame2 dec13 vdd vss lane_duty
+
 * wire loads between blocks
 Cs0     s0     vss {0.5f*wire*cscale}
 Cs1     s1     vss {0.5f*wire*cscale}
@@ -50,6 +57,8 @@ Csbar3  sbar3  vss {0.5f*wire*cscale}
 Cframe0 frame0 vss {0.5f*wire*cscale}
 Cframe1 frame1 vss {0.5f*wire*cscale}
 Cframe2 frame2 vss {0.5f*wire*cscale}
+Cdec02  dec02  vss {0.5f*wire*cscale}
+Cdec13  dec13  vss {0.5f*wire*cscale}
 
 * outputs
 * The receiver's samplers are not drawn yet, so each output carries an
