@@ -76,6 +76,14 @@ start-flip: tools
 mc200: tools
 	bench/run.sh line_mc ss mc_seeds=200
 
+# Block benches at the four corner crossings, outside CI, into doc/crossings.rst
+CROSSING_JOBS ?= 2
+
+.PHONY: crossings
+crossings: tools
+	@echo "run: block benches at the corner crossings, source: schematic"
+	CROSSING_JOBS=$(CROSSING_JOBS) bash bench/crossings.sh
+
 # Model tables of every corner, characterised from the schematic by the model bench
 model-tables: tools
 	for corner in tt ss ff; do \
