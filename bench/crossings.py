@@ -28,12 +28,12 @@ CROSSINGS = [
 # Limits
 # ---------------------------------------------------------------------------
 
-ARCH_LOOP    = "architecture, section 4, Loop"
-ARCH_RANGE   = "architecture, section 4, Delay range"
-ARCH_STATIC  = "architecture, section 4, Static phase error and tap spacing"
-ARCH_SAMPLER = "architecture, section 4, Sampler"
-ARCH_ROTATOR = "architecture, section 4, Rotator and duty"
-ARCH_PHASES  = "architecture, section 2"
+ARCH_LOOP    = "kinphase architecture, section 4 (Loop)"
+ARCH_RANGE   = "kinphase architecture, section 4 (Delay range)"
+ARCH_STATIC  = "kinphase architecture, section 4 (Static phase error and tap spacing)"
+ARCH_SAMPLER = "kinphase architecture, section 4 (Sampler)"
+ARCH_ROTATOR = "kinphase architecture, section 4 (Rotator and duty)"
+ARCH_PHASES  = "kinphase architecture, section 2"
 
 
 def at_most(limit):
@@ -95,7 +95,7 @@ BLOCKS = [
          lambda f: abs(worst(f, ["offset_worst_s1_ps", "offset_worst_s2_ps", "offset_worst_s3_ps"])),
          at_most(1), ARCH_STATIC),
         ("Preset to 0.95 of vdd from 0 V", "ns", 2,
-         lambda f: f["preset_t95_ns"], at_most(8), "four logic cycles of PRESET_CYCLES at 4.0 GHz"),
+         lambda f: f["preset_t95_ns"], at_most(8), "the controller's preset of four logic cycles (PRESET_CYCLES) at 4.0 GHz"),
         ("Up current at mid-window, setting 3", "µA", 1, lambda f: f["iup_s3_ua"], None, ""),
     ]),
     ("pfd", "Phase detector with pump", "dll_pfd, dll_cp, dll_bias", [
@@ -128,7 +128,7 @@ BLOCKS = [
          lambda f: f["divider_count_errors"] + f["divider_reset_errors"] + f["divider_extra_edges"],
          exactly(0), "the bench's own check"),
         ("Clock to output at 4.0 GHz", "ps", 2, lambda f: f["divider_clk_q_ps"], at_most(62.5),
-         "a quarter period at 4.0 GHz, design review finding 13"),
+         "a quarter period at 4.0 GHz, kinphase design review findings, finding 13"),
         ("Power, one divider", "µW", 2, lambda f: f["divider_power_uw"], None, ""),
     ]),
     ("interp", "Shifter over codes 0 to 16", "lane_sel8, lane_interp, lane_codereg", [
@@ -140,7 +140,7 @@ BLOCKS = [
         ("Output order errors", "", 0, lambda f: f["order_errors"], exactly(0), ARCH_PHASES),
         ("Pair duty sum less 100 %, worst pair, magnitude", "%", 2,
          lambda f: abs(worst(f, ["pair02_sum_pct", "pair13_sum_pct"], key=lambda x: abs(x - 100)) - 100),
-         at_most(0.64), ARCH_ROTATOR + ", 2Δ/T with Δ of 1 ps"),
+         at_most(0.64), "2Δ/T with Δ of 1 ps, " + ARCH_ROTATOR),
         ("Rise spacing error from a quarter period", "ps", 2, lambda f: f["spacing_error_ps"], None, ""),
         ("Duty cycle before trim, lowest", "%", 2, lambda f: f["duty_min_pct"], None, ""),
         ("Duty cycle before trim, highest", "%", 2, lambda f: f["duty_max_pct"], None, ""),
@@ -162,6 +162,13 @@ BLOCKS = [
         ("Line power at 3.2 GHz", "mW", 3, lambda f: f["power_line_w"] * 1e3, None, ""),
     ]),
 ]
+
+# design notes printed under a block that misses anywhere
+NOTES = {
+    "pump": ["Pump at the corner crossings", "Pump pulse offset over settings and levels"],
+    "pfd":  ["Detector offset at slow and cold"],
+    "line": ["Delay line at the corner crossings", "Delay line: wrap spacing and its spread"],
+}
 
 # ---------------------------------------------------------------------------
 # Reading the runs
@@ -227,11 +234,16 @@ def judge(run, rows):
 # Writing the document
 # ---------------------------------------------------------------------------
 
+def spoken(cells):
+    names = cells.split(", ")
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
 def table(lines, header, rows, widths):
     lines += [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(str(w) for w in widths)}", ""]
     for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
+        lines.append(f"   * - {row[0]}".rstrip())
+        lines += [f"     - {cell}".rstrip() for cell in row[1:]]
     lines.append("")
 
 
@@ -286,7 +298,7 @@ def main():
         heading = f"3.{index} {title_text}"
         lines += [heading, "-" * len(heading), ""]
         lines += [
-            f"The {bench} bench simulates {cells}. Its figures at each crossing",
+            f"The {bench} bench simulates {spoken(cells)}. Its figures at each crossing",
             "are given below, and a value that misses its limit is marked.",
             "",
         ]
@@ -303,8 +315,14 @@ def main():
         verdicts = ["", "", "", "Result"] + [judged[(bench, name)][1] for name in names]
         table(lines, ["Figure", "Unit", "Limit", "Source of the limit"] + names, body + [verdicts],
               [26, 6, 8, 20, 10, 10, 10, 10])
+        if any(judged[(bench, name)][1] == "miss" for name in names) and bench in NOTES:
+            titles = [f'"{title_of_note}"' for title_of_note in NOTES[bench]]
+            which = "design note " if len(titles) == 1 else "design notes "
+            lines += [f"Misses of this block are treated in the {which}{' and '.join(titles)}.", ""]
         problems = [f"{name}: {runs[(bench, name)]['problem']}" for name in names if runs[(bench, name)]["problem"]]
         for name in names:
+            if runs[(bench, name)]["problem"]:
+                continue
             for value in judged[(bench, name)][0]:
                 if value["state"] == "failed":
                     problems.append(f"{name}: figure {value['missing']} missing")
