@@ -95,7 +95,8 @@ BLOCKS = [
          lambda f: abs(worst(f, ["offset_worst_s1_ps", "offset_worst_s2_ps", "offset_worst_s3_ps"])),
          at_most(1), ARCH_STATIC),
         ("Preset to 0.95 of vdd from 0 V", "ns", 2,
-         lambda f: f["preset_t95_ns"], at_most(8), "the controller's preset of four logic cycles (PRESET_CYCLES) at 4.0 GHz"),
+         lambda f: f["preset_t95_ns"], at_most(8),
+         "the controller's preset of four logic cycles (PRESET_CYCLES) at 4.0 GHz"),
         ("Up current at mid-window, setting 3", "µA", 1, lambda f: f["iup_s3_ua"], None, ""),
     ]),
     ("pfd", "Phase detector with pump", "dll_pfd, dll_cp, dll_bias", [

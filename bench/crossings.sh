@@ -3,10 +3,8 @@
 # crossings.sh         block benches at the corner crossings
 # ---------------------------------------------------------------------------
 # usage: bench/crossings.sh
-# CROSSING_JOBS (default 2) benches run at once, each one ngspice at a time.
-# CROSSING_BENCHES and CROSSING_NAMES pick a subset to run again. Results of
-# earlier runs stay in build/crossings, and doc/crossings.rst is written
-# from every result found there.
+# CROSSING_BENCHES and CROSSING_NAMES run a subset again. The results of the
+# other runs stay in build/crossings, and the table is written from them all.
 set -uo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
@@ -46,8 +44,9 @@ command -v ngspice > /dev/null || fail "ngspice is not on the path"
 # Every ngspice process is stopped at 900 CPU seconds, so that no single
 # run goes past 15 minutes. A stopped run fails its bench.
 
-revision=$(git rev-parse --short HEAD)
-git diff --quiet HEAD -- spice bench || revision+=" with local changes"
+design=(spice bench ':!bench/crossings.sh' ':!bench/crossings.py')
+revision=$(git log -1 --format=%h -- "${design[@]}")
+git diff --quiet HEAD -- "${design[@]}" || revision+=" with local changes"
 
 run_one() {
     local bench=$1 name=$2 tag=$1-$2 status=0
