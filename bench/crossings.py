@@ -180,7 +180,7 @@ FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[
 
 def read_run(results, bench, name):
     tag = f"{bench}-{name}"
-    run = {"tag": tag, "figures": {}, "problem": None, "cpu": None, "revision": "", "command": ""}
+    run = {"tag": tag, "figures": {}, "problem": None, "cpu": None, "revision": "", "command": "", "source": ""}
     status_file = results / f"{tag}.status"
     if not status_file.is_file():
         run["problem"] = "not run"
@@ -202,7 +202,10 @@ def read_run(results, bench, name):
         match = FIGURE.match(line.strip())
         if match:
             run["figures"][match.group(1)] = float(match.group(2))
-    if run["problem"] is None and "source: schematic" not in (results / f"{tag}.out").read_text():
+    sources = [line[len("source: "):] for line in (results / f"{tag}.out").read_text().splitlines()
+               if line.startswith("source: ")]
+    run["source"] = sources[-1] if sources else ""
+    if run["problem"] is None and not run["source"].startswith("schematic"):
         run["problem"] = "printed no source line"
     return run
 
@@ -334,9 +337,9 @@ def main():
 
     lines += ["4. Runs", "=======", ""]
     lines += [
-        "The table below gives every run with its command, the revision of",
-        "spice/ and bench/ that it ran, and its CPU seconds (ngspice, kpmeas",
-        "and the bench's own scripts).",
+        "The table below gives every run with its command, the source that the",
+        "bench printed, the last revision of spice/ and bench/ that it ran, and",
+        "its CPU seconds (ngspice, kpmeas and the bench's own scripts).",
         "",
     ]
     body = []
@@ -347,8 +350,8 @@ def main():
             cpu = "" if run["cpu"] is None else f"{run['cpu']:.0f}"
             total += run["cpu"] or 0.0
             command = f"``bench/run.sh {run['command']}``" if run["command"] else ""
-            body.append([bench, name, command, run["revision"], cpu])
-    table(lines, ["Bench", "Crossing", "Command", "Revision", "CPU, s"], body, [10, 18, 42, 18, 8])
+            body.append([bench, name, command, run["source"], run["revision"], cpu])
+    table(lines, ["Bench", "Crossing", "Command", "Source", "Revision", "CPU, s"], body, [9, 16, 36, 17, 14, 8])
     lines += [f"The runs took {total:.0f} CPU seconds in all.", ""]
 
     output.write_text("\n".join(lines))
