@@ -8,4 +8,4 @@ The detector's up pulse is made narrower than its dn pulse to cancel the pump's 
 
 ## Fix
 
-Not made. The offset is the detector's share of the pump's pulse offset, and it moves with the same current that the design note "Pump at the corner crossings" treats. Trimming the up stage's width once more would move tt and ff by about as much as it gains at ss. The miss is listed for the static error budget.
+Not made. A change of the detector's width difference shifts every run by about the same amount, while the four crossings spread from −1.61 to +0.48 ps, more than the 2 ps that ±1 ps allows, so no width holds them all. The spread follows the pump current, which the design note "Pump at the corner crossings" treats, and the miss is listed against the static error budget until that is mended.
