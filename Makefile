@@ -10,7 +10,7 @@ CONFIG  := signoff/kinphase.toml
 KPMEAS  := build/tools/kpmeas
 KPMODEL := build/model/kpmodel
 
-.PHONY: all tools model test lint logic bench loop start-flip mc200 model-tables wire2x signoff check clean
+.PHONY: all tools model test lint logic bench loop start-flip mc200 model-tables wire2x crossings signoff check clean
 
 all: tools model
 
@@ -81,6 +81,13 @@ mc200: tools
 # It reads the wire = 1 figures of the last make signoff in this tree.
 wire2x: tools
 	bash bench/wire2x.sh
+
+# Block benches at the four corner crossings, outside CI, into doc/crossings.rst
+CROSSING_JOBS ?= 2
+
+crossings: tools
+	@echo "run: block benches at the corner crossings, source: schematic"
+	CROSSING_JOBS=$(CROSSING_JOBS) bash bench/crossings.sh
 
 # Model tables of every corner, characterised from the schematic by the model bench
 model-tables: tools
