@@ -150,10 +150,11 @@ int jitter(const Arguments& arguments)
 }
 
 // The loop alone, as the transistor lock run starts it: band, pump setting
-// and vctrl preset, arm rising in the arming cycle at the arming phase
+// and vctrl preset, arm rising in the arming cycle at the arming phase. It
+// reads the DLL tables alone, which is all that the loop bench characterises.
 int step(const Arguments& arguments)
 {
-    Tables tables = load_tables(arguments.text("tables"));
+    Tables tables = load_tables(arguments.text("tables"), Scope::dll);
     Preset preset;
     preset.period    = 1 / (arguments.number("freq") * 1e9);
     preset.band      = static_cast<int>(arguments.number("band"));

@@ -46,6 +46,9 @@ System::System(const Tables& tables, const Options& options)
       logic_(std::make_unique<Vkinphase_logic>()),
       dll_(tables, options.period, options.vctrl)
 {
+    if (tables.scope != Scope::full)
+        throw std::runtime_error("the logic and lanes need the full tables, not the DLL tables alone");
+
     // Every reset is driven high first, so that its assertion is a falling
     // edge that the Verilated flops see.
     Vkinphase_logic& top = *logic_;

@@ -78,6 +78,15 @@ Rows read(const std::string& folder, const std::string& name, const std::vector<
     return rows;
 }
 
+// a, a and b, a, b and c
+std::string joined(const std::vector<std::string>& words)
+{
+    std::string text;
+    for (size_t i = 0; i < words.size(); ++i)
+        text += (i == 0 ? "" : i + 1 == words.size() ? " and " : ", ") + words[i];
+    return text;
+}
+
 int index(const Rows& rows, size_t row, double value, int count)
 {
     if (value != std::floor(value) || value < 0 || value >= count)
@@ -118,7 +127,9 @@ double interpolate(const Curve& curve, double vctrl, Field field)
 
 double Tables::span_at(int band, double vctrl) const
 {
-    return interpolate(span.at(band), vctrl, [](const Point& point) { return point.value; });
+    if (span.at(band).empty())
+        throw std::runtime_error("band " + std::to_string(band) + " is not in the span table");
+    return interpolate(span[band], vctrl, [](const Point& point) { return point.value; });
 }
 
 double Tables::up_at(int setting, double vctrl) const
@@ -138,6 +149,8 @@ double Tables::capacitance_at(double vctrl) const
 
 double Tables::interp_share(int code) const
 {
+    if (scope != Scope::full)
+        throw std::runtime_error("the DLL tables alone hold no interpolator table");
     return (interp.at(code) - interp[0]) / (interp[16] - interp[0]);
 }
 
@@ -145,9 +158,10 @@ double Tables::interp_share(int code) const
 // Loading
 // ---------------------------------------------------------------------------
 
-Tables load_tables(const std::string& folder)
+Tables load_tables(const std::string& folder, Scope scope)
 {
     Tables tables;
+    tables.scope = scope;
 
     // span
     Rows rows = read(folder, "span.tsv", {"band", "vctrl_v", "span_s"});
@@ -157,8 +171,13 @@ Tables load_tables(const std::string& folder)
             fail(rows.path, rows.lines[i], "span must be positive");
         tables.span[index(rows, i, row[0], 4)].push_back({row[1], row[2]});
     }
-    for (int band = 0; band < 4; ++band)
-        check_curve(tables.span[band], rows.path, "band " + std::to_string(band));
+    std::vector<int> absent_bands;
+    for (int band = 0; band < 4; ++band) {
+        if (tables.span[band].empty())
+            absent_bands.push_back(band);
+        else
+            check_curve(tables.span[band], rows.path, "band " + std::to_string(band));
+    }
 
     // pump
     rows = read(folder, "pump.tsv", {"setting", "vctrl_v", "i_up_a", "i_dn_a"});
@@ -179,29 +198,6 @@ Tables load_tables(const std::string& folder)
     tables.reset  = rows.values[0][1];
     if (tables.reset <= 0 || std::abs(tables.offset) > 100e-12)
         fail(rows.path, rows.lines[0], "reset must be positive and the offset under 100 ps");
-
-    // window
-    rows = read(folder, "window.tsv", {"low", "high", "lock_low", "lock_high"});
-    if (rows.values.size() != 1)
-        fail(rows.path, rows.lines[1], "one row expected");
-    const auto& window = rows.values[0];
-    tables.window = {window[0], window[1], window[2], window[3]};
-    if (!(0 < window[0] && window[0] <= window[2] && window[2] < window[3] && window[3] <= window[1] &&
-          window[1] < 1))
-        fail(rows.path, rows.lines[0], "thresholds must rise as low, lock_low, lock_high, high inside 0 to 1");
-
-    // interpolator
-    rows = read(folder, "interp.tsv", {"code", "delay_s"});
-    if (rows.values.size() != 17)
-        fail(rows.path, rows.lines.back(), "codes 0 to 16 expected, found " + std::to_string(rows.values.size()) +
-                                               " rows");
-    for (size_t i = 0; i < rows.values.size(); ++i) {
-        if (rows.values[i][0] != static_cast<double>(i))
-            fail(rows.path, rows.lines[i], "code " + std::to_string(i) + " expected");
-        tables.interp[i] = rows.values[i][1];
-    }
-    if (!(tables.interp[16] > tables.interp[0]))
-        fail(rows.path, rows.lines[16], "code 16 must come after code 0");
 
     // loop
     rows = read(folder, "loop.tsv", {"cloop_f", "vdd_v"});
@@ -229,6 +225,50 @@ Tables load_tables(const std::string& folder)
     tables.bias_lag = rows.values[0][0];
     if (tables.bias_lag < 0 || tables.bias_lag > 10e-9)
         fail(rows.path, rows.lines[0], "lag must lie from 0 to 10 ns");
+
+    if (scope == Scope::dll)
+        return tables;
+
+    // Full tables only. A folder characterised for the loop comparison holds
+    // the DLL tables alone, and is named as such rather than failing on the
+    // first file it lacks.
+    std::vector<std::string> missing;
+    for (const char* name : {"window.tsv", "interp.tsv"})
+        if (!std::ifstream(folder + "/" + name))
+            missing.push_back(name);
+    if (!absent_bands.empty()) {
+        std::vector<std::string> bands;
+        for (int band : absent_bands)
+            bands.push_back(std::to_string(band));
+        missing.push_back((bands.size() == 1 ? "band " : "bands ") + joined(bands) + " of span.tsv");
+    }
+    if (!missing.empty())
+        throw std::runtime_error(folder + ": " + joined(missing) + (missing.size() == 1 ? " is" : " are") +
+                                 " missing, and tables without " + (missing.size() == 1 ? "it" : "them") +
+                                 " serve kpmodel step alone");
+
+    // window
+    rows = read(folder, "window.tsv", {"low", "high", "lock_low", "lock_high"});
+    if (rows.values.size() != 1)
+        fail(rows.path, rows.lines[1], "one row expected");
+    const auto& window = rows.values[0];
+    tables.window = {window[0], window[1], window[2], window[3]};
+    if (!(0 < window[0] && window[0] <= window[2] && window[2] < window[3] && window[3] <= window[1] &&
+          window[1] < 1))
+        fail(rows.path, rows.lines[0], "thresholds must rise as low, lock_low, lock_high, high inside 0 to 1");
+
+    // interpolator
+    rows = read(folder, "interp.tsv", {"code", "delay_s"});
+    if (rows.values.size() != 17)
+        fail(rows.path, rows.lines.back(), "codes 0 to 16 expected, found " + std::to_string(rows.values.size()) +
+                                               " rows");
+    for (size_t i = 0; i < rows.values.size(); ++i) {
+        if (rows.values[i][0] != static_cast<double>(i))
+            fail(rows.path, rows.lines[i], "code " + std::to_string(i) + " expected");
+        tables.interp[i] = rows.values[i][1];
+    }
+    if (!(tables.interp[16] > tables.interp[0]))
+        fail(rows.path, rows.lines[16], "code 16 must come after code 0");
     return tables;
 }
 

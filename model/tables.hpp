@@ -28,7 +28,12 @@ struct Window {
     double lock_high;
 };
 
+// Full tables serve every command. The DLL tables alone (span in one band or
+// more, pump, load, detector, loop and bias) serve the loop from a preset.
+enum class Scope { full, dll };
+
 struct Tables {
+    Scope                                 scope = Scope::full;
     std::array<std::vector<Point>, 4>     span;
     std::array<std::vector<PumpPoint>, 4> pump;
     std::vector<Point>                    load;
@@ -53,6 +58,6 @@ struct Tables {
 };
 
 // Throws std::runtime_error naming the file and line of any fault
-Tables load_tables(const std::string& folder);
+Tables load_tables(const std::string& folder, Scope scope = Scope::full);
 
 }  // namespace kpmodel

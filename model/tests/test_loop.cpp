@@ -267,6 +267,32 @@ KP_CASE(step_arm_after_ref)
     expect_step(-20e-12, 1, 7);
 }
 
+// The same step on the DLL tables alone (band 0 only) must give the same
+// edges, and the commands that run the logic must refuse those tables.
+KP_CASE(step_dll_tables)
+{
+    auto   full = load_tables(cases_folder() + "/linear");
+    auto   alone = load_tables(cases_folder() + "/dll_only", Scope::dll);
+    Preset preset;
+    preset.period    = period;
+    preset.pump      = 1;
+    preset.vctrl     = vctrl_for(period / 2 - 20e-12);
+    preset.arm_cycle = 5;
+    auto expected = step_from_preset(full, preset, 40);
+    auto run      = step_from_preset(alone, preset, 40);
+    check(run.first_compared == 6, "first compared cycle " + std::to_string(run.first_compared) + ", expected 6");
+    auto compared = run.compared();
+    check_near(compared[0], -20e-12, 1e-15, "first compared error");
+    check_near(compared[1], -18e-12, 0.01e-12, "second compared error");
+    for (size_t k = 0; k < run.errors.size(); ++k)
+        check_near(run.errors[k], expected.errors[k], 1e-18, "cycle " + std::to_string(k) + " against full tables");
+
+    preset.band = 1;
+    check_throws([&] { step_from_preset(alone, preset, 40); }, "band 1 is not in the span table", "a band left out");
+    check_throws([&] { lock_from_reset(alone, 3.2e9, 0); }, "need the full tables", "lock on DLL tables");
+    check_throws([&] { track_offset(alone, 3.2e9, 500, 1024); }, "need the full tables", "tracking on DLL tables");
+}
+
 KP_CASE(step_never_armed)
 {
     auto   tables = load_tables(cases_folder() + "/linear");

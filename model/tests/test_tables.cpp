@@ -7,6 +7,7 @@
 
 using namespace kptest;
 using kpmodel::load_tables;
+using kpmodel::Scope;
 
 // ---------------------------------------------------------------------------
 // Known tables
@@ -59,6 +60,51 @@ KP_CASE(tables_generated)
             check(tables.span[band].back().vctrl > 0.999 * tables.vdd,
                   name + ": band " + std::to_string(band) + " must reach vdd, the preset vctrl");
     }
+}
+
+// ---------------------------------------------------------------------------
+// DLL tables alone
+// ---------------------------------------------------------------------------
+
+KP_CASE(tables_dll_alone)
+{
+    auto tables = load_tables(cases_folder() + "/dll_only", Scope::dll);
+    check(tables.scope == Scope::dll, "scope of a DLL load");
+    check_near(tables.span_at(0, 0.35), 180e-12, 1e-16, "band 0 span at 0.35 V");
+    check_near(tables.up_at(3, 0.4), 100e-6, 1e-12, "setting 3 up current");
+    check_near(tables.down_at(1, 0.4), 50e-6, 1e-12, "setting 1 down current");
+    check_near(tables.reset, 20e-12, 1e-18, "reset pulse");
+    check_near(tables.capacitance_at(0.35), 100e-15, 1e-20, "capacitance on vctrl");
+    check_near(tables.vdd, 0.7, 1e-12, "supply");
+    check_throws([&] { tables.span_at(1, 0.35); }, "band 1 is not in the span table", "a band left out");
+    check_throws([&] { tables.interp_share(4); }, "no interpolator table", "the interpolator of DLL tables");
+
+    // A full folder loads as DLL tables too, with the same values
+    auto full = load_tables(cases_folder() + "/linear", Scope::dll);
+    check_near(full.span_at(2, 0.05), 340e-12, 1e-16, "band 2 span of full tables read as DLL tables");
+}
+
+KP_CASE(tables_dll_refused_in_full)
+{
+    check_throws([] { load_tables(cases_folder() + "/dll_only"); },
+                 "window.tsv, interp.tsv and bands 1, 2 and 3 of span.tsv are missing, and tables without them "
+                 "serve kpmodel step alone",
+                 "DLL tables loaded as full tables");
+    check_throws([] { load_tables(overlay("faults/band_absent", "span.tsv")); },
+                 "band 2 of span.tsv is missing, and tables without it serve kpmodel step alone",
+                 "full tables without band 2");
+    check_throws([] { load_tables(overlay("faults/absent", "window.tsv")); },
+                 "window.tsv is missing", "full tables without the window");
+}
+
+KP_CASE(tables_dll_faults)
+{
+    check_throws([] { load_tables(overlay("faults/absent", "bias.tsv"), Scope::dll); }, "bias.tsv: cannot be read",
+                 "DLL tables without the bias table");
+    check_throws([] { load_tables(overlay("faults/garbled_number", "pump.tsv"), Scope::dll); },
+                 "pump.tsv:3: '2.5e-0x' is not a number", "DLL tables with a garbled current");
+    check_throws([] { load_tables(overlay("faults/vctrl_order", "span.tsv"), Scope::dll); },
+                 "band 0 vctrl does not rise", "DLL tables with points out of order");
 }
 
 // ---------------------------------------------------------------------------
