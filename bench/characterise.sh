@@ -8,6 +8,7 @@ root=$(pwd)
 dir=$SIGNOFF_DIR/characterise
 tables=$SIGNOFF_DIR/tables
 jobs=${CHARACTERISE_JOBS:-3}
+only_band=${CHARACTERISE_BAND:-}
 command=${CHARACTERISE_COMMAND:-bash bench/characterise.sh}
 vdd=$SIGNOFF_VDD
 corner=$SIGNOFF_CORNER
@@ -22,6 +23,13 @@ fi
 # The line, pump and pfd benches skip whatever no table reads
 export SIGNOFF_TABLES=1
 
+# CHARACTERISE_BAND gives the DLL tables alone, with the line in that band,
+# which is all that kpmodel step reads. The other commands refuse them.
+if [ -n "$only_band" ]; then
+    [[ $only_band =~ ^[0-3]$ ]] || { echo "characterise.sh: CHARACTERISE_BAND must be 0 to 3, not '$only_band'" >&2; exit 1; }
+    export SIGNOFF_TABLES_BAND=$only_band
+fi
+
 # ---------------------------------------------------------------------------
 # Sub-benches
 # ---------------------------------------------------------------------------
@@ -29,6 +37,7 @@ export SIGNOFF_TABLES=1
 # than $jobs slots run at once.
 
 benches="line:1 window:1 interp:1 pfd:1 pump:1"
+[ -z "$only_band" ] || benches="line:1 pfd:1 pump:1"
 
 declare -A running=()
 used=0
@@ -106,18 +115,20 @@ note="written by $command at $corner from"
 table line span.tsv "band vctrl_v span_s" "$note bench/line.sh"
 table pump pump.tsv "setting vctrl_v i_up_a i_dn_a" "$note bench/pump.sh"
 table pump load.tsv "vctrl_v c_f" "$note bench/pump.sh, dn pulses at setting 3, load beyond the loop capacitor"
-table interp interp.tsv "code delay_s" "$note bench/interp.sh, one shifter at 3.2 GHz"
 
-# Window thresholds as fractions of vdd
-low=$(figure window low_trip_v)
-high=$(figure window high_trip_v)
-lock_low=$(figure window lock_low_trip_v)
-lock_high=$(figure window lock_high_trip_v)
-awk -v vdd="$vdd" -v note="$note bench/window.sh, trip points over vdd" \
-    -v low="$low" -v high="$high" -v lock_low="$lock_low" -v lock_high="$lock_high" 'BEGIN {
-        print "low high lock_low lock_high # " note
-        printf "%.4f  %.4f  %.4f  %.4f\n", low / vdd, high / vdd, lock_low / vdd, lock_high / vdd
-    }' > "$tables/window.tsv"
+# Interpolator and window thresholds as fractions of vdd
+if [ -z "$only_band" ]; then
+    table interp interp.tsv "code delay_s" "$note bench/interp.sh, one shifter at 3.2 GHz"
+    low=$(figure window low_trip_v)
+    high=$(figure window high_trip_v)
+    lock_low=$(figure window lock_low_trip_v)
+    lock_high=$(figure window lock_high_trip_v)
+    awk -v vdd="$vdd" -v note="$note bench/window.sh, trip points over vdd" \
+        -v low="$low" -v high="$high" -v lock_low="$lock_low" -v lock_high="$lock_high" 'BEGIN {
+            print "low high lock_low lock_high # " note
+            printf "%.4f  %.4f  %.4f  %.4f\n", low / vdd, high / vdd, lock_low / vdd, lock_high / vdd
+        }' > "$tables/window.tsv"
+fi
 
 # Detector offset. The pfd bench finds the phase at which detector and pump
 # at setting 1 pass no net charge. The model adds its own pump mismatch times
@@ -172,4 +183,6 @@ for entry in $benches; do
     total=$(awk -v a="$total" -v b="$cpu" 'BEGIN { printf "%.1f", a + b }')
 done
 echo "characterise_cpu_s = $total"
+[ -z "$only_band" ] ||
+    echo "characterise: DLL tables alone, line in band $only_band; window, interpolator and other bands not run, because kpmodel step reads none of them"
 echo "tables: $tables"

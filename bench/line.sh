@@ -45,6 +45,12 @@ vdd=$SIGNOFF_VDD
 # sweeps at 1 ps give spans within 0.1 ps of these but take 300 s at tt and
 # 380 s at ss.
 #
+# Wire loads other than nominal: only the range rows read the bench there,
+# and they come from the lag-corrected band table alone. The four sweeps and
+# the first lock run, whose lag corrects the table, are run, and the second
+# lock run, the pump sweeps, the tap figures and the drift runs are not. At
+# tt with wire = 2 that leaves about 190 of 290 CPU seconds.
+#
 # Tables (SIGNOFF_TABLES=1): the model's span table must reach vdd, where the
 # controller's preset starts the loop. Each ramp runs to vdd over the same
 # cycles, and vctrl is then held at vdd for 0.9 ns before the spans of two
@@ -55,7 +61,9 @@ vdd=$SIGNOFF_VDD
 # held 3.2 GHz run (at ff it comes out negative), so the lock run goes on
 # with vctrl stepped down by 0.03 of vdd and back, six periods each, and the
 # spans' approach after each step gives the time constant. The second lock
-# run, the pump sweep and the drift runs are left out.
+# run, the pump sweep and the drift runs are left out. SIGNOFF_TABLES_BAND
+# names one band, for the loop bench's model, which reads no other. Only that
+# band is swept, and the lock run and both lags are taken in it.
 
 kpmeas=$root/build/tools/kpmeas
 [ -x "$kpmeas" ] || { echo "line.sh: $kpmeas is not built, run make tools" >&2; exit 1; }
@@ -76,6 +84,15 @@ step_size=0.03
 step_cycles=6
 tables=${SIGNOFF_TABLES:-0}
 [ "$tables" = 0 ] || top=1.0
+wire=${SIGNOFF_WIRE:-1}
+bands="0 1 2 3"
+only_band=${SIGNOFF_TABLES_BAND:-}
+if [ -n "$only_band" ]; then
+    [ "$tables" = 1 ] && [[ $only_band =~ ^[0-3]$ ]] ||
+        { echo "line.sh: SIGNOFF_TABLES_BAND takes a band from 0 to 3, and only with SIGNOFF_TABLES=1" >&2; exit 1; }
+    bands=$only_band
+fi
+first_band=${bands%% *}
 
 # spans near the ends of the ramp at tt, seconds
 slow_spans=(180e-12 235e-12 305e-12 375e-12)
@@ -324,7 +341,7 @@ ramp_table() {
 
 : > "$dir/cpu.txt"
 cat /dev/null > "$dir/ramp.tsv"
-for band in 0 1 2 3; do
+for band in $bands; do
     factor=1
     for attempt in 1 2 3; do
         band_deck $band $factor $sweep_step
@@ -343,14 +360,18 @@ for band in 0 1 2 3; do
         factor=$(awk -v f=$factor 'BEGIN { printf "%.4f", 1.3 * f }')
     done
     [ $status = 0 ] || { cat "$dir/band$band.err" >&2; echo "line.sh: band $band has no clean sweep" >&2; exit 1; }
-    if [ $band = 0 ]; then cat "$dir/band$band.tsv"; else tail -n +2 "$dir/band$band.tsv"; fi >> "$dir/ramp.tsv"
+    if [ $band = $first_band ]; then cat "$dir/band$band.tsv"; else tail -n +2 "$dir/band$band.tsv"; fi >> "$dir/ramp.tsv"
 done
 
 # ---------------------------------------------------------------------------
 # Lock run and lag of the ramps
 # ---------------------------------------------------------------------------
 
-measure "$dir/hold_ramp.txt" hold --table "$dir/ramp.tsv" --span $half_ps --mid $mid
+if [ -n "$only_band" ]; then
+    measure "$dir/hold_ramp.txt" hold --table "$dir/ramp.tsv" --span $half_ps --band $only_band
+else
+    measure "$dir/hold_ramp.txt" hold --table "$dir/ramp.tsv" --span $half_ps --mid $mid
+fi
 lock_band=$(figure "$dir/hold_ramp.txt" hold_band)
 lock_vctrl=$(figure "$dir/hold_ramp.txt" hold_vctrl_v)
 
@@ -380,10 +401,10 @@ measure "$dir/lag.txt" lag --waves "$dir/band$lock_band.txt" --in line_in --out 
 lag=$(figure "$dir/lag.txt" lag_ps)
 
 cat /dev/null > "$dir/span.tsv"
-for band in 0 1 2 3; do
+for band in $bands; do
     ramp_table $band $lag > "$dir/band${band}_lag.tsv" ||
         { echo "line.sh: band $band fails with the lag applied" >&2; exit 1; }
-    if [ $band = 0 ]; then cat "$dir/band${band}_lag.tsv"; else tail -n +2 "$dir/band${band}_lag.tsv"; fi
+    if [ $band = $first_band ]; then cat "$dir/band${band}_lag.tsv"; else tail -n +2 "$dir/band${band}_lag.tsv"; fi
 done >> "$dir/span.tsv"
 
 # cost: the runs' CPU and time points
@@ -401,7 +422,7 @@ cost() {
 
 if [ "$tables" = 1 ]; then
     cat /dev/null > "$dir/span.tsv"
-    for band in 0 1 2 3; do
+    for band in $bands; do
         read -r start stop end < "$dir/band$band.ramp"
         to=$(awk -v r=$stop -v l=$lag 'BEGIN { printf "%.6e", r + l * 1e-12 }')
         ramp_table $band $lag $to > "$dir/band${band}_vdd.tsv" ||
@@ -409,8 +430,8 @@ if [ "$tables" = 1 ]; then
         measure "$dir/band${band}_held.txt" span --waves "$dir/band$band.txt" --in line_in --out line_out --vdd $vdd \
             --from "$(awk -v r=$stop -v w=$held_wait 'BEGIN { printf "%.6e", r + w }')" --to $end
         held=$(figure "$dir/band${band}_held.txt" span_ps)
-        awk -v band=$band -v vdd=$vdd -v held=$held '
-            NR == 1 { if (band == 0) print; next }
+        awk -v band=$band -v first=$first_band -v vdd=$vdd -v held=$held '
+            NR == 1 { if (band == first) print; next }
             $2 < vdd - 1e-3 { print }
             END { printf "%d\t%.6f\t%.6e\n", band, vdd, held * 1e-12 }' "$dir/band${band}_vdd.tsv"
     done >> "$dir/span.tsv"
@@ -488,6 +509,26 @@ PY
     exit 0
 fi
 
+# ---------------------------------------------------------------------------
+# Bands
+# ---------------------------------------------------------------------------
+
+measure "$dir/bands.txt" bands --table "$dir/span.tsv" "${window[@]}"
+
+if [ "$wire" != 1 ]; then
+    awk '$2 == "=" { print }' "$dir/bands.txt"
+    echo "lock_band = $lock_band"
+    echo "ramp_lag_ps = $lag"
+    echo "not run at wire = $wire: the second lock run, pump table, loop gain, lock tap figures and drift runs, because only the range rows read this bench at other wire loads"
+    cost
+    echo "run folder: $dir"
+    echo "source: schematic, corner $SIGNOFF_CORNER, wire = $wire"
+    exit 0
+fi
+
+# ---------------------------------------------------------------------------
+# Lock at the corrected table
+# ---------------------------------------------------------------------------
 # The loop nulls the detector error, not the span error, so the run is
 # repeated where the corrected table gives the held span less that error.
 if awk -v e=$error 'BEGIN { exit !(e > 0.5 || e < -0.5) }'; then
@@ -501,10 +542,8 @@ measure "$dir/taps_figures.txt" taps --waves "$dir/taps.txt" --taps tap0,tap1,ta
     --period $lock_period --vdd $vdd --from $settle
 
 # ---------------------------------------------------------------------------
-# Bands and loop gain
+# Loop gain
 # ---------------------------------------------------------------------------
-
-measure "$dir/bands.txt" bands --table "$dir/span.tsv" "${window[@]}"
 
 pump_dc_deck "$dir/pump.sp" 0.2 0.8
 ( cd "$dir" && simulate pump )

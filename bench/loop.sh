@@ -238,11 +238,14 @@ judge() {
 # ---------------------------------------------------------------------------
 # Model beside the lock run
 # ---------------------------------------------------------------------------
-# kpmodel is built and the model's tables are characterised at this corner
-# while the lock run simulates. The characterisation runs two ngspice at a
-# time, so that with the lock or hold run no more than three run at once,
-# and at a lower priority, because the lock and hold runs are the longest
-# chain of the whole sign-off run and set its time.
+# kpmodel is built and the DLL tables are characterised at this corner while
+# the lock run simulates. kpmodel step reads only the line in the loop's own
+# band, the pump, the detector and the bias lag, so the window comparators,
+# the interpolator and the other three bands are left out. The
+# characterisation runs two ngspice at a time, so that with the lock or hold
+# run no more than three run at once, and at a lower priority, because the
+# lock and hold runs are the longest chain of the whole sign-off run and set
+# its time.
 # A failed bench stops the model's job and every process under it. No row
 # reads the comparison with doubled wire loads, so it runs at wire = 1 only.
 
@@ -277,7 +280,8 @@ if [ $compare = 1 ]; then
         cmake -S "$root/model" -B "$model_dir/kpmodel" -DCMAKE_BUILD_TYPE=Release > "$model_dir/configure.log" 2>&1 &&
             cmake --build "$model_dir/kpmodel" --target kpmodel -j 1 > "$model_dir/build.log" 2>&1 ||
             { echo "loop.sh: kpmodel did not build, see $model_dir" >&2; exit 1; }
-        SIGNOFF_DIR=$model_dir CHARACTERISE_JOBS=2 nice -n 10 bash "$root/bench/characterise.sh" > "$model_dir/characterise.txt"
+        SIGNOFF_DIR=$model_dir CHARACTERISE_BAND=$band CHARACTERISE_JOBS=${CHARACTERISE_JOBS:-2} \
+            nice -n 10 bash "$root/bench/characterise.sh" > "$model_dir/characterise.txt"
     ) &
     model_job=$!
     trap stop_model EXIT
@@ -384,6 +388,8 @@ if [ $compare = 1 ]; then
     arm_cycle=$("$kpmeas" edges --waves "$dir/lock.txt" --signal xdll.line_in --vdd "$SIGNOFF_VDD" |
         awk -v armed="$armed" '$1 == "edge" && $3 < armed { count++ } END { print count - 1 }')
     (( arm_cycle >= 0 )) || { echo "loop.sh: no line input edge before the arming edge" >&2; exit 1; }
+    [ "$hold_band" = "$band" ] ||
+        { echo "loop.sh: the lock run ended in band $hold_band, but the model's line was characterised in band $band" >&2; exit 1; }
     "$model_dir/kpmodel/kpmodel" step --tables "$model_dir/tables" --freq 3.2 --band $hold_band --pump $hold_pump \
         --vctrl "$vctrl_armed" --arm-cycle $arm_cycle \
         --cycles $((lock_stop + 4)) --errors "$dir/model_errors.tsv" > "$dir/model_step.txt"
@@ -426,7 +432,7 @@ if [ -z "$from" ]; then
         grep -v '^model_error_pct' "$dir/compare_figures.txt" | sed 's/^/model_compare_/'
         grep -E '^(first_compared_cycle|settled_error_ps|beta_median) ' "$dir/model_step.txt" | sed 's/^/model_/'
         echo "model_arm_cycle = $arm_cycle"
-        grep '^characterise_' "$model_dir/characterise.txt"
+        grep -E '^characterise[_:]' "$model_dir/characterise.txt"
     else
         echo "model comparison: not run at wire = $wire, where no row reads it"
     fi
@@ -455,4 +461,4 @@ done
 echo "run folder: $dir"
 [ $compare = 0 ] || echo "model tables: $model_dir/tables"
 echo "source: schematic with rtl/dll_ctrl.sv through Icarus in the lock run, corner $SIGNOFF_CORNER"
-[ $compare = 0 ] || echo "source of model_error_pct: model, tables characterised from the schematic at $SIGNOFF_CORNER in this run"
+[ $compare = 0 ] || echo "source of model_error_pct: model, DLL tables characterised from the schematic at $SIGNOFF_CORNER in this run"

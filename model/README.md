@@ -36,6 +36,8 @@ Each corner is a folder of eight whitespace tables. The first line of a table ho
 
 In the tables mode each of the line bench's ramps runs from 0.25 of vdd to vdd over the same cycles, and vctrl is then held at vdd until the bias has settled, so that the span table reaches the preset vctrl. Its lock run goes on with the two vctrl steps that give the time constant. The ramp lag is not used for it, because it also holds the offset between the chirped ramp's spans and the held run's (at ff it is negative). The line bench's sign-off figures come from runs without the mode. The pump bench runs its DC sweep up to vdd and the two load runs, and the pfd bench runs the offsets from -10 to 10 ps without the arming deck. The 2 ps step of the interpolator bench moves every code's edge by under 0.1 ps at ff, and dj_pp_ps by 0.07 ps.
 
+With CHARACTERISE_BAND set to one band, the script writes the DLL tables alone: span.tsv of that band, pump.tsv, load.tsv, detector.tsv, loop.tsv and bias.tsv. The window and interpolator benches are not run, and the line bench ramps that band only and takes its lock run and both lags in it.
+
 The model adds the pump's mismatch times the reset pulse to every cycle's charge, so that term is taken out of the detector's measured zero-charge phase to avoid counting it twice. Any sub-bench that fails, or a figure or table that is missing, stops the script. The tables in tests/cases/model/{tt,ss,ff} are written by `make model-tables`, which runs the model bench at each corner and copies the tables of its run, and each table's header line names that command.
 
 ## 3. Commands
@@ -50,13 +52,13 @@ The model is built by CMake into build/model (`cmake -S model -B build/model && 
 | `kpmodel step --tables DIR --freq GHZ --band B --pump P --vctrl V [--arm-cycle N --errors FILE]` | error_ps for each cycle from a preset state, first_compared_cycle, settled_error_ps, beta_median, vctrl_end_v, bias_lag_ps |
 | `kpmodel bench --tables DIR` | the logic bench cases, failures, cases |
 
-Arming phase 0 lets arm reach the detector's flop a tenth of a period after the line input, before in_n, and phase 1 seven tenths after it. The sweep takes both ends, an even grid of sixteen inputs, and every band edge inside the range (the inputs at which a band's span is T/2 at one of the four thresholds, and 0.3 % either side). A run counts as a failure when it does not lock within 10 us, locks on a harmonic, locks outside the lock window, or drops lock within the two windows after it. The step command runs the loop alone with arm rising in cycle 5, or in the arming cycle given, as the transistor lock run starts. Its vctrl may be the one measured at the controller's preset, so a start up to 5 % of vdd past either rail is clamped to the rail, and one further out is refused. Its first compared edge is the first line edge after the in_n edge that arms the detector, and `--errors` writes the errors from that edge on as a table (columns edge and error_s) for `kpmeas compare`.
+Arming phase 0 lets arm reach the detector's flop a tenth of a period after the line input, before in_n, and phase 1 seven tenths after it. The sweep takes both ends, an even grid of sixteen inputs, and every band edge inside the range (the inputs at which a band's span is T/2 at one of the four thresholds, and 0.3 % either side). A run counts as a failure when it does not lock within 10 us, locks on a harmonic, locks outside the lock window, or drops lock within the two windows after it. The step command runs the loop alone with arm rising in cycle 5, or in the arming cycle given, as the transistor lock run starts. Its vctrl may be the one measured at the controller's preset, so a start up to 5 % of vdd past either rail is clamped to the rail, and one further out is refused. Its first compared edge is the first line edge after the in_n edge that arms the detector, and `--errors` writes the errors from that edge on as a table (columns edge and error_s) for `kpmeas compare`. The step command reads the DLL tables alone and runs on a full folder as well. Every other command needs the full tables, and on a folder that lacks window.tsv, interp.tsv or any band of span.tsv it names what is missing and stops.
 
 ## 4. Model bench and comparison
 
 `bash bench/model.sh` builds kpmodel in its run folder with one job, characterises the corner it runs at, and runs `kpmodel sweep` and `kpmodel dj` at +500 and -500 ppm on those tables. It prints lock_time_us (the worst of the sweep), lock_failures, dj_pp_ps (the worse of the two offsets), the table folder and its source. Without lock at 3.2 GHz no jitter is printed, so the dj_tracking row fails on its missing figure while the lock rows are still judged. A failed build, sub-bench or sweep stops the bench.
 
-The loop bench (bench/loop.sh) runs the same characterisation beside its lock run, two ngspice at a time, and starts `kpmodel step` from the lock run's preset state: its band, pump setting and starting vctrl, and the cycle whose reference edge armed the detector (armed_n falling). `kpmeas compare` then takes the largest gap between the model's phase error and the lock run's over every compared edge from each side's first one to the end of the lock run, as a share of the lock run's start error, and prints it as model_error_pct.
+The loop bench (bench/loop.sh) characterises the DLL tables alone in the loop's band beside its lock run, two ngspice at a time, and starts `kpmodel step` from the lock run's preset state: its band, pump setting and starting vctrl, and the cycle whose reference edge armed the detector (armed_n falling). `kpmeas compare` then takes the largest gap between the model's phase error and the lock run's over every compared edge from each side's first one to the end of the lock run, as a share of the lock run's start error, and prints it as model_error_pct.
 
 ## 5. Logic bench
 
