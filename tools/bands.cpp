@@ -76,9 +76,9 @@ Curves group_curves(const Table& table, const std::string& key, const std::vecto
     return curves;
 }
 
-void check_spans(const Curves& spans, const std::string& path)
+void check_spans(const Curves& spans, const std::string& path, bool from_zero)
 {
-    long expected = 0;
+    long expected = from_zero ? 0 : spans.empty() ? 0 : spans.begin()->first;
     for (const auto& [band, curve] : spans) {
         if (band != expected)
             throw Fault(path + ": bands must be numbered from 0 without a gap, band " +

@@ -25,8 +25,9 @@ using Curves = std::map<long, Curve>;
 // point, or has fewer than two points, is a fault.
 Curves group_curves(const Table& table, const std::string& key, const std::vector<double>& values);
 
-// Spans must be positive and fall as vctrl rises, and bands run 0 to N-1.
-void check_spans(const Curves& spans, const std::string& path);
+// Spans must be positive and fall as vctrl rises, and bands run without a
+// gap, from band 0 unless from_zero is false.
+void check_spans(const Curves& spans, const std::string& path, bool from_zero = true);
 
 double interpolate(const Curve& curve, double vctrl);
 
