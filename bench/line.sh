@@ -45,11 +45,11 @@ vdd=$SIGNOFF_VDD
 # sweeps at 1 ps give spans within 0.1 ps of these but take 300 s at tt and
 # 380 s at ss.
 #
-# Wire loads other than nominal: only the range rows read the bench there,
-# and they come from the lag-corrected band table alone. The four sweeps and
-# the first lock run, whose lag corrects the table, are run, and the second
-# lock run, the pump sweeps, the tap figures and the drift runs are not. At
-# tt with wire = 2 that leaves about 190 of 290 CPU seconds.
+# With wire loads other than nominal only the range rows read the bench, and
+# their figures come from the lag-corrected band table alone. The four
+# sweeps and the first lock run, whose lag corrects the table, are run, and
+# the second lock run, the pump sweeps, the tap figures and the drift runs
+# are not. At tt with wire = 2 that leaves about 190 of 290 CPU seconds.
 #
 # Tables (SIGNOFF_TABLES=1): the model's span table must reach vdd, where the
 # controller's preset starts the loop. Each ramp runs to vdd over the same
