@@ -23,8 +23,8 @@ fi
 # The line, pump and pfd benches skip whatever no table reads
 export SIGNOFF_TABLES=1
 
-# CHARACTERISE_BAND gives the DLL tables alone, with the line in that band,
-# which is all that kpmodel step reads. The other commands refuse them.
+# CHARACTERISE_BAND gives the DLL tables alone for that band, which is all
+# that kpmodel step reads. The other commands refuse them.
 if [ -n "$only_band" ]; then
     [[ $only_band =~ ^[0-3]$ ]] || { echo "characterise.sh: CHARACTERISE_BAND must be 0 to 3, not '$only_band'" >&2; exit 1; }
     export SIGNOFF_TABLES_BAND=$only_band
@@ -184,5 +184,5 @@ for entry in $benches; do
 done
 echo "characterise_cpu_s = $total"
 [ -z "$only_band" ] ||
-    echo "characterise: DLL tables alone, line in band $only_band; window, interpolator and other bands not run, because kpmodel step reads none of them"
+    echo "characterise: DLL tables alone for band $only_band; window, interpolator and two of the four line bands not run, because kpmodel step reads none of them"
 echo "tables: $tables"

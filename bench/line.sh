@@ -61,9 +61,14 @@ vdd=$SIGNOFF_VDD
 # held 3.2 GHz run (at ff it comes out negative), so the lock run goes on
 # with vctrl stepped down by 0.03 of vdd and back, six periods each, and the
 # spans' approach after each step gives the time constant. The second lock
-# run, the pump sweep and the drift runs are left out. SIGNOFF_TABLES_BAND
-# names one band, for the loop bench's model, which reads no other. Only that
-# band is swept, and the lock run and both lags are taken in it.
+# run, the pump sweep and the drift runs are left out.
+#
+# SIGNOFF_TABLES_BAND names the loop bench's band, the only one its model
+# reads. The lags must still come from the band nearest T/2 mid-window, as in
+# the full tables, because at ff the ramp lag of band 2 (+29 ps) and band 3
+# (-99 ps) move band 2's table by 11 mV and the model's errors by 3 % of the
+# start error. That band has been the loop's own or the next slower one at
+# every corner, so those two are swept (band 3 with band 2).
 
 kpmeas=$root/build/tools/kpmeas
 [ -x "$kpmeas" ] || { echo "line.sh: $kpmeas is not built, run make tools" >&2; exit 1; }
@@ -86,11 +91,12 @@ tables=${SIGNOFF_TABLES:-0}
 [ "$tables" = 0 ] || top=1.0
 wire=${SIGNOFF_WIRE:-1}
 bands="0 1 2 3"
-only_band=${SIGNOFF_TABLES_BAND:-}
-if [ -n "$only_band" ]; then
-    [ "$tables" = 1 ] && [[ $only_band =~ ^[0-3]$ ]] ||
+model_band=${SIGNOFF_TABLES_BAND:-}
+if [ -n "$model_band" ]; then
+    [ "$tables" = 1 ] && [[ $model_band =~ ^[0-3]$ ]] ||
         { echo "line.sh: SIGNOFF_TABLES_BAND takes a band from 0 to 3, and only with SIGNOFF_TABLES=1" >&2; exit 1; }
-    bands=$only_band
+    bands="$model_band $((model_band + 1))"
+    [ "$model_band" != 3 ] || bands="2 3"
 fi
 first_band=${bands%% *}
 
@@ -367,11 +373,7 @@ done
 # Lock run and lag of the ramps
 # ---------------------------------------------------------------------------
 
-if [ -n "$only_band" ]; then
-    measure "$dir/hold_ramp.txt" hold --table "$dir/ramp.tsv" --span $half_ps --band $only_band
-else
-    measure "$dir/hold_ramp.txt" hold --table "$dir/ramp.tsv" --span $half_ps --mid $mid
-fi
+measure "$dir/hold_ramp.txt" hold --table "$dir/ramp.tsv" --span $half_ps --mid $mid
 lock_band=$(figure "$dir/hold_ramp.txt" hold_band)
 lock_vctrl=$(figure "$dir/hold_ramp.txt" hold_vctrl_v)
 

@@ -94,8 +94,8 @@ const char* const usage_body =
     "hold   The vctrl at which a band of a span table reaches --span less\n"
     "       --error (default 0), linear between its neighbouring points. With\n"
     "       --mid the band is the one whose span at that vctrl is nearest the\n"
-    "       target. With --band the table may start at any band, so that it\n"
-    "       can hold that band alone. Prints hold_band and hold_vctrl_v.\n"
+    "       target. The table may start at any band, so that it can hold a\n"
+    "       few bands alone. Prints hold_band and hold_vctrl_v.\n"
     "drift  Two tables with columns vctrl_v and span_ps, taken at a cold and a\n"
     "       hot temperature, span falling as vctrl rises. The vctrl that gives\n"
     "       --span in each is found linearly, and may lie up to one segment\n"
@@ -433,7 +433,7 @@ void hold(const Options& options, std::ostream& out)
         throw Usage("--span less --error must be positive");
 
     const std::string path = options.text("table");
-    const Curves spans = span_curves(path, !banded);
+    const Curves spans = span_curves(path, false);
     const HoldResult result =
         in_file(path, [&] { return measure_hold(spans, span, band, mid ? options.number("mid") : 0.0); });
 

@@ -302,16 +302,20 @@ TEST_CASE(hold_nearest_last)
     expect_hold(run_hold(write_held("held.txt"), {"--mid", "0.35", "--span", "220"}), 1, 0.375);
 }
 
-// Band 2 alone, as the loop bench's characterisation writes it: 230 ps
-// halfway from 0.3 V (250 ps) to 0.4 V (210 ps)
+// Bands 2 and 3 alone, as the loop bench's characterisation writes them.
+// Band 2 reaches 230 ps halfway from 0.3 V (250 ps) to 0.4 V (210 ps), and
+// at 0.35 V band 2 holds 230 ps and band 3 330 ps.
 TEST_CASE(hold_single_band)
 {
     const std::string path = scratch("held_band2.txt");
-    write_text(path, "band vctrl_v span_s\n2 0.2 300e-12\n2 0.3 250e-12\n2 0.4 210e-12\n2 0.5 190e-12\n");
+    write_text(path, "band vctrl_v span_s\n2 0.2 300e-12\n2 0.3 250e-12\n2 0.4 210e-12\n2 0.5 190e-12\n"
+                     "3 0.2 400e-12\n3 0.3 350e-12\n3 0.4 310e-12\n3 0.5 290e-12\n");
     expect_hold(run_hold(path, {"--band", "2", "--span", "230"}), 2, 0.35);
     expect_hold(run_hold(path, {"--band", "2", "--span", "200"}), 2, 0.45);
+    expect_hold(run_hold(path, {"--band", "3", "--span", "330"}), 3, 0.35);
+    expect_hold(run_hold(path, {"--mid", "0.35", "--span", "270"}), 2, 0.26);
+    expect_hold(run_hold(path, {"--mid", "0.35", "--span", "300"}), 3, 0.45);
     expect_fault(run_hold(path, {"--band", "1", "--span", "230"}), 1, "no band 1");
-    expect_fault(run_hold(path, {"--mid", "0.35", "--span", "230"}), 1, "band 0 is missing");
 
     const std::string gap = scratch("held_gap.txt");
     write_text(gap, "band vctrl_v span_s\n1 0.2 300e-12\n1 0.3 250e-12\n3 0.2 400e-12\n3 0.3 350e-12\n");

@@ -36,7 +36,7 @@ Each corner is a folder of eight whitespace tables. The first line of a table ho
 
 In the tables mode each of the line bench's ramps runs from 0.25 of vdd to vdd over the same cycles, and vctrl is then held at vdd until the bias has settled, so that the span table reaches the preset vctrl. Its lock run goes on with the two vctrl steps that give the time constant. The ramp lag is not used for it, because it also holds the offset between the chirped ramp's spans and the held run's (at ff it is negative). The line bench's sign-off figures come from runs without the mode. The pump bench runs its DC sweep up to vdd and the two load runs, and the pfd bench runs the offsets from -10 to 10 ps without the arming deck. The 2 ps step of the interpolator bench moves every code's edge by under 0.1 ps at ff, and dj_pp_ps by 0.07 ps.
 
-With CHARACTERISE_BAND set to one band, the script writes the DLL tables alone: span.tsv of that band, pump.tsv, load.tsv, detector.tsv, loop.tsv and bias.tsv. The window and interpolator benches are not run, and the line bench ramps that band only and takes its lock run and both lags in it.
+With CHARACTERISE_BAND set to one band, the script writes the DLL tables alone: span.tsv of that band, pump.tsv, load.tsv, detector.tsv, loop.tsv and bias.tsv. The window and interpolator benches are not run. The line bench ramps that band and the next slower one (band 2 with band 3), and takes its lock run and both lags in whichever of the two is nearest T/2 mid-window, as for the full tables, so that the band's table and the bias lag equal those of the full characterisation.
 
 The model adds the pump's mismatch times the reset pulse to every cycle's charge, so that term is taken out of the detector's measured zero-charge phase to avoid counting it twice. Any sub-bench that fails, or a figure or table that is missing, stops the script. The tables in tests/cases/model/{tt,ss,ff} are written by `make model-tables`, which runs the model bench at each corner and copies the tables of its run, and each table's header line names that command.
 
