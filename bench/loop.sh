@@ -241,7 +241,7 @@ judge() {
 # kpmodel is built and the DLL tables are characterised at this corner while
 # the lock run simulates. kpmodel step reads only the line in the loop's own
 # band, the pump, the detector and the bias lag, so the window comparators,
-# the interpolator and the other three bands are left out. The
+# the interpolator and two of the line's four bands are left out. The
 # characterisation runs two ngspice at a time, so that with the lock or hold
 # run no more than three run at once, and at a lower priority, because the
 # lock and hold runs are the longest chain of the whole sign-off run and set
