@@ -49,7 +49,7 @@ vdd=$SIGNOFF_VDD
 # their figures come from the lag-corrected band table alone. The four
 # sweeps and the first lock run, whose lag corrects the table, are run, and
 # the second lock run, the pump sweeps, the tap figures and the drift runs
-# are not. At tt with wire = 2 that leaves about 190 of 290 CPU seconds.
+# are not. At tt with wire = 2 that leaves 202 of 289 CPU seconds.
 #
 # Tables (SIGNOFF_TABLES=1): the model's span table must reach vdd, where the
 # controller's preset starts the loop. Each ramp runs to vdd over the same

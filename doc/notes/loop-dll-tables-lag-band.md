@@ -16,4 +16,4 @@ The ramp lag holds the offset between the chirped ramp's spans and the held 3.2 
 
 ## Fix
 
-With SIGNOFF_TABLES_BAND the line bench sweeps the loop's band and the next slower one (band 3 with band 2) and takes the lags in whichever is nearest T/2 mid-window, as in the full tables. That band is band 1 at tt, band 3 at ff and band 0 or 1 at ss, so it is always among the two. The extra sweep costs about 60 CPU seconds a corner.
+With SIGNOFF_TABLES_BAND the line bench sweeps the loop's band and the next slower one (band 3 with band 2) and takes the lags in whichever is nearest T/2 mid-window, as in the full tables. That band is band 1 at tt, band 0 at ss and band 3 at ff. In the tables mode at ss and ff, and in the loop bench at tt, the two bands' tables, both lags and the bias table came out identical to those of the full tables. The extra sweep costs about 8,400 time points (50 to 90 CPU seconds) a corner.
