@@ -8,4 +8,4 @@ kpmeas checks every span table for bands numbered from 0 without a gap, which th
 
 ## Fix
 
-`kpmeas hold --band` accepts a table that starts at any band, still without a gap, and `hold --mid` keeps the check from band 0. A unit test holds band 2 alone, and checks that a missing band, a gap and `--mid` on such a table still fail. The line bench then ran its single-band tables mode at tt to the end.
+`kpmeas hold` accepts a table that starts at any band, still without a gap, with `--band` and `--mid` alike. The band figures keep the check from band 0. A unit test holds bands 2 and 3 alone, finds each of them by `--mid`, and checks that a missing band and a gap still fail. The line bench then ran its tables mode on part of the bands at tt, ss and ff to the end.
