@@ -19,3 +19,5 @@ The whole bench was then run at tt with a 4 ps step. Its lock run completed in 8
 The first 1 ps run failed while the deck was read, because corner.py wrote the folder setting of the study as a deck parameter. corner.py now writes only numeric settings as parameters.
 
 Fix: the loop bench keeps a 2 ps maximum step, which is the default of its step setting (`bench/run.sh loop tt step=1` runs it at 1 ps). The lock run itself was not run at 1 ps, so the 0.1 ps margin rests on the hold run, which holds the same line, detector and trunk load.
+
+A 3 ps step was tried again on the current lock run at tt (`bash bench/run.sh loop tt step=3`, the deck with stage 0 and the divider's own receiver). It stopped with "timestep too small" at 7.52 ns, near cycle 24, after 4,771 time points, and the bench's repeat at 1.5 ps was stopped by hand because it would cost more than the 2 ps run. The loop bench stays at 2 ps. Its CPU can't be cut by the step until the cause of these aborts on the clock edges is found.
