@@ -32,7 +32,9 @@ signoff/pending.
      - Range budgeted with both spreads: about 90 to 300 ps at typical,
        every band at least 1.5:1.
      - range_low, range_high and band_overlap from the line bench at tt, ss
-       and ff. Planned: the crossing runs.
+       and ff. The crossing runs (make crossings, doc/crossings.rst) give
+       1.93 to 7.62 GHz at ff with passives 1.2 and 1.51 to 4.83 GHz at ss
+       with passives 0.8, with band overlap of at least 53 %.
    * - 2
      - A free-running detector started between the line edge and in_n
        pairs in_n with the following line edge and drives vctrl to
@@ -62,7 +64,11 @@ signoff/pending.
      - high
      - Sampler clocked through a replica tap buffer with the trunk load,
        deciding on taps 2 and 6.
-     - Planned: harmonic at 4.0 GHz at every corner.
+     - harmonic (bench/harmonic.sh) at 4.0 GHz at tt, ss and ff, through
+       the real tap buffers and trunk with 85 ps stage-like edges: misread 0
+       over 9 readings at T/2 and 9 at 3T/2 at each corner, setup margin
+       71 / 77 / 66 ps and hold margin 51 / 46 / 55 ps (hand runs of
+       bench/run.sh harmonic).
    * - 5
      - ss at 3.2 GHz: unequal loads on in_p and in_n and on line_out and its
        complement, and an unloaded stage 4, put the wrap spacing near 6 ps.
@@ -118,8 +124,9 @@ signoff/pending.
      - A transistor duty comparator for each output pair (filtered out_k
        against out_(k+2)) feeds the lane controller, and lane_mc trims only
        from the comparator's decisions.
-     - Planned: duty comparator leaf, lane_mc trimming from it. Listed as
-       duty_sensing in signoff/pending.
+     - lane_duty is built and the lane level carries one for each pair,
+       clocked on frame2. Planned: lane_mc trimming from its decisions.
+       Listed as duty_sensing in signoff/pending.
    * - 12
      - ff at 2.5 GHz in band 0: vctrl moves about 105 mV a cycle, a line
        that stops at the slow rail drops an edge, the detector pairs each
@@ -250,8 +257,13 @@ signoff/pending.
      - high
      - Duty comparator offset held to 7 mV at 3 sigma by size or start-up
        trim, filter ripple under 3 mV at the sampling instant.
-     - Planned: lane_duty leaf and its bench, lane_mc (duty_low, duty_high).
-       Listed as duty_sensing.
+     - duty bench (bench/duty.sh) at tt, ss and ff: no wrong decision at
+       0.5 % of duty either side, offset 2.67 / 2.72 / 2.68 mV at 3 sigma
+       over 8 seeds (3.86 mV over 32 seeds at tt) against 7 mV, ripple at
+       the sampling edge at most 1.22 mV against 3 mV, and a one-code trim
+       step settled in 23 to 38 ns against the 64 ns of half a trim period
+       at 4.0 GHz (hand runs of bench/run.sh duty). Planned: lane_mc
+       (duty_low, duty_high), listed as duty_sensing.
    * - 24
      - ss, tap 0 to 1 spacing: it collects three quarters of the static
        error, two tap buffers, the detector's buffer pair, every stage's
