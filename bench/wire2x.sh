@@ -8,11 +8,12 @@ cd "$root"
 
 jobs=${WIRE2X_JOBS:-2}
 corners=${WIRE2X_CORNERS:-"tt ss ff"}
+only=${WIRE2X_BENCHES:-}
 out=$root/build/wire2x
-values=$root/build/signoff/kinphase/spec/values.csv
+values=${WIRE2X_WIRE1:-$root/build/signoff/kinphase/spec/values.csv}
 
-# The wire = 1 column comes from the last sign-off run in this tree, so it
-# must be there before any simulation starts.
+# The wire = 1 column comes from a sign-off run, by default the last one in
+# this tree, so it must be there before any simulation starts.
 [ -s "$values" ] || { echo "wire2x.sh: $values is missing; run make signoff first" >&2; exit 1; }
 
 # ---------------------------------------------------------------------------
@@ -28,14 +29,31 @@ PY
 )
 [ -n "$benches" ] || { echo "wire2x.sh: signoff/kinphase.toml lists no bench with corners" >&2; exit 1; }
 
-rm -rf "$out"
+# --table writes the table again from the runs kept in build/wire2x, with
+# the wire = 1 figures taken afresh
+if [ "${1:-}" = --table ]; then
+    [ -s "$out/status.txt" ] || { echo "wire2x.sh: no runs in $out" >&2; exit 1; }
+    cp "$values" "$out/values_wire1.csv"
+    echo "wire1 = ${WIRE2X_WIRE1_RUN:-${values#$root/}}" > "$out/wire1.txt"
+    python3 bench/wire2x_table.py --out "$out" --limits signoff/kinphase.limits.toml > doc/wire2x.rst
+    echo "wire2x: doc/wire2x.rst written from $out"
+    exit 0
+fi
+
+# WIRE2X_BENCHES reruns some benches and keeps the other benches' results
+if [ -n "$only" ]; then
+    for bench in $only; do
+        [[ " $benches " == *" $bench "* ]] || { echo "wire2x.sh: no bench $bench with corners" >&2; exit 1; }
+    done
+    benches=$only
+else
+    rm -rf "$out"
+fi
 mkdir -p "$out"
+touch "$out/status.txt"
 cp "$values" "$out/values_wire1.csv"
-{
-    echo "commit = $(git rev-parse --short HEAD)$(git diff --quiet HEAD || echo ' (with local changes)')"
-    echo "started = $(date -u '+%Y-%m-%d %H:%M UTC')"
-    echo "wire1_values = build/signoff/kinphase/spec/values.csv, copied at the start"
-} > "$out/run.txt"
+echo "wire1 = ${WIRE2X_WIRE1_RUN:-${values#$root/}}" > "$out/wire1.txt"
+revision="$(git rev-parse --short HEAD)$(git diff --quiet HEAD || echo '+local')"
 
 # ---------------------------------------------------------------------------
 # Runs
@@ -46,10 +64,13 @@ cp "$values" "$out/values_wire1.csv"
 run() {
     local bench=$1 corner=$2 status=0
     bash bench/run.sh "$bench" "$corner" wire=2 > "$out/$bench-$corner.txt" 2>&1 || status=$?
-    echo "$bench $corner $status" >> "$out/status.txt"
+    echo "$bench $corner $status $revision $(date -u '+%Y-%m-%dT%H:%MZ')" >> "$out/status.txt"
 }
 
-: > "$out/status.txt"
+for bench in $benches; do
+    awk -v bench="$bench" '$1 != bench' "$out/status.txt" > "$out/status.next"
+    mv "$out/status.next" "$out/status.txt"
+done
 for bench in $benches; do
     for corner in $corners; do
         while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do
@@ -60,8 +81,7 @@ for bench in $benches; do
 done
 wait
 
-echo "finished = $(date -u '+%Y-%m-%d %H:%M UTC')" >> "$out/run.txt"
 python3 bench/wire2x_table.py --out "$out" --limits signoff/kinphase.limits.toml > doc/wire2x.rst
 echo "wire2x: doc/wire2x.rst written from $out"
-awk '$3 != 0 { printf "wire2x: %s at %s failed (exit %s), see build/wire2x/%s-%s.txt\n", $1, $2, $3, $1, $2 }' \
+awk -v benches=" $benches " '$3 != 0 && index(benches, " " $1 " ") { printf "wire2x: %s at %s failed (exit %s), see build/wire2x/%s-%s.txt\n", $1, $2, $3, $1, $2 }' \
     "$out/status.txt"

@@ -32,9 +32,9 @@ def read_status(folder):
     status = {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split()
-        if len(fields) != 3 or not fields[2].isdigit():
-            fail(f"{path}:{number} is not 'bench corner status'")
-        status[(fields[0], fields[1])] = int(fields[2])
+        if len(fields) != 5 or not fields[2].isdigit():
+            fail(f"{path}:{number} is not 'bench corner status revision time'")
+        status[(fields[0], fields[1])] = (int(fields[2]), fields[3], fields[4])
     return status
 
 
@@ -96,8 +96,10 @@ def main():
     limits = tomllib.loads(arguments.limits.read_text())
     status = read_status(arguments.out)
     wire1 = read_wire1(arguments.out)
-    run = dict(line.split(" = ", 1) for line in (arguments.out / "run.txt").read_text().splitlines()
-               if " = " in line)
+    wire1_path = arguments.out / "wire1.txt"
+    if not wire1_path.is_file():
+        fail(f"{wire1_path} is missing")
+    wire1_source = wire1_path.read_text().split(" = ", 1)[-1].strip()
     benches = {bench for bench, _ in status}
 
     rows = []
@@ -115,15 +117,16 @@ def main():
             elif (bench, corner) not in status:
                 two, margin2, source = "not run", "", f"{bench} not run at {corner}"
             else:
-                value2 = printed(arguments.out, bench, corner, name) if status[(bench, corner)] == 0 else None
+                code, revision, time = status[(bench, corner)]
+                value2 = printed(arguments.out, bench, corner, name) if code == 0 else None
                 two, margin2 = cell(value2, spec)
-                if status[(bench, corner)] != 0:
-                    two = f"run failed (exit {status[(bench, corner)]})"
+                if code != 0:
+                    two = f"run failed (exit {code})"
                 elif value2 is None:
                     two = "not printed"
                 kind = "model, tables from the schematic with doubled wire loads" if bench in MODEL_BENCHES \
                     else "schematic with doubled wire loads"
-                source = f"bench/run.sh {bench} {corner} wire=2 ({kind})"
+                source = f"bench/run.sh {bench} {corner} wire=2 at {revision}, {time} ({kind})"
             rows.append([spec["name"], corner, limit_text(spec), one, margin1, two, margin2, source])
 
     title = "Doubled wire loads"
@@ -133,11 +136,9 @@ def main():
     print(title)
     print("=" * len(title))
     print()
-    print(f"The wire = 2 runs were made at commit {run.get('commit', 'unknown')}, from "
-          f"{run.get('started', 'unknown')} to {run.get('finished', 'unknown')}. The wire = 1 figures are "
-          "those of the sign-off run in the same tree (build/signoff/kinphase/spec/values.csv), on the "
-          "schematic, or the model with tables from the schematic for the model rows. A margin is the "
-          "distance to the limit, positive when the row is met.")
+    print(f"The wire = 1 figures are those of a sign-off run ({wire1_source}), on the schematic, or the "
+          "model with tables from the schematic for the model rows. Each wire = 2 figure names its run, the "
+          "commit it ran at and its end. A margin is the distance to the limit, positive when the row is met.")
     print()
     print("The table gives every binding row at each corner where it is held.")
     print()
