@@ -22,12 +22,14 @@ dir=$SIGNOFF_DIR
 # The decisions deck runs one copy at a span of T/2 and one at 3T/2. The
 # sweep deck moves taps 2 and 6 by 1 ps a cycle towards the sampling edge,
 # one copy from the setup side and one from the hold side. Each sweep starts
-# at least 15 ps inside the margins read so far (66 to 77 ps setup, 46 to
-# 55 ps hold) and ends at least 12 ps beyond them, because a sweep that
-# never reads wrong, or reads wrong at once, fails the bench.
+# well inside the margins read so far (66 to 84 ps setup, 46 to 55 ps hold
+# at wire = 1) and ends well beyond them, because a sweep that never reads
+# wrong, or reads wrong at once, fails the bench. The hold sweep starts at
+# 10 ps, since with doubled wire loads at ss the hold margin fell below the
+# 30 ps that the first sweep started from.
 #
 # CPU: 138 transistors a deck and about 0.6 time points a ps at a 2 ps
-# step, about 30 s a corner. A 1 ps step (step=1p) gives the same figures.
+# step, about 45 s a corner. A 1 ps step (step=1p) gives the same figures.
 
 kpmeas=$root/build/tools/kpmeas
 [ -x "$kpmeas" ] || { echo "harmonic.sh: $kpmeas is not built, run make tools" >&2; exit 1; }
@@ -41,9 +43,9 @@ first=100e-12
 edge=85e-12
 source_ohm=100
 decision_cycles=10
-sweep_cycles=40
+sweep_cycles=70
 setup_from=50
-hold_from=30
+hold_from=10
 step=${SIGNOFF_STEP:-2p}
 
 # ---------------------------------------------------------------------------
