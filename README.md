@@ -65,17 +65,23 @@ The loop bench (`bench/loop.sh`, sign-off bench `loop`) simulates the closed DLL
 
 The hold run then starts the whole deck (DLL, lane 0, lanes 1 to 3 as their selectors) from the lock run's node voltages, with the controls held at the controller's last levels, arms the detector and judges ten cycles, from which come power_mw and the lane figures. It prints its drift over the judged cycles. The maximum time step is 2 ps (design note "Time step of the loop bench"), and the lock run keeps ngspice's truncation tolerance at its usual value, which ngspice otherwise lowers in any deck with an XSPICE device (design note "Co-simulated runs stepped twice as often").
 
-Beside the lock run, the bench characterises the blocks at its corner (bench/characterise.sh in its tables mode), starts the model from the lock run's armed state (the controller's band and pump setting, and vctrl at the arming edge) and prints model_error_pct, the largest per-cycle gap between the model's phase error and the transistors' as a share of the start error. With doubled wire loads no row reads that figure, so the comparison is not run there. The lane codes are preset to 8, 40, 72 and 104 and loaded every cycle.
+Beside the lock run, the bench characterises the DLL tables alone at its corner (bench/characterise.sh with CHARACTERISE_BAND at the loop's band): the line in that band and the next slower one, with the lags taken in the band nearest T/2 mid-window as in the full tables, the detector and the pump. The window comparators and the interpolator are left out, because kpmodel step reads neither. It then starts the model from the lock run's armed state (the controller's band and pump setting, and vctrl at the arming edge) and prints model_error_pct, the largest per-cycle gap between the model's phase error and the transistors' as a share of the start error. With doubled wire loads no row reads that figure, so the comparison is not run there. The lane codes are preset to 8, 40, 72 and 104 and loaded every cycle.
 
 ### 2.2 Line and line_mc
 
-The line bench (`bench/line.sh`) runs the dll level's own line (stage 0 to the dummy stage with their real loads) with one chirped vctrl ramp for each band, and writes the span table from which kpmeas counts the range and the band overlap inside the lock window (0.3 to 0.7 of vdd). It also prints the tap spacings at lock, beta for every band and pump setting, and the vctrl drift between 0 and 100 °C at a fixed 3.2 GHz input beside the gap between the lock and loss windows.
+The line bench (`bench/line.sh`) runs the dll level's own line (stage 0 to the dummy stage with their real loads) with one chirped vctrl ramp for each band, and writes the span table from which kpmeas counts the range and the band overlap inside the lock window (0.3 to 0.7 of vdd). It also prints the tap spacings at lock, beta for every band and pump setting, and the vctrl drift between 0 and 100 °C at a fixed 3.2 GHz input beside the gap between the lock and loss windows. With wire loads other than nominal it runs only the band ramps and the first lock run, whose lag corrects the band table, and prints the band figures with one line naming the runs left out.
 
 The line_mc bench (`bench/line_mc.sh`) runs the closed DLL with its own pump and detector at ss, every transistor with a seeded threshold offset of 15 mV/√(nfin·m), started near lock, and prints spacing_3sigma_ps over 16 seeds. `make mc200` runs 200 seeds. Its recorded run gave 9.86 ps over the 197 seeds that ran, and three seeds stopped at their first time point on the input buffer's start (design note "Tap spacing over 200 seeds").
 
 ### 2.3 Model and logic
 
 The model bench (`bench/model.sh`) characterises the line, pump, detector, window comparators and interpolator at its corner, then runs cold starts from reset over 2.5 to 4.0 GHz in both arming phases (kpmodel sweep) and tracking at ±500 ppm. The logic bench (`bench/logic.sh`) closes the Verilated logic around the model with the tables in tests/cases/model, runs 17 named cases and the four-state reset test in Icarus. One case, loss_of_lock, misses and stays in as a listed miss: its fixed step from 3.2 to 2.5 GHz no longer leaves band 1's loss window on the tables of the current line, and loss_of_lock_past_threshold, whose step comes from the table, passes (design note "Loss-of-lock case holds lock on the current tt tables"). model/README.md and doc/logic.rst describe the model and the logic.
+
+### 2.4 Sampler and duty comparator
+
+The harmonic bench (`bench/harmonic.sh`) runs the sampler with its replica tap buffer, the tap buffers of taps 2 and 6 and their trunk at 4.0 GHz, with spans of T/2 and 3T/2 from sources that carry a starved stage's edge (85 ps ramps, about 50 ps from 20 to 80 %), and counts wrong readings of q2 and q6 (misread). A second deck moves taps 2 and 6 a picosecond a cycle towards the sampling edge and prints the setup and hold margins.
+
+Each lane output pair has a duty comparator (lane_duty): two-pole RC filters of out_k and out_(k+2), a 384-fin pmos preamplifier and a sense amplifier clocked on the rising edge of the frame count's q[2]. dec is 1 when out_k's duty is the higher. The duty bench (`bench/duty.sh`) checks its decisions at 0.5 % of duty either side at 3.2 GHz, its offset over 8 seeds, the ripple at the sampling edge at 2.5 and 3.2 GHz, and how the filters follow a one-code trim step.
 
 ## 3. Set-up and use
 
@@ -92,11 +98,13 @@ Other targets are listed in the table below. Every bench prints its run folder a
 
 | Target | What it runs |
 |---|---|
-| `make bench BENCH=name CORNER=tt` | one bench by hand (line, line_mc, model, pump, pfd, window, lane, sampler, div8, interp), on the leaf files of spice/ |
+| `make bench BENCH=name CORNER=tt` | one bench by hand (line, line_mc, model, harmonic, duty, pump, pfd, window, lane, sampler, div8, interp), on the leaf files of spice/ |
 | `make start-flip` | the loop start with ck_p and ck_n swapped |
 | `make logic` | the logic bench |
 | `make lint` | Verilator, Icarus and Yosys lint of the RTL, and its directed testbenches |
 | `make mc200` | line_mc with 200 seeds at ss |
+| `make crossings` | each block's hand bench and the line bench at the four corner crossings (ss at 0 °C; ff at 100 °C and 0.665 V; ss with passives 0.8; ff with passives 1.2), CROSSING_JOBS at once (default 2), into doc/crossings.rst. About 6,000 CPU s; it ends non-zero while a figure misses |
+| `make wire2x` | every bench with corners at doubled wire loads at tt, ss and ff, WIRE2X_JOBS at once (default 2), and the table of every binding row at both wire loads in doc/wire2x.rst; the wire = 1 figures come from the last `make signoff` (or WIRE2X_WIRE1) |
 | `make model-tables` | regenerates tests/cases/model from the model bench's characterisation at tt, ss and ff |
 
 `signoff sim signoff/kinphase.toml BENCH --corner tt` runs one bench through signoff's own netlist and header.
