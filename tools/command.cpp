@@ -13,6 +13,7 @@
 #include "loop.hpp"
 #include "options.hpp"
 #include "table.hpp"
+#include "trim.hpp"
 #include "waves.hpp"
 
 #include <cmath>
@@ -51,7 +52,10 @@ const char* const usage_head =
     "       kpmeas compare --waves FILE --ref COLUMN --fb COLUMN --vdd V --from S\n"
     "                     --model FILE\n"
     "       kpmeas interp --waves FILE --tap COLUMN --out COLUMN --vdd V --from S\n"
-    "                     --codes N --hold N [--last-hold N] [--table FILE]\n";
+    "                     --codes N --hold N [--last-hold N] [--table FILE]\n"
+    "       kpmeas levels --waves FILE --out COLUMN,... --period S --vdd V --from S\n"
+    "       kpmeas trim   --walk FILE --lowest N --highest N\n"
+    "       kpmeas dutymc --table FILE\n";
 
 const char* const usage_body =
     "\n"
@@ -142,7 +146,32 @@ const char* const usage_body =
     "       inl_ps is the largest distance from the line through the first and\n"
     "       last codes, step_min_ps and step_max_ps the adjacent steps and\n"
     "       step_mean_ps the mean step from the first code to the last. --table\n"
-    "       writes code and delay_s, each code's delay with code 0's kept.\n";
+    "       writes code and delay_s, each code's delay with code 0's kept.\n"
+    "levels Each --out column on its own: whole cycles from a rise after --from\n"
+    "       to its next rise, at least one, each with a fall inside, and a mean\n"
+    "       period within 1 % of --period. duty_NAME_pct is the high time over\n"
+    "       the period, summed over the cycles, duty_change_NAME_pct the largest\n"
+    "       distance of one cycle's duty from it, level_NAME_v the mean of the\n"
+    "       wave over the same cycles and cycles_NAME their count.\n"
+    "trim   Columns code and higher, one row a decision in the order made,\n"
+    "       higher 1 when the pair's first output has the higher duty. The walk\n"
+    "       starts at code 0 and each decision moves it one code, down after\n"
+    "       higher 1 and up after 0, held inside --lowest and --highest. It ends\n"
+    "       at the first decision that reverses the one before, or at an end of\n"
+    "       the range, and no row may follow that. trim_next is the code that\n"
+    "       the last decision leads to and trim_done is 1 when the walk has\n"
+    "       ended, with its two dither codes trim_low and trim_high (equal at an\n"
+    "       end, with trim_at_limit 1).\n"
+    "dutymc Columns seed, pair, trim, duty_a and duty_b, duties as fractions,\n"
+    "       pair 0 for out0 (a) and out2 (b), pair 1 for out1 and out3. Every\n"
+    "       seed has two rows for each pair, its dither codes, at most one code\n"
+    "       apart, and every row counts as a sample. duty_outK_mean_pct and\n"
+    "       duty_outK_sigma_pct (n - 1) are over those samples. duty_min_pct is\n"
+    "       the lowest mean - 3 sigma of the four outputs and duty_max_pct the\n"
+    "       highest mean + 3 sigma, at outputs duty_min_output and\n"
+    "       duty_max_output. pairPP_sum_mean_pct and pairPP_sum_sigma_pct are\n"
+    "       those of the pair sum, and trimPP_mean, trimPP_min and trimPP_max\n"
+    "       those of the dither codes. At least two seeds.\n";
 
 const char* const usage_tail =
     "\n"
@@ -587,6 +616,101 @@ void interp(const Options& options, std::ostream& out)
         throw Fault(path + ": cannot write table");
 }
 
+
+void levels(const Options& options, std::ostream& out)
+{
+    const auto names = column_list(options, "out", 0, "one or more");
+    const double period    = options.positive("period");
+    const double from      = options.number("from");
+    const double threshold = options.positive("vdd") / 2;
+
+    const Waves waves = read_waves(options.text("waves"));
+    for (const auto& name : names) {
+        const auto& values = waves.column(name);
+        const OutputDuty result = in_file(waves.path + ": " + plain_name(name), [&] {
+            return measure_output_duty(waves.time(), values, threshold, period, from);
+        });
+        const std::string label = plain_name(name);
+        figure(out, "duty_" + label + "_pct", result.duty * 100);
+        figure(out, "duty_change_" + label + "_pct", result.change * 100);
+        figure(out, "level_" + label + "_v", result.level, 6);
+        count(out, "cycles_" + label, result.cycles);
+    }
+}
+
+void trim(const Options& options, std::ostream& out)
+{
+    const auto code_option = [&](const char* key) {
+        const double value = options.number(key);
+        if (value != std::floor(value) || std::abs(value) > 1e6)
+            throw Usage(std::string("--") + key + " takes a whole number");
+        return static_cast<long>(value);
+    };
+    const long lowest  = code_option("lowest");
+    const long highest = code_option("highest");
+
+    const Table table = read_table(options.text("walk"));
+    const auto& codes  = table.column("code");
+    const auto& higher = table.column("higher");
+    std::vector<TrimVisit> visits;
+    for (std::size_t row = 0; row < table.rows(); ++row) {
+        if (codes[row] != std::floor(codes[row]))
+            throw Fault(table.where(row) + "code is not a whole number");
+        if (higher[row] != 0 && higher[row] != 1)
+            throw Fault(table.where(row) + "higher is neither 0 nor 1");
+        visits.push_back({static_cast<long>(codes[row]), higher[row] == 1});
+    }
+    const TrimResult result = in_file(table.path, [&] { return walk_trim(visits, lowest, highest); });
+
+    count(out, "trim_done", result.done ? 1 : 0);
+    figure(out, "trim_next", static_cast<double>(result.next), 0);
+    count(out, "trim_visits", result.visits);
+    if (!result.done)
+        return;
+    figure(out, "trim_low", static_cast<double>(result.low), 0);
+    figure(out, "trim_high", static_cast<double>(result.high), 0);
+    count(out, "trim_at_limit", result.at_limit ? 1 : 0);
+}
+
+void dutymc(const Options& options, std::ostream& out)
+{
+    const Table table = read_table(options.text("table"));
+    const auto& seeds  = table.column("seed");
+    const auto& pairs  = table.column("pair");
+    const auto& trims  = table.column("trim");
+    const auto& duty_a = table.column("duty_a");
+    const auto& duty_b = table.column("duty_b");
+
+    std::vector<TrimmedRow> rows;
+    for (std::size_t row = 0; row < table.rows(); ++row) {
+        if (seeds[row] != std::floor(seeds[row]) || pairs[row] != std::floor(pairs[row]) ||
+            trims[row] != std::floor(trims[row]))
+            throw Fault(table.where(row) + "seed, pair and trim must be whole numbers");
+        rows.push_back({static_cast<long>(seeds[row]), static_cast<int>(pairs[row]), static_cast<long>(trims[row]),
+                        duty_a[row], duty_b[row]});
+    }
+    const TrimmedSpread result = in_file(table.path, [&] { return measure_trimmed_spread(rows); });
+
+    for (std::size_t k = 0; k < 4; ++k) {
+        const std::string name = "duty_out" + std::to_string(k);
+        figure(out, name + "_mean_pct", result.mean[k] * 100);
+        figure(out, name + "_sigma_pct", result.sigma[k] * 100);
+    }
+    figure(out, "duty_min_pct", result.duty_min * 100);
+    count(out, "duty_min_output", result.min_output);
+    figure(out, "duty_max_pct", result.duty_max * 100);
+    count(out, "duty_max_output", result.max_output);
+    const char* const pair_names[] = {"02", "13"};
+    for (std::size_t pair = 0; pair < 2; ++pair) {
+        const std::string name = pair_names[pair];
+        figure(out, "pair" + name + "_sum_mean_pct", result.sum_mean[pair] * 100);
+        figure(out, "pair" + name + "_sum_sigma_pct", result.sum_sigma[pair] * 100);
+        figure(out, "trim" + name + "_mean", result.trim_mean[pair], 3);
+        figure(out, "trim" + name + "_min", static_cast<double>(result.trim_min[pair]), 0);
+        figure(out, "trim" + name + "_max", static_cast<double>(result.trim_max[pair]), 0);
+    }
+    count(out, "seeds", result.seeds);
+}
 }  // namespace
 
 // ---------------------------------------------------------------------------
@@ -636,6 +760,12 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
         else if (command == "interp")
             interp(parse(arguments, {"waves", "tap", "out", "vdd", "from", "codes", "hold"}, {"last-hold", "table"}, false),
                    figures);
+        else if (command == "levels")
+            levels(parse(arguments, {"waves", "out", "period", "vdd", "from"}, {}, false), figures);
+        else if (command == "trim")
+            trim(parse(arguments, {"walk", "lowest", "highest"}, {}, false), figures);
+        else if (command == "dutymc")
+            dutymc(parse(arguments, {"table"}, {}, false), figures);
         else if (command == "edges")
             edges(parse(arguments, {"waves", "signal", "vdd"}, {}, true), figures);
         else if (!run_block(arguments, figures))

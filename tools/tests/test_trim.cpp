@@ -1,0 +1,283 @@
+// ---------------------------------------------------------------------------
+// test_trim.cpp        output duty, trim walk and spread cases
+// ---------------------------------------------------------------------------
+#include "harness.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <sstream>
+#include <vector>
+
+using namespace kptest;
+
+namespace {
+
+constexpr double period     = 312.5 * ps;
+constexpr double first_edge = 100 * ps;
+
+// ---------------------------------------------------------------------------
+// Synthetic outputs
+// ---------------------------------------------------------------------------
+
+// One output whose cycle n rises at first_edge + n T and stays high for
+// duty[n] of the period.
+Signal output(const std::vector<double>& duty, double cycle_period = period)
+{
+    std::vector<double> rises, falls;
+    for (std::size_t n = 0; n < duty.size(); ++n) {
+        rises.push_back(first_edge + n * cycle_period);
+        falls.push_back(first_edge + n * cycle_period + duty[n] * cycle_period);
+    }
+    rises.push_back(first_edge + duty.size() * cycle_period);
+    falls.push_back(first_edge + duty.size() * cycle_period + cycle_period / 2);
+    return Signal(rises, falls);
+}
+
+std::string text(double value)
+{
+    char buffer[32];
+    std::snprintf(buffer, sizeof buffer, "%.6e", value);
+    return buffer;
+}
+
+Outcome run_levels(const std::string& path, const std::string& columns, double from, double called = period)
+{
+    return run_kpmeas({"levels", "--waves", path, "--out", columns, "--period", text(called), "--vdd", "0.7",
+                       "--from", text(from)});
+}
+
+Outcome run_trim(const std::string& file, const std::string& rows, long lowest = -32, long highest = 31)
+{
+    const std::string path = scratch(file);
+    write_text(path, "code higher\n" + rows);
+    return run_kpmeas({"trim", "--walk", path, "--lowest", std::to_string(lowest), "--highest",
+                       std::to_string(highest)});
+}
+
+Outcome run_spread(const std::string& file, const std::string& rows)
+{
+    const std::string path = scratch(file);
+    write_text(path, "seed pair trim duty_a duty_b\n" + rows);
+    return run_kpmeas({"dutymc", "--table", path});
+}
+
+// Two seeds whose four samples of output k are mean[k] -+ spread[k] in turn.
+std::string spread_rows(const double (&mean)[4], const double (&spread)[4])
+{
+    std::ostringstream rows;
+    const int signs[2][2] = {{-1, 1}, {1, -1}};
+    for (int seed = 1; seed <= 2; ++seed)
+        for (int pair = 0; pair < 2; ++pair)
+            for (int code = 0; code < 2; ++code) {
+                const int sign = signs[seed - 1][code];
+                rows << seed << " " << pair << " " << -code << " " << mean[pair] + sign * spread[pair] << " "
+                     << mean[pair + 2] - sign * spread[pair + 2] << "\n";
+            }
+    return rows.str();
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// Duty of one output
+// ---------------------------------------------------------------------------
+
+// Two cycles at 30 % lie before --from. The judged cycles hold 47, 47, 48 and
+// 47 %, so the duty is 47.25 %, the largest change 0.75 % and the mean level
+// 0.7 V times the duty. out2 holds 53.5 % throughout.
+TEST_CASE(levels_known)
+{
+    const std::string path = scratch("known.txt");
+    write_table(path, {"v(out0)", "v(out2)"},
+                {output({0.30, 0.30, 0.47, 0.47, 0.48, 0.47}), output({0.535, 0.535, 0.535, 0.535, 0.535, 0.535})},
+                first_edge + 8 * period);
+    const auto result = run_levels(path, "out0,v(out2)", first_edge + 2 * period - 20 * ps);
+    check(result.status == 0, "levels failed: " + result.err);
+    check_near(result.figure("duty_out0_pct"), 47.25, 2e-4, "duty_out0_pct");
+    check_near(result.figure("duty_change_out0_pct"), 0.75, 2e-4, "duty_change_out0_pct");
+    check_near(result.figure("level_out0_v"), 0.7 * 0.4725, 2e-6, "level_out0_v");
+    check_near(result.figure("cycles_out0"), 4, 0, "cycles_out0");
+    check_near(result.figure("duty_out2_pct"), 53.5, 2e-4, "duty_out2_pct");
+    check_near(result.figure("duty_change_out2_pct"), 0, 2e-4, "duty_change_out2_pct");
+    check_near(result.figure("level_out2_v"), 0.7 * 0.535, 2e-6, "level_out2_v");
+}
+
+TEST_CASE(fault_levels)
+{
+    const std::string path = scratch("short.txt");
+    write_table(path, {"v(out0)"}, {output({0.5, 0.5})}, first_edge + 3 * period);
+    const auto one = run_levels(path, "out0", first_edge + period - 20 * ps);
+    check(one.status == 0, "one whole cycle must be enough: " + one.err);
+    check_near(one.figure("cycles_out0"), 1, 0, "cycles_out0");
+
+    expect_fault(run_levels(path, "out0", first_edge + 2 * period - 20 * ps), 1, "no whole cycle after the start");
+    expect_fault(run_levels(path, "out0", 0, 1.02 * period), 1, "not within 1 % of 318.750 ps");
+    expect_fault(run_levels(path, "out1", 0), 1, "out1");
+
+    const std::string garbled = scratch("garbled.txt");
+    write_text(garbled, " time v(out0)\n 0 0\n 1e-10 0.x7\n");
+    expect_fault(run_levels(garbled, "out0", 0), 1, "garbled.txt");
+    expect_fault(run_levels(scratch("absent.txt"), "out0", 0), 1, "absent.txt");
+}
+
+// ---------------------------------------------------------------------------
+// Trim walk
+// ---------------------------------------------------------------------------
+
+// out_k higher twice, then lower: down to -2, dither between -2 and -1.
+TEST_CASE(trim_down)
+{
+    const auto result = run_trim("down.txt", "0 1\n-1 1\n-2 0\n");
+    check(result.status == 0, "trim failed: " + result.err);
+    check_near(result.figure("trim_done"), 1, 0, "trim_done");
+    check_near(result.figure("trim_low"), -2, 0, "trim_low");
+    check_near(result.figure("trim_high"), -1, 0, "trim_high");
+    check_near(result.figure("trim_next"), -1, 0, "trim_next");
+    check_near(result.figure("trim_at_limit"), 0, 0, "trim_at_limit");
+    check_near(result.figure("trim_visits"), 3, 0, "trim_visits");
+}
+
+// out_k lower twice, then higher: up to 2, dither between 1 and 2.
+TEST_CASE(trim_up)
+{
+    const auto result = run_trim("up.txt", "0 0\n1 0\n2 1\n");
+    check(result.status == 0, "trim failed: " + result.err);
+    check_near(result.figure("trim_done"), 1, 0, "trim_done");
+    check_near(result.figure("trim_low"), 1, 0, "trim_low");
+    check_near(result.figure("trim_high"), 2, 0, "trim_high");
+    check_near(result.figure("trim_next"), 1, 0, "trim_next");
+}
+
+TEST_CASE(trim_open)
+{
+    const auto down = run_trim("open_down.txt", "0 1\n-1 1\n");
+    check(down.status == 0, "trim failed: " + down.err);
+    check_near(down.figure("trim_done"), 0, 0, "trim_done");
+    check_near(down.figure("trim_next"), -2, 0, "trim_next");
+    check(down.out.find("trim_low") == std::string::npos, "an open walk has no dither codes");
+
+    const auto up = run_trim("open_up.txt", "0 0\n");
+    check(up.status == 0, "trim failed: " + up.err);
+    check_near(up.figure("trim_done"), 0, 0, "trim_done");
+    check_near(up.figure("trim_next"), 1, 0, "trim_next");
+}
+
+// The walk holds at the end of the range and ends there.
+TEST_CASE(trim_limit)
+{
+    const auto low = run_trim("low.txt", "0 1\n-1 1\n-2 1\n", -2, 1);
+    check(low.status == 0, "trim failed: " + low.err);
+    check_near(low.figure("trim_done"), 1, 0, "trim_done");
+    check_near(low.figure("trim_at_limit"), 1, 0, "trim_at_limit");
+    check_near(low.figure("trim_low"), -2, 0, "trim_low");
+    check_near(low.figure("trim_high"), -2, 0, "trim_high");
+
+    const auto high = run_trim("high.txt", "0 0\n1 0\n", -2, 1);
+    check(high.status == 0, "trim failed: " + high.err);
+    check_near(high.figure("trim_at_limit"), 1, 0, "trim_at_limit");
+    check_near(high.figure("trim_high"), 1, 0, "trim_high");
+}
+
+TEST_CASE(fault_trim)
+{
+    expect_fault(run_trim("start.txt", "1 1\n0 0\n"), 1, "the walk starts at code 1, not 0");
+    expect_fault(run_trim("against.txt", "0 1\n1 0\n"), 1, "visit 2 at code 1 does not follow the decision at code 0");
+    expect_fault(run_trim("beyond.txt", "0 1\n-1 0\n0 1\n"), 1, "the walk ended at visit 2 but goes on");
+    expect_fault(run_trim("vote.txt", "0 2\n"), 1, "higher is neither 0 nor 1");
+    expect_fault(run_trim("half.txt", "0.5 1\n"), 1, "code is not a whole number");
+    expect_fault(run_trim("empty.txt", ""), 1, "no data rows");
+    expect_fault(run_trim("garbled.txt", "0 1\n-1 x\n"), 1, "garbled.txt");
+    expect_fault(run_trim("range.txt", "0 1\n", 1, 4), 1, "the trim range must contain 0");
+}
+
+// ---------------------------------------------------------------------------
+// Spread over seeds
+// ---------------------------------------------------------------------------
+
+// Three seeds, both dither codes of each. Mean and sigma (n - 1) of the six
+// samples of each output, worked out by hand.
+TEST_CASE(dutymc_known)
+{
+    const auto result = run_spread("known.txt",
+                                   "1 0 -1 0.505 0.497\n1 0 0 0.497 0.505\n"
+                                   "2 0 0 0.502 0.499\n2 0 1 0.494 0.507\n"
+                                   "3 0 -2 0.500 0.501\n3 0 -1 0.492 0.509\n"
+                                   "1 1 2 0.503 0.499\n1 1 3 0.496 0.506\n"
+                                   "2 1 -1 0.501 0.500\n2 1 0 0.493 0.508\n"
+                                   "3 1 0 0.499 0.498\n3 1 1 0.491 0.506\n");
+    check(result.status == 0, "dutymc failed: " + result.err);
+    check_near(result.figure("duty_out0_mean_pct"), 49.833333, 2e-4, "duty_out0_mean_pct");
+    check_near(result.figure("duty_out0_sigma_pct"), 0.492612, 2e-4, "duty_out0_sigma_pct");
+    check_near(result.figure("duty_out1_mean_pct"), 49.716667, 2e-4, "duty_out1_mean_pct");
+    check_near(result.figure("duty_out1_sigma_pct"), 0.466548, 2e-4, "duty_out1_sigma_pct");
+    check_near(result.figure("duty_out2_mean_pct"), 50.3, 2e-4, "duty_out2_mean_pct");
+    check_near(result.figure("duty_out2_sigma_pct"), 0.473286, 2e-4, "duty_out2_sigma_pct");
+    check_near(result.figure("duty_out3_mean_pct"), 50.283333, 2e-4, "duty_out3_mean_pct");
+    check_near(result.figure("duty_out3_sigma_pct"), 0.430891, 2e-4, "duty_out3_sigma_pct");
+    check_near(result.figure("duty_min_pct"), 48.317024, 2e-4, "duty_min_pct");
+    check_near(result.figure("duty_min_output"), 1, 0, "duty_min_output");
+    check_near(result.figure("duty_max_pct"), 51.719859, 2e-4, "duty_max_pct");
+    check_near(result.figure("duty_max_output"), 2, 0, "duty_max_output");
+    check_near(result.figure("pair02_sum_mean_pct"), 100.133333, 2e-4, "pair02_sum_mean_pct");
+    check_near(result.figure("pair02_sum_sigma_pct"), 0.051640, 2e-4, "pair02_sum_sigma_pct");
+    check_near(result.figure("pair13_sum_mean_pct"), 100.0, 2e-4, "pair13_sum_mean_pct");
+    check_near(result.figure("pair13_sum_sigma_pct"), 0.236643, 2e-4, "pair13_sum_sigma_pct");
+    check_near(result.figure("trim02_mean"), -0.5, 2e-3, "trim02_mean");
+    check_near(result.figure("trim02_min"), -2, 0, "trim02_min");
+    check_near(result.figure("trim02_max"), 1, 0, "trim02_max");
+    check_near(result.figure("trim13_mean"), 0.833, 2e-3, "trim13_mean");
+    check_near(result.figure("trim13_min"), -1, 0, "trim13_min");
+    check_near(result.figure("trim13_max"), 3, 0, "trim13_max");
+    check_near(result.figure("seeds"), 3, 0, "seeds");
+}
+
+// Four samples of -+d have sigma 2d/sqrt(3). out0 is lowest and out3
+// highest, then the other way round.
+TEST_CASE(dutymc_worst_first)
+{
+    const double spread[4] = {0.002, 0.002, 0.002, 0.002};
+    const auto result = run_spread("first.txt", spread_rows({0.495, 0.5, 0.5, 0.505}, spread));
+    check(result.status == 0, "dutymc failed: " + result.err);
+    const double three_sigma = 3 * 0.2 * 2 / std::sqrt(3.0);
+    check_near(result.figure("duty_min_pct"), 49.5 - three_sigma, 2e-4, "duty_min_pct");
+    check_near(result.figure("duty_min_output"), 0, 0, "duty_min_output");
+    check_near(result.figure("duty_max_pct"), 50.5 + three_sigma, 2e-4, "duty_max_pct");
+    check_near(result.figure("duty_max_output"), 3, 0, "duty_max_output");
+}
+
+TEST_CASE(dutymc_worst_last)
+{
+    const double spread[4] = {0.002, 0.002, 0.002, 0.004};
+    const auto result = run_spread("last.txt", spread_rows({0.505, 0.5, 0.5, 0.495}, spread));
+    check(result.status == 0, "dutymc failed: " + result.err);
+    check_near(result.figure("duty_min_pct"), 49.5 - 3 * 0.4 * 2 / std::sqrt(3.0), 2e-4, "duty_min_pct");
+    check_near(result.figure("duty_min_output"), 3, 0, "duty_min_output");
+    check_near(result.figure("duty_max_pct"), 50.5 + 3 * 0.2 * 2 / std::sqrt(3.0), 2e-4, "duty_max_pct");
+    check_near(result.figure("duty_max_output"), 0, 0, "duty_max_output");
+    check_near(result.figure("duty_out3_sigma_pct"), 0.4 * 2 / std::sqrt(3.0), 2e-4, "duty_out3_sigma_pct");
+}
+
+TEST_CASE(fault_dutymc)
+{
+    const std::string seed_one = "1 0 0 0.5 0.5\n1 0 -1 0.49 0.51\n1 1 0 0.5 0.5\n1 1 1 0.51 0.49\n";
+    const std::string seed_two = "2 0 0 0.5 0.5\n2 0 1 0.51 0.49\n2 1 0 0.5 0.5\n2 1 -1 0.49 0.51\n";
+    const auto both = run_spread("both.txt", seed_one + seed_two);
+    check(both.status == 0, "two seeds must be enough: " + both.err);
+
+    expect_fault(run_spread("one.txt", seed_one), 1, "too few seeds (1, need 2)");
+    expect_fault(run_spread("lone.txt", seed_one + "2 0 0 0.5 0.5\n2 0 1 0.51 0.49\n"), 1,
+                 "seed 2 has 0 rows for pair 1, need 2");
+    expect_fault(run_spread("three.txt", seed_one + seed_two + "2 1 0 0.5 0.5\n"), 1,
+                 "seed 2 has 3 rows for pair 1, need 2");
+    expect_fault(run_spread("apart.txt", seed_one + "2 0 0 0.5 0.5\n2 0 2 0.51 0.49\n2 1 0 0.5 0.5\n2 1 -1 0.49 0.51\n"),
+                 1, "seed 2 pair 0 dithers between 0 and 2");
+    expect_fault(run_spread("percent.txt", seed_one + "2 0 0 50 50\n2 0 1 51 49\n2 1 0 50 50\n2 1 -1 49 51\n"), 1,
+                 "seed 2 has a duty outside 0 to 1");
+    expect_fault(run_spread("pair.txt", seed_one + seed_two + "3 2 0 0.5 0.5\n"), 1,
+                 "pair 2 is neither 0 (out0 and out2) nor 1 (out1 and out3)");
+    expect_fault(run_spread("garbled.txt", seed_one + "2 0 0 0.5 0.5\n2 0 1 0,51 0.49\n"), 1, "garbled.txt");
+
+    const std::string path = scratch("columns.txt");
+    write_text(path, "seed pair trim duty_a\n1 0 0 0.5\n");
+    expect_fault(run_kpmeas({"dutymc", "--table", path}), 1, "duty_b");
+}

@@ -1,0 +1,210 @@
+// ---------------------------------------------------------------------------
+// trim.cpp             output duty, trim walk and spread over seeds
+// ---------------------------------------------------------------------------
+#include "trim.hpp"
+
+#include "edges.hpp"
+#include "waves.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <map>
+#include <string>
+#include <tuple>
+#include <utility>
+
+namespace kpmeas {
+
+namespace {
+
+// Mean of a piecewise-linear wave from start to stop.
+double mean_between(const std::vector<double>& time, const std::vector<double>& value, double start, double stop)
+{
+    double area = 0.0;
+    double last_time = start, last_value = sample_at(time, value, start);
+    for (std::size_t i = first_after(time, start); i < time.size() && time[i] < stop; ++i) {
+        area += (time[i] - last_time) * (value[i] + last_value) / 2;
+        last_time  = time[i];
+        last_value = value[i];
+    }
+    area += (stop - last_time) * (sample_at(time, value, stop) + last_value) / 2;
+    return area / (stop - start);
+}
+
+std::string code_text(long code)
+{
+    return std::to_string(code);
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// One output
+// ---------------------------------------------------------------------------
+
+OutputDuty measure_output_duty(const std::vector<double>& time, const std::vector<double>& value, double threshold,
+                        double period, double from)
+{
+    const auto rises = after(crossings(time, value, threshold, Slope::rising), from);
+    const auto falls = after(crossings(time, value, threshold, Slope::falling), from);
+
+    // whole cycles, rise to rise
+    std::vector<double> highs, periods;
+    for (std::size_t i = 0; i + 1 < rises.size(); ++i) {
+        const std::size_t fall = first_after(falls, rises[i]);
+        if (fall == falls.size() || falls[fall] >= rises[i + 1])
+            throw Fault("no falling edge between the rises at " + std::to_string(rises[i] * 1e12) + " and " +
+                        std::to_string(rises[i + 1] * 1e12) + " ps");
+        highs.push_back(falls[fall] - rises[i]);
+        periods.push_back(rises[i + 1] - rises[i]);
+    }
+    if (periods.empty())
+        throw Fault("no whole cycle after the start");
+
+    OutputDuty result;
+    result.cycles = periods.size();
+    double high_sum = 0.0, period_sum = 0.0;
+    for (std::size_t i = 0; i < periods.size(); ++i) {
+        high_sum   += highs[i];
+        period_sum += periods[i];
+    }
+    const double mean_period = period_sum / static_cast<double>(result.cycles);
+    if (std::abs(mean_period - period) > 0.01 * period) {
+        char text[96];
+        std::snprintf(text, sizeof text, "period of %.3f ps, not within 1 %% of %.3f ps", mean_period * 1e12,
+                      period * 1e12);
+        throw Fault(text);
+    }
+
+    result.duty = high_sum / period_sum;
+    for (std::size_t i = 0; i < periods.size(); ++i)
+        result.change = std::max(result.change, std::abs(highs[i] / periods[i] - result.duty));
+    result.level = mean_between(time, value, rises.front(), rises.back());
+    return result;
+}
+
+// ---------------------------------------------------------------------------
+// Trim walk
+// ---------------------------------------------------------------------------
+// The controller moves one code a decision towards the decision and holds at
+// the ends of its range. The walk ends at the first decision that reverses
+// the one before it, or at an end of the range, and then dithers between its
+// last two codes.
+
+TrimResult walk_trim(const std::vector<TrimVisit>& visits, long lowest, long highest)
+{
+    if (!(lowest <= 0 && 0 <= highest && lowest < highest))
+        throw Fault("the trim range must contain 0");
+    if (visits.empty())
+        throw Fault("no trim decisions");
+    if (visits.front().code != 0)
+        throw Fault("the walk starts at code " + code_text(visits.front().code) + ", not 0");
+
+    const auto step = [&](const TrimVisit& visit) {
+        return std::clamp(visit.code + (visit.higher ? -1L : 1L), lowest, highest);
+    };
+
+    TrimResult result;
+    result.visits = visits.size();
+    for (std::size_t i = 0; i < visits.size(); ++i) {
+        const TrimVisit& visit = visits[i];
+        if (i > 0 && visit.code != step(visits[i - 1]))
+            throw Fault("visit " + std::to_string(i + 1) + " at code " + code_text(visit.code) +
+                        " does not follow the decision at code " + code_text(visits[i - 1].code));
+
+        const bool reversed = i > 0 && visit.higher != visits[i - 1].higher;
+        const bool held     = step(visit) == visit.code;
+        if (!reversed && !held)
+            continue;
+        if (i + 1 < visits.size())
+            throw Fault("the walk ended at visit " + std::to_string(i + 1) + " but goes on");
+        result.done     = true;
+        result.at_limit = !reversed;
+        result.low      = reversed ? std::min(visit.code, visits[i - 1].code) : visit.code;
+        result.high     = reversed ? std::max(visit.code, visits[i - 1].code) : visit.code;
+    }
+    result.next = step(visits.back());
+    return result;
+}
+
+// ---------------------------------------------------------------------------
+// Spread over seeds
+// ---------------------------------------------------------------------------
+
+TrimmedSpread measure_trimmed_spread(const std::vector<TrimmedRow>& rows)
+{
+    // two rows for every seed and pair
+    std::map<long, std::array<std::vector<const TrimmedRow*>, 2>> seeds;
+    for (const auto& row : rows) {
+        if (row.pair != 0 && row.pair != 1)
+            throw Fault("pair " + std::to_string(row.pair) + " is neither 0 (out0 and out2) nor 1 (out1 and out3)");
+        if (!(row.duty_a > 0 && row.duty_a < 1 && row.duty_b > 0 && row.duty_b < 1))
+            throw Fault("seed " + std::to_string(row.seed) + " has a duty outside 0 to 1");
+        seeds[row.seed][row.pair].push_back(&row);
+    }
+    for (const auto& [seed, pairs] : seeds)
+        for (int pair = 0; pair < 2; ++pair) {
+            const auto& found = pairs[pair];
+            if (found.size() != 2)
+                throw Fault("seed " + std::to_string(seed) + " has " + std::to_string(found.size()) +
+                            " rows for pair " + std::to_string(pair) + ", need 2");
+            if (std::abs(found[0]->trim - found[1]->trim) > 1)
+                throw Fault("seed " + std::to_string(seed) + " pair " + std::to_string(pair) + " dithers between " +
+                            code_text(found[0]->trim) + " and " + code_text(found[1]->trim));
+        }
+
+    TrimmedSpread result;
+    result.seeds = seeds.size();
+    if (result.seeds < 2)
+        throw Fault("too few seeds (" + std::to_string(result.seeds) + ", need 2)");
+
+    // samples of each output and pair sum, both dither codes counted
+    std::array<std::vector<double>, 4> duties;
+    std::array<std::vector<double>, 2> sums;
+    std::array<std::vector<long>, 2>   trims;
+    for (const auto& row : rows) {
+        duties[row.pair].push_back(row.duty_a);
+        duties[row.pair + 2].push_back(row.duty_b);
+        sums[row.pair].push_back(row.duty_a + row.duty_b);
+        trims[row.pair].push_back(row.trim);
+    }
+
+    const auto mean_sigma = [](const std::vector<double>& samples) {
+        const double count = static_cast<double>(samples.size());
+        double sum = 0.0;
+        for (double sample : samples)
+            sum += sample;
+        const double mean = sum / count;
+        double squares = 0.0;
+        for (double sample : samples)
+            squares += (sample - mean) * (sample - mean);
+        return std::make_pair(mean, std::sqrt(squares / (count - 1)));
+    };
+
+    for (std::size_t k = 0; k < 4; ++k) {
+        std::tie(result.mean[k], result.sigma[k]) = mean_sigma(duties[k]);
+        const double low  = result.mean[k] - 3 * result.sigma[k];
+        const double high = result.mean[k] + 3 * result.sigma[k];
+        if (k == 0 || low < result.duty_min) {
+            result.duty_min   = low;
+            result.min_output = k;
+        }
+        if (k == 0 || high > result.duty_max) {
+            result.duty_max   = high;
+            result.max_output = k;
+        }
+    }
+    for (std::size_t pair = 0; pair < 2; ++pair) {
+        std::tie(result.sum_mean[pair], result.sum_sigma[pair]) = mean_sigma(sums[pair]);
+        double sum = 0.0;
+        for (long trim : trims[pair])
+            sum += static_cast<double>(trim);
+        result.trim_mean[pair] = sum / static_cast<double>(trims[pair].size());
+        result.trim_min[pair]  = *std::min_element(trims[pair].begin(), trims[pair].end());
+        result.trim_max[pair]  = *std::max_element(trims[pair].begin(), trims[pair].end());
+    }
+    return result;
+}
+
+}  // namespace kpmeas

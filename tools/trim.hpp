@@ -1,0 +1,78 @@
+// ---------------------------------------------------------------------------
+// trim.hpp             output duty, trim walk and spread over seeds
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <array>
+#include <cstddef>
+#include <vector>
+
+namespace kpmeas {
+
+// ---------------------------------------------------------------------------
+// One output
+// ---------------------------------------------------------------------------
+
+// Duty and change are fractions, level is in volts.
+struct OutputDuty {
+    double      duty   = 0.0;
+    double      level  = 0.0;
+    double      change = 0.0;
+    std::size_t cycles = 0;
+};
+
+OutputDuty measure_output_duty(const std::vector<double>& time, const std::vector<double>& value, double threshold,
+                        double period, double from);
+
+// ---------------------------------------------------------------------------
+// Trim walk
+// ---------------------------------------------------------------------------
+
+struct TrimVisit {
+    long code   = 0;
+    bool higher = false;
+};
+
+struct TrimResult {
+    bool        done     = false;
+    long        next     = 0;
+    long        low      = 0;
+    long        high     = 0;
+    bool        at_limit = false;
+    std::size_t visits   = 0;
+};
+
+TrimResult walk_trim(const std::vector<TrimVisit>& visits, long lowest, long highest);
+
+// ---------------------------------------------------------------------------
+// Spread over seeds
+// ---------------------------------------------------------------------------
+
+// Pair 0 is out0 (a) with out2 (b), pair 1 is out1 with out3. Duties are
+// fractions.
+struct TrimmedRow {
+    long   seed   = 0;
+    int    pair   = 0;
+    long   trim   = 0;
+    double duty_a = 0.0;
+    double duty_b = 0.0;
+};
+
+struct TrimmedSpread {
+    std::array<double, 4> mean       {};
+    std::array<double, 4> sigma      {};
+    double                duty_min   = 0.0;
+    std::size_t           min_output = 0;
+    double                duty_max   = 0.0;
+    std::size_t           max_output = 0;
+    std::array<double, 2> sum_mean   {};
+    std::array<double, 2> sum_sigma  {};
+    std::array<double, 2> trim_mean  {};
+    std::array<long, 2>   trim_min   {};
+    std::array<long, 2>   trim_max   {};
+    std::size_t           seeds      = 0;
+};
+
+TrimmedSpread measure_trimmed_spread(const std::vector<TrimmedRow>& rows);
+
+}  // namespace kpmeas
