@@ -54,6 +54,7 @@ const char* const usage_head =
     "       kpmeas interp --waves FILE --tap COLUMN --out COLUMN --vdd V --from S\n"
     "                     --codes N --hold N [--last-hold N] [--table FILE]\n"
     "       kpmeas levels --waves FILE --out COLUMN,... --period S --vdd V --from S\n"
+    "                     --cycles N\n"
     "       kpmeas trim   --walk FILE --lowest N --highest N\n"
     "       kpmeas dutymc --table FILE\n";
 
@@ -147,12 +148,12 @@ const char* const usage_body =
     "       last codes, step_min_ps and step_max_ps the adjacent steps and\n"
     "       step_mean_ps the mean step from the first code to the last. --table\n"
     "       writes code and delay_s, each code's delay with code 0's kept.\n"
-    "levels Each --out column on its own: whole cycles from a rise after --from\n"
-    "       to its next rise, at least one, each with a fall inside, and a mean\n"
-    "       period within 1 % of --period. duty_NAME_pct is the high time over\n"
-    "       the period, summed over the cycles, duty_change_NAME_pct the largest\n"
-    "       distance of one cycle's duty from it, level_NAME_v the mean of the\n"
-    "       wave over the same cycles and cycles_NAME their count.\n"
+    "levels Each --out column over --cycles periods of --period from --from,\n"
+    "       each period holding one rise and one fall, and the rises of\n"
+    "       neighbouring periods --period apart within 1 %. duty_NAME_pct is the\n"
+    "       mean of the periods' high times over the period,\n"
+    "       duty_change_NAME_pct the largest distance of one period's duty from\n"
+    "       it and level_NAME_v the mean of the wave over all the periods.\n"
     "trim   Columns code and higher, one row a decision in the order made,\n"
     "       higher 1 when the pair's first output has the higher duty. The walk\n"
     "       starts at code 0 and each decision moves it one code, down after\n"
@@ -623,18 +624,18 @@ void levels(const Options& options, std::ostream& out)
     const double period    = options.positive("period");
     const double from      = options.number("from");
     const double threshold = options.positive("vdd") / 2;
+    const std::size_t cycles = positive_whole(options, "cycles");
 
     const Waves waves = read_waves(options.text("waves"));
     for (const auto& name : names) {
         const auto& values = waves.column(name);
         const OutputDuty result = in_file(waves.path + ": " + plain_name(name), [&] {
-            return measure_output_duty(waves.time(), values, threshold, period, from);
+            return measure_output_duty(waves.time(), values, threshold, period, from, cycles);
         });
         const std::string label = plain_name(name);
         figure(out, "duty_" + label + "_pct", result.duty * 100);
         figure(out, "duty_change_" + label + "_pct", result.change * 100);
         figure(out, "level_" + label + "_v", result.level, 6);
-        count(out, "cycles_" + label, result.cycles);
     }
 }
 
@@ -761,7 +762,7 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
             interp(parse(arguments, {"waves", "tap", "out", "vdd", "from", "codes", "hold"}, {"last-hold", "table"}, false),
                    figures);
         else if (command == "levels")
-            levels(parse(arguments, {"waves", "out", "period", "vdd", "from"}, {}, false), figures);
+            levels(parse(arguments, {"waves", "out", "period", "vdd", "from", "cycles"}, {}, false), figures);
         else if (command == "trim")
             trim(parse(arguments, {"walk", "lowest", "highest"}, {}, false), figures);
         else if (command == "dutymc")

@@ -44,43 +44,50 @@ std::string code_text(long code)
 // ---------------------------------------------------------------------------
 
 OutputDuty measure_output_duty(const std::vector<double>& time, const std::vector<double>& value, double threshold,
-                        double period, double from)
+                               double period, double from, std::size_t cycles)
 {
-    const auto rises = after(crossings(time, value, threshold, Slope::rising), from);
-    const auto falls = after(crossings(time, value, threshold, Slope::falling), from);
+    if (cycles == 0)
+        throw Fault("no whole period to judge");
+    const double to = from + static_cast<double>(cycles) * period;
+    if (time.empty() || from < time.front() || to > time.back() + 1e-15)
+        throw Fault("the run does not cover " + std::to_string(cycles) + " periods from " +
+                    std::to_string(from * 1e12) + " ps");
 
-    // whole cycles, rise to rise
-    std::vector<double> highs, periods;
-    for (std::size_t i = 0; i + 1 < rises.size(); ++i) {
-        const std::size_t fall = first_after(falls, rises[i]);
-        if (fall == falls.size() || falls[fall] >= rises[i + 1])
-            throw Fault("no falling edge between the rises at " + std::to_string(rises[i] * 1e12) + " and " +
-                        std::to_string(rises[i + 1] * 1e12) + " ps");
-        highs.push_back(falls[fall] - rises[i]);
-        periods.push_back(rises[i + 1] - rises[i]);
-    }
-    if (periods.empty())
-        throw Fault("no whole cycle after the start");
+    const auto rises = crossings(time, value, threshold, Slope::rising);
+    const auto falls = crossings(time, value, threshold, Slope::falling);
 
+    // one rise and one fall in every period
     OutputDuty result;
-    result.cycles = periods.size();
-    double high_sum = 0.0, period_sum = 0.0;
-    for (std::size_t i = 0; i < periods.size(); ++i) {
-        high_sum   += highs[i];
-        period_sum += periods[i];
+    std::vector<double> duties, window_rises;
+    for (std::size_t n = 0; n < cycles; ++n) {
+        const double start = from + static_cast<double>(n) * period, stop = start + period;
+        const std::size_t rise = first_after(rises, start), fall = first_after(falls, start);
+        const std::size_t rise_count = first_after(rises, stop) - rise, fall_count = first_after(falls, stop) - fall;
+        if (rise_count != 1 || fall_count != 1)
+            throw Fault("period " + std::to_string(n + 1) + " holds " + std::to_string(rise_count) + " rises and " +
+                        std::to_string(fall_count) + " falls, not one of each");
+        const double high = rises[rise] < falls[fall] ? falls[fall] - rises[rise]
+                                                      : period - (rises[rise] - falls[fall]);
+        duties.push_back(high / period);
+        window_rises.push_back(rises[rise]);
     }
-    const double mean_period = period_sum / static_cast<double>(result.cycles);
-    if (std::abs(mean_period - period) > 0.01 * period) {
-        char text[96];
-        std::snprintf(text, sizeof text, "period of %.3f ps, not within 1 %% of %.3f ps", mean_period * 1e12,
-                      period * 1e12);
-        throw Fault(text);
+    for (std::size_t n = 1; n < cycles; ++n) {
+        const double spacing = window_rises[n] - window_rises[n - 1];
+        if (std::abs(spacing - period) > 0.01 * period) {
+            char text[96];
+            std::snprintf(text, sizeof text, "rises %.3f ps apart, not within 1 %% of %.3f ps", spacing * 1e12,
+                          period * 1e12);
+            throw Fault(text);
+        }
     }
 
-    result.duty = high_sum / period_sum;
-    for (std::size_t i = 0; i < periods.size(); ++i)
-        result.change = std::max(result.change, std::abs(highs[i] / periods[i] - result.duty));
-    result.level = mean_between(time, value, rises.front(), rises.back());
+    double sum = 0.0;
+    for (double duty : duties)
+        sum += duty;
+    result.duty = sum / static_cast<double>(cycles);
+    for (double duty : duties)
+        result.change = std::max(result.change, std::abs(duty - result.duty));
+    result.level = mean_between(time, value, from, to);
     return result;
 }
 

@@ -15,14 +15,14 @@ namespace kpmeas {
 
 // Duty and change are fractions, level is in volts.
 struct OutputDuty {
-    double      duty   = 0.0;
-    double      level  = 0.0;
-    double      change = 0.0;
-    std::size_t cycles = 0;
+    double duty   = 0.0;
+    double level  = 0.0;
+    double change = 0.0;
 };
 
+// Periods of exactly `period` from `from`, each with one rise and one fall.
 OutputDuty measure_output_duty(const std::vector<double>& time, const std::vector<double>& value, double threshold,
-                        double period, double from);
+                               double period, double from, std::size_t cycles);
 
 // ---------------------------------------------------------------------------
 // Trim walk

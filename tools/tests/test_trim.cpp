@@ -40,10 +40,11 @@ std::string text(double value)
     return buffer;
 }
 
-Outcome run_levels(const std::string& path, const std::string& columns, double from, double called = period)
+Outcome run_levels(const std::string& path, const std::string& columns, double from, int cycles,
+                   double called = period)
 {
     return run_kpmeas({"levels", "--waves", path, "--out", columns, "--period", text(called), "--vdd", "0.7",
-                       "--from", text(from)});
+                       "--from", text(from), "--cycles", std::to_string(cycles)});
 }
 
 Outcome run_trim(const std::string& file, const std::string& rows, long lowest = -32, long highest = 31)
@@ -82,42 +83,59 @@ std::string spread_rows(const double (&mean)[4], const double (&spread)[4])
 // Duty of one output
 // ---------------------------------------------------------------------------
 
-// Two cycles at 30 % lie before --from. The judged cycles hold 47, 47, 48 and
-// 47 %, so the duty is 47.25 %, the largest change 0.75 % and the mean level
-// 0.7 V times the duty. out2 holds 53.5 % throughout.
+// Two cycles at 30 % lie before --from. The judged periods hold 47, 47, 48
+// and 47 %, so the duty is 47.25 %, the largest change 0.75 % and the mean
+// level 0.7 V times the duty. out2 holds 53.5 % throughout. Periods that
+// start inside the high time see the fall before the rise.
 TEST_CASE(levels_known)
 {
     const std::string path = scratch("known.txt");
     write_table(path, {"v(out0)", "v(out2)"},
                 {output({0.30, 0.30, 0.47, 0.47, 0.48, 0.47}), output({0.535, 0.535, 0.535, 0.535, 0.535, 0.535})},
                 first_edge + 8 * period);
-    const auto result = run_levels(path, "out0,v(out2)", first_edge + 2 * period - 20 * ps);
+    const auto result = run_levels(path, "out0,v(out2)", first_edge + 2 * period - 50 * ps, 4);
     check(result.status == 0, "levels failed: " + result.err);
     check_near(result.figure("duty_out0_pct"), 47.25, 2e-4, "duty_out0_pct");
     check_near(result.figure("duty_change_out0_pct"), 0.75, 2e-4, "duty_change_out0_pct");
     check_near(result.figure("level_out0_v"), 0.7 * 0.4725, 2e-6, "level_out0_v");
-    check_near(result.figure("cycles_out0"), 4, 0, "cycles_out0");
     check_near(result.figure("duty_out2_pct"), 53.5, 2e-4, "duty_out2_pct");
     check_near(result.figure("duty_change_out2_pct"), 0, 2e-4, "duty_change_out2_pct");
     check_near(result.figure("level_out2_v"), 0.7 * 0.535, 2e-6, "level_out2_v");
+
+    const auto late = run_levels(path, "out0", first_edge + 2 * period + 80 * ps, 3);
+    check(late.status == 0, "levels failed: " + late.err);
+    check_near(late.figure("duty_out0_pct"), 47.333333, 2e-4, "duty_out0_pct from inside the high time");
+    check_near(late.figure("duty_change_out0_pct"), 0.666667, 2e-4, "duty_change_out0_pct from inside the high time");
+    check_near(late.figure("level_out0_v"), 0.7 * 0.47333333, 2e-6, "level_out0_v from inside the high time");
 }
 
 TEST_CASE(fault_levels)
 {
     const std::string path = scratch("short.txt");
     write_table(path, {"v(out0)"}, {output({0.5, 0.5})}, first_edge + 3 * period);
-    const auto one = run_levels(path, "out0", first_edge + period - 20 * ps);
-    check(one.status == 0, "one whole cycle must be enough: " + one.err);
-    check_near(one.figure("cycles_out0"), 1, 0, "cycles_out0");
+    const auto one = run_levels(path, "out0", first_edge + period - 50 * ps, 1);
+    check(one.status == 0, "one period must be enough: " + one.err);
+    check_near(one.figure("duty_out0_pct"), 50, 2e-4, "duty_out0_pct");
+    expect_fault(run_levels(path, "out0", first_edge + 2 * period, 1), 1, "the run does not cover 1 periods");
 
-    expect_fault(run_levels(path, "out0", first_edge + 2 * period - 20 * ps), 1, "no whole cycle after the start");
-    expect_fault(run_levels(path, "out0", 0, 1.02 * period), 1, "not within 1 % of 318.750 ps");
-    expect_fault(run_levels(path, "out1", 0), 1, "out1");
+    const std::string glitch = scratch("glitch.txt");
+    write_table(glitch, {"v(out0)"},
+                {Signal({first_edge, first_edge + 200 * ps, first_edge + period}, {first_edge + 150 * ps,
+                         first_edge + 250 * ps, first_edge + 1.5 * period})},
+                first_edge + 2 * period);
+    expect_fault(run_levels(glitch, "out0", first_edge - 50 * ps, 1), 1, "period 1 holds 2 rises and 2 falls");
+
+    const std::string slow = scratch("slow.txt");
+    write_table(slow, {"v(out0)"}, {output({0.5, 0.5, 0.5}, 1.02 * period)}, first_edge + 4 * period);
+    expect_fault(run_levels(slow, "out0", first_edge - 50 * ps, 2), 1, "rises 318.750 ps apart, not within 1 %");
+
+    expect_fault(run_levels(path, "out1", first_edge, 1), 1, "out1");
+    expect_fault(run_levels(path, "out0", first_edge, 0), 2, "--cycles must be positive");
 
     const std::string garbled = scratch("garbled.txt");
     write_text(garbled, " time v(out0)\n 0 0\n 1e-10 0.x7\n");
-    expect_fault(run_levels(garbled, "out0", 0), 1, "garbled.txt");
-    expect_fault(run_levels(scratch("absent.txt"), "out0", 0), 1, "absent.txt");
+    expect_fault(run_levels(garbled, "out0", 0, 1), 1, "garbled.txt");
+    expect_fault(run_levels(scratch("absent.txt"), "out0", 0, 1), 1, "absent.txt");
 }
 
 // ---------------------------------------------------------------------------
