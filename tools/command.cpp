@@ -55,7 +55,7 @@ const char* const usage_head =
     "                     --codes N --hold N [--last-hold N] [--table FILE]\n"
     "       kpmeas levels --waves FILE --out COLUMN,... --period S --vdd V --from S\n"
     "                     --cycles N\n"
-    "       kpmeas trim   --walk FILE --lowest N --highest N\n"
+    "       kpmeas trim   --runs FILE --lowest N --highest N\n"
     "       kpmeas dutymc --table FILE\n";
 
 const char* const usage_body =
@@ -154,15 +154,19 @@ const char* const usage_body =
     "       mean of the periods' high times over the period,\n"
     "       duty_change_NAME_pct the largest distance of one period's duty from\n"
     "       it and level_NAME_v the mean of the wave over all the periods.\n"
-    "trim   Columns code and higher, one row a decision in the order made,\n"
-    "       higher 1 when the pair's first output has the higher duty. The walk\n"
-    "       starts at code 0 and each decision moves it one code, down after\n"
-    "       higher 1 and up after 0, held inside --lowest and --highest. It ends\n"
-    "       at the first decision that reverses the one before, or at an end of\n"
-    "       the range, and no row may follow that. trim_next is the code that\n"
-    "       the last decision leads to and trim_done is 1 when the walk has\n"
-    "       ended, with its two dither codes trim_low and trim_high (equal at an\n"
-    "       end, with trim_at_limit 1).\n"
+    "trim   One pair's runs of a seed in order, columns code, level_a, level_b\n"
+    "       (volts) and higher, the decision that the next run took on that\n"
+    "       run's levels: 1 when the pair's first output has the higher duty, 0\n"
+    "       when lower, and -1 in the last row alone. The walk starts at code 0\n"
+    "       and each decision moves it one code, down after 1 and up after 0,\n"
+    "       held inside --lowest and --highest. Runs off the walk do not count.\n"
+    "       It ends at the first decision that reverses the one before, or at\n"
+    "       an end of the range. trim_done is 1 when it has ended, with its two\n"
+    "       dither codes trim_low and trim_high (equal at an end, with\n"
+    "       trim_at_limit 1), and trim_visits counts its decisions. trim_next\n"
+    "       is the code for the next run: the walk's next code, or a guess when\n"
+    "       the last run is on the walk, onwards in the last decision's\n"
+    "       direction, or at the start down when level_a is the higher.\n"
     "dutymc Columns seed, pair, trim, duty_a and duty_b, duties as fractions,\n"
     "       pair 0 for out0 (a) and out2 (b), pair 1 for out1 and out3. Every\n"
     "       seed has two rows for each pair, its dither codes, at most one code\n"
@@ -650,18 +654,20 @@ void trim(const Options& options, std::ostream& out)
     const long lowest  = code_option("lowest");
     const long highest = code_option("highest");
 
-    const Table table = read_table(options.text("walk"));
-    const auto& codes  = table.column("code");
-    const auto& higher = table.column("higher");
-    std::vector<TrimVisit> visits;
+    const Table table = read_table(options.text("runs"));
+    const auto& codes   = table.column("code");
+    const auto& level_a = table.column("level_a");
+    const auto& level_b = table.column("level_b");
+    const auto& higher  = table.column("higher");
+    std::vector<TrimRun> runs;
     for (std::size_t row = 0; row < table.rows(); ++row) {
         if (codes[row] != std::floor(codes[row]))
             throw Fault(table.where(row) + "code is not a whole number");
-        if (higher[row] != 0 && higher[row] != 1)
-            throw Fault(table.where(row) + "higher is neither 0 nor 1");
-        visits.push_back({static_cast<long>(codes[row]), higher[row] == 1});
+        if (higher[row] != -1 && higher[row] != 0 && higher[row] != 1)
+            throw Fault(table.where(row) + "higher is not -1, 0 or 1");
+        runs.push_back({static_cast<long>(codes[row]), level_a[row], level_b[row], static_cast<int>(higher[row])});
     }
-    const TrimResult result = in_file(table.path, [&] { return walk_trim(visits, lowest, highest); });
+    const TrimResult result = in_file(table.path, [&] { return walk_trim(runs, lowest, highest); });
 
     count(out, "trim_done", result.done ? 1 : 0);
     figure(out, "trim_next", static_cast<double>(result.next), 0);
@@ -764,7 +770,7 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
         else if (command == "levels")
             levels(parse(arguments, {"waves", "out", "period", "vdd", "from", "cycles"}, {}, false), figures);
         else if (command == "trim")
-            trim(parse(arguments, {"walk", "lowest", "highest"}, {}, false), figures);
+            trim(parse(arguments, {"runs", "lowest", "highest"}, {}, false), figures);
         else if (command == "dutymc")
             dutymc(parse(arguments, {"table"}, {}, false), figures);
         else if (command == "edges")

@@ -94,44 +94,66 @@ OutputDuty measure_output_duty(const std::vector<double>& time, const std::vecto
 // ---------------------------------------------------------------------------
 // Trim walk
 // ---------------------------------------------------------------------------
-// The controller moves one code a decision towards the decision and holds at
-// the ends of its range. The walk ends at the first decision that reverses
-// the one before it, or at an end of the range, and then dithers between its
-// last two codes.
+// The controller starts at code 0 and moves one code a decision towards the
+// decision, holding at the ends of its range. The walk ends at the first
+// decision that reverses the one before it, or at an end of the range, and
+// then dithers between its last two codes. A run whose code is off the walk
+// (a wrong guess) gives a decision that does not count.
+//
+// The next run decides on the last run's code while it runs its own, so its
+// code is a guess when the last run is on the walk: onwards in the last
+// decision's direction, or at the start towards the lower output level.
+// Otherwise the next run takes the walk's next code.
 
-TrimResult walk_trim(const std::vector<TrimVisit>& visits, long lowest, long highest)
+TrimResult walk_trim(const std::vector<TrimRun>& runs, long lowest, long highest)
 {
     if (!(lowest <= 0 && 0 <= highest && lowest < highest))
         throw Fault("the trim range must contain 0");
-    if (visits.empty())
-        throw Fault("no trim decisions");
-    if (visits.front().code != 0)
-        throw Fault("the walk starts at code " + code_text(visits.front().code) + ", not 0");
+    if (runs.empty())
+        throw Fault("no runs");
+    if (runs.front().code != 0)
+        throw Fault("the first run holds code " + code_text(runs.front().code) + ", not 0");
+    for (std::size_t i = 0; i < runs.size(); ++i) {
+        const bool last = i + 1 == runs.size();
+        if (last ? runs[i].higher != -1 : runs[i].higher != 0 && runs[i].higher != 1)
+            throw Fault("run " + std::to_string(i + 1) + (last ? " must be undecided" : " has no decision"));
+        if (!(runs[i].level_a > 0 && runs[i].level_b > 0))
+            throw Fault("run " + std::to_string(i + 1) + " has a level that is not positive");
+    }
 
-    const auto step = [&](const TrimVisit& visit) {
-        return std::clamp(visit.code + (visit.higher ? -1L : 1L), lowest, highest);
-    };
+    const auto step = [&](long code, bool higher) { return std::clamp(code + (higher ? -1L : 1L), lowest, highest); };
 
     TrimResult result;
-    result.visits = visits.size();
-    for (std::size_t i = 0; i < visits.size(); ++i) {
-        const TrimVisit& visit = visits[i];
-        if (i > 0 && visit.code != step(visits[i - 1]))
-            throw Fault("visit " + std::to_string(i + 1) + " at code " + code_text(visit.code) +
-                        " does not follow the decision at code " + code_text(visits[i - 1].code));
-
-        const bool reversed = i > 0 && visit.higher != visits[i - 1].higher;
-        const bool held     = step(visit) == visit.code;
-        if (!reversed && !held)
+    long expected = 0;
+    bool previous = false;
+    for (std::size_t i = 0; i + 1 < runs.size() && !result.done; ++i) {
+        const TrimRun& run = runs[i];
+        if (run.code != expected)
             continue;
-        if (i + 1 < visits.size())
-            throw Fault("the walk ended at visit " + std::to_string(i + 1) + " but goes on");
-        result.done     = true;
-        result.at_limit = !reversed;
-        result.low      = reversed ? std::min(visit.code, visits[i - 1].code) : visit.code;
-        result.high     = reversed ? std::max(visit.code, visits[i - 1].code) : visit.code;
+        const bool higher = run.higher == 1;
+        ++result.visits;
+        expected = step(run.code, higher);
+
+        const bool reversed = result.visits > 1 && higher != previous;
+        const bool held     = expected == run.code;
+        if (reversed || held) {
+            result.done     = true;
+            result.at_limit = !reversed;
+            result.low      = reversed ? std::min(run.code, expected) : run.code;
+            result.high     = reversed ? std::max(run.code, expected) : run.code;
+        }
+        previous = higher;
     }
-    result.next = step(visits.back());
+
+    const TrimRun& last = runs.back();
+    if (result.done)
+        result.next = expected;
+    else if (last.code != expected)
+        result.next = expected;
+    else if (result.visits > 0)
+        result.next = step(expected, previous);
+    else
+        result.next = step(expected, last.level_a > last.level_b);
     return result;
 }
 

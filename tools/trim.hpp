@@ -28,21 +28,26 @@ OutputDuty measure_output_duty(const std::vector<double>& time, const std::vecto
 // Trim walk
 // ---------------------------------------------------------------------------
 
-struct TrimVisit {
-    long code   = 0;
-    bool higher = false;
+// One run of a seed as one pair saw it: its code, its output levels and the
+// decision that the next run's first comparator edge took on those levels
+// (1 when out_k's duty is higher, 0 when lower, -1 while undecided).
+struct TrimRun {
+    long   code    = 0;
+    double level_a = 0.0;
+    double level_b = 0.0;
+    int    higher  = -1;
 };
 
 struct TrimResult {
     bool        done     = false;
-    long        next     = 0;
     long        low      = 0;
     long        high     = 0;
     bool        at_limit = false;
+    long        next     = 0;
     std::size_t visits   = 0;
 };
 
-TrimResult walk_trim(const std::vector<TrimVisit>& visits, long lowest, long highest);
+TrimResult walk_trim(const std::vector<TrimRun>& runs, long lowest, long highest);
 
 // ---------------------------------------------------------------------------
 // Spread over seeds

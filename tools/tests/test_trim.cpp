@@ -50,8 +50,8 @@ Outcome run_levels(const std::string& path, const std::string& columns, double f
 Outcome run_trim(const std::string& file, const std::string& rows, long lowest = -32, long highest = 31)
 {
     const std::string path = scratch(file);
-    write_text(path, "code higher\n" + rows);
-    return run_kpmeas({"trim", "--walk", path, "--lowest", std::to_string(lowest), "--highest",
+    write_text(path, "code level_a level_b higher\n" + rows);
+    return run_kpmeas({"trim", "--runs", path, "--lowest", std::to_string(lowest), "--highest",
                        std::to_string(highest)});
 }
 
@@ -142,10 +142,11 @@ TEST_CASE(fault_levels)
 // Trim walk
 // ---------------------------------------------------------------------------
 
-// out_k higher twice, then lower: down to -2, dither between -2 and -1.
+// out_k higher twice, then lower: down to -2, dither between -2 and -1. The
+// fourth run went on to -3 as a guess and holds no decision yet.
 TEST_CASE(trim_down)
 {
-    const auto result = run_trim("down.txt", "0 1\n-1 1\n-2 0\n");
+    const auto result = run_trim("down.txt", "0 0.36 0.34 1\n-1 0.355 0.345 1\n-2 0.35 0.35 0\n-3 0.345 0.355 -1\n");
     check(result.status == 0, "trim failed: " + result.err);
     check_near(result.figure("trim_done"), 1, 0, "trim_done");
     check_near(result.figure("trim_low"), -2, 0, "trim_low");
@@ -158,7 +159,7 @@ TEST_CASE(trim_down)
 // out_k lower twice, then higher: up to 2, dither between 1 and 2.
 TEST_CASE(trim_up)
 {
-    const auto result = run_trim("up.txt", "0 0\n1 0\n2 1\n");
+    const auto result = run_trim("up.txt", "0 0.34 0.36 0\n1 0.345 0.355 0\n2 0.35 0.35 1\n3 0.355 0.345 -1\n");
     check(result.status == 0, "trim failed: " + result.err);
     check_near(result.figure("trim_done"), 1, 0, "trim_done");
     check_near(result.figure("trim_low"), 1, 0, "trim_low");
@@ -166,31 +167,55 @@ TEST_CASE(trim_up)
     check_near(result.figure("trim_next"), 1, 0, "trim_next");
 }
 
-TEST_CASE(trim_open)
+// The first guess goes towards the lower level, later ones onwards.
+TEST_CASE(trim_guess)
 {
-    const auto down = run_trim("open_down.txt", "0 1\n-1 1\n");
+    const auto down = run_trim("first_down.txt", "0 0.36 0.34 -1\n");
     check(down.status == 0, "trim failed: " + down.err);
     check_near(down.figure("trim_done"), 0, 0, "trim_done");
-    check_near(down.figure("trim_next"), -2, 0, "trim_next");
+    check_near(down.figure("trim_next"), -1, 0, "trim_next");
     check(down.out.find("trim_low") == std::string::npos, "an open walk has no dither codes");
 
-    const auto up = run_trim("open_up.txt", "0 0\n");
+    const auto up = run_trim("first_up.txt", "0 0.34 0.36 -1\n");
     check(up.status == 0, "trim failed: " + up.err);
-    check_near(up.figure("trim_done"), 0, 0, "trim_done");
     check_near(up.figure("trim_next"), 1, 0, "trim_next");
+
+    const auto onwards_down = run_trim("onwards_down.txt", "0 0.34 0.36 1\n-1 0.34 0.36 -1\n");
+    check(onwards_down.status == 0, "trim failed: " + onwards_down.err);
+    check_near(onwards_down.figure("trim_next"), -2, 0, "trim_next");
+    check_near(onwards_down.figure("trim_visits"), 1, 0, "trim_visits");
+
+    const auto onwards_up = run_trim("onwards_up.txt", "0 0.36 0.34 0\n1 0.36 0.34 -1\n");
+    check(onwards_up.status == 0, "trim failed: " + onwards_up.err);
+    check_near(onwards_up.figure("trim_next"), 2, 0, "trim_next");
+}
+
+// The comparator's offset outweighs the levels: run 2 guessed -1, the walk
+// goes to 1, and the decision on run 2 does not count.
+TEST_CASE(trim_wrong_guess)
+{
+    const auto back = run_trim("back.txt", "0 0.36 0.34 0\n-1 0.355 0.345 -1\n");
+    check(back.status == 0, "trim failed: " + back.err);
+    check_near(back.figure("trim_next"), 1, 0, "trim_next");
+
+    const auto on = run_trim("on.txt", "0 0.36 0.34 0\n-1 0.355 0.345 1\n1 0.365 0.335 -1\n");
+    check(on.status == 0, "trim failed: " + on.err);
+    check_near(on.figure("trim_done"), 0, 0, "trim_done");
+    check_near(on.figure("trim_visits"), 1, 0, "trim_visits");
+    check_near(on.figure("trim_next"), 2, 0, "trim_next");
 }
 
 // The walk holds at the end of the range and ends there.
 TEST_CASE(trim_limit)
 {
-    const auto low = run_trim("low.txt", "0 1\n-1 1\n-2 1\n", -2, 1);
+    const auto low = run_trim("low.txt", "0 0.4 0.3 1\n-1 0.4 0.3 1\n-2 0.4 0.3 1\n-2 0.4 0.3 -1\n", -2, 1);
     check(low.status == 0, "trim failed: " + low.err);
     check_near(low.figure("trim_done"), 1, 0, "trim_done");
     check_near(low.figure("trim_at_limit"), 1, 0, "trim_at_limit");
     check_near(low.figure("trim_low"), -2, 0, "trim_low");
     check_near(low.figure("trim_high"), -2, 0, "trim_high");
 
-    const auto high = run_trim("high.txt", "0 0\n1 0\n", -2, 1);
+    const auto high = run_trim("high.txt", "0 0.3 0.4 0\n1 0.3 0.4 0\n1 0.3 0.4 -1\n", -2, 1);
     check(high.status == 0, "trim failed: " + high.err);
     check_near(high.figure("trim_at_limit"), 1, 0, "trim_at_limit");
     check_near(high.figure("trim_high"), 1, 0, "trim_high");
@@ -198,14 +223,19 @@ TEST_CASE(trim_limit)
 
 TEST_CASE(fault_trim)
 {
-    expect_fault(run_trim("start.txt", "1 1\n0 0\n"), 1, "the walk starts at code 1, not 0");
-    expect_fault(run_trim("against.txt", "0 1\n1 0\n"), 1, "visit 2 at code 1 does not follow the decision at code 0");
-    expect_fault(run_trim("beyond.txt", "0 1\n-1 0\n0 1\n"), 1, "the walk ended at visit 2 but goes on");
-    expect_fault(run_trim("vote.txt", "0 2\n"), 1, "higher is neither 0 nor 1");
-    expect_fault(run_trim("half.txt", "0.5 1\n"), 1, "code is not a whole number");
+    expect_fault(run_trim("start.txt", "1 0.35 0.35 1\n0 0.35 0.35 -1\n"), 1, "the first run holds code 1, not 0");
+    expect_fault(run_trim("open.txt", "0 0.35 0.35 -1\n-1 0.35 0.35 -1\n"), 1, "run 1 has no decision");
+    expect_fault(run_trim("closed.txt", "0 0.35 0.35 1\n-1 0.35 0.35 0\n"), 1, "run 2 must be undecided");
+    expect_fault(run_trim("vote.txt", "0 0.35 0.35 2\n"), 1, "higher is not -1, 0 or 1");
+    expect_fault(run_trim("half.txt", "0.5 0.35 0.35 -1\n"), 1, "code is not a whole number");
+    expect_fault(run_trim("level.txt", "0 0 0.35 -1\n"), 1, "run 1 has a level that is not positive");
     expect_fault(run_trim("empty.txt", ""), 1, "no data rows");
-    expect_fault(run_trim("garbled.txt", "0 1\n-1 x\n"), 1, "garbled.txt");
-    expect_fault(run_trim("range.txt", "0 1\n", 1, 4), 1, "the trim range must contain 0");
+    expect_fault(run_trim("garbled.txt", "0 0.35 0.35 1\n-1 0.35 x -1\n"), 1, "garbled.txt");
+    expect_fault(run_trim("range.txt", "0 0.35 0.35 -1\n", 1, 4), 1, "the trim range must contain 0");
+
+    const std::string path = scratch("columns.txt");
+    write_text(path, "code level_a higher\n0 0.35 -1\n");
+    expect_fault(run_kpmeas({"trim", "--runs", path, "--lowest", "-32", "--highest", "31"}), 1, "level_b");
 }
 
 // ---------------------------------------------------------------------------
