@@ -55,6 +55,10 @@ const char* const usage_head =
     "                     --codes N --hold N [--last-hold N] [--table FILE]\n"
     "       kpmeas levels --waves FILE --out COLUMN,... --period S --vdd V --from S\n"
     "                     --cycles N\n"
+    "       kpmeas filters --waves FILE --nodes NODE:INPUT,... --period S --from S\n"
+    "                     --cycles N\n"
+    "       kpmeas decided --waves FILE --clock COLUMN --dec COLUMN,... --vdd V\n"
+    "                     --edge N --delay S\n"
     "       kpmeas trim   --runs FILE --lowest N --highest N\n"
     "       kpmeas dutymc --table FILE\n";
 
@@ -154,6 +158,15 @@ const char* const usage_body =
     "       mean of the periods' high times over the period,\n"
     "       duty_change_NAME_pct the largest distance of one period's duty from\n"
     "       it and level_NAME_v the mean of the wave over all the periods.\n"
+    "filters\n"
+    "       Start levels for filter nodes, each fed from its INPUT column, at the\n"
+    "       end of --cycles periods from --from: the input's mean over them plus\n"
+    "       the node's value at the end less its own mean. Prints\n"
+    "       start_NODE_v.\n"
+    "decided\n"
+    "       Each --dec column read --delay after rising --clock edge --edge\n"
+    "       (from 1) of the run, as decided_NAME 0 or 1. A reading between 0.1\n"
+    "       and 0.9 of --vdd is a fault.\n"
     "trim   One pair's runs of a seed in order, columns code, level_a, level_b\n"
     "       (volts) and higher, the decision that the next run took on that\n"
     "       run's levels: 1 when the pair's first output has the higher duty, 0\n"
@@ -643,6 +656,44 @@ void levels(const Options& options, std::ostream& out)
     }
 }
 
+void filters(const Options& options, std::ostream& out)
+{
+    const double period = options.positive("period");
+    const double from   = options.number("from");
+    const double to     = from + static_cast<double>(positive_whole(options, "cycles")) * period;
+
+    const Waves waves = read_waves(options.text("waves"));
+    for (const auto& pair : column_list(options, "nodes", 0, "NODE:INPUT pairs of")) {
+        const std::size_t colon = pair.find(':');
+        if (colon == std::string::npos || colon == 0 || colon + 1 == pair.size())
+            throw Usage("--nodes takes NODE:INPUT pairs, not '" + pair + "'");
+        const std::string node = pair.substr(0, colon), input = pair.substr(colon + 1);
+        const auto& node_values  = waves.column(node);
+        const auto& input_values = waves.column(input);
+        const double start = in_file(waves.path, [&] {
+            return filter_start(waves.time(), node_values, input_values, from, to);
+        });
+        figure(out, "start_" + plain_name(node) + "_v", start, 6);
+    }
+}
+
+void decided(const Options& options, std::ostream& out)
+{
+    const double vdd   = options.positive("vdd");
+    const double delay = options.positive("delay");
+    const std::size_t edge = positive_whole(options, "edge");
+
+    const Waves waves = read_waves(options.text("waves"));
+    const auto& clock = waves.column(options.text("clock"));
+    for (const auto& name : column_list(options, "dec", 0, "one or more")) {
+        const auto& dec = waves.column(name);
+        const int decision = in_file(waves.path + ": " + plain_name(name), [&] {
+            return read_decision(waves.time(), clock, dec, vdd, edge, delay);
+        });
+        count(out, "decided_" + plain_name(name), static_cast<std::size_t>(decision));
+    }
+}
+
 void trim(const Options& options, std::ostream& out)
 {
     const auto code_option = [&](const char* key) {
@@ -769,6 +820,10 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
                    figures);
         else if (command == "levels")
             levels(parse(arguments, {"waves", "out", "period", "vdd", "from", "cycles"}, {}, false), figures);
+        else if (command == "filters")
+            filters(parse(arguments, {"waves", "nodes", "period", "from", "cycles"}, {}, false), figures);
+        else if (command == "decided")
+            decided(parse(arguments, {"waves", "clock", "dec", "vdd", "edge", "delay"}, {}, false), figures);
         else if (command == "trim")
             trim(parse(arguments, {"runs", "lowest", "highest"}, {}, false), figures);
         else if (command == "dutymc")

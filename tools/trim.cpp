@@ -92,6 +92,39 @@ OutputDuty measure_output_duty(const std::vector<double>& time, const std::vecto
 }
 
 // ---------------------------------------------------------------------------
+// Comparator restart and decision
+// ---------------------------------------------------------------------------
+// A filter started at its input's mean would carry its ripple at that
+// instant as an offset for the rest of the run, because its time constant is
+// many periods. The ripple is taken from the node's own last period.
+
+double filter_start(const std::vector<double>& time, const std::vector<double>& node,
+                    const std::vector<double>& input, double from, double to)
+{
+    if (time.empty() || from < time.front() || to > time.back() + 1e-15 || !(to > from))
+        throw Fault("the run does not cover the window from " + std::to_string(from * 1e12) + " to " +
+                    std::to_string(to * 1e12) + " ps");
+    return mean_between(time, input, from, to) + sample_at(time, node, to) - mean_between(time, node, from, to);
+}
+
+int read_decision(const std::vector<double>& time, const std::vector<double>& clock, const std::vector<double>& dec,
+                  double vdd, std::size_t edge, double delay)
+{
+    const auto edges = crossings(time, clock, vdd / 2, Slope::rising);
+    if (edge == 0 || edges.size() < edge)
+        throw Fault("no rising clock edge " + std::to_string(edge) + " (" + std::to_string(edges.size()) +
+                    " in the run)");
+    const double when  = edges[edge - 1] + delay;
+    const double level = sample_at(time, dec, when);
+    if (level > 0.1 * vdd && level < 0.9 * vdd) {
+        char text[96];
+        std::snprintf(text, sizeof text, "dec is %.3f V at %.3f ps, between the rails", level, when * 1e12);
+        throw Fault(text);
+    }
+    return level >= 0.9 * vdd ? 1 : 0;
+}
+
+// ---------------------------------------------------------------------------
 // Trim walk
 // ---------------------------------------------------------------------------
 // The controller starts at code 0 and moves one code a decision towards the

@@ -25,6 +25,19 @@ OutputDuty measure_output_duty(const std::vector<double>& time, const std::vecto
                                double period, double from, std::size_t cycles);
 
 // ---------------------------------------------------------------------------
+// Comparator restart and decision
+// ---------------------------------------------------------------------------
+
+// Level for a filter node at `to`: the mean of its input over the window,
+// plus the node's own distance at `to` from its mean over the window.
+double filter_start(const std::vector<double>& time, const std::vector<double>& node,
+                    const std::vector<double>& input, double from, double to);
+
+// dec read `delay` after rising clock edge `edge` (from 1), 0 or 1.
+int read_decision(const std::vector<double>& time, const std::vector<double>& clock, const std::vector<double>& dec,
+                  double vdd, std::size_t edge, double delay);
+
+// ---------------------------------------------------------------------------
 // Trim walk
 // ---------------------------------------------------------------------------
 

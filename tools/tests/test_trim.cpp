@@ -139,6 +139,82 @@ TEST_CASE(fault_levels)
 }
 
 // ---------------------------------------------------------------------------
+// Comparator restart and decision
+// ---------------------------------------------------------------------------
+
+// The input holds 45 %, so its mean is 0.315 V. The node carries a 2 mV sine
+// about 0.3 V whose peak falls on the end of the window, so the start level
+// is 0.317 V. Any offset of the node's own mean must not count.
+TEST_CASE(filters_known)
+{
+    constexpr double pi = 3.14159265358979323846;
+    const double to = first_edge + 3 * period + period / 4;
+    const Column input = logic("v(out0)", output({0.45, 0.45, 0.45, 0.45, 0.45}));
+    const Column node  = {"v(xduty02.plus)", [to](double time) {
+                             return 0.3 + 0.002 * std::sin(2 * pi * (time - to) / period + pi / 2);
+                         }, {}};
+    const Column flat  = {"v(xduty02.minus)", [](double) { return 0.2; }, {}};
+    const std::string path = scratch("filters.txt");
+    write_columns(path, {input, node, flat}, first_edge + 6 * period);
+
+    const auto result = run_kpmeas({"filters", "--waves", path, "--nodes", "xduty02.plus:out0,v(xduty02.minus):out0",
+                                    "--period", text(period), "--from", text(to - 2 * period), "--cycles", "2"});
+    check(result.status == 0, "filters failed: " + result.err);
+    check_near(result.figure("start_xduty02.plus_v"), 0.317, 2e-5, "start_xduty02.plus_v");
+    check_near(result.figure("start_xduty02.minus_v"), 0.315, 2e-5, "start_xduty02.minus_v");
+}
+
+TEST_CASE(fault_filters)
+{
+    const std::string path = scratch("short.txt");
+    write_table(path, {"v(out0)", "v(plus)"}, {output({0.5, 0.5}), output({0.5, 0.5})}, first_edge + 3 * period);
+    const auto call = [&](const std::string& nodes, double from) {
+        return run_kpmeas({"filters", "--waves", path, "--nodes", nodes, "--period", text(period), "--from",
+                           text(from), "--cycles", "1"});
+    };
+    check(call("plus:out0", first_edge).status == 0, "one covered period must pass");
+    expect_fault(call("plus:out0", first_edge + 2 * period), 1, "the run does not cover the window");
+    expect_fault(call("minus:out0", first_edge), 1, "minus");
+    expect_fault(call("plus", first_edge), 2, "--nodes takes NODE:INPUT pairs, not 'plus'");
+    expect_fault(call("plus:", first_edge), 2, "--nodes takes NODE:INPUT pairs");
+}
+
+// The clock rises at 200 and 2700 ps. dec02 rises 50 ps after the first
+// edge and dec13 stays low, then the other way round.
+TEST_CASE(decided_known)
+{
+    const Signal clock({200 * ps, 2700 * ps}, {1450 * ps, 3950 * ps});
+    const Signal rising({250 * ps}, {});
+    const Signal low;
+    for (int order = 0; order < 2; ++order) {
+        const std::string path = scratch("decided" + std::to_string(order) + ".txt");
+        write_table(path, {"v(clk)", "v(dec02)", "v(dec13)"},
+                    {clock, order == 0 ? rising : low, order == 0 ? low : rising}, 3000 * ps);
+        const auto result = run_kpmeas({"decided", "--waves", path, "--clock", "clk", "--dec", "dec02,dec13",
+                                        "--vdd", "0.7", "--edge", "1", "--delay", text(300 * ps)});
+        check(result.status == 0, "decided failed: " + result.err);
+        check_near(result.figure("decided_dec02"), order == 0 ? 1 : 0, 0, "decided_dec02");
+        check_near(result.figure("decided_dec13"), order == 0 ? 0 : 1, 0, "decided_dec13");
+    }
+}
+
+TEST_CASE(fault_decided)
+{
+    const std::string path = scratch("late.txt");
+    write_table(path, {"v(clk)", "v(dec02)"}, {Signal({200 * ps}, {1450 * ps}), Signal({500 * ps}, {})},
+                2000 * ps);
+    const auto call = [&](const std::string& edge, double delay) {
+        return run_kpmeas({"decided", "--waves", path, "--clock", "clk", "--dec", "dec02", "--vdd", "0.7",
+                           "--edge", edge, "--delay", text(delay)});
+    };
+    check_near(call("1", 400 * ps).figure("decided_dec02"), 1, 0, "decided_dec02 after the rise");
+    expect_fault(call("1", 300 * ps), 1, "dec is 0.350 V at 500.000 ps, between the rails");
+    expect_fault(call("2", 300 * ps), 1, "no rising clock edge 2 (1 in the run)");
+    expect_fault(call("1", 2000 * ps), 1, "no sample at 2200.000 ps");
+    expect_fault(call("0", 300 * ps), 2, "--edge must be positive");
+}
+
+// ---------------------------------------------------------------------------
 // Trim walk
 // ---------------------------------------------------------------------------
 
