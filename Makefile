@@ -10,7 +10,7 @@ CONFIG  := signoff/kinphase.toml
 KPMEAS  := build/tools/kpmeas
 KPMODEL := build/model/kpmodel
 
-.PHONY: all tools model test lint logic bench loop start-flip mc200 model-tables wire2x signoff check clean
+.PHONY: all tools model test lint logic bench loop start-flip mc200 lane-mc200 model-tables wire2x signoff check clean
 
 all: tools model
 
@@ -75,6 +75,10 @@ start-flip: tools
 # Tap spacing with 200 mismatch seeds at ss, the recorded run of line_mc
 mc200: tools
 	bench/run.sh line_mc ss mc_seeds=200
+
+# Lane duty after trim with 200 mismatch seeds at ss, the recorded run of lane_mc
+lane-mc200: tools
+	bench/run.sh lane_mc ss mc_seeds=200 mc_jobs=$(JOBS)
 
 # Every bench with corners at doubled wire loads, at tt, ss and ff, and the
 # datasheet's table of every binding row at both wire loads (doc/wire2x.rst).
