@@ -137,17 +137,20 @@ output_load() {
 
 # duty comparators, clocked from the frame count as in the lane
 clock_count=3
-filter_nodes='^xduty(02|13)\.f[ab]$'
-filter_inputs=(xduty02.fa:out0 xduty02.fb:out2 xduty13.fa:out1 xduty13.fb:out3)
+filter_nodes='^xduty(02|13)\.[ab]_(mid|filt)$'
+filter_inputs=(xduty02.a_mid:out0 xduty02.a_filt:out0 xduty02.b_mid:out2 xduty02.b_filt:out2
+               xduty13.a_mid:out1 xduty13.a_filt:out1 xduty13.b_mid:out3 xduty13.b_filt:out3)
 filter_columns() { local node; for node in "${filter_inputs[@]}"; do echo -n "v(${node%%:*}) "; done; }
 
 comparators() {
     echo "Xdiv    out0 rst_n frame0 frame1 frame2 vdd 0 clk_div8"
     echo "Xduty02 out0 out2 frame2 dec02 vdd 0 lane_duty"
     echo "Xduty13 out1 out3 frame2 dec13 vdd 0 lane_duty"
-    for net in frame0 frame1 frame2 dec02 dec13; do
+    for net in frame0 frame1 frame2; do
         echo "C$net $net 0 {0.5f*wire*cscale}"
     done
+    echo "Cdec02 dec02 0 {1f*wire*cscale}"
+    echo "Cdec13 dec13 0 {1f*wire*cscale}"
 }
 
 {

@@ -161,8 +161,9 @@ const char* const usage_body =
     "filters\n"
     "       Start levels for filter nodes, each fed from its INPUT column, at the\n"
     "       end of --cycles periods from --from: the input's mean over them plus\n"
-    "       the node's value at the end less its own mean. Prints\n"
-    "       start_NODE_v.\n"
+    "       the node's value at the end less its own mean, less half the node's\n"
+    "       drift over the periods, taken as its change over the last period.\n"
+    "       Prints start_NODE_v.\n"
     "decided\n"
     "       Each --dec column read --delay after rising --clock edge --edge\n"
     "       (from 1) of the run, as decided_NAME 0 or 1. A reading between 0.1\n"
@@ -671,7 +672,7 @@ void filters(const Options& options, std::ostream& out)
         const auto& node_values  = waves.column(node);
         const auto& input_values = waves.column(input);
         const double start = in_file(waves.path, [&] {
-            return filter_start(waves.time(), node_values, input_values, from, to);
+            return filter_start(waves.time(), node_values, input_values, period, from, to);
         });
         figure(out, "start_" + plain_name(node) + "_v", start, 6);
     }

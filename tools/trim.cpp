@@ -96,15 +96,18 @@ OutputDuty measure_output_duty(const std::vector<double>& time, const std::vecto
 // ---------------------------------------------------------------------------
 // A filter started at its input's mean would carry its ripple at that
 // instant as an offset for the rest of the run, because its time constant is
-// many periods. The ripple is taken from the node's own last period.
+// many periods. The ripple is taken from the node's own last periods, less
+// the node's drift over them, which a start one code away leaves.
 
 double filter_start(const std::vector<double>& time, const std::vector<double>& node,
-                    const std::vector<double>& input, double from, double to)
+                    const std::vector<double>& input, double period, double from, double to)
 {
-    if (time.empty() || from < time.front() || to > time.back() + 1e-15 || !(to > from))
+    if (time.empty() || from < time.front() || to > time.back() + 1e-15 || !(to >= from + period))
         throw Fault("the run does not cover the window from " + std::to_string(from * 1e12) + " to " +
                     std::to_string(to * 1e12) + " ps");
-    return mean_between(time, input, from, to) + sample_at(time, node, to) - mean_between(time, node, from, to);
+    const double end   = sample_at(time, node, to);
+    const double drift = (end - sample_at(time, node, to - period)) / period;
+    return mean_between(time, input, from, to) + end - mean_between(time, node, from, to) - drift * (to - from) / 2;
 }
 
 int read_decision(const std::vector<double>& time, const std::vector<double>& clock, const std::vector<double>& dec,

@@ -29,9 +29,10 @@ OutputDuty measure_output_duty(const std::vector<double>& time, const std::vecto
 // ---------------------------------------------------------------------------
 
 // Level for a filter node at `to`: the mean of its input over the window,
-// plus the node's own distance at `to` from its mean over the window.
+// plus the node's own distance at `to` from its mean over the window, less
+// half its drift over the window (taken from its last period).
 double filter_start(const std::vector<double>& time, const std::vector<double>& node,
-                    const std::vector<double>& input, double from, double to);
+                    const std::vector<double>& input, double period, double from, double to);
 
 // dec read `delay` after rising clock edge `edge` (from 1), 0 or 1.
 int read_decision(const std::vector<double>& time, const std::vector<double>& clock, const std::vector<double>& dec,

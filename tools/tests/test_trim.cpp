@@ -144,7 +144,8 @@ TEST_CASE(fault_levels)
 
 // The input holds 45 %, so its mean is 0.315 V. The node carries a 2 mV sine
 // about 0.3 V whose peak falls on the end of the window, so the start level
-// is 0.317 V. Any offset of the node's own mean must not count.
+// is 0.317 V. Any offset of the node's own mean must not count, and neither
+// must a steady drift of 10 mV a period on the other node.
 TEST_CASE(filters_known)
 {
     constexpr double pi = 3.14159265358979323846;
@@ -153,7 +154,9 @@ TEST_CASE(filters_known)
     const Column node  = {"v(xduty02.plus)", [to](double time) {
                              return 0.3 + 0.002 * std::sin(2 * pi * (time - to) / period + pi / 2);
                          }, {}};
-    const Column flat  = {"v(xduty02.minus)", [](double) { return 0.2; }, {}};
+    const Column flat  = {"v(xduty02.minus)", [to](double time) {
+                             return 0.2 + 0.01 * (time - to) / period + 0.002 * std::sin(2 * pi * (time - to) / period);
+                         }, {}};
     const std::string path = scratch("filters.txt");
     write_columns(path, {input, node, flat}, first_edge + 6 * period);
 
