@@ -452,6 +452,10 @@ for seed in $(seq 1 "$seeds"); do
         total=$(awk -v a="$total" -v b="$cpu" 'BEGIN { print a + b }')
     done < "$dir/seed_$seed/runs.txt"
     echo "seed_${seed}_runs = $(wc -l < "$dir/seed_$seed/runs.txt")"
+    awk -v seed=$seed '{
+        name = sprintf("seed_%s_trim%s_%s", seed, $2 == 0 ? "02" : "13", NR % 2 ? "low" : "high")
+        printf "%s = %s\n%s_out%d_pct = %s\n%s_out%d_pct = %s\n", name, $3, name, $2, $4, name, $2 + 2, $5
+    }' "$dir/seed_$seed/dither.txt"
 done
 sed 's/^/nominal_/' "$nominal/levels.txt"
 echo "nominal_run_cpu_s = $(cat "$nominal/nominal.cpu")"
