@@ -33,14 +33,17 @@ mismatch=$root/bench/mismatch.py
 # Trim follows the lane controller: start at trim 0, move shifter k+2 one
 # code earlier when out_k's duty is higher and one later when it is lower,
 # stop at the first decision that reverses the one before, and keep both
-# codes of that dither. Each decision is the seed's own comparator acting on
-# one code's levels: a run's comparator filters start at the levels that the
-# run before it gave (its outputs' means and the filter nodes' own ripple at
-# that instant), and its first clock edge decides on them. The filters'
-# time constant is many periods and the edge comes within the first period,
-# so the next code's outputs move them by well under a millivolt before it.
-# That run already holds the next code, guessed onwards, and a wrong guess
-# costs one more run.
+# codes of that dither. Each decision is a comparator run at that code's
+# levels: a run starts its comparators' filter nodes at the levels that the
+# run before it gave (the outputs' means plus each node's own ripple at that
+# instant, from kpmeas filters), solves the preamplifiers and the resetting
+# sense amplifiers with those nodes held, and its first frame clock edge,
+# about 190 ps in, decides. This is sound because the filters settle over
+# tens of nanoseconds: by that edge the run's own outputs, a code away, have
+# moved the filtered levels by well under 0.1 mV, against the 8 to 11 mV
+# that one code moves their difference. The run already holds the next
+# code, guessed onwards, so a walk of n codes costs n + 1 runs and a wrong
+# guess one more.
 
 period=312.5e-12
 edge=60e-12
@@ -138,6 +141,7 @@ output_load() {
 # duty comparators, clocked from the frame count as in the lane
 clock_count=3
 filter_nodes='^xduty(02|13)\.[ab]_(mid|filt)$'
+amplifier_nodes='^xduty(02|13)\.(pre_|sense_|clkb)'
 filter_inputs=(xduty02.a_mid:out0 xduty02.a_filt:out0 xduty02.b_mid:out2 xduty02.b_filt:out2
                xduty13.a_mid:out1 xduty13.a_filt:out1 xduty13.b_mid:out3 xduty13.b_filt:out3)
 filter_columns() { local node; for node in "${filter_inputs[@]}"; do echo -n "v(${node%%:*}) "; done; }
@@ -343,9 +347,9 @@ run_seed() {
         name=run$run
         {
             if [ -z "$previous" ]; then
-                state_ic "$nominal/nominal_state.txt" -1 "$divider_nodes" drop
+                state_ic "$nominal/nominal_state.txt" -1 "$divider_nodes|$amplifier_nodes" drop
             else
-                state_ic "$folder/${previous}_state.txt" -1 "$divider_nodes|$filter_nodes" drop
+                state_ic "$folder/${previous}_state.txt" -1 "$divider_nodes|$amplifier_nodes|$filter_nodes" drop
                 "$kpmeas" filters --waves "$folder/$previous.txt" --nodes "$(IFS=,; echo "${filter_inputs[*]}")" \
                     --period $period --from "$(at 1)" --cycles 1 |
                     awk '$2 == "=" { sub(/^start_/, "", $1); sub(/_v$/, "", $1); printf ".ic v(%s)=%s\n", $1, $3 }'
