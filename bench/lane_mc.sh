@@ -438,9 +438,9 @@ fi
 # ---------------------------------------------------------------------------
 
 {
-    echo "seed pair trim duty_a duty_b"
+    echo "seed pair trim duty_a_pct duty_b_pct"
     for seed in $(seq 1 "$seeds"); do
-        awk '{ printf "%s %s %s %.6f %.6f\n", $1, $2, $3, $4 / 100, $5 / 100 }' "$dir/seed_$seed/dither.txt"
+        cat "$dir/seed_$seed/dither.txt"
     done
 } > "$dir/dither.txt"
 "$kpmeas" dutymc --table "$dir/dither.txt"

@@ -181,16 +181,17 @@ const char* const usage_body =
     "       is the code for the next run: the walk's next code, or a guess when\n"
     "       the last run is on the walk, onwards in the last decision's\n"
     "       direction, or at the start down when level_a is the higher.\n"
-    "dutymc Columns seed, pair, trim, duty_a and duty_b, duties as fractions,\n"
-    "       pair 0 for out0 (a) and out2 (b), pair 1 for out1 and out3. Every\n"
-    "       seed has two rows for each pair, its dither codes, at most one code\n"
-    "       apart, and every row counts as a sample. duty_outK_mean_pct and\n"
-    "       duty_outK_sigma_pct (n - 1) are over those samples. duty_min_pct is\n"
-    "       the lowest mean - 3 sigma of the four outputs and duty_max_pct the\n"
-    "       highest mean + 3 sigma, at outputs duty_min_output and\n"
-    "       duty_max_output. pairPP_sum_mean_pct and pairPP_sum_sigma_pct are\n"
-    "       those of the pair sum, and trimPP_mean, trimPP_min and trimPP_max\n"
-    "       those of the dither codes. At least two seeds.\n";
+    "dutymc Columns seed, pair, trim, duty_a_pct and duty_b_pct, each duty\n"
+    "       inside 25 to 75 %, pair 0 for out0 (a) and out2 (b), pair 1 for\n"
+    "       out1 and out3. Every seed has two rows for each pair, its dither\n"
+    "       codes, at most one code apart, and every row counts as a sample.\n"
+    "       duty_outK_mean_pct and duty_outK_sigma_pct (n - 1) are over those\n"
+    "       samples. duty_min_pct is the lowest mean - 3 sigma of the four\n"
+    "       outputs and duty_max_pct the highest mean + 3 sigma, at outputs\n"
+    "       duty_min_output and duty_max_output. pairPP_sum_mean_pct and\n"
+    "       pairPP_sum_sigma_pct are those of the pair sum, and trimPP_mean,\n"
+    "       trimPP_min and trimPP_max those of the dither codes. At least two\n"
+    "       seeds.\n";
 
 const char* const usage_tail =
     "\n"
@@ -737,8 +738,8 @@ void dutymc(const Options& options, std::ostream& out)
     const auto& seeds  = table.column("seed");
     const auto& pairs  = table.column("pair");
     const auto& trims  = table.column("trim");
-    const auto& duty_a = table.column("duty_a");
-    const auto& duty_b = table.column("duty_b");
+    const auto& duty_a = table.column("duty_a_pct");
+    const auto& duty_b = table.column("duty_b_pct");
 
     std::vector<TrimmedRow> rows;
     for (std::size_t row = 0; row < table.rows(); ++row) {
@@ -746,7 +747,7 @@ void dutymc(const Options& options, std::ostream& out)
             trims[row] != std::floor(trims[row]))
             throw Fault(table.where(row) + "seed, pair and trim must be whole numbers");
         rows.push_back({static_cast<long>(seeds[row]), static_cast<int>(pairs[row]), static_cast<long>(trims[row]),
-                        duty_a[row], duty_b[row]});
+                        duty_a[row] / 100, duty_b[row] / 100});
     }
     const TrimmedSpread result = in_file(table.path, [&] { return measure_trimmed_spread(rows); });
 

@@ -204,8 +204,8 @@ TrimmedSpread measure_trimmed_spread(const std::vector<TrimmedRow>& rows)
     for (const auto& row : rows) {
         if (row.pair != 0 && row.pair != 1)
             throw Fault("pair " + std::to_string(row.pair) + " is neither 0 (out0 and out2) nor 1 (out1 and out3)");
-        if (!(row.duty_a > 0 && row.duty_a < 1 && row.duty_b > 0 && row.duty_b < 1))
-            throw Fault("seed " + std::to_string(row.seed) + " has a duty outside 0 to 1");
+        if (!(row.duty_a > 0.25 && row.duty_a < 0.75 && row.duty_b > 0.25 && row.duty_b < 0.75))
+            throw Fault("seed " + std::to_string(row.seed) + " has a duty outside 25 to 75 %");
         seeds[row.seed][row.pair].push_back(&row);
     }
     for (const auto& [seed, pairs] : seeds)

@@ -68,7 +68,7 @@ TrimResult walk_trim(const std::vector<TrimRun>& runs, long lowest, long highest
 // ---------------------------------------------------------------------------
 
 // Pair 0 is out0 (a) with out2 (b), pair 1 is out1 with out3. Duties are
-// fractions.
+// fractions, each inside 25 to 75 %.
 struct TrimmedRow {
     long   seed   = 0;
     int    pair   = 0;

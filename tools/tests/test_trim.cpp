@@ -58,7 +58,7 @@ Outcome run_trim(const std::string& file, const std::string& rows, long lowest =
 Outcome run_spread(const std::string& file, const std::string& rows)
 {
     const std::string path = scratch(file);
-    write_text(path, "seed pair trim duty_a duty_b\n" + rows);
+    write_text(path, "seed pair trim duty_a_pct duty_b_pct\n" + rows);
     return run_kpmeas({"dutymc", "--table", path});
 }
 
@@ -71,8 +71,8 @@ std::string spread_rows(const double (&mean)[4], const double (&spread)[4])
         for (int pair = 0; pair < 2; ++pair)
             for (int code = 0; code < 2; ++code) {
                 const int sign = signs[seed - 1][code];
-                rows << seed << " " << pair << " " << -code << " " << mean[pair] + sign * spread[pair] << " "
-                     << mean[pair + 2] - sign * spread[pair + 2] << "\n";
+                rows << seed << " " << pair << " " << -code << " " << 100 * (mean[pair] + sign * spread[pair]) << " "
+                     << 100 * (mean[pair + 2] - sign * spread[pair + 2]) << "\n";
             }
     return rows.str();
 }
@@ -326,12 +326,12 @@ TEST_CASE(fault_trim)
 TEST_CASE(dutymc_known)
 {
     const auto result = run_spread("known.txt",
-                                   "1 0 -1 0.505 0.497\n1 0 0 0.497 0.505\n"
-                                   "2 0 0 0.502 0.499\n2 0 1 0.494 0.507\n"
-                                   "3 0 -2 0.500 0.501\n3 0 -1 0.492 0.509\n"
-                                   "1 1 2 0.503 0.499\n1 1 3 0.496 0.506\n"
-                                   "2 1 -1 0.501 0.500\n2 1 0 0.493 0.508\n"
-                                   "3 1 0 0.499 0.498\n3 1 1 0.491 0.506\n");
+                                   "1 0 -1 50.5 49.7\n1 0 0 49.7 50.5\n"
+                                   "2 0 0 50.2 49.9\n2 0 1 49.4 50.7\n"
+                                   "3 0 -2 50 50.1\n3 0 -1 49.2 50.9\n"
+                                   "1 1 2 50.3 49.9\n1 1 3 49.6 50.6\n"
+                                   "2 1 -1 50.1 50\n2 1 0 49.3 50.8\n"
+                                   "3 1 0 49.9 49.8\n3 1 1 49.1 50.6\n");
     check(result.status == 0, "dutymc failed: " + result.err);
     check_near(result.figure("duty_out0_mean_pct"), 49.833333, 2e-4, "duty_out0_mean_pct");
     check_near(result.figure("duty_out0_sigma_pct"), 0.492612, 2e-4, "duty_out0_sigma_pct");
@@ -386,25 +386,25 @@ TEST_CASE(dutymc_worst_last)
 
 TEST_CASE(fault_dutymc)
 {
-    const std::string seed_one = "1 0 0 0.5 0.5\n1 0 -1 0.49 0.51\n1 1 0 0.5 0.5\n1 1 1 0.51 0.49\n";
-    const std::string seed_two = "2 0 0 0.5 0.5\n2 0 1 0.51 0.49\n2 1 0 0.5 0.5\n2 1 -1 0.49 0.51\n";
+    const std::string seed_one = "1 0 0 50 50\n1 0 -1 49 51\n1 1 0 50 50\n1 1 1 51 49\n";
+    const std::string seed_two = "2 0 0 50 50\n2 0 1 51 49\n2 1 0 50 50\n2 1 -1 49 51\n";
     const auto both = run_spread("both.txt", seed_one + seed_two);
     check(both.status == 0, "two seeds must be enough: " + both.err);
 
     expect_fault(run_spread("one.txt", seed_one), 1, "too few seeds (1, need 2)");
-    expect_fault(run_spread("lone.txt", seed_one + "2 0 0 0.5 0.5\n2 0 1 0.51 0.49\n"), 1,
+    expect_fault(run_spread("lone.txt", seed_one + "2 0 0 50 50\n2 0 1 51 49\n"), 1,
                  "seed 2 has 0 rows for pair 1, need 2");
-    expect_fault(run_spread("three.txt", seed_one + seed_two + "2 1 0 0.5 0.5\n"), 1,
+    expect_fault(run_spread("three.txt", seed_one + seed_two + "2 1 0 50 50\n"), 1,
                  "seed 2 has 3 rows for pair 1, need 2");
-    expect_fault(run_spread("apart.txt", seed_one + "2 0 0 0.5 0.5\n2 0 2 0.51 0.49\n2 1 0 0.5 0.5\n2 1 -1 0.49 0.51\n"),
+    expect_fault(run_spread("apart.txt", seed_one + "2 0 0 50 50\n2 0 2 51 49\n2 1 0 50 50\n2 1 -1 49 51\n"),
                  1, "seed 2 pair 0 dithers between 0 and 2");
-    expect_fault(run_spread("percent.txt", seed_one + "2 0 0 50 50\n2 0 1 51 49\n2 1 0 50 50\n2 1 -1 49 51\n"), 1,
-                 "seed 2 has a duty outside 0 to 1");
-    expect_fault(run_spread("pair.txt", seed_one + seed_two + "3 2 0 0.5 0.5\n"), 1,
+    expect_fault(run_spread("fractions.txt", seed_one + "2 0 0 0.5 0.5\n2 0 1 0.51 0.49\n2 1 0 0.5 0.5\n2 1 -1 0.49 0.51\n"),
+                 1, "seed 2 has a duty outside 25 to 75 %");
+    expect_fault(run_spread("pair.txt", seed_one + seed_two + "3 2 0 50 50\n"), 1,
                  "pair 2 is neither 0 (out0 and out2) nor 1 (out1 and out3)");
-    expect_fault(run_spread("garbled.txt", seed_one + "2 0 0 0.5 0.5\n2 0 1 0,51 0.49\n"), 1, "garbled.txt");
+    expect_fault(run_spread("garbled.txt", seed_one + "2 0 0 50 50\n2 0 1 51,0 49\n"), 1, "garbled.txt");
 
     const std::string path = scratch("columns.txt");
-    write_text(path, "seed pair trim duty_a\n1 0 0 0.5\n");
-    expect_fault(run_kpmeas({"dutymc", "--table", path}), 1, "duty_b");
+    write_text(path, "seed pair trim duty_a_pct\n1 0 0 50\n");
+    expect_fault(run_kpmeas({"dutymc", "--table", path}), 1, "duty_b_pct");
 }
