@@ -268,7 +268,7 @@ state_ic() {
             if (!(n in rows)) { print "lane_mc.sh: no row " row " in " FILENAME > "/dev/stderr"; exit 1 }
             split(rows[n], value)
             for (i = 2; i in name; i++)
-                if (name[i] !~ /#/ && ((name[i] ~ pattern) == (mode == "keep")))
+                if (name[i] !~ /#/ && name[i] != "time" && ((name[i] ~ pattern) == (mode == "keep")))
                     printf ".ic v(%s)=%s\n", name[i], value[i]
         }' "$1"
 }
