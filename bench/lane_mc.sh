@@ -41,9 +41,11 @@ mismatch=$root/bench/mismatch.py
 # about 190 ps in, decides. This is sound because the filters settle over
 # tens of nanoseconds: by that edge the run's own outputs, a code away, have
 # moved the filtered levels by well under 0.1 mV, against the 8 to 11 mV
-# that one code moves their difference. The run already holds the next
-# code, guessed onwards, so a walk of n codes costs n + 1 runs and a wrong
-# guess one more.
+# that one code moves their difference, and a seed held at one code for
+# 30 ns kept its decisions with its filtered difference settling within
+# 0.7 mV of the start (design note "Duty decisions that lagged one code
+# behind"). The run already holds the next code, guessed onwards, so a walk
+# of n codes costs n + 1 runs and a wrong guess one more.
 
 period=312.5e-12
 edge=60e-12

@@ -19,3 +19,7 @@ The table gives the 8-seed run at tt before and after the change.
 | trim02 codes, least to most | -5 to 4 | -4 to 4 |
 | trim13 codes, least to most | -4 to 2 | -3 to 1 |
 | runs over the eight seeds | 42 | 36 |
+
+## Check
+
+Seed 8 at tt was held at trim code 1 on both pairs for 30 ns (96 periods, 11 frame clock edges), started as a decision run is, with the filters at the levels of code 1. That code lies nearest the trip point of all the tt walks (level differences of -0.11 mV on pair 0/2 and 2.0 mV on pair 1/3). Every decision read 1 on both pairs, as the walk's run had decided. The filtered difference settled from -0.20 to about +0.5 mV on pair 0/2 and from 1.51 to about 1.73 mV on pair 1/3, so a start is within about 0.7 mV of the settled state, under a tenth of the 8 to 11 mV that one code moves the difference. A decision can therefore differ from a settled comparator's only when its trip point lies within that distance of a code's levels, which moves that seed's dither by one code. The held run took 800 CPU seconds for 19,205 time points.
