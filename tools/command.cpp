@@ -13,6 +13,7 @@
 #include "loop.hpp"
 #include "options.hpp"
 #include "table.hpp"
+#include "trim.hpp"
 #include "waves.hpp"
 
 #include <cmath>
@@ -51,7 +52,15 @@ const char* const usage_head =
     "       kpmeas compare --waves FILE --ref COLUMN --fb COLUMN --vdd V --from S\n"
     "                     --model FILE\n"
     "       kpmeas interp --waves FILE --tap COLUMN --out COLUMN --vdd V --from S\n"
-    "                     --codes N --hold N [--last-hold N] [--table FILE]\n";
+    "                     --codes N --hold N [--last-hold N] [--table FILE]\n"
+    "       kpmeas levels --waves FILE --out COLUMN,... --period S --vdd V --from S\n"
+    "                     --cycles N\n"
+    "       kpmeas filters --waves FILE --nodes NODE:INPUT,... --period S --from S\n"
+    "                     --cycles N\n"
+    "       kpmeas decided --waves FILE --clock COLUMN --dec COLUMN,... --vdd V\n"
+    "                     --edge N --delay S\n"
+    "       kpmeas trim   --runs FILE --lowest N --highest N\n"
+    "       kpmeas dutymc --table FILE\n";
 
 const char* const usage_body =
     "\n"
@@ -143,7 +152,47 @@ const char* const usage_body =
     "       inl_ps is the largest distance from the line through the first and\n"
     "       last codes, step_min_ps and step_max_ps the adjacent steps and\n"
     "       step_mean_ps the mean step from the first code to the last. --table\n"
-    "       writes code and delay_s, each code's delay with code 0's kept.\n";
+    "       writes code and delay_s, each code's delay with code 0's kept.\n"
+    "levels Each --out column over --cycles periods of --period from --from,\n"
+    "       each period holding one rise and one fall, and the rises of\n"
+    "       neighbouring periods --period apart within 1 %. duty_NAME_pct is the\n"
+    "       mean of the periods' high times over the period,\n"
+    "       duty_change_NAME_pct the largest distance of one period's duty from\n"
+    "       it and level_NAME_v the mean of the wave over all the periods.\n"
+    "filters\n"
+    "       Start levels for filter nodes, each fed from its INPUT column, at the\n"
+    "       end of --cycles periods from --from: the input's mean over them plus\n"
+    "       the node's value at the end less its own mean, less half the node's\n"
+    "       drift over the periods, taken as its change over the last period.\n"
+    "       Prints start_NODE_v.\n"
+    "decided\n"
+    "       Each --dec column read --delay after rising --clock edge --edge\n"
+    "       (from 1) of the run, as decided_NAME 0 or 1. A reading between 0.1\n"
+    "       and 0.9 of --vdd is a fault.\n"
+    "trim   One pair's runs of a seed in order, columns code, level_a, level_b\n"
+    "       (volts) and higher, the decision that the next run took on that\n"
+    "       run's levels: 1 when the pair's first output has the higher duty, 0\n"
+    "       when lower, and -1 in the last row alone. The walk starts at code 0\n"
+    "       and each decision moves it one code, down after 1 and up after 0,\n"
+    "       held inside --lowest and --highest. Runs off the walk do not count.\n"
+    "       It ends at the first decision that reverses the one before, or at\n"
+    "       an end of the range. trim_done is 1 when it has ended, with its two\n"
+    "       dither codes trim_low and trim_high (equal at an end, with\n"
+    "       trim_at_limit 1), and trim_visits counts its decisions. trim_next\n"
+    "       is the code for the next run: the walk's next code, or a guess when\n"
+    "       the last run is on the walk, onwards in the last decision's\n"
+    "       direction, or at the start down when level_a is the higher.\n"
+    "dutymc Columns seed, pair, trim, duty_a_pct and duty_b_pct, each duty\n"
+    "       inside 25 to 75 %, pair 0 for out0 (a) and out2 (b), pair 1 for\n"
+    "       out1 and out3. Every seed has two rows for each pair, its dither\n"
+    "       codes, at most one code apart, and every row counts as a sample.\n"
+    "       duty_outK_mean_pct and duty_outK_sigma_pct (n - 1) are over those\n"
+    "       samples. duty_min_pct is the lowest mean - 3 sigma of the four\n"
+    "       outputs and duty_max_pct the highest mean + 3 sigma, at outputs\n"
+    "       duty_min_output and duty_max_output. pairPP_sum_mean_pct and\n"
+    "       pairPP_sum_sigma_pct are those of the pair sum, and trimPP_mean,\n"
+    "       trimPP_min and trimPP_max those of the dither codes. At least two\n"
+    "       seeds.\n";
 
 const char* const usage_tail =
     "\n"
@@ -588,6 +637,141 @@ void interp(const Options& options, std::ostream& out)
         throw Fault(path + ": cannot write table");
 }
 
+
+void levels(const Options& options, std::ostream& out)
+{
+    const auto names = column_list(options, "out", 0, "one or more");
+    const double period    = options.positive("period");
+    const double from      = options.number("from");
+    const double threshold = options.positive("vdd") / 2;
+    const std::size_t cycles = positive_whole(options, "cycles");
+
+    const Waves waves = read_waves(options.text("waves"));
+    for (const auto& name : names) {
+        const auto& values = waves.column(name);
+        const OutputDuty result = in_file(waves.path + ": " + plain_name(name), [&] {
+            return measure_output_duty(waves.time(), values, threshold, period, from, cycles);
+        });
+        const std::string label = plain_name(name);
+        figure(out, "duty_" + label + "_pct", result.duty * 100);
+        figure(out, "duty_change_" + label + "_pct", result.change * 100);
+        figure(out, "level_" + label + "_v", result.level, 6);
+    }
+}
+
+void filters(const Options& options, std::ostream& out)
+{
+    const double period = options.positive("period");
+    const double from   = options.number("from");
+    const double to     = from + static_cast<double>(positive_whole(options, "cycles")) * period;
+
+    const Waves waves = read_waves(options.text("waves"));
+    for (const auto& pair : column_list(options, "nodes", 0, "NODE:INPUT pairs of")) {
+        const std::size_t colon = pair.find(':');
+        if (colon == std::string::npos || colon == 0 || colon + 1 == pair.size())
+            throw Usage("--nodes takes NODE:INPUT pairs, not '" + pair + "'");
+        const std::string node = pair.substr(0, colon), input = pair.substr(colon + 1);
+        const auto& node_values  = waves.column(node);
+        const auto& input_values = waves.column(input);
+        const double start = in_file(waves.path, [&] {
+            return filter_start(waves.time(), node_values, input_values, period, from, to);
+        });
+        figure(out, "start_" + plain_name(node) + "_v", start, 6);
+    }
+}
+
+void decided(const Options& options, std::ostream& out)
+{
+    const double vdd   = options.positive("vdd");
+    const double delay = options.positive("delay");
+    const std::size_t edge = positive_whole(options, "edge");
+
+    const Waves waves = read_waves(options.text("waves"));
+    const auto& clock = waves.column(options.text("clock"));
+    for (const auto& name : column_list(options, "dec", 0, "one or more")) {
+        const auto& dec = waves.column(name);
+        const int decision = in_file(waves.path + ": " + plain_name(name), [&] {
+            return read_decision(waves.time(), clock, dec, vdd, edge, delay);
+        });
+        count(out, "decided_" + plain_name(name), static_cast<std::size_t>(decision));
+    }
+}
+
+void trim(const Options& options, std::ostream& out)
+{
+    const auto code_option = [&](const char* key) {
+        const double value = options.number(key);
+        if (value != std::floor(value) || std::abs(value) > 1e6)
+            throw Usage(std::string("--") + key + " takes a whole number");
+        return static_cast<long>(value);
+    };
+    const long lowest  = code_option("lowest");
+    const long highest = code_option("highest");
+
+    const Table table = read_table(options.text("runs"));
+    const auto& codes   = table.column("code");
+    const auto& level_a = table.column("level_a");
+    const auto& level_b = table.column("level_b");
+    const auto& higher  = table.column("higher");
+    std::vector<TrimRun> runs;
+    for (std::size_t row = 0; row < table.rows(); ++row) {
+        if (codes[row] != std::floor(codes[row]))
+            throw Fault(table.where(row) + "code is not a whole number");
+        if (higher[row] != -1 && higher[row] != 0 && higher[row] != 1)
+            throw Fault(table.where(row) + "higher is not -1, 0 or 1");
+        runs.push_back({static_cast<long>(codes[row]), level_a[row], level_b[row], static_cast<int>(higher[row])});
+    }
+    const TrimResult result = in_file(table.path, [&] { return walk_trim(runs, lowest, highest); });
+
+    count(out, "trim_done", result.done ? 1 : 0);
+    figure(out, "trim_next", static_cast<double>(result.next), 0);
+    count(out, "trim_visits", result.visits);
+    if (!result.done)
+        return;
+    figure(out, "trim_low", static_cast<double>(result.low), 0);
+    figure(out, "trim_high", static_cast<double>(result.high), 0);
+    count(out, "trim_at_limit", result.at_limit ? 1 : 0);
+}
+
+void dutymc(const Options& options, std::ostream& out)
+{
+    const Table table = read_table(options.text("table"));
+    const auto& seeds  = table.column("seed");
+    const auto& pairs  = table.column("pair");
+    const auto& trims  = table.column("trim");
+    const auto& duty_a = table.column("duty_a_pct");
+    const auto& duty_b = table.column("duty_b_pct");
+
+    std::vector<TrimmedRow> rows;
+    for (std::size_t row = 0; row < table.rows(); ++row) {
+        if (seeds[row] != std::floor(seeds[row]) || pairs[row] != std::floor(pairs[row]) ||
+            trims[row] != std::floor(trims[row]))
+            throw Fault(table.where(row) + "seed, pair and trim must be whole numbers");
+        rows.push_back({static_cast<long>(seeds[row]), static_cast<int>(pairs[row]), static_cast<long>(trims[row]),
+                        duty_a[row] / 100, duty_b[row] / 100});
+    }
+    const TrimmedSpread result = in_file(table.path, [&] { return measure_trimmed_spread(rows); });
+
+    for (std::size_t k = 0; k < 4; ++k) {
+        const std::string name = "duty_out" + std::to_string(k);
+        figure(out, name + "_mean_pct", result.mean[k] * 100);
+        figure(out, name + "_sigma_pct", result.sigma[k] * 100);
+    }
+    figure(out, "duty_min_pct", result.duty_min * 100);
+    count(out, "duty_min_output", result.min_output);
+    figure(out, "duty_max_pct", result.duty_max * 100);
+    count(out, "duty_max_output", result.max_output);
+    const char* const pair_names[] = {"02", "13"};
+    for (std::size_t pair = 0; pair < 2; ++pair) {
+        const std::string name = pair_names[pair];
+        figure(out, "pair" + name + "_sum_mean_pct", result.sum_mean[pair] * 100);
+        figure(out, "pair" + name + "_sum_sigma_pct", result.sum_sigma[pair] * 100);
+        figure(out, "trim" + name + "_mean", result.trim_mean[pair], 3);
+        figure(out, "trim" + name + "_min", static_cast<double>(result.trim_min[pair]), 0);
+        figure(out, "trim" + name + "_max", static_cast<double>(result.trim_max[pair]), 0);
+    }
+    count(out, "seeds", result.seeds);
+}
 }  // namespace
 
 // ---------------------------------------------------------------------------
@@ -637,6 +821,16 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
         else if (command == "interp")
             interp(parse(arguments, {"waves", "tap", "out", "vdd", "from", "codes", "hold"}, {"last-hold", "table"}, false),
                    figures);
+        else if (command == "levels")
+            levels(parse(arguments, {"waves", "out", "period", "vdd", "from", "cycles"}, {}, false), figures);
+        else if (command == "filters")
+            filters(parse(arguments, {"waves", "nodes", "period", "from", "cycles"}, {}, false), figures);
+        else if (command == "decided")
+            decided(parse(arguments, {"waves", "clock", "dec", "vdd", "edge", "delay"}, {}, false), figures);
+        else if (command == "trim")
+            trim(parse(arguments, {"runs", "lowest", "highest"}, {}, false), figures);
+        else if (command == "dutymc")
+            dutymc(parse(arguments, {"table"}, {}, false), figures);
         else if (command == "edges")
             edges(parse(arguments, {"waves", "signal", "vdd"}, {}, true), figures);
         else if (!run_block(arguments, figures))
