@@ -12,6 +12,7 @@
 #include "line.hpp"
 #include "loop.hpp"
 #include "options.hpp"
+#include "rotator.hpp"
 #include "table.hpp"
 #include "waves.hpp"
 
@@ -51,7 +52,10 @@ const char* const usage_head =
     "       kpmeas compare --waves FILE --ref COLUMN --fb COLUMN --vdd V --from S\n"
     "                     --model FILE\n"
     "       kpmeas interp --waves FILE --tap COLUMN --out COLUMN --vdd V --from S\n"
-    "                     --codes N --hold N [--last-hold N] [--table FILE]\n";
+    "                     --codes N --hold N [--last-hold N] [--table FILE]\n"
+    "       kpmeas rotator --waves FILE --out COLUMN,COLUMN,COLUMN,COLUMN --vdd V\n"
+    "                     --period S --clock S --from S --codes N --first P,P,P,P\n"
+    "                     [--bus S]\n";
 
 const char* const usage_body =
     "\n"
@@ -142,7 +146,27 @@ const char* const usage_body =
     "       inl_ps is the largest distance from the line through the first and\n"
     "       last codes, step_min_ps and step_max_ps the adjacent steps and\n"
     "       step_mean_ps the mean step from the first code to the last. --table\n"
-    "       writes code and delay_s, each code's delay with code 0's kept.\n";
+    "       writes code and delay_s, each code's delay with code 0's kept.\n"
+    "rotator\n"
+    "       Output k steps one code a cycle from code P_k for N steps, and each\n"
+    "       segment ends on the next one's first code, the last on the first's\n"
+    "       plus 128. Step n of output k is judged in a window T + T/128 long\n"
+    "       from --from + (P_k - P_0 + n) T/128 + n T, which must hold its rise.\n"
+    "       The last rise in it is measured from the input clock edge at\n"
+    "       --clock + n T. The segments are joined at their shared codes, and\n"
+    "       offset_01_ps to offset_30_ps are the earlier segment less the later\n"
+    "       one there. join_closure_ps is their sum. min_step_ps is the least\n"
+    "       step between adjacent codes (127 to 0 included) and min_step_code\n"
+    "       its lower code, code_step_ps the mean step, dnl_ps the worst\n"
+    "       |step - T/128|, and inl_ps the peak distance of the 128 codes from\n"
+    "       code x T/128 after the offset that makes it least, between\n"
+    "       inl_late_code and inl_early_code. Each window adds the larger of its\n"
+    "       surplus (or missing) rises and falls to extra_edges, so a runt pulse\n"
+    "       counts once.\n"
+    "       --bus is shifter 0's bus change for step 0 on the same pitch, and\n"
+    "       bus_margin_ps the least distance of a change from the bounds of the\n"
+    "       next output's high phase that opens before the shifter's previous\n"
+    "       rise (negative outside it).\n";
 
 const char* const usage_tail =
     "\n"
@@ -587,6 +611,65 @@ void interp(const Options& options, std::ostream& out)
         throw Fault(path + ": cannot write table");
 }
 
+void rotator(const Options& options, std::ostream& out)
+{
+    const auto names = column_list(options, "out", 4, "four");
+    const auto first = number_list(options, "first", 4, "four");
+    RotatorSweep sweep;
+    sweep.period = options.positive("period");
+    sweep.clock  = options.number("clock");
+    sweep.from   = options.number("from");
+    sweep.codes  = positive_whole(options, "codes");
+    for (std::size_t k = 0; k < 4; ++k) {
+        if (first[k] != std::floor(first[k]) || first[k] < 0 || first[k] > 127)
+            throw Usage("--first takes whole codes from 0 to 127");
+        sweep.first[k] = static_cast<long>(first[k]);
+    }
+    if (options.has("bus")) {
+        sweep.has_bus = true;
+        sweep.bus     = options.number("bus");
+    }
+    const double threshold = options.positive("vdd") / 2;
+
+    const Waves waves = read_waves(options.text("waves"));
+    std::array<RotatorEdges, 4> outputs;
+    for (std::size_t k = 0; k < 4; ++k) {
+        outputs[k].rises = edges_of(waves, names[k], threshold, Slope::rising);
+        outputs[k].falls = edges_of(waves, names[k], threshold, Slope::falling);
+    }
+    // Shifter 3's segment runs past 127, so its first code is unwrapped here.
+    for (std::size_t k = 1; k < 4; ++k)
+        while (sweep.first[k] < sweep.first[k - 1])
+            sweep.first[k] += 128;
+    const RotatorResult result = in_file(waves.path, [&] { return measure_rotator(outputs, sweep); });
+
+    figure(out, "min_step_ps", result.min_step * 1e12);
+    count(out, "min_step_code", static_cast<std::size_t>(result.min_step_code));
+    figure(out, "inl_ps", result.inl * 1e12);
+    count(out, "inl_late_code", static_cast<std::size_t>(result.late_code));
+    count(out, "inl_early_code", static_cast<std::size_t>(result.early_code));
+    figure(out, "code_step_ps", result.code_step * 1e12);
+    figure(out, "dnl_ps", result.dnl * 1e12);
+    count(out, "dnl_code", static_cast<std::size_t>(result.dnl_code));
+    count(out, "extra_edges", result.extra_edges);
+    for (std::size_t k = 0; k < 4; ++k)
+        count(out, "extra_edges_out" + std::to_string(k), result.extra_by_output[k]);
+    const char* const offset_names[] = {"offset_30_ps", "offset_01_ps", "offset_12_ps", "offset_23_ps"};
+    for (std::size_t k = 1; k <= 4; ++k)
+        figure(out, offset_names[k % 4], result.offsets[k % 4] * 1e12);
+    figure(out, "join_closure_ps", result.closure * 1e12);
+    figure(out, "code0_delay_ps", result.delays.front() * 1e12);
+    if (sweep.has_bus) {
+        figure(out, "bus_margin_ps", result.bus_margin * 1e12);
+        count(out, "bus_margin_code", static_cast<std::size_t>(result.bus_margin_code));
+    }
+    for (std::size_t i = 0; i < result.delays.size(); ++i) {
+        char name[32];
+        std::snprintf(name, sizeof name, "code_%03zu_ps", i);
+        figure(out, name, result.delays[i] * 1e12);
+    }
+}
+
 }  // namespace
 
 // ---------------------------------------------------------------------------
@@ -636,6 +719,10 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
         else if (command == "interp")
             interp(parse(arguments, {"waves", "tap", "out", "vdd", "from", "codes", "hold"}, {"last-hold", "table"}, false),
                    figures);
+        else if (command == "rotator")
+            rotator(parse(arguments, {"waves", "out", "vdd", "period", "clock", "from", "codes", "first"}, {"bus"},
+                          false),
+                    figures);
         else if (command == "edges")
             edges(parse(arguments, {"waves", "signal", "vdd"}, {}, true), figures);
         else if (!run_block(arguments, figures))
