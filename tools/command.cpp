@@ -7,6 +7,7 @@
 #include "blocks.hpp"
 #include "compare.hpp"
 #include "edges.hpp"
+#include "frame.hpp"
 #include "interp.hpp"
 #include "lane.hpp"
 #include "line.hpp"
@@ -16,6 +17,7 @@
 #include "table.hpp"
 #include "waves.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -53,9 +55,12 @@ const char* const usage_head =
     "                     --model FILE\n"
     "       kpmeas interp --waves FILE --tap COLUMN --out COLUMN --vdd V --from S\n"
     "                     --codes N --hold N [--last-hold N] [--table FILE]\n"
-    "       kpmeas rotator --waves FILE --out COLUMN,COLUMN,COLUMN,COLUMN --vdd V\n"
-    "                     --period S --clock S --from S --codes N --first P,P,P,P\n"
-    "                     [--bus S]\n";
+    "       kpmeas rotator --waves FILE[,FILE...] --out COLUMN,COLUMN,COLUMN,COLUMN\n"
+    "                     --vdd V --period S --clock S --from S --codes N\n"
+    "                     --first P,P,P,P[,P,P,P,P...] [--bus S]\n"
+    "       kpmeas frame  --waves FILE --out COLUMN,COLUMN,COLUMN,COLUMN --vdd V\n"
+    "                     --period S --from S --cycles N\n"
+    "                     [--ctrl COLUMN --bus COLUMN,... --count COLUMN,... --to S]\n";
 
 const char* const usage_body =
     "\n"
@@ -148,25 +153,44 @@ const char* const usage_body =
     "       step_mean_ps the mean step from the first code to the last. --table\n"
     "       writes code and delay_s, each code's delay with code 0's kept.\n"
     "rotator\n"
-    "       Output k steps one code a cycle from code P_k for N steps, and each\n"
-    "       segment ends on the next one's first code, the last on the first's\n"
-    "       plus 128. Step n of output k is judged in a window T + T/128 long\n"
-    "       from --from + (P_k - P_0 + n) T/128 + n T, which must hold its rise.\n"
-    "       The last rise in it is measured from the input clock edge at\n"
-    "       --clock + n T. The segments are joined at their shared codes, and\n"
-    "       offset_01_ps to offset_30_ps are the earlier segment less the later\n"
-    "       one there. join_closure_ps is their sum. min_step_ps is the least\n"
-    "       step between adjacent codes (127 to 0 included) and min_step_code\n"
-    "       its lower code, code_step_ps the mean step, dnl_ps the worst\n"
-    "       |step - T/128|, and inl_ps the peak distance of the 128 codes from\n"
-    "       code x T/128 after the offset that makes it least, between\n"
-    "       inl_late_code and inl_early_code. Each window adds the larger of its\n"
-    "       surplus (or missing) rises and falls to extra_edges, so a runt pulse\n"
-    "       counts once.\n"
-    "       --bus is shifter 0's bus change for step 0 on the same pitch, and\n"
-    "       bus_margin_ps the least distance of a change from the bounds of the\n"
-    "       next output's high phase that opens before the shifter's previous\n"
-    "       rise (negative outside it).\n";
+    "       In each --waves file (one run), output k steps one code a cycle\n"
+    "       from code P_k for N steps, four --first codes a file. Sorted by\n"
+    "       first code, the segments of every run meet end to start, the last\n"
+    "       on the first's code plus 128. Step n of output k is judged in a\n"
+    "       window T + T/128 long from --from + (P_k - P_0 + n) T/128 + n T,\n"
+    "       which must hold its rise, and the rise that starts the widest high\n"
+    "       pulse there is measured from the input clock edge at --clock + n T.\n"
+    "       Every run shares that timing. The segments are joined at their\n"
+    "       shared codes, offset_CCC_ps is the segment ending on code CCC less\n"
+    "       the one starting there, and join_closure_ps is their sum.\n"
+    "       min_step_ps is the least step between adjacent codes (127 to 0\n"
+    "       included) and min_step_code its lower code, code_step_ps the mean\n"
+    "       step, dnl_ps the worst |step - T/128|, and inl_ps the peak distance\n"
+    "       of the 128 codes from code x T/128 after the offset that makes it\n"
+    "       least, between inl_late_code and inl_early_code. Each window adds\n"
+    "       the larger of its surplus (or missing) rises and falls to\n"
+    "       extra_edges, so a runt pulse counts once. --bus is shifter 0's bus\n"
+    "       change for step 0 on the same pitch, and bus_margin_ps the least\n"
+    "       distance of a change from the bounds of the next output's high\n"
+    "       phase that opens before the shifter's previous rise (negative\n"
+    "       outside it).\n";
+
+const char* const usage_frame =
+    "frame  Output k's rise of cycle n is judged in a window one period long from\n"
+    "       --from + k T/4 + n T, n below --cycles, and extra_edges counts as in\n"
+    "       rotator. Intervals run 0-90, 90-180, 180-270 and 270-360 (to out0's\n"
+    "       next rise). From the second period on, an interval's change from the\n"
+    "       period before less a quarter of the period's change is its error,\n"
+    "       and error_0_90_ps to error_270_360_ps are the largest magnitudes.\n"
+    "       moved_periods counts periods more than T/256 from T, and\n"
+    "       largest_move_ps is the largest distance. With --ctrl, each falling\n"
+    "       edge of that column in --from to --to starts a frame, and\n"
+    "       code_margin_ps is the least time from the last --bus crossing\n"
+    "       after it to out1's rise after the fourth out0 rise. After every\n"
+    "       out0 rise whose next rise lies before --to, the --count columns'\n"
+    "       last crossing comes frame_setup_ps before out1's next rise, and\n"
+    "       their first crossing frame_hold_ps after the out0 rise (least of\n"
+    "       each).\n";
 
 const char* const usage_tail =
     "\n"
@@ -176,7 +200,7 @@ const char* const usage_tail =
 
 std::string usage_text()
 {
-    return std::string(usage_head) + block_usage + usage_body + block_help + usage_tail;
+    return std::string(usage_head) + block_usage + usage_body + block_help + usage_frame + usage_tail;
 }
 
 // ---------------------------------------------------------------------------
@@ -614,34 +638,41 @@ void interp(const Options& options, std::ostream& out)
 void rotator(const Options& options, std::ostream& out)
 {
     const auto names = column_list(options, "out", 4, "four");
-    const auto first = number_list(options, "first", 4, "four");
+    const auto files = column_list(options, "waves", 0, "one or more");
+    const auto first = number_list(options, "first", 0, "code");
+    if (first.size() != 4 * files.size())
+        throw Usage("--first takes four codes for each --waves file");
     RotatorSweep sweep;
     sweep.period = options.positive("period");
     sweep.clock  = options.number("clock");
     sweep.from   = options.number("from");
     sweep.codes  = positive_whole(options, "codes");
-    for (std::size_t k = 0; k < 4; ++k) {
-        if (first[k] != std::floor(first[k]) || first[k] < 0 || first[k] > 127)
+    for (double number : first)
+        if (number != std::floor(number) || number < 0 || number > 127)
             throw Usage("--first takes whole codes from 0 to 127");
-        sweep.first[k] = static_cast<long>(first[k]);
-    }
     if (options.has("bus")) {
         sweep.has_bus = true;
         sweep.bus     = options.number("bus");
     }
     const double threshold = options.positive("vdd") / 2;
 
-    const Waves waves = read_waves(options.text("waves"));
-    std::array<RotatorEdges, 4> outputs;
-    for (std::size_t k = 0; k < 4; ++k) {
-        outputs[k].rises = edges_of(waves, names[k], threshold, Slope::rising);
-        outputs[k].falls = edges_of(waves, names[k], threshold, Slope::falling);
+    // A run's outputs carry ascending codes, unwrapped past 127.
+    std::vector<RotatorRun> runs(files.size());
+    sweep.first.resize(files.size());
+    for (std::size_t r = 0; r < files.size(); ++r) {
+        const Waves waves = read_waves(files[r]);
+        for (std::size_t k = 0; k < 4; ++k) {
+            runs[r][k].rises = edges_of(waves, names[k], threshold, Slope::rising);
+            runs[r][k].falls = edges_of(waves, names[k], threshold, Slope::falling);
+            sweep.first[r][k] = static_cast<long>(first[4 * r + k]);
+            while (k > 0 && sweep.first[r][k] < sweep.first[r][k - 1])
+                sweep.first[r][k] += 128;
+        }
     }
-    // Shifter 3's segment runs past 127, so its first code is unwrapped here.
-    for (std::size_t k = 1; k < 4; ++k)
-        while (sweep.first[k] < sweep.first[k - 1])
-            sweep.first[k] += 128;
-    const RotatorResult result = in_file(waves.path, [&] { return measure_rotator(outputs, sweep); });
+    std::string label = files.front();
+    for (std::size_t r = 1; r < files.size(); ++r)
+        label += "," + files[r];
+    const RotatorResult result = in_file(label, [&] { return measure_rotator(runs, sweep); });
 
     figure(out, "min_step_ps", result.min_step * 1e12);
     count(out, "min_step_code", static_cast<std::size_t>(result.min_step_code));
@@ -654,9 +685,11 @@ void rotator(const Options& options, std::ostream& out)
     count(out, "extra_edges", result.extra_edges);
     for (std::size_t k = 0; k < 4; ++k)
         count(out, "extra_edges_out" + std::to_string(k), result.extra_by_output[k]);
-    const char* const offset_names[] = {"offset_30_ps", "offset_01_ps", "offset_12_ps", "offset_23_ps"};
-    for (std::size_t k = 1; k <= 4; ++k)
-        figure(out, offset_names[k % 4], result.offsets[k % 4] * 1e12);
+    for (std::size_t i = 0; i < result.offsets.size(); ++i) {
+        char name[32];
+        std::snprintf(name, sizeof name, "offset_%03ld_ps", result.boundaries[i]);
+        figure(out, name, result.offsets[i] * 1e12);
+    }
     figure(out, "join_closure_ps", result.closure * 1e12);
     figure(out, "code0_delay_ps", result.delays.front() * 1e12);
     if (sweep.has_bus) {
@@ -668,6 +701,59 @@ void rotator(const Options& options, std::ostream& out)
         std::snprintf(name, sizeof name, "code_%03zu_ps", i);
         figure(out, name, result.delays[i] * 1e12);
     }
+}
+
+void frame(const Options& options, std::ostream& out)
+{
+    const auto names = column_list(options, "out", 4, "four");
+    FrameSettings settings;
+    settings.period = options.positive("period");
+    settings.from   = options.number("from");
+    settings.cycles = positive_whole(options, "cycles");
+    const bool loads = options.has("ctrl");
+    if (loads && !(options.has("bus") && options.has("count") && options.has("to")))
+        throw Usage("--ctrl needs --bus, --count and --to");
+    const double threshold = options.positive("vdd") / 2;
+
+    const Waves waves = read_waves(options.text("waves"));
+    RotatorRun outputs;
+    for (std::size_t k = 0; k < 4; ++k) {
+        outputs[k].rises = edges_of(waves, names[k], threshold, Slope::rising);
+        outputs[k].falls = edges_of(waves, names[k], threshold, Slope::falling);
+    }
+    const FrameResult result = in_file(waves.path, [&] { return measure_frame(outputs, settings); });
+
+    const char* const interval_names[] = {"0_90", "90_180", "180_270", "270_360"};
+    count(out, "extra_edges", result.extra_edges);
+    for (std::size_t i = 0; i < 4; ++i) {
+        figure(out, std::string("error_") + interval_names[i] + "_ps", result.interval_error[i] * 1e12);
+    }
+    count(out, "moved_periods", result.moved_periods);
+    figure(out, "largest_move_ps", result.largest_move * 1e12);
+    if (!loads)
+        return;
+
+    // edges of either direction on the buses and the frame count
+    auto both = [&](const std::string& name) {
+        std::vector<double> edges = crossings(waves.time(), waves.column(name), threshold, Slope::rising);
+        const auto falls = crossings(waves.time(), waves.column(name), threshold, Slope::falling);
+        edges.insert(edges.end(), falls.begin(), falls.end());
+        std::sort(edges.begin(), edges.end());
+        return edges;
+    };
+    std::vector<std::vector<double>> bus, counter;
+    for (const auto& name : column_list(options, "bus", 0, "one or more"))
+        bus.push_back(both(name));
+    for (const auto& name : column_list(options, "count", 0, "one or more"))
+        counter.push_back(both(name));
+    const auto controller = edges_of(waves, options.text("ctrl"), threshold, Slope::falling);
+    const LoadResult load = in_file(waves.path, [&] {
+        return measure_loads(outputs, controller, bus, counter, settings.from, options.number("to"));
+    });
+    figure(out, "code_margin_ps", load.code_margin * 1e12);
+    figure(out, "frame_setup_ps", load.frame_setup * 1e12);
+    figure(out, "frame_hold_ps", load.frame_hold * 1e12);
+    count(out, "frames", load.frames);
 }
 
 }  // namespace
@@ -723,6 +809,10 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
             rotator(parse(arguments, {"waves", "out", "vdd", "period", "clock", "from", "codes", "first"}, {"bus"},
                           false),
                     figures);
+        else if (command == "frame")
+            frame(parse(arguments, {"waves", "out", "vdd", "period", "from", "cycles"}, {"ctrl", "bus", "count", "to"},
+                        false),
+                  figures);
         else if (command == "edges")
             edges(parse(arguments, {"waves", "signal", "vdd"}, {}, true), figures);
         else if (!run_block(arguments, figures))

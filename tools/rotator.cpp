@@ -8,7 +8,6 @@
 
 #include <algorithm>
 #include <cmath>
-#include <cstdio>
 #include <string>
 
 namespace kpmeas {
@@ -16,6 +15,11 @@ namespace kpmeas {
 namespace {
 
 constexpr long code_count = 128;
+
+struct Segment {
+    long                first  = 0;
+    std::vector<double> delays;
+};
 
 long wrapped(long code)
 {
@@ -29,83 +33,104 @@ std::string where(std::size_t output, long code)
 
 }  // namespace
 
-RotatorResult measure_rotator(const std::array<RotatorEdges, 4>& outputs, const RotatorSweep& sweep)
+RotatorResult measure_rotator(const std::vector<RotatorRun>& runs, const RotatorSweep& sweep)
 {
     const double period = sweep.period;
     const double code   = period / code_count;
     const std::size_t steps = sweep.codes;
     if (steps < 2)
         throw Fault("at least two codes a segment are needed");
-    for (std::size_t k = 0; k < 4; ++k) {
-        const long end  = sweep.first[k] + static_cast<long>(steps) - 1;
-        const long next = k < 3 ? sweep.first[k + 1] : sweep.first[0] + code_count;
+    if (runs.empty() || sweep.first.size() != runs.size())
+        throw Fault("one set of first codes a run is needed");
+
+    // segments in code order, meeting end to start
+    std::vector<std::pair<long, std::size_t>> order;
+    for (std::size_t r = 0; r < runs.size(); ++r)
+        for (std::size_t k = 0; k < 4; ++k)
+            order.emplace_back(sweep.first[r][k], r * 4 + k);
+    std::sort(order.begin(), order.end());
+    for (std::size_t i = 0; i < order.size(); ++i) {
+        const long end  = order[i].first + static_cast<long>(steps) - 1;
+        const long next = i + 1 < order.size() ? order[i + 1].first : order[0].first + code_count;
         if (end != next)
-            throw Fault("segment " + std::to_string(k) + " ends on code " + std::to_string(end) +
-                        " but the next segment starts on " + std::to_string(next));
+            throw Fault("the segment from code " + std::to_string(order[i].first) + " ends on " +
+                        std::to_string(end) + " but the next starts on " + std::to_string(next));
     }
 
     // judged edges, one window a step
     RotatorResult result;
-    std::array<std::vector<double>, 4> delays;
-    std::array<std::vector<double>, 4> judged;
+    std::vector<Segment> segments(order.size());
     const double length = period + code;
-    for (std::size_t k = 0; k < 4; ++k) {
-        const auto& edges = outputs[k];
-        for (std::size_t n = 0; n < steps; ++n) {
-            const long   number = sweep.first[k] + static_cast<long>(n);
-            const double start  = sweep.from + static_cast<double>(sweep.first[k] - sweep.first[0]) * code +
-                                  static_cast<double>(n) * length;
-            const std::size_t rise_first = count_before(edges.rises, start);
-            const std::size_t rise_end   = count_before(edges.rises, start + length);
-            const std::size_t fall_first = count_before(edges.falls, start);
-            const std::size_t fall_end   = count_before(edges.falls, start + length);
-            const std::size_t rises = rise_end - rise_first;
-            const std::size_t falls = fall_end - fall_first;
-            result.extra_by_output[k] += std::max(rises > 1 ? rises - 1 : 1 - rises, falls > 1 ? falls - 1 : 1 - falls);
-            if (rises == 0)
-                throw Fault(where(k, number) + " has no rising edge in its window");
-            // A window with a glitch holds more than one rise, and the one that
-            // starts the widest high pulse is taken as the settled edge.
-            double rise = edges.rises[rise_first], widest = -1.0;
-            for (std::size_t i = rise_first; i < rise_end; ++i) {
-                const std::size_t fall = first_after(edges.falls, edges.rises[i]);
-                const double width = fall < edges.falls.size() ? edges.falls[fall] - edges.rises[i] : period;
-                if (width > widest) {
-                    widest = width;
-                    rise   = edges.rises[i];
+    for (std::size_t r = 0; r < runs.size(); ++r) {
+        for (std::size_t k = 0; k < 4; ++k) {
+            const auto& edges = runs[r][k];
+            Segment& segment = segments[r * 4 + k];
+            segment.first = sweep.first[r][k];
+            for (std::size_t n = 0; n < steps; ++n) {
+                const long   number = segment.first + static_cast<long>(n);
+                const double start  = sweep.from + static_cast<double>(segment.first - sweep.first[r][0]) * code +
+                                      static_cast<double>(n) * length;
+                const std::size_t rise_first = count_before(edges.rises, start);
+                const std::size_t rise_end   = count_before(edges.rises, start + length);
+                const std::size_t fall_first = count_before(edges.falls, start);
+                const std::size_t fall_end   = count_before(edges.falls, start + length);
+                const std::size_t rises = rise_end - rise_first;
+                const std::size_t falls = fall_end - fall_first;
+                result.extra_by_output[k] +=
+                    std::max(rises > 1 ? rises - 1 : 1 - rises, falls > 1 ? falls - 1 : 1 - falls);
+                if (rises == 0)
+                    throw Fault(where(k, number) + " has no rising edge in its window");
+
+                // A window with a glitch holds more than one rise, and the one
+                // that starts the widest high pulse is taken as the settled edge.
+                double rise = edges.rises[rise_first], widest = -1.0;
+                for (std::size_t i = rise_first; i < rise_end; ++i) {
+                    const std::size_t fall = first_after(edges.falls, edges.rises[i]);
+                    const double width = fall < edges.falls.size() ? edges.falls[fall] - edges.rises[i] : period;
+                    if (width > widest) {
+                        widest = width;
+                        rise   = edges.rises[i];
+                    }
                 }
+                segment.delays.push_back(rise - (sweep.clock + static_cast<double>(n) * period));
             }
-            judged[k].push_back(rise);
-            delays[k].push_back(rise - (sweep.clock + static_cast<double>(n) * period));
         }
-        result.extra_edges += result.extra_by_output[k];
     }
+    for (std::size_t k = 0; k < 4; ++k)
+        result.extra_edges += result.extra_by_output[k];
 
     // join the segments at their shared codes
     double shift = 0.0;
-    for (std::size_t k = 0; k < 4; ++k) {
-        if (k > 0) {
-            result.offsets[k] = delays[k - 1].back() - delays[k].front();
-            shift += result.offsets[k];
+    for (std::size_t i = 0; i < order.size(); ++i) {
+        const Segment& segment = segments[order[i].second];
+        if (i > 0) {
+            const Segment& before = segments[order[i - 1].second];
+            result.boundaries.push_back(wrapped(segment.first));
+            result.offsets.push_back(before.delays.back() - segment.delays.front());
+            shift += result.offsets.back();
         }
-        for (std::size_t n = k > 0 ? 1 : 0; n < steps; ++n)
-            result.delays.push_back(delays[k][n] + shift);
+        for (std::size_t n = i > 0 ? 1 : 0; n < steps; ++n)
+            result.delays.push_back(segment.delays[n] + shift);
     }
-    result.offsets[0] = delays[3].back() - period - delays[0].front();
-    result.closure    = result.delays.back() - period - result.delays.front();
+    const Segment& last  = segments[order.back().second];
+    const Segment& first = segments[order.front().second];
+    result.boundaries.push_back(wrapped(first.first));
+    result.offsets.push_back(last.delays.back() - period - first.delays.front());
+    result.closure = result.delays.back() - period - result.delays.front();
 
     // steps, the wrap from 127 to 0 included
-    result.min_step = result.delays[1] - result.delays[0];
-    result.min_step_code = sweep.first[0];
+    const long origin = order.front().first;
+    result.min_step      = result.delays[1] - result.delays[0];
+    result.min_step_code = wrapped(origin);
     for (long i = 0; i < code_count; ++i) {
         const double step = result.delays[i + 1] - result.delays[i];
         if (step < result.min_step) {
             result.min_step      = step;
-            result.min_step_code = wrapped(sweep.first[0] + i);
+            result.min_step_code = wrapped(origin + i);
         }
         if (std::abs(step - code) > result.dnl) {
             result.dnl      = std::abs(step - code);
-            result.dnl_code = wrapped(sweep.first[0] + i);
+            result.dnl_code = wrapped(origin + i);
         }
     }
     result.code_step = (result.delays.back() - result.delays.front()) / code_count;
@@ -116,11 +141,11 @@ RotatorResult measure_rotator(const std::array<RotatorEdges, 4>& outputs, const 
         const double residual = result.delays[i] - result.delays.front() - static_cast<double>(i) * code;
         if (i == 0 || residual > high) {
             high             = residual;
-            result.late_code = wrapped(sweep.first[0] + i);
+            result.late_code = wrapped(origin + i);
         }
         if (i == 0 || residual < low) {
             low               = residual;
-            result.early_code = wrapped(sweep.first[0] + i);
+            result.early_code = wrapped(origin + i);
         }
     }
     result.inl = (high - low) / 2;
@@ -129,26 +154,31 @@ RotatorResult measure_rotator(const std::array<RotatorEdges, 4>& outputs, const 
     if (!sweep.has_bus)
         return result;
     bool first_margin = true;
-    for (std::size_t k = 0; k < 4; ++k) {
-        const auto& next = outputs[(k + 1) % 4];
-        for (std::size_t n = 1; n < steps; ++n) {
-            const long   number = sweep.first[k] + static_cast<long>(n);
-            const double change = sweep.bus + static_cast<double>(sweep.first[k] - sweep.first[0] + n) * code +
-                                  static_cast<double>(n) * period;
-            const std::size_t load = count_before(next.rises, judged[k][n - 1]);
-            if (load == 0)
-                throw Fault("out" + std::to_string((k + 1) % 4) + " has no rise before " +
-                            where(k, number - 1));
-            const double opens  = next.rises[load - 1];
-            const std::size_t closing = first_after(next.falls, opens);
-            if (closing == next.falls.size())
-                throw Fault("out" + std::to_string((k + 1) % 4) + " has no fall after its rise before " +
-                            where(k, number - 1));
-            const double margin = std::min(change - opens, next.falls[closing] - change);
-            if (first_margin || margin < result.bus_margin) {
-                result.bus_margin      = margin;
-                result.bus_margin_code = wrapped(number);
-                first_margin           = false;
+    for (std::size_t r = 0; r < runs.size(); ++r) {
+        for (std::size_t k = 0; k < 4; ++k) {
+            const auto& next = runs[r][(k + 1) % 4];
+            const Segment& segment = segments[r * 4 + k];
+            for (std::size_t n = 1; n < steps; ++n) {
+                const long   number = segment.first + static_cast<long>(n);
+                const double change = sweep.bus +
+                                      static_cast<double>(segment.first - sweep.first[r][0] + static_cast<long>(n)) *
+                                          code +
+                                      static_cast<double>(n) * period;
+                const double previous = sweep.clock + static_cast<double>(n - 1) * period + segment.delays[n - 1];
+                const std::size_t load = count_before(next.rises, previous);
+                if (load == 0)
+                    throw Fault("out" + std::to_string((k + 1) % 4) + " has no rise before " + where(k, number - 1));
+                const double opens = next.rises[load - 1];
+                const std::size_t closing = first_after(next.falls, opens);
+                if (closing == next.falls.size())
+                    throw Fault("out" + std::to_string((k + 1) % 4) + " has no fall after its rise before " +
+                                where(k, number - 1));
+                const double margin = std::min(change - opens, next.falls[closing] - change);
+                if (first_margin || margin < result.bus_margin) {
+                    result.bus_margin      = margin;
+                    result.bus_margin_code = wrapped(number);
+                    first_margin           = false;
+                }
             }
         }
     }

@@ -14,42 +14,47 @@ struct RotatorEdges {
     std::vector<double> falls;
 };
 
-// Output k steps one code a cycle from first[k] for `codes` steps, and the
-// four segments meet end to start around the 128 codes. Step n of output k
-// is judged in a window (1 + 1/128) periods long that starts at
-// from + (first[k] - first[0] + n) T/128 + n T, and its delay is counted from
-// the input clock edge at clock + n T. Times in seconds.
+using RotatorRun = std::array<RotatorEdges, 4>;
+
+// In every run, output k steps one code a cycle from its first code for
+// `codes` steps. Sorted by first code, the segments of all runs meet end to
+// start around the 128 codes. Step n of output k is judged in a window
+// (1 + 1/128) periods long that starts at
+// from + (first - first of output 0 of the run + n) T/128 + n T, and its
+// delay is counted from the input clock edge at clock + n T. Every run
+// shares the timing. Times in seconds.
 struct RotatorSweep {
-    double              period  = 0.0;
-    double              clock   = 0.0;
-    double              from    = 0.0;
-    std::size_t         codes   = 0;
-    std::array<long, 4> first   {};
-    bool                has_bus = false;
-    double              bus     = 0.0;
+    double                           period  = 0.0;
+    double                           clock   = 0.0;
+    double                           from    = 0.0;
+    std::size_t                      codes   = 0;
+    std::vector<std::array<long, 4>> first;
+    bool                             has_bus = false;
+    double                           bus     = 0.0;
 };
 
 // delays holds the joined curve over 129 codes, the last one a period on.
-// offsets[k] is the segment before k less segment k at their shared code,
-// and closure is their sum, the joined curve's error over one turn.
+// offsets[i] is the segment ending on boundaries[i] less the one starting
+// there, and closure is their sum, the joined curve's error over one turn.
 struct RotatorResult {
     std::vector<double>        delays;
-    std::array<double, 4>      offsets       {};
-    double                     closure       = 0.0;
-    double                     min_step      = 0.0;
-    long                       min_step_code = 0;
-    double                     code_step     = 0.0;
-    double                     dnl           = 0.0;
-    long                       dnl_code      = 0;
-    double                     inl           = 0.0;
-    long                       late_code     = 0;
-    long                       early_code    = 0;
-    std::size_t                extra_edges   = 0;
+    std::vector<long>          boundaries;
+    std::vector<double>        offsets;
+    double                     closure         = 0.0;
+    double                     min_step        = 0.0;
+    long                       min_step_code   = 0;
+    double                     code_step       = 0.0;
+    double                     dnl             = 0.0;
+    long                       dnl_code        = 0;
+    double                     inl             = 0.0;
+    long                       late_code       = 0;
+    long                       early_code      = 0;
+    std::size_t                extra_edges     = 0;
     std::array<std::size_t, 4> extra_by_output {};
-    double                     bus_margin    = 0.0;
+    double                     bus_margin      = 0.0;
     long                       bus_margin_code = 0;
 };
 
-RotatorResult measure_rotator(const std::array<RotatorEdges, 4>& outputs, const RotatorSweep& sweep);
+RotatorResult measure_rotator(const std::vector<RotatorRun>& runs, const RotatorSweep& sweep);
 
 }  // namespace kpmeas

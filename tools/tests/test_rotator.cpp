@@ -29,27 +29,30 @@ struct Sweep {
     int                        pulse_step   = 0;
     int                        missing_output = -1;
     int                        missing_step   = 0;
+    int                        start = 0;
+    int                        count = steps;
+    double                     shift = 0.0;
 };
 
 // ---------------------------------------------------------------------------
 // Synthetic sweep
 // ---------------------------------------------------------------------------
 
-// Output k holds code 32k for the lead cycles, steps one code a cycle for
-// 33 steps and holds its last code after them. Its rise comes base + p T/128
-// + shape(p mod 128) + path[k] + drift per cycle after the clock edge, and it
-// falls half a period later.
+// Output k holds code 32k + start for the lead cycles, steps one code a
+// cycle for count steps and holds its last code after them. Its rise comes
+// base + p T/128 + shape(p mod 128) + path[k] + shift + drift per cycle
+// after the clock edge, and it falls half a period later.
 std::string write_sweep(const Sweep& sweep, const std::string& file)
 {
     std::array<std::vector<double>, 4> rises, falls;
     for (int k = 0; k < 4; ++k) {
-        for (int cycle = -lead; cycle < steps + trail; ++cycle) {
-            const int step   = std::min(std::max(cycle, 0), steps - 1);
-            const int number = 32 * k + step;
+        for (int cycle = -lead; cycle < sweep.count + trail; ++cycle) {
+            const int step   = std::min(std::max(cycle, 0), sweep.count - 1);
+            const int number = 32 * k + sweep.start + step;
             if (k == sweep.missing_output && cycle == sweep.missing_step)
                 continue;
             const double rise = clock + (cycle + lead) * period + base + number * code + sweep.shape(number % 128) +
-                                sweep.path[k] + sweep.drift * (cycle + lead);
+                                sweep.path[k] + sweep.shift + sweep.drift * (cycle + lead);
             rises[k].push_back(rise);
             falls[k].push_back(rise + period / 2);
             if (k == sweep.pulse_output && cycle == sweep.pulse_step) {
@@ -62,7 +65,7 @@ std::string write_sweep(const Sweep& sweep, const std::string& file)
     write_table(path, {"v(out0)", "v(out1)", "v(out2)", "v(out3)"},
                 {Signal(rises[0], falls[0]), Signal(rises[1], falls[1]), Signal(rises[2], falls[2]),
                  Signal(rises[3], falls[3])},
-                clock + (lead + steps + trail + 1) * period);
+                clock + (lead + sweep.count + trail + 1) * period);
     return path;
 }
 
@@ -76,13 +79,14 @@ std::string seconds(double value)
 // The step 0 clock edge is the one after the lead cycles, and each output's
 // rise sits a quarter of the way into its window.
 Outcome run_rotator(const std::string& path, const std::vector<std::string>& extra = {},
-                    const std::string& first = "0,32,64,96", const std::string& out = "out0,out1,out2,out3")
+                    const std::string& first = "0,32,64,96", const std::string& out = "out0,out1,out2,out3",
+                    int codes = steps)
 {
     const double step0 = clock + lead * period;
     std::vector<std::string> arguments = {"rotator", "--waves", path, "--out", out, "--vdd", "0.7",
                                           "--period", seconds(period), "--clock", seconds(step0),
                                           "--from", seconds(step0 + base - period / 4), "--codes",
-                                          std::to_string(steps), "--first", first};
+                                          std::to_string(codes), "--first", first};
     arguments.insert(arguments.end(), extra.begin(), extra.end());
     return run_kpmeas(arguments);
 }
@@ -109,8 +113,8 @@ TEST_CASE(rotator_linear)
 {
     const Outcome result = run_rotator(write_sweep({}, "rotator.txt"));
     expect_figures(result, {{"min_step_ps", code / ps}, {"inl_ps", 0}, {"code_step_ps", code / ps}, {"dnl_ps", 0},
-                            {"extra_edges", 0}, {"offset_01_ps", 0}, {"offset_12_ps", 0}, {"offset_23_ps", 0},
-                            {"offset_30_ps", 0}, {"join_closure_ps", 0}, {"code0_delay_ps", base / ps},
+                            {"extra_edges", 0}, {"offset_032_ps", 0}, {"offset_064_ps", 0}, {"offset_096_ps", 0},
+                            {"offset_000_ps", 0}, {"join_closure_ps", 0}, {"code0_delay_ps", base / ps},
                             {"code_064_ps", base / ps + 64 * code / ps}, {"code_128_ps", base / ps + period / ps}});
 }
 
@@ -192,7 +196,7 @@ TEST_CASE(rotator_offsets)
     Sweep sweep;
     sweep.path = {0, 3 * ps, -2 * ps, 1.5 * ps};
     expect_figures(run_rotator(write_sweep(sweep, "rotator.txt")),
-                   {{"offset_01_ps", -3}, {"offset_12_ps", 5}, {"offset_23_ps", -3.5}, {"offset_30_ps", 1.5},
+                   {{"offset_032_ps", -3}, {"offset_064_ps", 5}, {"offset_096_ps", -3.5}, {"offset_000_ps", 1.5},
                     {"join_closure_ps", 0}, {"inl_ps", 0}, {"min_step_ps", code / ps}});
 }
 
@@ -202,7 +206,7 @@ TEST_CASE(rotator_drift)
     Sweep sweep;
     sweep.drift = 0.05 * ps;
     expect_figures(run_rotator(write_sweep(sweep, "rotator.txt")),
-                   {{"offset_01_ps", 1.6}, {"offset_30_ps", 1.6}, {"join_closure_ps", 6.4}});
+                   {{"offset_032_ps", 1.6}, {"offset_000_ps", 1.6}, {"join_closure_ps", 6.4}});
 }
 
 // One runt pulse on out2 counts once, on out2 alone
@@ -240,6 +244,25 @@ TEST_CASE(rotator_bus_margin_code)
                    {{"bus_margin_ps", period / 4 / ps - 20}, {"bus_margin_code", 12}});
 }
 
+// Two runs of 17 codes, the second 2 ps later throughout, with a 3 ps bow
+TEST_CASE(rotator_two_runs)
+{
+    Sweep early, late;
+    early.count = late.count = 17;
+    late.start  = 16;
+    late.shift  = 2 * ps;
+    early.shape = late.shape = [](int p) { return 3 * ps * std::sin(M_PI * p / 128); };
+    const std::string paths = write_sweep(early, "rotator_a.txt") + "," + write_sweep(late, "rotator_b.txt");
+    const Outcome result = run_rotator(paths, {}, "0,32,64,96,16,48,80,112", "out0,out1,out2,out3", 17);
+    expect_figures(result, {{"offset_016_ps", -2}, {"offset_032_ps", 2}, {"offset_112_ps", -2},
+                            {"offset_000_ps", 2}, {"join_closure_ps", 0}, {"inl_ps", 1.5},
+                            {"code_064_ps", base / ps + 64 * code / ps + 3}, {"extra_edges", 0}});
+    expect_fault(run_rotator(paths, {}, "0,32,64,96", "out0,out1,out2,out3", 17), 2,
+                 "--first takes four codes for each --waves file");
+    expect_fault(run_rotator(paths, {}, "0,32,64,96,16,48,80,100", "out0,out1,out2,out3", 17), 1,
+                 "the segment from code 96 ends on 112 but the next starts on 100");
+}
+
 // ---------------------------------------------------------------------------
 // Faults
 // ---------------------------------------------------------------------------
@@ -255,8 +278,8 @@ TEST_CASE(fault_rotator_missing_rise)
 TEST_CASE(fault_rotator_segments)
 {
     const std::string path = write_sweep({}, "rotator.txt");
-    expect_fault(run_rotator(path, {}, "0,32,64,90"), 1, "segment 2 ends on code 96 but the next segment starts on 90");
-    expect_fault(run_rotator(path, {}, "0,32,64"), 2, "--first takes four columns separated by commas");
+    expect_fault(run_rotator(path, {}, "0,32,64,90"), 1, "the segment from code 64 ends on 96 but the next starts on 90");
+    expect_fault(run_rotator(path, {}, "0,32,64"), 2, "--first takes four codes for each --waves file");
     expect_fault(run_rotator(path, {}, "0,32,64,96.5"), 2, "--first takes whole codes from 0 to 127");
 }
 
