@@ -57,7 +57,7 @@ const char* const usage_head =
     "                     --codes N --hold N [--last-hold N] [--table FILE]\n"
     "       kpmeas rotator --waves FILE[,FILE...] --out COLUMN,COLUMN,COLUMN,COLUMN\n"
     "                     --vdd V --period S --clock S --from S --codes N\n"
-    "                     --first P,P,P,P[,P,P,P,P...] [--bus S]\n"
+    "                     --first P,P,P,P[,P,P,P,P...] [--bus S] [--last-hold N]\n"
     "       kpmeas frame  --waves FILE --out COLUMN,COLUMN,COLUMN,COLUMN --vdd V\n"
     "                     --period S --from S --cycles N\n"
     "                     [--ctrl COLUMN --bus COLUMN,... --count COLUMN,... --to S]\n";
@@ -157,9 +157,10 @@ const char* const usage_body =
     "       from code P_k for N steps, four --first codes a file. Sorted by\n"
     "       first code, the segments of every run meet end to start, the last\n"
     "       on the first's code plus 128. Step n of output k is judged in a\n"
-    "       window T + T/128 long from --from + (P_k - P_0 + n) T/128 + n T,\n"
-    "       which must hold its rise, and the rise that starts the widest high\n"
-    "       pulse there is measured from the input clock edge at --clock + n T.\n"
+    "       window T + T/128 long from --from + (P_k + n) T/128 + n T (P_k\n"
+    "       unwrapped past 127 within a run), which must hold its rise, and the\n"
+    "       rise that starts the widest high pulse there is measured from the\n"
+    "       input clock edge at --clock + n T.\n"
     "       Every run shares that timing. The segments are joined at their\n"
     "       shared codes, offset_CCC_ps is the segment ending on code CCC less\n"
     "       the one starting there, and join_closure_ps is their sum.\n"
@@ -169,11 +170,13 @@ const char* const usage_body =
     "       of the 128 codes from code x T/128 after the offset that makes it\n"
     "       least, between inl_late_code and inl_early_code. Each window adds\n"
     "       the larger of its surplus (or missing) rises and falls to\n"
-    "       extra_edges, so a runt pulse counts once. --bus is shifter 0's bus\n"
-    "       change for step 0 on the same pitch, and bus_margin_ps the least\n"
-    "       distance of a change from the bounds of the next output's high\n"
-    "       phase that opens before the shifter's previous rise (negative\n"
-    "       outside it).\n";
+    "       extra_edges, so a runt pulse counts once. Step n's bus change comes\n"
+    "       at --bus + (P_k + n) T/128 + n T, and bus_margin_ps is its least\n"
+    "       distance from the bounds of the next output's high phase that opens\n"
+    "       before the shifter's previous rise (negative outside it). The last\n"
+    "       code of a segment is held for --last-hold cycles (default 1), each\n"
+    "       judged, and measured on the last. last_code_settling_ps is then the\n"
+    "       largest first edge less measured edge of a last code, with its code.\n";
 
 const char* const usage_frame =
     "frame  Output k's rise of cycle n is judged in a window one period long from\n"
@@ -647,6 +650,8 @@ void rotator(const Options& options, std::ostream& out)
     sweep.clock  = options.number("clock");
     sweep.from   = options.number("from");
     sweep.codes  = positive_whole(options, "codes");
+    if (options.has("last-hold"))
+        sweep.last_hold = positive_whole(options, "last-hold");
     for (double number : first)
         if (number != std::floor(number) || number < 0 || number > 127)
             throw Usage("--first takes whole codes from 0 to 127");
@@ -695,6 +700,10 @@ void rotator(const Options& options, std::ostream& out)
     if (sweep.has_bus) {
         figure(out, "bus_margin_ps", result.bus_margin * 1e12);
         count(out, "bus_margin_code", static_cast<std::size_t>(result.bus_margin_code));
+    }
+    if (sweep.last_hold > 1) {
+        figure(out, "last_code_settling_ps", result.last_settling * 1e12);
+        count(out, "last_code_settling_code", static_cast<std::size_t>(result.last_settling_code));
     }
     for (std::size_t i = 0; i < result.delays.size(); ++i) {
         char name[32];
@@ -806,8 +815,8 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
             interp(parse(arguments, {"waves", "tap", "out", "vdd", "from", "codes", "hold"}, {"last-hold", "table"}, false),
                    figures);
         else if (command == "rotator")
-            rotator(parse(arguments, {"waves", "out", "vdd", "period", "clock", "from", "codes", "first"}, {"bus"},
-                          false),
+            rotator(parse(arguments, {"waves", "out", "vdd", "period", "clock", "from", "codes", "first"},
+                          {"bus", "last-hold"}, false),
                     figures);
         else if (command == "frame")
             frame(parse(arguments, {"waves", "out", "vdd", "period", "from", "cycles"}, {"ctrl", "bus", "count", "to"},

@@ -40,6 +40,8 @@ RotatorResult measure_rotator(const std::vector<RotatorRun>& runs, const Rotator
     const std::size_t steps = sweep.codes;
     if (steps < 2)
         throw Fault("at least two codes a segment are needed");
+    if (sweep.last_hold < 1)
+        throw Fault("the last code must be held for at least one cycle");
     if (runs.empty() || sweep.first.size() != runs.size())
         throw Fault("one set of first codes a run is needed");
 
@@ -66,14 +68,21 @@ RotatorResult measure_rotator(const std::vector<RotatorRun>& runs, const Rotator
             const auto& edges = runs[r][k];
             Segment& segment = segments[r * 4 + k];
             segment.first = sweep.first[r][k];
-            for (std::size_t n = 0; n < steps; ++n) {
-                const long   number = segment.first + static_cast<long>(n);
-                const double start  = sweep.from + static_cast<double>(segment.first - sweep.first[r][0]) * code +
-                                      static_cast<double>(n) * length;
+            const std::size_t cycles = steps - 1 + sweep.last_hold;
+            auto window = [&](std::size_t n) {
+                const std::size_t held = std::min(n, steps - 1);
+                return sweep.from + static_cast<double>(segment.first + static_cast<long>(held)) * code +
+                       static_cast<double>(n) * period;
+            };
+            double first_edge = 0.0;
+            for (std::size_t n = 0; n < cycles; ++n) {
+                const long   number = segment.first + static_cast<long>(std::min(n, steps - 1));
+                const double start  = window(n);
+                const double end    = n + 1 < cycles ? window(n + 1) : start + length;
                 const std::size_t rise_first = count_before(edges.rises, start);
-                const std::size_t rise_end   = count_before(edges.rises, start + length);
+                const std::size_t rise_end   = count_before(edges.rises, end);
                 const std::size_t fall_first = count_before(edges.falls, start);
-                const std::size_t fall_end   = count_before(edges.falls, start + length);
+                const std::size_t fall_end   = count_before(edges.falls, end);
                 const std::size_t rises = rise_end - rise_first;
                 const std::size_t falls = fall_end - fall_first;
                 result.extra_by_output[k] +=
@@ -92,7 +101,19 @@ RotatorResult measure_rotator(const std::vector<RotatorRun>& runs, const Rotator
                         rise   = edges.rises[i];
                     }
                 }
-                segment.delays.push_back(rise - (sweep.clock + static_cast<double>(n) * period));
+                const double delay = rise - (sweep.clock + static_cast<double>(n) * period);
+                if (n + 1 < steps)
+                    segment.delays.push_back(delay);
+                else if (n + 1 == steps)
+                    first_edge = delay;
+                if (n + 1 == cycles) {
+                    segment.delays.push_back(delay);
+                    const double settling = first_edge - delay;
+                    if (std::abs(settling) > std::abs(result.last_settling)) {
+                        result.last_settling      = settling;
+                        result.last_settling_code = wrapped(number);
+                    }
+                }
             }
         }
     }
@@ -160,9 +181,7 @@ RotatorResult measure_rotator(const std::vector<RotatorRun>& runs, const Rotator
             const Segment& segment = segments[r * 4 + k];
             for (std::size_t n = 1; n < steps; ++n) {
                 const long   number = segment.first + static_cast<long>(n);
-                const double change = sweep.bus +
-                                      static_cast<double>(segment.first - sweep.first[r][0] + static_cast<long>(n)) *
-                                          code +
+                const double change = sweep.bus + static_cast<double>(segment.first + static_cast<long>(n)) * code +
                                       static_cast<double>(n) * period;
                 const double previous = sweep.clock + static_cast<double>(n - 1) * period + segment.delays[n - 1];
                 const std::size_t load = count_before(next.rises, previous);

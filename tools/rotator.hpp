@@ -16,18 +16,21 @@ struct RotatorEdges {
 
 using RotatorRun = std::array<RotatorEdges, 4>;
 
-// In every run, output k steps one code a cycle from its first code for
+// In every run, output k steps one code a cycle from its first code p for
 // `codes` steps. Sorted by first code, the segments of all runs meet end to
 // start around the 128 codes. Step n of output k is judged in a window
-// (1 + 1/128) periods long that starts at
-// from + (first - first of output 0 of the run + n) T/128 + n T, and its
+// (1 + 1/128) periods long that starts at from + (p + n) T/128 + n T, and its
 // delay is counted from the input clock edge at clock + n T. Every run
-// shares the timing. Times in seconds.
+// shares the timing, and the bus change of step n comes at
+// bus + (p + n) T/128 + n T. Codes past 127 are unwrapped. The last code is
+// held for last_hold cycles, each judged, and measured on the last of them.
+// Times in seconds.
 struct RotatorSweep {
     double                           period  = 0.0;
     double                           clock   = 0.0;
     double                           from    = 0.0;
     std::size_t                      codes   = 0;
+    std::size_t                      last_hold = 1;
     std::vector<std::array<long, 4>> first;
     bool                             has_bus = false;
     double                           bus     = 0.0;
@@ -53,6 +56,8 @@ struct RotatorResult {
     std::array<std::size_t, 4> extra_by_output {};
     double                     bus_margin      = 0.0;
     long                       bus_margin_code = 0;
+    double                     last_settling      = 0.0;
+    long                       last_settling_code = 0;
 };
 
 RotatorResult measure_rotator(const std::vector<RotatorRun>& runs, const RotatorSweep& sweep);

@@ -32,6 +32,7 @@ struct Sweep {
     int                        start = 0;
     int                        count = steps;
     double                     shift = 0.0;
+    std::array<double, 4>      last_late {};
 };
 
 // ---------------------------------------------------------------------------
@@ -52,7 +53,8 @@ std::string write_sweep(const Sweep& sweep, const std::string& file)
             if (k == sweep.missing_output && cycle == sweep.missing_step)
                 continue;
             const double rise = clock + (cycle + lead) * period + base + number * code + sweep.shape(number % 128) +
-                                sweep.path[k] + sweep.shift + sweep.drift * (cycle + lead);
+                                sweep.path[k] + sweep.shift + sweep.drift * (cycle + lead) +
+                                (cycle == sweep.count - 1 ? sweep.last_late[k] : 0.0);
             rises[k].push_back(rise);
             falls[k].push_back(rise + period / 2);
             if (k == sweep.pulse_output && cycle == sweep.pulse_step) {
@@ -261,6 +263,34 @@ TEST_CASE(rotator_two_runs)
                  "--first takes four codes for each --waves file");
     expect_fault(run_rotator(paths, {}, "0,32,64,96,16,48,80,100", "out0,out1,out2,out3", 17), 1,
                  "the segment from code 96 ends on 112 but the next starts on 100");
+}
+
+// The second run's bus changes follow its own first codes, 16 codes on
+TEST_CASE(rotator_two_runs_bus)
+{
+    Sweep early, late;
+    early.count = late.count = 17;
+    late.start  = 16;
+    const std::string paths = write_sweep(early, "rotator_a.txt") + "," + write_sweep(late, "rotator_b.txt");
+    const double change = clock + lead * period + base - 1.5 * period - 2 * code;
+    expect_figures(run_rotator(paths, {"--bus", seconds(change)}, "0,32,64,96,16,48,80,112", "out0,out1,out2,out3", 17),
+                   {{"bus_margin_ps", (period / 4 - code) / ps}, {"inl_ps", 0}});
+}
+
+// The first edge of each last code 6 to 9 ps late: read as the segment's
+// end it moves the joins, and held for a second cycle it is set aside
+TEST_CASE(rotator_last_code_late)
+{
+    Sweep sweep;
+    sweep.last_late = {6 * ps, 7 * ps, 8 * ps, 9 * ps};
+    const std::string path = write_sweep(sweep, "rotator.txt");
+    expect_figures(run_rotator(path), {{"offset_032_ps", 6}, {"offset_064_ps", 7}, {"offset_096_ps", 8},
+                                       {"offset_000_ps", 9}, {"join_closure_ps", 30}});
+    expect_figures(run_rotator(path, {"--last-hold", "2"}),
+                   {{"offset_032_ps", 0}, {"offset_000_ps", 0}, {"join_closure_ps", 0}, {"inl_ps", 0},
+                    {"last_code_settling_ps", 9}, {"last_code_settling_code", 0}, {"extra_edges", 0},
+                    {"code_128_ps", base / ps + period / ps}});
+    expect_fault(run_rotator(path, {"--last-hold", "4"}), 1, "has no rising edge in its window");
 }
 
 // ---------------------------------------------------------------------------

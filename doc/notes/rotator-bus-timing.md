@@ -7,3 +7,9 @@ The code buses of the rotator deck change once a cycle, midway through the shift
 ## Fix
 
 The run plan holds the measured delays for each corner. kpmeas rotator also takes the bus timing and prints bus_margin_ps, the least distance from a bus change to either end of the shifter's idle window (out_(k+1) high). The bench stops with a message if that margin is under 30 ps, so a delay that has drifted (for example with doubled wire loads) cannot pass silently with the wrong codes loaded.
+
+## Second part's buses placed for the first part's codes
+
+The first two-part run at tt placed every bus change of the second part, whose shifters start 16 codes later, from the first part's codes. Each change then came 39 ps early, 36 ps after the next output rose and inside the register's write pulse, and the second part's codes advanced two at a time every other cycle (steps of 0 and 5 ps, and a least step of -31.8 ps at code 94). kpmeas had printed a bus margin of 36 ps against a floor of 30 ps, which did not cover the write pulse.
+
+The bus changes and kpmeas's windows now both count from the absolute code (first code plus step), a unit test holds a second run 16 codes on, and the floor is 60 ps, above the write pulse. Placed correctly, the least margin is a quarter period less one code (75.7 ps at 3.2 GHz).
