@@ -2,20 +2,26 @@
 # ---------------------------------------------------------------------------
 # build.sh             DLL controller compiled for ngspice's d_cosim
 # ---------------------------------------------------------------------------
-# usage: bench/cosim/build.sh FOLDER [name=value ...]
-# names: enable, override_en, override_band, pump_by_band, window_log2
+# usage: bench/cosim/build.sh FOLDER [controller=lane] [name=value ...]
+# names: enable, override_en, override_band, pump_by_band, window_log2 for
+# the DLL controller, and freq_word, phase for the lane controller
 #
-# Compiles rtl/ with Icarus into FOLDER/dll_ctrl.vvp and writes the d_cosim
-# model line to FOLDER/model.spice, for bench/cosim/deck.sh to print. The
-# register block is not built, so the configuration inputs are fixed here.
+# Compiles rtl/ with Icarus into FOLDER/CONTROLLER_ctrl.vvp and writes the
+# d_cosim model line to FOLDER/model.spice, for bench/cosim/deck.sh to print.
+# The register block is not built, so the configuration inputs are fixed here.
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 fail() { echo "cosim build: $*" >&2; exit 1; }
 
-[ $# -ge 1 ] || fail "usage: build.sh FOLDER [name=value ...]"
+[ $# -ge 1 ] || fail "usage: build.sh FOLDER [controller=lane] [name=value ...]"
 folder=$1
 shift
+controller=dll
+if [ "${1:-}" = controller=lane ] || [ "${1:-}" = controller=dll ]; then
+    controller=${1#controller=}
+    shift
+fi
 
 # ---------------------------------------------------------------------------
 # Configuration
@@ -23,20 +29,33 @@ shift
 # A setting left out keeps the wrapper's default: enable and override on,
 # band 0, and the register reset values of kinphase_pkg for the rest.
 
-declare -A limit=(
-    [enable]=1
-    [override_en]=1
-    [override_band]=3
-    [pump_by_band]=255
-    [window_log2]=15
-)
-declare -A param=(
-    [enable]=ENABLE
-    [override_en]=OVERRIDE_EN
-    [override_band]=OVERRIDE_BAND
-    [pump_by_band]=PUMP_BY_BAND
-    [window_log2]=WINDOW_LOG2
-)
+if [ $controller = dll ]; then
+    declare -A limit=(
+        [enable]=1
+        [override_en]=1
+        [override_band]=3
+        [pump_by_band]=255
+        [window_log2]=15
+    )
+    declare -A param=(
+        [enable]=ENABLE
+        [override_en]=OVERRIDE_EN
+        [override_band]=OVERRIDE_BAND
+        [pump_by_band]=PUMP_BY_BAND
+        [window_log2]=WINDOW_LOG2
+    )
+    names="enable override_en override_band pump_by_band window_log2"
+else
+    declare -A limit=(
+        [freq_word]=65535
+        [phase]=127
+    )
+    declare -A param=(
+        [freq_word]=FREQ_WORD
+        [phase]=PHASE
+    )
+    names="freq_word phase"
+fi
 declare -A value=()
 
 for item in "$@"; do
@@ -71,8 +90,8 @@ done
 sources=(
     "$root/rtl/kinphase_pkg.sv"
     "$root/rtl/kinphase_sync.sv"
-    "$root/rtl/dll_ctrl.sv"
-    "$root/bench/cosim/dll_ctrl_cosim.sv"
+    "$root/rtl/${controller}_ctrl.sv"
+    "$root/bench/cosim/${controller}_ctrl_cosim.sv"
 )
 for file in "${sources[@]}"; do
     [ -f "$file" ] || fail "$file not found"
@@ -86,19 +105,20 @@ done
 
 mkdir -p "$folder"
 folder=$(cd "$folder" && pwd)
-rm -f "$folder/dll_ctrl.vvp" "$folder/model.spice"
+top=${controller}_ctrl
+rm -f "$folder/$top.vvp" "$folder/model.spice"
 printf '+timescale+1ps/1ps\n' > "$folder/iverilog.cmd"
 
 overrides=()
 settings=""
-for name in enable override_en override_band pump_by_band window_log2; do
+for name in $names; do
     [ -n "${value[$name]:-}" ] || continue
-    overrides+=(-P "dll_ctrl_cosim.${param[$name]}=${value[$name]}")
+    overrides+=(-P "${top}_cosim.${param[$name]}=${value[$name]}")
     settings+=" $name=${value[$name]}"
 done
 
-iverilog -g2012 -Wall -c "$folder/iverilog.cmd" -s dll_ctrl_cosim "${overrides[@]}" \
-    -o "$folder/dll_ctrl.vvp" "${sources[@]}" > "$folder/iverilog.log" 2>&1 ||
+iverilog -g2012 -Wall -c "$folder/iverilog.cmd" -s ${top}_cosim "${overrides[@]}" \
+    -o "$folder/$top.vvp" "${sources[@]}" > "$folder/iverilog.log" 2>&1 ||
     { cat "$folder/iverilog.log" >&2; fail "iverilog failed"; }
 if [ -s "$folder/iverilog.log" ]; then
     cat "$folder/iverilog.log" >&2
@@ -107,8 +127,8 @@ fi
 
 # The machine can carry more than one Icarus, and libvvp refuses a .vvp file
 # of another version only when the simulation starts.
-version=$(sed -n 's/^:ivl_version "\([^"]*\)".*/\1/p' "$folder/dll_ctrl.vvp")
-[ -n "$version" ] || fail "no version line in $folder/dll_ctrl.vvp"
+version=$(sed -n 's/^:ivl_version "\([^"]*\)".*/\1/p' "$folder/$top.vvp")
+[ -n "$version" ] || fail "no version line in $folder/$top.vvp"
 grep -aqF "$version" "$library/libvvp.so" ||
     fail "$(command -v iverilog) is Icarus $version, which $library/libvvp.so was not built from"
 
@@ -119,8 +139,8 @@ grep -aqF "$version" "$library/libvvp.so" ||
 # controller's outputs come from the dac bridges.
 
 cat > "$folder/model.spice" <<MODEL
-* DLL controller through Icarus,${settings:- wrapper defaults}
-.model dll_ctrl d_cosim simulation="ivlng" sim_args=["$folder/dll_ctrl.vvp"]
+* $controller controller through Icarus,${settings:- wrapper defaults}
+.model $top d_cosim simulation="ivlng" sim_args=["$folder/$top.vvp"]
 + lib_args=["$library/libvvp.so"] delay=1p
 MODEL
-echo "cosim build: $folder/dll_ctrl.vvp"
+echo "cosim build: $folder/$top.vvp"
