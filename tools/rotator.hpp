@@ -26,14 +26,14 @@ using RotatorRun = std::array<RotatorEdges, 4>;
 // held for last_hold cycles, each judged, and measured on the last of them.
 // Times in seconds.
 struct RotatorSweep {
-    double                           period  = 0.0;
-    double                           clock   = 0.0;
-    double                           from    = 0.0;
-    std::size_t                      codes   = 0;
+    double                           period    = 0.0;
+    double                           clock     = 0.0;
+    double                           from      = 0.0;
+    std::size_t                      codes     = 0;
     std::size_t                      last_hold = 1;
     std::vector<std::array<long, 4>> first;
-    bool                             has_bus = false;
-    double                           bus     = 0.0;
+    bool                             has_bus   = false;
+    double                           bus       = 0.0;
 };
 
 // delays holds the joined curve over 129 codes, the last one a period on.
@@ -43,19 +43,19 @@ struct RotatorResult {
     std::vector<double>        delays;
     std::vector<long>          boundaries;
     std::vector<double>        offsets;
-    double                     closure         = 0.0;
-    double                     min_step        = 0.0;
-    long                       min_step_code   = 0;
-    double                     code_step       = 0.0;
-    double                     dnl             = 0.0;
-    long                       dnl_code        = 0;
-    double                     inl             = 0.0;
-    long                       late_code       = 0;
-    long                       early_code      = 0;
-    std::size_t                extra_edges     = 0;
-    std::array<std::size_t, 4> extra_by_output {};
-    double                     bus_margin      = 0.0;
-    long                       bus_margin_code = 0;
+    double                     closure            = 0.0;
+    double                     min_step           = 0.0;
+    long                       min_step_code      = 0;
+    double                     code_step          = 0.0;
+    double                     dnl                = 0.0;
+    long                       dnl_code           = 0;
+    double                     inl                = 0.0;
+    long                       late_code          = 0;
+    long                       early_code         = 0;
+    std::size_t                extra_edges        = 0;
+    std::array<std::size_t, 4> extra_by_output    {};
+    double                     bus_margin         = 0.0;
+    long                       bus_margin_code    = 0;
     double                     last_settling      = 0.0;
     long                       last_settling_code = 0;
 };
