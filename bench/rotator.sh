@@ -25,9 +25,9 @@ kpmeas=$root/build/tools/kpmeas
 # run steps shifter k from 32k to 32k + 16 and the second from 32k + 16 to
 # 32k + 32, and the joins also take out the difference between the runs.
 # The last code of every segment is held for a second cycle and measured on
-# it, because the first edge after a load that changes code bit 5 or 6
-# (codes 32, 64, 96 and 0) comes 8 to 10 ps late at ss. The bench prints
-# that first edge's lateness as last_code_settling_ps.
+# it, because at ss the first edge after a load that changes code bit 5
+# (codes 32, 64, 96 and 0) comes 8 to 10 ps late. The bench prints that
+# first edge's lateness as last_code_settling_ps.
 #
 # The DLL's band and pump setting are static, at the corner's band and the
 # product's pump table. vctrl comes from a DLL-only pre-run started at the
@@ -42,7 +42,9 @@ kpmeas=$root/build/tools/kpmeas
 # ramp up over 50 ps, and the interleaver is held in reset for two cycles.
 # Each bus changes midway through its shifter's idle window, which the
 # bench places from the clock-to-out0 delay at code 0 measured at each
-# corner, and kpmeas checks against the outputs (bus_margin_ps).
+# corner, and kpmeas checks against the outputs (bus_margin_ps). Doubled
+# wire loads made that delay 49.5 ps longer at ss, and the same increase a
+# unit of wire is assumed at the other corners.
 #
 # Runs take a 3 ps maximum step and are repeated at 2 ps if one aborts.
 
@@ -53,8 +55,8 @@ case $SIGNOFF_CORNER in
     *)  band=1 delay=183e-12 ;;
 esac
 band=${SIGNOFF_BAND:-$band}
+delay=$(awk -v d=$delay -v w="${SIGNOFF_WIRE:-1}" 'BEGIN { printf "%.6e", d + (w - 1) * 49.5e-12 }')
 parts=${SIGNOFF_PARTS:-2}
-
 vctrl_given=${SIGNOFF_VCTRL:-}
 coarse_step=3
 fine_step=2
@@ -85,7 +87,6 @@ value() { awk -v name="$2" '$1 == name && $2 == "=" { print $3 }' "$1"; }
 
 # step 0's clock edge, the middle of the source's 25 ps rise
 clock=$(at $lead 12.5e-12)
-code_time=$(awk -v t=$period 'BEGIN { printf "%.6e", t / 128 }')
 from=$(awk -v c=$clock -v d=$delay -v t=$period 'BEGIN { printf "%.6e", c + d - t / 4 }')
 bus=$(awk -v c=$clock -v d=$delay -v t=$period 'BEGIN { printf "%.6e", c + d - 1.5 * t - t / 64 }')
 stop=$(awk -v f=$from -v t=$period -v n=$codes -v h=$last_hold \
@@ -237,6 +238,7 @@ solve() {
     ( cd "$dir" && simulate "$name" "$name.txt" ) 2> "$dir/$name.first_try" && return
     echo "rotator.sh: repeating $name at a $fine_step ps maximum step" >&2
     mv "$dir/$name.log" "$dir/${name}_coarse.log"
+    mv "$dir/$name.cpu" "$dir/${name}_coarse.cpu"
     deck "$@" $fine_step
     echo $fine_step > "$dir/$name.step"
     ( cd "$dir" && simulate "$name" "$name.txt" )
@@ -374,6 +376,7 @@ for run in $runs; do
     echo "${run}_run_cpu_s = $(cat "$dir/$run.cpu")"
     echo "${run}_run_time_points = $(awk '/Transient timepoints/ { print $4 }' "$dir/$run.log")"
     echo "${run}_run_max_step_ps = $(cat "$dir/$run.step")"
+    [ ! -f "$dir/${run}_coarse.cpu" ] || echo "${run}_stopped_run_cpu_s = $(cat "$dir/${run}_coarse.cpu")"
 done
 echo "code curve: $dir/rotator_figures.txt"
 echo "run folder: $dir"

@@ -13,3 +13,7 @@ The run plan holds the measured delays for each corner. kpmeas rotator also take
 The first two-part run at tt placed every bus change of the second part, whose shifters start 16 codes later, from the first part's codes. Each change then came 39 ps early, 36 ps after the next output rose and inside the register's write pulse, and the second part's codes advanced two at a time every other cycle (steps of 0 and 5 ps, and a least step of -31.8 ps at code 94). kpmeas had printed a bus margin of 36 ps against a floor of 30 ps, which did not cover the write pulse.
 
 The bus changes and kpmeas's windows now both count from the absolute code (first code plus step), a unit test holds a second run 16 codes on, and the floor is 60 ps, above the write pulse. Placed correctly, the least margin is a quarter period less one code (75.7 ps at 3.2 GHz).
+
+## Doubled wire loads
+
+The first run at ss with doubled wire loads kept the nominal delay of 247 ps and measured 296.5 ps. Its buses changed 23.5 ps from the window's start, the bench stopped on the margin check, and the codes it loaded were not the planned ones (a step of -27 ps at code 127 and 8 extra edges in the judged windows, which are figures of a mis-timed run, not of the design). The delay now grows by 49.5 ps a unit of wire above 1, the increase measured at ss, and the same is assumed at the other corners, where no row reads a doubled-wire run.
