@@ -16,4 +16,12 @@ One sweep run of 38.5 cycles then takes about 720 CPU s at ss, which the full ru
 
 ## Fix
 
-The sweep can be split in time into parts, each a run of the whole deck from its own DC start with every shifter stepping over its share of the codes. The joins take out the offsets between the runs. ss keeps one run. tt and ff run two parts of 17 codes side by side (558 and 568 CPU s at tt), which costs about 20 % more CPU than one run because each part repeats the DC solution and the lead cycles.
+The sweep is split in time into two parts, each a run of the whole deck from its own DC start with every shifter stepping over 16 of its codes, and the joins take out the offsets between the runs. The parts run side by side. Each part also holds its last code a second cycle, and the sweep starts in cycle 6, after the taps have settled. The table gives the CPU seconds (time points) of the bench's runs at each corner.
+
+| Corner | Pre-run | Part 0 | Part 1 | Stopped attempt | Sum |
+|---|---|---|---|---|---|
+| ss | 111 (5,812) | 398 (4,779) | 384 (4,747) | none | 893 |
+| tt | 123 (7,067) | 603 (5,807, 2 ps step) | 553 (5,477) | 479 (4,383, part 0 at 3 ps) | 1,758 |
+| ff | 210 (8,628, 2 ps step) | 774 (6,833) | 804 (7,093) | pre-run at 3 ps, stopped at 20 ps | 1,788 |
+
+The ff parts take 36 to 47 us a transistor and point and come within 11 % of the 15-minute limit. Four parts a run would halve each run for about 20 % more CPU.
