@@ -24,4 +24,4 @@ The sweep is split in time into two parts, each a run of the whole deck from its
 | tt | 123 (7,067) | 603 (5,807, 2 ps step) | 553 (5,477) | 479 (4,383, part 0 at 3 ps) | 1,758 |
 | ff | 210 (8,628, 2 ps step) | 774 (6,833) | 804 (7,093) | pre-run at 3 ps, stopped at 20 ps | 1,788 |
 
-The ff parts take 36 to 47 us a transistor and point and come within 11 % of the 15-minute limit. Four parts a run would halve each run for about 20 % more CPU.
+The parts took 35 us a transistor and point at ss, 42 at tt and 47 at ff, so the ff parts came within 11 % of the 15-minute limit. Four parts would halve each run for about a quarter more CPU, because each part repeats the DC solution and the six lead cycles.
