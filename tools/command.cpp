@@ -171,9 +171,10 @@ const char* const usage_body =
     "       least, between inl_late_code and inl_early_code. Each window adds\n"
     "       the larger of its surplus (or missing) rises and falls to\n"
     "       extra_edges, so a runt pulse counts once. Step n's bus change comes\n"
-    "       at --bus + (P_k + n) T/128 + n T, and bus_margin_ps is its least\n"
-    "       distance from the bounds of the next output's high phase that opens\n"
-    "       before the shifter's previous rise (negative outside it). The last\n"
+    "       at --bus + (P_k + n) T/128 + n T. The load edges around it are the\n"
+    "       next output's last rise before the shifter's previous rise and the\n"
+    "       one after, and bus_hold_ps and bus_setup_ps are the least times from\n"
+    "       the first to the change and from the change to the second. The last\n"
     "       code of a segment is held for --last-hold cycles (default 1), each\n"
     "       judged, and measured on the last. last_code_settling_ps is then the\n"
     "       largest first edge less measured edge of a last code, with its code.\n";
@@ -698,8 +699,9 @@ void rotator(const Options& options, std::ostream& out)
     figure(out, "join_closure_ps", result.closure * 1e12);
     figure(out, "code0_delay_ps", result.delays.front() * 1e12);
     if (sweep.has_bus) {
-        figure(out, "bus_margin_ps", result.bus_margin * 1e12);
-        count(out, "bus_margin_code", static_cast<std::size_t>(result.bus_margin_code));
+        figure(out, "bus_hold_ps", result.bus_hold * 1e12);
+        count(out, "bus_hold_code", static_cast<std::size_t>(result.bus_hold_code));
+        figure(out, "bus_setup_ps", result.bus_setup * 1e12);
     }
     if (sweep.last_hold > 1) {
         figure(out, "last_code_settling_ps", result.last_settling * 1e12);

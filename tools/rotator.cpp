@@ -171,7 +171,7 @@ RotatorResult measure_rotator(const std::vector<RotatorRun>& runs, const Rotator
     }
     result.inl = (high - low) / 2;
 
-    // bus changes inside the shifter's idle window (out k+1 high)
+    // bus changes between the register loads (out k+1 rising)
     if (!sweep.has_bus)
         return result;
     bool first_margin = true;
@@ -187,17 +187,17 @@ RotatorResult measure_rotator(const std::vector<RotatorRun>& runs, const Rotator
                 const std::size_t load = count_before(next.rises, previous);
                 if (load == 0)
                     throw Fault("out" + std::to_string((k + 1) % 4) + " has no rise before " + where(k, number - 1));
-                const double opens = next.rises[load - 1];
-                const std::size_t closing = first_after(next.falls, opens);
-                if (closing == next.falls.size())
-                    throw Fault("out" + std::to_string((k + 1) % 4) + " has no fall after its rise before " +
-                                where(k, number - 1));
-                const double margin = std::min(change - opens, next.falls[closing] - change);
-                if (first_margin || margin < result.bus_margin) {
-                    result.bus_margin      = margin;
-                    result.bus_margin_code = wrapped(number);
-                    first_margin           = false;
+                if (load == next.rises.size())
+                    throw Fault("out" + std::to_string((k + 1) % 4) + " has no rise after " + where(k, number - 1));
+                const double hold  = change - next.rises[load - 1];
+                const double setup = next.rises[load] - change;
+                if (first_margin || hold < result.bus_hold) {
+                    result.bus_hold      = hold;
+                    result.bus_hold_code = wrapped(number);
                 }
+                if (first_margin || setup < result.bus_setup)
+                    result.bus_setup = setup;
+                first_margin = false;
             }
         }
     }

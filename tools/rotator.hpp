@@ -54,8 +54,9 @@ struct RotatorResult {
     long                       early_code         = 0;
     std::size_t                extra_edges        = 0;
     std::array<std::size_t, 4> extra_by_output    {};
-    double                     bus_margin         = 0.0;
-    long                       bus_margin_code    = 0;
+    double                     bus_hold           = 0.0;
+    long                       bus_hold_code      = 0;
+    double                     bus_setup          = 0.0;
     double                     last_settling      = 0.0;
     long                       last_settling_code = 0;
 };

@@ -223,27 +223,29 @@ TEST_CASE(rotator_extra_pulse)
     expect_figures(run_rotator(write_sweep(sweep, "rotator.txt")), {{"extra_edges", 0}, {"extra_edges_out2", 0}});
 }
 
-// Bus changes midway through the next output's high phase, then late and
-// early. Shifter 3's window opens on out0, which runs a code behind, and so
-// does every window before the first step.
+// Bus changes a quarter period after the load edge, then later and earlier.
+// Shifter 3's loads come on out0, which runs a code behind, and so does
+// every load before the first step.
 TEST_CASE(rotator_bus_margin)
 {
     const std::string path = write_sweep({}, "rotator.txt");
     const double change = clock + lead * period + base - 1.5 * period - 2 * code;
-    expect_figures(run_rotator(path, {"--bus", seconds(change)}), {{"bus_margin_ps", (period / 4 - code) / ps}});
-    expect_figures(run_rotator(path, {"--bus", seconds(change + 50 * ps)}), {{"bus_margin_ps", period / 4 / ps - 50}});
+    const double hold = (period / 4 - code) / ps, setup = (0.75 * period + code) / ps;
+    expect_figures(run_rotator(path, {"--bus", seconds(change)}), {{"bus_hold_ps", hold}, {"bus_setup_ps", setup}});
+    expect_figures(run_rotator(path, {"--bus", seconds(change + 50 * ps)}),
+                   {{"bus_hold_ps", hold + 50}, {"bus_setup_ps", setup - 50}});
     expect_figures(run_rotator(path, {"--bus", seconds(change - 100 * ps)}),
-                   {{"bus_margin_ps", (period / 4 - code) / ps - 100}});
+                   {{"bus_hold_ps", hold - 100}, {"bus_setup_ps", setup + 100}});
 }
 
-// out1 20 ps late at code 42 narrows the window of shifter 0's code 12
+// out1 20 ps late at code 42 shortens the hold of shifter 0's code 12
 TEST_CASE(rotator_bus_margin_code)
 {
     Sweep sweep;
     sweep.shape = [](int p) { return bump(p, 42, 20); };
     const double change = clock + lead * period + base - 1.5 * period - 2 * code;
     expect_figures(run_rotator(write_sweep(sweep, "rotator.txt"), {"--bus", seconds(change)}),
-                   {{"bus_margin_ps", period / 4 / ps - 20}, {"bus_margin_code", 12}});
+                   {{"bus_hold_ps", period / 4 / ps - 20}, {"bus_hold_code", 12}});
 }
 
 // Two runs of 17 codes, the second 2 ps later throughout, with a 3 ps bow
@@ -274,7 +276,7 @@ TEST_CASE(rotator_two_runs_bus)
     const std::string paths = write_sweep(early, "rotator_a.txt") + "," + write_sweep(late, "rotator_b.txt");
     const double change = clock + lead * period + base - 1.5 * period - 2 * code;
     expect_figures(run_rotator(paths, {"--bus", seconds(change)}, "0,32,64,96,16,48,80,112", "out0,out1,out2,out3", 17),
-                   {{"bus_margin_ps", (period / 4 - code) / ps}, {"inl_ps", 0}});
+                   {{"bus_hold_ps", (period / 4 - code) / ps}, {"inl_ps", 0}});
 }
 
 // The first edge of each last code 6 to 9 ps late: read as the segment's
