@@ -40,11 +40,15 @@ kpmeas=$root/build/tools/kpmeas
 # The lane has no DC solution (design note "No operating point for the
 # whole lane"), so its supply, every and its code buses start at zero and
 # ramp up over 50 ps, and the interleaver is held in reset for two cycles.
-# Each bus changes midway through its shifter's idle window, which the
-# bench places from the clock-to-out0 delay at code 0 measured at each
-# corner, and kpmeas checks against the outputs (bus_margin_ps). Doubled
-# wire loads made that delay 49.5 ps longer at ss, and the same increase a
-# unit of wire is assumed at the other corners.
+# Each bus changes three eighths of a period after its register's load
+# (out_(k+1) rising), rather than a quarter, because the write pulse stays
+# open up to 100 ps after the load edge (ss, doubled wires). The change
+# still falls in the shifter's idle window, away from its edge, and leaves
+# five eighths of a period to the next load. The bench places the changes
+# from the clock-to-out0 delay at code 0 measured at each corner, and
+# kpmeas checks them against the outputs (bus_hold_ps, bus_setup_ps).
+# Doubled wire loads made that delay 49.5 ps longer at ss, and the same
+# increase a unit of wire is assumed at the other corners.
 #
 # Runs take a 3 ps maximum step and are repeated at 2 ps if one aborts.
 
@@ -67,7 +71,7 @@ lead=6
 last_hold=2
 prerun_cycles=32
 bus_edge=20e-12
-least_bus_margin=60
+least_bus_margin=105
 
 case $parts in
     1|2|4) ;;
@@ -88,7 +92,7 @@ value() { awk -v name="$2" '$1 == name && $2 == "=" { print $3 }' "$1"; }
 # step 0's clock edge, the middle of the source's 25 ps rise
 clock=$(at $lead 12.5e-12)
 from=$(awk -v c=$clock -v d=$delay -v t=$period 'BEGIN { printf "%.6e", c + d - t / 4 }')
-bus=$(awk -v c=$clock -v d=$delay -v t=$period 'BEGIN { printf "%.6e", c + d - 1.5 * t - t / 64 }')
+bus=$(awk -v c=$clock -v d=$delay -v t=$period 'BEGIN { printf "%.6e", c + d - 1.375 * t - t / 64 }')
 stop=$(awk -v f=$from -v t=$period -v n=$codes -v h=$last_hold \
     'BEGIN { printf "%.6e", f + (128 + 4) * t / 128 + (n - 1 + h) * t }')
 
@@ -347,12 +351,14 @@ figure() {
     echo "$number"
 }
 
-margin=$(figure rotator_figures.txt bus_margin_ps)
-awk -v m="$margin" -v least=$least_bus_margin 'BEGIN { exit !(m >= least) }' || {
-    echo "rotator.sh: a code bus changed $margin ps from the edge of its shifter's idle window" \
-        "(at least $least_bus_margin ps is needed), so the clock-to-out0 delay of the run plan is off" >&2
-    exit 1
-}
+for side in hold setup; do
+    margin=$(figure rotator_figures.txt bus_${side}_ps)
+    awk -v m="$margin" -v least=$least_bus_margin 'BEGIN { exit !(m >= least) }' || {
+        echo "rotator.sh: a code bus's $side time was $margin ps (at least $least_bus_margin ps is needed)," \
+            "so the clock-to-out0 delay of the run plan is off" >&2
+        exit 1
+    }
+done
 
 for name in min_step_ps inl_ps extra_edges; do
     echo "$name = $(figure rotator_figures.txt $name)"

@@ -12,7 +12,7 @@ The run plan holds the measured delays for each corner. kpmeas rotator also take
 
 The first two-part run at tt placed every bus change of the second part, whose shifters start 16 codes later, from the first part's codes. Each change then came 39 ps early, 36 ps after the next output rose and inside the register's write pulse, and the second part's codes advanced two at a time every other cycle (steps of 0 and 5 ps, and a least step of -31.8 ps at code 94). kpmeas had printed a bus margin of 36 ps against a floor of 30 ps, which did not cover the write pulse.
 
-The bus changes and kpmeas's windows now both count from the absolute code (first code plus step), a unit test holds a second run 16 codes on, and the floor is 60 ps, above the write pulse. Placed correctly, the least margin is a quarter period less one code (75.7 ps at 3.2 GHz).
+The bus changes and kpmeas's windows now both count from the absolute code (first code plus step), and a unit test holds a second run 16 codes on. The change has since moved to three eighths of a period after the load edge, with a floor of 105 ps on its hold and setup (design note "Rotator codes do not follow at ss with doubled wire loads").
 
 ## Doubled wire loads
 

@@ -20,8 +20,9 @@ The sweep is split in time into two parts, each a run of the whole deck from its
 
 | Corner | Pre-run | Part 0 | Part 1 | Stopped attempt | Sum |
 |---|---|---|---|---|---|
-| ss | 111 (5,812) | 398 (4,779) | 384 (4,747) | none | 893 |
+| ss | 119 (5,812) | 462 (4,751) | 463 (4,744) | none | 1,044 |
+| ss, doubled wires | 106 (6,061) | 482 (4,833) | 493 (4,875) | none | 1,081 |
 | tt | 123 (7,067) | 603 (5,807, 2 ps step) | 553 (5,477) | 479 (4,383, part 0 at 3 ps) | 1,758 |
 | ff | 210 (8,628, 2 ps step) | 774 (6,833) | 804 (7,093) | pre-run at 3 ps, stopped at 20 ps | 1,788 |
 
-The parts took 35 us a transistor and point at ss, 42 at tt and 47 at ff, so the ff parts came within 11 % of the 15-minute limit. Four parts would halve each run for about a quarter more CPU, because each part repeats the DC solution and the six lead cycles.
+The tt and ff rows come from runs with the buses changing a quarter period after the load edge, before the change moved to three eighths. The parts took 41 us a transistor and point at ss, 42 at tt and 47 at ff, so the ff parts came within 11 % of the 15-minute limit. Four parts would halve each run for about a quarter more CPU, because each part repeats the DC solution and the six lead cycles.

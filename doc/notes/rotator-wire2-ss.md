@@ -21,4 +21,6 @@ The rotator deck changes each bus a quarter period less one code (75.7 ps) after
 
 ## Fix
 
-None yet. The bus change must come later than the write pulse with margin, for example five eighths of a period after the shifter's edge (117 ps after the load edge and 195 ps before the next), and the bench's margin check must then be taken against the write pulse rather than the idle window's bounds. Until then the stretch row wire2x_rotator_inl has no figure, and the ss run at wire = 1 stands on a bus hold of 0.8 ps.
+Each bus now changes three eighths of a period after its register's load edge (114.8 ps at ss), and kpmeas prints the least hold and setup of the changes against the load edges, which the bench holds to at least 105 ps. At ss with wire = 1 that moved inl_ps from 1.08 to 1.18 ps and min_step_ps from 1.83 to 1.80 ps.
+
+The doubled-wire run then completed, with figures that miss the limits: inl_ps 9.49, min_step_ps -2.71 at code 12, dnl_ps 16.1 at code 15, extra_edges 0, and a last-code first edge 21.1 ps late at code 0. Every code but the segments' last ones is read on its first edge after the load, and with doubled wires at ss that edge no longer settles within the cycle, so the curve mixes settled and unsettled edges. The doubled-wire case stays open.
