@@ -347,29 +347,39 @@ fi
 # its figures are taken from cycle 8. The lock run's nodes that the hold deck
 # lacks (the selectors' tap devices and the controller's flags) are dropped.
 
+# Power is held at tt alone and no row reads the hold run's lane figures, so
+# sign-off runs the hold run at tt only (tt and tt with doubled wires), which
+# takes about 500 CPU s a corner off the CI run and the ff loop off its
+# longest chain. hold=1 (bench/run.sh loop ss hold=1) runs it at any corner.
+
+hold_run=0
+[ "$SIGNOFF_CORNER" != tt ] && [ "${SIGNOFF_HOLD:-0}" != 1 ] && [ -z "$from" ] || hold_run=1
+
 hold_arm=5.5
 hold_stop=$((8 + held + 1))
-vctrl_state=$(awk '$1 == ".ic" && $2 == "v(vctrl)" { print $4 }' "$state")
-[ -n "$vctrl_state" ] || { echo "loop.sh: $state holds no vctrl" >&2; exit 1; }
-deck hold ".include $dir/hold_start.ic" $hold_arm $hold_stop $((hold_stop - held - 1)) 1
+if [ $hold_run = 1 ]; then
+    vctrl_state=$(awk '$1 == ".ic" && $2 == "v(vctrl)" { print $4 }' "$state")
+    [ -n "$vctrl_state" ] || { echo "loop.sh: $state holds no vctrl" >&2; exit 1; }
+    deck hold ".include $dir/hold_start.ic" $hold_arm $hold_stop $((hold_stop - held - 1)) 1
 
-# vctrl shift before arming
-awk '$1 == ".ic" && $2 ~ /^v\((trunk_(up|dn)[0-7]|locked|loss|cal_fail)\)$/ { next } { print }' \
-    "$state" > "$dir/hold_state.ic"
-cp "$dir/hold_state.ic" "$dir/hold_start.ic"
-sed -e "s/^\.tran .*/.tran 0.5p $(at $hold_arm) 0 ${step}p uic/" -e '/^\.meas/d' \
-    -e 's/^wrdata .*/wrdata hold_probe.txt v(vctrl)/' "$dir/hold.sp" > "$dir/hold_probe.sp"
-( cd "$dir" && simulate hold_probe hold_probe.txt )
-vctrl_shift=$(awk 'NR > 1 { v = $2 } END { print v - start }' start="$vctrl_state" "$dir/hold_probe.txt")
-awk -v shift="$vctrl_shift" '$1 == ".ic" && $2 == "v(vctrl)" { $4 = sprintf("%.6f", $4 - shift) } { print }' \
-    "$dir/hold_state.ic" > "$dir/hold_start.ic"
+    # vctrl shift before arming
+    awk '$1 == ".ic" && $2 ~ /^v\((trunk_(up|dn)[0-7]|locked|loss|cal_fail)\)$/ { next } { print }' \
+        "$state" > "$dir/hold_state.ic"
+    cp "$dir/hold_state.ic" "$dir/hold_start.ic"
+    sed -e "s/^\.tran .*/.tran 0.5p $(at $hold_arm) 0 ${step}p uic/" -e '/^\.meas/d' \
+        -e 's/^wrdata .*/wrdata hold_probe.txt v(vctrl)/' "$dir/hold.sp" > "$dir/hold_probe.sp"
+    ( cd "$dir" && simulate hold_probe hold_probe.txt )
+    vctrl_shift=$(awk 'NR > 1 { v = $2 } END { print v - start }' start="$vctrl_state" "$dir/hold_probe.txt")
+    awk -v shift="$vctrl_shift" '$1 == ".ic" && $2 == "v(vctrl)" { $4 = sprintf("%.6f", $4 - shift) } { print }' \
+        "$dir/hold_state.ic" > "$dir/hold_start.ic"
 
-( cd "$dir" && simulate hold hold.txt )
-supply=$(value "$dir/hold.log" supply)
-[ -n "$supply" ] || { echo "loop.sh: the hold run's supply current is missing" >&2; exit 1; }
-judge hold "$(at $hold_arm)" $held
-"$kpmeas" lane --waves "$dir/hold.txt" --out out0,out1,out2,out3 \
-    --period $period --vdd "$SIGNOFF_VDD" --from "$(at $((hold_stop - held - 1)))" > "$dir/lane_figures.txt"
+    ( cd "$dir" && simulate hold hold.txt )
+    supply=$(value "$dir/hold.log" supply)
+    [ -n "$supply" ] || { echo "loop.sh: the hold run's supply current is missing" >&2; exit 1; }
+    judge hold "$(at $hold_arm)" $held
+    "$kpmeas" lane --waves "$dir/hold.txt" --out out0,out1,out2,out3 \
+        --period $period --vdd "$SIGNOFF_VDD" --from "$(at $((hold_stop - held - 1)))" > "$dir/lane_figures.txt"
+fi
 
 # ---------------------------------------------------------------------------
 # Model against the lock run
@@ -439,20 +449,25 @@ if [ -z "$from" ]; then
 else
     echo "hold run started from $state"
 fi
-drift=$(figure hold drift_ps)
-echo "hold_run_drift_ps = $drift"
-grep -E '^(start_error|lock_error|static_error|mean_error|span)_ps|^compared_edges' "$dir/hold_figures.txt" |
-    sed 's/^/hold_run_/'
-echo "hold_run_vctrl_v = $(value "$dir/hold.log" vctrl_end)"
-awk -v shift="$vctrl_shift" 'BEGIN { printf "hold_run_start_shift_mv = %.3f\n", shift * 1e3 }'
-sed 's/^/lane_/' "$dir/lane_figures.txt"
-awk -v i="$supply" -v v="$SIGNOFF_VDD" 'BEGIN { printf "power_mw = %.4f\n", -i * v * 1e3 }'
+if [ $hold_run = 1 ]; then
+    drift=$(figure hold drift_ps)
+    echo "hold_run_drift_ps = $drift"
+    grep -E '^(start_error|lock_error|static_error|mean_error|span)_ps|^compared_edges' "$dir/hold_figures.txt" |
+        sed 's/^/hold_run_/'
+    echo "hold_run_vctrl_v = $(value "$dir/hold.log" vctrl_end)"
+    awk -v shift="$vctrl_shift" 'BEGIN { printf "hold_run_start_shift_mv = %.3f\n", shift * 1e3 }'
+    sed 's/^/lane_/' "$dir/lane_figures.txt"
+    awk -v i="$supply" -v v="$SIGNOFF_VDD" 'BEGIN { printf "power_mw = %.4f\n", -i * v * 1e3 }'
+else
+    echo "hold run: not run at $SIGNOFF_CORNER, where no row reads power or the lane figures; hold=1 runs it"
+fi
 echo "band = $hold_band"
 echo "pump_setting = $hold_pump"
 echo "settle_allowance_cycles = $settle"
 echo "max_step_ps = $step"
 [ -n "$from" ] || echo "lock_run_max_step_ps = $lock_step"
-runs="hold_probe hold"
+runs=""
+[ $hold_run = 0 ] || runs="hold_probe hold"
 [ -n "$from" ] || runs="lock $runs"
 for run in $runs; do
     echo "${run}_run_cpu_s = $(cat "$dir/$run.cpu")"

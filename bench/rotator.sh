@@ -52,6 +52,17 @@ kpmeas=$root/build/tools/kpmeas
 #
 # Runs take a 3 ps maximum step and are repeated at 2 ps if one aborts.
 
+# Sign-off sweeps at ss alone, where rotator_monotonic, rotator_inl and the
+# doubled-wire row are held. One corner costs 1,000 to 1,800 CPU s, and a
+# sweep at tt and ff as well would take the CI run past its time. There the
+# bench prints no figure, so rotator_glitch stays open at tt and ff, and
+# sweep=1 (bench/run.sh rotator tt sweep=1) runs it by hand.
+if [ "$SIGNOFF_CORNER" != ss ] && [ "${SIGNOFF_SWEEP:-0}" != 1 ]; then
+    echo "rotator sweep: not run at $SIGNOFF_CORNER in sign-off, where the CPU budget of the CI run leaves no room; sweep=1 runs it"
+    echo "source: none, corner $SIGNOFF_CORNER"
+    exit 0
+fi
+
 period=312.5e-12
 case $SIGNOFF_CORNER in
     ss) band=0 delay=247e-12 ;;
@@ -172,7 +183,7 @@ lane_instance() {
     for k in 0 1 2 3; do
         echo "+ 0 0 0 0 0 0 0 $(for bit in 0 1 2 3 4 5 6; do echo -n "c${k}f$bit "; done)"
     done
-    echo "+ vdd_lane rst_n out0 out1 out2 out3 vdd_lane 0 lane"
+    echo "+ vdd_lane rst_n out0 out1 out2 out3 dec02 dec13 vdd_lane 0 lane"
 }
 
 # ---------------------------------------------------------------------------

@@ -102,8 +102,12 @@ signoff/pending.
      - medium
      - s and sbar paths and the multiplexer's rise and fall matched by
        construction.
-     - The loop bench prints each pair's duty sum. Planned: duty_low and
-       duty_high with lane_mc.
+     - The loop bench prints each pair's duty sum. duty_low and duty_high
+       from lane_mc at tt, ss and ff (8 seeds, both pairs trimmed from the
+       comparators' decisions): pair 0/2 sums 100.13 / 100.18 / 100.15 %
+       with sigma 0.19 / 0.35 / 0.14 %, pair 1/3 sums 99.97 / 99.94 / 99.98 %
+       with sigma 0.21 / 0.37 / 0.14 % (hand runs of bench/run.sh
+       lane_mc).
    * - 9
      - The plan's CPU budget does not close in 30 minutes on 8 cores.
      - medium
@@ -125,8 +129,10 @@ signoff/pending.
        against out_(k+2)) feeds the lane controller, and lane_mc trims only
        from the comparator's decisions.
      - lane_duty is built and the lane level carries one for each pair,
-       clocked on frame2. Planned: lane_mc trimming from its decisions.
-       Listed as duty_sensing in signoff/pending.
+       clocked on frame2. lane_mc trims each seed from the comparators'
+       decisions alone, by the lane controller's rule: duty 48.39 to 51.72 %
+       at tt, 48.27 to 51.78 % at ss and 48.39 to 51.48 % at ff, mean
+       minus and plus three sigma over 8 seeds (duty_low, duty_high).
    * - 12
      - ff at 2.5 GHz in band 0: vctrl moves about 105 mV a cycle, a line
        that stops at the slow rail drops an edge, the detector pairs each
@@ -148,8 +154,10 @@ signoff/pending.
      - The lane logic's active edge is the count's 7 to 0 change (falling
        q[2]). clk_div8 settles its count within a quarter period at
        4.0 GHz (44.7 ps at ss against 62 ps).
-     - Planned: one framed update on the transistor lane with the logic's
-       real output delays. Listed as lane_frame_edge.
+     - Not run yet: the lane controller's co-simulation wrapper is built,
+       but the framed-update run on the whole transistor lane was stopped at
+       14.3 CPU-minutes at ss (design note "Framed update run stopped at the
+       CPU limit"). Listed as lane_frame_edge.
    * - 14
      - An input whose locked vctrl sits at the window's slow threshold
        gives mixed readings in every window, so the search never steps up,
@@ -170,8 +178,11 @@ signoff/pending.
      - extra_edges runs at 3.2 and 4.0 GHz at every corner and reports the
        worse, with framed transitional and final loads, and both paths get
        a budget.
-     - Planned: rotator bench at both frequencies with framed loads. Listed
-       as code_load_timing.
+     - rotator bench at 3.2 GHz loading every cycle, at ss in sign-off:
+       extra_edges 0, min_step 1.80 ps, inl 1.18 ps (hand run of
+       bench/run.sh rotator ss). Framed loads at 3.2 and 4.0 GHz and the
+       load-path budgets are not run (kpmeas frame is built). Listed as
+       code_load_timing.
    * - 16
      - ss at 3.2 GHz, closed loop: the line settles 5.3 ps early (6.30 ps in
        the sign-off figure), the open line shows 4.7 ps (tt) and 10.2 ps (ss)
@@ -262,8 +273,8 @@ signoff/pending.
        over 8 seeds (3.86 mV over 32 seeds at tt) against 7 mV, ripple at
        the sampling edge at most 1.22 mV against 3 mV, and a one-code trim
        step settled in 23 to 38 ns against the 64 ns of half a trim period
-       at 4.0 GHz (hand runs of bench/run.sh duty). Planned: lane_mc
-       (duty_low, duty_high), listed as duty_sensing.
+       at 4.0 GHz (hand runs of bench/run.sh duty), and lane_mc (duty_low,
+       duty_high) with trim from those decisions (finding 11).
    * - 24
      - ss, tap 0 to 1 spacing: it collects three quarters of the static
        error, two tap buffers, the detector's buffer pair, every stage's
@@ -280,7 +291,13 @@ signoff/pending.
      - high
      - Every bench sized before it is built, no run over 15 minutes, the sum
        kept under 280 CPU-minutes (section 2).
-     - The CPU table of section 2, kept for every bench at each corner.
+     - The CPU table of section 2, kept for every bench at each corner. The
+       rotator sweeps in one deck of the DLL and the whole lane, its four
+       shifters stepping in parallel over a quarter of the codes each, in two
+       runs; lane_mc runs both pairs' paths without the code registers; the
+       loop's comparison characterises the DLL tables alone and its hold run
+       runs at tt only. The rotator sweep at tt and ff is left out of CI for
+       its CPU (rotator_glitch pending there).
    * - 26
      - ss: overlap of 24.5 % inside 0.2 to 0.8 of vdd falls to 10 % when each
        band keeps 86 to 88 % of its tuning, so the gap between lock and loss
