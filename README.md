@@ -77,7 +77,13 @@ The line_mc bench (`bench/line_mc.sh`) runs the closed DLL with its own pump and
 
 The model bench (`bench/model.sh`) characterises the line, pump, detector, window comparators and interpolator at its corner, then runs cold starts from reset over 2.5 to 4.0 GHz in both arming phases (kpmodel sweep) and tracking at ±500 ppm. The logic bench (`bench/logic.sh`) closes the Verilated logic around the model with the tables in tests/cases/model, runs 17 named cases and the four-state reset test in Icarus. One case, loss_of_lock, misses and stays in as a listed miss: its fixed step from 3.2 to 2.5 GHz no longer leaves band 1's loss window on the tables of the current line, and loss_of_lock_past_threshold, whose step comes from the table, passes (design note "Loss-of-lock case holds lock on the current tt tables"). model/README.md and doc/logic.rst describe the model and the logic.
 
-### 2.4 Sampler and duty comparator
+### 2.4 Rotator and lane_mc
+
+The rotator bench (`bench/rotator.sh`) holds the DLL in lock on static controls at the corner's band, with vctrl from a DLL-only pre-run, and runs the whole lane with its registers loading every cycle. The four shifters step a code a cycle in parallel, shifter k from 32k to 32k + 32, so the outputs stay in quadrature while every code from 0 to 127 is stepped by one of them, the wrap from 127 to 0 included. The boundary codes, read by two shifters, join the four segments into one 128-code curve, from which kpmeas prints min_step_ps, inl_ps (after the best constant offset), the code step, the worst DNL and extra_edges. The sweep runs in two parts so that no run is longer than 15 minutes. Sign-off runs it at ss alone, where the rotator rows are held (`sweep=1` runs it at tt or ff by hand), because each corner costs 1,000 to 1,800 CPU s.
+
+The lane_mc bench (`bench/lane_mc.sh`) runs the four shifters, the interleaver, the frame divider and both duty comparators from exact bench taps through the tap buffers and trunk, with seeded mismatch on the path and comparators. It trims each pair by the lane controller's rule from the comparators' decisions alone, and prints duty_min_pct, duty_max_pct, the pair sums and the trim codes over 8 seeds, both dither codes counted. `make lane-mc200` runs 200 seeds at ss.
+
+### 2.5 Sampler and duty comparator
 
 The harmonic bench (`bench/harmonic.sh`) runs the sampler with its replica tap buffer, the tap buffers of taps 2 and 6 and their trunk at 4.0 GHz, with spans of T/2 and 3T/2 from sources that carry a starved stage's edge (85 ps ramps, about 50 ps from 20 to 80 %), and counts wrong readings of q2 and q6 (misread). A second deck moves taps 2 and 6 a picosecond a cycle towards the sampling edge and prints the setup and hold margins.
 
@@ -98,11 +104,12 @@ Other targets are listed in the table below. Every bench prints its run folder a
 
 | Target | What it runs |
 |---|---|
-| `make bench BENCH=name CORNER=tt` | one bench by hand (line, line_mc, model, harmonic, duty, pump, pfd, window, lane, sampler, div8, interp), on the leaf files of spice/ |
+| `make bench BENCH=name CORNER=tt` | one bench by hand (line, line_mc, model, rotator, lane_mc, harmonic, duty, pump, pfd, window, lane, sampler, div8, interp), on the leaf files of spice/ |
 | `make start-flip` | the loop start with ck_p and ck_n swapped |
 | `make logic` | the logic bench |
 | `make lint` | Verilator, Icarus and Yosys lint of the RTL, and its directed testbenches |
 | `make mc200` | line_mc with 200 seeds at ss |
+| `make lane-mc200` | lane_mc with 200 seeds at ss |
 | `make crossings` | each block's hand bench and the line bench at the four corner crossings (ss at 0 °C; ff at 100 °C and 0.665 V; ss with passives 0.8; ff with passives 1.2), CROSSING_JOBS at once (default 2), into doc/crossings.rst. About 6,000 CPU s; it ends non-zero while a figure misses |
 | `make wire2x` | every bench with corners at doubled wire loads at tt, ss and ff, WIRE2X_JOBS at once (default 2), and the table of every binding row at both wire loads in doc/wire2x.rst; the wire = 1 figures come from the last `make signoff` (or WIRE2X_WIRE1) |
 | `make model-tables` | regenerates tests/cases/model from the model bench's characterisation at tt, ss and ff |
