@@ -250,7 +250,8 @@ signoff/pending.
        hold run gives power and lane figures and prints its drift.
      - Loop bench: the hold run starts from the lock run's node voltages and
        prints its drift, -0.06 ps tt, -0.01 ps ss and +0.06 ps ff over its
-       judged cycles.
+       judged cycles. Sign-off now runs the hold run at tt alone, where power
+       is held; hold=1 runs it at ss or ff by hand.
    * - 22
      - The hold run's median time step is 2.00 ps, its maximum, so the step
        sets the CPU of every bench.

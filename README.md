@@ -63,7 +63,7 @@ The rows not listed here (rotator, duty, random jitter, harmonic detection and t
 
 The loop bench (`bench/loop.sh`, sign-off bench `loop`) simulates the closed DLL and one lane on transistors in two runs at each corner. In the lock run the DLL controller (rtl/dll_ctrl.sv, compiled by Icarus and run inside ngspice through d_cosim) drives reset, bias enable, band, pump setting, preset and arm. It starts through the band override at the corner's band (band 1 at tt, 0 at ss, 2 at ff) with the product's pump table, presets vctrl to the fast end, releases and arms the detector, and its arming flop catches arm on the next reference edge. The controller's decision window is shortened to four readings through its register, so that the lock flag rises inside the run; the bench prints when it rose. After a settling allowance of 5/beta_min = 50 cycles from arming, 32 cycles are judged, and lock_error_ps and static_error_ps come from those cycles alone. The taps carry the tap devices of the 32 selectors of four lanes, and lane 0 and the rest of the selectors are left out of this run, because they do not act on the loop and would double its time.
 
-The hold run then starts the whole deck (DLL, lane 0, lanes 1 to 3 as their selectors) from the lock run's node voltages, with the controls held at the controller's last levels, arms the detector and judges ten cycles, from which come power_mw and the lane figures. It prints its drift over the judged cycles. The maximum time step is 2 ps (design note "Time step of the loop bench"), and the lock run keeps ngspice's truncation tolerance at its usual value, which ngspice otherwise lowers in any deck with an XSPICE device (design note "Co-simulated runs stepped twice as often").
+At tt, where power is held, the hold run then starts the whole deck (DLL, lane 0, lanes 1 to 3 as their selectors) from the lock run's node voltages, with the controls held at the controller's last levels, arms the detector and judges ten cycles, from which come power_mw and the lane figures. It prints its drift over the judged cycles. At ss and ff sign-off leaves it out, since no row reads its figures there (`hold=1` runs it by hand). The maximum time step is 2 ps (design note "Time step of the loop bench"), and the lock run keeps ngspice's truncation tolerance at its usual value, which ngspice otherwise lowers in any deck with an XSPICE device (design note "Co-simulated runs stepped twice as often").
 
 Beside the lock run, the bench characterises the DLL tables alone at its corner (bench/characterise.sh with CHARACTERISE_BAND at the loop's band): the line in that band and the next slower one, with the lags taken in the band nearest T/2 mid-window as in the full tables, the detector and the pump. The window comparators and the interpolator are left out, because kpmodel step reads neither. It then starts the model from the lock run's armed state (the controller's band and pump setting, and vctrl at the arming edge) and prints model_error_pct, the largest per-cycle gap between the model's phase error and the transistors' as a share of the start error. With doubled wire loads no row reads that figure, so the comparison is not run there. The lane codes are preset to 8, 40, 72 and 104 and loaded every cycle.
 
