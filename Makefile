@@ -4,7 +4,7 @@
 
 CORNER  ?= tt
 JOBS    ?= $(shell nproc)
-RUNS    ?= $(shell echo $$(( 2 * $$(nproc) )))
+RUNS    ?= $(shell echo $$(( 4 * $$(nproc) )))
 SIGNOFF ?= signoff
 CONFIG  := signoff/kinphase.toml
 KPMEAS  := build/tools/kpmeas
@@ -110,8 +110,9 @@ clean:
 # Everything CI runs: unit tests, then sign-off (fails only on SIGNOFF FAIL)
 # ---------------------------------------------------------------------------
 
-# Every bench and corner starts at once. The lock, hold and line runs keep
-# the normal priority and the characterisations run niced, so the longest
-# chains, the loop at ff and at doubled wire loads, do not wait for a slot.
+# Every bench and corner starts at once (28 jobs). The loop's lock and hold
+# runs keep the normal priority and every other bench runs niced (see
+# signoff/kinphase.toml), so the longest chains, the loop at tt with and
+# without doubled wires, neither wait for a slot nor share their cores.
 check: test
 	$(SIGNOFF) run $(CONFIG) -j $(RUNS)
