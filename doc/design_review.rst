@@ -352,8 +352,10 @@ before its first run. Every run uses a 2 ps maximum step (design note "Time
 step of the loop bench") except the line bench's lock and drift runs at 1 ps
 and the loop's lock run at ff at 1.5 ps (design note "Lock run at ff stops on
 a time step"). The table lists each bench's budget and its measured CPU in
-the sign-off run of CI's fresh clone of the commit that clocks the divider
-from its own receiver (37 minutes on 8 cores). Transistor counts are the
+the sign-off run of CI's fresh clone of the commit that starts every bench
+job at once with all benches but the loop and model niced (37.6 minutes on 8
+cores, load average about 30 for its first half, which raises the CPU of a
+run by up to a quarter against a quiet machine). Transistor counts are the
 devices of each deck with its subcircuits expanded.
 
 .. list-table::
@@ -363,63 +365,80 @@ devices of each deck with its subcircuits expanded.
      - Transistors
      - Time points (tt)
      - Budget, CPU s a point (transistors x points x 40 us, or the aim)
-     - Measured CPU s (tt / ss / ff / tt with doubled wires)
+     - Measured CPU s (tt / ss / ff / with doubled wires)
    * - loop, lock run (DLL, the 32 trunk selectors' tap devices, the DLL
        controller through d_cosim)
      - 553
      - 32,533
      - 720
-     - 510 / 467 / 666 (1.5 ps step) / 537
-   * - loop, hold probe run (whole deck to arming)
-     - 2,731
-     - 1,188
-     - 130
-     - 133 / 123 / 126 / 112
-   * - loop, hold run (whole deck)
-     - 2,731
-     - 4,060
-     - 443
-     - 397 / 353 / 477 / 406
-   * - loop, characterisation for the model comparison (tables mode: line,
-       window, interpolator, detector, pump, two at once beside the lock run)
-     - 40 to 560 a deck
-     - 
-     - 600 (aim)
-     - 529 / 539 / 576 / not run (no row reads the comparison with
-       doubled wires)
-   * - line (four band ramps, two lock runs, pump table, two drift runs)
+     - 583 / 537 / 740 (1.5 ps step) / 580 at tt
+   * - loop, hold probe and hold run (whole deck), at tt alone
+     - 2,769
+     - 4,058 (hold)
+     - 570
+     - 151 + 439 / not run / not run / 145 + 431 at tt
+   * - loop, DLL tables for the model comparison (line in two bands,
+       detector, pump)
+     - 40 to 250 a deck
+     -
+     - 300 (aim)
+     - 292 / 272 / 346 / not run
+   * - line (four band ramps, lock runs, pump table, drift runs; at doubled
+       wires the ramps and the first lock run)
      - 251 (the line level)
      - 47,873
-     - 480 (upper bound, the pump deck is smaller)
-     - 339 / 359 / 367, and 305 / 333 / 324 with doubled wires
+     - 480
+     - 382 / 404 / 428, and 232 / 256 / 262 with doubled wires
    * - line_mc at ss (nominal run, then a pull run and a judged run for each
        of 16 seeds, four at once)
      - 569
      - 3,271 a judged run (mean)
-     - 2,440 (33 runs of 74)
-     - 1,975 at ss
+     - 2,440
+     - 2,173 at ss
+   * - rotator at ss (DLL pre-run, then two sweep runs of the DLL and the
+       whole lane, four shifters stepping a code a cycle)
+     - 569 and 2,433
+     - 5,477 a sweep run
+     - 1,300
+     - 1,181 at ss, 1,196 at ss with doubled wires; not run at tt and ff
+   * - lane_mc (nominal run, then two-period runs at each trim code, 8 seeds,
+       two at once)
+     - 1,116
+     - 401 a run, 1,612 nominal
+     - 400
+     - 1,187 / 1,384 / 1,152
+   * - harmonic (decisions deck and setup and hold sweep deck)
+     - 138 a deck
+     - 1,584 + 11,410
+     - 60 (aim)
+     - 44 / 43 / 44
+   * - duty (decision, settle and offset decks, 8 seeds; run by hand, since
+       no row reads it and signoff runs only benches that a row reads)
+     - 57 and 19
+     - 8,054 and 12,277 a run
+     - 104
+     - 39 / 44 / 41 (hand runs)
    * - model (characterisation in tables mode, then the model's sweep and
        tracking runs)
      - 40 to 560 a deck
-     - 
+     -
      - 600 (aim)
-     - 491 / 491 / 518 (characterisation)
+     - 595 / 605 / 628 (characterisation)
    * - logic (Verilator build, 17 cases, Icarus reset test)
      - none
-     - 
+     -
      - 60 (aim)
      - about 50, no corner
 
-The loop bench's three runs sum to about 17 CPU-minutes a point and its
-characterisation to about 9 more. The characterisation runs twice at each
-corner, once in the loop bench and once in the model bench, because benches
-share no results. In this run the benches above sum to about 195
-CPU-minutes (loop at four points 99, line at six points 34, line_mc 33, the
-model bench's characterisation 25, logic 1). The rotator, lane_mc, harmonic
-and jitter benches still have to fit in the 85 CPU-minutes left under the 280
-planned for the whole specification, so the characterisation is the first place to cut: the line
-ramps at fewer vctrl points, and one characterisation a corner shared by the
-loop and model benches if signoff ever lets benches share results.
+The benches above sum to about 270 CPU-minutes in this run (loop at four
+points 77, line at six points 33, line_mc 36, rotator 40, lane_mc 62, model
+30, harmonic 2, logic 1), inflated by the run's load, against the 280
+planned. CI took 37.6 minutes, over the 30 aimed at, and random jitter, the
+flow, the framed rotator runs and the rotator sweep at tt and ff still have to
+fit. The next cuts are lane_mc's runs a seed (about 4.5 two-period runs),
+the characterisation's line ramps at fewer points, and one characterisation a
+corner shared by the loop and model benches if signoff ever lets benches
+share results.
 
 The first closed loop, before stage 0, measured 41 us per transistor and
 point on its lock run (900 transistors, 15,143 points, 565 CPU s at tt) and
