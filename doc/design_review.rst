@@ -430,10 +430,10 @@ devices of each deck with its subcircuits expanded.
      - 60 (aim)
      - about 50, no corner
 
-The benches above sum to about 270 CPU-minutes in this run (loop at four
-points 77, line at six points 33, line_mc 36, rotator 40, lane_mc 62, model
+The benches above sum to about 279 CPU-minutes in this run (loop at four
+points 75, line at six points 33, line_mc 36, rotator 40, lane_mc 62, model
 30, harmonic 2, logic 1), inflated by the run's load, against the 280
-planned. CI took 37.6 minutes, over the 30 aimed at, and random jitter, the
+planned, which leaves no room. CI took 37.6 minutes, over the 30 aimed at, and random jitter, the
 flow, the framed rotator runs and the rotator sweep at tt and ff still have to
 fit. The next cuts are lane_mc's runs a seed (about 4.5 two-period runs),
 the characterisation's line ramps at fewer points, and one characterisation a
