@@ -26,26 +26,11 @@ FrameResult measure_frame(const RotatorRun& outputs, const FrameSettings& settin
         const auto& edges = outputs[k];
         for (std::size_t n = 0; n < cycles; ++n) {
             const double start = settings.from + static_cast<double>(k) * period / 4 + static_cast<double>(n) * period;
-            const std::size_t rise_first = count_before(edges.rises, start);
-            const std::size_t rise_end   = count_before(edges.rises, start + period);
-            const std::size_t fall_first = count_before(edges.falls, start);
-            const std::size_t fall_end   = count_before(edges.falls, start + period);
-            const std::size_t count_rises = rise_end - rise_first;
-            const std::size_t count_falls = fall_end - fall_first;
-            result.extra_edges += std::max(count_rises > 1 ? count_rises - 1 : 1 - count_rises,
-                                           count_falls > 1 ? count_falls - 1 : 1 - count_falls);
-            if (count_rises == 0)
+            const WindowEdges found = window_edges(edges, start, start + period, period);
+            result.extra_edges += found.extra;
+            if (found.rises == 0)
                 throw Fault("out" + std::to_string(k) + " has no rising edge in cycle " + std::to_string(n));
-            double rise = edges.rises[rise_first], widest = -1.0;
-            for (std::size_t i = rise_first; i < rise_end; ++i) {
-                const std::size_t fall = first_after(edges.falls, edges.rises[i]);
-                const double width = fall < edges.falls.size() ? edges.falls[fall] - edges.rises[i] : period;
-                if (width > widest) {
-                    widest = width;
-                    rise   = edges.rises[i];
-                }
-            }
-            rises[k].push_back(rise);
+            rises[k].push_back(found.settled_rise);
         }
     }
 

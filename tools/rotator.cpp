@@ -12,6 +12,27 @@
 
 namespace kpmeas {
 
+WindowEdges window_edges(const RotatorEdges& edges, double start, double end, double period)
+{
+    WindowEdges found;
+    const std::size_t rise_first = count_before(edges.rises, start);
+    const std::size_t rise_end   = count_before(edges.rises, end);
+    const std::size_t falls      = count_before(edges.falls, end) - count_before(edges.falls, start);
+    found.rises = rise_end - rise_first;
+    found.extra = std::max(found.rises > 1 ? found.rises - 1 : 1 - found.rises, falls > 1 ? falls - 1 : 1 - falls);
+
+    double widest = -1.0;
+    for (std::size_t i = rise_first; i < rise_end; ++i) {
+        const std::size_t fall = first_after(edges.falls, edges.rises[i]);
+        const double width = fall < edges.falls.size() ? edges.falls[fall] - edges.rises[i] : period;
+        if (width > widest) {
+            widest             = width;
+            found.settled_rise = edges.rises[i];
+        }
+    }
+    return found;
+}
+
 namespace {
 
 constexpr long code_count = 128;
@@ -79,29 +100,11 @@ RotatorResult measure_rotator(const std::vector<RotatorRun>& runs, const Rotator
                 const long   number = segment.first + static_cast<long>(std::min(n, steps - 1));
                 const double start  = window(n);
                 const double end    = n + 1 < cycles ? window(n + 1) : start + length;
-                const std::size_t rise_first = count_before(edges.rises, start);
-                const std::size_t rise_end   = count_before(edges.rises, end);
-                const std::size_t fall_first = count_before(edges.falls, start);
-                const std::size_t fall_end   = count_before(edges.falls, end);
-                const std::size_t rises = rise_end - rise_first;
-                const std::size_t falls = fall_end - fall_first;
-                result.extra_by_output[k] +=
-                    std::max(rises > 1 ? rises - 1 : 1 - rises, falls > 1 ? falls - 1 : 1 - falls);
-                if (rises == 0)
+                const WindowEdges found = window_edges(edges, start, end, period);
+                result.extra_by_output[k] += found.extra;
+                if (found.rises == 0)
                     throw Fault(where(k, number) + " has no rising edge in its window");
-
-                // A window with a glitch holds more than one rise, and the one
-                // that starts the widest high pulse is taken as the settled edge.
-                double rise = edges.rises[rise_first], widest = -1.0;
-                for (std::size_t i = rise_first; i < rise_end; ++i) {
-                    const std::size_t fall = first_after(edges.falls, edges.rises[i]);
-                    const double width = fall < edges.falls.size() ? edges.falls[fall] - edges.rises[i] : period;
-                    if (width > widest) {
-                        widest = width;
-                        rise   = edges.rises[i];
-                    }
-                }
-                const double delay = rise - (sweep.clock + static_cast<double>(n) * period);
+                const double delay = found.settled_rise - (sweep.clock + static_cast<double>(n) * period);
                 if (n + 1 < steps)
                     segment.delays.push_back(delay);
                 else if (n + 1 == steps)

@@ -16,6 +16,17 @@ struct RotatorEdges {
 
 using RotatorRun = std::array<RotatorEdges, 4>;
 
+// One output's edges in the window [start, end): its rises, the edges beyond
+// one rise and one fall, and the rise that starts the widest high pulse, which
+// is taken as the settled edge when a glitch puts more than one rise in it.
+struct WindowEdges {
+    std::size_t rises        = 0;
+    std::size_t extra        = 0;
+    double      settled_rise = 0.0;
+};
+
+WindowEdges window_edges(const RotatorEdges& edges, double start, double end, double period);
+
 // In every run, output k steps one code a cycle from its first code p for
 // `codes` steps. Sorted by first code, the segments of all runs meet end to
 // start around the 128 codes. Step n of output k is judged in a window
