@@ -281,7 +281,7 @@ if [ $compare = 1 ]; then
             cmake --build "$model_dir/kpmodel" --target kpmodel -j 1 > "$model_dir/build.log" 2>&1 ||
             { echo "loop.sh: kpmodel did not build, see $model_dir" >&2; exit 1; }
         SIGNOFF_DIR=$model_dir CHARACTERISE_BAND=$band CHARACTERISE_JOBS=${CHARACTERISE_JOBS:-2} \
-            nice -n 10 bash "$root/bench/characterise.sh" > "$model_dir/characterise.txt"
+            bash "$root/bench/characterise.sh" > "$model_dir/characterise.txt"
     ) &
     model_job=$!
     trap stop_model EXIT

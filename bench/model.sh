@@ -33,7 +33,7 @@ kpmodel=$build/kpmodel
 
 # At a lower priority than the transistor runs of the line and loop benches,
 # which are the longest chains of the sign-off run.
-nice -n 10 bash "$root/bench/characterise.sh" > "$dir/characterise.txt"
+bash "$root/bench/characterise.sh" > "$dir/characterise.txt"
 tables=$dir/tables
 
 # ---------------------------------------------------------------------------
