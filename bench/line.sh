@@ -333,7 +333,7 @@ cpu() {
 # ---------------------------------------------------------------------------
 # Band sweeps
 # ---------------------------------------------------------------------------
-# One ngspice at a time, so that corners can run side by side. A sweep that
+# The four sweeps run side by side, each in its own slot. A sweep that
 # aborts with a time step too small is run again at 1 ps.
 
 # ramp_table BAND LAG_PS [TO]: the band's spans up to the ramp's end or TO,
@@ -345,10 +345,10 @@ ramp_table() {
         --from $start --to ${3:-$stop} --band $1 --lag $2
 }
 
-: > "$dir/cpu.txt"
-cat /dev/null > "$dir/ramp.tsv"
-for band in $bands; do
-    factor=1
+# sweep BAND: the band's sweep into bandN.tsv, with a slower clock while a
+# span passes 0.45 of its period
+sweep() {
+    local band=$1 factor=1 attempt status
     for attempt in 1 2 3; do
         band_deck $band $factor $sweep_step
         if ! ( cd "$dir" && simulate band$band band$band.txt ) 2> "$dir/band$band.fault"; then
@@ -366,6 +366,19 @@ for band in $bands; do
         factor=$(awk -v f=$factor 'BEGIN { printf "%.4f", 1.3 * f }')
     done
     [ $status = 0 ] || { cat "$dir/band$band.err" >&2; echo "line.sh: band $band has no clean sweep" >&2; exit 1; }
+}
+
+: > "$dir/cpu.txt"
+sweeps=()
+for band in $bands; do
+    sweep $band &
+    sweeps+=($!)
+done
+for job in "${sweeps[@]}"; do
+    wait $job || exit 1
+done
+cat /dev/null > "$dir/ramp.tsv"
+for band in $bands; do
     if [ $band = $first_band ]; then cat "$dir/band$band.tsv"; else tail -n +2 "$dir/band$band.tsv"; fi >> "$dir/ramp.tsv"
 done
 
@@ -568,7 +581,8 @@ measure "$dir/gain.txt" gain --table "$dir/span.tsv" --pump "$dir/pump.tsv" --cl
 
 drift_low=$(awk -v v=$lock_vctrl -v d=$drift_offset -v s=$vdd 'BEGIN { printf "%.5f", v - d * s }')
 drift_high=$(awk -v v=$lock_vctrl -v d=$drift_offset -v s=$vdd 'BEGIN { printf "%.5f", v + d * s }')
-for temp in 0 100; do
+drift() {
+    local temp=$1
     drift_deck $temp $lock_band $drift_low $drift_high
     ( cd "$dir" && simulate drift$temp drift$temp.txt )
     cpu drift$temp
@@ -581,7 +595,14 @@ for temp in 0 100; do
         printf '%s\t%s\n' $drift_low "$(figure "$dir/drift${temp}_low.txt" span_ps)"
         printf '%s\t%s\n' $drift_high "$(figure "$dir/drift${temp}_high.txt" span_ps)"
     } > "$dir/drift$temp.tsv"
-done
+}
+
+drift 0 &
+cold=$!
+drift 100 &
+hot=$!
+wait $cold || exit 1
+wait $hot || exit 1
 measure "$dir/drift.txt" drift --cold "$dir/drift0.tsv" --hot "$dir/drift100.tsv" --span $half_ps \
     --gap "$(awk -v v=$vdd 'BEGIN { print 0.1 * v }')"
 

@@ -58,6 +58,16 @@ release_cycles=$(package_constant RELEASE_CYCLES)
 arm_expected=$((6 + 8 * (1 + preset_cycles + release_cycles) + 1))
 lock_stop=$((arm_expected + settle + judged + 2))
 
+# Slot priorities (bench/simulate.sh): the lock run's chain holds the probe
+# and hold runs at tt, where they follow it, and is the longest of the
+# sign-off run. The DLL tables beside it run in a chain of their own.
+case $SIGNOFF_CORNER in
+    tt) export SIMULATE_PRIORITY=1100 ;;
+    ff) export SIMULATE_PRIORITY=750 ;;
+    *)  export SIMULATE_PRIORITY=600 ;;
+esac
+tables_priority=200
+
 at() { awk -v t=$period -v n="$1" -v d="${2:-0}" 'BEGIN { printf "%.6e", n * t + d }'; }
 level() { (( $1 )) && echo vdd || echo 0; }
 source_level() { (( $1 )) && echo "{vdd}" || echo 0; }
@@ -242,10 +252,9 @@ judge() {
 # the lock run simulates. kpmodel step reads only the line in the loop's own
 # band, the pump, the detector and the bias lag, so the window comparators,
 # the interpolator and two of the line's four bands are left out. The
-# characterisation runs two ngspice at a time, so that with the lock or hold
-# run no more than three run at once, and at a lower priority, because the
-# lock and hold runs are the longest chain of the whole sign-off run and set
-# its time.
+# characterisation's runs wait behind the lock and hold runs for their
+# slots, because those are the longest chain of the whole sign-off run and
+# set its time.
 # A failed bench stops the model's job and every process under it. No row
 # reads the comparison with doubled wire loads, so it runs at wire = 1 only.
 
@@ -280,8 +289,8 @@ if [ $compare = 1 ]; then
         cmake -S "$root/model" -B "$model_dir/kpmodel" -DCMAKE_BUILD_TYPE=Release > "$model_dir/configure.log" 2>&1 &&
             cmake --build "$model_dir/kpmodel" --target kpmodel -j 1 > "$model_dir/build.log" 2>&1 ||
             { echo "loop.sh: kpmodel did not build, see $model_dir" >&2; exit 1; }
-        SIGNOFF_DIR=$model_dir CHARACTERISE_BAND=$band CHARACTERISE_JOBS=${CHARACTERISE_JOBS:-2} \
-            bash "$root/bench/characterise.sh" > "$model_dir/characterise.txt"
+        SIGNOFF_DIR=$model_dir CHARACTERISE_BAND=$band CHARACTERISE_JOBS=${CHARACTERISE_JOBS:-3} \
+            SIMULATE_PRIORITY=$tables_priority bash "$root/bench/characterise.sh" > "$model_dir/characterise.txt"
     ) &
     model_job=$!
     trap stop_model EXIT

@@ -31,8 +31,6 @@ kpmodel=$build/kpmodel
 # Tables of this corner
 # ---------------------------------------------------------------------------
 
-# At a lower priority than the transistor runs of the line and loop benches,
-# which are the longest chains of the sign-off run.
 bash "$root/bench/characterise.sh" > "$dir/characterise.txt"
 tables=$dir/tables
 

@@ -8,7 +8,8 @@
 #
 # A bench's Newton tolerances are the one line `tolerances=...` near its top
 # (empty for ngspice's defaults). SIGNOFF_TOLERANCES replaces it for a
-# tolerance study; "default" there stands for ngspice's defaults.
+# tolerance study (bench/run.sh loop tt tolerances=reltol=2e-3,vntol=1e-5),
+# with "default" for ngspice's defaults.
 
 # ---------------------------------------------------------------------------
 # Shared slots
@@ -64,6 +65,7 @@ simulate() {
     bench=$(basename "$0")
     options=${SIGNOFF_TOLERANCES-${tolerances:-}}
     [ "$options" != default ] || options=""
+    options=${options//,/ }
     if [ -n "$options" ]; then
         sed -i "1a .options $options" "$deck.sp"
     fi

@@ -6,7 +6,7 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
 
-jobs=${WIRE2X_JOBS:-2}
+jobs=${WIRE2X_JOBS:-64}
 corners=${WIRE2X_CORNERS:-"tt ss ff"}
 only=${WIRE2X_BENCHES:-}
 out=$root/build/wire2x
