@@ -7,7 +7,7 @@ set -euo pipefail
 root=$(pwd)
 dir=$SIGNOFF_DIR/characterise
 tables=$SIGNOFF_DIR/tables
-jobs=${CHARACTERISE_JOBS:-3}
+jobs=${CHARACTERISE_JOBS:-5}
 only_band=${CHARACTERISE_BAND:-}
 command=${CHARACTERISE_COMMAND:-bash bench/characterise.sh}
 vdd=$SIGNOFF_VDD
@@ -33,8 +33,9 @@ fi
 # ---------------------------------------------------------------------------
 # Sub-benches
 # ---------------------------------------------------------------------------
-# name:slots, longest first. A slot is one ngspice at a time, and no more
-# than $jobs slots run at once.
+# name:share, longest first. No more than $jobs shares run at once, and
+# every ngspice run of a sub-bench takes one of the machine's shared slots
+# (bench/simulate.sh), so all of them start together by default.
 
 benches="line:1 window:1 interp:1 pfd:1 pump:1"
 [ -z "$only_band" ] || benches="line:1 pfd:1 pump:1"

@@ -289,7 +289,7 @@ if [ $compare = 1 ]; then
         cmake -S "$root/model" -B "$model_dir/kpmodel" -DCMAKE_BUILD_TYPE=Release > "$model_dir/configure.log" 2>&1 &&
             cmake --build "$model_dir/kpmodel" --target kpmodel -j 1 > "$model_dir/build.log" 2>&1 ||
             { echo "loop.sh: kpmodel did not build, see $model_dir" >&2; exit 1; }
-        SIGNOFF_DIR=$model_dir CHARACTERISE_BAND=$band CHARACTERISE_JOBS=${CHARACTERISE_JOBS:-3} \
+        SIGNOFF_DIR=$model_dir CHARACTERISE_BAND=$band \
             SIMULATE_PRIORITY=$tables_priority bash "$root/bench/characterise.sh" > "$model_dir/characterise.txt"
     ) &
     model_job=$!
