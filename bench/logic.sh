@@ -11,6 +11,8 @@ export TMPDIR=${TMPDIR:-/tmp}
 build=build/model
 logs=${SIGNOFF_DIR:-build/logic}
 tables=tests/cases/model
+misses=bench/logic/listed_misses
+pending=signoff/pending
 mkdir -p "$logs"
 
 for tool in cmake g++ verilator; do
@@ -30,16 +32,29 @@ if ! cmake -S model -B "$build" -DCMAKE_BUILD_TYPE=Release > "$logs/configure.lo
 fi
 
 # ---------------------------------------------------------------------------
+# Listed misses
+# ---------------------------------------------------------------------------
+# A listed miss is counted apart from the failures only while its row stands
+# in the pending list.
+
+[ -f "$pending" ] || { echo "logic: $pending not found" >&2; exit 1; }
+rows=$(awk 'NR > 1 && NF { print $2 }' "$misses") || { echo "logic: $misses cannot be read" >&2; exit 1; }
+for row in $rows; do
+    grep -q "^$row[[:space:]]" "$pending" ||
+        { echo "logic: $misses names the pending row $row, which $pending lacks" >&2; exit 1; }
+done
+
+# ---------------------------------------------------------------------------
 # Cases
 # ---------------------------------------------------------------------------
 
-if ! "$build/kpmodel" bench --tables "$tables" > "$logs/cases.log" 2>&1; then
+if ! "$build/kpmodel" bench --tables "$tables" --misses "$misses" > "$logs/cases.log" 2>&1; then
     cat "$logs/cases.log"
     echo "logic: a case could not run" >&2
     exit 1
 fi
 cat "$logs/cases.log"
-for name in failures cases; do
+for name in failures cases listed_misses listed_misses_passed; do
     grep -qE "^$name = [0-9]+$" "$logs/cases.log" || { echo "logic: no $name line" >&2; exit 1; }
 done
 

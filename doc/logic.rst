@@ -137,12 +137,14 @@ flop, so ``preset`` and ``arm`` never glitch.
      - 1
      - 0
      - 1
-     - Holds vctrl at the fast end for 4 cycles with the new band applied.
+     - Holds vctrl at the fast end for ``preset_cycles`` cycles with the new
+       band applied.
    * - RELEASE
      - 0
      - 0
      - 1
-     - Releases the preset for 2 cycles before the detector is armed.
+     - Releases the preset for ``release_cycles`` cycles before the detector
+       is armed.
    * - SETTLE
      - 0
      - 1
@@ -163,6 +165,15 @@ flop, so ``preset`` and ``arm`` never glitch.
      - 0
      - 1
      - Asserts ``cal_fail`` and stops until ``enable`` is cleared and set again.
+
+The lengths of PRESET and RELEASE are fields of DLL_CTRL, 4 and 2 cycles at
+reset, which are the product's settings. Both are at least one cycle, so arm
+never rises in the cycle in which preset falls, and it rises ``preset_cycles``
+plus ``release_cycles`` cycles after the sequencer enters PRESET. A transistor
+bench that starts from a known vctrl can shorten the preset to one cycle. The
+model holds vctrl at vdd for as long as preset is high, so only a transistor
+run, such as the loop bench's, can show whether one cycle takes vctrl to the
+rail.
 
 2.3 Decisions
 -------------
@@ -206,10 +217,10 @@ pump setting is taken from ``pump_by_band`` for the band in use.
 2.4 Lock time
 -------------
 
-With the defaults, a band that is left at its first judged reading costs
-8 + 2 + 64 + 1 = 75 cycles, and the band that locks costs 8 + 2 + 64 + 64 =
-138 cycles. A search from band 0 to band 3 therefore takes about 360 cycles,
-1.2 µs at 2.5 GHz, after ``enable`` has crossed into the DLL domain. This
+With the reset settings, a band that is left at its first judged reading costs
+4 + 2 + 64 + 1 = 71 cycles, and the band that locks costs 4 + 2 + 64 + 64 =
+134 cycles. A search from band 0 to band 3 therefore takes about 350 cycles,
+1.1 µs at 2.5 GHz, after ``enable`` has crossed into the DLL domain. This
 assumes that vctrl leaves the lock window within the settling window whenever
 a band cannot reach the input, which the model must show.
 
@@ -223,6 +234,12 @@ to ±2, is the step dP of the update. A change of ``phase`` is added to the
 accumulator as whole codes, so the codes walk to a new phase at the step
 limit, the short way round the 128 codes. While ``enable`` is low the codes
 hold.
+
+The register block limits the frequency word to one code an update (±1024,
+about 977 ppm), which leaves a code of headroom under the step limit. A phase
+change is then paid at one code an update or more even with the word at its
+limit, and no backlog builds up in the accumulator, so the lane stops within
+the crossing's few updates when the word returns to zero.
 
 Every update carries a transitional and a final code for each shifter, given
 in the table below.
@@ -283,6 +300,13 @@ trims are ``trim02`` and ``trim13``, from −32 to +31 codes. The duty
 decisions pass two synchronising flops, and ``every_in`` is retimed by one
 flop on the way to ``every``.
 
+No shifter moves by more than two codes in one update. A trim step in the
+direction of a step of two codes would move its shifter by three, so that
+trim step is dropped in that update, while a trim step against the step goes
+through. The period's votes are cleared all the same, and the next period
+decides again. With the frequency word at its limit this happens only while a
+phase change is being paid.
+
 4. Register map
 ===============
 
@@ -309,8 +333,9 @@ number (0 to 3).
    * - DLL_CTRL
      - 0x04
      - RW
-     - 0x00000060
-     - [0] enable, [1] override_en, [3:2] override_band, [7:4] window_log2
+     - 0x00002460
+     - [0] enable, [1] override_en, [3:2] override_band, [7:4] window_log2,
+       [11:8] preset_cycles, [13:12] release_cycles
    * - DLL_PUMP
      - 0x08
      - RW
@@ -331,7 +356,7 @@ number (0 to 3).
      - 0x14 + 0x10·L
      - RW
      - 0x00000000
-     - [15:0] freq_word, signed, 1/1024 code an update
+     - [15:0] freq_word, signed, 1/1024 code an update, from −1024 to 1024
    * - LANE_STATUS
      - 0x18 + 0x10·L
      - R
@@ -342,6 +367,11 @@ number (0 to 3).
      - R
      - 0x60402000
      - [8k+6:8k] final code of shifter k
+
+Two fields hold what the logic applies rather than what was written. A
+``preset_cycles`` or ``release_cycles`` of 0 is stored as 1, and a frequency
+word beyond ±1024 is stored as the nearer limit (a write of 0x0C00 reads back
+0x0400, and one of 0xF400 reads back 0xFC00).
 
 The reset value of DLL_PUMP gives band 0 the highest pump setting and band 3
 the lowest. It is a starting point only, and software must write the settings
@@ -389,11 +419,11 @@ when a tool is missing, a run fails, or a check finds a fault.
        register is read
      - unknown_outputs = 0
    * - units.sh
-     - directed benches of the DLL controller (25 cases), the lane
-       controller (14 cases), and the registers and crossings of the top
-       (10 cases, with a reset of one domain alone). Each controller bench
+     - directed benches of the DLL controller (26 cases), the lane
+       controller (16 cases), and the registers and crossings of the top
+       (12 cases, with a reset of one domain alone). Each controller bench
        ends with a seeded random run checked against the output rules.
-     - failures = 0, cases = 49
+     - failures = 0, cases = 54
 
 The reset test was run once by hand against a copy of the RTL with one reset
 assignment deleted. With ``preset`` left without reset it counted 1 unknown

@@ -8,11 +8,15 @@
 
 #include "Vkinphase_logic_kinphase_pkg.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <functional>
 #include <map>
 #include <memory>
+#include <set>
+#include <sstream>
 #include <stdexcept>
 #include <vector>
 
@@ -72,6 +76,31 @@ long restarts(System& system)
 uint32_t lane_address(int lane, uint32_t offset)
 {
     return Map::ADDR_LANE_BASE + lane * Map::LANE_STRIDE + offset;
+}
+
+// signed distance a - b on the 128-code circle
+int circle(int a, int b)
+{
+    return ((a - b) % 128 + 192) % 128 - 64;
+}
+
+std::string hex(uint32_t value)
+{
+    char text[16];
+    std::snprintf(text, sizeof text, "0x%04X", value);
+    return text;
+}
+
+uint32_t freq_field(long word)
+{
+    return static_cast<uint32_t>(word) & 0xFFFF;
+}
+
+uint32_t dll_control(int preset_length, int release_length)
+{
+    uint32_t lengths = (0xFu << Map::DLL_PRESET_LSB) | (0x3u << Map::DLL_RELEASE_LSB);
+    return (Map::DLL_CTRL_RESET & ~lengths) | (static_cast<uint32_t>(preset_length) << Map::DLL_PRESET_LSB) |
+           (static_cast<uint32_t>(release_length) << Map::DLL_RELEASE_LSB) | (1u << Map::DLL_ENABLE_BIT);
 }
 
 // ---------------------------------------------------------------------------
@@ -196,14 +225,75 @@ Outcome loss_of_lock_past_threshold(const Tables& tables)
 Outcome override_band(const Tables& tables)
 {
     System system(tables, input(typical_input));
-    uint32_t control = (Map::WINDOW_LOG2_DEFAULT << Map::DLL_WINDOW_LOG2_LSB) | (1u << Map::DLL_ENABLE_BIT) |
-                       (1u << Map::DLL_OVERRIDE_EN_BIT) | (2u << Map::DLL_OVERRIDE_BAND_LSB);
+    uint32_t control = Map::DLL_CTRL_RESET | (1u << Map::DLL_ENABLE_BIT) | (1u << Map::DLL_OVERRIDE_EN_BIT) |
+                       (2u << Map::DLL_OVERRIDE_BAND_LSB);
     system.write(Map::ADDR_DLL_CTRL, control);
     system.run_until([&] { return system.arm(); }, 4 * window_cycles());
     int  first = system.band();
     bool locked = lock(system);
     bool pass = system.arm() && first == 2 && locked && system.band() == 2;
     return {pass, format("first armed in band %.0f, locked %.0f in band %.0f", first, locked, system.band())};
+}
+
+// Preset and release lengths set through DLL_CTRL. Every preset and release
+// from enable to lock must last its length, eight input cycles a controller
+// cycle, and arm must rise only after the release. The model holds vctrl at
+// vdd for as long as preset is high, so it cannot show whether a short preset
+// reaches the rail on transistors.
+Outcome short_start(const Tables& tables, int preset_length, int release_length)
+{
+    System   system(tables, input(typical_input));
+    uint32_t control = dll_control(preset_length, release_length);
+    system.write(Map::ADDR_DLL_CTRL, control);
+
+    std::vector<long> presets, releases;
+    long preset_run = 0, release_run = 0;
+    bool armed_early = false;
+    system.run_until([&] {
+        Controls present = system.controls();
+        bool in_preset  = present.bias_en && present.preset;
+        bool in_release = present.bias_en && !present.preset && !present.arm;
+        if (in_preset) {
+            ++preset_run;
+        } else if (preset_run) {
+            presets.push_back(preset_run);
+            armed_early = armed_early || present.arm;
+            preset_run = 0;
+        }
+        if (in_release) {
+            ++release_run;
+        } else if (release_run) {
+            releases.push_back(release_run);
+            release_run = 0;
+        }
+        return system.locked() || system.cal_fail();
+    }, static_cast<long>(10e-6 * typical_input));
+
+    double time = system.time() - system.reset_release();
+    bool   read_back = system.read(Map::ADDR_DLL_CTRL) == control;
+
+    // lengths seen, in input cycles
+    auto lengths = [](const std::vector<long>& runs) {
+        std::string text;
+        for (long run : runs)
+            text += (text.empty() ? "" : ", ") + std::to_string(run);
+        return runs.empty() ? std::string("none") : text;
+    };
+    auto all_equal = [](const std::vector<long>& runs, long cycles) {
+        return !runs.empty() && std::all_of(runs.begin(), runs.end(), [&](long run) { return run == cycles; });
+    };
+
+    bool pass = read_back && system.locked() && presets.size() >= 2 && presets.size() == releases.size() &&
+                !armed_early && all_equal(presets, 8L * preset_length) && all_equal(releases, 8L * release_length) &&
+                system.wrong_first_edges() == 0;
+    std::string detail = "presets of " + lengths(presets) + " and releases of " + lengths(releases) + " input cycles, ";
+    detail += system.locked() ? format("locked in band %.0f at %.3f us", system.band(), time * 1e6) : "no lock";
+    detail += format(", %.0f with a wrong first edge", static_cast<double>(system.wrong_first_edges()));
+    if (!read_back)
+        detail += ", DLL_CTRL read back wrong";
+    if (armed_early)
+        detail += ", armed as preset fell";
+    return {pass, detail};
 }
 
 // ---------------------------------------------------------------------------
@@ -308,6 +398,116 @@ Outcome duty_trim(const Tables& tables)
                          worst02 * 1e12, worst13 * 1e12)};
 }
 
+// Words of three codes an update either way are read back as one code, the
+// lane steps exactly one code an update at three codes written, and it stops
+// within the crossing's few updates once the word returns to zero
+Outcome freq_word_limit(const Tables& tables)
+{
+    auto run = locked_lane(tables);
+    if (!run.locked)
+        return {false, "no DLL lock"};
+    System&  system  = *run.system;
+    uint32_t address = lane_address(0, Map::OFFSET_LANE_FREQ);
+    long     limit   = Map::FREQ_LIMIT;
+
+    system.write(address, freq_field(-3 * limit));
+    uint32_t read_down = system.read(address);
+    system.write(address, freq_field(3 * limit));
+    uint32_t read_up = system.read(address);
+    system.write(lane_address(0, Map::OFFSET_LANE_CTRL), 1u << Map::LANE_ENABLE_BIT);
+    system.run(1024);
+
+    LaneState& lane  = system.lane(0);
+    long       start = lane.unwrapped[0];
+    system.run(8 * 256);
+    long advance = lane.unwrapped[0] - start;
+
+    system.write(address, 0);
+    system.run(256);
+    start = lane.unwrapped[0];
+    system.run(8 * 256);
+    long after = lane.unwrapped[0] - start;
+
+    bool reads = read_up == freq_field(limit) && read_down == freq_field(-limit);
+    bool pass  = reads && advance == 256 && after == 0;
+    return {pass, "read back " + hex(read_up) + " for +3 codes and " + hex(read_down) + " for -3, " +
+                      format("%.0f codes in 256 updates, %.0f codes in 256 updates after the word returned to zero",
+                             static_cast<double>(advance), static_cast<double>(after))};
+}
+
+// The word at the register's limit (two codes written, one applied), two
+// phase writes of 63 codes each and duty trim together. Shifter 2 is early
+// and shifter 3 late by 25 ps, so every trim period asks to move shifter 2
+// later, with the step, and shifter 3 earlier, against it. The phase writes
+// hold the step at two codes for longer than a trim period, so shifter 2's
+// trim step must be held there at least once while shifter 3's goes through.
+Outcome word_limit_with_phase_and_trim(const Tables& tables)
+{
+    auto run = locked_lane(tables);
+    if (!run.locked)
+        return {false, "no DLL lock"};
+    System&    system = *run.system;
+    LaneState& lane   = system.lane(0);
+    const int  step_limit = static_cast<int>(Map::STEP_LIMIT);
+    lane.skew[2] = -25e-12;
+    lane.skew[3] = 25e-12;
+
+    uint32_t control = (1u << Map::LANE_ENABLE_BIT) | (1u << Map::LANE_TRIM_EN_BIT);
+    uint32_t address = lane_address(0, Map::OFFSET_LANE_FREQ);
+    system.write(address, freq_field(2 * Map::FREQ_LIMIT));
+    bool read_back = system.read(address) == freq_field(Map::FREQ_LIMIT);
+    system.write(lane_address(0, Map::OFFSET_LANE_CTRL), control);
+    system.run(1024);
+
+    struct Track {
+        long updates = 0, rotation = 0, limit_updates = 0;
+        int  largest = 0;
+        int  trim2_at_limit = 0, trim3_at_limit = 0, trim2_after = 0;
+    } track;
+    auto last = system.code_f(0);
+    system.update_hook = [&](int index) {
+        if (index != 0)
+            return;
+        auto final_codes = system.code_f(0);
+        auto transitional = system.code_t(0);
+        int  step = circle(final_codes[0], last[0]);
+        for (int k = 0; k < 4; ++k)
+            track.largest = std::max({track.largest, std::abs(circle(final_codes[k], last[k])),
+                                      std::abs(circle(transitional[k], last[k]))});
+        int trim2 = circle(final_codes[2], last[2]) - step;
+        int trim3 = circle(final_codes[3], last[3]) - step;
+        if (step == step_limit) {
+            ++track.limit_updates;
+            track.trim2_at_limit += trim2;
+            track.trim3_at_limit += trim3;
+        } else {
+            track.trim2_after += trim2;
+        }
+        track.rotation += step;
+        ++track.updates;
+        last = final_codes;
+    };
+
+    uint32_t phase_address = lane_address(0, Map::OFFSET_LANE_CTRL);
+    system.write(phase_address, control | (63u << Map::LANE_PHASE_LSB));
+    system.run(8 * 20);
+    system.write(phase_address, control | (126u << Map::LANE_PHASE_LSB));
+    system.run(8 * 400);
+    system.update_hook = nullptr;
+
+    bool paid = track.rotation == track.updates + 126;
+    bool pass = read_back && track.largest <= step_limit && paid && track.limit_updates >= 64 &&
+                track.trim2_at_limit == 0 && track.trim3_at_limit < 0 && track.trim2_after > 0;
+    std::string detail = format("largest move %.0f codes, %.0f codes in %.0f updates with 126 written, ",
+                                track.largest, static_cast<double>(track.rotation), static_cast<double>(track.updates));
+    detail += format("%.0f updates at the step limit with trim steps %.0f and %.0f, ",
+                     static_cast<double>(track.limit_updates), track.trim2_at_limit, track.trim3_at_limit);
+    detail += format("shifter 2 trimmed %.0f after", track.trim2_after);
+    if (!read_back)
+        detail += ", frequency word read back wrong";
+    return {pass, detail};
+}
+
 // ---------------------------------------------------------------------------
 // Register access
 // ---------------------------------------------------------------------------
@@ -354,11 +554,81 @@ Outcome registers(const Tables& tables)
 }  // namespace
 
 // ---------------------------------------------------------------------------
-// Bench
+// Listed misses
 // ---------------------------------------------------------------------------
 
-int run_bench(const std::string& folder, std::ostream& out)
+std::vector<ListedMiss> load_listed_misses(const std::string& path)
 {
+    std::ifstream in(path);
+    if (!in)
+        throw std::runtime_error(path + ": cannot be read");
+    auto fail = [&](int line, const std::string& message) {
+        throw std::runtime_error(path + ":" + std::to_string(line) + ": " + message);
+    };
+
+    std::string text;
+    if (!std::getline(in, text))
+        fail(1, "empty file");
+    std::istringstream header(text);
+    std::vector<std::string> names;
+    for (std::string word; header >> word;)
+        names.push_back(word);
+    if (names != std::vector<std::string>{"case", "row", "reason"})
+        fail(1, "header must be 'case row reason'");
+
+    std::vector<ListedMiss> misses;
+    std::set<std::string>   seen;
+    for (int line = 2; std::getline(in, text); ++line) {
+        std::istringstream fields(text);
+        ListedMiss miss;
+        if (!(fields >> miss.name))
+            continue;
+        fields >> miss.row;
+        std::getline(fields >> std::ws, miss.reason);
+        if (miss.row.empty() || miss.reason.empty())
+            fail(line, "a listed miss needs a case, a pending row and a reason");
+        if (miss.row.find(':') != std::string::npos)
+            fail(line, "pending row '" + miss.row + "' has a colon, which marks a specification row");
+        if (!seen.insert(miss.name).second)
+            fail(line, "case " + miss.name + " is listed twice");
+        misses.push_back(miss);
+    }
+    return misses;
+}
+
+Tally tally(const std::vector<CaseResult>& results, const std::vector<ListedMiss>& misses)
+{
+    std::set<std::string> listed;
+    for (const auto& miss : misses) {
+        bool known = std::any_of(results.begin(), results.end(),
+                                 [&](const CaseResult& result) { return result.name == miss.name; });
+        if (!known)
+            throw std::runtime_error("listed miss " + miss.name + " names no case of the bench");
+        listed.insert(miss.name);
+    }
+
+    Tally counts;
+    for (const auto& result : results) {
+        bool is_listed = listed.count(result.name) > 0;
+        if (!result.ran) {
+            ++counts.not_run;
+            ++counts.failures;
+        } else if (is_listed) {
+            ++(result.pass ? counts.listed_passed : counts.listed_missed);
+        } else if (!result.pass) {
+            ++counts.failures;
+        }
+    }
+    return counts;
+}
+
+// ---------------------------------------------------------------------------
+// Bench
+// ---------------------------------------------------------------------------
+int run_bench(const std::string& folder, const std::string& misses_path, std::ostream& out)
+{
+    auto misses = load_listed_misses(misses_path);
+
     std::map<std::string, Tables> tables;
     for (const char* corner : {"tt", "ss", "ff"})
         tables[corner] = load_tables(folder + "/" + corner);
@@ -377,31 +647,60 @@ int run_bench(const std::string& folder, std::ostream& out)
         {"loss_of_lock",                [&] { return loss_of_lock(tt); }},
         {"loss_of_lock_past_threshold", [&] { return loss_of_lock_past_threshold(tt); }},
         {"override_band",               [&] { return override_band(ff); }},
+        {"short_preset",                [&] { return short_start(tt, 1, Map::RELEASE_CYCLES); }},
+        {"short_preset_and_release",    [&] { return short_start(tt, 1, 1); }},
         {"phase_step_0",                [&] { return phase_step(tt, 0); }},
         {"phase_step_1",                [&] { return phase_step(tt, 1); }},
         {"phase_step_2",                [&] { return phase_step(tt, 2); }},
         {"tracking_plus_500ppm",        [&] { return tracking(tt, 500); }},
         {"tracking_minus_500ppm",       [&] { return tracking(tt, -500); }},
         {"duty_trim",                   [&] { return duty_trim(tt); }},
+        {"freq_word_limit",             [&] { return freq_word_limit(tt); }},
+        {"word_limit_phase_and_trim",   [&] { return word_limit_with_phase_and_trim(tt); }},
         {"register_access",             [&] { return registers(tt); }},
     };
 
-    int failures = 0, broken = 0;
+    std::map<std::string, const ListedMiss*> listed;
+    for (const auto& miss : misses) {
+        bool known = std::any_of(cases.begin(), cases.end(), [&](const auto& entry) { return entry.first == miss.name; });
+        if (!known)
+            throw std::runtime_error(misses_path + ": listed miss " + miss.name + " names no case of the bench");
+        listed[miss.name] = &miss;
+    }
+
+    std::vector<CaseResult> results;
     for (const auto& [name, body] : cases) {
         Outcome outcome{false, ""};
+        bool    ran = true;
         try {
             outcome = body();
         } catch (const std::exception& error) {
             outcome = {false, std::string("could not run: ") + error.what()};
-            ++broken;
+            ran = false;
         }
-        if (!outcome.pass)
-            ++failures;
-        out << "case " << name << ": " << (outcome.pass ? "pass" : "FAIL") << " (" << outcome.detail << ")\n";
+        results.push_back({name, outcome.pass, ran});
+
+        std::string verdict = outcome.pass ? "pass" : "FAIL";
+        if (ran && listed.count(name))
+            verdict = outcome.pass ? "pass, listed as a miss" : "listed miss";
+        out << "case " << name << ": " << verdict << " (" << outcome.detail << ")\n";
     }
-    out << "failures = " << failures << "\n";
+    Tally counts = tally(results, misses);
+
+    for (const auto& result : results) {
+        auto found = listed.find(result.name);
+        if (found == listed.end() || !result.ran)
+            continue;
+        const ListedMiss& miss = *found->second;
+        std::string       verdict = result.pass ? "passed, so its list entry and pending row are out of date" : "missed";
+        out << "listed miss " << miss.name << ": " << verdict << " (pending row " << miss.row << ": " << miss.reason
+            << ")\n";
+    }
+    out << "failures = " << counts.failures << "\n";
     out << "cases = " << cases.size() << "\n";
-    return broken ? 1 : 0;
+    out << "listed_misses = " << counts.listed_missed << "\n";
+    out << "listed_misses_passed = " << counts.listed_passed << "\n";
+    return counts.not_run ? 1 : 0;
 }
 
 }  // namespace kpmodel

@@ -24,7 +24,7 @@ double arm_share(int phase)
 
 void enable_dll(System& system)
 {
-    uint32_t control = (Map::WINDOW_LOG2_DEFAULT << Map::DLL_WINDOW_LOG2_LSB) | (1u << Map::DLL_ENABLE_BIT);
+    uint32_t control = Map::DLL_CTRL_RESET | (1u << Map::DLL_ENABLE_BIT);
     if (!system.write(Map::ADDR_DLL_CTRL, control))
         throw std::runtime_error("the DLL control register refused a write");
 }

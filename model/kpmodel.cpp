@@ -27,7 +27,8 @@ const char* usage =
     "  step   --freq GHZ --band B --pump P --vctrl V [--phase 0|1 --cycles N\n"
     "          --arm-cycle N --errors FILE]\n"
     "                                    per-cycle phase error from a preset state\n"
-    "  bench  (--tables is the folder that holds tt, ss and ff)\n";
+    "  bench  --misses FILE              logic bench, with its listed misses\n"
+    "         (--tables is the folder that holds tt, ss and ff)\n";
 
 struct Arguments {
     std::string                        command;
@@ -218,8 +219,10 @@ int main(int argc, char** argv)
             return jitter(arguments);
         if (arguments.command == "step")
             return step(arguments);
-        if (arguments.command == "bench")
-            return run_bench(arguments.text("tables"), std::cout);
+        if (arguments.command == "bench") {
+            std::string misses = arguments.text("misses");
+            return run_bench(arguments.text("tables"), misses, std::cout);
+        }
         throw std::runtime_error("unknown command '" + arguments.command + "'");
     } catch (const std::exception& error) {
         std::cerr << "kpmodel: " << error.what() << "\n" << usage;

@@ -248,6 +248,8 @@ void System::lane_cycle(int index)
     if (((top.lane_clk >> index) & 1) != clock) {
         top.lane_clk = (top.lane_clk & ~(1u << index)) | (clock << index);
         top.eval();
+        if (!clock && update_hook)
+            update_hook(index);
     }
 
     double s0 = edge(0);

@@ -94,8 +94,9 @@ public:
     double          reset_release() const { return reset_release_; }
     std::function<void(Readings&)> reading_hook;
 
-    // Lanes
+    // Lanes. update_hook is called after each lane update, with the lane.
     void             start_lane(int lane);
+    std::function<void(int)> update_hook;
     LaneState&       lane(int lane) { return lanes_.at(lane); }
     std::array<int, 4> code_t(int lane) const;
     std::array<int, 4> code_f(int lane) const;

@@ -11,6 +11,8 @@ module dll_ctrl
   input  logic [1:0] override_band,
   input  logic [7:0] pump_by_band,
   input  logic [3:0] window_log2,
+  input  logic [3:0] preset_cycles,
+  input  logic [1:0] release_cycles,
   input  logic       low,
   input  logic       high,
   input  logic       lock_low,
@@ -126,6 +128,14 @@ module dll_ctrl
   logic restart;
   logic fast_end_restart;
   logic stalled;
+  logic preset_done;
+  logic release_done;
+
+  // The lengths are compared as at least, not equal, so that a length of 0
+  // acts as 1 and a length lowered while its state runs ends the state at
+  // once instead of after the timer wraps.
+  assign preset_done  = (timer + WINDOW_COUNT_WIDTH'(1)) >= WINDOW_COUNT_WIDTH'(preset_cycles);
+  assign release_done = (timer + WINDOW_COUNT_WIDTH'(1)) >= WINDOW_COUNT_WIDTH'(release_cycles);
 
   always_comb begin
     state_next       = state;
@@ -143,11 +153,11 @@ module dll_ctrl
       end
 
       PRESET: begin
-        if (timer == WINDOW_COUNT_WIDTH'(PRESET_CYCLES - 1)) state_next = RELEASE;
+        if (preset_done) state_next = RELEASE;
       end
 
       RELEASE: begin
-        if (timer == WINDOW_COUNT_WIDTH'(RELEASE_CYCLES - 1)) state_next = SETTLE;
+        if (release_done) state_next = SETTLE;
       end
 
       SETTLE: begin

@@ -13,7 +13,9 @@ package kinphase_pkg;
   localparam int WINDOW_LOG2_DEFAULT = 6;
   localparam int WINDOW_COUNT_WIDTH  = 16;
   localparam int RESTART_WIDTH       = 8;
+  localparam int PRESET_WIDTH        = 4;
   localparam int PRESET_CYCLES       = 4;
+  localparam int RELEASE_WIDTH       = 2;
   localparam int RELEASE_CYCLES      = 2;
   localparam int FAST_END_LIMIT      = 2;
   localparam int STALL_WINDOW_LIMIT  = 16;
@@ -29,6 +31,7 @@ package kinphase_pkg;
   localparam int STEP_LIMIT          = 2;
   localparam int FREQ_WIDTH          = 16;
   localparam int FRACTION_BITS       = 10;
+  localparam int FREQ_LIMIT          = 1 << FRACTION_BITS;
   localparam int PENDING_WIDTH       = 20;
   localparam int TRIM_WIDTH          = 6;
   localparam int TRIM_PERIOD_LOG2    = 6;
@@ -69,8 +72,13 @@ package kinphase_pkg;
   localparam int          DLL_OVERRIDE_EN_BIT   = 1;
   localparam int          DLL_OVERRIDE_BAND_LSB = 2;
   localparam int          DLL_WINDOW_LOG2_LSB   = 4;
-  localparam logic [31:0] DLL_CTRL_MASK         = 32'h0000_00FF;
-  localparam logic [31:0] DLL_CTRL_RESET        = 32'(WINDOW_LOG2_DEFAULT) << DLL_WINDOW_LOG2_LSB;
+  localparam int          DLL_PRESET_LSB        = 8;
+  localparam int          DLL_RELEASE_LSB       = 12;
+  localparam int          DLL_CTRL_WIDTH        = DLL_RELEASE_LSB + RELEASE_WIDTH;
+  localparam logic [31:0] DLL_CTRL_MASK         = 32'h0000_3FFF;
+  localparam logic [31:0] DLL_CTRL_RESET        = (32'(WINDOW_LOG2_DEFAULT) << DLL_WINDOW_LOG2_LSB)
+                                                | (32'(PRESET_CYCLES)       << DLL_PRESET_LSB)
+                                                | (32'(RELEASE_CYCLES)      << DLL_RELEASE_LSB);
 
   // DLL_PUMP fields: band b's setting in bits [2b+1:2b]
   localparam logic [31:0] DLL_PUMP_MASK         = 32'h0000_00FF;
@@ -99,7 +107,6 @@ package kinphase_pkg;
 
   // LANE_FREQ fields
   localparam int          LANE_FREQ_LSB         = 0;
-  localparam logic [31:0] LANE_FREQ_MASK        = 32'h0000_FFFF;
   localparam logic [31:0] LANE_FREQ_RESET       = 32'h0000_0000;
 
   // LANE_STATUS fields

@@ -24,6 +24,8 @@ module kinphase_regs
   output logic [BAND_WIDTH-1:0]                  dll_override_band,
   output logic [BAND_COUNT*PUMP_WIDTH-1:0]       dll_pump_by_band,
   output logic [WINDOW_LOG2_WIDTH-1:0]           dll_window_log2,
+  output logic [PRESET_WIDTH-1:0]                dll_preset_cycles,
+  output logic [RELEASE_WIDTH-1:0]               dll_release_cycles,
   input  logic [BAND_WIDTH-1:0]                  dll_band,
   input  logic [PUMP_WIDTH-1:0]                  dll_pump,
   input  logic                                   dll_bias_en,
@@ -66,6 +68,35 @@ module kinphase_regs
   assign lane_offset  = lane_address[3:0];
 
   // -------------------------------------------------------------------------
+  // Applied values
+  // -------------------------------------------------------------------------
+  // Each register holds what the logic applies, so that a read shows it. A
+  // sequencer length of 0 is stored as 1, and a frequency word past one code
+  // an update is stored at that limit, which leaves a phase write and a trim
+  // step a code of headroom under the step limit.
+  localparam logic signed [FREQ_WIDTH-1:0] FREQ_MAX = FREQ_WIDTH'(FREQ_LIMIT);
+  localparam logic signed [FREQ_WIDTH-1:0] FREQ_MIN = -FREQ_MAX;
+
+  logic [PRESET_WIDTH-1:0]      preset_written;
+  logic [RELEASE_WIDTH-1:0]     release_written;
+  logic [DATA_WIDTH-1:0]        dll_ctrl_written;
+  logic signed [FREQ_WIDTH-1:0] freq_written;
+  logic signed [FREQ_WIDTH-1:0] freq_applied;
+  logic [DATA_WIDTH-1:0]        lane_freq_written;
+
+  assign preset_written   = pwdata[DLL_PRESET_LSB +: PRESET_WIDTH];
+  assign release_written  = pwdata[DLL_RELEASE_LSB +: RELEASE_WIDTH];
+  assign dll_ctrl_written = (pwdata & DLL_CTRL_MASK)
+                          | (DATA_WIDTH'(preset_written == '0)  << DLL_PRESET_LSB)
+                          | (DATA_WIDTH'(release_written == '0) << DLL_RELEASE_LSB);
+
+  assign freq_written      = $signed(pwdata[LANE_FREQ_LSB +: FREQ_WIDTH]);
+  assign freq_applied      = (freq_written > FREQ_MAX) ? FREQ_MAX
+                           : (freq_written < FREQ_MIN) ? FREQ_MIN
+                           : freq_written;
+  assign lane_freq_written = DATA_WIDTH'($unsigned(freq_applied)) << LANE_FREQ_LSB;
+
+  // -------------------------------------------------------------------------
   // Configuration registers
   // -------------------------------------------------------------------------
   logic [DATA_WIDTH-1:0] dll_ctrl_reg;
@@ -85,10 +116,10 @@ module kinphase_regs
         lane_freq_reg[lane] <= LANE_FREQ_RESET;
       end
     end else if (write) begin
-      if (paddr == ADDR_DLL_CTRL) dll_ctrl_reg <= pwdata & DLL_CTRL_MASK;
+      if (paddr == ADDR_DLL_CTRL) dll_ctrl_reg <= dll_ctrl_written;
       if (paddr == ADDR_DLL_PUMP) dll_pump_reg <= pwdata & DLL_PUMP_MASK;
       if (lane_hit && lane_offset == OFFSET_LANE_CTRL) lane_ctrl_reg[lane_index] <= pwdata & LANE_CTRL_MASK;
-      if (lane_hit && lane_offset == OFFSET_LANE_FREQ) lane_freq_reg[lane_index] <= pwdata & LANE_FREQ_MASK;
+      if (lane_hit && lane_offset == OFFSET_LANE_FREQ) lane_freq_reg[lane_index] <= lane_freq_written;
     end
   end
 
@@ -97,7 +128,8 @@ module kinphase_regs
   // -------------------------------------------------------------------------
   // Status words are assembled in register layout in their own domain, so
   // that the transfer's reset is the register's reset.
-  localparam int DLL_CONFIG_WIDTH = 16;
+  localparam int DLL_PUMP_WIDTH   = BAND_COUNT * PUMP_WIDTH;
+  localparam int DLL_CONFIG_WIDTH = DLL_PUMP_WIDTH + DLL_CTRL_WIDTH;
 
   logic [DLL_CONFIG_WIDTH-1:0] dll_config;
   logic [DATA_WIDTH-1:0]       dll_status_source;
@@ -105,21 +137,23 @@ module kinphase_regs
 
   kinphase_xfer #(
     .WIDTH (DLL_CONFIG_WIDTH),
-    .RESET ({DLL_PUMP_RESET[7:0], DLL_CTRL_RESET[7:0]})
+    .RESET ({DLL_PUMP_RESET[DLL_PUMP_WIDTH-1:0], DLL_CTRL_RESET[DLL_CTRL_WIDTH-1:0]})
   ) dll_config_xfer (
     .src_clk   (pclk),
     .src_rst_n (presetn),
-    .src_data  ({dll_pump_reg[7:0], dll_ctrl_reg[7:0]}),
+    .src_data  ({dll_pump_reg[DLL_PUMP_WIDTH-1:0], dll_ctrl_reg[DLL_CTRL_WIDTH-1:0]}),
     .dst_clk   (dll_clk),
     .dst_rst_n (dll_rst_n),
     .dst_data  (dll_config)
   );
 
-  assign dll_enable        = dll_config[DLL_ENABLE_BIT];
-  assign dll_override_en   = dll_config[DLL_OVERRIDE_EN_BIT];
-  assign dll_override_band = dll_config[DLL_OVERRIDE_BAND_LSB +: BAND_WIDTH];
-  assign dll_window_log2   = dll_config[DLL_WINDOW_LOG2_LSB +: WINDOW_LOG2_WIDTH];
-  assign dll_pump_by_band  = dll_config[8 +: BAND_COUNT*PUMP_WIDTH];
+  assign dll_enable         = dll_config[DLL_ENABLE_BIT];
+  assign dll_override_en    = dll_config[DLL_OVERRIDE_EN_BIT];
+  assign dll_override_band  = dll_config[DLL_OVERRIDE_BAND_LSB +: BAND_WIDTH];
+  assign dll_window_log2    = dll_config[DLL_WINDOW_LOG2_LSB +: WINDOW_LOG2_WIDTH];
+  assign dll_preset_cycles  = dll_config[DLL_PRESET_LSB +: PRESET_WIDTH];
+  assign dll_release_cycles = dll_config[DLL_RELEASE_LSB +: RELEASE_WIDTH];
+  assign dll_pump_by_band   = dll_config[DLL_CTRL_WIDTH +: DLL_PUMP_WIDTH];
 
   assign dll_status_source = (DATA_WIDTH'(dll_locked)   << STATUS_LOCKED_BIT)
                            | (DATA_WIDTH'(dll_loss)     << STATUS_LOSS_BIT)

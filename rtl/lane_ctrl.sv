@@ -119,6 +119,7 @@ module lane_ctrl
   logic [TRIM_PERIOD_LOG2-1:0]  trim_timer;
   logic signed [VOTE_WIDTH-1:0] vote02, vote13;
   logic signed [VOTE_WIDTH-1:0] ballot02, ballot13;
+  logic signed [1:0]            trim_request02, trim_request13;
   logic signed [1:0]            trim_step02, trim_step13;
   logic                         trim_period_end;
   logic                         voting;
@@ -138,8 +139,22 @@ module lane_ctrl
     return 2'sd0;
   endfunction
 
-  assign trim_step02 = trim_period_end ? trim_request(vote02 + ballot02, trim02) : 2'sd0;
-  assign trim_step13 = trim_period_end ? trim_request(vote13 + ballot13, trim13) : 2'sd0;
+  // A trim step in the direction of a step at the limit would move its
+  // shifter past the limit, so it is dropped in that update. The votes are
+  // cleared all the same and the next period decides again.
+  function automatic logic past_limit(
+    input logic signed [2:0] step_now,
+    input logic signed [1:0] request
+  );
+    logic signed [3:0] total;
+    total = 4'(step_now) + 4'(request);
+    return (total > 4'(STEP_LIMIT)) || (total < -4'(STEP_LIMIT));
+  endfunction
+
+  assign trim_request02 = trim_period_end ? trim_request(vote02 + ballot02, trim02) : 2'sd0;
+  assign trim_request13 = trim_period_end ? trim_request(vote13 + ballot13, trim13) : 2'sd0;
+  assign trim_step02    = past_limit(step, trim_request02) ? 2'sd0 : trim_request02;
+  assign trim_step13    = past_limit(step, trim_request13) ? 2'sd0 : trim_request13;
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -3,8 +3,9 @@
 # build.sh             DLL controller compiled for ngspice's d_cosim
 # ---------------------------------------------------------------------------
 # usage: bench/cosim/build.sh FOLDER [controller=lane] [name=value ...]
-# names: enable, override_en, override_band, pump_by_band, window_log2 for
-# the DLL controller, and freq_word, phase for the lane controller
+# names: enable, override_en, override_band, pump_by_band, window_log2,
+# preset_cycles, release_cycles for the DLL controller, and freq_word, phase
+# for the lane controller
 #
 # Compiles rtl/ with Icarus into FOLDER/CONTROLLER_ctrl.vvp and writes the
 # d_cosim model line to FOLDER/model.spice, for bench/cosim/deck.sh to print.
@@ -27,8 +28,10 @@ fi
 # Configuration
 # ---------------------------------------------------------------------------
 # A setting left out keeps the wrapper's default: enable and override on,
-# band 0, and the register reset values of kinphase_pkg for the rest.
+# band 0, and the register reset values of kinphase_pkg for the rest. The
+# sequencer lengths are controller cycles and start at 1, as in DLL_CTRL.
 
+declare -A least=()
 if [ $controller = dll ]; then
     declare -A limit=(
         [enable]=1
@@ -36,6 +39,8 @@ if [ $controller = dll ]; then
         [override_band]=3
         [pump_by_band]=255
         [window_log2]=15
+        [preset_cycles]=15
+        [release_cycles]=3
     )
     declare -A param=(
         [enable]=ENABLE
@@ -43,8 +48,14 @@ if [ $controller = dll ]; then
         [override_band]=OVERRIDE_BAND
         [pump_by_band]=PUMP_BY_BAND
         [window_log2]=WINDOW_LOG2
+        [preset_cycles]=PRESET_LENGTH
+        [release_cycles]=RELEASE_LENGTH
     )
-    names="enable override_en override_band pump_by_band window_log2"
+    least=(
+        [preset_cycles]=1
+        [release_cycles]=1
+    )
+    names="enable override_en override_band pump_by_band window_log2 preset_cycles release_cycles"
 else
     declare -A limit=(
         [freq_word]=65535
@@ -69,6 +80,7 @@ for item in "$@"; do
     [[ $number =~ ^[0-9]+$ ]] || fail "$name=$number is not a whole number"
     number=$((10#$number))
     (( number <= limit[$name] )) || fail "$name=$number is above ${limit[$name]}"
+    (( number >= ${least[$name]:-0} )) || fail "$name=$number is below ${least[$name]}"
     value[$name]=$number
 done
 

@@ -7,11 +7,13 @@
 module dll_ctrl_cosim
   import kinphase_pkg::*;
 #(
-  parameter logic       ENABLE        = 1'b1,
-  parameter logic       OVERRIDE_EN   = 1'b1,
-  parameter logic [1:0] OVERRIDE_BAND = 2'd0,
-  parameter logic [7:0] PUMP_BY_BAND  = DLL_PUMP_RESET[7:0],
-  parameter logic [3:0] WINDOW_LOG2   = WINDOW_LOG2_WIDTH'(WINDOW_LOG2_DEFAULT)
+  parameter logic       ENABLE         = 1'b1,
+  parameter logic       OVERRIDE_EN    = 1'b1,
+  parameter logic [1:0] OVERRIDE_BAND  = 2'd0,
+  parameter logic [7:0] PUMP_BY_BAND   = DLL_PUMP_RESET[7:0],
+  parameter logic [3:0] WINDOW_LOG2    = WINDOW_LOG2_WIDTH'(WINDOW_LOG2_DEFAULT),
+  parameter logic [3:0] PRESET_LENGTH  = PRESET_WIDTH'(PRESET_CYCLES),
+  parameter logic [1:0] RELEASE_LENGTH = RELEASE_WIDTH'(RELEASE_CYCLES)
 ) (
   input  logic [0:7]  in,
   output logic [0:17] out
@@ -45,28 +47,30 @@ module dll_ctrl_cosim
   logic [7:0] restarts;
 
   dll_ctrl controller (
-    .clk           (clk),
-    .rst_n         (rst_n),
-    .enable        (ENABLE),
-    .override_en   (OVERRIDE_EN),
-    .override_band (OVERRIDE_BAND),
-    .pump_by_band  (PUMP_BY_BAND),
-    .window_log2   (WINDOW_LOG2),
-    .low           (low),
-    .high          (high),
-    .lock_low      (lock_low),
-    .lock_high     (lock_high),
-    .q2            (q2),
-    .q6            (q6),
-    .band          (band),
-    .pump          (pump),
-    .bias_en       (bias_en),
-    .preset        (preset),
-    .arm           (arm),
-    .locked        (locked),
-    .loss          (loss),
-    .cal_fail      (cal_fail),
-    .restarts      (restarts)
+    .clk            (clk),
+    .rst_n          (rst_n),
+    .enable         (ENABLE),
+    .override_en    (OVERRIDE_EN),
+    .override_band  (OVERRIDE_BAND),
+    .pump_by_band   (PUMP_BY_BAND),
+    .window_log2    (WINDOW_LOG2),
+    .preset_cycles  (PRESET_LENGTH),
+    .release_cycles (RELEASE_LENGTH),
+    .low            (low),
+    .high           (high),
+    .lock_low       (lock_low),
+    .lock_high      (lock_high),
+    .q2             (q2),
+    .q6             (q6),
+    .band           (band),
+    .pump           (pump),
+    .bias_en        (bias_en),
+    .preset         (preset),
+    .arm            (arm),
+    .locked         (locked),
+    .loss           (loss),
+    .cal_fail       (cal_fail),
+    .restarts       (restarts)
   );
 
   // -------------------------------------------------------------------------

@@ -14,6 +14,8 @@ module ctrl_tb;
   logic [1:0] override_band;
   logic [7:0] pump_by_band;
   logic [3:0] window_log2;
+  logic [3:0] preset_cycles;
+  logic [1:0] release_cycles;
   logic       low, high, lock_low, lock_high, q2, q6;
   logic [1:0] band;
   logic [1:0] pump;
@@ -97,6 +99,15 @@ module ctrl_tb;
 
   int window;
 
+  // sequencer lengths applied at the next restart_controller
+  int preset_setting  = PRESET_CYCLES;
+  int release_setting = RELEASE_CYCLES;
+
+  // a length of 0 acts as 1
+  function automatic int length_of(input int setting);
+    return setting < 1 ? 1 : setting;
+  endfunction
+
   // fixed seed, so every run draws the same readings
   int seed = 20;
 
@@ -106,11 +117,13 @@ module ctrl_tb;
 
   task automatic restart_controller(input int log2, input bit use_override, input logic [1:0] start_band);
     @(negedge clk);
-    enable        = 1'b0;
-    window_log2   = 4'(log2);
-    window        = 1 << log2;
-    override_en   = use_override;
-    override_band = start_band;
+    enable         = 1'b0;
+    window_log2    = 4'(log2);
+    preset_cycles  = 4'(preset_setting);
+    release_cycles = 2'(release_setting);
+    window         = 1 << log2;
+    override_en    = use_override;
+    override_band  = start_band;
     repeat (3) @(posedge clk);
     @(negedge clk);
     enable = 1'b1;
@@ -127,18 +140,47 @@ module ctrl_tb;
 
   // Waits for the detector to be armed with the loop settling.
   task automatic wait_armed(input string what);
-    `WAIT_UNTIL(arm, PRESET_CYCLES + RELEASE_CYCLES + 8, what)
+    `WAIT_UNTIL(arm, length_of(preset_cycles) + length_of(release_cycles) + 8, what)
+  endtask
+
+  // Counts the cycles of one preset, from its first cycle with bias_en, and
+  // of the release that follows, up to the cycle in which arm rises.
+  int preset_counted;
+  int release_counted;
+
+  task automatic count_sequence();
+    int waited;
+    waited          = 0;
+    preset_counted  = 0;
+    release_counted = 0;
+    while (!(preset && bias_en) && waited < 64) begin
+      @(posedge clk);
+      #100;
+      waited++;
+    end
+    while (preset && preset_counted < 64) begin
+      preset_counted++;
+      @(posedge clk);
+      #100;
+    end
+    while (!arm && release_counted < 64) begin
+      release_counted++;
+      @(posedge clk);
+      #100;
+    end
   endtask
 
   // -------------------------------------------------------------------------
   // Output rules, checked on every cycle of every case
   // -------------------------------------------------------------------------
-  // The detector is never armed during a preset, arming waits for the release
-  // cycles, a band changes only with preset asserted, locked implies armed,
-  // and cal_fail holds the search stopped.
+  // The detector is never armed during a preset, every preset and release
+  // lasts exactly its length, a band changes only with preset asserted,
+  // locked implies armed, and cal_fail holds the search stopped.
   int         rule_breaks     = 0;
   int         released_for    = 0;
+  int         preset_for      = 0;
   logic       previous_preset = 1'b1;
+  logic       previous_arm    = 1'b0;
   logic       previous_locked = 1'b0;
   logic       previous_fail   = 1'b0;
   logic [1:0] previous_band   = '0;
@@ -160,12 +202,19 @@ module ctrl_tb;
       rule(!locked || arm, "locked without arm");
       rule(!cal_fail || !enable || (preset && !arm && !locked), "search running with cal_fail");
       rule(band == previous_band || preset, "band changed without preset");
-      if (arm && released_for < RELEASE_CYCLES) rule(1'b0, "armed before the release cycles");
+      if (arm && !previous_arm && released_for != length_of(release_cycles)) begin
+        rule(1'b0, $sformatf("armed after %0d release cycles, not %0d", released_for, length_of(release_cycles)));
+      end
+      if (!preset && previous_preset && preset_for != length_of(preset_cycles)) begin
+        rule(1'b0, $sformatf("preset for %0d cycles, not %0d", preset_for, length_of(preset_cycles)));
+      end
       if (locked && !previous_locked)        locks_seen++;
       if (cal_fail && !previous_fail)        fails_seen++;
       if (band == previous_band + 2'd1)      steps_seen++;
       released_for    = preset ? 0 : released_for + 1;
+      preset_for      = (preset && bias_en) ? preset_for + 1 : 0;
       previous_preset = preset;
+      previous_arm    = arm;
       previous_locked = locked;
       previous_fail   = cal_fail;
       previous_band   = band;
@@ -177,14 +226,17 @@ module ctrl_tb;
   // -------------------------------------------------------------------------
   int     start_restarts;
   int     arm_time;
+  int     length_pairs [5][2] = '{'{PRESET_CYCLES, RELEASE_CYCLES}, '{1, 1}, '{1, 2}, '{15, 3}, '{0, 0}};
 
   initial begin
-    rst_n         = 1'b0;
-    enable        = 1'b0;
-    override_en   = 1'b0;
-    override_band = '0;
-    pump_by_band  = 8'b00_01_10_11;
-    window_log2   = 4'(WINDOW_LOG2_DEFAULT);
+    rst_n          = 1'b0;
+    enable         = 1'b0;
+    override_en    = 1'b0;
+    override_band  = '0;
+    pump_by_band   = 8'b00_01_10_11;
+    window_log2    = 4'(WINDOW_LOG2_DEFAULT);
+    preset_cycles  = 4'(PRESET_CYCLES);
+    release_cycles = 2'(RELEASE_CYCLES);
     {low, high, lock_low, lock_high, q2, q6} = 6'b000001;
     repeat (3) @(posedge clk);
     @(negedge clk);
@@ -439,6 +491,32 @@ module ctrl_tb;
     read_inside();
     end_case();
 
+    // preset and release lengths from the configuration, at the start and
+    // at a band step, the product's lengths first
+    begin_case("sequence_lengths");
+    foreach (length_pairs[pair]) begin
+      preset_setting  = length_pairs[pair][0];
+      release_setting = length_pairs[pair][1];
+      read_inside();
+      restart_controller(2, 0, 2'd0);
+      count_sequence();
+      expect_true(preset_counted == length_of(preset_setting) && release_counted == length_of(release_setting),
+                  $sformatf("start with lengths %0d and %0d: preset %0d cycles, release %0d",
+                            preset_setting, release_setting, preset_counted, release_counted));
+      repeat (window + 4) read_fast_lock();
+      read_slow_step();
+      read_fast_lock();
+      `WAIT_UNTIL(band == 2'd1, 4, "step to band 1")
+      count_sequence();
+      expect_true(preset_counted == length_of(preset_setting) && release_counted == length_of(release_setting),
+                  $sformatf("step with lengths %0d and %0d: preset %0d cycles, release %0d",
+                            preset_setting, release_setting, preset_counted, release_counted));
+    end
+    preset_setting  = PRESET_CYCLES;
+    release_setting = RELEASE_CYCLES;
+    read_inside();
+    end_case();
+
     // dropping enable returns to idle
     begin_case("disable");
     restart_controller(4, 0, 2'd0);
@@ -460,7 +538,11 @@ module ctrl_tb;
     for (int i = 0; i < 20000; i++) begin
       int pick;
       pick = draw(100);
-      if (i % 997 == 0) restart_controller(draw(4), 1'(draw(2)), 2'(draw(4)));
+      if (i % 997 == 0) begin
+        preset_setting  = draw(16);
+        release_setting = draw(4);
+        restart_controller(draw(4), 1'(draw(2)), 2'(draw(4)));
+      end
       if      (pick < 55) read_inside();
       else if (pick < 65) read_fast_lock();
       else if (pick < 72) read_fast_end();
@@ -468,6 +550,8 @@ module ctrl_tb;
       else if (pick < 86) read_harmonic();
       else                read_as(1'(draw(2)), 1'(draw(2)), 1'(draw(2)), 1'(draw(2)), 1'(draw(2)), 1'(draw(2)));
     end
+    preset_setting  = PRESET_CYCLES;
+    release_setting = RELEASE_CYCLES;
     expect_true(rule_breaks == 0, $sformatf("%0d output rule breaks", rule_breaks));
     $display("  random run: %0d locks, %0d steps, %0d cal_fail, %0d restarts",
              locks_seen, steps_seen, fails_seen, restarts - start_restarts);

@@ -68,8 +68,9 @@ module lane_tb;
   // Update checker
   // -------------------------------------------------------------------------
   // Each falling edge is one update. The final codes of every shifter move
-  // together by dP (plus a trim step on shifters 2 and 3), |dP| is at most
-  // the step limit, and shifter 0 keeps its code in the transitional load.
+  // together by dP (plus a trim step on shifters 2 and 3), no shifter moves
+  // by more than the step limit, and shifter 0 keeps its code in the
+  // transitional load.
   // Shifter k moves by k*dP/4 rounded half up in the transitional load,
   // measured from its last final code, so no interval of the transitional
   // period moves against the step or by more than one code.
@@ -102,6 +103,8 @@ module lane_tb;
     last_move[0] = 0;
     for (int k = 1; k < SHIFTER_COUNT; k++) begin
       moved = circle(code_of(code_f, k), previous[k]) - step;
+      expect_true(step + moved >= -STEP_LIMIT && step + moved <= STEP_LIMIT,
+                  $sformatf("shifter %0d moved %0d codes in one update", k, step + moved));
       if (k == 1) expect_true(moved == 0, "shifter 1 final differs from dP");
       else        expect_true(moved >= -1 && moved <= 1, $sformatf("shifter %0d trim step %0d", k, moved));
       trim_steps[k] += moved;
@@ -127,6 +130,8 @@ module lane_tb;
                                         '{0,  1,  1,  2}};
   int split_words [6] = '{512, 1536, 2048, -512, -1536, -2048};
   int seen [5];
+  int trim_start02;
+  int trim_start13;
 
   // fixed seed, so every run draws the same stimulus
   int seed = 7;
@@ -258,8 +263,9 @@ module lane_tb;
     expect_true((code_of(code_f, 3) - code_of(code_f, 1) + 128) % 128 == 68, "shifter 3 moved later");
     end_case();
 
+    // at the register's limit of one code an update, trim moves either way
     begin_case("trim_with_rotation");
-    freq_word = 16'sd2047;
+    freq_word = 16'(FREQ_LIMIT);
     dec02     = 1'b0;
     dec13     = 1'b1;
     start_tracking();
@@ -269,12 +275,62 @@ module lane_tb;
     run(40);
     end_case();
 
+    // A step of two codes leaves no room for a trim step in its direction,
+    // which is held, while the other pair's step against it goes through.
+    begin_case("trim_at_step_limit");
+    for (int sense = 1; sense >= -1; sense -= 2) begin
+      freq_word = 16'(sense * 2 * FREQ_LIMIT);
+      dec02     = sense < 0;
+      dec13     = sense > 0;
+      run(2);
+      start_tracking();
+      run(4 << TRIM_PERIOD_LOG2);
+      expect_true(rotation == sense * 2 * updates, $sformatf("rotation %0d over %0d updates", rotation, updates));
+      expect_true(trim_steps[2] == 0,
+                  $sformatf("shifter 2 trimmed %0d codes with the step at the limit", trim_steps[2]));
+      expect_true(trim_steps[3] == -4 * sense,
+                  $sformatf("shifter 3 trimmed %0d codes against the step", trim_steps[3]));
+    end
+    freq_word = '0;
+    run(2);
+    end_case();
+
+    // A phase write with the word at the register's limit is paid at one
+    // extra code an update. Two writes keep the step at the limit for longer
+    // than a trim period, so a held trim step must fall inside.
+    begin_case("phase_write_at_limit");
+    freq_word = 16'(FREQ_LIMIT);
+    dec02     = 1'b0;
+    dec13     = 1'b1;
+    run(2);
+    start_tracking();
+    phase = phase + 7'd63;
+    run(20);
+    phase = phase + 7'd63;
+    trim_steps[2] = 0;
+    trim_steps[3] = 0;
+    run((1 << TRIM_PERIOD_LOG2) + 20);
+    expect_true(last_step == STEP_LIMIT, "step left the limit before the phase was paid");
+    expect_true(trim_steps[2] == 0,
+                $sformatf("shifter 2 trimmed %0d codes while the step was at the limit", trim_steps[2]));
+    expect_true(trim_steps[3] < 0, $sformatf("shifter 3 trimmed %0d codes against the step", trim_steps[3]));
+    run(200);
+    expect_true(rotation == updates + 126,
+                $sformatf("rotation %0d over %0d updates with 126 codes written", rotation, updates));
+    expect_true(trim_steps[2] > 0, "shifter 2 never trimmed after the phase was paid");
+    freq_word = '0;
+    run(2);
+    end_case();
+
     begin_case("trim_hold");
     trim_en = 1'b0;
     dec02   = 1'b1;
+    trim_start02 = trim02;
+    trim_start13 = trim13;
     start_tracking();
     run(2 << TRIM_PERIOD_LOG2);
-    expect_true(trim02 == 0 && trim13 == 0 && trim_steps[2] == 0 && trim_steps[3] == 0, "trim moved while disabled");
+    expect_true(trim02 == trim_start02 && trim13 == trim_start13 && trim_steps[2] == 0 && trim_steps[3] == 0,
+                "trim moved while disabled");
     end_case();
 
     begin_case("trim_saturate");

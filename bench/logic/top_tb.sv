@@ -118,10 +118,28 @@ module top_tb;
     repeat (count) @(posedge pclk);
   endtask
 
+  // DLL_CTRL with enable set
+  function automatic logic [DATA_WIDTH-1:0] dll_control(input int log2, input int preset_length,
+                                                         input int release_length);
+    return (DATA_WIDTH'(log2) << DLL_WINDOW_LOG2_LSB) | (DATA_WIDTH'(preset_length) << DLL_PRESET_LSB)
+         | (DATA_WIDTH'(release_length) << DLL_RELEASE_LSB) | (DATA_WIDTH'(1) << DLL_ENABLE_BIT);
+  endfunction
+
+  function automatic logic [DATA_WIDTH-1:0] freq_field(input int word);
+    return {{(DATA_WIDTH - FREQ_WIDTH){1'b0}}, FREQ_WIDTH'(word)};
+  endfunction
+
   // -------------------------------------------------------------------------
   // Cases
   // -------------------------------------------------------------------------
   logic [DATA_WIDTH-1:0] status;
+  int                    code_start;
+  int                    preset_count;
+  int                    release_count;
+  int                    freq_written [8] = '{3 * FREQ_LIMIT, -3 * FREQ_LIMIT, FREQ_LIMIT, -FREQ_LIMIT,
+                                              FREQ_LIMIT - 1, 1 - FREQ_LIMIT, 32767, -32768};
+  int                    freq_read    [8] = '{FREQ_LIMIT, -FREQ_LIMIT, FREQ_LIMIT, -FREQ_LIMIT,
+                                              FREQ_LIMIT - 1, 1 - FREQ_LIMIT, FREQ_LIMIT, -FREQ_LIMIT};
 
   initial begin
     {psel, penable, pwrite} = '0;
@@ -158,8 +176,8 @@ module top_tb;
     begin_case("read_back");
     write_reg(ADDR_DLL_PUMP, 32'hFFFF_FF4E);
     expect_read(ADDR_DLL_PUMP, 32'h0000_004E, "DLL_PUMP masked");
-    write_reg(lane_address(2, OFFSET_LANE_FREQ), 32'hABCD_8123);
-    expect_read(lane_address(2, OFFSET_LANE_FREQ), 32'h0000_8123, "LANE_FREQ masked");
+    write_reg(lane_address(2, OFFSET_LANE_FREQ), 32'hABCD_FDF4);
+    expect_read(lane_address(2, OFFSET_LANE_FREQ), 32'h0000_FDF4, "LANE_FREQ masked");
     write_reg(lane_address(2, OFFSET_LANE_FREQ), 32'h0);
     write_reg(lane_address(1, OFFSET_LANE_CTRL), 32'hFFFF_FFFA);
     expect_read(lane_address(1, OFFSET_LANE_CTRL), 32'h0000_7F02, "LANE_CTRL masked");
@@ -182,7 +200,8 @@ module top_tb;
 
     begin_case("dll_start");
     write_reg(ADDR_DLL_PUMP, 32'h0000_00E4);
-    write_reg(ADDR_DLL_CTRL, 32'h0000_0041 | (32'd2 << DLL_OVERRIDE_BAND_LSB) | (32'd1 << DLL_OVERRIDE_EN_BIT));
+    write_reg(ADDR_DLL_CTRL, dll_control(4, PRESET_CYCLES, RELEASE_CYCLES) | (32'd2 << DLL_OVERRIDE_BAND_LSB)
+                             | (32'd1 << DLL_OVERRIDE_EN_BIT));
     wait_pclk(6);
     expect_true(bias_en && band == 2'd2 && pump == 2'd2, "started at the override band with its pump setting");
     read_reg(ADDR_DLL_STATUS);
@@ -229,10 +248,65 @@ module top_tb;
     expect_read(lane_address(3, OFFSET_LANE_STATUS), 32'h0000_013F, "one trim step on each pair of lane 3");
     end_case();
 
+    // words past one code an update are stored at that limit, and the lane
+    // steps at what is read back
+    begin_case("lane_freq_limit");
+    foreach (freq_written[w]) begin
+      write_reg(lane_address(1, OFFSET_LANE_FREQ), freq_field(freq_written[w]));
+      expect_read(lane_address(1, OFFSET_LANE_FREQ), freq_field(freq_read[w]),
+                  $sformatf("LANE_FREQ after writing %0d", freq_written[w]));
+    end
+    write_reg(lane_address(1, OFFSET_LANE_FREQ), freq_field(3 * FREQ_LIMIT));
+    write_reg(lane_address(1, OFFSET_LANE_CTRL), 32'h0000_0001);
+    wait_pclk(20);
+    @(negedge lane_clk[1]);
+    #100;
+    code_start = code_of(1, 0);
+    repeat (40) @(negedge lane_clk[1]);
+    #100;
+    expect_true(code_of(1, 0) == (code_start + 40) % 128,
+                $sformatf("lane 1 moved from code %0d to %0d in 40 updates", code_start, code_of(1, 0)));
+    write_reg(lane_address(1, OFFSET_LANE_FREQ), 32'h0);
+    wait_pclk(20);
+    code_start = code_of(1, 0);
+    wait_pclk(20);
+    expect_true(code_of(1, 0) == code_start, "lane 1 still stepping after its word returned to zero");
+    write_reg(lane_address(1, OFFSET_LANE_CTRL), 32'h0);
+    end_case();
+
     begin_case("lane_every");
     write_reg(lane_address(1, OFFSET_LANE_CTRL), 32'h0000_0004);
     wait_pclk(4);
     expect_true(every == 4'b0010, $sformatf("every %b", every));
+    end_case();
+
+    // sequencer lengths of 0 are stored as 1, and a preset and release of
+    // one cycle each reach the controller
+    begin_case("dll_lengths");
+    write_reg(ADDR_DLL_CTRL, dll_control(4, 0, 0) & ~32'd1);
+    expect_read(ADDR_DLL_CTRL, dll_control(4, 1, 1) & ~32'd1, "DLL_CTRL with lengths of 0");
+    write_reg(ADDR_DLL_CTRL, dll_control(4, 15, 3) & ~32'd1);
+    expect_read(ADDR_DLL_CTRL, dll_control(4, 15, 3) & ~32'd1, "DLL_CTRL with the longest lengths");
+    write_reg(ADDR_DLL_CTRL, dll_control(4, 1, 1));
+    wait (bias_en);
+    preset_count  = 0;
+    release_count = 0;
+    while (preset && preset_count < 64) begin
+      @(posedge dll_clk);
+      #100;
+      preset_count++;
+    end
+    while (!arm && release_count < 64) begin
+      @(posedge dll_clk);
+      #100;
+      release_count++;
+    end
+    expect_true(preset_count == 1 && release_count == 1,
+                $sformatf("preset for %0d cycles and release for %0d, expected 1 and 1",
+                          preset_count, release_count));
+    write_reg(ADDR_DLL_CTRL, DLL_CTRL_RESET);
+    wait_pclk(6);
+    expect_true(!bias_en && preset, "idle after enable is cleared");
     end_case();
 
     // a bus reset alone must still reach the DLL, after an odd and an even

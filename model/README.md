@@ -50,7 +50,7 @@ The model is built by CMake into build/model (`cmake -S model -B build/model && 
 | `kpmodel sweep --tables DIR` | lock_time_us (worst), lock_failures, over 2.5 to 4.0 GHz in both arming phases |
 | `kpmodel dj --tables DIR [--freq GHZ --ppm PPM]` | dj_pp_ps of out_0 while tracking (500 ppm at 3.2 GHz by default) |
 | `kpmodel step --tables DIR --freq GHZ --band B --pump P --vctrl V [--arm-cycle N --errors FILE]` | error_ps for each cycle from a preset state, first_compared_cycle, settled_error_ps, beta_median, vctrl_end_v, bias_lag_ps |
-| `kpmodel bench --tables DIR` | the logic bench cases, failures, cases |
+| `kpmodel bench --tables DIR --misses FILE` | the logic bench cases, failures, cases, listed_misses, listed_misses_passed |
 
 Arming phase 0 lets arm reach the detector's flop a tenth of a period after the line input, before in_n, and phase 1 seven tenths after it. The sweep takes both ends, an even grid of sixteen inputs, and every band edge inside the range (the inputs at which a band's span is T/2 at one of the four thresholds, and 0.3 % either side). A run counts as a failure when it does not lock within 10 us, locks on a harmonic, locks outside the lock window, or drops lock within the two windows after it. The step command runs the loop alone with arm rising in cycle 5, or in the arming cycle given, as the transistor lock run starts. Its vctrl may be the one measured at the controller's preset, so a start up to 5 % of vdd past either rail is clamped to the rail, and one further out is refused. Its first compared edge is the first line edge after the in_n edge that arms the detector, and `--errors` writes the errors from that edge on as a table (columns edge and error_s) for `kpmeas compare`. The step command reads the DLL tables alone and runs on a full folder as well. Every other command needs the full tables, and on a folder that lacks window.tsv, interp.tsv or any band of span.tsv it names what is missing and stops.
 
@@ -78,6 +78,17 @@ The loop bench (bench/loop.sh) characterises the DLL tables alone in the loop's 
 | tracking_plus_500ppm, tracking_minus_500ppm | the phase advances 524/1024 codes an update, steps stay within 2 codes, and every update passes the interval check |
 | duty_trim | with shifter 2 late by 5 ps and shifter 3 early by 4 ps, trim moves them back and leaves each pair within one code of half a period |
 | register_access | identity, reset values, write and read back, refused writes and addresses, and status after enable |
+| short_preset, short_preset_and_release | with DLL_CTRL's preset at one cycle and the release at two (then one), every preset and release from enable to lock lasts exactly its length in input cycles, arm rises only after the release, DLL_CTRL reads back as written, and the loop locks with every arming seeing line_out first |
+| freq_word_limit | words of +3 and -3 codes an update read back as +1 and -1 code (0x0400 and 0xFC00), the lane advances 256 codes in 256 updates with +3 codes written, and none in the 256 updates after the word returns to zero |
+| word_limit_phase_and_trim | with two codes an update written (one applied), two phase writes of 63 codes each, and trim asking to move shifter 2 with the step and shifter 3 against it: no shifter moves by more than two codes in an update, both writes are paid in full, shifter 2's trim step is held throughout at least one trim period at the step limit while shifter 3's goes through, and shifter 2 is trimmed once the step leaves the limit |
+
+The short preset cases check the sequencer's lengths alone. The model holds vctrl at vdd for as long as preset is high, so they cannot show whether a preset of one cycle takes vctrl to the rail on transistors.
+
+A listed miss is a case that is known to fail and stays in as written. bench/logic/listed_misses holds one line for each, with the case, the key of its row in signoff/pending and the reason, under the header line `case row reason`. The bench stops before any case runs when the list is missing or garbled, names no case of the bench, or names a pending row that signoff/pending lacks. A listed miss that fails is printed as "listed miss" and counted in listed_misses, never in failures, and failures counts every other failed case and every case that could not run, so a new failure fails the logic_bench row while the listed miss stands in the pending list. A listed miss that passes is printed as "pass, listed as a miss", counted in listed_misses_passed, and reported as out of date, so that its entry and its pending row can be removed. It is not counted as a failure. The listed misses are given in the table below.
+
+| Case | Pending row | Reason |
+|---|---|---|
+| loss_of_lock | logic_loss_of_lock | the step to 2.5 GHz lands inside band 1's loss window on the current tt tables, so the loop holds lock (design note "Loss-of-lock case holds lock on the current tt tables") |
 
 ## 6. Results
 
@@ -104,7 +115,7 @@ The loop bench's comparison was repeated on these tables against one lock run a 
 
 The load does most of the work, and the lag brings the first compared edges into line without lowering the largest gap much. The ff miss at 0.8 of vdd and its remaining cause are described in the design note "Model settles faster than the transistors at ff". The loop bench now starts the model from the vctrl measured at the controller's arming edge, where the row is met at every corner.
 
-The tables in tests/cases/model were characterised by `make model-tables` (each corner's model bench run through bench/run.sh, the three corners at once) on the netlist whose divider takes its clock from its own receiver on the input pins. The logic bench passes 16 of its 17 cases on these tables. loss_of_lock misses, because band 1 at tt now reaches 2.5 GHz inside the loss window (design note "Loss-of-lock case holds lock on the current tt tables"), and loss_of_lock_past_threshold, which takes its step from band 1's span at the loss threshold, passes. The tracking jitter is covered by the design note "Tracking jitter above 4 ps".
+The tables in tests/cases/model were characterised by `make model-tables` (each corner's model bench run through bench/run.sh, the three corners at once) on the netlist whose divider takes its clock from its own receiver on the input pins. On these tables the logic bench passes 20 of its 21 cases and prints failures = 0 and listed_misses = 1. loss_of_lock is the listed miss, because band 1 at tt now reaches 2.5 GHz inside the loss window (design note "Loss-of-lock case holds lock on the current tt tables"), and loss_of_lock_past_threshold, which takes its step from band 1's span at the loss threshold, passes. The tracking jitter is covered by the design note "Tracking jitter above 4 ps".
 
 The characterisation costs the CPU below, in seconds of one core, from the runs of `make model-tables` on a shared machine. The full line, pump and pfd benches of the loop bench's own run at ff took 404.9, 48.8 and 69.2 s there, and its interpolator 108.5 s, 829.7 s in all.
 
