@@ -20,7 +20,7 @@ kpmeas=$root/build/tools/kpmeas
 # arms the detector after RELEASE, so the loop starts from the preset state
 # with the detector idle, as in the product. Its decision window is shortened
 # to four readings (window_log2 = 2), so that the lock flag rises inside the
-# run. The settling allowance is 5/beta_min cycles with beta_min = 0.1, the
+# run, and its preset to one controller cycle (below). The settling allowance is 5/beta_min cycles with beta_min = 0.1, the
 # least beta along the lock path, and the 32 cycles after it are judged.
 # step is the maximum time step in ps. Against 1 ps, 2 ps moves the loop
 # figures by under 0.03 ps, and 4 ps aborts on a clock edge. The lock run
@@ -52,8 +52,12 @@ settle=$(awk -v b=$beta_min 'BEGIN { printf "%d", int(5 / b + 0.999) }')
 
 # The controller's first clock edge after reset comes near input cycle 6,
 # and it arms after IDLE, PRESET and RELEASE, each controller cycle 8 input
-# cycles; the arming flop adds up to one more.
-preset_cycles=$(package_constant PRESET_CYCLES)
+# cycles; the arming flop adds up to one more. The preset is shortened
+# through its register from the product's PRESET_CYCLES to one controller
+# cycle (2.5 ns), which still takes vctrl to the rail, since the pump's
+# preset gets there in 0.8 to 2.3 ns. The release keeps the product's
+# length, so that the pump's match servo has its 5 ns before arming.
+preset_cycles=1
 release_cycles=$(package_constant RELEASE_CYCLES)
 arm_expected=$((6 + 8 * (1 + preset_cycles + release_cycles) + 1))
 lock_stop=$((arm_expected + settle + judged + 2))
@@ -124,7 +128,7 @@ selector_inputs() {
 # wrapper keeps the product's reset table.
 
 if [ -z "$from" ]; then
-    settings=(override_band=$band window_log2=$window_log2)
+    settings=(override_band=$band window_log2=$window_log2 preset_cycles=$preset_cycles release_cycles=$release_cycles)
     [ -z "$pump" ] || settings+=(pump_by_band=$((pump * 85)))
     "$root/bench/cosim/build.sh" "$dir/cosim" "${settings[@]}" > /dev/null
     controller=$("$root/bench/cosim/deck.sh" "$dir/cosim" "$SIGNOFF_VDD")
@@ -206,6 +210,7 @@ $(if [ "$arm" = 0 ]; then
     echo ".meas tran arm_time     when v(arm)=$half rise=1"
     echo ".meas tran armed_time   when v(xdll.xpfd.armed_n)=$half fall=last"
     echo ".meas tran vctrl_armed  find v(vctrl) when v(xdll.xpfd.armed_n)=$half fall=last"
+    echo ".meas tran vctrl_preset find v(vctrl) when v(preset)=$half fall=1"
     echo ".meas tran lock_time    when v(locked)=$half rise=1"
     for net in b0 b1 ip0 ip1; do echo ".meas tran ${net}_end find v($net) at=$(at $stop -1e-12)"; done
 fi)
@@ -317,6 +322,7 @@ if [ -z "$from" ]; then
     arm_time=$(measured arm_time)
     armed_time=$(measured armed_time)
     vctrl_armed=$(measured vctrl_armed)
+    vctrl_preset=$(measured vctrl_preset)
     lock_time=$(measured lock_time)
     awk -v armed="$armed_time" -v stop="$(at $((lock_stop - judged - settle)))" 'BEGIN { exit !(armed <= stop) }' ||
         { echo "loop.sh: the detector armed at $armed_time s, too late for the settling allowance" >&2; exit 1; }
@@ -441,6 +447,9 @@ if [ -z "$from" ]; then
     sed 's/^/lock_run_/' "$dir/lock_figures.txt"
     echo "vctrl_locked_v = $vctrl_locked"
     echo "vctrl_armed_v = $vctrl_armed"
+    awk -v v="$vctrl_preset" -v vdd="$SIGNOFF_VDD" 'BEGIN { printf "vctrl_preset_end_v = %s\npreset_short_of_rail_mv = %.2f\n", v, (vdd - v) * 1e3 }'
+    echo "controller_preset_cycles = $preset_cycles"
+    echo "controller_release_cycles = $release_cycles"
     awk -v a="$arm_time" -v d="$armed_time" -v l="$lock_time" -v s="$(at $lock_stop)" -v t=$period 'BEGIN {
         printf "arm_cycle = %.1f\narmed_cycle = %.1f\nlock_flag_cycle = %.1f\nlock_flag_after_arm_cycles = %.1f\nlock_flag_before_end_cycles = %.1f\n",
             a / t, d / t, l / t, (l - a) / t, (s - l) / t }'
