@@ -49,7 +49,9 @@ const char* const block_usage =
     "                     --cycles N --cloop F [--start-v V]\n"
     "       kpmeas arming --waves FILE --vdd V --after S [--start-v V]\n"
     "       kpmeas pump   --up FILE,... --dn FILE,... --vdd V --lock F,F\n"
-    "                     --control F,F --table FILE\n"
+    "                     --control F,F --table FILE [--table-window F,F]\n"
+    "       kpmeas load   --sweep FILE --logs FILE,FILE --widths PS,PS --cycles N\n"
+    "                     --vdd V --cloop F --table FILE\n"
     "       kpmeas pulsed --waves FILE,... --levels F,... --vdd V --from S --to S\n"
     "                     --cycles N --cloop F --period S --pump FILE --setting N\n"
     "       kpmeas preset --waves FILE --vdd V --from S --level F --at S\n"
@@ -139,8 +141,21 @@ const char* const block_help =
     "       iup_sN_ua and idn_sN_ua. iup_flat_sN_pct is the largest |i/i_mid -\n"
     "       1| over the --control window (fractions of vdd), and\n"
     "       match_W_sN_pct the largest |up - dn| over their mean in window W\n"
-    "       (lock, control), found at match_W_sN_at_v. The control window's\n"
-    "       points go to --table under setting, vctrl_v, i_up_a and i_dn_a.\n"
+    "       (lock, control), found at match_W_sN_at_v. The sweeps must reach\n"
+    "       both ends of every window. The points of --table-window (default\n"
+    "       the control window) go to --table under setting, vctrl_v, i_up_a\n"
+    "       and i_dn_a.\n"
+    "load   Two runs of dn pulses alone from vdd, --widths apart, each an\n"
+    "       ngspice log with vctrl read before every pulse as measures v_00\n"
+    "       up to v_NN for --cycles NN, the first within 0.02 vdd of vdd. Each\n"
+    "       pair of readings whose later one lies above 0.1 vdd gives a step\n"
+    "       at their mean. At every 0.05 vdd from 0.25 to 0.95 that both runs'\n"
+    "       steps span, linearly, the capacitance on vctrl is the dn current\n"
+    "       of the --sweep (columns v-sweep and i(vctrl), sign turned, linear)\n"
+    "       times the width difference over the difference of the steps. c_f\n"
+    "       less --cloop goes to --table under vctrl_v and c_f, at least five\n"
+    "       points, the wider steps larger at each. load_mid_ff is the point\n"
+    "       at vdd/2, and load_points counts them.\n"
     "pulsed Runs of one pump setting with up and dn pulsing together, each from\n"
     "       its own vctrl level (fractions of vdd, which must include 0.5),\n"
     "       with column vctrl. vctrl must start within 0.02 vdd of its level.\n"
@@ -570,6 +585,7 @@ void pump(const Options& options, std::ostream& out)
     const auto dns   = column_list(options, "dn", ups.size(), "as many as --up");
     const auto lock    = window_of(options, "lock", vdd);
     const auto control = window_of(options, "control", vdd);
+    const auto rows_in = options.has("table-window") ? window_of(options, "table-window", vdd) : control;
 
     std::ostringstream rows;
     for (std::size_t setting = 0; setting < ups.size(); ++setting) {
@@ -598,7 +614,9 @@ void pump(const Options& options, std::ostream& out)
         figure(out, "match_lock" + tag + "_at_v", result.lock.at, 4);
         figure(out, "match_control" + tag + "_pct", result.control.mismatch * 100, 2);
         figure(out, "match_control" + tag + "_at_v", result.control.at, 4);
-        for (std::size_t row : result.control_rows) {
+        const auto table_rows =
+            in_file(up.path, [&] { return window_rows(sweep, rows_in.first, rows_in.second, "table"); });
+        for (std::size_t row : table_rows) {
             char text[96];
             std::snprintf(text, sizeof text, "%zu\t%.5f\t%.6e\t%.6e\n", setting, sweep.vctrl[row], sweep.up[row],
                           sweep.dn[row]);
@@ -609,6 +627,57 @@ void pump(const Options& options, std::ostream& out)
     const std::string path = options.text("table");
     std::ofstream table(path);
     table << "setting\tvctrl_v\ti_up_a\ti_dn_a\n" << rows.str();
+    if (!table)
+        throw Fault(path + ": cannot write table");
+}
+
+void load(const Options& options, std::ostream& out)
+{
+    const double vdd   = options.positive("vdd");
+    const double cloop = options.positive("cloop");
+    const std::size_t cycles = positive_whole(options, "cycles");
+    const auto logs   = column_list(options, "logs", 2, "two");
+    const auto widths = number_list(options, "widths", 2, "two");
+    if (!(widths[0] > 0 && widths[0] < widths[1]))
+        throw Usage("--widths takes two pulse widths in ps, the narrower first");
+
+    const Table sweep = read_table(options.text("sweep"));
+    std::vector<double> dn = sweep.column("i(vctrl)");
+    for (double& current : dn)
+        current = -current;
+
+    std::vector<double> levels[2];
+    for (std::size_t run = 0; run < 2; ++run) {
+        const Measures measures = read_measures(logs[run]);
+        for (std::size_t n = 0; n <= cycles; ++n) {
+            char name[32];
+            std::snprintf(name, sizeof name, "v_%02zu", n);
+            levels[run].push_back(measures.value(name));
+        }
+        if (std::abs(levels[run].front() - vdd) > 0.02 * vdd) {
+            char text[64];
+            std::snprintf(text, sizeof text, ": vctrl started at %.4f V, not vdd", levels[run].front());
+            throw Fault(logs[run] + text);
+        }
+    }
+    const auto points = in_file(sweep.path + ", " + logs[0] + " and " + logs[1], [&] {
+        return measure_load(sweep.column("v-sweep"), dn, levels[0], levels[1], (widths[1] - widths[0]) * 1e-12, vdd,
+                            cloop);
+    });
+
+    std::ostringstream rows;
+    for (const auto& point : points) {
+        char text[64];
+        std::snprintf(text, sizeof text, "%.5f\t%.4e\n", point.vctrl, point.load);
+        rows << text;
+        if (std::abs(point.vctrl - vdd / 2) < 0.026 * vdd)
+            figure(out, "load_mid_ff", point.load * 1e15, 2);
+    }
+    count(out, "load_points", points.size());
+
+    const std::string path = options.text("table");
+    std::ofstream table(path);
+    table << "vctrl_v\tc_f\n" << rows.str();
     if (!table)
         throw Fault(path + ": cannot write table");
 }
@@ -927,7 +996,9 @@ bool run_block(const std::vector<std::string>& arguments, std::ostream& out)
     else if (command == "arming")
         arming(parse(arguments, {"waves", "vdd", "after"}, {"start-v"}, false), out);
     else if (command == "pump")
-        pump(parse(arguments, {"up", "dn", "vdd", "lock", "control", "table"}, {}, false), out);
+        pump(parse(arguments, {"up", "dn", "vdd", "lock", "control", "table"}, {"table-window"}, false), out);
+    else if (command == "load")
+        load(parse(arguments, {"sweep", "logs", "widths", "cycles", "vdd", "cloop", "table"}, {}, false), out);
     else if (command == "pulsed")
         pulsed(parse(arguments, {"waves", "levels", "vdd", "from", "to", "cycles", "cloop", "period", "pump",
                                  "setting"},

@@ -12,6 +12,7 @@
 #include "lane.hpp"
 #include "line.hpp"
 #include "loop.hpp"
+#include "model_tables.hpp"
 #include "options.hpp"
 #include "rotator.hpp"
 #include "table.hpp"
@@ -45,6 +46,8 @@ const char* const usage_head =
     "                     --vdd V --from S --to S --held-vctrl V --held-span PS\n"
     "       kpmeas hold   --table FILE --span PS [--error PS] (--band N | --mid V)\n"
     "       kpmeas drift  --cold FILE --hot FILE --span PS [--gap V]\n"
+    "       kpmeas bias   --waves FILE --in COLUMN --out COLUMN --vdd V --period S\n"
+    "                     --down S --up S --to S --ramp S\n"
     "       kpmeas taps   --waves FILE --taps COLUMN,...,COLUMN --period S --vdd V\n"
     "                     --from S\n"
     "       kpmeas bands  --table FILE --lock-low V --lock-high V\n"
@@ -120,6 +123,18 @@ const char* const usage_body =
     "       past either end. vctrl_drift_mv is hot less cold. With --gap, the\n"
     "       gap between the lock and loss windows, window_gap_mv repeats it\n"
     "       and gap_margin_mv is the gap less the drift's magnitude.\n"
+    "bias   Time constant of the line's bias behind vctrl. vctrl steps down on a\n"
+    "       ramp from --down and back up on one from --up, each --ramp long and\n"
+    "       taken at its middle. A span runs from each rising in edge to the\n"
+    "       next rising out edge and is placed halfway. Before a step the span\n"
+    "       is the mean of the last three placed in the three periods ahead of\n"
+    "       it, and after it the settled span is the mean of the last two\n"
+    "       before --up (or --to), of at least four. Every earlier span after\n"
+    "       the step that has covered between a tenth and nine tenths of the\n"
+    "       move gives lag = -(t - step) / ln(share left). bias_lag_down_ps and\n"
+    "       bias_lag_up_ps are their means, bias_lag_ps the mean of the two,\n"
+    "       and bias_step_down_span_ps (up) the settled span less the one\n"
+    "       before, which must differ by 2 ps.\n"
     "taps   Eight taps, tap k lagging tap 0 by k/8 of the period. A cycle runs\n"
     "       from a rise of tap 0 after --from to its next rise, and only whole\n"
     "       cycles count, at least two. spacing_error_K_ps is the mean time from\n"
@@ -254,7 +269,8 @@ const char* const usage_tail =
 
 std::string usage_text()
 {
-    return std::string(usage_head) + block_usage + usage_body + block_help + usage_frame + usage_tail;
+    return std::string(usage_head) + block_usage + model_table_usage + usage_body + block_help + usage_frame +
+           model_table_help + usage_tail;
 }
 
 // ---------------------------------------------------------------------------
@@ -540,6 +556,34 @@ void hold(const Options& options, std::ostream& out)
 
     count(out, "hold_band", static_cast<std::size_t>(result.band));
     figure(out, "hold_vctrl_v", result.vctrl, 5);
+}
+
+void bias(const Options& options, std::ostream& out)
+{
+    const double period    = options.positive("period");
+    const double ramp      = options.positive("ramp");
+    const double down      = options.number("down");
+    const double up        = options.number("up");
+    const double to        = options.number("to");
+    const double threshold = options.positive("vdd") / 2;
+    if (!(down + ramp < up && up + ramp < to))
+        throw Usage("--down, --up and --to must come in that order, each step's ramp before the next");
+
+    const Waves waves = read_waves(options.text("waves"));
+    const auto input  = edges_of(waves, options.text("in"), threshold, Slope::rising);
+    const auto output = edges_of(waves, options.text("out"), threshold, Slope::rising);
+    const BiasStep falling = in_file(waves.path + ": down step", [&] {
+        return measure_bias_step(input, output, period, down + ramp / 2, up);
+    });
+    const BiasStep rising = in_file(waves.path + ": up step", [&] {
+        return measure_bias_step(input, output, period, up + ramp / 2, to);
+    });
+
+    figure(out, "bias_lag_down_ps", falling.lag * 1e12, 2);
+    figure(out, "bias_step_down_span_ps", falling.move * 1e12, 3);
+    figure(out, "bias_lag_up_ps", rising.lag * 1e12, 2);
+    figure(out, "bias_step_up_span_ps", rising.move * 1e12, 3);
+    figure(out, "bias_lag_ps", (falling.lag + rising.lag) / 2 * 1e12, 2);
 }
 
 Curve held_curve(const std::string& path)
@@ -986,6 +1030,9 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
                       false), figures);
         else if (command == "hold")
             hold(parse(arguments, {"table", "span"}, {"error", "band", "mid"}, false), figures);
+        else if (command == "bias")
+            bias(parse(arguments, {"waves", "in", "out", "vdd", "period", "down", "up", "to", "ramp"}, {}, false),
+                 figures);
         else if (command == "drift")
             drift(parse(arguments, {"cold", "hot", "span"}, {"gap"}, false), figures);
         else if (command == "taps")
@@ -1022,7 +1069,7 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
                   figures);
         else if (command == "edges")
             edges(parse(arguments, {"waves", "signal", "vdd"}, {}, true), figures);
-        else if (!run_block(arguments, figures))
+        else if (!run_block(arguments, figures) && !run_model_table(arguments, figures))
             throw Usage(command.empty() ? "no command" : "unknown command '" + command + "'");
     } catch (const Usage& usage) {
         err << "kpmeas: " << usage.what() << "\n\n" << usage_text();

@@ -124,6 +124,58 @@ double measure_lag(const std::vector<RampSpan>& spans, const std::vector<double>
 }
 
 // ---------------------------------------------------------------------------
+// Bias behind vctrl
+// ---------------------------------------------------------------------------
+
+BiasStep measure_bias_step(const std::vector<double>& input, const std::vector<double>& output, double period,
+                           double step, double end)
+{
+    std::vector<double> before, middles, spans;
+    for (double rise : input) {
+        const std::size_t next = first_after(output, rise);
+        if (next == output.size())
+            break;
+        const double span   = output[next] - rise;
+        const double middle = rise + span / 2;
+        if (step - 3 * period <= middle && middle < step)
+            before.push_back(span);
+        if (step <= middle && middle < end) {
+            middles.push_back(middle);
+            spans.push_back(span);
+        }
+    }
+    if (before.size() < 3 || spans.size() < 4)
+        throw Fault("too few line edges around the step at " + picoseconds(step) + " (" +
+                    std::to_string(before.size()) + " before, need 3, " + std::to_string(spans.size()) +
+                    " after, need 4)");
+
+    const std::size_t last = before.size();
+    const double start   = (before[last - 3] + before[last - 2] + before[last - 1]) / 3;
+    const double settled = (spans[spans.size() - 2] + spans.back()) / 2;
+    if (std::abs(start - settled) < 2e-12)
+        throw Fault("the step at " + picoseconds(step) + " moved the span by " +
+                    picoseconds(std::abs(start - settled)) + " only, less than 2 ps");
+
+    double sum = 0.0;
+    std::size_t count = 0;
+    for (std::size_t i = 0; i + 2 < spans.size(); ++i) {
+        const double share = (spans[i] - settled) / (start - settled);
+        if (share > 0.1 && share < 0.9) {
+            sum += -(middles[i] - step) / std::log(share);
+            ++count;
+        }
+    }
+    if (count == 0)
+        throw Fault("no edge after the step at " + picoseconds(step) +
+                    " lies between a tenth and nine tenths of its move");
+
+    BiasStep result;
+    result.lag  = sum / static_cast<double>(count);
+    result.move = settled - start;
+    return result;
+}
+
+// ---------------------------------------------------------------------------
 // Tap spacing
 // ---------------------------------------------------------------------------
 

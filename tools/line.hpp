@@ -42,6 +42,25 @@ std::vector<RampSpan> measure_ramp(const std::vector<double>& input, const std::
 double measure_lag(const std::vector<RampSpan>& spans, const std::vector<double>& time,
                    const std::vector<double>& vctrl, double held_vctrl, double held_span, double from);
 
+// ---------------------------------------------------------------------------
+// Bias behind vctrl
+// ---------------------------------------------------------------------------
+
+struct BiasStep {
+    double lag  = 0.0;
+    double move = 0.0;
+};
+
+// One vctrl step at `step`, judged on the spans whose middles lie from it
+// up to `end`. Each edge takes the bias at its middle, so an edge whose
+// span has covered between a tenth and nine tenths of the move gives
+// lag = -(middle - step) / ln(share left). The span before the step is the
+// mean of the last three with middles in the three periods before it, the
+// settled span that of the last two before `end`, and the lag the mean
+// over the edges. The move is settled less before.
+BiasStep measure_bias_step(const std::vector<double>& input, const std::vector<double>& output, double period,
+                           double step, double end);
+
 // Pair k runs from tap k to tap k+1, and pair 7 ends on the next tap 0 rise.
 struct TapsResult {
     std::array<double, 8> spacing_error {};

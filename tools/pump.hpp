@@ -31,12 +31,35 @@ struct PumpResult {
     std::vector<std::size_t> control_rows;
 };
 
+// Rows of the sweep inside a window in volts, taking points up to 1 uV
+// outside. The sweep must reach both ends, and the window hold two points.
+std::vector<std::size_t> window_rows(const PumpSweep& sweep, double low, double high, const char* name);
+
 // Mid currents at the point nearest vdd/2. Flatness is the largest
 // |i/i_mid - 1| over the control window, and the match the largest
 // |up - dn| over their mean in each window, with the vctrl where it falls.
-// Windows are in volts, and take points up to 1 uV outside.
 PumpResult measure_pump(const PumpSweep& sweep, double vdd, double lock_low, double lock_high, double control_low,
                         double control_high);
+
+// ---------------------------------------------------------------------------
+// Load on vctrl
+// ---------------------------------------------------------------------------
+
+struct LoadPoint {
+    double vctrl = 0.0;
+    double load  = 0.0;
+};
+
+// Two runs of dn pulses alone from vdd, the second's pulses `extra` seconds
+// wider, with vctrl read before every pulse. Each pair of readings above
+// 0.1 of vdd gives a step at their mean vctrl, and the steps of each run
+// are interpolated linearly at every 0.05 of vdd from 0.25 to 0.95 that
+// both runs span. The capacitance there is the DC dn current, linear in
+// the sweep, times extra over the difference of the steps, and the load is
+// that less cloop. At least five points.
+std::vector<LoadPoint> measure_load(const std::vector<double>& sweep_vctrl, const std::vector<double>& sweep_dn,
+                                    const std::vector<double>& narrow, const std::vector<double>& wide,
+                                    double extra, double vdd, double cloop);
 
 // vctrl step a cycle between two times of a pulsed run.
 double measure_drift(const std::vector<double>& time, const std::vector<double>& vctrl, double from, double to,

@@ -4,6 +4,7 @@
 #include "harness.hpp"
 
 #include <array>
+#include <cmath>
 #include <cstdio>
 
 using namespace kptest;
@@ -196,4 +197,116 @@ TEST_CASE(fault_taps)
     expect_fault(run_taps(path, 0, period, "tap0,tap1,tap2,tap3,tap4,tap5,tap6"), 2,
                  "--taps takes eight columns");
     expect_fault(run_taps(path, 0, period, "tap0,tap1,tap2,tap3,tap4,tap5,tap6,tap8"), 1, "no column 'tap8'");
+}
+
+// ---------------------------------------------------------------------------
+// Bias behind vctrl
+// ---------------------------------------------------------------------------
+
+namespace {
+
+// Each step's 20 ps ramp starts 30 ps after an input rise and is taken at
+// its middle. Five cycles lead up to the down step, sixteen follow each step.
+constexpr double down_ramp = first_edge + 5 * period + 30 * ps;
+constexpr double up_ramp   = down_ramp + 16 * period;
+constexpr double run_end   = up_ramp + 16 * period;
+constexpr int    cycles    = 39;
+
+struct BiasWave {
+    double tau_down = 300 * ps;
+    double tau_up   = 450 * ps;
+    double before   = 150 * ps;
+    double after    = 170 * ps;
+};
+
+// The span is that of the bias at its edge's middle: `before`, then moving
+// to `after` behind the down step and back behind the up step. Each output
+// rise solves span = f(rise + span/2) by iteration.
+std::string write_bias(const std::string& file, const BiasWave& wave)
+{
+    const double step_down = down_ramp + 10 * ps, step_up = up_ramp + 10 * ps;
+    const double held = wave.after + (wave.before - wave.after) * std::exp(-(step_up - step_down) / wave.tau_down);
+    auto span_at = [&](double middle) {
+        if (middle < step_down)
+            return wave.before;
+        if (middle < step_up)
+            return wave.after + (wave.before - wave.after) * std::exp(-(middle - step_down) / wave.tau_down);
+        return wave.before + (held - wave.before) * std::exp(-(middle - step_up) / wave.tau_up);
+    };
+
+    std::vector<double> in_rises, in_falls, out_rises, out_falls;
+    for (int n = 0; n < cycles; ++n) {
+        const double rise = first_edge + n * period;
+        double span = wave.before;
+        for (int k = 0; k < 60; ++k)
+            span = span_at(rise + span / 2);
+        in_rises.push_back(rise);
+        in_falls.push_back(rise + period / 2);
+        out_rises.push_back(rise + span);
+        out_falls.push_back(rise + span + period / 2);
+    }
+    const std::string path = scratch(file);
+    write_table(path, {"v(line_in)", "v(line_out)"}, {Signal(in_rises, in_falls), Signal(out_rises, out_falls)},
+                first_edge + (cycles + 1) * period);
+    return path;
+}
+
+Outcome run_bias(const std::string& path, double to = run_end, const std::string& out = "line_out")
+{
+    return run_kpmeas({"bias", "--waves", path, "--in", "line_in", "--out", out, "--vdd", "0.7", "--period",
+                       seconds(period), "--down", seconds(down_ramp), "--up", seconds(up_ramp), "--to", seconds(to),
+                       "--ramp", seconds(20 * ps)});
+}
+
+// The settled spans miss the final ones by under 2e-5 of the move, which
+// moves the lags by well under 0.5 ps.
+void expect_bias(const BiasWave& wave, const std::string& file)
+{
+    const auto result = run_bias(write_bias(file, wave));
+    check(result.status == 0, "bias failed: " + result.err);
+    check_near(result.figure("bias_lag_down_ps"), wave.tau_down / ps, 0.5, "bias_lag_down_ps");
+    check_near(result.figure("bias_lag_up_ps"), wave.tau_up / ps, 0.5, "bias_lag_up_ps");
+    check_near(result.figure("bias_lag_ps"), (wave.tau_down + wave.tau_up) / 2 / ps, 0.5, "bias_lag_ps");
+    check_near(result.figure("bias_step_down_span_ps"), (wave.after - wave.before) / ps, 0.01,
+               "bias_step_down_span_ps");
+    check_near(result.figure("bias_step_up_span_ps"), (wave.before - wave.after) / ps, 0.01,
+               "bias_step_up_span_ps");
+}
+
+}  // namespace
+
+TEST_CASE(bias_slow_up)
+{
+    expect_bias({}, "slow_up.txt");
+}
+
+TEST_CASE(bias_slow_down)
+{
+    BiasWave wave;
+    wave.tau_down = 450 * ps;
+    wave.tau_up   = 300 * ps;
+    wave.after    = 135 * ps;
+    expect_bias(wave, "slow_down.txt");
+}
+
+TEST_CASE(fault_bias)
+{
+    const std::string path = write_bias("bias.txt", {});
+    expect_fault(run_bias(path, up_ramp + 2 * period), 1,
+                 "up step: too few line edges around the step at ");
+    expect_fault(run_bias(path, run_end, "line_fb"), 1, "no column 'line_fb'");
+    expect_fault(run_kpmeas({"bias", "--waves", path, "--in", "line_in", "--out", "line_out", "--vdd", "0.7",
+                             "--period", seconds(period), "--down", seconds(up_ramp), "--up", seconds(down_ramp),
+                             "--to", seconds(run_end), "--ramp", seconds(20 * ps)}),
+                 2, "--down, --up and --to must come in that order");
+
+    BiasWave small;
+    small.after = 151 * ps;
+    expect_fault(run_bias(write_bias("small.txt", small)), 1, "down step: the step at ");
+    expect_fault(run_bias(write_bias("small.txt", small)), 1, "moved the span by 1.000 ps only");
+
+    BiasWave fast;
+    fast.tau_down = 12 * ps;
+    expect_fault(run_bias(write_bias("fast.txt", fast)), 1,
+                 "down step: no edge after the step at 1702.500 ps lies between a tenth and nine tenths");
 }

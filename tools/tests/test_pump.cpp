@@ -222,3 +222,165 @@ TEST_CASE(fault_preset)
 {
     expect_fault(run_preset(0.9999), 1, "preset never took vctrl to 0.6999 V");
 }
+
+// ---------------------------------------------------------------------------
+// Table window
+// ---------------------------------------------------------------------------
+
+// The sweep runs from 0.1 to 0.9 of vdd, all of it in a table window of
+// that size, 81 points a setting.
+TEST_CASE(pump_table_window)
+{
+    const std::string up = write_sweep("up.txt", 20e-6, {{80, 20.3e-6}}, 1);
+    const std::string dn = write_sweep("dn.txt", 20e-6, {}, -1);
+    const std::string table = scratch("pump.tsv");
+    const auto result = run_kpmeas({"pump", "--up", up, "--dn", dn, "--vdd", "0.7", "--lock", "0.3,0.7",
+                                    "--control", "0.2,0.8", "--table", table, "--table-window", "0.1,0.9"});
+    check(result.status == 0, "pump failed: " + result.err);
+    check_near(result.figure("iup_flat_s0_pct"), 0.0, 1e-3, "iup_flat_s0_pct");
+
+    std::ifstream file(table);
+    std::string line, last;
+    std::getline(file, line);
+    int rows = 0;
+    while (std::getline(file, line)) {
+        last = line;
+        ++rows;
+    }
+    check(rows == 81, "table rows: " + std::to_string(rows));
+    check(last == "0\t0.63000\t2.030000e-05\t2.000000e-05", "last table row: " + last);
+}
+
+TEST_CASE(fault_pump_window)
+{
+    const std::string up = write_sweep("up.txt", 20e-6, {}, 1);
+    const std::string dn = write_sweep("dn.txt", 20e-6, {}, -1);
+    const std::string table = scratch("pump.tsv");
+    auto run = [&](const std::string& window) {
+        return run_kpmeas({"pump", "--up", up, "--dn", dn, "--vdd", "0.7", "--lock", "0.3,0.7", "--control",
+                           "0.2,0.8", "--table", table, "--table-window", window});
+    };
+    expect_fault(run("0.2,0.99"), 1, "the sweep from 0.0700 to 0.6300 V does not reach both ends of the table window");
+    expect_fault(run("0.05,0.8"), 1, "does not reach both ends of the table window");
+    expect_fault(run("0.8,0.2"), 2, "--table-window takes a low and a high fraction of vdd");
+    expect_fault(run_kpmeas({"pump", "--up", up, "--dn", dn, "--vdd", "0.9", "--lock", "0.3,0.7", "--control",
+                             "0.2,0.8", "--table", table}),
+                 1, "does not reach both ends of the control window");
+}
+
+// ---------------------------------------------------------------------------
+// Load on vctrl
+// ---------------------------------------------------------------------------
+
+namespace {
+
+// The dn current is 10 uA + 40 uA/V times vctrl, and the pulses see 20 fF.
+constexpr double load_total = 20e-15;
+
+std::string write_dn_sweep(const std::string& file, double low = 0.07)
+{
+    std::string rows = " v-sweep           i(Vctrl)\n";
+    for (int step = 0; low + 0.007 * step < 0.7 + 1e-9; ++step) {
+        const double vctrl = low + 0.007 * step;
+        rows += " " + text(vctrl) + "  " + text(-(10e-6 + 40e-6 * vctrl)) + "\n";
+    }
+    const std::string path = scratch(file);
+    write_text(path, rows);
+    return path;
+}
+
+// vctrl read before each of 17 pulses, each removing the dn current at the
+// step's middle for `width`: s = k (a + b (v - s/2)) with k = width/C. The
+// steps of each run are then exactly linear in their middles, so the
+// capacitance comes out as 20 fF wherever both runs reach.
+std::string write_load_log(const std::string& file, double width, double start = 0.7, int failed = -1)
+{
+    const double k = width / load_total, a = 10e-6, b = 40e-6;
+    std::string log = "Circuit: * dn pulses alone\n\nDoing analysis at TEMP = 27.000000 and TNOM = 27.000000\n\n";
+    double vctrl = start;
+    for (int n = 0; n <= 16; ++n) {
+        char line[96];
+        std::snprintf(line, sizeof line, "v_%02d                =  %.9e at=  %.6e\n", n, vctrl,
+                      100e-12 + n * period - 5e-12);
+        log += n == failed ? "v_" + std::to_string(n / 10) + std::to_string(n % 10) + " = failed\n" : line;
+        vctrl -= k * (a + b * vctrl) / (1 + k * b / 2);
+    }
+    const std::string path = scratch(file);
+    write_text(path, log);
+    return path;
+}
+
+Outcome run_load(const std::string& sweep, const std::string& narrow, const std::string& wide,
+                 const std::string& cycles = "16")
+{
+    return run_kpmeas({"load", "--sweep", sweep, "--logs", narrow + "," + wide, "--widths", "20,50", "--cycles",
+                       cycles, "--vdd", "0.7", "--cloop", "12e-15", "--table", scratch("load.tsv")});
+}
+
+}  // namespace
+
+// Pulses 25 and 55 ps wide in effect, 30 ps apart as the widths say. Both
+// runs' steps span 0.21 to 0.63 V (0.30 to 0.90 of vdd), 13 points of 8 fF.
+TEST_CASE(load_known)
+{
+    const auto result = run_load(write_dn_sweep("dn.txt"), write_load_log("w20.log", 25e-12),
+                                 write_load_log("w50.log", 55e-12));
+    check(result.status == 0, "load failed: " + result.err);
+    check_near(result.figure("load_mid_ff"), 8.0, 0.005, "load_mid_ff");
+    check_near(result.figure("load_points"), 13, 0, "load_points");
+
+    std::ifstream file(scratch("load.tsv"));
+    std::string line, first, last;
+    std::getline(file, line);
+    check(line == "vctrl_v\tc_f", "load header: " + line);
+    int rows = 0;
+    while (std::getline(file, line)) {
+        double vctrl = 0, load = 0;
+        check(std::sscanf(line.c_str(), "%lf %lf", &vctrl, &load) == 2, "load row: " + line);
+        check_near(load, 8e-15, 0.001e-15, "load at " + line);
+        (rows == 0 ? first : last) = line;
+        ++rows;
+    }
+    check(rows == 13, "load rows: " + std::to_string(rows));
+    check(first.rfind("0.21000\t", 0) == 0 && last.rfind("0.63000\t", 0) == 0, "load ends: " + first + ", " + last);
+}
+
+// Pulses 80 and 110 ps wide in effect. The wide run's fifth pulse takes
+// vctrl from 0.143 to 0.065 V, below 0.1 of vdd, so that step does not count
+// and 0.175 V (0.25 of vdd) has no wide step below it: 12 points from 0.21
+// to 0.595 V.
+TEST_CASE(load_floor)
+{
+    const auto result = run_load(write_dn_sweep("dn.txt"), write_load_log("w20.log", 80e-12),
+                                 write_load_log("w50.log", 110e-12));
+    check(result.status == 0, "load failed: " + result.err);
+    check_near(result.figure("load_points"), 12, 0, "load_points");
+    check_near(result.figure("load_mid_ff"), 8.0, 0.005, "load_mid_ff");
+
+    std::ifstream file(scratch("load.tsv"));
+    std::string line, first, last;
+    std::getline(file, line);
+    while (std::getline(file, line))
+        (first.empty() ? first : last) = line;
+    check(first.rfind("0.21000\t", 0) == 0 && last.rfind("0.59500\t", 0) == 0, "load ends: " + first + ", " + last);
+}
+
+TEST_CASE(fault_load)
+{
+    const std::string sweep = write_dn_sweep("dn.txt");
+    const std::string narrow = write_load_log("w20.log", 25e-12), wide = write_load_log("w50.log", 55e-12);
+    expect_fault(run_load(sweep, wide, narrow), 1, "the wider pulses step");
+    expect_fault(run_load(sweep, narrow, wide, "3"), 1, "the dn steps overlap at 2 vctrl points only, need 5");
+    expect_fault(run_load(sweep, narrow, wide, "17"), 1, "w20.log: measure v_17 is missing");
+    expect_fault(run_load(sweep, narrow, write_load_log("low.log", 55e-12, 0.6)), 1,
+                 "low.log: vctrl started at 0.6000 V, not vdd");
+    expect_fault(run_load(sweep, write_load_log("failed.log", 25e-12, 0.7, 5), wide), 1,
+                 "failed.log: measure v_05 has no single numeric value");
+    expect_fault(run_load(write_dn_sweep("short.txt", 0.35), narrow, wide), 1,
+                 "the dn sweep does not cover 0.2100 V");
+    expect_fault(run_load(case_file("kpmeas_garbled.txt"), narrow, wide), 1, "kpmeas_garbled.txt");
+    expect_fault(run_load(scratch("absent.txt"), narrow, wide), 1, "absent.txt: cannot open");
+    expect_fault(run_kpmeas({"load", "--sweep", sweep, "--logs", narrow + "," + wide, "--widths", "50,20",
+                             "--cycles", "16", "--vdd", "0.7", "--cloop", "12e-15", "--table", scratch("load.tsv")}),
+                 2, "--widths takes two pulse widths in ps, the narrower first");
+}
