@@ -92,42 +92,38 @@ figure() {
     echo "$found"
 }
 
+kpmeas=$root/build/tools/kpmeas
+[ -x "$kpmeas" ] || { echo "characterise.sh: $kpmeas is not built, run make tools" >&2; exit 1; }
+
+# tabulate FILE COMMAND ARGUMENTS...: one kpmeas table into the tables folder
+tabulate() {
+    local file=$1
+    shift
+    "$kpmeas" "$@" > "$tables/$file" || { echo "characterise.sh: kpmeas $1 failed on $file" >&2; exit 1; }
+}
+
 # table BENCH FILE HEADER NOTE: copies the bench's table under a new header
 table() {
     local source=$dir/$1/$2
     [ -s "$source" ] || { echo "characterise.sh: bench/$1.sh wrote no $2" >&2; exit 1; }
-    awk -v header="$3" -v note="$4" -v path="$source" '
-        NR == 1 {
-            line = $0; sub(/#.*/, "", line); gsub(/[ \t]+/, " ", line); sub(/^ /, "", line); sub(/ $/, "", line)
-            if (line != header) { printf "characterise.sh: %s has header \"%s\", not \"%s\"\n", path, line, header > "/dev/stderr"; exit 1 }
-            print header " # " note
-            next
-        }
-        NF == 0 { next }
-        NF != split(header, names, " ") { printf "characterise.sh: %s:%d has %d fields\n", path, NR, NF > "/dev/stderr"; exit 1 }
-        { $1 = $1; print; rows++ }
-        END { if (rows == 0) { printf "characterise.sh: %s has no rows\n", path > "/dev/stderr"; exit 1 } }
-    ' "$source" > "$tables/$2"
+    tabulate "$2" retable --table "$source" --header "$3" --note "$4"
 }
 
 note="written by $command at $corner from"
 
-table line span.tsv "band vctrl_v span_s" "$note bench/line.sh"
-table pump pump.tsv "setting vctrl_v i_up_a i_dn_a" "$note bench/pump.sh"
-table pump load.tsv "vctrl_v c_f" "$note bench/pump.sh, dn pulses at setting 3, load beyond the loop capacitor"
+table line span.tsv band,vctrl_v,span_s "$note bench/line.sh"
+table pump pump.tsv setting,vctrl_v,i_up_a,i_dn_a "$note bench/pump.sh"
+table pump load.tsv vctrl_v,c_f "$note bench/pump.sh, dn pulses at setting 3, load beyond the loop capacitor"
 
 # Interpolator and window thresholds as fractions of vdd
 if [ -z "$only_band" ]; then
-    table interp interp.tsv "code delay_s" "$note bench/interp.sh, one shifter at 3.2 GHz"
+    table interp interp.tsv code,delay_s "$note bench/interp.sh, one shifter at 3.2 GHz"
     low=$(figure window low_trip_v)
     high=$(figure window high_trip_v)
     lock_low=$(figure window lock_low_trip_v)
     lock_high=$(figure window lock_high_trip_v)
-    awk -v vdd="$vdd" -v note="$note bench/window.sh, trip points over vdd" \
-        -v low="$low" -v high="$high" -v lock_low="$lock_low" -v lock_high="$lock_high" 'BEGIN {
-            print "low high lock_low lock_high # " note
-            printf "%.4f  %.4f  %.4f  %.4f\n", low / vdd, high / vdd, lock_low / vdd, lock_high / vdd
-        }' > "$tables/window.tsv"
+    tabulate window.tsv windowtable --vdd "$vdd" --low "$low" --high "$high" --lock-low "$lock_low" \
+        --lock-high "$lock_high" --note "$note bench/window.sh, trip points over vdd"
 fi
 
 # Detector offset. The pfd bench finds the phase at which detector and pump
@@ -137,39 +133,18 @@ fi
 zero=$(figure pfd offset_ps)
 reset_up=$(figure pfd reset_up_ps)
 reset_dn=$(figure pfd reset_dn_ps)
-awk -v vdd="$vdd" -v zero="$zero" -v up="$reset_up" -v dn="$reset_dn" \
-    -v note="$note bench/pfd.sh, zero-charge phase less the pump table's mismatch term at setting 1 and vdd/2, mean reset pulse" '
-    BEGIN { n = 0 }
-    NR > 1 && $1 == 1 { vctrl[n] = $2; iup[n] = $3; idn[n] = $4; n++ }
-    END {
-        if (n < 2) { print "characterise.sh: pump.tsv has no setting 1 curve" > "/dev/stderr"; exit 1 }
-        at = vdd / 2
-        for (i = 1; i < n; i++)
-            if (vctrl[i - 1] <= at && at <= vctrl[i]) {
-                share = (at - vctrl[i - 1]) / (vctrl[i] - vctrl[i - 1])
-                current_up = iup[i - 1] + share * (iup[i] - iup[i - 1])
-                current_dn = idn[i - 1] + share * (idn[i] - idn[i - 1])
-            }
-        if (current_up <= 0) { print "characterise.sh: pump.tsv does not cover vdd/2 at setting 1" > "/dev/stderr"; exit 1 }
-        reset = (up + dn) / 2 * 1e-12
-        offset = zero * 1e-12 - reset * (current_dn - current_up) / current_up
-        print "offset_s reset_s # " note
-        printf "%.4e  %.4e\n", offset, reset
-    }' "$tables/pump.tsv" > "$tables/detector.tsv"
+tabulate detector.tsv detectortable --pump "$tables/pump.tsv" --setting 1 --vdd "$vdd" --zero "$zero" \
+    --reset-up "$reset_up" --reset-dn "$reset_dn" \
+    --note "$note bench/pfd.sh, zero-charge phase less the pump table's mismatch term at setting 1 and vdd/2, mean reset pulse"
 
 # Time constant of the line's bias behind vctrl
 lag=$(figure line bias_lag_ps)
-awk -v lag="$lag" -v note="$note bench/line.sh, bias_lag_ps from two vctrl steps in the lock band at 3.2 GHz" 'BEGIN {
-    if (lag <= 0) { print "characterise.sh: bench/line.sh measured no positive bias lag" > "/dev/stderr"; exit 1 }
-    print "lag_s # " note
-    printf "%.4e\n", lag * 1e-12
-}' > "$tables/bias.tsv"
+tabulate bias.tsv biastable --lag "$lag" \
+    --note "$note bench/line.sh, bias_lag_ps from two vctrl steps in the lock band at 3.2 GHz"
 
 # Loop capacitor of the dll level and the corner supply
-awk -v cscale="$SIGNOFF_CSCALE" -v vdd="$vdd" -v note="$note the dll level's 100 fF loop capacitor times cscale and the corner supply" 'BEGIN {
-    print "cloop_f vdd_v # " note
-    printf "%.4e  %.4f\n", 100e-15 * cscale, vdd
-}' > "$tables/loop.tsv"
+tabulate loop.tsv looptable --cloop 100e-15 --cscale "$SIGNOFF_CSCALE" --vdd "$vdd" \
+    --note "$note the dll level's 100 fF loop capacitor times cscale and the corner supply"
 
 # ---------------------------------------------------------------------------
 # Cost

@@ -438,67 +438,11 @@ if [ "$tables" = 1 ]; then
             END { printf "%d\t%.6f\t%.6e\n", band, vdd, held * 1e-12 }' "$dir/band${band}_vdd.tsv"
     done >> "$dir/span.tsv"
 
-    # Bias time constant. An edge takes the bias at its middle, as the model
-    # does, so each edge after a step that has moved between a tenth and nine
-    # tenths of the way gives lag = -(middle - step) / ln(share left). The
-    # spans before a step are those of its last three edges, and those after
-    # it of the last two before the next step or the run's end.
-    python3 - "$dir/taps.txt" $vdd $lock_period $step_down $step_up $step_stop > "$dir/bias_step.txt" <<'PY'
-import math
-import sys
-
-path = sys.argv[1]
-vdd, period, down, up, stop = (float(x) for x in sys.argv[2:7])
-
-
-def fail(message):
-    sys.exit(f"line.sh: {message}")
-
-
-with open(path) as f:
-    names = f.readline().split()
-    rows = [[float(x) for x in line.split()] for line in f if line.strip()]
-for name in ("time", "v(line_in)", "v(line_out)"):
-    if name not in names:
-        fail(f"{path} has no column {name}")
-time = [row[names.index("time")] for row in rows]
-
-
-def rises(name):
-    wave = [row[names.index(name)] - vdd / 2 for row in rows]
-    return [time[i - 1] + (time[i] - time[i - 1]) * wave[i - 1] / (wave[i - 1] - wave[i])
-            for i in range(1, len(wave)) if wave[i - 1] < 0 <= wave[i]]
-
-
-inputs, outputs = rises("v(line_in)"), rises("v(line_out)")
-edges = []
-for rise in inputs:
-    after = [t for t in outputs if t > rise]
-    if after:
-        edges.append((rise + (after[0] - rise) / 2, after[0] - rise))
-
-lags = {}
-for name, step, end in (("down", down + 10e-12, up), ("up", up + 10e-12, stop)):
-    before = [span for middle, span in edges if step - 3 * period <= middle < step]
-    moved = [(middle, span) for middle, span in edges if step <= middle < end]
-    if len(before) < 3 or len(moved) < 4:
-        fail(f"too few line edges around the {name} step ({len(before)} before, {len(moved)} after)")
-    start = sum(before[-3:]) / 3
-    settled = sum(span for _, span in moved[-2:]) / 2
-    if abs(start - settled) < 2e-12:
-        fail(f"the {name} step moved the span by {abs(start - settled) * 1e12:.2f} ps only")
-    found = []
-    for middle, span in moved[:-2]:
-        share = (span - settled) / (start - settled)
-        if 0.1 < share < 0.9:
-            found.append(-(middle - step) / math.log(share))
-    if not found:
-        fail(f"no edge after the {name} step lies between a tenth and nine tenths of its move")
-    lags[name] = sum(found) / len(found)
-    print(f"bias_lag_{name}_ps = {lags[name] * 1e12:.2f}")
-    print(f"bias_step_{name}_span_ps = {(settled - start) * 1e12:.3f}")
-print(f"bias_lag_ps = {(lags['down'] + lags['up']) / 2 * 1e12:.2f}")
-PY
+    # Bias time constant, from the spans' approach after each step. An edge
+    # takes the bias at its middle, as the model does. The steps' 20 ps
+    # ramps are those of lock_deck.
+    measure "$dir/bias_step.txt" bias --waves "$dir/taps.txt" --in line_in --out line_out --vdd $vdd \
+        --period $lock_period --down $step_down --up $step_up --to $step_stop --ramp 20e-12
 
     echo "lock_band = $lock_band"
     echo "lock_vctrl_v = $lock_vctrl"

@@ -201,144 +201,21 @@ fi
 # Figures
 # ---------------------------------------------------------------------------
 
-# Tables: the model's pump table up to the top of the control range, and
-# the load on vctrl from dn steps of two widths
-if [ "$tables" = 1 ]; then
-python3 - "$vdd" "$period" "$judge_from" "$judge_to" "$SIGNOFF_CSCALE" "$t_preset" "$tables" "$table_top" $load_widths <<'PY'
-import re
-import sys
-
-vdd, period = float(sys.argv[1]), float(sys.argv[2])
-judge_from, judge_to = int(sys.argv[3]), int(sys.argv[4])
-cscale, t_preset = float(sys.argv[5]), float(sys.argv[6])
-tables, table_top = sys.argv[7] == "1", float(sys.argv[8])
-load_widths = [int(x) for x in sys.argv[9:11]]
-cloop = 140e-15 * cscale
-
-
-def fail(message):
-    sys.exit(f"pump.sh: {message}")
-
-
-def sweep(name):
-    with open(name) as f:
-        f.readline()
-        rows = [[float(x) for x in line.split()] for line in f if line.strip()]
-    if len(rows) < 81:
-        fail(f"{name} holds {len(rows)} points, 81 expected")
-    return rows
-
-
-def measures(log):
-    text = open(log).read()
-    found = {}
-    for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", text, re.M):
-        found[name.lower()] = float(value)
-    return text, found
-
-
-def need(found, log, *names):
-    for name in names:
-        if name not in found:
-            fail(f"measure {name} missing in {log}")
-    return [found[name] for name in names]
-
-
-# steady currents over the control window, and the model's table
-windows = {"lock": (0.3, 0.7), "control": (0.2, 0.8), "table": (0.2, table_top)}
-mid_current = {}
-table = []
-for setting in range(4):
-    up = sweep(f"pump_up_s{setting}.txt")
-    dn = sweep(f"pump_dn_s{setting}.txt")
-    rows = [(u[0], u[1], -d[1]) for u, d in zip(up, dn)]
-    if any(abs(u[0] - d[0]) > 1e-9 for u, d in zip(up, dn)):
-        fail(f"setting {setting}: up and dn sweeps are on different vctrl points")
-
-    def inside(window):
-        low, high = (fraction * vdd for fraction in windows[window])
-        chosen = [row for row in rows if low - 1e-6 <= row[0] <= high + 1e-6]
-        if len(chosen) < 2:
-            fail(f"setting {setting}: fewer than two points in the {window} window")
-        return chosen
-
-    middle = min(rows, key=lambda row: abs(row[0] - vdd / 2))
-    iup, idn = middle[1], middle[2]
-    if iup <= 0 or idn <= 0:
-        fail(f"setting {setting}: pump current has the wrong sign (up {iup:.3e}, dn {idn:.3e})")
-    control = inside("control")
-    flat_up = max(abs(row[1] / iup - 1) for row in control) * 100
-    flat_dn = max(abs(row[2] / idn - 1) for row in control) * 100
-    mid_current[setting] = 0.5 * (iup + idn)
-    print(f"iup_s{setting}_ua = {iup * 1e6:.3f}")
-    print(f"idn_s{setting}_ua = {idn * 1e6:.3f}")
-    print(f"iup_flat_s{setting}_pct = {flat_up:.2f}")
-    print(f"idn_flat_s{setting}_pct = {flat_dn:.2f}")
-    for window in ("lock", "control"):
-        worst = max(inside(window), key=lambda row: abs(row[1] - row[2]) / (row[1] + row[2]))
-        match = (worst[1] - worst[2]) / (0.5 * (worst[1] + worst[2])) * 100
-        print(f"match_{window}_s{setting}_pct = {abs(match):.2f}")
-        print(f"match_{window}_s{setting}_at_v = {worst[0]:.4f}")
-    table += [(setting, *row) for row in inside("table")]
-
-with open("pump.tsv", "w") as f:
-    f.write("setting\tvctrl_v\ti_up_a\ti_dn_a\n")
-    for setting, vctrl, iup, idn in table:
-        f.write(f"{setting}\t{vctrl:.5f}\t{iup:.6e}\t{idn:.6e}\n")
-
-if tables:
-    # dn steps of each width against vctrl, with the DC dn current of setting 3
-    dn_current = [(row[0], -row[1]) for row in sweep("pump_dn_s3.txt")]
-
-    def current(vctrl):
-        for (a, ia), (b, ib) in zip(dn_current, dn_current[1:]):
-            if a <= vctrl <= b:
-                return ia + (ib - ia) * (vctrl - a) / (b - a)
-        fail(f"the dn sweep does not cover {vctrl:.4f} V")
-
-    steps = {}
-    for width in load_widths:
-        log = f"pump_load_w{width}.log"
-        _, found = measures(log)
-        levels = need(found, log, *(f"v_{n:02d}" for n in range(judge_to + 1)))
-        if abs(levels[0] - vdd) > 0.02 * vdd:
-            fail(f"{log}: vctrl started at {levels[0]:.4f} V, not vdd")
-        steps[width] = sorted(((a + b) / 2, a - b) for a, b in zip(levels, levels[1:]) if b > 0.1 * vdd)
-
-    def step_at(width, vctrl):
-        for (a, da), (b, db) in zip(steps[width], steps[width][1:]):
-            if a <= vctrl <= b:
-                return da + (db - da) * (vctrl - a) / (b - a)
-        return None
-
-    cloop = 100e-15 * cscale
-    rows = []
-    for percent in range(25, 100, 5):
-        vctrl = percent / 100 * vdd
-        short, long = (step_at(width, vctrl) for width in load_widths)
-        if short is None or long is None:
-            continue
-        capacitance = current(vctrl) * (load_widths[1] - load_widths[0]) * 1e-12 / (long - short)
-        rows.append((vctrl, capacitance - cloop))
-    if len(rows) < 5:
-        fail(f"the dn steps overlap at {len(rows)} vctrl points only")
-    with open("load.tsv", "w") as f:
-        f.write("vctrl_v\tc_f\n")
-        for vctrl, load in rows:
-            f.write(f"{vctrl:.5f}\t{load:.4e}\n")
-    for vctrl, load in rows:
-        if abs(vctrl - vdd / 2) < 0.026 * vdd:
-            print(f"load_mid_ff = {load * 1e15:.2f}")
-    sys.exit(0)
-PY
-    echo "source: schematic, corner $SIGNOFF_CORNER"
-    exit 0
-fi
-
 # steady currents and the model's table
 "$kpmeas" pump --up pump_up_s0.txt,pump_up_s1.txt,pump_up_s2.txt,pump_up_s3.txt \
     --dn pump_dn_s0.txt,pump_dn_s1.txt,pump_dn_s2.txt,pump_dn_s3.txt \
-    --vdd "$vdd" --lock 0.3,0.7 --control 0.2,0.8 --table pump.tsv
+    --vdd "$vdd" --lock 0.3,0.7 --control 0.2,0.8 --table pump.tsv --table-window 0.2,$table_top
+
+# Tables: the load on vctrl from dn steps of two widths at setting 3,
+# beyond the dll level's loop capacitor
+if [ "$tables" = 1 ]; then
+    load_cloop=$(awk -v c=$SIGNOFF_CSCALE 'BEGIN { printf "%.4e", 100e-15 * c }')
+    load_logs=$(printf 'pump_load_w%s.log\n' $load_widths | paste -sd ,)
+    "$kpmeas" load --sweep pump_dn_s3.txt --logs "$load_logs" --widths "${load_widths// /,}" --cycles $judge_to \
+        --vdd "$vdd" --cloop "$load_cloop" --table load.tsv
+    echo "source: schematic, corner $SIGNOFF_CORNER"
+    exit 0
+fi
 
 # drift with up and dn pulsing together, against Icp at vdd/2
 judge_start=$(awk -v s=$pulse_start -v t=$period -v n=$judge_from 'BEGIN { printf "%.6e", s + n * t - 5e-12 }')
