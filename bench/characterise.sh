@@ -20,6 +20,10 @@ if [ -z "${SPICE_USERINIT_DIR:-}" ] && [ -f "$SIGNOFF_DIR/.spiceinit" ]; then
     export SPICE_USERINIT_DIR=$SIGNOFF_DIR
 fi
 
+# Each sub-bench keeps its own Newton tolerances (bench/simulate.sh), also
+# when a tolerance study sets them for the bench that characterises.
+unset SIGNOFF_TOLERANCES
+
 # The line, pump and pfd benches skip whatever no table reads
 export SIGNOFF_TABLES=1
 

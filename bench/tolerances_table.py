@@ -46,12 +46,15 @@ def figures(path):
 
 def cost(folder):
     """Sums the counts and CPU seconds of every ngspice run in a run folder.
-    A run is a .log with transient counts beside a .cpu of the same name."""
+    A run is a .log with transient counts beside a .cpu of the same name,
+    and a bench's copy of a log under a second name is counted once."""
     totals = {name: 0 for name in LOG_COUNTS} | {"cpu": 0.0, "runs": 0}
-    for log in folder.rglob("*.log"):
+    seen = set()
+    for log in sorted(folder.rglob("*.log")):
         text = log.read_text(errors="replace")
-        if "Transient timepoints" not in text:
+        if "Transient timepoints" not in text or text in seen:
             continue
+        seen.add(text)
         cpu_file = log.with_suffix(".cpu")
         if not cpu_file.is_file():
             continue
