@@ -25,10 +25,15 @@ mismatch=$root/bench/mismatch.py
 # static levels, since the codes do not move during a run.
 #
 # Every run is two periods long and starts from the node voltages at the end
-# of the run before it (.ic, solved with the nodes held). A code change then
+# of the run before it, solved with those nodes held. A code change then
 # settles within the first period, and the second period gives each output's
 # duty and mean level. A nominal run without mismatch, from power-up, gives
 # the first state of every seed.
+#
+# The nodes are held by pin sources that let go after the operating point,
+# not by .ic. ngspice clears the matrix row of every .ic node against every
+# node of the circuit on each Newton iteration of the operating point, which
+# took more than half of a run's CPU. A pin gives the same start.
 #
 # Trim follows the lane controller: start at trim 0, move shifter k+2 one
 # code earlier when out_k's duty is higher and one later when it is lower,
@@ -51,7 +56,7 @@ period=312.5e-12
 edge=60e-12
 t_first=40e-12
 seeds=${SIGNOFF_MC_SEEDS:-8}
-jobs=${SIGNOFF_MC_JOBS:-2}
+jobs=${SIGNOFF_MC_JOBS:-8}
 sigma=${SIGNOFF_MC_SIGMA:-0.015}
 step=${SIGNOFF_MC_STEP:-2}
 retry_step=1
@@ -208,7 +213,7 @@ code_levels() {
 # Decks
 # ---------------------------------------------------------------------------
 # deck FOLDER NAME NETLIST CODE02 CODE13 CYCLES STEP START: START is "power"
-# for a ramped supply from zero, or a file of .ic lines.
+# for a ramped supply from zero, or a file of .ic lines to hold.
 
 saved="v(out0) v(out1) v(out2) v(out3) v(frame2) v(dec02) v(dec13)"
 
@@ -216,6 +221,7 @@ deck() {
     local folder=$1 name=$2 netlist=$3 trim02=$4 trim13=$5 cycles=$6 run_step=$7 start=$8 high="{vdd}" k node
     local codes=($(( 0 )) $(( quarter )) $(( 2 * quarter + trim02 )) $(( 3 * quarter + trim13 )))
     [ "$start" != power ] || high="pwl(0 0 50p {vdd})"
+    [ "$start" = power ] || pins "$start" > "$folder/$name.pins"
     {
         echo "* lane duty path, $name run, 3.2 GHz, codes ${codes[*]}"
         echo ".include $SIGNOFF_HEADER"
@@ -235,7 +241,10 @@ deck() {
             done
             echo ".tran $period $(at $cycles) 0 ${run_step}p uic"
         else
-            echo ".include $start"
+            # The direct Newton attempt never converges with the comparators'
+            # amplifier nodes free, and gmin stepping starts again from zero.
+            echo ".options noopiter"
+            echo ".include $folder/$name.pins"
             echo ".tran $period $(at $cycles) 0 ${run_step}p"
         fi
         cat <<CONTROL
@@ -272,6 +281,36 @@ state_ic() {
             for (i = 2; i in name; i++)
                 if (name[i] !~ /#/ && name[i] != "time" && ((name[i] ~ pattern) == (mode == "keep")))
                     printf ".ic v(%s)=%s\n", name[i], value[i]
+        }' "$1"
+}
+
+# pins FILE: a pin source for every .ic line of FILE, which holds its node
+# through the operating point and lets go at the first time step. Nodes that
+# a bench source drives are left to the source. A pin of 1 MS holds a node
+# within nanovolts of its value.
+driven_nodes='^(vdd|rst_n|sel[0-3]_[0-7]|w[0-3]_([0-9]|1[0-5])|tap[0-7]_src)$'
+
+pins() {
+    awk -v driven="$driven_nodes" '
+        $0 !~ /^\.ic v\([^()= ]+\)=[-+0-9.eE]+$/ {
+            print "lane_mc.sh: line " FNR " of " FILENAME " is not a node voltage: " $0 > "/dev/stderr"
+            failed = 1
+            exit 1
+        }
+        {
+            node = $0
+            sub(/^\.ic v\(/, "", node)
+            sub(/\)=.*$/, "", node)
+            value = $0
+            sub(/^.*\)=/, "", value)
+            if (node !~ driven)
+                printf "Bpin%d %s 0 i=(v(%s)-(%s))*(time>0?0:1e6)\n", ++count, node, node, value
+        }
+        END {
+            if (!failed && count == 0) {
+                print "lane_mc.sh: no node to hold in " FILENAME > "/dev/stderr"
+                exit 1
+            }
         }' "$1"
 }
 
@@ -410,7 +449,8 @@ run_seed() {
     done > "$folder/dither.txt"
 }
 
-# At most $jobs seeds at once, one ngspice each.
+# At most $jobs seeds at once, one ngspice each, and every run waits for a
+# shared slot.
 declare -A running=()
 failed=()
 reap() {
