@@ -20,7 +20,7 @@ for setting in "$@"; do
 done
 
 tag=$bench-$corner
-[ $# -eq 0 ] || tag+=$(printf -- '-%s' "$@" | tr '=/' '__')
+[ $# -eq 0 ] || tag+=$(printf -- '-%s' "$@" | tr '=/,' '___')
 dir=$root/build/run/$tag
 rm -rf "$dir"
 mkdir -p "$dir"

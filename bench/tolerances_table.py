@@ -125,7 +125,7 @@ def main():
         if status != 0:
             print(f"| {bench} | {corner} | {setting} | failed (exit {status}, {output.name}) | | | | | |")
             continue
-        folder = args.runs / f"{bench}-{corner}-tolerances_{setting.replace('=', '_')}"
+        folder = args.runs / f"{bench}-{corner}-tolerances_{setting.replace('=', '_').replace(',', '_')}"
         if not folder.is_dir():
             fail(f"{folder} is missing")
         totals = cost(folder)
