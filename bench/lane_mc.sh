@@ -60,6 +60,9 @@ jobs=${SIGNOFF_MC_JOBS:-8}
 sigma=${SIGNOFF_MC_SIGMA:-0.015}
 step=${SIGNOFF_MC_STEP:-2}
 retry_step=1
+# Newton tolerances, chosen by the study in the design note "Time step of
+# the loop bench": every seed's trim walk and dither codes as at the defaults
+tolerances="reltol=3e-3 vntol=3e-5 abstol=1e-11"
 nominal_cycles=8
 max_runs=12
 
