@@ -40,6 +40,10 @@ pump=${SIGNOFF_PUMP:-}
 flip=${SIGNOFF_FLIP:-0}
 step=${SIGNOFF_STEP:-2}
 retry_step=1.5
+# Newton tolerances stay at ngspice's defaults: in the study of the design
+# note "Time step of the loop bench" both relaxed settings moved the static
+# error at tt by 0.10 ps or more
+tolerances=""
 lock_step=$step
 [ "$SIGNOFF_CORNER" != ff ] || [ -n "${SIGNOFF_STEP:-}" ] || lock_step=$retry_step
 from=${SIGNOFF_FROM:-}
