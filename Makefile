@@ -10,7 +10,7 @@ CONFIG  := signoff/kinphase.toml
 KPMEAS  := build/tools/kpmeas
 KPMODEL := build/model/kpmodel
 
-.PHONY: all tools model test lint logic bench loop start-flip mc200 lane-mc200 model-tables wire2x crossings signoff check clean
+.PHONY: all tools model test lint logic bench loop start-flip mc200 lane-mc200 model-tables wire2x crossings tolerances signoff check clean
 
 all: tools model
 
@@ -92,6 +92,13 @@ CROSSING_JOBS ?= 2
 crossings: tools
 	@echo "run: block benches at the corner crossings, source: schematic"
 	CROSSING_JOBS=$(CROSSING_JOBS) bash bench/crossings.sh
+
+# Newton tolerance study of the judged benches, into build/tolerances/table.md
+TOLERANCE_RUNS ?= loop:tt loop:ss loop:ff line:tt line:ss line:ff lane_mc:ss
+
+tolerances: tools
+	@echo "run: tolerance study of $(TOLERANCE_RUNS), source: schematic"
+	bash bench/tolerances.sh $(TOLERANCE_RUNS)
 
 # Model tables of every corner, characterised from the schematic by the model bench
 model-tables: tools

@@ -117,7 +117,8 @@ Other targets are listed in the table below. Every bench prints its run folder a
 | `make mc200` | line_mc with 200 seeds at ss |
 | `make lane-mc200` | lane_mc with 200 seeds at ss |
 | `make crossings` | each block's hand bench and the line bench at the four corner crossings (ss at 0 °C; ff at 100 °C and 0.665 V; ss with passives 0.8; ff with passives 1.2), CROSSING_JOBS at once (default 2), into doc/crossings.rst. About 6,000 CPU s; it ends non-zero while a figure misses |
-| `make wire2x` | every bench with corners at doubled wire loads at tt, ss and ff, WIRE2X_JOBS at once (default 2), and the table of every binding row at both wire loads in doc/wire2x.rst; the wire = 1 figures come from the last `make signoff` (or WIRE2X_WIRE1) |
+| `make wire2x` | every bench with corners at doubled wire loads at tt, ss and ff, all at once with every ngspice run in one of the machine's shared slots, and the table of every binding row at both wire loads in doc/wire2x.rst; the wire = 1 figures come from the last `make signoff` (or WIRE2X_WIRE1) |
+| `make tolerances` | the Newton tolerance study: each of TOLERANCE_RUNS (bench:corner) at the defaults and two relaxed settings, into build/tolerances/table.md (design note "Time step of the loop bench"); about 10,000 CPU s for the default list |
 | `make model-tables` | regenerates tests/cases/model from the model bench's characterisation at tt, ss and ff |
 
 `signoff sim signoff/kinphase.toml BENCH --corner tt` runs one bench through signoff's own netlist and header.
