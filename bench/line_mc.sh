@@ -25,7 +25,9 @@ mismatch=$root/bench/mismatch.py
 #
 # The nominal and pull runs leave out the selectors, because the tap
 # buffers keep the trunk load off the line and the loop. SIGNOFF_VCTRL
-# (volts) replaces the nominal run.
+# (volts) replaces the nominal run. SIGNOFF_MC_LIST (seed numbers joined by
+# commas, such as 65,167,176) runs those seeds in place of 1 to
+# SIGNOFF_MC_SEEDS, to repeat chosen seeds of a longer run by hand.
 #
 # Every run starts from a DC solution with vctrl held by .ic. For three
 # cycles after that the bias settles under the switching load and the line
@@ -33,6 +35,10 @@ mismatch=$root/bench/mismatch.py
 # 3 to keep that out of vctrl. Runs take a 3 ps maximum step, which moved
 # no spacing by more than 0.16 ps against 2 ps, and are repeated at 2 ps
 # if one aborts.
+#
+# Newton from ngspice's zero start fails on every deck of this bench, and
+# the gmin and source stepping that follow fail outright at some seeds, so
+# every run starts from held nodes and node sets (see Start points).
 
 period=312.5e-12
 case $SIGNOFF_CORNER in
@@ -43,6 +49,7 @@ esac
 band=${SIGNOFF_BAND:-$band}
 pump=${SIGNOFF_PUMP:-3}
 seeds=${SIGNOFF_MC_SEEDS:-16}
+list=${SIGNOFF_MC_LIST:-}
 jobs=${SIGNOFF_MC_JOBS:-4}
 sigma=${SIGNOFF_MC_SIGMA:-0.015}
 only=${SIGNOFF_MC_ONLY:-}
@@ -56,7 +63,18 @@ pull_cycles=15
 settle=${SIGNOFF_MC_SETTLE:-6}
 judged=8
 
-(( seeds >= 2 )) || { echo "line_mc.sh: at least two seeds are needed" >&2; exit 1; }
+if [ -n "$list" ]; then
+    [ -z "${SIGNOFF_MC_SEEDS:-}" ] || { echo "line_mc.sh: give SIGNOFF_MC_SEEDS or SIGNOFF_MC_LIST, not both" >&2; exit 1; }
+    [[ $list =~ ^[1-9][0-9]*(,[1-9][0-9]*)*$ ]] ||
+        { echo "line_mc.sh: SIGNOFF_MC_LIST '$list' is not seed numbers joined by commas" >&2; exit 1; }
+    seed_list=(${list//,/ })
+    [ "$(printf '%s\n' "${seed_list[@]}" | sort -u | wc -l)" -eq ${#seed_list[@]} ] ||
+        { echo "line_mc.sh: SIGNOFF_MC_LIST '$list' repeats a seed" >&2; exit 1; }
+else
+    [[ $seeds =~ ^[0-9]+$ ]] || { echo "line_mc.sh: SIGNOFF_MC_SEEDS '$seeds' is not a number" >&2; exit 1; }
+    seed_list=($(seq 1 "$seeds"))
+fi
+(( ${#seed_list[@]} >= 2 )) || { echo "line_mc.sh: at least two seeds are needed" >&2; exit 1; }
 (( jobs >= 1 && jobs <= 4 )) || { echo "line_mc.sh: SIGNOFF_MC_JOBS must be 1 to 4" >&2; exit 1; }
 
 at() { awk -v t=$period -v n="$1" -v d="${2:-0}" 'BEGIN { printf "%.6e", n * t + d }'; }
@@ -105,15 +123,10 @@ TAP
 # ---------------------------------------------------------------------------
 # Deck
 # ---------------------------------------------------------------------------
-# deck FOLDER NAME VCTRL STOP_CYCLE MEASURES WAVES STEP
 
-deck() {
-    local folder=$1 name=$2 vctrl=$3 stop=$4 measures=$5 waves=$6 step=$7
-    cat > "$folder/$name.sp" <<DECK
-* kinphase line mismatch, $name run, 3.2 GHz
-.include $SIGNOFF_HEADER
-.include $folder/$name.spice
-
+# sources: supplies, input clock and sequencer, shared by every deck
+sources() {
+    cat <<SOURCES
 * supplies
 Vdd      vdd  0 {vdd}
 Vload    vddl 0 {vdd}
@@ -128,8 +141,21 @@ Rck_n  ck_n_src ck_n 100
 Vpreset preset 0 0
 Vrst    rst_n  0 pwl(0 0 $(at 1) 0 $(at 1 20e-12) {vdd})
 Varm    arm    0 pwl(0 0 $(at $arm) 0 $(at $arm 20e-12) {vdd})
+SOURCES
+}
+
+# deck FOLDER NAME VCTRL STOP_CYCLE MEASURES WAVES START STEP
+deck() {
+    local folder=$1 name=$2 vctrl=$3 stop=$4 measures=$5 waves=$6 start_file=$7 step=$8
+    cat > "$folder/$name.sp" <<DECK
+* kinphase line mismatch, $name run, 3.2 GHz
+.include $SIGNOFF_HEADER
+.include $folder/$name.spice
+
+$(sources)
 
 .ic v(vctrl)=$vctrl
+.include $start_file
 .tran 0.5p $(at $stop) 0 $step
 $measures
 
@@ -165,8 +191,8 @@ measured() {
     echo "$number"
 }
 
-# solve FOLDER NAME VCTRL STOP_CYCLE MEASURES WAVES: deck and run, at the
-# coarse step and at the fine one if that aborts
+# solve FOLDER NAME VCTRL STOP_CYCLE MEASURES WAVES START: deck and run,
+# at the coarse step and at the fine one if that aborts
 solve() {
     local folder=$1 name=$2
     deck "$@" $coarse_step
@@ -179,6 +205,86 @@ solve() {
 }
 
 # ---------------------------------------------------------------------------
+# Start points
+# ---------------------------------------------------------------------------
+# Nothing decides the nodes below at the start. The six latches have not
+# been clocked, so each has a metastable DC solution near vdd/2 besides its
+# two states, and arm_b sits between two off devices, at a level that the
+# seed's leakage sets anywhere between the rails. Every run holds them by
+# .ic in a fixed state for its operating point (latch outputs low, arm_b
+# high as after the first low phase of ref) and releases them at once, and
+# the first sample, window or ref clock then sets them as in operation.
+#
+# The other nodes take node sets from the operating point of the same deck
+# without mismatch, solved once a bench at the nominal vctrl with the held
+# nodes tied to sources. From there Newton converges in a few iterations.
+
+held=(
+    q2                        0
+    xdll.xsampler.q2_n        vdd
+    q6                        0
+    xdll.xsampler.q6_n        vdd
+    high                      0
+    xdll.xwindow.high_n       vdd
+    low                       0
+    xdll.xwindow.low_n        vdd
+    lock_high                 0
+    xdll.xwindow.lock_high_n  vdd
+    lock_low                  0
+    xdll.xwindow.lock_low_n   vdd
+    xdll.xpfd.arm_b           vdd
+)
+
+# held_level LEVEL: 0 or vdd in volts
+held_level() { [ "$1" = vdd ] && echo "$SIGNOFF_VDD" || echo 0; }
+
+# start_point FOLDER NAME TOP VCTRL: .ic and .nodeset lines in FOLDER/NAME.start
+start_point() {
+    local folder=$1 name=$2 top=$3 vctrl=$4 i
+    mkdir -p "$folder"
+    prepare "$folder" "$name" 0 0 "$top"
+    {
+        echo "* kinphase line mismatch, $name start point"
+        echo ".include $SIGNOFF_HEADER"
+        echo ".include $folder/$name.spice"
+        echo
+        sources
+        echo "Vhold vctrl 0 $vctrl"
+        for (( i = 0; i < ${#held[@]}; i += 2 )); do
+            echo "Vheld$(( i / 2 )) ${held[i]} 0 $(held_level "${held[i + 1]}")"
+        done
+        echo
+        echo ".control"
+        echo "op"
+        echo "print all > $name.op"
+        echo "quit"
+        echo ".endc"
+        echo ".end"
+    } > "$folder/$name.sp"
+    ( cd "$folder" && simulate "$name" "$name.op" )
+
+    {
+        for (( i = 0; i < ${#held[@]}; i += 2 )); do
+            echo ".ic v(${held[i]})=$(held_level "${held[i + 1]}")"
+        done
+        awk -v held="${held[*]}" '
+            BEGIN { n = split(held, field, " "); for (i = 1; i < n; i += 2) skip[field[i]] = 1 }
+            NF != 3 || $2 != "=" { print "line_mc.sh: unparsed line in " FILENAME ": " $0 > "/dev/stderr"; bad = 1; exit }
+            $1 ~ /#/ || $1 == "vctrl" { next }
+            $1 in skip { found[$1] = 1; next }
+            { printf ".nodeset v(%s)=%s\n", $1, $3; count++ }
+            END {
+                for (node in skip) if (!(node in found)) {
+                    print "line_mc.sh: no node " node " in " FILENAME > "/dev/stderr"
+                    bad = 1
+                }
+                if (!count) { print "line_mc.sh: no node voltages in " FILENAME > "/dev/stderr"; bad = 1 }
+                exit bad
+            }' "$folder/$name.op"
+    } > "$folder/$name.start" || exit 1
+}
+
+# ---------------------------------------------------------------------------
 # Nominal run
 # ---------------------------------------------------------------------------
 
@@ -187,10 +293,14 @@ if [ -n "$vctrl_given" ]; then
 else
     nominal=$dir/nominal
     mkdir -p "$nominal"
+    start_point "$dir/start" nominal "$dir/dll_only.spice" "{$start*vdd}"
     prepare "$nominal" nominal 0 0 "$dir/dll_only.spice"
-    solve "$nominal" nominal "{$start*vdd}" $nominal_cycles "$(average vctrl_end $(( nominal_cycles - 1 )))" "v(vctrl)"
+    solve "$nominal" nominal "{$start*vdd}" $nominal_cycles "$(average vctrl_end $(( nominal_cycles - 1 )))" "v(vctrl)" \
+        "$dir/start/nominal.start"
     vctrl_nominal=$(measured "$nominal" nominal vctrl_end)
 fi
+start_point "$dir/start" pull "$dir/dll_only.spice" "$vctrl_nominal"
+start_point "$dir/start" run "$dir/loaded.spice" "$vctrl_nominal"
 
 # ---------------------------------------------------------------------------
 # Seed runs
@@ -209,7 +319,7 @@ run_seed() {
 
     prepare "$folder" pull "$seed" "$sigma" "$dir/dll_only.spice"
     solve "$folder" pull "$vctrl_nominal" $pull_cycles \
-        "$(average first 8; average middle 11; average last 14)" "v(vctrl)"
+        "$(average first 8; average middle 11; average last 14)" "v(vctrl)" "$dir/start/pull.start"
     first=$(measured "$folder" pull first)
     middle=$(measured "$folder" pull middle)
     last=$(measured "$folder" pull last)
@@ -221,7 +331,7 @@ run_seed() {
     prepare "$folder" run "$seed" "$sigma" "$dir/loaded.spice"
     solve "$folder" run "$vctrl" $run_stop \
         "$(average vctrl_first $run_judge; average vctrl_end $(( run_stop - 1 )))" \
-        "v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(vctrl)"
+        "v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(vctrl)" "$dir/start/run.start"
     "$kpmeas" taps --waves "$folder/run.txt" --taps tap0,tap1,tap2,tap3,tap4,tap5,tap6,tap7 \
         --period $period --vdd "$SIGNOFF_VDD" --from "$(at $run_judge)" > "$folder/taps.txt"
     echo "$vctrl" > "$folder/vctrl_start"
@@ -236,7 +346,7 @@ reap() {
     (( status == 0 )) || failed+=("${running[$pid]}")
     unset "running[$pid]"
 }
-for seed in $(seq 1 "$seeds"); do
+for seed in "${seed_list[@]}"; do
     (( ${#running[@]} < jobs )) || reap
     run_seed "$seed" > "$dir/seed_$seed.out" 2>&1 &
     running[$!]=$seed
@@ -258,7 +368,7 @@ fi
 
 {
     echo "seed e0 e1 e2 e3 e4 e5 e6 e7"
-    for seed in $(seq 1 "$seeds"); do
+    for seed in "${seed_list[@]}"; do
         row="$seed"
         for k in 0 1 2 3 4 5 6 7; do
             error=$(value "$dir/seed_$seed/taps.txt" spacing_error_${k}_ps)
@@ -272,9 +382,22 @@ fi
 cat "$dir/spread.txt"
 
 # The drift of vctrl over the judged cycles shows how far a seed was from lock.
+# A run whose operating point fell back to gmin or source stepping did not
+# start from its node sets, so such runs are counted.
 worst=0
-for seed in $(seq 1 "$seeds"); do
+stepped=0
+if [ -z "$vctrl_given" ] && grep -q "stepping" "$nominal/nominal.log"; then
+    echo "line_mc.sh: the nominal run left its node sets for gmin or source stepping" >&2
+    stepped=1
+fi
+for seed in "${seed_list[@]}"; do
     folder=$dir/seed_$seed
+    for name in pull run; do
+        if grep -q "stepping" "$folder/$name.log"; then
+            echo "line_mc.sh: seed $seed $name left its node sets for gmin or source stepping" >&2
+            stepped=$(( stepped + 1 ))
+        fi
+    done
     first=$(measured "$folder" run vctrl_first)
     last=$(measured "$folder" run vctrl_end)
     drift=$(awk -v a="$first" -v b="$last" 'BEGIN { printf "%.3f", (b - a) * 1e3 }')
@@ -287,6 +410,7 @@ for seed in $(seq 1 "$seeds"); do
     echo "seed_${seed}_run_time_points = $(awk '/Transient timepoints/ { print $4 }' "$folder/run.log")"
 done
 echo "vctrl_drift_worst_mv = $worst"
+echo "stepped_start_runs = $stepped"
 echo "vctrl_nominal_v = $vctrl_nominal"
 if [ -z "$vctrl_given" ]; then
     echo "nominal_run_cpu_s = $(cat "$nominal/nominal.cpu")"
@@ -297,4 +421,8 @@ echo "pump_setting = $pump"
 echo "settle_cycles = $settle"
 echo "judged_cycles = $judged"
 echo "run folder: $dir"
-echo "source: schematic, corner $SIGNOFF_CORNER, $seeds seeds${only:+, mismatch only on $only}"
+if [ -n "$list" ]; then
+    echo "source: schematic, corner $SIGNOFF_CORNER, seeds $list${only:+, mismatch only on $only}"
+else
+    echo "source: schematic, corner $SIGNOFF_CORNER, $seeds seeds${only:+, mismatch only on $only}"
+fi

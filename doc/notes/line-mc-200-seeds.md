@@ -20,3 +20,5 @@ The two spacings that span half a period boundary (0 and 4) carry the largest si
 ## Fix
 
 None to the line in this run. The three seeds show that a uic start of the input buffer can stall under mismatch. The line_mc decks start every seed from a DC solution with vctrl held by .ic, so a start that steps the input clock's source from a settled level, or a node set on mid_p, would let those seeds run.
+
+The stops were later traced to the latches and the arming node that nothing drives at the start, not to the input buffer, and the bench now holds those nodes for its operating point (design note "Undriven nodes at the start of the mismatch runs").
