@@ -8,7 +8,7 @@ The decks carry no uic. ngspice finds the operating point of a run with vctrl he
 
 ngspice names the first node in its list that has not converged, and xinbuf.mid_p is the first node of this deck, so it is named whenever the whole solution diverges. The nominal run at ff with wire = 2 also named it when it aborted at 0.547 ns, while ck_p and mid_p were steady. The input buffer is therefore not the cause, as the design note "Tap spacing over 200 seeds" had assumed.
 
-Six latches and one dynamic node have no driver at the start.
+Six latches and one dynamic node are left undecided at the start.
 
 - The sampler's q2 and q6 latches and the window's four flag latches (high, low, lock_high, lock_low) have not been clocked, and both sense amplifiers are precharged. Each latch has a metastable DC solution near vdd/2 besides its two states, and the nominal operating point at ss put five of the six on that point, with both sides at 0.326 V. The sampler's early latch is decided at the start, because in_n is high.
 - In the detector's arming flop, arm_b lies between two off devices while arm is low and ref is high, so leakage sets its level. It is 0.63 V without mismatch and 0.03 to 0.06 V at seeds 18, 28, 43 and 90.
@@ -34,7 +34,7 @@ The table gives each run before and after the fix, at ss unless stated otherwise
 | Run | Before | After |
 |---|---|---|
 | seeds 65, 167, 176 | seed 65's judged run stopped at its first point at 3 and 2 ps | all three ran at 3 ps, none stepped |
-| ff, wire = 2, seeds 9, 10 | seed 10's judged run stopped at 3 and 2 ps, the 2 ps log at its first point | both ran at 3 ps, none stepped |
+| ff, wire = 2, seeds 9, 10 | seed 10's judged run stopped at 3 and 2 ps, the 2 ps log at its first point | both judged runs ran at 3 ps, none stepped |
 | operating point and first 10 ps of seeds 1 to 200, pull deck at the nominal vctrl, judged deck at it and ±50 mV | not run | 800 of 800 decks from their node sets, 224 CPU s of ngspice in all |
 | 16 seeds (`bench/run.sh line_mc ss mc_seeds=16`) | spacing_3sigma_ps = 8.54 in CI | spacing_3sigma_ps = 8.53 |
 
@@ -46,4 +46,4 @@ All figures come from the schematic, and the ff runs from the schematic with dou
 
 ## 4. Left open
 
-At ff with wire = 2 the nominal run aborts at the 3 ps step with "timestep too small" at a step of about 4e-24 s and runs at 2 ps. It did so at 0.547 ns before the fix and at 2.52 ns with node sets alone. This is the Newton failure of the design note "DLL decks: time step too small", not a start problem, and it was not mended here.
+At ff with wire = 2 the nominal run aborts at the 3 ps step with "timestep too small" at a step of about 4e-24 s and runs at 2 ps. It did so at 0.547 ns before the fix and at 2.52 ns with node sets alone. With the fix, seed 10's pull run aborted the same way at 1.90 ns at 3 ps (rerun by hand from its deck) and ran at 2 ps. These aborts come well after a converged start. They are the Newton failure of the design note "DLL decks: time step too small", and they were not mended here.
