@@ -50,7 +50,7 @@ band=${SIGNOFF_BAND:-$band}
 pump=${SIGNOFF_PUMP:-3}
 seeds=${SIGNOFF_MC_SEEDS:-16}
 list=${SIGNOFF_MC_LIST:-}
-jobs=${SIGNOFF_MC_JOBS:-4}
+jobs=${SIGNOFF_MC_JOBS:-16}
 sigma=${SIGNOFF_MC_SIGMA:-0.015}
 only=${SIGNOFF_MC_ONLY:-}
 start=${SIGNOFF_START:-0.8}
@@ -75,7 +75,7 @@ else
     seed_list=($(seq 1 "$seeds"))
 fi
 (( ${#seed_list[@]} >= 2 )) || { echo "line_mc.sh: at least two seeds are needed" >&2; exit 1; }
-(( jobs >= 1 && jobs <= 4 )) || { echo "line_mc.sh: SIGNOFF_MC_JOBS must be 1 to 4" >&2; exit 1; }
+(( jobs >= 1 )) || { echo "line_mc.sh: SIGNOFF_MC_JOBS must be at least 1" >&2; exit 1; }
 
 at() { awk -v t=$period -v n="$1" -v d="${2:-0}" 'BEGIN { printf "%.6e", n * t + d }'; }
 level() { (( $1 )) && echo vdd || echo 0; }

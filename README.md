@@ -77,7 +77,7 @@ Beside the lock run, the bench characterises the DLL tables alone at its corner 
 
 The line bench (`bench/line.sh`) runs the dll level's own line (stage 0 to the dummy stage with their real loads) with one chirped vctrl ramp for each band, and writes the span table from which kpmeas counts the range and the band overlap inside the lock window (0.3 to 0.7 of vdd). It also prints the tap spacings at lock, beta for every band and pump setting, and the vctrl drift between 0 and 100 °C at a fixed 3.2 GHz input beside the gap between the lock and loss windows. With wire loads other than nominal it runs only the band ramps and the first lock run, whose lag corrects the band table, and prints the band figures with one line naming the runs left out.
 
-The line_mc bench (`bench/line_mc.sh`) runs the closed DLL with its own pump and detector at ss, every transistor with a seeded threshold offset of 15 mV/√(nfin·m), started near lock, and prints spacing_3sigma_ps over 16 seeds. `make mc200` runs 200 seeds. Its recorded run gave 9.86 ps over the 197 seeds that ran, and three seeds stopped at their first time point on the input buffer's start (design note "Tap spacing over 200 seeds").
+The line_mc bench (`bench/line_mc.sh`) runs the closed DLL with its own pump and detector at ss, every transistor with a seeded threshold offset of 15 mV/√(nfin·m), started near lock, and prints spacing_3sigma_ps over 16 seeds. `make mc200` runs 200 seeds. Its recorded run gave 9.86 ps over the 197 seeds that ran. Three seeds stopped at their first time point because ngspice found no operating point with the sampler and window latches and the detector's arm_b not yet clocked, and every run now holds those nodes while its operating point is found and starts the others from the solution without mismatch (design notes "Tap spacing over 200 seeds" and "Undriven nodes at the start of the mismatch runs"). A hand run of those three seeds at ss then ran through.
 
 ### 2.3 Model and logic
 
