@@ -103,7 +103,7 @@ Two commands do all the set-up on a fresh clone beside `../shared`:
 
 | Command | What it does |
 |---|---|
-| `make loop` | Builds the measurement code and runs the loop bench at typical through `signoff sim`, with nominal and with doubled wire loads (21 minutes on this 8-core machine, about 60 CPU minutes), printing its figures, the rows it feeds and its sources (schematic, and the model for model_error_pct). |
+| `make loop` | Builds the measurement code and runs the loop bench at typical through `signoff sim`, printing its figures, the rows it feeds and its sources (schematic, and the model for model_error_pct). It takes 15 minutes on this 8-core machine and about 15 CPU-minutes (lock run 387 s, hold probe 91 s, hold run 274 s, DLL tables about 160 s), against 21 minutes and about 60 CPU-minutes before the doubled-wire rows left sign-off and the lock run's preset was shortened; the lock run now has 26,973 time points, against 32,533. |
 | `make check` | Builds, runs the unit tests of the measurement code and the model and runs `signoff run` on `signoff/kinphase.toml`. This is the test command of CI. |
 
 Other targets are listed in the table below. Every bench prints its run folder and its source.
