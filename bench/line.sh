@@ -82,9 +82,10 @@ top=0.79
 judged=3
 sweep_step=2p
 held_step=1p
-# Newton tolerances, chosen by the study in the design note "Time step of
-# the loop bench": spans within 0.08 ps of the defaults at every corner
-tolerances="reltol=3e-3 vntol=3e-5 abstol=1e-11"
+# Newton tolerances stay at ngspice's defaults: in the study of the design
+# note "Time step of the loop bench" both relaxed settings aborted three of
+# the four sweeps at ff, whose repeats at 1 ps cost more than they saved
+tolerances=""
 drift_offset=0.04
 drift_wait=1.2e-9
 held_wait=0.9e-9

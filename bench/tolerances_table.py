@@ -48,7 +48,7 @@ def cost(folder):
     """Sums the counts and CPU seconds of every ngspice run in a run folder.
     A run is a .log with transient counts beside a .cpu of the same name,
     and a bench's copy of a log under a second name is counted once."""
-    totals = {name: 0 for name in LOG_COUNTS} | {"cpu": 0.0, "runs": 0}
+    totals = {name: 0 for name in LOG_COUNTS} | {"cpu": 0.0, "runs": 0, "aborted": 0}
     seen = set()
     for log in sorted(folder.rglob("*.log")):
         text = log.read_text(errors="replace")
@@ -56,12 +56,22 @@ def cost(folder):
             continue
         seen.add(text)
         cpu_file = log.with_suffix(".cpu")
-        if not cpu_file.is_file():
+        if cpu_file.is_file():
+            try:
+                totals["cpu"] += float(cpu_file.read_text().split()[0])
+            except (ValueError, IndexError):
+                fail(f"{cpu_file} holds no CPU seconds")
+        elif re.search(r"simulation\(s\) aborted", text):
+            # A run that aborted and was repeated keeps its log alone. ngspice
+            # runs on one thread in its own slot, so its elapsed time stands
+            # for its CPU.
+            match = re.search(r"^Total elapsed time \(seconds\) = ([0-9.]+)", text, re.M)
+            if not match:
+                fail(f"{log} has no elapsed time")
+            totals["cpu"] += float(match.group(1))
+            totals["aborted"] += 1
+        else:
             continue
-        try:
-            totals["cpu"] += float(cpu_file.read_text().split()[0])
-        except (ValueError, IndexError):
-            fail(f"{cpu_file} holds no CPU seconds")
         for name, label in LOG_COUNTS.items():
             match = re.search(rf"^{label}\s*=\s*(\d+)", text, re.M)
             if not match:
@@ -117,7 +127,7 @@ def main():
     for bench, corner, setting, status, revision in entries:
         by_run[(bench, corner, setting)] = (int(status), revision)
 
-    print("| Bench | Corner | Setting | Runs | Accepted | Rejected | Iterations | CPU s | Figures (move against default) |")
+    print("| Bench | Corner | Setting | Runs (aborted) | Accepted | Rejected | Iterations | CPU s | Figures (move against default) |")
     print("|---|---|---|---|---|---|---|---|---|")
     for (bench, corner, setting), (status, revision) in sorted(by_run.items(), key=lambda item: (
             item[0][0], ["tt", "ss", "ff"].index(item[0][1]), item[0][2] != "default", item[0][2])):
@@ -148,7 +158,7 @@ def main():
             cells.append(f"trim walks and dithers equal to default: {'yes' if walk and not moved else 'no, ' + str(len(moved)) + ' differ'}")
         if reference and bench == "line":
             cells.append(f"largest span move {span_move(folder, args.runs / f'{bench}-{corner}-tolerances_default'):.3f} ps")
-        print(f"| {bench} | {corner} | {setting} | {totals['runs']} | {totals['accepted']:,} | {totals['rejected']:,} "
+        print(f"| {bench} | {corner} | {setting} | {totals['runs']} ({totals['aborted']}) | {totals['accepted']:,} | {totals['rejected']:,} "
               f"| {totals['iterations']:,} | {totals['cpu']:.0f} | {'; '.join(cells)} |")
     print()
     print(f"Runs at {', '.join(sorted({revision for _, revision in by_run.values()}))}, "

@@ -24,33 +24,34 @@ A 3 ps step was tried again on the current lock run at tt (`bash bench/run.sh lo
 
 ## Newton tolerances
 
-Device evaluation is nine tenths of every run, and 5 to 13 % of the time points of the default runs were rejected, so the Newton tolerances were studied next. Each judged bench was run whole at its corners at ngspice's defaults (reltol = 1e-3, vntol = 1e-6, abstol = 1e-12) and at two relaxed settings, A (reltol = 2e-3, vntol = 1e-5) and B (reltol = 3e-3, vntol = 3e-5, abstol = 1e-11), with `bench/tolerances.sh`, which writes the table below with `bench/tolerances_table.py`. A setting is kept for a bench only where every figure moves by less than 0.1 ps at every corner (for the line, every span of its lag-corrected table), and for lane_mc only where every seed's trim walk and dither codes stay the same. The runs were made on the schematic while other runs held every slot of the machine, so their CPU seconds carry that load. The counts of points and iterations do not.
+Device evaluation is nine tenths of every run, and 3 to 13 % of the time points of the default runs were rejected, so the Newton tolerances were studied next. Each judged bench was run whole at its corners at ngspice's defaults (reltol = 1e-3, vntol = 1e-6, abstol = 1e-12) and at two relaxed settings, A (reltol = 2e-3, vntol = 1e-5) and B (reltol = 3e-3, vntol = 3e-5, abstol = 1e-11), with `bench/tolerances.sh`, which writes the table below with `bench/tolerances_table.py`. A setting is kept for a bench only where every figure moves by less than 0.1 ps at every corner (for the line, every span of its lag-corrected table), and for lane_mc only where every seed's trim walk and dither codes stay the same. A run that aborted on a time step and was repeated at a finer step is counted with its repeat, and its elapsed time stands for its CPU. The runs were made on the schematic while other runs held every slot of the machine, so their CPU seconds carry that load. The counts of points and iterations do not.
 
-| Bench | Corner | Setting | Runs | Accepted | Rejected | Iterations | CPU s | Figures (move against default) |
+| Bench | Corner | Setting | Runs (aborted) | Accepted | Rejected | Iterations | CPU s | Figures (move against default) |
 |---|---|---|---|---|---|---|---|---|
-| lane_mc | ss | default | 40 | 17,251 | 0 | 57,072 | 650 | duty_min_pct 48.27; duty_max_pct 51.78 |
-| lane_mc | ss | A | 40 | 17,251 | 0 | 55,038 | 613 | duty_min_pct 48.27 (-0.0001); duty_max_pct 51.78 (+0.0001); trim walks and dithers equal to default: yes |
-| lane_mc | ss | B | 40 | 17,251 | 0 | 53,871 | 614 | duty_min_pct 48.27 (+0); duty_max_pct 51.78 (-0.0007); trim walks and dithers equal to default: yes |
-| line | tt | default | 9 | 44,924 | 2,949 | 175,217 | 320 | f_min_ghz 1.627; f_max_ghz 6.186; overlap_pct 54.13 |
-| line | tt | A | 9 | 42,804 | 364 | 147,624 | 254 | f_min_ghz 1.627 (+0); f_max_ghz 6.186 (+0.0001); overlap_pct 54.09 (-0.0334); largest span move 0.052 ps |
-| line | tt | B | 9 | 42,567 | 48 | 141,756 | 250 | f_min_ghz 1.627 (+0); f_max_ghz 6.186 (+0); overlap_pct 54.08 (-0.0423); largest span move 0.035 ps |
-| line | ss | default | 9 | 49,742 | 1,667 | 181,687 | 279 | f_min_ghz 1.169; f_max_ghz 4.753; overlap_pct 29.5 |
-| line | ss | A | 9 | 48,831 | 100 | 164,350 | 269 | f_min_ghz 1.169 (+0); f_max_ghz 4.753 (-0.0001); overlap_pct 29.48 (-0.0214); largest span move 0.031 ps |
-| line | ss | B | 9 | 48,714 | 45 | 158,010 | 271 | f_min_ghz 1.169 (+0); f_max_ghz 4.752 (-0.0006); overlap_pct 29.48 (-0.021); largest span move 0.029 ps |
-| line | ff | default | 9 | 44,225 | 5,956 | 193,450 | 315 | f_min_ghz 2.408; f_max_ghz 7.508; overlap_pct 71.11 |
-| line | ff | A | 9 | 51,838 | 217 | 180,466 | 311 | f_min_ghz 2.408 (+0.0001); f_max_ghz 7.517 (+0.0082); overlap_pct 71.15 (+0.0326); largest span move 0.076 ps |
-| line | ff | B | 9 | 51,722 | 99 | 173,868 | 270 | f_min_ghz 2.408 (+0.0001); f_max_ghz 7.516 (+0.0072); overlap_pct 71.15 (+0.0355); largest span move 0.064 ps |
-| loop | tt | default | 7 | 49,206 | 4,103 | 191,256 | 924 | lock_error_ps 0.9199; static_error_ps 0.9131; start_error_ps 59.4; power_mw 2.327; model_error_pct 7.109 |
-| loop | tt | A | 7 | 46,305 | 510 | 165,905 | 740 | lock_error_ps 1.019 (+0.0988); static_error_ps 1.014 (+0.1013); start_error_ps 59.4 (-0.0006); power_mw 2.328 (+0.0008); model_error_pct 7.445 (+0.336) |
-| loop | tt | B | 7 | 45,989 | 45 | 160,737 | 696 | lock_error_ps 1.119 (+0.1988); static_error_ps 1.161 (+0.2476); start_error_ps 59.4 (-0.0056); power_mw 2.326 (-0.0006); model_error_pct 7.37 (+0.261) |
-| loop | ss | default | 5 | 43,988 | 2,486 | 158,993 | 383 | lock_error_ps 1.683; static_error_ps 1.742; start_error_ps 60.87; model_error_pct 5.827 |
-| loop | ss | A | 5 | 42,411 | 100 | 144,716 | 351 | lock_error_ps 1.646 (-0.0367); static_error_ps 1.707 (-0.0349); start_error_ps 60.85 (-0.0165); model_error_pct 5.844 (+0.017) |
-| loop | ss | B | 5 | 42,319 | 12 | 141,518 | 321 | lock_error_ps 1.648 (-0.0346); static_error_ps 1.708 (-0.0338); start_error_ps 60.84 (-0.0273); model_error_pct 5.862 (+0.035) |
-| loop | ff | default | 5 | 63,078 | 4,153 | 239,170 | 636 | lock_error_ps 0.6608; static_error_ps 0.636; start_error_ps 70.97; model_error_pct 10.95 |
-| loop | ff | A | 5 | 60,471 | 488 | 214,299 | 496 | lock_error_ps 0.5052 (-0.1556); static_error_ps 0.4807 (-0.1553); start_error_ps 70.94 (-0.026); model_error_pct 11.15 (+0.202) |
-| loop | ff | B | 5 | 60,428 | 78 | 209,744 | 465 | lock_error_ps 0.5704 (-0.0904); static_error_ps 0.5457 (-0.0903); start_error_ps 70.97 (+0.0002); model_error_pct 11.14 (+0.188) |
+| lane_mc | ss | default | 40 (0) | 17,251 | 0 | 57,072 | 650 | duty_min_pct 48.27; duty_max_pct 51.78 |
+| lane_mc | ss | A | 40 (0) | 17,251 | 0 | 55,038 | 613 | duty_min_pct 48.27 (-0.0001); duty_max_pct 51.78 (+0.0001); trim walks and dithers equal to default: yes |
+| lane_mc | ss | B | 40 (0) | 17,251 | 0 | 53,871 | 614 | duty_min_pct 48.27 (+0); duty_max_pct 51.78 (-0.0007); trim walks and dithers equal to default: yes |
+| line | tt | default | 9 (0) | 44,924 | 2,949 | 175,217 | 320 | f_min_ghz 1.627; f_max_ghz 6.186; overlap_pct 54.13 |
+| line | tt | A | 9 (0) | 42,804 | 364 | 147,624 | 254 | f_min_ghz 1.627 (+0); f_max_ghz 6.186 (+0.0001); overlap_pct 54.09 (-0.0334); largest span move 0.052 ps |
+| line | tt | B | 9 (0) | 42,567 | 48 | 141,756 | 250 | f_min_ghz 1.627 (+0); f_max_ghz 6.186 (+0); overlap_pct 54.08 (-0.0423); largest span move 0.035 ps |
+| line | ss | default | 9 (0) | 49,742 | 1,667 | 181,687 | 279 | f_min_ghz 1.169; f_max_ghz 4.753; overlap_pct 29.5 |
+| line | ss | A | 9 (0) | 48,831 | 100 | 164,350 | 269 | f_min_ghz 1.169 (+0); f_max_ghz 4.753 (-0.0001); overlap_pct 29.48 (-0.0214); largest span move 0.031 ps |
+| line | ss | B | 9 (0) | 48,714 | 45 | 158,010 | 271 | f_min_ghz 1.169 (+0); f_max_ghz 4.752 (-0.0006); overlap_pct 29.48 (-0.021); largest span move 0.029 ps |
+| line | ff | default | 9 (0) | 44,225 | 5,956 | 193,450 | 315 | f_min_ghz 2.408; f_max_ghz 7.508; overlap_pct 71.11 |
+| line | ff | A | 12 (3) | 62,716 | 584 | 268,024 | 384 | f_min_ghz 2.408 (+0.0001); f_max_ghz 7.517 (+0.0082); overlap_pct 71.15 (+0.0326); largest span move 0.076 ps |
+| line | ff | B | 12 (3) | 62,423 | 263 | 254,126 | 355 | f_min_ghz 2.408 (+0.0001); f_max_ghz 7.516 (+0.0072); overlap_pct 71.15 (+0.0355); largest span move 0.064 ps |
+| loop | tt | default | 7 (0) | 49,206 | 4,103 | 191,256 | 924 | lock_error_ps 0.9199; static_error_ps 0.9131; start_error_ps 59.4; power_mw 2.327; model_error_pct 7.109 |
+| loop | tt | A | 7 (0) | 46,305 | 510 | 165,905 | 740 | lock_error_ps 1.019 (+0.0988); static_error_ps 1.014 (+0.1013); start_error_ps 59.4 (-0.0006); power_mw 2.328 (+0.0008); model_error_pct 7.445 (+0.336) |
+| loop | tt | B | 7 (0) | 45,989 | 45 | 160,737 | 696 | lock_error_ps 1.119 (+0.1988); static_error_ps 1.161 (+0.2476); start_error_ps 59.4 (-0.0056); power_mw 2.326 (-0.0006); model_error_pct 7.37 (+0.261) |
+| loop | ss | default | 5 (0) | 43,988 | 2,486 | 158,993 | 383 | lock_error_ps 1.683; static_error_ps 1.742; start_error_ps 60.87; model_error_pct 5.827 |
+| loop | ss | A | 5 (0) | 42,411 | 100 | 144,716 | 351 | lock_error_ps 1.646 (-0.0367); static_error_ps 1.707 (-0.0349); start_error_ps 60.85 (-0.0165); model_error_pct 5.844 (+0.017) |
+| loop | ss | B | 5 (0) | 42,319 | 12 | 141,518 | 321 | lock_error_ps 1.648 (-0.0346); static_error_ps 1.708 (-0.0338); start_error_ps 60.84 (-0.0273); model_error_pct 5.862 (+0.035) |
+| loop | ff | default | 7 (2) | 72,704 | 4,301 | 316,574 | 698 | lock_error_ps 0.6608; static_error_ps 0.636; start_error_ps 70.97; model_error_pct 10.95 |
+| loop | ff | A | 7 (2) | 70,097 | 636 | 291,703 | 576 | lock_error_ps 0.5052 (-0.1556); static_error_ps 0.4807 (-0.1553); start_error_ps 70.94 (-0.026); model_error_pct 11.15 (+0.202) |
+| loop | ff | B | 7 (2) | 70,054 | 226 | 287,148 | 518 | lock_error_ps 0.5704 (-0.0904); static_error_ps 0.5457 (-0.0903); start_error_ps 70.97 (+0.0002); model_error_pct 11.14 (+0.188) |
 
+The runs were made at 1879621 (line), 7ca2695 (loop at the defaults), 0615162 (loop at A and B) and bf115a8 (lane_mc), which differ only in bench scripts that the other runs do not read. A loop run's count includes the runs of the DLL tables characterised beside it, each at its own block bench's setting, which was B for the line's tables in these runs. lane_mc at ss ran 8 seeds.
 
-The line bench's spans moved by 0.08 ps at most under either setting, and B cut its Newton iterations by 10 to 19 %, so the line bench takes B. In the loop bench B moved the static error by 0.25 ps at tt and A by 0.10 ps, and at ff A moved it by 0.16 ps. The static error is a mean over 32 cycles that follow about 80 cycles of settling, and neither setting holds it within 0.1 ps, so the loop bench keeps the defaults. lane_mc reached the same trim walks and dithers for all 8 seeds at ss under both settings, with duty figures within 0.001 %, but it has almost no rejected points to remove and its iterations fell by only 6 %. It takes B. The block benches that characterise the model's tables (line in its tables mode, pfd, pump, window, interpolator) keep their own settings when a study sets the bench above them, so the line's tables come at B and the others at the defaults.
+Both relaxed settings removed most rejected points, but at ff they made three of the line bench's four sweeps stop at their 2 ps step with "timestep too small" on ck_p, and the repeats at 1 ps cost more than the settings saved. Summed over the three corners the line bench took 550,000 Newton iterations at the defaults, 580,000 at A and 554,000 at B, so it keeps the defaults although its spans moved by 0.08 ps at most. The line's tables mode, run with B while the study went on, also stopped on every ff sweep in the model bench's characterisation. In the loop bench B moved the static error by 0.25 ps at tt and A by 0.10 ps, and at ff A moved it by 0.16 ps. The static error is a mean over 32 cycles that follow about 80 cycles of settling, and neither setting holds it within 0.1 ps, so the loop bench keeps the defaults. lane_mc reached the same trim walks and dithers for all 8 seeds at ss under both settings, with duty figures within 0.001 %. It has no rejected points to remove and its iterations fell by 6 % under B, which it takes.
 
-Each bench's setting is the one `tolerances` line near its top (bench/simulate.sh adds it to every deck of the bench as an .options line), and `bench/run.sh BENCH CORNER tolerances=reltol=2e-3,vntol=1e-5` overrides it for a study.
+Each bench's setting is the one `tolerances` line near its top (bench/simulate.sh adds it to every deck of the bench as an .options line), and `bench/run.sh BENCH CORNER tolerances=reltol=2e-3,vntol=1e-5` overrides it for a study. The block benches that characterise the model's tables keep their own settings when a study sets the bench above them.
