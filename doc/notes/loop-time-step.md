@@ -24,7 +24,7 @@ A 3 ps step was tried again on the current lock run at tt (`bash bench/run.sh lo
 
 ## Newton tolerances
 
-Device evaluation is nine tenths of every run, and 3 to 13 % of the time points of the default runs were rejected, so the Newton tolerances were studied next. Each judged bench was run whole at its corners at ngspice's defaults (reltol = 1e-3, vntol = 1e-6, abstol = 1e-12) and at two relaxed settings, A (reltol = 2e-3, vntol = 1e-5) and B (reltol = 3e-3, vntol = 3e-5, abstol = 1e-11), with `bench/tolerances.sh`, which writes the table below with `bench/tolerances_table.py`. A setting is kept for a bench only where every figure moves by less than 0.1 ps at every corner (for the line, every span of its lag-corrected table), and for lane_mc only where every seed's trim walk and dither codes stay the same. A run that aborted on a time step and was repeated at a finer step is counted with its repeat, and its elapsed time stands for its CPU. The runs were made on the schematic while other runs held every slot of the machine, so their CPU seconds carry that load. The counts of points and iterations do not.
+Device evaluation is nine tenths of every run, and up to 12 % of the time points of the default runs were rejected, so the Newton tolerances were studied next. Each judged bench was run whole at its corners at ngspice's defaults (reltol = 1e-3, vntol = 1e-6, abstol = 1e-12) and at two relaxed settings, A (reltol = 2e-3, vntol = 1e-5) and B (reltol = 3e-3, vntol = 3e-5, abstol = 1e-11), with `bench/tolerances.sh`, which writes the table below with `bench/tolerances_table.py`. A setting is kept for a bench only where every figure moves by less than 0.1 ps at every corner (for the line, every span of its lag-corrected table), and for lane_mc only where every seed's trim walk and dither codes stay the same. A run that aborted on a time step and was repeated at a finer step is counted with its repeat, and its elapsed time stands for its CPU. The runs were made on the schematic while other runs held every slot of the machine, so their CPU seconds carry that load. The counts of points and iterations do not.
 
 | Bench | Corner | Setting | Runs (aborted) | Accepted | Rejected | Iterations | CPU s | Figures (move against default) |
 |---|---|---|---|---|---|---|---|---|
