@@ -60,15 +60,15 @@ logic:
 # ---------------------------------------------------------------------------
 
 # One command bench by hand, on the leaf files: make bench BENCH=pump CORNER=ss
-bench: tools
+bench: tools model
 	bench/run.sh $(BENCH) $(CORNER) $(AT)
 
 # Closed loop on transistors at one corner, through signoff's own netlist
-loop: tools
+loop: tools model
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
 # Second start run with the input phase flipped, so that in_n's edge comes first
-start-flip: tools
+start-flip: tools model
 	@echo "run: loop at $(CORNER) with ck_p and ck_n swapped, source: schematic"
 	bench/run.sh loop $(CORNER) flip=1
 
@@ -83,31 +83,31 @@ lane-mc200: tools
 # Every bench with corners at doubled wire loads, at tt, ss and ff, and the
 # datasheet's table of every binding row at both wire loads (doc/wire2x.rst).
 # It reads the wire = 1 figures of the last make signoff in this tree.
-wire2x: tools
+wire2x: tools model
 	bash bench/wire2x.sh
 
 # Block benches at the four corner crossings, outside CI, into doc/crossings.rst
 CROSSING_JOBS ?= 2
 
-crossings: tools
+crossings: tools model
 	@echo "run: block benches at the corner crossings, source: schematic"
 	CROSSING_JOBS=$(CROSSING_JOBS) bash bench/crossings.sh
 
 # Newton tolerance study of the judged benches, into build/tolerances/table.md
 TOLERANCE_RUNS ?= loop:tt loop:ss loop:ff line:tt line:ss line:ff lane_mc:ss
 
-tolerances: tools
+tolerances: tools model
 	@echo "run: tolerance study of $(TOLERANCE_RUNS), source: schematic"
 	bash bench/tolerances.sh $(TOLERANCE_RUNS)
 
 # Model tables of every corner, characterised from the schematic by the model bench
-model-tables: tools
+model-tables: tools model
 	for corner in tt ss ff; do \
 	    CHARACTERISE_COMMAND="make model-tables" bench/run.sh model $$corner || exit 1; \
 	    cp build/run/model-$$corner/tables/*.tsv tests/cases/model/$$corner/ || exit 1; \
 	done
 
-signoff: tools
+signoff: tools model
 	$(SIGNOFF) run $(CONFIG) -j $(RUNS)
 
 clean:

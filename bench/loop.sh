@@ -9,7 +9,9 @@ source "$(dirname "${BASH_SOURCE[0]}")/package.sh"
 root=$(pwd)
 dir=$SIGNOFF_DIR
 kpmeas=$root/build/tools/kpmeas
+kpmodel=$root/build/model/kpmodel
 [ -x "$kpmeas" ] || { echo "loop.sh: $kpmeas is not built (make tools)" >&2; exit 1; }
+[ -x "$kpmodel" ] || { echo "loop.sh: $kpmodel is not built (make model)" >&2; exit 1; }
 
 # ---------------------------------------------------------------------------
 # Run plan
@@ -257,8 +259,8 @@ judge() {
 # ---------------------------------------------------------------------------
 # Model beside the lock run
 # ---------------------------------------------------------------------------
-# kpmodel is built and the DLL tables are characterised at this corner while
-# the lock run simulates. kpmodel step reads only the line in the loop's own
+# The DLL tables are characterised at this corner while the lock run
+# simulates. kpmodel step reads only the line in the loop's own
 # band, the pump, the detector and the bias lag, so the window comparators,
 # the interpolator and two of the line's four bands are left out. The
 # characterisation's runs wait behind the lock and hold runs for their
@@ -295,9 +297,6 @@ if [ $compare = 1 ]; then
         export SPICE_USERINIT_DIR=$dir
     fi
     (
-        cmake -S "$root/model" -B "$model_dir/kpmodel" -DCMAKE_BUILD_TYPE=Release > "$model_dir/configure.log" 2>&1 &&
-            cmake --build "$model_dir/kpmodel" --target kpmodel -j 1 > "$model_dir/build.log" 2>&1 ||
-            { echo "loop.sh: kpmodel did not build, see $model_dir" >&2; exit 1; }
         SIGNOFF_DIR=$model_dir CHARACTERISE_BAND=$band \
             SIMULATE_PRIORITY=$tables_priority bash "$root/bench/characterise.sh" > "$model_dir/characterise.txt"
     ) &
@@ -409,7 +408,7 @@ fi
 # compared from their own first compared edge to the end of the lock run.
 
 if [ $compare = 1 ]; then
-    wait "$model_job" || { echo "loop.sh: the model's build or characterisation failed, see $model_dir" >&2; exit 1; }
+    wait "$model_job" || { echo "loop.sh: the model's characterisation failed, see $model_dir" >&2; exit 1; }
     model_job=""
     armed=$("$kpmeas" edges --waves "$dir/lock.txt" --signal xdll.xpfd.armed_n --vdd "$SIGNOFF_VDD" --fall |
         awk -v after="$arm_time" '$1 == "edge" && $3 > after { print $3; exit }')
@@ -419,7 +418,7 @@ if [ $compare = 1 ]; then
     (( arm_cycle >= 0 )) || { echo "loop.sh: no line input edge before the arming edge" >&2; exit 1; }
     [ "$hold_band" = "$band" ] ||
         { echo "loop.sh: the lock run ended in band $hold_band, but the model's line was characterised in band $band" >&2; exit 1; }
-    "$model_dir/kpmodel/kpmodel" step --tables "$model_dir/tables" --freq 3.2 --band $hold_band --pump $hold_pump \
+    "$kpmodel" step --tables "$model_dir/tables" --freq 3.2 --band $hold_band --pump $hold_pump \
         --vctrl "$vctrl_armed" --arm-cycle $arm_cycle \
         --cycles $((lock_stop + 4)) --errors "$dir/model_errors.tsv" > "$dir/model_step.txt"
     "$kpmeas" compare --waves "$dir/lock.txt" --ref xdll.line_in_n --fb xdll.line_out --vdd "$SIGNOFF_VDD" \

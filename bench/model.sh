@@ -6,26 +6,8 @@ set -euo pipefail
 
 root=$(pwd)
 dir=$SIGNOFF_DIR
-export TMPDIR=${TMPDIR:-/tmp}
-
-for tool in cmake g++ verilator; do
-    command -v "$tool" > /dev/null || { echo "model.sh: $tool not found" >&2; exit 1; }
-done
-
-# ---------------------------------------------------------------------------
-# Model build
-# ---------------------------------------------------------------------------
-# Built in the run folder with one job, because signoff runs the corners
-# side by side and a shared build folder would be written by all of them.
-
-build=$dir/kpmodel
-if ! cmake -S "$root/model" -B "$build" -DCMAKE_BUILD_TYPE=Release > "$dir/configure.log" 2>&1 ||
-   ! cmake --build "$build" --target kpmodel -j 1 > "$dir/build.log" 2>&1; then
-    tail -n 30 "$dir/configure.log" "$dir/build.log" >&2 2> /dev/null || true
-    echo "model.sh: kpmodel did not build, see $dir" >&2
-    exit 1
-fi
-kpmodel=$build/kpmodel
+kpmodel=$root/build/model/kpmodel
+[ -x "$kpmodel" ] || { echo "model.sh: $kpmodel is not built (make model)" >&2; exit 1; }
 
 # ---------------------------------------------------------------------------
 # Tables of this corner
