@@ -27,7 +27,9 @@ kpmeas=$root/build/tools/kpmeas
 # The last code of every segment is held for a second cycle and measured on
 # it, because at ss the first edge after a load that changes code bit 5
 # (codes 32, 64, 96 and 0) comes 8 to 10 ps late. The bench prints that
-# first edge's lateness as last_code_settling_ps.
+# first edge's lateness as last_code_settling_ps, and the same curve with
+# every code read on its first edge after its load under first_edge_ names,
+# which no row judges.
 #
 # The DLL's band and pump setting are static, at the corner's band and the
 # product's pump table. vctrl comes from a DLL-only pre-run started at the
@@ -347,8 +349,11 @@ for part in $(seq 0 $((parts - 1))); do
     done
 done
 "$kpmeas" rotator --waves "$waves" --out out0,out1,out2,out3 --vdd "$SIGNOFF_VDD" --period $period \
-    --clock "$clock" --from "$from" --codes $codes --first "$firsts" --bus "$bus" --last-hold $last_hold \
-    > "$dir/rotator_figures.txt"
+    --clock "$clock" --from "$from" --codes $codes --first "$firsts" --bus "$bus" --load next \
+    --last-hold $last_hold --judge held > "$dir/rotator_figures.txt"
+"$kpmeas" rotator --waves "$waves" --out out0,out1,out2,out3 --vdd "$SIGNOFF_VDD" --period $period \
+    --clock "$clock" --from "$from" --codes $codes --first "$firsts" --last-hold $last_hold --judge first \
+    > "$dir/rotator_first_edge.txt"
 
 # ---------------------------------------------------------------------------
 # Figures
@@ -375,6 +380,9 @@ for name in min_step_ps inl_ps extra_edges; do
     echo "$name = $(figure rotator_figures.txt $name)"
 done
 grep -vE '^(min_step_ps|inl_ps|extra_edges|code_[0-9]+_ps) ' "$dir/rotator_figures.txt" | sed 's/^/sweep_/'
+for name in min_step_ps min_step_code inl_ps dnl_ps dnl_code join_closure_ps; do
+    echo "first_edge_$name = $(figure rotator_first_edge.txt $name)"
+done
 for part in $(seq 0 $((parts - 1))); do
     awk -v a="$(measured sweep$part vctrl_first)" -v b="$(measured sweep$part vctrl_last)" -v p=$part \
         'BEGIN { printf "sweep%d_vctrl_drift_mv = %.3f\n", p, (b - a) * 1e3 }'

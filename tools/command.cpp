@@ -66,7 +66,8 @@ const char* const usage_head =
     "       kpmeas dutymc --table FILE\n"
     "       kpmeas rotator --waves FILE[,FILE...] --out COLUMN,COLUMN,COLUMN,COLUMN\n"
     "                     --vdd V --period S --clock S --from S --codes N\n"
-    "                     --first P,P,P,P[,P,P,P,P...] [--bus S] [--last-hold N]\n"
+    "                     --first P,P,P,P[,P,P,P,P...] --judge first|held\n"
+    "                     [--bus S --load own|next] [--last-hold N]\n"
     "       kpmeas frame  --waves FILE --out COLUMN,COLUMN,COLUMN,COLUMN --vdd V\n"
     "                     --period S --from S --cycles N\n"
     "                     [--ctrl COLUMN --bus COLUMN,... --count COLUMN,... --to S]\n";
@@ -222,12 +223,15 @@ const char* const usage_body =
     "       the larger of its surplus (or missing) rises and falls to\n"
     "       extra_edges, so a runt pulse counts once. Step n's bus change comes\n"
     "       at --bus + (P_k + n) T/128 + n T. The load edges around it are the\n"
-    "       next output's last rise before the shifter's previous rise and the\n"
-    "       one after, and bus_hold_ps and bus_setup_ps are the least times from\n"
-    "       the first to the change and from the change to the second. The last\n"
-    "       code of a segment is held for --last-hold cycles (default 1), each\n"
-    "       judged, and measured on the last. last_code_settling_ps is then the\n"
-    "       largest first edge less measured edge of a last code, with its code.\n";
+    "       rises of the clocking output (--load own: output k, next: output\n"
+    "       k+1) that load codes n - 1 and n, the latter the first at or after\n"
+    "       the shifter's rise at step n - 1, and bus_hold_ps and bus_setup_ps\n"
+    "       are the least times from the first to the change and from the change\n"
+    "       to the second. The last code of a segment is held for --last-hold\n"
+    "       cycles (default 1), each judged, and measured on its first edge\n"
+    "       after the load (--judge first) or on the last held one (held).\n"
+    "       last_code_settling_ps is the largest first edge less last held edge\n"
+    "       of a last code, with its code.\n";
 
 const char* const usage_frame =
     "frame  Output k's rise of cycle n is judged in a window one period long from\n"
@@ -842,9 +846,19 @@ void rotator(const Options& options, std::ostream& out)
     for (double number : first)
         if (number != std::floor(number) || number < 0 || number > 127)
             throw Usage("--first takes whole codes from 0 to 127");
+    const std::string& judge = options.text("judge");
+    if (judge != "first" && judge != "held")
+        throw Usage("--judge takes first or held");
+    sweep.judge_first = judge == "first";
+    if (options.has("bus") != options.has("load"))
+        throw Usage("--bus and --load go together");
     if (options.has("bus")) {
-        sweep.has_bus = true;
-        sweep.bus     = options.number("bus");
+        const std::string& load = options.text("load");
+        if (load != "own" && load != "next")
+            throw Usage("--load takes own or next");
+        sweep.has_bus  = true;
+        sweep.own_load = load == "own";
+        sweep.bus      = options.number("bus");
     }
     const double threshold = options.positive("vdd") / 2;
 
@@ -1013,8 +1027,8 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
         else if (command == "dutymc")
             dutymc(parse(arguments, {"table"}, {}, false), figures);
         else if (command == "rotator")
-            rotator(parse(arguments, {"waves", "out", "vdd", "period", "clock", "from", "codes", "first"},
-                          {"bus", "last-hold"}, false),
+            rotator(parse(arguments, {"waves", "out", "vdd", "period", "clock", "from", "codes", "first", "judge"},
+                          {"bus", "load", "last-hold"}, false),
                     figures);
         else if (command == "frame")
             frame(parse(arguments, {"waves", "out", "vdd", "period", "from", "cycles"}, {"ctrl", "bus", "count", "to"},

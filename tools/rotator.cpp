@@ -107,10 +107,14 @@ RotatorResult measure_rotator(const std::vector<RotatorRun>& runs, const Rotator
                 const double delay = found.settled_rise - (sweep.clock + static_cast<double>(n) * period);
                 if (n + 1 < steps)
                     segment.delays.push_back(delay);
-                else if (n + 1 == steps)
+                else if (n + 1 == steps) {
                     first_edge = delay;
+                    if (sweep.judge_first)
+                        segment.delays.push_back(delay);
+                }
                 if (n + 1 == cycles) {
-                    segment.delays.push_back(delay);
+                    if (!sweep.judge_first)
+                        segment.delays.push_back(delay);
                     const double settling = first_edge - delay;
                     if (std::abs(settling) > std::abs(result.last_settling)) {
                         result.last_settling      = settling;
@@ -174,26 +178,32 @@ RotatorResult measure_rotator(const std::vector<RotatorRun>& runs, const Rotator
     }
     result.inl = (high - low) / 2;
 
-    // bus changes between the register loads (out k+1 rising)
+    // bus changes between the register loads, on out k or on out k+1 rising
     if (!sweep.has_bus)
         return result;
     bool first_margin = true;
     for (std::size_t r = 0; r < runs.size(); ++r) {
         for (std::size_t k = 0; k < 4; ++k) {
-            const auto& next = runs[r][(k + 1) % 4];
-            const Segment& segment = segments[r * 4 + k];
+            const std::size_t clocked = sweep.own_load ? k : (k + 1) % 4;
+            const auto&       loads   = runs[r][clocked].rises;
+            const Segment&    segment = segments[r * 4 + k];
             for (std::size_t n = 1; n < steps; ++n) {
                 const long   number = segment.first + static_cast<long>(n);
                 const double change = sweep.bus + static_cast<double>(segment.first + static_cast<long>(n)) * code +
                                       static_cast<double>(n) * period;
-                const double previous = sweep.clock + static_cast<double>(n - 1) * period + segment.delays[n - 1];
-                const std::size_t load = count_before(next.rises, previous);
+
+                // Code n loads on the first load edge after step n - 1's
+                // rise, which is that rise itself when the output clocks its
+                // own register, so the search starts a quarter period early.
+                const double previous = sweep.clock + static_cast<double>(n - 1) * period + segment.delays[n - 1] -
+                                        (sweep.own_load ? period / 4 : 0.0);
+                const std::size_t load = count_before(loads, previous);
                 if (load == 0)
-                    throw Fault("out" + std::to_string((k + 1) % 4) + " has no rise before " + where(k, number - 1));
-                if (load == next.rises.size())
-                    throw Fault("out" + std::to_string((k + 1) % 4) + " has no rise after " + where(k, number - 1));
-                const double hold  = change - next.rises[load - 1];
-                const double setup = next.rises[load] - change;
+                    throw Fault("out" + std::to_string(clocked) + " has no rise before " + where(k, number - 1));
+                if (load == loads.size())
+                    throw Fault("out" + std::to_string(clocked) + " has no rise after " + where(k, number - 1));
+                const double hold  = change - loads[load - 1];
+                const double setup = loads[load] - change;
                 if (first_margin || hold < result.bus_hold) {
                     result.bus_hold      = hold;
                     result.bus_hold_code = wrapped(number);

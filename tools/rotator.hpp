@@ -34,22 +34,26 @@ WindowEdges window_edges(const RotatorEdges& edges, double start, double end, do
 // delay is counted from the input clock edge at clock + n T. Every run
 // shares the timing, and the bus change of step n comes at
 // bus + (p + n) T/128 + n T. Codes past 127 are unwrapped. The last code is
-// held for last_hold cycles, each judged, and measured on the last of them.
-// Times in seconds.
+// held for last_hold cycles, each judged, and measured on its first edge
+// (judge_first) or on the last held one. The register of output k loads on
+// output k's own rises (own_load) or on output k+1's. Times in seconds.
 struct RotatorSweep {
-    double                           period    = 0.0;
-    double                           clock     = 0.0;
-    double                           from      = 0.0;
-    std::size_t                      codes     = 0;
-    std::size_t                      last_hold = 1;
+    double                           period      = 0.0;
+    double                           clock       = 0.0;
+    double                           from        = 0.0;
+    std::size_t                      codes       = 0;
+    std::size_t                      last_hold   = 1;
+    bool                             judge_first = false;
     std::vector<std::array<long, 4>> first;
-    bool                             has_bus   = false;
-    double                           bus       = 0.0;
+    bool                             has_bus     = false;
+    bool                             own_load    = false;
+    double                           bus         = 0.0;
 };
 
 // delays holds the joined curve over 129 codes, the last one a period on.
 // offsets[i] is the segment ending on boundaries[i] less the one starting
 // there, and closure is their sum, the joined curve's error over one turn.
+// last_settling is the largest first edge less last held edge of a last code.
 struct RotatorResult {
     std::vector<double>        delays;
     std::vector<long>          boundaries;

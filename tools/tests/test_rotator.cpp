@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #include "harness.hpp"
 
+#include <algorithm>
 #include <array>
 #include <cmath>
 #include <cstdio>
@@ -89,6 +90,8 @@ Outcome run_rotator(const std::string& path, const std::vector<std::string>& ext
                                           "--period", seconds(period), "--clock", seconds(step0),
                                           "--from", seconds(step0 + base - period / 4), "--codes",
                                           std::to_string(codes), "--first", first};
+    if (std::find(extra.begin(), extra.end(), "--judge") == extra.end())
+        arguments.insert(arguments.end(), {"--judge", "first"});
     arguments.insert(arguments.end(), extra.begin(), extra.end());
     return run_kpmeas(arguments);
 }
@@ -223,29 +226,46 @@ TEST_CASE(rotator_extra_pulse)
     expect_figures(run_rotator(write_sweep(sweep, "rotator.txt")), {{"extra_edges", 0}, {"extra_edges_out2", 0}});
 }
 
-// Bus changes a quarter period after the load edge, then later and earlier.
-// Shifter 3's loads come on out0, which runs a code behind, and so does
-// every load before the first step.
+// Bus changes a quarter period after the next output's load edge, then
+// later and earlier. Shifter 3's loads come on out0, which runs a code
+// behind, and so does every load before the first step.
 TEST_CASE(rotator_bus_margin)
 {
     const std::string path = write_sweep({}, "rotator.txt");
     const double change = clock + lead * period + base - 1.5 * period - 2 * code;
     const double hold = (period / 4 - code) / ps, setup = (0.75 * period + code) / ps;
-    expect_figures(run_rotator(path, {"--bus", seconds(change)}), {{"bus_hold_ps", hold}, {"bus_setup_ps", setup}});
-    expect_figures(run_rotator(path, {"--bus", seconds(change + 50 * ps)}),
+    expect_figures(run_rotator(path, {"--bus", seconds(change), "--load", "next"}),
+                   {{"bus_hold_ps", hold}, {"bus_setup_ps", setup}});
+    expect_figures(run_rotator(path, {"--bus", seconds(change + 50 * ps), "--load", "next"}),
                    {{"bus_hold_ps", hold + 50}, {"bus_setup_ps", setup - 50}});
-    expect_figures(run_rotator(path, {"--bus", seconds(change - 100 * ps)}),
+    expect_figures(run_rotator(path, {"--bus", seconds(change - 100 * ps), "--load", "next"}),
                    {{"bus_hold_ps", hold - 100}, {"bus_setup_ps", setup + 100}});
 }
 
-// out1 20 ps late at code 42 shortens the hold of shifter 0's code 12
+// Each output loading its own register: the same bus times sit half a
+// period from both loads, and a quarter period earlier they sit as above
+TEST_CASE(rotator_bus_margin_own)
+{
+    const std::string path = write_sweep({}, "rotator.txt");
+    const double change = clock + lead * period + base - 1.5 * period - 2 * code;
+    expect_figures(run_rotator(path, {"--bus", seconds(change), "--load", "own"}),
+                   {{"bus_hold_ps", (period / 2 - code) / ps}, {"bus_setup_ps", (period / 2 + code) / ps}});
+    expect_figures(run_rotator(path, {"--bus", seconds(change - period / 4), "--load", "own"}),
+                   {{"bus_hold_ps", (period / 4 - code) / ps}, {"bus_setup_ps", (0.75 * period + code) / ps}});
+}
+
+// out1 20 ps late at code 42 shortens the hold of shifter 0's code 12 when
+// out1 loads it, and of shifter 1's code 43 when each output loads its own
 TEST_CASE(rotator_bus_margin_code)
 {
     Sweep sweep;
     sweep.shape = [](int p) { return bump(p, 42, 20); };
+    const std::string path = write_sweep(sweep, "rotator.txt");
     const double change = clock + lead * period + base - 1.5 * period - 2 * code;
-    expect_figures(run_rotator(write_sweep(sweep, "rotator.txt"), {"--bus", seconds(change)}),
+    expect_figures(run_rotator(path, {"--bus", seconds(change), "--load", "next"}),
                    {{"bus_hold_ps", period / 4 / ps - 20}, {"bus_hold_code", 12}});
+    expect_figures(run_rotator(path, {"--bus", seconds(change - period / 4), "--load", "own"}),
+                   {{"bus_hold_ps", period / 4 / ps - 20}, {"bus_hold_code", 44}});
 }
 
 // Two runs of 17 codes, the second 2 ps later throughout, with a 3 ps bow
@@ -275,12 +295,14 @@ TEST_CASE(rotator_two_runs_bus)
     late.start  = 16;
     const std::string paths = write_sweep(early, "rotator_a.txt") + "," + write_sweep(late, "rotator_b.txt");
     const double change = clock + lead * period + base - 1.5 * period - 2 * code;
-    expect_figures(run_rotator(paths, {"--bus", seconds(change)}, "0,32,64,96,16,48,80,112", "out0,out1,out2,out3", 17),
+    expect_figures(run_rotator(paths, {"--bus", seconds(change), "--load", "next"}, "0,32,64,96,16,48,80,112",
+                               "out0,out1,out2,out3", 17),
                    {{"bus_hold_ps", (period / 4 - code) / ps}, {"inl_ps", 0}});
 }
 
 // The first edge of each last code 6 to 9 ps late: read as the segment's
-// end it moves the joins, and held for a second cycle it is set aside
+// end it moves the joins, judged on a second held cycle it is set aside,
+// and judged on the first edge of two it moves them again
 TEST_CASE(rotator_last_code_late)
 {
     Sweep sweep;
@@ -288,11 +310,28 @@ TEST_CASE(rotator_last_code_late)
     const std::string path = write_sweep(sweep, "rotator.txt");
     expect_figures(run_rotator(path), {{"offset_032_ps", 6}, {"offset_064_ps", 7}, {"offset_096_ps", 8},
                                        {"offset_000_ps", 9}, {"join_closure_ps", 30}});
-    expect_figures(run_rotator(path, {"--last-hold", "2"}),
+    expect_figures(run_rotator(path, {"--last-hold", "2", "--judge", "held"}),
                    {{"offset_032_ps", 0}, {"offset_000_ps", 0}, {"join_closure_ps", 0}, {"inl_ps", 0},
                     {"last_code_settling_ps", 9}, {"last_code_settling_code", 0}, {"extra_edges", 0},
                     {"code_128_ps", base / ps + period / ps}});
+    expect_figures(run_rotator(path, {"--last-hold", "2", "--judge", "first"}),
+                   {{"offset_032_ps", 6}, {"offset_064_ps", 7}, {"offset_096_ps", 8}, {"offset_000_ps", 9},
+                    {"join_closure_ps", 30}, {"last_code_settling_ps", 9}, {"last_code_settling_code", 0},
+                    {"extra_edges", 0}});
     expect_fault(run_rotator(path, {"--last-hold", "4"}), 1, "has no rising edge in its window");
+}
+
+// The last codes' first edges early by 5 ps and late by 2 ps: the larger
+// magnitude is reported with its sign, in either order
+TEST_CASE(rotator_last_code_settling_sign)
+{
+    Sweep sweep;
+    sweep.last_late = {-5 * ps, 2 * ps, 0, 0};
+    expect_figures(run_rotator(write_sweep(sweep, "rotator.txt"), {"--last-hold", "2", "--judge", "first"}),
+                   {{"last_code_settling_ps", -5}, {"last_code_settling_code", 32}});
+    sweep.last_late = {0, 2 * ps, 0, -5 * ps};
+    expect_figures(run_rotator(write_sweep(sweep, "rotator.txt"), {"--last-hold", "2", "--judge", "first"}),
+                   {{"last_code_settling_ps", -5}, {"last_code_settling_code", 0}});
 }
 
 // ---------------------------------------------------------------------------
@@ -313,6 +352,20 @@ TEST_CASE(fault_rotator_segments)
     expect_fault(run_rotator(path, {}, "0,32,64,90"), 1, "the segment from code 64 ends on 96 but the next starts on 90");
     expect_fault(run_rotator(path, {}, "0,32,64"), 2, "--first takes four codes for each --waves file");
     expect_fault(run_rotator(path, {}, "0,32,64,96.5"), 2, "--first takes whole codes from 0 to 127");
+}
+
+TEST_CASE(fault_rotator_options)
+{
+    const std::string path = write_sweep({}, "rotator.txt");
+    const double change = clock + lead * period + base - 1.5 * period - 2 * code;
+    expect_fault(run_rotator(path, {"--bus", seconds(change)}), 2, "--bus and --load go together");
+    expect_fault(run_rotator(path, {"--load", "own"}), 2, "--bus and --load go together");
+    expect_fault(run_rotator(path, {"--bus", seconds(change), "--load", "out1"}), 2, "--load takes own or next");
+    expect_fault(run_rotator(path, {"--judge", "settled"}), 2, "--judge takes first or held");
+    expect_fault(run_kpmeas({"rotator", "--waves", path, "--out", "out0,out1,out2,out3", "--vdd", "0.7", "--period",
+                             seconds(period), "--clock", seconds(clock), "--from", seconds(clock), "--codes", "33",
+                             "--first", "0,32,64,96"}),
+                 2, "--judge");
 }
 
 TEST_CASE(fault_rotator_columns)

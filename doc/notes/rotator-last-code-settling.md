@@ -11,7 +11,7 @@ The first ss sweep (one run, every shifter stepping one code a cycle over 32 cod
 | 24 | 304.66 | 305.05 | -0.39 |
 | 32 | 331.16 | 323.81 | 7.35 |
 
-Outputs 1 to 3 read 9.6, 10.7 and 10.5 ps at codes 64, 96 and 0. The shifter's own output s0 is late by the same amount, so the delay comes before the interleaver, and the taps are steady to 0.1 ps over those cycles. Each of these loads changes code bit 5, the middle level of the tap decoder. A lone shifter on bench taps (bench/interp.sh's deck stepped from code 24 to 40 at ss, at 1 ps and at 3 ps maximum step) showed no late edge at code 32, so the cause lies in the lane's own surroundings and has not been traced further.
+Outputs 1 to 3 read 9.6, 10.7 and 10.5 ps at codes 64, 96 and 0. The shifter's own output s0 is late by the same amount, so the delay comes before the interleaver, and the taps are steady to 0.1 ps over those cycles. Each of these loads changes code bit 5, the middle level of the tap decoder. A lone shifter on bench taps (bench/interp.sh's deck stepped from code 24 to 40 at ss, at 1 ps and at 3 ps maximum step) showed no late edge at code 32, so the cause lies in the lane's own surroundings. It is traced in the design note "Code loads that land while the next edge's taps rise".
 
 With the starting code measured settled and the last one first after its load, every join took the whole lateness, which is why the closure was large.
 
