@@ -10,8 +10,13 @@ The first review produced findings 1 to 10 and the second produced findings
 11 to 15. The first closed loop was then read as netlists and waveforms
 (findings 16 to 22), and the plan revised after it was read once more by
 reading and arithmetic (findings 23 to 27). Finding 28 came from the first
-loop run with the DLL controller in it. Each row names the failing case, its severity, the fix taken (or
-the reason for none) and the test or run that covers it. "Planned" marks a
+loop run with the DLL controller in it. The landed lane and corner work was
+then read as netlists, benches and CI's waveforms, and the lane controller
+run against cases of its own in Icarus (findings 29 to 34); the revised plan
+was read once more by reading and arithmetic (findings 35 to 39), and
+finding 40 came from reading the source paper's operation example against
+the lane's frame. Each row names the failing case, its severity, the fix
+taken (or the reason for none) and the test or run that covers it. "Planned" marks a
 covering run whose part is not built yet; such parts stand in
 signoff/pending.
 
@@ -340,6 +345,164 @@ signoff/pending.
      - Loop bench at tt, ss and ff: the controller presets, arms and sets
        its lock flag inside the lock run. Line bench at tt, ss and ff: tap
        spacings at lock without mismatch.
+   * - 29
+     - CI's sign-off run took 47 minutes on a fresh clone against the 30
+       aimed at and the 45 allowed: 28 bench jobs at once on 8 cores (load
+       about 30), the ff lock run at 924 CPU s, lane_mc at three times its
+       budget, the line's band ramps three times a corner, 53 of the lock
+       run's 147 cycles before arming, and 12 to 13 % of time points
+       rejected.
+     - high
+     - Every ngspice run of every bench takes one of as many shared slots
+       as there are cores, in order of its bench's longest chain
+       (bench/simulate.sh). The doubled-wire rows left CI for make wire2x.
+       The lock run's preset is one controller cycle through the DLL
+       controller's register, so it arms in cycle 29 (was 53) and runs 123
+       cycles (was 147). lane_mc holds its restarts by pin sources in place
+       of .ic. Newton tolerances come from a study on the judged figures
+       (design note "Time step of the loop bench"). The line's band ramps
+       run in three benches a corner, the line, the model and the loop's
+       DLL tables (two bands), because benches share no results, and each
+       bench ramps each band once.
+     - CI_LINE
+   * - 30
+     - ss, 3.2 GHz: the first lane edge after a load that changes code bit
+       5 comes 9.7 ps late (21.1 ps with doubled wire loads), and the
+       rotator bench judges each segment's last code on its second cycle,
+       so rotator_inl describes an edge that the product does not use.
+     - high
+     - Traced on a lane deck on bench taps: the selector and interpolator
+       delay (129 ps at ss, 158 ps with doubled wires) is longer than a
+       quarter period, so a load on out_(k+1) lands as the next edge's taps
+       rise. Three attempts at the load instant and the decoders each
+       mended one direction of a code step and broke the other (design note
+       "Code loads that land while the next edge's taps rise"). A mend
+       needs an architecture change, alternating selectors or an
+       interpolator much faster than a quarter period at ss, which is not
+       made yet.
+     - Rotator bench at ss: the judged figures stay on settled edges
+       (rotator_monotonic 1.74 ps, rotator_inl 1.43 ps), and the first-edge
+       curve is printed beside them (first_edge_inl_ps 11.88, 24.37 with
+       doubled wires); rotator_first_edge stays pending with its attempts.
+   * - 31
+     - The listed miss loss_of_lock keeps the logic bench's row pending with
+       failures = 1, so a second, new failure gives failures = 2 and CI
+       stays green.
+     - medium
+     - Listed misses are read from one list (bench/logic/listed_misses),
+       each with its reason and its row in the pending list, and are
+       counted apart in listed_misses. failures counts every other failed
+       case (design note "Listed miss hid new logic failures").
+     - Logic bench: failures 0 of 21 cases, listed_misses 1
+       (loss_of_lock, pending row logic_loss_of_lock). A copy of the list
+       naming a pending row that is missing stops the bench before any case
+       runs.
+   * - 32
+     - ss, 16 seeds: spacing_3sigma_ps is 8.54 against 4 ps. Both wraps
+       move together with a sigma of about 2.4 ps, half from the static
+       error of detector, pump and their buffers and half from the stages,
+       against the 0.8 ps of finding 24.
+     - high
+     - After the whole specification is built: a design change aimed at a
+       wrap sigma of 0.7 ps, sized device by device from seeded runs with
+       mismatch on one group at a time, and reviewed before it is built.
+       Three attempts are recorded (design note "Delay line: wrap spacing
+       and its spread").
+     - Planned. line_mc at ss (tap_spacing) stays pending with its figure.
+   * - 33
+     - ss: tap 2's own edge is 29 to 33 ps against the 15 to 25 ps planned
+       for the trunk, which turns device noise into more timing jitter at
+       every selector and interpolator input and moves the interpolator
+       away from its linear range.
+     - medium
+     - The jitter bench reports the trunk among its contributors at every
+       corner, and the tap buffers are resized where it is among the
+       largest.
+     - Planned: the jitter bench (random_jitter, pending).
+   * - 34
+     - A frequency word of three codes an update is walked at two, and the
+       pending sum saturates at 512 codes, so after the word returns to
+       zero the lane goes on stepping for up to 256 updates.
+     - low
+     - The register block clamps the word at one code an update (about
+       977 ppm) and reads back the applied value (design note "Frequency
+       word past the step limit").
+     - Logic bench case freq_word_limit (a word of three codes reads back
+       as one code, 256 codes in 256 updates, none after the word returns
+       to zero) and the lane controller's directed testbench
+       (lane_freq_limit).
+   * - 35
+     - The first forecast of the whole specification reached about 293
+       CPU-minutes before jitter, the flow, the margin run and four faults,
+       and 300 CPU-minutes on 8 cores is 45 minutes on a host a fifth
+       slower.
+     - high
+     - The ceiling is 240 CPU-minutes for the whole specification and 140
+       for today's rows. The framed and margin runs step as the lock run
+       does or replay the RTL's code vectors.
+     - The forecast of section 2.
+   * - 36
+     - signoff's -j counts bench jobs, while line_mc runs four ngspice at
+       once, lane_mc two and the characterisation two or three, and lane_mc
+       needs about 720 CPU s a corner at 40 us a transistor and point.
+     - high
+     - One slot count shared by every ngspice launch of every bench, the
+       longest chains first. lane_mc's restarts spent more than half of
+       each run in the operating point, where ngspice clears the row of
+       every .ic node on every Newton iteration; pin sources that let go at
+       the first time step give the same start (design note "lane_mc
+       runs spending most of their CPU on the restart").
+     - LANEMC_LINE
+   * - 37
+     - lane_mc's duty figures rest on comparator decisions, some within
+       0.11 mV of a trip point, and a relaxed reltol lets a filter node
+       settle about 0.7 mV off, so one flipped decision moves a seed's trim
+       by a code.
+     - high
+     - The study accepts a setting only on whole judged runs at tt, ss and
+       ff, and for lane_mc only with every seed's trim walk and dither
+       unchanged.
+     - Design note "Time step of the loop bench": whole runs of the line
+       and loop benches at tt, ss and ff and lane_mc's 8 seeds at ss, at the
+       defaults and two relaxed settings. lane_mc takes reltol = 3e-3,
+       vntol = 3e-5, abstol = 1e-11 (every seed's walk and dither
+       unchanged). The loop bench keeps the defaults, since both settings
+       moved its static error by 0.10 ps or more at tt, and so does the line
+       bench, whose ff sweeps stopped on a time step under both and cost
+       more in their repeats than the settings saved.
+   * - 38
+     - With code 32's first edge 9.7 ps late, a sweep judged on first edges
+       reads min_step below 0 and INL about 9.4 ps, so judging first edges
+       before the mend would turn two met rows into misses.
+     - high
+     - The first-edge judgement lands together with the mend. Until then
+       the bench keeps today's judgement and prints the first-edge figures
+       under names that no row reads.
+     - Rotator bench at ss (first_edge_inl_ps, first_edge_min_step_ps), and
+       the pending row rotator_first_edge.
+   * - 39
+     - A frequency word of two codes an update with a trim request of +1
+       moves shifter 2 by three codes in one update, and a phase write
+       cannot drain while the word holds the step at its limit.
+     - medium
+     - The word is clamped at one code an update, and trim is held in any
+       update where step and trim together would exceed two codes (design
+       note "Trim step on a two-code update").
+     - Logic bench case word_limit_phase_and_trim (no shifter moves more
+       than two codes, both phase writes paid, trim held at the limit), and
+       the directed cases trim_at_step_limit and phase_write_at_limit.
+   * - 40
+     - The source paper's margin test shortens four consecutive periods and
+       then stretches one, while the lane logic updates once a frame of
+       eight cycles, so at most one period a frame can be shortened and an
+       N-code return passes the tracking limiter's two codes.
+     - medium
+     - The margin mode works at the frame's granularity: a burst shortens
+       the transitional period of N consecutive frames by a programmed
+       number of codes, and one stretch frame returns them through the same
+       two loads outside the tracking limiter, with its own load-timing
+       budget. The datasheet states its coverage against the paper's.
+     - Planned: the margin-test runs (margin_modes, pending).
 
 2. CPU cost
 ===========

@@ -67,11 +67,11 @@ The rows not listed here (random jitter and the logic's flow) are not built yet.
 
 ### 2.1 Loop
 
-The loop bench (`bench/loop.sh`, sign-off bench `loop`) simulates the closed DLL and one lane on transistors in two runs at each corner. In the lock run the DLL controller (rtl/dll_ctrl.sv, compiled by Icarus and run inside ngspice through d_cosim) drives reset, bias enable, band, pump setting, preset and arm. It starts through the band override at the corner's band (band 1 at tt, 0 at ss, 2 at ff) with the product's pump table, presets vctrl to the fast end, releases and arms the detector, and its arming flop catches arm on the next reference edge. The controller's decision window is shortened to four readings through its register, so that the lock flag rises inside the run; the bench prints when it rose. After a settling allowance of 5/beta_min = 50 cycles from arming, 32 cycles are judged, and lock_error_ps and static_error_ps come from those cycles alone. The taps carry the tap devices of the 32 selectors of four lanes, and lane 0 and the rest of the selectors are left out of this run, because they do not act on the loop and would double its time.
+The loop bench (`bench/loop.sh`, sign-off bench `loop`) simulates the closed DLL and one lane on transistors in two runs at each corner. In the lock run the DLL controller (rtl/dll_ctrl.sv, compiled by Icarus and run inside ngspice through d_cosim) drives reset, bias enable, band, pump setting, preset and arm. It starts through the band override at the corner's band (band 1 at tt, 0 at ss, 2 at ff) with the product's pump table, presets vctrl to the fast end, releases and arms the detector, and its arming flop catches arm on the next reference edge. The controller's decision window is shortened to four readings and its preset to one controller cycle through its registers, so that the lock flag rises inside the run and the detector arms in cycle 29 rather than 53; the bench prints when each happened and how far vctrl stood from the rail at the preset's end (0.2 mV at tt). After a settling allowance of 5/beta_min = 50 cycles from arming, 32 cycles are judged, and lock_error_ps and static_error_ps come from those cycles alone. The taps carry the tap devices of the 32 selectors of four lanes, and lane 0 and the rest of the selectors are left out of this run, because they do not act on the loop and would double its time.
 
 At tt, where power is held, the hold run then starts the whole deck (DLL, lane 0, lanes 1 to 3 as their selectors) from the lock run's node voltages, with the controls held at the controller's last levels, arms the detector and judges ten cycles, from which come power_mw and the lane figures. It prints its drift over the judged cycles. At ss and ff sign-off leaves it out, since no row reads its figures there (`hold=1` runs it by hand). The maximum time step is 2 ps (design note "Time step of the loop bench"), and the lock run keeps ngspice's truncation tolerance at its usual value, which ngspice otherwise lowers in any deck with an XSPICE device (design note "Co-simulated runs stepped twice as often").
 
-Beside the lock run, the bench characterises the DLL tables alone at its corner (bench/characterise.sh with CHARACTERISE_BAND at the loop's band): the line in that band and the next slower one, with the lags taken in the band nearest T/2 mid-window as in the full tables, the detector and the pump. The window comparators and the interpolator are left out, because kpmodel step reads neither. It then starts the model from the lock run's armed state (the controller's band and pump setting, and vctrl at the arming edge) and prints model_error_pct, the largest per-cycle gap between the model's phase error and the transistors' as a share of the start error. With doubled wire loads no row reads that figure, so the comparison is not run there. The lane codes are preset to 8, 40, 72 and 104 and loaded every cycle.
+Beside the lock run, the bench characterises the DLL tables alone at its corner (bench/characterise.sh with CHARACTERISE_BAND at the loop's band): the line in that band and the next slower one, with the lags taken in the band nearest T/2 mid-window as in the full tables, the detector and the pump. The window comparators and the interpolator are left out, because kpmodel step reads neither. It then starts the model from the lock run's armed state (the controller's band and pump setting, and vctrl at the arming edge) and prints model_error_pct, the largest per-cycle gap between the model's phase error and the transistors' as a share of the start error. With doubled wire loads no row reads that figure, so the comparison is not run there. The lane codes are preset to 8, 40, 72 and 104 and loaded every cycle. The model comparison uses the kpmodel that `make model` builds.
 
 ### 2.2 Line and line_mc
 
@@ -81,13 +81,13 @@ The line_mc bench (`bench/line_mc.sh`) runs the closed DLL with its own pump and
 
 ### 2.3 Model and logic
 
-The model bench (`bench/model.sh`) characterises the line, pump, detector, window comparators and interpolator at its corner, then runs cold starts from reset over 2.5 to 4.0 GHz in both arming phases (kpmodel sweep) and tracking at ±500 ppm. The logic bench (`bench/logic.sh`) closes the Verilated logic around the model with the tables in tests/cases/model, runs 17 named cases and the four-state reset test in Icarus. One case, loss_of_lock, misses and stays in as a listed miss: its fixed step from 3.2 to 2.5 GHz no longer leaves band 1's loss window on the tables of the current line, and loss_of_lock_past_threshold, whose step comes from the table, passes (design note "Loss-of-lock case holds lock on the current tt tables"). model/README.md and doc/logic.rst describe the model and the logic.
+The model bench (`bench/model.sh`) characterises the line, pump, detector, window comparators and interpolator at its corner, then runs cold starts from reset over 2.5 to 4.0 GHz in both arming phases (kpmodel sweep) and tracking at ±500 ppm. The logic bench (`bench/logic.sh`) closes the Verilated logic around the model with the tables in tests/cases/model, runs 21 named cases and the four-state reset test in Icarus. Listed misses are read from bench/logic/listed_misses, each with its reason and its row in signoff/pending, and are counted apart in listed_misses, so failures counts every other failed case and any new failure fails CI. One case, loss_of_lock, misses and stays in as a listed miss: its fixed step from 3.2 to 2.5 GHz no longer leaves band 1's loss window on the tables of the current line, and loss_of_lock_past_threshold, whose step comes from the table, passes (design note "Loss-of-lock case holds lock on the current tt tables"). model/README.md and doc/logic.rst describe the model and the logic.
 
 ### 2.4 Rotator and lane_mc
 
-The rotator bench (`bench/rotator.sh`) holds the DLL in lock on static controls at the corner's band, with vctrl from a DLL-only pre-run, and runs the whole lane with its registers loading every cycle. The four shifters step a code a cycle in parallel, shifter k from 32k to 32k + 32, so the outputs stay in quadrature while every code from 0 to 127 is stepped by one of them, the wrap from 127 to 0 included. The boundary codes, read by two shifters, join the four segments into one 128-code curve, from which kpmeas prints min_step_ps, inl_ps (after the best constant offset), the code step, the worst DNL and extra_edges. The sweep runs in two parts so that no run is longer than 15 minutes. Sign-off runs it at ss alone, where the rotator rows are held (`sweep=1` runs it at tt or ff by hand), because each corner costs 1,000 to 1,800 CPU s.
+The rotator bench (`bench/rotator.sh`) holds the DLL in lock on static controls at the corner's band, with vctrl from a DLL-only pre-run, and runs the whole lane with its registers loading every cycle. The four shifters step a code a cycle in parallel, shifter k from 32k to 32k + 32, so the outputs stay in quadrature while every code from 0 to 127 is stepped by one of them, the wrap from 127 to 0 included. The boundary codes, read by two shifters, join the four segments into one 128-code curve, from which kpmeas prints min_step_ps, inl_ps (after the best constant offset), the code step, the worst DNL and extra_edges. Each segment's last code is judged on its second cycle at that code. The same curve read with every code on its first edge after its load is printed under first_edge_ names, which no row reads, because the first edge after a load that moves the tap pair comes late (pending row rotator_first_edge, design note "Code loads that land while the next edge's taps rise"). The sweep runs in two parts so that no run is longer than 15 minutes. Sign-off runs it at ss alone, where the rotator rows are held (`sweep=1` runs it at tt or ff by hand), because each corner costs 900 to 1,800 CPU s.
 
-The lane_mc bench (`bench/lane_mc.sh`) runs the four shifters, the interleaver, the frame divider and both duty comparators from exact bench taps through the tap buffers and trunk, with seeded mismatch on the path and comparators. It trims each pair by the lane controller's rule from the comparators' decisions alone, and prints duty_min_pct, duty_max_pct, the pair sums and the trim codes over 8 seeds, both dither codes counted. `make lane-mc200` runs 200 seeds at ss.
+The lane_mc bench (`bench/lane_mc.sh`) runs the four shifters, the interleaver, the frame divider and both duty comparators from exact bench taps through the tap buffers and trunk, with seeded mismatch on the path and comparators. It trims each pair by the lane controller's rule from the comparators' decisions alone, and prints duty_min_pct, duty_max_pct, the pair sums and the trim codes over 8 seeds, both dither codes counted. Each run restarts from the end of the run before it, with its nodes held by pin sources that let go at the first time step, in place of .ic lines, whose operating point cost more than half of every run (design note "lane_mc runs spending most of their CPU on the restart"). `make lane-mc200` runs 200 seeds at ss.
 
 ### 2.5 Sampler and duty comparator
 
