@@ -123,6 +123,8 @@ Other targets are listed in the table below. Every bench prints its run folder a
 
 `signoff sim signoff/kinphase.toml BENCH --corner tt` runs one bench through signoff's own netlist and header.
 
+Every ngspice run of every bench takes one of as many slots as the machine has cores (bench/simulate.sh, a lock file each under /tmp), so benches, make targets and hand runs started together never put two runs on one core. A waiting run takes the next free slot in order of its bench's SIMULATE_PRIORITY, the CPU seconds of the bench's longest chain of runs, which signoff/kinphase.toml sets for each bench. Each bench's Newton tolerances are the one `tolerances` line near its top, chosen by the study in the design note "Time step of the loop bench".
+
 ## 4. Layout of the repository
 
 | Folder | Contents |
