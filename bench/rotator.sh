@@ -77,6 +77,10 @@ parts=${SIGNOFF_PARTS:-2}
 vctrl_given=${SIGNOFF_VCTRL:-}
 coarse_step=3
 fine_step=2
+# Newton tolerances stay at ngspice's defaults: in the study of the design
+# note "Time step of the loop bench" the relaxed setting stopped the ff
+# pre-run at both steps
+tolerances=""
 start=0.8
 arm=3.25
 release=2
