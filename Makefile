@@ -117,9 +117,8 @@ clean:
 # Everything CI runs: unit tests, then sign-off (fails only on SIGNOFF FAIL)
 # ---------------------------------------------------------------------------
 
-# Every bench and corner starts at once (28 jobs). The loop's lock and hold
-# runs keep the normal priority and every other bench runs niced (see
-# signoff/kinphase.toml), so the longest chains, the loop at tt with and
-# without doubled wires, neither wait for a slot nor share their cores.
+# Every bench and corner starts at once, and their ngspice runs share one
+# slot a core in order of each bench's longest chain (bench/simulate.sh,
+# signoff/kinphase.toml), so the loop at tt starts first.
 check: test
 	$(SIGNOFF) run $(CONFIG) -j $(RUNS)
