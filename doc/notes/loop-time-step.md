@@ -54,4 +54,14 @@ The runs were made at 1879621 (line), 7ca2695 (loop at the defaults), 0615162 (l
 
 Both relaxed settings removed most rejected points, but at ff they made three of the line bench's four sweeps stop at their 2 ps step with "timestep too small" on ck_p, and the repeats at 1 ps cost more than the settings saved. Summed over the three corners the line bench took 550,000 Newton iterations at the defaults, 580,000 at A and 554,000 at B, so it keeps the defaults although its spans moved by 0.08 ps at most. The line's tables mode, run with B while the study went on, also stopped on every ff sweep in the model bench's characterisation. In the loop bench B moved the static error by 0.25 ps at tt and A by 0.10 ps, and at ff A moved it by 0.16 ps. The static error is a mean over 32 cycles that follow about 80 cycles of settling, and neither setting holds it within 0.1 ps, so the loop bench keeps the defaults. lane_mc reached the same trim walks and dithers for all 8 seeds at ss under both settings, with duty figures within 0.001 %. It has no rejected points to remove and its iterations fell by 6 % under B, which it takes.
 
+The rotator bench was run whole (pre-run and both sweep runs, `sweep=1` at tt and ff) at the defaults and at B, at a588fe1. At B the ff pre-run stopped on a time step at both its 3 ps and 2 ps steps, so B was rejected and its tt and ss runs were stopped before they ended. A was not run on the rotator. The table gives the default runs, which also give the CPU of the sweep at tt and ff for the forecast of the design review.
+
+| Bench | Corner | Setting | Runs (aborted) | Accepted | Rejected | Iterations | CPU s | Figures |
+|---|---|---|---|---|---|---|---|---|
+| rotator | tt | default | 3 (0) | 14,257 | 3,821 | 69,463 | 1459 | min_step_ps 1.811; inl_ps 0.8914; extra_edges 0 |
+| rotator | ss | default | 3 (0) | 12,801 | 2,532 | 56,632 | 1213 | min_step_ps 1.744; inl_ps 1.428; extra_edges 0 |
+| rotator | ff | default | 4 (0) | 17,500 | 5,170 | 90,538 | 1956 | min_step_ps 1.322; inl_ps 2.242; extra_edges 0 |
+
+The rotator rejects 17 to 23 % of its time points at the defaults, the most of any bench, so a setting that keeps its ff pre-run running would save the most there. It keeps the defaults.
+
 Each bench's setting is the one `tolerances` line near its top (bench/simulate.sh adds it to every deck of the bench as an .options line), and `bench/run.sh BENCH CORNER tolerances=reltol=2e-3,vntol=1e-5` overrides it for a study. The block benches that characterise the model's tables keep their own settings when a study sets the bench above them.
