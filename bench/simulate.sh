@@ -22,8 +22,10 @@
 # when the run ends or is killed. A ticket whose process has gone is
 # removed by the next waiter.
 
+# nproc --all, because signoff sets OMP_NUM_THREADS=1 for its benches, and
+# plain nproc then counts one core.
 slot_root=${KINPHASE_SLOTS:-/tmp/kinphase-slots-$(id -u)}
-slot_count=${KINPHASE_SLOT_COUNT:-$(nproc)}
+slot_count=${KINPHASE_SLOT_COUNT:-$(nproc --all)}
 
 # slot_take: waits for a slot and holds it on the descriptor slot_fd
 slot_take() {
