@@ -76,7 +76,7 @@ case $SIGNOFF_CORNER in
     ff) export SIMULATE_PRIORITY=750 ;;
     *)  export SIMULATE_PRIORITY=600 ;;
 esac
-tables_priority=200
+tables_priority=150
 
 at() { awk -v t=$period -v n="$1" -v d="${2:-0}" 'BEGIN { printf "%.6e", n * t + d }'; }
 level() { (( $1 )) && echo vdd || echo 0; }

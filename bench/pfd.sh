@@ -100,12 +100,18 @@ done
 # Simulation
 # ---------------------------------------------------------------------------
 
+# every offset side by side, each in its own slot
 cd "$dir"
 runs="$offsets arm"
 [ "$tables" = 0 ] || runs=$offsets
+jobs=()
 for offset in $runs; do
     [ "$offset" = arm ] && name=pfd_arm || name=pfd_$(tag $offset)
-    simulate $name $name.txt
+    ( simulate $name $name.txt ) &
+    jobs+=($!)
+done
+for job in "${jobs[@]}"; do
+    wait $job || exit 1
 done
 
 # ---------------------------------------------------------------------------
