@@ -364,7 +364,11 @@ signoff/pending.
        run in three benches a corner, the line, the model and the loop's
        DLL tables (two bands), because benches share no results, and each
        bench ramps each band once.
-     - CI_LINE
+     - CI's fresh clone of b50eb97 with an empty HOME: SIGNOFF OPEN in 18.8
+       minutes on 8 cores, 140.3 CPU-minutes of user time for the whole job
+       (131 in ngspice), every row met before still met (section 2). The
+       Newton tolerance study is in the design note "Time step of the loop
+       bench".
    * - 30
      - ss, 3.2 GHz: the first lane edge after a load that changes code bit
        5 comes 9.7 ps late (21.1 ps with doubled wire loads), and the
@@ -452,7 +456,10 @@ signoff/pending.
        every .ic node on every Newton iteration; pin sources that let go at
        the first time step give the same start (design note "lane_mc
        runs spending most of their CPU on the restart").
-     - LANEMC_LINE
+     - lane_mc in the same run: 656 / 667 / 576 CPU s at tt, ss and ff (was
+       1,187 / 1,384 / 1,152), every seed's trim codes and duty figures as
+       before at ss; the run's slot queue held up to 98 runs with every
+       slot busy.
    * - 37
      - lane_mc's duty figures rest on comparator decisions, some within
        0.11 mV of a trip point, and a relaxed reltol lets a filter node
@@ -511,15 +518,24 @@ ngspice with the kit's OSDI BSIM-CMG model costs about 40 us per transistor
 and accepted time point, and devices that hold still cost as much as
 switching ones, so device count sets every budget (design note "Simulation
 cost per transistor and time point"). Each bench was sized with that figure
-before its first run. Every run uses a 2 ps maximum step (design note "Time
-step of the loop bench") except the line bench's lock and drift runs at 1 ps
-and the loop's lock run at ff at 1.5 ps (design note "Lock run at ff stops on
-a time step"). The table lists each bench's budget and its measured CPU in
-the sign-off run of CI's fresh clone of the commit that starts every bench
-job at once with all benches but the loop and model niced (37.6 minutes on 8
-cores, load average about 30 for its first half, which raises the CPU of a
-run by up to a quarter against a quiet machine). Transistor counts are the
-devices of each deck with its subcircuits expanded.
+before its first run. Every ngspice run of every bench takes one of as many
+shared slots as the machine has cores, in order of its bench's longest chain
+of runs (bench/simulate.sh, design note "Sign-off run with one ngspice
+slot"), so no run shares a core. Runs use a 2 ps maximum step except the
+line bench's lock and drift runs at 1 ps, the loop's lock run at ff at
+1.5 ps and the rotator's sweeps and line_mc at 3 ps. Newton tolerances are
+ngspice's defaults in every bench but lane_mc, from the study in the design
+note "Time step of the loop bench".
+
+The table lists each bench's budget and its measured CPU in the sign-off run
+of CI's fresh clone of b50eb97 (`bash .ci/run` with an empty HOME, SIGNOFF
+OPEN, 18.8 minutes on 8 cores, 140.3 CPU-minutes of user time for the whole
+job with the build and unit tests, 131.2 of them in ngspice). The CPU of a
+run depends on what shares the machine with it: the run before, at 1dbf717,
+made the same time points and Newton iterations in every run and took 163
+CPU-minutes in ngspice and 22.3 minutes, with line_mc at 1,378 CPU s and the
+line bench at 315 to 355 a corner. Transistor counts are the devices of each
+deck with its subcircuits expanded.
 
 .. list-table::
    :header-rows: 1
@@ -527,81 +543,132 @@ devices of each deck with its subcircuits expanded.
    * - Bench and run
      - Transistors
      - Time points (tt)
-     - Budget, CPU s a point (transistors x points x 40 us, or the aim)
-     - Measured CPU s (tt / ss / ff / with doubled wires)
+     - Budget, CPU s a corner
+     - Measured CPU s (tt / ss / ff)
    * - loop, lock run (DLL, the 32 trunk selectors' tap devices, the DLL
-       controller through d_cosim)
+       controller through d_cosim), preset one controller cycle
      - 553
-     - 32,533
-     - 720
-     - 583 / 537 / 740 (1.5 ps step) / 580 at tt
+     - 26,973 (was 32,533)
+     - 420
+     - 432 / 384 / 539 (1.5 ps step)
    * - loop, hold probe and hold run (whole deck), at tt alone
      - 2,769
-     - 4,058 (hold)
-     - 570
-     - 151 + 439 / not run / not run / 145 + 431 at tt
+     - 1,183 + 4,064
+     - 430
+     - 144 + 289 / not run / not run
    * - loop, DLL tables for the model comparison (line in two bands,
        detector, pump)
      - 40 to 250 a deck
      -
-     - 300 (aim)
-     - 292 / 272 / 346 / not run
-   * - line (four band ramps, lock runs, pump table, drift runs; at doubled
-       wires the ramps and the first lock run)
+     - 150
+     - 137 / 127 / 161
+   * - line (four band ramps side by side, lock runs, pump table, drift
+       runs)
      - 251 (the line level)
      - 47,873
-     - 480
-     - 382 / 404 / 428, and 232 / 256 / 262 with doubled wires
+     - 300
+     - 178 / 220 / 195
    * - line_mc at ss (nominal run, then a pull run and a judged run for each
-       of 16 seeds, four at once)
+       of 16 seeds, all seeds at once)
      - 569
-     - 3,271 a judged run (mean)
-     - 2,440
-     - 2,173 at ss
+     - 3,270 a judged run (mean)
+     - 1,000
+     - 755 at ss (1,378 at 1dbf717)
    * - rotator at ss (DLL pre-run, then two sweep runs of the DLL and the
-       whole lane, four shifters stepping a code a cycle)
+       whole lane)
      - 569 and 2,433
-     - 5,477 a sweep run
-     - 1,300
-     - 1,181 at ss, 1,196 at ss with doubled wires; not run at tt and ff
-   * - lane_mc (nominal run, then two-period runs at each trim code, 8 seeds,
-       two at once)
+     - 5,812 and 4,750 + 4,771 (ss)
+     - 1,100
+     - 1,105 at ss; not run at tt and ff
+   * - lane_mc (nominal run, then two-period runs at each trim code, 8 seeds
+       at once, restarts held by pin sources)
      - 1,116
-     - 401 a run, 1,612 nominal
-     - 400
-     - 1,187 / 1,384 / 1,152
+     - 431 a run (ss, mean)
+     - 550
+     - 656 / 667 / 576
    * - harmonic (decisions deck and setup and hold sweep deck)
      - 138 a deck
      - 1,584 + 11,410
-     - 60 (aim)
-     - 44 / 43 / 44
-   * - duty (decision, settle and offset decks, 8 seeds; run by hand, since
-       no row reads it and signoff runs only benches that a row reads)
-     - 57 and 19
-     - 8,054 and 12,277 a run
-     - 104
-     - 39 / 44 / 41 (hand runs)
+     - 40
+     - 21 / 21 / 21
    * - model (characterisation in tables mode, then the model's sweep and
-       tracking runs)
+       tracking runs, kpmodel from make model)
      - 40 to 560 a deck
      -
-     - 600 (aim)
-     - 595 / 605 / 628 (characterisation)
-   * - logic (Verilator build, 17 cases, Icarus reset test)
+     - 450
+     - 379 / 452 / 409 (characterisation)
+   * - logic (Verilator build, 21 cases, Icarus reset test)
      - none
      -
      - 60 (aim)
      - about 50, no corner
 
-The benches above sum to about 279 CPU-minutes in this run (loop at four
-points 75, line at six points 33, line_mc 36, rotator 40, lane_mc 62, model
-30, harmonic 2, logic 1), inflated by the run's load, against the 280
-planned, which leaves no room. CI took 37.6 minutes, over the 30 aimed at, and random jitter, the
-flow, the framed rotator runs and the rotator sweep at tt and ff still have to
-fit. The next cuts are lane_mc's runs a seed (about 4.5 two-period runs),
-the characterisation's line ramps at fewer points, and one characterisation a
-corner shared by the loop and model benches if signoff ever lets benches
-share results.
+The budgets sum to 8,320 CPU s, 139 CPU-minutes, against the 140 aimed at
+for today's rows, and the run above took 131 CPU-minutes in ngspice. The
+loop's lock run at ff and lane_mc at tt and ss ran over their budgets in it. Against
+the sign-off run of CI's fresh clone of cd5f53b (279 CPU-minutes and 37.6
+minutes) the cuts were the doubled-wire rows, which left CI for make wire2x
+(about 52 CPU-minutes there), the slots, which took the load off every run,
+the lock run's shorter preset (17 % fewer time points), lane_mc's restarts
+(about half its CPU) and the kpmodel that make builds once in place of six
+builds in the benches (about 36 CPU s each). The line's band ramps still run
+in three benches a corner (line, model and the loop's DLL tables, two bands
+there), because benches share no results, and each bench ramps each band
+once.
+
+**Forecast for the whole specification.** The table adds what the
+specification still needs to today's rows. The rotator at tt and ff is
+measured (whole runs of the bench with sweep=1 at a588fe1 at the defaults,
+on a machine whose slots were all busy). The others are estimates: the
+framed updates of the rotator row at 3.2 and 4.0 GHz at every corner, each
+16 cycles of the lane on bench taps through the tap buffers at about 17 CPU s
+a cycle, stepped as the lock run is; random jitter at every corner, kicks on
+the smallest decks and .noise at the bias points, about 300 CPU s a corner;
+the flow; one transistor lane run of a margin burst and its stretch (three
+frames); and four faults, each rerunning its row at every corner: one in a
+circuit aimed at the harmonic bench, one that moves a model row (the model
+bench at three corners), one in the logic and one in the flow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - CPU-minutes
+     - Source
+   * - today's rows
+     - 131
+     - measured, CI's fresh clone of b50eb97
+   * - rotator sweep at tt and ff
+     - 57 (1,459 + 1,956 CPU s)
+     - measured, a588fe1
+   * - framed updates, 3.2 and 4.0 GHz, three corners
+     - 30
+     - estimate
+   * - random jitter, three corners
+     - 15
+     - estimate
+   * - flow
+     - 5
+     - estimate
+   * - margin burst and stretch, one lane run
+     - 8
+     - estimate
+   * - four faults (harmonic 2, model bench 21, logic 1, flow 5)
+     - 29
+     - model bench measured, others estimate
+   * - sum
+     - 275
+     -
+
+The forecast does not close: it sums to about 275 CPU-minutes against 240,
+35 over. The rotator sweep at tt and ff (57) and the fault that reruns the
+model bench (21) are the rows that exceed what is left after today's rows
+(109). The rotator rejects 17 to 23 % of its time points at the defaults,
+the most of any bench, and the relaxed setting that would remove them stopped
+its ff pre-run, so a setting or start that keeps that pre-run running is
+the first lever there; the model bench's characterisation (about 410 CPU s
+a corner, half of it the line's four ramps to vdd) is the lever for the
+fault.
 
 The first closed loop, before stage 0, measured 41 us per transistor and
 point on its lock run (900 transistors, 15,143 points, 565 CPU s at tt) and
