@@ -24,40 +24,40 @@ The design is pre-layout, at 0.7 V ±5 % and 0 to 100 °C, with ideal resistors 
 
 ## 1. Results
 
-The table gives every specification row that is built, as `signoff run` judged it in CI's fresh clone of the commit that starts every bench job at once with all benches but the loop and model niced (`bash .ci/run`, `signoff run signoff/kinphase.toml`, SIGNOFF OPEN, 37.6 minutes on this 8-core machine). Every figure is from the schematic unless the table says otherwise.
+The table gives every specification row that is built, as `signoff run` judged it in CI's fresh clone of b50eb97 (`bash .ci/run` with an empty HOME, `signoff run signoff/kinphase.toml`, SIGNOFF OPEN, 18.8 minutes on this 8-core machine and 140.3 CPU-minutes of user time). Every figure is from the schematic unless the table says otherwise.
 
 | Row | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
 | range_low | line.f_min_ghz, GHz | at most 2.5 | 1.63 | 1.17 | 2.41 | schematic |
 | range_high | line.f_max_ghz, GHz | at least 4.0 | 6.19 | 4.75 | 7.51 | schematic |
 | band_overlap | line.overlap_pct, % | at least 10 | 54.1 | 29.5 | 71.1 | schematic |
-| static_phase_error | loop.static_error_ps, ps | at most 4 | 0.89 | 1.74 | 0.64 | schematic |
-| tap_spacing | line_mc.spacing_3sigma_ps, ps (16 seeds) | at most 4 (ss) | | 8.54 (missed, listed) | | schematic |
+| static_phase_error | loop.static_error_ps, ps | at most 4 | 0.91 | 1.74 | 0.64 | schematic |
+| tap_spacing | line_mc.spacing_3sigma_ps, ps (16 seeds) | at most 4 (ss) | | 8.53 (missed, listed) | | schematic |
 | rotator_monotonic | rotator.min_step_ps, ps | at least 0 (ss) | | 1.74 | | schematic |
 | rotator_inl | rotator.inl_ps, ps | at most 5 (ss) | | 1.43 | | schematic |
-| rotator_glitch | rotator.extra_edges | at most 0 | not run (CPU, listed) | 0 | not run (CPU, listed) | schematic |
+| rotator_glitch | rotator.extra_edges | at most 0 | not run in CI (CPU, listed) | 0 | not run in CI (CPU, listed) | schematic |
 | duty_low | lane_mc.duty_min_pct, % (8 seeds) | at least 48 | 48.39 | 48.27 | 48.39 | schematic |
 | duty_high | lane_mc.duty_max_pct, % (8 seeds) | at most 52 | 51.72 | 51.78 | 51.48 | schematic |
 | harmonic_detect | harmonic.misread | at most 0 | 0 | 0 | 0 | schematic |
 | power | loop.power_mw, mW | at most 3 (tt) | 2.33 | not run | not run | schematic |
-| lock_typical, lock_corners | loop.lock_error_ps, ps | at most 10 | 0.91 | 1.68 | 0.66 | schematic |
+| lock_typical, lock_corners | loop.lock_error_ps, ps | at most 10 | 0.92 | 1.68 | 0.66 | schematic |
 | lock_start | loop.start_error_ps, ps | at least 20 | 59.4 | 60.9 | 71.0 | schematic |
 | lock_time | model.lock_time_us, us | at most 2 | 0.93 | 0.70 | 1.16 | model |
 | model_lock_failures | model.lock_failures | at most 0 | 0 | 0 | 0 | model |
-| model_agreement | loop.model_error_pct, % | at most 20 | 7.13 | 5.83 | 10.92 | model against schematic |
-| logic_bench, logic_cases, logic_reset | logic.failures, cases, unknown_outputs | 0, at least 10, 0 | 1 (missed, listed), 17, 0 | | | logic and model |
+| model_agreement | loop.model_error_pct, % | at most 20 | 7.12 | 5.82 | 10.92 | model against schematic |
+| logic_bench, logic_cases, logic_reset | logic.failures, cases, unknown_outputs | 0, at least 10, 0 | 0 (loss_of_lock counted apart as a listed miss), 21, 0 | | | logic and model |
 
-tap_spacing misses the limit over mismatch; the systematic spacing error and the wrap spread behind it are in signoff/pending and the design note "Delay line: wrap spacing and its spread". The divider's clock first came from a buffer on in_p alone, which skewed the input pair (18.44 ps of tap spacing and up to 6.67 ps of static error in CI) and now comes from its own receiver on ck_p and ck_n (design note "Tap spacing after the divider's clock moved"). `make mc200` gave 9.86 ps over the 197 seeds that ran, on the netlist whose divider was clocked from line_in, which loaded every stage as now. The logic bench's one failure is the listed miss loss_of_lock (section 2.3).
+tap_spacing misses the limit over mismatch; the systematic spacing error and the wrap spread behind it are in signoff/pending and the design note "Delay line: wrap spacing and its spread". The divider's clock first came from a buffer on in_p alone, which skewed the input pair (18.44 ps of tap spacing and up to 6.67 ps of static error in CI) and now comes from its own receiver on ck_p and ck_n (design note "Tap spacing after the divider's clock moved"). `make mc200` gave 9.86 ps over the 197 seeds that ran, on the netlist whose divider was clocked from line_in, which loaded every stage as now. The logic bench counts its one listed miss, loss_of_lock, apart from its failures (section 2.3).
 
-The stretch rows gate nothing. In the same run, with doubled wire loads: range 1.60 to 5.90 GHz at tt, 1.15 to 4.48 at ss, 2.38 to 7.27 at ff, band overlap at least 35.0 %; static phase error 1.58 ps and power 2.77 mW at tt, and rotator INL 9.20 ps at ss against 5 ps, missed (schematic with doubled wire loads; design note "Rotator codes do not follow at ss with doubled wire loads"). make wire2x writes doc/wire2x.rst, the table of every binding row at both wire loads. Deterministic jitter while tracking 500 ppm is 4.42, 5.05 and 6.43 ps against 4 ps (model). Whole-code steps once a frame alone give 3.5 ps at 3.2 GHz, and the interpolator's nonlinearity adds the rest.
+The stretch rows gate nothing. The doubled-wire report is the recorded make target wire2x, not part of sign-off: make wire2x writes doc/wire2x.rst, the table of every binding row at both wire loads, whose figures come from runs at cd999ff and 19d41da. Its misses stand in signoff/pending as wire2x_ rows (tap spacing 9.87 ps and rotator INL 9.49 ps at ss, schematic with doubled wire loads), and the rotator at tt and ff, lane_mc and the framed updates have not run there yet. Deterministic jitter while tracking 500 ppm is 4.42, 5.05 and 6.43 ps against 4 ps (model). Whole-code steps once a frame alone give 3.5 ps at 3.2 GHz, and the interpolator's nonlinearity adds the rest.
 
 The loop and line benches also print figures that no row judges. The table below gives them from the same run.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| median per-cycle beta along the lock path (0.05 to 0.5 planned) | 0.103 | 0.096 | 0.121 |
+| median per-cycle beta along the lock path (0.05 to 0.5 planned) | 0.103 | 0.096 | 0.122 |
 | largest lane rise spacing error from a quarter period, ps (hold run, tt only) | 0.24 | not run | not run |
-| hold run drift over its judged cycles, ps | -0.07 | not run | not run |
+| hold run drift over its judged cycles, ps | -0.06 | not run | not run |
 | line bench, worst tap spacing error at lock without mismatch, ps | 0.46 | 0.98 | 1.09 |
 | line bench, vctrl drift from 0 to 100 °C at a fixed input, mV | -37.0 | -38.9 | -31.5 |
 
