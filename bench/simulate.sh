@@ -15,10 +15,10 @@
 # Shared slots
 # ---------------------------------------------------------------------------
 # Every ngspice of every bench on the machine takes one of as many slots as
-# there are cores, so that no run shares a core and none is slowed by load.
-# A waiting run takes the next free slot in order of SIMULATE_PRIORITY, the
-# CPU seconds still ahead in its bench's longest chain counting this run,
-# and then of arrival. A slot is a lock on a file, which the kernel drops
+# there are cores, so that no two runs share a core. A waiting run takes
+# the next free slot in order of SIMULATE_PRIORITY, the CPU seconds of its
+# bench's longest chain of runs (signoff/kinphase.toml, bench/loop.sh), and
+# then of arrival. A slot is a lock on a file, which the kernel drops
 # when the run ends or is killed. A ticket whose process has gone is
 # removed by the next waiter.
 
