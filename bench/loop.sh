@@ -22,8 +22,9 @@ kpmodel=$root/build/model/kpmodel
 # arms the detector after RELEASE, so the loop starts from the preset state
 # with the detector idle, as in the product. Its decision window is shortened
 # to four readings (window_log2 = 2), so that the lock flag rises inside the
-# run, and its preset to one controller cycle (below). The settling allowance is 5/beta_min cycles with beta_min = 0.1, the
-# least beta along the lock path, and the 32 cycles after it are judged.
+# run, and its preset to one controller cycle (below). The settling
+# allowance is 5/beta_min cycles with beta_min = 0.1, the least beta along
+# the lock path, and the 32 cycles after it are judged.
 # step is the maximum time step in ps. Against 1 ps, 2 ps moves the loop
 # figures by under 0.03 ps, and 4 ps aborts on a clock edge. The lock run
 # at ff aborts at 2 ps with "timestep too small" near cycle 92, just after
