@@ -6,4 +6,17 @@ Each select flop of the interleaver has two dynamic masters, one transparent whi
 
 ## Fix
 
-Not made yet, because lane_mc's duty figures rest on this circuit and lane_mc was not run with it. The fix that was tried replaces each pass gate by a clocked inverter whose input is the master's node, so that the node drives only gates. To keep the polarity of y_k, the masters sample sbar_k at the rising edge and s_k+2 at the falling edge, which keeps each s and its sbar at equal load. It adds 16 devices (lane_interleave 98 to 114). In the same lane decks y_k and sel_k then swung rail to rail at ss with both wire loads, at tt and at ff, out_k followed s_k by 21.0 to 21.9 ps at ss, and s_k still fell at least 25 ps after the interleaver sampled it.
+Each pass gate is replaced by a clocked inverter whose input is the master's node, so that the node drives only gates. To keep the polarity of y_k, the masters sample sbar_k at the rising edge and s_k+2 at the falling edge, which keeps each s and its sbar at equal load. lane_interleave grows from 98 to 114 devices. In lane decks for the design note "Code loads that land while the next edge's taps rise", y_k and sel_k then swung rail to rail at ss with both wire loads, at tt and at ff, out_k followed s_k by 21.0 to 21.9 ps at ss, and s_k still fell at least 25 ps after the interleaver sampled it.
+
+Runs of the schematic with the change, by hand (bench/run.sh at 304661a; the lane run had y and sel added to its wrdata line for the run). The before column comes from the lane decks of the cause and from CI's fresh clone of b50eb97.
+
+| Run | Figure | Before | After |
+|---|---|---|---|
+| lane ss wire=2 | y0, y2 swing from 3 ns on | about 0.2 to 0.45 V | -0.001 to 0.667 V and -0.001 to 0.667 V |
+| lane ss wire=2 | sel0, sel2 swing from 3 ns on | not saved | -0.008 to 0.675 V and -0.008 to 0.670 V |
+| lane_mc ss, 8 seeds | duty_min_pct, duty_max_pct | 48.27, 51.78 | 48.01, 51.70 |
+| lane_mc tt, 8 seeds | duty_min_pct, duty_max_pct | 48.39, 51.72 | 48.32, 51.78 |
+| lane_mc ff, 8 seeds | duty_min_pct, duty_max_pct | 48.39, 51.48 | 48.40, 51.77 |
+| rotator ss | min_step_ps, inl_ps, extra_edges | 1.74, 1.43, 0 | 1.80, 1.34, 0 |
+
+The duty figures move by up to 0.29 % because a seed's trim dithers between two codes about 1 % apart, and a small shift of the pair sums (pair02 100.12 %, pair13 99.89 % at ss) moves which codes a seed settles on. At ss duty_min_pct keeps 0.007 % of margin to its limit of 48 %, on out1.
