@@ -54,16 +54,10 @@ kpmeas=$root/build/tools/kpmeas
 #
 # Runs take a 3 ps maximum step and are repeated at 2 ps if one aborts.
 
-# Sign-off sweeps at ss alone, where rotator_monotonic, rotator_inl and the
-# doubled-wire row are held. One corner costs 1,000 to 1,800 CPU s, and a
-# sweep at tt and ff as well would take the CI run past its time. There the
-# bench prints no figure, so rotator_glitch stays open at tt and ff, and
-# sweep=1 (bench/run.sh rotator tt sweep=1) runs it by hand.
-if [ "$SIGNOFF_CORNER" != ss ] && [ "${SIGNOFF_SWEEP:-0}" != 1 ]; then
-    echo "rotator sweep: not run at $SIGNOFF_CORNER in sign-off, where the CPU budget of the CI run leaves no room; sweep=1 runs it"
-    echo "source: none, corner $SIGNOFF_CORNER"
-    exit 0
-fi
+# Framed updates: the lane controller moves every shifter by two codes in
+# one update at 3.2 GHz (up) and at 4.0 GHz (down, across a tap), each a run
+# of bench/rotator_frame.sh beside the sweep. extra_edges is the worst of
+# the sweep and both framed runs.
 
 period=312.5e-12
 case $SIGNOFF_CORNER in
@@ -73,7 +67,14 @@ case $SIGNOFF_CORNER in
 esac
 band=${SIGNOFF_BAND:-$band}
 delay=$(awk -v d=$delay -v w="${SIGNOFF_WIRE:-1}" 'BEGIN { printf "%.6e", d + (w - 1) * 49.5e-12 }')
-parts=${SIGNOFF_PARTS:-2}
+# The ff parts took up to 804 CPU s of the 900 allowed a run when split in
+# two (design note "Rotator deck over the 15-minute limit at tt"), so ff
+# splits in four.
+case $SIGNOFF_CORNER in
+    ff) parts=4 ;;
+    *)  parts=2 ;;
+esac
+parts=${SIGNOFF_PARTS:-$parts}
 vctrl_given=${SIGNOFF_VCTRL:-}
 coarse_step=3
 fine_step=2
@@ -272,7 +273,7 @@ solve() {
 # at most $pool at once, one ngspice each. finish waits for all of them and
 # ends the bench on any failure.
 
-pool=3
+pool=$(( parts + 3 ))
 declare -A running=()
 failed=()
 reap() {
@@ -287,6 +288,19 @@ launch() {
     (( ${#running[@]} < pool )) || reap
     "$@" > "$dir/$name.out" 2>&1 &
     running[$!]=$name
+}
+# await NAME: waits for NAME alone and ends the bench if it failed
+await() {
+    local pid status=0
+    for pid in "${!running[@]}"; do
+        [ "${running[$pid]}" = "$1" ] || continue
+        wait "$pid" || status=$?
+        unset "running[$pid]"
+        (( status == 0 )) && return 0
+        echo "rotator.sh: $1 failed:" >&2
+        cat "$dir/$1.out" >&2
+        exit 1
+    done
 }
 finish() {
     local name
@@ -320,8 +334,9 @@ prerun() {
         printf "%.6e\n", c }' > "$dir/$1.vctrl"
 }
 
-[ -n "$vctrl_given" ] || launch prerun prerun prerun
-finish
+launch frame32 bash "$root/bench/rotator_frame.sh" frame32 3.2e9 up
+launch frame40 bash "$root/bench/rotator_frame.sh" frame40 4.0e9 down
+[ -n "$vctrl_given" ] || { launch prerun prerun prerun; await prerun; }
 vctrl=${vctrl_given:-$(cat "$dir/prerun.vctrl")}
 
 # ---------------------------------------------------------------------------
@@ -380,12 +395,20 @@ for side in hold setup; do
     }
 done
 
-for name in min_step_ps inl_ps extra_edges; do
+for name in min_step_ps inl_ps; do
     echo "$name = $(figure rotator_figures.txt $name)"
 done
+sweep_extra=$(figure rotator_figures.txt extra_edges)
+frame32_extra=$(figure frame32_figures.txt extra_edges)
+frame40_extra=$(figure frame40_figures.txt extra_edges)
+echo "sweep_extra_edges = $sweep_extra"
+echo "extra_edges = $(printf '%s\n' "$sweep_extra" "$frame32_extra" "$frame40_extra" | sort -n | tail -1)"
 grep -vE '^(min_step_ps|inl_ps|extra_edges|code_[0-9]+_ps) ' "$dir/rotator_figures.txt" | sed 's/^/sweep_/'
 for name in min_step_ps min_step_code inl_ps dnl_ps dnl_code join_closure_ps; do
     echo "first_edge_$name = $(figure rotator_first_edge.txt $name)"
+done
+for run in frame32 frame40; do
+    grep -vE '^(run_|stopped_run_)' "$dir/${run}_figures.txt" | sed "s/^/${run}_/"
 done
 for part in $(seq 0 $((parts - 1))); do
     awk -v a="$(measured sweep$part vctrl_first)" -v b="$(measured sweep$part vctrl_last)" -v p=$part \
@@ -400,6 +423,9 @@ runs=""
 [ -n "$vctrl_given" ] || runs="prerun"
 for part in $(seq 0 $((parts - 1))); do
     runs+=" sweep$part"
+done
+for run in frame32 frame40; do
+    sed -n 's/^run_/'"$run"'_run_/p; s/^stopped_run_/'"$run"'_stopped_run_/p' "$dir/${run}_figures.txt"
 done
 for run in $runs; do
     echo "${run}_run_cpu_s = $(cat "$dir/$run.cpu")"

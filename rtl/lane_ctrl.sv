@@ -46,13 +46,18 @@ module lane_ctrl
   logic dec02_meta, dec13_meta;
   logic dec02_synced, dec13_synced;
 
+  // every is held high in reset and up to the first clock edge, so that the
+  // code registers take the reset codes on every cycle while the lane starts.
+  // Registers that power up on one code give four coincident shifter edges,
+  // which the interleaver can't order, and the frame count that would load
+  // them never advances.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       dec02_meta   <= 1'b0;
       dec13_meta   <= 1'b0;
       dec02_synced <= 1'b0;
       dec13_synced <= 1'b0;
-      every        <= 1'b0;
+      every        <= 1'b1;
     end else begin
       dec02_meta   <= dec02;
       dec13_meta   <= dec13;

@@ -1,8 +1,12 @@
 // ---------------------------------------------------------------------------
-// lane_ctrl_cosim.sv   lane controller packed into two vectors for d_cosim
+// lane_ctrl_cosim.sv   lane controller in port vectors for d_cosim
 // ---------------------------------------------------------------------------
 // The vectors ascend, as in dll_ctrl_cosim, so that bit k of d_cosim's input
-// or output list is element k here.
+// or output list is element k here. The codes are two ports of 28 bits,
+// because ngspice's Icarus bridge stalls at the first time step when one
+// port is wider than 32 bits (design note "Framed update run stopped at the
+// CPU limit"). d_cosim lists the outputs in port order: code_t, code_f and
+// every.
 module lane_ctrl_cosim
   import kinphase_pkg::*;
 #(
@@ -10,7 +14,9 @@ module lane_ctrl_cosim
   parameter logic [6:0]  PHASE     = 7'd0
 ) (
   input  logic [0:1]  in,
-  output logic [0:55] out
+  output logic [0:27] out_t,
+  output logic [0:27] out_f,
+  output logic        out_every
 );
 
   // -------------------------------------------------------------------------
@@ -20,7 +26,6 @@ module lane_ctrl_cosim
   logic                          rst_n;
   logic [LANE_CODES_WIDTH-1:0]   code_t;
   logic [LANE_CODES_WIDTH-1:0]   code_f;
-  logic                          every;
   logic signed [TRIM_WIDTH-1:0]  trim02;
   logic signed [TRIM_WIDTH-1:0]  trim13;
 
@@ -38,7 +43,7 @@ module lane_ctrl_cosim
     .every_in  (1'b0),
     .code_t    (code_t),
     .code_f    (code_f),
-    .every     (every),
+    .every     (out_every),
     .trim02    (trim02),
     .trim13    (trim13)
   );
@@ -50,8 +55,8 @@ module lane_ctrl_cosim
   // c0f0 to c3f6, as the lane's code ports.
   always_comb begin
     for (int bit_index = 0; bit_index < LANE_CODES_WIDTH; bit_index++) begin
-      out[bit_index]                    = code_t[bit_index];
-      out[LANE_CODES_WIDTH + bit_index] = code_f[bit_index];
+      out_t[bit_index] = code_t[bit_index];
+      out_f[bit_index] = code_f[bit_index];
     end
   end
 

@@ -163,7 +163,14 @@ module lane_tb;
     for (int k = 0; k < SHIFTER_COUNT; k++) begin
       expect_true(code_of(code_f, k) == 32 * k && code_of(code_t, k) == 32 * k, $sformatf("shifter %0d reset code", k));
     end
-    expect_true(trim02 == 0 && trim13 == 0 && !every, "reset trims");
+    expect_true(trim02 == 0 && trim13 == 0, "reset trims");
+    expect_true(every, "every held high from reset to the first clock edge");
+    end_case();
+
+    begin_case("every_after_reset");
+    @(negedge clk);
+    #1;
+    expect_true(!every, "every still high after the first clock edge with every_in low");
     end_case();
 
     begin_case("hold_while_disabled");
