@@ -73,6 +73,21 @@ quarter=$((code_count / shifter_count))
 trim_lowest=$(( -(1 << (trim_width - 1)) ))
 trim_highest=$(( (1 << (trim_width - 1)) - 1 ))
 
+# SIGNOFF_MC_LIST (seed numbers joined by commas) runs those seeds in place
+# of 1 to SIGNOFF_MC_SEEDS, to repeat chosen seeds of a longer run by hand.
+list=${SIGNOFF_MC_LIST:-}
+if [ -n "$list" ]; then
+    [ -z "${SIGNOFF_MC_SEEDS:-}" ] || { echo "lane_mc.sh: give SIGNOFF_MC_SEEDS or SIGNOFF_MC_LIST, not both" >&2; exit 1; }
+    [[ $list =~ ^[1-9][0-9]*(,[1-9][0-9]*)*$ ]] ||
+        { echo "lane_mc.sh: SIGNOFF_MC_LIST '$list' is not seed numbers joined by commas" >&2; exit 1; }
+    seed_list=(${list//,/ })
+    [ "$(printf '%s\n' "${seed_list[@]}" | sort -u | wc -l)" -eq ${#seed_list[@]} ] ||
+        { echo "lane_mc.sh: SIGNOFF_MC_LIST '$list' repeats a seed" >&2; exit 1; }
+else
+    [[ $seeds =~ ^[0-9]+$ ]] || { echo "lane_mc.sh: SIGNOFF_MC_SEEDS '$seeds' is not a number" >&2; exit 1; }
+    seed_list=($(seq 1 "$seeds"))
+fi
+seeds=${#seed_list[@]}
 (( seeds >= 2 )) || { echo "lane_mc.sh: at least two seeds are needed" >&2; exit 1; }
 (( jobs >= 1 )) || { echo "lane_mc.sh: SIGNOFF_MC_JOBS must be at least 1" >&2; exit 1; }
 grep -qi '^ *\.subckt  *lane_duty ' "$SIGNOFF_NETLIST" ||
@@ -351,6 +366,18 @@ state_ic "$nominal/nominal_state.txt" "$count_row" "$divider_nodes" keep > "$dir
 "$kpmeas" levels --waves "$nominal/nominal.txt" --out out0,out1,out2,out3 --period $period --vdd "$SIGNOFF_VDD" \
     --from "$(at $((nominal_cycles - 1)))" --cycles 1 > "$nominal/levels.txt"
 
+# A seed run's judged period starts midway between two output edges, in its
+# second half period. A period from T to 2T started within a picosecond of
+# out1's rise at ss, so a seed whose out1 came that much late counted two
+# rises in it (design note "lane_mc periods that began on an edge").
+last_rise=$("$kpmeas" edges --waves "$nominal/nominal.txt" --signal out0 --vdd "$SIGNOFF_VDD" |
+    awk '$1 == "edge" { edge = $3 } END { print edge }')
+[ -n "$last_rise" ] || { echo "lane_mc.sh: no out0 rise in the nominal run" >&2; exit 1; }
+judged_from=$(awk -v r="$last_rise" -v t=$period 'BEGIN {
+    phase = r - t * int(r / t)
+    gap = phase + t / 8 - (t / 4) * int((phase + t / 8) / (t / 4))
+    printf "%.6e", t / 2 + gap }')
+
 # ---------------------------------------------------------------------------
 # Seed runs
 # ---------------------------------------------------------------------------
@@ -402,7 +429,7 @@ run_seed() {
         } > "$folder/$name.ic"
         solve "$folder" "$name" "${code[02]}" "${code[13]}" "$folder/$name.ic"
         "$kpmeas" levels --waves "$folder/$name.txt" --out out0,out1,out2,out3 --period $period \
-            --vdd "$SIGNOFF_VDD" --from "$(at 1)" --cycles 1 > "$folder/$name.levels"
+            --vdd "$SIGNOFF_VDD" --from "$judged_from" --cycles 1 > "$folder/$name.levels"
         echo "$run ${code[02]} ${code[13]} $(cat "$folder/$name.cpu") $(awk '/Transient timepoints/ { print $4 }' "$folder/$name.log") $(cat "$folder/$name.step")" >> "$folder/runs.txt"
 
         # the first clock edge decided on the run before
@@ -462,7 +489,7 @@ reap() {
     (( status == 0 )) || failed+=("${running[$pid]}")
     unset "running[$pid]"
 }
-for seed in $(seq 1 "$seeds"); do
+for seed in "${seed_list[@]}"; do
     (( ${#running[@]} < jobs )) || reap
     run_seed "$seed" > "$dir/seed_$seed.out" 2>&1 &
     running[$!]=$seed
@@ -484,14 +511,14 @@ fi
 
 {
     echo "seed pair trim duty_a_pct duty_b_pct"
-    for seed in $(seq 1 "$seeds"); do
+    for seed in "${seed_list[@]}"; do
         cat "$dir/seed_$seed/dither.txt"
     done
 } > "$dir/dither.txt"
 "$kpmeas" dutymc --table "$dir/dither.txt"
 
 total=0
-for seed in $(seq 1 "$seeds"); do
+for seed in "${seed_list[@]}"; do
     while read -r run trim02 trim13 cpu points run_step; do
         echo "seed_${seed}_run${run}_trim02 = $trim02"
         echo "seed_${seed}_run${run}_trim13 = $trim13"
@@ -507,6 +534,7 @@ for seed in $(seq 1 "$seeds"); do
     }' "$dir/seed_$seed/dither.txt"
 done
 sed 's/^/nominal_/' "$nominal/levels.txt"
+echo "judged_from_ps = $(awk -v f=$judged_from 'BEGIN { printf "%.3f", f * 1e12 }')"
 echo "nominal_run_cpu_s = $(cat "$nominal/nominal.cpu")"
 echo "nominal_run_time_points = $(awk '/Transient timepoints/ { print $4 }' "$nominal/nominal.log")"
 echo "seed_runs_cpu_s = $total"
