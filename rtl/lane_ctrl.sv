@@ -50,7 +50,9 @@ module lane_ctrl
   // code registers take the reset codes on every cycle while the lane starts.
   // Registers that power up on one code give four coincident shifter edges,
   // which the interleaver can't order, and the frame count that would load
-  // them never advances.
+  // them never advances. The codes first move a frame later (running), since
+  // a bus that changes while the registers still load every cycle is taken
+  // mid-change.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       dec02_meta   <= 1'b0;
@@ -65,6 +67,13 @@ module lane_ctrl
       dec13_synced <= dec13_meta;
       every        <= every_in;
     end
+  end
+
+  logic running;
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) running <= 1'b0;
+    else        running <= 1'b1;
   end
 
   // -------------------------------------------------------------------------
@@ -214,7 +223,7 @@ module lane_ctrl
       trim13        <= '0;
       code_t        <= LANE_NOMINAL_CODES;
       code_f        <= LANE_NOMINAL_CODES;
-    end else if (enable) begin
+    end else if (enable && running) begin
       pending       <= pending_next;
       phase_applied <= phase;
       trim02        <= trim02 + TRIM_WIDTH'(trim_step02);

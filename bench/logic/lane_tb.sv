@@ -372,6 +372,27 @@ module lane_tb;
     expect_true(!every, "every falls");
     end_case();
 
+    // a reset with a phase already waiting: the first clock edge releases
+    // every and holds the codes, and the codes move from the second on
+    begin_case("first_clock_after_reset");
+    rst_n  = 1'b0;
+    phase  = 7'd8;
+    enable = 1'b1;
+    repeat (3) @(posedge clk);
+    rst_n = 1'b1;
+    @(negedge clk);
+    #100;
+    expect_true(!every, "every high after the first clock edge");
+    for (int k = 0; k < SHIFTER_COUNT; k++) begin
+      expect_true(code_of(code_f, k) == 32 * k, $sformatf("shifter %0d moved at the first clock edge", k));
+    end
+    @(negedge clk);
+    #100;
+    for (int k = 0; k < SHIFTER_COUNT; k++) begin
+      expect_true(code_of(code_f, k) == 32 * k + STEP_LIMIT, $sformatf("shifter %0d at the second clock edge", k));
+    end
+    end_case();
+
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);
     $finish(0);

@@ -6,4 +6,4 @@ The first framed run of the rotator bench (bench/rotator_frame.sh at tt, 3.2 GHz
 
 ## Fix
 
-The lane controller holds every high in reset and up to its first clock edge (rtl/lane_ctrl.sv). While rst_n is low the forced selects keep out1 to out3 running, so every register loads the controller's reset codes (0, 32, 64 and 96) on each of its cycles, and at the first falling q2 every follows the register bit again. Logic bench cases reset_codes and every_after_reset check both. The framed runs take every from the controller through d_cosim and start from the same unpowered state.
+The lane controller holds every high in reset and up to its first clock edge (rtl/lane_ctrl.sv). While rst_n is low the forced selects keep out1 to out3 running, so every register loads the controller's reset codes (0, 32, 64 and 96) on each of its cycles, and at the first falling q2 every follows the register bit again. The codes first move at the second clock edge: the first framed run at ss and 4.0 GHz, with the codes moving at the first edge, took the changing bus into a register that still loaded every cycle and lost out0's and out2's next edges. Logic bench cases reset_codes, every_after_reset and first_clock_after_reset check all three. The framed runs take every from the controller through d_cosim and start from the same unpowered state.
