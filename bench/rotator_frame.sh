@@ -41,14 +41,16 @@ kpmeas=$root/build/tools/kpmeas
 # The lane starts unpowered and ramps up over 50 ps, since it has no DC
 # solution (design note "No operating point for the whole lane"), and the
 # interleaver and the controller leave reset after two cycles. The count
-# then wraps at out0's eighth rise, which clocks the controller, and the
-# update loads in cycles 4 and 5 of that frame. The run ends four cycles
-# after the final load. ngspice lowers trtol to 1 in a deck with an XSPICE
+# then wraps at out0's eighth rise, which clocks the controller and ends
+# every. Its codes move at the next clock edge, a frame later, and load in
+# cycles 4 and 5 of that frame. The run ends four cycles after the final
+# load. ngspice lowers trtol to 1 in a deck with an XSPICE
 # device, so the deck sets it back to 7 as the loop's lock run does.
 #
-# Figures: extra_edges and the largest error of each interval against a
-# quarter of the period's change (kpmeas frame), over the cycles from two
-# before the controller's clock to the end; code_margin_ps from the last
+# Figures: extra_edges (a lost edge counted among them, and in
+# missing_edges) and the largest error of each interval against a quarter
+# of the period's change (kpmeas frame), over the cycles from two before the
+# update's clock edge to the end; code_margin_ps from the last
 # bus crossing to the first load; and the frame count's setup to out1's
 # rise and hold after out0's rise. The controller's outputs change 150 ps
 # after its clock, the latest that the architecture allows the logic, so
@@ -79,7 +81,7 @@ esac
 
 at() { awk -v t=$period -v n="$1" -v d="${2:-0}" 'BEGIN { printf "%.6e", n * t + d }'; }
 value() { awk -v name="$2" '$1 == name && $2 == "=" { print $3 }' "$1"; }
-stop=$(at $(( release + frame_cycles + load_cycles + after_load + 1 )))
+stop=$(at $(( release + 2 * frame_cycles + load_cycles + after_load + 1 )))
 
 # ---------------------------------------------------------------------------
 # Circuit
@@ -186,7 +188,7 @@ $controller
 
 $(lane_instance)
 
-.meas tran clock_fall when v(xlane.frame2)={vdd/2} fall=1 td=$(at $release)
+.meas tran clock_fall when v(xlane.frame2)={vdd/2} fall=2 td=$(at $release)
 .tran 0.5p $stop 0 ${step}p
 
 .control
@@ -217,7 +219,7 @@ fi
 # Measurement
 # ---------------------------------------------------------------------------
 # The judged cycles start half a period before out0's rise, two cycles
-# before the one that clocks the controller.
+# before the one whose clock edge moves the codes.
 
 clock=$(value "$dir/$name.log" clock_fall)
 [[ $clock =~ ^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$ ]] || fail "clock_fall is missing from $dir/$name.log"

@@ -251,8 +251,10 @@ const char* const usage_body =
 const char* const usage_frame =
     "frame  Output k's rise of cycle n is judged in a window one period long from\n"
     "       --from + k T/4 + n T, n below --cycles, and extra_edges counts as in\n"
-    "       rotator. Intervals run 0-90, 90-180, 180-270 and 270-360 (to out0's\n"
-    "       next rise). From the second period on, an interval's change from the\n"
+    "       rotator, so a window without a rise counts there, and also in\n"
+    "       missing_edges. Intervals run 0-90, 90-180, 180-270 and 270-360 (to\n"
+    "       out0's next rise), and none that needs a missing rise is judged.\n"
+    "       From the second period on, an interval's change from the\n"
     "       period before less a quarter of the period's change is its error,\n"
     "       and error_0_90_ps to error_270_360_ps are the largest magnitudes.\n"
     "       moved_periods counts periods more than T/256 from T, and\n"
@@ -980,6 +982,7 @@ void frame(const Options& options, std::ostream& out)
 
     const char* const interval_names[] = {"0_90", "90_180", "180_270", "270_360"};
     count(out, "extra_edges", result.extra_edges);
+    count(out, "missing_edges", result.missing_edges);
     for (std::size_t i = 0; i < 4; ++i) {
         figure(out, std::string("error_") + interval_names[i] + "_ps", result.interval_error[i] * 1e12);
     }

@@ -19,9 +19,12 @@ FrameResult measure_frame(const RotatorRun& outputs, const FrameSettings& settin
     if (cycles < 3)
         throw Fault("at least three cycles are needed");
 
-    // one rise of each output a window
+    // one rise of each output a window; a window without one is a lost edge,
+    // which window_edges counts among the extra ones, and no interval is
+    // judged across it
     FrameResult result;
     std::array<std::vector<double>, 4> rises;
+    std::array<std::vector<bool>, 4> found_rise;
     for (std::size_t k = 0; k < 4; ++k) {
         const auto& edges = outputs[k];
         for (std::size_t n = 0; n < cycles; ++n) {
@@ -29,15 +32,25 @@ FrameResult measure_frame(const RotatorRun& outputs, const FrameSettings& settin
             const WindowEdges found = window_edges(edges, start, start + period, period);
             result.extra_edges += found.extra;
             if (found.rises == 0)
-                throw Fault("out" + std::to_string(k) + " has no rising edge in cycle " + std::to_string(n));
+                ++result.missing_edges;
             rises[k].push_back(found.settled_rise);
+            found_rise[k].push_back(found.rises > 0);
         }
+        if (std::none_of(found_rise[k].begin(), found_rise[k].end(), [](bool found) { return found; }))
+            throw Fault("out" + std::to_string(k) + " has no rising edge in any of the " + std::to_string(cycles) +
+                        " cycles");
     }
 
     // intervals and periods, each against the period before
     std::vector<std::array<double, 4>> intervals(cycles - 1);
     std::vector<double> periods(cycles - 1);
+    std::vector<bool> judged(cycles - 1, true);
     for (std::size_t n = 0; n + 1 < cycles; ++n) {
+        for (std::size_t k = 0; k < 4; ++k)
+            judged[n] = judged[n] && found_rise[k][n];
+        judged[n] = judged[n] && found_rise[0][n + 1];
+        if (!judged[n])
+            continue;
         for (std::size_t i = 0; i < 3; ++i)
             intervals[n][i] = rises[i + 1][n] - rises[i][n];
         intervals[n][3] = rises[0][n + 1] - rises[3][n];
@@ -47,6 +60,8 @@ FrameResult measure_frame(const RotatorRun& outputs, const FrameSettings& settin
         result.largest_move = std::max(result.largest_move, std::abs(periods[n] - period));
     }
     for (std::size_t n = 1; n < periods.size(); ++n) {
+        if (!judged[n] || !judged[n - 1])
+            continue;
         const double quarter = (periods[n] - periods[n - 1]) / 4;
         for (std::size_t i = 0; i < 4; ++i) {
             const double error = std::abs(intervals[n][i] - intervals[n - 1][i] - quarter);

@@ -14,7 +14,9 @@ namespace kpmeas {
 // Output k's rise of cycle n is judged in a window one period long from
 // from + k T/4 + n T. Intervals run 0-90, 90-180, 180-270 and 270-360, the
 // last to out0's next rise, and each period's change of an interval is set
-// against a quarter of that period's change. Times in seconds.
+// against a quarter of that period's change. A window without a rise is a
+// lost edge: it counts in extra_edges and missing_edges, and no interval or
+// period that needs it is judged. Times in seconds.
 struct FrameSettings {
     double      period = 0.0;
     double      from   = 0.0;
@@ -24,6 +26,7 @@ struct FrameSettings {
 struct FrameResult {
     std::array<double, 4>      interval_error {};
     std::size_t                extra_edges    = 0;
+    std::size_t                missing_edges  = 0;
     std::size_t                moved_periods  = 0;
     double                     largest_move   = 0.0;
 };

@@ -172,5 +172,36 @@ TEST_CASE(fault_frame)
     expect_fault(run_frame(path, {"--ctrl", "q3", "--bus", "bus", "--count", "q0", "--to", "1e-8"}), 1,
                  "no column 'q3'");
     expect_fault(run_frame(case_file("kpmeas_rotator_garbled.txt")), 1, "kpmeas_rotator_garbled.txt");
-    expect_fault(run_frame(write_frame(rounded, false, true)), 1, "out2 has no rising edge in cycle 9");
+}
+
+// out2's pulse of cycle 9 is lost: one wrong window, and the intervals that
+// need that rise are left out, so the others still read half a code
+TEST_CASE(frame_lost_pulse)
+{
+    const double half = code / 2 / ps;
+    expect_figures(run_frame(write_frame(rounded, false, true)),
+                   {{"extra_edges", 1}, {"missing_edges", 1}, {"error_0_90_ps", half}, {"error_90_180_ps", half},
+                    {"error_180_270_ps", half}, {"error_270_360_ps", half}, {"moved_periods", 2}});
+}
+
+TEST_CASE(fault_frame_dead_output)
+{
+    const std::string path = scratch("frame_dead.txt");
+    // out3 pulses once, before the first window, and then stays low
+    std::array<std::vector<double>, 4> rises, falls;
+    rises[3] = {12 * ps};
+    falls[3] = {40 * ps};
+    for (int n = 0; n < cycles + 2; ++n) {
+        for (int k = 0; k < 4; ++k) {
+            if (k == 3)
+                continue;
+            rises[k].push_back(base + n * period + k * period / 4);
+            falls[k].push_back(base + n * period + k * period / 4 + period / 2);
+        }
+    }
+    write_table(path, {"v(out0)", "v(out1)", "v(out2)", "v(out3)"},
+                {Signal(rises[0], falls[0]), Signal(rises[1], falls[1]), Signal(rises[2], falls[2]),
+                 Signal(rises[3], falls[3])},
+                base + (cycles + 3) * period);
+    expect_fault(run_frame(path), 1, "out3 has no rising edge in any of the 24 cycles");
 }
