@@ -15,10 +15,10 @@ then read as netlists, benches and CI's waveforms, and the lane controller
 run against cases of its own in Icarus (findings 29 to 34); the revised plan
 was read once more by reading and arithmetic (findings 35 to 39), and
 finding 40 came from reading the source paper's operation example against
-the lane's frame. Each row names the failing case, its severity, the fix
-taken (or the reason for none) and the test or run that covers it. "Planned" marks a
-covering run whose part is not built yet; such parts stand in
-signoff/pending.
+the lane's frame. Finding 41 came from the first framed run of the lane.
+Each row names the failing case, its severity, the fix taken (or the reason
+for none) and the test or run that covers it. "Planned" marks a covering run
+whose part is not built yet; such parts stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -159,10 +159,15 @@ signoff/pending.
      - The lane logic's active edge is the count's 7 to 0 change (falling
        q[2]). clk_div8 settles its count within a quarter period at
        4.0 GHz (44.7 ps at ss against 62 ps).
-     - Not run yet: the lane controller's co-simulation wrapper is built,
-       but the framed-update run on the whole transistor lane was stopped at
-       14.3 CPU-minutes at ss (design note "Framed update run stopped at the
-       CPU limit"). Listed as lane_frame_edge.
+     - The rotator bench's framed runs (bench/rotator_frame.sh) at every
+       corner: the whole lane from bench taps through the tap buffers, the
+       lane controller through d_cosim clocked on falling q[2] with its
+       outputs 150 ps after the clock, one update of two codes at 3.2 GHz
+       (up) and 4.0 GHz (down). Code bus margin to the first load 868 to
+       1,134 ps at ss, frame count setup to out1's rise 25.5 ps at 4.0 GHz
+       and 41.1 ps at 3.2 GHz, hold after out0's rise 26.9 ps (hand runs at
+       30d39c9, ss). The first framed runs found that a lane in framed mode
+       never starts from power-up (finding 41).
    * - 14
      - An input whose locked vctrl sits at the window's slow threshold
        gives mixed readings in every window, so the search never steps up,
@@ -183,11 +188,15 @@ signoff/pending.
      - extra_edges runs at 3.2 and 4.0 GHz at every corner and reports the
        worse, with framed transitional and final loads, and both paths get
        a budget.
-     - rotator bench at 3.2 GHz loading every cycle, at ss in sign-off:
-       extra_edges 0, min_step 1.80 ps, inl 1.18 ps (hand run of
-       bench/run.sh rotator ss). Framed loads at 3.2 and 4.0 GHz and the
-       load-path budgets are not run (kpmeas frame is built). Listed as
-       code_load_timing.
+     - rotator bench at every corner: sweep of all 128 codes loading every
+       cycle, extra_edges 0 at tt, ss and ff; framed runs as in finding 13.
+       At ss the 4.0 GHz step down across a tap loses five edges
+       (extra_edges 7), because the load leaves register, decoder and
+       selector about 27 ps before the new tap rises (design note "Framed
+       step down across a tap loses edges at 4.0 GHz and ss"), so
+       rotator_glitch stays pending at ss. The 3.2 GHz step up reads
+       extra_edges 0 and interval errors up to 1.38 ps, the half-code
+       rounding of the transitional load.
    * - 16
      - ss at 3.2 GHz, closed loop: the line settles 5.3 ps early (6.30 ps in
        the sign-off figure), the open line shows 4.7 ps (tt) and 10.2 ps (ss)
@@ -510,6 +519,20 @@ signoff/pending.
        two loads outside the tracking limiter, with its own load-timing
        budget. The datasheet states its coverage against the paper's.
      - Planned: the margin-test runs (margin_modes, pending).
+   * - 41
+     - The code registers have no reset. In framed mode they load only in
+       cycles 4 and 5 of a frame counted on out_0, and registers that power
+       up on one code give four coincident shifter edges, which the
+       interleaver can't order, so out_0 stops, the count never advances and
+       the lane never starts.
+     - high
+     - The lane controller holds every high in reset and up to its first
+       clock edge, so the registers take its reset codes on every cycle,
+       and its codes first move at the next clock edge, once every has
+       fallen (design note "Lane that never starts in framed mode").
+     - Logic bench cases reset_codes, every_after_reset and
+       first_clock_after_reset; the rotator bench's framed runs start from
+       an unpowered lane at every corner.
 
 2. CPU cost
 ===========

@@ -85,7 +85,9 @@ The model bench (`bench/model.sh`) characterises the line, pump, detector, windo
 
 ### 2.4 Rotator and lane_mc
 
-The rotator bench (`bench/rotator.sh`) holds the DLL in lock on static controls at the corner's band, with vctrl from a DLL-only pre-run, and runs the whole lane with its registers loading every cycle. The four shifters step a code a cycle in parallel, shifter k from 32k to 32k + 32, so the outputs stay in quadrature while every code from 0 to 127 is stepped by one of them, the wrap from 127 to 0 included. The boundary codes, read by two shifters, join the four segments into one 128-code curve, from which kpmeas prints min_step_ps, inl_ps (after the best constant offset), the code step, the worst DNL and extra_edges. Each segment's last code is judged on its second cycle at that code. The same curve read with every code on its first edge after its load is printed under first_edge_ names, which no row reads, because the first edge after a load that moves the tap pair comes late (pending row rotator_first_edge, design note "Code loads that land while the next edge's taps rise"). The sweep runs in two parts so that no run is longer than 15 minutes. Sign-off runs it at ss alone, where the rotator rows are held (`sweep=1` runs it at tt or ff by hand), because each corner costs 900 to 1,800 CPU s.
+The rotator bench (`bench/rotator.sh`) holds the DLL in lock on static controls at the corner's band, with vctrl from a DLL-only pre-run, and runs the whole lane with its registers loading every cycle. The four shifters step a code a cycle in parallel, shifter k from 32k to 32k + 32, so the outputs stay in quadrature while every code from 0 to 127 is stepped by one of them, the wrap from 127 to 0 included. The boundary codes, read by two shifters, join the four segments into one 128-code curve, from which kpmeas prints min_step_ps, inl_ps (after the best constant offset), the code step, the worst DNL and extra_edges. Each segment's last code is judged on its second cycle at that code. The same curve read with every code on its first edge after its load is printed under first_edge_ names, which no row reads, because the first edge after a load that moves the tap pair comes late (pending row rotator_first_edge, design note "Code loads that land while the next edge's taps rise"). The sweep runs in two parts (four at ff) so that no run is longer than 15 minutes, at every corner; rotator_monotonic and rotator_inl are held at ss and rotator_glitch at every corner.
+
+Beside the sweep, two framed runs (`bench/rotator_frame.sh`) drive the whole lane from exact bench taps through the tap buffers and trunk, with the lane controller (rtl/lane_ctrl.sv through d_cosim) clocked on the frame count's falling q2, its outputs 150 ps after the clock. Each starts from an unpowered lane, as at power-up, and moves every shifter by two codes in one update with transitional and final loads: up at 3.2 GHz and down at 4.0 GHz, where every shifter crosses a tap. kpmeas frame prints extra_edges (a lost edge counted among them and in missing_edges), the largest error of each interval of the period against a quarter of the period's change, and the margins of both load paths (code_margin_ps from the bus to the first load, frame_setup_ps and frame_hold_ps of the frame count). The bench's extra_edges is the worst of the sweep and both framed runs. At ss the 4.0 GHz step down loses edges (design note "Framed step down across a tap loses edges at 4.0 GHz and ss"), and rotator_glitch stays pending there.
 
 The lane_mc bench (`bench/lane_mc.sh`) runs the four shifters, the interleaver, the frame divider and both duty comparators from exact bench taps through the tap buffers and trunk, with seeded mismatch on the path and comparators. It trims each pair by the lane controller's rule from the comparators' decisions alone, and prints duty_min_pct, duty_max_pct, the pair sums and the trim codes over 8 seeds, both dither codes counted. Each run restarts from the end of the run before it, with its nodes held by pin sources that let go at the first time step, in place of .ic lines, whose operating point cost more than half of every run (design note "lane_mc runs spending most of their CPU on the restart"). `make lane-mc200` runs 200 seeds at ss.
 
