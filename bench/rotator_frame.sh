@@ -31,12 +31,12 @@ kpmeas=$root/build/tools/kpmeas
 # The lane controller (rtl/lane_ctrl.sv through d_cosim and Icarus) is
 # clocked on the frame count's falling q2, with trim off. It holds every
 # high in reset and up to its first clock edge, so the registers take its
-# reset codes while the lane starts. Its frequency word
-# is the register's clamp, one code an update, and its phase input stands
-# eight codes from reset, so the step limiter moves every shifter by two
-# codes in its first update (up, or down with both signs reversed). From
-# the reset codes 0, 32, 64 and 96 a step down takes every shifter across a
-# tap, shifter 0 through the wrap.
+# reset codes while the lane starts. Its frequency word is the register's
+# clamp, one code an update, and its phase input stands eight codes from
+# reset, so the step limiter moves every shifter by two codes in its first
+# update (up, or down with both signs reversed). From the reset codes 0, 32,
+# 64 and 96 a step down takes every shifter across a tap, shifter 0 through
+# the wrap.
 #
 # The lane starts unpowered and ramps up over 50 ps, since it has no DC
 # solution (design note "No operating point for the whole lane"), and the
@@ -44,17 +44,21 @@ kpmeas=$root/build/tools/kpmeas
 # then wraps at out0's eighth rise, which clocks the controller and ends
 # every. Its codes move at the next clock edge, a frame later, and load in
 # cycles 4 and 5 of that frame. The run ends four cycles after the final
-# load. ngspice lowers trtol to 1 in a deck with an XSPICE
-# device, so the deck sets it back to 7 as the loop's lock run does.
+# load. ngspice lowers trtol to 1 in a deck with an XSPICE device, so the
+# deck sets it back to 7 as the loop's lock run does.
 #
 # Figures: extra_edges (a lost edge counted among them, and in
-# missing_edges) and the largest error of each interval against a quarter
-# of the period's change (kpmeas frame), over the cycles from two before the
-# update's clock edge to the end; code_margin_ps from the last
-# bus crossing to the first load; and the frame count's setup to out1's
-# rise and hold after out0's rise. The controller's outputs change 150 ps
-# after its clock, the latest that the architecture allows the logic, so
-# code_margin_ps is the code path's margin against that budget.
+# missing_edges) and the largest error of each interval against a quarter of
+# the period's change (kpmeas frame), over the cycles from two before the
+# update's clock edge to the end; code_margin_ps from the last bus crossing
+# to the first load; and the frame count's setup to out1's rise and hold
+# after out0's rise. The controller's outputs change 150 ps after its clock,
+# the latest that the architecture allows the logic, so code_margin_ps is
+# the code path's margin against that budget.
+#
+# The deck holds about 1,950 transistors. At 40 us a transistor and time
+# point its 3,000 to 4,300 points come to 230 to 340 CPU s; the runs at
+# 30d39c9 took 180 to 280 CPU s at tt and ss.
 
 period=$(awk -v f="$frequency" 'BEGIN { printf "%.6e", 1 / f }')
 edge=60e-12
