@@ -135,9 +135,12 @@ whose part is not built yet; such parts stand in signoff/pending.
        from the comparator's decisions.
      - lane_duty is built and the lane level carries one for each pair,
        clocked on frame2. lane_mc trims each seed from the comparators'
-       decisions alone, by the lane controller's rule: duty 48.39 to 51.72 %
-       at tt, 48.27 to 51.78 % at ss and 48.39 to 51.48 % at ff, mean
-       minus and plus three sigma over 8 seeds (duty_low, duty_high).
+       decisions alone, by the lane controller's rule: duty 48.32 to 51.78 %
+       at tt, 47.93 to 51.78 % at ss and 48.33 to 51.77 % at ff, mean
+       minus and plus three sigma over 8 seeds (duty_low, duty_high, CI's
+       fresh clone of 4096b3d). duty_low misses at ss by 0.07 %, since one
+       trim code moves each output of a pair by about 1 % and both dither
+       codes count (pending).
    * - 12
      - ff at 2.5 GHz in band 0: vctrl moves about 105 mV a cycle, a line
        that stops at the slow rail drops an edge, the detector pairs each
@@ -309,10 +312,12 @@ whose part is not built yet; such parts stand in signoff/pending.
      - The CPU table of section 2, kept for every bench at each corner. The
        rotator sweeps in one deck of the DLL and the whole lane, its four
        shifters stepping in parallel over a quarter of the codes each, in two
-       runs; lane_mc runs both pairs' paths without the code registers; the
+       runs (four at ff), and its framed runs drive the lane from bench
+       taps; lane_mc runs both pairs' paths without the code registers; the
        loop's comparison characterises the DLL tables alone and its hold run
-       runs at tt only. The rotator sweep at tt and ff is left out of CI for
-       its CPU (rotator_glitch pending there).
+       runs at tt only. With the rotator at every corner CI took 39.5
+       minutes and 284 CPU-minutes in ngspice, and the forecast for the
+       whole specification does not close (section 2).
    * - 26
      - ss: overlap of 24.5 % inside 0.2 to 0.8 of vdd falls to 10 % when each
        band keeps 86 to 88 % of its tuning, so the gap between lock and loss
@@ -546,19 +551,21 @@ shared slots as the machine has cores, in order of its bench's longest chain
 of runs (bench/simulate.sh, design note "Sign-off run with one ngspice
 slot"), so no run shares a core. Runs use a 2 ps maximum step except the
 line bench's lock and drift runs at 1 ps, the loop's lock run at ff at
-1.5 ps and the rotator's sweeps and line_mc at 3 ps. Newton tolerances are
+1.5 ps and the rotator's sweeps and framed runs and line_mc at 3 ps. Newton tolerances are
 ngspice's defaults in every bench but lane_mc, from the study in the design
 note "Time step of the loop bench".
 
 The table lists each bench's budget and its measured CPU in the sign-off run
-of CI's fresh clone of b50eb97 (`bash .ci/run` with an empty HOME, SIGNOFF
-OPEN, 18.8 minutes on 8 cores, 140.3 CPU-minutes of user time for the whole
-job with the build and unit tests, 131.2 of them in ngspice). The CPU of a
-run depends on what shares the machine with it: the run before, at 1dbf717,
-made the same time points and Newton iterations in every run and took 163
-CPU-minutes in ngspice and 22.3 minutes, with line_mc at 1,378 CPU s and the
-line bench at 315 to 355 a corner. Transistor counts are the devices of each
-deck with its subcircuits expanded.
+of CI's fresh clone of 4096b3d (`bash .ci/run` with an empty HOME, SIGNOFF
+OPEN, 39.5 minutes on 8 cores, 293 CPU-minutes of user time for the whole job
+with the build and unit tests, 284 of them in ngspice). make lane-mc200 ran
+beside it at the lowest slot priority, so it took a slot only when no sign-off
+run waited, but it shared the machine throughout. The CPU of a run depends
+on what shares the machine with it: against the run of b50eb97 (18.8 minutes,
+131 CPU-minutes in ngspice) the same decks took 1.1 to 2.9 times the CPU, the
+line decks the most, with the rotator's decks of 2,000 to 2,450 transistors
+running beside them. Transistor counts are the devices of each deck with its
+subcircuits expanded.
 
 .. list-table::
    :header-rows: 1
@@ -571,86 +578,86 @@ deck with its subcircuits expanded.
    * - loop, lock run (DLL, the 32 trunk selectors' tap devices, the DLL
        controller through d_cosim), preset one controller cycle
      - 553
-     - 26,973 (was 32,533)
+     - 26,973
      - 420
-     - 432 / 384 / 539 (1.5 ps step)
+     - 442 / 407 / 565 (1.5 ps step)
    * - loop, hold probe and hold run (whole deck), at tt alone
      - 2,769
      - 1,183 + 4,064
      - 430
-     - 144 + 289 / not run / not run
+     - 119 + 454 / not run / not run
    * - loop, DLL tables for the model comparison (line in two bands,
        detector, pump)
      - 40 to 250 a deck
      -
      - 150
-     - 137 / 127 / 161
+     - 393 / 357 / 422
    * - line (four band ramps side by side, lock runs, pump table, drift
        runs)
      - 251 (the line level)
      - 47,873
      - 300
-     - 178 / 220 / 195
+     - 419 / 403 / 449
    * - line_mc at ss (nominal run, then a pull run and a judged run for each
        of 16 seeds, all seeds at once)
      - 569
      - 3,270 a judged run (mean)
      - 1,000
-     - 755 at ss (1,378 at 1dbf717)
-   * - rotator at ss (DLL pre-run, then two sweep runs of the DLL and the
-       whole lane)
-     - 569 and 2,433
-     - 5,812 and 4,750 + 4,771 (ss)
-     - 1,100
-     - 1,105 at ss; not run at tt and ff
+     - 1,563 at ss
+   * - rotator, pre-run (DLL) and sweep runs (DLL and the whole lane), two
+       at tt and ss and four at ff
+     - 569 and 2,449
+     - 7,067 and 5,529 + 5,488
+     - 1,200
+     - 1,334 / 1,137 / 2,468
+   * - rotator, framed runs (the whole lane from bench taps, the lane
+       controller through d_cosim) at 3.2 and 4.0 GHz, 27 cycles each
+     - 1,960
+     - 4,295 + 3,833
+     - 500
+     - 615 / 605 / 610
    * - lane_mc (nominal run, then two-period runs at each trim code, 8 seeds
        at once, restarts held by pin sources)
-     - 1,116
+     - 1,132
      - 431 a run (ss, mean)
      - 550
-     - 656 / 667 / 576
+     - 647 / 716 / 687
    * - harmonic (decisions deck and setup and hold sweep deck)
      - 138 a deck
      - 1,584 + 11,410
      - 40
-     - 21 / 21 / 21
+     - 34 / 37 / 50
    * - model (characterisation in tables mode, then the model's sweep and
        tracking runs, kpmodel from make model)
      - 40 to 560 a deck
      -
      - 450
-     - 379 / 452 / 409 (characterisation)
+     - 682 / 719 / 719 (characterisation)
    * - logic (Verilator build, 21 cases, Icarus reset test)
      - none
      -
      - 60 (aim)
      - about 50, no corner
 
-The budgets sum to 8,320 CPU s, 139 CPU-minutes, against the 140 aimed at
-for today's rows, and the run above took 131 CPU-minutes in ngspice. The
-loop's lock run at ff and lane_mc at tt and ss ran over their budgets in it. Against
-the sign-off run of CI's fresh clone of cd5f53b (279 CPU-minutes and 37.6
-minutes) the cuts were the doubled-wire rows, which left CI for make wire2x
-(about 52 CPU-minutes there), the slots, which took the load off every run,
-the lock run's shorter preset (17 % fewer time points), lane_mc's restarts
-(about half its CPU) and the kpmodel that make builds once in place of six
-builds in the benches (about 36 CPU s each). The line's band ramps still run
-in three benches a corner (line, model and the loop's DLL tables, two bands
-there), because benches share no results, and each bench ramps each band
-once.
+The budgets sum to 12,320 CPU s, 205 CPU-minutes, and the run above took 284
+CPU-minutes in ngspice and 39.5 minutes, inside the 45 allowed and over the
+30 aimed at. The rotator at tt and ff and the framed runs, new in sign-off,
+took 94 CPU-minutes of it; the rest took 190 against 131 in the run of
+b50eb97 with the same time points, so most of the growth is CPU per point
+under the heavier mix. The slot queue, ordered by each bench's longest chain,
+left the harmonic bench waiting for more than its former 30-minute time-out
+in the first run of this set (it now has 60, as every other bench), and
+line_mc's judged runs ran last.
 
 **Forecast for the whole specification.** The table adds what the
-specification still needs to today's rows. The rotator at tt and ff is
-measured (whole runs of the bench with sweep=1 at a588fe1 at the defaults,
-on a machine whose slots were all busy). The others are estimates: the
-framed updates of the rotator row at 3.2 and 4.0 GHz at every corner, each
-16 cycles of the lane on bench taps through the tap buffers at about 17 CPU s
-a cycle, stepped as the lock run is; random jitter at every corner, kicks on
-the smallest decks and .noise at the bias points, about 300 CPU s a corner;
-the flow; one transistor lane run of a margin burst and its stretch (three
-frames); and four faults, each rerunning its row at every corner: one in a
-circuit aimed at the harmonic bench, one that moves a model row (the model
-bench at three corners), one in the logic and one in the flow.
+specification still needs to today's rows, now with the rotator at every
+corner and the framed runs measured. The others are estimates: random jitter
+at every corner, kicks on the smallest decks and .noise at the bias points,
+about 300 CPU s a corner; the flow; one transistor lane run of a margin burst
+and its stretch (three frames, about 25 cycles of the framed deck); and four
+faults, each rerunning its row at every corner: one in a circuit aimed at the
+harmonic bench, one that moves a model row (the model bench at three
+corners), one in the logic and one in the flow.
 
 .. list-table::
    :header-rows: 1
@@ -658,15 +665,9 @@ bench at three corners), one in the logic and one in the flow.
    * - Part
      - CPU-minutes
      - Source
-   * - today's rows
-     - 131
-     - measured, CI's fresh clone of b50eb97
-   * - rotator sweep at tt and ff
-     - 57 (1,459 + 1,956 CPU s)
-     - measured, a588fe1
-   * - framed updates, 3.2 and 4.0 GHz, three corners
-     - 30
-     - estimate
+   * - today's rows with the rotator at every corner and the framed runs
+     - 284
+     - measured, CI's fresh clone of 4096b3d
    * - random jitter, three corners
      - 15
      - estimate
@@ -674,24 +675,25 @@ bench at three corners), one in the logic and one in the flow.
      - 5
      - estimate
    * - margin burst and stretch, one lane run
-     - 8
+     - 6
      - estimate
-   * - four faults (harmonic 2, model bench 21, logic 1, flow 5)
-     - 29
+   * - four faults (harmonic 2, model bench 35, logic 1, flow 5)
+     - 43
      - model bench measured, others estimate
    * - sum
-     - 275
+     - 353
      -
 
-The forecast does not close: it sums to about 275 CPU-minutes against 240,
-35 over. The rotator sweep at tt and ff (57) and the fault that reruns the
-model bench (21) are the rows that exceed what is left after today's rows
-(109). The rotator rejects 17 to 23 % of its time points at the defaults,
-the most of any bench, and the relaxed setting that would remove them stopped
-its ff pre-run, so a setting or start that keeps that pre-run running is
-the first lever there; the model bench's characterisation (about 410 CPU s
-a corner, half of it the line's four ramps to vdd) is the lever for the
-fault.
+The forecast does not close: it sums to about 353 CPU-minutes against 240,
+113 over, and today's rows alone pass the ceiling. The rotator (six sweep
+and two pre-run decks of 2,449 and 569 transistors and six framed decks, 113
+CPU-minutes) and the model bench with its fault (70) are the largest parts,
+and CPU per point, which grew by up to 2.9 times with the rotator's decks on
+the machine, is the largest uncertainty. The levers are the rotator's
+rejected points (17 to 23 % of its time points at the defaults), the model
+bench's characterisation (half of it the line's four ramps to vdd, which the
+line bench also runs), and a rotator sweep deck that holds the DLL's taps
+from a recorded lock in place of the transistor DLL.
 
 The first closed loop, before stage 0, measured 41 us per transistor and
 point on its lock run (900 transistors, 15,143 points, 565 CPU s at tt) and

@@ -24,7 +24,7 @@ The design is pre-layout, at 0.7 V ±5 % and 0 to 100 °C, with ideal resistors 
 
 ## 1. Results
 
-The table gives every specification row that is built, as `signoff run` judged it in CI's fresh clone of b50eb97 (`bash .ci/run` with an empty HOME, `signoff run signoff/kinphase.toml`, SIGNOFF OPEN, 18.8 minutes on this 8-core machine and 140.3 CPU-minutes of user time). Every figure is from the schematic unless the table says otherwise.
+The table gives every specification row that is built, as `signoff run` judged it in CI's fresh clone of 4096b3d (`bash .ci/run` with an empty HOME, `signoff run signoff/kinphase.toml`, SIGNOFF OPEN, 39.5 minutes on this 8-core machine and 293 CPU-minutes of user time). Every figure is from the schematic unless the table says otherwise.
 
 | Row | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
@@ -33,11 +33,11 @@ The table gives every specification row that is built, as `signoff run` judged i
 | band_overlap | line.overlap_pct, % | at least 10 | 54.1 | 29.5 | 71.1 | schematic |
 | static_phase_error | loop.static_error_ps, ps | at most 4 | 0.91 | 1.74 | 0.64 | schematic |
 | tap_spacing | line_mc.spacing_3sigma_ps, ps (16 seeds) | at most 4 (ss) | | 8.53 (missed, listed) | | schematic |
-| rotator_monotonic | rotator.min_step_ps, ps | at least 0 (ss) | | 1.74 | | schematic |
-| rotator_inl | rotator.inl_ps, ps | at most 5 (ss) | | 1.43 | | schematic |
-| rotator_glitch | rotator.extra_edges | at most 0 | not run in CI (CPU, listed) | 0 | not run in CI (CPU, listed) | schematic |
-| duty_low | lane_mc.duty_min_pct, % (8 seeds) | at least 48 | 48.39 | 48.27 | 48.39 | schematic |
-| duty_high | lane_mc.duty_max_pct, % (8 seeds) | at most 52 | 51.72 | 51.78 | 51.48 | schematic |
+| rotator_monotonic | rotator.min_step_ps, ps | at least 0 (ss) | | 1.80 | | schematic |
+| rotator_inl | rotator.inl_ps, ps | at most 5 (ss) | | 1.34 | | schematic |
+| rotator_glitch | rotator.extra_edges (sweep and framed runs) | at most 0 | 0 | 7 (missed, listed) | 0 | schematic |
+| duty_low | lane_mc.duty_min_pct, % (8 seeds) | at least 48 | 48.32 | 47.93 (missed, listed) | 48.33 | schematic |
+| duty_high | lane_mc.duty_max_pct, % (8 seeds) | at most 52 | 51.78 | 51.78 | 51.77 | schematic |
 | harmonic_detect | harmonic.misread | at most 0 | 0 | 0 | 0 | schematic |
 | power | loop.power_mw, mW | at most 3 (tt) | 2.33 | not run | not run | schematic |
 | lock_typical, lock_corners | loop.lock_error_ps, ps | at most 10 | 0.92 | 1.68 | 0.66 | schematic |
@@ -48,6 +48,20 @@ The table gives every specification row that is built, as `signoff run` judged i
 | logic_bench, logic_cases, logic_reset | logic.failures, cases, unknown_outputs | 0, at least 10, 0 | 0 (loss_of_lock counted apart as a listed miss), 21, 0 | | | logic and model |
 
 tap_spacing misses the limit over mismatch; the systematic spacing error and the wrap spread behind it are in signoff/pending and the design note "Delay line: wrap spacing and its spread". The divider's clock first came from a buffer on in_p alone, which skewed the input pair (18.44 ps of tap spacing and up to 6.67 ps of static error in CI) and now comes from its own receiver on ck_p and ck_n (design note "Tap spacing after the divider's clock moved"). `make mc200` gave 9.86 ps over the 197 seeds that ran, on the netlist whose divider was clocked from line_in, which loaded every stage as now. The logic bench counts its one listed miss, loss_of_lock, apart from its failures (section 2.3).
+
+rotator_glitch misses at ss alone: the sweeps of all 128 codes read no extra edge at any corner, but the framed update at 4.0 GHz that steps every shifter down across a tap loses five edges there, because a code load a quarter period after the shifter's edge leaves the register, decoder and selector about 27 ps before the new tap rises (design note "Framed step down across a tap loses edges at 4.0 GHz and ss"). The cause is that of pending row rotator_first_edge, and a mend needs alternating selectors or a much faster interpolator. duty_low misses at ss by 0.07 %, since one trim code moves each output of a pair by about 1 % at ss and both dither codes count. The sweeps also read min_step_ps 1.84 and 1.32 and inl_ps 0.60 and 2.29 at tt and ff, where no row holds them.
+
+The framed runs print the figures below (schematic, same run). Interval errors are against a quarter of the period's change, where the transitional load's rounding to whole codes alone gives half a code (1.2 ps at 3.2 GHz, 1.0 ps at 4.0 GHz). The code path's margin counts the controller's outputs at 150 ps after its clock.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| 3.2 GHz, two codes up: extra_edges | 0 | 0 | 0 |
+| 3.2 GHz: worst interval error, ps | 1.25 | 1.38 | 0.86 |
+| 4.0 GHz, two codes down across a tap: extra_edges (of them lost) | 0 | 7 (5) | 0 |
+| 4.0 GHz: worst interval error, ps | 6.52 | 0.29 (intervals beside a lost edge not judged) | 2.08 |
+| code bus to first load, ps (3.2 / 4.0 GHz) | 1,140 / 875 | 1,134 / 868 | 1,148 / 882 |
+| frame count setup to out1's rise, ps (3.2 / 4.0 GHz) | 50.9 / 35.3 | 41.1 / 25.5 | 56.3 / 40.7 |
+| frame count hold after out0's rise, ps (3.2 / 4.0 GHz) | 19.8 / 19.9 | 26.8 / 26.9 | 15.4 / 15.6 |
 
 The stretch rows gate nothing. The doubled-wire report is the recorded make target wire2x, not part of sign-off: make wire2x writes doc/wire2x.rst, the table of every binding row at both wire loads, whose figures come from runs at cd999ff and 19d41da. Its misses stand in signoff/pending as wire2x_ rows (tap spacing 9.87 ps and rotator INL 9.49 ps at ss, schematic with doubled wire loads), and the rotator at tt and ff, lane_mc and the framed updates have not run there yet. Deterministic jitter while tracking 500 ppm is 4.42, 5.05 and 6.43 ps against 4 ps (model). Whole-code steps once a frame alone give 3.5 ps at 3.2 GHz, and the interpolator's nonlinearity adds the rest.
 
@@ -89,7 +103,7 @@ The rotator bench (`bench/rotator.sh`) holds the DLL in lock on static controls 
 
 Beside the sweep, two framed runs (`bench/rotator_frame.sh`) drive the whole lane from exact bench taps through the tap buffers and trunk, with the lane controller (rtl/lane_ctrl.sv through d_cosim) clocked on the frame count's falling q2, its outputs 150 ps after the clock. Each starts from an unpowered lane, as at power-up, and moves every shifter by two codes in one update with transitional and final loads: up at 3.2 GHz and down at 4.0 GHz, where every shifter crosses a tap. kpmeas frame prints extra_edges (a lost edge counted among them and in missing_edges), the largest error of each interval of the period against a quarter of the period's change, and the margins of both load paths (code_margin_ps from the bus to the first load, frame_setup_ps and frame_hold_ps of the frame count). The bench's extra_edges is the worst of the sweep and both framed runs. At ss the 4.0 GHz step down loses edges (design note "Framed step down across a tap loses edges at 4.0 GHz and ss"), and rotator_glitch stays pending there.
 
-The lane_mc bench (`bench/lane_mc.sh`) runs the four shifters, the interleaver, the frame divider and both duty comparators from exact bench taps through the tap buffers and trunk, with seeded mismatch on the path and comparators. It trims each pair by the lane controller's rule from the comparators' decisions alone, and prints duty_min_pct, duty_max_pct, the pair sums and the trim codes over 8 seeds, both dither codes counted. Each run restarts from the end of the run before it, with its nodes held by pin sources that let go at the first time step, in place of .ic lines, whose operating point cost more than half of every run (design note "lane_mc runs spending most of their CPU on the restart"). `make lane-mc200` runs 200 seeds at ss.
+The lane_mc bench (`bench/lane_mc.sh`) runs the four shifters, the interleaver, the frame divider and both duty comparators from exact bench taps through the tap buffers and trunk, with seeded mismatch on the path and comparators. It trims each pair by the lane controller's rule from the comparators' decisions alone, and prints duty_min_pct, duty_max_pct, the pair sums and the trim codes over 8 seeds, both dither codes counted. Each run restarts from the end of the run before it, with its nodes held by pin sources that let go at the first time step, in place of .ic lines, whose operating point cost more than half of every run (design note "lane_mc runs spending most of their CPU on the restart"). Each run's judged period starts midway between two output edges, placed from the nominal run's last out0 rise, since a period that began on out1's rise at ss counted two rises on some seeds (design note "lane_mc periods that began on an edge"). `make lane-mc200` runs 200 seeds at ss, and `mc_list=15,36` (SIGNOFF_MC_LIST) repeats chosen seeds by hand.
 
 ### 2.5 Sampler and duty comparator
 
