@@ -140,7 +140,9 @@ whose part is not built yet; such parts stand in signoff/pending.
        minus and plus three sigma over 8 seeds (duty_low, duty_high, CI's
        fresh clone of 4096b3d). duty_low misses at ss by 0.07 %, since one
        trim code moves each output of a pair by about 1 % and both dither
-       codes count (pending).
+       codes count (pending); make lane-mc200 gives 48.42 to 51.69 % at ss
+       over 200 seeds, every seed run (design note "Lane duty over 200
+       seeds").
    * - 12
      - ff at 2.5 GHz in band 0: vctrl moves about 105 mV a cycle, a line
        that stops at the slow rail drops an edge, the detector pairs each

@@ -49,7 +49,7 @@ The table gives every specification row that is built, as `signoff run` judged i
 
 tap_spacing misses the limit over mismatch; the systematic spacing error and the wrap spread behind it are in signoff/pending and the design note "Delay line: wrap spacing and its spread". The divider's clock first came from a buffer on in_p alone, which skewed the input pair (18.44 ps of tap spacing and up to 6.67 ps of static error in CI) and now comes from its own receiver on ck_p and ck_n (design note "Tap spacing after the divider's clock moved"). `make mc200` gave 9.86 ps over the 197 seeds that ran, on the netlist whose divider was clocked from line_in, which loaded every stage as now. The logic bench counts its one listed miss, loss_of_lock, apart from its failures (section 2.3).
 
-rotator_glitch misses at ss alone: the sweeps of all 128 codes read no extra edge at any corner, but the framed update at 4.0 GHz that steps every shifter down across a tap loses five edges there, because a code load a quarter period after the shifter's edge leaves the register, decoder and selector about 27 ps before the new tap rises (design note "Framed step down across a tap loses edges at 4.0 GHz and ss"). The cause is that of pending row rotator_first_edge, and a mend needs alternating selectors or a much faster interpolator. duty_low misses at ss by 0.07 %, since one trim code moves each output of a pair by about 1 % at ss and both dither codes count. The sweeps also read min_step_ps 1.84 and 1.32 and inl_ps 0.60 and 2.29 at tt and ff, where no row holds them.
+rotator_glitch misses at ss alone: the sweeps of all 128 codes read no extra edge at any corner, but the framed update at 4.0 GHz that steps every shifter down across a tap loses five edges there, because a code load a quarter period after the shifter's edge leaves the register, decoder and selector about 27 ps before the new tap rises (design note "Framed step down across a tap loses edges at 4.0 GHz and ss"). The cause is that of pending row rotator_first_edge, and a mend needs alternating selectors or a much faster interpolator. duty_low misses at ss by 0.07 % over CI's 8 seeds, since one trim code moves each output of a pair by about 1 % at ss and both dither codes count; make lane-mc200 gives 48.42 % over 200 seeds there. The sweeps also read min_step_ps 1.84 and 1.32 and inl_ps 0.60 and 2.29 at tt and ff, where no row holds them.
 
 The framed runs print the figures below (schematic, same run). Interval errors are against a quarter of the period's change, where the transitional load's rounding to whole codes alone gives half a code (1.2 ps at 3.2 GHz, 1.0 ps at 4.0 GHz). The code path's margin counts the controller's outputs at 150 ps after its clock.
 
@@ -103,7 +103,7 @@ The rotator bench (`bench/rotator.sh`) holds the DLL in lock on static controls 
 
 Beside the sweep, two framed runs (`bench/rotator_frame.sh`) drive the whole lane from exact bench taps through the tap buffers and trunk, with the lane controller (rtl/lane_ctrl.sv through d_cosim) clocked on the frame count's falling q2, its outputs 150 ps after the clock. Each starts from an unpowered lane, as at power-up, and moves every shifter by two codes in one update with transitional and final loads: up at 3.2 GHz and down at 4.0 GHz, where every shifter crosses a tap. kpmeas frame prints extra_edges (a lost edge counted among them and in missing_edges), the largest error of each interval of the period against a quarter of the period's change, and the margins of both load paths (code_margin_ps from the bus to the first load, frame_setup_ps and frame_hold_ps of the frame count). The bench's extra_edges is the worst of the sweep and both framed runs. At ss the 4.0 GHz step down loses edges (design note "Framed step down across a tap loses edges at 4.0 GHz and ss"), and rotator_glitch stays pending there.
 
-The lane_mc bench (`bench/lane_mc.sh`) runs the four shifters, the interleaver, the frame divider and both duty comparators from exact bench taps through the tap buffers and trunk, with seeded mismatch on the path and comparators. It trims each pair by the lane controller's rule from the comparators' decisions alone, and prints duty_min_pct, duty_max_pct, the pair sums and the trim codes over 8 seeds, both dither codes counted. Each run restarts from the end of the run before it, with its nodes held by pin sources that let go at the first time step, in place of .ic lines, whose operating point cost more than half of every run (design note "lane_mc runs spending most of their CPU on the restart"). Each run's judged period starts midway between two output edges, placed from the nominal run's last out0 rise, since a period that began on out1's rise at ss counted two rises on some seeds (design note "lane_mc periods that began on an edge"). `make lane-mc200` runs 200 seeds at ss, and `mc_list=15,36` (SIGNOFF_MC_LIST) repeats chosen seeds by hand.
+The lane_mc bench (`bench/lane_mc.sh`) runs the four shifters, the interleaver, the frame divider and both duty comparators from exact bench taps through the tap buffers and trunk, with seeded mismatch on the path and comparators. It trims each pair by the lane controller's rule from the comparators' decisions alone, and prints duty_min_pct, duty_max_pct, the pair sums and the trim codes over 8 seeds, both dither codes counted. Each run restarts from the end of the run before it, with its nodes held by pin sources that let go at the first time step, in place of .ic lines, whose operating point cost more than half of every run (design note "lane_mc runs spending most of their CPU on the restart"). Each run's judged period starts midway between two output edges, placed from the nominal run's last out0 rise, since a period that began on out1's rise at ss counted two rises on some seeds (design note "lane_mc periods that began on an edge"). `make lane-mc200` runs 200 seeds at ss. Its recorded run at 958222a gave duty_min_pct 48.42 and duty_max_pct 51.69 with every seed run (design note "Lane duty over 200 seeds"). `mc_list=15,36` (SIGNOFF_MC_LIST) repeats chosen seeds by hand.
 
 ### 2.5 Sampler and duty comparator
 
