@@ -252,7 +252,11 @@ measured() {
 }
 
 # solve NAME VCTRL STOP BODY MEASURES WAVES: deck and run, at the coarse
-# step and at the fine one if that aborts
+# step and at the fine one if that aborts. A run whose operating point
+# fails at both is repeated at the fine step with a 1 Tohm shunt on every
+# node: at ss with doubled wire loads gmin and source stepping both failed
+# on the sweep decks with the lane unpowered, and source stepping passes
+# with the shunt, which leaks 0.7 pA at vdd.
 solve() {
     local name=$1
     deck "$@" $coarse_step
@@ -263,6 +267,15 @@ solve() {
     mv "$dir/$name.cpu" "$dir/${name}_coarse.cpu"
     deck "$@" $fine_step
     echo $fine_step > "$dir/$name.step"
+    ( cd "$dir" && simulate "$name" "$name.txt" ) 2> "$dir/$name.second_try" && return
+    grep -q "Transient op failed" "$dir/$name.log" || { cat "$dir/$name.second_try" >&2; return 1; }
+    echo "rotator.sh: repeating $name with a shunt on every node, since its operating point failed" >&2
+    mv "$dir/$name.log" "$dir/${name}_fine.log"
+    mv "$dir/$name.cpu" "$dir/${name}_fine.cpu"
+    deck "$@" $fine_step
+    sed -i '1a .options rshunt=1e12' "$dir/$name.sp"
+    echo $fine_step > "$dir/$name.step"
+    touch "$dir/$name.shunt"
     ( cd "$dir" && simulate "$name" "$name.txt" )
 }
 
@@ -431,7 +444,9 @@ for run in $runs; do
     echo "${run}_run_cpu_s = $(cat "$dir/$run.cpu")"
     echo "${run}_run_time_points = $(awk '/Transient timepoints/ { print $4 }' "$dir/$run.log")"
     echo "${run}_run_max_step_ps = $(cat "$dir/$run.step")"
+    echo "${run}_run_shunt = $([ -f "$dir/$run.shunt" ] && echo 1 || echo 0)"
     [ ! -f "$dir/${run}_coarse.cpu" ] || echo "${run}_stopped_run_cpu_s = $(cat "$dir/${run}_coarse.cpu")"
+    [ ! -f "$dir/${run}_fine.cpu" ] || echo "${run}_stopped_fine_run_cpu_s = $(cat "$dir/${run}_fine.cpu")"
 done
 echo "code curve: $dir/rotator_figures.txt"
 echo "run folder: $dir"

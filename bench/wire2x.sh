@@ -40,7 +40,8 @@ if [ "${1:-}" = --table ]; then
     exit 0
 fi
 
-# WIRE2X_BENCHES reruns some benches and keeps the other benches' results
+# WIRE2X_BENCHES reruns some benches (at WIRE2X_CORNERS) and keeps the other
+# results
 if [ -n "$only" ]; then
     for bench in $only; do
         [[ " $benches " == *" $bench "* ]] || { echo "wire2x.sh: no bench $bench with corners" >&2; exit 1; }
@@ -67,8 +68,10 @@ run() {
     echo "$bench $corner $status $revision $(date -u '+%Y-%m-%dT%H:%MZ')" >> "$out/status.txt"
 }
 
+# a rerun replaces only its own benches' lines at its own corners
 for bench in $benches; do
-    awk -v bench="$bench" '$1 != bench' "$out/status.txt" > "$out/status.next"
+    awk -v bench="$bench" -v corners=" $corners " '$1 != bench || !index(corners, " " $2 " ")' \
+        "$out/status.txt" > "$out/status.next"
     mv "$out/status.next" "$out/status.txt"
 done
 for bench in $benches; do
