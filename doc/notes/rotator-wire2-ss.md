@@ -24,3 +24,5 @@ The rotator deck changes each bus a quarter period less one code (75.7 ps) after
 Each bus now changes three eighths of a period after its register's load edge (114.8 ps at ss), and kpmeas prints the least hold and setup of the changes against the load edges, which the bench holds to at least 105 ps. At ss with wire = 1 that moved inl_ps from 1.08 to 1.18 ps and min_step_ps from 1.83 to 1.80 ps.
 
 The doubled-wire run then completed, with figures that miss the limits: inl_ps 9.49, min_step_ps -2.71 at code 12, dnl_ps 16.1 at code 15, extra_edges 0, and a last-code first edge 21.1 ps late at code 0. Every code but the segments' last ones is read on its first edge after the load, and with doubled wires at ss that edge no longer settles within the cycle, so the curve mixes settled and unsettled edges. The doubled-wire case stays open.
+
+After the interleaver's select flops gained their clocked inverters (design note "Interleaver select flops that share charge"), the same sweep at ss with doubled wire loads, at 5f47adf with its sweep decks shunted to find their operating point, reads inl_ps 2.51, min_step_ps 1.17 at code 48, dnl_ps 1.55 at code 7 and extra_edges 0 on the held edges, inside both limits. Read on first edges after each load it still reads first_edge_inl_ps 57.5, the late first edge of pending row rotator_first_edge.
