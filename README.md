@@ -63,7 +63,7 @@ The framed runs print the figures below (schematic, same run). Interval errors a
 | frame count setup to out1's rise, ps (3.2 / 4.0 GHz) | 50.9 / 35.3 | 41.1 / 25.5 | 56.3 / 40.7 |
 | frame count hold after out0's rise, ps (3.2 / 4.0 GHz) | 19.8 / 19.9 | 26.8 / 26.9 | 15.4 / 15.6 |
 
-The stretch rows gate nothing. The doubled-wire report is the recorded make target wire2x, not part of sign-off: make wire2x writes doc/wire2x.rst, the table of every binding row at both wire loads, with every bench run at wire = 2 at tt, ss and ff at 4096b3d (line_mc at ss alone) and the rotator at ss again at 5f47adf, whose sweep decks at ss took a shunt to find their operating point (design note "Rotator sweep decks without an operating point at ss with doubled wire loads"). With the interleaver's clocked-inverter select flops the rotator's sweep at ss now holds with doubled wire loads (min_step_ps 1.17, inl_ps 2.51, against -2.71 and 9.49 before). The misses stand in signoff/pending as wire2x_ rows: tap spacing 9.87 ps at ss, the framed 4.0 GHz step down at tt and ss (extra_edges 2 and 3), and duty at ss (45.28 to 53.60 %, one seed's trim dithering across a tap boundary). Deterministic jitter while tracking 500 ppm is 4.42, 5.05 and 6.43 ps against 4 ps (model). Whole-code steps once a frame alone give 3.5 ps at 3.2 GHz, and the interpolator's nonlinearity adds the rest.
+The stretch rows gate nothing. The doubled-wire report is the recorded make target wire2x, not part of sign-off: make wire2x writes doc/wire2x.rst, the table of every binding row at both wire loads, with every bench run at wire = 2 at tt, ss and ff at 4096b3d (line_mc at ss alone) and the rotator at ss again at 5f47adf (named 5f47adf+local there, because the first wire2x run had rewritten doc/wire2x.rst in that tree), whose sweep decks at ss took a shunt to find their operating point (design note "Rotator sweep decks without an operating point at ss with doubled wire loads"). With the interleaver's clocked-inverter select flops the rotator's sweep at ss now holds with doubled wire loads (min_step_ps 1.17, inl_ps 2.51, against -2.71 and 9.49 before). The misses stand in signoff/pending as wire2x_ rows: tap spacing 9.87 ps at ss, the framed 4.0 GHz step down at tt and ss (extra_edges 2 and 3), and duty at ss (45.28 to 53.60 %, one seed's trim dithering across a tap boundary). Deterministic jitter while tracking 500 ppm is 4.42, 5.05 and 6.43 ps against 4 ps (model). Whole-code steps once a frame alone give 3.5 ps at 3.2 GHz, and the interpolator's nonlinearity adds the rest.
 
 The loop and line benches also print figures that no row judges. The table below gives them from the same run.
 
