@@ -562,7 +562,9 @@ of CI's fresh clone of 4096b3d (`bash .ci/run` with an empty HOME, SIGNOFF
 OPEN, 39.5 minutes on 8 cores, 293 CPU-minutes of user time for the whole job
 with the build and unit tests, 284 of them in ngspice). make lane-mc200 ran
 beside it at the lowest slot priority, so it took a slot only when no sign-off
-run waited, but it shared the machine throughout. The CPU of a run depends
+run waited, but it shared the machine throughout. The fresh clone of d91beaf,
+alone on the machine, gave every figure the same in 38.4 minutes and 293
+CPU-minutes of user time. The CPU of a run depends
 on what shares the machine with it: against the run of b50eb97 (18.8 minutes,
 131 CPU-minutes in ngspice) the same decks took 1.1 to 2.9 times the CPU, the
 line decks the most, with the rotator's decks of 2,000 to 2,450 transistors

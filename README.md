@@ -24,7 +24,7 @@ The design is pre-layout, at 0.7 V ±5 % and 0 to 100 °C, with ideal resistors 
 
 ## 1. Results
 
-The table gives every specification row that is built, as `signoff run` judged it in CI's fresh clone of 4096b3d (`bash .ci/run` with an empty HOME, `signoff run signoff/kinphase.toml`, SIGNOFF OPEN, 39.5 minutes on this 8-core machine and 293 CPU-minutes of user time). Every figure is from the schematic unless the table says otherwise.
+The table gives every specification row that is built, as `signoff run` judged it in CI's fresh clone of 4096b3d (`bash .ci/run` with an empty HOME, `signoff run signoff/kinphase.toml`, SIGNOFF OPEN, 39.5 minutes on this 8-core machine and 293 CPU-minutes of user time; the fresh clone of d91beaf gave every figure the same in 38.4 minutes with the machine to itself). Every figure is from the schematic unless the table says otherwise.
 
 | Row | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
