@@ -82,7 +82,7 @@ done)
 Xshift tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + code0 code1 code2 code3 code4 code5 code6
 + code0 code1 code2 code3 code4 code5 code6
-+ clk 0 0 0 every s sbar vdd 0 lane_shifter
++ 0 0 clk 0 0 0 every s sbar vdd 0 lane_shifter
 Cs    s    0 {1.5f*cscale}
 Csbar sbar 0 {1.5f*cscale}
 

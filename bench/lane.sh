@@ -82,6 +82,7 @@ $(for k in 0 1 2 3; do
     bits=$(code_bits ${codes[$k]})
     echo "+$bits$bits"
 done)
++ 0 0 0 0 0 0 0 0
 + every rst_n out0 out1 out2 out3 dec02 dec13 vdd 0 lane
 
 .tran 1p $t_stop uic
@@ -137,7 +138,7 @@ $(taps)
 Xshift tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + code0 code1 code2 code3 code4 code5 code6
 + code0 code1 code2 code3 code4 code5 code6
-+ clk 0 0 0 every s sbar vdd 0 lane_shifter
++ 0 0 clk 0 0 0 every s sbar vdd 0 lane_shifter
 Cs s 0 {1.5f*cscale}
 Csbar sbar 0 {1.5f*cscale}
 

@@ -35,11 +35,12 @@ mismatch=$root/bench/mismatch.py
 # node of the circuit on each Newton iteration of the operating point, which
 # took more than half of a run's CPU. A pin gives the same start.
 #
-# Trim follows the lane controller: start at trim 0, move shifter k+2 one
-# code earlier when out_k's duty is higher and one later when it is lower,
-# stop at the first decision that reverses the one before, and keep both
-# codes of that dither. Each decision is a comparator run at that code's
-# levels: a run starts its comparators' filter nodes at the levels that the
+# Trim follows the lane controller in half codes: trim t puts shifter k+2
+# on its code plus t >> 1 with the half-code trim (code bit 7) set when t is
+# odd. Start at trim 0, step half a code earlier when out_k's duty is higher
+# and half a code later when it is lower, stop at the first decision that
+# reverses the one before, and keep both trims of that dither. Each
+# decision is a comparator run at that trim's levels: a run starts its comparators' filter nodes at the levels that the
 # run before it gave (the outputs' means plus each node's own ripple at that
 # instant, from kpmeas filters), solves the preamplifiers and the resetting
 # sense amplifiers with those nodes held, and its first frame clock edge,
@@ -49,8 +50,9 @@ mismatch=$root/bench/mismatch.py
 # that one code moves their difference, and a seed held at one code for
 # 30 ns kept its decisions with its filtered difference settling within
 # 0.7 mV of the start (design note "Duty decisions that lagged one code
-# behind"). The run already holds the next code, guessed onwards, so a walk
-# of n codes costs n + 1 runs and a wrong guess one more.
+# behind"), and half a code moves it by 4 to 6 mV. The run already holds
+# the next trim, guessed onwards, so a walk of n half codes costs n + 1 runs
+# and a wrong guess one more.
 
 period=312.5e-12
 edge=60e-12
@@ -64,7 +66,7 @@ retry_step=1
 # the loop bench": every seed's trim walk and dither codes as at the defaults
 tolerances="reltol=3e-3 vntol=3e-5 abstol=1e-11"
 nominal_cycles=8
-max_runs=12
+max_runs=32
 
 code_count=$(package_constant CODE_COUNT)
 shifter_count=$(package_constant SHIFTER_COUNT)
@@ -138,7 +140,8 @@ shifter() {
     done
     echo "Xsela$k $taps$select a$k vdd 0 lane_sel8"
     echo "Xselb$k $taps$rotated b$k vdd 0 lane_sel8"
-    echo "Xint$k a$k b$k$weights s$k sbar$k vdd 0 lane_interp"
+    echo "Xint$k a$k b$k$weights trimb$k s$k sbar$k vdd 0 lane_interp"
+    echo "Ctrimb$k trimb$k 0 {0.5f*wire*cscale}"
     echo "Ca$k    a$k    0 {0.5f*wire*cscale}"
     echo "Cb$k    b$k    0 {0.5f*wire*cscale}"
     echo "Cs$k    s$k    0 {0.5f*wire*cscale}"
@@ -214,9 +217,10 @@ taps() {
     done
 }
 
-# code_levels SHIFTER CODE HIGH: static select and weight levels of one code
+# code_levels SHIFTER CODE HALF HIGH: static select, weight and trim levels
+# of one code, HALF 1 for the half-code trim (trimb low)
 code_levels() {
-    local k=$1 code=$(( $2 )) high=$3 tap fine i
+    local k=$1 code=$(( $2 )) half=$3 high=$4 tap fine i
     tap=$(( code / 16 ))
     fine=$(( code % 16 ))
     for i in 0 1 2 3 4 5 6 7; do
@@ -225,30 +229,32 @@ code_levels() {
     for i in $(seq 0 15); do
         (( i < fine )) && echo "Vw${k}_$i w${k}_$i 0 $high" || echo "Vw${k}_$i w${k}_$i 0 0"
     done
+    (( half )) && echo "Vtrimb$k trimb$k 0 0" || echo "Vtrimb$k trimb$k 0 $high"
 }
 
 # ---------------------------------------------------------------------------
 # Decks
 # ---------------------------------------------------------------------------
-# deck FOLDER NAME NETLIST CODE02 CODE13 CYCLES STEP START: START is "power"
+# deck FOLDER NAME NETLIST TRIM02 TRIM13 CYCLES STEP START: START is "power"
 # for a ramped supply from zero, or a file of .ic lines to hold.
 
 saved="v(out0) v(out1) v(out2) v(out3) v(frame2) v(dec02) v(dec13)"
 
 deck() {
     local folder=$1 name=$2 netlist=$3 trim02=$4 trim13=$5 cycles=$6 run_step=$7 start=$8 high="{vdd}" k node
-    local codes=($(( 0 )) $(( quarter )) $(( 2 * quarter + trim02 )) $(( 3 * quarter + trim13 )))
+    local codes=(0 $quarter $(( 2 * quarter + (trim02 >> 1) )) $(( 3 * quarter + (trim13 >> 1) )))
+    local halves=(0 0 $(( trim02 & 1 )) $(( trim13 & 1 )))
     [ "$start" != power ] || high="pwl(0 0 50p {vdd})"
     [ "$start" = power ] || pins "$start" > "$folder/$name.pins"
     {
-        echo "* lane duty path, $name run, 3.2 GHz, codes ${codes[*]}"
+        echo "* lane duty path, $name run, 3.2 GHz, codes ${codes[*]}, half codes ${halves[*]}"
         echo ".include $SIGNOFF_HEADER"
         echo ".include $netlist"
         echo
         echo "* supplies and static levels"
         echo "Vdd   vdd   0 $high"
         echo "Vrstn rst_n 0 $high"
-        for k in 0 1 2 3; do code_levels $k ${codes[$k]} "$high"; done
+        for k in 0 1 2 3; do code_levels $k ${codes[$k]} ${halves[$k]} "$high"; done
         echo
         echo "* taps"
         taps
@@ -306,7 +312,7 @@ state_ic() {
 # through the operating point and lets go at the first time step. Nodes that
 # a bench source drives are left to the source. A pin of 1 MS holds a node
 # within nanovolts of its value.
-driven_nodes='^(vdd|rst_n|sel[0-3]_[0-7]|w[0-3]_([0-9]|1[0-5])|tap[0-7]_src)$'
+driven_nodes='^(vdd|rst_n|sel[0-3]_[0-7]|w[0-3]_([0-9]|1[0-5])|trimb[0-3]|tap[0-7]_src)$'
 
 pins() {
     awk -v driven="$driven_nodes" '
@@ -382,7 +388,7 @@ judged_from=$(awk -v r="$last_rise" -v t=$period 'BEGIN {
 # Seed runs
 # ---------------------------------------------------------------------------
 
-# solve FOLDER NAME CODE02 CODE13 START: a two-period run at the step, and at
+# solve FOLDER NAME TRIM02 TRIM13 START: a two-period run at the step, and at
 # the retry step if that aborts
 solve() {
     local folder=$1 name=$2

@@ -197,6 +197,7 @@ $(if [ "$lane" = 1 ]; then
     echo "* lane 0"
     echo "Xlane tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7"
     printf '%s' "$lane_codes"
+    echo "+ 0 0 0 0 0 0 0 0"
     echo "+ vdd rst_n out0 out1 out2 out3 dec02 dec13 vdd 0 lane"
     echo
     echo "* lanes 1 to 3: the 24 selectors a tap reaches, three on each code"

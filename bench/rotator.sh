@@ -190,6 +190,7 @@ lane_instance() {
     for k in 0 1 2 3; do
         echo "+ 0 0 0 0 0 0 0 $(for bit in 0 1 2 3 4 5 6; do echo -n "c${k}f$bit "; done)"
     done
+    echo "+ 0 0 0 0 0 0 0 0"
     echo "+ vdd_lane rst_n out0 out1 out2 out3 dec02 dec13 vdd_lane 0 lane"
 }
 

@@ -142,6 +142,11 @@ code_nets() {
             done
         done
     done
+    for load in t f; do
+        for k in 0 1 2 3; do
+            echo -n "c$k${load}7 "
+        done
+    done
 }
 
 lane_instance() {
@@ -156,6 +161,7 @@ lane_instance() {
         done
         echo
     done
+    echo "+ c0t7 c1t7 c2t7 c3t7 c0f7 c1f7 c2f7 c3f7"
     echo "+ every rst_n out0 out1 out2 out3 dec02 dec13 vdd_lane 0 lane"
 }
 

@@ -16,7 +16,8 @@ half a cycle of recovery time before their falling edge.
 The ports of ``kinphase_logic`` are listed in the table below. Lane L of a
 per-lane vector is its L-th slice, so lane L's codes are
 ``code_t[28L+27:28L]``, with shifter k of the lane in bits [7k+6:7k] of that
-slice.
+slice, and its fine bits are ``fine_t[4L+3:4L]``, with shifter k in bit
+4L+k.
 
 .. list-table::
    :header-rows: 1
@@ -61,6 +62,9 @@ slice.
    * - ``code_t[111:0]``, ``code_f[111:0]``
      - out
      - transitional and final codes of each lane
+   * - ``fine_t[15:0]``, ``fine_f[15:0]``
+     - out
+     - transitional and final fine bits of each lane (code bit 7)
    * - ``every[3:0]``
      - out
      - load-every-cycle test mode of each lane
@@ -256,7 +260,7 @@ in the table below.
      - moved by dP
    * - 1, 2, 3
      - moved by k·dP/4, rounded half up
-     - moved by dP, plus the trim step on shifters 2 and 3
+     - moved by dP, plus the code carry of the trim step on shifters 2 and 3
 
 The transitional moves are rounded afresh in every update and measured from
 the final codes of the update before. Rounding k·dP/4 for each shifter carries
@@ -294,18 +298,55 @@ against the step. The moves for each step are given in the table below.
 Duty trim is enabled by ``trim_en``. A trim period is 64 updates, and the
 decisions of its second half are counted, after the comparator filter has
 followed the previous step. At the end of the period a majority of ``dec02``
-set moves shifter 2 one code earlier, a majority clear moves it one code later,
-and a tie leaves it. ``dec13`` moves shifter 3 in the same way. The present
-trims are ``trim02`` and ``trim13``, from −32 to +31 codes. The duty
-decisions pass two synchronising flops, and ``every_in`` is retimed by one
-flop on the way to ``every``.
+set moves shifter 2 half a code earlier, a majority clear moves it half a
+code later, and a tie leaves it. ``dec13`` moves shifter 3 in the same way.
+The present trims are ``trim02`` and ``trim13``, signed and in half codes,
+from −32 to +31 (−16 to +15.5 codes). The duty decisions pass two
+synchronising flops, and ``every_in`` is retimed by one flop on the way to
+``every``.
 
-No shifter moves by more than two codes in one update. A trim step in the
+Every shifter has a fine bit beside its code, which delays its edge by about
+half a code when set. The fine bit is loaded with the code, so ``fine_t``
+carries the fine bit of the last final load and ``fine_f`` the new one.
+Shifter 2 is placed ``trim02 >>> 1`` codes (arithmetic shift) from its
+nominal code, with ``trim02[0]`` as its fine bit, and shifter 3 likewise
+with ``trim13``. The fine bits of shifters 0 and 1 are always 0. A trim step
+therefore moves the code only when it carries across a whole code, as the
+table below shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 30 30
+
+   * - Trim before the step
+     - Step
+     - Code
+     - Fine bit
+   * - even
+     - +1
+     - unchanged
+     - set
+   * - odd
+     - +1
+     - +1
+     - cleared
+   * - odd
+     - −1
+     - unchanged
+     - cleared
+   * - even
+     - −1
+     - −1
+     - set
+
+No shifter moves by more than two codes in one update. A code carry in the
 direction of a step of two codes would move its shifter by three, so that
-trim step is dropped in that update, while a trim step against the step goes
-through. The period's votes are cleared all the same, and the next period
-decides again. With the frequency word at its limit this happens only while a
-phase change is being paid.
+trim step is dropped in that update, while a carry against the step goes
+through. A step that only sets or clears the fine bit leaves the code where
+dP puts it and always goes through. The period's votes are cleared whether
+the step is dropped or not, and the next period decides again. With the
+frequency word at its limit a carry is dropped only while a phase change is
+being paid.
 
 4. Register map
 ===============
@@ -361,7 +402,7 @@ number (0 to 3).
      - 0x18 + 0x10·L
      - R
      - 0x00000000
-     - [5:0] trim02, [13:8] trim13, both signed
+     - [5:0] trim02, [13:8] trim13, both signed, in half codes
    * - LANE_CODE
      - 0x1C + 0x10·L
      - R
@@ -420,11 +461,12 @@ when a tool is missing, a run fails, or a check finds a fault.
      - unknown_outputs = 0
    * - units.sh
      - directed benches of the DLL controller (26 cases), the lane
-       controller (16 cases), and the registers and crossings of the top
+       controller (24 cases), and the registers and crossings of the top
        (12 cases, with a reset of one domain alone). Each controller bench
        ends with a seeded random run checked against the output rules.
-     - failures = 0, cases = 54
+     - failures = 0, cases = 62
 
 The reset test was run once by hand against a copy of the RTL with one reset
 assignment deleted. With ``preset`` left without reset it counted 1 unknown
-output, and with the lane's final codes left without reset it counted 112.
+output, with the lane's final codes left without reset it counted 112, and
+with the final fine bits left without reset it counted 16.

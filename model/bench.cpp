@@ -365,7 +365,8 @@ Outcome tracking(const Tables& tables, double ppm)
 }
 
 // Shifter 2 late by 5 ps and shifter 3 early by 4 ps: out_0's duty is high
-// and out_1's low until trim moves shifter 2 earlier and shifter 3 later
+// and out_1's low until trim moves shifter 2 earlier and shifter 3 later,
+// half a code a step
 Outcome duty_trim(const Tables& tables)
 {
     auto run = locked_lane(tables);
@@ -392,10 +393,10 @@ Outcome duty_trim(const Tables& tables)
         worst02 = std::max(worst02, std::abs(lane.edges[at + 2].time - lane.edges[at].time - period / 2));
         worst13 = std::max(worst13, std::abs(lane.edges[at + 3].time - lane.edges[at + 1].time - period / 2));
     }
-    double code_time = period / 128;
-    bool   pass = trim02 < 0 && trim13 > 0 && worst02 <= code_time && worst13 <= code_time;
-    return {pass, format("trim02 %.0f, trim13 %.0f, residual half-period error %.2f and %.2f ps", trim02, trim13,
-                         worst02 * 1e12, worst13 * 1e12)};
+    double half_code = period / 256;
+    bool   pass = trim02 < 0 && trim13 > 0 && worst02 <= half_code && worst13 <= half_code;
+    return {pass, format("trim02 %.0f, trim13 %.0f half codes, residual half-period error %.2f and %.2f ps", trim02,
+                         trim13, worst02 * 1e12, worst13 * 1e12)};
 }
 
 // Words of three codes an update either way are read back as one code, the
@@ -440,7 +441,8 @@ Outcome freq_word_limit(const Tables& tables)
 // and shifter 3 late by 25 ps, so every trim period asks to move shifter 2
 // later, with the step, and shifter 3 earlier, against it. The phase writes
 // hold the step at two codes for longer than a trim period, so shifter 2's
-// trim step must be held there at least once while shifter 3's goes through.
+// code carry must be held there while shifter 3's goes through. Only code
+// moves are counted, because a step of the fine bit alone is never held.
 Outcome word_limit_with_phase_and_trim(const Tables& tables)
 {
     auto run = locked_lane(tables);

@@ -34,6 +34,11 @@ int field(const VlWide<4>& word, int lsb, int width)
     return value;
 }
 
+int field(uint32_t word, int lsb, int width)
+{
+    return static_cast<int>((word >> lsb) & ((1u << width) - 1));
+}
+
 }  // namespace
 
 // ---------------------------------------------------------------------------
@@ -194,7 +199,8 @@ int  System::band() const { return logic_->band; }
 // out_0 rises on shifter 0's edge and advances the frame count; q[2] of the
 // count is the lane clock. Shifter k loads at out_(k+1) in frame cycles 4
 // (transitional) and 5 (final), so shifter 3 loads on out_0 of cycles 5
-// and 6.
+// and 6. The fine bit loads with the code and delays the shifter's edge by
+// half a code (period/256).
 
 void System::start_lane(int lane)
 {
@@ -217,6 +223,22 @@ std::array<int, 4> System::code_f(int lane) const
     return codes;
 }
 
+std::array<int, 4> System::fine_t(int lane) const
+{
+    std::array<int, 4> bits{};
+    for (int k = 0; k < 4; ++k)
+        bits[k] = field(logic_->fine_t, 4 * lane + k, 1);
+    return bits;
+}
+
+std::array<int, 4> System::fine_f(int lane) const
+{
+    std::array<int, 4> bits{};
+    for (int k = 0; k < 4; ++k)
+        bits[k] = field(logic_->fine_f, 4 * lane + k, 1);
+    return bits;
+}
+
 void System::lane_cycle(int index)
 {
     Vkinphase_logic& top    = *logic_;
@@ -228,7 +250,8 @@ void System::lane_cycle(int index)
     auto edge = [&](int k) {
         long   turns = floor_div(lane.unwrapped[k], 128);
         int    code  = static_cast<int>(lane.unwrapped[k] - 128 * turns);
-        double time  = start + turns * period + shifter_edge(tables_, taps, period, code) + lane.skew[k];
+        double time  = start + turns * period + shifter_edge(tables_, taps, period, code) +
+                      lane.fine[k] * period / 256 + lane.skew[k];
         if (lane.record)
             lane.edges.push_back({k, lane.unwrapped[k], time});
         return time;
@@ -236,7 +259,9 @@ void System::lane_cycle(int index)
     auto load = [&](int k, int when) {
         if (lane.count != when && lane.count != when + 1)
             return;
-        int  code = lane.count == when ? code_t(index)[k] : code_f(index)[k];
+        bool transitional = lane.count == when;
+        int  code = transitional ? code_t(index)[k] : code_f(index)[k];
+        lane.fine[k] = transitional ? fine_t(index)[k] : fine_f(index)[k];
         long now  = lane.unwrapped[k] - 128 * floor_div(lane.unwrapped[k], 128);
         long move = ((code - now) % 128 + 192) % 128 - 64;
         lane.unwrapped[k] += move;

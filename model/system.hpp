@@ -21,7 +21,8 @@ namespace kpmodel {
 // Lane state
 // ---------------------------------------------------------------------------
 // Codes are kept unwrapped, so that shifter k's edge of frame cycle j lies
-// at j periods plus u/128 of a period whatever the number of turns.
+// at j periods plus u/128 of a period whatever the number of turns. A set
+// fine bit delays the edge by half a code more.
 
 struct ShifterEdge {
     int    shifter;
@@ -33,6 +34,7 @@ struct LaneState {
     bool                     running = false;
     int                      count   = 0;
     std::array<long, 4>      unwrapped{0, 32, 64, 96};
+    std::array<int, 4>       fine{};
     std::array<double, 4>    skew{};
     bool                     dec02 = false;
     bool                     dec13 = false;
@@ -100,6 +102,8 @@ public:
     LaneState&       lane(int lane) { return lanes_.at(lane); }
     std::array<int, 4> code_t(int lane) const;
     std::array<int, 4> code_f(int lane) const;
+    std::array<int, 4> fine_t(int lane) const;
+    std::array<int, 4> fine_f(int lane) const;
 
 private:
     void dll_edge(bool rising);

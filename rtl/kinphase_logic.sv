@@ -45,6 +45,8 @@ module kinphase_logic
   input  logic [LANE_COUNT-1:0]                  dec13,
   output logic [LANE_COUNT*LANE_CODES_WIDTH-1:0] code_t,
   output logic [LANE_COUNT*LANE_CODES_WIDTH-1:0] code_f,
+  output logic [LANE_COUNT*SHIFTER_COUNT-1:0]    fine_t,
+  output logic [LANE_COUNT*SHIFTER_COUNT-1:0]    fine_f,
   output logic [LANE_COUNT-1:0]                  every
 );
 
@@ -155,6 +157,8 @@ module kinphase_logic
       .every_in  (lane_every[lane]),
       .code_t    (code_t[lane*LANE_CODES_WIDTH +: LANE_CODES_WIDTH]),
       .code_f    (code_f[lane*LANE_CODES_WIDTH +: LANE_CODES_WIDTH]),
+      .fine_t    (fine_t[lane*SHIFTER_COUNT +: SHIFTER_COUNT]),
+      .fine_f    (fine_f[lane*SHIFTER_COUNT +: SHIFTER_COUNT]),
       .every     (every[lane]),
       .trim02    (lane_trim02[lane*TRIM_WIDTH +: TRIM_WIDTH]),
       .trim13    (lane_trim13[lane*TRIM_WIDTH +: TRIM_WIDTH])

@@ -109,7 +109,7 @@ package kinphase_pkg;
   localparam int          LANE_FREQ_LSB         = 0;
   localparam logic [31:0] LANE_FREQ_RESET       = 32'h0000_0000;
 
-  // LANE_STATUS fields
+  // LANE_STATUS fields: signed trims in half codes
   localparam int          LANE_TRIM02_LSB       = 0;
   localparam int          LANE_TRIM13_LSB       = 8;
   localparam logic [31:0] LANE_STATUS_RESET     = 32'h0000_0000;

@@ -72,8 +72,8 @@ module kinphase_regs
   // -------------------------------------------------------------------------
   // Each register holds what the logic applies, so that a read shows it. A
   // sequencer length of 0 is stored as 1, and a frequency word past one code
-  // an update is stored at that limit, which leaves a phase write and a trim
-  // step a code of headroom under the step limit.
+  // an update is stored at that limit, which leaves a phase write and the
+  // code carry of a trim step a code of headroom under the step limit.
   localparam logic signed [FREQ_WIDTH-1:0] FREQ_MAX = FREQ_WIDTH'(FREQ_LIMIT);
   localparam logic signed [FREQ_WIDTH-1:0] FREQ_MIN = -FREQ_MAX;
 

@@ -15,6 +15,8 @@ module lane_ctrl
   input  logic               every_in,
   output logic        [27:0] code_t,
   output logic        [27:0] code_f,
+  output logic        [3:0]  fine_t,
+  output logic        [3:0]  fine_f,
   output logic               every,
   output logic signed [5:0]  trim02,
   output logic signed [5:0]  trim13
@@ -134,7 +136,10 @@ module lane_ctrl
   logic signed [VOTE_WIDTH-1:0] vote02, vote13;
   logic signed [VOTE_WIDTH-1:0] ballot02, ballot13;
   logic signed [1:0]            trim_request02, trim_request13;
+  logic signed [1:0]            trim_carry02, trim_carry13;
   logic signed [1:0]            trim_step02, trim_step13;
+  logic signed [1:0]            code_step02, code_step13;
+  logic signed [TRIM_WIDTH-1:0] trim_next02, trim_next13;
   logic                         trim_period_end;
   logic                         voting;
 
@@ -153,22 +158,42 @@ module lane_ctrl
     return 2'sd0;
   endfunction
 
-  // A trim step in the direction of a step at the limit would move its
-  // shifter past the limit, so it is dropped in that update. The votes are
-  // cleared all the same and the next period decides again.
+  // The trims count half codes, with the whole code in trim >>> 1 and the
+  // fine bit in trim[0]. A half-code step moves the code only when it
+  // carries across a whole code, up from an odd trim or down from an even
+  // one.
+  function automatic logic signed [1:0] code_carry(
+    input logic signed [TRIM_WIDTH-1:0] trim,
+    input logic signed [1:0]            request
+  );
+    logic signed [TRIM_WIDTH:0] moved;
+    moved = (TRIM_WIDTH + 1)'(trim) + (TRIM_WIDTH + 1)'(request);
+    return 2'((moved >>> 1) - ((TRIM_WIDTH + 1)'(trim) >>> 1));
+  endfunction
+
+  // A code carry in the direction of a step at the limit would move its
+  // shifter past the limit, so that trim step is dropped in that update. A
+  // step that only sets or clears the fine bit always goes through. The
+  // votes are cleared all the same and the next period decides again.
   function automatic logic past_limit(
     input logic signed [2:0] step_now,
-    input logic signed [1:0] request
+    input logic signed [1:0] carry
   );
     logic signed [3:0] total;
-    total = 4'(step_now) + 4'(request);
+    total = 4'(step_now) + 4'(carry);
     return (total > 4'(STEP_LIMIT)) || (total < -4'(STEP_LIMIT));
   endfunction
 
   assign trim_request02 = trim_period_end ? trim_request(vote02 + ballot02, trim02) : 2'sd0;
   assign trim_request13 = trim_period_end ? trim_request(vote13 + ballot13, trim13) : 2'sd0;
-  assign trim_step02    = past_limit(step, trim_request02) ? 2'sd0 : trim_request02;
-  assign trim_step13    = past_limit(step, trim_request13) ? 2'sd0 : trim_request13;
+  assign trim_carry02   = code_carry(trim02, trim_request02);
+  assign trim_carry13   = code_carry(trim13, trim_request13);
+  assign trim_step02    = past_limit(step, trim_carry02) ? 2'sd0 : trim_request02;
+  assign trim_step13    = past_limit(step, trim_carry13) ? 2'sd0 : trim_request13;
+  assign code_step02    = past_limit(step, trim_carry02) ? 2'sd0 : trim_carry02;
+  assign code_step13    = past_limit(step, trim_carry13) ? 2'sd0 : trim_carry13;
+  assign trim_next02    = trim02 + TRIM_WIDTH'(trim_step02);
+  assign trim_next13    = trim13 + TRIM_WIDTH'(trim_step13);
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -202,8 +227,8 @@ module lane_ctrl
   always_comb begin
     trim_delta[0] = '0;
     trim_delta[1] = '0;
-    trim_delta[2] = CODE_WIDTH'(trim_step02);
-    trim_delta[3] = CODE_WIDTH'(trim_step13);
+    trim_delta[2] = CODE_WIDTH'(code_step02);
+    trim_delta[3] = CODE_WIDTH'(code_step13);
 
     code_transitional[0] = code[0];
     for (int k = 1; k < SHIFTER_COUNT; k++) begin
@@ -223,11 +248,15 @@ module lane_ctrl
       trim13        <= '0;
       code_t        <= LANE_NOMINAL_CODES;
       code_f        <= LANE_NOMINAL_CODES;
+      fine_t        <= '0;
+      fine_f        <= '0;
     end else if (enable && running) begin
       pending       <= pending_next;
       phase_applied <= phase;
-      trim02        <= trim02 + TRIM_WIDTH'(trim_step02);
-      trim13        <= trim13 + TRIM_WIDTH'(trim_step13);
+      trim02        <= trim_next02;
+      trim13        <= trim_next13;
+      fine_t        <= {trim13[0], trim02[0], 2'b00};
+      fine_f        <= {trim_next13[0], trim_next02[0], 2'b00};
       for (int k = 0; k < SHIFTER_COUNT; k++) begin
         code_t[CODE_WIDTH*k +: CODE_WIDTH] <= code_transitional[k];
         code_f[CODE_WIDTH*k +: CODE_WIDTH] <= code_final[k];

@@ -12,26 +12,29 @@
 + c1t0 c1t1 c1t2 c1t3 c1t4 c1t5 c1t6 c1f0 c1f1 c1f2 c1f3 c1f4 c1f5 c1f6
 + c2t0 c2t1 c2t2 c2t3 c2t4 c2t5 c2t6 c2f0 c2f1 c2f2 c2f3 c2f4 c2f5 c2f6
 + c3t0 c3t1 c3t2 c3t3 c3t4 c3t5 c3t6 c3f0 c3f1 c3f2 c3f3 c3f4 c3f5 c3f6
++ c0t7 c1t7 c2t7 c3t7 c0f7 c1f7 c2f7 c3f7
 + every rst_n out0 out1 out2 out3 dec02 dec13 vdd vss
 
 * shifters
 * Shifter k loads its code on out_k+1 rising, the start of its idle half period.
+* Bit 7 of a code is the half-code trim, which the controller sets on
+* shifters 2 and 3 only.
 Xsh0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + c0t0 c0t1 c0t2 c0t3 c0t4 c0t5 c0t6
 + c0f0 c0f1 c0f2 c0f3 c0f4 c0f5 c0f6
-+ out1 frame0 frame1 frame2 every s0 sbar0 vdd vss lane_shifter
++ c0t7 c0f7 out1 frame0 frame1 frame2 every s0 sbar0 vdd vss lane_shifter
 Xsh1 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + c1t0 c1t1 c1t2 c1t3 c1t4 c1t5 c1t6
 + c1f0 c1f1 c1f2 c1f3 c1f4 c1f5 c1f6
-+ out2 frame0 frame1 frame2 every s1 sbar1 vdd vss lane_shifter
++ c1t7 c1f7 out2 frame0 frame1 frame2 every s1 sbar1 vdd vss lane_shifter
 Xsh2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + c2t0 c2t1 c2t2 c2t3 c2t4 c2t5 c2t6
 + c2f0 c2f1 c2f2 c2f3 c2f4 c2f5 c2f6
-+ out3 frame0 frame1 frame2 every s2 sbar2 vdd vss lane_shifter
++ c2t7 c2f7 out3 frame0 frame1 frame2 every s2 sbar2 vdd vss lane_shifter
 Xsh3 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + c3t0 c3t1 c3t2 c3t3 c3t4 c3t5 c3t6
 + c3f0 c3f1 c3f2 c3f3 c3f4 c3f5 c3f6
-+ out0 frame0 frame1 frame2 every s3 sbar3 vdd vss lane_shifter
++ c3t7 c3f7 out0 frame0 frame1 frame2 every s3 sbar3 vdd vss lane_shifter
 
 * interleaver
 Xilv s0 s1 s2 s3 sbar0 sbar1 sbar2 sbar3 rst_n out0 out1 out2 out3 vdd vss lane_interleave

@@ -5,9 +5,10 @@
 .subckt lane_codereg
 + code_t0 code_t1 code_t2 code_t3 code_t4 code_t5 code_t6
 + code_f0 code_f1 code_f2 code_f3 code_f4 code_f5 code_f6
++ code_t7 code_f7
 + clk frame0 frame1 frame2 every
 + sel_a0 sel_a1 sel_a2 sel_a3 sel_a4 sel_a5 sel_a6 sel_a7
-+ w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15
++ w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 trimb
 + vdd vss
 
 * ---------------------------------------------------------------------------
@@ -69,10 +70,10 @@ Nentp_lt    en_tb  lt     vdd     vdd pmos_lvt l=20n nfin=1 $ holds enable off
 Nenfp_clk   en_fb  clk    vdd     vdd pmos_lvt l=20n nfin=1 $ holds enable off
 Nenfp_dly3  en_fb  dly3   vdd     vdd pmos_lvt l=20n nfin=1 $ holds enable off
 Nenfp_lf    en_fb  lf     vdd     vdd pmos_lvt l=20n nfin=1 $ holds enable off
-Nentin      en_t   en_tb  vss     vss nmos_lvt l=20n nfin=2 $ drives seven pass gates
-Nentip      en_t   en_tb  vdd     vdd pmos_lvt l=20n nfin=3 $ drives seven pass gates
-Nenfin      en_f   en_fb  vss     vss nmos_lvt l=20n nfin=2 $ drives seven pass gates
-Nenfip      en_f   en_fb  vdd     vdd pmos_lvt l=20n nfin=3 $ drives seven pass gates
+Nentin      en_t   en_tb  vss     vss nmos_lvt l=20n nfin=2 $ drives eight pass gates
+Nentip      en_t   en_tb  vdd     vdd pmos_lvt l=20n nfin=3 $ drives eight pass gates
+Nenfin      en_f   en_fb  vss     vss nmos_lvt l=20n nfin=2 $ drives eight pass gates
+Nenfip      en_f   en_fb  vdd     vdd pmos_lvt l=20n nfin=3 $ drives eight pass gates
 
 * ---------------------------------------------------------------------------
 * Code storage
@@ -141,6 +142,15 @@ Nxn6        xb6    x6     vss     vss nmos_lvt l=20n nfin=3 $ drives the tap dec
 Nxp6        xb6    x6     vdd     vdd pmos_lvt l=20n nfin=3 $ drives the tap decoder
 Nkn6        x6     xb6    vss     vss nmos_rvt l=40n nfin=1 $ weak keeper
 Nkp6        x6     xb6    vdd     vdd pmos_rvt l=40n nfin=1 $ weak keeper
+* bit 7, the half-code trim
+Nwtn7       x7     en_t   code_t7 vss nmos_lvt l=20n nfin=2 $ overpowers keeper inside the pulse
+Nwtp7       x7     en_tb  code_t7 vdd pmos_lvt l=20n nfin=2 $ overpowers keeper inside the pulse
+Nwfn7       x7     en_f   code_f7 vss nmos_lvt l=20n nfin=2 $ overpowers keeper inside the pulse
+Nwfp7       x7     en_fb  code_f7 vdd pmos_lvt l=20n nfin=2 $ overpowers keeper inside the pulse
+Nxn7        trimb  x7     vss     vss nmos_lvt l=20n nfin=1 $ static level into the interpolator's trim device
+Nxp7        trimb  x7     vdd     vdd pmos_lvt l=20n nfin=1 $ static level into the interpolator's trim device
+Nkn7        x7     trimb  vss     vss nmos_rvt l=40n nfin=1 $ weak keeper
+Nkp7        x7     trimb  vdd     vdd pmos_rvt l=40n nfin=1 $ weak keeper
 
 * ---------------------------------------------------------------------------
 * Tap decoder
@@ -312,6 +322,7 @@ Cwx5    x5    vss {0.15f*wire*cscale}
 Cwxb5   xb5   vss {0.15f*wire*cscale}
 Cwx6    x6    vss {0.15f*wire*cscale}
 Cwxb6   xb6   vss {0.15f*wire*cscale}
+Cwx7    x7    vss {0.15f*wire*cscale}
 Cwtr0   tr0   vss {0.15f*wire*cscale}
 Cwtr1   tr1   vss {0.15f*wire*cscale}
 Cwtr00  tr00  vss {0.15f*wire*cscale}

@@ -4,7 +4,7 @@
 
 .subckt lane_interp a b
 + w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15
-+ s sbar vdd vss
++ trimb s sbar vdd vss
 
 * ---------------------------------------------------------------------------
 * Unit weights
@@ -133,6 +133,7 @@ Cmix   mix  vss {8f*cscale}
 * pull the two halves into step.
 Nsqn   sq   mix  vss  vss nmos_lvt l=20n nfin=1  $ weak pull-down puts the trip late on the mix edge
 Nsqp   sq   mix  vdd  vdd pmos_lvt l=20n nfin=3  $ fast reset of the split
+Ntrim  trimb sq  trimb vss nmos_lvt l=20n nfin=2  $ half a code of delay on sq while trimb is low, 0.56 ps a fin
 Npassn hp   vdd  sq   vss nmos_lvt l=20n nfin=2  $ delay of one inverter
 Npassp hp   vss  sq   vdd pmos_lvt l=20n nfin=2  $ delay of one inverter
 Ninvn  hn   sq   vss  vss nmos_lvt l=20n nfin=2  $ same size as pass gate
@@ -207,5 +208,6 @@ Cwrst  rst  vss {0.15f*wire*cscale}
 Cwsq   sq   vss {0.15f*wire*cscale}
 Cwhp   hp   vss {0.15f*wire*cscale}
 Cwhn   hn   vss {0.15f*wire*cscale}
+Cwtrim trimb vss {0.15f*wire*cscale}
 
 .ends lane_interp

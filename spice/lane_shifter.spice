@@ -9,14 +9,14 @@
 .subckt lane_shifter tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + code_t0 code_t1 code_t2 code_t3 code_t4 code_t5 code_t6
 + code_f0 code_f1 code_f2 code_f3 code_f4 code_f5 code_f6
-+ clk frame0 frame1 frame2 every s sbar vdd vss
++ code_t7 code_f7 clk frame0 frame1 frame2 every s sbar vdd vss
 
 * code register
 Xreg code_t0 code_t1 code_t2 code_t3 code_t4 code_t5 code_t6
 + code_f0 code_f1 code_f2 code_f3 code_f4 code_f5 code_f6
-+ clk frame0 frame1 frame2 every
++ code_t7 code_f7 clk frame0 frame1 frame2 every
 + sel_a0 sel_a1 sel_a2 sel_a3 sel_a4 sel_a5 sel_a6 sel_a7
-+ w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 vdd vss lane_codereg
++ w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 trimb vdd vss lane_codereg
 
 * selectors
 * Selector B's select i is selector A's select i-1, so that B takes tap c+1
@@ -27,7 +27,7 @@ Xselb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + sel_a7 sel_a0 sel_a1 sel_a2 sel_a3 sel_a4 sel_a5 sel_a6 b vdd vss lane_sel8
 
 * interpolator
-Xint a b w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 s sbar vdd vss lane_interp
+Xint a b w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 trimb s sbar vdd vss lane_interp
 
 * wire loads between blocks
 Ca     a      vss {0.5f*wire*cscale}
@@ -59,5 +59,6 @@ Cw12   w12    vss {1f*wire*cscale}
 Cw13   w13    vss {1f*wire*cscale}
 Cw14   w14    vss {1f*wire*cscale}
 Cw15   w15    vss {1f*wire*cscale}
+Ctrimb trimb  vss {0.5f*wire*cscale}
 
 .ends lane_shifter

@@ -6,8 +6,9 @@
 # FOLDER holds bench/cosim/build.sh's output. A port left out is joined to
 # the net of the same name on the dll level (div2 for clk, b0 b1 for band,
 # ip0 ip1 for pump, en for bias_en), or for the lane controller to the lane's
-# code nets c0t0 to c3f6, every and rst_n. prefix=NAME (ctrl by default)
-# names the instances and the digital nets, for eprvcd.
+# code nets c0t0 to c3f6, the fine bits c0t7 to c3f7, every and rst_n.
+# prefix=NAME (ctrl by default) names the instances and the digital nets,
+# for eprvcd.
 set -euo pipefail
 
 fail() { echo "cosim deck: $*" >&2; exit 1; }
@@ -50,6 +51,11 @@ else
             for bit in 0 1 2 3 4 5 6; do
                 outputs+=("c$k$load$bit")
             done
+        done
+    done
+    for load in t f; do
+        for k in 0 1 2 3; do
+            outputs+=("c$k${load}7")
         done
     done
     outputs+=(every)

@@ -5,8 +5,8 @@
 // or output list is element k here. The codes are two ports of 28 bits,
 // because ngspice's Icarus bridge stalls at the first time step when one
 // port is wider than 32 bits (design note "Framed update run stopped at the
-// CPU limit"). d_cosim lists the outputs in port order: code_t, code_f and
-// every.
+// CPU limit"). d_cosim lists the outputs in port order: code_t, code_f,
+// the fine bits and every.
 module lane_ctrl_cosim
   import kinphase_pkg::*;
 #(
@@ -16,6 +16,7 @@ module lane_ctrl_cosim
   input  logic [0:1]  in,
   output logic [0:27] out_t,
   output logic [0:27] out_f,
+  output logic [0:7]  out_fine,
   output logic        out_every
 );
 
@@ -26,6 +27,8 @@ module lane_ctrl_cosim
   logic                          rst_n;
   logic [LANE_CODES_WIDTH-1:0]   code_t;
   logic [LANE_CODES_WIDTH-1:0]   code_f;
+  logic [SHIFTER_COUNT-1:0]      fine_t;
+  logic [SHIFTER_COUNT-1:0]      fine_f;
   logic signed [TRIM_WIDTH-1:0]  trim02;
   logic signed [TRIM_WIDTH-1:0]  trim13;
 
@@ -43,6 +46,8 @@ module lane_ctrl_cosim
     .every_in  (1'b0),
     .code_t    (code_t),
     .code_f    (code_f),
+    .fine_t    (fine_t),
+    .fine_f    (fine_f),
     .every     (out_every),
     .trim02    (trim02),
     .trim13    (trim13)
@@ -52,11 +57,16 @@ module lane_ctrl_cosim
   // Output bits
   // -------------------------------------------------------------------------
   // Shifter by shifter, least significant bit first: c0t0 to c3t6, then
-  // c0f0 to c3f6, as the lane's code ports.
+  // c0f0 to c3f6, as the lane's code ports. The fine bits follow as c0t7 to
+  // c3t7, then c0f7 to c3f7.
   always_comb begin
     for (int bit_index = 0; bit_index < LANE_CODES_WIDTH; bit_index++) begin
       out_t[bit_index] = code_t[bit_index];
       out_f[bit_index] = code_f[bit_index];
+    end
+    for (int k = 0; k < SHIFTER_COUNT; k++) begin
+      out_fine[k]                 = fine_t[k];
+      out_fine[SHIFTER_COUNT + k] = fine_f[k];
     end
   end
 

@@ -16,6 +16,7 @@ module lane_tb;
   logic               dec02, dec13;
   logic               every_in;
   logic        [27:0] code_t, code_f;
+  logic        [3:0]  fine_t, fine_f;
   logic               every;
   logic signed [5:0]  trim02, trim13;
 
@@ -68,32 +69,50 @@ module lane_tb;
   // Update checker
   // -------------------------------------------------------------------------
   // Each falling edge is one update. The final codes of every shifter move
-  // together by dP (plus a trim step on shifters 2 and 3), no shifter moves
+  // together by dP (plus a trim carry on shifters 2 and 3), no shifter moves
   // by more than the step limit, and shifter 0 keeps its code in the
   // transitional load.
   // Shifter k moves by k*dP/4 rounded half up in the transitional load,
   // measured from its last final code, so no interval of the transitional
   // period moves against the step or by more than one code.
+  // Shifters 2 and 3 sit at 2*code + fine half codes. Their trim moves that
+  // position by at most one half code an update, the transitional load keeps
+  // the last final fine bit, and the position stays at 128 + trim half codes
+  // from shifter 0 or 1. Shifters 0 and 1 never set their fine bit.
   int rotation;
   int trim_steps [SHIFTER_COUNT];
+  int trim_halves [SHIFTER_COUNT];
   int updates;
   int previous [SHIFTER_COUNT];
+  int previous_fine [SHIFTER_COUNT];
   int last_step;
   int last_move [SHIFTER_COUNT];
+  int last_carry [SHIFTER_COUNT];
+  int last_fine_before [SHIFTER_COUNT];
+  int last_fine_after [SHIFTER_COUNT];
 
   task automatic start_tracking();
     rotation = 0;
     updates  = 0;
     for (int k = 0; k < SHIFTER_COUNT; k++) begin
-      trim_steps[k] = 0;
-      previous[k]   = code_of(code_f, k);
+      trim_steps[k]    = 0;
+      trim_halves[k]   = 0;
+      previous[k]      = code_of(code_f, k);
+      previous_fine[k] = int'(fine_f[k]);
     end
   endtask
+
+  // half codes from shifter k-2 to shifter k, less the nominal half turn
+  function automatic int trim_position(input int k);
+    int codes = (code_of(code_f, k) - code_of(code_f, k - 2) + 128) % 128;
+    return 2 * (codes - 64) + int'(fine_f[k]);
+  endfunction
 
   task automatic update();
     int step;
     int moved;
     int change;
+    int half;
     @(negedge clk);
     #100;
     step = circle(code_of(code_f, 0), previous[0]);
@@ -108,6 +127,16 @@ module lane_tb;
       if (k == 1) expect_true(moved == 0, "shifter 1 final differs from dP");
       else        expect_true(moved >= -1 && moved <= 1, $sformatf("shifter %0d trim step %0d", k, moved));
       trim_steps[k] += moved;
+      half = 2 * moved + int'(fine_f[k]) - previous_fine[k];
+      expect_true(half >= -1 && half <= 1,
+                  $sformatf("shifter %0d moved %0d half codes in one trim step", k, half));
+      trim_halves[k]      += half;
+      last_carry[k]        = moved;
+      last_fine_before[k]  = int'(fine_t[k]);
+      last_fine_after[k]   = int'(fine_f[k]);
+      expect_true(int'(fine_t[k]) == previous_fine[k],
+                  $sformatf("shifter %0d transitional fine bit %0d after a final fine bit of %0d",
+                            k, fine_t[k], previous_fine[k]));
       last_move[k] = circle(code_of(code_t, k), previous[k]);
       expect_true(4 * last_move[k] - k * step > -2 && 4 * last_move[k] - k * step <= 2,
                   $sformatf("shifter %0d transitional move %0d for dP %0d", k, last_move[k], step));
@@ -117,9 +146,19 @@ module lane_tb;
       expect_true(step >= 0 ? change >= 0 && change <= 1 : change <= 0 && change >= -1,
                   $sformatf("interval %0d changed by %0d for dP %0d", k, change, step));
     end
+    expect_true(fine_t[1:0] == 2'b00 && fine_f[1:0] == 2'b00,
+                $sformatf("fine bits of shifters 0 and 1 set (%b and %b)", fine_t[1:0], fine_f[1:0]));
+    expect_true(fine_f[2] == trim02[0] && fine_f[3] == trim13[0],
+                $sformatf("fine bits %b against trims %0d and %0d", fine_f[3:2], trim02, trim13));
+    expect_true(trim_position(2) == int'(trim02) && trim_position(3) == int'(trim13),
+                $sformatf("shifters 2 and 3 at %0d and %0d half codes, trims %0d and %0d",
+                          trim_position(2), trim_position(3), trim02, trim13));
     rotation += step;
     updates++;
-    for (int k = 0; k < SHIFTER_COUNT; k++) previous[k] = code_of(code_f, k);
+    for (int k = 0; k < SHIFTER_COUNT; k++) begin
+      previous[k]      = code_of(code_f, k);
+      previous_fine[k] = int'(fine_f[k]);
+    end
   endtask
 
   // transitional moves of shifters 0 to 3 for dP from -2 to 2
@@ -142,6 +181,23 @@ module lane_tb;
 
   task automatic run(input int count);
     repeat (count) update();
+  endtask
+
+  // One trim period from trim_en rising or from the last period's end, so
+  // that the trim moves in the last update
+  task automatic trim_period();
+    run((1 << TRIM_PERIOD_LOG2) - 1);
+    update();
+  endtask
+
+  task automatic expect_trim_update(input int k, input int trim, input int carry, input int fine_before,
+                                    input int fine_after, input string what);
+    int now = (k == 2) ? int'(trim02) : int'(trim13);
+    expect_true(now == trim && last_carry[k] == carry && last_fine_before[k] == fine_before
+                && last_fine_after[k] == fine_after,
+                $sformatf("%s: shifter %0d at trim %0d, code carry %0d, fine %0d to %0d; expected %0d, %0d, %0d to %0d",
+                          what, k, now, last_carry[k], last_fine_before[k], last_fine_after[k],
+                          trim, carry, fine_before, fine_after));
   endtask
 
   // -------------------------------------------------------------------------
@@ -265,9 +321,12 @@ module lane_tb;
     start_tracking();
     run(4 << TRIM_PERIOD_LOG2);
     expect_true(trim02 == -4 && trim13 == 4, $sformatf("trims %0d and %0d after four periods", trim02, trim13));
-    expect_true(trim_steps[2] == -4 && trim_steps[3] == 4, $sformatf("code steps %0d and %0d", trim_steps[2], trim_steps[3]));
-    expect_true((code_of(code_f, 2) - code_of(code_f, 0) + 128) % 128 == 60, "shifter 2 moved earlier");
-    expect_true((code_of(code_f, 3) - code_of(code_f, 1) + 128) % 128 == 68, "shifter 3 moved later");
+    expect_true(trim_halves[2] == -4 && trim_halves[3] == 4,
+                $sformatf("half-code steps %0d and %0d", trim_halves[2], trim_halves[3]));
+    expect_true(trim_steps[2] == -2 && trim_steps[3] == 2, $sformatf("code steps %0d and %0d", trim_steps[2], trim_steps[3]));
+    expect_true(fine_f[3:2] == 2'b00, $sformatf("fine bits %b at even trims", fine_f[3:2]));
+    expect_true((code_of(code_f, 2) - code_of(code_f, 0) + 128) % 128 == 62, "shifter 2 moved earlier");
+    expect_true((code_of(code_f, 3) - code_of(code_f, 1) + 128) % 128 == 66, "shifter 3 moved later");
     end_case();
 
     // at the register's limit of one code an update, trim moves either way
@@ -282,8 +341,10 @@ module lane_tb;
     run(40);
     end_case();
 
-    // A step of two codes leaves no room for a trim step in its direction,
-    // which is held, while the other pair's step against it goes through.
+    // A step of two codes leaves no room for a trim carry in its direction,
+    // which is held, while the other pair's steps against it go through.
+    // Shifter 2 starts at an even trim, so its first step sets or clears the
+    // fine bit alone and goes through, and every later one is a held carry.
     begin_case("trim_at_step_limit");
     for (int sense = 1; sense >= -1; sense -= 2) begin
       freq_word = 16'(sense * 2 * FREQ_LIMIT);
@@ -295,8 +356,12 @@ module lane_tb;
       expect_true(rotation == sense * 2 * updates, $sformatf("rotation %0d over %0d updates", rotation, updates));
       expect_true(trim_steps[2] == 0,
                   $sformatf("shifter 2 trimmed %0d codes with the step at the limit", trim_steps[2]));
-      expect_true(trim_steps[3] == -4 * sense,
+      expect_true(trim_halves[2] == sense,
+                  $sformatf("shifter 2 trimmed %0d half codes with the step at the limit", trim_halves[2]));
+      expect_true(trim_steps[3] == -2 * sense,
                   $sformatf("shifter 3 trimmed %0d codes against the step", trim_steps[3]));
+      expect_true(trim_halves[3] == -4 * sense,
+                  $sformatf("shifter 3 trimmed %0d half codes against the step", trim_halves[3]));
     end
     freq_word = '0;
     run(2);
@@ -346,6 +411,9 @@ module lane_tb;
     dec13   = 1'b0;
     run(40 << TRIM_PERIOD_LOG2);
     expect_true(trim02 == -32 && trim13 == 31, $sformatf("trims %0d and %0d at their limits", trim02, trim13));
+    expect_true(fine_f[3:2] == 2'b10, $sformatf("fine bits %b at the limits", fine_f[3:2]));
+    expect_true((code_of(code_f, 2) - code_of(code_f, 0) + 128) % 128 == 48, "shifter 2 not 16 codes early");
+    expect_true((code_of(code_f, 3) - code_of(code_f, 1) + 128) % 128 == 79, "shifter 3 not 15 codes late");
     trim_en = 1'b0;
     end_case();
 
@@ -391,6 +459,109 @@ module lane_tb;
     for (int k = 0; k < SHIFTER_COUNT; k++) begin
       expect_true(code_of(code_f, k) == 32 * k + STEP_LIMIT, $sformatf("shifter %0d at the second clock edge", k));
     end
+    end_case();
+
+    // -----------------------------------------------------------------------
+    // Half-code trim
+    // -----------------------------------------------------------------------
+    // From trim 0 both pairs step up twice and down twice, one step a period
+    // with dP at 0. A step up from an even trim and a step down from an odd
+    // one only flip the fine bit, and the other two carry into the code.
+    begin_case("fine_step_up");
+    trim_en   = 1'b0;
+    freq_word = '0;
+    start_tracking();
+    run(8);
+    dec02   = 1'b0;
+    dec13   = 1'b0;
+    trim_en = 1'b1;
+    start_tracking();
+    trim_period();
+    expect_true(last_step == 0, $sformatf("dP %0d in the trim update", last_step));
+    for (int k = 2; k < SHIFTER_COUNT; k++) expect_trim_update(k, 1, 0, 0, 1, "fine step up from trim 0");
+    expect_true(trim_steps[2] == 0 && trim_steps[3] == 0, "code moved on a fine step");
+    end_case();
+
+    begin_case("carry_step_up");
+    trim_period();
+    for (int k = 2; k < SHIFTER_COUNT; k++) expect_trim_update(k, 2, 1, 1, 0, "carry up from trim 1");
+    expect_true((code_of(code_f, 2) - code_of(code_f, 0) + 128) % 128 == 65, "shifter 2 not one code late");
+    expect_true((code_of(code_f, 3) - code_of(code_f, 1) + 128) % 128 == 65, "shifter 3 not one code late");
+    end_case();
+
+    begin_case("carry_step_down");
+    dec02 = 1'b1;
+    dec13 = 1'b1;
+    trim_period();
+    for (int k = 2; k < SHIFTER_COUNT; k++) expect_trim_update(k, 1, -1, 0, 1, "carry down from trim 2");
+    expect_true((code_of(code_f, 2) - code_of(code_f, 0) + 128) % 128 == 64, "shifter 2 not back on its code");
+    expect_true((code_of(code_f, 3) - code_of(code_f, 1) + 128) % 128 == 64, "shifter 3 not back on its code");
+    end_case();
+
+    begin_case("fine_step_down");
+    start_tracking();
+    trim_period();
+    for (int k = 2; k < SHIFTER_COUNT; k++) expect_trim_update(k, 0, 0, 1, 0, "fine step down from trim 1");
+    expect_true(trim_steps[2] == 0 && trim_steps[3] == 0, "code moved on a fine step");
+    end_case();
+
+    // dP at the step limit in both directions. Shifter 2 trims with the
+    // step: its fine step goes through and the carry after it is dropped.
+    // Shifter 3 trims against the step, and both its steps go through.
+    begin_case("fine_step_at_step_limit");
+    for (int sense = 1; sense >= -1; sense -= 2) begin
+      trim_en   = 1'b0;
+      freq_word = 16'(sense * 2 * FREQ_LIMIT);
+      dec02     = sense < 0;
+      dec13     = sense > 0;
+      run(4);
+      trim_en = 1'b1;
+      trim_period();
+      expect_true(last_step == sense * STEP_LIMIT, $sformatf("dP %0d in the first trim update", last_step));
+      if (sense > 0) begin
+        expect_trim_update(2, 1, 0, 0, 1, "fine step with dP at +2");
+        expect_trim_update(3, -1, -1, 0, 1, "carry against dP at +2");
+      end else begin
+        expect_trim_update(2, 0, 0, 1, 0, "fine step with dP at -2");
+        expect_trim_update(3, -1, 0, 0, 1, "fine step against dP at -2");
+      end
+      trim_period();
+      expect_true(last_step == sense * STEP_LIMIT, $sformatf("dP %0d in the second trim update", last_step));
+      if (sense > 0) begin
+        expect_trim_update(2, 1, 0, 1, 1, "carry with dP at +2 held");
+        expect_trim_update(3, -2, 0, 1, 0, "fine step against dP at +2");
+      end else begin
+        expect_trim_update(2, 0, 0, 0, 0, "carry with dP at -2 held");
+        expect_trim_update(3, 0, 1, 1, 0, "carry against dP at -2");
+      end
+    end
+    freq_word = '0;
+    run(2);
+    end_case();
+
+    // Six trim periods with the pairs moving either way under rotation.
+    // update checks every update, and the case also counts the updates.
+    begin_case("fine_bits_of_shifters_0_and_1");
+    freq_word = 16'sd700;
+    trim_en   = 1'b0;
+    run(2);
+    trim_en = 1'b1;
+    seen[0] = 0;
+    seen[1] = 0;
+    for (int period = 0; period < 6; period++) begin
+      dec02 = period % 3 == 0;
+      dec13 = period % 2 == 0;
+      repeat (1 << TRIM_PERIOD_LOG2) begin
+        update();
+        if (fine_t[1:0] != 2'b00 || fine_f[1:0] != 2'b00) seen[0]++;
+        if (fine_t[3:2] != 2'b00 || fine_f[3:2] != 2'b00) seen[1]++;
+      end
+    end
+    expect_true(seen[0] == 0, $sformatf("%0d updates with a fine bit on shifter 0 or 1", seen[0]));
+    expect_true(seen[1] > 0, "no fine bit set on shifter 2 or 3");
+    trim_en   = 1'b0;
+    freq_word = '0;
+    run(2);
     end_case();
 
     $display("failures = %0d", failures);

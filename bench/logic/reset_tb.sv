@@ -28,6 +28,7 @@ module reset_tb;
   logic [PUMP_WIDTH-1:0]                  pump;
   logic                                   bias_en, preset, arm, locked, loss, cal_fail;
   logic [LANE_COUNT*LANE_CODES_WIDTH-1:0] code_t, code_f;
+  logic [LANE_COUNT*SHIFTER_COUNT-1:0]    fine_t, fine_f;
   logic [LANE_COUNT-1:0]                  every;
 
   // 3.2 GHz input divided by eight, lanes at unrelated phases, slow bus
@@ -50,7 +51,7 @@ module reset_tb;
   // Unknown output count
   // -------------------------------------------------------------------------
   // A bit counts once if it is x or z at either check.
-  localparam int OUTPUT_COUNT = 14;
+  localparam int OUTPUT_COUNT = 16;
 
   string        output_name  [OUTPUT_COUNT];
   int           output_width [OUTPUT_COUNT];
@@ -78,7 +79,9 @@ module reset_tb;
     mark(10, "cal_fail", 128'(cal_fail), 1);
     mark(11, "code_t",   128'(code_t),   LANE_COUNT * LANE_CODES_WIDTH);
     mark(12, "code_f",   128'(code_f),   LANE_COUNT * LANE_CODES_WIDTH);
-    mark(13, "every",    128'(every),    LANE_COUNT);
+    mark(13, "fine_t",   128'(fine_t),   LANE_COUNT * SHIFTER_COUNT);
+    mark(14, "fine_f",   128'(fine_f),   LANE_COUNT * SHIFTER_COUNT);
+    mark(15, "every",    128'(every),    LANE_COUNT);
   endtask
 
   task automatic report();

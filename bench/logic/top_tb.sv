@@ -27,6 +27,7 @@ module top_tb;
   logic                                   bias_en, preset, arm, locked, loss, cal_fail;
   logic [LANE_COUNT-1:0]                  dec02, dec13;
   logic [LANE_COUNT*LANE_CODES_WIDTH-1:0] code_t, code_f;
+  logic [LANE_COUNT*SHIFTER_COUNT-1:0]    fine_t, fine_f;
   logic [LANE_COUNT-1:0]                  every;
 
   // lanes at slightly different rates, bus slower than the logic clocks
@@ -246,6 +247,10 @@ module top_tb;
     write_reg(lane_address(3, OFFSET_LANE_CTRL), 32'h0000_0003);
     wait_pclk(30);
     expect_read(lane_address(3, OFFSET_LANE_STATUS), 32'h0000_013F, "one trim step on each pair of lane 3");
+    expect_true(fine_f == 16'hC000, $sformatf("fine_f 0x%04x after half-code steps of -1 and +1 on lane 3", fine_f));
+    expect_true(code_of(3, 2) == 63 && code_of(3, 3) == 96,
+                $sformatf("lane 3 shifters 2 and 3 at codes %0d and %0d", code_of(3, 2), code_of(3, 3)));
+    expect_read(lane_address(3, OFFSET_LANE_CODE), 32'h603F_2000, "LANE_CODE of lane 3");
     end_case();
 
     // words past one code an update are stored at that limit, and the lane

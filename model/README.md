@@ -4,7 +4,7 @@
 
 kpmodel is the event-driven model of the kinphase DLL and lanes, wrapped around the Verilated logic (kinphase_logic). It steps the input clock one period at a time. Each line input edge launches a line_out edge after span(band, bias), and in_n follows half a period after the line input. The bias of the replica and the stages follows vctrl through one pole, and an edge takes the bias at its own middle (launch plus half the span), where the line bench reads vctrl. The pole's time constant is measured by the line bench from the spans' approach after two steps of vctrl. The detector is a reset-type three-state machine behind an arming flop clocked by in_n, so the in_n edge that arms it is never compared. Its offset shifts the line_out edge, and its reset pulse is added to both outputs, so a cycle moves vctrl by (Icp_up·t_up − Icp_dn·t_dn)/C(vctrl), where C is the loop capacitor plus the load that the pump's pulses see on vctrl. While preset is high, vctrl is held at vdd and the pump is ignored.
 
-The logic sees the model through its own ports. The DLL controller is clocked at the input divided by eight and reads the window comparators one logic cycle late, because they decide on the same clock. The sampler reading of taps 2 and 6 comes from the span against the period (0 and 1 for any span below T, 1 and 0 at 3T/2). Each running lane counts its out_0 edges, and q[2] of the count is the lane clock. Shifter k loads the transitional code at out_(k+1) in frame cycle 4 and the final code in cycle 5. Shifter edges come from the taps (tap k at k·span/4, taps 5 to 7 and 0 half a period later) and the interpolator table. The register bus runs on a 100 MHz pclk, and the register map is read from the package through Verilator's public parameters.
+The logic sees the model through its own ports. The DLL controller is clocked at the input divided by eight and reads the window comparators one logic cycle late, because they decide on the same clock. The sampler reading of taps 2 and 6 comes from the span against the period (0 and 1 for any span below T, 1 and 0 at 3T/2). Each running lane counts its out_0 edges, and q[2] of the count is the lane clock. Shifter k loads the transitional code at out_(k+1) in frame cycle 4 and the final code in cycle 5. Shifter edges come from the taps (tap k at k·span/4, taps 5 to 7 and 0 half a period later) and the interpolator table, and a shifter whose fine bit is set (fine_t with the transitional code, fine_f with the final one) fires period/256, half a code, later. The register bus runs on a 100 MHz pclk, and the register map is read from the package through Verilator's public parameters.
 
 ## 2. Tables
 
@@ -76,11 +76,11 @@ The loop bench (bench/loop.sh) characterises the DLL tables alone in the loop's 
 | override_band | the override starts ff at band 2 and it locks there |
 | phase_step_0, phase_step_1, phase_step_2 | a static phase change moves out_0 by 0, 1 or 2 codes in one update, with every interval of the transitional period less than one code from dP/4 and every shifter k within half a code of k·dP/4 |
 | tracking_plus_500ppm, tracking_minus_500ppm | the phase advances 524/1024 codes an update, steps stay within 2 codes, and every update passes the interval check |
-| duty_trim | with shifter 2 late by 5 ps and shifter 3 early by 4 ps, trim moves them back and leaves each pair within one code of half a period |
+| duty_trim | with shifter 2 late by 5 ps and shifter 3 early by 4 ps, trim moves them back (trim02 below 0 and trim13 above 0, in half codes) and leaves each pair within half a code (period/256) of half a period |
 | register_access | identity, reset values, write and read back, refused writes and addresses, and status after enable |
 | short_preset, short_preset_and_release | with DLL_CTRL's preset at one cycle and the release at two (then one), every preset and release from enable to lock lasts exactly its length in input cycles, arm rises only after the release, DLL_CTRL reads back as written, and the loop locks with every arming seeing line_out first |
 | freq_word_limit | words of +3 and -3 codes an update read back as +1 and -1 code (0x0400 and 0xFC00), the lane advances 256 codes in 256 updates with +3 codes written, and none in the 256 updates after the word returns to zero |
-| word_limit_phase_and_trim | with two codes an update written (one applied), two phase writes of 63 codes each, and trim asking to move shifter 2 with the step and shifter 3 against it: no shifter moves by more than two codes in an update, both writes are paid in full, shifter 2's trim step is held throughout at least one trim period at the step limit while shifter 3's goes through, and shifter 2 is trimmed once the step leaves the limit |
+| word_limit_phase_and_trim | with two codes an update written (one applied), two phase writes of 63 codes each, and trim asking to move shifter 2 with the step and shifter 3 against it: no shifter moves by more than two codes in an update, both writes are paid in full, shifter 2's code takes no trim carry while the step is at the limit (a step of its fine bit alone may go through) over at least one trim period, shifter 3's carries against the step go through, and shifter 2's code is trimmed once the step leaves the limit |
 
 The short preset cases check the sequencer's lengths alone. The model holds vctrl at vdd for as long as preset is high, so they cannot show whether a preset of one cycle takes vctrl to the rail on transistors.
 
