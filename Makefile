@@ -10,7 +10,7 @@ CONFIG  := signoff/kinphase.toml
 KPMEAS  := build/tools/kpmeas
 KPMODEL := build/model/kpmodel
 
-.PHONY: all tools model test lint logic bench loop start-flip mc200 lane-mc200 model-tables wire2x crossings tolerances signoff check clean
+.PHONY: all tools model regmap test lint logic bench loop start-flip mc200 lane-mc200 model-tables wire2x crossings tolerances signoff check clean
 
 all: tools model
 
@@ -41,10 +41,17 @@ $(KPMODEL): $(wildcard model/*.cpp model/*.hpp model/tests/*.cpp rtl/*.sv) model
 test: tools model
 	ctest --test-dir build/tools --output-on-failure
 	ctest --test-dir build/model --output-on-failure
+	cmake -S sw -B build/sw -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake --build build/sw -j $(JOBS)
+	ctest --test-dir build/sw --output-on-failure
 	@mkdir -p build
 	@! bench/run.sh loop nokit 2> build/refused-corner.txt
 	@grep -qx 'corner.py: no corner nokit; the corners are .*' build/refused-corner.txt
 	@echo "bench/run.sh refuses an unknown corner"
+
+# C++ register map header, written again from the package
+regmap:
+	python3 sw/regmap.py rtl/kinphase_pkg.sv --out sw/kinphase_regs.hpp
 
 # Lint of the RTL (Verilator, Icarus, Yosys) and its directed testbenches
 lint:

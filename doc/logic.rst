@@ -357,6 +357,13 @@ register, answers with ``pslverr`` and changes nothing. Field bits not listed
 read as 0. The registers are listed in the table below, where L is the lane
 number (0 to 3).
 
+Software takes the map from sw/kinphase_regs.hpp, which sw/regmap.py writes
+from the package (``make regmap``). Icarus evaluates every constant of the
+package's register map section, so derived reset values match the logic. make
+test regenerates the header and fails if it differs from the committed one,
+and compares the lane and DLL addresses and three reset values printed by the
+compiled header against the same figures printed by the package.
+
 .. list-table::
    :header-rows: 1
    :widths: 16 14 8 14 48

@@ -120,7 +120,7 @@ Two commands do all the set-up on a fresh clone beside `../shared`:
 | Command | What it does |
 |---|---|
 | `make loop` | Builds the measurement code and runs the loop bench at typical through `signoff sim`, printing its figures, the rows it feeds and its sources (schematic, and the model for model_error_pct). It takes 15 minutes on this 8-core machine and about 15 CPU-minutes (lock run 387 s, hold probe 91 s, hold run 274 s, DLL tables about 160 s), against 21 minutes and about 60 CPU-minutes before the doubled-wire rows left sign-off and the lock run's preset was shortened; the lock run now has 26,973 time points, against 32,533. |
-| `make check` | Builds, runs the unit tests of the measurement code and the model and runs `signoff run` on `signoff/kinphase.toml`. This is the test command of CI. |
+| `make check` | Builds, runs the unit tests of the measurement code, the model and the register map header and runs `signoff run` on `signoff/kinphase.toml`. This is the test command of CI. |
 
 Other targets are listed in the table below. Every bench prints its run folder and its source.
 
@@ -130,6 +130,7 @@ Other targets are listed in the table below. Every bench prints its run folder a
 | `make start-flip` | the loop start with ck_p and ck_n swapped |
 | `make logic` | the logic bench |
 | `make lint` | Verilator, Icarus and Yosys lint of the RTL, and its directed testbenches |
+| `make regmap` | writes sw/kinphase_regs.hpp, the C++ register map, again from the package (sw/regmap.py); make test fails while the committed header differs from the package |
 | `make mc200` | line_mc with 200 seeds at ss |
 | `make lane-mc200` | lane_mc with 200 seeds at ss |
 | `make crossings` | each block's hand bench and the line bench at the four corner crossings (ss at 0 °C; ff at 100 °C and 0.665 V; ss with passives 0.8; ff with passives 1.2), CROSSING_JOBS at once (default 2), into doc/crossings.rst. About 6,000 CPU s; it ends non-zero while a figure misses |
@@ -150,6 +151,7 @@ Every ngspice run of every bench takes one of as many slots as the machine has c
 | rtl/ | SystemVerilog logic: package, DLL controller, lane controller, register block and top |
 | model/ | event-driven C++ model around the Verilated logic, with its unit tests |
 | tools/ | C++ measurement code (kpmeas) with its unit tests |
+| sw/ | the C++ register map header kinphase_regs.hpp, generated from the package by sw/regmap.py, and its tests against the package |
 | signoff/ | the sign-off configuration, the copied specification limits and the pending list |
 | doc/ | design review table, logic description and design notes |
 | tests/ | cases/: test inputs written here, the model's characterised tables among them |
