@@ -135,14 +135,15 @@ whose part is not built yet; such parts stand in signoff/pending.
        from the comparator's decisions.
      - lane_duty is built and the lane level carries one for each pair,
        clocked on frame2. lane_mc trims each seed from the comparators'
-       decisions alone, by the lane controller's rule: duty 48.32 to 51.78 %
-       at tt, 47.93 to 51.78 % at ss and 48.33 to 51.77 % at ff, mean
-       minus and plus three sigma over 8 seeds (duty_low, duty_high, CI's
-       fresh clone of 4096b3d). duty_low misses at ss by 0.07 %, since one
-       trim code moves each output of a pair by about 1 % and both dither
-       codes count (pending); make lane-mc200 gives 48.42 to 51.69 % at ss
-       over 200 seeds, every seed run (design note "Lane duty over 200
-       seeds").
+       decisions alone, by the lane controller's rule. With a trim of one
+       code, duty_low missed at ss (47.93 % over 8 seeds, CI's fresh clone
+       of 4096b3d), because both codes of a dither count and one code is
+       0.8 % of the period. The trim now moves in half codes, through a
+       half-code delay on every interpolator loaded as code bit 7 (design
+       note "Duty trim in half codes"): duty 48.86 to 51.07 % at tt,
+       48.45 to 51.18 % at ss and 49.00 to 51.05 % at ff, mean minus and
+       plus three sigma over 8 seeds (hand runs of bench/run.sh lane_mc at
+       55a1c36, schematic).
    * - 12
      - ff at 2.5 GHz in band 0: vctrl moves about 105 mV a cycle, a line
        that stops at the slow rail drops an edge, the detector pairs each
