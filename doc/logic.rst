@@ -237,7 +237,9 @@ accumulator in 1/1024 code, and the whole-code part of the accumulator, limited
 to ±2, is the step dP of the update. A change of ``phase`` is added to the
 accumulator as whole codes, so the codes walk to a new phase at the step
 limit, the short way round the 128 codes. While ``enable`` is low the codes
-hold.
+hold, and the transitional codes are written equal to the final ones, because
+the code registers load both in every frame and would otherwise repeat the
+last step's transitional load.
 
 The register block limits the frequency word to one code an update (±1024,
 about 977 ppm), which leaves a code of headroom under the step limit. A phase
@@ -339,16 +341,156 @@ table below shows.
      - −1
      - set
 
-No shifter moves by more than two codes in one update. A code carry in the
-direction of a step of two codes would move its shifter by three, so that
-trim step is dropped in that update, while a carry against the step goes
-through. A step that only sets or clears the fine bit leaves the code where
+Outside a margin burst (section 4), no shifter moves by more than two codes
+in one update. A code carry in the direction of a step of two codes would
+move its shifter by three, so that trim step is dropped in that update, while
+a carry against the step goes through. A step that only sets or clears the fine bit leaves the code where
 dP puts it and always goes through. The period's votes are cleared whether
 the step is dropped or not, and the next period decides again. With the
 frequency word at its limit a carry is dropped only while a phase change is
 being paid.
 
-4. Register map
+4. Margin test
+==============
+
+The margin test is that of the operation example in "A 1-to-2GHz 4-Phase
+On-Chip Clock Generator with Timing-Margin Test Capability" (clock generator
+operation example, Figure 9.2.5). A burst of shortened periods stresses the
+circuits that the lane clocks, and one stretched period then returns every
+edge to its timing, so the lane stays in step with the clock domains around
+it. The lane controller updates once a frame, so each frame of a burst of N
+shortens one period (the transitional period) by ΔP codes, and one stretch
+frame lengthens its transitional period by N·ΔP codes. Both use the two loads
+of a tracking update (section 3) with dP = −ΔP in the burst and dP = +N·ΔP in
+the stretch. Shifter 0 keeps its code in the transitional load, shifter k
+moves by k·dP/4 rounded half up, and every shifter moves by dP in the final
+load. Every interval of a stressed period therefore changes by dP/4 rounded up
+or down, never against dP, and every other period keeps its length.
+
+4.1 Sequence
+------------
+
+A request is a change of the lane's request bit, which toggles on every start
+written to LANE_MARGIN (section 5). The controller takes a request at the
+first update in which no burst is running and answers it with ``taken``, the
+request bit as it was taken. The updates of an accepted burst are given in the
+table below, counted from the update that takes the request.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 30 30
+
+   * - Update
+     - dP
+     - Status
+     - Tracking and trim
+   * - 0, request taken
+     - 0
+     - busy set, done cleared
+     - held
+   * - 1 to N
+     - −ΔP
+     - busy
+     - held
+   * - N + 1, stretch
+     - +N·ΔP
+     - busy
+     - held
+   * - N + 2
+     - tracking step
+     - busy cleared, done set
+     - resumed
+
+A request is refused when the lane is disabled, ``every`` is set, N or ΔP is 0,
+or N·ΔP is above 21 codes. A refused request sets ``refused``, clears
+``done`` and moves nothing. A request written during a burst waits until the
+burst has ended, and the next update takes it. Once taken, a burst runs to the
+end of its stretch even if ``enable`` is cleared, so the edges always return.
+
+While a burst is held, the frequency word is not added to the accumulator and
+a change of ``phase`` is not taken into it. A phase change that is being
+walked in keeps its remaining codes, and a phase written during the burst is
+walked in after the stretch. A lane that tracks a frequency offset falls
+behind by freq_word·(N + 2)/1024 codes, at most 17 codes with the word at its
+limit, and the loop that sets its phase must take that up. The trim period's
+timer and votes stop from the taking update to the stretch, so no decision
+made during the burst is counted and no trim step lands in it.
+
+4.2 Load timing
+---------------
+
+A shifter's register loads at the start of its idle window, a quarter period
+after its edge, where the old and the new tap pair are both high in a
+tracking update. A burst frame of ΔP codes moves that load by up to 3ΔP/4
+codes, rounded, towards the new pair's falling edges, which leaves at least
+12 codes at ΔP = 7 before the first tap of the pair falls, against 15 at a
+tracking step of two codes. The stretch moves the load towards the new pair's
+rising edges. Its latest loads, shifter 3's transitional and shifter 0's
+final, land 32 − 3S/4 codes (rounded as above) after the new code's edge for
+a stretch of S codes. With S at most 21 codes this is 16 codes or more, so
+both taps of the new pair have risen when the register loads and the shifter
+output does not glitch. The final loads of the stretch also land up to S/4
+codes, rounded up, later after the old edge than in a tracking update, which
+leaves at least 11 codes (27 ps at 3.2 GHz, 21 ps at 4.0 GHz) before the old
+pair's first tap falls, against 16. The selector must switch within that
+time, and only a transistor run of the lane can show whether it does at every
+corner.
+
+4.3 Coverage
+------------
+
+A burst and its stretch take N + 1 frames, 8(N + 1) periods, of which N are
+shortened. The table below gives the coverage against the four stressed
+periods in five of the operation example of the source paper, which updates
+its shifters in every cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Burst
+     - Stressed periods
+     - Coverage
+   * - source paper, four periods
+     - 4 in 5
+     - 80 %
+   * - N = 1
+     - 1 in 16
+     - 6.3 %
+   * - N = 4, ΔP up to 5
+     - 4 in 40
+     - 10 %
+   * - N = 15, ΔP = 1
+     - 15 in 128
+     - 11.7 %
+
+Each stressed period is ΔP codes short, up to 7 codes (17 ps at 3.2 GHz,
+5.5 % of the period). A request waiting during a burst is taken in the second
+update after the stretch, so bursts that follow each other stress at most N
+periods in 8(N + 3).
+
+4.4 Starting a burst
+--------------------
+
+Software writes N, ΔP and the start bit to LANE_MARGIN in one write, and waits
+for LANE_STATUS's taken bit to equal LANE_MARGIN's request bit before it reads
+``done`` or ``refused``. Two starts written before the first has crossed to the
+lane cancel each other. A burst takes N + 2 updates, under 45 ns at 3.2 GHz,
+so a read seldom catches ``busy``.
+
+The lane controller's own ports for the mode are ``margin_request`` (a change
+starts a burst), ``margin_count[3:0]`` and ``margin_delta[2:0]``, read at the
+update that takes the request, and the status outputs ``margin_busy``,
+``margin_taken``, ``margin_done`` and ``margin_refused``. The d_cosim wrapper
+of the transistor benches (``lane_ctrl_cosim``) keeps its ports and sets a
+burst with three parameters: ``MARGIN_COUNT``, ``MARGIN_DELTA`` and
+``MARGIN_START``, the update (falling clock edge after reset, from 1) at which
+its request rises. The controller takes the request in the next update, so
+with ``MARGIN_START`` = s the burst frames are updates s + 2 to s + N + 1 and
+the stretch is update s + N + 2. With ``MARGIN_START`` at 0, the default, no
+burst starts.
+
+5. Register map
 ===============
 
 The registers are 32 bits wide on an APB bus with byte addresses. ``pready``
@@ -402,12 +544,19 @@ number (0 to 3).
      - 0x18 + 0x10·L
      - R
      - 0x00000000
-     - [5:0] trim02, [13:8] trim13, both signed, in half codes
+     - [5:0] trim02, [13:8] trim13, both signed, in half codes,
+       [16] busy, [17] taken, [18] done, [19] refused
    * - LANE_CODE
      - 0x1C + 0x10·L
      - R
      - 0x60402000
      - [8k+6:8k] final code of shifter k
+   * - LANE_MARGIN
+     - 0x50 + 0x04·L
+     - RW
+     - 0x00000000
+     - [3:0] count (N), [10:8] delta (ΔP, codes), [16] start (write 1, reads
+       0), [17] request (read-only, toggles on every start)
 
 Two fields hold what the logic applies rather than what was written. A
 ``preset_cycles`` or ``release_cycles`` of 0 is stored as 1, and a frequency
@@ -418,7 +567,7 @@ The reset value of DLL_PUMP gives band 0 the highest pump setting and band 3
 the lowest. It is a starting point only, and software must write the settings
 that hold β in range at the corner.
 
-5. Clock crossings
+6. Clock crossings
 ==================
 
 Configuration reaches the DLL and each lane as one word through a
@@ -427,7 +576,9 @@ bit toggles and passes two flops into the destination, which then captures the
 whole word and returns the toggle through two flops as the acknowledge. A new
 word is sent only after the acknowledge, so the holding register is stable
 whenever it is captured, and writes made during a transfer are sent together
-once it ends. Status comes back by the same transfer in the other direction,
+once it ends. A lane's word holds the fields of LANE_CTRL, the frequency
+word and the count, delta and request bit of LANE_MARGIN, so a burst's N and
+ΔP reach the lane with its request. Status comes back by the same transfer in the other direction,
 repeated whenever the status word changes. A transfer takes about three
 destination cycles, and a round trip about three cycles of each clock.
 
@@ -436,7 +587,7 @@ word and into the first flop of each synchroniser are asynchronous and must be
 constrained by a maximum delay of one destination cycle instead of being
 timed between the clocks.
 
-6. Verification
+7. Verification
 ===============
 
 The scripts in bench/logic run the checks listed below. Each exits non-zero
@@ -461,10 +612,10 @@ when a tool is missing, a run fails, or a check finds a fault.
      - unknown_outputs = 0
    * - units.sh
      - directed benches of the DLL controller (26 cases), the lane
-       controller (24 cases), and the registers and crossings of the top
-       (12 cases, with a reset of one domain alone). Each controller bench
+       controller (32 cases), and the registers and crossings of the top
+       (13 cases, with a reset of one domain alone). Each controller bench
        ends with a seeded random run checked against the output rules.
-     - failures = 0, cases = 62
+     - failures = 0, cases = 71
 
 The reset test was run once by hand against a copy of the RTL with one reset
 assignment deleted. With ``preset`` left without reset it counted 1 unknown

@@ -27,8 +27,9 @@ namespace {
 using Map = Vkinphase_logic_kinphase_pkg;
 
 struct Outcome {
-    bool        pass;
-    std::string detail;
+    bool                     pass;
+    std::string              detail;
+    std::vector<std::string> lines = {};
 };
 
 const double typical_input = 3.2e9;
@@ -510,6 +511,45 @@ Outcome word_limit_with_phase_and_trim(const Tables& tables)
     return {pass, detail};
 }
 
+// A burst of four periods two codes short and its stretch, at 3.2 GHz on
+// lane 0. The codes must show exactly four periods short by two codes, a
+// frame apart, one period long by eight, every quarter of each inside the
+// rounding of the tracking path, the lane's status answered and done, and
+// every edge back on its timing a frame after the stretch. The interval
+// errors in time, which the interpolator's nonlinearity adds to, are printed
+// with the periods.
+Outcome margin_burst_case(const Tables& tables)
+{
+    const int count = 4, delta = 2;
+    auto      run = margin_burst(tables, typical_input, count, delta);
+
+    bool taken   = (run.status >> Map::LANE_TAKEN_BIT) & 1;
+    bool done    = (run.status >> Map::LANE_DONE_BIT) & 1;
+    bool refused = (run.status >> Map::LANE_REFUSED_BIT) & 1;
+    bool busy    = (run.status >> Map::LANE_BUSY_BIT) & 1;
+    bool status  = taken && done && !refused && !busy;
+    bool pass    = run.short_periods == count && run.stretch_periods == 1 && run.other_periods == 0 && run.in_order &&
+                run.interval_misses == 0 && run.return_codes == 0 && run.return_error < 0.01e-12 && status;
+
+    std::string detail = format("%.0f periods short by %.0f codes, %.0f long by %.0f, %.0f others, ",
+                                static_cast<double>(run.short_periods), delta,
+                                static_cast<double>(run.stretch_periods), count * delta) +
+                         format("%.0f interval misses, worst interval error %.2f ps, return error %.3f ps, ",
+                                static_cast<double>(run.interval_misses), run.worst_interval * 1e12,
+                                run.return_error * 1e12) +
+                         format("coverage %.0f of %.0f periods", static_cast<double>(run.short_periods),
+                                static_cast<double>(8 * (run.short_periods + run.stretch_periods)));
+    if (!run.in_order)
+        detail += ", moved periods not a frame apart";
+    if (!status)
+        detail += ", status " + hex(run.status >> 16) + " in LANE_STATUS[31:16]";
+
+    std::vector<std::string> lines;
+    for (const auto& line : margin_table(run))
+        lines.push_back("  " + line);
+    return {pass, detail, lines};
+}
+
 // ---------------------------------------------------------------------------
 // Register access
 // ---------------------------------------------------------------------------
@@ -660,6 +700,7 @@ int run_bench(const std::string& folder, const std::string& misses_path, std::os
         {"freq_word_limit",             [&] { return freq_word_limit(tt); }},
         {"word_limit_phase_and_trim",   [&] { return word_limit_with_phase_and_trim(tt); }},
         {"register_access",             [&] { return registers(tt); }},
+        {"margin_burst",                [&] { return margin_burst_case(tt); }},
     };
 
     std::map<std::string, const ListedMiss*> listed;
@@ -686,6 +727,8 @@ int run_bench(const std::string& folder, const std::string& misses_path, std::os
         if (ran && listed.count(name))
             verdict = outcome.pass ? "pass, listed as a miss" : "listed miss";
         out << "case " << name << ": " << verdict << " (" << outcome.detail << ")\n";
+        for (const auto& line : outcome.lines)
+            out << line << "\n";
     }
     Tally counts = tally(results, misses);
 

@@ -7,6 +7,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <limits>
 #include <set>
 #include <stdexcept>
@@ -210,6 +211,135 @@ PeriodCheck check_intervals(const std::vector<ShifterEdge>& edges)
             ++check.misses;
     }
     return check;
+}
+
+// ---------------------------------------------------------------------------
+// Margin-test burst
+// ---------------------------------------------------------------------------
+// The lane runs with its word at zero and trim off, so every period that
+// moves belongs to the burst or its stretch. Edges are recorded from a
+// frame before the request to the end of the run, and the edges of the last
+// recorded frame are compared with those of the frame before the request,
+// whole periods apart.
+
+MarginRun margin_burst(const Tables& tables, double frequency, int count, int delta)
+{
+    if (count < 1 || count > 15 || delta < 1 || delta > 7)
+        throw std::runtime_error("a burst needs a count of 1 to 15 and a delta of 1 to 7 codes");
+
+    Options options;
+    options.period = 1 / frequency;
+    System system(tables, options);
+    enable_dll(system);
+    if (!system.run_until([&] { return system.locked() || system.cal_fail(); }, static_cast<long>(10e-6 * frequency)) ||
+        !system.locked())
+        throw std::runtime_error("the DLL did not lock before the burst");
+
+    uint32_t lane_base = Map::ADDR_LANE_BASE;
+    system.start_lane(0);
+    system.write(lane_base + Map::OFFSET_LANE_CTRL, 1u << Map::LANE_ENABLE_BIT);
+    system.run(2048);
+
+    LaneState& lane = system.lane(0);
+    lane.record = true;
+    system.run(16);
+    uint32_t start = (1u << Map::MARGIN_START_BIT) | (static_cast<uint32_t>(delta) << Map::MARGIN_DELTA_LSB) |
+                     (static_cast<uint32_t>(count) << Map::MARGIN_COUNT_LSB);
+    system.write(Map::ADDR_MARGIN_BASE, start);
+    system.run(8L * (count + 12));
+    lane.record = false;
+
+    MarginRun run;
+    run.input_period = options.period;
+    run.count        = count;
+    run.delta        = delta;
+
+    // The status crosses to pclk after the stretch, so it is read until the
+    // lane has answered and left busy.
+    uint32_t taken_busy = (1u << Map::LANE_TAKEN_BIT) | (1u << Map::LANE_BUSY_BIT);
+    for (int reads = 0; reads < 64; ++reads) {
+        run.status = system.read(lane_base + Map::OFFSET_LANE_STATUS);
+        if ((run.status & taken_busy) == (1u << Map::LANE_TAKEN_BIT))
+            break;
+    }
+
+    const auto& edges = lane.edges;
+    auto check = check_intervals(edges);
+    run.interval_misses = check.misses;
+
+    // periods, each from a shifter-0 edge to the next
+    size_t first = 0;
+    while (first < edges.size() && edges[first].shifter != 0)
+        ++first;
+    std::vector<MarginPeriod> all;
+    for (size_t at = first; at + 4 < edges.size(); at += 4) {
+        MarginPeriod row;
+        row.index  = static_cast<long>(all.size());
+        row.period = edges[at + 4].time - edges[at].time;
+        row.moved  = edges[at + 4].unwrapped - edges[at].unwrapped;
+        for (int k = 0; k < 4; ++k) {
+            row.quarters[k]      = edges[at + k + 1].time - edges[at + k].time;
+            row.quarter_codes[k] = edges[at + k + 1].unwrapped - edges[at + k].unwrapped + (k == 3 ? 128 : 0);
+        }
+        all.push_back(row);
+    }
+
+    // the burst's periods in order, a frame apart, then the stretch
+    std::vector<long> moved_at;
+    for (const auto& row : all) {
+        if (row.moved == 0)
+            continue;
+        moved_at.push_back(row.index);
+        if (row.moved == -delta && run.stretch_periods == 0)
+            ++run.short_periods;
+        else if (row.moved == static_cast<long>(count) * delta)
+            ++run.stretch_periods;
+        else
+            ++run.other_periods;
+        double expected = (run.input_period + row.moved * run.input_period / 128) / 4;
+        for (double quarter : row.quarters)
+            run.worst_interval = std::max(run.worst_interval, std::abs(quarter - expected));
+    }
+    run.in_order = !moved_at.empty() && moved_at.front() >= 8 && moved_at.back() + 16 <= static_cast<long>(all.size());
+    for (size_t i = 1; i < moved_at.size(); ++i)
+        run.in_order = run.in_order && moved_at[i] - moved_at[i - 1] == 8;
+    if (moved_at.empty())
+        return run;
+
+    long from = moved_at.front() - 8;
+    long to   = moved_at.back() + 8;
+    run.periods.assign(all.begin() + from, all.begin() + to + 1);
+
+    // every shifter's edges in the last recorded frame against the frame
+    // before the burst, whole periods apart
+    size_t before = first + 4 * static_cast<size_t>(from);
+    size_t after  = first + 4 * (all.size() - 8);
+    for (size_t i = 0; i < 32; ++i) {
+        const auto& old_edge = edges[before + i];
+        const auto& new_edge = edges[after + i];
+        double periods = std::round((new_edge.time - old_edge.time) / run.input_period);
+        run.return_error = std::max(run.return_error,
+                                    std::abs(new_edge.time - old_edge.time - periods * run.input_period));
+        run.return_codes = std::max(run.return_codes, std::abs(new_edge.unwrapped - old_edge.unwrapped));
+    }
+    return run;
+}
+
+std::vector<std::string> margin_table(const MarginRun& run)
+{
+    std::vector<std::string> lines;
+    char text[160];
+    std::snprintf(text, sizeof text, "%6s %10s %6s %8s %8s %8s %8s  %s", "period", "out0_ps", "codes", "q0_ps",
+                  "q1_ps", "q2_ps", "q3_ps", "quarter_codes");
+    lines.push_back(text);
+    for (const auto& row : run.periods) {
+        std::snprintf(text, sizeof text, "%6ld %10.2f %+6ld %8.2f %8.2f %8.2f %8.2f  %ld %ld %ld %ld", row.index,
+                      row.period * 1e12, row.moved, row.quarters[0] * 1e12, row.quarters[1] * 1e12,
+                      row.quarters[2] * 1e12, row.quarters[3] * 1e12, row.quarter_codes[0], row.quarter_codes[1],
+                      row.quarter_codes[2], row.quarter_codes[3]);
+        lines.push_back(text);
+    }
+    return lines;
 }
 
 // ---------------------------------------------------------------------------

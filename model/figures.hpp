@@ -6,6 +6,8 @@
 #include "system.hpp"
 #include "tables.hpp"
 
+#include <array>
+#include <cstdint>
 #include <string>
 #include <vector>
 
@@ -88,5 +90,36 @@ struct PeriodCheck {
 };
 
 PeriodCheck check_intervals(const std::vector<ShifterEdge>& edges);
+
+// A margin-test burst on lane 0 after lock: one row for each period of
+// out_0, from a frame before the burst to a frame after its stretch.
+// margin_table gives the rows as lines of text, under a header line.
+struct MarginPeriod {
+    long                  index = 0;      // out_0 period from the first recorded
+    double                period = 0;     // s
+    long                  moved = 0;      // codes against the input period
+    std::array<double, 4> quarters{};     // out_k to out_k+1, s
+    std::array<long, 4>   quarter_codes{};
+};
+
+struct MarginRun {
+    double                    input_period = 0;
+    int                       count = 0;
+    int                       delta = 0;
+    std::vector<MarginPeriod> periods;
+    long                      short_periods   = 0;   // periods moved by -delta
+    long                      stretch_periods = 0;   // periods moved by count*delta
+    long                      other_periods   = 0;   // any other moved period
+    bool                      in_order        = false;
+    long                      interval_misses = 0;
+    double                    worst_interval  = 0;   // s, against a quarter of the period
+    double                    return_error    = 0;   // s, largest edge offset after the stretch
+    long                      return_codes    = 0;   // largest code offset after the stretch
+    uint32_t                  status          = 0;   // LANE_STATUS after the stretch
+};
+
+MarginRun margin_burst(const Tables& tables, double frequency, int count, int delta);
+
+std::vector<std::string> margin_table(const MarginRun& run);
 
 }  // namespace kpmodel

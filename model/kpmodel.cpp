@@ -27,6 +27,8 @@ const char* usage =
     "  step   --freq GHZ --band B --pump P --vctrl V [--phase 0|1 --cycles N\n"
     "          --arm-cycle N --errors FILE]\n"
     "                                    per-cycle phase error from a preset state\n"
+    "  margin [--freq GHZ --count N --delta D]\n"
+    "                                    periods of out_0 through a margin burst\n"
     "  bench  --misses FILE              logic bench, with its listed misses\n"
     "         (--tables is the folder that holds tt, ss and ff)\n";
 
@@ -205,6 +207,30 @@ int step(const Arguments& arguments)
     return 0;
 }
 
+int margin(const Arguments& arguments)
+{
+    Tables tables = load_tables(arguments.text("tables"));
+    double frequency = arguments.number("freq", 3.2) * 1e9;
+    int    count = static_cast<int>(arguments.number("count", 4));
+    int    delta = static_cast<int>(arguments.number("delta", 2));
+    auto   run = margin_burst(tables, frequency, count, delta);
+
+    for (const auto& line : margin_table(run))
+        std::printf("%s\n", line.c_str());
+    print("margin_short_periods", static_cast<double>(run.short_periods));
+    print("margin_stretch_periods", static_cast<double>(run.stretch_periods));
+    print("margin_other_periods", static_cast<double>(run.other_periods));
+    print("margin_frame_apart", run.in_order);
+    print("margin_interval_misses", static_cast<double>(run.interval_misses));
+    print("margin_worst_interval_error_ps", run.worst_interval * 1e12);
+    print("margin_return_codes", static_cast<double>(run.return_codes));
+    print("margin_return_error_ps", run.return_error * 1e12);
+    print("margin_status_high", static_cast<double>(run.status >> 16));
+    print("margin_stressed_periods", static_cast<double>(run.short_periods));
+    print("margin_periods", static_cast<double>(8 * (run.short_periods + run.stretch_periods)));
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -219,6 +245,8 @@ int main(int argc, char** argv)
             return jitter(arguments);
         if (arguments.command == "step")
             return step(arguments);
+        if (arguments.command == "margin")
+            return margin(arguments);
         if (arguments.command == "bench") {
             std::string misses = arguments.text("misses");
             return run_bench(arguments.text("tables"), misses, std::cout);

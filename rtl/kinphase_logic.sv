@@ -53,62 +53,76 @@ module kinphase_logic
   // -------------------------------------------------------------------------
   // Register block
   // -------------------------------------------------------------------------
-  logic                                 dll_enable;
-  logic                                 dll_override_en;
-  logic [BAND_WIDTH-1:0]                dll_override_band;
-  logic [BAND_COUNT*PUMP_WIDTH-1:0]     dll_pump_by_band;
-  logic [WINDOW_LOG2_WIDTH-1:0]         dll_window_log2;
-  logic [PRESET_WIDTH-1:0]              dll_preset_cycles;
-  logic [RELEASE_WIDTH-1:0]             dll_release_cycles;
-  logic [RESTART_WIDTH-1:0]             restarts;
+  logic                                     dll_enable;
+  logic                                     dll_override_en;
+  logic [BAND_WIDTH-1:0]                    dll_override_band;
+  logic [BAND_COUNT*PUMP_WIDTH-1:0]         dll_pump_by_band;
+  logic [WINDOW_LOG2_WIDTH-1:0]             dll_window_log2;
+  logic [PRESET_WIDTH-1:0]                  dll_preset_cycles;
+  logic [RELEASE_WIDTH-1:0]                 dll_release_cycles;
+  logic [RESTART_WIDTH-1:0]                 restarts;
 
-  logic [LANE_COUNT-1:0]                lane_enable;
-  logic [LANE_COUNT-1:0]                lane_trim_en;
-  logic [LANE_COUNT-1:0]                lane_every;
-  logic [LANE_COUNT*CODE_WIDTH-1:0]     lane_phase;
-  logic [LANE_COUNT*FREQ_WIDTH-1:0]     lane_freq_word;
-  logic [LANE_COUNT*TRIM_WIDTH-1:0]     lane_trim02;
-  logic [LANE_COUNT*TRIM_WIDTH-1:0]     lane_trim13;
+  logic [LANE_COUNT-1:0]                    lane_enable;
+  logic [LANE_COUNT-1:0]                    lane_trim_en;
+  logic [LANE_COUNT-1:0]                    lane_every;
+  logic [LANE_COUNT*CODE_WIDTH-1:0]         lane_phase;
+  logic [LANE_COUNT*FREQ_WIDTH-1:0]         lane_freq_word;
+  logic [LANE_COUNT*TRIM_WIDTH-1:0]         lane_trim02;
+  logic [LANE_COUNT*TRIM_WIDTH-1:0]         lane_trim13;
+  logic [LANE_COUNT-1:0]                    lane_margin_request;
+  logic [LANE_COUNT*MARGIN_COUNT_WIDTH-1:0] lane_margin_count;
+  logic [LANE_COUNT*MARGIN_DELTA_WIDTH-1:0] lane_margin_delta;
+  logic [LANE_COUNT-1:0]                    lane_margin_busy;
+  logic [LANE_COUNT-1:0]                    lane_margin_taken;
+  logic [LANE_COUNT-1:0]                    lane_margin_done;
+  logic [LANE_COUNT-1:0]                    lane_margin_refused;
 
   kinphase_regs registers (
-    .pclk               (pclk),
-    .presetn            (presetn),
-    .psel               (psel),
-    .penable            (penable),
-    .pwrite             (pwrite),
-    .paddr              (paddr),
-    .pwdata             (pwdata),
-    .prdata             (prdata),
-    .pready             (pready),
-    .pslverr            (pslverr),
-    .dll_clk            (dll_clk),
-    .dll_rst_n          (dll_rst_n),
-    .dll_enable         (dll_enable),
-    .dll_override_en    (dll_override_en),
-    .dll_override_band  (dll_override_band),
-    .dll_pump_by_band   (dll_pump_by_band),
-    .dll_window_log2    (dll_window_log2),
-    .dll_preset_cycles  (dll_preset_cycles),
-    .dll_release_cycles (dll_release_cycles),
-    .dll_band           (band),
-    .dll_pump           (pump),
-    .dll_bias_en        (bias_en),
-    .dll_preset         (preset),
-    .dll_arm            (arm),
-    .dll_locked         (locked),
-    .dll_loss           (loss),
-    .dll_cal_fail       (cal_fail),
-    .dll_restarts       (restarts),
-    .lane_clk           (lane_clk),
-    .lane_rst_n         (lane_rst_n),
-    .lane_enable        (lane_enable),
-    .lane_trim_en       (lane_trim_en),
-    .lane_every         (lane_every),
-    .lane_phase         (lane_phase),
-    .lane_freq_word     (lane_freq_word),
-    .lane_trim02        (lane_trim02),
-    .lane_trim13        (lane_trim13),
-    .lane_code_f        (code_f)
+    .pclk                (pclk),
+    .presetn             (presetn),
+    .psel                (psel),
+    .penable             (penable),
+    .pwrite              (pwrite),
+    .paddr               (paddr),
+    .pwdata              (pwdata),
+    .prdata              (prdata),
+    .pready              (pready),
+    .pslverr             (pslverr),
+    .dll_clk             (dll_clk),
+    .dll_rst_n           (dll_rst_n),
+    .dll_enable          (dll_enable),
+    .dll_override_en     (dll_override_en),
+    .dll_override_band   (dll_override_band),
+    .dll_pump_by_band    (dll_pump_by_band),
+    .dll_window_log2     (dll_window_log2),
+    .dll_preset_cycles   (dll_preset_cycles),
+    .dll_release_cycles  (dll_release_cycles),
+    .dll_band            (band),
+    .dll_pump            (pump),
+    .dll_bias_en         (bias_en),
+    .dll_preset          (preset),
+    .dll_arm             (arm),
+    .dll_locked          (locked),
+    .dll_loss            (loss),
+    .dll_cal_fail        (cal_fail),
+    .dll_restarts        (restarts),
+    .lane_clk            (lane_clk),
+    .lane_rst_n          (lane_rst_n),
+    .lane_enable         (lane_enable),
+    .lane_trim_en        (lane_trim_en),
+    .lane_every          (lane_every),
+    .lane_phase          (lane_phase),
+    .lane_freq_word      (lane_freq_word),
+    .lane_margin_request (lane_margin_request),
+    .lane_margin_count   (lane_margin_count),
+    .lane_margin_delta   (lane_margin_delta),
+    .lane_trim02         (lane_trim02),
+    .lane_trim13         (lane_trim13),
+    .lane_margin_busy    (lane_margin_busy),
+    .lane_margin_taken   (lane_margin_taken),
+    .lane_margin_done    (lane_margin_done),
+    .lane_margin_refused (lane_margin_refused),
+    .lane_code_f         (code_f)
   );
 
   // -------------------------------------------------------------------------
@@ -146,22 +160,29 @@ module kinphase_logic
   // -------------------------------------------------------------------------
   for (genvar lane = 0; lane < LANE_COUNT; lane++) begin : lanes
     lane_ctrl controller (
-      .clk       (lane_clk[lane]),
-      .rst_n     (lane_rst_n[lane]),
-      .enable    (lane_enable[lane]),
-      .freq_word (lane_freq_word[lane*FREQ_WIDTH +: FREQ_WIDTH]),
-      .phase     (lane_phase[lane*CODE_WIDTH +: CODE_WIDTH]),
-      .trim_en   (lane_trim_en[lane]),
-      .dec02     (dec02[lane]),
-      .dec13     (dec13[lane]),
-      .every_in  (lane_every[lane]),
-      .code_t    (code_t[lane*LANE_CODES_WIDTH +: LANE_CODES_WIDTH]),
-      .code_f    (code_f[lane*LANE_CODES_WIDTH +: LANE_CODES_WIDTH]),
-      .fine_t    (fine_t[lane*SHIFTER_COUNT +: SHIFTER_COUNT]),
-      .fine_f    (fine_f[lane*SHIFTER_COUNT +: SHIFTER_COUNT]),
-      .every     (every[lane]),
-      .trim02    (lane_trim02[lane*TRIM_WIDTH +: TRIM_WIDTH]),
-      .trim13    (lane_trim13[lane*TRIM_WIDTH +: TRIM_WIDTH])
+      .clk            (lane_clk[lane]),
+      .rst_n          (lane_rst_n[lane]),
+      .enable         (lane_enable[lane]),
+      .freq_word      (lane_freq_word[lane*FREQ_WIDTH +: FREQ_WIDTH]),
+      .phase          (lane_phase[lane*CODE_WIDTH +: CODE_WIDTH]),
+      .trim_en        (lane_trim_en[lane]),
+      .dec02          (dec02[lane]),
+      .dec13          (dec13[lane]),
+      .every_in       (lane_every[lane]),
+      .margin_request (lane_margin_request[lane]),
+      .margin_count   (lane_margin_count[lane*MARGIN_COUNT_WIDTH +: MARGIN_COUNT_WIDTH]),
+      .margin_delta   (lane_margin_delta[lane*MARGIN_DELTA_WIDTH +: MARGIN_DELTA_WIDTH]),
+      .code_t         (code_t[lane*LANE_CODES_WIDTH +: LANE_CODES_WIDTH]),
+      .code_f         (code_f[lane*LANE_CODES_WIDTH +: LANE_CODES_WIDTH]),
+      .fine_t         (fine_t[lane*SHIFTER_COUNT +: SHIFTER_COUNT]),
+      .fine_f         (fine_f[lane*SHIFTER_COUNT +: SHIFTER_COUNT]),
+      .every          (every[lane]),
+      .trim02         (lane_trim02[lane*TRIM_WIDTH +: TRIM_WIDTH]),
+      .trim13         (lane_trim13[lane*TRIM_WIDTH +: TRIM_WIDTH]),
+      .margin_busy    (lane_margin_busy[lane]),
+      .margin_taken   (lane_margin_taken[lane]),
+      .margin_done    (lane_margin_done[lane]),
+      .margin_refused (lane_margin_refused[lane])
     );
   end
 

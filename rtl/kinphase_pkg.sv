@@ -36,6 +36,16 @@ package kinphase_pkg;
   localparam int TRIM_WIDTH          = 6;
   localparam int TRIM_PERIOD_LOG2    = 6;
 
+  // margin test
+  localparam int MARGIN_COUNT_WIDTH  = 4;
+  localparam int MARGIN_DELTA_WIDTH  = 3;
+
+  // The stretch's latest loads (shifter 3's transitional and shifter 0's
+  // final) land 32 - 3S/4 codes after the new code's edge. A stretch S of at
+  // most 21 codes keeps that at 16 codes or more, so that both taps of the
+  // new pair are already high when the register loads.
+  localparam int MARGIN_STRETCH_MAX  = 21;
+
   localparam int LANE_CODES_WIDTH    = SHIFTER_COUNT * CODE_WIDTH;
 
   // shifter k nominally at 32k codes
@@ -52,12 +62,14 @@ package kinphase_pkg;
   localparam int          ADDR_WIDTH      = 8;
   localparam int          DATA_WIDTH      = 32;
 
-  localparam logic [7:0]  ADDR_ID         = 8'h00;
-  localparam logic [7:0]  ADDR_DLL_CTRL   = 8'h04;
-  localparam logic [7:0]  ADDR_DLL_PUMP   = 8'h08;
-  localparam logic [7:0]  ADDR_DLL_STATUS = 8'h0C;
-  localparam logic [7:0]  ADDR_LANE_BASE  = 8'h10;
-  localparam logic [7:0]  LANE_STRIDE     = 8'h10;
+  localparam logic [7:0]  ADDR_ID          = 8'h00;
+  localparam logic [7:0]  ADDR_DLL_CTRL    = 8'h04;
+  localparam logic [7:0]  ADDR_DLL_PUMP    = 8'h08;
+  localparam logic [7:0]  ADDR_DLL_STATUS  = 8'h0C;
+  localparam logic [7:0]  ADDR_LANE_BASE   = 8'h10;
+  localparam logic [7:0]  LANE_STRIDE      = 8'h10;
+  localparam logic [7:0]  ADDR_MARGIN_BASE = 8'h50;
+  localparam logic [7:0]  MARGIN_STRIDE    = 8'h04;
 
   // offsets inside each lane's block
   localparam logic [3:0]  OFFSET_LANE_CTRL   = 4'h0;
@@ -109,14 +121,26 @@ package kinphase_pkg;
   localparam int          LANE_FREQ_LSB         = 0;
   localparam logic [31:0] LANE_FREQ_RESET       = 32'h0000_0000;
 
-  // LANE_STATUS fields: signed trims in half codes
+  // LANE_STATUS fields: signed trims in half codes, margin test status
   localparam int          LANE_TRIM02_LSB       = 0;
   localparam int          LANE_TRIM13_LSB       = 8;
+  localparam int          LANE_BUSY_BIT         = 16;
+  localparam int          LANE_TAKEN_BIT        = 17;
+  localparam int          LANE_DONE_BIT         = 18;
+  localparam int          LANE_REFUSED_BIT      = 19;
   localparam logic [31:0] LANE_STATUS_RESET     = 32'h0000_0000;
 
   // LANE_CODE fields: shifter k's final code in bits [8k+6:8k]
   localparam int          LANE_CODE_STRIDE      = 8;
   localparam logic [31:0] LANE_CODE_RESET       = {1'b0, LANE_NOMINAL_CODES[27:21], 1'b0, LANE_NOMINAL_CODES[20:14],
                                                    1'b0, LANE_NOMINAL_CODES[13:7],  1'b0, LANE_NOMINAL_CODES[6:0]};
+
+  // LANE_MARGIN fields: start writes 1 and reads 0, request is read-only
+  localparam int          MARGIN_COUNT_LSB      = 0;
+  localparam int          MARGIN_DELTA_LSB      = 8;
+  localparam int          MARGIN_START_BIT      = 16;
+  localparam int          MARGIN_REQUEST_BIT    = 17;
+  localparam logic [31:0] LANE_MARGIN_MASK      = 32'h0000_070F;
+  localparam logic [31:0] LANE_MARGIN_RESET     = 32'h0000_0000;
 
 endpackage

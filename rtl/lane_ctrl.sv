@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// lane_ctrl.sv         lane phase accumulator, step limiter and duty trim
+// lane_ctrl.sv         lane phase accumulator, step limiter, trim, margin test
 // ---------------------------------------------------------------------------
 module lane_ctrl
   import kinphase_pkg::*;
@@ -13,20 +13,27 @@ module lane_ctrl
   input  logic               dec02,
   input  logic               dec13,
   input  logic               every_in,
+  input  logic               margin_request,
+  input  logic        [3:0]  margin_count,
+  input  logic        [2:0]  margin_delta,
   output logic        [27:0] code_t,
   output logic        [27:0] code_f,
   output logic        [3:0]  fine_t,
   output logic        [3:0]  fine_f,
   output logic               every,
   output logic signed [5:0]  trim02,
-  output logic signed [5:0]  trim13
+  output logic signed [5:0]  trim13,
+  output logic               margin_busy,
+  output logic               margin_taken,
+  output logic               margin_done,
+  output logic               margin_refused
 );
 
   // Every flop here is clocked on the falling edge, the count's 7-to-0
   // change, so that the codes settle long before the registers load in
   // cycle 4 of the frame.
 
-  localparam int QUARTER_WIDTH = 5;
+  localparam int SHIFT_WIDTH   = 8;
   localparam int VOTE_WIDTH    = TRIM_PERIOD_LOG2 + 1;
   localparam int SUM_WIDTH     = PENDING_WIDTH + 2;
 
@@ -110,19 +117,103 @@ module lane_ctrl
                       : pending_left[PENDING_WIDTH-1:0];
 
   // -------------------------------------------------------------------------
+  // Margin test
+  // -------------------------------------------------------------------------
+  // A request is a change of margin_request. It is taken only between
+  // bursts, and the update that takes it holds the codes. An accepted burst
+  // then shortens the transitional period of margin_count frames by
+  // margin_delta codes each, and one stretch frame returns their sum.
+  // Tracking and trim hold from the taking update to the stretch, and the
+  // sequence runs to its end even if enable falls, so the edges always
+  // return.
+  typedef enum logic [1:0] {
+    MARGIN_IDLE,
+    MARGIN_BURST,
+    MARGIN_STRETCH
+  } margin_state_t;
+
+  localparam int PRODUCT_WIDTH = MARGIN_COUNT_WIDTH + MARGIN_DELTA_WIDTH;
+
+  margin_state_t                   margin_state;
+  logic [MARGIN_COUNT_WIDTH-1:0]   margin_left;
+  logic [MARGIN_DELTA_WIDTH-1:0]   burst_delta;
+  logic [PRODUCT_WIDTH-1:0]        stretch_codes;
+  logic [PRODUCT_WIDTH-1:0]        requested_stretch;
+  logic                            taking;
+  logic                            acceptable;
+  logic                            hold;
+  logic                            tracking;
+  logic signed [SHIFT_WIDTH-1:0]   shift;
+
+  assign requested_stretch = PRODUCT_WIDTH'(margin_count) * PRODUCT_WIDTH'(margin_delta);
+
+  assign taking     = running && (margin_request != margin_taken)
+                   && (margin_state == MARGIN_IDLE) && !margin_busy;
+  assign acceptable = enable && !every_in && (margin_count != '0) && (margin_delta != '0)
+                   && (requested_stretch <= PRODUCT_WIDTH'(MARGIN_STRETCH_MAX));
+  assign hold       = (taking && acceptable) || (margin_state != MARGIN_IDLE);
+  assign tracking   = enable && !hold;
+
+  always_comb begin
+    case (margin_state)
+      MARGIN_BURST:   shift = -SHIFT_WIDTH'(burst_delta);
+      MARGIN_STRETCH: shift = SHIFT_WIDTH'(stretch_codes);
+      default:        shift = tracking ? SHIFT_WIDTH'(step) : '0;
+    endcase
+  end
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      margin_state   <= MARGIN_IDLE;
+      margin_left    <= '0;
+      burst_delta    <= '0;
+      stretch_codes  <= '0;
+      margin_busy    <= 1'b0;
+      margin_taken   <= 1'b0;
+      margin_done    <= 1'b0;
+      margin_refused <= 1'b0;
+    end else begin
+      case (margin_state)
+        MARGIN_IDLE: begin
+          if (margin_busy) begin
+            margin_busy <= 1'b0;
+            margin_done <= 1'b1;
+          end else if (taking) begin
+            margin_taken   <= margin_request;
+            margin_done    <= 1'b0;
+            margin_refused <= !acceptable;
+            if (acceptable) begin
+              margin_state  <= MARGIN_BURST;
+              margin_left   <= margin_count;
+              burst_delta   <= margin_delta;
+              stretch_codes <= requested_stretch;
+              margin_busy   <= 1'b1;
+            end
+          end
+        end
+        MARGIN_BURST: begin
+          margin_left <= margin_left - 1'b1;
+          if (margin_left == MARGIN_COUNT_WIDTH'(1)) margin_state <= MARGIN_STRETCH;
+        end
+        default: margin_state <= MARGIN_IDLE;
+      endcase
+    end
+  end
+
+  // -------------------------------------------------------------------------
   // Quarter split of the transitional load
   // -------------------------------------------------------------------------
-  // Shifter k moves by k*step/4 rounded half up, which carries the rounding
+  // Shifter k moves by k*shift/4 rounded half up, which carries the rounding
   // remainder from one shifter to the next, so every interval of the
-  // transitional period changes by 0 or by one code with the step. Nothing is
-  // carried into the next update, because the final load has already put
-  // every shifter on its code and an old remainder would move an interval
-  // against the step.
-  logic signed [QUARTER_WIDTH-1:0] move [1:SHIFTER_COUNT-1];
+  // transitional period changes by shift/4 rounded up or down, never against
+  // it. Nothing is carried into the next update, because the final load has
+  // already put every shifter on its code and an old remainder would move an
+  // interval against the shift.
+  logic signed [SHIFT_WIDTH-1:0] move [1:SHIFTER_COUNT-1];
 
   always_comb begin
     for (int k = 1; k < SHIFTER_COUNT; k++) begin
-      move[k] = (QUARTER_WIDTH'(k) * QUARTER_WIDTH'(step) + QUARTER_WIDTH'(2)) >>> 2;
+      move[k] = (SHIFT_WIDTH'(k) * shift + SHIFT_WIDTH'(2)) >>> 2;
     end
   end
 
@@ -143,7 +234,7 @@ module lane_ctrl
   logic                         trim_period_end;
   logic                         voting;
 
-  assign trim_period_end = enable && trim_en && (trim_timer == '1);
+  assign trim_period_end = enable && trim_en && !hold && (trim_timer == '1);
   assign voting          = trim_timer[TRIM_PERIOD_LOG2-1];
   assign ballot02        = dec02_synced ? VOTE_WIDTH'(1) : -VOTE_WIDTH'(1);
   assign ballot13        = dec13_synced ? VOTE_WIDTH'(1) : -VOTE_WIDTH'(1);
@@ -204,7 +295,7 @@ module lane_ctrl
       trim_timer <= '0;
       vote02     <= '0;
       vote13     <= '0;
-    end else begin
+    end else if (!hold) begin
       trim_timer <= trim_timer + 1'b1;
 
       if (trim_period_end) begin
@@ -236,10 +327,13 @@ module lane_ctrl
     end
 
     for (int k = 0; k < SHIFTER_COUNT; k++) begin
-      code_final[k] = code[k] + CODE_WIDTH'(step) + trim_delta[k];
+      code_final[k] = code[k] + CODE_WIDTH'(shift) + trim_delta[k];
     end
   end
 
+  // The codes are written in every update, with a step of 0 while enable is
+  // low. Holding the registers instead would keep a step's transitional
+  // codes, which the shifters then load again in every frame.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       pending       <= '0;
@@ -250,13 +344,16 @@ module lane_ctrl
       code_f        <= LANE_NOMINAL_CODES;
       fine_t        <= '0;
       fine_f        <= '0;
-    end else if (enable && running) begin
-      pending       <= pending_next;
-      phase_applied <= phase;
-      trim02        <= trim_next02;
-      trim13        <= trim_next13;
-      fine_t        <= {trim13[0], trim02[0], 2'b00};
-      fine_f        <= {trim_next13[0], trim_next02[0], 2'b00};
+    end else if (running) begin
+      if (tracking) begin
+        pending       <= pending_next;
+        phase_applied <= phase;
+      end
+
+      trim02 <= trim_next02;
+      trim13 <= trim_next13;
+      fine_t <= {trim13[0], trim02[0], 2'b00};
+      fine_f <= {trim_next13[0], trim_next02[0], 2'b00};
       for (int k = 0; k < SHIFTER_COUNT; k++) begin
         code_t[CODE_WIDTH*k +: CODE_WIDTH] <= code_transitional[k];
         code_f[CODE_WIDTH*k +: CODE_WIDTH] <= code_final[k];

@@ -6,12 +6,18 @@
 // because ngspice's Icarus bridge stalls at the first time step when one
 // port is wider than 32 bits (design note "Framed update run stopped at the
 // CPU limit"). d_cosim lists the outputs in port order: code_t, code_f,
-// the fine bits and every.
+// the fine bits and every. A margin-test burst is set by parameters alone,
+// so that the ports stay those of the framed runs: MARGIN_START is the
+// update (falling clock edge after reset, from 1) at which the request
+// rises, and 0 never starts one.
 module lane_ctrl_cosim
   import kinphase_pkg::*;
 #(
-  parameter logic [15:0] FREQ_WORD = 16'd0,
-  parameter logic [6:0]  PHASE     = 7'd0
+  parameter logic [15:0] FREQ_WORD    = 16'd0,
+  parameter logic [6:0]  PHASE        = 7'd0,
+  parameter logic [3:0]  MARGIN_COUNT = 4'd0,
+  parameter logic [2:0]  MARGIN_DELTA = 3'd0,
+  parameter logic [7:0]  MARGIN_START = 8'd0
 ) (
   input  logic [0:1]  in,
   output logic [0:27] out_t,
@@ -31,26 +37,52 @@ module lane_ctrl_cosim
   logic [SHIFTER_COUNT-1:0]      fine_f;
   logic signed [TRIM_WIDTH-1:0]  trim02;
   logic signed [TRIM_WIDTH-1:0]  trim13;
+  logic [7:0]                    updates;
+  logic                          margin_request;
+  logic                          margin_busy;
+  logic                          margin_taken;
+  logic                          margin_done;
+  logic                          margin_refused;
 
   assign {clk, rst_n} = in;
 
+  // -------------------------------------------------------------------------
+  // Margin request
+  // -------------------------------------------------------------------------
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      updates        <= '0;
+      margin_request <= 1'b0;
+    end else begin
+      if (updates != '1) updates <= updates + 1'b1;
+      if (MARGIN_START != '0 && updates == MARGIN_START - 1'b1) margin_request <= 1'b1;
+    end
+  end
+
   lane_ctrl controller (
-    .clk       (clk),
-    .rst_n     (rst_n),
-    .enable    (1'b1),
-    .freq_word (FREQ_WORD),
-    .phase     (PHASE),
-    .trim_en   (1'b0),
-    .dec02     (1'b0),
-    .dec13     (1'b0),
-    .every_in  (1'b0),
-    .code_t    (code_t),
-    .code_f    (code_f),
-    .fine_t    (fine_t),
-    .fine_f    (fine_f),
-    .every     (out_every),
-    .trim02    (trim02),
-    .trim13    (trim13)
+    .clk            (clk),
+    .rst_n          (rst_n),
+    .enable         (1'b1),
+    .freq_word      (FREQ_WORD),
+    .phase          (PHASE),
+    .trim_en        (1'b0),
+    .dec02          (1'b0),
+    .dec13          (1'b0),
+    .every_in       (1'b0),
+    .margin_request (margin_request),
+    .margin_count   (MARGIN_COUNT),
+    .margin_delta   (MARGIN_DELTA),
+    .code_t         (code_t),
+    .code_f         (code_f),
+    .fine_t         (fine_t),
+    .fine_f         (fine_f),
+    .every          (out_every),
+    .trim02         (trim02),
+    .trim13         (trim13),
+    .margin_busy    (margin_busy),
+    .margin_taken   (margin_taken),
+    .margin_done    (margin_done),
+    .margin_refused (margin_refused)
   );
 
   // -------------------------------------------------------------------------

@@ -19,6 +19,10 @@ module lane_tb;
   logic        [3:0]  fine_t, fine_f;
   logic               every;
   logic signed [5:0]  trim02, trim13;
+  logic               margin_request;
+  logic        [3:0]  margin_count;
+  logic        [2:0]  margin_delta;
+  logic               margin_busy, margin_taken, margin_done, margin_refused;
 
   always #1250 clk = ~clk;
 
@@ -70,11 +74,11 @@ module lane_tb;
   // -------------------------------------------------------------------------
   // Each falling edge is one update. The final codes of every shifter move
   // together by dP (plus a trim carry on shifters 2 and 3), no shifter moves
-  // by more than the step limit, and shifter 0 keeps its code in the
-  // transitional load.
+  // by more than step_bound (the step limit outside margin bursts), and
+  // shifter 0 keeps its code in the transitional load.
   // Shifter k moves by k*dP/4 rounded half up in the transitional load,
-  // measured from its last final code, so no interval of the transitional
-  // period moves against the step or by more than one code.
+  // measured from its last final code, so every interval of the transitional
+  // period changes by dP/4 rounded up or down and never against the step.
   // Shifters 2 and 3 sit at 2*code + fine half codes. Their trim moves that
   // position by at most one half code an update, the transitional load keeps
   // the last final fine bit, and the position stays at 128 + trim half codes
@@ -90,6 +94,7 @@ module lane_tb;
   int last_carry [SHIFTER_COUNT];
   int last_fine_before [SHIFTER_COUNT];
   int last_fine_after [SHIFTER_COUNT];
+  int step_bound = STEP_LIMIT;
 
   task automatic start_tracking();
     rotation = 0;
@@ -116,13 +121,13 @@ module lane_tb;
     @(negedge clk);
     #100;
     step = circle(code_of(code_f, 0), previous[0]);
-    expect_true(step >= -STEP_LIMIT && step <= STEP_LIMIT, $sformatf("0 degree step %0d", step));
+    expect_true(step >= -step_bound && step <= step_bound, $sformatf("0 degree step %0d", step));
     expect_true(code_of(code_t, 0) == previous[0], "shifter 0 moved in the transitional load");
     last_step    = step;
     last_move[0] = 0;
     for (int k = 1; k < SHIFTER_COUNT; k++) begin
       moved = circle(code_of(code_f, k), previous[k]) - step;
-      expect_true(step + moved >= -STEP_LIMIT && step + moved <= STEP_LIMIT,
+      expect_true(step + moved >= -step_bound && step + moved <= step_bound,
                   $sformatf("shifter %0d moved %0d codes in one update", k, step + moved));
       if (k == 1) expect_true(moved == 0, "shifter 1 final differs from dP");
       else        expect_true(moved >= -1 && moved <= 1, $sformatf("shifter %0d trim step %0d", k, moved));
@@ -143,7 +148,7 @@ module lane_tb;
     end
     for (int k = 0; k < SHIFTER_COUNT; k++) begin
       change = (k == SHIFTER_COUNT - 1) ? step - last_move[k] : last_move[k + 1] - last_move[k];
-      expect_true(step >= 0 ? change >= 0 && change <= 1 : change <= 0 && change >= -1,
+      expect_true(change * step >= 0 && 4 * change - step > -4 && 4 * change - step < 4,
                   $sformatf("interval %0d changed by %0d for dP %0d", k, change, step));
     end
     expect_true(fine_t[1:0] == 2'b00 && fine_f[1:0] == 2'b00,
@@ -201,8 +206,103 @@ module lane_tb;
   endtask
 
   // -------------------------------------------------------------------------
+  // Margin bursts
+  // -------------------------------------------------------------------------
+  // k*dP/4 rounded half up, as the tracking path rounds it
+  function automatic int quarter(input int value);
+    int shifted = value + 2;
+    return shifted >= 0 ? shifted / 4 : -((-shifted + 3) / 4);
+  endfunction
+
+  int burst_start [SHIFTER_COUNT];
+  int burst_steps [$];
+  int burst_trims [$];
+
+  task automatic request_burst(input int count, input int delta);
+    margin_count   = 4'(count);
+    margin_delta   = 3'(delta);
+    margin_request = !margin_request;
+  endtask
+
+  // Checks the transitional moves of the last update against the rounding
+  // of the tracking path, exactly.
+  task automatic expect_quarter_moves(input string what);
+    for (int k = 0; k < SHIFTER_COUNT; k++) begin
+      expect_true(last_move[k] == quarter(k * last_step),
+                  $sformatf("%s: shifter %0d moved %0d in the transitional load of dP %0d, expected %0d",
+                            what, k, last_move[k], last_step, quarter(k * last_step)));
+    end
+  endtask
+
+  // One accepted burst from the request to the update after its stretch:
+  // the taking update holds, count updates step by -delta, one update steps
+  // by count*delta, and the final codes are then those before the request.
+  // The steps seen and the trims at each update are kept for the caller.
+  task automatic run_burst(input int count, input int delta, input string what);
+    for (int k = 0; k < SHIFTER_COUNT; k++) burst_start[k] = code_of(code_f, k);
+    burst_steps.delete();
+    burst_trims.delete();
+    step_bound = count * delta;
+    request_burst(count, delta);
+
+    update();
+    expect_true(last_step == 0, $sformatf("%s: dP %0d in the update that took the request", what, last_step));
+    expect_true(margin_busy && margin_taken == margin_request && !margin_done && !margin_refused,
+                $sformatf("%s: status %b%b%b%b after the request (busy, taken, done, refused)", what,
+                          margin_busy, margin_taken, margin_done, margin_refused));
+
+    for (int frame = 0; frame <= count; frame++) begin
+      update();
+      burst_steps.push_back(last_step);
+      burst_trims.push_back(64 * int'(trim02) + int'(trim13));
+      expect_quarter_moves(what);
+      expect_true(margin_busy, $sformatf("%s: busy cleared in frame %0d", what, frame));
+      if (frame < count) begin
+        expect_true(last_step == -delta, $sformatf("%s: burst frame %0d stepped %0d, expected %0d",
+                                                   what, frame + 1, last_step, -delta));
+      end else begin
+        expect_true(last_step == count * delta, $sformatf("%s: stretch stepped %0d, expected %0d",
+                                                          what, last_step, count * delta));
+      end
+    end
+
+    for (int k = 0; k < SHIFTER_COUNT; k++) begin
+      expect_true(code_of(code_f, k) == burst_start[k],
+                  $sformatf("%s: shifter %0d at %0d after the stretch, started at %0d",
+                            what, k, code_of(code_f, k), burst_start[k]));
+    end
+
+    step_bound = STEP_LIMIT;
+    update();
+    expect_true(!margin_busy && margin_done && !margin_refused,
+                $sformatf("%s: status %b%b%b after the stretch (busy, done, refused)", what,
+                          margin_busy, margin_done, margin_refused));
+  endtask
+
+  // A refused request is taken, answered with refused, and moves nothing.
+  task automatic expect_refused(input int count, input int delta, input string what);
+    for (int k = 0; k < SHIFTER_COUNT; k++) burst_start[k] = code_of(code_f, k);
+    request_burst(count, delta);
+    run(3);
+    expect_true(!margin_busy && margin_refused && !margin_done && margin_taken == margin_request,
+                $sformatf("%s: status %b%b%b%b (busy, taken, done, refused)", what,
+                          margin_busy, margin_taken, margin_done, margin_refused));
+    run(2 * count + 4);
+    expect_true(!margin_busy, $sformatf("%s: busy after a refused request", what));
+    for (int k = 0; k < SHIFTER_COUNT; k++) begin
+      expect_true(code_of(code_f, k) == burst_start[k],
+                  $sformatf("%s: shifter %0d moved from %0d to %0d", what, k, burst_start[k], code_of(code_f, k)));
+    end
+  endtask
+
+  // -------------------------------------------------------------------------
   // Cases
   // -------------------------------------------------------------------------
+  int burst_pairs [9][2] = '{'{4, 2}, '{1, 1}, '{15, 1}, '{10, 2}, '{7, 3}, '{5, 4}, '{4, 5}, '{3, 6}, '{3, 7}};
+  int short_frames;
+  int burst_sum;
+  int rotation_before;
+
   initial begin
     rst_n     = 1'b0;
     enable    = 1'b0;
@@ -212,6 +312,9 @@ module lane_tb;
     dec02     = 1'b0;
     dec13     = 1'b0;
     every_in  = 1'b0;
+    margin_request = 1'b0;
+    margin_count   = '0;
+    margin_delta   = '0;
     repeat (3) @(posedge clk);
     rst_n = 1'b1;
 
@@ -562,6 +665,181 @@ module lane_tb;
     trim_en   = 1'b0;
     freq_word = '0;
     run(2);
+    end_case();
+
+    // -----------------------------------------------------------------------
+    // Margin test
+    // -----------------------------------------------------------------------
+    begin_case("margin_burst");
+    trim_en   = 1'b0;
+    freq_word = '0;
+    run(4);
+    start_tracking();
+    run_burst(4, 2, "N 4, dP 2");
+    short_frames = 0;
+    foreach (burst_steps[i]) if (burst_steps[i] == -2) short_frames++;
+    expect_true(short_frames == 4, $sformatf("%0d shortened frames, expected 4", short_frames));
+    expect_true(rotation == 0, $sformatf("rotation %0d over the burst and its stretch", rotation));
+    run(8);
+    expect_true(rotation == 0 && !margin_busy && margin_done, "codes moved after the stretch");
+    end_case();
+
+    // every dP with the longest burst whose stretch stays in its budget,
+    // and the shortest bursts
+    begin_case("margin_length_and_delta");
+    foreach (burst_pairs[p]) begin
+      start_tracking();
+      run_burst(burst_pairs[p][0], burst_pairs[p][1],
+                $sformatf("N %0d, dP %0d", burst_pairs[p][0], burst_pairs[p][1]));
+      short_frames = 0;
+      foreach (burst_steps[i]) if (burst_steps[i] == -burst_pairs[p][1]) short_frames++;
+      expect_true(short_frames == burst_pairs[p][0],
+                  $sformatf("%0d shortened frames for N %0d", short_frames, burst_pairs[p][0]));
+      expect_true(rotation == 0, $sformatf("rotation %0d for N %0d, dP %0d", rotation,
+                                           burst_pairs[p][0], burst_pairs[p][1]));
+    end
+    end_case();
+
+    // A start with the lane disabled, N or dP at 0, a stretch past its
+    // budget, or the load-every-cycle test mode on is refused.
+    begin_case("margin_refused");
+    enable = 1'b0;
+    expect_refused(4, 2, "disabled");
+    enable = 1'b1;
+    run(2);
+    expect_refused(0, 2, "N 0");
+    expect_refused(4, 0, "dP 0");
+    expect_refused(4, 6, "stretch of 24 codes");
+    expect_refused(15, 7, "stretch of 105 codes");
+    every_in = 1'b1;
+    expect_refused(2, 2, "every set");
+    every_in = 1'b0;
+    run(2);
+    start_tracking();
+    run_burst(3, 7, "after the refusals");
+    expect_true(rotation == 0, $sformatf("rotation %0d", rotation));
+    end_case();
+
+    // The trim period would end inside the burst, so the trim must hold
+    // through it and move within a few updates after the stretch. Tracking
+    // holds too: the burst and its stretch alone set every step.
+    begin_case("margin_holds_trim_and_tracking");
+    dec02     = 1'b1;
+    dec13     = 1'b0;
+    freq_word = 16'sd700;
+    trim_en   = 1'b1;
+    run(2);
+    start_tracking();
+    run((1 << TRIM_PERIOD_LOG2) - 8);
+    trim_start02 = trim02;
+    trim_start13 = trim13;
+    rotation_before = rotation;
+    run_burst(15, 1, "tracking at 700");
+    foreach (burst_trims[i]) begin
+      expect_true(burst_trims[i] == 64 * trim_start02 + trim_start13,
+                  $sformatf("trims moved in update %0d of the burst", i));
+    end
+    burst_sum = 0;
+    foreach (burst_steps[i]) burst_sum += burst_steps[i];
+    expect_true(burst_sum == 0, $sformatf("burst and stretch summed to %0d codes", burst_sum));
+    expect_true(trim02 == trim_start02, "trim02 moved in the update after the stretch");
+    run(8);
+    expect_true(trim02 == trim_start02 - 1 && trim13 == trim_start13 + 1,
+                $sformatf("trims %0d and %0d after the held period ended, from %0d and %0d",
+                          trim02, trim13, trim_start02, trim_start13));
+    expect_true(rotation > rotation_before, "tracking did not resume after the stretch");
+    trim_en   = 1'b0;
+    freq_word = '0;
+    run(4);
+    end_case();
+
+    // A phase change half walked in when the burst starts, and a second
+    // write during the burst, are both paid after the stretch.
+    begin_case("margin_with_pending_phase");
+    start_tracking();
+    for (int k = 0; k < SHIFTER_COUNT; k++) burst_start[k] = code_of(code_f, k);
+    phase = phase + 7'd40;
+    run(5);
+    expect_true(rotation == 10, $sformatf("rotation %0d before the burst", rotation));
+    rotation_before = rotation;
+    request_burst(3, 4);
+    step_bound = 12;
+    update();
+    expect_true(last_step == 0 && margin_busy, "the taking update moved or was not busy");
+    phase = phase + 7'd10;
+    for (int frame = 0; frame < 4; frame++) begin
+      update();
+      expect_quarter_moves("pending phase");
+      expect_true(last_step == (frame < 3 ? -4 : 12), $sformatf("frame %0d stepped %0d", frame + 1, last_step));
+    end
+    expect_true(rotation == rotation_before, "rotation changed over the burst");
+    step_bound = STEP_LIMIT;
+    run(30);
+    expect_true(rotation == 50, $sformatf("rotation %0d, expected the 50 codes written", rotation));
+    for (int k = 0; k < SHIFTER_COUNT; k++) begin
+      expect_true(code_of(code_f, k) == (burst_start[k] + 50) % 128,
+                  $sformatf("shifter %0d at %0d, 50 codes from %0d expected", k, code_of(code_f, k), burst_start[k]));
+    end
+    end_case();
+
+    // Clearing enable in the middle of a burst must not strand the edges.
+    begin_case("margin_enable_dropped");
+    start_tracking();
+    for (int k = 0; k < SHIFTER_COUNT; k++) burst_start[k] = code_of(code_f, k);
+    request_burst(4, 3);
+    step_bound = 12;
+    run(3);
+    enable = 1'b0;
+    run(3);
+    expect_true(margin_busy, "burst left before its stretch");
+    run(2);
+    step_bound = STEP_LIMIT;
+    expect_true(!margin_busy && margin_done, "no done after the stretch with enable low");
+    for (int k = 0; k < SHIFTER_COUNT; k++) begin
+      expect_true(code_of(code_f, k) == burst_start[k], $sformatf("shifter %0d did not return", k));
+    end
+    phase = phase + 7'd6;
+    run(6);
+    expect_true(rotation == 0, "codes moved with enable low after the burst");
+    enable = 1'b1;
+    run(8);
+    expect_true(rotation == 6, $sformatf("rotation %0d once enabled, expected the 6 codes written", rotation));
+    end_case();
+
+    // A second request during a burst waits for the first to end.
+    begin_case("margin_request_during_burst");
+    run(8);
+    start_tracking();
+    request_burst(2, 2);
+    step_bound = 4;
+    run(2);
+    request_burst(3, 1);
+    run(3);
+    expect_true(margin_taken != margin_request, "second request taken during the first burst");
+    expect_true(!margin_busy && margin_done, "first burst not done");
+    run(1);
+    expect_true(margin_busy && margin_taken == margin_request && !margin_done, "second request not taken");
+    run(5);
+    step_bound = STEP_LIMIT;
+    expect_true(!margin_busy && margin_done, "second burst not done");
+    expect_true(rotation == 0, $sformatf("rotation %0d over both bursts", rotation));
+    end_case();
+
+    // clearing enable right after a step of two codes must leave no
+    // transitional code behind for the next frames to load
+    begin_case("disable_after_step");
+    phase = phase + 7'd9;
+    run(2);
+    expect_true(last_step == STEP_LIMIT, $sformatf("dP %0d before enable fell", last_step));
+    enable = 1'b0;
+    run(1);
+    for (int k = 0; k < SHIFTER_COUNT; k++) begin
+      expect_true(code_of(code_t, k) == code_of(code_f, k),
+                  $sformatf("shifter %0d transitional code %0d against final %0d with enable low",
+                            k, code_of(code_t, k), code_of(code_f, k)));
+    end
+    enable = 1'b1;
+    run(8);
     end_case();
 
     $display("failures = %0d", failures);

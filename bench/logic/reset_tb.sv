@@ -133,7 +133,7 @@ module reset_tb;
     check_outputs();
 
     // read every register, so that a register without reset shows on prdata
-    for (int address = 0; address < 'h50; address += 4) begin
+    for (int address = 0; address < int'(ADDR_MARGIN_BASE) + LANE_COUNT * int'(MARGIN_STRIDE); address += 4) begin
       @(negedge pclk);
       psel    = 1'b1;
       penable = 1'b0;

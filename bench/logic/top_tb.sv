@@ -135,6 +135,9 @@ module top_tb;
   // -------------------------------------------------------------------------
   logic [DATA_WIDTH-1:0] status;
   int                    code_start;
+  int                    code_before;
+  int                    margin_steps [$];
+  int                    short_frames;
   int                    preset_count;
   int                    release_count;
   int                    freq_written [8] = '{3 * FREQ_LIMIT, -3 * FREQ_LIMIT, FREQ_LIMIT, -FREQ_LIMIT,
@@ -192,8 +195,8 @@ module top_tb;
     expect_true(bus_error, "write to DLL_STATUS");
     bus(1'b1, lane_address(3, OFFSET_LANE_CODE), 32'h0);
     expect_true(bus_error, "write to LANE_CODE");
-    bus(1'b0, 'h50, 32'h0);
-    expect_true(bus_error, "read past the lanes");
+    bus(1'b0, 'h60, 32'h0);
+    expect_true(bus_error, "read past the margin registers");
     bus(1'b1, ADDR_DLL_CTRL + 1, 32'hFF);
     expect_true(bus_error, "unaligned write");
     expect_read(ADDR_DLL_CTRL, DLL_CTRL_RESET, "DLL_CTRL after the unaligned write");
@@ -350,6 +353,46 @@ module top_tb;
     dll_rst_n = 1'b1;
     wait_pclk(10);
     expect_read(ADDR_DLL_STATUS, 32'h0000_3008, "DLL_STATUS after a DLL reset");
+    end_case();
+
+    // A burst of four frames two codes short on lane 0, then a start on the
+    // disabled lane 1, which is refused. The burst is too short for a read to
+    // catch busy, so taken and done are read after it.
+    begin_case("lane_margin");
+    write_reg(lane_address(0, OFFSET_LANE_CTRL), 32'h0000_0001);
+    wait_pclk(20);
+    code_start = code_of(0, 0);
+    margin_steps.delete();
+    fork
+      repeat (40) begin
+        code_before = code_of(0, 0);
+        @(negedge lane_clk[0]);
+        #100;
+        if (code_of(0, 0) != code_before) margin_steps.push_back(((code_of(0, 0) - code_before + 192) % 128) - 64);
+      end
+    join_none
+    write_reg(ADDR_MARGIN_BASE, (32'd1 << MARGIN_START_BIT) | (32'd2 << MARGIN_DELTA_LSB) | 32'd4);
+    expect_read(ADDR_MARGIN_BASE, (32'd1 << MARGIN_REQUEST_BIT) | (32'd2 << MARGIN_DELTA_LSB) | 32'd4,
+                "LANE_MARGIN of lane 0 after the start");
+    wait fork;
+    short_frames = 0;
+    foreach (margin_steps[i]) if (margin_steps[i] == -2) short_frames++;
+    expect_true(margin_steps.size() == 5 && short_frames == 4 && margin_steps[4] == 8,
+                $sformatf("lane 0 took %0d steps, %0d of them -2, expected four of -2 and one of +8",
+                          margin_steps.size(), short_frames));
+    expect_true(code_of(0, 0) == code_start, $sformatf("lane 0 at %0d after the burst, from %0d",
+                                                      code_of(0, 0), code_start));
+    wait_pclk(8);
+    expect_read(lane_address(0, OFFSET_LANE_STATUS), (32'd1 << LANE_TAKEN_BIT) | (32'd1 << LANE_DONE_BIT),
+                "LANE_STATUS of lane 0 after the burst");
+    write_reg(ADDR_MARGIN_BASE + MARGIN_STRIDE, (32'd1 << MARGIN_START_BIT) | (32'd2 << MARGIN_DELTA_LSB) | 32'd4);
+    wait_pclk(12);
+    expect_read(lane_address(1, OFFSET_LANE_STATUS), (32'd1 << LANE_TAKEN_BIT) | (32'd1 << LANE_REFUSED_BIT),
+                "LANE_STATUS of the disabled lane 1 after a start");
+    write_reg(ADDR_MARGIN_BASE + 3 * MARGIN_STRIDE, 32'hFFFF_FFFF);
+    expect_read(ADDR_MARGIN_BASE + 3 * MARGIN_STRIDE, 32'h0002_070F, "LANE_MARGIN of lane 3 masked");
+    write_reg(ADDR_MARGIN_BASE + 3 * MARGIN_STRIDE, 32'h0000_0000);
+    expect_read(ADDR_MARGIN_BASE + 3 * MARGIN_STRIDE, 32'h0002_0000, "LANE_MARGIN of lane 3 without a start");
     end_case();
 
     $display("failures = %0d", failures);

@@ -50,6 +50,7 @@ The model is built by CMake into build/model (`cmake -S model -B build/model && 
 | `kpmodel sweep --tables DIR` | lock_time_us (worst), lock_failures, over 2.5 to 4.0 GHz in both arming phases |
 | `kpmodel dj --tables DIR [--freq GHZ --ppm PPM]` | dj_pp_ps of out_0 while tracking (500 ppm at 3.2 GHz by default) |
 | `kpmodel step --tables DIR --freq GHZ --band B --pump P --vctrl V [--arm-cycle N --errors FILE]` | error_ps for each cycle from a preset state, first_compared_cycle, settled_error_ps, beta_median, vctrl_end_v, bias_lag_ps |
+| `kpmodel margin --tables DIR [--freq GHZ --count N --delta D]` | a table of out_0's periods and their four quarters from a frame before a margin burst to a frame after its stretch (N = 4 and ΔP = 2 codes at 3.2 GHz by default), then margin_short_periods, margin_stretch_periods, margin_other_periods, margin_frame_apart, margin_interval_misses, margin_worst_interval_error_ps, margin_return_codes, margin_return_error_ps, margin_status_high (LANE_STATUS[31:16]), margin_stressed_periods and margin_periods |
 | `kpmodel bench --tables DIR --misses FILE` | the logic bench cases, failures, cases, listed_misses, listed_misses_passed |
 
 Arming phase 0 lets arm reach the detector's flop a tenth of a period after the line input, before in_n, and phase 1 seven tenths after it. The sweep takes both ends, an even grid of sixteen inputs, and every band edge inside the range (the inputs at which a band's span is T/2 at one of the four thresholds, and 0.3 % either side). A run counts as a failure when it does not lock within 10 us, locks on a harmonic, locks outside the lock window, or drops lock within the two windows after it. The step command runs the loop alone with arm rising in cycle 5, or in the arming cycle given, as the transistor lock run starts. Its vctrl may be the one measured at the controller's preset, so a start up to 5 % of vdd past either rail is clamped to the rail, and one further out is refused. Its first compared edge is the first line edge after the in_n edge that arms the detector, and `--errors` writes the errors from that edge on as a table (columns edge and error_s) for `kpmeas compare`. The step command reads the DLL tables alone and runs on a full folder as well. Every other command needs the full tables, and on a folder that lacks window.tsv, interp.tsv or any band of span.tsv it names what is missing and stops.
@@ -81,6 +82,7 @@ The loop bench (bench/loop.sh) characterises the DLL tables alone in the loop's 
 | short_preset, short_preset_and_release | with DLL_CTRL's preset at one cycle and the release at two (then one), every preset and release from enable to lock lasts exactly its length in input cycles, arm rises only after the release, DLL_CTRL reads back as written, and the loop locks with every arming seeing line_out first |
 | freq_word_limit | words of +3 and -3 codes an update read back as +1 and -1 code (0x0400 and 0xFC00), the lane advances 256 codes in 256 updates with +3 codes written, and none in the 256 updates after the word returns to zero |
 | word_limit_phase_and_trim | with two codes an update written (one applied), two phase writes of 63 codes each, and trim asking to move shifter 2 with the step and shifter 3 against it: no shifter moves by more than two codes in an update, both writes are paid in full, shifter 2's code takes no trim carry while the step is at the limit (a step of its fine bit alone may go through) over at least one trim period, shifter 3's carries against the step go through, and shifter 2's code is trimmed once the step leaves the limit |
+| margin_burst | a burst of N = 4 periods ΔP = 2 codes short, started through LANE_MARGIN on lane 0, gives exactly four periods two codes short, a frame apart, and one stretch period eight codes long, with no other period moved, every quarter of each inside the tracking path's rounding (the interval check of the phase steps), LANE_STATUS showing the request taken and done, and every shifter edge of the frame after the stretch on its code and within 0.01 ps of its timing before the burst, whole periods later. The case prints each period of out_0 from a frame before the burst to a frame after the stretch, with its four quarters in ps and codes |
 
 The short preset cases check the sequencer's lengths alone. The model holds vctrl at vdd for as long as preset is high, so they cannot show whether a preset of one cycle takes vctrl to the rail on transistors.
 
@@ -115,7 +117,21 @@ The loop bench's comparison was repeated on these tables against one lock run a 
 
 The load does most of the work, and the lag brings the first compared edges into line without lowering the largest gap much. The ff miss at 0.8 of vdd and its remaining cause are described in the design note "Model settles faster than the transistors at ff". The loop bench now starts the model from the vctrl measured at the controller's arming edge, where the row is met at every corner.
 
-The tables in tests/cases/model were characterised by `make model-tables` (each corner's model bench run through bench/run.sh, the three corners at once) on the netlist whose divider takes its clock from its own receiver on the input pins. On these tables the logic bench passes 20 of its 21 cases and prints failures = 0 and listed_misses = 1. loss_of_lock is the listed miss, because band 1 at tt now reaches 2.5 GHz inside the loss window (design note "Loss-of-lock case holds lock on the current tt tables"), and loss_of_lock_past_threshold, which takes its step from band 1's span at the loss threshold, passes. The tracking jitter is covered by the design note "Tracking jitter above 4 ps".
+The tables in tests/cases/model were characterised by `make model-tables` (each corner's model bench run through bench/run.sh, the three corners at once) on the netlist whose divider takes its clock from its own receiver on the input pins. On these tables the logic bench passes 21 of its 22 cases and prints failures = 0 and listed_misses = 1. loss_of_lock is the listed miss, because band 1 at tt now reaches 2.5 GHz inside the loss window (design note "Loss-of-lock case holds lock on the current tt tables"), and loss_of_lock_past_threshold, which takes its step from band 1's span at the loss threshold, passes. The tracking jitter is covered by the design note "Tracking jitter above 4 ps".
+
+The margin_burst case gives the periods of out_0 below (model, tt tables, 3.2 GHz), one row a frame. The periods between them are 312.50 ps with quarters of 32 codes. A code is 2.44 ps, so a period two codes short is 307.62 ps and one eight codes long 332.03 ps. The rest comes from the interpolator table, because every frame of the burst puts the shifters on other codes.
+
+| Period | out_0, ps | Codes | Quarters, ps | Quarters, codes |
+|---|---|---|---|---|
+| frame before the burst | 312.50 | 0 | 78.33, 77.92, 78.33, 77.92 | 32, 32, 32, 32 |
+| burst frame 1 | 307.07 | −2 | 78.33, 74.89, 78.33, 75.52 | 32, 31, 32, 31 |
+| burst frame 2 | 307.65 | −2 | 78.33, 75.50, 78.33, 75.49 | 32, 31, 32, 31 |
+| burst frame 3 | 307.56 | −2 | 78.33, 75.48, 78.33, 75.42 | 32, 31, 32, 31 |
+| burst frame 4 | 307.65 | −2 | 78.33, 75.52, 78.33, 75.48 | 32, 31, 32, 31 |
+| stretch | 332.58 | +8 | 83.18, 82.87, 83.18, 83.35 | 34, 34, 34, 34 |
+| frame after the stretch | 312.50 | 0 | 78.33, 77.92, 78.33, 77.92 | 32, 32, 32, 32 |
+
+The worst quarter is 2.01 ps from a quarter of its period (burst frame 1), and the edges of the frame after the stretch lie within 0.001 ps of their timing before the burst. Four of the 40 periods of the burst and its stretch are shortened.
 
 The characterisation costs the CPU below, in seconds of one core, from the runs of `make model-tables` on a shared machine. The full line, pump and pfd benches of the loop bench's own run at ff took 404.9, 48.8 and 69.2 s there, and its interpolator 108.5 s, 829.7 s in all.
 
