@@ -17,6 +17,8 @@ inline constexpr std::uint32_t ADDR_DLL_PUMP         = 0x08u;
 inline constexpr std::uint32_t ADDR_DLL_STATUS       = 0x0Cu;
 inline constexpr std::uint32_t ADDR_LANE_BASE        = 0x10u;
 inline constexpr std::uint32_t LANE_STRIDE           = 0x10u;
+inline constexpr std::uint32_t ADDR_MARGIN_BASE      = 0x50u;
+inline constexpr std::uint32_t MARGIN_STRIDE         = 0x04u;
 inline constexpr std::uint32_t OFFSET_LANE_CTRL      = 0x00u;
 inline constexpr std::uint32_t OFFSET_LANE_FREQ      = 0x04u;
 inline constexpr std::uint32_t OFFSET_LANE_STATUS    = 0x08u;
@@ -53,9 +55,19 @@ inline constexpr unsigned      LANE_FREQ_LSB         = 0;
 inline constexpr std::uint32_t LANE_FREQ_RESET       = 0x00000000u;
 inline constexpr unsigned      LANE_TRIM02_LSB       = 0;
 inline constexpr unsigned      LANE_TRIM13_LSB       = 8;
+inline constexpr unsigned      LANE_BUSY_BIT         = 16;
+inline constexpr unsigned      LANE_TAKEN_BIT        = 17;
+inline constexpr unsigned      LANE_DONE_BIT         = 18;
+inline constexpr unsigned      LANE_REFUSED_BIT      = 19;
 inline constexpr std::uint32_t LANE_STATUS_RESET     = 0x00000000u;
 inline constexpr unsigned      LANE_CODE_STRIDE      = 8;
 inline constexpr std::uint32_t LANE_CODE_RESET       = 0x60402000u;
+inline constexpr unsigned      MARGIN_COUNT_LSB      = 0;
+inline constexpr unsigned      MARGIN_DELTA_LSB      = 8;
+inline constexpr unsigned      MARGIN_START_BIT      = 16;
+inline constexpr unsigned      MARGIN_REQUEST_BIT    = 17;
+inline constexpr std::uint32_t LANE_MARGIN_MASK      = 0x0000070Fu;
+inline constexpr std::uint32_t LANE_MARGIN_RESET     = 0x00000000u;
 
 // byte address of a lane register
 constexpr std::uint32_t lane_address(unsigned lane, std::uint32_t offset)
