@@ -9,6 +9,7 @@
 #include "edges.hpp"
 #include "frame.hpp"
 #include "interp.hpp"
+#include "jitter.hpp"
 #include "lane.hpp"
 #include "line.hpp"
 #include "loop.hpp"
@@ -275,8 +276,8 @@ const char* const usage_tail =
 
 std::string usage_text()
 {
-    return std::string(usage_head) + block_usage + model_table_usage + usage_body + block_help + usage_frame +
-           model_table_help + usage_tail;
+    return std::string(usage_head) + block_usage + model_table_usage + jitter_usage + usage_body + block_help +
+           usage_frame + model_table_help + jitter_help + usage_tail;
 }
 
 // ---------------------------------------------------------------------------
@@ -1086,7 +1087,8 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
                   figures);
         else if (command == "edges")
             edges(parse(arguments, {"waves", "signal", "vdd"}, {}, true), figures);
-        else if (!run_block(arguments, figures) && !run_model_table(arguments, figures))
+        else if (!run_block(arguments, figures) && !run_model_table(arguments, figures) &&
+                 !run_jitter(arguments, figures))
             throw Usage(command.empty() ? "no command" : "unknown command '" + command + "'");
     } catch (const Usage& usage) {
         err << "kpmeas: " << usage.what() << "\n\n" << usage_text();
