@@ -10,7 +10,7 @@ CONFIG  := signoff/kinphase.toml
 KPMEAS  := build/tools/kpmeas
 KPMODEL := build/model/kpmodel
 
-.PHONY: all tools model regmap test lint logic bench loop start-flip mc200 lane-mc200 model-tables wire2x crossings tolerances signoff check clean
+.PHONY: all tools model regmap test lint logic logic-check bench loop start-flip mc200 lane-mc200 margin-run model-tables wire2x crossings tolerances signoff check clean
 
 all: tools model
 
@@ -62,6 +62,11 @@ lint:
 logic:
 	bash bench/logic.sh
 
+# The logic bench, failing on any failed case other than a listed miss (the
+# test of the logic's planted fault)
+logic-check:
+	bash bench/logic.sh | awk '{ print } $$0 == "failures = 0" { clean = 1 } END { exit !clean }'
+
 # ---------------------------------------------------------------------------
 # Benches
 # ---------------------------------------------------------------------------
@@ -86,6 +91,11 @@ mc200: tools
 # Lane duty after trim with 200 mismatch seeds at ss, the recorded run of lane_mc
 lane-mc200: tools
 	bench/run.sh lane_mc ss mc_seeds=200 mc_jobs=$(JOBS)
+
+# Margin-test burst of four periods two codes short and its stretch on the
+# transistor lane, the recorded run of the margin-test mode
+margin-run: tools
+	bench/run.sh margin $(CORNER)
 
 # Every bench with corners at doubled wire loads, at tt, ss and ff, and the
 # datasheet's table of every binding row at both wire loads (doc/wire2x.rst).

@@ -15,6 +15,13 @@ misses=bench/logic/listed_misses
 pending=signoff/pending
 mkdir -p "$logs"
 
+# A copy of the tree carries the model's CMake cache from the folder it was
+# copied from, which CMake refuses, so that build starts afresh.
+if [ -f "$build/CMakeCache.txt" ] &&
+   ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$root/model" "$build/CMakeCache.txt"; then
+    rm -rf "$build"
+fi
+
 for tool in cmake g++ verilator; do
     command -v "$tool" > /dev/null || { echo "logic: $tool not found" >&2; exit 1; }
 done

@@ -3,14 +3,16 @@
 # rotator_frame.sh     framed lane updates from the lane controller
 # ---------------------------------------------------------------------------
 # usage: bench/rotator_frame.sh NAME FREQUENCY up|down
-# Run by bench/rotator.sh in its run folder. Writes NAME.sp, its waves and
-# NAME_figures.txt.
+#        bench/rotator_frame.sh NAME FREQUENCY margin COUNT DELTA
+# Run by bench/rotator.sh in its run folder, and by make margin-run for a
+# margin-test burst of COUNT periods DELTA codes short and its stretch.
+# Writes NAME.sp, its waves and NAME_figures.txt.
 set -euo pipefail
 source "$(dirname "${BASH_SOURCE[0]}")/simulate.sh"
 source "$(dirname "${BASH_SOURCE[0]}")/package.sh"
 
 fail() { echo "rotator_frame.sh: $*" >&2; exit 1; }
-[ $# -eq 3 ] || fail "usage: rotator_frame.sh NAME FREQUENCY up|down"
+[ $# -eq 3 ] || [ $# -eq 5 ] || fail "usage: rotator_frame.sh NAME FREQUENCY up|down|margin [COUNT DELTA]"
 name=$1
 frequency=$2
 direction=$3
@@ -77,21 +79,33 @@ code_width=$(package_constant CODE_WIDTH)
 fraction_bits=$(package_constant FRACTION_BITS)
 freq_limit=$((1 << fraction_bits))
 codes=$((1 << code_width))
+# The first update that moves the codes is the controller's second clock
+# edge. A margin burst asked for at update 1 runs its COUNT short periods in
+# updates 3 to COUNT + 2 and its stretch in update COUNT + 3.
+settings=()
+moving_update=2
+last_update=2
 case $direction in
-    up)   freq_word=$freq_limit                phase=$phase_offset ;;
-    down) freq_word=$(( 65536 - freq_limit ))  phase=$(( codes - phase_offset )) ;;
-    *)    fail "direction '$direction' is not up or down" ;;
+    up)     settings=(freq_word=$freq_limit phase=$phase_offset) ;;
+    down)   settings=(freq_word=$(( 65536 - freq_limit )) phase=$(( codes - phase_offset ))) ;;
+    margin) [ $# -eq 5 ] || fail "a margin run needs COUNT and DELTA"
+            [[ $4 =~ ^[1-9][0-9]*$ && $5 =~ ^[1-9]$ ]] || fail "COUNT '$4' and DELTA '$5' are not whole numbers"
+            settings=(freq_word=0 phase=0 margin_count=$4 margin_delta=$5 margin_start=1)
+            moving_update=3
+            last_update=$(( $4 + 3 )) ;;
+    *)      fail "direction '$direction' is not up, down or margin" ;;
 esac
+[ $direction = margin ] || [ $# -eq 3 ] || fail "COUNT and DELTA belong to a margin run"
 
 at() { awk -v t=$period -v n="$1" -v d="${2:-0}" 'BEGIN { printf "%.6e", n * t + d }'; }
 value() { awk -v name="$2" '$1 == name && $2 == "=" { print $3 }' "$1"; }
-stop=$(at $(( release + 2 * frame_cycles + load_cycles + after_load + 1 )))
+stop=$(at $(( release + last_update * frame_cycles + load_cycles + after_load + 1 )))
 
 # ---------------------------------------------------------------------------
 # Circuit
 # ---------------------------------------------------------------------------
 
-"$root/bench/cosim/build.sh" "$dir/$name.cosim" controller=lane freq_word=$freq_word phase=$phase > /dev/null
+"$root/bench/cosim/build.sh" "$dir/$name.cosim" controller=lane "${settings[@]}" > /dev/null
 sed -i 's/ delay=1p$/ delay='"$logic_delay"'/' "$dir/$name.cosim/model.spice"
 grep -q " delay=$logic_delay\$" "$dir/$name.cosim/model.spice" || fail "no output delay in the controller's model line"
 controller=$("$root/bench/cosim/deck.sh" "$dir/$name.cosim" "$SIGNOFF_VDD" controller=lane clk=xlane.frame2 \
@@ -198,7 +212,7 @@ $controller
 
 $(lane_instance)
 
-.meas tran clock_fall when v(xlane.frame2)={vdd/2} fall=2 td=$(at $release)
+.meas tran clock_fall when v(xlane.frame2)={vdd/2} fall=$moving_update td=$(at $release)
 .tran 0.5p $stop 0 ${step}p
 
 .control
@@ -240,8 +254,20 @@ buses=$(code_nets | tr -s ' ' ',' | sed 's/,$//')
     --from $from --cycles $cycles --ctrl xlane.frame2 --bus "$buses" --count xlane.frame0,xlane.frame1,xlane.frame2 \
     --to $stop > "$dir/${name}_measured.txt"
 
+# A margin run also lists each period of out0 from the judged start, in ps
+# and in codes off the input's period.
+periods() {
+    "$kpmeas" edges --waves "$dir/$name.txt" --signal "v(out0)" --vdd "$SIGNOFF_VDD" |
+        awk -v from=$from -v t=$period '
+            $1 == "edge" && $3 >= from { if (last != "") { n++; p = $3 - last
+                printf "period_%02d_ps = %.3f\nperiod_%02d_codes = %.2f\n", n, p * 1e12, n, (p - t) / (t / 128) }
+                last = $3 }
+            END { if (n < 2) { print "rotator_frame.sh: fewer than two out0 periods" > "/dev/stderr"; exit 1 } }'
+}
+
 {
     cat "$dir/${name}_measured.txt"
+    [ $direction != margin ] || periods
     echo "controller_clock_s = $clock"
     echo "judged_cycles = $cycles"
     echo "frequency_hz = $frequency"

@@ -4,8 +4,9 @@
 # ---------------------------------------------------------------------------
 # usage: bench/cosim/build.sh FOLDER [controller=lane] [name=value ...]
 # names: enable, override_en, override_band, pump_by_band, window_log2,
-# preset_cycles, release_cycles for the DLL controller, and freq_word, phase
-# for the lane controller
+# preset_cycles, release_cycles for the DLL controller, and freq_word, phase,
+# margin_count, margin_delta and margin_start (the update at which a margin
+# burst is asked for, 0 for none) for the lane controller
 #
 # Compiles rtl/ with Icarus into FOLDER/CONTROLLER_ctrl.vvp and writes the
 # d_cosim model line to FOLDER/model.spice, for bench/cosim/deck.sh to print.
@@ -60,12 +61,18 @@ else
     declare -A limit=(
         [freq_word]=65535
         [phase]=127
+        [margin_count]=15
+        [margin_delta]=7
+        [margin_start]=255
     )
     declare -A param=(
         [freq_word]=FREQ_WORD
         [phase]=PHASE
+        [margin_count]=MARGIN_COUNT
+        [margin_delta]=MARGIN_DELTA
+        [margin_start]=MARGIN_START
     )
-    names="freq_word phase"
+    names="freq_word phase margin_count margin_delta margin_start"
 fi
 declare -A value=()
 

@@ -24,7 +24,7 @@ The design is pre-layout, at 0.7 V ±5 % and 0 to 100 °C, with ideal resistors 
 
 ## 1. Results
 
-The table gives every specification row that is built, as `signoff run` judged it in CI's fresh clone of 4096b3d (`bash .ci/run` with an empty HOME, `signoff run signoff/kinphase.toml`, SIGNOFF OPEN, 39.5 minutes on this 8-core machine and 293 CPU-minutes of user time; the fresh clone of d91beaf gave every figure the same in 38.4 minutes with the machine to itself). Every figure is from the schematic unless the table says otherwise.
+The table gives every specification row that is built, as `signoff run` judged it in CI's fresh clone of e2c3d2c (`bash .ci/run` with an empty HOME, `signoff run signoff/kinphase.toml`, SIGNOFF OPEN, about 40 minutes on this 8-core machine, with make lane-mc200 queued beside it at the lowest slot priority). Every figure is from the schematic unless the table says otherwise.
 
 | Row | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
@@ -33,11 +33,11 @@ The table gives every specification row that is built, as `signoff run` judged i
 | band_overlap | line.overlap_pct, % | at least 10 | 54.1 | 29.5 | 71.1 | schematic |
 | static_phase_error | loop.static_error_ps, ps | at most 4 | 0.91 | 1.74 | 0.64 | schematic |
 | tap_spacing | line_mc.spacing_3sigma_ps, ps (16 seeds) | at most 4 (ss) | | 8.53 (missed, listed) | | schematic |
-| rotator_monotonic | rotator.min_step_ps, ps | at least 0 (ss) | | 1.80 | | schematic |
-| rotator_inl | rotator.inl_ps, ps | at most 5 (ss) | | 1.34 | | schematic |
+| rotator_monotonic | rotator.min_step_ps, ps | at least 0 (ss) | | 1.72 | | schematic |
+| rotator_inl | rotator.inl_ps, ps | at most 5 (ss) | | 1.36 | | schematic |
 | rotator_glitch | rotator.extra_edges (sweep and framed runs) | at most 0 | 0 | 7 (missed, listed) | 0 | schematic |
-| duty_low | lane_mc.duty_min_pct, % (8 seeds) | at least 48 | 48.32 | 47.93 (missed, listed) | 48.33 | schematic |
-| duty_high | lane_mc.duty_max_pct, % (8 seeds) | at most 52 | 51.78 | 51.78 | 51.77 | schematic |
+| duty_low | lane_mc.duty_min_pct, % (8 seeds) | at least 48 | 48.86 | 48.45 | 49.00 | schematic |
+| duty_high | lane_mc.duty_max_pct, % (8 seeds) | at most 52 | 51.07 | 51.18 | 51.05 | schematic |
 | harmonic_detect | harmonic.misread | at most 0 | 0 | 0 | 0 | schematic |
 | power | loop.power_mw, mW | at most 3 (tt) | 2.33 | not run | not run | schematic |
 | lock_typical, lock_corners | loop.lock_error_ps, ps | at most 10 | 0.92 | 1.68 | 0.66 | schematic |
@@ -45,25 +45,25 @@ The table gives every specification row that is built, as `signoff run` judged i
 | lock_time | model.lock_time_us, us | at most 2 | 0.93 | 0.70 | 1.16 | model |
 | model_lock_failures | model.lock_failures | at most 0 | 0 | 0 | 0 | model |
 | model_agreement | loop.model_error_pct, % | at most 20 | 7.12 | 5.82 | 10.92 | model against schematic |
-| logic_bench, logic_cases, logic_reset | logic.failures, cases, unknown_outputs | 0, at least 10, 0 | 0 (loss_of_lock counted apart as a listed miss), 21, 0 | | | logic and model |
+| logic_bench, logic_cases, logic_reset | logic.failures, cases, unknown_outputs | 0, at least 10, 0 | 0 (loss_of_lock counted apart as a listed miss), 22, 0 | | | logic and model |
 
 tap_spacing misses the limit over mismatch; the systematic spacing error and the wrap spread behind it are in signoff/pending and the design note "Delay line: wrap spacing and its spread". The divider's clock first came from a buffer on in_p alone, which skewed the input pair (18.44 ps of tap spacing and up to 6.67 ps of static error in CI) and now comes from its own receiver on ck_p and ck_n (design note "Tap spacing after the divider's clock moved"). `make mc200` gave 9.86 ps over the 197 seeds that ran, on the netlist whose divider was clocked from line_in, which loaded every stage as now. The logic bench counts its one listed miss, loss_of_lock, apart from its failures (section 2.3).
 
-rotator_glitch misses at ss alone: the sweeps of all 128 codes read no extra edge at any corner, but the framed update at 4.0 GHz that steps every shifter down across a tap loses five edges there, because a code load a quarter period after the shifter's edge leaves the register, decoder and selector about 27 ps before the new tap rises (design note "Framed step down across a tap loses edges at 4.0 GHz and ss"). The cause is that of pending row rotator_first_edge, and a mend needs alternating selectors or a much faster interpolator. duty_low misses at ss by 0.07 % over CI's 8 seeds, since one trim code moves each output of a pair by about 1 % at ss and both dither codes count; make lane-mc200 gives 48.42 % over 200 seeds there. The sweeps also read min_step_ps 1.84 and 1.32 and inl_ps 0.60 and 2.29 at tt and ff, where no row holds them.
+rotator_glitch misses at ss alone: the sweeps of all 128 codes read no extra edge at any corner, but the framed update at 4.0 GHz that steps every shifter down across a tap loses five edges there, because a code load a quarter period after the shifter's edge leaves the register, decoder and selector about 27 ps before the new tap rises (design note "Framed step down across a tap loses edges at 4.0 GHz and ss"). Registers clocked on their own shifter's output kept every edge at 4.0 and 2.5 GHz at ss but lost two at 3.2 GHz, so no load instant on the lane's output edges serves the whole range, and a mend needs a register clock that follows the taps or alternating selectors (same note). The duty trim moves in half codes, through a half-code delay on every interpolator loaded as code bit 7, since with whole codes both dither codes spread each output over 0.8 % and duty_low missed at ss with 47.93 % (design note "Duty trim in half codes"). The sweeps also read min_step_ps 1.80 and 1.33 and inl_ps 1.06 and 2.37 at tt and ff, where no row holds them.
 
 The framed runs print the figures below (schematic, same run). Interval errors are against a quarter of the period's change, where the transitional load's rounding to whole codes alone gives half a code (1.2 ps at 3.2 GHz, 1.0 ps at 4.0 GHz). The code path's margin counts the controller's outputs at 150 ps after its clock.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | 3.2 GHz, two codes up: extra_edges | 0 | 0 | 0 |
-| 3.2 GHz: worst interval error, ps | 1.25 | 1.38 | 0.86 |
+| 3.2 GHz: worst interval error, ps | 1.24 | 1.37 | 0.86 |
 | 4.0 GHz, two codes down across a tap: extra_edges (of them lost) | 0 | 7 (5) | 0 |
-| 4.0 GHz: worst interval error, ps | 6.52 | 0.29 (intervals beside a lost edge not judged) | 2.08 |
-| code bus to first load, ps (3.2 / 4.0 GHz) | 1,140 / 875 | 1,134 / 868 | 1,148 / 882 |
+| 4.0 GHz: worst interval error, ps | 6.29 | 0.28 (intervals beside a lost edge not judged) | 2.08 |
+| code bus to first load, ps (3.2 / 4.0 GHz) | 1,141 / 876 | 1,132 / 868 | 1,146 / 880 |
 | frame count setup to out1's rise, ps (3.2 / 4.0 GHz) | 50.9 / 35.3 | 41.1 / 25.5 | 56.3 / 40.7 |
 | frame count hold after out0's rise, ps (3.2 / 4.0 GHz) | 19.8 / 19.9 | 26.8 / 26.9 | 15.4 / 15.6 |
 
-The stretch rows gate nothing. The doubled-wire report is the recorded make target wire2x, not part of sign-off: make wire2x writes doc/wire2x.rst, the table of every binding row at both wire loads, with every bench run at wire = 2 at tt, ss and ff at 4096b3d (line_mc at ss alone) and the rotator at ss again at 5f47adf (named 5f47adf+local there, because the first wire2x run had rewritten doc/wire2x.rst in that tree), whose sweep decks at ss took a shunt to find their operating point (design note "Rotator sweep decks without an operating point at ss with doubled wire loads"). With the interleaver's clocked-inverter select flops the rotator's sweep at ss now holds with doubled wire loads (min_step_ps 1.17, inl_ps 2.51, against -2.71 and 9.49 before). The misses stand in signoff/pending as wire2x_ rows: tap spacing 9.87 ps at ss, the framed 4.0 GHz step down at tt and ss (extra_edges 2 and 3), and duty at ss (45.28 to 53.60 %, one seed's trim dithering across a tap boundary). Deterministic jitter while tracking 500 ppm is 4.42, 5.05 and 6.43 ps against 4 ps (model). Whole-code steps once a frame alone give 3.5 ps at 3.2 GHz, and the interpolator's nonlinearity adds the rest.
+The stretch rows gate nothing. The doubled-wire report is the recorded make target wire2x, not part of sign-off: make wire2x writes doc/wire2x.rst, the table of every binding row at both wire loads, with every bench run at wire = 2 at tt, ss and ff at 4096b3d (line_mc at ss alone) and the rotator at ss again at 5f47adf (named 5f47adf+local there, because the first wire2x run had rewritten doc/wire2x.rst in that tree), whose sweep decks at ss took a shunt to find their operating point (design note "Rotator sweep decks without an operating point at ss with doubled wire loads"). With the interleaver's clocked-inverter select flops the rotator's sweep at ss now holds with doubled wire loads (min_step_ps 1.17, inl_ps 2.51, against -2.71 and 9.49 before). The misses stand in signoff/pending as wire2x_ rows: tap spacing 9.87 ps at ss, the framed 4.0 GHz step down at tt and ss (extra_edges 2 and 3), and duty at ss (45.28 to 53.60 %, one seed's trim dithering across a tap boundary). Deterministic jitter while tracking 500 ppm is 4.45, 5.07 and 6.49 ps against 4 ps (model). Whole-code steps once a frame alone give 3.5 ps at 3.2 GHz, and the interpolator's nonlinearity adds the rest.
 
 The loop and line benches also print figures that no row judges. The table below gives them from the same run.
 
@@ -103,7 +103,9 @@ The rotator bench (`bench/rotator.sh`) holds the DLL in lock on static controls 
 
 Beside the sweep, two framed runs (`bench/rotator_frame.sh`) drive the whole lane from exact bench taps through the tap buffers and trunk, with the lane controller (rtl/lane_ctrl.sv through d_cosim) clocked on the frame count's falling q2, its outputs 150 ps after the clock. Each starts from an unpowered lane, as at power-up, and moves every shifter by two codes in one update with transitional and final loads: up at 3.2 GHz and down at 4.0 GHz, where every shifter crosses a tap. kpmeas frame prints extra_edges (a lost edge counted among them and in missing_edges), the largest error of each interval of the period against a quarter of the period's change, and the margins of both load paths (code_margin_ps from the bus to the first load, frame_setup_ps and frame_hold_ps of the frame count). The bench's extra_edges is the worst of the sweep and both framed runs. At ss the 4.0 GHz step down loses edges (design note "Framed step down across a tap loses edges at 4.0 GHz and ss"), and rotator_glitch stays pending there.
 
-The lane_mc bench (`bench/lane_mc.sh`) runs the four shifters, the interleaver, the frame divider and both duty comparators from exact bench taps through the tap buffers and trunk, with seeded mismatch on the path and comparators. It trims each pair by the lane controller's rule from the comparators' decisions alone, and prints duty_min_pct, duty_max_pct, the pair sums and the trim codes over 8 seeds, both dither codes counted. Each run restarts from the end of the run before it, with its nodes held by pin sources that let go at the first time step, in place of .ic lines, whose operating point cost more than half of every run (design note "lane_mc runs spending most of their CPU on the restart"). Each run's judged period starts midway between two output edges, placed from the nominal run's last out0 rise, since a period that began on out1's rise at ss counted two rises on some seeds (design note "lane_mc periods that began on an edge"). `make lane-mc200` runs 200 seeds at ss. Its recorded run at 958222a gave duty_min_pct 48.42 and duty_max_pct 51.69 with every seed run (design note "Lane duty over 200 seeds"). `mc_list=15,36` (SIGNOFF_MC_LIST) repeats chosen seeds by hand.
+The lane_mc bench (`bench/lane_mc.sh`) runs the four shifters, the interleaver, the frame divider and both duty comparators from exact bench taps through the tap buffers and trunk, with seeded mismatch on the path and comparators. It trims each pair in half codes by the lane controller's rule from the comparators' decisions alone, and prints duty_min_pct, duty_max_pct, the pair sums and the trims over 8 seeds, both dither trims counted. Each run restarts from the end of the run before it, with its nodes held by pin sources that let go at the first time step, in place of .ic lines, whose operating point cost more than half of every run (design note "lane_mc runs spending most of their CPU on the restart"). Each run's judged period starts midway between two output edges, placed from the nominal run's last out0 rise, since a period that began on out1's rise at ss counted two rises on some seeds (design note "lane_mc periods that began on an edge"). `make lane-mc200` runs 200 seeds at ss. Its recorded run at 958222a gave duty_min_pct 48.42 and duty_max_pct 51.69 with every seed run (design note "Lane duty over 200 seeds"). `mc_list=15,36` (SIGNOFF_MC_LIST) repeats chosen seeds by hand.
+
+The lane controller's margin-test mode runs a burst of N periods each dP codes short and one stretch of N·dP codes that returns every edge (doc/logic.rst, section 4). `make margin-run` runs a burst of four periods two codes short on the framed lane deck at tt (bench/margin.sh): extra_edges 0, burst periods −3.01 (the first, followed by +0.92), −2.01, −1.98 and −2.10 codes, and the stretch +8.15 codes, every interval within 3.92 ps of a quarter of its period's change (schematic, 682 CPU s; design note "Margin-test burst on the transistor lane"). The first burst period's extra code is the first-edge lateness of pending row rotator_first_edge. The model's burst case (kpmodel margin on the tt tables) gives four periods 2.22, 1.99, 2.02 and 1.99 codes short and a stretch of 8.23 codes.
 
 ### 2.5 Sampler and duty comparator
 
@@ -133,6 +135,7 @@ Other targets are listed in the table below. Every bench prints its run folder a
 | `make regmap` | writes sw/kinphase_regs.hpp, the C++ register map, again from the package (sw/regmap.py); make test fails while the committed header differs from the package |
 | `make mc200` | line_mc with 200 seeds at ss |
 | `make lane-mc200` | lane_mc with 200 seeds at ss |
+| `make margin-run` | a margin-test burst of four periods two codes short and its stretch on the transistor lane at CORNER (default tt) |
 | `make crossings` | each block's hand bench and the line bench at the four corner crossings (ss at 0 °C; ff at 100 °C and 0.665 V; ss with passives 0.8; ff with passives 1.2), CROSSING_JOBS at once (default 2), into doc/crossings.rst. About 6,000 CPU s; it ends non-zero while a figure misses |
 | `make wire2x` | every bench with corners at doubled wire loads at tt, ss and ff, all at once with every ngspice run in one of the machine's shared slots, and the table of every binding row at both wire loads in doc/wire2x.rst; the wire = 1 figures come from the last `make signoff` (or WIRE2X_WIRE1) |
 | `make tolerances` | the Newton tolerance study: each of TOLERANCE_RUNS (bench:corner) at the defaults and two relaxed settings, into build/tolerances/table.md (design note "Time step of the loop bench"); about 10,000 CPU s for the default list |
