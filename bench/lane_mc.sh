@@ -340,18 +340,25 @@ pins() {
 
 # The frame divider starts every run one count before the edge that clocks
 # the comparators, so that they decide in the run's first period. Its state
-# at that count comes from the nominal run, which passes every count.
+# at that count comes from the nominal run, which passes every count, at the
+# last row of the count (one a period) whose three bits stand within a tenth
+# of the supply of their rails. With doubled wire loads the rows fall on the
+# count's changes, so the count's only row was mid-change and every restart
+# lost its first edge; such a run now stops here.
 divider_nodes='^(xdiv\.|frame[012]$)'
 
 divider_row() {
-    awk -v count=$clock_count -v half="$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')" '
+    awk -v count=$clock_count -v vdd="$SIGNOFF_VDD" '
+        function settled(v) { return v < 0.1 * vdd || v > 0.9 * vdd }
         NR == 1 { for (i = 2; i <= NF; i++) column[$i] = i; next }
         {
+            half = vdd / 2
             bits = ($column["frame2"] > half) * 4 + ($column["frame1"] > half) * 2 + ($column["frame0"] > half)
-            if (NR > 2 && bits == count) found = NR - 2
+            steady = settled($column["frame0"]) && settled($column["frame1"]) && settled($column["frame2"])
+            if (NR > 2 && bits == count && steady) found = NR - 2
         }
         END {
-            if (found == "") { print "lane_mc.sh: the nominal run never holds count " count > "/dev/stderr"; exit 1 }
+            if (found == "") { print "lane_mc.sh: no row of the nominal run holds count " count " with its bits settled" > "/dev/stderr"; exit 1 }
             print found
         }' "$1"
 }

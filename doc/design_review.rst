@@ -142,8 +142,9 @@ whose part is not built yet; such parts stand in signoff/pending.
        half-code delay on every interpolator loaded as code bit 7 (design
        note "Duty trim in half codes"): duty 48.86 to 51.07 % at tt,
        48.45 to 51.18 % at ss and 49.00 to 51.05 % at ff, mean minus and
-       plus three sigma over 8 seeds (hand runs of bench/run.sh lane_mc at
-       55a1c36, schematic).
+       plus three sigma over 8 seeds (CI's fresh clone of e2c3d2c,
+       schematic), and 49.07 to 51.05 % at ss over 200 seeds, every seed
+       run (make lane-mc200 at 55a1c36).
    * - 12
      - ff at 2.5 GHz in band 0: vctrl moves about 105 mV a cycle, a line
        that stops at the slow rail drops an edge, the detector pairs each
@@ -558,14 +559,12 @@ line bench's lock and drift runs at 1 ps, the loop's lock run at ff at
 ngspice's defaults in every bench but lane_mc, from the study in the design
 note "Time step of the loop bench".
 
-The table lists each bench's budget and its measured CPU in the sign-off run
-of CI's fresh clone of 4096b3d (`bash .ci/run` with an empty HOME, SIGNOFF
-OPEN, 39.5 minutes on 8 cores, 293 CPU-minutes of user time for the whole job
-with the build and unit tests, 284 of them in ngspice). make lane-mc200 ran
-beside it at the lowest slot priority, so it took a slot only when no sign-off
-run waited, but it shared the machine throughout. The fresh clone of d91beaf,
-alone on the machine, gave every figure the same in 38.4 minutes and 293
-CPU-minutes of user time. The CPU of a run depends
+The table lists each bench's budget and its measured CPU, as each bench
+prints it, in the sign-off run of CI's fresh clone of e2c3d2c (`bash .ci/run`
+with an empty HOME, SIGNOFF OPEN, about 40 minutes on 8 cores, 273
+CPU-minutes in ngspice). make lane-mc200 ran beside it at the lowest slot
+priority, so it took a slot only when no sign-off run waited, and a flow run
+of the logic was held stopped while it ran. The CPU of a run depends
 on what shares the machine with it: against the run of b50eb97 (18.8 minutes,
 131 CPU-minutes in ngspice) the same decks took 1.1 to 2.9 times the CPU, the
 line decks the most, with the rotator's decks of 2,000 to 2,450 transistors
@@ -585,84 +584,94 @@ subcircuits expanded.
      - 553
      - 26,973
      - 420
-     - 442 / 407 / 565 (1.5 ps step)
+     - 420 / 401 / 512 (1.5 ps step)
    * - loop, hold probe and hold run (whole deck), at tt alone
      - 2,769
      - 1,183 + 4,064
      - 430
-     - 119 + 454 / not run / not run
+     - 120 + 426 / not run / not run
    * - loop, DLL tables for the model comparison (line in two bands,
        detector, pump)
      - 40 to 250 a deck
      -
      - 150
-     - 393 / 357 / 422
+     - 327 / 318 / 380
    * - line (four band ramps side by side, lock runs, pump table, drift
        runs)
      - 251 (the line level)
      - 47,873
      - 300
-     - 419 / 403 / 449
+     - 331 / 340 / 324
    * - line_mc at ss (nominal run, then a pull run and a judged run for each
        of 16 seeds, all seeds at once)
      - 569
      - 3,270 a judged run (mean)
      - 1,000
-     - 1,563 at ss
+     - 1,345 at ss
    * - rotator, pre-run (DLL) and sweep runs (DLL and the whole lane), two
        at tt and ss and four at ff
      - 569 and 2,449
      - 7,067 and 5,529 + 5,488
      - 1,200
-     - 1,334 / 1,137 / 2,468
+     - 1,267 / 1,145 / 2,499
    * - rotator, framed runs (the whole lane from bench taps, the lane
        controller through d_cosim) at 3.2 and 4.0 GHz, 27 cycles each
      - 1,960
      - 4,295 + 3,833
      - 500
-     - 615 / 605 / 610
-   * - lane_mc (nominal run, then two-period runs at each trim code, 8 seeds
-       at once, restarts held by pin sources)
-     - 1,132
-     - 431 a run (ss, mean)
+     - 559 / 509 / 558
+   * - lane_mc (nominal run, then two-period runs at each half-code trim,
+       8 seeds at once, restarts held by pin sources)
+     - 1,136
+     - 401 a run (ss)
      - 550
-     - 647 / 716 / 687
+     - 797 / 940 / 767
    * - harmonic (decisions deck and setup and hold sweep deck)
      - 138 a deck
      - 1,584 + 11,410
      - 40
-     - 34 / 37 / 50
+     - 35 / 30 / 36
    * - model (characterisation in tables mode, then the model's sweep and
        tracking runs, kpmodel from make model)
      - 40 to 560 a deck
      -
      - 450
-     - 682 / 719 / 719 (characterisation)
-   * - logic (Verilator build, 21 cases, Icarus reset test)
+     - 636 / 662 / 668 (characterisation)
+   * - logic (Verilator build, 22 cases, Icarus reset test)
      - none
      -
      - 60 (aim)
      - about 50, no corner
+   * - faults: the logic's step-limit fault (make logic-check on a clean
+       copy and on the patched one, each rebuilding the Verilated logic)
+     - none
+     -
+     - 180 (aim)
+     - 156 s of wall time, no corner (signoff run --only faults, by hand)
+   * - margin burst and stretch, make margin-run, outside CI (framed lane
+       deck, 43 periods)
+     - 1,960
+     - 10,390
+     - 800
+     - 682 at tt
 
-The budgets sum to 12,320 CPU s, 205 CPU-minutes, and the run above took 284
-CPU-minutes in ngspice and 39.5 minutes, inside the 45 allowed and over the
-30 aimed at. The rotator at tt and ff and the framed runs, new in sign-off,
-took 94 CPU-minutes of it; the rest took 190 against 131 in the run of
-b50eb97 with the same time points, so most of the growth is CPU per point
-under the heavier mix. The slot queue, ordered by each bench's longest chain,
+The budgets of the sign-off benches sum to 12,320 CPU s, 205 CPU-minutes,
+and the run above took 273 CPU-minutes in ngspice and about 40 minutes,
+inside the 45 allowed and over the 30 aimed at. lane_mc took 42 CPU-minutes,
+against 34 before its trim moved in half codes, because a walk takes twice
+as many runs. The run of 4096b3d took 284 CPU-minutes with the same decks. The slot queue, ordered by each bench's longest chain,
 left the harmonic bench waiting for more than its former 30-minute time-out
 in the first run of this set (it now has 60, as every other bench), and
 line_mc's judged runs ran last.
 
 **Forecast for the whole specification.** The table adds what the
 specification still needs to today's rows, now with the rotator at every
-corner and the framed runs measured. The others are estimates: random jitter
-at every corner, kicks on the smallest decks and .noise at the bias points,
-about 300 CPU s a corner; the flow; one transistor lane run of a margin burst
-and its stretch (three frames, about 25 cycles of the framed deck); and four
-faults, each rerunning its row at every corner: one in a circuit aimed at the
-harmonic bench, one that moves a model row (the model bench at three
-corners), one in the logic and one in the flow.
+corner and the framed runs measured, and the margin run and the logic's
+fault measured by hand. The others are estimates: random jitter at every
+corner, kicks on the smallest decks and .noise at the bias points, about 300
+CPU s a corner; the flow; and three more faults, each rerunning its row at
+every corner: one in a circuit aimed at the harmonic bench, one that moves a
+model row (the model bench at three corners) and one in the flow.
 
 .. list-table::
    :header-rows: 1
@@ -671,8 +680,8 @@ corners), one in the logic and one in the flow.
      - CPU-minutes
      - Source
    * - today's rows with the rotator at every corner and the framed runs
-     - 284
-     - measured, CI's fresh clone of 4096b3d
+     - 273
+     - measured, CI's fresh clone of e2c3d2c
    * - random jitter, three corners
      - 15
      - estimate
@@ -680,17 +689,17 @@ corners), one in the logic and one in the flow.
      - 5
      - estimate
    * - margin burst and stretch, one lane run
-     - 6
-     - estimate
-   * - four faults (harmonic 2, model bench 35, logic 1, flow 5)
-     - 43
-     - model bench measured, others estimate
+     - 11
+     - measured, make margin-run at tt
+   * - four faults (harmonic 2, model bench 35, logic 3, flow 5)
+     - 45
+     - model bench measured, logic fault measured by hand, others estimate
    * - sum
-     - 353
+     - 354
      -
 
-The forecast does not close: it sums to about 353 CPU-minutes against 240,
-113 over, and today's rows alone pass the ceiling. The rotator (six sweep
+The forecast does not close: it sums to about 354 CPU-minutes against 240,
+114 over, and today's rows alone pass the ceiling. The rotator (six sweep
 and two pre-run decks of 2,449 and 569 transistors and six framed decks, 113
 CPU-minutes) and the model bench with its fault (70) are the largest parts,
 and CPU per point, which grew by up to 2.9 times with the rotator's decks on
