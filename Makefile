@@ -10,7 +10,7 @@ CONFIG  := signoff/kinphase.toml
 KPMEAS  := build/tools/kpmeas
 KPMODEL := build/model/kpmodel
 
-.PHONY: all tools model test lint logic bench loop start-flip mc200 lane-mc200 model-tables wire2x crossings tolerances signoff check clean
+.PHONY: all tools model test lint logic flow bench loop start-flip mc200 lane-mc200 model-tables wire2x crossings tolerances signoff check clean
 
 all: tools model
 
@@ -54,6 +54,11 @@ lint:
 # Self-checking logic bench around the model, and the reset test
 logic:
 	bash bench/logic.sh
+
+# The logic's OpenROAD flow on asap7 in a folder under $TMPDIR, with its
+# figures (the bench "flow"); FLOW_THREADS=2 by default, reports in build/flow
+flow:
+	bash flow/run.sh
 
 # ---------------------------------------------------------------------------
 # Benches

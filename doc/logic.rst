@@ -470,3 +470,90 @@ The reset test was run once by hand against a copy of the RTL with one reset
 assignment deleted. With ``preset`` left without reset it counted 1 unknown
 output, with the lane's final codes left without reset it counted 112, and
 with the final fine bits left without reset it counted 16.
+
+7. OpenROAD flow
+================
+
+``flow/run.sh`` (the sign-off bench ``flow``, ``make flow`` by hand) takes
+the logic through OpenROAD-flow-scripts on the asap7 platform
+(``flow/config.mk``) in a folder outside the repository, and times the routed
+layout with OpenRCX parasitics at the slow and the fast corner, one corner a
+session (``flow/figures.tcl``). Synthesis reads the SystemVerilog through
+Yosys's built-in ``read_slang`` and maps to the slow library; the cells are
+the low-threshold flavour. The constraints (``flow/kinphase.sdc``, in ps and
+fF) are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Constraint
+   * - ``dll_clk``
+     - 2000 ps (a 4.0 GHz input divided by eight), rising edge
+   * - ``lane_clk[L]``
+     - 2000 ps (out_0 divided by eight); the controller on the falling edge,
+       the crossing flops on the rising edge
+   * - ``pclk``
+     - 10 ns. Neither the specification nor the architecture gives the bus
+       rate, so it is held at 100 MHz, a customary APB rate
+   * - crossings between any two clocks
+     - ``set_max_delay`` of one destination cycle with
+       ``-ignore_clock_latency``, and ``set_false_path -hold`` (section 5);
+       no asynchronous clock groups, which would leave the paths unbounded
+   * - window comparators, sampler, duty decisions
+     - asynchronous inputs into two-flop synchronisers: one cycle of the
+       synchroniser's clock from the port, no hold check
+   * - bus and reset inputs, DLL outputs, bus outputs
+     - 20 % of their clock's period outside the block
+   * - lane codes, fine bits and ``every``
+     - within 150 ps of the lane clock's falling edge, as the framed rotator
+       runs assume, with the tree's latency counted
+   * - drive, load, derate
+     - a ``BUFx2`` at each input, 1 fF on each output, 5 % early and late on
+       every cell and net
+
+The script prints ``route_violations``, ``setup_slack_ps`` and
+``hold_slack_ps`` (the worst of slow and fast) and ``derate_pct``, and under
+names that no row reads each corner's slack, ``logic_cells``,
+``logic_cell_area_um2``, ``logic_power_mw`` (typical library, vectorless
+default activity) and the run's ``flow_runtime_s`` and ``flow_cpu_s``.
+
+No run has yet reached the routed layout (hand runs at 55a1c36 plus the
+flow's changes were stopped from outside the project in global and detailed
+routing). Up to the clock tree the runs give the figures below, from the
+flow's two-corner session after the tree's repair, and from
+``flow/figures.tcl`` on that database with placement parasitics at the slow
+corner alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure
+     - low threshold
+     - regular threshold
+   * - worst setup slack after the tree, ps
+     - −574 (−477 at slow alone)
+     - −1105
+   * - worst hold slack after the tree, ps
+     - +10 (+30 at slow alone)
+     - not reached
+   * - cells, cell area after the tree
+     - 9,767 cells, 1,316 µm² (core 2,875 µm²)
+     - 8,156 cells and 1,161 µm² from synthesis
+   * - power at typical, default activity, mW
+     - 5.95
+     - not reached
+
+Every worst path runs from a lane's configuration word
+(``config_xfer.dst_data``, captured on the rising lane clock) into the lane
+controller's codes on the falling edge: the phase and frequency words pass
+the accumulator, the step limit, the quarter split and the code sums in half a
+frame cycle, 1000 ps, where the path takes about 1.55 ns at the slow corner
+with low-threshold cells and 2.07 ns with regular ones. So the present logic
+cannot meet the setup row at a 4.0 GHz input. In a copy with that transfer's
+destination on the falling edge the path has a whole cycle, and after the
+tree the worst setup slack was −86 ps, with every miss a lane code output
+against its 150 ps from the falling edge once the tree's latency counts
+(−182 ps with regular-threshold cells, then on the controller's own update).

@@ -1,0 +1,151 @@
+#!/usr/bin/env bash
+# ---------------------------------------------------------------------------
+# run.sh               the logic's OpenROAD flow, as the command bench "flow"
+# ---------------------------------------------------------------------------
+# Runs OpenROAD-flow-scripts ($FLOW_HOME, default /opt/orfs/flow) on the
+# asap7 platform with flow/config.mk and flow/kinphase.sdc, from Yosys
+# (read_slang) to the routed and filled layout, in a folder made under
+# $TMPDIR outside the repository. It then times the routed layout with
+# OpenRCX parasitics at the slow and at the fast corner, one corner a
+# session, and prints the figures as "name = value":
+#   route_violations   detailed routing's violations after its last pass
+#   setup_slack_ps     worst setup (and recovery) slack of both corners
+#   hold_slack_ps      worst hold (and removal) slack of both corners
+#   derate_pct         the early and late derate the timer applied
+# and beside them, under names no row reads, each corner's slack, the
+# logic's cells, cell area (um^2) and power (mW) at typical, and the run
+# time. Any failure of the flow, a missing report or an unread figure ends
+# the script non-zero. The flow's make lvs fails as installed and is not
+# run; signoff's own checks stand for it.
+#
+# FLOW_THREADS (default 2) sets the flow's threads, FLOW_KEEP=1 keeps the
+# work folder, SIGNOFF_DIR (default build/flow) receives the reports.
+set -euo pipefail
+
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+cd "$root"
+export TMPDIR=${TMPDIR:-/tmp}
+
+flow_home=${FLOW_HOME:-/opt/orfs/flow}
+threads=${FLOW_THREADS:-2}
+out=${SIGNOFF_DIR:-build/flow}
+mkdir -p "$out"
+out=$(cd "$out" && pwd)
+
+fail() { echo "flow: $*" >&2; exit 1; }
+
+[ -f "$flow_home/Makefile" ] || fail "no OpenROAD-flow-scripts at $flow_home"
+for tool in make yosys openroad; do
+    command -v "$tool" > /dev/null || fail "$tool not found"
+done
+
+work=$(mktemp -d "$TMPDIR/kinphase-flow.XXXXXX")
+if [ "${FLOW_KEEP:-0}" = 1 ]; then
+    echo "flow: work folder $work (kept)"
+else
+    trap 'rm -rf "$work"' EXIT
+fi
+
+# ---------------------------------------------------------------------------
+# Flow
+# ---------------------------------------------------------------------------
+# Yosys's abc wants TMPDIR=/tmp. Tools that look for a home get the work
+# folder, so an empty HOME serves.
+start=$(date +%s.%N)
+read -r cpu_before < <(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
+if ! env TMPDIR=/tmp HOME="$work" \
+        make -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" \
+        KINPHASE_ROOT="$root" WORK_HOME="$work" NUM_CORES="$threads" \
+        finish > "$work/flow.log" 2>&1; then
+    cp "$work/flow.log" "$out/" 2> /dev/null || true
+    tail -n 40 "$work/flow.log"
+    fail "the flow failed, see $out/flow.log"
+fi
+cp "$work/flow.log" "$out/"
+
+results=$work/results/asap7/kinphase/base
+logs=$work/logs/asap7/kinphase/base
+reports=$work/reports/asap7/kinphase/base
+for file in "$results/6_final.odb" "$results/6_final.spef" "$logs/5_2_route.json" \
+            "$reports/synth_stat.txt"; do
+    [ -s "$file" ] || fail "the flow left no $(basename "$file")"
+done
+cp "$logs/5_2_route.json" "$reports/synth_stat.txt" "$out/"
+for file in "$reports"/5_route_drc.rpt "$reports"/6_finish.rpt; do
+    [ -f "$file" ] && cp "$file" "$out/"
+done
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+# The Liberty of each corner, as the flow's platform lists them.
+libs() {
+    make -s -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" KINPHASE_ROOT="$root" \
+        WORK_HOME="$work" HOME="$work" "print-$1" | sed -n "s/^$1: *//p"
+}
+slow_libs=$(libs WC_NLDM_LIB_FILES)
+fast_libs=$(libs BC_NLDM_LIB_FILES)
+typical_libs=$(libs TC_NLDM_LIB_FILES)
+[ -n "$slow_libs" ] && [ -n "$fast_libs" ] && [ -n "$typical_libs" ] ||
+    fail "the platform's Liberty lists could not be read"
+
+for corner in slow fast typical; do
+    case $corner in
+        slow) corner_libs=$slow_libs ;;
+        fast) corner_libs=$fast_libs ;;
+        typical) corner_libs=$typical_libs ;;
+    esac
+    if ! env HOME="$work" FIG_CORNER=$corner FIG_LIBS="$corner_libs" FIG_OUT="$out" \
+            FIG_ODB="$results/6_final.odb" FIG_SPEF="$results/6_final.spef" \
+            FIG_SDC="$root/flow/kinphase.sdc" \
+            openroad -no_init -no_splash -threads "$threads" -exit flow/figures.tcl \
+            > "$out/$corner.log" 2>&1; then
+        tail -n 20 "$out/$corner.log"
+        fail "the $corner timing failed, see $out/$corner.log"
+    fi
+done
+end=$(date +%s.%N)
+read -r cpu_after < <(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
+
+# One figure from a log, or the script stops: never a zero for a missing one.
+figure() {
+    local value
+    value=$(sed -n "s/^$1 = \([-+0-9.eE]*\)$/\1/p" "$2" | tail -n 1)
+    [[ $value =~ ^[-+]?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$ ]] || fail "no $1 in $2"
+    echo "$value"
+}
+
+# Violations of detailed routing's last pass, from its metrics.
+violations=$(sed -n 's/.*"detailedroute__route__drc_errors": *\([0-9]*\).*/\1/p' "$out/5_2_route.json" | tail -n 1)
+[[ $violations =~ ^[0-9]+$ ]] || fail "no detailedroute__route__drc_errors in 5_2_route.json"
+
+slow_setup=$(figure slow_setup_slack_ps "$out/slow.log")
+slow_hold=$(figure slow_hold_slack_ps "$out/slow.log")
+fast_setup=$(figure fast_setup_slack_ps "$out/fast.log")
+fast_hold=$(figure fast_hold_slack_ps "$out/fast.log")
+slow_derate=$(figure slow_derate_pct "$out/slow.log")
+fast_derate=$(figure fast_derate_pct "$out/fast.log")
+cells=$(figure cells "$out/typical.log")
+area=$(figure cell_area_um2 "$out/typical.log")
+core=$(figure core_area_um2 "$out/typical.log")
+power=$(figure power_mw "$out/typical.log")
+
+worst() { awk -v a="$1" -v b="$2" 'BEGIN { print (a + 0 < b + 0) ? a : b }'; }
+
+echo "route_violations = $violations"
+echo "setup_slack_ps = $(worst "$slow_setup" "$fast_setup")"
+echo "hold_slack_ps = $(worst "$slow_hold" "$fast_hold")"
+echo "derate_pct = $(worst "$slow_derate" "$fast_derate")"
+echo "slow_setup_slack_ps = $slow_setup"
+echo "slow_hold_slack_ps = $slow_hold"
+echo "fast_setup_slack_ps = $fast_setup"
+echo "fast_hold_slack_ps = $fast_hold"
+echo "logic_cells = $cells"
+echo "logic_cell_area_um2 = $area"
+echo "logic_core_area_um2 = $core"
+echo "logic_power_mw = $power"
+awk -v s="$start" -v e="$end" 'BEGIN { printf "flow_runtime_s = %.0f\n", e - s }'
+awk -v b="$cpu_before" -v a="$cpu_after" -v t="$(getconf CLK_TCK)" \
+    'BEGIN { printf "flow_cpu_s = %.0f\n", (a - b) / t }'
+echo "flow_threads = $threads"
+echo "source: OpenROAD-flow-scripts ($flow_home), asap7, routed layout with OpenRCX parasitics; slack at slow and fast one corner a session with a 5 % derate, power at typical with the clocks at a 4.0 GHz input and pclk at 100 MHz"

@@ -75,7 +75,7 @@ The loop and line benches also print figures that no row judges. The table below
 | line bench, worst tap spacing error at lock without mismatch, ps | 0.46 | 0.98 | 1.09 |
 | line bench, vctrl drift from 0 to 100 °C at a fixed input, mV | -37.0 | -38.9 | -31.5 |
 
-The rows not listed here (random jitter and the logic's flow) are not built yet. signoff/pending lists each open row and part with its reason and, where a hand run exists, its figure.
+The rows not listed here are random jitter, which is not built yet, and the logic's flow, whose script is built but has not yet been run to the routed layout (section 2.6). signoff/pending lists each open row and part with its reason and, where a hand run exists, its figure.
 
 ## 2. Benches
 
@@ -111,6 +111,12 @@ The harmonic bench (`bench/harmonic.sh`) runs the sampler with its replica tap b
 
 Each lane output pair has a duty comparator (lane_duty): two-pole RC filters of out_k and out_(k+2), a 384-fin pmos preamplifier and a sense amplifier clocked on the rising edge of the frame count's q[2]. dec is 1 when out_k's duty is the higher. The duty bench (`bench/duty.sh`) checks its decisions at 0.5 % of duty either side at 3.2 GHz, its offset over 8 seeds, the ripple at the sampling edge at 2.5 and 3.2 GHz, and how the filters follow a one-code trim step.
 
+### 2.6 Flow
+
+The flow bench (`flow/run.sh`, sign-off bench `flow`, `make flow` by hand) runs OpenROAD-flow-scripts (`$FLOW_HOME`, /opt/orfs/flow) on the asap7 platform with flow/config.mk, from Yosys's built-in read_slang (SYNTH_HDL_FRONTEND = slang) on rtl/kinphase_logic.sv and the other rtl files to the routed and filled layout, in a folder that mktemp makes under $TMPDIR, and copies the reports it parses into $SIGNOFF_DIR (build/flow by hand). Synthesis maps to the slow library (CORNER = WC), repair runs at both corners (CORNERS = slow fast, from the platform's WC and BC NLDM lists), the stock CTS repair is skipped and flow/post_cts.tcl reads the SDC again once the tree is built and repairs setup and hold, and the cells are the low-threshold library (ASAP7_USE_VT = LVT). The routed layout is then timed with OpenRCX parasitics one corner a session (flow/figures.tcl). flow/kinphase.sdc, in ps and fF, holds dll_clk and each lane_clk[L] at 2000 ps (a 4.0 GHz input divided by eight; the lane controllers on the falling edge) and pclk at 10 ns: neither the specification nor the architecture gives the bus rate, so pclk is held at 100 MHz, a customary APB rate. Every path between clocks passes a toggle-qualified transfer or a two-flop synchroniser and is bounded by set_max_delay of one destination cycle with -ignore_clock_latency and set_false_path -hold, rather than cut by asynchronous clock groups, which would leave no bound; the comparator, sampler and duty inputs are bounded the same way. The lane codes must change within 150 ps of the lane clock's falling edge, the figure the framed rotator runs assume, and a derate of 5 % early and late applies to every cell and net. The bench prints route_violations, setup_slack_ps and hold_slack_ps (the worst of slow and fast), derate_pct, and beside them each corner's slack, logic_cells, logic_cell_area_um2, logic_power_mw (typical library, vectorless default activity, clocks at a 4.0 GHz input), flow_runtime_s and flow_cpu_s; a flow failure, a missing report or an unread figure ends it non-zero. The flow's `make lvs` fails as installed and is not run. FLOW_THREADS (default 2) sets its threads and FLOW_KEEP=1 keeps its work folder.
+
+No run has yet reached the routed layout: hand runs at 55a1c36 plus the flow's changes were stopped from outside this project in global and detailed routing, on a machine loaded by other benches. Up to the clock tree (about 8 minutes of wall time with two threads, under load) they show that the setup rows cannot pass with the present logic: after the tree's repair the worst setup slack at slow is -574 ps with low-threshold cells and -1105 ps with regular ones, on the path from each lane's configuration word, captured on the rising lane clock, into the lane controller's codes on the falling edge, half a frame cycle (1000 ps) for a path of about 1.55 ns at the slow corner. A copy with that transfer's destination on the falling edge left -86 ps, every miss a lane code output against its 150 ps with the tree's latency. Hold after repair is +10 ps, the derate reads back as 5.00 %, and the database after the tree holds 9,767 cells of 1,316 um^2 (core 2,875 um^2) drawing 5.95 mW at typical with the default activity. signoff/pending keeps the four rows and the bench with these figures.
+
 ## 3. Set-up and use
 
 The machine needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, CMake and a C++17 compiler, Verilator 5 and Icarus Verilog 13, and `signoff`, the project's sign-off tool. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` passes CI with every open item listed in `signoff/pending`.
@@ -129,6 +135,7 @@ Other targets are listed in the table below. Every bench prints its run folder a
 | `make bench BENCH=name CORNER=tt` | one bench by hand (line, line_mc, model, rotator, lane_mc, harmonic, duty, pump, pfd, window, lane, sampler, div8, interp), on the leaf files of spice/ |
 | `make start-flip` | the loop start with ck_p and ck_n swapped |
 | `make logic` | the logic bench |
+| `make flow` | the logic's OpenROAD flow and its figures (section 2.6), in a folder under $TMPDIR, reports in build/flow |
 | `make lint` | Verilator, Icarus and Yosys lint of the RTL, and its directed testbenches |
 | `make mc200` | line_mc with 200 seeds at ss |
 | `make lane-mc200` | lane_mc with 200 seeds at ss |
@@ -150,8 +157,9 @@ Every ngspice run of every bench takes one of as many slots as the machine has c
 | rtl/ | SystemVerilog logic: package, DLL controller, lane controller, register block and top |
 | model/ | event-driven C++ model around the Verilated logic, with its unit tests |
 | tools/ | C++ measurement code (kpmeas) with its unit tests |
+| flow/ | the logic's ORFS configuration (config.mk, kinphase.sdc, post_cts.tcl), its timing script and flow/run.sh |
 | signoff/ | the sign-off configuration, the copied specification limits and the pending list |
 | doc/ | design review table, logic description and design notes |
 | tests/ | cases/: test inputs written here, the model's characterised tables among them |
 
-The logic's OpenROAD flow is not built yet. signoff/pending lists it with every other open item.
+The logic's OpenROAD flow is built (section 2.6) but not yet run to the routed layout. signoff/pending lists it with every other open item.
