@@ -221,6 +221,8 @@ module kinphase_regs
     logic [DATA_WIDTH-1:0]        status_source;
     logic [DATA_WIDTH-1:0]        code_source;
 
+    // The configuration word lands on the lane controller's own falling
+    // edge, so that its paths into the controller have a whole lane cycle.
     kinphase_xfer #(
       .WIDTH (LANE_CONFIG_WIDTH),
       .RESET ({LANE_MARGIN_RESET[MARGIN_REQUEST_BIT],
@@ -242,7 +244,7 @@ module kinphase_regs
                    lane_ctrl_reg[lane][LANE_EVERY_BIT],
                    lane_ctrl_reg[lane][LANE_TRIM_EN_BIT],
                    lane_ctrl_reg[lane][LANE_ENABLE_BIT]}),
-      .dst_clk   (lane_clk[lane]),
+      .dst_clk   (~lane_clk[lane]),
       .dst_rst_n (lane_rst_n[lane]),
       .dst_data  (config_word)
     );
