@@ -10,7 +10,7 @@ CONFIG  := signoff/kinphase.toml
 KPMEAS  := build/tools/kpmeas
 KPMODEL := build/model/kpmodel
 
-.PHONY: all tools model regmap test lint logic logic-check bench loop start-flip mc200 lane-mc200 margin-run model-tables wire2x crossings tolerances signoff check clean
+.PHONY: all tools model regmap test lint logic logic-check flow bench loop start-flip mc200 lane-mc200 margin-run model-tables wire2x crossings tolerances signoff check clean
 
 all: tools model
 
@@ -66,6 +66,12 @@ logic:
 # test of the logic's planted fault)
 logic-check:
 	bash bench/logic.sh | awk '{ print } $$0 == "failures = 0" { clean = 1 } END { exit !clean }'
+
+# The logic's OpenROAD flow on asap7 in a folder under $TMPDIR, with its
+# figures; FLOW_THREADS=2 by default, reports in build/flow. Not yet a
+# sign-off bench: its run takes longer than CI can give it.
+flow:
+	bash flow/run.sh
 
 # ---------------------------------------------------------------------------
 # Benches

@@ -628,3 +628,94 @@ The reset test was run once by hand against a copy of the RTL with one reset
 assignment deleted. With ``preset`` left without reset it counted 1 unknown
 output, with the lane's final codes left without reset it counted 112, and
 with the final fine bits left without reset it counted 16.
+
+7. OpenROAD flow
+================
+
+``flow/run.sh`` (``make flow``, not yet a sign-off bench) takes
+the logic through OpenROAD-flow-scripts on the asap7 platform
+(``flow/config.mk``) in a folder outside the repository, and times the routed
+layout with OpenRCX parasitics at the slow and the fast corner, one corner a
+session (``flow/figures.tcl``). Synthesis reads the SystemVerilog through
+Yosys's built-in ``read_slang`` and maps to the slow library; the cells are
+the low-threshold flavour. The constraints (``flow/kinphase.sdc``, in ps and
+fF) are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Constraint
+   * - ``dll_clk``
+     - 2000 ps (a 4.0 GHz input divided by eight), rising edge
+   * - ``lane_clk[L]``
+     - 2000 ps (out_0 divided by eight); the controller and the
+       configuration transfer's destination on the falling edge, the status
+       transfer's source on the rising edge
+   * - ``pclk``
+     - 10 ns. Neither the specification nor the architecture gives the bus
+       rate, so it is held at 100 MHz, a customary APB rate
+   * - crossings between any two clocks
+     - ``set_max_delay`` of one destination cycle with
+       ``-ignore_clock_latency``, and ``set_false_path -hold`` (section 5);
+       no asynchronous clock groups, which would leave the paths unbounded
+   * - window comparators, sampler, duty decisions
+     - asynchronous inputs into two-flop synchronisers: one cycle of the
+       synchroniser's clock from the port, no hold check
+   * - bus and reset inputs, DLL outputs, bus outputs
+     - 20 % of their clock's period outside the block
+   * - lane codes, fine bits and ``every``
+     - within 150 ps of the lane clock's falling edge, as the framed rotator
+       runs assume, with the tree's latency counted
+   * - drive, load, derate
+     - a ``BUFx2`` at each input, 1 fF on each output, 5 % early and late on
+       every cell and net
+
+The script prints ``route_violations``, ``setup_slack_ps`` and
+``hold_slack_ps`` (the worst of slow and fast) and ``derate_pct``, and under
+names that no row reads each corner's slack, ``logic_cells``,
+``logic_cell_area_um2``, ``logic_power_mw`` (typical library, vectorless
+default activity) and the run's ``flow_runtime_s`` and ``flow_cpu_s``.
+
+One run has reached the routed layout (``make flow`` by hand at 7f0bbd8,
+33.7 minutes of wall time and 48 CPU-minutes with two threads beside other
+runs). Its figures are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure
+     - slow
+     - fast
+   * - worst setup slack, ps
+     - −103.45
+     - +24.08
+   * - worst hold slack, ps
+     - +33.71
+     - +16.13
+   * - route violations
+     - 0
+     -
+   * - derate read back, %
+     - 5.00
+     -
+   * - cells, cell area, core area
+     - 11,272 cells, 1,508 µm², 3,385 µm²
+     -
+   * - power at typical, default activity, mW
+     - 5.92
+     -
+
+Every failing path is a lane code output against its 150 ps from the lane
+clock's falling edge: about 102 ps of clock tree to the code register, 73 ps
+from its clock to its output and 44 ps through the output inverter and
+buffer at the slow corner. A shallow clock branch for the code registers, or
+a share of the code path's margin to the first register load, would close
+it. Before the lane configuration transfer moved to the controller's falling
+edge, its paths into the controller had half a frame cycle (1000 ps) for
+about 1.55 ns of logic and missed by 574 ps after the tree. The default
+activity overstates the controllers' switching, so the power figure is an
+upper bound. The run takes too long for CI beside the ngspice slots, so the
+flow is not yet a sign-off bench.
