@@ -629,7 +629,7 @@ assignment deleted. With ``preset`` left without reset it counted 1 unknown
 output, with the lane's final codes left without reset it counted 112, and
 with the final fine bits left without reset it counted 16.
 
-7. OpenROAD flow
+8. OpenROAD flow
 ================
 
 ``flow/run.sh`` (``make flow``, not yet a sign-off bench) takes
@@ -658,7 +658,7 @@ fF) are given in the table below.
        rate, so it is held at 100 MHz, a customary APB rate
    * - crossings between any two clocks
      - ``set_max_delay`` of one destination cycle with
-       ``-ignore_clock_latency``, and ``set_false_path -hold`` (section 5);
+       ``-ignore_clock_latency``, and ``set_false_path -hold`` (section 6);
        no asynchronous clock groups, which would leave the paths unbounded
    * - window comparators, sampler, duty decisions
      - asynchronous inputs into two-flop synchronisers: one cycle of the

@@ -17,7 +17,7 @@
 # (rtl/kinphase_sync.sv). They are bounded by a maximum delay of one
 # destination cycle that ignores clock latency, with the hold check removed,
 # rather than cut by asynchronous clock groups, which would leave them with
-# no bound at all (doc/logic.rst, section 5).
+# no bound at all ("kinphase logic", section 6).
 #
 # flow/run.sh reads this file again with one corner loaded for the figures.
 # ::clock_tree_built is set by flow/post_cts.tcl and by the final timing.

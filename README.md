@@ -105,7 +105,7 @@ Beside the sweep, two framed runs (`bench/rotator_frame.sh`) drive the whole lan
 
 The lane_mc bench (`bench/lane_mc.sh`) runs the four shifters, the interleaver, the frame divider and both duty comparators from exact bench taps through the tap buffers and trunk, with seeded mismatch on the path and comparators. It trims each pair in half codes by the lane controller's rule from the comparators' decisions alone, and prints duty_min_pct, duty_max_pct, the pair sums and the trims over 8 seeds, both dither trims counted. Each run restarts from the end of the run before it, with its nodes held by pin sources that let go at the first time step, in place of .ic lines, whose operating point cost more than half of every run (design note "lane_mc runs spending most of their CPU on the restart"). Each run's judged period starts midway between two output edges, placed from the nominal run's last out0 rise, since a period that began on out1's rise at ss counted two rises on some seeds (design note "lane_mc periods that began on an edge"). `make lane-mc200` runs 200 seeds at ss. Its recorded run at 55a1c36, with the half-code trim, gave duty_min_pct 49.07 and duty_max_pct 51.05 with every seed run, against 48.42 and 51.69 with the whole-code trim at 958222a (design note "Lane duty over 200 seeds"). `mc_list=15,36` (SIGNOFF_MC_LIST) repeats chosen seeds by hand.
 
-The lane controller's margin-test mode runs a burst of N periods each dP codes short and one stretch of N·dP codes that returns every edge (doc/logic.rst, section 4). `make margin-run` runs a burst of four periods two codes short on the framed lane deck at tt (bench/margin.sh): extra_edges 0, burst periods −3.01 (the first, followed by +0.92), −2.01, −1.98 and −2.10 codes, and the stretch +8.15 codes, every interval within 3.92 ps of a quarter of its period's change (schematic, 682 CPU s; design note "Margin-test burst on the transistor lane"). The first burst period's extra code is the first-edge lateness of pending row rotator_first_edge. The model's burst case (kpmodel margin on the tt tables) gives four periods 2.22, 1.99, 2.02 and 1.99 codes short and a stretch of 8.23 codes.
+The lane controller's margin-test mode runs a burst of N periods each dP codes short and one stretch of N·dP codes that returns every edge ("kinphase logic", section 4). `make margin-run` runs a burst of four periods two codes short on the framed lane deck at tt (bench/margin.sh): extra_edges 0, burst periods −3.01 (the first, followed by +0.92), −2.01, −1.98 and −2.10 codes, and the stretch +8.15 codes, every interval within 3.92 ps of a quarter of its period's change (schematic, 682 CPU s; design note "Margin-test burst on the transistor lane"). The first burst period's extra code is the first-edge lateness of pending row rotator_first_edge. The model's burst case (kpmodel margin on the tt tables) gives four periods 2.22, 1.99, 2.02 and 1.99 codes short and a stretch of 8.23 codes.
 
 ### 2.5 Sampler and duty comparator
 
