@@ -542,6 +542,31 @@ whose part is not built yet; such parts stand in signoff/pending.
      - Logic bench cases reset_codes, every_after_reset and
        first_clock_after_reset; the rotator bench's framed runs start from
        an unpowered lane at every corner.
+   * - 42
+     - The lane code outputs change about 219 ps after the lane clock's
+       falling edge at the slow corner in the routed logic (clock tree
+       102 ps, clock to output 73 ps, output buffering 44 ps), against the
+       architecture's 150 ps, and the lane configuration word crossed into
+       the falling-edge controller in half a frame cycle.
+     - medium
+     - The configuration transfer lands on the controller's own falling
+       edge. The code registers need a shallow clock branch, or the code
+       path a share of its margin to the first register load (868 ps at
+       4.0 GHz and ss in the framed runs).
+     - make flow by hand at 7f0bbd8: setup_slack_ps −103.45 at slow (was
+       −574 after the tree with the rising-edge transfer), hold +16.13,
+       route violations 0 (pending rows flow_setup and flow).
+   * - 43
+     - A stretch of N·ΔP codes in one frame, outside the tracking limiter,
+       moves every shifter by up to 21 codes in one load.
+     - medium
+     - The lane controller refuses a burst with N·ΔP above 21 codes, which
+       keeps the stretch's latest loads at least 11 codes clear of the old
+       tap pair's fall.
+     - Logic bench cases of the margin mode; make margin-run at tt: a burst
+       of four periods two codes short and a stretch of eight codes with
+       extra_edges 0 (design note "Margin-test burst on the transistor
+       lane"). ss is not run.
 
 2. CPU cost
 ===========
@@ -560,11 +585,12 @@ ngspice's defaults in every bench but lane_mc, from the study in the design
 note "Time step of the loop bench".
 
 The table lists each bench's budget and its measured CPU, as each bench
-prints it, in the sign-off run of CI's fresh clone of e2c3d2c (`bash .ci/run`
-with an empty HOME, SIGNOFF OPEN, about 40 minutes on 8 cores, 273
-CPU-minutes in ngspice). make lane-mc200 ran beside it at the lowest slot
-priority, so it took a slot only when no sign-off run waited, and a flow run
-of the logic was held stopped while it ran. The CPU of a run depends
+prints it, in the sign-off run of CI's fresh clone of 86eb1de (`bash .ci/run`
+with an empty HOME, SIGNOFF OPEN, 24.9 minutes on 8 cores with the machine
+to itself, 181 CPU-minutes of user time for the whole job, 175 of them in
+ngspice). The fresh clone of e2c3d2c, with make lane-mc200 queued beside it
+at the lowest slot priority, took about 40 minutes and 273 CPU-minutes in
+ngspice for the same decks, and gave the same figures. The CPU of a run depends
 on what shares the machine with it: against the run of b50eb97 (18.8 minutes,
 131 CPU-minutes in ngspice) the same decks took 1.1 to 2.9 times the CPU, the
 line decks the most, with the rotator's decks of 2,000 to 2,450 transistors
@@ -584,59 +610,59 @@ subcircuits expanded.
      - 553
      - 26,973
      - 420
-     - 420 / 401 / 512 (1.5 ps step)
+     - 243 / 225 / 330 (1.5 ps step)
    * - loop, hold probe and hold run (whole deck), at tt alone
      - 2,769
      - 1,183 + 4,064
      - 430
-     - 120 + 426 / not run / not run
+     - 79 + 276 / not run / not run
    * - loop, DLL tables for the model comparison (line in two bands,
        detector, pump)
      - 40 to 250 a deck
      -
      - 150
-     - 327 / 318 / 380
+     - 209 / 188 / 228
    * - line (four band ramps side by side, lock runs, pump table, drift
        runs)
      - 251 (the line level)
      - 47,873
      - 300
-     - 331 / 340 / 324
+     - 194 / 207 / 224
    * - line_mc at ss (nominal run, then a pull run and a judged run for each
        of 16 seeds, all seeds at once)
      - 569
      - 3,270 a judged run (mean)
      - 1,000
-     - 1,345 at ss
+     - 875 at ss
    * - rotator, pre-run (DLL) and sweep runs (DLL and the whole lane), two
        at tt and ss and four at ff
      - 569 and 2,449
      - 7,067 and 5,529 + 5,488
      - 1,200
-     - 1,267 / 1,145 / 2,499
+     - 871 / 745 / 1,702
    * - rotator, framed runs (the whole lane from bench taps, the lane
        controller through d_cosim) at 3.2 and 4.0 GHz, 27 cycles each
      - 1,960
      - 4,295 + 3,833
      - 500
-     - 559 / 509 / 558
+     - 356 / 352 / 395
    * - lane_mc (nominal run, then two-period runs at each half-code trim,
        8 seeds at once, restarts held by pin sources)
      - 1,136
      - 401 a run (ss)
      - 550
-     - 797 / 940 / 767
+     - 509 / 599 / 489
    * - harmonic (decisions deck and setup and hold sweep deck)
      - 138 a deck
      - 1,584 + 11,410
      - 40
-     - 35 / 30 / 36
+     - 24 / 21 / 22
    * - model (characterisation in tables mode, then the model's sweep and
        tracking runs, kpmodel from make model)
      - 40 to 560 a deck
      -
      - 450
-     - 636 / 662 / 668 (characterisation)
+     - 381 / 383 / 399 (characterisation)
    * - logic (Verilator build, 22 cases, Icarus reset test)
      - none
      -
@@ -647,7 +673,7 @@ subcircuits expanded.
      - none
      -
      - 180 (aim)
-     - 156 s of wall time, no corner (signoff run --only faults, by hand)
+     - 84 s of wall time in CI, no corner
    * - margin burst and stretch, make margin-run, outside CI (framed lane
        deck, 43 periods)
      - 1,960
@@ -656,10 +682,11 @@ subcircuits expanded.
      - 682 at tt
 
 The budgets of the sign-off benches sum to 12,320 CPU s, 205 CPU-minutes,
-and the run above took 273 CPU-minutes in ngspice and about 40 minutes,
-inside the 45 allowed and over the 30 aimed at. lane_mc took 42 CPU-minutes,
-against 34 before its trim moved in half codes, because a walk takes twice
-as many runs. The run of 4096b3d took 284 CPU-minutes with the same decks. The slot queue, ordered by each bench's longest chain,
+and the run above took 175 CPU-minutes in ngspice and 24.9 minutes, inside
+the 30 aimed at. lane_mc took 27 CPU-minutes, about a quarter more than
+before its trim moved in half codes, because a walk takes twice as many
+runs. Runs beside other work took 1.3 to 1.7 times the CPU of the same decks
+alone. The slot queue, ordered by each bench's longest chain,
 left the harmonic bench waiting for more than its former 30-minute time-out
 in the first run of this set (it now has 60, as every other bench), and
 line_mc's judged runs ran last.
@@ -680,30 +707,31 @@ model row (the model bench at three corners) and one in the flow.
      - CPU-minutes
      - Source
    * - today's rows with the rotator at every corner and the framed runs
-     - 273
-     - measured, CI's fresh clone of e2c3d2c
+     - 175
+     - measured, CI's fresh clone of 86eb1de, alone on the machine
    * - random jitter, three corners
      - 15
      - estimate
    * - flow
-     - 5
-     - estimate
+     - 48
+     - measured, one routed run by hand on two threads beside other runs
    * - margin burst and stretch, one lane run
      - 11
      - measured, make margin-run at tt
-   * - four faults (harmonic 2, model bench 35, logic 3, flow 5)
-     - 45
-     - model bench measured, logic fault measured by hand, others estimate
+   * - four faults (harmonic 2, model bench 19, logic 1, flow 48)
+     - 70
+     - model bench, logic fault and flow measured, harmonic estimate
    * - sum
-     - 354
+     - 319
      -
 
-The forecast does not close: it sums to about 354 CPU-minutes against 240,
-114 over, and today's rows alone pass the ceiling. The rotator (six sweep
-and two pre-run decks of 2,449 and 569 transistors and six framed decks, 113
-CPU-minutes) and the model bench with its fault (70) are the largest parts,
-and CPU per point, which grew by up to 2.9 times with the rotator's decks on
-the machine, is the largest uncertainty. The levers are the rotator's
+The forecast does not close: it sums to about 319 CPU-minutes against 240,
+79 over. Today's rows fit with 65 to spare, and the flow, run once for its
+rows and once for its fault, is the largest new part. The rotator (six
+sweep and two pre-run decks of 2,449 and 569 transistors and six framed
+decks, 69 CPU-minutes alone on the machine) is the largest of today's, and
+CPU per point, which grew by up to 2.9 times with other decks on the
+machine, is the largest uncertainty. The levers are the rotator's
 rejected points (17 to 23 % of its time points at the defaults), the model
 bench's characterisation (half of it the line's four ramps to vdd, which the
 line bench also runs), and a rotator sweep deck that holds the DLL's taps

@@ -24,7 +24,7 @@ The design is pre-layout, at 0.7 V ±5 % and 0 to 100 °C, with ideal resistors 
 
 ## 1. Results
 
-The table gives every specification row that is built, as `signoff run` judged it in CI's fresh clone of e2c3d2c (`bash .ci/run` with an empty HOME, `signoff run signoff/kinphase.toml`, SIGNOFF OPEN, about 40 minutes on this 8-core machine, with make lane-mc200 queued beside it at the lowest slot priority). Every figure is from the schematic unless the table says otherwise.
+The table gives every specification row that is built, as `signoff run` judged it in CI's fresh clone of 86eb1de (`bash .ci/run` with an empty HOME, `signoff run signoff/kinphase.toml`, SIGNOFF OPEN, 24.9 minutes on this 8-core machine with nothing else running, 181 CPU-minutes of user time; the fresh clone of e2c3d2c gave the same figures). Every figure is from the schematic unless the table says otherwise.
 
 | Row | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
@@ -95,7 +95,9 @@ The line_mc bench (`bench/line_mc.sh`) runs the closed DLL with its own pump and
 
 ### 2.3 Model and logic
 
-The model bench (`bench/model.sh`) characterises the line, pump, detector, window comparators and interpolator at its corner, then runs cold starts from reset over 2.5 to 4.0 GHz in both arming phases (kpmodel sweep) and tracking at ±500 ppm. The logic bench (`bench/logic.sh`) closes the Verilated logic around the model with the tables in tests/cases/model, runs 21 named cases and the four-state reset test in Icarus. Listed misses are read from bench/logic/listed_misses, each with its reason and its row in signoff/pending, and are counted apart in listed_misses, so failures counts every other failed case and any new failure fails CI. One case, loss_of_lock, misses and stays in as a listed miss: its fixed step from 3.2 to 2.5 GHz no longer leaves band 1's loss window on the tables of the current line, and loss_of_lock_past_threshold, whose step comes from the table, passes (design note "Loss-of-lock case holds lock on the current tt tables"). model/README.md and doc/logic.rst describe the model and the logic.
+The model bench (`bench/model.sh`) characterises the line, pump, detector, window comparators and interpolator at its corner, then runs cold starts from reset over 2.5 to 4.0 GHz in both arming phases (kpmodel sweep) and tracking at ±500 ppm. The logic bench (`bench/logic.sh`) closes the Verilated logic around the model with the tables in tests/cases/model, runs 21 named cases and the four-state reset test in Icarus. Listed misses are read from bench/logic/listed_misses, each with its reason and its row in signoff/pending, and are counted apart in listed_misses, so failures counts every other failed case and any new failure fails CI. One case, loss_of_lock, misses and stays in as a listed miss: its fixed step from 3.2 to 2.5 GHz no longer leaves band 1's loss window on the tables of the current line, and loss_of_lock_past_threshold, whose step comes from the table, passes (design note "Loss-of-lock case holds lock on the current tt tables"). model/README.md and doc/logic.rst describe the model and the logic. The register map reaches software as sw/kinphase_regs.hpp, generated from the package by sw/regmap.py and checked against the package by make test.
+
+signoff's faults check plants tests/faults/lane_step_limit.patch, a deliberate bug that lets the lane step limiter move three codes in an update, in a copy of the project and runs `make logic-check` (the logic bench, failing on any failed case) there and on a clean copy; the patched copy fails with word_limit_phase_and_trim reading a largest move of 3 codes (84 s in CI). The three other planted faults, two in circuits and one in the flow, are not written yet.
 
 ### 2.4 Rotator and lane_mc
 
