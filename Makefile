@@ -10,7 +10,7 @@ CONFIG  := signoff/kinphase.toml
 KPMEAS  := build/tools/kpmeas
 KPMODEL := build/model/kpmodel
 
-.PHONY: all tools model regmap test lint logic logic-check flow bench loop start-flip mc200 lane-mc200 margin-run model-tables wire2x crossings tolerances signoff check clean
+.PHONY: all tools model regmap test lint logic logic-check harmonic-check flow bench loop start-flip mc200 lane-mc200 margin-run model-tables wire2x crossings tolerances signoff check clean
 
 all: tools model
 
@@ -66,6 +66,22 @@ logic:
 # test of the logic's planted fault)
 logic-check:
 	bash bench/logic.sh | awk '{ print } $$0 == "failures = 0" { clean = 1 } END { exit !clean }'
+
+# The harmonic bench at ss, tt and ff, failing on any misread or a bench that
+# stops (the test of the sampler's planted fault). It calls bench/run.sh
+# directly, so that a copied tree uses the kpmeas it carries.
+harmonic-check:
+	@for corner in ss tt ff; do \
+	    bench/run.sh harmonic $$corner > build/harmonic-check-$$corner.txt 2>&1; status=$$?; \
+	    misread=$$(awk '$$1 == "misread" && $$2 == "=" { print $$3 }' build/harmonic-check-$$corner.txt); \
+	    if [ "$$status" = 0 ] && [ "$$misread" = 0 ]; then continue; fi; \
+	    case "$$misread" in \
+	        [1-9]*) echo "harmonic-check: $$corner misread $$misread readings" ;; \
+	        *)      echo "harmonic-check: $$corner stopped without a misread count" ;; \
+	    esac; \
+	    exit 1; \
+	done; \
+	echo "harmonic-check: no misread at ss, tt and ff"
 
 # The logic's OpenROAD flow on asap7 in a folder under $TMPDIR, with its
 # figures; FLOW_THREADS=2 by default, reports in build/flow. Not yet a

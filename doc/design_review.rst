@@ -669,11 +669,13 @@ subcircuits expanded.
      - 60 (aim)
      - about 50, no corner
    * - faults: the logic's step-limit fault (make logic-check on a clean
-       copy and on the patched one, each rebuilding the Verilated logic)
-     - none
+       copy and on the patched one, each rebuilding the Verilated logic) and
+       the sampler's clock fault (make harmonic-check, the harmonic bench at
+       three corners on each copy)
+     - none; 138 a harmonic deck
      -
      - 180 (aim)
-     - 84 s of wall time in CI, no corner
+     - 84 s of wall time in CI for the logic's fault; 97 s for both by hand
    * - margin burst and stretch, make margin-run, outside CI (framed lane
        deck, 43 periods)
      - 1,960
