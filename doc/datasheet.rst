@@ -1,0 +1,399 @@
+==================================================
+kinphase receive-clock macro, ASAP7
+==================================================
+
+1. Description
+==============
+
+kinphase is the receive-clock macro of a four-lane serial receiver on ASAP7.
+A delay-locked loop (DLL) takes the shared differential input clock, 2.5 to
+4.0 GHz, and makes eight taps an eighth of a period apart. Each lane builds
+four quadrature phases from those taps with four 128-step phase shifters and
+an edge interleaver, so that its phase rotates without limit, tracks a
+frequency offset of up to about 977 ppm, trims its own duty cycle in half
+codes and runs margin-test bursts. The logic (DLL controller, four lane
+controllers, registers) is synthesisable SystemVerilog. The supply is 0.7 V
+±5 % over 0 to 100 °C.
+
+Every figure below names the run that made it and its source: the model, the
+schematic, or the schematic with doubled wire loads. Figures from sign-off
+are those of CI's fresh clone of 86eb1de (``signoff run``, SIGNOFF OPEN).
+This datasheet covers the built parts; section 9 lists what is still open.
+
+2. Ports
+========
+
+The macro's signal ports are listed in the table below. Every block also has
+vdd and vss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Port
+     - Dir
+     - Function
+   * - ck_p, ck_n
+     - in
+     - differential input clock, 2.5 to 4.0 GHz
+   * - l\ *L*\ out0 to l\ *L*\ out3
+     - out
+     - lane L's quadrature outputs (0°, 90°, 180°, 270°)
+   * - l\ *L*\ dec02, l\ *L*\ dec13
+     - out
+     - lane L's duty comparator decisions, to its lane controller
+   * - l\ *L*\ c\ *k*\ t0..7, l\ *L*\ c\ *k*\ f0..7
+     - in
+     - transitional and final code of lane L's shifter k, bit 7 the half-code
+       trim
+   * - l\ *L*\ every, l\ *L*\ rst_n
+     - in
+     - load-every-cycle test mode and interleaver reset of lane L
+   * - b0, b1, ip0, ip1, en, preset, arm, rst_n
+     - in
+     - DLL band, pump setting, bias enable, preset, detector arm, reset
+   * - q2, q6, early, low, high, lock_low, lock_high
+     - out
+     - sampler readings and window comparator flags, to the DLL controller
+   * - div0 to div2
+     - out
+     - the input divided by eight, clock of the DLL controller
+
+The logic's own ports, the APB register bus among them, are listed in the
+logic description ("kinphase logic", section 1).
+
+3. Modes
+========
+
+The operating modes are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Mode
+     - Behaviour
+   * - lock from reset
+     - the DLL controller searches the bands from the fast end, presets
+       vctrl, arms the detector and raises ``locked``; a loss of lock
+       restarts the search
+   * - band override
+     - the DLL controller holds the band given in DLL_CTRL
+   * - tracking
+     - each lane moves its four shifters by 0 to 2 codes an update, once a
+       frame, from its phase word and a frequency word of up to one code an
+       update
+   * - duty trim
+     - each lane trims pairs 0/2 and 1/3 in half codes from its duty
+       comparators, one step each 64 updates
+   * - margin test
+     - a burst of N periods each ΔP codes short, then one stretch of N·ΔP
+       codes that returns every edge ("kinphase logic", section 4)
+   * - load every cycle
+     - test mode: the code registers load on every cycle, for the rotator
+       bench
+
+4. Register map
+===============
+
+The registers are 32 bits wide on an APB bus with byte addresses, and are
+listed in the table below, where L is the lane number. Their fields are
+given in the logic description ("kinphase logic", section 5), and software
+takes them from the generated header sw/kinphase_regs.hpp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 18 8 54
+
+   * - Register
+     - Address
+     - Access
+     - Contents
+   * - ID
+     - 0x00
+     - R
+     - 0x4B500001
+   * - DLL_CTRL
+     - 0x04
+     - RW
+     - enable, band override, decision window, preset and release lengths
+   * - DLL_PUMP
+     - 0x08
+     - RW
+     - pump setting of each band
+   * - DLL_STATUS
+     - 0x0C
+     - R
+     - locked, loss, cal_fail, preset, arm, bias_en, band, pump, restarts
+   * - LANE_CTRL
+     - 0x10 + 0x10·L
+     - RW
+     - enable, trim enable, every, phase
+   * - LANE_FREQ
+     - 0x14 + 0x10·L
+     - RW
+     - signed frequency word
+   * - LANE_STATUS
+     - 0x18 + 0x10·L
+     - R
+     - trims in half codes, margin busy, taken, done and refused
+   * - LANE_CODE
+     - 0x1C + 0x10·L
+     - R
+     - each shifter's final code
+   * - LANE_MARGIN
+     - 0x50 + 0x04·L
+     - RW
+     - burst length N, ΔP in codes, start
+
+5. Performance
+==============
+
+The specification's rows are listed in the table below with their figures
+at each corner and the margin at the worst corner judged. The loop and lock
+rows are at 3.2 GHz unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 9 9 9 9 12 20
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Margin
+     - Source
+     - Run
+   * - range_low, GHz
+     - ≤ 2.5
+     - 1.63
+     - 1.17
+     - 2.41
+     - 0.09
+     - schematic
+     - CI 86eb1de
+   * - range_high, GHz
+     - ≥ 4.0
+     - 6.19
+     - 4.75
+     - 7.51
+     - 0.75
+     - schematic
+     - CI 86eb1de
+   * - band_overlap, %
+     - ≥ 10
+     - 54.1
+     - 29.5
+     - 71.1
+     - 19.5
+     - schematic
+     - CI 86eb1de
+   * - static_phase_error, ps
+     - ≤ 4
+     - 0.91
+     - 1.74
+     - 0.64
+     - 2.26
+     - schematic
+     - CI 86eb1de
+   * - tap_spacing, ps (3σ, 16 seeds)
+     - ≤ 4 (ss)
+     -
+     - 8.53
+     -
+     - missed
+     - schematic
+     - CI 86eb1de
+   * - rotator_monotonic, ps
+     - ≥ 0 (ss)
+     -
+     - 1.72
+     -
+     - 1.72
+     - schematic
+     - CI 86eb1de
+   * - rotator_inl, ps
+     - ≤ 5 (ss)
+     -
+     - 1.36
+     -
+     - 3.64
+     - schematic
+     - CI 86eb1de
+   * - rotator_glitch, extra edges
+     - 0
+     - 0
+     - 7
+     - 0
+     - missed (ss)
+     - schematic
+     - CI 86eb1de
+   * - duty_low, % (8 seeds)
+     - ≥ 48
+     - 48.86
+     - 48.45
+     - 49.00
+     - 0.45
+     - schematic
+     - CI 86eb1de
+   * - duty_high, % (8 seeds)
+     - ≤ 52
+     - 51.07
+     - 51.18
+     - 51.05
+     - 0.82
+     - schematic
+     - CI 86eb1de
+   * - harmonic_detect, misreads
+     - 0
+     - 0
+     - 0
+     - 0
+     - met
+     - schematic
+     - CI 86eb1de
+   * - power, mW (DLL and one lane)
+     - ≤ 3 (tt)
+     - 2.33
+     -
+     -
+     - 0.67
+     - schematic
+     - CI 86eb1de
+   * - lock_error, ps
+     - ≤ 10
+     - 0.92
+     - 1.68
+     - 0.66
+     - 8.32
+     - schematic
+     - CI 86eb1de
+   * - lock_start, ps
+     - ≥ 20
+     - 59.4
+     - 60.9
+     - 71.0
+     - 39.4
+     - schematic
+     - CI 86eb1de
+   * - lock_time, µs
+     - ≤ 2
+     - 0.93
+     - 0.70
+     - 1.16
+     - 0.84
+     - model
+     - CI 86eb1de
+   * - model_lock_failures
+     - 0
+     - 0
+     - 0
+     - 0
+     - met
+     - model
+     - CI 86eb1de
+   * - model_agreement, %
+     - ≤ 20
+     - 7.12
+     - 5.82
+     - 10.92
+     - 9.08
+     - model against schematic
+     - CI 86eb1de
+   * - dj_tracking, ps (stretch)
+     - ≤ 4
+     - 4.45
+     - 5.07
+     - 6.49
+     - missed
+     - model
+     - CI 86eb1de
+   * - random_jitter, ps rms
+     - ≤ 3
+     -
+     -
+     -
+     - not built
+     -
+     -
+
+The logic rows are met: the logic bench runs 22 cases with no failure other
+than the listed miss loss_of_lock and no unknown output after reset. The
+flow rows (route violations 0, setup −103.45 ps at slow, hold +16.13 ps,
+derate 5 %) come from one routed run of ``make flow`` by hand at 7f0bbd8 and
+are not yet judged in sign-off. tap_spacing, rotator_glitch and dj_tracking
+miss with their causes and attempts in signoff/pending and the design notes.
+
+6. Mismatch over 200 seeds
+==========================
+
+The recorded 200-seed runs are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - Figure
+     - Result
+     - Run
+   * - lane duty, mean − 3σ and mean + 3σ
+     - 49.07 to 51.05 % (every seed ran)
+     - make lane-mc200 at ss, 55a1c36, schematic
+   * - tap spacing, 3σ
+     - 9.86 ps (197 of 200 seeds ran)
+     - make mc200 at ss, on the netlist whose divider was clocked from
+       line_in, schematic
+
+7. Doubled wire loads
+=====================
+
+Every binding row's figure and margin at wire 1 and wire 2 are given in the
+doubled-wire report, which make wire2x writes from its runs.
+
+.. include:: wire2x.rst
+
+8. Power and area
+=================
+
+The loop bench's supply figure covers the DLL and one lane at tt and
+3.2 GHz, 2.33 mW (CI 86eb1de, schematic); it is not split by block. The
+logic draws at most 5.92 mW at typical with OpenSTA's default switching
+activity in the routed flow, which overstates the controllers' switching and
+is not part of the power row.
+
+The area is given in the table below. The analog blocks have no drawn layout
+on ASAP7, so their area is an estimate from their devices: 27 nm fin pitch by
+54 nm gate pitch a fin, times four for contacts, wells and local wiring, and
+the explicit capacitors as metal-oxide-metal at 2 fF/µm². Wire loads and
+the ideal resistors are not counted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Part
+     - Devices
+     - Fins
+     - Area, µm²
+   * - DLL
+     - 521
+     - 9,961
+     - about 58 of devices, 238 of capacitors (476 fF)
+   * - four lanes
+     - 7,664
+     - 21,216
+     - about 124 of devices, 550 of capacitors (1,099 fF)
+   * - logic (routed)
+     - 11,272 cells
+     -
+     - 1,508 of cells in a 3,385 core (make flow at 7f0bbd8)
+
+9. Open items
+=============
+
+signoff/pending lists every open row and part with its reason and figure.
+Not yet built are the random-jitter bench, the flow as a sign-off bench, the
+two remaining planted faults (one that moves a model row, one in the flow),
+the datasheet's plots (tuning curves, lock transient, phase noise by source
+and the logic's layout) and a power figure split by block.

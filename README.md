@@ -166,7 +166,7 @@ Every ngspice run of every bench takes one of as many slots as the machine has c
 | flow/ | the logic's ORFS configuration (config.mk, kinphase.sdc, post_cts.tcl), its timing script and flow/run.sh |
 | sw/ | the C++ register map header kinphase_regs.hpp, generated from the package by sw/regmap.py, and its tests against the package |
 | signoff/ | the sign-off configuration, the copied specification limits and the pending list |
-| doc/ | design review table, logic description and design notes |
+| doc/ | datasheet, design review table, logic description, doubled-wire and crossing reports and design notes |
 | tests/ | cases/: test inputs written here, the model's characterised tables among them |
 
 The logic's OpenROAD flow is built and ran once by hand (section 2.6), but is not yet a sign-off bench. signoff/pending lists it with every other open item.
