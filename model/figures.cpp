@@ -30,6 +30,15 @@ void enable_dll(System& system)
         throw std::runtime_error("the DLL control register refused a write");
 }
 
+// DLL from reset to lock, within 10 us, ahead of a lane run
+void lock_dll(System& system, double frequency, const std::string& before)
+{
+    enable_dll(system);
+    if (!system.run_until([&] { return system.locked() || system.cal_fail(); }, static_cast<long>(10e-6 * frequency)) ||
+        !system.locked())
+        throw std::runtime_error("the DLL did not lock before " + before);
+}
+
 std::string LockResult::reason() const
 {
     if (cal_fail)
@@ -230,10 +239,7 @@ MarginRun margin_burst(const Tables& tables, double frequency, int count, int de
     Options options;
     options.period = 1 / frequency;
     System system(tables, options);
-    enable_dll(system);
-    if (!system.run_until([&] { return system.locked() || system.cal_fail(); }, static_cast<long>(10e-6 * frequency)) ||
-        !system.locked())
-        throw std::runtime_error("the DLL did not lock before the burst");
+    lock_dll(system, frequency, "the burst");
 
     uint32_t lane_base = Map::ADDR_LANE_BASE;
     system.start_lane(0);
@@ -390,10 +396,7 @@ Tracking track_offset(const Tables& tables, double frequency, double ppm, long c
     Options options;
     options.period = 1 / frequency;
     System system(tables, options);
-    enable_dll(system);
-    if (!system.run_until([&] { return system.locked() || system.cal_fail(); }, static_cast<long>(10e-6 * frequency)) ||
-        !system.locked())
-        throw std::runtime_error("the DLL did not lock before tracking");
+    lock_dll(system, frequency, "tracking");
 
     uint32_t lane_base = Map::ADDR_LANE_BASE;
     system.start_lane(0);
