@@ -10,7 +10,7 @@ CONFIG  := signoff/kinphase.toml
 KPMEAS  := build/tools/kpmeas
 KPMODEL := build/model/kpmodel
 
-.PHONY: all tools model regmap test lint logic logic-check harmonic-check flow bench loop start-flip mc200 lane-mc200 margin-run model-tables wire2x crossings tolerances signoff check clean
+.PHONY: all tools model regmap test lint logic logic-check harmonic-check flow bench loop start-flip mc200 lane-mc200 margin-run plots model-tables wire2x crossings tolerances signoff check clean
 
 all: tools model
 
@@ -118,6 +118,14 @@ lane-mc200: tools
 # transistor lane, the recorded run of the margin-test mode
 margin-run: tools
 	bench/run.sh margin $(CORNER)
+
+# Datasheet plots from the last make signoff in this tree (PLOT_RUN) or a CI
+# clone's run folder
+PLOT_RUN   ?= build/signoff/kinphase/spec
+PLOT_LABEL ?= line bench, make signoff in this tree, schematic
+
+plots:
+	python3 doc/plots/tuning.py $(PLOT_RUN)/line "$(PLOT_LABEL)" doc/plots/tuning.png
 
 # Every bench with corners at doubled wire loads, at tt, ss and ff, and the
 # datasheet's table of every binding row at both wire loads (doc/wire2x.rst).

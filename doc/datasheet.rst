@@ -325,6 +325,15 @@ derate 5 %) come from one routed run of ``make flow`` by hand at 7f0bbd8 and
 are not yet judged in sign-off. tap_spacing, rotator_glitch and dj_tracking
 miss with their causes and attempts in signoff/pending and the design notes.
 
+The line's tuning curves, the span of stage 0 to the dummy stage against
+vctrl for each band, are plotted below for tt, ss and ff. The dashed lines
+are T/2 at 4.0 and 2.5 GHz, and each band must cross one of them inside the
+lock window (0.3 to 0.7 of vdd) for its share of the range. The plot is
+drawn by doc/plots/tuning.py from the line bench's span tables of CI's fresh
+clone of bf81bf5 (schematic).
+
+.. image:: plots/tuning.png
+
 6. Mismatch over 200 seeds
 ==========================
 
@@ -395,5 +404,5 @@ the ideal resistors are not counted.
 signoff/pending lists every open row and part with its reason and figure.
 Not yet built are the random-jitter bench, the flow as a sign-off bench, the
 two remaining planted faults (one that moves a model row, one in the flow),
-the datasheet's plots (tuning curves, lock transient, phase noise by source
-and the logic's layout) and a power figure split by block.
+the datasheet's other plots (lock transient, phase noise by source and the
+logic's layout) and a power figure split by block.
