@@ -144,6 +144,7 @@ Other targets are listed in the table below. Every bench prints its run folder a
 | `make regmap` | writes sw/kinphase_regs.hpp, the C++ register map, again from the package (sw/regmap.py); make test fails while the committed header differs from the package |
 | `make mc200` | line_mc with 200 seeds at ss |
 | `make lane-mc200` | lane_mc with 200 seeds at ss |
+| `make plots` | the datasheet's tuning-curve plot, doc/plots/tuning.png, from the line bench tables of PLOT_RUN (default: the last `make signoff` in this tree) |
 | `make margin-run` | a margin-test burst of four periods two codes short and its stretch on the transistor lane at CORNER (default tt) |
 | `make crossings` | each block's hand bench and the line bench at the four corner crossings (ss at 0 °C; ff at 100 °C and 0.665 V; ss with passives 0.8; ff with passives 1.2), CROSSING_JOBS at once (default 2), into doc/crossings.rst. About 6,000 CPU s; it ends non-zero while a figure misses |
 | `make wire2x` | every bench with corners at doubled wire loads at tt, ss and ff, all at once with every ngspice run in one of the machine's shared slots, and the table of every binding row at both wire loads in doc/wire2x.rst; the wire = 1 figures come from the last `make signoff` (or WIRE2X_WIRE1) |
