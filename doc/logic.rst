@@ -639,10 +639,11 @@ layout with its OpenRCX parasitics in ``build/flow/layout``, and times it at
 the slow and the fast corner, one corner a session (``flow/figures.tcl``).
 Detailed routing takes the pin access points that global routing's pass
 left in the database (``-no_pin_access``) rather than computing them again. Each of the flow's threads holds one of the
-shared ngspice slots for the whole run (``bench/simulate.sh``): the first
-comes from the queue and the rest are those free at that moment, up to
-``FLOW_THREADS``. Sign-off asks for eight, so the flow starts first and
-runs alone on the machine. Synthesis reads the SystemVerilog through
+shared ngspice slots (``bench/simulate.sh``). Synthesis to the clock tree,
+fill, the reports and the timing run on one thread and one slot, and global
+and detailed routing on ``FLOW_THREADS``, whose other slots the flow takes
+from the queue in turn before routing and gives back after it. Sign-off
+asks for four. Synthesis reads the SystemVerilog through
 Yosys's built-in ``read_slang`` and maps to the slow library; the cells are
 the low-threshold flavour. The constraints (``flow/kinphase.sdc``, in ps and
 fF) are given in the table below.

@@ -19,11 +19,14 @@
 # make lvs fails as installed and is not run; signoff's own checks stand for
 # it.
 #
-# The flow's threads each take one of the shared ngspice slots
-# (bench/simulate.sh) for the whole run, so that the flow and the benches
-# never ask for more cores than the machine has. FLOW_THREADS (default 2)
-# sets the most threads, FLOW_KEEP=1 keeps the work folder, SIGNOFF_DIR (default
-# build/flow) receives the reports.
+# Each of the flow's threads holds one of the shared ngspice slots
+# (bench/simulate.sh), so that the flow and the benches never ask for more
+# cores than the machine has. The steps that run on one or two threads
+# (synthesis to the clock tree, fill, the final reports and the timing) run
+# on one slot; global and detailed routing run on FLOW_THREADS slots
+# (default 2), which are taken before they start and given back when they
+# end. FLOW_KEEP=1 keeps the work folder, SIGNOFF_DIR (default build/flow)
+# receives the reports.
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
@@ -54,23 +57,31 @@ done
 # ---------------------------------------------------------------------------
 # Slots
 # ---------------------------------------------------------------------------
-# One slot a thread, held until the script ends. The first slot comes from
-# the queue; the others are those free at that moment, up to FLOW_THREADS,
-# because waiting for more would hold the first ones idle while a bench's
-# chain of runs goes on. slot_take leaves each lock on a new descriptor,
-# which stays open here.
+# One slot for the whole run, from the queue at the flow's priority. Routing
+# takes the others from the queue in turn, each as a run ends, and gives them
+# back when it ends: holding every slot from the start left six or seven
+# idle for the 4 to 9 minutes of the one-thread steps. slot_take leaves each
+# lock on a new descriptor, which stays open until it is closed here.
 source "$root/bench/simulate.sh"
-slot_take || fail "no slot for the flow"
 wanted=$threads
 threads=1
-for ((slot = 0; slot < slot_count && threads < wanted; slot++)); do
-    exec {free_fd}> "$slot_root/slot.$slot"
-    if flock -n "$free_fd"; then
-        threads=$((threads + 1))
-    else
-        exec {free_fd}>&-
-    fi
-done
+slot_take || fail "no slot for the flow"
+routing_fds=()
+take_routing_slots() {
+    while (( 1 + ${#routing_fds[@]} < wanted )); do
+        slot_take || fail "no slot for routing"
+        routing_fds+=("$slot_fd")
+    done
+    threads=$wanted
+}
+give_routing_slots() {
+    local fd
+    for fd in "${routing_fds[@]}"; do
+        exec {fd}>&-
+    done
+    routing_fds=()
+    threads=1
+}
 
 work=$(mktemp -d "$TMPDIR/kinphase-flow.XXXXXX")
 if [ "${FLOW_KEEP:-0}" = 1 ]; then
@@ -87,14 +98,24 @@ fi
 start=$(date +%s.%N)
 read -r cpu_before < <(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
 if [ "$mode" = flow ]; then
-    if ! env TMPDIR=/tmp HOME="$work" \
-            make -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" \
-            KINPHASE_ROOT="$root" WORK_HOME="$work" NUM_CORES="$threads" \
-            finish > "$work/flow.log" 2>&1; then
-        cp "$work/flow.log" "$out/" 2> /dev/null || true
-        tail -n 40 "$work/flow.log"
-        fail "the flow failed, see $out/flow.log"
-    fi
+    # One make a step group, each on the slots it holds; make takes up
+    # from the last group's results.
+    orfs() {
+        if ! env TMPDIR=/tmp HOME="$work" \
+                make -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" \
+                KINPHASE_ROOT="$root" WORK_HOME="$work" NUM_CORES="$threads" \
+                "$@" >> "$work/flow.log" 2>&1; then
+            cp "$work/flow.log" "$out/" 2> /dev/null || true
+            tail -n 40 "$work/flow.log"
+            fail "the flow failed at make $*, see $out/flow.log"
+        fi
+    }
+    orfs cts
+    take_routing_slots
+    routing_threads=$threads
+    orfs route
+    give_routing_slots
+    orfs finish
     cp "$work/flow.log" "$out/"
 
     results=$work/results/asap7/kinphase/base
@@ -190,6 +211,8 @@ fi
 awk -v s="$start" -v e="$end" 'BEGIN { printf "flow_runtime_s = %.0f\n", e - s }'
 awk -v b="$cpu_before" -v a="$cpu_after" -v t="$(getconf CLK_TCK)" \
     'BEGIN { printf "flow_cpu_s = %.0f\n", (a - b) / t }'
-echo "flow_threads = $threads"
+if [ "$mode" = flow ]; then
+    echo "flow_threads = $routing_threads"
+fi
 [ "$mode" = flow ] || echo "retimed: the kept layout in $keep with flow/kinphase.sdc of $root"
 echo "source: OpenROAD-flow-scripts ($flow_home), asap7, routed layout with OpenRCX parasitics; slack at slow and fast one corner a session with a 5 % derate, power at typical with the clocks at a 4.0 GHz input and pclk at 100 MHz"
