@@ -202,13 +202,15 @@ comparators() {
 # ---------------------------------------------------------------------------
 # At the start of every run, and so at the end of every run, taps 0 to 3 are
 # low and about to rise and taps 4 to 7 high and about to fall. The 60 ps
-# edges are those of a line stage.
+# edges are those of a line stage. With half_turn=1 every run starts half a
+# period later, with taps 0 to 3 high and about to fall.
+half_turn=0
 
 taps() {
     local k start
     for k in 0 1 2 3 4 5 6 7; do
         start=$(awk -v t=$period -v f=$t_first -v e=$edge -v k=$(( k % 4 )) 'BEGIN { printf "%.6e", f + k * t / 8 - e / 2 }')
-        if (( k < 4 )); then
+        if (( (k < 4) != half_turn )); then
             echo "Vtap$k tap${k}_src 0 pulse(0 {vdd} $start $edge $edge {$period/2-$edge} $period)"
         else
             echo "Vtap$k tap${k}_src 0 pulse({vdd} 0 $start $edge $edge {$period/2-$edge} $period)"
@@ -342,9 +344,11 @@ pins() {
 # the comparators, so that they decide in the run's first period. Its state
 # at that count comes from the nominal run, which passes every count, at the
 # last row of the count (one a period) whose three bits stand within a tenth
-# of the supply of their rails. With doubled wire loads the rows fall on the
-# count's changes, so the count's only row was mid-change and every restart
-# lost its first edge; such a run now stops here.
+# of the supply of their rails. With doubled wire loads the count changes
+# on the rows, at the start of a period, so no row of the count is settled.
+# Every run, the nominal one first, then starts half a period later, and the
+# count changes between the rows. Runs with settled rows keep their start,
+# because it fixes every seed's first state.
 divider_nodes='^(xdiv\.|frame[012]$)'
 
 divider_row() {
@@ -373,7 +377,15 @@ python3 "$mismatch" --seed 0 --sigma 0 --netlist "$SIGNOFF_NETLIST" --header "$S
     --top "$dir/path.spice" --out "$nominal/path.spice"
 deck "$nominal" nominal "$nominal/path.spice" 0 0 $nominal_cycles $step power
 ( cd "$nominal" && simulate nominal nominal.txt )
-count_row=$(divider_row "$nominal/nominal_state.txt")
+if ! count_row=$(divider_row "$nominal/nominal_state.txt" 2> "$nominal/divider_row.txt"); then
+    cat "$nominal/divider_row.txt" >&2
+    echo "lane_mc.sh: every run starts half a period later" >&2
+    half_turn=1
+    deck "$nominal" nominal "$nominal/path.spice" 0 0 $nominal_cycles $step power
+    ( cd "$nominal" && simulate nominal nominal.txt )
+    count_row=$(divider_row "$nominal/nominal_state.txt")
+fi
+echo "start_half_period = $half_turn"
 state_ic "$nominal/nominal_state.txt" "$count_row" "$divider_nodes" keep > "$dir/divider.ic"
 [ -s "$dir/divider.ic" ] || { echo "lane_mc.sh: no divider nodes in the nominal state" >&2; exit 1; }
 "$kpmeas" levels --waves "$nominal/nominal.txt" --out out0,out1,out2,out3 --period $period --vdd "$SIGNOFF_VDD" \
