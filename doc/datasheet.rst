@@ -532,7 +532,15 @@ flow run kept (62.4 µm square), drawn by doc/plots/layout.py with KLayout.
 =============
 
 signoff/pending lists every open row and part with its reason and figure.
-The flow misses its budget of 30 CPU-minutes (design note "Flow over its
-CPU budget"). The doubled-wire report of section 7 was written before the
-half-code trim and the jitter bench, whose doubled-wire figure is given in
-section 5.
+The flow misses its budget of 30 CPU-minutes with 40 (design note "Flow
+over its CPU budget"). `signoff run signoff/kinphase.toml --release` on a
+fresh clone of 812ae71 ended with SIGNOFF FAIL: tap_spacing,
+rotator_glitch and rotator_interval stand open, each in signoff/pending.
+
+The doubled-wire report of section 7 was written before the half-code trim
+and the jitter bench, whose doubled-wire figure is given in section 5. With
+the half-code trim, lane_mc at ss with doubled wire loads gives duty cycles
+of 39.67 to 60.71 % over 8 seeds against 48 to 52 % (``bench/run.sh
+lane_mc ss wire=2`` at ac29752, schematic with doubled wire loads). The
+misses come from odd trims beside a tap change (design note "lane_mc
+restarts that lost their first frame edge with doubled wire loads").

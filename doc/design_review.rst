@@ -16,6 +16,9 @@ run against cases of its own in Icarus (findings 29 to 34); the revised plan
 was read once more by reading and arithmetic (findings 35 to 39), and
 finding 40 came from reading the source paper's operation example against
 the lane's frame. Finding 41 came from the first framed run of the lane.
+The landed design was then read again as netlists and CI's results, with
+the flow run once more alone on the machine (findings 44 to 47), and the
+revised plan was read by reading and arithmetic (findings 48 to 55).
 Each row names the failing case, its severity, the fix taken (or the reason
 for none) and the test or run that covers it. "Planned" marks a covering run
 whose part is not built yet; such parts stand in signoff/pending.
@@ -567,6 +570,126 @@ whose part is not built yet; such parts stand in signoff/pending.
        of four periods two codes short and a stretch of eight codes with
        extra_edges 0 (design note "Margin-test burst on the transistor
        lane"). ss is not run.
+   * - 44
+     - ss, 4.0 GHz, a framed update that steps every shifter two codes down
+       across a tap: shifter k loads on out_(k+1) a quarter period after its
+       own edge, and its select and weight lines move 115 to 186 ps after
+       that edge, while the next edge's first tap rises 121 ps after it.
+       Five output edges are lost (extra_edges 7).
+     - high
+     - Each code register is clocked by its own shifter's edge and holds
+       decoded select and weight lines, and the two selectors split by tap
+       parity, so that a step across a tap moves only a selector that
+       drives at most two units (architecture, sections 2 and 4).
+     - Planned: framed updates up and down across a tap at 2.5 and 4.0 GHz
+       at every corner (rotator_glitch), the sweep judged on first edges
+       (rotator_monotonic, rotator_inl) and make frames with doubled wire
+       loads. rotator_glitch stands in signoff/pending with its figure.
+   * - 45
+     - ss, 3.2 GHz, a framed update two codes down keeps every edge but
+       puts one interval 17.9 ps off the quarter-period rule (6.4 ps at tt
+       and 4.0 GHz), and no row judges the rule.
+     - high
+     - The rotator bench prints interval_error_ps, the worst interval of
+       its framed updates against a quarter of the 0° edge's move, on first
+       edges, and the row rotator_interval holds it to 2.5 ps at every
+       corner.
+     - Planned: the framed runs on first edges. rotator_interval stands in
+       signoff/pending until the bench prints it.
+   * - 46
+     - The routed logic at slow with a 5 % derate: every lane code output
+       misses 150 ps from the lane clock by up to 103 ps (finding 42).
+     - medium
+     - The lane controller's outputs settle within 500 ps of its clock, and
+       flow/kinphase.sdc constrains them at 500 ps.
+     - Flow bench (flow_setup): setup slack +149.34 ps at slow and
+       +315.62 ps at fast in CI's fresh clone of c083c12 and by hand at
+       812ae71.
+   * - 47
+     - The flow took 40 CPU-minutes alone on the machine, and a layout
+       fault that routes again doubles it, which does not fit CI.
+     - medium
+     - The flow runs once in CI with each of its threads holding a shared
+       slot and a budget of 30 CPU-minutes, and the layout fault times the
+       routed layout that the flow bench keeps again (make flow-retime).
+     - Flow bench (flow_cpu_s): 2,347 CPU s by hand at 812ae71, against
+       1,800, and 4,519 in CI's slower run of c083c12; the budget is missed
+       (design note "Flow over its CPU budget"). The fault
+       lane_clock_period in signoff's faults check, 20 s a copy by hand.
+   * - 48
+     - A load enable taken from the frame count reaches shifters 1 to 3
+       through the divider, the frame compare and the code choice in well
+       over a quarter period at ss, so a register can sample lines in
+       transition, or shifter 0 can load a cycle after the others.
+     - high
+     - The load enable passes round the shifters in edge order: a flop
+       clocked by s_0 takes the frame decode, and each of s_1 to s_3 takes
+       the one before, a quarter period a hop.
+     - Planned: the framed runs at every corner, with interval_error_ps on
+       first edges.
+   * - 49
+     - A register clocked only by its own shifter's edge that powers up on
+       a pattern selecting no tap never sees a clock edge and never loads.
+     - high
+     - The lane's reset presets each register asynchronously to code 32k,
+       which the controller holds in reset.
+     - Planned: a short lane run that starts with a register selecting no
+       tap and shows edges once the reset is released.
+   * - 50
+     - 4.0 GHz, ss, doubled wire loads, a two-code step down across a tap:
+       counted to the new code's earliest tap, a load leaves 59 ps (39
+       after the margin) against the 70 ps counted over a whole period.
+     - medium
+     - The allowance is counted to the new code's earliest tap: 68 ps at ss
+       and 39 ps with doubled wire loads for the register's clock to output
+       and line drivers, and a line that lands late moves at most two units
+       of a tracking step.
+     - Planned: the register's clock-to-line figure at each corner and
+       wire load, and rotator_interval.
+   * - 51
+     - A tap spacing design exactly at its budget reads above 4 ps for
+       about 40 % of 16-seed sets, because the mean's and the σ's own
+       spread over 16 seeds are 0.25σ and 0.18σ.
+     - high
+     - Each spacing's true σ is held to 0.75 ps (0.45 ps on each wrap from
+       the static error and 0.6 ps from the stages and tap buffers), and
+       make mc200 confirms it.
+     - Planned: shares by device group and the line and detector sized
+       from them. tap_spacing stands in signoff/pending with its figure.
+   * - 52
+     - Devices at a fixed current (starving devices, pump sources, bias
+       mirrors) gain little from fins alone, and the detector's buffers
+       load all ten stage outputs.
+     - high
+     - Overdrive for every fixed-current device (longer devices, or
+       degeneration by an ideal resistor with the diode side alike), area
+       on the detector's flops and the pump's switches, a shorter overlap,
+       growth of the buffers counted in the line's power, and input
+       swapping reviewed before it is built.
+     - Planned, as finding 51.
+   * - 53
+     - Decoded lines in kit flops add about 1,600 transistors a lane, which
+       no 15-minute rotator run can carry.
+     - high
+     - A compact register cell of about eight devices a line (lane_codereg
+       at most 400 transistors), and the rotator bench sized again before
+       it is built: runs under 15 minutes started in lock from node
+       voltages saved by the same bench, at most 1,800 CPU s a corner.
+     - Planned: the CPU table of section 2 with the new rotator bench.
+   * - 54
+     - The register's clock wire and input load s_k and not sbar_k, which
+       moves the pair-sum skew against its 1 ps allowance.
+     - low
+     - An identical dummy on sbar_k.
+     - Planned: lane_mc's pair sums.
+   * - 55
+     - The plan gave lane_interp no trim port and trim a one-code step,
+       while the lane carries a half-code delay set by code bit 7.
+     - low
+     - The plan carries the port (trimb) and the half-code step.
+     - lane_interp's trimb port and the half-code trim (design note "Duty
+       trim in half codes"); lane_mc at tt, ss and ff (duty_low and
+       duty_high).
 
 2. CPU cost
 ===========
@@ -585,17 +708,18 @@ ngspice's defaults in every bench but lane_mc, from the study in the design
 note "Time step of the loop bench".
 
 The table lists each bench's budget and its measured CPU, as each bench
-prints it, in the sign-off run of CI's fresh clone of 86eb1de (`bash .ci/run`
-with an empty HOME, SIGNOFF OPEN, 24.9 minutes on 8 cores with the machine
-to itself, 181 CPU-minutes of user time for the whole job, 175 of them in
-ngspice). The fresh clone of e2c3d2c, with make lane-mc200 queued beside it
-at the lowest slot priority, took about 40 minutes and 273 CPU-minutes in
-ngspice for the same decks, and gave the same figures. The CPU of a run depends
-on what shares the machine with it: against the run of b50eb97 (18.8 minutes,
-131 CPU-minutes in ngspice) the same decks took 1.1 to 2.9 times the CPU, the
-line decks the most, with the rotator's decks of 2,000 to 2,450 transistors
-running beside them. Transistor counts are the devices of each deck with its
-subcircuits expanded.
+prints it, in `signoff run signoff/kinphase.toml --release` on a fresh
+clone of 812ae71 with an empty HOME (the benches and faults that CI runs,
+39.9 minutes on 8 cores with the machine to itself, build and unit tests
+included: the spec check 2,107 s and the faults 226 s). Its ngspice runs
+took 221 CPU-minutes and the flow 40. The figures of CI's fresh clone of
+86eb1de (24.9 minutes, 175 CPU-minutes in ngspice, before the flow and the
+jitter bench) are given beside them where they differ by more than a
+tenth. The CPU of a run depends on what shares the machine with it: in
+CI's fresh clone of c083c12 the same decks took about 1.7 times the CPU of
+86eb1de, and against the run of b50eb97 (18.8 minutes, 131 CPU-minutes in
+ngspice) they took 1.1 to 2.9 times as much. Transistor counts are the
+devices of each deck with its subcircuits expanded.
 
 .. list-table::
    :header-rows: 1
@@ -610,102 +734,91 @@ subcircuits expanded.
      - 553
      - 26,973
      - 420
-     - 243 / 225 / 330 (1.5 ps step)
+     - 293 / 228 / 380 (1.5 ps step at ff); 243 / 225 / 330 at 86eb1de
    * - loop, hold probe and hold run (whole deck), at tt alone
      - 2,769
      - 1,183 + 4,064
      - 430
-     - 79 + 276 / not run / not run
+     - 98 + 326 / not run / not run
    * - loop, DLL tables for the model comparison (line in two bands,
        detector, pump)
      - 40 to 250 a deck
      -
      - 150
-     - 209 / 188 / 228
+     - 247 / 240 / 282; 209 / 188 / 228 at 86eb1de
    * - line (four band ramps side by side, lock runs, pump table, drift
        runs)
      - 251 (the line level)
      - 47,873
      - 300
-     - 194 / 207 / 224
+     - 245 / 274 / 283
    * - line_mc at ss (nominal run, then a pull run and a judged run for each
        of 16 seeds, all seeds at once)
      - 569
      - 3,270 a judged run (mean)
      - 1,000
-     - 875 at ss
+     - 1,281 at ss; 875 at 86eb1de
    * - rotator, pre-run (DLL) and sweep runs (DLL and the whole lane), two
        at tt and ss and four at ff
      - 569 and 2,449
      - 7,067 and 5,529 + 5,488
      - 1,200
-     - 871 / 745 / 1,702
+     - 922 / 864 / 1,776
    * - rotator, framed runs (the whole lane from bench taps, the lane
        controller through d_cosim) at 3.2 and 4.0 GHz, 27 cycles each
      - 1,960
      - 4,295 + 3,833
      - 500
-     - 356 / 352 / 395
+     - 465 / 426 / 468; 356 / 352 / 395 at 86eb1de
    * - lane_mc (nominal run, then two-period runs at each half-code trim,
        8 seeds at once, restarts held by pin sources)
      - 1,136
      - 401 a run (ss)
      - 550
-     - 509 / 599 / 489
+     - 610 / 737 / 592; 509 / 599 / 489 at 86eb1de
    * - harmonic (decisions deck and setup and hold sweep deck)
      - 138 a deck
      - 1,584 + 11,410
      - 40
-     - 24 / 21 / 22
+     - 32 / 29 / 33
    * - model (characterisation in tables mode, then the model's sweep and
        tracking runs, kpmodel from make model)
      - 40 to 560 a deck
      -
      - 450
-     - 381 / 383 / 399 (characterisation)
+     - 477 / 481 / 510 (characterisation); 381 / 383 / 399 at 86eb1de
+   * - jitter (a reference and 20-kick transients on four small decks, two
+       repeats at half the charge, .noise at each node's bias point; 33 runs)
+     - 8 to 165 a deck
+     - 106,783 (19 transients)
+     - 300
+     - 222 / 220 / 211; 347 at ss with doubled wire loads, by hand at
+       3e4e6ab
    * - logic (Verilator build, 22 cases, Icarus reset test)
      - none
      -
      - 60 (aim)
      - about 50, no corner
-   * - faults: the logic's step-limit fault (make logic-check on a clean
-       copy and on the patched one, each rebuilding the Verilated logic) and
-       the sampler's clock fault (make harmonic-check, the harmonic bench at
-       three corners on each copy)
-     - none; 138 a harmonic deck
-     -
-     - 180 (aim)
-     - 84 s of wall time in CI for the logic's fault; 97 s for both by hand
-   * - fault: the line's band capacitor (make lock-check, the line bench's
-       tables mode for bands 2 and 3 at ff, then the model's lock sweep on
-       them with the committed ff tables)
-     - 251 a deck (the line level)
-     - 8,994 + 9,597 + 8,997 (ff, clean copy)
-     - 300 (aim)
-     - 261 on the clean tree, 225 on the patched copy (ff alone), by hand on
-       b9093d2 with make lock-check added, beside other runs
    * - flow (OpenROAD-flow-scripts to the routed layout, timing at slow,
-       fast and typical), four threads, each holding a shared slot
-     - 10,692 cells
+       fast and typical), one slot, and four for routing
+     - 10,693 cells
      -
      - 1,800 (30 CPU-minutes)
-     - 4,519 in CI's fresh clone of c083c12, on eight threads alone on the
-       machine (19.5 minutes); 5,883 on four threads beside four ngspice
-       slots in CI's fresh clone of ef66d2a (36.4 minutes); 5,356 by hand
-       at dfea8bc (29.4 minutes, beside two ngspice runs)
-   * - fault: the lane clocks at the wrong period (make flow-retime, the
-       kept routed layout timed at slow and fast with the copy's SDC)
-     - none
+     - 2,401 in the same run (17.5 minutes); 2,600 by hand at 58e0d59 on
+       eight threads with the machine otherwise idle (10.8 minutes); 4,519
+       in CI's fresh clone of c083c12 on eight threads alone on the machine
+       (19.5 minutes)
+   * - faults: the logic's step-limit fault (make logic-check), the
+       sampler's clock fault (make harmonic-check, three corners), the
+       line's band capacitor (make lock-check, bands 2 and 3 at ff and the
+       model's lock sweep), the lane clocks at the wrong period (make
+       flow-retime on the kept layout); each on a clean copy and a patched
+       one
+     - none; 138 a harmonic deck; 251 a line deck
      -
-     - 60 (aim)
-     - 20 on the clean copy and 20 on the patched one, by hand
-   * - jitter (a reference and 20-kick transients on four small decks, two
-       repeats at half the charge, .noise at each node's bias point; 33 runs,
-       two at once), by hand beside other work at 3e4e6ab
-     - 8 to 165 a deck
-     - 106,783 (19 transients)
-     - 300
-     - 378 / 363 / 339, and 347 at ss with doubled wire loads
+     - 540 in all (aim)
+     - 226 s of wall time for all four in the same run; by hand, the line's
+       band fault 261 and 225 CPU s and the flow's 20 s a copy
    * - margin burst and stretch, make margin-run, outside CI (framed lane
        deck, 43 periods)
      - 1,960
@@ -714,25 +827,13 @@ subcircuits expanded.
      - 682 at tt
 
 The budgets of the sign-off benches sum to 12,320 CPU s, 205 CPU-minutes,
-and the run above took 175 CPU-minutes in ngspice and 24.9 minutes, inside
-the 30 aimed at. lane_mc took 27 CPU-minutes, about a quarter more than
-before its trim moved in half codes, because a walk takes twice as many
-runs. Runs beside other work took 1.3 to 1.7 times the CPU of the same decks
-alone. The slot queue, ordered by each bench's longest chain,
-left the harmonic bench waiting for more than its former 30-minute time-out
-in the first run of this set (it now has 60, as every other bench), and
-line_mc's judged runs ran last.
+and the run above took 221 CPU-minutes in ngspice and 40 in the flow, 261 in
+all, and 39.9 minutes, inside the 45 allowed and over the 30 aimed at. The
+rotator (82 CPU-minutes, 30 of them its four sweeps at ff) and line_mc are
+over their budgets, and the loop's DLL tables and lane_mc a little over.
 
-**Forecast for the whole specification.** The table adds what the
-specification still needs to today's rows, now with the rotator at every
-corner and the framed runs measured, and the margin run and the logic's
-fault measured by hand. The others are estimates: random jitter at every
-corner, kicks on the smallest decks and .noise at the bias points, about 300
-CPU s a corner; the flow; and three more faults, each rerunning its row at
-every corner: one in a circuit aimed at the harmonic bench, one that moves a
-model row and one in the flow. The model row's fault is now measured: make
-lock-check runs the line's bands 2 and 3 at ff and the model's lock sweep,
-once on a clean copy and once on the patched one.
+**The whole specification.** Every part that CI runs is now measured in
+the run above. The table adds the margin run, which runs outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -740,41 +841,36 @@ once on a clean copy and once on the patched one.
    * - Part
      - CPU-minutes
      - Source
-   * - today's rows with the rotator at every corner and the framed runs
-     - 175
-     - measured, CI's fresh clone of 86eb1de, alone on the machine
-   * - random jitter, three corners
-     - 18
-     - measured, bench/run.sh jitter at each corner by hand at 3e4e6ab
+   * - the rows' benches in ngspice, the rotator and jitter at every
+       corner
+     - 221
+     - measured, `signoff run --release` on a fresh clone of 812ae71
    * - flow
-     - 75
-     - measured, CI's fresh clone of c083c12, eight threads alone on the
-       machine
+     - 40
+     - measured, the same run
+   * - four faults (harmonic 2, line band 8, logic 1, flow 1)
+     - 12
+     - line band fault, logic fault and flow retime measured by hand,
+       harmonic estimate; 226 s of wall time in the same run
    * - margin burst and stretch, one lane run
      - 11
      - measured, make margin-run at tt
-   * - four faults (harmonic 2, line band 8, logic 1, flow 1)
-     - 12
-     - line band fault, logic fault and flow retime measured, harmonic
-       estimate
    * - sum
-     - 291
+     - 284
      -
 
-The forecast does not close: it sums to about 291 CPU-minutes against 240,
-51 over. Today's rows fit with 65 to spare. The flow is the largest new
-part: it took 75 CPU-minutes against its 30 (design note "Flow over its CPU
-budget"), and it holds every slot for 19.5 minutes, nine of them on one or
-two threads, and its fault now times the kept layout again in 20 s rather than
-routing again. The rotator (six
-sweep and two pre-run decks of 2,449 and 569 transistors and six framed
-decks, 69 CPU-minutes alone on the machine) is the largest of today's, and
-CPU per point, which grew by up to 2.9 times with other decks on the
-machine, is the largest uncertainty. The levers are the rotator's
-rejected points (17 to 23 % of its time points at the defaults), the model
-bench's characterisation (half of it the line's four ramps to vdd, which the
-line bench also runs), and a rotator sweep deck that holds the DLL's taps
-from a recorded lock in place of the transistor DLL.
+It sums to about 284 CPU-minutes against 240, 44 over, with the machine
+to itself, and more on a slower or busier host (the flow alone took 75 in
+CI's fresh clone of c083c12). The flow took 40 CPU-minutes against its 30
+(design note "Flow over its CPU budget"). The rotator (eight sweep runs of
+2,449 transistors, four pre-runs of 569 and six framed runs, 82
+CPU-minutes) is the largest part, and the lane's register of decoded lines,
+which the next lane design adds, must come with a rotator bench sized again
+at most 1,800 CPU s a corner. The levers are the rotator's rejected points
+(17 to 23 % of its time points at the defaults), the model bench's
+characterisation (half of it the line's four ramps to vdd, which the line
+bench also runs), and a rotator sweep deck that holds the DLL's taps from a
+recorded lock in place of the transistor DLL.
 
 The first closed loop, before stage 0, measured 41 us per transistor and
 point on its lock run (900 transistors, 15,143 points, 565 CPU s at tt) and

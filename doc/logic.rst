@@ -686,9 +686,11 @@ names that no row reads each corner's slack, ``logic_cells``,
 default activity) and the run's ``flow_runtime_s`` and ``flow_cpu_s``.
 
 The flow bench in CI's fresh clone of c083c12 gave the figures in the table
-below. It ran first and alone on eight threads in 19.5 minutes of wall time
-and 75 CPU-minutes, two and a half times the 30 CPU-minutes that the
-architecture gives the flow (design note "Flow over its CPU budget").
+below, and `signoff run --release` on a fresh clone of 812ae71 gave the
+same. There it took 17.5 minutes of wall time and 40 CPU-minutes beside the
+benches, with routing on four slots, against the 30 CPU-minutes that the
+architecture gives the flow (75 in CI's slower run of c083c12; design note
+"Flow over its CPU budget").
 
 .. list-table::
    :header-rows: 1

@@ -121,7 +121,7 @@ Each lane output pair has a duty comparator (lane_duty): two-pole RC filters of 
 
 The flow (`flow/run.sh`, sign-off bench `flow`, and `make flow`) runs OpenROAD-flow-scripts (`$FLOW_HOME`, /opt/orfs/flow) on the asap7 platform with flow/config.mk, from Yosys's built-in read_slang (SYNTH_HDL_FRONTEND = slang) on rtl/kinphase_logic.sv and the other rtl files to the routed and filled layout, in a folder that mktemp makes under $TMPDIR. It copies the reports it parses into $SIGNOFF_DIR (build/flow by hand) and keeps the routed layout, its OpenRCX parasitics and its GDS in build/flow/layout. Synthesis maps to the slow library (CORNER = WC), repair runs at both corners (CORNERS = slow fast, from the platform's WC and BC NLDM lists), the stock CTS repair is skipped and flow/post_cts.tcl reads the SDC again once the tree is built and repairs setup and hold, and the cells are the low-threshold library (ASAP7_USE_VT = LVT). Detailed routing takes the pin access points that global routing's pass left in the database (-no_pin_access in DETAILED_ROUTE_ARGS) rather than computing them again. The routed layout is then timed with OpenRCX parasitics one corner a session (flow/figures.tcl). flow/kinphase.sdc, in ps and fF, holds dll_clk and each lane_clk[L] at 2000 ps (a 4.0 GHz input divided by eight; the lane controllers on the falling edge) and pclk at 10 ns: neither the specification nor the architecture gives the bus rate, so pclk is held at 100 MHz, a customary APB rate. Every path between clocks passes a toggle-qualified transfer or a two-flop synchroniser and is bounded by set_max_delay of one destination cycle with -ignore_clock_latency and set_false_path -hold, rather than cut by asynchronous clock groups, which would leave no bound; the comparator, sampler and duty inputs are bounded the same way. The lane codes must settle within 500 ps of the lane clock's falling edge (architecture, section 2), and a derate of 5 % early and late applies to every cell and net. The bench prints route_violations, setup_slack_ps and hold_slack_ps (the worst of slow and fast), derate_pct, and beside them each corner's slack, logic_cells, logic_cell_area_um2, logic_power_mw (typical library, vectorless default activity, clocks at a 4.0 GHz input), flow_runtime_s and flow_cpu_s; a flow failure, a missing report or an unread figure ends it non-zero. The flow's `make lvs` fails as installed and is not run. Each of its threads holds one of the shared ngspice slots: synthesis to the clock tree, fill, the reports and the timing run on one, and global and detailed routing on FLOW_THREADS (default 2; sign-off asks for four), whose other slots it takes from the queue before routing and gives back after it. FLOW_KEEP=1 keeps its work folder. `flow/run.sh retime` (`make flow-retime`) times the kept layout again with the tree's SDC.
 
-In CI's fresh clone of c083c12 the flow gave route_violations 0, setup_slack_ps +149.34 at slow (+315.62 at fast), hold_slack_ps +15.17 at fast (+32.61 at slow) and derate_pct 5.00, with 10,693 cells of 1,462 µm² in a 3,385 µm² core drawing 5.70 mW at typical with OpenSTA's default activity, which overstates the controllers' switching. It ran first and alone on eight threads in 19.5 minutes and 75 CPU-minutes, two and a half times the 30 CPU-minutes that the architecture gives the flow: detailed routing's first two passes over the block take about 21 to 24 CPU-minutes each (design note "Flow over its CPU budget"). With 150 ps for the lane code outputs, as first planned, every code output missed setup at slow by up to 103 ps (design note "Lane code outputs later than 150 ps in the routed logic"). The framed rotator runs still apply the codes 150 ps after the controller's clock; their code path keeps 518 ps of margin at 4.0 GHz and ss with the outputs at 500 ps.
+In CI's fresh clone of c083c12 the flow gave route_violations 0, setup_slack_ps +149.34 at slow (+315.62 at fast), hold_slack_ps +15.17 at fast (+32.61 at slow) and derate_pct 5.00, with 10,693 cells of 1,462 µm² in a 3,385 µm² core drawing 5.70 mW at typical with OpenSTA's default activity, which overstates the controllers' switching. In `signoff run --release` on a fresh clone of 812ae71 it gave the same figures in 17.5 minutes and 40 CPU-minutes beside the benches, with routing on four slots, against the 30 CPU-minutes that the architecture gives the flow (75 in CI's slower run of c083c12, on eight threads alone): detailed routing's first two passes over the block take about 12 CPU-minutes each on a quiet machine (design note "Flow over its CPU budget"). With 150 ps for the lane code outputs, as first planned, every code output missed setup at slow by up to 103 ps (design note "Lane code outputs later than 150 ps in the routed logic"). The framed rotator runs still apply the codes 150 ps after the controller's clock; their code path keeps 518 ps of margin at 4.0 GHz and ss with the outputs at 500 ps.
 
 ### 2.7 Random jitter
 
