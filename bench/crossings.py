@@ -20,6 +20,7 @@ from pathlib import Path
 CROSSINGS = [
     ("slow_cold",        "ss", "temp=0",                "ss devices at 0.665 V and 0 °C, passives 1.2"),
     ("fast_hot_low",     "ff", "temp=100 vdd=0.665",    "ff devices at 0.665 V and 100 °C, passives 0.8"),
+    ("fast_hot_high",    "ff", "temp=100",              "ff devices at 0.735 V and 100 °C, passives 0.8"),
     ("ss_low_passives",  "ss", "rscale=0.8 cscale=0.8", "ss devices at 0.665 V and 100 °C, passives 0.8"),
     ("ff_high_passives", "ff", "rscale=1.2 cscale=1.2", "ff devices at 0.735 V and 0 °C, passives 1.2"),
 ]

@@ -14,7 +14,7 @@ fail() { echo "crossings.sh: $*" >&2; exit 1; }
 jobs=${CROSSING_JOBS:-2}
 [[ $jobs =~ ^[1-9][0-9]*$ ]] || fail "CROSSING_JOBS must be a whole number, not '$jobs'"
 benches=${CROSSING_BENCHES:-lane line window pfd pump interp sampler div8}
-names=${CROSSING_NAMES:-slow_cold fast_hot_low ss_low_passives ff_high_passives}
+names=${CROSSING_NAMES:-slow_cold fast_hot_low fast_hot_high ss_low_passives ff_high_passives}
 out=$root/build/crossings
 mkdir -p "$out"
 
@@ -25,6 +25,7 @@ mkdir -p "$out"
 declare -A crossing=(
     [slow_cold]="ss temp=0"
     [fast_hot_low]="ff temp=100 vdd=0.665"
+    [fast_hot_high]="ff temp=100"
     [ss_low_passives]="ss rscale=0.8 cscale=0.8"
     [ff_high_passives]="ff rscale=1.2 cscale=1.2"
 )

@@ -306,8 +306,9 @@ drift_stop=$(awk -v s=$drift_second -v t=$lock_period -v n=$judged 'BEGIN { prin
 
 # The corner header sets the temperature on one .temp line, which the drift
 # decks replace. A header that sets it any other way would leave both runs
-# at the corner's own temperature, so it ends the bench.
-[ "$(grep -ci 'temp' "$SIGNOFF_HEADER")" = 1 ] && grep -q '^\.temp ' "$SIGNOFF_HEADER" ||
+# at the corner's own temperature, so it ends the bench. Comment lines may
+# name the temperature, as signoff's title line does for a row held at one.
+[ "$(grep -v '^\*' "$SIGNOFF_HEADER" | grep -ci 'temp')" = 1 ] && grep -q '^\.temp ' "$SIGNOFF_HEADER" ||
     { echo "line.sh: $SIGNOFF_HEADER does not set the temperature on exactly one .temp line" >&2; exit 1; }
 
 drift_deck() {
