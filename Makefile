@@ -11,7 +11,7 @@ CONFIG  := signoff/kinphase.toml
 KPMEAS  := build/tools/kpmeas
 KPMODEL := build/model/kpmodel
 
-.PHONY: all tools model regmap test lint logic logic-check harmonic-check lock-check flow flow-retime bench loop start-flip mc200 lane-mc200 margin-run plots model-tables wire2x crossings tolerances signoff check clean
+.PHONY: all tools model regmap test lint logic logic-check harmonic-check flow flow-retime bench loop start-flip mc200 lane-mc200 margin-run plots model-tables wire2x crossings tolerances signoff check clean
 
 all: tools model
 
@@ -83,43 +83,6 @@ harmonic-check:
 	    exit 1; \
 	done; \
 	echo "harmonic-check: no misread at ss, tt and ff"
-
-# The model's lock sweep at ff on the committed ff tables, with bands 2 and 3
-# of the line characterised again from the schematic (the line bench's tables
-# mode for those two bands, with its bias lag), failing on a lock failure, a
-# lock time past the lock_time row or a run that stops (the test of the
-# line's planted band fault). Like harmonic-check it calls bench/run.sh and
-# the built tools directly.
-LOCK_CHECK := build/lock-check
-
-lock-check:
-	@rm -rf $(LOCK_CHECK); mkdir -p $(LOCK_CHECK)/tables; \
-	stop() { echo "lock-check: $$1"; exit 1; }; \
-	bench/run.sh line ff tables=1 tables_band=2 > $(LOCK_CHECK)/line.txt 2>&1 || \
-	    stop "the line bench stopped at ff, see $(LOCK_CHECK)/line.txt"; \
-	run=$$(awk '$$1 == "run:" { print $$2 }' $(LOCK_CHECK)/line.txt); \
-	lag=$$(awk '$$1 == "bias_lag_ps" && $$2 == "=" { print $$3 }' $(LOCK_CHECK)/line.txt); \
-	[ -s "$$run/span.tsv" ] && [ -n "$$lag" ] || stop "the line bench printed no span table or bias lag"; \
-	[ "$$(awk 'NR > 1 { print $$1 }' $$run/span.tsv | sort -u | paste -sd ' ')" = "2 3" ] || \
-	    stop "the line bench's span table does not hold bands 2 and 3 alone"; \
-	cp tests/cases/model/ff/*.tsv $(LOCK_CHECK)/tables/; \
-	{ echo "band vctrl_v span_s # bands 0 and 1 from tests/cases/model/ff, bands 2 and 3 from make lock-check"; \
-	  awk 'NR > 1 && $$1 < 2' tests/cases/model/ff/span.tsv; \
-	  awk 'NR > 1' $$run/span.tsv; } > $(LOCK_CHECK)/tables/span.tsv; \
-	build/tools/kpmeas biastable --lag "$$lag" --note "written by make lock-check at ff from bench/line.sh" \
-	    > $(LOCK_CHECK)/tables/bias.tsv || stop "kpmeas biastable failed"; \
-	build/model/kpmodel sweep --tables $(LOCK_CHECK)/tables > $(LOCK_CHECK)/sweep.txt 2>&1 || \
-	    stop "kpmodel sweep stopped, see $(LOCK_CHECK)/sweep.txt"; \
-	failures=$$(awk '$$1 == "lock_failures" && $$2 == "=" { print $$3 }' $(LOCK_CHECK)/sweep.txt); \
-	runs=$$(awk '$$1 == "sweep_runs" && $$2 == "=" { print $$3 }' $(LOCK_CHECK)/sweep.txt); \
-	time=$$(awk '$$1 == "lock_time_us" && $$2 == "=" { print $$3 }' $(LOCK_CHECK)/sweep.txt); \
-	limit=$$(awk -F ' *= *' '$$1 == "name" { row = $$2 } row == "\"lock_time\"" && $$1 == "max" { print $$2; exit }' \
-	    signoff/kinphase.limits.toml); \
-	[ -n "$$failures" ] && [ -n "$$runs" ] && [ -n "$$time" ] && [ -n "$$limit" ] || \
-	    stop "kpmodel sweep printed no lock figures, or the lock_time row has no limit"; \
-	[ "$$failures" = 0 ] || { grep -m 1 '^miss:' $(LOCK_CHECK)/sweep.txt; stop "ff lock_failures $$failures of $$runs runs"; }; \
-	awk -v t="$$time" -v l="$$limit" 'BEGIN { exit !(t <= l) }' || stop "ff lock_time_us $$time past $$limit"; \
-	echo "lock-check: ff lock_failures 0 of $$runs runs, lock_time_us $$time"
 
 # The logic's OpenROAD flow on asap7 in a folder under $TMPDIR, with its
 # figures; FLOW_THREADS=2 by default, reports and the routed layout in

@@ -30,21 +30,31 @@ N10 out_n  out_p vdd  vdd pmos_lvt  l=20n  nfin=1  $ as N8
 * Band capacitors
 * The switches sit at the ground end, where they conduct both ways, so the
 * band load is the same for rising and falling edges.
-N11 cap0_p b0    vss  vss nmos_lvt  l=20n  nfin=8  $ about 1.5 kohm, 10 ps with the 6 fF unit
-N12 cap0_n b0    vss  vss nmos_lvt  l=20n  nfin=8  $ as N11
-N13 cap1_p b1    vss  vss nmos_lvt  l=20n  nfin=16 $ twice N11 for twice the capacitor
-N14 cap1_n b1    vss  vss nmos_lvt  l=20n  nfin=16 $ as N13
+* Band 3 carries a third capacitor, switched by b0 onto the b1 switch, so
+* that it joins only when both bits are set. At 0.735 V the fast devices
+* run faster hot at the slow end of the window, and band 3 needs 24 fF
+* there, while a larger binary unit would part bands 0 and 1 at ss.
+N11 cap0_p b0    vss    vss nmos_lvt  l=20n  nfin=8  $ about 1.5 kohm, 10 ps with the 6 fF unit
+N12 cap0_n b0    vss    vss nmos_lvt  l=20n  nfin=8  $ as N11
+N13 cap1_p b1    vss    vss nmos_lvt  l=20n  nfin=16 $ twice N11 for twice the capacitor
+N14 cap1_n b1    vss    vss nmos_lvt  l=20n  nfin=16 $ as N13
+N15 cap3_p b0    cap1_p vss nmos_lvt  l=20n  nfin=4  $ floats on C5 in bands 0 and 2, so its drain is kept small
+N16 cap3_n b0    cap1_n vss nmos_lvt  l=20n  nfin=4  $ as N15
 C1  out_p  cap0_p {6f*cscale}
 C2  out_n  cap0_n {6f*cscale}
 C3  out_p  cap1_p {12f*cscale}
 C4  out_n  cap1_n {12f*cscale}
+C5  out_p  cap3_p {6f*cscale}
+C6  out_n  cap3_n {6f*cscale}
 
 * Wire loads
-C5  vp     vss {0.15f*wire*cscale}
-C6  vn     vss {0.15f*wire*cscale}
-C7  cap0_p vss {0.15f*wire*cscale}
-C8  cap0_n vss {0.15f*wire*cscale}
-C9  cap1_p vss {0.15f*wire*cscale}
-C10 cap1_n vss {0.15f*wire*cscale}
+C7  vp     vss {0.15f*wire*cscale}
+C8  vn     vss {0.15f*wire*cscale}
+C9  cap0_p vss {0.15f*wire*cscale}
+C10 cap0_n vss {0.15f*wire*cscale}
+C11 cap1_p vss {0.15f*wire*cscale}
+C12 cap1_n vss {0.15f*wire*cscale}
+C13 cap3_p vss {0.15f*wire*cscale}
+C14 cap3_n vss {0.15f*wire*cscale}
 
 .ends dll_stage
