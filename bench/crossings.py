@@ -170,6 +170,8 @@ NOTES = {
     "pump": ["Pump at the corner crossings", "Pump pulse offset over settings and levels"],
     "pfd":  ["Detector offset at slow and cold"],
     "line": ["Delay line at the corner crossings", "Delay line: wrap spacing and its spread"],
+    "interp": ["Interpolator nonlinear at ff"],
+    "lane": ["Interpolator nonlinear at ff"],
 }
 
 # ---------------------------------------------------------------------------
@@ -296,7 +298,7 @@ def main():
     summary = []
     for bench, title_text, cells, rows in BLOCKS:
         summary.append([title_text, f"``{bench}``"] + [judged[(bench, name)][1] for name in names])
-    table(lines, ["Block", "Bench"] + names, summary, [22, 10, 17, 17, 17, 17])
+    table(lines, ["Block", "Bench"] + names, summary, [22, 10] + [14] * len(names))
 
     lines += ["3. Figures by block", "===================", ""]
     for index, (bench, title_text, cells, rows) in enumerate(BLOCKS, start=1):
@@ -319,7 +321,7 @@ def main():
             body.append(cells_out)
         verdicts = ["", "", "", "Result"] + [judged[(bench, name)][1] for name in names]
         table(lines, ["Figure", "Unit", "Limit", "Source of the limit"] + names, body + [verdicts],
-              [26, 6, 8, 20, 10, 10, 10, 10])
+              [26, 6, 8, 20] + [10] * len(names))
         if any(judged[(bench, name)][1] == "miss" for name in names) and bench in NOTES:
             titles = [f'"{title_of_note}"' for title_of_note in NOTES[bench]]
             which = "design note " if len(titles) == 1 else "design notes "

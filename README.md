@@ -153,7 +153,7 @@ Other targets are listed in the table below. Every bench prints its run folder a
 | `make lane-mc200` | lane_mc with 200 seeds at ss |
 | `make plots` | the datasheet's plots: the tuning curves, doc/plots/tuning.png, from the line bench tables of PLOT_RUN (default: the last `make signoff` in this tree), the lock transient, doc/plots/lock.png, from the loop bench's run folder LOCK_RUN (default: build/run/loop-tt, from `bench/run.sh loop tt`), and the routed logic, doc/plots/layout.png, from the layout that the last flow run kept (KLayout through $PYTHON_EXE) |
 | `make margin-run` | a margin-test burst of four periods two codes short and its stretch on the transistor lane at CORNER (default tt) |
-| `make crossings` | each block's hand bench and the line bench at the four corner crossings (ss at 0 °C; ff at 100 °C and 0.665 V; ss with passives 0.8; ff with passives 1.2), CROSSING_JOBS at once (default 2), into doc/crossings.rst. About 6,000 CPU s; it ends non-zero while a figure misses |
+| `make crossings` | each block's hand bench and the line bench at the five corner crossings (ss at 0 °C; ff at 100 °C with 0.665 V and with 0.735 V; ss with passives 0.8; ff with passives 1.2), CROSSING_JOBS at once (default 2), into doc/crossings.rst. About 4,800 CPU s; it ends non-zero while a figure misses |
 | `make wire2x` | every bench with corners at doubled wire loads at tt, ss and ff, all at once with every ngspice run in one of the machine's shared slots, and the table of every binding row at both wire loads in doc/wire2x.rst; the wire = 1 figures come from the last `make signoff` (or WIRE2X_WIRE1) |
 | `make tolerances` | the Newton tolerance study: each of TOLERANCE_RUNS (bench:corner) at the defaults and two relaxed settings, into build/tolerances/table.md (design note "Time step of the loop bench"); about 10,000 CPU s for the default list |
 | `make model-tables` | regenerates tests/cases/model from the model bench's characterisation at tt, ss and ff |
