@@ -17,7 +17,7 @@ controllers, registers) is synthesisable SystemVerilog. The supply is 0.7 V
 
 Every figure below names the run that made it and its source: the model, the
 schematic, or the schematic with doubled wire loads. Figures from sign-off
-are those of CI's fresh clone of 86eb1de (``signoff run``, SIGNOFF OPEN).
+are those of CI's fresh clone of f14cc63 (``signoff run``, SIGNOFF OPEN).
 This datasheet covers the built parts; section 9 lists what is still open.
 
 2. Ports
@@ -151,7 +151,10 @@ takes them from the generated header sw/kinphase_regs.hpp.
 
 The specification's rows are listed in the table below with their figures
 at each corner and the margin at the worst corner judged. The loop and lock
-rows are at 3.2 GHz unless stated.
+rows are at 3.2 GHz unless stated. range_low_hot and band_overlap_hot are
+the project's own rows, which hold range_low and band_overlap at ff with
+0.735 V and 100 °C, where the fast devices run faster hot at the slow end
+of the lock window.
 
 .. list-table::
    :header-rows: 1
@@ -167,60 +170,76 @@ rows are at 3.2 GHz unless stated.
      - Run
    * - range_low, GHz
      - ≤ 2.5
-     - 1.63
-     - 1.17
-     - 2.41
-     - 0.09
+     - 1.36
+     - 1.00
+     - 2.07
+     - 0.43
      - schematic
-     - CI 86eb1de
+     - CI f14cc63
    * - range_high, GHz
      - ≥ 4.0
-     - 6.19
-     - 4.75
-     - 7.51
-     - 0.75
+     - 6.09
+     - 4.67
+     - 7.54
+     - 0.67
      - schematic
-     - CI 86eb1de
+     - CI f14cc63
    * - band_overlap, %
      - ≥ 10
-     - 54.1
-     - 29.5
-     - 71.1
-     - 19.5
+     - 50.8
+     - 30.0
+     - 60.5
+     - 20.0
      - schematic
-     - CI 86eb1de
+     - CI f14cc63
+   * - range_low_hot, GHz (ff, 100 °C)
+     - ≤ 2.5
+     -
+     -
+     - 2.36
+     - 0.14
+     - schematic
+     - CI f14cc63
+   * - band_overlap_hot, % (ff, 100 °C)
+     - ≥ 10
+     -
+     -
+     - 46.3
+     - 36.3
+     - schematic
+     - CI f14cc63
    * - static_phase_error, ps
      - ≤ 4
-     - 0.91
-     - 1.74
-     - 0.64
-     - 2.26
+     - 0.81
+     - 1.70
+     - 0.62
+     - 2.30
      - schematic
-     - CI 86eb1de
+     - CI f14cc63
    * - tap_spacing, ps (3σ, 16 seeds)
      - ≤ 4 (ss)
      -
-     - 8.53
+     - 8.41
      -
      - missed
      - schematic
-     - CI 86eb1de
+     - CI f14cc63
    * - rotator_monotonic, ps
      - ≥ 0 (ss)
      -
-     - 1.72
+     - 1.75
      -
-     - 1.72
+     - 1.75
      - schematic
-     - CI 86eb1de
+     - CI f14cc63
    * - rotator_inl, ps
      - ≤ 5 (ss)
      -
-     - 1.36
+     - 1.22
      -
-     - 3.64
+     - 3.78
      - schematic
-     - CI 86eb1de
+     - CI f14cc63
    * - rotator_glitch, extra edges
      - 0
      - 0
@@ -228,7 +247,7 @@ rows are at 3.2 GHz unless stated.
      - 0
      - missed (ss)
      - schematic
-     - CI 86eb1de
+     - CI f14cc63
    * - duty_low, % (8 seeds)
      - ≥ 48
      - 48.86
@@ -236,7 +255,7 @@ rows are at 3.2 GHz unless stated.
      - 49.00
      - 0.45
      - schematic
-     - CI 86eb1de
+     - CI f14cc63
    * - duty_high, % (8 seeds)
      - ≤ 52
      - 51.07
@@ -244,7 +263,7 @@ rows are at 3.2 GHz unless stated.
      - 51.05
      - 0.82
      - schematic
-     - CI 86eb1de
+     - CI f14cc63
    * - harmonic_detect, misreads
      - 0
      - 0
@@ -252,7 +271,7 @@ rows are at 3.2 GHz unless stated.
      - 0
      - met
      - schematic
-     - CI 86eb1de
+     - CI f14cc63
    * - power, mW (DLL and one lane)
      - ≤ 3 (tt)
      - 2.33
@@ -260,31 +279,31 @@ rows are at 3.2 GHz unless stated.
      -
      - 0.67
      - schematic
-     - CI 86eb1de
+     - CI f14cc63
    * - lock_error, ps
      - ≤ 10
-     - 0.92
-     - 1.68
-     - 0.66
-     - 8.32
+     - 0.84
+     - 1.64
+     - 0.72
+     - 8.36
      - schematic
-     - CI 86eb1de
+     - CI f14cc63
    * - lock_start, ps
      - ≥ 20
-     - 59.4
-     - 60.9
-     - 71.0
-     - 39.4
+     - 57.8
+     - 59.1
+     - 70.4
+     - 37.8
      - schematic
-     - CI 86eb1de
+     - CI f14cc63
    * - lock_time, µs
      - ≤ 2
-     - 0.93
+     - 0.70
      - 0.70
      - 1.16
      - 0.84
      - model
-     - CI 86eb1de
+     - CI f14cc63
    * - model_lock_failures
      - 0
      - 0
@@ -292,15 +311,15 @@ rows are at 3.2 GHz unless stated.
      - 0
      - met
      - model
-     - CI 86eb1de
+     - CI f14cc63
    * - model_agreement, %
      - ≤ 20
-     - 7.12
-     - 5.82
-     - 10.92
-     - 9.08
+     - 6.77
+     - 5.72
+     - 10.28
+     - 9.72
      - model against schematic
-     - CI 86eb1de
+     - CI f14cc63
    * - dj_tracking, ps (stretch)
      - ≤ 4
      - 4.45
@@ -308,15 +327,15 @@ rows are at 3.2 GHz unless stated.
      - 6.49
      - missed
      - model
-     - CI 86eb1de
+     - CI f14cc63
    * - random_jitter, ps rms (estimate)
      - ≤ 3
-     - 0.76
+     - 0.73
      - 1.06
      - 0.65
      - 1.94
      - schematic, .noise and kick sensitivities
-     - bench/run.sh jitter, 3e4e6ab
+     - CI f14cc63
    * - rotator_interval, ps
      - ≤ 2.5
      -
@@ -332,7 +351,7 @@ rows are at 3.2 GHz unless stated.
      -
      - met
      - routed logic
-     - CI c083c12
+     - CI f14cc63
    * - flow_setup, ps (slow and fast)
      - ≥ 0
      - +149.34
@@ -340,7 +359,7 @@ rows are at 3.2 GHz unless stated.
      -
      - 149.34
      - routed logic
-     - CI c083c12
+     - CI f14cc63
    * - flow_hold, ps (slow and fast)
      - ≥ 0
      - +15.17
@@ -348,7 +367,7 @@ rows are at 3.2 GHz unless stated.
      -
      - 15.17
      - routed logic
-     - CI c083c12
+     - CI f14cc63
    * - flow_derate, %
      - ≥ 5
      - 5.00
@@ -356,14 +375,13 @@ rows are at 3.2 GHz unless stated.
      -
      - met
      - routed logic
-     - CI c083c12
+     - CI f14cc63
 
 The logic rows are met: the logic bench runs 22 cases with no failure other
 than the listed miss loss_of_lock and no unknown output after reset. The
 flow rows are held at the tt entry and timed by the flow itself at its slow
-and fast corners with a 5 % derate. Their figures come from the flow bench in
-CI's fresh clone of c083c12 (OpenRCX parasitics), in which the worst setup slack is at slow and the
-worst hold slack at fast. The rotator bench does not yet print the figure of
+and fast corners with a 5 % derate, on OpenRCX parasitics. The worst setup
+slack is at slow and the worst hold slack at fast. The rotator bench does not yet print the figure of
 rotator_interval.
 
 Random jitter is an estimate, not a noisy transient: each node's sensitivity
@@ -373,7 +391,7 @@ each source's spectrum from .noise at the node's bias point, summed over
 note "Random jitter estimate from kick sensitivities and device noise").
 The interpolator's slow split node sq is the largest source at every corner
 (0.48, 0.74 and 0.45 ps at tt, ss and ff), then the line's shared bias
-above the loop bandwidth (0.35, 0.37 and 0.29 ps). With doubled wire loads
+above the loop bandwidth (0.30, 0.37 and 0.29 ps). With doubled wire loads
 the estimate at ss is 1.21 ps (bench/run.sh jitter ss wire=2 at 3e4e6ab).
 The phase noise of each source at tt is plotted below, drawn by
 doc/plots/phase_noise.py from the same run at tt.
@@ -382,11 +400,11 @@ doc/plots/phase_noise.py from the same run at tt.
 causes and attempts in signoff/pending and the design notes.
 
 The line's tuning curves, the span of stage 0 to the dummy stage against
-vctrl for each band, are plotted below for tt, ss and ff. The dashed lines
-are T/2 at 4.0 and 2.5 GHz, and each band must cross one of them inside the
-lock window (0.3 to 0.7 of vdd) for its share of the range. The plot is
+vctrl for each band, are plotted below for tt, ss and ff, and for ff at
+100 °C. The dashed lines are T/2 at 4.0 and 2.5 GHz, and the bands together
+must reach both inside the lock window (0.3 to 0.7 of vdd). The plot is
 drawn by doc/plots/tuning.py from the line bench's span tables of CI's fresh
-clone of bf81bf5 (schematic).
+clone of f14cc63 (schematic).
 
 .. image:: plots/tuning.png
 
@@ -435,7 +453,7 @@ doubled-wire report, which make wire2x writes from its runs.
 =================
 
 The loop bench's supply figure covers the DLL and one lane at tt and
-3.2 GHz, 2.33 mW (CI 86eb1de, schematic). The tap buffers drive the
+3.2 GHz, 2.33 mW (CI f14cc63, schematic). The tap buffers drive the
 selectors of all four lanes, and lanes 1 to 3 are in the deck as their
 selectors alone, on a supply that is not counted. The hold run splits the supply current by block through a 0 V
 source on each block's vdd pin, averaged over the same cycles as the total.
@@ -511,9 +529,9 @@ the ideal resistors are not counted.
      - Fins
      - Area, µm²
    * - DLL
-     - 521
-     - 9,961
-     - about 58 of devices, 238 of capacitors (476 fF)
+     - 657
+     - 10,009
+     - about 58 of devices, 274 of capacitors (548 fF)
    * - four lanes
      - 7,664
      - 21,216

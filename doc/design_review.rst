@@ -41,8 +41,8 @@ whose part is not built yet; such parts stand in signoff/pending.
        every band at least 1.5:1.
      - range_low, range_high and band_overlap from the line bench at tt, ss
        and ff. The crossing runs (make crossings, doc/crossings.rst) give
-       1.93 to 7.62 GHz at ff with passives 1.2 and 1.51 to 4.83 GHz at ss
-       with passives 0.8, with band overlap of at least 53 %.
+       1.69 to 7.51 GHz at ff with passives 1.2 and 1.27 to 4.76 GHz at ss
+       with passives 0.8, with band overlap of at least 43 %.
    * - 2
      - A free-running detector started between the line edge and in_n
        pairs in_n with the following line edge and drives vctrl to
@@ -690,6 +690,12 @@ whose part is not built yet; such parts stand in signoff/pending.
      - lane_interp's trimb port and the half-code trim (design note "Duty
        trim in half codes"); lane_mc at tt, ss and ff (duty_low and
        duty_high).
+   * - 56
+     - ff at 0.735 V and 100 °C: band 3 reaches only 189 ps at the
+       window's slow end (range_low 2.69 GHz).
+     - high
+     - A third band-3 capacitor, switched by both band bits.
+     - range_low_hot, band_overlap_hot; fault line_band_cap.
 
 2. CPU cost
 ===========
@@ -747,11 +753,12 @@ devices of each deck with its subcircuits expanded.
      - 150
      - 247 / 240 / 282; 209 / 188 / 228 at 86eb1de
    * - line (four band ramps side by side, lock runs, pump table, drift
-       runs)
-     - 251 (the line level)
-     - 47,873
+       runs), at tt, ss and ff, and at ff with 100 °C for range_low_hot
+     - 263 (the line level)
+     - 47,544
      - 300
-     - 245 / 274 / 283
+     - 245 / 274 / 283; 250 / 345 / 267 and 244 at ff with 100 °C in CI's
+       fresh clone of f14cc63, where band 3's ramp at ss ran twice
    * - line_mc at ss (nominal run, then a pull run and a judged run for each
        of 16 seeds, all seeds at once)
      - 569
@@ -810,15 +817,16 @@ devices of each deck with its subcircuits expanded.
        (19.5 minutes)
    * - faults: the logic's step-limit fault (make logic-check), the
        sampler's clock fault (make harmonic-check, three corners), the
-       line's band capacitor (make lock-check, bands 2 and 3 at ff and the
-       model's lock sweep), the lane clocks at the wrong period (make
-       flow-retime on the kept layout); each on a clean copy and a patched
-       one
+       line's band capacitor (range_low_hot rerun, one line run at ff and
+       100 °C on the patched copy), the lane clocks at the wrong period
+       (make flow-retime on the kept layout); each command on a clean copy
+       and a patched one
      - none; 138 a harmonic deck; 251 a line deck
      -
      - 540 in all (aim)
-     - 226 s of wall time for all four in the same run; by hand, the line's
-       band fault 261 and 225 CPU s and the flow's 20 s a copy
+     - 226 s of wall time for all four in the same run; 110 s in CI's fresh
+       clone of f14cc63, with the line's band fault 214 CPU s on the patched
+       copy; by hand, the flow's 20 s a copy
    * - margin burst and stretch, make margin-run, outside CI (framed lane
        deck, 43 periods)
      - 1,960
@@ -826,9 +834,9 @@ devices of each deck with its subcircuits expanded.
      - 800
      - 682 at tt
 
-The budgets of the sign-off benches sum to 12,320 CPU s, 205 CPU-minutes,
-and the run above took 221 CPU-minutes in ngspice and 40 in the flow, 261 in
-all, and 39.9 minutes, inside the 45 allowed and over the 30 aimed at. The
+The budgets of the sign-off benches sum to 12,620 CPU s, 210 CPU-minutes,
+with the line at ff and 100 °C. The run above took 221 CPU-minutes in
+ngspice and 40 in the flow, 261 in all, and 39.9 minutes, inside the 45 allowed and over the 30 aimed at. The
 rotator (82 CPU-minutes, 30 of them its four sweeps at ff) and line_mc are
 over their budgets, and the loop's DLL tables and lane_mc a little over.
 
@@ -845,13 +853,16 @@ the run above. The table adds the margin run, which runs outside CI.
        corner
      - 221
      - measured, `signoff run --release` on a fresh clone of 812ae71
+   * - the line at ff and 100 °C (range_low_hot and band_overlap_hot)
+     - 4
+     - measured, CI's fresh clone of f14cc63
    * - flow
      - 40
-     - measured, the same run
-   * - four faults (harmonic 2, line band 8, logic 1, flow 1)
-     - 12
-     - line band fault, logic fault and flow retime measured by hand,
-       harmonic estimate; 226 s of wall time in the same run
+     - measured, the same run as the benches
+   * - four faults (harmonic 2, line band 4, logic 1, flow 1)
+     - 8
+     - line band fault measured in CI's fresh clone of f14cc63, logic
+       fault and flow retime by hand, harmonic estimate
    * - margin burst and stretch, one lane run
      - 11
      - measured, make margin-run at tt

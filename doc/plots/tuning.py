@@ -5,20 +5,21 @@
 # usage: tuning.py RUN_FOLDER LABEL OUT.png
 #
 # RUN_FOLDER holds a sign-off run's line bench folders (RUN_FOLDER/tt, ss,
-# ff), each with the span tables band0.tsv to band3.tsv. The plot is drawn
-# by ImageMagick's draw primitives, since the machine has no plotting
-# package, and doc/plots/tuning.png is its output.
+# ff, and ff_temp_100 from the rows held at 100 C), each with the span
+# tables band0.tsv to band3.tsv. The plot is drawn by ImageMagick's draw
+# primitives, since the machine has no plotting package, and
+# doc/plots/tuning.png is its output.
 import os
 import subprocess
 import sys
 
 from draw import line, text
 
-CORNERS = ["tt", "ss", "ff"]
+CORNERS = [("tt", "tt"), ("ss", "ss"), ("ff", "ff"), ("ff_temp_100", "ff, 100 °C")]
 COLOURS = ["#1f77b4", "#d62728", "#2ca02c", "#9467bd"]
 WIDTH, HEIGHT = 330, 300
 LEFT, RIGHT, TOP, BOTTOM = 52, 12, 30, 44
-SPAN_PS = (80.0, 320.0)
+SPAN_PS = (80.0, 400.0)
 VCTRL = (0.0, 0.8)
 
 
@@ -43,16 +44,16 @@ def table(path):
     return rows
 
 
-def panel(out, corner, bands, x0):
+def panel(out, title, bands, x0):
     def x(v): return x0 + LEFT + (v - VCTRL[0]) / (VCTRL[1] - VCTRL[0]) * (WIDTH - LEFT - RIGHT)
     def y(s): return TOP + (SPAN_PS[1] - s) / (SPAN_PS[1] - SPAN_PS[0]) * (HEIGHT - TOP - BOTTOM)
-    text(out, (x0 + WIDTH / 2, 18), corner, 13, "middle")
+    text(out, (x0 + WIDTH / 2, 18), title, 13, "middle")
 
     # axes and grid
     for v in (0.0, 0.2, 0.4, 0.6, 0.8):
         line(out, "#dddddd", 1, (x(v), y(SPAN_PS[0])), (x(v), y(SPAN_PS[1])))
         text(out, (x(v), HEIGHT - 26), f"{v:.1f}", 10, "middle")
-    for s in (100, 150, 200, 250, 300):
+    for s in (100, 150, 200, 250, 300, 350, 400):
         line(out, "#dddddd", 1, (x(VCTRL[0]), y(s)), (x(VCTRL[1]), y(s)))
         if x0 == 0:
             text(out, (x(VCTRL[0]) - 4, y(s) + 4), f"{s}", 10, "end")
@@ -78,9 +79,9 @@ def main():
     folder, label, target = sys.argv[1:]
     total = WIDTH * len(CORNERS)
     out = ["font 'DejaVu-Sans'", "fill none"]
-    for index, corner in enumerate(CORNERS):
+    for index, (corner, title) in enumerate(CORNERS):
         bands = [table(os.path.join(folder, corner, f"band{band}.tsv")) for band in range(4)]
-        panel(out, corner, bands, index * WIDTH)
+        panel(out, title, bands, index * WIDTH)
     text(out, (4, TOP - 8), "span, ps", 11)
     for band in range(4):
         xk = total - 330 + band * 80

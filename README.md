@@ -2,7 +2,7 @@
 
 kinphase is the receive-clock macro of a four-lane serial receiver on the ASAP7 predictive FinFET kit. A delay-locked loop (DLL) takes the shared differential input clock of 2.5 to 4.0 GHz and makes eight taps spaced an eighth of a period apart. Each lane builds its four quadrature sampling phases from those taps with four 128-step phase shifters (two 8:1 tap selectors and a 16-unit interpolator each) and an edge interleaver, which lets a shifter change its code only while its edge is not in use. The lane technique follows "A 1-to-2GHz 4-Phase On-Chip Clock Generator with Timing-Margin Test Capability" (Kaeriyama, Kajita, Mizuno), section on edge interleaver operations and Figure 9.2.3.
 
-The design is pre-layout, at 0.7 V ±5 % and 0 to 100 °C, with ideal resistors and capacitors that spread ±20 % over corners and a stated wire load on every net. The line is five starved pseudo-differential stages. Stage 0 gives the line input, so every line stage and both detector inputs see a starved stage's edge, and every stage output carries the same load.
+The design is pre-layout, at 0.7 V ±5 % and 0 to 100 °C, with ideal resistors and capacitors that spread ±20 % over corners and a stated wire load on every net. The line is five starved pseudo-differential stages with cross-coupled keepers, each with a 2-bit band of switched capacitors: 6 fF on b0, 12 fF on b1, and 6 fF more that joins only when both are set, so that band 3 still reaches 2.5 GHz at ff with 0.735 V and 100 °C. Stage 0 gives the line input, so every line stage and both detector inputs see a starved stage's edge, and every stage output carries the same load.
 
 ```
  ck_p/ck_n ─► inbuf ─► stage0 ─► stage1 ─► stage2 ─► stage3 ─► stage4 ─► dummy stage
@@ -24,34 +24,36 @@ The design is pre-layout, at 0.7 V ±5 % and 0 to 100 °C, with ideal resistors 
 
 ## 1. Results
 
-The table gives every specification row that is built, as `signoff run` judged it in CI's fresh clone of 86eb1de (`bash .ci/run` with an empty HOME, `signoff run signoff/kinphase.toml`, SIGNOFF OPEN, 24.9 minutes on this 8-core machine with nothing else running, 181 CPU-minutes of user time; the fresh clone of e2c3d2c gave the same figures). Every figure is from the schematic unless the table says otherwise.
+The table gives every specification row that is built, as `signoff run` judged it in CI's fresh clone of f14cc63 (`bash .ci/run` with an empty HOME, `signoff run signoff/kinphase.toml`, SIGNOFF OPEN, 35.8 minutes on this 8-core machine with nothing else running, 258 CPU-minutes of user time with the flow). Every figure is from the schematic unless the table says otherwise. range_low_hot and band_overlap_hot are the project's own rows, which hold range_low and band_overlap at ff with 0.735 V and 100 °C, where the fast devices run faster hot at the slow end of the lock window.
 
 | Row | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
-| range_low | line.f_min_ghz, GHz | at most 2.5 | 1.63 | 1.17 | 2.41 | schematic |
-| range_high | line.f_max_ghz, GHz | at least 4.0 | 6.19 | 4.75 | 7.51 | schematic |
-| band_overlap | line.overlap_pct, % | at least 10 | 54.1 | 29.5 | 71.1 | schematic |
-| static_phase_error | loop.static_error_ps, ps | at most 4 | 0.91 | 1.74 | 0.64 | schematic |
-| tap_spacing | line_mc.spacing_3sigma_ps, ps (16 seeds) | at most 4 (ss) | | 8.53 (missed, listed) | | schematic |
-| rotator_monotonic | rotator.min_step_ps, ps | at least 0 (ss) | | 1.72 | | schematic |
-| rotator_inl | rotator.inl_ps, ps | at most 5 (ss) | | 1.36 | | schematic |
+| range_low | line.f_min_ghz, GHz | at most 2.5 | 1.36 | 1.00 | 2.07 | schematic |
+| range_high | line.f_max_ghz, GHz | at least 4.0 | 6.09 | 4.67 | 7.54 | schematic |
+| band_overlap | line.overlap_pct, % | at least 10 | 50.8 | 30.0 | 60.5 | schematic |
+| range_low_hot | line.f_min_ghz at 100 °C, GHz | at most 2.5 (ff) | | | 2.36 | schematic |
+| band_overlap_hot | line.overlap_pct at 100 °C, % | at least 10 (ff) | | | 46.3 | schematic |
+| static_phase_error | loop.static_error_ps, ps | at most 4 | 0.81 | 1.70 | 0.62 | schematic |
+| tap_spacing | line_mc.spacing_3sigma_ps, ps (16 seeds) | at most 4 (ss) | | 8.41 (missed, listed) | | schematic |
+| rotator_monotonic | rotator.min_step_ps, ps | at least 0 (ss) | | 1.75 | | schematic |
+| rotator_inl | rotator.inl_ps, ps | at most 5 (ss) | | 1.22 | | schematic |
 | rotator_glitch | rotator.extra_edges (sweep and framed runs) | at most 0 | 0 | 7 (missed, listed) | 0 | schematic |
 | duty_low | lane_mc.duty_min_pct, % (8 seeds) | at least 48 | 48.86 | 48.45 | 49.00 | schematic |
 | duty_high | lane_mc.duty_max_pct, % (8 seeds) | at most 52 | 51.07 | 51.18 | 51.05 | schematic |
 | harmonic_detect | harmonic.misread | at most 0 | 0 | 0 | 0 | schematic |
 | power | loop.power_mw, mW | at most 3 (tt) | 2.33 | not run | not run | schematic |
-| lock_typical, lock_corners | loop.lock_error_ps, ps | at most 10 | 0.92 | 1.68 | 0.66 | schematic |
-| lock_start | loop.start_error_ps, ps | at least 20 | 59.4 | 60.9 | 71.0 | schematic |
-| lock_time | model.lock_time_us, us | at most 2 | 0.93 | 0.70 | 1.16 | model |
+| lock_typical, lock_corners | loop.lock_error_ps, ps | at most 10 | 0.84 | 1.64 | 0.72 | schematic |
+| lock_start | loop.start_error_ps, ps | at least 20 | 57.8 | 59.1 | 70.4 | schematic |
+| lock_time | model.lock_time_us, us | at most 2 | 0.70 | 0.70 | 1.16 | model |
 | model_lock_failures | model.lock_failures | at most 0 | 0 | 0 | 0 | model |
-| model_agreement | loop.model_error_pct, % | at most 20 | 7.12 | 5.82 | 10.92 | model against schematic |
+| model_agreement | loop.model_error_pct, % | at most 20 | 6.77 | 5.72 | 10.28 | model against schematic |
 | logic_bench, logic_cases, logic_reset | logic.failures, cases, unknown_outputs | 0, at least 10, 0 | 0 (loss_of_lock counted apart as a listed miss), 22, 0 | | | logic and model |
-| random_jitter | jitter.rj_rms_ps, ps rms | at most 3 | 0.76 | 1.06 | 0.65 | estimate from .noise and kick sensitivities, schematic, bench/run.sh jitter at 3e4e6ab |
-| flow_violations, flow_setup, flow_hold, flow_derate | flow.route_violations, setup_slack_ps, hold_slack_ps (ps), derate_pct | 0, at least 0, at least 0, at least 5 | 0, +149.34, +15.17, 5.00 | | | routed logic at its slow and fast corners, CI's fresh clone of c083c12 |
+| random_jitter | jitter.rj_rms_ps, ps rms | at most 3 | 0.73 | 1.06 | 0.65 | estimate from .noise and kick sensitivities, schematic |
+| flow_violations, flow_setup, flow_hold, flow_derate | flow.route_violations, setup_slack_ps, hold_slack_ps (ps), derate_pct | 0, at least 0, at least 0, at least 5 | 0, +149.34, +15.17, 5.00 | | | routed logic at its slow and fast corners |
 
 tap_spacing misses the limit over mismatch; the systematic spacing error and the wrap spread behind it are in signoff/pending and the design note "Delay line: wrap spacing and its spread". The divider's clock first came from a buffer on in_p alone, which skewed the input pair (18.44 ps of tap spacing and up to 6.67 ps of static error in CI) and now comes from its own receiver on ck_p and ck_n (design note "Tap spacing after the divider's clock moved"). `make mc200` gave 9.86 ps over the 197 seeds that ran, on the netlist whose divider was clocked from line_in, which loaded every stage as now. The logic bench counts its one listed miss, loss_of_lock, apart from its failures (section 2.3).
 
-rotator_glitch misses at ss alone: the sweeps of all 128 codes read no extra edge at any corner, but the framed update at 4.0 GHz that steps every shifter down across a tap loses five edges there, because a code load a quarter period after the shifter's edge leaves the register, decoder and selector about 27 ps before the new tap rises (design note "Framed step down across a tap loses edges at 4.0 GHz and ss"). Registers clocked on their own shifter's output kept every edge at 4.0 and 2.5 GHz at ss but lost two at 3.2 GHz, so no load instant on the lane's output edges serves the whole range, and a mend needs a register clock that follows the taps or alternating selectors (same note). The duty trim moves in half codes, through a half-code delay on every interpolator loaded as code bit 7, since with whole codes both dither codes spread each output over 0.8 % and duty_low missed at ss with 47.93 % (design note "Duty trim in half codes"). The sweeps also read min_step_ps 1.80 and 1.33 and inl_ps 1.06 and 2.37 at tt and ff, where no row holds them.
+rotator_glitch misses at ss alone: the sweeps of all 128 codes read no extra edge at any corner, but the framed update at 4.0 GHz that steps every shifter down across a tap loses five edges there, because a code load a quarter period after the shifter's edge leaves the register, decoder and selector about 27 ps before the new tap rises (design note "Framed step down across a tap loses edges at 4.0 GHz and ss"). Registers clocked on their own shifter's output kept every edge at 4.0 and 2.5 GHz at ss but lost two at 3.2 GHz, so no load instant on the lane's output edges serves the whole range, and a mend needs a register clock that follows the taps or alternating selectors (same note). The duty trim moves in half codes, through a half-code delay on every interpolator loaded as code bit 7, since with whole codes both dither codes spread each output over 0.8 % and duty_low missed at ss with 47.93 % (design note "Duty trim in half codes"). The sweeps also read min_step_ps 1.83 and 1.33 and inl_ps 1.06 and 2.26 at tt and ff, where no row holds them.
 
 The framed runs print the figures below (schematic, same run). Interval errors are against a quarter of the period's change, where the transitional load's rounding to whole codes alone gives half a code (1.2 ps at 3.2 GHz, 1.0 ps at 4.0 GHz). The code path's margin counts the controller's outputs at 150 ps after its clock.
 
@@ -71,13 +73,13 @@ The loop and line benches also print figures that no row judges. The table below
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| median per-cycle beta along the lock path (0.05 to 0.5 planned) | 0.103 | 0.096 | 0.122 |
-| largest lane rise spacing error from a quarter period, ps (hold run, tt only) | 0.24 | not run | not run |
-| hold run drift over its judged cycles, ps | -0.06 | not run | not run |
-| line bench, worst tap spacing error at lock without mismatch, ps | 0.46 | 0.98 | 1.09 |
-| line bench, vctrl drift from 0 to 100 °C at a fixed input, mV | -37.0 | -38.9 | -31.5 |
+| median per-cycle beta along the lock path (0.05 to 0.5 planned) | 0.110 | 0.099 | 0.120 |
+| largest lane rise spacing error from a quarter period, ps (hold run, tt only) | 0.15 | not run | not run |
+| hold run drift over its judged cycles, ps | -0.15 | not run | not run |
+| line bench, worst tap spacing error at lock without mismatch, ps | 0.44 | 0.95 | 1.02 |
+| line bench, vctrl drift from 0 to 100 °C at a fixed input, mV | -36.1 | -37.0 | -21.6 |
 
-The row not listed here is rotator_interval, whose figure the rotator bench does not print yet. The jitter and flow rows come from other runs, named in the table. signoff/pending lists each open row and part with its reason and, where a hand run exists, its figure.
+The row not listed here is rotator_interval, whose figure the rotator bench does not print yet. The line bench's lock and drift runs take the band whose T/2 at 3.2 GHz lies nearest mid-window, which is band 3 at ff, so the drift at ff is band 3's. signoff/pending lists each open row and part with its reason and, where a hand run exists, its figure.
 
 ## 2. Benches
 
@@ -97,9 +99,9 @@ The line_mc bench (`bench/line_mc.sh`) runs the closed DLL with its own pump and
 
 ### 2.3 Model and logic
 
-The model bench (`bench/model.sh`) characterises the line, pump, detector, window comparators and interpolator at its corner, then runs cold starts from reset over 2.5 to 4.0 GHz in both arming phases (kpmodel sweep) and tracking at ±500 ppm. The logic bench (`bench/logic.sh`) closes the Verilated logic around the model with the tables in tests/cases/model, runs 21 named cases and the four-state reset test in Icarus. Listed misses are read from bench/logic/listed_misses, each with its reason and its row in signoff/pending, and are counted apart in listed_misses, so failures counts every other failed case and any new failure fails CI. One case, loss_of_lock, misses and stays in as a listed miss: its fixed step from 3.2 to 2.5 GHz no longer leaves band 1's loss window on the tables of the current line, and loss_of_lock_past_threshold, whose step comes from the table, passes (design note "Loss-of-lock case holds lock on the current tt tables"). model/README.md and doc/logic.rst describe the model and the logic. The register map reaches software as sw/kinphase_regs.hpp, generated from the package by sw/regmap.py and checked against the package by make test.
+The model bench (`bench/model.sh`) characterises the line, pump, detector, window comparators and interpolator at its corner, then runs cold starts from reset over 2.5 to 4.0 GHz in both arming phases (kpmodel sweep) and tracking at ±500 ppm. The logic bench (`bench/logic.sh`) closes the Verilated logic around the model with the tables in tests/cases/model, runs 21 named cases and the four-state reset test in Icarus. Listed misses are read from bench/logic/listed_misses, each with its reason and its row in signoff/pending, and are counted apart in listed_misses, so failures counts every other failed case and any new failure fails CI. One case, loss_of_lock, misses and stays in as a listed miss: its fixed step from 3.2 to 2.5 GHz stays within band 1's reach on the tables of the current line, and loss_of_lock_past_threshold, whose step comes from the table, passes (design note "Loss-of-lock case holds lock on the current tt tables"). model/README.md and doc/logic.rst describe the model and the logic. The register map reaches software as sw/kinphase_regs.hpp, generated from the package by sw/regmap.py and checked against the package by make test.
 
-signoff's faults check plants tests/faults/lane_step_limit.patch, a deliberate bug that lets the lane step limiter move three codes in an update, in a copy of the project and runs `make logic-check` (the logic bench, failing on any failed case) there and on a clean copy; the patched copy fails with word_limit_phase_and_trim reading a largest move of 3 codes. tests/faults/sampler_clock.patch clocks the sampler's replica tap buffer from in_n in place of in_p, and `make harmonic-check` (the harmonic bench at ss, tt and ff, failing on any misread) reads 18 misreads at ss on the patched copy and none on the clean one (both faults 97 s in signoff run --only faults by hand). tests/faults/line_band_cap.patch draws the stage capacitors switched by b1 at 6 fF in place of 12 fF, and `make lock-check` (the line bench's tables mode for bands 2 and 3 at ff, then the model's lock sweep on them with the committed ff tables, failing on any lock failure or a lock time past the lock_time row) reads 18 lock failures of 68 runs on the patched copy and none on the clean one (261 and 225 CPU s by hand). tests/faults/lane_clock_period.patch constrains the lane clocks at 250 ps, the period of out_0 at 4.0 GHz, in place of out_0 divided by eight, and `make flow-retime` times the routed layout that the flow bench kept in build/flow/layout again with the copy's SDC: the patched copy reads a setup slack of −1,456.84 ps and the clean one none below 0 (20 s each by hand).
+signoff's faults check plants tests/faults/lane_step_limit.patch, a deliberate bug that lets the lane step limiter move three codes in an update, in a copy of the project and runs `make logic-check` (the logic bench, failing on any failed case) there and on a clean copy; the patched copy fails with word_limit_phase_and_trim reading a largest move of 3 codes. tests/faults/sampler_clock.patch clocks the sampler's replica tap buffer from in_n in place of in_p, and `make harmonic-check` (the harmonic bench at ss, tt and ff, failing on any misread) reads 18 misreads at ss on the patched copy and none on the clean one (both faults 97 s in signoff run --only faults by hand). tests/faults/line_band_cap.patch draws the stage capacitors switched by b1 at 6 fF in place of 12 fF, which leaves band 3 with 18 fF in place of 24, and signoff reruns range_low_hot on the patched copy: the line bench at ff and 100 °C reads f_min_ghz 2.72 against 2.5 there (in CI's fresh clone of f14cc63, 214 CPU s), against 2.36 on the clean line. tests/faults/lane_clock_period.patch constrains the lane clocks at 250 ps, the period of out_0 at 4.0 GHz, in place of out_0 divided by eight, and `make flow-retime` times the routed layout that the flow bench kept in build/flow/layout again with the copy's SDC: the patched copy reads a setup slack of −1,456.84 ps and the clean one none below 0 (20 s each by hand).
 
 ### 2.4 Rotator and lane_mc
 
@@ -125,7 +127,7 @@ In CI's fresh clone of c083c12 the flow gave route_violations 0, setup_slack_ps 
 
 ### 2.7 Random jitter
 
-The jitter bench (`bench/jitter.sh`) estimates the random jitter of out0's rising edge at code 72 and 3.2 GHz over 1 MHz to 1.6 GHz, with the input clock's jitter excluded. Each class of node on the path (a line stage, the tap buffer, selector and interpolator, the interleaver) is kicked with 20 small charges, one a cycle and stepped across the cycle, on the smallest deck that holds its edge, and `kpmeas isf` turns the moved edges into its sensitivity. .noise at each node's bias point (the default solver) gives each source's current, `kpmeas node-noise` takes the node's own devices, and `kpmeas noise` sums every source with the loop's high-pass on the line's own noise and prints rj_rms_ps and the five largest contributors. The lock point and the loop bandwidth are constants of the bench from the model tables and the loop bench's β (design note "Random jitter estimate from kick sensitivities and device noise"). By hand at 3e4e6ab it read 0.76, 1.06 and 0.65 ps at tt, ss and ff in 339 to 378 CPU s a corner, and 1.21 ps at ss with doubled wire loads.
+The jitter bench (`bench/jitter.sh`) estimates the random jitter of out0's rising edge at code 72 and 3.2 GHz over 1 MHz to 1.6 GHz, with the input clock's jitter excluded. Each class of node on the path (a line stage, the tap buffer, selector and interpolator, the interleaver) is kicked with 20 small charges, one a cycle and stepped across the cycle, on the smallest deck that holds its edge, and `kpmeas isf` turns the moved edges into its sensitivity. .noise at each node's bias point (the default solver) gives each source's current, `kpmeas node-noise` takes the node's own devices, and `kpmeas noise` sums every source with the loop's high-pass on the line's own noise and prints rj_rms_ps and the five largest contributors. The lock point and the loop bandwidth are constants of the bench from the model tables and the loop bench's β (design note "Random jitter estimate from kick sensitivities and device noise"). In CI's fresh clone of f14cc63 it read 0.73, 1.06 and 0.65 ps at tt, ss and ff in 234 to 241 CPU s a corner, and by hand at 3e4e6ab 1.21 ps at ss with doubled wire loads.
 
 ## 3. Set-up and use
 
