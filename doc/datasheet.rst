@@ -235,9 +235,10 @@ of the lock window.
    * - rotator_inl, ps
      - ≤ 5 (ss)
      -
-     - 1.22
+     - 1.22 on the second cycle at each code; 12.74 on the first edge
+       after a load (missed, rotator_first_edge)
      -
-     - 3.78
+     - 3.78 on the second cycle; missed on first edges
      - schematic
      - CI f14cc63
    * - rotator_glitch, extra edges
@@ -338,12 +339,12 @@ of the lock window.
      - CI f14cc63
    * - rotator_interval, ps
      - ≤ 2.5
-     -
-     -
-     -
-     - not printed
+     - 6.29 (4.0 GHz step down across a tap)
+     - loses edges
+     - 2.08
+     - missed
      - schematic
-     -
+     - CI f14cc63
    * - flow_violations
      - 0
      - 0
@@ -381,8 +382,14 @@ The logic rows are met: the logic bench runs 22 cases with no failure other
 than the listed miss loss_of_lock and no unknown output after reset. The
 flow rows are held at the tt entry and timed by the flow itself at its slow
 and fast corners with a 5 % derate, on OpenRCX parasitics. The worst setup
-slack is at slow and the worst hold slack at fast. The rotator bench does not yet print the figure of
-rotator_interval.
+slack is at slow and the worst hold slack at fast.
+
+tap_spacing, rotator_glitch, rotator_first_edge, rotator_interval and
+dj_tracking miss, with their causes and attempts in signoff/pending and the
+design notes. The rotator bench does not yet print the figure of
+rotator_interval, the worst over updates up and down across a tap at 2.5
+and 4.0 GHz read on first edges. Its row gives the worst interval error of
+the framed 4.0 GHz step down across a tap, on which ss loses edges.
 
 Random jitter is an estimate, not a noisy transient: each node's sensitivity
 comes from small charge kicks on the smallest deck that holds its edge, and
@@ -396,8 +403,7 @@ the estimate at ss is 1.21 ps (bench/run.sh jitter ss wire=2 at 3e4e6ab).
 The phase noise of each source at tt is plotted below, drawn by
 doc/plots/phase_noise.py from the same run at tt.
 
-.. image:: plots/phase_noise.png tap_spacing, rotator_glitch and dj_tracking miss with their
-causes and attempts in signoff/pending and the design notes.
+.. image:: plots/phase_noise.png
 
 The line's tuning curves, the span of stage 0 to the dummy stage against
 vctrl for each band, are plotted below for tt, ss and ff, and for ff at

@@ -36,7 +36,7 @@ The table gives every specification row that is built, as `signoff run` judged i
 | static_phase_error | loop.static_error_ps, ps | at most 4 | 0.81 | 1.70 | 0.62 | schematic |
 | tap_spacing | line_mc.spacing_3sigma_ps, ps (16 seeds) | at most 4 (ss) | | 8.41 (missed, listed) | | schematic |
 | rotator_monotonic | rotator.min_step_ps, ps | at least 0 (ss) | | 1.75 | | schematic |
-| rotator_inl | rotator.inl_ps, ps | at most 5 (ss) | | 1.22 | | schematic |
+| rotator_inl | rotator.inl_ps, ps | at most 5 (ss) | | 1.22 on the second cycle at each code; 12.74 on the first edge after a load (missed, rotator_first_edge) | | schematic |
 | rotator_glitch | rotator.extra_edges (sweep and framed runs) | at most 0 | 0 | 7 (missed, listed) | 0 | schematic |
 | duty_low | lane_mc.duty_min_pct, % (8 seeds) | at least 48 | 48.86 | 48.45 | 49.00 | schematic |
 | duty_high | lane_mc.duty_max_pct, % (8 seeds) | at most 52 | 51.07 | 51.18 | 51.05 | schematic |
@@ -79,7 +79,7 @@ The loop and line benches also print figures that no row judges. The table below
 | line bench, worst tap spacing error at lock without mismatch, ps | 0.44 | 0.95 | 1.02 |
 | line bench, vctrl drift from 0 to 100 °C at a fixed input, mV | -36.1 | -37.0 | -21.6 |
 
-The row not listed here is rotator_interval, whose figure the rotator bench does not print yet. The line bench's lock and drift runs take the band whose T/2 at 3.2 GHz lies nearest mid-window, which is band 3 at ff, so the drift at ff is band 3's. signoff/pending lists each open row and part with its reason and, where a hand run exists, its figure.
+The row not listed here is rotator_interval, whose figure the rotator bench does not print yet. The framed 4.0 GHz step down across a tap, in the table above, already misses it at tt (6.29 ps) and loses edges at ss. The line bench's lock and drift runs take the band whose T/2 at 3.2 GHz lies nearest mid-window, which is band 3 at ff, so the drift at ff is band 3's. signoff/pending lists each open row and part with its reason and, where a hand run exists, its figure.
 
 ## 2. Benches
 
