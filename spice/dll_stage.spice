@@ -38,7 +38,7 @@ N11 cap0_p b0    vss    vss nmos_lvt  l=20n  nfin=8  $ about 1.5 kohm, 10 ps wit
 N12 cap0_n b0    vss    vss nmos_lvt  l=20n  nfin=8  $ as N11
 N13 cap1_p b1    vss    vss nmos_lvt  l=20n  nfin=16 $ twice N11 for twice the capacitor
 N14 cap1_n b1    vss    vss nmos_lvt  l=20n  nfin=16 $ as N13
-N15 cap3_p b0    cap1_p vss nmos_lvt  l=20n  nfin=4  $ floats on C5 in bands 0 and 2, so its drain is kept small
+N15 cap3_p b0    cap1_p vss nmos_lvt  l=20n  nfin=4  $ floats on C5 in bands 0 to 2, so its drain is kept small
 N16 cap3_n b0    cap1_n vss nmos_lvt  l=20n  nfin=4  $ as N15
 C1  out_p  cap0_p {6f*cscale}
 C2  out_n  cap0_n {6f*cscale}

@@ -15,7 +15,7 @@ No sign-off corner held this case. The ff corner is at 0 °C, the crossing runs 
 
 ## 3. Fix
 
-The third capacitor stays, with the b1 switches at their 16 fins and the band-3 switch at 4 fins, so that its drain adds little where it floats (bands 0 and 2). Band 3 carries 24 fF, and the held deck gives 213.2 ps at ff and 100 °C, 239.5 ps at ff and 0 °C, and band 0 at ss 107.0 ps (1.8 % slower). The line and model benches by hand at afd0a83's design (schematic) give the figures below.
+The third capacitor stays, with the b1 switches at their 16 fins and the band-3 switch at 4 fins, so that its drain adds little where it floats (bands 0 to 2). Band 3 carries 24 fF, and the held deck gives 213.2 ps at ff and 100 °C, 239.5 ps at ff and 0 °C, and band 0 at ss 107.0 ps (1.8 % slower). The line and model benches by hand at afd0a83's design (schematic) give the figures below.
 
 | Condition | f_min_ghz | f_max_ghz | overlap_pct |
 |---|---|---|---|
